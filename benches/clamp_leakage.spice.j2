@@ -1,0 +1,26 @@
+{% include "_header.spice.j2" %}
+* Leakage of the clamp at VDD = {{ vdd_V }} V (DC), gmin lowered so it does not add to nA figures.
+.option gmin=1e-15 reltol=1e-4
+Vdd vdd 0 {{ vdd_V }}
+X1 vdd 0 {{ subckt }}
+.control
+{% if mc_runs %}
+* Monte Carlo: {{ mc_runs }} runs, per-instance mismatch ({{ section }}_mm), seeds {{ mc_seed }}...
+let run = 0
+let seed = {{ mc_seed }}
+while run < {{ mc_runs }}
+  setseed $&seed
+  mc_source
+  op
+  let i_leak_A = -i(vdd)
+  echo NAZAP_MC $&run i_leak_A $&i_leak_A
+  let run = run + 1
+  let seed = seed + 1
+end
+{% else %}
+op
+let i_leak_A = -i(vdd)
+echo NAZAP i_leak_A $&i_leak_A
+{% endif %}
+.endc
+.end

@@ -1,0 +1,27 @@
+{% include "_header.spice.j2" %}
+* The reference's turn-on test: 0 -> {{ v_pulse_V }} V, {{ width_s }} s wide, {{ rise_s }} s rise,
+* from a {{ r_gen_ohm }} ohm generator onto VDD, VSS grounded, block unpowered.
+.option reltol=1e-4
+Vgen gen 0 pulse(0 {{ v_pulse_V }} 0 {{ rise_s }} {{ rise_s }} {{ width_s }} 10u)
+Rgen gen vdd {{ r_gen_ohm }}
+X1 vdd 0 {{ subckt }}
+.control
+tran 0.1n {{ width_s + 200e-9 }} 0 0.1n
+meas tran v_peak_V max v(vdd) from=0 to={{ width_s }}
+* plateau: VDD in the middle of the pulse
+meas tran v_plateau_V avg v(vdd) from={{ 0.5 * width_s }} to={{ 0.75 * width_s }}
+* fully clamped: the last moment before mid-pulse that VDD is outside 5 % of its plateau
+let outside = abs(v(vdd) - v_plateau_V) gt (0.05 * v_plateau_V)
+let early = time lt {{ 0.5 * width_s }}
+let t_on_s = vecmax(time * outside * early)
+meas tran v_end_V find v(vdd) at={{ width_s - 1e-9 }}
+meas tran v_gate_end_V find v(x1.gate) at={{ width_s - 1e-9 }}
+let gate_ratio = v_gate_end_V / v_end_V
+echo NAZAP t_on_s $&t_on_s
+echo NAZAP v_peak_V $&v_peak_V
+echo NAZAP v_plateau_V $&v_plateau_V
+echo NAZAP v_end_V $&v_end_V
+echo NAZAP gate_ratio $&gate_ratio
+write {{ raw }} v(vdd) v(x1.gate) v(x1.ndet)
+.endc
+.end

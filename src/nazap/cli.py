@@ -1,0 +1,65 @@
+"""Command line: `nazap run|check|datasheet BLOCK` with corner set, Monte Carlo, view and job options."""
+from __future__ import annotations
+
+import argparse
+import sys
+
+from .errors import NazapError
+
+
+def _common(p: argparse.ArgumentParser) -> None:
+    p.add_argument("block", help="block name (specs/<block>.yaml) or the path of a spec YAML file")
+    p.add_argument("--corners", default="extreme",
+                   help="corner set: typical, extreme (short form) or all; or comma-separated corner names")
+    p.add_argument("--view", default="schematic", choices=["schematic", "extracted"],
+                   help="netlist of the block under test")
+    p.add_argument("--mc-runs", type=int, default=None, help="Monte Carlo runs per corner (default: the spec's)")
+    p.add_argument("--seed", type=int, default=None, help="Monte Carlo seed (default: the spec's)")
+    p.add_argument("--jobs", "-j", type=int, default=None, help="parallel ngspice processes (default: cores)")
+    p.add_argument("--no-cache", action="store_true", help="re-simulate even when the deck is unchanged")
+    p.add_argument("--quiet", "-q", action="store_true", help="no progress lines")
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="nazap", description="Characterize pad-protection blocks on SKY130.")
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    p_run = sub.add_parser("run", help="run every bench of a block and print the table (exit 0)")
+    _common(p_run)
+    p_check = sub.add_parser("check", help="run and hold each figure against the spec (exit 1 on a failing row)")
+    _common(p_check)
+    p_ds = sub.add_parser("datasheet", help="write datasheets/<block>.md and build/datasheets/<block>.html")
+    _common(p_ds)
+    p_ds.add_argument("--out", default=None, help="folder for the Markdown datasheet (default: datasheets/)")
+    args = ap.parse_args(argv)
+    try:
+        return _dispatch(args)
+    except NazapError as e:
+        print(f"nazap: error: {e}", file=sys.stderr)
+        return 2
+
+
+def _dispatch(args) -> int:
+    from .blocks import load_block
+    from .check import report
+    from .session import characterize
+
+    if args.block == "scr_stack":
+        from .scr import run_scr_stack
+        return run_scr_stack(quiet=args.quiet)
+    spec = load_block(args.block)
+    if args.cmd == "datasheet":
+        from .datasheet.render import write_datasheet
+        out = write_datasheet(spec, corners=args.corners, mc_runs=args.mc_runs, mc_seed=args.seed,
+                              n_jobs=args.jobs, quiet=args.quiet, out_dir=args.out)
+        print(f"wrote {out}")
+        return 0
+    _, results = characterize(spec, args.corners, args.view, args.mc_runs, args.seed, args.jobs,
+                              not args.no_cache, args.quiet)
+    print(report(spec, results, args.view))
+    if args.cmd == "check":
+        return 0 if all(r.passed for r in results) else 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,160 @@
+"""Run bench decks in parallel (one ngspice per core), with a cache, kept logs and progress.
+
+A failed run (ngspice error, non-convergence, crash, timeout) is reported with
+its deck path and log tail and marks only its own figures as failed.
+"""
+from __future__ import annotations
+
+import hashlib
+import json
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import ngspice, pdk
+from .bench import Deck, canonical_corner, render
+from .corners import Corner
+from .spec import Spec
+
+
+@dataclass(frozen=True)
+class Job:
+    bench: str
+    corner: Corner
+    mc_runs: int = 0
+    mc_seed: int = 1
+
+    @property
+    def label(self) -> str:
+        mc = f"_mc{self.mc_runs}s{self.mc_seed}" if self.mc_runs else ""
+        return f"{self.bench}/{self.corner.name}{mc}"
+
+
+@dataclass
+class JobResult:
+    job: Job
+    ok: bool
+    scalars: dict[str, float]
+    mc: dict[str, list[float]]
+    deck: Path
+    elapsed_s: float
+    cached: bool
+    error: str = ""
+    raw: Path | None = None
+
+
+@dataclass
+class RunSet:
+    spec: Spec
+    view: str
+    results: dict[str, JobResult] = field(default_factory=dict)
+
+    def get(self, job: Job) -> JobResult | None:
+        return self.results.get(job.label)
+
+
+def _key(deck: Deck) -> str:
+    h = hashlib.sha256(deck.text.encode())
+    for f in (deck.context["dut"], deck.context["model_lib"]):
+        h.update(Path(f).read_bytes())
+    return h.hexdigest()
+
+
+def run_dir(spec: Spec, view: str, job: Job, tag: str = "") -> Path:
+    return pdk.BUILD / "runs" / (spec.block + tag) / view / job.label
+
+
+def run_one(spec: Spec, view: str, job: Job, use_cache: bool = True, tag: str = "", dut: Path | None = None,
+            overrides: dict | None = None) -> JobResult:
+    """Render and run one job; results come from the cache when deck and models are unchanged."""
+    bench = spec.benches[job.bench]
+    deck = render(spec, bench, job.corner, view, job.mc_runs, job.mc_seed, overrides=overrides, dut=dut)
+    folder = run_dir(spec, view, job, tag)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck_path = folder / "deck.spice"
+    key = _key(deck)
+    result_path = folder / "result.json"
+    if use_cache and result_path.is_file():
+        saved = json.loads(result_path.read_text())
+        if saved.get("key") == key and saved.get("ok"):
+            return JobResult(job, True, saved["scalars"], saved["mc"], deck_path, saved["elapsed_s"], True,
+                             raw=folder / "out.raw")
+    deck_path.write_text(deck.text)
+    (folder / "out.raw").unlink(missing_ok=True)
+    done = ngspice.run_deck(deck_path, timeout_s=bench.timeout_s)
+    log = done.log.read_text(errors="replace")
+    scalars, mc = ngspice.parse_results(log)
+    error = ""
+    if done.timed_out:
+        error = f"timeout after {bench.timeout_s} s"
+    elif done.returncode != 0:
+        error = f"ngspice exit code {done.returncode}"
+    elif not scalars and not mc:
+        error = "no NAZAP figures in the log"
+    failed_meas = [k for k, v in scalars.items() if v != v]
+    if failed_meas and not error:
+        error = f"measure failed: {', '.join(failed_meas)}"
+    for marker in ("doAnalyses: TRAN:  Timestep too small", "simulation(s) aborted", "Transient solution failed"):
+        if marker in log and not error:
+            error = f"non-convergence ({marker.strip()})"
+    if error:
+        error += f"\n  deck: {deck_path}\n  log tail:\n    " + done.tail(12).replace("\n", "\n    ")
+    ok = not error
+    result_path.write_text(json.dumps({"key": key, "ok": ok, "scalars": scalars, "mc": mc,
+                                       "elapsed_s": done.elapsed_s, "error": error}, indent=1))
+    return JobResult(job, ok, scalars, mc, deck_path, done.elapsed_s, False, error,
+                     raw=folder / "out.raw" if (folder / "out.raw").is_file() else None)
+
+
+def default_jobs() -> int:
+    return max(1, os.cpu_count() or 1)
+
+
+def run_jobs(spec: Spec, view: str, jobs: list[Job], n_jobs: int | None = None, use_cache: bool = True,
+             quiet: bool = False, tag: str = "", dut: Path | None = None,
+             overrides: dict | None = None) -> RunSet:
+    """Run all jobs over n_jobs worker processes; return every result, failed ones included."""
+    unique = list({j.label: j for j in jobs}.values())
+    out = RunSet(spec, view)
+    t0 = time.perf_counter()
+    n_jobs = n_jobs or default_jobs()
+    with ThreadPoolExecutor(max_workers=n_jobs) as pool:
+        futures = {pool.submit(run_one, spec, view, j, use_cache, tag, dut, overrides): j for j in unique}
+        for k, fut in enumerate(as_completed(futures), 1):
+            job = futures[fut]
+            try:
+                res = fut.result()
+            except Exception as e:  # a rendering or OS error: keep the others
+                res = JobResult(job, False, {}, {}, Path("-"), 0.0, False, f"{type(e).__name__}: {e}")
+            out.results[job.label] = res
+            if not quiet:
+                state = "cached" if res.cached else ("ok" if res.ok else "FAILED")
+                print(f"[{k}/{len(unique)}] {spec.block} {view} {job.label}: {state} "
+                      f"({res.elapsed_s:.2f} s; {time.perf_counter() - t0:.1f} s total)", file=sys.stderr)
+                if not res.ok:
+                    print("  " + res.error, file=sys.stderr)
+    return out
+
+
+def plan(spec: Spec, corners: tuple[Corner, ...], mc_runs: int | None = None, mc_seed: int | None = None,
+         rows: list[str] | None = None) -> list[Job]:
+    """The jobs needed to measure every row (or the named rows) of a spec over the given corners."""
+    from .check import row_corners
+
+    jobs: list[Job] = []
+    for row in spec.rows:
+        if row.bench is None or (rows and row.id not in rows):
+            continue
+        bench = spec.benches[row.bench]
+        if row.montecarlo:
+            runs = mc_runs or int(row.montecarlo.get("runs", 40))
+            seed = mc_seed if mc_seed is not None else int(row.montecarlo.get("seed", 1))
+            for c in row_corners(row, corners, montecarlo=True):
+                jobs.append(Job(row.bench, canonical_corner(bench, c), runs, seed))
+        else:
+            for c in row_corners(row, corners):
+                jobs.append(Job(row.bench, canonical_corner(bench, c)))
+    return jobs

@@ -1,0 +1,54 @@
+"""One characterization pass of a block: plan the jobs, run them, evaluate, save a summary."""
+from __future__ import annotations
+
+import json
+import math
+from pathlib import Path
+
+from . import pdk
+from .check import RowResult, evaluate
+from .corners import corner_set
+from .runner import RunSet, plan, run_jobs
+from .spec import Spec
+
+
+def characterize(spec: Spec, corners: str = "extreme", view: str = "schematic", mc_runs: int | None = None,
+                 mc_seed: int | None = None, n_jobs: int | None = None, use_cache: bool = True,
+                 quiet: bool = False, rows: list[str] | None = None, tag: str = "",
+                 dut: Path | None = None) -> tuple[RunSet, list[RowResult]]:
+    """Run every bench a spec needs over a corner set and evaluate each row; save the summary."""
+    chosen = corner_set(corners)
+    jobs = plan(spec, chosen, mc_runs, mc_seed, rows)
+    runs = run_jobs(spec, view, jobs, n_jobs, use_cache, quiet, tag, dut)
+    results = evaluate(spec, runs, chosen)
+    if rows:
+        results = [r for r in results if r.row.id in rows]
+    save_summary(spec, view, corners, results, runs, tag)
+    return runs, results
+
+
+def summary_path(block: str, view: str, corners: str, tag: str = "") -> Path:
+    return pdk.BUILD / "results" / (block + tag) / f"{view}_{corners}.json"
+
+
+def _clean(x):
+    if isinstance(x, float) and not math.isfinite(x):
+        return None
+    return x
+
+
+def save_summary(spec: Spec, view: str, corners: str, results: list[RowResult], runs: RunSet, tag: str = ""):
+    out = {"block": spec.block, "view": view, "corners": corners, "rows": {}, "raws": {}}
+    for rr in results:
+        out["rows"][rr.row.id] = {
+            "values": {k: _clean(v) for k, v in rr.values.items()},
+            "failures": rr.failures, "errors": rr.errors, "passed": rr.passed,
+            "mc_values": {k: [_clean(v) for v in vs] for k, vs in rr.mc_values.items()},
+        }
+    for label, res in runs.results.items():
+        if res.raw is not None:
+            out["raws"][label] = str(res.raw)
+    p = summary_path(spec.block, view, corners, tag)
+    p.parent.mkdir(parents=True, exist_ok=True)
+    p.write_text(json.dumps(out, indent=1))
+    return p
