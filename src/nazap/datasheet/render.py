@@ -1,0 +1,150 @@
+"""Write a block's datasheet: Markdown (committed, small) and HTML with plots (build/)."""
+from __future__ import annotations
+
+import html
+import math
+from pathlib import Path
+
+import jinja2
+
+from .. import pdk
+from ..check import RowResult
+from ..corners import corner_set
+from ..session import characterize
+from ..spec import Spec, fmt
+from .plots import histogram, waveform_plot
+
+HERE = Path(__file__).parent
+PLOT_CORNERS = ("tt_27C_nom", "ss_m40C_low", "ff_125C_high")
+
+
+def _verdict(rr: RowResult | None) -> str:
+    if rr is None:
+        return "—"
+    if rr.row.bench is None:
+        return "see notes"
+    if rr.row.report_only:
+        return "reported"
+    return "pass" if rr.passed else "FAIL"
+
+
+def _span(rr: RowResult | None, unit: str) -> tuple[str, str, str]:
+    if rr is None:
+        return ("—", "—", "—")
+    if rr.mc and not rr.values:
+        w = [s.worst for s in rr.mc.values()]
+        return (fmt(min(w), unit), fmt(next(iter(rr.mc.values())).mean, unit), fmt(max(w), unit))
+    if not rr.values:
+        return ("—", "—", "—")
+    return tuple(fmt(x, unit) for x in rr.span())
+
+
+def write_datasheet(spec: Spec, corners: str = "extreme", mc_runs=None, mc_seed=None, n_jobs=None,
+                    quiet=False, out_dir=None, extra_rows: dict | None = None, extras_md: str = "") -> Path:
+    """Characterize (cached) the schematic and, when it exists, the extracted view; write the datasheet."""
+    out_dir = Path(out_dir) if out_dir else pdk.ROOT / "datasheets"
+    img_dir = out_dir / spec.block
+    runs, results = characterize(spec, corners, "schematic", mc_runs, mc_seed, n_jobs, True, quiet)
+    ext_results = None
+    if (pdk.BUILD / "signoff" / spec.block / f"{spec.block}.pex.spice").is_file():
+        _, ext_results = characterize(spec, "extreme", "extracted", mc_runs, mc_seed, n_jobs, True, quiet)
+    ext_by_id = {r.row.id: r for r in ext_results} if ext_results else {}
+    extra_rows = extra_rows or {}
+    rows, failing, mc, revisions = [], [], [], []
+    for rr in results:
+        r = rr.row
+        lo, typ, hi = _span(rr, r.unit)
+        if r.id in extra_rows:  # rows measured outside the benches (e.g. area from layout)
+            lo = typ = hi = extra_rows[r.id]
+        m = rr.margin()
+        er = ext_by_id.get(r.id)
+        elo, etyp, ehi = _span(er, r.unit)
+        if r.id in extra_rows:
+            elo = etyp = ehi = extra_rows[r.id]
+        yld = "; ".join(f"{s.yield_:.3f} ({s.lower95:.3f})" for s in rr.mc.values()) if rr.mc else "—"
+        rows.append(dict(id=r.id, parameter=r.parameter, limit=r.limit_text(), brief=r.brief, source=r.source,
+                         min=lo, typ=typ, max=hi, margin=fmt(m, r.unit) if m == m else "—", yield_=yld,
+                         verdict=_verdict(rr), ext_min=elo, ext_typ=etyp, ext_max=ehi,
+                         ext_verdict=_verdict(er) if er else "—"))
+        if not rr.passed:
+            failing.append(f"{r.id}: " + ", ".join(rr.failures + rr.errors))
+        for c, s in rr.mc.items():
+            mc.append(dict(row=r.id, corner=c, n=s.n, yield_=f"{s.yield_:.3f}", lower=f"{s.lower95:.3f}",
+                           mean=fmt(s.mean, r.unit), sigma=fmt(s.sigma, r.unit), worst=fmt(s.worst, r.unit),
+                           cpk=f"{s.cpk:.2f}" if math.isfinite(s.cpk) else "∞"))
+        if r.revision:
+            revisions.append(dict(id=r.id, old=fmt(r.revision.old, r.unit), new=fmt(r.revision.new, r.unit),
+                                  analysis=r.revision.analysis))
+    plots = []
+    for name, bench in spec.benches.items():
+        if not bench.waveforms:
+            continue
+        raws = {}
+        for c in PLOT_CORNERS:
+            for res in runs.results.values():
+                if res.job.bench == name and res.job.corner.name.startswith(c.split("_")[0] + "_") \
+                        and not res.job.mc_runs and res.raw is not None and c in _canon_names(res.job.corner.name, c):
+                    raws[res.job.corner.name] = res.raw
+        p = waveform_plot(raws, bench.waveforms, f"{spec.block}: {name}", img_dir / f"{name}.png")
+        if p:
+            plots.append(dict(title=name, path=str(p.relative_to(out_dir))))
+    for rr in results:
+        if rr.mc_values:
+            p = histogram(rr.mc_values, rr.row.min, rr.row.max, rr.row.unit,
+                          f"{spec.block}: {rr.row.id} (Monte Carlo)", img_dir / f"mc_{rr.row.id}.png")
+            plots.append(dict(title=f"Monte Carlo {rr.row.id}", path=str(p.relative_to(out_dir))))
+    layout_png = out_dir / spec.block / "layout.png"
+    if layout_png.is_file():
+        plots.append(dict(title="layout", path=str(layout_png.relative_to(out_dir))))
+    env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(HERE)), keep_trailing_newline=True)
+    md = env.get_template("datasheet.md.j2").render(
+        spec=spec, spec_rel=str(spec.path.resolve().relative_to(pdk.ROOT)) if spec.path.resolve().is_relative_to(pdk.ROOT) else str(spec.path),
+        corners=corners, n_corners=len(corner_set(corners)), rows=rows, failing=failing, mc=mc,
+        revisions=revisions, plots=plots, extracted=bool(ext_results), extras=extras_md)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    md_path = out_dir / f"{spec.block}.md"
+    md_path.write_text(md)
+    _write_html(md, out_dir, spec.block)
+    return md_path
+
+
+def _canon_names(name: str, wanted: str) -> str:
+    """Match a run's (canonical) corner name against a plot corner, ignoring axes a bench does not use."""
+    sec, temp, sup = name.split("_")
+    w_sec, w_temp, w_sup = wanted.split("_")
+    return wanted if sec == w_sec and temp in (w_temp, "27C") and sup in (w_sup, "nom") else ""
+
+
+def _write_html(md: str, out_dir: Path, block: str) -> Path:
+    """A plain HTML page of the datasheet (tables and images), under build/datasheets/."""
+    dest = pdk.BUILD / "datasheets"
+    dest.mkdir(parents=True, exist_ok=True)
+    body = []
+    in_table = False
+    for line in md.splitlines():
+        if line.startswith("|"):
+            cells = [c.strip() for c in line.strip("|").split("|")]
+            if set("".join(cells)) <= set("-"):
+                continue
+            if not in_table:
+                body.append("<table border=1 cellspacing=0 cellpadding=3>")
+                in_table = True
+            body.append("<tr>" + "".join(f"<td>{html.escape(c).replace('**', '')}</td>" for c in cells) + "</tr>")
+            continue
+        if in_table:
+            body.append("</table>")
+            in_table = False
+        if line.startswith("!["):
+            src = line[line.index("(") + 1:-1]
+            body.append(f'<p><img src="{(out_dir / src).resolve()}"></p>')
+        elif line.startswith("#"):
+            level = len(line) - len(line.lstrip("#"))
+            body.append(f"<h{level}>{html.escape(line.lstrip('# '))}</h{level}>")
+        elif line.strip():
+            body.append(f"<p>{html.escape(line)}</p>")
+    if in_table:
+        body.append("</table>")
+    p = dest / f"{block}.html"
+    p.write_text(f"<html><head><meta charset='utf-8'><title>{block}</title></head><body>\n" + "\n".join(body)
+                 + "\n</body></html>\n")
+    return p
