@@ -4,12 +4,12 @@ PY_BOOT ?= python3
 VENV    := build/venv
 PY      := $(VENV)/bin/python
 NAZAP   := $(VENV)/bin/nazap
-BLOCKS  := esd_clamp_1v8 esd_in_1v8 flash_adc3
+BLOCKS  := esd_clamp_1v8
 JOBS    ?= $(shell nproc)
 
 .PHONY: all test venv check-short characterize signoff datasheets bench clean
 
-all: venv signoff characterize datasheets
+all: venv characterize datasheets
 
 $(VENV)/.installed: pyproject.toml
 	$(PY_BOOT) -m venv $(VENV)
@@ -22,7 +22,6 @@ venv: $(VENV)/.installed
 # every bench of every block over all corners and the spec's Monte Carlo
 characterize: venv
 	@for b in $(BLOCKS); do $(NAZAP) check $$b --corners all -j $(JOBS) -q || status=1; done; exit $${status:-0}
-	$(NAZAP) run scr_stack -q
 
 datasheets: venv
 	@for b in $(BLOCKS); do $(NAZAP) datasheet $$b --corners all -j $(JOBS) -q || exit 1; done
@@ -33,7 +32,6 @@ signoff: venv
 # short form: typical and the extreme corners, short Monte Carlo
 check-short: venv
 	@for b in $(BLOCKS); do $(NAZAP) check $$b --corners extreme --mc-runs 20 -j $(JOBS) -q || status=1; done; exit $${status:-0}
-	$(NAZAP) run scr_stack -q
 
 test: venv
 	$(PY) -m pytest -q -x -p no:cacheprovider tests

@@ -1,7 +1,7 @@
 {% include "_header.spice.j2" %}
 * Overshoot on a powered rail: VDD held at {{ vdd_V }} V through {{ r_src_ohm }} ohm, an overshoot
 * to {{ v_overshoot_V }} V for {{ width_s }} s (2 ns edges) at 1 us; then the clamp must release.
-.option reltol=1e-4 gmin=1e-15
+.option reltol=1e-4 gmin=1e-15 method=gear
 Vsup sup 0 pwl(0 {{ vdd_V }} 1u {{ vdd_V }} 1.002u {{ v_overshoot_V }} {{ 1.002e-6 + width_s }} {{ v_overshoot_V }} {{ 1.004e-6 + width_s }} {{ vdd_V }})
 Rsrc sup vdd {{ r_src_ohm }}
 X1 vdd 0 {{ subckt }}

@@ -1,6 +1,6 @@
 {% include "_header.spice.j2" %}
 * Power-up: VDD ramped 0 -> {{ vdd_V }} V in {{ ramp_s }} s; the clamp must not trigger and load the supply.
-.option reltol=1e-4
+.option reltol=1e-4 method=gear
 Vsup vdd 0 pwl(0 0 {{ ramp_s }} {{ vdd_V }})
 X1 vdd 0 {{ subckt }}
 .control

@@ -1,7 +1,7 @@
 {% include "_header.spice.j2" %}
 * RC constant of the detector, measured in situ: VDD steps 0 -> {{ vdd_V }} V in 1 ns,
 * the detector node charges through R_det; tau = time to 63.2 % of the step.
-.option reltol=1e-4
+.option reltol=1e-4 method=gear
 Vdd vdd 0 pwl(0 0 1n {{ vdd_V }})
 X1 vdd 0 {{ subckt }}
 .control

@@ -1,7 +1,7 @@
 {% include "_header.spice.j2" %}
 * TLP-like current pulse: {{ i_tlp_A }} A (a 2 kV HBM peak), {{ width_s }} s wide, {{ rise_s }} s rise,
 * into VDD with VSS grounded; {{ c_pad_F }} F of pad and bond capacitance on VDD.
-.option reltol=1e-4
+.option reltol=1e-4 method=gear
 Itlp 0 vdd pwl(0 0 {{ rise_s }} {{ i_tlp_A }} {{ width_s + rise_s }} {{ i_tlp_A }} {{ width_s + 2 * rise_s }} 0)
 Cpad vdd 0 {{ c_pad_F }}
 X1 vdd 0 {{ subckt }}

@@ -1,7 +1,7 @@
 {% include "_header.spice.j2" %}
 * The reference's turn-on test: 0 -> {{ v_pulse_V }} V, {{ width_s }} s wide, {{ rise_s }} s rise,
 * from a {{ r_gen_ohm }} ohm generator onto VDD, VSS grounded, block unpowered.
-.option reltol=1e-4
+.option reltol=1e-4 method=gear
 Vgen gen 0 pulse(0 {{ v_pulse_V }} 0 {{ rise_s }} {{ rise_s }} {{ width_s }} 10u)
 Rgen gen vdd {{ r_gen_ohm }}
 X1 vdd 0 {{ subckt }}
@@ -14,9 +14,11 @@ meas tran v_plateau_V avg v(vdd) from={{ 0.5 * width_s }} to={{ 0.75 * width_s }
 let outside = abs(v(vdd) - v_plateau_V) gt (0.05 * v_plateau_V)
 let early = time lt {{ 0.5 * width_s }}
 let t_on_s = vecmax(time * outside * early)
-meas tran v_end_V find v(vdd) at={{ width_s - 1e-9 }}
-meas tran v_gate_end_V find v(x1.gate) at={{ width_s - 1e-9 }}
-let gate_ratio = v_gate_end_V / v_end_V
+* hold: from 50 ns to the end of the pulse, the highest VDD and the lowest gate/VDD ratio
+* (a clamp that releases early and re-triggers shows here as spikes on VDD and dips of the gate)
+let ratio = v(x1.gate) / max(v(vdd), 1e-3)
+meas tran v_end_V max v(vdd) from=50n to={{ width_s - 1e-9 }}
+meas tran gate_ratio min ratio from=50n to={{ width_s - 1e-9 }}
 echo NAZAP t_on_s $&t_on_s
 echo NAZAP v_peak_V $&v_peak_V
 echo NAZAP v_plateau_V $&v_plateau_V

@@ -113,8 +113,9 @@ def report(spec: Spec, results: list[RowResult], view: str) -> str:
         verdict = "report" if r.report_only else ("PASS" if rr.passed else "FAIL")
         if r.bench is None:
             verdict = "no bench"
-        lines.append(f"{r.id:<22} {r.limit_text():<24} {r.brief[:22]:<22} {fmt(lo, r.unit):>11} "
-                     f"{fmt(typ, r.unit):>11} {fmt(hi, r.unit):>11}  {verdict}")
+        cells = [fmt(x, r.unit) if r.bench is not None else "—" for x in (lo, typ, hi)]
+        lines.append(f"{r.id:<22} {r.limit_text():<24} {r.brief[:22]:<22} {cells[0]:>11} "
+                     f"{cells[1]:>11} {cells[2]:>11}  {verdict}")
         for c, st in rr.mc.items():
             lines.append(f"    MC {c}: n={st.n} yield={st.yield_:.3f} (95% lower {st.lower95:.3f}) "
                          f"mean={fmt(st.mean, r.unit)} σ={fmt(st.sigma, r.unit)} worst={fmt(st.worst, r.unit)} "

@@ -2,7 +2,9 @@
 from __future__ import annotations
 
 import argparse
+import hashlib
 import sys
+from pathlib import Path
 
 from .errors import NazapError
 
@@ -18,6 +20,8 @@ def _common(p: argparse.ArgumentParser) -> None:
     p.add_argument("--jobs", "-j", type=int, default=None, help="parallel ngspice processes (default: cores)")
     p.add_argument("--no-cache", action="store_true", help="re-simulate even when the deck is unchanged")
     p.add_argument("--quiet", "-q", action="store_true", help="no progress lines")
+    p.add_argument("--design", default=None,
+                   help="netlist to test in place of the block's own (e.g. a copy with a planted fault)")
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -53,8 +57,14 @@ def _dispatch(args) -> int:
                               n_jobs=args.jobs, quiet=args.quiet, out_dir=args.out)
         print(f"wrote {out}")
         return 0
+    dut, tag = None, ""
+    if args.design:
+        dut = Path(args.design).resolve()
+        if not dut.is_file():
+            raise NazapError(f"--design: file not found: {dut}")
+        tag = "@" + hashlib.sha256(dut.read_bytes()).hexdigest()[:10]
     _, results = characterize(spec, args.corners, args.view, args.mc_runs, args.seed, args.jobs,
-                              not args.no_cache, args.quiet)
+                              not args.no_cache, args.quiet, tag=tag, dut=dut)
     print(report(spec, results, args.view))
     if args.cmd == "check":
         return 0 if all(r.passed for r in results) else 1

@@ -8,6 +8,7 @@ from pathlib import Path
 from . import pdk
 from .check import RowResult, evaluate
 from .corners import corner_set
+from .run import require_tool
 from .runner import RunSet, plan, run_jobs
 from .spec import Spec
 
@@ -19,6 +20,8 @@ def characterize(spec: Spec, corners: str = "extreme", view: str = "schematic", 
     """Run every bench a spec needs over a corner set and evaluate each row; save the summary."""
     chosen = corner_set(corners)
     jobs = plan(spec, chosen, mc_runs, mc_seed, rows)
+    if jobs:
+        require_tool("ngspice")
     runs = run_jobs(spec, view, jobs, n_jobs, use_cache, quiet, tag, dut)
     results = evaluate(spec, runs, chosen)
     if rows:

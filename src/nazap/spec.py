@@ -72,7 +72,7 @@ class Bench:
     depends_on: tuple[str, ...] = ("section", "temp", "supply")
     params: dict[str, Any] = field(default_factory=dict)
     waveforms: list[str] = field(default_factory=list)
-    timeout_s: float = 300.0
+    timeout_s: float = 120.0
 
 
 @dataclass
@@ -157,7 +157,7 @@ def load_spec(path: Path | str, root: Path | None = None) -> Spec:
             if d not in ("section", "temp", "supply"):
                 raise NazapError(f"{bw}.depends_on: unknown '{d}' (section, temp, supply)")
         benches[name] = Bench(name, tmpl, dep, dict(b.get("params", {})), list(b.get("waveforms", [])),
-                              float(b.get("timeout_s", 300)))
+                              float(b.get("timeout_s", 120)))
     rows: list[Row] = []
     seen = set()
     for i, r in enumerate(_need(data, "rows", where) or []):

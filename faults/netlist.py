@@ -1,0 +1,75 @@
+"""Netlist-level planted faults: rewrite one instance line of a copy of a block's SPICE netlist.
+
+Usage: python -m faults.netlist FAULT SRC DST [value]
+  cap_scale    scale the detector MIM capacitor's W and L by sqrt(value) (value = area factor)
+  width_scale  scale the clamp FET's total width and finger count by value
+  remove       comment out the instance named by value (e.g. XDup)
+"""
+from __future__ import annotations
+
+import math
+import re
+import sys
+from pathlib import Path
+
+
+def _sub_param(line: str, key: str, fn) -> str:
+    def rep(m):
+        return f"{key}={fn(float(m.group(1)))}"
+    new, n = re.subn(rf"\b{key}=([0-9.eE+-]+)", rep, line)
+    if n == 0:
+        raise ValueError(f"no {key}= in: {line.strip()}")
+    return new
+
+
+def _edit(src: Path, dst: Path, inst: str, edit) -> Path:
+    lines = Path(src).read_text().splitlines()
+    hit = 0
+    for i, line in enumerate(lines):
+        if re.match(rf"^{re.escape(inst)}\s", line, re.IGNORECASE):
+            lines[i] = edit(line)
+            hit += 1
+    if hit != 1:
+        raise ValueError(f"{src}: instance {inst} found {hit} times")
+    dst = Path(dst)
+    dst.parent.mkdir(parents=True, exist_ok=True)
+    dst.write_text("\n".join(lines) + "\n")
+    return dst
+
+
+def cap_scale(src: Path, dst: Path, area_factor: float, inst: str = "XCdet") -> Path:
+    """Shrink (or grow) a MIM capacitor's area by area_factor, keeping it square."""
+    k = math.sqrt(area_factor)
+    return _edit(src, dst, inst, lambda ln: _sub_param(_sub_param(ln, "w", lambda v: f"{v * k:.3f}"),
+                                                           "l", lambda v: f"{v * k:.3f}"))
+
+
+def width_scale(src: Path, dst: Path, factor: float, inst: str = "XMclamp") -> Path:
+    """Cut a multi-finger FET's width by factor, keeping W per finger (fewer fingers)."""
+    def edit(ln):
+        nf = float(re.search(r"\bnf=([0-9.]+)", ln).group(1))
+        w = float(re.search(r"\bw=([0-9.]+)", ln).group(1))
+        new_nf = max(1, round(nf * factor))
+        ln = _sub_param(ln, "nf", lambda v: f"{new_nf}")
+        ln = _sub_param(ln, "w", lambda v: f"{w / nf * new_nf:g}")
+        for key in ("ad", "as", "pd", "ps"):
+            ln = _sub_param(ln, key, lambda v: f"{v * new_nf / nf:.4g}")
+        return ln
+    return _edit(src, dst, inst, edit)
+
+
+def remove(src: Path, dst: Path, inst: str) -> Path:
+    """Remove one instance (commented out, so the change is visible in the copy)."""
+    return _edit(src, dst, inst, lambda ln: "* FAULT removed: " + ln)
+
+
+FAULTS = {"cap_scale": cap_scale, "width_scale": width_scale, "remove": remove}
+
+if __name__ == "__main__":
+    if len(sys.argv) < 4 or sys.argv[1] not in FAULTS:
+        print(__doc__)
+        sys.exit(2)
+    fault, src, dst = sys.argv[1:4]
+    arg = sys.argv[4] if len(sys.argv) > 4 else None
+    value = arg if fault == "remove" else float(arg)
+    print(FAULTS[fault](Path(src), Path(dst), value))

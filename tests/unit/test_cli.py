@@ -1,0 +1,40 @@
+import os
+
+import pytest
+
+from nazap.cli import main
+from tests.conftest import CASES, needs_ngspice, needs_pdk
+
+RC = str(CASES / "rc_lowpass" / "rc_lowpass.yaml")
+
+
+@needs_ngspice
+@needs_pdk
+def test_check_passes_and_fails_with_named_row(tmp_path, capsys):
+    assert main(["check", RC, "--corners", "typical", "-q"]) == 0
+    tight = tmp_path / "tight.yaml"
+    tight.write_text(open(RC).read().replace("max: 1.01e-6", "max: 0.9e-6"))
+    for f in ("rc_lowpass.spice", "rc_step.spice.j2"):
+        (tmp_path / f).write_text((CASES / "rc_lowpass" / f).read_text())
+    assert main(["check", str(tight), "--corners", "typical", "-q"]) == 1
+    out = capsys.readouterr().out
+    assert "tau" in out and "FAIL" in out and "failing corners: tt_27C_nom" in out
+
+
+def test_unknown_block(capsys):
+    assert main(["check", "no_such_block"]) == 2
+    assert "unknown block 'no_such_block'" in capsys.readouterr().err
+
+
+def test_ngspice_not_found(monkeypatch, capsys):
+    monkeypatch.setenv("PATH", "/nonexistent")
+    assert main(["check", RC, "--corners", "typical", "-q", "--no-cache"]) == 2
+    assert "ngspice not found on PATH" in capsys.readouterr().err
+
+
+def test_help_on_each_command(capsys):
+    for cmd in ("run", "check", "datasheet"):
+        with pytest.raises(SystemExit) as e:
+            main([cmd, "--help"])
+        assert e.value.code == 0
+    assert "--mc-runs" in capsys.readouterr().out

@@ -1,0 +1,50 @@
+"""The runner on the kit's own RC case: hand-calculated figures, failures kept apart, cache, timeout."""
+import math
+
+import pytest
+
+from nazap.blocks import load_block
+from nazap.check import evaluate
+from nazap.corners import corner_set
+from nazap.runner import plan, run_jobs
+from nazap.session import characterize
+from tests.conftest import CASES, needs_ngspice, needs_pdk
+
+pytestmark = [needs_ngspice, needs_pdk]
+
+
+def test_rc_case_matches_hand_calculation():
+    spec = load_block(str(CASES / "rc_lowpass" / "rc_lowpass.yaml"))
+    _, results = characterize(spec, "typical", quiet=True, use_cache=False)
+    by = {r.row.id: r for r in results}
+    tau = by["tau"].values["tt_27C_nom"]
+    f3 = by["f3db"].values["tt_27C_nom"]
+    assert tau == pytest.approx(1e-6, rel=0.01)
+    assert f3 == pytest.approx(1 / (2 * math.pi * 1e-6), rel=0.01)
+    assert all(r.passed for r in results)
+
+
+def test_failed_runs_mark_only_their_rows():
+    spec = load_block(str(CASES / "rc_lowpass" / "rc_lowpass_faulty.yaml"))
+    chosen = corner_set("typical")
+    runs = run_jobs(spec, "schematic", plan(spec, chosen), n_jobs=3, use_cache=False, quiet=True)
+    res = {r.row.id: r for r in evaluate(spec, runs, chosen)}
+    assert res["tau"].passed
+    assert not res["float"].passed and res["float"].errors
+    assert not res["slow"].passed and "timeout" in res["slow"].errors[0]
+    broken = next(r for r in runs.results.values() if r.job.bench == "rc_broken")
+    assert "deck:" in broken.error and "log tail" in broken.error
+
+
+def test_cache_skips_finished_work_and_sees_changes(tmp_path, monkeypatch):
+    spec = load_block(str(CASES / "rc_lowpass" / "rc_lowpass.yaml"))
+    jobs = plan(spec, corner_set("typical"))
+    first = run_jobs(spec, "schematic", jobs, quiet=True, tag="@cache")
+    second = run_jobs(spec, "schematic", jobs, quiet=True, tag="@cache")
+    assert all(r.cached for r in second.results.values())
+    assert [r.scalars for r in first.results.values()] == [r.scalars for r in second.results.values()]
+    changed = tmp_path / "rc.spice"
+    changed.write_text(spec.design.read_text().replace("100p", "200p"))
+    third = run_jobs(spec, "schematic", jobs, quiet=True, tag="@cache", dut=changed)
+    r = next(iter(third.results.values()))
+    assert not r.cached and r.scalars["tau_s"] == pytest.approx(2e-6, rel=0.01)

@@ -1,0 +1,78 @@
+# esd_clamp_1v8 — hand analysis
+
+Written before sizing; the simulated figures that confirm or correct it are in
+`datasheets/esd_clamp_1v8.md`. Reference: `000_da145cfa8b1bb1fe.txt` (RC-based
+control circuit, RC 0.1–1 µs; turn-on below 20 ns).
+
+## 1. The ESD design window
+
+| bound | value | why |
+|---|---|---|
+| VDD max (operation) | 1.98 V | 1.8 V + 10 % |
+| lowest voltage the clamp may hold a powered rail at | — | a big-FET clamp has no snapback: it cannot latch by itself; it may only stay on if the detector keeps its gate up, which the overshoot rows test |
+| clamped-voltage limit | 3.6 V | the 1.8 V devices (tox ≈ 4.1 nm) stand about 10 MV/cm for 100 ns-class pulses, i.e. ≈ 4.1 V across the oxide; the drain–gate junction of a gate-grounded victim nfet must stay below it with margin. 3.6 V ≈ 0.88 · 4.1 V = 2 · VDD nominal. |
+
+The brief gives 3.6 V as the initial limit; this analysis keeps it (no revision).
+
+## 2. Clamp width from the on-resistance at the stress current
+
+A 2 kV HBM pulse peaks at 2000 V / 1.5 kΩ ≈ 1.33 A. During the event the clamp
+gate is driven to VDD itself, so the nfet runs at Vgs = Vds = V_clamp ≈ 2.5 V.
+For nfet_01v8 (L = 0.18 µm) at that bias the saturation current is about
+0.7 mA/µm at the slow, hot corner, so
+
+    W ≥ 1.33 A / 0.7 mA/µm ≈ 1.9 mm  →  W = 2000 µm (200 fingers of 10 µm).
+
+Expected quasi-static clamp voltage 2.0–2.6 V; the peak includes a short
+(~0.25 ns) overshoot while the 1 pF pad capacitance charges before the gate is
+up (FLOW-NOTES: real, not numerical). Margin to 3.6 V: ≥ 0.4 V.
+
+Current density for layout: 1.33 A through met1/met2 at ~1 mA/µm width per
+level for 400 ns (ESD-time limit, far above the DC electromigration limit) needs
+≥ 1.3 mm of strap width shared over the fingers: VDD and VSS straps run over
+all 200 fingers in met2/met3, each finger fed by its own vias.
+
+## 3. RC constant
+
+- Upper bound (brief): τ ≤ 1 µs at every corner, hh (R +15 %, C +12 %, ×1.29)
+  included → τ_nominal ≤ 0.78 µs.
+- Lower bound (hold): the clamp must stay on for the 400 ns pulse. The detector
+  node charges as 1 − exp(−t/τ); the first inverter releases at x·VDD, so
+  t_release = τ · ln(1/(1 − x)). With x ≈ 0.6 (strong inversion, §4),
+  t_release ≈ 0.92 τ; at ll (×0.75) that needs τ_nominal ≥ 0.58 µs.
+- Power-up: a 1.8 V ramp in 10 µs makes the detector lag VDD by slope·τ ≈ 0.13 V;
+  a 1 ms ramp by 1.3 mV. Neither may trigger (§4).
+
+Chosen: R = xhigh_po 0.35 × 54 µm ≈ 398 kΩ, C = MIM 30 × 30 µm ≈ 1.82 pF,
+τ ≈ 0.72 µs (hh 0.94 µs, ll 0.55 µs).
+
+Known gap: ngspice drops the xhigh_po temperature coefficient (tc1 ≈ −2.5e-3/K,
+FLOW-NOTES). With it, τ would be ≈ 17 % higher at −40 °C and ≈ 25 % lower at
+125 °C: hh at −40 °C would reach ≈ 1.09 µs and ll at 125 °C ≈ 0.41 µs. The
+simulated corners cannot show this; silicon characterization must.
+
+## 4. Inverter chain for a 20 ns turn-on
+
+Three inverters: detector low during the event → n1 high → n2 low → gate high.
+The clamp gate is ≈ 2000 µm × 0.18 µm × ~10 fF/µm² plus overlap ≈ 4–5 pF.
+The last pfet (160 µm) sources ~50–80 mA at 2–3 V, charging the gate in
+well under 1 ns once n2 falls; stages 2 (16 µm nfet) and 1 add a few ns.
+Expected turn-on 2–6 ns, well inside 20 ns.
+
+First inverter: its trip point decides hold (§3, needs x high) and power-up
+(needs x low: while VDD ramps through 0.3–0.6 V everything is subthreshold and
+the detector lag is a large fraction of VDD). A plain pfet/nfet ratio cannot
+do both at every corner (ff/fs/hh at 125 °C triggered at ≈ 1.2 mA during a
+10 µs ramp when x was raised enough to hold at ll). Using a high-Vt pfet
+(12 µm) against a low-Vt nfet (1 µm) separates the two regimes: in strong
+inversion the width ratio raises x; in subthreshold the ≈ 0.2 V Vt difference
+dominates and lowers it.
+
+## 5. Leakage budget (1 µA at VDD = 1.98 V, 125 °C, ff)
+
+| device | estimate |
+|---|---|
+| clamp nfet 2000 µm, L = 0.18 µm, Vgs = 0 | ≈ 210–280 nA (FLOW-NOTES: 211 nA at 1.8 V) |
+| inverter chain (off devices ≈ 180 µm total) | ≈ 20 nA |
+| detector (R to a node at VDD, MIM) | ≈ 0 |
+| total | ≈ 0.3 µA, margin ≈ 3× |
