@@ -1,0 +1,101 @@
+"""Device primitives: Magic's parametric generators at build time, wrapped as laygo2 templates.
+
+`gencell_lines` lists the cells for signoff/tcl/prims.tcl; after Magic has run, `load_primitive`
+reads the generated geometry and returns a laygo2 NativeInstanceTemplate whose pins are the
+device's own terminals (source/drain stripes, gate pads, guard ring, resistor ends, cap plates).
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+from laygo2.object.physical import Pin
+from laygo2.object.template import NativeInstanceTemplate
+
+from .magfile import groups, read_mag
+
+LIBNAME = "nazap"
+# met1 on the guard ring's left and right sides only: metal on its top and bottom sides makes
+# the generator's corner contacts break mcon rules (seen in Magic's full DRC).
+MOS_OPTIONS = "guard 1 full_metal 1 viasrc 100 viadrn 100 viagate 100 viagl 100 viagr 100"
+
+
+@dataclass
+class PrimSpec:
+    """One primitive cell: its Magic generator and parameters (µm)."""
+    cell: str
+    device: str
+    params: dict
+    kind: str  # mos, res, cap
+
+    def gencell_line(self) -> str:
+        p = " ".join(f"{k} {v}" for k, v in self.params.items())
+        extra = MOS_OPTIONS if self.kind == "mos" else ("guard 1" if self.kind == "res" else "")
+        return f"{LIBNAME}_{self.cell} {self.device} {p} {extra}".strip()
+
+
+@dataclass
+class Prim:
+    spec: PrimSpec
+    template: NativeInstanceTemplate
+    bbox: np.ndarray  # [[x1,y1],[x2,y2]] in wrapper coordinates
+    stripes: list = field(default_factory=list)  # MOS: S/D stripe boxes, left to right
+    gate_pads: list = field(default_factory=list)
+    ring: tuple | None = None
+    ends: list = field(default_factory=list)  # resistor end pads
+    plates: dict = field(default_factory=dict)  # cap: {"bottom_m3", "bottom_m4", "top_m4", "capm"}
+
+
+def _xform(t, box):
+    a, b, c, d, e, f = t
+    xs = [a * box[0] + b * box[1] + c, a * box[2] + b * box[3] + c]
+    ys = [d * box[0] + e * box[1] + f, d * box[2] + e * box[3] + f]
+    return (min(xs), min(ys), max(xs), max(ys))
+
+
+def load_primitive(spec: PrimSpec, folder: Path) -> Prim:
+    """Read a generated primitive (wrapper .mag and its device cell) into a laygo2 template."""
+    wrapper = read_mag(folder / f"{LIBNAME}_{spec.cell}.mag")
+    if not wrapper.uses:
+        raise RuntimeError(f"{folder}/{LIBNAME}_{spec.cell}.mag holds no device: did Magic's generator run?")
+    child_name, _, t = wrapper.uses[0]
+    child = read_mag(folder / f"{child_name}.mag")
+    bb = _xform(t, child.fixed_bbox)
+    tiles = lambda *layers: [_xform(t, r) for ly in layers for r in child.rects.get(ly, [])]  # noqa: E731
+    prim = Prim(spec, None, np.array([[bb[0], bb[1]], [bb[2], bb[3]]]))
+    pins = {}
+    if spec.kind == "mos":
+        g = groups(tiles("metal1", "viali"))
+        taps = tiles("psubdiff", "psubdiffcont", "nsubdiff", "nsubdiffcont")
+        ring = (min(t_[0] for t_ in taps), min(t_[1] for t_ in taps), max(t_[2] for t_ in taps),
+                max(t_[3] for t_ in taps))
+        diff = tiles("ndiff", "pdiff", "ndiffc", "pdiffc")
+        dx1, dx2 = min(t_[0] for t_ in diff), max(t_[2] for t_ in diff)
+        inner = [b for b in g if dx1 - 10 <= (b[0] + b[2]) // 2 <= dx2 + 10]
+        height = max(b[3] - b[1] for b in inner)
+        prim.ring = ring
+        prim.stripes = sorted([b for b in inner if b[3] - b[1] > 0.5 * height], key=lambda b: b[0])
+        prim.gate_pads = sorted([b for b in inner if b[3] - b[1] <= 0.5 * height], key=lambda b: b[0])
+        for i, s in enumerate(prim.stripes):
+            pins[f"SD{i}"] = s
+        for i, s in enumerate(prim.gate_pads):
+            pins[f"G{i}"] = s
+        pins["B"] = ring
+    elif spec.kind == "res":
+        ends = sorted(groups(tiles("metal1", "viali")), key=lambda b: (b[0] + b[2], b[1] + b[3]))
+        prim.ends = ends
+        pins.update({"R0": ends[0], "R1": ends[-1]})
+    elif spec.kind == "cap":
+        m4 = sorted(groups(tiles("metal4", "via3", "mimcapcontact")), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
+        m3 = groups(tiles("metal3", "via3"))
+        capm = groups(tiles("mimcap", "mimcapcontact"))
+        prim.plates = {"top_m4": m4[-1], "bottom_m4": m4[0], "bottom_m3": max(m3, key=lambda b: b[2] - b[0]),
+                       "capm": max(capm, key=lambda b: b[2] - b[0])}
+        pins.update({"C0": m4[-1], "C1": m4[0]})
+    layer = {"mos": "metal1", "res": "metal1", "cap": "metal4"}[spec.kind]
+    prim.template = NativeInstanceTemplate(
+        libname=LIBNAME, cellname=spec.cell, bbox=prim.bbox,
+        pins={k: Pin(xy=np.array([[b[0], b[1]], [b[2], b[3]]]), layer=[layer, "pin"], netname=k)
+              for k, b in pins.items()})
+    return prim
