@@ -5,11 +5,12 @@ VENV    := build/venv
 PY      := $(VENV)/bin/python
 NAZAP   := $(VENV)/bin/nazap
 BLOCKS  := esd_clamp_1v8
+LAYOUT_BLOCKS := esd_clamp_1v8
 JOBS    ?= $(shell nproc)
 
 .PHONY: all test venv check-short characterize signoff datasheets bench clean
 
-all: venv characterize datasheets
+all: venv signoff characterize datasheets
 
 $(VENV)/.installed: pyproject.toml
 	$(PY_BOOT) -m venv $(VENV)
@@ -21,17 +22,21 @@ venv: $(VENV)/.installed
 
 # every bench of every block over all corners and the spec's Monte Carlo
 characterize: venv
-	@for b in $(BLOCKS); do $(NAZAP) check $$b --corners all -j $(JOBS) -q || status=1; done; exit $${status:-0}
+	@for b in $(BLOCKS); do $(NAZAP) check $$b --corners all -j $(JOBS) -q || status=1; done; \
+	for b in $(LAYOUT_BLOCKS); do $(NAZAP) check $$b --view extracted --corners all -j $(JOBS) -q || status=1; done; \
+	exit $${status:-0}
 
 datasheets: venv
 	@for b in $(BLOCKS); do $(NAZAP) datasheet $$b --corners all -j $(JOBS) -q || exit 1; done
 
 signoff: venv
-	$(MAKE) -C signoff all PY=$(abspath $(PY))
+	$(MAKE) -C signoff all PY=$(abspath $(PY)) LAYOUT_BLOCKS='$(LAYOUT_BLOCKS)'
 
 # short form: typical and the extreme corners, short Monte Carlo
-check-short: venv
-	@for b in $(BLOCKS); do $(NAZAP) check $$b --corners extreme --mc-runs 20 -j $(JOBS) -q || status=1; done; exit $${status:-0}
+check-short: venv signoff
+	@for b in $(BLOCKS); do $(NAZAP) check $$b --corners extreme --mc-runs 20 -j $(JOBS) -q || status=1; done; \
+	for b in $(LAYOUT_BLOCKS); do $(NAZAP) check $$b --view extracted --corners extreme --mc-runs 20 -j $(JOBS) -q || status=1; done; \
+	exit $${status:-0}
 
 test: venv
 	$(PY) -m pytest -q -x -p no:cacheprovider tests

@@ -1,14 +1,14 @@
 {% include "_header.spice.j2" %}
-* RC constant of the detector, measured in situ: VDD steps 0 -> {{ vdd_V }} V in 1 ns,
-* the detector node charges through R_det; tau = time to 63.2 % of the step.
-.option reltol=1e-4 method=gear
-Vdd vdd 0 pwl(0 0 1n {{ vdd_V }})
+* RC constant of the detector, measured in situ and small-signal: VDD biased at {{ vdd_V }} V
+* (clamp off), an AC source on VDD, tau = 1 / (2 pi f_-3dB) of the detector node.
+* (A large VDD step would trigger the clamp and its current would droop the detector's supply
+* through the extracted metal: a bench artifact, not the detector's RC.)
+Vdd vdd 0 dc {{ vdd_V }} ac 1
 X1 vdd 0 {{ subckt }}
 .control
-tran 2n 5u
-meas tran t63 when v(x1.ndet)={{ 0.632 * vdd_V }} rise=1
-let tau_s = t63 - 0.5n
+ac dec 200 1k 100meg
+meas ac f3db when vdb(x1.ndet)=-3.0103 fall=1
+let tau_s = 1 / (2 * 3.14159265 * f3db)
 echo NAZAP tau_s $&tau_s
-write {{ raw }} v(vdd) v(x1.ndet)
 .endc
 .end

@@ -26,4 +26,4 @@ try:
     view.zoom_box(pya.DBox(x1, y1, x2, y2))
 except NameError:
     view.zoom_fit()
-view.save_image(png, 1400, 900)  # noqa: F821
+view.save_image(png, 900, 560)  # noqa: F821

@@ -4,6 +4,17 @@ snap internal
 source $env(NAZAP_EXPORT)
 set top $env(NAZAP_CELL)
 load $top
+# net labels from the generator: "<name> <layer> <x> <y>" per line (internal units)
+if {[file exists $env(NAZAP_LABELS)]} {
+    set fh [open $env(NAZAP_LABELS) r]
+    while {[gets $fh line] >= 0} {
+        if {[llength $line] < 4} { continue }
+        lassign $line name layer x y
+        box values $x $y $x $y
+        label $name c $layer
+    }
+    close $fh
+}
 select top cell
 writeall force
 flatten $env(NAZAP_TOP)

@@ -3,6 +3,8 @@ from __future__ import annotations
 
 import html
 import math
+import shutil
+import subprocess
 from pathlib import Path
 
 import jinja2
@@ -49,7 +51,29 @@ def write_datasheet(spec: Spec, corners: str = "extreme", mc_runs=None, mc_seed=
     if (pdk.BUILD / "signoff" / spec.block / f"{spec.block}.pex.spice").is_file():
         _, ext_results = characterize(spec, "extreme", "extracted", mc_runs, mc_seed, n_jobs, True, quiet)
     ext_by_id = {r.row.id: r for r in ext_results} if ext_results else {}
-    extra_rows = extra_rows or {}
+    extra_rows = dict(extra_rows or {})
+    signoff_md = ""
+    rep_path = pdk.BUILD / "signoff" / spec.block / "report.json"
+    if rep_path.is_file():
+        import json
+        rep = json.loads(rep_path.read_text())
+        if rep.get("area_um2"):
+            extra_rows.setdefault("area", f"{rep['area_um2']:.0f} µm²")
+        kl = rep.get("klayout_drc")
+        signoff_md = (
+            "## Sign-off\n\n| check | result |\n|---|---|\n"
+            f"| Magic DRC, drc(full), whole block | {rep['drc']['count']} errors |\n"
+            f"| KLayout sky130A_mr.drc (feol, beol, offgrid) | {kl['count'] if kl else 'not run'} errors |\n"
+            f"| netgen LVS (pins, device sizes) | {'match' if rep['lvs']['match'] else 'FAIL'}"
+            f"{', property errors' if rep['lvs']['property_errors'] else ''} |\n"
+            f"| layout area (bounding box) | {rep['area_um2']:.0f} µm² |\n"
+            "| extraction | R and C (Magic extresist), the `extracted` view below |\n")
+        gds = pdk.BUILD / "layout" / spec.block / f"{spec.block}.gds"
+        if gds.is_file() and shutil.which("klayout"):
+            img_dir.mkdir(parents=True, exist_ok=True)
+            subprocess.run(["klayout", "-zz", "-rd", f"gds={gds}", "-rd", f"png={img_dir / 'layout.png'}",
+                            "-r", str(pdk.ROOT / "signoff" / "layout_png.py")], check=False,
+                           stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL, timeout=120)
     rows, failing, mc, revisions = [], [], [], []
     for rr in results:
         r = rr.row
@@ -64,8 +88,8 @@ def write_datasheet(spec: Spec, corners: str = "extreme", mc_runs=None, mc_seed=
         yld = "; ".join(f"{s.yield_:.3f} ({s.lower95:.3f})" for s in rr.mc.values()) if rr.mc else "—"
         rows.append(dict(id=r.id, parameter=r.parameter, limit=r.limit_text(), brief=r.brief, source=r.source,
                          min=lo, typ=typ, max=hi, margin=fmt(m, r.unit) if m == m else "—", yield_=yld,
-                         verdict=_verdict(rr), ext_min=elo, ext_typ=etyp, ext_max=ehi,
-                         ext_verdict=_verdict(er) if er else "—"))
+                         verdict="reported" if r.id in extra_rows else _verdict(rr), ext_min=elo, ext_typ=etyp, ext_max=ehi,
+                         ext_verdict=("reported" if r.id in extra_rows else _verdict(er)) if er else "—"))
         if not rr.passed:
             failing.append(f"{r.id}: " + ", ".join(rr.failures + rr.errors))
         for c, s in rr.mc.items():
@@ -100,7 +124,7 @@ def write_datasheet(spec: Spec, corners: str = "extreme", mc_runs=None, mc_seed=
     md = env.get_template("datasheet.md.j2").render(
         spec=spec, spec_rel=str(spec.path.resolve().relative_to(pdk.ROOT)) if spec.path.resolve().is_relative_to(pdk.ROOT) else str(spec.path),
         corners=corners, n_corners=len(corner_set(corners)), rows=rows, failing=failing, mc=mc,
-        revisions=revisions, plots=plots, extracted=bool(ext_results), extras=extras_md)
+        revisions=revisions, plots=plots, extracted=bool(ext_results), extras=signoff_md + extras_md)
     out_dir.mkdir(parents=True, exist_ok=True)
     md_path = out_dir / f"{spec.block}.md"
     md_path.write_text(md)

@@ -47,14 +47,20 @@ def magic(script: Path, cwd: Path, log: Path, env: dict, timeout_s: float = 600)
         raise NazapError(f"Magic failed on {script.name} (log {log}):\n{done.tail(20)}")
 
 
-def build_layout(block: str, design: Path) -> dict:
-    """Generate the block's layout; return paths (flat .mag, GDS) and the generator's summary."""
+def build_layout(block: str, design: Path, out: Path | None = None, edit_specs=None) -> dict:
+    """Generate the block's layout; return paths (flat .mag, GDS) and the generator's summary.
+
+    out: folder (default build/layout/<block>); edit_specs: a function applied to the primitive
+    list before generation (used by planted faults to mis-size a device in the layout only).
+    """
     gen = importlib.import_module(f"nazap.layout.cells.{block}")
-    out = pdk.BUILD / "layout" / block
+    out = out or pdk.BUILD / "layout" / block
     shutil.rmtree(out, ignore_errors=True)  # Magic would load stale cells of an earlier run
     out.mkdir(parents=True, exist_ok=True)
     (out / LIBNAME).mkdir(exist_ok=True)
     specs = gen.primitive_specs(netlist_devices(design))
+    if edit_specs is not None:
+        edit_specs(specs)
     (out / "prims.txt").write_text("\n".join(s.gencell_line() for s in specs) + "\n")
     magic(TCL / "prims.tcl", out, out / "prims.log", {"NAZAP_PRIMS": str(out / "prims.txt")})
     prims = {s.cell: load_primitive(s, out) for s in specs}
@@ -64,7 +70,9 @@ def build_layout(block: str, design: Path) -> dict:
     export = out / f"{block}_laygo2.tcl"
     laygo2.interface.magic.export(lib, filename=str(export), cellname=block, libpath=str(out), scale=1,
                                   tech_library="sky130A")
+    (out / "labels.txt").write_text("".join(f"{n} {ly} {x} {y}\n" for n, ly, x, y in summary.get("labels", [])))
     magic(TCL / "assemble.tcl", out, out / "assemble.log",
-          {"NAZAP_EXPORT": str(export), "NAZAP_CELL": f"{LIBNAME}_{block}", "NAZAP_TOP": block})
-    summary.update({"mag": str(out / f"{block}.mag"), "gds": str(out / f"{block}.gds")})
+          {"NAZAP_EXPORT": str(export), "NAZAP_CELL": f"{LIBNAME}_{block}", "NAZAP_TOP": block,
+           "NAZAP_LABELS": str(out / "labels.txt")})
+    summary.update({"mag": str(out / f"{block}.mag"), "gds": str(out / f"{block}.gds"), "folder": str(out)})
     return summary

@@ -57,7 +57,8 @@ def generate(prims: dict[str, Prim]) -> tuple[Design, dict]:
     dsn = Design(name=BLOCK, libname=LIBNAME)
     pg = placement_grid()
     gap = um(3.0)
-    order = ["xn1", "xp1", "xn2", "xp2", "xn3", "xp3"] + ["xmclamp"] * CLAMP_CELLS
+    # the clamp next to the pins (left edge): the stress current runs the shortest way
+    order = ["xmclamp"] * CLAMP_CELLS + ["xn1", "xp1", "xn2", "xp2", "xn3", "xp3"]
     ports: list[MosPorts] = []
     x = um(4.0)
     for k, cell in enumerate(order):
@@ -119,6 +120,22 @@ def generate(prims: dict[str, Prim]) -> tuple[Design, dict]:
             dsn.append(rect("metal3", rx1, db[1], rx2, chan0 + vdd_w))
             _add(dsn, via_rects("metal2", "metal3", rx1 + um(0.1), chan0 + um(0.3), rx2 - um(0.1),
                                  chan0 + vdd_w - um(0.3)))
+    # --- power buses over the clamp: met4 + met5 for VSS (low band) and VDD (high band), left to the pins ---
+    clamp_ports = [p for p in ports if p.name == "xmclamp"]
+    cx2 = max(p.ring[2] for p in clamp_ports) + um(0.6)
+    s_top = min(p.s_bar[3] for p in clamp_ports)
+    d_bot = max(p.d_bar[1] for p in clamp_ports)
+    buses = {"VSS": (0, rail[1], cx2, s_top), "VDD": (0, d_bot, cx2, chan0 + vdd_w)}
+    for net, (bx1, by1, bx2, by2) in buses.items():
+        dsn.append(rect("metal4", bx1, by1, bx2, by2))
+        # met5 needs 1.6 µm between the buses: pull both back from the edges where they face
+        m5y1, m5y2 = (by1, by2 - um(0.55)) if net == "VSS" else (by1 + um(0.55), by2)
+        dsn.append(rect("metal5", bx1, m5y1, bx2, m5y2))
+        dsn.append(rect("via4", bx1 + um(0.3), m5y1 + um(0.3), bx2 - um(0.3), m5y2 - um(0.3)))
+        for p in clamp_ports:
+            px1, px2 = p.ring[0] - um(0.6), p.ring[2] + um(0.6)
+            dsn.append(rect("via3", px1 + um(0.2), by1 + um(0.2), px2 - um(0.2), by2 - um(0.2)))
+    dsn.append(rect("via3", um(0.2), rail[1] + um(0.2), um(1.1), rail[3] - um(0.2)))
     # --- detector: resistor and capacitor above the channel ---
     r, c = prims["xrdet"], prims["xcdet"]
     r_ox = _snap(um(10.0) - int(r.bbox[0, 0]))
@@ -134,6 +151,8 @@ def generate(prims: dict[str, Prim]) -> tuple[Design, dict]:
         dsn.append(rect("metal2", min(xc, rx) - um(0.25), ylo + um(0.04), max(xc, rx) + um(0.25), ylo + um(0.46)))
         vy = ylo + um(0.25)
         risers.append((net, rx, vy, True))
+        if net == "VDD":
+            r_pad = (xc - um(0.16), ylo, xc + um(0.16), ylo + um(0.5))
     c_ox = _snap(r_ox + int(r.bbox[1, 0]) + um(8.0) - int(c.bbox[0, 0]))
     c_oy = _snap(chan_top + um(3.0) - int(c.bbox[0, 1]))
     dsn.place(inst=c.template.generate(name="I_cdet"), grid=pg, mn=pg.mn([c_ox, c_oy]))
@@ -176,13 +195,23 @@ def generate(prims: dict[str, Prim]) -> tuple[Design, dict]:
             dsn.route(grid=grid, mn=[[min(idx), gy_index[tracks[net]]], [max(idx), gy_index[tracks[net]]]])
     # the VDD track is a power strap over the whole row (the clamp's drain plates land on it)
     dsn.append(rect("metal2", 0, tracks["VDD"] - vdd_w // 2, row_x2 + um(0.6), tracks["VDD"] + vdd_w // 2))
-    # --- pins on the left edge ---
-    vdd_y = tracks["VDD"]
-    dsn.append(Pin(xy=np.array([[0, vdd_y - vdd_w // 2], [um(1.0), vdd_y + vdd_w // 2]]),
-                   layer=["metal2", "pin"], netname="VDD", name="VDD"))
-    dsn.append(rect("metal2", 0, vdd_y - vdd_w // 2, um(1.0), vdd_y + vdd_w // 2))
-    dsn.append(Pin(xy=np.array([[0, rail[1]], [um(1.0), rail[3]]]), layer=["metal3", "pin"],
-                   netname="VSS", name="VSS"))
+    # --- pins on the left edge, on the met5 buses ---
+    for net, (bx1, by1, bx2, by2) in buses.items():
+        m5y1, m5y2 = (by1, by2 - um(0.55)) if net == "VSS" else (by1 + um(0.55), by2)
+        dsn.append(Pin(xy=np.array([[0, m5y1], [um(1.6), m5y2]]), layer=["metal5", "pin"], netname=net, name=net))
+    # net labels (not ports) so that the extracted netlist keeps the names the benches probe
+    x_of = sorted(gx_index, key=gx_index.get)
+    labels = [(net.lower(), "metal2", x_of[min(spans[net])], tracks[net]) for net in ("GATE", "N2", "N1", "NDET")]
     bbox = dsn.bbox
     area_um2 = float((bbox[1][0] - bbox[0][0]) * (bbox[1][1] - bbox[0][1])) * (0.005 ** 2)
-    return dsn, {"area_um2": area_um2, "bbox": np.asarray(bbox).tolist()}
+    # places the planted layout faults use (faults/layout.py): internal units
+    first = clamp_ports[0]
+    small = [p for p in ports if p.name != "xmclamp"]
+    sites = {
+        "met1_pad": r_pad,  # an isolated met1 landing pad (resistor end)
+        "gate_riser": (first.x_g - um(0.2), first.y_g, first.x_g + um(0.2), first.y_g + um(1.0)),
+        "vss_plate_x2": first.ring[2] + um(0.6),
+        "vdd_track_cut": (cx2 + um(0.5), tracks["VDD"] - vdd_w // 2 - um(0.1),
+                          min(p.x_s for p in small) - um(0.6), tracks["VDD"] + vdd_w // 2 + um(0.1)),
+    }
+    return dsn, {"area_um2": area_um2, "bbox": np.asarray(bbox).tolist(), "labels": labels, "sites": sites}

@@ -5,7 +5,7 @@ after `snap internal`. Layer names are Magic's, painted as they are by the expor
 Rules used here (from the PDK's Magic tech file, in nm): via1 contact ≥ 260 with a
 30 directional metal surround; via2 ≥ 280 (met2 surround 45 directional); via3 ≥ 320;
 met1/met2 width and spacing 140; met3/met4 width and spacing 300; met3 must stay
-1340 from a MIM cap it does not belong to.
+1340 from a MIM cap it does not belong to; via4 ≥ 1180, met5 width and spacing 1600.
 """
 from __future__ import annotations
 
@@ -19,9 +19,10 @@ from laygo2.object.template import UserDefinedTemplate
 from ..magfile import um
 
 METALS = ("metal1", "metal2", "metal3", "metal4")
-VIAS = {("metal1", "metal2"): "via1", ("metal2", "metal3"): "via2", ("metal3", "metal4"): "via3"}
-VIA_SIZE = {"via1": um(0.26), "via2": um(0.32), "via3": um(0.32)}
-PAD_MARGIN = {"via1": um(0.04), "via2": um(0.05), "via3": um(0.04)}
+VIAS = {("metal1", "metal2"): "via1", ("metal2", "metal3"): "via2", ("metal3", "metal4"): "via3",
+        ("metal4", "metal5"): "via4"}
+VIA_SIZE = {"via1": um(0.26), "via2": um(0.32), "via3": um(0.32), "via4": um(1.18)}
+PAD_MARGIN = {"via1": um(0.04), "via2": um(0.05), "via3": um(0.04), "via4": um(0.13)}
 WIDTH = {"metal1": um(0.14), "metal2": um(0.14), "metal3": um(0.30), "metal4": um(0.30)}
 SPACE = {"metal1": um(0.14), "metal2": um(0.14), "metal3": um(0.30), "metal4": um(0.30)}
 MIM_MET3_SPACE = um(1.34)

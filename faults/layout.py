@@ -1,0 +1,83 @@
+"""Layout-level planted faults: each makes a faulted copy of a block's layout under build/faults/.
+
+  mis_size(block, cell, key, factor)  a primitive drawn at the wrong size (layout only) -> LVS property error
+  short_gate_vss(block)               a met3 bridge from the clamp gate riser to the VSS plate -> LVS fails
+  open_vdd(block)                     a cut through the VDD strap between clamp and drivers -> LVS fails
+  spacing_cut(block)                  a met1 shape 0.1 µm from another -> DRC fails (met1.2)
+Each returns the folder of the copy; nazap.signoff checks it with signoff(..., layout_dir=folder, build=False).
+The edits on a copy are Magic Tcl (faults/tcl/edit.tcl), applied to the flat cell of a fresh build.
+"""
+from __future__ import annotations
+
+import json
+import shutil
+from pathlib import Path
+
+from nazap import pdk
+from nazap.blocks import load_block
+from nazap.layout.build import build_layout, magic
+from nazap.layout.magfile import um
+
+EDIT_TCL = Path(__file__).parent / "tcl" / "edit.tcl"
+
+
+def _fresh(block: str, name: str, edit_specs=None) -> tuple[Path, dict]:
+    out = pdk.BUILD / "faults" / block / name
+    summary = build_layout(block, load_block(block).design, out=out, edit_specs=edit_specs)
+    return out, summary
+
+
+def _edit(folder: Path, block: str, ops: list[tuple[str, str, tuple]]) -> Path:
+    """Apply paint/erase operations (op, layer, box in internal units) to the flat cell, rewrite GDS."""
+    lines = [f"{op} {layer} {' '.join(str(int(v)) for v in box)}" for op, layer, box in ops]
+    (folder / "edits.txt").write_text("\n".join(lines) + "\n")
+    magic(EDIT_TCL, folder, folder / "edit.log", {"NAZAP_TOP": block, "NAZAP_EDITS": str(folder / "edits.txt")})
+    return folder
+
+
+def mis_size(block: str, cell: str, key: str, factor: float) -> Path:
+    """Draw one primitive with a parameter scaled by factor (the schematic keeps its size)."""
+    def edit(specs):
+        for s in specs:
+            if s.cell == cell:
+                s.params[key] = round(s.params[key] * factor, 3)
+    folder, _ = _fresh(block, f"mis_size_{cell}_{key}", edit)
+    return folder
+
+
+def short_gate_vss(block: str) -> Path:
+    """Bridge the clamp's gate riser to the source (VSS) plate beside it in met3."""
+    folder, summary = _fresh(block, "short_gate_vss")
+    g = summary["sites"]["gate_riser"]
+    x2 = summary["sites"]["vss_plate_x2"]
+    return _edit(folder, block, [("paint", "metal3", (x2 - um(0.2), g[1], g[2], g[1] + um(0.6)))])
+
+
+def open_vdd(block: str) -> Path:
+    """Cut the VDD strap (met2 track) between the clamp and the drivers."""
+    folder, summary = _fresh(block, "open_vdd")
+    return _edit(folder, block, [("erase", "metal2", summary["sites"]["vdd_track_cut"])])
+
+
+def spacing_cut(block: str, gap_um: float = 0.10) -> Path:
+    """Paint a met1 shape gap_um from an isolated met1 pad (rule met1.2 asks 0.14 µm)."""
+    folder, summary = _fresh(block, "spacing_cut")
+    p = summary["sites"]["met1_pad"]
+    x1 = p[2] + um(gap_um)
+    return _edit(folder, block, [("paint", "metal1", (x1, p[1], x1 + um(0.4), p[3]))])
+
+
+def copy_layout(src: Path, dst: Path) -> Path:
+    """Copy a built layout folder (for a fault applied by hand)."""
+    shutil.rmtree(dst, ignore_errors=True)
+    shutil.copytree(src, dst)
+    return dst
+
+
+if __name__ == "__main__":
+    import sys
+    faults = {"short_gate_vss": short_gate_vss, "open_vdd": open_vdd, "spacing_cut": spacing_cut}
+    if len(sys.argv) != 3 or sys.argv[1] not in faults:
+        print(__doc__)
+        sys.exit(2)
+    print(json.dumps(str(faults[sys.argv[1]](sys.argv[2]))))

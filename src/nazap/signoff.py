@@ -1,0 +1,179 @@
+"""Sign-off of a block's layout: Magic full DRC, KLayout DRC (second opinion), netgen LVS, RC extraction.
+
+Each check ends in a count; the results go to build/signoff/<block>/report.json and the extracted
+netlist to build/signoff/<block>/<block>.pex.spice (the kit's `extracted` view).
+Usage: python -m nazap.signoff BLOCK [--layout-dir DIR] [--skip-build] [--no-klayout]
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import re
+import shutil
+import sys
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+from . import pdk
+from .errors import NazapError
+from .layout.build import TCL, build_layout, magic
+from .run import require_tool, run
+
+
+@dataclass
+class DrcResult:
+    count: int
+    rules: dict[str, int] = field(default_factory=dict)
+    examples: list[str] = field(default_factory=list)
+    bbox_um: list[float] = field(default_factory=list)
+
+
+@dataclass
+class LvsResult:
+    match: bool
+    property_errors: bool
+    device_mismatch: bool
+    net_mismatch: bool
+    pins_match: bool
+    summary: str
+
+
+def run_drc(folder: Path, top: str) -> DrcResult:
+    """Magic drc(full) over the whole cell; count from `drc listall why`."""
+    log = folder / "drc.log"
+    magic(TCL / "drc.tcl", folder, log, {"NAZAP_TOP": top})
+    text = log.read_text(errors="replace")
+    m = re.search(r"^nazap-drc (\d+)", text, re.M)
+    if not m:
+        raise NazapError(f"Magic DRC printed no count (log {log})")
+    rules = {r: int(n) for r, n in re.findall(r"^nazap-drc-rule \{(.*)\} (\d+)", text, re.M)}
+    boxes = re.findall(r"^nazap-drc-box (.*)$", text, re.M)
+    bb = re.search(r"^nazap-bbox (-?\d+) (-?\d+) (-?\d+) (-?\d+)", text, re.M)
+    bbox = [int(v) * 0.005 for v in bb.groups()] if bb else []
+    return DrcResult(int(m.group(1)), rules, boxes[:10], bbox)
+
+
+def run_klayout_drc(folder: Path, top: str) -> DrcResult | None:
+    """KLayout's sky130A_mr.drc (feol, beol, offgrid) on the GDS; None when klayout is absent."""
+    if shutil.which("klayout") is None:
+        return None
+    report = folder / f"{top}.lyrdb"
+    done = run(["klayout", "-b", "-rd", f"input={folder / (top + '.gds')}", "-rd", f"top_cell={top}",
+                "-rd", f"report={report}", "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1",
+                "-r", str(pdk.klayout_drc_deck())], folder, folder / "klayout_drc.log", 900)
+    if done.returncode != 0 or not report.is_file():
+        raise NazapError(f"KLayout DRC failed (log {folder / 'klayout_drc.log'}):\n{done.tail(10)}")
+    text = report.read_text(errors="replace")
+    items = re.findall(r"<item>.*?<category>'?([^<']*)'?</category>", text, re.S)
+    rules: dict[str, int] = {}
+    for cat in items:
+        rules[cat] = rules.get(cat, 0) + 1
+    return DrcResult(len(items), rules)
+
+
+def run_lvs(folder: Path, top: str, schematic: Path, layout_spice: Path | None = None) -> LvsResult:
+    """netgen LVS of the extracted layout against the schematic; parsed (netgen always exits 0)."""
+    require_tool("netgen")
+    layout_spice = layout_spice or folder / f"{top}.lvs.spice"
+    out = folder / "lvs.out"
+    out.unlink(missing_ok=True)
+    run(["netgen", "-batch", "lvs", f"{layout_spice} {top}", f"{schematic} {top}", str(pdk.netgen_setup()),
+         str(out), "-json"], folder, folder / "netgen.log", 600)
+    if not out.is_file():
+        raise NazapError(f"netgen wrote no report (log {folder / 'netgen.log'})")
+    return parse_lvs(out.read_text(errors="replace"))
+
+
+def parse_lvs(text: str) -> LvsResult:
+    """Read a netgen report: match, property errors, device/net count mismatches, pin match."""
+    final = re.findall(r"Final result: (.*)", text)
+    match = bool(final) and final[-1].strip().startswith("Circuits match uniquely")
+    prop = "Property errors were found" in text or bool(re.search(r"^\s*\S+\s+circuit\d: .*vs\. circuit\d", text, re.M))
+    dev = bool(re.search(r"Number of devices:.*\*\*Mismatch\*\*", text))
+    net = bool(re.search(r"Number of nets:.*\*\*Mismatch\*\*", text))
+    pins = "Cell pin lists are equivalent" in text and "Cell pin lists for" not in text.split("Final result")[0][-3000:]
+    lines = [ln for ln in text.splitlines() if re.search(r"Final result|Property|Mismatch|do not match|pins", ln)]
+    return LvsResult(match and not prop, prop, dev, net, pins, "\n".join(lines[-12:]))
+
+
+def extract(folder: Path, top: str, pex: bool) -> Path:
+    """Magic extraction: LVS netlist, or with parasitic R and C (pex)."""
+    (folder / "extfiles").mkdir(exist_ok=True)
+    script = "extract_pex.tcl" if pex else "extract_lvs.tcl"
+    magic(TCL / script, folder, folder / f"{script[:-4]}.log", {"NAZAP_TOP": top})
+    out = folder / f"{top}.{'pex' if pex else 'lvs'}.spice"
+    if not out.is_file():
+        raise NazapError(f"extraction wrote no {out}")
+    return out
+
+
+def canonical_netlist(text: str) -> str:
+    """Sort and renumber parasitic R and C lines: Magic writes them in an order that changes from run
+    to run, which would defeat the simulation cache although the circuit is the same."""
+    out, parasitics = [], {"R": [], "C": []}
+    for line in text.splitlines():
+        t = line.split()
+        if t and t[0][0] in "RC" and t[0][1:].isdigit() and len(t) >= 4:
+            parasitics[t[0][0]].append(" ".join(t[1:]))
+            continue
+        if t and t[0].lower() == ".ends":
+            for kind in ("R", "C"):
+                out.extend(f"{kind}{i} {body}" for i, body in enumerate(sorted(parasitics[kind])))
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def signoff(block: str, design: Path, layout_dir: Path | None = None, build: bool = True,
+            klayout: bool = True) -> dict:
+    """Build (unless given) and sign off a block's layout; return and save the report."""
+    summary = {}
+    if build:
+        summary = build_layout(block, design)
+    folder = layout_dir or pdk.BUILD / "layout" / block
+    drc = run_drc(folder, block)
+    extract(folder, block, pex=False)
+    lvs = run_lvs(folder, block, design)
+    pex = extract(folder, block, pex=True)
+    kl = run_klayout_drc(folder, block) if klayout else None
+    dest = pdk.BUILD / "signoff" / block
+    dest.mkdir(parents=True, exist_ok=True)
+    if layout_dir is None:
+        (dest / f"{block}.pex.spice").write_text(canonical_netlist(pex.read_text()))
+    area = (drc.bbox_um[2] - drc.bbox_um[0]) * (drc.bbox_um[3] - drc.bbox_um[1]) if drc.bbox_um else None
+    report = {"block": block, "drc": asdict(drc), "klayout_drc": asdict(kl) if kl else None, "lvs": asdict(lvs),
+              "area_um2": area, "pex": str(pex), "layout": summary}
+    (folder / "report.json").write_text(json.dumps(report, indent=1))
+    if layout_dir is None:
+        (dest / "report.json").write_text(json.dumps(report, indent=1))
+    return report
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="nazap.signoff", description=__doc__.splitlines()[0])
+    ap.add_argument("block")
+    ap.add_argument("--no-klayout", action="store_true", help="skip the KLayout second opinion")
+    args = ap.parse_args(argv)
+    try:
+        from .blocks import load_block
+        spec = load_block(args.block)
+        rep = signoff(args.block, spec.design, klayout=not args.no_klayout)
+    except NazapError as e:
+        print(f"nazap.signoff: error: {e}", file=sys.stderr)
+        return 2
+    kl = rep["klayout_drc"]
+    print(f"{args.block}: Magic DRC {rep['drc']['count']} errors; KLayout DRC "
+          f"{kl['count'] if kl else 'skipped'}; LVS {'match' if rep['lvs']['match'] else 'FAIL'}"
+          f"{' (property errors)' if rep['lvs']['property_errors'] else ''}; area {rep['area_um2']:.0f} µm²")
+    for rule, n in rep["drc"]["rules"].items():
+        print(f"  DRC {rule}: {n}")
+    if kl:
+        for rule, n in kl["rules"].items():
+            print(f"  KLayout {rule}: {n}")
+    if not rep["lvs"]["match"]:
+        print(rep["lvs"]["summary"])
+    ok = rep["drc"]["count"] == 0 and rep["lvs"]["match"] and (kl is None or kl["count"] == 0)
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -9,26 +9,26 @@ Pins: VDD, VSS. Nominal supply 1.8 V.
 
 ## Specification and results
 
+Columns *sch* are the schematic view, *ext* the view extracted from layout (R and C), at the short-form corners for *ext*.
 
-
-| row | parameter | limit | brief's figure | source | min | typ | max | margin | MC yield (95 % lower) | result |
-|---|---|---|---|---|---|---|---|---|---|---|
-| rc_constant | RC constant of the detector | ≥ 100 ns and ≤ 1 µs | 0.1–1 µs | brief (RC 0.1–1 µs, 000_da145cfa8b1bb1fe.txt) | 545.4 ns | 725.3 ns | 935.7 ns | 64.28 ns | — | **pass** |
-| turn_on_time | turn-on: VDD within 5 % of its plateau after a 0–8 V, 400 ns, 6 ns-rise pulse from 50 Ω | ≤ 20 ns | ≤ 20 ns | brief; reference measured ~20 ns (000_da145cfa8b1bb1fe.txt) | 1.554 ns | 4.13 ns | 4.573 ns | 15.43 ns | — | **pass** |
-| turn_on_peak | turn-on: peak VDD during the 0–8 V pulse (below the clamped-voltage limit) | ≤ 3.6 V | below the clamped-voltage limit | brief | 1.178 V | 1.337 V | 1.469 V | 2.131 V | — | **pass** |
-| hold_voltage | hold: VDD at the end of the 400 ns pulse | ≤ 3.6 V | ≤ clamped-voltage limit at 400 ns | brief | 986.7 mV | 1 V | 1.019 V | 2.581 V | — | **pass** |
-| hold_gate | hold: clamp gate / VDD at the end of the 400 ns pulse | ≥ 0.8 V/V | gate ≥ 0.8·V(VDD) | brief | 1 V/V | 1 V/V | 1 V/V | 0.2 V/V | — | **pass** |
-| clamped_voltage | clamped voltage at 1.33 A (2 kV HBM peak), 400 ns pulse, 6 ns rise, overshoot included | ≤ 3.6 V | ≤ 3.6 V | hand analysis (docs/esd_clamp_1v8_hand_analysis.md §2) | 2.585 V | 2.734 V | 3.49 V | 110 mV | — | **pass** |
-| tlp_voltage | quasi-static TLP voltage at 1.33 A (mean over 50–90 % of the pulse) | reported | — | reported | 2.165 V | 2.258 V | 2.439 V | — | — | **reported** |
-| overshoot_3v0_droop | overshoot to 3.0 V, 100 ns, on a powered rail: VDD below its supply 10 µs after | ≤ 20 mV | VDD returns to ≥ 1.78 V | brief; reference's 3–4 V overshoot (000_da145cfa8b1bb1fe.txt) | 0 V | 2.22e-16 V | 3 µV | 20 mV | — | **pass** |
-| overshoot_3v0_release | overshoot to 3.0 V: clamp current 10 µs after (released, not latched) | ≤ 1 µA | < 1 µA within 10 µs | brief | 2.062 pA | 662.8 pA | 281.6 nA | 718.4 nA | — | **pass** |
-| overshoot_3v6_droop | overshoot to 3.6 V, 100 ns, on a powered rail: VDD below its supply 10 µs after | ≤ 20 mV | VDD returns to ≥ 1.78 V | brief; reference's 3–8 V overshoot (000_da145cfa8b1bb1fe.txt) | 0 V | 2.22e-16 V | 3 µV | 20 mV | — | **pass** |
-| overshoot_3v6_release | overshoot to 3.6 V: clamp current 10 µs after (released, not latched) | ≤ 1 µA | < 1 µA within 10 µs | brief | 6.391 pA | 665.2 pA | 281.6 nA | 718.4 nA | — | **pass** |
-| power_up_10us | power-up 0→VDD in 10 µs: peak supply current | ≤ 1 mA | ≤ 1 mA (no false trigger) | expected of a rail clamp | 1.197 µA | 1.707 µA | 593.2 µA | 406.8 µA | — | **pass** |
-| power_up_1ms | power-up 0→VDD in 1 ms: peak supply current | ≤ 1 mA | ≤ 1 mA (no false trigger) | expected of a rail clamp | 7.848 nA | 8.234 nA | 1.187 µA | 998.8 µA | — | **pass** |
-| leakage | leakage at VDD (1.62, 1.8, 1.98 V) | ≤ 1 µA | < 1 µA (failure criterion) | brief | 2.135 pA | 660.8 pA | 281.6 nA | 718.4 nA | — | **pass** |
-| leakage_mc | leakage, Monte Carlo (per-instance mismatch), typical and fast-hot-high | ≤ 1 µA | every run < 1 µA | brief | 673 pA | 660.7 pA | 286.6 nA | — | 1.000 (0.912); 1.000 (0.912) | **pass** |
-| area | area of the clamp (from layout) | reported | reported | layout | — | — | — | — | — | **see notes** |
+| row | parameter | limit | brief's figure | source | min | typ | max | margin | MC yield (95 % lower) | result | ext min | ext typ | ext max | ext result |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| rc_constant | RC constant of the detector | ≥ 100 ns and ≤ 1 µs | 0.1–1 µs | brief (RC 0.1–1 µs, 000_da145cfa8b1bb1fe.txt) | 506.8 ns | 673.6 ns | 868.7 ns | 131.3 ns | — | **pass** | 544.7 ns | 718.2 ns | 920 ns | **pass** |
+| turn_on_time | turn-on: VDD within 5 % of its plateau after a 0–8 V, 400 ns, 6 ns-rise pulse from 50 Ω | ≤ 20 ns | ≤ 20 ns | brief; reference measured ~20 ns (000_da145cfa8b1bb1fe.txt) | 1.54 ns | 4.136 ns | 4.497 ns | 15.5 ns | — | **pass** | 1.616 ns | 4.46 ns | 4.753 ns | **pass** |
+| turn_on_peak | turn-on: peak VDD during the 0–8 V pulse (below the clamped-voltage limit) | ≤ 3.6 V | below the clamped-voltage limit | brief | 1.143 V | 1.312 V | 1.45 V | 2.15 V | — | **pass** | 1.293 V | 1.471 V | 1.607 V | **pass** |
+| hold_voltage | hold: highest VDD from 50 ns to the end of the 400 ns pulse | ≤ 3.6 V | ≤ clamped-voltage limit at 400 ns | brief | 986.7 mV | 1 V | 1.019 V | 2.581 V | — | **pass** | 1.059 V | 1.074 V | 1.094 V | **pass** |
+| hold_gate | hold: lowest clamp gate / VDD from 50 ns to the end of the 400 ns pulse | ≥ 0.8 V/V | gate ≥ 0.8·V(VDD) | brief | 1 V/V | 1 V/V | 1 V/V | 0.2 V/V | — | **pass** | 0.9724 V/V | 0.9729 V/V | 0.9734 V/V | **pass** |
+| clamped_voltage | clamped voltage at 1.33 A (2 kV HBM peak), 400 ns pulse, 6 ns rise, overshoot included | ≤ 3.6 V | ≤ 3.6 V | hand analysis (docs/esd_clamp_1v8_hand_analysis.md §2) | 2.45 V | 2.479 V | 3.151 V | 448.6 mV | — | **pass** | 2.93 V | 3.024 V | 3.284 V | **pass** |
+| tlp_voltage | quasi-static TLP voltage at 1.33 A (mean over 50–90 % of the pulse) | reported | — | reported | 2.165 V | 2.258 V | 2.439 V | — | — | **reported** | 2.894 V | 2.984 V | 3.167 V | **reported** |
+| overshoot_3v0_droop | overshoot to 3.0 V, 100 ns, on a powered rail: VDD below its supply 10 µs after | ≤ 20 mV | VDD returns to ≥ 1.78 V | brief; reference's 3–4 V overshoot (000_da145cfa8b1bb1fe.txt) | 0 V | 2.22e-16 V | 3 µV | 20 mV | — | **pass** | 0 V | 2.22e-16 V | 3 µV | **pass** |
+| overshoot_3v0_release | overshoot to 3.0 V: clamp current 10 µs after (released, not latched) | ≤ 1 µA | < 1 µA within 10 µs | brief | 1.953 pA | 659.2 pA | 272.2 nA | 727.8 nA | — | **pass** | 1.824 pA | 659.5 pA | 283.1 nA | **pass** |
+| overshoot_3v6_droop | overshoot to 3.6 V, 100 ns, on a powered rail: VDD below its supply 10 µs after | ≤ 20 mV | VDD returns to ≥ 1.78 V | brief; reference's 3–8 V overshoot (000_da145cfa8b1bb1fe.txt) | 0 V | 2.22e-16 V | 3 µV | 20 mV | — | **pass** | 0 V | 2.22e-16 V | 3 µV | **pass** |
+| overshoot_3v6_release | overshoot to 3.6 V: clamp current 10 µs after (released, not latched) | ≤ 1 µA | < 1 µA within 10 µs | brief | 2.306 pA | 659.5 pA | 272.2 nA | 727.8 nA | — | **pass** | 2.784 pA | 660 pA | 283.1 nA | **pass** |
+| power_up_10us | power-up 0→VDD in 10 µs: peak supply current | ≤ 1 mA | ≤ 1 mA (no false trigger) | expected of a rail clamp | 974.6 nA | 1.306 µA | 1.599 µA | 998.4 µA | — | **pass** | 1.366 µA | 2.324 µA | 2.919 µA | **pass** |
+| power_up_1ms | power-up 0→VDD in 1 ms: peak supply current | ≤ 1 mA | ≤ 1 mA (no false trigger) | expected of a rail clamp | 7.16 nA | 7.54 nA | 610.3 nA | 999.4 µA | — | **pass** | 10.23 nA | 10.62 nA | 633.5 nA | **pass** |
+| leakage | leakage at VDD (1.62, 1.8, 1.98 V) | ≤ 1 µA | < 1 µA (failure criterion) | brief | 2.136 pA | 659.4 pA | 272.2 nA | 727.8 nA | — | **pass** | 4.345 pA | 661.9 pA | 283.1 nA | **pass** |
+| leakage_mc | leakage, Monte Carlo (per-instance mismatch), typical and fast-hot-high | ≤ 1 µA | every run < 1 µA | brief | 664.8 pA | 659.2 pA | 277.8 nA | — | 1.000 (0.912); 1.000 (0.912) | **pass** | 674.9 pA | 665.5 pA | 288.9 nA | **pass** |
+| area | area of the clamp (from layout) | reported | reported | layout | 14241 µm² | 14241 µm² | 14241 µm² | — | — | **see notes** | 14241 µm² | 14241 µm² | 14241 µm² | **see notes** |
 
 
 
@@ -36,8 +36,8 @@ Pins: VDD, VSS. Nominal supply 1.8 V.
 ## Monte Carlo
 | row | corner | runs | yield | 95 % lower bound | mean | σ | worst | Cpk |
 |---|---|---|---|---|---|---|---|---|
-| leakage_mc | tt_27C_nom | 40 | 1.000 | 0.912 | 660.7 pA | 4.37 pA | 673 pA | 76232.31 |
-| leakage_mc | ff_125C_high | 40 | 1.000 | 0.912 | 281.9 nA | 2.561 nA | 286.6 nA | 93.49 |
+| leakage_mc | tt_27C_nom | 40 | 1.000 | 0.912 | 659.2 pA | 3.243 pA | 664.8 pA | 102724.26 |
+| leakage_mc | ff_125C_high | 40 | 1.000 | 0.912 | 272.8 nA | 2.238 nA | 277.8 nA | 108.29 |
 
 
 ## Compared with the reference (figures compared, not pass marks)
@@ -46,6 +46,17 @@ Pins: VDD, VSS. Nominal supply 1.8 V.
 | turn-on time of the reference's clamp | ~20 ns (fully turned on below 20 ns) | `000_da145cfa8b1bb1fe.txt` |
 | holding voltage, 3 cascoded NCLSCRs, 25 °C / 150 °C | 4.74 V / 3.62 V | `000_da145cfa8b1bb1fe.txt` |
 | holding voltage, 1 NCLSCR, 25 °C / 150 °C | 1.44 V / 1.07 V | `000_da145cfa8b1bb1fe.txt` |
+
+
+## Sign-off
+
+| check | result |
+|---|---|
+| Magic DRC, drc(full), whole block | 0 errors |
+| KLayout sky130A_mr.drc (feol, beol, offgrid) | 0 errors |
+| netgen LVS (pins, device sizes) | match |
+| layout area (bounding box) | 14241 µm² |
+| extraction | R and C (Magic extresist), the `extracted` view below |
 
 
 ## Plots
@@ -61,4 +72,6 @@ Pins: VDD, VSS. Nominal supply 1.8 V.
 ![clamp_power_up_10us](esd_clamp_1v8/clamp_power_up_10us.png)
 
 ![Monte Carlo leakage_mc](esd_clamp_1v8/mc_leakage_mc.png)
+
+![layout](esd_clamp_1v8/layout.png)
 

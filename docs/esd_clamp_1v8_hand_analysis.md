@@ -76,3 +76,18 @@ dominates and lowers it.
 | inverter chain (off devices ≈ 180 µm total) | ≈ 20 nA |
 | detector (R to a node at VDD, MIM) | ≈ 0 |
 | total | ≈ 0.3 µA, margin ≈ 3× |
+
+## 6. After layout (back-annotation)
+
+- The extracted detector node carries ≈ 0.1 pF of routing to VSS (the NDET
+  track and risers), +6 % on τ. The resistor was shortened from 54 to 50 µm so that the
+  extracted τ stays ≤ 1 µs at hh (schematic 0.67 µs, extracted 0.72 µs typical).
+- First layout: the stress current ran 150 µm along a 4 µm met2 strap from a pin at the far end;
+  the extracted clamped voltage was 5.4 V (≈ 2.3 Ω of metal). Now the clamp sits next to the pins
+  and its drains and sources land, through via2/via3/via4 arrays over every cell, on two
+  ≈ 10 µm-wide met4 + met5 buses (≈ 0.018 Ω/sq together) that are the VDD and VSS pins on the
+  block's left edge. Lateral drop at 1.33 A: I·ρ·L/(2W) ≈ 1.33 · 0.018 · 120 / 20 ≈ 0.14 V per bus.
+  Extracted quasi-static TLP voltage 2.9–3.2 V (schematic 2.0–2.6 V).
+- Current density assumption: for a 400 ns pulse, 1.33 A over ≈ 10 µm of met4 + met5 per bus
+  (≈ 0.13 A/µm) and ≈ 7 mA per finger through its own via1/via2 stack. The open PDK gives no
+  ESD-time metal limits; these figures are to be checked against the foundry's.
