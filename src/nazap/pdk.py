@@ -8,6 +8,7 @@ from __future__ import annotations
 
 import os
 import re
+import threading
 from pathlib import Path
 
 from .errors import NazapError
@@ -66,12 +67,20 @@ def lib_sections(lib: Path) -> list[str]:
     return names
 
 
+_LOCK = threading.Lock()
+
+
 def corner_lib(section: str, out_dir: Path | None = None) -> Path:
     """Write (once) a one-section copy of the combined library for `section`; return its path.
 
     The copy holds only the lines of that section, with include paths made
     absolute, so ngspice loads it in a fraction of the time of the full file.
     """
+    with _LOCK:  # runner threads render decks in parallel: write each file once
+        return _corner_lib(section, out_dir)
+
+
+def _corner_lib(section: str, out_dir: Path | None) -> Path:
     lib = combined_lib()
     out_dir = out_dir or BUILD / "models"
     out = out_dir / f"sky130_{section}.lib.spice"
@@ -94,7 +103,7 @@ def corner_lib(section: str, out_dir: Path | None = None) -> Path:
     if not inside:
         raise NazapError(f"unknown model section '{section}' in {lib} (have: {', '.join(lib_sections(lib))})")
     out_dir.mkdir(parents=True, exist_ok=True)
-    tmp = out.with_suffix(".tmp")
+    tmp = out.with_suffix(f".{os.getpid()}.tmp")
     tmp.write_text(f"* one-section copy of {lib} [{section}], made by nazap.pdk\n" + "\n".join(body) + "\n")
     tmp.replace(out)
     return out
