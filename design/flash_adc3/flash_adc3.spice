@@ -1,5 +1,6 @@
 * flash_adc3 -- 3-bit flash ADC, the neighbour under test of esd_in_1v8 (SKY130 1.8 V devices)
-* Written analysis: docs/flash_adc3_analysis.md. Input range VREFN..VREFP (0.3..0.9 V), 50 MS/s.
+* Written analysis: docs/flash_adc3_analysis.md. Input range VREFN..VREFP (0.3..0.9 V), 50 MS/s,
+* driven from a 100 ohm source (the comparators' kickback needs a low-impedance driver).
 * Pins: VIN VREFP VREFN CLK B2 B1 B0 VDD VSS
 *   CLK high: comparators reset; CLK low: they decide (input sampled at the falling edge);
 *   NOR SR latches hold each decision for a full period; the encoder turns the thermometer code
@@ -39,23 +40,25 @@ XND Y D VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 .ends fa3_nor4
 
 * ---- comparator: pfet-input StrongARM latch + NOR SR latch ----
-* OUTP rises when INP > INN ... with the pfet pair the lower gate wins: INP is the reference side,
-* INN the signal side, so Q = 1 when the signal (INN) is above the reference (INP).
+* low-Vt input pair: at ss, -40 C, 1.62 V a standard-Vt pair does not regenerate within 10 ns
+* The pfet pair's lower gate wins: when INN (signal) is above INP (reference), x1 charges first
+* and OUTN rises; the SR latch then gives Q = 1 (signal above reference).
 .subckt fa3_comparator INP INN CLK Q QB VDD VSS
 XPT tail CLK VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18
-XP1 x1 INP tail VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5
-XP2 x2 INN tail VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5
+XP1 x1 INP tail VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5
+XP2 x2 INN tail VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5
 XP3 outn outp x1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18
 XP4 outp outn x2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18
 XN5 outn outp VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.18
 XN6 outp outn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.18
-XR1 outn CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
-XR2 outp CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
-XR3 x1 CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
-XR4 x2 CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
-* SR latch: S = outp (signal above reference), R = outn; both low during reset -> hold
-XSR1 outn QB Q VDD VSS fa3_nor2
-XSR2 outp Q QB VDD VSS fa3_nor2
+* reset switches 1 x 0.5 um: at 0.5 x 0.15 um their mismatch was the largest part of the offset
+XR1 outn CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5
+XR2 outp CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5
+XR3 x1 CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5
+XR4 x2 CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5
+* SR latch: S = outn (signal above reference), R = outp; both low during reset -> hold
+XSR1 outp QB Q VDD VSS fa3_nor2
+XSR2 outn Q QB VDD VSS fa3_nor2
 .ends fa3_comparator
 
 * ---- the converter ----
@@ -69,6 +72,17 @@ XL4 r4 r5 VSS sky130_fd_pr__res_high_po_0p35 l=3.5
 XL5 r5 r6 VSS sky130_fd_pr__res_high_po_0p35 l=3.5
 XL6 r6 r7 VSS sky130_fd_pr__res_high_po_0p35 l=3.5
 XL7 r7 VREFP VSS sky130_fd_pr__res_high_po_0p35 l=3.5
+* tap decoupling: 2 pF MIM per tap keeps the comparators' kickback off the references
+XCR1 r1 VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+XCR2 r2 VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+XCR3 r3 VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+XCR4 r4 VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+XCR5 r5 VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+XCR6 r6 VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+XCR7 r7 VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+* input: 4 pF MIM on VIN absorbs the seven comparators' kickback (a driver up to ~300 ohm)
+XCIN1 VIN VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+XCIN2 VIN VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 * comparators: T_k = Q_k = 1 when VIN > r_k
 XC1 r1 VIN CLK t1 tb1 VDD VSS fa3_comparator
 XC2 r2 VIN CLK t2 tb2 VDD VSS fa3_comparator

@@ -58,6 +58,7 @@ def render(spec: Spec, bench: Bench, corner: Corner, view: str, mc_runs: int = 0
         "mc_runs": int(mc_runs),
         "mc_seed": int(mc_seed),
         "raw": "out.raw",
+        "design_dir": str(pdk.ROOT / "design"),
         **bench.params,
         **(overrides or {}),
     }

@@ -21,8 +21,10 @@ set ng_nomodcheck
 set num_threads=1
 """
 
-_LINE = re.compile(r"^NAZAP\s+(\S+)\s+(\S+)")
-_MC = re.compile(r"^NAZAP_MC\s+(\d+)\s+(\S+)\s+(\S+)")
+# the value is read as a number prefix: ngspice may print a warning on the same line right after it
+_NUM = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|\S+)"
+_LINE = re.compile(r"^NAZAP\s+(\S+)\s+" + _NUM)
+_MC = re.compile(r"^NAZAP_MC\s+(\d+)\s+(\S+)\s+" + _NUM)
 
 
 def _num(text: str) -> float:
@@ -84,4 +86,4 @@ def run_deck(deck: Path, timeout_s: float = 300.0) -> runmod.Completed:
     """Run `ngspice -b deck` in the deck's folder (with the kit's .spiceinit), log to ngspice.log."""
     (deck.parent / ".spiceinit").write_text(SPICEINIT)
     return runmod.run(["ngspice", "-b", deck.name], cwd=deck.parent, log=deck.parent / "ngspice.log",
-                      timeout_s=timeout_s)
+                      timeout_s=timeout_s, separate_stderr=True)

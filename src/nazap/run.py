@@ -19,10 +19,13 @@ class Completed:
     timed_out: bool
 
     def tail(self, lines: int = 15) -> str:
-        try:
-            return "\n".join(self.log.read_text(errors="replace").splitlines()[-lines:])
-        except OSError:
-            return ""
+        text = []
+        for f in (self.log, self.log.with_suffix(self.log.suffix + ".err")):
+            try:
+                text += f.read_text(errors="replace").splitlines()[-lines:]
+            except OSError:
+                pass
+        return "\n".join(text[-2 * lines:])
 
 
 def require_tool(name: str) -> str:
@@ -33,14 +36,20 @@ def require_tool(name: str) -> str:
     return path
 
 
-def run(argv: list[str], cwd: Path, log: Path, timeout_s: float = 600.0) -> Completed:
-    """Run argv in cwd, writing stdout and stderr to log; never raises on a non-zero exit."""
+def run(argv: list[str], cwd: Path, log: Path, timeout_s: float = 600.0, separate_stderr: bool = False) -> Completed:
+    """Run argv in cwd, writing stdout and stderr to log; never raises on a non-zero exit.
+
+    separate_stderr: stderr goes to <log>.err instead (ngspice prints model warnings there, which
+    would otherwise land in the middle of result lines on stdout).
+    """
     require_tool(argv[0])
     log.parent.mkdir(parents=True, exist_ok=True)
     t0 = time.perf_counter()
     timed_out = False
+    err = open(log.with_suffix(log.suffix + ".err"), "w") if separate_stderr else None
     with open(log, "w") as fh:
-        proc = subprocess.Popen(argv, cwd=cwd, stdout=fh, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        proc = subprocess.Popen(argv, cwd=cwd, stdout=fh, stderr=err or subprocess.STDOUT,
+                                stdin=subprocess.DEVNULL)
         try:
             rc = proc.wait(timeout=timeout_s)
         except subprocess.TimeoutExpired:
@@ -48,4 +57,6 @@ def run(argv: list[str], cwd: Path, log: Path, timeout_s: float = 600.0) -> Comp
             proc.wait()
             rc, timed_out = -9, True
             fh.write(f"\n*** nazap: killed after timeout of {timeout_s} s\n")
+    if err:
+        err.close()
     return Completed(argv, rc, time.perf_counter() - t0, log, timed_out)

@@ -8,6 +8,7 @@ from __future__ import annotations
 import hashlib
 import json
 import os
+import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
@@ -56,10 +57,18 @@ class RunSet:
         return self.results.get(job.label)
 
 
+# bump when the reading of results changes (parsers, post-processing): cached figures are re-made
+RESULTS_FORMAT = "nazap-results-4"
+
+
 def _key(deck: Deck) -> str:
-    h = hashlib.sha256(deck.text.encode())
-    for f in (deck.context["dut"], deck.context["model_lib"]):
-        h.update(Path(f).read_bytes())
+    h = hashlib.sha256((RESULTS_FORMAT + deck.text).encode())
+    # every file the deck includes (the DUT, neighbours such as the rail clamp or the ADC, models)
+    included = re.findall(r"^\s*\.(?:include|inc|lib)\s+(\S+)", deck.text, re.IGNORECASE | re.MULTILINE)
+    for f in sorted(set(included) | {deck.context["dut"], deck.context["model_lib"]}):
+        p = Path(f)
+        if p.is_file():
+            h.update(p.read_bytes())
     return h.hexdigest()
 
 
@@ -88,8 +97,16 @@ def run_one(spec: Spec, view: str, job: Job, use_cache: bool = True, tag: str = 
     log = done.log.read_text(errors="replace")
     scalars, mc = ngspice.parse_results(log)
     error = ""
+    if bench.post and done.returncode == 0 and (folder / "out.raw").is_file():
+        from .post import POST
+        try:
+            scalars.update(POST[bench.post](ngspice.read_raw(folder / "out.raw"), deck.context))
+        except Exception as e:  # a broken raw file or analysis: this run fails, the others stand
+            error = f"post-processing {bench.post} failed: {type(e).__name__}: {e}"
     if done.timed_out:
         error = f"timeout after {bench.timeout_s} s"
+    elif error:
+        pass
     elif done.returncode != 0:
         error = f"ngspice exit code {done.returncode}"
     elif not scalars and not mc:

@@ -73,6 +73,7 @@ class Bench:
     params: dict[str, Any] = field(default_factory=dict)
     waveforms: list[str] = field(default_factory=list)
     timeout_s: float = 120.0
+    post: str | None = None  # name of a function in nazap.post computing figures from the raw file
 
 
 @dataclass
@@ -156,8 +157,13 @@ def load_spec(path: Path | str, root: Path | None = None) -> Spec:
         for d in dep:
             if d not in ("section", "temp", "supply"):
                 raise NazapError(f"{bw}.depends_on: unknown '{d}' (section, temp, supply)")
+        post = b.get("post")
+        if post is not None:
+            from .post import POST
+            if post not in POST:
+                raise NazapError(f"{bw}.post: unknown post-processing '{post}' (have: {', '.join(POST)})")
         benches[name] = Bench(name, tmpl, dep, dict(b.get("params", {})), list(b.get("waveforms", [])),
-                              float(b.get("timeout_s", 120)))
+                              float(b.get("timeout_s", 120)), post)
     rows: list[Row] = []
     seen = set()
     for i, r in enumerate(_need(data, "rows", where) or []):

@@ -6,7 +6,8 @@ from nazap.ngspice import parse_results, read_raw
 
 
 def test_parse_scalars_and_mc():
-    log = "junk\nNAZAP t_on_s 4.1e-09\nNAZAP bad t_on_s\nNAZAP_MC 1 i 2e-9\nNAZAP_MC 0 i 1e-9\n"
+    log = ("junk\nNAZAP t_on_s 4.1e-09\nNAZAP bad t_on_s\nNAZAP_MC 1 i 2e-9\n"
+           "NAZAP_MC 0 i 1e-9Warning: x1.xd2dn:ndiode: IKR too small - model effect disabled!\n")
     s, mc = parse_results(log)
     assert s["t_on_s"] == 4.1e-9
     assert math.isnan(s["bad"])

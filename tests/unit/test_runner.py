@@ -48,3 +48,18 @@ def test_cache_skips_finished_work_and_sees_changes(tmp_path, monkeypatch):
     third = run_jobs(spec, "schematic", jobs, quiet=True, tag="@cache", dut=changed)
     r = next(iter(third.results.values()))
     assert not r.cached and r.scalars["tau_s"] == pytest.approx(2e-6, rel=0.01)
+
+
+def test_cache_sees_changes_in_included_netlists(tmp_path):
+    """A deck that includes a neighbour's netlist is re-run when that netlist changes."""
+    from nazap.runner import _key
+    from nazap.bench import Deck
+
+    inc = tmp_path / "neighbour.spice"
+    inc.write_text("* v1\n")
+    dut = tmp_path / "dut.spice"
+    dut.write_text("* dut\n")
+    deck = Deck(f".include {inc}\n.include {dut}\n", {"dut": str(dut), "model_lib": str(dut)})
+    k1 = _key(deck)
+    inc.write_text("* v2\n")
+    assert _key(deck) != k1

@@ -1,0 +1,27 @@
+{% include "_header.spice.j2" %}
+.include {{ design_dir }}/esd_clamp_1v8/esd_clamp_1v8.spice
+* Pad stress: a {{ i_tlp_A }} A, {{ width_s }} s TLP-like current ({{ polarity }}) into PAD, VSS grounded,
+* VDD floating on the rail clamp esd_clamp_1v8; the ADC's input ({{ c_core_F }} F) on CORE.
+.option reltol=1e-4 method=gear
+{% set sign = 1 if polarity == "positive" else -1 %}
+Itlp 0 pad pwl(0 0 {{ rise_s }} {{ sign * i_tlp_A }} {{ width_s + rise_s }} {{ sign * i_tlp_A }} {{ width_s + 2 * rise_s }} 0)
+Cpad pad 0 {{ c_pad_F }}
+X1 pad core vdd 0 {{ subckt }}
+XRAIL vdd 0 esd_clamp_1v8
+Ccore core 0 {{ c_core_F }}
+.control
+tran 0.1n {{ width_s + 100e-9 }} 0 0.1n
+{% if polarity == "positive" %}
+meas tran v_pad_V max v(pad) from=0 to={{ width_s + rise_s }}
+meas tran v_core_V max v(core) from=0 to={{ width_s + rise_s }}
+{% else %}
+meas tran v_pad_V min v(pad) from=0 to={{ width_s + rise_s }}
+meas tran v_core_V min v(core) from=0 to={{ width_s + rise_s }}
+{% endif %}
+meas tran v_vdd_V max v(vdd) from=0 to={{ width_s + rise_s }}
+echo NAZAP v_pad_V $&v_pad_V
+echo NAZAP v_core_V $&v_core_V
+echo NAZAP v_vdd_V $&v_vdd_V
+write {{ raw }} v(pad) v(core) v(vdd)
+.endc
+.end

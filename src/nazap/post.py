@@ -1,0 +1,61 @@
+"""Figures computed from a bench's raw waveforms (registered by name in a spec's bench `post`).
+
+Each function takes the bench's raw data ({vector: array}) and its rendered context, and returns
+{figure name: value} in SI units.
+"""
+from __future__ import annotations
+
+import numpy as np
+
+POST = {}
+
+
+def register(fn):
+    POST[fn.__name__] = fn
+    return fn
+
+
+@register
+def adc_code_test(data: dict, ctx: dict) -> dict:
+    """Codes of a ramp test: code errors against the ideal converter, missing codes, DNL/INL (LSB).
+
+    The input is taken at each decision (falling clock edge, v(src) minus the ideal source
+    resistance drop is ignored: the source is the reference); the code is read at the end of the
+    following evaluation phase, when the latches hold it.
+    """
+    t = data["time"]
+    fs = float(ctx["fs_Hz"])
+    T = 1.0 / fs
+    vdd = float(ctx["vdd_V"])
+    lo, hi = float(ctx["vrefn_V"]), float(ctx["vrefp_V"])
+    lsb = (hi - lo) / 8
+    n = int(ctx["n_samples"])
+    t_dec = 0.5 * T + np.arange(n) * T           # falling edges: decisions
+    t_read = t_dec + 0.45 * T                    # end of the evaluation phase
+    vin = np.interp(t_dec, t, data["v(src)"])
+    bits = [np.interp(t_read, t, data[f"v(b{k})"]) > vdd / 2 for k in (2, 1, 0)]
+    code = bits[0] * 4 + bits[1] * 2 + bits[2] * 1
+    ideal = np.clip(np.floor((vin - lo) / lsb), 0, 7).astype(int)
+    # a code error: off by more than one code (a sparkle), or off by one further from the nearest
+    # ideal transition than the transition-error budget (the INL limit, docs/flash_adc3_analysis.md
+    # §4); a transition moved within that budget is the INL row's business, not a code error
+    dist = np.abs((vin - lo) / lsb - np.clip(np.round((vin - lo) / lsb), 1, 7))
+    budget = float(ctx.get("transition_budget_LSB", 0.5))
+    wrong = (np.abs(code - ideal) > 1) | ((code != ideal) & (dist > budget))
+    errors = int(np.sum(wrong))
+    present = set(int(c) for c in code)
+    in_range = set(int(c) for c in ideal)
+    missing = len(in_range - present)
+    # transitions: first input at which code >= k, k = 1..7 (ramp is monotonic)
+    trans = []
+    for k in range(1, 8):
+        idx = np.nonzero(code >= k)[0]
+        trans.append(vin[idx[0]] if idx.size else np.nan)
+    trans = np.array(trans)
+    ideal_t = lo + lsb * np.arange(1, 8)
+    inl = (trans - ideal_t) / lsb
+    dnl = np.diff(trans) / lsb - 1.0
+    return {"code_errors": float(errors), "missing_codes": float(missing),
+            "inl_max_LSB": float(np.nanmax(np.abs(inl))) if np.isfinite(inl).any() else np.nan,
+            "dnl_max_LSB": float(np.nanmax(np.abs(dnl))) if np.isfinite(dnl).any() else np.nan,
+            "step_LSB": float((vin[1] - vin[0]) / lsb)}
