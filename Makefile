@@ -4,13 +4,16 @@ PY_BOOT ?= python3
 VENV    := build/venv
 PY      := $(VENV)/bin/python
 NAZAP   := $(VENV)/bin/nazap
-BLOCKS  := esd_clamp_1v8
+BLOCKS  := esd_clamp_1v8 esd_in_1v8 flash_adc3
 LAYOUT_BLOCKS := esd_clamp_1v8
 JOBS    ?= $(shell nproc)
 
-.PHONY: all test venv check-short characterize signoff datasheets bench clean
+.PHONY: all test venv check-short characterize signoff datasheets slow-tests bench clean
 
-all: venv signoff characterize datasheets
+all: venv signoff characterize datasheets slow-tests
+
+slow-tests: venv
+	$(PY) -m pytest -q -p no:cacheprovider -m slow tests
 
 $(VENV)/.installed: pyproject.toml
 	$(PY_BOOT) -m venv $(VENV)
@@ -39,7 +42,7 @@ check-short: venv signoff
 	exit $${status:-0}
 
 test: venv
-	$(PY) -m pytest -q -x -p no:cacheprovider tests
+	$(PY) -m pytest -q -x -p no:cacheprovider -m "not slow" tests
 	$(MAKE) check-short
 
 bench: venv

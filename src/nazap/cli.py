@@ -20,6 +20,7 @@ def _common(p: argparse.ArgumentParser) -> None:
     p.add_argument("--jobs", "-j", type=int, default=None, help="parallel ngspice processes (default: cores)")
     p.add_argument("--no-cache", action="store_true", help="re-simulate even when the deck is unchanged")
     p.add_argument("--quiet", "-q", action="store_true", help="no progress lines")
+    p.add_argument("--rows", default=None, help="comma-separated row ids: run and check only these rows")
     p.add_argument("--design", default=None,
                    help="netlist to test in place of the block's own (e.g. a copy with a planted fault)")
 
@@ -63,8 +64,13 @@ def _dispatch(args) -> int:
         if not dut.is_file():
             raise NazapError(f"--design: file not found: {dut}")
         tag = "@" + hashlib.sha256(dut.read_bytes()).hexdigest()[:10]
+    rows = args.rows.split(",") if args.rows else None
+    if rows:
+        unknown = [r for r in rows if r not in {x.id for x in spec.rows}]
+        if unknown:
+            raise NazapError(f"{spec.path}: no row(s) {', '.join(unknown)}")
     _, results = characterize(spec, args.corners, args.view, args.mc_runs, args.seed, args.jobs,
-                              not args.no_cache, args.quiet, tag=tag, dut=dut)
+                              not args.no_cache, args.quiet, rows=rows, tag=tag, dut=dut)
     print(report(spec, results, args.view))
     if args.cmd == "check":
         return 0 if all(r.passed for r in results) else 1

@@ -15,6 +15,18 @@ def register(fn):
     return fn
 
 
+def adc_codes(data: dict, ctx: dict):
+    """(input at each decision in V, output code) of a ramp code test."""
+    t = data["time"]
+    T = 1.0 / float(ctx["fs_Hz"])
+    n = int(ctx["n_samples"])
+    t_dec = 0.5 * T + np.arange(n) * T
+    vin = np.interp(t_dec, t, np.real(data["v(src)"]))
+    vdd = float(ctx["vdd_V"])
+    bits = [np.interp(t_dec + 0.45 * T, t, np.real(data[f"v(b{k})"])) > vdd / 2 for k in (2, 1, 0)]
+    return vin, bits[0] * 4 + bits[1] * 2 + bits[2] * 1
+
+
 @register
 def adc_code_test(data: dict, ctx: dict) -> dict:
     """Codes of a ramp test: code errors against the ideal converter, missing codes, DNL/INL (LSB).
@@ -23,18 +35,9 @@ def adc_code_test(data: dict, ctx: dict) -> dict:
     resistance drop is ignored: the source is the reference); the code is read at the end of the
     following evaluation phase, when the latches hold it.
     """
-    t = data["time"]
-    fs = float(ctx["fs_Hz"])
-    T = 1.0 / fs
-    vdd = float(ctx["vdd_V"])
     lo, hi = float(ctx["vrefn_V"]), float(ctx["vrefp_V"])
     lsb = (hi - lo) / 8
-    n = int(ctx["n_samples"])
-    t_dec = 0.5 * T + np.arange(n) * T           # falling edges: decisions
-    t_read = t_dec + 0.45 * T                    # end of the evaluation phase
-    vin = np.interp(t_dec, t, data["v(src)"])
-    bits = [np.interp(t_read, t, data[f"v(b{k})"]) > vdd / 2 for k in (2, 1, 0)]
-    code = bits[0] * 4 + bits[1] * 2 + bits[2] * 1
+    vin, code = adc_codes(data, ctx)  # decisions at falling edges, codes read at the phase's end
     ideal = np.clip(np.floor((vin - lo) / lsb), 0, 7).astype(int)
     # a code error: off by more than one code (a sparkle), or off by one further from the nearest
     # ideal transition than the transition-error budget (the INL limit, docs/flash_adc3_analysis.md

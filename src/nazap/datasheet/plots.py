@@ -28,16 +28,23 @@ def waveform_plot(raws: dict[str, Path], signals: list[str], title: str, out: Pa
             continue
         data = read_raw(Path(raw))
         t = data.get("time")
-        if t is None:
+        f = data.get("frequency")
+        if t is None and f is None:
             continue
-        scale, unit = (1e6, "µs") if t[-1] > 5e-6 else (1e9, "ns")
         for ax, sig in zip(axes[:, 0], signals):
             y = _vector(data, sig)
-            if y is not None:
-                ax.plot(t * scale, y, label=corner, lw=1)
+            if y is None:
+                continue
+            if f is not None:
+                ax.semilogx(np.real(f), np.real(y), label=corner, lw=1)
+                ax.set_ylabel(sig + " (dB)", fontsize=8)
+                axes[-1, 0].set_xlabel("frequency (Hz)")
+            else:
+                scale, unit = (1e6, "µs") if t[-1] > 5e-6 else (1e9, "ns")
+                ax.plot(t * scale, np.real(y), label=corner, lw=1)
                 ax.set_ylabel(sig + (" (A)" if sig.startswith("i") else " (V)"), fontsize=8)
-                drawn = True
-        axes[-1, 0].set_xlabel(f"time ({unit})")
+                axes[-1, 0].set_xlabel(f"time ({unit})")
+            drawn = True
     if not drawn:
         plt.close(fig)
         return None
@@ -65,6 +72,36 @@ def histogram(values: dict[str, list[float]], limit_lo, limit_hi, unit: str, tit
             ax.axvline(lim, color="red", lw=1.5, label=f"limit {lim:g} {unit}")
     ax.set_xscale("symlog" if unit == "A" else "linear", linthresh=1e-12) if unit == "A" else None
     ax.set_xlabel(unit)
+    ax.set_title(title, fontsize=9)
+    ax.legend(fontsize=7)
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    out.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(out, dpi=72)
+    plt.close(fig)
+    return out
+
+
+def adc_transfer_plot(raws: dict[str, Path], ctx: dict, title: str, out: Path) -> Path | None:
+    """Output code against input (V) of a ramp code test for each corner, with the ideal staircase."""
+    from ..post import adc_codes
+    fig, ax = plt.subplots(figsize=(6.4, 3.0))
+    drawn = False
+    for corner, raw in raws.items():
+        if raw is None or not Path(raw).is_file():
+            continue
+        vin, code = adc_codes(read_raw(Path(raw)), ctx)
+        ax.step(vin, code + 0.04 * len(ax.lines), where="post", label=corner, lw=1)
+        drawn = True
+    if not drawn:
+        plt.close(fig)
+        return None
+    lo, hi = float(ctx["vrefn_V"]), float(ctx["vrefp_V"])
+    v = np.linspace(float(ctx["v_start_V"]), float(ctx["v_stop_V"]), 400)
+    ax.step(v, np.clip(np.floor((v - lo) / ((hi - lo) / 8)), 0, 7), where="post", color="k", lw=0.8,
+            ls="--", label="ideal")
+    ax.set_xlabel("input (V)")
+    ax.set_ylabel("code")
     ax.set_title(title, fontsize=9)
     ax.legend(fontsize=7)
     ax.grid(alpha=0.3)

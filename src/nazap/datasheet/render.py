@@ -14,7 +14,7 @@ from ..check import RowResult
 from ..corners import corner_set
 from ..session import characterize
 from ..spec import Spec, fmt
-from .plots import histogram, waveform_plot
+from .plots import adc_transfer_plot, histogram, waveform_plot
 
 HERE = Path(__file__).parent
 PLOT_CORNERS = ("tt_27C_nom", "ss_m40C_low", "ff_125C_high")
@@ -112,6 +112,20 @@ def write_datasheet(spec: Spec, corners: str = "extreme", mc_runs=None, mc_seed=
         p = waveform_plot(raws, bench.waveforms, f"{spec.block}: {name}", img_dir / f"{name}.png")
         if p:
             plots.append(dict(title=name, path=str(p.relative_to(out_dir))))
+    for name, bench in spec.benches.items():
+        if bench.post != "adc_code_test":
+            continue
+        raws = {r.job.corner.name: r.raw for r in runs.results.values()
+                if r.job.bench == name and not r.job.mc_runs and r.job.corner.name in PLOT_CORNERS}
+        ctx = next((r for r in runs.results.values() if r.job.bench == name), None)
+        if ctx is None:
+            continue
+        from ..bench import render as render_deck
+        deck_ctx = render_deck(spec, bench, ctx.job.corner, "schematic").context
+        p = adc_transfer_plot(raws, deck_ctx, f"{spec.block}: {name} (code transitions)",
+                              img_dir / f"{name}_transfer.png")
+        if p:
+            plots.append(dict(title=f"{name} transfer", path=str(p.relative_to(out_dir))))
     for rr in results:
         if rr.mc_values:
             p = histogram(rr.mc_values, rr.row.min, rr.row.max, rr.row.unit,

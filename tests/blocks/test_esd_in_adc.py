@@ -1,0 +1,43 @@
+"""esd_in_1v8 and flash_adc3: short forms pass; a removed protection diode fails the pad-stress row."""
+import pytest
+
+from faults.netlist import remove
+from nazap.blocks import load_block
+from nazap.cli import main
+from tests.conftest import needs_ngspice, needs_pdk
+
+pytestmark = [needs_ngspice, needs_pdk]
+
+
+def _check(capsys, block, *extra):
+    code = main(["check", block, "--corners", "extreme", "--mc-runs", "20", "-q", *extra])
+    return code, capsys.readouterr().out
+
+
+def _row(out, row):
+    return next(line for line in out.splitlines() if line.startswith(row + " "))
+
+
+def test_flash_adc3_short_form(capsys):
+    code, out = _check(capsys, "flash_adc3")
+    assert code == 0, out
+    assert _row(out, "code_errors").endswith("PASS") and _row(out, "offset_mc").endswith("PASS")
+
+
+def test_esd_in_short_form(capsys):
+    code, out = _check(capsys, "esd_in_1v8")
+    assert code == 0, out
+
+
+# the down diode removed is caught as well (pad_neg, PAD driven into the up diode's breakdown),
+# but that run takes ~150 s of ngspice: it runs in `make all` through the `slow` marker
+@pytest.mark.parametrize("diode,row", [("XDUP", "pad_pos"),
+                                       pytest.param("XDDN", "pad_neg", marks=pytest.mark.slow)])
+def test_removed_protection_diode_fails_pad_stress(tmp_path, capsys, diode, row):
+    faulty = remove(load_block("esd_in_1v8").design, tmp_path / f"no_{diode}.spice", diode)
+    code = main(["check", "esd_in_1v8", "--corners", "typical", "-q", "--design", str(faulty),
+                 "--rows", "pad_pos,pad_neg"])
+    out = capsys.readouterr().out
+    assert code == 1
+    assert _row(out, row).endswith("FAIL"), out
+    assert "failing corners: tt_27C_nom" in out.split("\n" + row, 1)[1]
