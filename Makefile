@@ -27,6 +27,7 @@ venv: $(VENV)/.installed
 characterize: venv
 	@for b in $(BLOCKS); do $(NAZAP) check $$b --corners all -j $(JOBS) -q || status=1; done; \
 	for b in $(LAYOUT_BLOCKS); do $(NAZAP) check $$b --view extracted --corners all -j $(JOBS) -q || status=1; done; \
+	$(NAZAP) run scr_stack -q || status=1; \
 	exit $${status:-0}
 
 datasheets: venv
@@ -39,6 +40,7 @@ signoff: venv
 check-short: venv signoff
 	@for b in $(BLOCKS); do $(NAZAP) check $$b --corners extreme --mc-runs 20 -j $(JOBS) -q || status=1; done; \
 	for b in $(LAYOUT_BLOCKS); do $(NAZAP) check $$b --view extracted --corners extreme --mc-runs 20 -j $(JOBS) -q || status=1; done; \
+	$(NAZAP) run scr_stack -q || status=1; \
 	exit $${status:-0}
 
 test: venv

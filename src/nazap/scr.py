@@ -1,0 +1,152 @@
+"""The stacked-SCR option, behavioural and compared only (never a pass mark).
+
+- fits nazap_scr's parameters (models/scr/nazap_scr.spice) to the single NCLSCR holding figures of
+  000_da145cfa8b1bb1fe.txt (1.44 V / 9.85 mA at 25 °C, 1.07 V / 5.1 mA at 150 °C), scipy least squares;
+- compares the holding voltage of the model's DC sweep with equation (1) of 001_343e2a2c80351562.txt;
+- chooses the stack count N so that V_hold stays above VDD max (1.98 V) with a margin at 125 °C;
+- runs esd_clamp_1v8's turn-on, TLP and powered-overshoot benches on the triggered stack;
+- writes datasheets/scr_stack.md with the comparison table and plots.
+"""
+from __future__ import annotations
+
+import json
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import jinja2
+import numpy as np
+from scipy.optimize import least_squares
+
+from . import pdk
+from .ngspice import SPICEINIT, read_raw
+from .run import require_tool, run
+
+CELL = pdk.ROOT / "models" / "scr" / "nazap_scr.spice"
+STACK_TMPL = pdk.ROOT / "models" / "scr" / "scr_stack.spice.j2"
+OUT = pdk.BUILD / "scr"
+# the reference's single-device and 3-stack holding figures (000_da145cfa8b1bb1fe.txt), compared only
+REF_SINGLE = {25.0: (1.44, 9.85e-3), 150.0: (1.07, 5.1e-3)}
+REF_STACK3 = {25.0: 4.74, 150.0: 3.62}
+VDD_MAX_V = 1.98
+MARGIN = 0.10  # V_hold ≥ VDD max · (1 + MARGIN) at the hot corner
+T_HOT_C = 125.0
+FIT_KEYS = ("rsub", "rs2", "rwell", "isn")
+
+
+@dataclass
+class Hold:
+    v_hold_V: float
+    i_hold_A: float
+    v_cep_V: float = math.nan
+    v_ben_V: float = math.nan
+
+
+def v_hold_eq1(v_cep_V: float, v_ben_V: float, rs2_ohm: float, rsub_ohm: float, rext_ohm: float = math.inf) -> float:
+    """Holding voltage (V) from equation (1): V_cep + V_ben · (1 + R_s2 / (R_sub ∥ R_ext))."""
+    shunt = rsub_ohm if math.isinf(rext_ohm) else rsub_ohm * rext_ohm / (rsub_ohm + rext_ohm)
+    return v_cep_V + v_ben_V * (1 + rs2_ohm / shunt)
+
+
+def _params(p: dict) -> str:
+    return " ".join(f"{k}={v:.6g}" for k, v in p.items())
+
+
+def simulate_hold(params: dict, temp_C: float, n_stack: int = 1, tag: str = "fit") -> Hold:
+    """Holding voltage (V) and current (A) of a stack of n cells from a forced-current DC sweep."""
+    env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(pdk.ROOT / "benches")))
+    folder = OUT / tag / f"n{n_stack}_{temp_C:g}C"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "deck.spice").write_text(env.get_template("scr_hold_sweep.spice.j2").render(
+        n_stack=n_stack, temp_C=temp_C, i_max_A=0.1, i_min_A=2e-5, i_step_A=2e-5, scr_cell=str(CELL),
+        params=_params(params), raw="out.raw"))
+    (folder / "out.raw").unlink(missing_ok=True)
+    done = run(["ngspice", "-b", "deck.spice"], folder, folder / "ngspice.log", 120, separate_stderr=True)
+    if done.returncode != 0 or not (folder / "out.raw").is_file():
+        return Hold(math.nan, math.nan)
+    d = read_raw(folder / "out.raw")
+    i = np.real(next(v for k, v in d.items() if "sweep" in k))
+    v = np.real(d["v(n0)"])
+    k = int(np.argmin(v))
+    h = Hold(float(v[k]), float(i[k]))
+    if "v(g0)" in d:  # single cell: the bias of equation (1) at the holding point
+        g = np.real(d["v(g0)"])
+        ke = np.real(d["v(x0.ke)"])
+        h.v_ben_V = float(g[k] - ke[k])
+        h.v_cep_V = float(v[k] - g[k])
+    return h
+
+
+def _residuals(x, fixed):
+    p = dict(fixed, rsub=x[0], rs2=x[1], rwell=x[2], isn=10 ** x[3], isp=10 ** x[3])
+    res = []
+    for t, (v_ref, i_ref) in REF_SINGLE.items():
+        h = simulate_hold(p, t)
+        if not math.isfinite(h.v_hold_V):
+            return [10.0] * 4
+        res += [(h.v_hold_V - v_ref) / v_ref, math.log(max(h.i_hold_A, 1e-9) / i_ref)]
+    return res
+
+
+def fit() -> dict:
+    """Fit rsub, rs2, rwell and the saturation currents to the single-cell reference figures."""
+    fixed = {"rs1": 1.0, "rext": 1e12, "bfn": 50.0, "bfp": 10.0, "tcr": 2e-3, "vt1": 10.0}
+    x0 = [60.0, 30.0, 300.0, -15.0]
+    r = least_squares(_residuals, x0, args=(fixed,), bounds=([5, 0.1, 20, -18], [2000, 500, 5000, -12]),
+                      diff_step=0.05, max_nfev=60)
+    p = dict(fixed, rsub=r.x[0], rs2=r.x[1], rwell=r.x[2], isn=10 ** r.x[3], isp=10 ** r.x[3])
+    return {"params": p, "residuals": list(map(float, r.fun)), "cost": float(r.cost), "nfev": int(r.nfev)}
+
+
+def choose_n(params: dict, vdd_max_V: float = VDD_MAX_V, margin: float = MARGIN, t_hot_C: float = T_HOT_C,
+             n_max: int = 8) -> tuple[int, float, float]:
+    """Smallest stack count with V_hold(t_hot) ≥ vdd_max·(1+margin): (N, V_hold of N, V_hold of N−1) in V."""
+    prev = 0.0
+    for n in range(1, n_max + 1):
+        v = simulate_hold(params, t_hot_C, n, tag="choose").v_hold_V
+        if v >= vdd_max_V * (1 + margin):
+            return n, v, prev
+        prev = v
+    raise RuntimeError(f"no stack of up to {n_max} cells holds above {vdd_max_V * (1 + margin):.2f} V")
+
+
+M_CELLS = 200  # fitted unit cells in parallel per stage: on-resistance at ESD currents (V_hold unchanged)
+
+
+def render_stack(params: dict, n: int, m_cells: int = M_CELLS) -> Path:
+    """Write the triggered stack's netlist (build/scr/scr_stack.spice) for N stages of m_cells cells."""
+    env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(STACK_TMPL.parent)))
+    out = OUT / "scr_stack.spice"
+    out.write_text(env.get_template(STACK_TMPL.name).render(n_stack=n, scr_cell=str(CELL), params=_params(params),
+                                                                     m_cells=m_cells))
+    return out
+
+
+def run_scr_stack(quiet: bool = False) -> int:
+    """`nazap run scr_stack`: fit, equation (1), N, the stack's benches, datasheets/scr_stack.md."""
+    from .blocks import load_block
+    from .datasheet.scr_sheet import write_scr_datasheet
+    from .session import characterize
+
+    require_tool("ngspice")
+    OUT.mkdir(parents=True, exist_ok=True)
+    f = fit()
+    p = f["params"]
+    holds = {t: simulate_hold(p, t) for t in (25.0, 125.0, 150.0)}
+    n, v_n, v_n1 = choose_n(p)
+    trend = {(k, t): simulate_hold(p, t, k, tag="trend").v_hold_V for k in (1, 2, 3, 4) for t in (25.0, 150.0)}
+    stack = render_stack(p, n)
+    spec = load_block("scr_stack")
+    _, stack_rows = characterize(spec, "extreme", "schematic", quiet=quiet, dut=stack, tag=f"_n{n}")
+    clamp = load_block("esd_clamp_1v8")
+    _, clamp_rows = characterize(clamp, "extreme", "schematic", quiet=True,
+                                 rows=[r.id for r in spec.rows if r.bench])
+    summary = {"fit": f, "n": n, "v_hold_n_V": v_n, "v_hold_n_minus_1_V": v_n1,
+               "holds": {str(t): h.__dict__ for t, h in holds.items()},
+               "trend": {f"{k}@{t:g}": v for (k, t), v in trend.items()}}
+    (OUT / "summary.json").write_text(json.dumps(summary, indent=1))
+    md = write_scr_datasheet(summary, stack_rows, clamp_rows, holds, trend)
+    print(f"scr_stack: N = {n} (V_hold at {T_HOT_C:g} °C {v_n:.3f} V; N-1: {v_n1:.3f} V; "
+          f"VDD max {VDD_MAX_V} V + {MARGIN:.0%}); compared only, never a pass mark; wrote {md}")
+    return 0

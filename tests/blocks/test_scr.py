@@ -1,0 +1,28 @@
+"""The behavioural stacked-SCR option: the fit, equation (1), and the stack count (compared only)."""
+import math
+
+import pytest
+
+from nazap import scr
+from tests.conftest import needs_ngspice
+
+
+def test_equation_1_by_hand():
+    # V_cep + V_ben (1 + Rs2 / (Rsub || Rext)): 0.2 + 0.7 * (1 + 50 / 100) with Rext = Rsub = 200
+    assert scr.v_hold_eq1(0.2, 0.7, 50.0, 200.0, 200.0) == pytest.approx(1.25)
+    assert scr.v_hold_eq1(0.2, 0.7, 50.0, 100.0) == pytest.approx(1.25)
+    assert scr.v_hold_eq1(0.2, 0.7, 50.0, 100.0, math.inf) == pytest.approx(1.25)
+
+
+@needs_ngspice
+def test_fit_and_stack_count():
+    f = scr.fit()
+    assert all(abs(r) < 0.15 for r in f["residuals"]), f["residuals"]
+    p = f["params"]
+    for t, (v_ref, i_ref) in scr.REF_SINGLE.items():
+        h = scr.simulate_hold(p, t)
+        assert h.v_hold_V == pytest.approx(v_ref, rel=0.1)
+    n, v_n, v_n1 = scr.choose_n(p)
+    assert v_n > scr.VDD_MAX_V * (1 + scr.MARGIN)
+    assert v_n1 < scr.VDD_MAX_V  # one cell fewer would hold a powered rail: the count is the smallest
+    assert n >= 2
