@@ -60,6 +60,18 @@ def waveform_plot(raws: dict[str, Path], signals: list[str], title: str, out: Pa
     return out
 
 
+def _save(fig, ax, title: str, out: Path) -> Path:
+    """Title, legend and grid on one axis; write the PNG (small: 72 dpi) and close the figure."""
+    ax.set_title(title, fontsize=9)
+    ax.legend(fontsize=7)
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    out.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(out, dpi=72)
+    plt.close(fig)
+    return out
+
+
 def histogram(values: dict[str, list[float]], limit_lo, limit_hi, unit: str, title: str, out: Path) -> Path:
     """Histogram of Monte Carlo values per corner with the limits drawn as red lines."""
     fig, ax = plt.subplots(figsize=(6.4, 2.6))
@@ -70,16 +82,10 @@ def histogram(values: dict[str, list[float]], limit_lo, limit_hi, unit: str, tit
     for lim in (limit_lo, limit_hi):
         if lim is not None:
             ax.axvline(lim, color="red", lw=1.5, label=f"limit {lim:g} {unit}")
-    ax.set_xscale("symlog" if unit == "A" else "linear", linthresh=1e-12) if unit == "A" else None
+    if unit == "A":
+        ax.set_xscale("symlog", linthresh=1e-12)
     ax.set_xlabel(unit)
-    ax.set_title(title, fontsize=9)
-    ax.legend(fontsize=7)
-    ax.grid(alpha=0.3)
-    fig.tight_layout()
-    out.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(out, dpi=72)
-    plt.close(fig)
-    return out
+    return _save(fig, ax, title, out)
 
 
 def adc_transfer_plot(raws: dict[str, Path], ctx: dict, title: str, out: Path) -> Path | None:
@@ -102,11 +108,4 @@ def adc_transfer_plot(raws: dict[str, Path], ctx: dict, title: str, out: Path) -
             ls="--", label="ideal")
     ax.set_xlabel("input (V)")
     ax.set_ylabel("code")
-    ax.set_title(title, fontsize=9)
-    ax.legend(fontsize=7)
-    ax.grid(alpha=0.3)
-    fig.tight_layout()
-    out.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(out, dpi=72)
-    plt.close(fig)
-    return out
+    return _save(fig, ax, title, out)

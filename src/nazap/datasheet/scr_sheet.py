@@ -57,6 +57,13 @@ def write_scr_datasheet(summary, stack_rows, clamp_rows, holds, trend):
         cs = " / ".join(fmt(x, rr.row.unit) for x in _span(c)) if c else "—"
         ss = " / ".join(fmt(x, rr.row.unit) for x in _span(rr))
         lines.append(f"| {rr.row.parameter} | {cs} | {ss} |")
+    lines += ["", "**Finding (not a pass mark):** the fitted cell reaches the reference's holding point only with a "
+              f"large emitter resistance (R_s2 = {p['rs2']:.0f} Ω per unit cell), so {M_CELLS} cells in parallel "
+              f"hold ≈ {M_CELLS} × I_hold ≈ {M_CELLS * summary['holds']['25.0']['i_hold_A']:.2f} A — above the 1.33 A "
+              "stress: at 1.33 A the stack does not latch and each stage stands at its avalanche voltage. "
+              "Fewer cells latch but with tens of ohms on. Equation (1) and a first-order two-transistor model "
+              "do not describe both the holding point and the high-current resistance of the reference's "
+              "device; a fit of the on-resistance needs its TLP curve, which the reference text does not give."]
     # holding voltage against stack count and temperature, model over the reference's points
     fig, ax = plt.subplots(figsize=(6.4, 3.0))
     for t, c in ((25.0, "C0"), (150.0, "C3")):

@@ -13,15 +13,25 @@ make test   # what CI runs: the pytest suite, then the short-form check of every
             # (typical and the extreme corners, 20-run Monte Carlo); non-zero exit on any failing row
 ```
 
-Needs on PATH: `ngspice` (45), and for sign-off `magic` and `netgen`; `PDK_ROOT`
-pointing at a folder holding `sky130A` (default `/opt/pdk` in CI). `make bench`
-measures the kit's speed (see `docs/benchmarks.md` once written).
+Needs on PATH: `ngspice` (45), and for sign-off `magic`, `netgen` and (second opinion) `klayout`;
+`PDK_ROOT` pointing at a folder holding `sky130A` (default `/opt/pdk` in CI). Python packages come
+from PyPI into `build/venv` (numpy, scipy, jinja2, pyyaml, matplotlib, laygo2 0.6.9, pytest).
+
+`make test` runs, in order: the pytest suite (kit units, the RC example block, failing and
+timed-out runs, cache, CLI errors, the clamp's planted faults, Monte Carlo seeds, the layout
+sign-off and its planted layout faults, the diode-removal fault, the SCR fit), then the short-form
+check of every block (typical and extreme corners, 20-run Monte Carlo) on the schematic view, the
+sign-off of the laid-out clamp and the short form again on its extracted view, then the SCR
+comparison. `make all` adds every corner (63) on both views, the datasheets and the slow tests.
 
 ## Blocks
 
 | block | what | spec | datasheet |
 |---|---|---|---|
-| `esd_clamp_1v8` | RC-triggered VDD-to-VSS power clamp, 1.8 V | `specs/esd_clamp_1v8.yaml` | `datasheets/esd_clamp_1v8.md` |
+| `esd_clamp_1v8` | RC-triggered VDD-to-VSS power clamp, 1.8 V; laid out and signed off | `specs/esd_clamp_1v8.yaml` | `datasheets/esd_clamp_1v8.md` |
+| `esd_in_1v8` | dual-diode input protection of the ADC's analog input | `specs/esd_in_1v8.yaml` | `datasheets/esd_in_1v8.md` |
+| `flash_adc3` | 3-bit flash ADC, 50 MS/s, 0.3–0.9 V: the neighbour under test | `specs/flash_adc3.yaml` | `datasheets/flash_adc3.md` |
+| `scr_stack` | behavioural stacked-SCR option, compared only (`models/scr/`) | `specs/scr_stack.yaml` | `datasheets/scr_stack.md` |
 
 Hand analyses are in `docs/`.
 
@@ -80,11 +90,40 @@ by jinja2 with `model_lib`, `dut`, `subckt`, `temp_C`, `vdd_V`, `mc_runs`,
 `NAZAP name value` (Monte Carlo: `NAZAP_MC run name value`, one ngspice process
 per chunk with `setseed` + `mc_source`).
 
+## Layout and sign-off
+
+`make signoff` (part of `make all` and `make test`) generates the clamp's layout and signs it off:
+
+- primitives from Magic's parametric generators with nazap's parameters (`signoff/tcl/prims.tcl`),
+  read back as laygo2 templates (`src/nazap/layout/primitives.py`);
+- nazap's own laygo2 technology for SKY130 (`src/nazap/layout/tech/sky130.py`: via templates,
+  placement grid, a routing grid for each cell's channel); the cell generator
+  (`src/nazap/layout/cells/esd_clamp_1v8.py`) places, straps and routes, and laygo2 exports Magic
+  Tcl; Magic assembles, flattens and writes GDS (`signoff/tcl/assemble.tcl`). No klayout.db is used;
+- Magic `drc(full)` over the whole block (`signoff/tcl/drc.tcl`), KLayout's `sky130A_mr.drc`
+  (feol, beol, offgrid) as a second opinion, netgen LVS with the PDK setup (report parsed: netgen
+  always exits 0), and R+C extraction (`signoff/tcl/extract_pex.tcl`) that becomes the `extracted`
+  view (`--view extracted`).
+
+Products: `build/layout/esd_clamp_1v8/` (`.mag`, `.gds`, logs) and `build/signoff/esd_clamp_1v8/`
+(`report.json`, `esd_clamp_1v8.pex.spice`). To look at the layout:
+`klayout build/layout/esd_clamp_1v8/esd_clamp_1v8.gds`, or in that folder
+`magic -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc esd_clamp_1v8`.
+
 ## Planted faults
 
-`faults/netlist.py` applies a fault to a copy of a netlist (`cap_scale`,
-`width_scale`, `remove`); the tests in `tests/blocks/` prove that the named row
-fails on the fault and passes without it.
+`faults/netlist.py` applies a fault to a copy of a netlist (`cap_scale`, `width_scale`, `remove`);
+`faults/layout.py` to a copy of the generated layout (`mis_size` of the clamp FET or the detector
+resistor, `short_gate_vss`, `open_vdd`, `spacing_cut`, Magic edits in `faults/tcl/edit.tcl`). The
+tests in `tests/blocks/` prove that the named row or check fails on the fault and passes without it:
+detector capacitor ×0.3 → `hold_gate`; clamp width ×0.4 → `clamped_voltage`; up-diode removed →
+`pad_pos` (down-diode → `pad_neg`, slow test); mis-sized FET or resistor → LVS property error;
+gate shorted to VSS, VDD strap cut → LVS; met1 at 0.1 µm → DRC `met1.2`.
+
+## Packages
+
+laygo2 is pinned at 0.6.9 (the version whose Magic export was verified here). Nothing named in the
+brief was missing from PyPI.
 
 ## Layout of the repository
 

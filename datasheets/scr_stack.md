@@ -35,6 +35,8 @@ Each stage is 200 fitted cells in parallel (the fit holds a small device at mA; 
 | current 10 µs after a 3.6 V overshoot on a powered rail (latched?) | 2.306 pA / 659.5 pA / 272.2 nA | 2.294 pA / 15.24 pA / 57.25 nA |
 | VDD below its supply 10 µs after the overshoot | 0 V / 2.22e-16 V / 3 µV | 0 V / 2.22e-16 V / 1 µV |
 
+**Finding (not a pass mark):** the fitted cell reaches the reference's holding point only with a large emitter resistance (R_s2 = 136 Ω per unit cell), so 200 cells in parallel hold ≈ 200 × I_hold ≈ 1.91 A — above the 1.33 A stress: at 1.33 A the stack does not latch and each stage stands at its avalanche voltage. Fewer cells latch but with tens of ohms on. Equation (1) and a first-order two-transistor model do not describe both the holding point and the high-current resistance of the reference's device; a fit of the on-resistance needs its TLP curve, which the reference text does not give.
+
 ## Holding voltage against stack count and temperature
 
 ![holding voltage trend](scr_stack/hold_trend.png)
