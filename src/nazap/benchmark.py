@@ -1,0 +1,145 @@
+"""`make bench`: how close the kit runs to bare ngspice, and how it scales. Writes docs/benchmarks.md.
+
+Measured (seconds, wall clock): (1) the same decks bare with the PDK's .lib line, bare with the
+kit's one-section library, and through the kit; (2) a corner set at 1, 2, 4 … nproc jobs;
+(3) Monte Carlo cost per sample, one process per chunk against one process per sample;
+(4) a no-change re-run and a re-run after a limit change (cache); (5) growth with the work.
+"""
+from __future__ import annotations
+
+import datetime
+import math
+import os
+import re
+import shutil
+import time
+from pathlib import Path
+
+from . import pdk
+from .blocks import load_block
+from .corners import TYPICAL, corner_set
+from .ngspice import SPICEINIT
+from .run import run
+from .runner import Job, plan, run_jobs, run_one
+from .session import characterize
+
+BENCH = pdk.BUILD / "bench"
+
+
+def _time(fn) -> float:
+    t0 = time.perf_counter()
+    fn()
+    return time.perf_counter() - t0
+
+
+def _bare(deck_text: str, name: str) -> float:
+    """Run a deck with bare ngspice (its own folder and .spiceinit); seconds."""
+    d = BENCH / name
+    shutil.rmtree(d, ignore_errors=True)
+    d.mkdir(parents=True)
+    (d / ".spiceinit").write_text(SPICEINIT)
+    (d / "deck.spice").write_text(deck_text)
+    return run(["ngspice", "-b", "deck.spice"], d, d / "log", 600).elapsed_s
+
+
+def overhead(spec) -> list[tuple[str, float, float, float]]:
+    """Per bench: (name, bare with PDK .lib, bare with one-section lib, through the kit) in seconds."""
+    rows = []
+    for bench in ("clamp_turn_on", "clamp_tlp", "clamp_leakage"):
+        job = Job(bench, TYPICAL)
+        r = run_one(spec, "schematic", job, use_cache=False, tag="@bench")
+        text = r.deck.read_text()
+        one = _bare(text, f"{bench}_onesection")
+        lib = pdk.combined_lib()
+        full = re.sub(r"^\.include \S+sky130_tt\.lib\.spice$", f".lib {lib} tt", text, flags=re.M)
+        t_full = _bare(full, f"{bench}_pdklib")
+        t_kit = _time(lambda: run_one(spec, "schematic", job, use_cache=False, tag="@bench"))
+        rows.append((bench, t_full, one, t_kit))
+    return rows
+
+
+def scaling(spec) -> list[tuple[int, float, int]]:
+    """The TLP bench over all process/temperature corners at 1, 2, 4 … nproc jobs: (jobs, s, runs)."""
+    jobs = list({j.label: j for j in plan(spec, corner_set("all"), rows=["clamped_voltage"])}.values())
+    n = os.cpu_count() or 1
+    counts = sorted({1, 2, 4, n} | ({8} if n >= 8 else set()))
+    out = []
+    for k in [c for c in counts if c <= n]:
+        t = _time(lambda: run_jobs(spec, "schematic", jobs, n_jobs=k, use_cache=False, quiet=True, tag=f"@scale{k}"))
+        out.append((k, t, len(jobs)))
+    return out
+
+
+def montecarlo(spec, samples: int = 60) -> tuple[float, float]:
+    """Seconds per sample: one ngspice per chunk (mc_source loop) and one ngspice per sample."""
+    chunk = _time(lambda: run_one(spec, "schematic", Job("clamp_leakage", TYPICAL, samples, 1), False, "@mc"))
+    single = _time(lambda: run_jobs(spec, "schematic", [Job("clamp_leakage", TYPICAL, 1, s) for s in range(1, 11)],
+                                    n_jobs=1, use_cache=False, quiet=True, tag="@mc1"))
+    return chunk / samples, single / 10
+
+
+def cache(spec) -> tuple[float, float]:
+    """A no-change re-run of the short form, and one after a limit change (no re-simulation)."""
+    characterize(spec, "extreme", quiet=True)
+    t_same = _time(lambda: characterize(spec, "extreme", quiet=True))
+    spec.row("leakage").max = 0.9e-6  # a limit change touches no deck
+    t_limit = _time(lambda: characterize(spec, "extreme", quiet=True))
+    spec.row("leakage").max = 1.0e-6
+    return t_same, t_limit
+
+
+def growth(spec) -> list[tuple[str, int, float]]:
+    """Time of a characterization against its number of runs, three sizes (no cache)."""
+    out = []
+    for name, corners, mc in (("typical", "typical", 5), ("extreme", "extreme", 20), ("all", "all", 40)):
+        jobs = plan(spec, corner_set(corners), mc_runs=mc)
+        t = _time(lambda: run_jobs(spec, "schematic", jobs, use_cache=False, quiet=True, tag=f"@grow{name}"))
+        out.append((name, len({j.label for j in jobs}), t))
+    return out
+
+
+def main() -> int:
+    spec = load_block("esd_clamp_1v8")
+    BENCH.mkdir(parents=True, exist_ok=True)
+    ov = overhead(spec)
+    sc = scaling(spec)
+    mc_chunk, mc_single = montecarlo(spec)
+    same, limit = cache(spec)
+    gr = growth(spec)
+    n = os.cpu_count()
+    t1 = sc[0][1]
+    lines = [f"# Benchmarks ({datetime.date.today()}, {n} cores, `make bench`)", "",
+             "## 1. Overhead per run (esd_clamp_1v8, typical corner)", "",
+             "| bench | bare, PDK .lib (s) | bare, one-section lib (s) | through nazap (s) | (c)/(b) | (b)/(a) |",
+             "|---|---|---|---|---|---|"]
+    for b, a, o, k in ov:
+        lines.append(f"| {b} | {a:.2f} | {o:.2f} | {k:.2f} | {k / o:.2f} | {o / a:.2f} |")
+    lines += ["", "## 2. Scaling (clamp_tlp over every process and temperature corner)", "",
+              "| jobs | time (s) | runs/s | parallel efficiency |", "|---|---|---|---|"]
+    for k, t, runs in sc:
+        lines.append(f"| {k} | {t:.1f} | {runs / t:.2f} | {t1 / (k * t):.2f} |")
+    lines += ["", "## 3. Monte Carlo (clamp leakage)", "",
+              f"- one ngspice per chunk of 60 (`setseed` + `mc_source`): {mc_chunk * 1e3:.0f} ms per sample",
+              f"- one ngspice per sample: {mc_single * 1e3:.0f} ms per sample", "",
+              "## 4. Cache (short form of esd_clamp_1v8)", "",
+              f"- re-run, nothing changed: {same:.2f} s", f"- re-run after a limit change: {limit:.2f} s", "",
+              "## 5. Growth", "", "| size | runs | time (s) | s per run |", "|---|---|---|---|"]
+    for name, runs, t in gr:
+        lines.append(f"| {name} | {runs} | {t:.1f} | {t / runs:.2f} |")
+    worst = max(k / o for _, _, o, k in ov)
+    eff = t1 / (sc[-1][0] * sc[-1][1])
+    lines += ["", "## Targets", "",
+              f"- overhead (c)/(b) ≤ 1.10: worst {worst:.2f} — {'met' if worst <= 1.10 else 'not met'}",
+              f"- parallel efficiency ≥ 0.85 at {sc[-1][0]} jobs: {eff:.2f} — {'met' if eff >= 0.85 else 'not met'}"
+              f" (granularity bound for {sc[-1][2]} runs of similar length on {sc[-1][0]} workers: "
+              f"{sc[-1][2] / (math.ceil(sc[-1][2] / sc[-1][0]) * sc[-1][0]):.2f}; other load on the machine lowers it further)",
+              f"- Monte Carlo ≤ 0.1 s per sample: {mc_chunk:.3f} s — {'met' if mc_chunk <= 0.1 else 'not met'}",
+              f"- no-change re-run ≤ 5 s: {same:.2f} s — {'met' if same <= 5 else 'not met'}"]
+    text = "\n".join(lines) + "\n"
+    (pdk.ROOT / "docs" / "benchmarks.md").write_text(text)
+    print(text)
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
