@@ -6,7 +6,7 @@ Vsup sup 0 pwl(0 {{ vdd_V }} 1u {{ vdd_V }} 1.002u {{ v_overshoot_V }} {{ 1.002e
 Rsrc sup vdd {{ r_src_ohm }}
 X1 vdd 0 {{ subckt }}
 .control
-tran 1n {{ 1.004e-6 + width_s + t_release_s }} 0 1n
+tran 1n {{ 1.004e-6 + width_s + t_release_s }} 0 5n
 meas tran i_peak_A max i(vsup)
 let i_clamp = -i(vsup)
 meas tran i_on_A find i_clamp at={{ 1.002e-6 + 0.5 * width_s }}
