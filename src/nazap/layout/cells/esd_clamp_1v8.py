@@ -138,7 +138,10 @@ def generate(prims: dict[str, Prim]) -> tuple[Design, dict]:
     dsn.append(rect("via3", um(0.2), rail[1] + um(0.2), um(1.1), rail[3] - um(0.2)))
     # --- detector: resistor and capacitor above the channel ---
     r, c = prims["xrdet"], prims["xcdet"]
-    r_ox = _snap(um(10.0) - int(r.bbox[0, 0]))
+    # right of the drivers: the detector node's track stays short (its routing capacitance adds to
+    # the detector's C: ≈ 0.1 pF when the detector sat at the far end); no riser shares its x
+    last_small = max(p.x_g for p in ports if p.name != "xmclamp")
+    r_ox = _snap(last_small + um(4.0) - int(r.bbox[0, 0]))
     r_oy = _snap(chan_top + um(3.0) - int(r.bbox[0, 1]))
     dsn.place(inst=r.template.generate(name="I_rdet"), grid=pg, mn=pg.mn([r_ox, r_oy]))
     ends = sorted([(e[0] + r_ox, e[1] + r_oy, e[2] + r_ox, e[3] + r_oy) for e in r.ends], key=lambda b: b[1])
@@ -194,7 +197,8 @@ def generate(prims: dict[str, Prim]) -> tuple[Design, dict]:
         if net != "VDD" and len(idx) >= 1:
             dsn.route(grid=grid, mn=[[min(idx), gy_index[tracks[net]]], [max(idx), gy_index[tracks[net]]]])
     # the VDD track is a power strap over the whole row (the clamp's drain plates land on it)
-    dsn.append(rect("metal2", 0, tracks["VDD"] - vdd_w // 2, row_x2 + um(0.6), tracks["VDD"] + vdd_w // 2))
+    vdd_x2 = max([row_x2] + [x for n_, x, _, _ in risers if n_ == "VDD"]) + um(0.6)
+    dsn.append(rect("metal2", 0, tracks["VDD"] - vdd_w // 2, vdd_x2, tracks["VDD"] + vdd_w // 2))
     # --- pins on the left edge, on the met5 buses ---
     for net, (bx1, by1, bx2, by2) in buses.items():
         m5y1, m5y2 = (by1, by2 - um(0.55)) if net == "VSS" else (by1 + um(0.55), by2)

@@ -23,6 +23,7 @@ sign-off and its planted layout faults, the diode-removal fault, the SCR fit), t
 check of every block (typical and extreme corners, 20-run Monte Carlo) on the schematic view, the
 sign-off of the laid-out clamp and the short form again on its extracted view, then the SCR
 comparison. `make all` adds every corner (63) on both views, the datasheets and the slow tests.
+`make bench` measures the kit against bare ngspice and writes [docs/benchmarks.md](docs/benchmarks.md).
 
 ## Blocks
 

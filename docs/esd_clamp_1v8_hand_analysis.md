@@ -79,9 +79,13 @@ dominates and lowers it.
 
 ## 6. After layout (back-annotation)
 
-- The extracted detector node carries ≈ 0.1 pF of routing to VSS (the NDET
-  track and risers), +6 % on τ. The resistor was shortened from 54 to 50 µm so that the
-  extracted τ stays ≤ 1 µs at hh (schematic 0.67 µs, extracted 0.72 µs typical).
+- The extracted detector node carries ≈ 0.1 pF to VSS (routing and the MIM's connection), +6 % on τ.
+  A first answer, shortening the resistor from 54 to 50 µm, broke the hold at ll and 125 °C on the
+  schematic (the first inverter trips at ≈ 0.53 · VDD when VDD sits at 1 V and the nfet is hot:
+  τ_ll must stay above ≈ 0.54 µs). Back at 54 µm the window is narrow: schematic τ 0.55 µs (ll) …
+  0.94 µs (hh), extracted 0.59 … 0.99 µs — inside 0.1–1 µs with < 1 % to spare at hh. Widening it
+  needs a first stage whose trip point does not fall with temperature, or less parasitic C on the
+  detector node; both are open.
 - First layout: the stress current ran 150 µm along a 4 µm met2 strap from a pin at the far end;
   the extracted clamped voltage was 5.4 V (≈ 2.3 Ω of metal). Now the clamp sits next to the pins
   and its drains and sources land, through via2/via3/via4 arrays over every cell, on two
