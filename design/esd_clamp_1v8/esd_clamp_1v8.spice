@@ -6,8 +6,8 @@
 *   ndet -> inv1 (hvt pfet / lvt nfet) -> n1 -> inv2 -> n2 -> inv3 -> gate
 *   gate -> M_clamp (2000 um nfet, drain VDD, source VSS)
 .subckt esd_clamp_1v8 VDD VSS
-* detector: xhigh_po resistor (0.35 um wide, 54 um long: tau 0.725 us; the window is narrow, see the hand analysis section 6) and a 30 x 30 um MIM capacitor
-XRdet VDD ndet VSS sky130_fd_pr__res_xhigh_po_0p35 l=54
+* detector: xhigh_po resistor (0.35 um wide, 50 um long: tau 0.67 us; the window is narrow, see the hand analysis section 6) and a 30 x 30 um MIM capacitor
+XRdet VDD ndet VSS sky130_fd_pr__res_xhigh_po_0p35 l=50
 XCdet ndet VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * inverter 1: strong high-Vt pfet, weak low-Vt nfet: trip ~0.6 VDD in strong inversion (long hold)
 * but low in subthreshold (no trigger while VDD ramps through 0.3-0.6 V at power-up)
