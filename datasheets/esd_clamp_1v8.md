@@ -13,22 +13,22 @@ Columns *sch* are the schematic view, *ext* the view extracted from layout (R an
 
 | row | parameter | limit | brief's figure | source | min | typ | max | margin | MC yield (95 % lower) | result | ext min | ext typ | ext max | ext result |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| rc_constant | RC constant of the detector | ≥ 100 ns and ≤ 1 µs | 0.1–1 µs | brief (RC 0.1–1 µs, 000_da145cfa8b1bb1fe.txt) | 547.4 ns | 727.6 ns | 938.3 ns | 61.73 ns | — | **pass** | 586.9 ns | 774.1 ns | 991.8 ns | **pass** |
-| turn_on_time | turn-on: VDD within 5 % of its plateau after a 0–8 V, 400 ns, 6 ns-rise pulse from 50 Ω | ≤ 20 ns | ≤ 20 ns | brief; reference measured ~20 ns (000_da145cfa8b1bb1fe.txt) | 1.54 ns | 4.138 ns | 4.497 ns | 15.5 ns | — | **pass** | 1.619 ns | 4.486 ns | 4.749 ns | **pass** |
-| turn_on_peak | turn-on: peak VDD during the 0–8 V pulse (below the clamped-voltage limit) | ≤ 3.6 V | below the clamped-voltage limit | brief | 1.143 V | 1.312 V | 1.45 V | 2.15 V | — | **pass** | 1.295 V | 1.472 V | 1.609 V | **pass** |
+| rc_constant | RC constant of the detector | ≥ 100 ns and ≤ 1 µs | 0.1–1 µs | brief (RC 0.1–1 µs, 000_da145cfa8b1bb1fe.txt) | 506.8 ns | 673.6 ns | 868.7 ns | 131.3 ns | — | **pass** | 543.3 ns | 716.6 ns | 918.1 ns | **pass** |
+| turn_on_time | turn-on: VDD within 5 % of its plateau after a 0–8 V, 400 ns, 6 ns-rise pulse from 50 Ω | ≤ 20 ns | ≤ 20 ns | brief; reference measured ~20 ns (000_da145cfa8b1bb1fe.txt) | 1.54 ns | 4.136 ns | 4.497 ns | 15.5 ns | — | **pass** | 1.619 ns | 4.488 ns | 4.749 ns | **pass** |
+| turn_on_peak | turn-on: peak VDD during the 0–8 V pulse (below the clamped-voltage limit) | ≤ 3.6 V | below the clamped-voltage limit | brief | 1.143 V | 1.312 V | 1.45 V | 2.15 V | — | **pass** | 1.295 V | 1.472 V | 1.61 V | **pass** |
 | hold_voltage | hold: highest VDD from 50 ns to the end of the 400 ns pulse | ≤ 3.6 V | ≤ clamped-voltage limit at 400 ns | brief | 986.7 mV | 1 V | 1.019 V | 2.581 V | — | **pass** | 1.059 V | 1.074 V | 1.094 V | **pass** |
 | hold_gate | hold: lowest clamp gate / VDD from 50 ns to the end of the 400 ns pulse | ≥ 0.8 V/V | gate ≥ 0.8·V(VDD) | brief | 1 V/V | 1 V/V | 1 V/V | 0.2 V/V | — | **pass** | 0.9724 V/V | 0.9729 V/V | 0.9734 V/V | **pass** |
-| clamped_voltage | clamped voltage at 1.33 A (2 kV HBM peak), 400 ns pulse, 6 ns rise, overshoot included | ≤ 3.6 V | ≤ 3.6 V | hand analysis (docs/esd_clamp_1v8_hand_analysis.md §2) | 2.45 V | 2.479 V | 2.953 V | 647.4 mV | — | **pass** | 2.93 V | 3.024 V | 3.214 V | **pass** |
-| tlp_voltage | quasi-static TLP voltage at 1.33 A (mean over 50–90 % of the pulse) | reported | — | reported | 2.165 V | 2.258 V | 2.439 V | — | — | **reported** | 2.895 V | 2.984 V | 3.167 V | **reported** |
+| clamped_voltage | clamped voltage at 1.33 A (2 kV HBM peak), 400 ns pulse, 6 ns rise, overshoot included | ≤ 3.6 V | ≤ 3.6 V | hand analysis (docs/esd_clamp_1v8_hand_analysis.md §2) | 2.45 V | 2.479 V | 3.151 V | 448.6 mV | — | **pass** | 2.93 V | 3.024 V | 3.247 V | **pass** |
+| tlp_voltage | quasi-static TLP voltage at 1.33 A (mean over 50–90 % of the pulse) | reported | — | reported | 2.165 V | 2.258 V | 2.439 V | — | — | **reported** | 2.894 V | 2.984 V | 3.167 V | **reported** |
 | overshoot_3v0_droop | overshoot to 3.0 V, 100 ns, on a powered rail: VDD below its supply 10 µs after | ≤ 20 mV | VDD returns to ≥ 1.78 V | brief; reference's 3–4 V overshoot (000_da145cfa8b1bb1fe.txt) | 0 V | 2.22e-16 V | 3 µV | 20 mV | — | **pass** | 0 V | 2.22e-16 V | 3 µV | **pass** |
-| overshoot_3v0_release | overshoot to 3.0 V: clamp current 10 µs after (released, not latched) | ≤ 1 µA | < 1 µA within 10 µs | brief | 1.675 pA | 659 pA | 272.2 nA | 727.8 nA | — | **pass** | 617.1 fA | 658.1 pA | 283.1 nA | **pass** |
+| overshoot_3v0_release | overshoot to 3.0 V: clamp current 10 µs after (released, not latched) | ≤ 1 µA | < 1 µA within 10 µs | brief | 1.97 pA | 659.2 pA | 272.2 nA | 727.8 nA | — | **pass** | 1.417 pA | 659.4 pA | 283.1 nA | **pass** |
 | overshoot_3v6_droop | overshoot to 3.6 V, 100 ns, on a powered rail: VDD below its supply 10 µs after | ≤ 20 mV | VDD returns to ≥ 1.78 V | brief; reference's 3–8 V overshoot (000_da145cfa8b1bb1fe.txt) | 0 V | 2.22e-16 V | 3 µV | 20 mV | — | **pass** | 0 V | 2.22e-16 V | 3 µV | **pass** |
-| overshoot_3v6_release | overshoot to 3.6 V: clamp current 10 µs after (released, not latched) | ≤ 1 µA | < 1 µA within 10 µs | brief | 2.599 pA | 659.6 pA | 272.2 nA | 727.8 nA | — | **pass** | 5.713 pA | 659.5 pA | 283.1 nA | **pass** |
-| power_up_10us | power-up 0→VDD in 10 µs: peak supply current | ≤ 1 mA | ≤ 1 mA (no false trigger) | expected of a rail clamp | 975.4 nA | 1.371 µA | 1.686 µA | 998.3 µA | — | **pass** | 1.367 µA | 2.475 µA | 3.136 µA | **pass** |
-| power_up_1ms | power-up 0→VDD in 1 ms: peak supply current | ≤ 1 mA | ≤ 1 mA (no false trigger) | expected of a rail clamp | 7.161 nA | 7.541 nA | 610.3 nA | 999.4 µA | — | **pass** | 10.24 nA | 10.62 nA | 633.4 nA | **pass** |
+| overshoot_3v6_release | overshoot to 3.6 V: clamp current 10 µs after (released, not latched) | ≤ 1 µA | < 1 µA within 10 µs | brief | 2.309 pA | 659.5 pA | 272.2 nA | 727.8 nA | — | **pass** | 2.965 pA | 659.8 pA | 283.1 nA | **pass** |
+| power_up_10us | power-up 0→VDD in 10 µs: peak supply current | ≤ 1 mA | ≤ 1 mA (no false trigger) | expected of a rail clamp | 974.6 nA | 1.306 µA | 1.599 µA | 998.4 µA | — | **pass** | 1.368 µA | 2.33 µA | 2.919 µA | **pass** |
+| power_up_1ms | power-up 0→VDD in 1 ms: peak supply current | ≤ 1 mA | ≤ 1 mA (no false trigger) | expected of a rail clamp | 7.16 nA | 7.54 nA | 610.3 nA | 999.4 µA | — | **pass** | 10.24 nA | 10.62 nA | 633.4 nA | **pass** |
 | leakage | leakage at VDD (1.62, 1.8, 1.98 V) | ≤ 1 µA | < 1 µA (failure criterion) | brief | 2.136 pA | 659.4 pA | 272.2 nA | 727.8 nA | — | **pass** | 4.301 pA | 661.9 pA | 283.1 nA | **pass** |
 | leakage_mc | leakage, Monte Carlo (per-instance mismatch), typical and fast-hot-high | ≤ 1 µA | every run < 1 µA | brief | 664.8 pA | 659.2 pA | 277.8 nA | — | 1.000 (0.912); 1.000 (0.912) | **pass** | 671.1 pA | 665.4 pA | 288.1 nA | **pass** |
-| area | area of the clamp (from layout) | reported | reported | layout | 19002 µm² | 19002 µm² | 19002 µm² | — | — | **reported** | 19002 µm² | 19002 µm² | 19002 µm² | **reported** |
+| area | area of the clamp (from layout) | reported | reported | layout | 18175 µm² | 18175 µm² | 18175 µm² | — | — | **reported** | 18175 µm² | 18175 µm² | 18175 µm² | **reported** |
 
 
 
@@ -55,7 +55,7 @@ Columns *sch* are the schematic view, *ext* the view extracted from layout (R an
 | Magic DRC, drc(full), whole block | 0 errors |
 | KLayout sky130A_mr.drc (feol, beol, offgrid) | 0 errors |
 | netgen LVS (pins, device sizes) | match |
-| layout area (bounding box) | 19002 µm² |
+| layout area (bounding box) | 18175 µm² |
 | extraction | R and C (Magic extresist), the `extracted` view below |
 
 
