@@ -10,7 +10,6 @@ The edits on a copy are Magic Tcl (faults/tcl/edit.tcl), applied to the flat cel
 from __future__ import annotations
 
 import json
-import shutil
 from pathlib import Path
 
 from nazap import pdk
@@ -65,13 +64,6 @@ def spacing_cut(block: str, gap_um: float = 0.10) -> Path:
     p = summary["sites"]["met1_pad"]
     x1 = p[2] + um(gap_um)
     return _edit(folder, block, [("paint", "metal1", (x1, p[1], x1 + um(0.4), p[3]))])
-
-
-def copy_layout(src: Path, dst: Path) -> Path:
-    """Copy a built layout folder (for a fault applied by hand)."""
-    shutil.rmtree(dst, ignore_errors=True)
-    shutil.copytree(src, dst)
-    return dst
 
 
 if __name__ == "__main__":

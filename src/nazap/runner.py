@@ -105,7 +105,7 @@ def run_one(spec: Spec, view: str, job: Job, use_cache: bool = True, tag: str = 
             error = f"post-processing {bench.post} failed: {type(e).__name__}: {e}"
     if done.timed_out:
         error = f"timeout after {bench.timeout_s} s"
-    elif error:
+    elif error:  # the post-processing failure stands
         pass
     elif done.returncode != 0:
         error = f"ngspice exit code {done.returncode}"
