@@ -5,7 +5,7 @@ VENV    := build/venv
 PY      := $(VENV)/bin/python
 NAZAP   := $(VENV)/bin/nazap
 BLOCKS  := esd_clamp_1v8 esd_in_1v8 flash_adc3
-LAYOUT_BLOCKS := esd_clamp_1v8
+LAYOUT_BLOCKS := esd_clamp_1v8 esd_in_1v8
 JOBS    ?= $(shell nproc)
 
 .PHONY: all test venv check-short characterize signoff datasheets slow-tests bench clean

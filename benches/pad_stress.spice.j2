@@ -2,7 +2,9 @@
 .include {{ design_dir }}/esd_clamp_1v8/esd_clamp_1v8.spice
 * Pad stress: a {{ i_tlp_A }} A, {{ width_s }} s TLP-like current ({{ polarity }}) into PAD, VSS grounded,
 * VDD floating on the rail clamp esd_clamp_1v8; the ADC's input ({{ c_core_F }} F) on CORE.
-.option reltol=1e-4 method=gear
+* vntol 10 µV (default 1 µV): at 125 °C the junction diodes' internal nodes kept ngspice at ~60 Newton
+* iterations per 3 ps step (> 300 s per run); with 10 µV the figures move by < 0.1 mV (measured, tt 125 °C)
+.option reltol=1e-4 method=gear vntol=1e-5
 {% set sign = 1 if polarity == "positive" else -1 %}
 Itlp 0 pad pwl(0 0 {{ rise_s }} {{ sign * i_tlp_A }} {{ width_s + rise_s }} {{ sign * i_tlp_A }} {{ width_s + 2 * rise_s }} 0)
 Cpad pad 0 {{ c_pad_F }}
@@ -10,7 +12,10 @@ X1 pad core vdd 0 {{ subckt }}
 XRAIL vdd 0 esd_clamp_1v8
 Ccore core 0 {{ c_core_F }}
 .control
-tran 0.1n {{ width_s + 100e-9 }} 0 0.1n
+* stop 10 ns after the pulse has fallen: every figure is measured during the pulse, and afterwards the
+* floating rail (no supply, no decoupling) discharges through the still-triggered clamp into a
+* sub-threshold state where ngspice's step falls to femtoseconds (> 300 s per run) for no figure.
+tran 0.1n {{ width_s + 2 * rise_s + 10e-9 }} 0 0.1n
 {% if polarity == "positive" %}
 meas tran v_pad_V max v(pad) from=0 to={{ width_s + rise_s }}
 meas tran v_core_V max v(core) from=0 to={{ width_s + rise_s }}

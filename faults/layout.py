@@ -4,6 +4,7 @@
   short_gate_vss(block)               a met3 bridge from the clamp gate riser to the VSS plate -> LVS fails
   open_vdd(block)                     a cut through the VDD strap between clamp and drivers -> LVS fails
   spacing_cut(block)                  a met1 shape 0.1 µm from another -> DRC fails (met1.2)
+  remove_diode(block, which)          a protection diode's junction erased (esd_in_1v8) -> LVS device count
 Each returns the folder of the copy; nazap.signoff checks it with signoff(..., layout_dir=folder, build=False).
 The edits on a copy are Magic Tcl (faults/tcl/edit.tcl), applied to the flat cell of a fresh build.
 """
@@ -64,6 +65,16 @@ def spacing_cut(block: str, gap_um: float = 0.10) -> Path:
     p = summary["sites"]["met1_pad"]
     x1 = p[2] + um(gap_um)
     return _edit(folder, block, [("paint", "metal1", (x1, p[1], x1 + um(0.4), p[3]))])
+
+
+JUNCTION_LAYERS = {"dup": ("pdiode", "pdiodec"), "ddn": ("ndiode", "ndiodec")}
+
+
+def remove_diode(block: str, which: str = "dup") -> Path:
+    """Erase a protection diode's junction (the diffusion and its contacts) from the layout."""
+    folder, summary = _fresh(block, f"remove_{which}")
+    box = summary["sites"][f"{which}_junction"]
+    return _edit(folder, block, [("erase", layer, box) for layer in JUNCTION_LAYERS[which]])
 
 
 if __name__ == "__main__":

@@ -96,15 +96,95 @@ def parse_lvs(text: str) -> LvsResult:
     return LvsResult(match and not prop, prop, dev, net, pins, "\n".join(lines[-12:]))
 
 
-def extract(folder: Path, top: str, pex: bool) -> Path:
-    """Magic extraction: LVS netlist, or with parasitic R and C (pex)."""
+def extraction_mode(block: str) -> str:
+    """'rc' (parasitic R and C, the default) or 'c', as the block's layout generator declares (EXTRACTION)."""
+    import importlib
+    gen = importlib.import_module(f"nazap.layout.cells.{block}")
+    mode = getattr(gen, "EXTRACTION", "rc")
+    if mode not in ("rc", "c"):
+        raise NazapError(f"{gen.__name__}.EXTRACTION: '{mode}' is not 'rc' or 'c'")
+    return mode
+
+
+def extract(folder: Path, top: str, pex: bool, mode: str = "rc") -> Path:
+    """Magic extraction: LVS netlist, or with parasitics (pex): R and C (mode 'rc') or C only ('c')."""
     (folder / "extfiles").mkdir(exist_ok=True)
-    script = "extract_pex.tcl" if pex else "extract_lvs.tcl"
+    script = ("extract_pex.tcl" if mode == "rc" else "extract_c.tcl") if pex else "extract_lvs.tcl"
     magic(TCL / script, folder, folder / f"{script[:-4]}.log", {"NAZAP_TOP": top})
     out = folder / f"{top}.{'pex' if pex else 'lvs'}.spice"
     if not out.is_file():
         raise NazapError(f"extraction wrote no {out}")
+    out.write_text(diode_units_um(out.read_text()))
     return out
+
+
+DIODE_SCALE = {"area": 1e-12, "perim": 1e-6}
+
+
+def diode_units_um(text: str) -> str:
+    """Rewrite Magic's diode area/perim (written as µm² × 1e12 and µm × 1e6) in µm² and µm.
+
+    The PDK's diode models take µm² and µm (as the schematics do): a pw2nd of 200 µm² carries
+    0.55 mA at 0.7 V with area=200 and 5e8 A with Magic's area=2e14, measured here with ngspice 45.
+    Only the unit changes, so LVS still compares the drawn sizes and the extracted view simulates."""
+    def fix(line: str) -> str:
+        if "diode" not in line or not line[:1].upper() == "X":
+            return line
+        for key, k in DIODE_SCALE.items():
+            line = re.sub(rf"\b{key}=([0-9.eE+-]+)", lambda m: f"{key}={float(m.group(1)) * k:.6g}", line)
+        return line
+    return "\n".join(fix(ln) for ln in text.splitlines()) + "\n"
+
+
+def _device_key(line: str) -> tuple | None:
+    """(model, terminal nets) of an X device line; net names without Magic's .tN/.nN node suffixes."""
+    toks = line.split()
+    if not toks or toks[0][:1].upper() != "X":
+        return None
+    model = next((i for i, tk in enumerate(toks) if tk.startswith("sky130_")), None)
+    if model is None:
+        return None
+    nets = tuple(re.sub(r"\.[tn]\d+$", "", n).upper() for n in toks[1:model])
+    return toks[model], nets
+
+
+def name_like_schematic(text: str, schematic: str) -> str:
+    """Give each extracted device the schematic's instance name when exactly one schematic device has
+    its model and terminal nets (benches that probe a device by name then run on either view)."""
+    sch: dict[tuple, list[str]] = {}
+    for line in schematic.splitlines():
+        key = _device_key(line)
+        if key:
+            sch.setdefault(key, []).append(line.split()[0])
+    ext: dict[tuple, list[int]] = {}
+    lines = text.splitlines()
+    for i, line in enumerate(lines):
+        key = _device_key(line)
+        if key:
+            ext.setdefault(key, []).append(i)
+    for key, idx in ext.items():
+        names = sch.get(key, [])
+        if len(idx) == 1 and len(names) == 1:
+            i = idx[0]
+            lines[i] = names[0] + lines[i][len(lines[i].split()[0]):]
+    return "\n".join(lines) + "\n"
+
+
+def ports_like_schematic(text: str, schematic: str) -> str:
+    """Order the extracted subcircuit's ports as the schematic's (Magic sorts them by name), so that a
+    bench's instance line connects the same nets on either view."""
+    sch = re.search(r"^\.subckt\s+(\S+)\s+(.*)$", schematic, re.M | re.I)
+    if not sch:
+        raise NazapError("schematic netlist has no .subckt line")
+    name, ports = sch.group(1), sch.group(2).split()
+
+    def reorder(m):
+        got = m.group(2).split()
+        if m.group(1) != name or sorted(p.upper() for p in got) != sorted(p.upper() for p in ports):
+            raise NazapError(f"extracted ports of {m.group(1)} ({' '.join(got)}) differ from the schematic's "
+                             f"{name} ({' '.join(ports)})")
+        return f".subckt {name} {' '.join(ports)}"
+    return re.sub(r"^\.subckt\s+(\S+)\s+(.*)$", reorder, text, count=1, flags=re.M | re.I)
 
 
 def canonical_netlist(text: str) -> str:
@@ -133,7 +213,9 @@ def signoff(block: str, design: Path, layout_dir: Path | None = None, build: boo
     drc = run_drc(folder, block)
     extract(folder, block, pex=False)
     lvs = run_lvs(folder, block, design)
-    pex = extract(folder, block, pex=True)
+    pex = extract(folder, block, pex=True, mode=extraction_mode(block))
+    schematic = Path(design).read_text()
+    pex.write_text(ports_like_schematic(name_like_schematic(pex.read_text(), schematic), schematic))
     kl = run_klayout_drc(folder, block) if klayout else None
     dest = pdk.BUILD / "signoff" / block
     dest.mkdir(parents=True, exist_ok=True)
@@ -141,7 +223,7 @@ def signoff(block: str, design: Path, layout_dir: Path | None = None, build: boo
         (dest / f"{block}.pex.spice").write_text(canonical_netlist(pex.read_text()))
     area = (drc.bbox_um[2] - drc.bbox_um[0]) * (drc.bbox_um[3] - drc.bbox_um[1]) if drc.bbox_um else None
     report = {"block": block, "drc": asdict(drc), "klayout_drc": asdict(kl) if kl else None, "lvs": asdict(lvs),
-              "area_um2": area, "pex": str(pex), "layout": summary}
+              "area_um2": area, "pex": str(pex), "extraction": extraction_mode(block), "layout": summary}
     (folder / "report.json").write_text(json.dumps(report, indent=1))
     if layout_dir is None:
         (dest / "report.json").write_text(json.dumps(report, indent=1))

@@ -19,6 +19,10 @@ LIBNAME = "nazap"
 # met1 on the guard ring's left and right sides only: metal on its top and bottom sides makes
 # the generator's corner contacts break mcon rules (seen in Magic's full DRC).
 MOS_OPTIONS = "guard 1 full_metal 1 viasrc 100 viadrn 100 viagate 100 viagl 100 viagr 100"
+# diodes: mcon and met1 on every side of the rings (well tap, substrate guard), over 80 % of each side:
+# at 100 % the generator's corner contacts break mcon.1/mcon.2 (seen in Magic's full DRC)
+DIODE_OPTIONS = "guard 1 full_metal 1 viagl 80 viagr 80 viagt 80 viagb 80"
+EXTRA_OPTIONS = {"mos": MOS_OPTIONS, "res": "guard 1", "diode": DIODE_OPTIONS, "cap": ""}
 
 
 @dataclass
@@ -27,11 +31,11 @@ class PrimSpec:
     cell: str
     device: str
     params: dict
-    kind: str  # mos, res, cap
+    kind: str  # mos, res, cap, diode
 
     def gencell_line(self) -> str:
         p = " ".join(f"{k} {v}" for k, v in self.params.items())
-        extra = MOS_OPTIONS if self.kind == "mos" else ("guard 1" if self.kind == "res" else "")
+        extra = EXTRA_OPTIONS[self.kind]
         return f"{LIBNAME}_{self.cell} {self.device} {p} {extra}".strip()
 
 
@@ -45,6 +49,9 @@ class Prim:
     ring: tuple | None = None
     ends: list = field(default_factory=list)  # resistor end pads
     plates: dict = field(default_factory=dict)  # cap: {"bottom_m3", "bottom_m4", "top_m4", "capm"}
+    # diode: the junction's met1 plate, then the met1 rings from the inside out (well tap, guard)
+    diode_plate: tuple | None = None
+    rings: list = field(default_factory=list)
 
 
 def _xform(t, box):
@@ -93,7 +100,17 @@ def load_primitive(spec: PrimSpec, folder: Path) -> Prim:
         prim.plates = {"top_m4": m4[-1], "bottom_m4": m4[0], "bottom_m3": max(m3, key=lambda b: b[2] - b[0]),
                        "capm": max(capm, key=lambda b: b[2] - b[0])}
         pins.update({"C0": m4[-1], "C1": m4[0]})
-    layer = {"mos": "metal1", "res": "metal1", "cap": "metal4"}[spec.kind]
+    elif spec.kind == "diode":
+        # rings from their contact bands (li), inside out; the junction plate is the met1 at their centre
+        rings = sorted(groups(tiles("nsubdiff", "nsubdiffcont")) + groups(tiles("psubdiff", "psubdiffcont")), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
+        xc, yc = (rings[0][0] + rings[0][2]) // 2, (rings[0][1] + rings[0][3]) // 2
+        plate = min((b for b in groups(tiles("metal1")) if b[0] < xc < b[2] and b[1] < yc < b[3]),
+                    key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
+        prim.diode_plate, prim.rings = plate, rings
+        pins["A" if "pd2nw" in spec.device else "K"] = plate
+        for i, ring in enumerate(rings):
+            pins[f"RING{i}"] = ring
+    layer = {"mos": "metal1", "res": "metal1", "cap": "metal4", "diode": "metal1"}[spec.kind]
     prim.template = NativeInstanceTemplate(
         libname=LIBNAME, cellname=spec.cell, bbox=prim.bbox,
         pins={k: Pin(xy=np.array([[b[0], b[1]], [b[2], b[3]]]), layer=[layer, "pin"], netname=k)

@@ -2,7 +2,7 @@
 
 Floorplan (bottom to top):
   VSS rail (met3, block pin VSS) under the whole row;
-  the device row: N1 P1 N2 P2 N3 P3, then the clamp FET as 4 cells of 50 fingers, each with its guard ring;
+  the device row: N1 P1 PK (keeper) N2 P2 N3 P3, then the clamp FET as 4 cells of 50 fingers, each with its guard ring;
     NMOS sources drop onto the VSS rail, the clamp's sources through a full-width met3 plate;
   the channel: met2 tracks VDD (wide, block pin VDD), GATE, N2, N1, NDET, VSS, reached by met3 risers;
     the clamp's drains rise to the VDD track through wide met3 plates with via2 arrays;
@@ -38,7 +38,7 @@ def _snap(v: int, pitch: int = um(0.05)) -> int:
 def primitive_specs(netlist_devices: dict[str, dict]) -> list[PrimSpec]:
     """Primitive cells from the schematic's device sizes (W total, nf) — one source of the sizes."""
     specs = []
-    for name in ("XN1", "XP1", "XN2", "XP2", "XN3", "XP3"):
+    for name in ("XN1", "XP1", "XPK", "XN2", "XP2", "XN3", "XP3"):
         d = netlist_devices[name]
         specs.append(PrimSpec(name.lower(), d["model"].replace("sky130_fd_pr__", "sky130_fd_pr__"),
                               {"w": round(d["w"] / d["nf"], 3), "l": d["l"], "nf": int(d["nf"])}, "mos"))
@@ -58,7 +58,7 @@ def generate(prims: dict[str, Prim]) -> tuple[Design, dict]:
     pg = placement_grid()
     gap = um(3.0)
     # the clamp next to the pins (left edge): the stress current runs the shortest way
-    order = ["xmclamp"] * CLAMP_CELLS + ["xn1", "xp1", "xn2", "xp2", "xn3", "xp3"]
+    order = ["xmclamp"] * CLAMP_CELLS + ["xn1", "xp1", "xpk", "xn2", "xp2", "xn3", "xp3"]
     ports: list[MosPorts] = []
     x = um(4.0)
     for k, cell in enumerate(order):
@@ -71,7 +71,7 @@ def generate(prims: dict[str, Prim]) -> tuple[Design, dict]:
         x = ox + int(p.bbox[1, 0]) + gap
     row_x2 = x - gap
     nets_of = {  # (source, drain, gate) nets per device
-        "xn1": ("VSS", "N1", "NDET"), "xp1": ("VDD", "N1", "NDET"),
+        "xn1": ("VSS", "N1", "NDET"), "xp1": ("VDD", "N1", "NDET"), "xpk": ("VDD", "N1", "N2"),
         "xn2": ("VSS", "N2", "N1"), "xp2": ("VDD", "N2", "N1"),
         "xn3": ("VSS", "GATE", "N2"), "xp3": ("VDD", "GATE", "N2"),
     }

@@ -1,0 +1,212 @@
+"""Layout of esd_in_1v8 with laygo2: two diode pairs on shared rails, the series resistor between them.
+
+Floorplan (left to right), every device drawn with its guard ring by Magic's generator:
+  primary pair    DUP (pd2nw, top) over DDN (pw2nd, bottom), 40 µm long each;
+  series resistor RS (poly), vertical, between the pairs;
+  secondary pair  D2UP (pd2nw, top) over D2DN (pw2nd, bottom).
+Rails: a met3 VDD bus over the top edge (on the pd2nw n-well taps), a met3 VSS bus under the bottom
+edge (on the pw2nd guard rings); the up-diode's p-substrate guard ring and the down-diode's ring meet
+in a met2 strap between them. PAD is a met4 plate over the primary pair's junctions (pin on the left
+edge), CORE a met4 plate over the secondary pair's (pin on the right edge); RS joins them.
+Current density: 1.33 A leaves the primary junctions through via1/via2/via3 arrays as large as the
+junction (40 × 5 µm) and runs along the 40 µm ring sides (≈ 33 mA per µm of ring) into the ≥ 6 µm
+wide met3 rails.
+"""
+from __future__ import annotations
+
+import numpy as np
+from laygo2.object.database import Design
+from laygo2.object.physical import Pin
+
+from ..magfile import um
+from ..primitives import LIBNAME, Prim, PrimSpec
+from ..tech.sky130 import placement_grid, rect, via_rects
+
+BLOCK = "esd_in_1v8"
+# Parasitic C only. Magic's R extraction lumps each terminal of a device at one point: it put
+# ~200 Ω of contact and poly in series with each end of RS (doubling the 193 Ω device) and 10–23 Ω
+# between a diode's tap ring and its rail (one point of the ring, through the ring's diffusion),
+# where the whole ring conducts. The contact resistance the rings do have is estimated by hand in
+# docs/esd_in_1v8_hand_analysis.md (section "After layout"); the metal from PAD to the junctions
+# measured 0.2 Ω in that R extraction.
+EXTRACTION = "c"
+RING_BAND = um(0.17)   # width of a ring's contact band (li) as the generator draws it
+PLATE_INSET = um(0.45)  # the junction's met2/met3 plates stay this far inside its met1 (met3 space to the rails)
+RAIL_W = um(6.0)
+PAIR_GAP = um(1.0)     # between the up-diode's guard ring and the down-diode's ring
+DEVICES = {"XDUP": "dup", "XDDN": "ddn", "XRS": "rs", "XD2UP": "d2up", "XD2DN": "d2dn"}
+
+
+def _add(dsn: Design, objs) -> None:
+    for o in objs:
+        dsn.append(o)
+
+
+def _snap(v: int, pitch: int = um(0.05)) -> int:
+    return int(round(v / pitch)) * pitch
+
+
+def _shift(b, dx, dy):
+    return (b[0] + dx, b[1] + dy, b[2] + dx, b[3] + dy)
+
+
+def primitive_specs(netlist_devices: dict[str, dict]) -> list[PrimSpec]:
+    """Primitive cells from the schematic's sizes: diodes from area and perimeter, the resistor's W and L."""
+    specs = []
+    for inst, cell in DEVICES.items():
+        d = netlist_devices[inst]
+        if "diode" in d["model"]:
+            # w·l = area and 2(w + l) = perim: w is the long side
+            s, p = d["area"], d["perim"] / 2
+            disc = max(p * p - 4 * s, 0.0) ** 0.5
+            w, l_ = round((p + disc) / 2, 3), round((p - disc) / 2, 3)
+            specs.append(PrimSpec(cell, d["model"], {"w": w, "l": l_}, "diode"))
+        else:
+            specs.append(PrimSpec(cell, d["model"], {"w": d["w"], "l": d["l"]}, "res"))
+    return specs
+
+
+def _place(dsn: Design, prim: Prim, name: str, x: int, y: int, anchor: str) -> tuple[int, int]:
+    """Place a primitive with its outer ring's left edge at x and its top (anchor 'top') or bottom at y."""
+    ring = prim.rings[-1] if prim.rings else tuple(prim.bbox.flatten())
+    ox = _snap(x - ring[0])
+    oy = _snap(y - (ring[3] if anchor == "top" else ring[1]))
+    pg = placement_grid()
+    dsn.place(inst=prim.template.generate(name=name), grid=pg, mn=pg.mn([ox, oy]))
+    return ox, oy
+
+
+def _band(ring, side: str) -> tuple:
+    """The centre line box of one side of a ring's contact band (x1, y1, x2, y2), corners excluded."""
+    x1, y1, x2, y2 = ring
+    c = RING_BAND // 2
+    inner = um(0.6)  # the generator's mcon rows cover the middle 80 % of each side
+    return {"top": (x1 + inner, y2 - c, x2 - inner, y2 - c), "bottom": (x1 + inner, y1 + c, x2 - inner, y1 + c),
+            "left": (x1 + c, y1 + inner, x1 + c, y2 - inner), "right": (x2 - c, y1 + inner, x2 - c, y2 - inner)}[side]
+
+
+def _ring_strap(dsn: Design, ring, via2_side: str | None) -> dict:
+    """A met2 ring over a device ring: on each side a met1 band over the generator's mcon row, a via1
+    row and a met2 band; the met2 bands meet at the corners. via2_side: the side that also gets a via2
+    row up to met3 (a rail). Returns the met2 band of each side."""
+    half_m1, half_v1, half_m2 = um(0.13), um(0.13), um(0.18)  # Magic's drawn via1 holds its own enclosure
+    x1, y1, x2, y2 = ring
+    c = RING_BAND // 2
+    bands = {}
+    for side in ("top", "bottom", "left", "right"):
+        bx1, by1, bx2, by2 = _band(ring, side)
+        horiz = side in ("top", "bottom")
+
+        def box(h, ext=0):
+            return ((bx1 - ext, by1 - h, bx2 + ext, by1 + h) if horiz else (bx1 - h, by1 - ext, bx1 + h, by2 + ext))
+        dsn.append(rect("metal1", *box(half_m1)))
+        dsn.append(rect("via1", *box(half_v1, -um(0.1))))
+        # met2 runs the full side (to the ring's corners) so that the four bands close the ring
+        full = (x1 + c - half_m2, by1 - half_m2, x2 - c + half_m2, by1 + half_m2) if horiz else \
+            (bx1 - half_m2, y1 + c - half_m2, bx1 + half_m2, y2 - c + half_m2)
+        dsn.append(rect("metal2", *full))
+        bands[side] = full
+        if side == via2_side:
+            dsn.append(rect("via2", *box(um(0.14), -um(0.1))))
+    return bands
+
+
+def _junction_stack(dsn: Design, plate) -> tuple:
+    """Via1/via2/via3 arrays over a diode's junction plate up to met4; returns the met4 box."""
+    x1, y1, x2, y2 = plate[0] + PLATE_INSET, plate[1] + PLATE_INSET, plate[2] - PLATE_INSET, plate[3] - PLATE_INSET
+    dsn.append(rect("via1", plate[0] + um(0.22), plate[1] + um(0.22), plate[2] - um(0.22), plate[3] - um(0.22)))
+    dsn.append(rect("metal2", plate[0] + um(0.15), plate[1] + um(0.15), plate[2] - um(0.15), plate[3] - um(0.15)))
+    dsn.append(rect("via2", x1 + um(0.08), y1 + um(0.08), x2 - um(0.08), y2 - um(0.08)))
+    dsn.append(rect("metal3", x1, y1, x2, y2))
+    dsn.append(rect("via3", x1 + um(0.06), y1 + um(0.06), x2 - um(0.06), y2 - um(0.06)))
+    return (x1, y1, x2, y2)
+
+
+def _diode_pair(dsn: Design, up: Prim, dn: Prim, tag: str, x: int, y_top: int, y_bot: int | None = None) -> dict:
+    """Place an up-diode (pd2nw) over a down-diode (pw2nd) at x, strap their rings; return plates and rails.
+
+    y_top: top of the up-diode's guard ring; y_bot: bottom of the down-diode's ring (default: stacked
+    PAIR_GAP under the up-diode), so that a smaller pair lands on the same rails as a larger one."""
+    uo = _place(dsn, up, f"I_{tag}up", x, y_top, "top")
+    u_rings = [_shift(r, *uo) for r in up.rings]          # [n-well tap (VDD), guard (VSS)]
+    u_guard_bot = u_rings[-1][1]
+    if y_bot is None:
+        do = _place(dsn, dn, f"I_{tag}dn", x, u_guard_bot - PAIR_GAP, "top")
+    else:
+        do = _place(dsn, dn, f"I_{tag}dn", x, y_bot, "bottom")
+    d_ring = _shift(dn.rings[-1], *do)                      # p-tap ring (VSS): the down-diode's anode
+    # every ring carries a met2 ring on all four sides (its current spreads over the whole perimeter);
+    # VDD: the n-well tap's top side up to the met3 rail; VSS: the down-diode ring's bottom side down
+    _ring_strap(dsn, u_rings[0], via2_side="top")
+    b = _ring_strap(dsn, d_ring, via2_side="bottom")["top"]
+    # VSS between the two: the up-diode's guard ring to the down-diode's ring, a met2 plate across the gap
+    a = _ring_strap(dsn, u_rings[-1], via2_side=None)["bottom"]
+    dsn.append(rect("metal2", max(a[0], b[0]), b[1], min(a[2], b[2]), a[3]))
+    plates = [_junction_stack(dsn, _shift(p.diode_plate, *o)) for p, o in ((up, uo), (dn, do))]
+    junctions = [_shift(p.diode_plate, *o) for p, o in ((up, uo), (dn, do))]
+    return {"plates": plates, "junctions": junctions, "vdd_y": (u_rings[0][3] + u_rings[0][3] - RING_BAND) // 2,
+            "vss_y": (d_ring[1] + d_ring[1] + RING_BAND) // 2,
+            "x2": max(u_rings[-1][2], d_ring[2]), "up_ring": u_rings[-1], "dn_ring": d_ring}
+
+
+def _res_end_stack(dsn: Design, end) -> tuple:
+    """A resistor end's met1 up to met4 (via arrays on widened pads); returns the met4 pad."""
+    xc, yc = (end[0] + end[2]) // 2, (end[1] + end[3]) // 2
+    h = um(0.3)
+    dsn.append(rect("metal1", xc - um(0.25), yc - um(0.3), xc + um(0.25), yc + um(0.3)))
+    stack = []
+    for lo, up in (("metal1", "metal2"), ("metal2", "metal3"), ("metal3", "metal4")):
+        stack += via_rects(lo, up, xc - um(0.16), yc - h // 2 - um(0.01), xc + um(0.16), yc + h // 2 + um(0.01))
+    _add(dsn, stack)
+    dsn.append(rect("metal3", xc - um(0.35), yc - um(0.35), xc + um(0.35), yc + um(0.35)))  # met3 minimum area
+    return (xc - um(0.4), yc - um(0.4), xc + um(0.4), yc + um(0.4))
+
+
+def generate(prims: dict[str, Prim]) -> tuple[Design, dict]:
+    """Place and strap the block; return the laygo2 design and a summary (area, pins, fault sites)."""
+    dsn = Design(name=BLOCK, libname=LIBNAME)
+    x0, y_top = um(3.0), 0
+    prim_pair = _diode_pair(dsn, prims["dup"], prims["ddn"], "p", x0, y_top)
+    # the resistor between the pairs, centred on the gap between the primary diodes
+    r = prims["rs"]
+    y_mid = (prim_pair["up_ring"][1] + prim_pair["dn_ring"][3]) // 2
+    r_ox = _snap(prim_pair["x2"] + um(3.0) - int(r.bbox[0, 0]))
+    r_oy = _snap(y_mid - (int(r.bbox[0, 1]) + int(r.bbox[1, 1])) // 2)
+    pg = placement_grid()
+    dsn.place(inst=r.template.generate(name="I_rs"), grid=pg, mn=pg.mn([r_ox, r_oy]))
+    ends = sorted([_shift(e, r_ox, r_oy) for e in r.ends], key=lambda b: b[1])
+    r_x2 = r_ox + int(r.bbox[1, 0])
+    sec = _diode_pair(dsn, prims["d2up"], prims["d2dn"], "s", r_x2 + um(3.0), y_top,
+                      y_bot=prim_pair["dn_ring"][1])
+    x_end = sec["x2"] + um(3.0)
+    # rails (met3) along the whole block, pins on the left edge
+    rails = {"VDD": (0, prim_pair["vdd_y"] - um(0.22), x_end, prim_pair["vdd_y"] - um(0.22) + RAIL_W),
+             "VSS": (0, prim_pair["vss_y"] + um(0.22) - RAIL_W, x_end, prim_pair["vss_y"] + um(0.22))}
+    for box in rails.values():
+        dsn.append(rect("metal3", *box))
+    # PAD: met4 over the primary junctions, to the left edge and to the resistor's upper end
+    p_up, p_dn = prim_pair["plates"]
+    pad = (0, p_dn[1], p_up[2], p_up[3])
+    dsn.append(rect("metal4", *pad))
+    top_end = _res_end_stack(dsn, ends[1])
+    dsn.append(rect("metal4", pad[2] - um(0.5), top_end[1], top_end[2], top_end[3]))
+    # CORE: met4 over the secondary junctions, to the right edge and to the resistor's lower end
+    s_up, s_dn = sec["plates"]
+    core = (s_dn[0], s_dn[1], x_end, s_up[3])
+    dsn.append(rect("metal4", *core))
+    bot_end = _res_end_stack(dsn, ends[0])
+    dsn.append(rect("metal4", bot_end[0], bot_end[1], core[0] + um(1.0), bot_end[3]))
+    dsn.append(rect("metal4", core[0], min(bot_end[1], core[1]), core[0] + um(1.0), core[3]))
+    pins = {"VDD": ("metal3", (0, rails["VDD"][1], um(1.6), rails["VDD"][3])),
+            "VSS": ("metal3", (0, rails["VSS"][1], um(1.6), rails["VSS"][3])),
+            "PAD": ("metal4", (0, pad[1], um(1.6), pad[3])),
+            "CORE": ("metal4", (x_end - um(1.6), core[1], x_end, core[3]))}
+    for net, (layer, b) in pins.items():
+        dsn.append(Pin(xy=np.array([[b[0], b[1]], [b[2], b[3]]]), layer=[layer, "pin"], netname=net, name=net))
+    bbox = dsn.bbox
+    area_um2 = float((bbox[1][0] - bbox[0][0]) * (bbox[1][1] - bbox[0][1])) * (0.005 ** 2)
+    # places the planted layout faults use (faults/layout.py): internal units
+    grow = um(0.2)
+    sites = {f"{name}_junction": (j[0] - grow, j[1] - grow, j[2] + grow, j[3] + grow)
+             for name, j in zip(("dup", "ddn"), prim_pair["junctions"])}
+    return dsn, {"area_um2": area_um2, "bbox": np.asarray(bbox).tolist(), "labels": [], "sites": sites}
