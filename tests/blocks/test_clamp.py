@@ -58,3 +58,15 @@ def test_monte_carlo_seed_reproducible():
     assert len(a) == 5 and a == b
     assert a != c
     assert len(set(a)) > 1  # mismatch varies from run to run
+
+
+# the capacitor-cut threshold of the hand analysis (§4): ×0.8 still holds at all 63 corners, ×0.7
+# releases before 400 ns somewhere; run over every corner in `make all`
+@pytest.mark.slow
+@pytest.mark.parametrize("area_factor,caught", [(0.8, False), (0.7, True)])
+def test_capacitor_cut_threshold_over_all_corners(tmp_path, capsys, area_factor, caught):
+    spec = load_block(BLOCK)
+    faulty = cap_scale(spec.design, tmp_path / f"cap_{area_factor}.spice", area_factor)
+    code = main(["check", BLOCK, "--corners", "all", "-q", "--design", str(faulty), "--rows", "hold_gate"])
+    line = _row_line(capsys.readouterr().out, "hold_gate")
+    assert (code == 1) == caught and line.endswith("FAIL" if caught else "PASS"), line

@@ -29,10 +29,9 @@ def test_esd_in_short_form(capsys):
     assert code == 0, out
 
 
-# the down diode removed is caught as well (pad_neg, PAD driven into the up diode's breakdown),
-# but that run takes ~150 s of ngspice: it runs in `make all` through the `slow` marker
-@pytest.mark.parametrize("diode,row", [("XDUP", "pad_pos"),
-                                       pytest.param("XDDN", "pad_neg", marks=pytest.mark.slow)])
+# the down diode removed drives PAD into the up diode's breakdown (pad_neg); since the pad-stress
+# bench's vntol fix that run takes seconds, not the ~150 s it took before, so both run in CI
+@pytest.mark.parametrize("diode,row", [("XDUP", "pad_pos"), ("XDDN", "pad_neg")])
 def test_removed_protection_diode_fails_pad_stress(tmp_path, capsys, diode, row):
     faulty = remove(load_block("esd_in_1v8").design, tmp_path / f"no_{diode}.spice", diode)
     code = main(["check", "esd_in_1v8", "--corners", "typical", "-q", "--design", str(faulty),

@@ -67,7 +67,9 @@ def write_datasheet(spec: Spec, corners: str = "extreme", mc_runs=None, mc_seed=
             f"| netgen LVS (pins, device sizes) | {'match' if rep['lvs']['match'] else 'FAIL'}"
             f"{', property errors' if rep['lvs']['property_errors'] else ''} |\n"
             f"| layout area (bounding box) | {rep['area_um2']:.0f} µm² |\n"
-            "| extraction | R and C (Magic extresist), the `extracted` view below |\n")
+            + ("| extraction | R and C (Magic extresist), the `extracted` view below |\n"
+               if rep.get("extraction", "rc") == "rc" else
+               "| extraction | C only (see the layout generator's EXTRACTION note), the `extracted` view below |\n"))
         gds = pdk.BUILD / "layout" / spec.block / f"{spec.block}.gds"
         if gds.is_file() and shutil.which("klayout"):
             img_dir.mkdir(parents=True, exist_ok=True)

@@ -19,10 +19,11 @@ from PyPI into `build/venv` (numpy, scipy, jinja2, pyyaml, matplotlib, laygo2 0.
 
 `make test` runs, in order: the pytest suite (kit units, the RC example block, failing and
 timed-out runs, cache, CLI errors, the clamp's planted faults, Monte Carlo seeds, the layout
-sign-off and its planted layout faults, the diode-removal fault, the SCR fit), then the short-form
+sign-off of both blocks and their planted layout faults, the diode-removal faults, the SCR fit), then the short-form
 check of every block (typical and extreme corners, 20-run Monte Carlo) on the schematic view, the
-sign-off of the laid-out clamp and the short form again on its extracted view, then the SCR
-comparison. `make all` adds every corner (63) on both views, the datasheets and the slow tests.
+sign-off of the two laid-out blocks and the short form again on their extracted views, then the SCR
+comparison. `make all` adds every corner (63) on both views, the datasheets and the slow tests (the detector
+capacitor's fault threshold over all corners).
 `make bench` measures the kit against bare ngspice and writes [docs/benchmarks.md](docs/benchmarks.md).
 
 ## Blocks
@@ -30,7 +31,7 @@ comparison. `make all` adds every corner (63) on both views, the datasheets and 
 | block | what | spec | datasheet |
 |---|---|---|---|
 | `esd_clamp_1v8` | RC-triggered VDD-to-VSS power clamp, 1.8 V; laid out and signed off | `specs/esd_clamp_1v8.yaml` | `datasheets/esd_clamp_1v8.md` |
-| `esd_in_1v8` | dual-diode input protection of the ADC's analog input | `specs/esd_in_1v8.yaml` | `datasheets/esd_in_1v8.md` |
+| `esd_in_1v8` | dual-diode input protection of the ADC's analog input; laid out and signed off | `specs/esd_in_1v8.yaml` | `datasheets/esd_in_1v8.md` |
 | `flash_adc3` | 3-bit flash ADC, 50 MS/s, 0.3–0.9 V: the neighbour under test | `specs/flash_adc3.yaml` | `datasheets/flash_adc3.md` |
 | `scr_stack` | behavioural stacked-SCR option, compared only (`models/scr/`) | `specs/scr_stack.yaml` | `datasheets/scr_stack.md` |
 
@@ -93,32 +94,43 @@ per chunk with `setseed` + `mc_source`).
 
 ## Layout and sign-off
 
-`make signoff` (part of `make all` and `make test`) generates the clamp's layout and signs it off:
+`make signoff` (part of `make all` and `make test`) generates the layouts of `esd_clamp_1v8` and
+`esd_in_1v8` and signs them off:
 
 - primitives from Magic's parametric generators with nazap's parameters (`signoff/tcl/prims.tcl`),
-  read back as laygo2 templates (`src/nazap/layout/primitives.py`);
+  read back as laygo2 templates (`src/nazap/layout/primitives.py`: MOSFETs, resistors, MIM
+  capacitor, diodes with their rings);
 - nazap's own laygo2 technology for SKY130 (`src/nazap/layout/tech/sky130.py`: via templates,
-  placement grid, a routing grid for each cell's channel); the cell generator
-  (`src/nazap/layout/cells/esd_clamp_1v8.py`) places, straps and routes, and laygo2 exports Magic
+  placement grid, a routing grid for each cell's channel); one generator per block
+  (`src/nazap/layout/cells/<block>.py`) places, straps and routes, and laygo2 exports Magic
   Tcl; Magic assembles, flattens and writes GDS (`signoff/tcl/assemble.tcl`). No klayout.db is used;
 - Magic `drc(full)` over the whole block (`signoff/tcl/drc.tcl`), KLayout's `sky130A_mr.drc`
   (feol, beol, offgrid) as a second opinion, netgen LVS with the PDK setup (report parsed: netgen
-  always exits 0), and R+C extraction (`signoff/tcl/extract_pex.tcl`) that becomes the `extracted`
-  view (`--view extracted`).
+  always exits 0), and extraction that becomes the `extracted` view (`--view extracted`):
+  R+C for the clamp (`signoff/tcl/extract_pex.tcl`), C only for the input protection
+  (`signoff/tcl/extract_c.tcl`; why, and the hand estimate of its contact resistance, in
+  `docs/esd_in_1v8_hand_analysis.md` §5). A generator declares its mode (`EXTRACTION`).
+- the extracted netlist is brought to the schematic's conventions before use: ports in the
+  schematic's order (Magic sorts them by name), a device named as in the schematic where exactly
+  one schematic device has its model and nets (benches probe devices by name), and diode
+  `area`/`perim` in µm² and µm (Magic writes them ×1e12 and ×1e6, which ngspice would take literally).
+- the extracted view of `esd_in_1v8` runs its pad-stress benches with the rail clamp's schematic
+  (the clamp's own extracted view is checked on its own).
 
-Products: `build/layout/esd_clamp_1v8/` (`.mag`, `.gds`, logs) and `build/signoff/esd_clamp_1v8/`
-(`report.json`, `esd_clamp_1v8.pex.spice`). To look at the layout:
-`klayout build/layout/esd_clamp_1v8/esd_clamp_1v8.gds`, or in that folder
-`magic -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc esd_clamp_1v8`.
+Products: `build/layout/<block>/` (`.mag`, `.gds`, logs) and `build/signoff/<block>/`
+(`report.json`, `<block>.pex.spice`). To look at a layout:
+`klayout build/layout/esd_in_1v8/esd_in_1v8.gds`, or in that folder
+`magic -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc esd_in_1v8`.
 
 ## Planted faults
 
 `faults/netlist.py` applies a fault to a copy of a netlist (`cap_scale`, `width_scale`, `remove`);
 `faults/layout.py` to a copy of the generated layout (`mis_size` of the clamp FET or the detector
-resistor, `short_gate_vss`, `open_vdd`, `spacing_cut`, Magic edits in `faults/tcl/edit.tcl`). The
+resistor, `short_gate_vss`, `open_vdd`, `spacing_cut`, and `remove_diode` of esd_in_1v8; Magic edits in `faults/tcl/edit.tcl`). The
 tests in `tests/blocks/` prove that the named row or check fails on the fault and passes without it:
 detector capacitor ×0.3 → `hold_gate`; clamp width ×0.4 → `clamped_voltage`; up-diode removed →
-`pad_pos` (down-diode → `pad_neg`, slow test); mis-sized FET or resistor → LVS property error;
+`pad_pos` (down-diode → `pad_neg`); DUP's junction erased from the layout → LVS device count and
+`pad_pos` on the faulted layout's extracted netlist; mis-sized FET or resistor → LVS property error;
 gate shorted to VSS, VDD strap cut → LVS; met1 at 0.1 µm → DRC `met1.2`.
 
 ## Packages

@@ -43,8 +43,9 @@ all 200 fingers in met2/met3, each finger fed by its own vias.
 - Power-up: a 1.8 V ramp in 10 µs makes the detector lag VDD by slope·τ ≈ 0.13 V;
   a 1 ms ramp by 1.3 mV. Neither may trigger (§4).
 
-Chosen: R = xhigh_po 0.35 × 54 µm ≈ 398 kΩ, C = MIM 30 × 30 µm ≈ 1.82 pF,
-τ ≈ 0.72 µs (hh 0.94 µs, ll 0.55 µs).
+Chosen: R = xhigh_po 0.35 × 50 µm ≈ 369 kΩ, C = MIM 30 × 30 µm ≈ 1.82 pF,
+τ ≈ 0.67 µs (hh 0.87 µs, ll 0.51 µs; simulated 0.51–0.87 µs on the schematic, 0.54–0.92 µs
+extracted). At ll the hold relies on the keeper of §4 (the plain chain releases at ≈ 0.92 τ_ll).
 
 Known gap: ngspice drops the xhigh_po temperature coefficient (tc1 ≈ −2.5e-3/K,
 FLOW-NOTES). With it, τ would be ≈ 17 % higher at −40 °C and ≈ 25 % lower at
@@ -68,6 +69,19 @@ do both at every corner (ff/fs/hh at 125 °C triggered at ≈ 1.2 mA during a
 inversion the width ratio raises x; in subthreshold the ≈ 0.2 V Vt difference
 dominates and lowers it.
 
+Keeper (hysteresis on the release). During the turn-on test VDD sits at only ≈ 1 V, where even the
+hvt/lvt pair trips at ≈ 0.53 · VDD at ll and 125 °C (the hot lvt nfet is strong); with τ_ll ≈ 0.50 µs
+that releases at ≈ 374 ns (§6). A weak pfet (2 µm / 0.5 µm) from VDD to n1, gated by n2, holds n1 high
+once the chain has fired: to release, the first nfet must now sink the keeper's current as well, which
+raises the release threshold x while leaving the trigger threshold (n1 low, keeper off) and the
+power-up behaviour as they were. Measured on the schematic: hold_gate 1.00 at all 63 corners (0.53
+before); power-up peak 3.3 µA worst (10 µs ramp, ≤ 1 mA); the overshoot benches release to leakage
+(≤ 0.28 µA) 10 µs after 3.0 and 3.6 V, so the keeper does not latch the clamp. Sized against
+latching: a 1 µm / 1 µm keeper also held at every corner but only 10 % of detector capacitance
+short of releasing at ll/125 °C; 2 µm / 0.5 µm leaves > 20 % (capacitor ×0.8 still holds everywhere,
+×0.7 releases at sf and ll: the largest capacitor cut the kit catches over all corners is ×0.7;
+the CI test plants ×0.3, caught at every extreme corner).
+
 ## 5. Leakage budget (1 µA at VDD = 1.98 V, 125 °C, ff)
 
 | device | estimate |
@@ -85,9 +99,10 @@ dominates and lowers it.
   τ_ll must stay above ≈ 0.54 µs). At 54 µm the hold passes there and the extracted τ at hh is
   0.99 µs (< 1 % to spare), but the input protection's pad-stress bench (the clamp on a rail at
   ≈ 2.3 V) then slows to > 300 s per run at most corners, which the CI budget cannot carry; the
-  design stays at 50 µm for now. **Open defect: hold_gate fails at ll/125 °C (all supplies) on the
-  schematic view at 50 µm.** Fixing it needs a first stage whose trip point does not fall with
-  temperature (the lvt nfet is the cause), or less parasitic C on the detector node.
+  design stays at 50 µm. The hold failure at ll/125 °C (then open) is closed by the keeper (§4):
+  hold_gate ≥ 0.97 at all 63 corners on the extracted view, τ 0.54–0.92 µs extracted. The slow
+  pad-stress runs were not the resistor's fault: at 125 °C ngspice spent ≈ 60 Newton iterations per
+  3 ps step on the diodes' internal nodes; the bench now uses vntol = 10 µV (figures move < 0.1 mV).
 - First layout: the stress current ran 150 µm along a 4 µm met2 strap from a pin at the far end;
   the extracted clamped voltage was 5.4 V (≈ 2.3 Ω of metal). Now the clamp sits next to the pins
   and its drains and sources land, through via2/via3/via4 arrays over every cell, on two
