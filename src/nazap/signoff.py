@@ -109,8 +109,9 @@ def extraction_mode(block: str) -> str:
 def extract(folder: Path, top: str, pex: bool, mode: str = "rc") -> Path:
     """Magic extraction: LVS netlist, or with parasitics (pex): R and C (mode 'rc') or C only ('c')."""
     (folder / "extfiles").mkdir(exist_ok=True)
-    script = ("extract_pex.tcl" if mode == "rc" else "extract_c.tcl") if pex else "extract_lvs.tcl"
-    magic(TCL / script, folder, folder / f"{script[:-4]}.log", {"NAZAP_TOP": top})
+    script = "extract_pex.tcl" if pex and mode == "rc" else "extract_lvs.tcl"
+    env = {"NAZAP_TOP": top, "NAZAP_OUT": "pex" if pex else "lvs"}
+    magic(TCL / script, folder, folder / f"extract_{env['NAZAP_OUT']}.log", env)
     out = folder / f"{top}.{'pex' if pex else 'lvs'}.spice"
     if not out.is_file():
         raise NazapError(f"extraction wrote no {out}")

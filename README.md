@@ -108,7 +108,7 @@ per chunk with `setseed` + `mc_source`).
   (feol, beol, offgrid) as a second opinion, netgen LVS with the PDK setup (report parsed: netgen
   always exits 0), and extraction that becomes the `extracted` view (`--view extracted`):
   R+C for the clamp (`signoff/tcl/extract_pex.tcl`), C only for the input protection
-  (`signoff/tcl/extract_c.tcl`; why, and the hand estimate of its contact resistance, in
+  (`signoff/tcl/extract_lvs.tcl` with `NAZAP_OUT=pex`; why, and the hand estimate of its contact resistance, in
   `docs/esd_in_1v8_hand_analysis.md` §5). A generator declares its mode (`EXTRACTION`).
 - the extracted netlist is brought to the schematic's conventions before use: ports in the
   schematic's order (Magic sorts them by name), a device named as in the schematic where exactly
