@@ -112,3 +112,13 @@ the CI test plants ×0.3, caught at every extreme corner).
 - Current density assumption: for a 400 ns pulse, 1.33 A over ≈ 10 µm of met4 + met5 per bus
   (≈ 0.13 A/µm) and ≈ 7 mA per finger through its own via1/via2 stack. The open PDK gives no
   ESD-time metal limits; these figures are to be checked against the foundry's.
+
+## 7. Planted-fault thresholds (measured over all 63 corners, schematic)
+
+| fault | still passes | caught | caught by, where |
+|---|---|---|---|
+| detector MIM area | ×0.8 | ×0.7 | hold_gate, sf and ll corners (releases before 400 ns) |
+| clamp FET width | — | ×0.6 | clamped_voltage 3.64 V at fs/125 °C (×0.5: 4.12 V at ff/125 °C) |
+
+CI plants the capacitor at ×0.3 and the width at ×0.4 (caught at the extreme corners); `make all`
+checks the capacitor's ×0.8/×0.7 bracket over every corner (`tests/blocks/test_clamp.py`).
