@@ -214,7 +214,8 @@ def signoff(block: str, design: Path, layout_dir: Path | None = None, build: boo
     drc = run_drc(folder, block)
     extract(folder, block, pex=False)
     lvs = run_lvs(folder, block, design)
-    pex = extract(folder, block, pex=True, mode=extraction_mode(block))
+    mode = extraction_mode(block)
+    pex = extract(folder, block, pex=True, mode=mode)
     schematic = Path(design).read_text()
     pex.write_text(ports_like_schematic(name_like_schematic(pex.read_text(), schematic), schematic))
     kl = run_klayout_drc(folder, block) if klayout else None
@@ -224,7 +225,7 @@ def signoff(block: str, design: Path, layout_dir: Path | None = None, build: boo
         (dest / f"{block}.pex.spice").write_text(canonical_netlist(pex.read_text()))
     area = (drc.bbox_um[2] - drc.bbox_um[0]) * (drc.bbox_um[3] - drc.bbox_um[1]) if drc.bbox_um else None
     report = {"block": block, "drc": asdict(drc), "klayout_drc": asdict(kl) if kl else None, "lvs": asdict(lvs),
-              "area_um2": area, "pex": str(pex), "extraction": extraction_mode(block), "layout": summary}
+              "area_um2": area, "pex": str(pex), "extraction": mode, "layout": summary}
     (folder / "report.json").write_text(json.dumps(report, indent=1))
     if layout_dir is None:
         (dest / "report.json").write_text(json.dumps(report, indent=1))

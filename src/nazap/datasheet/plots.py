@@ -53,6 +53,11 @@ def waveform_plot(raws: dict[str, Path], signals: list[str], title: str, out: Pa
     for ax in axes[:, 0]:
         ax.grid(alpha=0.3)
         ax.tick_params(labelsize=7)
+    return _write(fig, out)
+
+
+def _write(fig, out: Path) -> Path:
+    """Write the PNG (small: 72 dpi) and close the figure."""
     fig.tight_layout()
     out.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(out, dpi=72)
@@ -61,15 +66,11 @@ def waveform_plot(raws: dict[str, Path], signals: list[str], title: str, out: Pa
 
 
 def _save(fig, ax, title: str, out: Path) -> Path:
-    """Title, legend and grid on one axis; write the PNG (small: 72 dpi) and close the figure."""
+    """Title, legend and grid on one axis; write the PNG and close the figure."""
     ax.set_title(title, fontsize=9)
     ax.legend(fontsize=7)
     ax.grid(alpha=0.3)
-    fig.tight_layout()
-    out.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(out, dpi=72)
-    plt.close(fig)
-    return out
+    return _write(fig, out)
 
 
 def histogram(values: dict[str, list[float]], limit_lo, limit_hi, unit: str, title: str, out: Path) -> Path:

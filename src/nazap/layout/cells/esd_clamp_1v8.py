@@ -18,21 +18,11 @@ from laygo2.object.physical import Pin
 
 from ..magfile import um
 from ..primitives import LIBNAME, Prim, PrimSpec
-from ..tech.sky130 import MIM_MET3_SPACE, channel_grid, placement_grid, rect, via_rects
+from ..tech.sky130 import MIM_MET3_SPACE, add_all, channel_grid, placement_grid, rect, snap, via_rects
 from .mosrow import VIA2, V2PAD, MosPorts, strap_mos
 
 BLOCK = "esd_clamp_1v8"
 CLAMP_CELLS = 4  # the 200-finger clamp is drawn as 4 cells of 50 fingers (netgen adds parallel devices)
-
-
-def _add(dsn: Design, objs) -> None:
-    for o in objs:
-        dsn.append(o)
-
-
-def _snap(v: int, pitch: int = um(0.05)) -> int:
-    """Round a coordinate to the placement grid."""
-    return int(round(v / pitch)) * pitch
 
 
 def primitive_specs(netlist_devices: dict[str, dict]) -> list[PrimSpec]:
@@ -63,8 +53,8 @@ def generate(prims: dict[str, Prim]) -> tuple[Design, dict]:
     x = um(4.0)
     for k, cell in enumerate(order):
         p = prims[cell]
-        ox = _snap(x - int(p.bbox[0, 0]))
-        oy = _snap(-int(p.ring[1]))  # guard rings' bottoms on y = 0 (to the placement grid)
+        ox = snap(x - int(p.bbox[0, 0]))
+        oy = snap(-int(p.ring[1]))  # guard rings' bottoms on y = 0 (to the placement grid)
         inst = p.template.generate(name=f"I{k}_{cell}")
         dsn.place(inst=inst, grid=pg, mn=pg.mn([ox, oy]))
         ports.append(strap_mos(dsn, p, (ox, oy), cell))
@@ -97,7 +87,7 @@ def generate(prims: dict[str, Prim]) -> tuple[Design, dict]:
         d_y = (p.d_bar[1] + p.d_bar[3]) // 2
         if s_net == "VSS":
             dsn.append(rect("metal3", p.x_s - um(0.2), rail_y, p.x_s + um(0.2), s_y + VIA2 // 2 + V2PAD))
-            _add(dsn, via_rects("metal2", "metal3", p.x_s - VIA2 // 2, s_y - VIA2 // 2,
+            add_all(dsn, via_rects("metal2", "metal3", p.x_s - VIA2 // 2, s_y - VIA2 // 2,
                                  p.x_s + VIA2 // 2, s_y + VIA2 // 2))
         else:
             risers.append((s_net, p.x_s, s_y, True))
@@ -111,14 +101,14 @@ def generate(prims: dict[str, Prim]) -> tuple[Design, dict]:
         x1, x2 = p.ring[0] - um(0.6), p.ring[2] + um(0.6)
         # sources: via2 array over the source bar, met3 plate down to the rail
         sb = p.s_bar
-        _add(dsn, via_rects("metal2", "metal3", x1 + um(0.1), sb[1] + um(0.06), x2 - um(0.1), sb[3] - um(0.06)))
+        add_all(dsn, via_rects("metal2", "metal3", x1 + um(0.1), sb[1] + um(0.06), x2 - um(0.1), sb[3] - um(0.06)))
         dsn.append(rect("metal3", x1, rail_y, x2, sb[3] - um(0.01)))
         # drains: via2 array over the drain bar, met3 plate, two risers beside the gate riser to the VDD track
         db = p.d_bar
-        _add(dsn, via_rects("metal2", "metal3", x1 + um(0.1), db[1] + um(0.06), x2 - um(0.1), db[3] - um(0.06)))
+        add_all(dsn, via_rects("metal2", "metal3", x1 + um(0.1), db[1] + um(0.06), x2 - um(0.1), db[3] - um(0.06)))
         for rx1, rx2 in ((x1, x2),):
             dsn.append(rect("metal3", rx1, db[1], rx2, chan0 + vdd_w))
-            _add(dsn, via_rects("metal2", "metal3", rx1 + um(0.1), chan0 + um(0.3), rx2 - um(0.1),
+            add_all(dsn, via_rects("metal2", "metal3", rx1 + um(0.1), chan0 + um(0.3), rx2 - um(0.1),
                                  chan0 + vdd_w - um(0.3)))
     # --- power buses over the clamp: met4 + met5 for VSS (low band) and VDD (high band), left to the pins ---
     clamp_ports = [p for p in ports if p.name == "xmclamp"]
@@ -141,8 +131,8 @@ def generate(prims: dict[str, Prim]) -> tuple[Design, dict]:
     # right of the drivers: the detector node's track stays short (its routing capacitance adds to
     # the detector's C: ≈ 0.1 pF when the detector sat at the far end); no riser shares its x
     last_small = max(p.x_g for p in ports if p.name != "xmclamp")
-    r_ox = _snap(last_small + um(4.0) - int(r.bbox[0, 0]))
-    r_oy = _snap(chan_top + um(3.0) - int(r.bbox[0, 1]))
+    r_ox = snap(last_small + um(4.0) - int(r.bbox[0, 0]))
+    r_oy = snap(chan_top + um(3.0) - int(r.bbox[0, 1]))
     dsn.place(inst=r.template.generate(name="I_rdet"), grid=pg, mn=pg.mn([r_ox, r_oy]))
     ends = sorted([(e[0] + r_ox, e[1] + r_oy, e[2] + r_ox, e[3] + r_oy) for e in r.ends], key=lambda b: b[1])
     for e, net, side in ((ends[0], "VDD", -1), (ends[1], "NDET", +1)):
@@ -156,8 +146,8 @@ def generate(prims: dict[str, Prim]) -> tuple[Design, dict]:
         risers.append((net, rx, vy, True))
         if net == "VDD":
             r_pad = (xc - um(0.16), ylo, xc + um(0.16), ylo + um(0.5))
-    c_ox = _snap(r_ox + int(r.bbox[1, 0]) + um(8.0) - int(c.bbox[0, 0]))
-    c_oy = _snap(chan_top + um(3.0) - int(c.bbox[0, 1]))
+    c_ox = snap(r_ox + int(r.bbox[1, 0]) + um(8.0) - int(c.bbox[0, 0]))
+    c_oy = snap(chan_top + um(3.0) - int(c.bbox[0, 1]))
     dsn.place(inst=c.template.generate(name="I_cdet"), grid=pg, mn=pg.mn([c_ox, c_oy]))
     plate = c.plates["bottom_m3"]
     plate = (plate[0] + c_ox, plate[1] + c_oy, plate[2] + c_ox, plate[3] + c_oy)
@@ -171,12 +161,12 @@ def generate(prims: dict[str, Prim]) -> tuple[Design, dict]:
     tx = capm[0] - MIM_MET3_SPACE - um(0.5)
     ty = (top[1] + top[3]) // 2
     dsn.append(rect("metal4", tx - um(0.3), ty - um(0.5), top[0] + um(1.0), ty + um(0.5)))
-    _add(dsn, via_rects("metal3", "metal4", tx - um(0.16), ty - um(0.16), tx + um(0.16), ty + um(0.16)))
+    add_all(dsn, via_rects("metal3", "metal4", tx - um(0.16), ty - um(0.16), tx + um(0.16), ty + um(0.16)))
     risers.append(("NDET", tx, ty, False))
     # the VSS track joins the rail at the left edge of the block
     vss_x = um(1.5)
     dsn.append(rect("metal3", vss_x - um(0.3), rail[1], vss_x + um(0.3), tracks["VSS"]))
-    _add(dsn, via_rects("metal2", "metal3", vss_x - VIA2 // 2, tracks["VSS"] - VIA2 // 2,
+    add_all(dsn, via_rects("metal2", "metal3", vss_x - VIA2 // 2, tracks["VSS"] - VIA2 // 2,
                          vss_x + VIA2 // 2, tracks["VSS"] + VIA2 // 2))
     # --- route on the channel grid: risers to their tracks, then each track along its span ---
     xs = [x for _, x, _, _ in risers] + [vss_x, um(0.5)]

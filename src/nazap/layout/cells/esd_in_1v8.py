@@ -20,7 +20,7 @@ from laygo2.object.physical import Pin
 
 from ..magfile import um
 from ..primitives import LIBNAME, Prim, PrimSpec
-from ..tech.sky130 import placement_grid, rect, via_rects
+from ..tech.sky130 import add_all, placement_grid, rect, shift, snap, via_rects
 
 BLOCK = "esd_in_1v8"
 # Parasitic C only. Magic's R extraction lumps each terminal of a device at one point: it put
@@ -35,19 +35,6 @@ PLATE_INSET = um(0.45)  # the junction's met2/met3 plates stay this far inside i
 RAIL_W = um(6.0)
 PAIR_GAP = um(1.0)     # between the up-diode's guard ring and the down-diode's ring
 DEVICES = {"XDUP": "dup", "XDDN": "ddn", "XRS": "rs", "XD2UP": "d2up", "XD2DN": "d2dn"}
-
-
-def _add(dsn: Design, objs) -> None:
-    for o in objs:
-        dsn.append(o)
-
-
-def _snap(v: int, pitch: int = um(0.05)) -> int:
-    return int(round(v / pitch)) * pitch
-
-
-def _shift(b, dx, dy):
-    return (b[0] + dx, b[1] + dy, b[2] + dx, b[3] + dy)
 
 
 def primitive_specs(netlist_devices: dict[str, dict]) -> list[PrimSpec]:
@@ -69,8 +56,8 @@ def primitive_specs(netlist_devices: dict[str, dict]) -> list[PrimSpec]:
 def _place(dsn: Design, prim: Prim, name: str, x: int, y: int, anchor: str) -> tuple[int, int]:
     """Place a primitive with its outer ring's left edge at x and its top (anchor 'top') or bottom at y."""
     ring = prim.rings[-1] if prim.rings else tuple(prim.bbox.flatten())
-    ox = _snap(x - ring[0])
-    oy = _snap(y - (ring[3] if anchor == "top" else ring[1]))
+    ox = snap(x - ring[0])
+    oy = snap(y - (ring[3] if anchor == "top" else ring[1]))
     pg = placement_grid()
     dsn.place(inst=prim.template.generate(name=name), grid=pg, mn=pg.mn([ox, oy]))
     return ox, oy
@@ -128,13 +115,13 @@ def _diode_pair(dsn: Design, up: Prim, dn: Prim, tag: str, x: int, y_top: int, y
     y_top: top of the up-diode's guard ring; y_bot: bottom of the down-diode's ring (default: stacked
     PAIR_GAP under the up-diode), so that a smaller pair lands on the same rails as a larger one."""
     uo = _place(dsn, up, f"I_{tag}up", x, y_top, "top")
-    u_rings = [_shift(r, *uo) for r in up.rings]          # [n-well tap (VDD), guard (VSS)]
+    u_rings = [shift(r, *uo) for r in up.rings]          # [n-well tap (VDD), guard (VSS)]
     u_guard_bot = u_rings[-1][1]
     if y_bot is None:
         do = _place(dsn, dn, f"I_{tag}dn", x, u_guard_bot - PAIR_GAP, "top")
     else:
         do = _place(dsn, dn, f"I_{tag}dn", x, y_bot, "bottom")
-    d_ring = _shift(dn.rings[-1], *do)                      # p-tap ring (VSS): the down-diode's anode
+    d_ring = shift(dn.rings[-1], *do)                      # p-tap ring (VSS): the down-diode's anode
     # every ring carries a met2 ring on all four sides (its current spreads over the whole perimeter);
     # VDD: the n-well tap's top side up to the met3 rail; VSS: the down-diode ring's bottom side down
     _ring_strap(dsn, u_rings[0], via2_side="top")
@@ -142,8 +129,8 @@ def _diode_pair(dsn: Design, up: Prim, dn: Prim, tag: str, x: int, y_top: int, y
     # VSS between the two: the up-diode's guard ring to the down-diode's ring, a met2 plate across the gap
     a = _ring_strap(dsn, u_rings[-1], via2_side=None)["bottom"]
     dsn.append(rect("metal2", max(a[0], b[0]), b[1], min(a[2], b[2]), a[3]))
-    plates = [_junction_stack(dsn, _shift(p.diode_plate, *o)) for p, o in ((up, uo), (dn, do))]
-    junctions = [_shift(p.diode_plate, *o) for p, o in ((up, uo), (dn, do))]
+    plates = [_junction_stack(dsn, shift(p.diode_plate, *o)) for p, o in ((up, uo), (dn, do))]
+    junctions = [shift(p.diode_plate, *o) for p, o in ((up, uo), (dn, do))]
     return {"plates": plates, "junctions": junctions, "vdd_y": (u_rings[0][3] + u_rings[0][3] - RING_BAND) // 2,
             "vss_y": (d_ring[1] + d_ring[1] + RING_BAND) // 2,
             "x2": max(u_rings[-1][2], d_ring[2]), "up_ring": u_rings[-1], "dn_ring": d_ring}
@@ -157,7 +144,7 @@ def _res_end_stack(dsn: Design, end) -> tuple:
     stack = []
     for lo, up in (("metal1", "metal2"), ("metal2", "metal3"), ("metal3", "metal4")):
         stack += via_rects(lo, up, xc - um(0.16), yc - h // 2 - um(0.01), xc + um(0.16), yc + h // 2 + um(0.01))
-    _add(dsn, stack)
+    add_all(dsn, stack)
     dsn.append(rect("metal3", xc - um(0.35), yc - um(0.35), xc + um(0.35), yc + um(0.35)))  # met3 minimum area
     return (xc - um(0.4), yc - um(0.4), xc + um(0.4), yc + um(0.4))
 
@@ -170,11 +157,11 @@ def generate(prims: dict[str, Prim]) -> tuple[Design, dict]:
     # the resistor between the pairs, centred on the gap between the primary diodes
     r = prims["rs"]
     y_mid = (prim_pair["up_ring"][1] + prim_pair["dn_ring"][3]) // 2
-    r_ox = _snap(prim_pair["x2"] + um(3.0) - int(r.bbox[0, 0]))
-    r_oy = _snap(y_mid - (int(r.bbox[0, 1]) + int(r.bbox[1, 1])) // 2)
+    r_ox = snap(prim_pair["x2"] + um(3.0) - int(r.bbox[0, 0]))
+    r_oy = snap(y_mid - (int(r.bbox[0, 1]) + int(r.bbox[1, 1])) // 2)
     pg = placement_grid()
     dsn.place(inst=r.template.generate(name="I_rs"), grid=pg, mn=pg.mn([r_ox, r_oy]))
-    ends = sorted([_shift(e, r_ox, r_oy) for e in r.ends], key=lambda b: b[1])
+    ends = sorted([shift(e, r_ox, r_oy) for e in r.ends], key=lambda b: b[1])
     r_x2 = r_ox + int(r.bbox[1, 0])
     sec = _diode_pair(dsn, prims["d2up"], prims["d2dn"], "s", r_x2 + um(3.0), y_top,
                       y_bot=prim_pair["dn_ring"][1])

@@ -12,7 +12,7 @@ from dataclasses import dataclass
 
 from ..magfile import um
 from ..primitives import Prim
-from ..tech.sky130 import rect, via_rects
+from ..tech.sky130 import rect, shift, via_rects
 
 PAD_HALF = um(0.16)      # met1 landing pad on a 0.23 µm stripe: 0.32 µm wide
 VIA1 = um(0.26)
@@ -36,10 +36,6 @@ class MosPorts:
     y_g: int       # lowest point of the gate riser (the bottom gate stub)
 
 
-def _box(b, dx, dy):
-    return (b[0] + dx, b[1] + dy, b[2] + dx, b[3] + dy)
-
-
 def _gate_bar(dsn, pads, y1, y2):
     """A met1 bar over a row of gate contacts, from y1 to y2; returns the via1 box at its right end."""
     gx1 = min(min(p[0] for p in pads), (pads[0][0] + pads[0][2]) // 2 - PAD_HALF)
@@ -55,9 +51,9 @@ def _gate_bar(dsn, pads, y1, y2):
 def strap_mos(dsn, prim: Prim, origin: tuple[int, int], name: str) -> MosPorts:
     """Draw the straps of a placed MOS primitive and return its ports (absolute coordinates)."""
     dx, dy = origin
-    stripes = [_box(s, dx, dy) for s in prim.stripes]
-    ring = _box(prim.ring, dx, dy)
-    pads = [_box(p, dx, dy) for p in prim.gate_pads]
+    stripes = [shift(s, dx, dy) for s in prim.stripes]
+    ring = shift(prim.ring, dx, dy)
+    pads = [shift(p, dx, dy) for p in prim.gate_pads]
     y1 = min(s[1] for s in stripes)
     y2 = max(s[3] for s in stripes)
     end = um(0.1) if y2 - y1 > um(2.0) else um(0.03)

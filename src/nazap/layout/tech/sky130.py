@@ -67,10 +67,29 @@ def _via_template(lower: str, upper: str) -> UserDefinedTemplate:
 VIA_TEMPLATES = {v: _via_template(lo, up) for (lo, up), v in VIAS.items()}
 
 
+PLACE_PITCH = um(0.05)
+
+
+def add_all(dsn, objs) -> None:
+    """Append each laygo2 object (e.g. the rectangles of via_rects) to a design."""
+    for o in objs:
+        dsn.append(o)
+
+
+def shift(box, dx: int, dy: int) -> tuple:
+    """A box (x1, y1, x2, y2) moved by (dx, dy)."""
+    return (box[0] + dx, box[1] + dy, box[2] + dx, box[3] + dy)
+
+
+def snap(v: int) -> int:
+    """Round a coordinate to the placement grid."""
+    return int(round(v / PLACE_PITCH)) * PLACE_PITCH
+
+
 def placement_grid() -> PlacementGrid:
     """Placement grid: 0.05 µm in x and y (device rows are placed by their bounding boxes)."""
-    g = OneDimGrid(name="place_x", scope=[0, um(0.05)], elements=[0])
-    h = OneDimGrid(name="place_y", scope=[0, um(0.05)], elements=[0])
+    g = OneDimGrid(name="place_x", scope=[0, PLACE_PITCH], elements=[0])
+    h = OneDimGrid(name="place_y", scope=[0, PLACE_PITCH], elements=[0])
     return PlacementGrid(name="placement", vgrid=g, hgrid=h)
 
 
