@@ -18,6 +18,7 @@ import numpy as np
 from laygo2.object.database import Design
 from laygo2.object.physical import Pin
 
+from ...errors import NazapError
 from ..magfile import um
 from ..primitives import LIBNAME, Prim, PrimSpec
 from ..tech.sky130 import add_all, placement_grid, rect, shift, snap, via_rects
@@ -33,7 +34,12 @@ EXTRACTION = "c"
 RING_BAND = um(0.17)   # width of a ring's contact band (li) as the generator draws it
 PLATE_INSET = um(0.45)  # the junction's met2/met3 plates stay this far inside its met1 (met3 space to the rails)
 RAIL_W = um(6.0)
+FINGERS = 8            # the primary diodes are drawn as this many fingers each (schematic: summed area, perim)
+FINGER_GAP = um(0.5)   # between two fingers' guard rings (n-wells of two fingers stay 1.27 µm apart)
+STRAP_HALF = um(0.19)  # met3 strap edge from a ring band's centre line (via2 row 0.28 + 0.05 surround)
+FINGER_M3_INSET = um(0.06)  # a finger junction's met3 inside its met1: 0.3 µm from the straps
 PAIR_GAP = um(1.0)     # between the up-diode's guard ring and the down-diode's ring
+FINGERED = ("XDUP", "XDDN")
 DEVICES = {"XDUP": "dup", "XDDN": "ddn", "XRS": "rs", "XD2UP": "d2up", "XD2DN": "d2dn"}
 
 
@@ -43,10 +49,16 @@ def primitive_specs(netlist_devices: dict[str, dict]) -> list[PrimSpec]:
     for inst, cell in DEVICES.items():
         d = netlist_devices[inst]
         if "diode" in d["model"]:
-            # w·l = area and 2(w + l) = perim: w is the long side
-            s, p = d["area"], d["perim"] / 2
-            disc = max(p * p - 4 * s, 0.0) ** 0.5
-            w, l_ = round((p + disc) / 2, 3), round((p - disc) / 2, 3)
+            # w·l = area and 2(w + l) = perim per finger; w (along x) is the long side of a single
+            # diode, the short side of a finger (fingers stand upright side by side)
+            n = FINGERS if inst in FINGERED else 1
+            s, p = d["area"] / n, d["perim"] / 2 / n
+            if p * p < 4 * s:
+                raise NazapError(f"{inst}: area {d['area']} µm² and perimeter {d['perim']} µm make no "
+                                 f"rectangle in {n} finger(s)")
+            disc = (p * p - 4 * s) ** 0.5
+            long_, short = round((p + disc) / 2, 3), round((p - disc) / 2, 3)
+            w, l_ = (short, long_) if n > 1 else (long_, short)
             specs.append(PrimSpec(cell, d["model"], {"w": w, "l": l_}, "diode"))
         else:
             specs.append(PrimSpec(cell, d["model"], {"w": d["w"], "l": d["l"]}, "res"))
@@ -72,10 +84,11 @@ def _band(ring, side: str) -> tuple:
             "left": (x1 + c, y1 + inner, x1 + c, y2 - inner), "right": (x2 - c, y1 + inner, x2 - c, y2 - inner)}[side]
 
 
-def _ring_strap(dsn: Design, ring, via2_side: str | None) -> dict:
+def _ring_strap(dsn: Design, ring, via2_sides=(), via2_half: int = um(0.14)) -> dict:
     """A met2 ring over a device ring: on each side a met1 band over the generator's mcon row, a via1
-    row and a met2 band; the met2 bands meet at the corners. via2_side: the side that also gets a via2
-    row up to met3 (a rail). Returns the met2 band of each side."""
+    row and a met2 band; the met2 bands meet at the corners. via2_sides: the sides that also get a via2
+    row up to met3 (a rail or a strap), via2_half wide on each side of the band's centre line.
+    Returns the met2 band of each side."""
     half_m1, half_v1, half_m2 = um(0.13), um(0.13), um(0.18)  # Magic's drawn via1 holds its own enclosure
     x1, y1, x2, y2 = ring
     c = RING_BAND // 2
@@ -93,17 +106,20 @@ def _ring_strap(dsn: Design, ring, via2_side: str | None) -> dict:
             (bx1 - half_m2, y1 + c - half_m2, bx1 + half_m2, y2 - c + half_m2)
         dsn.append(rect("metal2", *full))
         bands[side] = full
-        if side == via2_side:
-            dsn.append(rect("via2", *box(um(0.14), -um(0.1))))
+        if side in via2_sides:
+            dsn.append(rect("via2", *box(via2_half, -um(0.1))))
     return bands
 
 
-def _junction_stack(dsn: Design, plate) -> tuple:
-    """Via1/via2/via3 arrays over a diode's junction plate up to met4; returns the met4 box."""
-    x1, y1, x2, y2 = plate[0] + PLATE_INSET, plate[1] + PLATE_INSET, plate[2] - PLATE_INSET, plate[3] - PLATE_INSET
+def _junction_stack(dsn: Design, plate, inset_x: int = PLATE_INSET, inset_y: int = PLATE_INSET) -> tuple:
+    """Via1/via2/via3 arrays over a diode's junction plate up to met4; returns the met3 box.
+
+    inset_x/inset_y: how far the met3 stays inside the junction's met1 (its space to the straps and rails)."""
+    x1, y1, x2, y2 = plate[0] + inset_x, plate[1] + inset_y, plate[2] - inset_x, plate[3] - inset_y
     dsn.append(rect("via1", plate[0] + um(0.22), plate[1] + um(0.22), plate[2] - um(0.22), plate[3] - um(0.22)))
-    dsn.append(rect("metal2", plate[0] + um(0.15), plate[1] + um(0.15), plate[2] - um(0.15), plate[3] - um(0.15)))
-    dsn.append(rect("via2", x1 + um(0.08), y1 + um(0.08), x2 - um(0.08), y2 - um(0.08)))
+    m2x = min(inset_x, um(0.15))
+    dsn.append(rect("metal2", plate[0] + m2x, plate[1] + um(0.15), plate[2] - m2x, plate[3] - um(0.15)))
+    dsn.append(rect("via2", x1 + um(0.05), y1 + um(0.08), x2 - um(0.05), y2 - um(0.08)))
     dsn.append(rect("metal3", x1, y1, x2, y2))
     dsn.append(rect("via3", x1 + um(0.06), y1 + um(0.06), x2 - um(0.06), y2 - um(0.06)))
     return (x1, y1, x2, y2)
@@ -124,16 +140,67 @@ def _diode_pair(dsn: Design, up: Prim, dn: Prim, tag: str, x: int, y_top: int, y
     d_ring = shift(dn.rings[-1], *do)                      # p-tap ring (VSS): the down-diode's anode
     # every ring carries a met2 ring on all four sides (its current spreads over the whole perimeter);
     # VDD: the n-well tap's top side up to the met3 rail; VSS: the down-diode ring's bottom side down
-    _ring_strap(dsn, u_rings[0], via2_side="top")
-    b = _ring_strap(dsn, d_ring, via2_side="bottom")["top"]
+    _ring_strap(dsn, u_rings[0], via2_sides=("top",))
+    b = _ring_strap(dsn, d_ring, via2_sides=("bottom",))["top"]
     # VSS between the two: the up-diode's guard ring to the down-diode's ring, a met2 plate across the gap
-    a = _ring_strap(dsn, u_rings[-1], via2_side=None)["bottom"]
+    a = _ring_strap(dsn, u_rings[-1])["bottom"]
     dsn.append(rect("metal2", max(a[0], b[0]), b[1], min(a[2], b[2]), a[3]))
     plates = [_junction_stack(dsn, shift(p.diode_plate, *o)) for p, o in ((up, uo), (dn, do))]
     junctions = [shift(p.diode_plate, *o) for p, o in ((up, uo), (dn, do))]
     return {"plates": plates, "junctions": junctions, "vdd_y": (u_rings[0][3] + u_rings[0][3] - RING_BAND) // 2,
             "vss_y": (d_ring[1] + d_ring[1] + RING_BAND) // 2,
             "x2": max(u_rings[-1][2], d_ring[2]), "up_ring": u_rings[-1], "dn_ring": d_ring}
+
+
+def _finger_rows(dsn: Design, up: Prim, dn: Prim, n: int, x0: int, y_top: int) -> dict:
+    """The primary diodes as n fingers each: a row of up-diode fingers over a row of down-diode fingers,
+    every finger in its own rings, with met3 straps over the rings' long sides down from the VDD rail
+    (n-well taps) and up from the VSS rail (p-taps). Returns the junctions, their met3 and the rails' y."""
+    pitch = snap(max(up.rings[-1][2] - up.rings[-1][0], dn.rings[-1][2] - dn.rings[-1][0]) + FINGER_GAP)
+    c = RING_BAND // 2
+    ups, dns, plates, junctions = [], [], [], {"dup": [], "ddn": []}
+    for i in range(n):
+        x = x0 + i * pitch
+        uo = _place(dsn, up, f"I_pup{i}", x, y_top, "top")
+        u = [shift(r, *uo) for r in up.rings]                # [n-well tap (VDD), guard (VSS)]
+        do = _place(dsn, dn, f"I_pdn{i}", x, u[-1][1] - PAIR_GAP, "top")
+        d = [shift(r, *do) for r in dn.rings]                # [p-tap (VSS, the anode's ring), guard (VSS)]
+        # the inner rings (the junctions' own taps) go up to met3 on all four sides: the long sides
+        # into the straps, the short sides into met3 bands between them (the top of the up-finger
+        # under the VDD rail)
+        for ring, outer, rail_on_top in ((u[0], u[-1], True), (d[0], d[-1], False)):
+            _ring_strap(dsn, ring, via2_sides=("top", "bottom", "left", "right"))
+            x1, x2 = ring[0] + c - STRAP_HALF, ring[2] - c + STRAP_HALF
+            # the band on the rail's side runs out under the rail (over the guard ring)
+            top_y2 = outer[3] if rail_on_top else ring[3] - c + STRAP_HALF
+            bot_y1 = ring[1] + c - STRAP_HALF if rail_on_top else outer[1]
+            dsn.append(rect("metal3", x1, ring[3] - c - STRAP_HALF, x2, top_y2))
+            dsn.append(rect("metal3", x1, bot_y1, x2, ring[1] + c + STRAP_HALF))
+        a = _ring_strap(dsn, u[-1])["bottom"]
+        b = _ring_strap(dsn, d[-1], via2_sides=("bottom", "left", "right"))["top"]
+        # the up-finger's guard ring to the down-finger's guard ring (VSS), a met2 plate across the gap
+        dsn.append(rect("metal2", max(a[0], b[0]), b[1], min(a[2], b[2]), a[3]))
+        for p, o, key in ((up, uo, "dup"), (dn, do, "ddn")):
+            j = shift(p.diode_plate, *o)
+            junctions[key].append(j)
+            plates.append(_junction_stack(dsn, j, inset_x=FINGER_M3_INSET))
+        ups.append(u)
+        dns.append(d)
+    # straps: each spans from one finger's inner ring band to the next one's (over the guard rings
+    # between them); the outermost reach the outer guard band
+    for rows, top in ((ups, True), (dns, False)):
+        inner = [r[0] for r in rows]
+        edges = [rows[0][-1][0] + c] + [r[2] - c for r in inner]
+        starts = [r[0] + c for r in inner] + [rows[-1][-1][2] - c]
+        for xl, xr in zip(edges, starts):
+            if top:  # from the n-well tap's bottom band up to the VDD rail over the ring's top
+                y1, y2 = inner[0][1] + c - STRAP_HALF, inner[0][3]
+            else:    # from the p-tap's top band down to the VSS rail under the guard ring's bottom
+                y1, y2 = rows[0][-1][1], inner[0][3] - c + STRAP_HALF
+            dsn.append(rect("metal3", xl - STRAP_HALF, y1, xr + STRAP_HALF, y2))
+    u0, d0 = ups[0], dns[0]
+    return {"plates": plates, "junctions": junctions, "vdd_y": u0[0][3] - c, "vss_y": d0[-1][1] + c,
+            "x2": max(ups[-1][-1][2], dns[-1][-1][2]), "up_ring": u0[-1], "dn_ring": d0[-1]}
 
 
 def _res_end_stack(dsn: Design, end) -> tuple:
@@ -153,7 +220,7 @@ def generate(prims: dict[str, Prim]) -> tuple[Design, dict]:
     """Place and strap the block; return the laygo2 design and a summary (area, pins, fault sites)."""
     dsn = Design(name=BLOCK, libname=LIBNAME)
     x0, y_top = um(3.0), 0
-    prim_pair = _diode_pair(dsn, prims["dup"], prims["ddn"], "p", x0, y_top)
+    prim_pair = _finger_rows(dsn, prims["dup"], prims["ddn"], FINGERS, x0, y_top)
     # the resistor between the pairs, centred on the gap between the primary diodes
     r = prims["rs"]
     y_mid = (prim_pair["up_ring"][1] + prim_pair["dn_ring"][3]) // 2
@@ -172,8 +239,8 @@ def generate(prims: dict[str, Prim]) -> tuple[Design, dict]:
     for box in rails.values():
         dsn.append(rect("metal3", *box))
     # PAD: met4 over the primary junctions, to the left edge and to the resistor's upper end
-    p_up, p_dn = prim_pair["plates"]
-    pad = (0, p_dn[1], p_up[2], p_up[3])
+    plates = prim_pair["plates"]
+    pad = (0, min(p[1] for p in plates), max(p[2] for p in plates), max(p[3] for p in plates))
     dsn.append(rect("metal4", *pad))
     top_end = _res_end_stack(dsn, ends[1])
     dsn.append(rect("metal4", pad[2] - um(0.5), top_end[1], top_end[2], top_end[3]))
@@ -194,6 +261,7 @@ def generate(prims: dict[str, Prim]) -> tuple[Design, dict]:
     area_um2 = float((bbox[1][0] - bbox[0][0]) * (bbox[1][1] - bbox[0][1])) * (0.005 ** 2)
     # places the planted layout faults use (faults/layout.py): internal units
     grow = um(0.2)
-    sites = {f"{name}_junction": (j[0] - grow, j[1] - grow, j[2] + grow, j[3] + grow)
-             for name, j in zip(("dup", "ddn"), prim_pair["junctions"])}
+    sites = {f"{name}_junction": (min(j[0] for j in js) - grow, min(j[1] for j in js) - grow,
+                                  max(j[2] for j in js) + grow, max(j[3] for j in js) + grow)
+             for name, js in prim_pair["junctions"].items()}
     return dsn, {"area_um2": area_um2, "bbox": np.asarray(bbox).tolist(), "labels": [], "sites": sites}
