@@ -1,6 +1,7 @@
 """Render bench decks from jinja2 templates: corner, temperature, supply, seed and the DUT view."""
 from __future__ import annotations
 
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -33,6 +34,37 @@ def dut_netlist(spec: Spec, view: str) -> Path:
     raise NazapError(f"unknown view '{view}' (one of {', '.join(VIEWS)})")
 
 
+def subckt_instances(netlist: Path, subckt: str) -> list[str]:
+    """Instance names (lower case) of the X devices inside a netlist's subcircuit."""
+    names, inside = [], False
+    for line in netlist.read_text().splitlines():
+        toks = line.split()
+        if not toks:
+            continue
+        head = toks[0].lower()
+        if head == ".subckt":
+            inside = len(toks) > 1 and toks[1].lower() == subckt.lower()
+        elif head == ".ends":
+            inside = False
+        elif inside and head.startswith("x"):
+            names.append(head)
+    return names
+
+
+def finger_lookup(netlist: Path, subckt: str):
+    """A function giving the instances that make up a schematic device on this view: the device itself,
+    or its fingers <name>_f0, <name>_f1, … (extracted view); it raises when there is neither."""
+    names = subckt_instances(netlist, subckt)
+
+    def instances_of(name: str) -> list[str]:
+        name = name.lower()
+        found = [n for n in names if n == name or re.fullmatch(rf"{re.escape(name)}_f\d+", n)]
+        if not found:
+            raise NazapError(f"{netlist}: subcircuit {subckt} has no device {name} (nor fingers {name}_f0…)")
+        return found
+    return instances_of
+
+
 @dataclass
 class Deck:
     text: str
@@ -43,6 +75,7 @@ def render(spec: Spec, bench: Bench, corner: Corner, view: str, mc_runs: int = 0
            overrides: dict | None = None, dut: Path | None = None) -> Deck:
     """Render one bench deck for one corner (and, when mc_runs > 0, one Monte Carlo chunk)."""
     section = corner.mismatch_section() if mc_runs else corner.section
+    dut_path = Path(dut or dut_netlist(spec, view))
     ctx = {
         "block": spec.block,
         "subckt": spec.subckt,
@@ -50,7 +83,8 @@ def render(spec: Spec, bench: Bench, corner: Corner, view: str, mc_runs: int = 0
         "corner": corner.name,
         "section": corner.section,
         "model_lib": str(pdk.corner_lib(section)),
-        "dut": str(dut or dut_netlist(spec, view)),
+        "dut": str(dut_path),
+        "instances_of": finger_lookup(dut_path, spec.subckt),
         "view": view,
         "temp_C": corner.temp_C,
         "vdd_V": corner.vdd_V(spec.vdd_nominal_V),

@@ -90,10 +90,13 @@ def evaluate(spec: Spec, runs: RunSet, chosen: tuple[Corner, ...]) -> list[RowRe
                 if res is None:
                     rr.errors.append(f"{c.name}: not run")
                     continue
+                if not res.ok:
+                    # a run that failed (non-convergence, crash, timeout) has no figure, even when it
+                    # printed one before it stopped: an aborted transient measures a truncated waveform
+                    rr.errors.append(f"{c.name}: {res.error.splitlines()[0] if res.error else 'failed'}")
+                    continue
                 v = res.scalars.get(row.measure, math.nan)
                 rr.values[c.name] = v
-                if not res.ok and v != v:
-                    rr.errors.append(f"{c.name}: {res.error.splitlines()[0] if res.error else 'failed'}")
                 if not row.report_only and not row.passes(v):
                     rr.failures.append(c.name)
         out.append(rr)

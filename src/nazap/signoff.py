@@ -151,7 +151,8 @@ def _device_key(line: str) -> tuple | None:
 
 def name_like_schematic(text: str, schematic: str) -> str:
     """Give each extracted device the schematic's instance name when exactly one schematic device has
-    its model and terminal nets (benches that probe a device by name then run on either view)."""
+    its model and terminal nets (benches that probe a device by name then run on either view); where
+    the layout draws that device as k parallel fingers, they are named <name>_F0 … <name>_F(k-1)."""
     sch: dict[tuple, list[str]] = {}
     for line in schematic.splitlines():
         key = _device_key(line)
@@ -165,9 +166,12 @@ def name_like_schematic(text: str, schematic: str) -> str:
             ext.setdefault(key, []).append(i)
     for key, idx in ext.items():
         names = sch.get(key, [])
-        if len(idx) == 1 and len(names) == 1:
-            i = idx[0]
-            lines[i] = names[0] + lines[i][len(lines[i].split()[0]):]
+        if len(names) != 1:
+            continue
+        # one device: its name; the fingers of one schematic device: its name with _F0, _F1, ...
+        new = [names[0]] if len(idx) == 1 else [f"{names[0]}_F{k}" for k in range(len(idx))]
+        for i, name in zip(idx, new):
+            lines[i] = name + lines[i][len(lines[i].split()[0]):]
     return "\n".join(lines) + "\n"
 
 

@@ -63,3 +63,23 @@ def test_cache_sees_changes_in_included_netlists(tmp_path):
     k1 = _key(deck)
     inc.write_text("* v2\n")
     assert _key(deck) != k1
+
+
+def test_a_figure_printed_before_a_run_aborted_is_an_error_not_a_pass(tmp_path):
+    """ngspice may echo a measured figure and then abort the transient ('Timestep too small'): the
+    row must not pass on that truncated figure."""
+    from nazap.bench import canonical_corner
+    from nazap.runner import Job, JobResult, RunSet
+
+    spec = load_block(str(CASES / "rc_lowpass" / "rc_lowpass.yaml"))
+    chosen = corner_set("typical")
+    row = next(r for r in spec.rows if r.id == "tau")
+    job = Job(row.bench, canonical_corner(spec.benches[row.bench], chosen[0]))
+    runs = RunSet(spec, "schematic")
+    good = JobResult(job, True, {row.measure: 1e-6}, {}, tmp_path / "deck.spice", 0.1, False)
+    runs.results[job.label] = good
+    assert next(r for r in evaluate(spec, runs, chosen) if r.row.id == "tau").passed
+    runs.results[job.label] = JobResult(job, False, {row.measure: 1e-6}, {}, tmp_path / "deck.spice", 0.1,
+                                        False, "non-convergence (simulation(s) aborted)")
+    rr = next(r for r in evaluate(spec, runs, chosen) if r.row.id == "tau")
+    assert not rr.passed and "non-convergence" in rr.errors[0] and not rr.values

@@ -30,14 +30,14 @@ BLOCK = "esd_in_1v8"
 # where the whole ring conducts. The contact resistance the rings do have is estimated by hand in
 # docs/esd_in_1v8_hand_analysis.md (section "After layout"); the metal from PAD to the junctions
 # measured 0.2 Ω in that R extraction.
-EXTRACTION = "c"
+EXTRACTION = "rc"
 RING_BAND = um(0.17)   # width of a ring's contact band (li) as the generator draws it
 PLATE_INSET = um(0.45)  # the junction's met2/met3 plates stay this far inside its met1 (met3 space to the rails)
 RAIL_W = um(6.0)
-FINGERS = 8            # the primary diodes are drawn as this many fingers each (schematic: summed area, perim)
+FINGERS = 16           # the primary diodes are drawn as this many fingers each (schematic: summed area, perim)
 FINGER_GAP = um(0.5)   # between two fingers' guard rings (n-wells of two fingers stay 1.27 µm apart)
 STRAP_HALF = um(0.19)  # met3 strap edge from a ring band's centre line (via2 row 0.28 + 0.05 surround)
-FINGER_M3_INSET = um(0.06)  # a finger junction's met3 inside its met1: 0.3 µm from the straps
+FINGER_STACK_W = um(0.6)  # met2/met3 up a finger's junction: 0.56 µm from the straps on either side
 PAIR_GAP = um(1.0)     # between the up-diode's guard ring and the down-diode's ring
 FINGERED = ("XDUP", "XDDN")
 DEVICES = {"XDUP": "dup", "XDDN": "ddn", "XRS": "rs", "XD2UP": "d2up", "XD2DN": "d2dn"}
@@ -125,6 +125,24 @@ def _junction_stack(dsn: Design, plate, inset_x: int = PLATE_INSET, inset_y: int
     return (x1, y1, x2, y2)
 
 
+def _finger_stack(dsn: Design, plate) -> tuple:
+    """A narrow via stack up the middle of a finger's junction plate to a met4 strip with a via4 row
+    (PAD's met5 plate lands on it); narrow so that met2 and met3 keep ≥ 0.5 µm from the ring straps
+    (PAD's coupling to VDD and VSS). Returns the met4 strip."""
+    xc = (plate[0] + plate[2]) // 2
+    y1, y2 = plate[1], plate[3]
+    h = FINGER_STACK_W // 2
+    dsn.append(rect("via1", xc - h + um(0.05), y1 + um(0.22), xc + h - um(0.05), y2 - um(0.22)))
+    dsn.append(rect("metal2", xc - h, y1 + um(0.15), xc + h, y2 - um(0.15)))
+    dsn.append(rect("via2", xc - h + um(0.05), y1 + um(0.53), xc + h - um(0.05), y2 - um(0.53)))
+    dsn.append(rect("metal3", xc - h, y1 + um(0.45), xc + h, y2 - um(0.45)))
+    dsn.append(rect("via3", xc - h + um(0.06), y1 + um(0.51), xc + h - um(0.06), y2 - um(0.51)))
+    strip = (xc - um(0.72), y1 + um(0.45), xc + um(0.72), y2 - um(0.45))
+    dsn.append(rect("metal4", *strip))
+    dsn.append(rect("via4", xc - um(0.59), strip[1] + um(0.13), xc + um(0.59), strip[3] - um(0.13)))
+    return strip
+
+
 def _diode_pair(dsn: Design, up: Prim, dn: Prim, tag: str, x: int, y_top: int, y_bot: int | None = None) -> dict:
     """Place an up-diode (pd2nw) over a down-diode (pw2nd) at x, strap their rings; return plates and rails.
 
@@ -183,7 +201,7 @@ def _finger_rows(dsn: Design, up: Prim, dn: Prim, n: int, x0: int, y_top: int) -
         for p, o, key in ((up, uo, "dup"), (dn, do, "ddn")):
             j = shift(p.diode_plate, *o)
             junctions[key].append(j)
-            plates.append(_junction_stack(dsn, j, inset_x=FINGER_M3_INSET))
+            plates.append(_finger_stack(dsn, j))
         ups.append(u)
         dns.append(d)
     # straps: each spans from one finger's inner ring band to the next one's (over the guard rings
@@ -233,17 +251,19 @@ def generate(prims: dict[str, Prim]) -> tuple[Design, dict]:
     sec = _diode_pair(dsn, prims["d2up"], prims["d2dn"], "s", r_x2 + um(3.0), y_top,
                       y_bot=prim_pair["dn_ring"][1])
     x_end = sec["x2"] + um(3.0)
-    # rails (met3) along the whole block, pins on the left edge
+    # rails (met3) along the whole block
     rails = {"VDD": (0, prim_pair["vdd_y"] - um(0.22), x_end, prim_pair["vdd_y"] - um(0.22) + RAIL_W),
              "VSS": (0, prim_pair["vss_y"] + um(0.22) - RAIL_W, x_end, prim_pair["vss_y"] + um(0.22))}
     for box in rails.values():
         dsn.append(rect("metal3", *box))
-    # PAD: met4 over the primary junctions, to the left edge and to the resistor's upper end
-    plates = prim_pair["plates"]
-    pad = (0, min(p[1] for p in plates), max(p[2] for p in plates), max(p[3] for p in plates))
-    dsn.append(rect("metal4", *pad))
+    # PAD: a met5 plate on the fingers' met4 strips, to the left edge; the last up-finger's strip to
+    # the resistor's upper end in met4
+    strips = prim_pair["plates"]
+    pad = (0, min(p[1] for p in strips), max(p[2] for p in strips), max(p[3] for p in strips))
+    dsn.append(rect("metal5", *pad))
     top_end = _res_end_stack(dsn, ends[1])
-    dsn.append(rect("metal4", pad[2] - um(0.5), top_end[1], top_end[2], top_end[3]))
+    last_up = max((p for p in strips if p[1] <= top_end[1] and top_end[3] <= p[3]), key=lambda p: p[0])
+    dsn.append(rect("metal4", last_up[0], top_end[1], top_end[2], top_end[3]))
     # CORE: met4 over the secondary junctions, to the right edge and to the resistor's lower end
     s_up, s_dn = sec["plates"]
     core = (s_dn[0], s_dn[1], x_end, s_up[3])
@@ -251,9 +271,12 @@ def generate(prims: dict[str, Prim]) -> tuple[Design, dict]:
     bot_end = _res_end_stack(dsn, ends[0])
     dsn.append(rect("metal4", bot_end[0], bot_end[1], core[0] + um(1.0), bot_end[3]))
     dsn.append(rect("metal4", core[0], min(bot_end[1], core[1]), core[0] + um(1.0), core[3]))
-    pins = {"VDD": ("metal3", (0, rails["VDD"][1], um(1.6), rails["VDD"][3])),
-            "VSS": ("metal3", (0, rails["VSS"][1], um(1.6), rails["VSS"][3])),
-            "PAD": ("metal4", (0, pad[1], um(1.6), pad[3])),
+    # the supply pins on the right edge, beside the secondary pair: the primary's 1.33 A runs along the
+    # rails from the fingers to the pins and past the secondary only in the last few µm, so the rails'
+    # IR drop does not lift the secondary's VDD (and CORE with it)
+    pins = {"VDD": ("metal3", (x_end - um(1.6), rails["VDD"][1], x_end, rails["VDD"][3])),
+            "VSS": ("metal3", (x_end - um(1.6), rails["VSS"][1], x_end, rails["VSS"][3])),
+            "PAD": ("metal5", (0, pad[1], um(1.6), pad[3])),
             "CORE": ("metal4", (x_end - um(1.6), core[1], x_end, core[3]))}
     for net, (layer, b) in pins.items():
         dsn.append(Pin(xy=np.array([[b[0], b[1]], [b[2], b[3]]]), layer=[layer, "pin"], netname=net, name=net))
