@@ -14,11 +14,12 @@ meas tran v_plateau_V avg v(vdd) from={{ 0.5 * width_s }} to={{ 0.75 * width_s }
 let outside = abs(v(vdd) - v_plateau_V) gt (0.05 * v_plateau_V)
 let early = time lt {{ 0.5 * width_s }}
 let t_on_s = vecmax(time * outside * early)
-* hold: from 50 ns to the end of the pulse, the highest VDD and the lowest gate/VDD ratio
-* (a clamp that releases early and re-triggers shows here as spikes on VDD and dips of the gate)
+* hold: from 50 ns to the end of the pulse's flat top (rise + width), the highest VDD and the lowest
+* gate/VDD ratio (a clamp that releases early and re-triggers shows here as spikes on VDD and dips of
+* the gate; such spikes appeared at ≈ 403 ns, ll/−40 °C, in esd_in_1v8's pad-stress bench)
 let ratio = v(x1.gate) / max(v(vdd), 1e-3)
-meas tran v_end_V max v(vdd) from=50n to={{ width_s - 1e-9 }}
-meas tran gate_ratio min ratio from=50n to={{ width_s - 1e-9 }}
+meas tran v_end_V max v(vdd) from=50n to={{ rise_s + width_s - 1e-9 }}
+meas tran gate_ratio min ratio from=50n to={{ rise_s + width_s - 1e-9 }}
 echo NAZAP t_on_s $&t_on_s
 echo NAZAP v_peak_V $&v_peak_V
 echo NAZAP v_plateau_V $&v_plateau_V

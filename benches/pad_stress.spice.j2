@@ -12,13 +12,11 @@ X1 pad core vdd 0 {{ subckt }}
 XRAIL vdd 0 esd_clamp_1v8
 Ccore core 0 {{ c_core_F }}
 .control
-* stop 10 ns after the pulse has fallen: every figure is measured during the pulse, and afterwards the
-* floating rail (no supply, no decoupling) discharges through the still-triggered clamp into a
-* sub-threshold state where ngspice's step falls to femtoseconds (> 300 s per run) for no figure.
-* First step 10 ps (tstep), at most 0.1 ns: with a 0.1 ns first step the extracted esd_in_1v8 at
-* ss/-40 C stopped at 50 ps with "Timestep too small" on a p-tap node; 10 ps starts it cleanly and
-* the figures at the other corners move by < 1 mV.
-tran 0.01n {{ width_s + 2 * rise_s + 10e-9 }} 0 0.1n
+* stop 3 ns into the fall: every figure is measured during the pulse, and once the current has gone
+* the floating rail (no supply, no decoupling) discharges through the clamp as it releases, where
+* ngspice's step falls to femtoseconds (> 300 s per run) or stops ("Timestep too small" at 412–413 ns,
+* extracted ll and sf at −40 °C) for no figure.
+tran 0.1n {{ width_s + rise_s + 3e-9 }} 0 0.1n
 {% if polarity == "positive" %}
 meas tran v_pad_V max v(pad) from=0 to={{ width_s + rise_s }}
 meas tran v_core_V max v(core) from=0 to={{ width_s + rise_s }}

@@ -14,7 +14,7 @@ XCdet ndet VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * but low in subthreshold (no trigger while VDD ramps through 0.3-0.6 V at power-up)
 XP1 n1 ndet VDD VDD sky130_fd_pr__pfet_01v8_hvt w=12 l=0.18 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
 * keeper: raises inverter 1's release threshold while the clamp is on (hand analysis section 4)
-XPK n1 n2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPK n1 n2 VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XN1 n1 ndet VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * inverter 2
 XP2 n2 n1 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.18 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16

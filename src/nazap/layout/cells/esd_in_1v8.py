@@ -32,14 +32,14 @@ BLOCK = "esd_in_1v8"
 # measured 0.2 Ω in that R extraction.
 EXTRACTION = "rc"
 RING_BAND = um(0.17)   # width of a ring's contact band (li) as the generator draws it
-PLATE_INSET = um(0.45)  # the junction's met2/met3 plates stay this far inside its met1 (met3 space to the rails)
-RAIL_W = um(6.0)
-FINGERS = 16           # the primary diodes are drawn as this many fingers each (schematic: summed area, perim)
+RAIL_W = um(12.0)      # met3 + met4 rails: the primary current runs their whole length to the pins
+# every diode is drawn as fingers, each in its own rings (the schematic holds one instance with the
+# fingers' summed area and perimeter): more tap ring per junction, less well resistance
+FINGERS = {"XDUP": 25, "XDDN": 25, "XD2UP": 4, "XD2DN": 4}
 FINGER_GAP = um(0.5)   # between two fingers' guard rings (n-wells of two fingers stay 1.27 µm apart)
 STRAP_HALF = um(0.19)  # met3 strap edge from a ring band's centre line (via2 row 0.28 + 0.05 surround)
 FINGER_STACK_W = um(0.6)  # met2/met3 up a finger's junction: 0.56 µm from the straps on either side
 PAIR_GAP = um(1.0)     # between the up-diode's guard ring and the down-diode's ring
-FINGERED = ("XDUP", "XDDN")
 DEVICES = {"XDUP": "dup", "XDDN": "ddn", "XRS": "rs", "XD2UP": "d2up", "XD2DN": "d2dn"}
 
 
@@ -51,7 +51,7 @@ def primitive_specs(netlist_devices: dict[str, dict]) -> list[PrimSpec]:
         if "diode" in d["model"]:
             # w·l = area and 2(w + l) = perim per finger; w (along x) is the long side of a single
             # diode, the short side of a finger (fingers stand upright side by side)
-            n = FINGERS if inst in FINGERED else 1
+            n = FINGERS.get(inst, 1)
             s, p = d["area"] / n, d["perim"] / 2 / n
             if p * p < 4 * s:
                 raise NazapError(f"{inst}: area {d['area']} µm² and perimeter {d['perim']} µm make no "
@@ -111,21 +111,7 @@ def _ring_strap(dsn: Design, ring, via2_sides=(), via2_half: int = um(0.14)) -> 
     return bands
 
 
-def _junction_stack(dsn: Design, plate, inset_x: int = PLATE_INSET, inset_y: int = PLATE_INSET) -> tuple:
-    """Via1/via2/via3 arrays over a diode's junction plate up to met4; returns the met3 box.
-
-    inset_x/inset_y: how far the met3 stays inside the junction's met1 (its space to the straps and rails)."""
-    x1, y1, x2, y2 = plate[0] + inset_x, plate[1] + inset_y, plate[2] - inset_x, plate[3] - inset_y
-    dsn.append(rect("via1", plate[0] + um(0.22), plate[1] + um(0.22), plate[2] - um(0.22), plate[3] - um(0.22)))
-    m2x = min(inset_x, um(0.15))
-    dsn.append(rect("metal2", plate[0] + m2x, plate[1] + um(0.15), plate[2] - m2x, plate[3] - um(0.15)))
-    dsn.append(rect("via2", x1 + um(0.05), y1 + um(0.08), x2 - um(0.05), y2 - um(0.08)))
-    dsn.append(rect("metal3", x1, y1, x2, y2))
-    dsn.append(rect("via3", x1 + um(0.06), y1 + um(0.06), x2 - um(0.06), y2 - um(0.06)))
-    return (x1, y1, x2, y2)
-
-
-def _finger_stack(dsn: Design, plate) -> tuple:
+def _finger_stack(dsn: Design, plate, via4: bool = True) -> tuple:
     """A narrow via stack up the middle of a finger's junction plate to a met4 strip with a via4 row
     (PAD's met5 plate lands on it); narrow so that met2 and met3 keep ≥ 0.5 µm from the ring straps
     (PAD's coupling to VDD and VSS). Returns the met4 strip."""
@@ -139,49 +125,28 @@ def _finger_stack(dsn: Design, plate) -> tuple:
     dsn.append(rect("via3", xc - h + um(0.06), y1 + um(0.51), xc + h - um(0.06), y2 - um(0.51)))
     strip = (xc - um(0.72), y1 + um(0.45), xc + um(0.72), y2 - um(0.45))
     dsn.append(rect("metal4", *strip))
-    dsn.append(rect("via4", xc - um(0.59), strip[1] + um(0.13), xc + um(0.59), strip[3] - um(0.13)))
+    if via4:
+        dsn.append(rect("via4", xc - um(0.59), strip[1] + um(0.13), xc + um(0.59), strip[3] - um(0.13)))
     return strip
 
 
-def _diode_pair(dsn: Design, up: Prim, dn: Prim, tag: str, x: int, y_top: int, y_bot: int | None = None) -> dict:
-    """Place an up-diode (pd2nw) over a down-diode (pw2nd) at x, strap their rings; return plates and rails.
-
-    y_top: top of the up-diode's guard ring; y_bot: bottom of the down-diode's ring (default: stacked
-    PAIR_GAP under the up-diode), so that a smaller pair lands on the same rails as a larger one."""
-    uo = _place(dsn, up, f"I_{tag}up", x, y_top, "top")
-    u_rings = [shift(r, *uo) for r in up.rings]          # [n-well tap (VDD), guard (VSS)]
-    u_guard_bot = u_rings[-1][1]
-    if y_bot is None:
-        do = _place(dsn, dn, f"I_{tag}dn", x, u_guard_bot - PAIR_GAP, "top")
-    else:
-        do = _place(dsn, dn, f"I_{tag}dn", x, y_bot, "bottom")
-    d_ring = shift(dn.rings[-1], *do)                      # p-tap ring (VSS): the down-diode's anode
-    # every ring carries a met2 ring on all four sides (its current spreads over the whole perimeter);
-    # VDD: the n-well tap's top side up to the met3 rail; VSS: the down-diode ring's bottom side down
-    _ring_strap(dsn, u_rings[0], via2_sides=("top",))
-    b = _ring_strap(dsn, d_ring, via2_sides=("bottom",))["top"]
-    # VSS between the two: the up-diode's guard ring to the down-diode's ring, a met2 plate across the gap
-    a = _ring_strap(dsn, u_rings[-1])["bottom"]
-    dsn.append(rect("metal2", max(a[0], b[0]), b[1], min(a[2], b[2]), a[3]))
-    plates = [_junction_stack(dsn, shift(p.diode_plate, *o)) for p, o in ((up, uo), (dn, do))]
-    junctions = [shift(p.diode_plate, *o) for p, o in ((up, uo), (dn, do))]
-    return {"plates": plates, "junctions": junctions, "vdd_y": (u_rings[0][3] + u_rings[0][3] - RING_BAND) // 2,
-            "vss_y": (d_ring[1] + d_ring[1] + RING_BAND) // 2,
-            "x2": max(u_rings[-1][2], d_ring[2]), "up_ring": u_rings[-1], "dn_ring": d_ring}
-
-
-def _finger_rows(dsn: Design, up: Prim, dn: Prim, n: int, x0: int, y_top: int) -> dict:
-    """The primary diodes as n fingers each: a row of up-diode fingers over a row of down-diode fingers,
+def _finger_rows(dsn: Design, up: Prim, dn: Prim, n: int, x0: int, y_top: int, y_bot: int | None = None,
+                 tag: str = "p", via4: bool = True) -> dict:
+    """A diode pair as n fingers each: a row of up-diode fingers over a row of down-diode fingers,
     every finger in its own rings, with met3 straps over the rings' long sides down from the VDD rail
-    (n-well taps) and up from the VSS rail (p-taps). Returns the junctions, their met3 and the rails' y."""
+    (n-well taps) and up from the VSS rail (p-taps). y_top: top of the up-fingers' guard rings;
+    y_bot: bottom of the down-fingers' (default: PAIR_GAP under the up-fingers). via4: the fingers'
+    met4 strips also get a via4 row (for a met5 plate). Returns the junctions, their met4 strips and
+    the rails' y."""
     pitch = snap(max(up.rings[-1][2] - up.rings[-1][0], dn.rings[-1][2] - dn.rings[-1][0]) + FINGER_GAP)
     c = RING_BAND // 2
     ups, dns, plates, junctions = [], [], [], {"dup": [], "ddn": []}
     for i in range(n):
         x = x0 + i * pitch
-        uo = _place(dsn, up, f"I_pup{i}", x, y_top, "top")
+        uo = _place(dsn, up, f"I_{tag}up{i}", x, y_top, "top")
         u = [shift(r, *uo) for r in up.rings]                # [n-well tap (VDD), guard (VSS)]
-        do = _place(dsn, dn, f"I_pdn{i}", x, u[-1][1] - PAIR_GAP, "top")
+        do = (_place(dsn, dn, f"I_{tag}dn{i}", x, u[-1][1] - PAIR_GAP, "top") if y_bot is None else
+              _place(dsn, dn, f"I_{tag}dn{i}", x, y_bot, "bottom"))
         d = [shift(r, *do) for r in dn.rings]                # [p-tap (VSS, the anode's ring), guard (VSS)]
         # the inner rings (the junctions' own taps) go up to met3 on all four sides: the long sides
         # into the straps, the short sides into met3 bands between them (the top of the up-finger
@@ -201,7 +166,7 @@ def _finger_rows(dsn: Design, up: Prim, dn: Prim, n: int, x0: int, y_top: int) -
         for p, o, key in ((up, uo, "dup"), (dn, do, "ddn")):
             j = shift(p.diode_plate, *o)
             junctions[key].append(j)
-            plates.append(_finger_stack(dsn, j))
+            plates.append(_finger_stack(dsn, j, via4))
         ups.append(u)
         dns.append(d)
     # straps: each spans from one finger's inner ring band to the next one's (over the guard rings
@@ -238,7 +203,7 @@ def generate(prims: dict[str, Prim]) -> tuple[Design, dict]:
     """Place and strap the block; return the laygo2 design and a summary (area, pins, fault sites)."""
     dsn = Design(name=BLOCK, libname=LIBNAME)
     x0, y_top = um(3.0), 0
-    prim_pair = _finger_rows(dsn, prims["dup"], prims["ddn"], FINGERS, x0, y_top)
+    prim_pair = _finger_rows(dsn, prims["dup"], prims["ddn"], FINGERS["XDUP"], x0, y_top)
     # the resistor between the pairs, centred on the gap between the primary diodes
     r = prims["rs"]
     y_mid = (prim_pair["up_ring"][1] + prim_pair["dn_ring"][3]) // 2
@@ -248,14 +213,16 @@ def generate(prims: dict[str, Prim]) -> tuple[Design, dict]:
     dsn.place(inst=r.template.generate(name="I_rs"), grid=pg, mn=pg.mn([r_ox, r_oy]))
     ends = sorted([shift(e, r_ox, r_oy) for e in r.ends], key=lambda b: b[1])
     r_x2 = r_ox + int(r.bbox[1, 0])
-    sec = _diode_pair(dsn, prims["d2up"], prims["d2dn"], "s", r_x2 + um(3.0), y_top,
-                      y_bot=prim_pair["dn_ring"][1])
+    sec = _finger_rows(dsn, prims["d2up"], prims["d2dn"], FINGERS["XD2UP"], r_x2 + um(3.0), y_top,
+                       y_bot=prim_pair["dn_ring"][1], tag="s", via4=False)
     x_end = sec["x2"] + um(3.0)
     # rails (met3) along the whole block
     rails = {"VDD": (0, prim_pair["vdd_y"] - um(0.22), x_end, prim_pair["vdd_y"] - um(0.22) + RAIL_W),
              "VSS": (0, prim_pair["vss_y"] + um(0.22) - RAIL_W, x_end, prim_pair["vss_y"] + um(0.22))}
     for box in rails.values():
         dsn.append(rect("metal3", *box))
+        dsn.append(rect("via3", box[0] + um(0.1), box[1] + um(0.1), box[2] - um(0.1), box[3] - um(0.1)))
+        dsn.append(rect("metal4", *box))
     # PAD: a met5 plate on the fingers' met4 strips, to the left edge; the last up-finger's strip to
     # the resistor's upper end in met4
     strips = prim_pair["plates"]
@@ -265,8 +232,8 @@ def generate(prims: dict[str, Prim]) -> tuple[Design, dict]:
     last_up = max((p for p in strips if p[1] <= top_end[1] and top_end[3] <= p[3]), key=lambda p: p[0])
     dsn.append(rect("metal4", last_up[0], top_end[1], top_end[2], top_end[3]))
     # CORE: met4 over the secondary junctions, to the right edge and to the resistor's lower end
-    s_up, s_dn = sec["plates"]
-    core = (s_dn[0], s_dn[1], x_end, s_up[3])
+    strips = sec["plates"]
+    core = (min(p[0] for p in strips), min(p[1] for p in strips), x_end, max(p[3] for p in strips))
     dsn.append(rect("metal4", *core))
     bot_end = _res_end_stack(dsn, ends[0])
     dsn.append(rect("metal4", bot_end[0], bot_end[1], core[0] + um(1.0), bot_end[3]))
