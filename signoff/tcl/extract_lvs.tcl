@@ -1,16 +1,10 @@
-# Extract a cell without parasitic R: devices and connectivity for LVS ($env(NAZAP_TOP).lvs.spice), or,
-# with $env(NAZAP_OUT) = pex, also every parasitic C ($env(NAZAP_TOP).pex.spice, the C-only view).
+# Extract a cell without parasitics: devices and connectivity for LVS ($env(NAZAP_TOP).lvs.spice).
 snap internal
 load $env(NAZAP_TOP)
 select top cell
 extract path extfiles
 extract all
 ext2spice lvs
-set out lvs
-if {[info exists env(NAZAP_OUT)] && $env(NAZAP_OUT) eq "pex"} {
-    ext2spice cthresh 0
-    set out pex
-}
-ext2spice -p extfiles -o $env(NAZAP_TOP).$out.spice
-puts "nazap: extracted $env(NAZAP_TOP).$out.spice"
+ext2spice -p extfiles -o $env(NAZAP_TOP).lvs.spice
+puts "nazap: extracted $env(NAZAP_TOP).lvs.spice"
 quit -noprompt

@@ -96,23 +96,12 @@ def parse_lvs(text: str) -> LvsResult:
     return LvsResult(match and not prop, prop, dev, net, pins, "\n".join(lines[-12:]))
 
 
-def extraction_mode(block: str) -> str:
-    """'rc' (parasitic R and C, the default) or 'c', as the block's layout generator declares (EXTRACTION)."""
-    import importlib
-    gen = importlib.import_module(f"nazap.layout.cells.{block}")
-    mode = getattr(gen, "EXTRACTION", "rc")
-    if mode not in ("rc", "c"):
-        raise NazapError(f"{gen.__name__}.EXTRACTION: '{mode}' is not 'rc' or 'c'")
-    return mode
-
-
-def extract(folder: Path, top: str, pex: bool, mode: str = "rc") -> Path:
-    """Magic extraction: LVS netlist, or with parasitics (pex): R and C (mode 'rc') or C only ('c')."""
+def extract(folder: Path, top: str, pex: bool) -> Path:
+    """Magic extraction: the LVS netlist (devices and connectivity), or with pex the parasitic R and C."""
     (folder / "extfiles").mkdir(exist_ok=True)
-    script = "extract_pex.tcl" if pex and mode == "rc" else "extract_lvs.tcl"
-    env = {"NAZAP_TOP": top, "NAZAP_OUT": "pex" if pex else "lvs"}
-    magic(TCL / script, folder, folder / f"extract_{env['NAZAP_OUT']}.log", env)
-    out = folder / f"{top}.{'pex' if pex else 'lvs'}.spice"
+    kind = "pex" if pex else "lvs"
+    magic(TCL / f"extract_{kind}.tcl", folder, folder / f"extract_{kind}.log", {"NAZAP_TOP": top})
+    out = folder / f"{top}.{kind}.spice"
     if not out.is_file():
         raise NazapError(f"extraction wrote no {out}")
     out.write_text(diode_units_um(out.read_text()))
@@ -218,8 +207,7 @@ def signoff(block: str, design: Path, layout_dir: Path | None = None, build: boo
     drc = run_drc(folder, block)
     extract(folder, block, pex=False)
     lvs = run_lvs(folder, block, design)
-    mode = extraction_mode(block)
-    pex = extract(folder, block, pex=True, mode=mode)
+    pex = extract(folder, block, pex=True)
     schematic = Path(design).read_text()
     pex.write_text(ports_like_schematic(name_like_schematic(pex.read_text(), schematic), schematic))
     kl = run_klayout_drc(folder, block) if klayout else None
@@ -229,7 +217,7 @@ def signoff(block: str, design: Path, layout_dir: Path | None = None, build: boo
         (dest / f"{block}.pex.spice").write_text(canonical_netlist(pex.read_text()))
     area = (drc.bbox_um[2] - drc.bbox_um[0]) * (drc.bbox_um[3] - drc.bbox_um[1]) if drc.bbox_um else None
     report = {"block": block, "drc": asdict(drc), "klayout_drc": asdict(kl) if kl else None, "lvs": asdict(lvs),
-              "area_um2": area, "pex": str(pex), "extraction": mode, "layout": summary}
+              "area_um2": area, "pex": str(pex), "layout": summary}
     (folder / "report.json").write_text(json.dumps(report, indent=1))
     if layout_dir is None:
         (dest / "report.json").write_text(json.dumps(report, indent=1))

@@ -53,12 +53,10 @@ def write_datasheet(spec: Spec, corners: str = "extreme", mc_runs=None, mc_seed=
     ext_by_id = {r.row.id: r for r in ext_results} if ext_results else {}
     extra_rows = dict(extra_rows or {})
     signoff_md = ""
-    extraction = "R and C"
     rep_path = pdk.BUILD / "signoff" / spec.block / "report.json"
     if rep_path.is_file():
         import json
         rep = json.loads(rep_path.read_text())
-        extraction = "R and C" if rep.get("extraction", "rc") == "rc" else "C only"
         if rep.get("area_um2"):
             extra_rows.setdefault("area", f"{rep['area_um2']:.0f} µm²")
         kl = rep.get("klayout_drc")
@@ -69,9 +67,7 @@ def write_datasheet(spec: Spec, corners: str = "extreme", mc_runs=None, mc_seed=
             f"| netgen LVS (pins, device sizes) | {'match' if rep['lvs']['match'] else 'FAIL'}"
             f"{', property errors' if rep['lvs']['property_errors'] else ''} |\n"
             f"| layout area (bounding box) | {rep['area_um2']:.0f} µm² |\n"
-            + ("| extraction | R and C (Magic extresist), the `extracted` view below |\n"
-               if rep.get("extraction", "rc") == "rc" else
-               "| extraction | C only (see the layout generator's EXTRACTION note), the `extracted` view below |\n"))
+            "| extraction | R and C (Magic extresist), the `extracted` view below |\n")
         gds = pdk.BUILD / "layout" / spec.block / f"{spec.block}.gds"
         if gds.is_file() and shutil.which("klayout"):
             img_dir.mkdir(parents=True, exist_ok=True)
@@ -142,7 +138,7 @@ def write_datasheet(spec: Spec, corners: str = "extreme", mc_runs=None, mc_seed=
     md = env.get_template("datasheet.md.j2").render(
         spec=spec, spec_rel=str(spec.path.resolve().relative_to(pdk.ROOT)) if spec.path.resolve().is_relative_to(pdk.ROOT) else str(spec.path),
         corners=corners, n_corners=len(corner_set(corners)), rows=rows, failing=failing, mc=mc,
-        revisions=revisions, plots=plots, extracted=bool(ext_results), extraction=extraction, extras=signoff_md + extras_md)
+        revisions=revisions, plots=plots, extracted=bool(ext_results), extras=signoff_md + extras_md)
     out_dir.mkdir(parents=True, exist_ok=True)
     md_path = out_dir / f"{spec.block}.md"
     md_path.write_text(md)

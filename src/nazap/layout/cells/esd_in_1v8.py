@@ -1,16 +1,19 @@
-"""Layout of esd_in_1v8 with laygo2: two diode pairs on shared rails, the series resistor between them.
+"""Layout of esd_in_1v8 with laygo2: two diode pairs drawn as fingers on shared rails, the series
+resistor between them.
 
-Floorplan (left to right), every device drawn with its guard ring by Magic's generator:
-  primary pair    DUP (pd2nw, top) over DDN (pw2nd, bottom), 40 µm long each;
-  series resistor RS (poly), vertical, between the pairs;
-  secondary pair  D2UP (pd2nw, top) over D2DN (pw2nd, bottom).
-Rails: a met3 VDD bus over the top edge (on the pd2nw n-well taps), a met3 VSS bus under the bottom
-edge (on the pw2nd guard rings); the up-diode's p-substrate guard ring and the down-diode's ring meet
-in a met2 strap between them. PAD is a met4 plate over the primary pair's junctions (pin on the left
-edge), CORE a met4 plate over the secondary pair's (pin on the right edge); RS joins them.
-Current density: 1.33 A leaves the primary junctions through via1/via2/via3 arrays as large as the
-junction (40 × 5 µm) and runs along the 40 µm ring sides (≈ 33 mA per µm of ring) into the ≥ 6 µm
-wide met3 rails.
+Floorplan (left to right), every finger inside its own rings from Magic's generator:
+  primary pair    25 DUP fingers (pd2nw, 0.8 × 20 µm, top row) over 25 DDN fingers (pw2nd nvt, bottom);
+  series resistor RS (poly, 4 × 16 µm), upright, between the pairs;
+  secondary pair  4 D2UP fingers over 4 D2DN fingers.
+Each finger's inner ring (n-well tap of an up-finger, p-tap of a down-finger) carries a met2 ring
+with via2 rows on all four sides up to met3: upright met3 straps over the rings' long sides run from
+the met3+met4 VDD rail (top) down over the up-fingers and from the VSS rail (bottom) up over the
+down-fingers. A narrow via stack up the middle of each junction reaches a met4 strip; PAD is a met5
+plate over the primary strips (pin on the left edge), CORE a met4 plate over the secondary's (pin on
+the right edge), with the VDD and VSS pins beside it (the primary current passes the secondary's
+taps only in the last few µm of rail). Current at 1.33 A: ≈ 53 mA per finger, ≈ 1.3 mA per µm of
+ring side; ≈ 0.11 A per µm across a 12 µm rail (met3 and met4 together). The open PDK gives no
+ESD-time metal limits; these are to be checked against the foundry's.
 """
 from __future__ import annotations
 
@@ -24,13 +27,6 @@ from ..primitives import LIBNAME, Prim, PrimSpec
 from ..tech.sky130 import add_all, placement_grid, rect, shift, snap, via_rects
 
 BLOCK = "esd_in_1v8"
-# Parasitic C only. Magic's R extraction lumps each terminal of a device at one point: it put
-# ~200 Ω of contact and poly in series with each end of RS (doubling the 193 Ω device) and 10–23 Ω
-# between a diode's tap ring and its rail (one point of the ring, through the ring's diffusion),
-# where the whole ring conducts. The contact resistance the rings do have is estimated by hand in
-# docs/esd_in_1v8_hand_analysis.md (section "After layout"); the metal from PAD to the junctions
-# measured 0.2 Ω in that R extraction.
-EXTRACTION = "rc"
 RING_BAND = um(0.17)   # width of a ring's contact band (li) as the generator draws it
 RAIL_W = um(12.0)      # met3 + met4 rails: the primary current runs their whole length to the pins
 # every diode is drawn as fingers, each in its own rings (the schematic holds one instance with the
