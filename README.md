@@ -106,13 +106,13 @@ per chunk with `setseed` + `mc_source`).
   Tcl; Magic assembles, flattens and writes GDS (`signoff/tcl/assemble.tcl`). No klayout.db is used;
 - Magic `drc(full)` over the whole block (`signoff/tcl/drc.tcl`), KLayout's `sky130A_mr.drc`
   (feol, beol, offgrid) as a second opinion, netgen LVS with the PDK setup (report parsed: netgen
-  always exits 0), and extraction that becomes the `extracted` view (`--view extracted`):
-  R+C for the clamp (`signoff/tcl/extract_pex.tcl`), C only for the input protection
-  (`signoff/tcl/extract_lvs.tcl` with `NAZAP_OUT=pex`; why, and the hand estimate of its contact resistance, in
-  `docs/esd_in_1v8_hand_analysis.md` §5). A generator declares its mode (`EXTRACTION`).
+  always exits 0), and R+C extraction (`signoff/tcl/extract_pex.tcl`, Magic `extresist`) that
+  becomes the `extracted` view (`--view extracted`). For the input protection the extracted well
+  resistance between junctions and taps sized the diodes (`docs/esd_in_1v8_hand_analysis.md` §5).
 - the extracted netlist is brought to the schematic's conventions before use: ports in the
   schematic's order (Magic sorts them by name), a device named as in the schematic where exactly
-  one schematic device has its model and nets (benches probe devices by name), and diode
+  one schematic device has its model and nets, its fingers as `<name>_F0`, `<name>_F1`, … where
+  the layout draws it as several (benches probe devices by name and sum the fingers), and diode
   `area`/`perim` in µm² and µm (Magic writes them ×1e12 and ×1e6, which ngspice would take literally).
 - the extracted view of `esd_in_1v8` runs its pad-stress benches with the rail clamp's schematic
   (the clamp's own extracted view is checked on its own).
@@ -129,7 +129,7 @@ Products: `build/layout/<block>/` (`.mag`, `.gds`, logs) and `build/signoff/<blo
 resistor, `short_gate_vss`, `open_vdd`, `spacing_cut`, and `remove_diode` of esd_in_1v8; Magic edits in `faults/tcl/edit.tcl`). The
 tests in `tests/blocks/` prove that the named row or check fails on the fault and passes without it:
 detector capacitor ×0.3 → `hold_gate`; clamp width ×0.4 → `clamped_voltage`; up-diode removed →
-`pad_pos` (down-diode → `pad_neg`); DUP's junction erased from the layout → LVS device count and
+`pad_pos` (down-diode → `pad_neg`); DUP's junctions (all 25 fingers) erased from the layout → LVS device count and
 `pad_pos` on the faulted layout's extracted netlist; mis-sized FET or resistor → LVS property error;
 gate shorted to VSS, VDD strap cut → LVS; met1 at 0.1 µm → DRC `met1.2`.
 

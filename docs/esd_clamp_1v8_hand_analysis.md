@@ -71,7 +71,7 @@ dominates and lowers it.
 
 Keeper (hysteresis on the release). During the turn-on test VDD sits at only ≈ 1 V, where even the
 hvt/lvt pair trips at ≈ 0.53 · VDD at ll and 125 °C (the hot lvt nfet is strong); with τ_ll ≈ 0.50 µs
-that releases at ≈ 374 ns (§6). A weak pfet (2 µm / 0.5 µm) from VDD to n1, gated by n2, holds n1 high
+that releases at ≈ 374 ns (§6). A weak pfet (3 µm / 0.5 µm; first 2 µm, see below) from VDD to n1, gated by n2, holds n1 high
 once the chain has fired: to release, the first nfet must now sink the keeper's current as well, which
 raises the release threshold x while leaving the trigger threshold (n1 low, keeper off) and the
 power-up behaviour as they were. Measured on the schematic: hold_gate 1.00 at all 63 corners (0.53
@@ -81,6 +81,15 @@ latching: a 1 µm / 1 µm keeper also held at every corner but only 10 % of dete
 short of releasing at ll/125 °C; 2 µm / 0.5 µm leaves > 20 % (capacitor ×0.8 still holds everywhere,
 ×0.7 releases at sf and ll: the largest capacitor cut the kit catches over all corners is ×0.7;
 the CI test plants ×0.3, caught at every extreme corner).
+
+Keeper widened to 3 µm / 0.5 µm. With 2 µm the clamp alone held past the pulse's flat top at every
+corner, but in the input protection's pad-stress bench (1.33 A into PAD through the up-diode, the
+rail left floating on the clamp) at ll/−40 °C it began to release and re-trigger ≈ 3 ns before the
+flat top ended (406 ns): VDD spiked from 2.1 V to 3.2 V in ≈ 0.1 ns, and with it PAD (5.9 V) and
+CORE (3.75 V, over the 3.6 V limit) on the extracted protection. 3 µm holds there (PAD 4.8 V,
+CORE 3.3 V); every clamp row still passes at all 63 corners (overshoot release to ≤ 0.28 µA,
+power-up ≤ 3.3 µA), and the capacitor bracket is unchanged (×0.8 holds, ×0.7 caught). The
+turn-on bench now checks the hold to the end of the flat top (rise + width), not to 400 ns.
 
 ## 5. Leakage budget (1 µA at VDD = 1.98 V, 125 °C, ff)
 

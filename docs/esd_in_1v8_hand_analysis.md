@@ -17,23 +17,29 @@ Positive stress: PAD → up-diode (pd2nw) → VDD → rail clamp → VSS, so
 V(PAD) ≈ V_clamp(1.33 A) + V_diode(1.33 A) ≈ 2.3–2.6 V + ≈ 1.1 V ≈ 3.4–3.7 V.
 Negative stress: VSS → down-diode (pw2nd) → PAD, V(PAD) ≈ −1 V.
 ESD diodes carry ≈ 15 mA per µm of perimeter for 100 ns-class pulses: 1.33 A needs ≈ 90 µm of
-perimeter → 40 × 5 µm (area 200 µm², perimeter 90 µm) each.
-Capacitance at 0.9 V: pd2nw 0.47 fF/µm² · 200 + 0.07 fF/µm · 90 ≈ 100 fF; pw2nd
-0.78 fF/µm² · 200 ≈ 160 fF; ≈ 0.3 pF with the secondary pair (measured 0.29–0.35 pF).
-Leakage at 125 °C: pw2nd 7 pA/µm² · 200 + 15 pA/µm · 90 ≈ 2.8 nA; pd2nw ≈ 4.3 nA → ≪ 1 µA.
+perimeter; that set the first size, 40 × 5 µm (200 µm², 90 µm). After layout the size is set by
+resistance instead (§5): each primary diode is 400 µm² drawn as 25 fingers of 0.8 × 20 µm (perimeter
+1040 µm), every finger inside its own tap ring, because the current reaches the rails through the
+well between junction and tap, and that path shortens and widens with every finger.
+The down-diodes are `pw2nd_05v5_nvt` (n+ in native substrate), not `pw2nd_05v5`: see §5 for the
+simulator fault that rules out a long-perimeter `pw2nd_05v5` here.
+Capacitance at 0.9 V: pd2nw 0.47 fF/µm² · 400 + 0.07 fF/µm · 1040 ≈ 260 fF; pw2nd_nvt ≈ 350 fF
+(measured, 400 µm², 1040 µm) → ≈ 0.6–0.7 pF with the secondary pair (measured 0.59–0.74 pF).
+Leakage at 125 °C ≈ 10–50 nA in all (measured ≤ 53 nA) → ≪ 1 µA.
 
 ## 3. Does a series resistor and a secondary pair pay?
 
 Without them CORE = PAD ≈ 3.4–3.7 V at +1.33 A: at or over the 3.6 V oxide limit at the slow and
-hot corners. With R_S = 200 Ω and a small secondary pair (4 × 2 µm each) CORE sits one diode
-drop at a few mA above VDD: V(CORE) ≈ V(VDD) + 0.8 V ≈ 3.1–3.4 V, 0.2 V inside the limit;
+hot corners. With R_S = 200 Ω and a small secondary pair (16 µm² each, 4 fingers of 0.8 × 5 µm) CORE sits one
+diode drop at a few mA above VDD: V(CORE) ≈ V(VDD) + 0.8 V ≈ 3.1–3.4 V, 0.2 V inside the limit;
 the secondary diodes carry (V(PAD) − V(CORE)) / R_S ≈ 2 mA.
 
 The cost is bandwidth and kickback: the ADC's 4 pF input capacitance behind 100 Ω (source) +
 200 Ω (R_S) gives f−3dB ≈ 1/(2π · 300 Ω · 4.3 pF) ≈ 120 MHz ≥ 67.5 MHz (`docs/flash_adc3_analysis.md`
 §3). R_S = 100 Ω would move CORE to ≈ 3.56 V at the hot corner: too close. So: yes, 200 Ω.
 
-R_S is `res_generic_po` (≈ 48 Ω/sq, 1 × 4 µm): the high-resistance poly (`res_high_po_0p35`) has
+R_S is `res_generic_po` (≈ 48 Ω/sq, 4 squares: 4 × 16 µm, wide so that each end holds ≈ 10 poly
+contacts of 152 Ω instead of 1–2; the model carries no contact resistance): the high-resistance poly (`res_high_po_0p35`) has
 ≈ 1.6 kΩ of contact resistance alone, which would cut the bandwidth to ≈ 22 MHz.
 
 ## 4. A model artifact met on the way
@@ -45,35 +51,55 @@ node). The leakage bench therefore sums the diodes' own junction currents (`benc
 
 ## 5. After layout
 
-Layout (`src/nazap/layout/cells/esd_in_1v8.py`): the primary pair DUP over DDN, R_S between the
-pairs, the secondary pair on the right; every diode inside its own rings (pd2nw: n-well tap ring
-and p-substrate guard ring; pw2nd: p-tap ring). A met2 ring over every ring, fed through via1 rows
-along all four sides; met3 rails VDD (top) and VSS (bottom), 6 µm wide; PAD and CORE on met4 plates
-over the junctions, with via1/via2/via3 arrays as large as the junction. Current density at 1.33 A:
-≈ 33 mA per µm along a 40 µm ring side, ≈ 0.22 A per µm across a 6 µm met3 rail; the open PDK gives
-no ESD-time metal limits, so these are to be checked against the foundry's.
+Layout (`src/nazap/layout/cells/esd_in_1v8.py`, floorplan in its docstring): 25 up-fingers over 25
+down-fingers, R_S, then the secondary pair's 4 + 4 fingers beside the VDD/VSS pins. Each finger's
+inner ring carries a met2 ring with via2 rows on all sides; met3 straps over the rings' long sides
+join 12 µm met3 + met4 rails; PAD is a met5 plate on met4 strips over the junctions. Magic full DRC
+0, KLayout 0, LVS match with sizes (netgen adds the fingers' areas and perimeters), 9091 µm².
 
-Extracted capacitance: PAD 0.33–0.44 pF (schematic 0.27–0.38 pF): the met4/met3 plates over the
-junctions add ≈ 60 fF. Bandwidth with protection 102–154 MHz extracted (≥ 67.5 MHz).
+**Extraction is R and C**, and its resistances are the reason for the size. Effective resistance of
+the extracted network, 1 A shared by all fingers of a diode (`build/signoff/esd_in_1v8/*.pex.spice`):
 
-**Contacts are the resistance that matters, and the extracted view does not carry it.** Magic's
-resistance extraction (the clamp's R+C flow) lumps each device terminal at one point: it put
-≈ 200 Ω of contact and poly in series with each end of R_S (doubling it) and 10–23 Ω between a
-diode's tap ring and its rail (one point of the ring through the ring's own diffusion), where the
-whole ring conducts. The block is therefore extracted with C only (`EXTRACTION = "c"` in its
-generator), and the contact resistance is estimated here from the Magic technology's figures
-(p+ contact 585 Ω, n+ contact 185 Ω per cut; licon pitch 0.34 µm):
+| path | R | drop at 1.33 A |
+|---|---|---|
+| up-fingers' n-well terminals → VDD pin | 0.90 Ω | 1.19 V |
+| PAD pin → up-fingers' p+ terminals | 0.25 Ω | 0.33 V |
+| down-fingers' p-tap terminals → VSS pin | 1.80 Ω | 2.39 V |
+| PAD pin → down-fingers' n+ terminals | 0.11 Ω | 0.15 V |
 
-| path at 1.33 A | contacts | R | drop |
-|---|---|---|---|
-| DUP anode (p+ junction, full array 40 × 5 µm) | ≈ 1600 × 585 Ω | ≈ 0.4 Ω | ≈ 0.5 V |
-| DUP cathode (n-well tap ring, 80 % of ≈ 94 µm) | ≈ 220 × 185 Ω | ≈ 0.8 Ω | ≈ 1.1 V |
-| DDN anode (p-tap ring, 80 % of ≈ 94 µm) | ≈ 220 × 585 Ω | ≈ 2.7 Ω | ≈ 3.5 V |
-| DDN cathode (n+ junction, full array) | ≈ 1600 × 185 Ω | ≈ 0.1 Ω | ≈ 0.15 V |
+Most of it is the well between a junction and its tap ring (n-well 0.95 kΩ/sq, p-substrate
+4.4 kΩ/sq in the Magic technology), which Magic reaches from one point per finger: ≈ 45 Ω per
+side of a 20 µm finger for the n-well, about twice a distributed estimate (950 Ω/sq · ≈ 0.7 µm /
+20 µm per side ≈ 33 Ω), so the figures are a little pessimistic and fall as 1/fingers. The first
+layout (one 40 × 5 µm junction per diode, then 8 and 16 fingers) measured 2.8, 2.2 and 1.1 Ω on the
+up path: V(PAD) 6.9 V with 8 fingers, 5.3 V with 16. A cross-check: the PDK's other ngspice library
+(`libs.tech/ngspice`) gives the pw2nd model rs = 981 Ω·µm² (2.45 Ω at 400 µm²), which the combined
+library the kit uses leaves at ≈ 0; the extracted 1.8 Ω is of that order. (An earlier version of this
+section counted contact resistance only, ≈ 0.8 Ω per path, and extracted C only.)
 
-So V(PAD) at +1.33 A is ≈ 1.6 V above the simulated 3.3–4.4 V (≈ 6.0 V at the worst corner,
-against the 6 V limit) and at −1.33 A ≈ −4.6 V (limit −6 V). CORE is not affected (the secondary
-diodes carry mA). **Open:** the up path has no margin once contacts are counted. The fix is more
-tap per junction: the diodes as fingers (e.g. 4 × 40 × 1.25 µm, each in its own ring) give ≈ 3.5×
-the ring contacts for the same area, at ≈ +20 fF of perimeter capacitance; and a device model (or
-distributed extraction) that carries the tap resistance into the benches.
+Where the pins are matters: with VDD and VSS on the PAD side, the primary's 1.33 A ran the length of
+a 6 µm rail past the secondary's taps and lifted CORE to 3.69 V; the supply pins now sit beside the
+secondary, and the rails are 12 µm of met3 + met4.
+
+Extracted, all 63 corners: V(PAD) 4.69–4.88 V at +1.33 A (limit 6 V), −3.52 to −3.70 V at −1.33 A
+(−6 V); V(CORE) ≤ 3.36 V (3.6 V) and ≥ −1.31 V. Schematic: 3.2–4.3 V and −1.0 to −1.2 V.
+
+**A simulator fault decided the down-diode.** With `pw2nd_05v5` at ≥ 340 µm of perimeter, the
+negative pad stress stopped at ≈ 50 ps ("Timestep too small", PAD at −0.1 V) at some corners and
+first-step sizes, on both views. The model's sidewall junction (php = 0.2 V, fc = 0.5) switches to
+its linear continuation at 0.1 V forward, and ngspice 45's charge there is not continuous: a 1040 µm
+sidewall ramped through 0.1 V at 0.2 V/µs gives a 80 µA spike (gear) or ±30 µA ringing (trap) on
+an 8.6 nA displacement current, while the small-signal capacitance is smooth (43 fF on both sides).
+The jump grows with perimeter, and Newton cannot cross it at small steps. `pw2nd_05v5_nvt` (php
+1.0) shows no jump, breaks down at 12.2 V (pw2nd 11.3 V), has less capacitance (346 vs 416 fF at
+0.9 V reverse, 400 µm²) and similar leakage, at ≈ 0.2 V more forward drop at 1.33 A.
+
+**Capacitance.** Extracted PAD capacitance 1.91–2.06 pF (schematic 0.59–0.74 pF). About half of
+the 1.2 pF of wiring is metal over the junctions, which Magic counts to the well under the junction
+(≈ 5.5 fF for a lone finger's li/met1, measured); the junction's own diffusion lies between them
+and the diode model carries its capacitance already, so this part is probably counted twice. Left
+as extracted (pessimistic): bandwidth with protection 77–109 MHz extracted (≥ 67.5 MHz).
+
+**Run time.** The extracted supply networks hold ≈ 3600 resistors; the ADC code test on this view
+takes 280–400 s per corner (60–110 s on the schematic). Magic's `extresist threshold` shrinks the
+network but changed V(PAD) by 1 V and disconnected CORE in a trial, so it is not used.
