@@ -67,7 +67,7 @@ def spacing_cut(block: str, gap_um: float = 0.10) -> Path:
     return _edit(folder, block, [("paint", "metal1", (x1, p[1], x1 + um(0.4), p[3]))])
 
 
-JUNCTION_LAYERS = {"dup": ("pdiode", "pdiodec"), "ddn": ("nndiode", "nndiodec")}
+JUNCTION_LAYERS = {"dup": ("pdiodelvt", "pdiodelvtc"), "ddn": ("nndiode", "nndiodec")}
 
 
 def remove_diode(block: str, which: str = "dup") -> Path:

@@ -7,9 +7,9 @@
 *   secondary: D2UP CORE -> VDD, D2DN VSS -> CORE, 4 x 2 um each
 * Positive pad stress flows through DUP into VDD and the rail clamp esd_clamp_1v8; negative through DDN.
 .subckt esd_in_1v8 PAD CORE VDD VSS
-XDUP PAD VDD sky130_fd_pr__diode_pd2nw_05v5 area=400 perim=1040
+XDUP PAD VDD sky130_fd_pr__diode_pd2nw_05v5_lvt area=400 perim=1040
 XDDN VSS PAD sky130_fd_pr__diode_pw2nd_05v5_nvt area=400 perim=1040
 XRS PAD CORE sky130_fd_pr__res_generic_po w=4 l=16
-XD2UP CORE VDD sky130_fd_pr__diode_pd2nw_05v5 area=16 perim=46.4
+XD2UP CORE VDD sky130_fd_pr__diode_pd2nw_05v5_lvt area=16 perim=46.4
 XD2DN VSS CORE sky130_fd_pr__diode_pw2nd_05v5_nvt area=16 perim=46.4
 .ends esd_in_1v8
