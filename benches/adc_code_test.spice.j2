@@ -6,7 +6,10 @@
 * {{ n_samples }} conversions at {{ fs_Hz }} Hz, from a source of {{ r_src_ohm }} ohm
 * {% if with_protection %}through the esd_in_1v8 protection (its leakage flows in the source resistance){% else %}straight into the ADC{% endif %}.
 * Codes are sampled at the end of each evaluation phase and read from the raw file.
-.option reltol=1e-3 method=gear
+* rshunt 1 TΩ from every node to ground (≤ 2 pA at 1.8 V): on esd_in_1v8's R+C extracted view at hh,
+* 27 °C the run stopped at 2.38 µs ("Timestep too small" on a comparator nfet's internal body node);
+* with rshunt (or gmin 1e-11) it finishes.
+.option reltol=1e-3 method=gear rshunt=1e12
 Vdd vdd 0 {{ vdd_V }}
 Vrefp vrefp 0 {{ vrefp_V }}
 Vrefn vrefn 0 {{ vrefn_V }}

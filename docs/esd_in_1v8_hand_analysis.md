@@ -23,9 +23,15 @@ resistance instead (§5): each primary diode is 400 µm² drawn as 25 fingers of
 well between junction and tap, and that path shortens and widens with every finger.
 The down-diodes are `pw2nd_05v5_nvt` (n+ in native substrate), not `pw2nd_05v5`: see §5 for the
 simulator fault that rules out a long-perimeter `pw2nd_05v5` here.
-Capacitance at 0.9 V: pd2nw 0.47 fF/µm² · 400 + 0.07 fF/µm · 1040 ≈ 260 fF; pw2nd_nvt ≈ 350 fF
-(measured, 400 µm², 1040 µm) → ≈ 0.6–0.7 pF with the secondary pair (measured 0.59–0.74 pF).
-Leakage at 125 °C ≈ 10–50 nA in all (measured ≤ 53 nA) → ≪ 1 µA.
+The up-diodes are `pd2nw_05v5_lvt`. The leakage row sweeps PAD to 1.8 V with VDD at 1.62 V too: PAD
+then stands 0.18 V over the rail and the up-diode conducts forward. With `pd2nw_05v5` that current
+grows with the sidewall (48 pA/µm saturation at 125 °C): 2.4 µA at 1040 µm (measured, all
+sections, 125 °C, 1.62 V), over the 1 µA limit; `pd2nw_05v5_lvt` carries 0.42 µA there (same
+geometry, measured) and 9 nA instead of 50 nA reverse at 1.8 V, for ≈ 0.08 V more forward drop
+at 1.33 A (0.88 V against 0.80 V, 400 µm², 125 °C).
+Capacitance at 0.9 V: pd2nw_lvt ≈ 320 fF; pw2nd_nvt ≈ 350 fF (measured, 400 µm², 1040 µm) →
+≈ 0.6–0.8 pF with the secondary pair (measured 0.57–0.79 pF).
+Leakage: ≤ 0.45 µA over all 63 corners (the over-rail case above), a few nA otherwise.
 
 ## 3. Does a series resistor and a secondary pair pay?
 
@@ -55,7 +61,7 @@ Layout (`src/nazap/layout/cells/esd_in_1v8.py`, floorplan in its docstring): 25 
 down-fingers, R_S, then the secondary pair's 4 + 4 fingers beside the VDD/VSS pins. Each finger's
 inner ring carries a met2 ring with via2 rows on all sides; met3 straps over the rings' long sides
 join 12 µm met3 + met4 rails; PAD is a met5 plate on met4 strips over the junctions. Magic full DRC
-0, KLayout 0, LVS match with sizes (netgen adds the fingers' areas and perimeters), 9091 µm².
+0, KLayout 0, LVS match with sizes (netgen adds the fingers' areas and perimeters), 9105 µm².
 
 **Extraction is R and C**, and its resistances are the reason for the size. Effective resistance of
 the extracted network, 1 A shared by all fingers of a diode (`build/signoff/esd_in_1v8/*.pex.spice`):
@@ -64,7 +70,7 @@ the extracted network, 1 A shared by all fingers of a diode (`build/signoff/esd_
 |---|---|---|
 | up-fingers' n-well terminals → VDD pin | 0.90 Ω | 1.19 V |
 | PAD pin → up-fingers' p+ terminals | 0.25 Ω | 0.33 V |
-| down-fingers' p-tap terminals → VSS pin | 1.80 Ω | 2.39 V |
+| down-fingers' p-tap terminals → VSS pin | 1.77 Ω | 2.36 V |
 | PAD pin → down-fingers' n+ terminals | 0.11 Ω | 0.15 V |
 
 Most of it is the well between a junction and its tap ring (n-well 0.95 kΩ/sq, p-substrate
@@ -81,8 +87,9 @@ Where the pins are matters: with VDD and VSS on the PAD side, the primary's 1.33
 a 6 µm rail past the secondary's taps and lifted CORE to 3.69 V; the supply pins now sit beside the
 secondary, and the rails are 12 µm of met3 + met4.
 
-Extracted, all 63 corners: V(PAD) 4.69–4.88 V at +1.33 A (limit 6 V), −3.52 to −3.70 V at −1.33 A
-(−6 V); V(CORE) ≤ 3.36 V (3.6 V) and ≥ −1.31 V. Schematic: 3.2–4.3 V and −1.0 to −1.2 V.
+Extracted, all 63 corners: V(PAD) 4.72–4.96 V at +1.33 A (limit 6 V), −3.49 to −3.67 V at −1.33 A
+(−6 V); V(CORE) ≤ 3.44 V (3.6 V) and ≥ −1.31 V. Schematic: 3.28–3.59 V and −1.00 to −1.18 V;
+V(CORE) ≤ 3.24 V.
 
 **A simulator fault decided the down-diode.** With `pw2nd_05v5` at ≥ 340 µm of perimeter, the
 negative pad stress stopped at ≈ 50 ps ("Timestep too small", PAD at −0.1 V) at some corners and
@@ -94,7 +101,7 @@ The jump grows with perimeter, and Newton cannot cross it at small steps. `pw2nd
 1.0) shows no jump, breaks down at 12.2 V (pw2nd 11.3 V), has less capacitance (346 vs 416 fF at
 0.9 V reverse, 400 µm²) and similar leakage, at ≈ 0.2 V more forward drop at 1.33 A.
 
-**Capacitance.** Extracted PAD capacitance 1.91–2.06 pF (schematic 0.59–0.74 pF). About half of
+**Capacitance.** Extracted PAD capacitance 1.85–2.07 pF (schematic 0.57–0.79 pF). About half of
 the 1.2 pF of wiring is metal over the junctions, which Magic counts to the well under the junction
 (≈ 5.5 fF for a lone finger's li/met1, measured); the junction's own diffusion lies between them
 and the diode model carries its capacitance already, so this part is probably counted twice. Left
