@@ -10,7 +10,7 @@ from .bench import canonical_corner
 from .corners import Corner, corner_set
 from .runner import Job, RunSet
 from .spec import Row, Spec, fmt
-from .yield_ import YieldStats, yield_stats
+from .yield_ import YieldStats, cpk_text, yield_stats
 
 
 def row_corners(row: Row, chosen: tuple[Corner, ...], montecarlo: bool = False) -> list[Corner]:
@@ -122,7 +122,7 @@ def report(spec: Spec, results: list[RowResult], view: str) -> str:
         for c, st in rr.mc.items():
             lines.append(f"    MC {c}: n={st.n} yield={st.yield_:.3f} (95% lower {st.lower95:.3f}) "
                          f"mean={fmt(st.mean, r.unit)} σ={fmt(st.sigma, r.unit)} worst={fmt(st.worst, r.unit)} "
-                         f"Cpk={st.cpk:.2f}")
+                         f"Cpk={cpk_text(st.cpk)}")
         if rr.failures:
             lines.append("    failing corners: " + ", ".join(
                 f"{c}={fmt(rr.values[c], r.unit)}" if c in rr.values else c for c in rr.failures))

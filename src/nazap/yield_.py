@@ -38,6 +38,19 @@ def cpk(values: np.ndarray, lo: float | None, hi: float | None) -> float:
     return min(caps) if caps else math.nan
 
 
+CPK_SHOWN_MAX = 100.0
+
+
+def cpk_text(value: float) -> str:
+    """Cpk as printed: two decimals, "> 100" above that (σ is then the simulator's
+    numerical floor, e.g. a diode without a mismatch model, not a process spread)."""
+    if math.isnan(value):
+        return "—"
+    if value > CPK_SHOWN_MAX:
+        return f"> {CPK_SHOWN_MAX:.0f}"
+    return f"{value:.2f}"
+
+
 def yield_stats(values, lo: float | None, hi: float | None) -> YieldStats:
     """Yield of the values against [lo, hi]; a failed (NaN) run counts as failing."""
     v = np.asarray(values, dtype=float)

@@ -60,3 +60,4 @@ def test_fmt_units():
     assert fmt(1.2e-8, "s") == "12 ns"
     assert fmt(3.3, "V") == "3.3 V"
     assert fmt(float("nan"), "V") == "failed"
+    assert fmt(4.75e-17, "A") == "47.5 aA"

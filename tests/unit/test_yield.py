@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from nazap.yield_ import clopper_pearson_lower, cpk, yield_stats
+from nazap.yield_ import clopper_pearson_lower, cpk, cpk_text, yield_stats
 
 
 def test_clopper_pearson_known_values():
@@ -24,3 +24,10 @@ def test_cpk():
     assert cpk(v, None, 1.4) == pytest.approx((1.4 - 1.0) / (3 * 0.1))
     assert cpk(v, 0.7, 1.4) == pytest.approx((1.0 - 0.7) / 0.3)
     assert math.isnan(cpk(v, None, None))
+
+
+def test_cpk_text_caps_numerical_floor():
+    assert cpk_text(1.333) == "1.33"
+    assert cpk_text(7.0e9) == "> 100"
+    assert cpk_text(math.inf) == "> 100"
+    assert cpk_text(math.nan) == "—"

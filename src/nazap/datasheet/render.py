@@ -11,6 +11,7 @@ import jinja2
 
 from .. import pdk
 from ..check import RowResult
+from ..yield_ import cpk_text
 from ..corners import corner_set
 from ..session import characterize
 from ..spec import Spec, fmt
@@ -95,7 +96,7 @@ def write_datasheet(spec: Spec, corners: str = "extreme", mc_runs=None, mc_seed=
         for c, s in rr.mc.items():
             mc.append(dict(row=r.id, corner=c, n=s.n, yield_=f"{s.yield_:.3f}", lower=f"{s.lower95:.3f}",
                            mean=fmt(s.mean, r.unit), sigma=fmt(s.sigma, r.unit), worst=fmt(s.worst, r.unit),
-                           cpk=f"{s.cpk:.2f}" if math.isfinite(s.cpk) else "∞"))
+                           cpk=cpk_text(s.cpk)))
         if r.revision:
             revisions.append(dict(id=r.id, old=fmt(r.revision.old, r.unit), new=fmt(r.revision.new, r.unit),
                                   analysis=r.revision.analysis))

@@ -9,24 +9,24 @@ Pins: PAD, CORE, VDD, VSS. Nominal supply 1.8 V.
 
 ## Specification and results
 
-Columns *sch* are the schematic view, *ext* the view extracted from layout (C only), at the short-form corners for *ext*.
+Columns *sch* are the schematic view, *ext* the view extracted from layout (R and C), at the short-form corners for *ext*.
 
 | row | parameter | limit | brief's figure | source | min | typ | max | margin | MC yield (95 % lower) | result | ext min | ext typ | ext max | ext result |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| pad_pos | +1.33 A, 400 ns into PAD (VDD on the rail clamp): highest V(PAD) | ≤ 6 V | against the hand analysis | docs/esd_in_1v8_hand_analysis.md §1 (diode junctions, ≈ 11 V breakdown, 2× margin) | 3.31 V | 3.413 V | 4.373 V | 1.627 V | — | **pass** | 3.363 V | 3.411 V | 3.618 V | **pass** |
-| core_pos | +1.33 A into PAD: highest V(CORE) (the comparators' gates) | ≤ 3.6 V | against the hand analysis | docs/esd_in_1v8_hand_analysis.md §1 (1.8 V gate oxide, as the rail's 3.6 V) | 3.083 V | 3.164 V | 3.413 V | 186.5 mV | — | **pass** | 3.115 V | 3.164 V | 3.204 V | **pass** |
-| pad_neg | −1.33 A, 400 ns out of PAD: lowest V(PAD) | ≥ -6 V | against the hand analysis | docs/esd_in_1v8_hand_analysis.md §1 | -993.5 mV | -961.6 mV | -886.9 mV | 5.006 V | — | **pass** | -993.5 mV | -961.6 mV | -886.9 mV | **pass** |
-| core_neg | −1.33 A out of PAD: lowest V(CORE) | ≥ -3.6 V | against the hand analysis | docs/esd_in_1v8_hand_analysis.md §1 | -879.8 mV | -812.3 mV | -669.1 mV | 2.72 V | — | **pass** | -876.4 mV | -812.3 mV | -675.2 mV | **pass** |
-| leakage | pad leakage, PAD swept 0…1.8 V, VDD at 1.62/1.8/1.98 V | ≤ 1 µA | < 1 µA (failure criterion) | brief | 3.633 fA | 456.6 fA | 231.3 nA | 768.7 nA | — | **pass** | 4.247 fA | 456.6 fA | 4.963 nA | **pass** |
-| leakage_mc | pad leakage, Monte Carlo, typical and fast-hot-high | ≤ 1 µA | < 1 µA, every run | brief | 456.6 fA | 456.6 fA | 1.85 nA | — | 1.000 (0.912); 1.000 (0.912) | **pass** | 456.6 fA | 456.6 fA | 1.85 nA | **pass** |
-| pad_cap | protection capacitance at PAD, 0.9 V bias | reported | reported at all corners | brief | 268.1 fF | 323.1 fF | 378.5 fF | — | — | **reported** | 349 fF | 386.2 fF | 415.9 fF | **reported** |
-| bandwidth_protected | ADC input −3 dB bandwidth from the 100 Ω source through the protection | ≥ 67.5 MHz | ≥ the limit derived from the sample rate | docs/flash_adc3_analysis.md §3 (1.35 · fs) | 101.9 MHz | 126.3 MHz | 154.5 MHz | 34.4 MHz | — | **pass** | 101.6 MHz | 125.8 MHz | 153.7 MHz | **pass** |
+| pad_pos | +1.33 A, 400 ns into PAD (VDD on the rail clamp): highest V(PAD) | ≤ 6 V | against the hand analysis | docs/esd_in_1v8_hand_analysis.md §1 (diode junctions, ≈ 11 V breakdown, 2× margin) | 3.281 V | 3.382 V | 3.594 V | 2.406 V | — | **pass** | 4.839 V | 4.843 V | 4.844 V | **pass** |
+| core_pos | +1.33 A into PAD: highest V(CORE) (the comparators' gates) | ≤ 3.6 V | against the hand analysis | docs/esd_in_1v8_hand_analysis.md §1 (1.8 V gate oxide, as the rail's 3.6 V) | 3.076 V | 3.171 V | 3.241 V | 359.1 mV | — | **pass** | 3.318 V | 3.356 V | 3.377 V | **pass** |
+| pad_neg | −1.33 A, 400 ns out of PAD: lowest V(PAD) | ≥ -6 V | against the hand analysis | docs/esd_in_1v8_hand_analysis.md §1 | -1.181 V | -1.153 V | -1 V | 4.819 V | — | **pass** | -3.667 V | -3.64 V | -3.489 V | **pass** |
+| core_neg | −1.33 A out of PAD: lowest V(CORE) | ≥ -3.6 V | against the hand analysis | docs/esd_in_1v8_hand_analysis.md §1 | -1.048 V | -982.2 mV | -774.9 mV | 2.552 V | — | **pass** | -1.292 V | -1.241 V | -1.053 V | **pass** |
+| leakage | pad leakage, PAD swept 0…1.8 V, VDD at 1.62/1.8/1.98 V | ≤ 1 µA | < 1 µA (failure criterion) | brief | 3.689 fA | 726.5 fA | 450 nA | 550 nA | — | **pass** | 58 fA | 775.1 fA | 9.516 nA | **pass** |
+| leakage_mc | pad leakage, Monte Carlo, typical and fast-hot-high | ≤ 1 µA | < 1 µA, every run | brief | 726.7 fA | 726.6 fA | 3.56 nA | — | 1.000 (0.912); 1.000 (0.912) | **pass** | 775.1 fA | 775.1 fA | 3.56 nA | **pass** |
+| pad_cap | protection capacitance at PAD, 0.9 V bias | reported | reported at all corners | brief | 571.4 fF | 681.2 fF | 791.3 fF | — | — | **reported** | 1.881 pF | 1.956 pF | 2.018 pF | **reported** |
+| bandwidth_protected | ADC input −3 dB bandwidth from the 100 Ω source through the protection | ≥ 67.5 MHz | ≥ the limit derived from the sample rate | docs/flash_adc3_analysis.md §3 (1.35 · fs) | 105 MHz | 127.5 MHz | 156 MHz | 37.53 MHz | — | **pass** | 77.09 MHz | 91.81 MHz | 108.9 MHz | **pass** |
 | bandwidth_unprotected | ADC input −3 dB bandwidth from the same source without the protection (for comparison) | reported | with and without protection | brief | 347.4 MHz | 388.8 MHz | 438.2 MHz | — | — | **reported** | 347.4 MHz | 388.8 MHz | 438.2 MHz | **reported** |
 | code_errors_protected | ADC code errors on the ramp through the protection (its leakage in the source resistance) | ≤ 0 count | no code errors at the extreme corners | brief | 0 count | 0 count | 0 count | 0 count | — | **pass** | 0 count | 0 count | 0 count | **pass** |
 | missing_codes_protected | ADC missing codes through the protection | ≤ 0 count | no missing codes | brief | 0 count | 0 count | 0 count | 0 count | — | **pass** | 0 count | 0 count | 0 count | **pass** |
-| dnl_protected | ADC largest |DNL| through the protection | ≤ 0.5 LSB | DNL in LSB | docs/flash_adc3_analysis.md §4 | 0.07494 LSB | 0.07494 LSB | 0.09044 LSB | 0.4096 LSB | — | **pass** | 0.07494 LSB | 0.07494 LSB | 0.09044 LSB | **pass** |
-| inl_protected | ADC largest |INL| through the protection | ≤ 0.5 LSB | INL in LSB | docs/flash_adc3_analysis.md §4 | 0.08269 LSB | 0.2248 LSB | 0.3307 LSB | 0.1693 LSB | — | **pass** | 0.08269 LSB | 0.2248 LSB | 0.323 LSB | **pass** |
-| area | area of the protection (from layout) | reported | reported | layout | 1668 µm² | 1668 µm² | 1668 µm² | — | — | **reported** | 1668 µm² | 1668 µm² | 1668 µm² | **reported** |
+| dnl_protected | ADC largest |DNL| through the protection | ≤ 0.5 LSB | DNL in LSB | docs/flash_adc3_analysis.md §4 | 0.09044 LSB | 0.09044 LSB | 0.1576 LSB | 0.3424 LSB | — | **pass** | 0.07494 LSB | 0.07494 LSB | 0.1576 LSB | **pass** |
+| inl_protected | ADC largest |INL| through the protection | ≤ 0.5 LSB | INL in LSB | docs/flash_adc3_analysis.md §4 | 0.1654 LSB | 0.2481 LSB | 0.3385 LSB | 0.1615 LSB | — | **pass** | 0.1421 LSB | 0.1576 LSB | 0.2403 LSB | **pass** |
+| area | area of the protection (from layout) | reported | reported | layout | 9105 µm² | 9105 µm² | 9105 µm² | — | — | **reported** | 9105 µm² | 9105 µm² | 9105 µm² | **reported** |
 
 
 
@@ -34,8 +34,8 @@ Columns *sch* are the schematic view, *ext* the view extracted from layout (C on
 ## Monte Carlo
 | row | corner | runs | yield | 95 % lower bound | mean | σ | worst | Cpk |
 |---|---|---|---|---|---|---|---|---|
-| leakage_mc | tt_27C_nom | 40 | 1.000 | 0.912 | 456.6 fA | 3.608e-17 A | 456.6 fA | 9239069360.53 |
-| leakage_mc | ff_125C_high | 40 | 1.000 | 0.912 | 1.85 nA | 45.05 fA | 1.85 nA | 7385527.64 |
+| leakage_mc | tt_27C_nom | 40 | 1.000 | 0.912 | 726.6 fA | 47.52 aA | 726.7 fA | > 100 |
+| leakage_mc | ff_125C_high | 40 | 1.000 | 0.912 | 3.56 nA | 62.81 fA | 3.56 nA | > 100 |
 
 
 
@@ -46,8 +46,8 @@ Columns *sch* are the schematic view, *ext* the view extracted from layout (C on
 | Magic DRC, drc(full), whole block | 0 errors |
 | KLayout sky130A_mr.drc (feol, beol, offgrid) | 0 errors |
 | netgen LVS (pins, device sizes) | match |
-| layout area (bounding box) | 1668 µm² |
-| extraction | C only (see the layout generator's EXTRACTION note), the `extracted` view below |
+| layout area (bounding box) | 9105 µm² |
+| extraction | R and C (Magic extresist), the `extracted` view below |
 
 
 ## Plots

@@ -32,9 +32,9 @@ Pins: VIN, VREFP, VREFN, CLK, B2, B1, B0, VDD, VSS. Nominal supply 1.8 V.
 | offset_mc | tt_27C_nom | 40 | 1.000 | 0.912 | 113.4 µV | 7.483 mV | -19 mV | 1.33 |
 | offset_mc | ss_m40C_low | 40 | 1.000 | 0.912 | 75.45 µV | 5.994 mV | -13.49 mV | 1.66 |
 | offset_mc | ff_125C_high | 40 | 1.000 | 0.912 | -411.5 µV | 7.208 mV | -20.5 mV | 1.37 |
-| hysteresis_mc | tt_27C_nom | 40 | 1.000 | 0.912 | 5.59 mV | 2.661 mV | 9.066 mV | ∞ |
-| hysteresis_mc | ss_m40C_low | 40 | 1.000 | 0.912 | 2.553 mV | 1.678 mV | 6.084 mV | ∞ |
-| hysteresis_mc | ff_125C_high | 40 | 1.000 | 0.912 | 2.746 mV | 2.508 mV | 9.046 mV | ∞ |
+| hysteresis_mc | tt_27C_nom | 40 | 1.000 | 0.912 | 5.59 mV | 2.661 mV | 9.066 mV | — |
+| hysteresis_mc | ss_m40C_low | 40 | 1.000 | 0.912 | 2.553 mV | 1.678 mV | 6.084 mV | — |
+| hysteresis_mc | ff_125C_high | 40 | 1.000 | 0.912 | 2.746 mV | 2.508 mV | 9.046 mV | — |
 
 
 

@@ -29,10 +29,10 @@ Each stage is 200 fitted cells in parallel (the fit holds a small device at mA; 
 
 | figure | esd_clamp_1v8 min / typ / max | scr_stack min / typ / max |
 |---|---|---|
-| turn-on time (0–8 V, 400 ns pulse from 50 Ω) | 1.542 ns / 4.096 ns / 4.503 ns | 5.451 ns / 5.516 ns / 5.516 ns |
-| clamped voltage at 1.33 A | 2.45 V / 2.486 V / 2.582 V | 23.46 V / 24.04 V / 24.15 V |
-| quasi-static TLP voltage at 1.33 A | 2.165 V / 2.258 V / 2.439 V | 0 V / 24.04 V / 24.15 V |
-| current 10 µs after a 3.6 V overshoot on a powered rail (latched?) | 2.496 pA / 660.2 pA / 272.2 nA | 2.266 pA / 15.25 pA / 57.25 nA |
+| turn-on time (0–8 V, 400 ns pulse from 50 Ω) | 1.542 ns / 4.097 ns / 4.539 ns | 5.451 ns / 5.516 ns / 5.516 ns |
+| clamped voltage at 1.33 A | 2.45 V / 2.489 V / 2.584 V | 24.04 V / 24.04 V / 24.15 V |
+| quasi-static TLP voltage at 1.33 A | 2.165 V / 2.258 V / 2.439 V | 24.04 V / 24.04 V / 24.15 V |
+| current 10 µs after a 3.6 V overshoot on a powered rail (latched?) | 5.722 pA / 660.4 pA / 272.2 nA | 2.266 pA / 15.25 pA / 57.25 nA |
 | VDD below its supply 10 µs after the overshoot | 0 V / 2.22e-16 V / 3 µV | 0 V / 2.22e-16 V / 1 µV |
 
 **Finding (not a pass mark):** the fitted cell reaches the reference's holding point only with a large emitter resistance (R_s2 = 136 Ω per unit cell), so 200 cells in parallel hold ≈ 200 × I_hold ≈ 1.91 A — above the 1.33 A stress: at 1.33 A the stack does not latch and each stage stands at its avalanche voltage. Fewer cells latch but with tens of ohms on. Equation (1) and a first-order two-transistor model do not describe both the holding point and the high-current resistance of the reference's device; a fit of the on-resistance needs its TLP curve, which the reference text does not give.
