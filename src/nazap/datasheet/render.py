@@ -42,6 +42,23 @@ def _span(rr: RowResult | None, unit: str) -> tuple[str, str, str]:
     return tuple(fmt(x, unit) for x in rr.span())
 
 
+def _worst_delta(rr: RowResult | None, er: RowResult | None) -> str:
+    """Extracted minus schematic, of the value nearest the limit (typical for reported rows), in the row's unit."""
+    if rr is None or er is None or not rr.values or not er.values:
+        return "—"
+    (slo, styp, shi), (elo, etyp, ehi) = rr.span(), er.span()
+    r = rr.row
+    if r.max is not None and r.min is None:
+        d = ehi - shi
+    elif r.min is not None and r.max is None:
+        d = elo - slo
+    elif r.min is not None and r.max is not None:
+        d = er.margin() - rr.margin()
+    else:
+        d = etyp - styp
+    return fmt(d, r.unit) if d == d else "—"
+
+
 def write_datasheet(spec: Spec, corners: str = "extreme", mc_runs=None, mc_seed=None, n_jobs=None,
                     quiet=False, out_dir=None, extra_rows: dict | None = None, extras_md: str = "") -> Path:
     """Characterize (cached) the schematic and, when it exists, the extracted view; write the datasheet."""
@@ -87,9 +104,10 @@ def write_datasheet(spec: Spec, corners: str = "extreme", mc_runs=None, mc_seed=
         if r.id in extra_rows:
             elo = etyp = ehi = extra_rows[r.id]
         yld = "; ".join(f"{s.yield_:.3f} ({s.lower95:.3f})" for s in rr.mc.values()) if rr.mc else "—"
-        rows.append(dict(id=r.id, parameter=r.parameter, limit=r.limit_text(), brief=r.brief, source=r.source,
+        rows.append(dict(id=r.id, parameter=r.parameter.replace("|", "\\|"), limit=r.limit_text(), brief=r.brief, source=r.source,
                          min=lo, typ=typ, max=hi, margin=fmt(m, r.unit) if m == m else "—", yield_=yld,
                          verdict="reported" if r.id in extra_rows else _verdict(rr), ext_min=elo, ext_typ=etyp, ext_max=ehi,
+                         delta=_worst_delta(rr, er) if r.id not in extra_rows else "—",
                          ext_verdict=("reported" if r.id in extra_rows else _verdict(er)) if er else "—"))
         if not rr.passed:
             failing.append(f"{r.id}: " + ", ".join(rr.failures + rr.errors))

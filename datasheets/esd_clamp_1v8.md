@@ -9,26 +9,26 @@ Pins: VDD, VSS. Nominal supply 1.8 V.
 
 ## Specification and results
 
-Columns *sch* are the schematic view, *ext* the view extracted from layout (R and C), at the short-form corners for *ext*.
+Columns *sch* are the schematic view, *ext* the view extracted from layout (R and C), at the short-form corners for *ext*. *Δ ext − sch* is the extracted minus the schematic value nearest the limit (the change in margin for two-sided rows, the typical value for reported rows).
 
-| row | parameter | limit | brief's figure | source | min | typ | max | margin | MC yield (95 % lower) | result | ext min | ext typ | ext max | ext result |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| rc_constant | RC constant of the detector | ≥ 100 ns and ≤ 1 µs | 0.1–1 µs | brief (RC 0.1–1 µs, 000_da145cfa8b1bb1fe.txt) | 506.6 ns | 673.6 ns | 868.9 ns | 131.1 ns | — | **pass** | 544 ns | 717.4 ns | 919 ns | **pass** |
-| turn_on_time | turn-on: VDD within 5 % of its plateau after a 0–8 V, 400 ns, 6 ns-rise pulse from 50 Ω | ≤ 20 ns | ≤ 20 ns | brief; reference measured ~20 ns (000_da145cfa8b1bb1fe.txt) | 1.394 ns | 4.097 ns | 6.358 ns | 13.64 ns | — | **pass** | 1.627 ns | 4.481 ns | 4.721 ns | **pass** |
-| turn_on_peak | turn-on: peak VDD during the 0–8 V pulse (below the clamped-voltage limit) | ≤ 3.6 V | below the clamped-voltage limit | brief | 1.147 V | 1.314 V | 1.454 V | 2.146 V | — | **pass** | 1.312 V | 1.489 V | 1.625 V | **pass** |
-| hold_voltage | hold: highest VDD from 50 ns to the end of the 400 ns pulse | ≤ 3.6 V | ≤ clamped-voltage limit at 400 ns | brief | 965.3 mV | 1 V | 1.039 V | 2.561 V | — | **pass** | 1.059 V | 1.074 V | 1.094 V | **pass** |
-| hold_gate | hold: lowest clamp gate / VDD from 50 ns to the end of the 400 ns pulse | ≥ 0.8 V/V | gate ≥ 0.8·V(VDD) | brief | 1 V/V | 1 V/V | 1 V/V | 0.2 V/V | — | **pass** | 0.9724 V/V | 0.9729 V/V | 0.9734 V/V | **pass** |
-| clamped_voltage | clamped voltage at 1.33 A (2 kV HBM peak), 400 ns pulse, 6 ns rise, overshoot included | ≤ 3.6 V | ≤ 3.6 V | hand analysis (docs/esd_clamp_1v8_hand_analysis.md §2) | 2.386 V | 2.489 V | 2.584 V | 1.016 V | — | **pass** | 2.931 V | 3.025 V | 3.215 V | **pass** |
-| tlp_voltage | quasi-static TLP voltage at 1.33 A (mean over 50–90 % of the pulse) | reported | — | reported | 2.043 V | 2.258 V | 2.556 V | — | — | **reported** | 2.894 V | 2.984 V | 3.167 V | **reported** |
-| overshoot_3v0_droop | overshoot to 3.0 V, 100 ns, on a powered rail: VDD below its supply 10 µs after | ≤ 20 mV | VDD returns to ≥ 1.78 V | brief; reference's 3–4 V overshoot (000_da145cfa8b1bb1fe.txt) | 0 V | 222 aV | 3 µV | 20 mV | — | **pass** | 0 V | 222 aV | 3 µV | **pass** |
-| overshoot_3v0_release | overshoot to 3.0 V: clamp current 10 µs after (released, not latched) | ≤ 1 µA | < 1 µA within 10 µs | brief | 1.251 pA | 660.2 pA | 272.2 nA | 727.8 nA | — | **pass** | 2.879 pA | 663.3 pA | 283.1 nA | **pass** |
-| overshoot_3v6_droop | overshoot to 3.6 V, 100 ns, on a powered rail: VDD below its supply 10 µs after | ≤ 20 mV | VDD returns to ≥ 1.78 V | brief; reference's 3–8 V overshoot (000_da145cfa8b1bb1fe.txt) | 0 V | 222 aV | 3 µV | 20 mV | — | **pass** | 0 V | 222 aV | 3 µV | **pass** |
-| overshoot_3v6_release | overshoot to 3.6 V: clamp current 10 µs after (released, not latched) | ≤ 1 µA | < 1 µA within 10 µs | brief | 4.539 pA | 660.4 pA | 272.2 nA | 727.8 nA | — | **pass** | 4.532 pA | 663.1 pA | 283.1 nA | **pass** |
-| power_up_10us | power-up 0→VDD in 10 µs: peak supply current | ≤ 1 mA | ≤ 1 mA (no false trigger) | expected of a rail clamp | 747.5 nA | 1.335 µA | 3.329 µA | 996.7 µA | — | **pass** | 1.439 µA | 2.466 µA | 3.104 µA | **pass** |
-| power_up_1ms | power-up 0→VDD in 1 ms: peak supply current | ≤ 1 mA | ≤ 1 mA (no false trigger) | expected of a rail clamp | 6.476 nA | 7.565 nA | 818.6 nA | 999.2 µA | — | **pass** | 10.48 nA | 10.86 nA | 634.1 nA | **pass** |
-| leakage | leakage at VDD (1.62, 1.8, 1.98 V) | ≤ 1 µA | < 1 µA (failure criterion) | brief | 2.376 pA | 660.3 pA | 272.2 nA | 727.8 nA | — | **pass** | 4.54 pA | 662.7 pA | 283.1 nA | **pass** |
-| leakage_mc | leakage, Monte Carlo (per-instance mismatch), typical and fast-hot-high | ≤ 1 µA | every run < 1 µA | brief | 668.9 pA | 659.9 pA | 278.1 nA | — | 1.000 (0.912); 1.000 (0.912) | **pass** | 674.7 pA | 666.8 pA | 290.3 nA | **pass** |
-| area | area of the clamp (from layout) | reported | reported | layout | 18610 µm² | 18610 µm² | 18610 µm² | — | — | **reported** | 18610 µm² | 18610 µm² | 18610 µm² | **reported** |
+| row | parameter | limit | brief's figure | source | min | typ | max | margin | MC yield (95 % lower) | result | ext min | ext typ | ext max | ext result | Δ ext − sch |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| rc_constant | RC constant of the detector | ≥ 100 ns and ≤ 1 µs | 0.1–1 µs | brief (RC 0.1–1 µs, 000_da145cfa8b1bb1fe.txt) | 506.6 ns | 673.6 ns | 868.9 ns | 131.1 ns | — | **pass** | 544 ns | 717.4 ns | 919 ns | **pass** | -50.14 ns |
+| turn_on_time | turn-on: VDD within 5 % of its plateau after a 0–8 V, 400 ns, 6 ns-rise pulse from 50 Ω | ≤ 20 ns | ≤ 20 ns | brief; reference measured ~20 ns (000_da145cfa8b1bb1fe.txt) | 1.394 ns | 4.097 ns | 6.358 ns | 13.64 ns | — | **pass** | 1.627 ns | 4.481 ns | 4.721 ns | **pass** | -1.638 ns |
+| turn_on_peak | turn-on: peak VDD during the 0–8 V pulse (below the clamped-voltage limit) | ≤ 3.6 V | below the clamped-voltage limit | brief | 1.147 V | 1.314 V | 1.454 V | 2.146 V | — | **pass** | 1.312 V | 1.489 V | 1.625 V | **pass** | 171.1 mV |
+| hold_voltage | hold: highest VDD from 50 ns to the end of the 400 ns pulse | ≤ 3.6 V | ≤ clamped-voltage limit at 400 ns | brief | 965.3 mV | 1 V | 1.039 V | 2.561 V | — | **pass** | 1.059 V | 1.074 V | 1.094 V | **pass** | 54.61 mV |
+| hold_gate | hold: lowest clamp gate / VDD from 50 ns to the end of the 400 ns pulse | ≥ 0.8 V/V | gate ≥ 0.8·V(VDD) | brief | 1 V/V | 1 V/V | 1 V/V | 0.2 V/V | — | **pass** | 0.9724 V/V | 0.9729 V/V | 0.9734 V/V | **pass** | -0.02759 V/V |
+| clamped_voltage | clamped voltage at 1.33 A (2 kV HBM peak), 400 ns pulse, 6 ns rise, overshoot included | ≤ 3.6 V | ≤ 3.6 V | hand analysis (docs/esd_clamp_1v8_hand_analysis.md §2) | 2.386 V | 2.489 V | 2.584 V | 1.016 V | — | **pass** | 2.931 V | 3.025 V | 3.215 V | **pass** | 630.6 mV |
+| tlp_voltage | quasi-static TLP voltage at 1.33 A (mean over 50–90 % of the pulse) | reported | — | reported | 2.043 V | 2.258 V | 2.556 V | — | — | **reported** | 2.894 V | 2.984 V | 3.167 V | **reported** | 726.1 mV |
+| overshoot_3v0_droop | overshoot to 3.0 V, 100 ns, on a powered rail: VDD below its supply 10 µs after | ≤ 20 mV | VDD returns to ≥ 1.78 V | brief; reference's 3–4 V overshoot (000_da145cfa8b1bb1fe.txt) | 0 V | 222 aV | 3 µV | 20 mV | — | **pass** | 0 V | 222 aV | 3 µV | **pass** | 0 V |
+| overshoot_3v0_release | overshoot to 3.0 V: clamp current 10 µs after (released, not latched) | ≤ 1 µA | < 1 µA within 10 µs | brief | 1.251 pA | 660.2 pA | 272.2 nA | 727.8 nA | — | **pass** | 2.879 pA | 663.3 pA | 283.1 nA | **pass** | 10.9 nA |
+| overshoot_3v6_droop | overshoot to 3.6 V, 100 ns, on a powered rail: VDD below its supply 10 µs after | ≤ 20 mV | VDD returns to ≥ 1.78 V | brief; reference's 3–8 V overshoot (000_da145cfa8b1bb1fe.txt) | 0 V | 222 aV | 3 µV | 20 mV | — | **pass** | 0 V | 222 aV | 3 µV | **pass** | 0 V |
+| overshoot_3v6_release | overshoot to 3.6 V: clamp current 10 µs after (released, not latched) | ≤ 1 µA | < 1 µA within 10 µs | brief | 4.539 pA | 660.4 pA | 272.2 nA | 727.8 nA | — | **pass** | 4.532 pA | 663.1 pA | 283.1 nA | **pass** | 10.9 nA |
+| power_up_10us | power-up 0→VDD in 10 µs: peak supply current | ≤ 1 mA | ≤ 1 mA (no false trigger) | expected of a rail clamp | 747.5 nA | 1.335 µA | 3.329 µA | 996.7 µA | — | **pass** | 1.439 µA | 2.466 µA | 3.104 µA | **pass** | -225.1 nA |
+| power_up_1ms | power-up 0→VDD in 1 ms: peak supply current | ≤ 1 mA | ≤ 1 mA (no false trigger) | expected of a rail clamp | 6.476 nA | 7.565 nA | 818.6 nA | 999.2 µA | — | **pass** | 10.48 nA | 10.86 nA | 634.1 nA | **pass** | -184.5 nA |
+| leakage | leakage at VDD (1.62, 1.8, 1.98 V) | ≤ 1 µA | < 1 µA (failure criterion) | brief | 2.376 pA | 660.3 pA | 272.2 nA | 727.8 nA | — | **pass** | 4.54 pA | 662.7 pA | 283.1 nA | **pass** | 10.9 nA |
+| leakage_mc | leakage, Monte Carlo (per-instance mismatch), typical and fast-hot-high | ≤ 1 µA | every run < 1 µA | brief | 668.9 pA | 659.9 pA | 278.1 nA | — | 1.000 (0.912); 1.000 (0.912) | **pass** | 674.7 pA | 666.8 pA | 290.3 nA | **pass** | — |
+| area | area of the clamp (from layout) | reported | reported | layout | 18610 µm² | 18610 µm² | 18610 µm² | — | — | **reported** | 18610 µm² | 18610 µm² | 18610 µm² | **reported** | — |
 
 
 

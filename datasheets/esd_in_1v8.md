@@ -9,24 +9,24 @@ Pins: PAD, CORE, VDD, VSS. Nominal supply 1.8 V.
 
 ## Specification and results
 
-Columns *sch* are the schematic view, *ext* the view extracted from layout (R and C), at the short-form corners for *ext*.
+Columns *sch* are the schematic view, *ext* the view extracted from layout (R and C), at the short-form corners for *ext*. *Δ ext − sch* is the extracted minus the schematic value nearest the limit (the change in margin for two-sided rows, the typical value for reported rows).
 
-| row | parameter | limit | brief's figure | source | min | typ | max | margin | MC yield (95 % lower) | result | ext min | ext typ | ext max | ext result |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| pad_pos | +1.33 A, 400 ns into PAD (VDD on the rail clamp): highest V(PAD) | ≤ 6 V | against the hand analysis | docs/esd_in_1v8_hand_analysis.md §1 (diode junctions, ≈ 11 V breakdown, 2× margin) | 3.281 V | 3.382 V | 3.594 V | 2.406 V | — | **pass** | 4.839 V | 4.843 V | 4.844 V | **pass** |
-| core_pos | +1.33 A into PAD: highest V(CORE) (the comparators' gates) | ≤ 3.6 V | against the hand analysis | docs/esd_in_1v8_hand_analysis.md §1 (1.8 V gate oxide, as the rail's 3.6 V) | 3.076 V | 3.171 V | 3.241 V | 359.1 mV | — | **pass** | 3.318 V | 3.356 V | 3.377 V | **pass** |
-| pad_neg | −1.33 A, 400 ns out of PAD: lowest V(PAD) | ≥ -6 V | against the hand analysis | docs/esd_in_1v8_hand_analysis.md §1 | -1.181 V | -1.153 V | -1 V | 4.819 V | — | **pass** | -3.667 V | -3.64 V | -3.489 V | **pass** |
-| core_neg | −1.33 A out of PAD: lowest V(CORE) | ≥ -3.6 V | against the hand analysis | docs/esd_in_1v8_hand_analysis.md §1 | -1.048 V | -982.2 mV | -774.9 mV | 2.552 V | — | **pass** | -1.292 V | -1.241 V | -1.053 V | **pass** |
-| leakage | pad leakage, PAD swept 0…1.8 V, VDD at 1.62/1.8/1.98 V | ≤ 1 µA | < 1 µA (failure criterion) | brief | 3.689 fA | 726.5 fA | 450 nA | 550 nA | — | **pass** | 58 fA | 775.1 fA | 9.516 nA | **pass** |
-| leakage_mc | pad leakage, Monte Carlo, typical and fast-hot-high | ≤ 1 µA | < 1 µA, every run | brief | 726.7 fA | 726.6 fA | 3.56 nA | — | 1.000 (0.912); 1.000 (0.912) | **pass** | 775.1 fA | 775.1 fA | 3.56 nA | **pass** |
-| pad_cap | protection capacitance at PAD, 0.9 V bias | reported | reported at all corners | brief | 571.4 fF | 681.2 fF | 791.3 fF | — | — | **reported** | 1.881 pF | 1.956 pF | 2.018 pF | **reported** |
-| bandwidth_protected | ADC input −3 dB bandwidth from the 100 Ω source through the protection | ≥ 67.5 MHz | ≥ the limit derived from the sample rate | docs/flash_adc3_analysis.md §3 (1.35 · fs) | 105 MHz | 127.5 MHz | 156 MHz | 37.53 MHz | — | **pass** | 77.09 MHz | 91.81 MHz | 108.9 MHz | **pass** |
-| bandwidth_unprotected | ADC input −3 dB bandwidth from the same source without the protection (for comparison) | reported | with and without protection | brief | 347.4 MHz | 388.8 MHz | 438.2 MHz | — | — | **reported** | 347.4 MHz | 388.8 MHz | 438.2 MHz | **reported** |
-| code_errors_protected | ADC code errors on the ramp through the protection (its leakage in the source resistance) | ≤ 0 count | no code errors at the extreme corners | brief | 0 count | 0 count | 0 count | 0 count | — | **pass** | 0 count | 0 count | 0 count | **pass** |
-| missing_codes_protected | ADC missing codes through the protection | ≤ 0 count | no missing codes | brief | 0 count | 0 count | 0 count | 0 count | — | **pass** | 0 count | 0 count | 0 count | **pass** |
-| dnl_protected | ADC largest |DNL| through the protection | ≤ 0.5 LSB | DNL in LSB | docs/flash_adc3_analysis.md §4 | 0.09044 LSB | 0.09044 LSB | 0.1576 LSB | 0.3424 LSB | — | **pass** | 0.07494 LSB | 0.07494 LSB | 0.1576 LSB | **pass** |
-| inl_protected | ADC largest |INL| through the protection | ≤ 0.5 LSB | INL in LSB | docs/flash_adc3_analysis.md §4 | 0.1654 LSB | 0.2481 LSB | 0.3385 LSB | 0.1615 LSB | — | **pass** | 0.1421 LSB | 0.1576 LSB | 0.2403 LSB | **pass** |
-| area | area of the protection (from layout) | reported | reported | layout | 9105 µm² | 9105 µm² | 9105 µm² | — | — | **reported** | 9105 µm² | 9105 µm² | 9105 µm² | **reported** |
+| row | parameter | limit | brief's figure | source | min | typ | max | margin | MC yield (95 % lower) | result | ext min | ext typ | ext max | ext result | Δ ext − sch |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| pad_pos | +1.33 A, 400 ns into PAD (VDD on the rail clamp): highest V(PAD) | ≤ 6 V | against the hand analysis | docs/esd_in_1v8_hand_analysis.md §1 (diode junctions, ≈ 11 V breakdown, 2× margin) | 3.281 V | 3.382 V | 3.594 V | 2.406 V | — | **pass** | 4.839 V | 4.843 V | 4.844 V | **pass** | 1.25 V |
+| core_pos | +1.33 A into PAD: highest V(CORE) (the comparators' gates) | ≤ 3.6 V | against the hand analysis | docs/esd_in_1v8_hand_analysis.md §1 (1.8 V gate oxide, as the rail's 3.6 V) | 3.076 V | 3.171 V | 3.241 V | 359.1 mV | — | **pass** | 3.318 V | 3.356 V | 3.377 V | **pass** | 135.7 mV |
+| pad_neg | −1.33 A, 400 ns out of PAD: lowest V(PAD) | ≥ -6 V | against the hand analysis | docs/esd_in_1v8_hand_analysis.md §1 | -1.181 V | -1.153 V | -1 V | 4.819 V | — | **pass** | -3.667 V | -3.64 V | -3.489 V | **pass** | -2.487 V |
+| core_neg | −1.33 A out of PAD: lowest V(CORE) | ≥ -3.6 V | against the hand analysis | docs/esd_in_1v8_hand_analysis.md §1 | -1.048 V | -982.2 mV | -774.9 mV | 2.552 V | — | **pass** | -1.292 V | -1.241 V | -1.053 V | **pass** | -244 mV |
+| leakage | pad leakage, PAD swept 0…1.8 V, VDD at 1.62/1.8/1.98 V | ≤ 1 µA | < 1 µA (failure criterion) | brief | 3.689 fA | 726.5 fA | 450 nA | 550 nA | — | **pass** | 58 fA | 775.1 fA | 9.516 nA | **pass** | -440.4 nA |
+| leakage_mc | pad leakage, Monte Carlo, typical and fast-hot-high | ≤ 1 µA | < 1 µA, every run | brief | 726.7 fA | 726.6 fA | 3.56 nA | — | 1.000 (0.912); 1.000 (0.912) | **pass** | 775.1 fA | 775.1 fA | 3.56 nA | **pass** | — |
+| pad_cap | protection capacitance at PAD, 0.9 V bias | reported | reported at all corners | brief | 571.4 fF | 681.2 fF | 791.3 fF | — | — | **reported** | 1.881 pF | 1.956 pF | 2.018 pF | **reported** | 1.275 pF |
+| bandwidth_protected | ADC input −3 dB bandwidth from the 100 Ω source through the protection | ≥ 67.5 MHz | ≥ the limit derived from the sample rate | docs/flash_adc3_analysis.md §3 (1.35 · fs) | 105 MHz | 127.5 MHz | 156 MHz | 37.53 MHz | — | **pass** | 77.09 MHz | 91.81 MHz | 108.9 MHz | **pass** | -27.94 MHz |
+| bandwidth_unprotected | ADC input −3 dB bandwidth from the same source without the protection (for comparison) | reported | with and without protection | brief | 347.4 MHz | 388.8 MHz | 438.2 MHz | — | — | **reported** | 347.4 MHz | 388.8 MHz | 438.2 MHz | **reported** | 0 Hz |
+| code_errors_protected | ADC code errors on the ramp through the protection (its leakage in the source resistance) | ≤ 0 count | no code errors at the extreme corners | brief | 0 count | 0 count | 0 count | 0 count | — | **pass** | 0 count | 0 count | 0 count | **pass** | 0 count |
+| missing_codes_protected | ADC missing codes through the protection | ≤ 0 count | no missing codes | brief | 0 count | 0 count | 0 count | 0 count | — | **pass** | 0 count | 0 count | 0 count | **pass** | 0 count |
+| dnl_protected | ADC largest \|DNL\| through the protection | ≤ 0.5 LSB | DNL in LSB | docs/flash_adc3_analysis.md §4 | 0.09044 LSB | 0.09044 LSB | 0.1576 LSB | 0.3424 LSB | — | **pass** | 0.07494 LSB | 0.07494 LSB | 0.1576 LSB | **pass** | 0 LSB |
+| inl_protected | ADC largest \|INL\| through the protection | ≤ 0.5 LSB | INL in LSB | docs/flash_adc3_analysis.md §4 | 0.1654 LSB | 0.2481 LSB | 0.3385 LSB | 0.1615 LSB | — | **pass** | 0.1421 LSB | 0.1576 LSB | 0.2403 LSB | **pass** | -0.09819 LSB |
+| area | area of the protection (from layout) | reported | reported | layout | 9105 µm² | 9105 µm² | 9105 µm² | — | — | **reported** | 9105 µm² | 9105 µm² | 9105 µm² | **reported** | — |
 
 
 

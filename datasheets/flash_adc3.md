@@ -15,8 +15,8 @@ Pins: VIN, VREFP, VREFN, CLK, B2, B1, B0, VDD, VSS. Nominal supply 1.8 V.
 |---|---|---|---|---|---|---|---|---|---|---|
 | code_errors | code errors on a ramp (128 conversions over the range), 100 Ω source, no protection | ≤ 0 count | no code errors | brief; error definition in docs/flash_adc3_analysis.md §4 | 0 count | 0 count | 0 count | 0 count | — | **pass** |
 | missing_codes | missing codes on the ramp | ≤ 0 count | no missing codes | brief | 0 count | 0 count | 0 count | 0 count | — | **pass** |
-| dnl | largest |DNL| (transition spacing from the ramp) | ≤ 0.5 LSB | DNL in LSB | docs/flash_adc3_analysis.md §4 | 0.07494 LSB | 0.07494 LSB | 0.07494 LSB | 0.4251 LSB | — | **pass** |
-| inl | largest |INL| (transitions against the ideal converter) | ≤ 0.5 LSB | INL in LSB | docs/flash_adc3_analysis.md §4 | 0.07494 LSB | 0.1576 LSB | 0.2481 LSB | 0.2519 LSB | — | **pass** |
+| dnl | largest \|DNL\| (transition spacing from the ramp) | ≤ 0.5 LSB | DNL in LSB | docs/flash_adc3_analysis.md §4 | 0.07494 LSB | 0.07494 LSB | 0.07494 LSB | 0.4251 LSB | — | **pass** |
+| inl | largest \|INL\| (transitions against the ideal converter) | ≤ 0.5 LSB | INL in LSB | docs/flash_adc3_analysis.md §4 | 0.07494 LSB | 0.1576 LSB | 0.2481 LSB | 0.2519 LSB | — | **pass** |
 | bandwidth | input −3 dB bandwidth from the 100 Ω source, no protection | ≥ 67.5 MHz | ≥ the limit derived from the sample rate | docs/flash_adc3_analysis.md §3 (1.35 · fs) | 347.4 MHz | 388.8 MHz | 438.2 MHz | 279.9 MHz | — | **pass** |
 | offset_mc | comparator input offset, Monte Carlo (per-instance mismatch), every run | ≥ -30 mV and ≤ 30 mV | σ and worst against the LSB budget | docs/flash_adc3_analysis.md §4 (0.4 LSB per comparator) | -20.5 mV | 113.4 µV | -13.49 mV | — | 1.000 (0.912); 1.000 (0.912); 1.000 (0.912) | **pass** |
 | hysteresis_mc | comparator decision hysteresis near threshold (up-ramp minus down-ramp flip), Monte Carlo | reported | — | reported (a decision-time effect at 50 MS/s, cancelled in the offset figure) | 6.084 mV | 5.59 mV | 9.066 mV | — | 1.000 (0.912); 1.000 (0.912); 1.000 (0.912) | **reported** |
