@@ -2,7 +2,7 @@
 resistor between them.
 
 Floorplan (left to right), every finger inside its own rings from Magic's generator:
-  primary pair    25 DUP fingers (pd2nw, 0.8 × 20 µm, top row) over 25 DDN fingers (pw2nd nvt, bottom);
+  primary pair    25 DUP fingers (pd2nw lvt, 0.8 × 20 µm, top row) over 25 DDN fingers (pw2nd nvt, bottom);
   series resistor RS (poly, 4 × 16 µm), upright, between the pairs;
   secondary pair  4 D2UP fingers over 4 D2DN fingers.
 Each finger's inner ring (n-well tap of an up-finger, p-tap of a down-finger) carries a met2 ring
@@ -212,7 +212,7 @@ def generate(prims: dict[str, Prim]) -> tuple[Design, dict]:
     sec = _finger_rows(dsn, prims["d2up"], prims["d2dn"], FINGERS["XD2UP"], r_x2 + um(3.0), y_top,
                        y_bot=prim_pair["dn_ring"][1], tag="s", via4=False)
     x_end = sec["x2"] + um(3.0)
-    # rails (met3) along the whole block
+    # rails (met3 and met4, via3 between) along the whole block
     rails = {"VDD": (0, prim_pair["vdd_y"] - um(0.22), x_end, prim_pair["vdd_y"] - um(0.22) + RAIL_W),
              "VSS": (0, prim_pair["vss_y"] + um(0.22) - RAIL_W, x_end, prim_pair["vss_y"] + um(0.22))}
     for box in rails.values():
