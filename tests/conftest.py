@@ -15,9 +15,45 @@ def have(tool: str) -> bool:
     return shutil.which(tool) is not None
 
 
-needs_ngspice = pytest.mark.skipif(not have("ngspice"), reason="ngspice not on PATH")
-needs_magic = pytest.mark.skipif(not (have("magic") and have("netgen")), reason="magic/netgen not on PATH")
-needs_pdk = pytest.mark.skipif(not os.environ.get("PDK_ROOT"), reason="PDK_ROOT not set")
+# A test that needs a tool or the PDK FAILS with a clear message when it is missing: the machines that
+# run this suite (CI, `make test`) are meant to have them, and a skipped group would hide that.
+needs_ngspice = pytest.mark.needs("ngspice")
+needs_magic = pytest.mark.needs("magic", "netgen")
+needs_pdk = pytest.mark.needs("PDK_ROOT")
+
+
+def missing(needed) -> list[str]:
+    """The tools (on PATH) or the PDK (PDK_ROOT holding sky130A) among `needed` that this machine lacks."""
+    out = []
+    for n in needed:
+        if n == "PDK_ROOT":
+            root = os.environ.get("PDK_ROOT")
+            if not root or not (Path(root) / os.environ.get("PDK", "sky130A")).is_dir():
+                out.append(f"PDK (PDK_ROOT={root!r} holds no {os.environ.get('PDK', 'sky130A')})")
+        elif not have(n):
+            out.append(f"{n} (not on PATH)")
+    return out
+
+
+def pytest_configure(config):
+    config.addinivalue_line("markers", "needs(*tools): the test needs these tools on PATH or PDK_ROOT; "
+                                       "it fails (never skips) without them")
+
+
+def pytest_runtest_setup(item):
+    lacking = [m for mark in item.iter_markers("needs") for m in missing(mark.args)]
+    if lacking:
+        pytest.fail("this machine lacks " + ", ".join(lacking) + ": install it (README, 'Needs on PATH') — "
+                    "tests needing tools fail rather than skip", pytrace=False)
+
+
+def unmet_skip(entry_id: str):
+    """The only way to skip a test: name the docs/unmet.yaml entry it waits for (the id must exist)."""
+    from nazap.unmet import load_unmet
+    entries = {e.id: e for e in load_unmet()}
+    if entry_id not in entries:
+        raise ValueError(f"unmet_skip: no entry '{entry_id}' in docs/unmet.yaml")
+    return pytest.mark.skip(reason=f"unmet: {entry_id}: {entries[entry_id].figure}")
 
 
 @pytest.fixture

@@ -1,6 +1,7 @@
 """Render bench decks from jinja2 templates: corner, temperature, supply, seed and the DUT view."""
 from __future__ import annotations
 
+import hashlib
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -10,9 +11,24 @@ import jinja2
 from . import pdk
 from .corners import Corner
 from .errors import NazapError
-from .spec import Bench, Spec
+from .spec import MC_RUNS_MAX, Bench, Spec
 
 VIEWS = ("schematic", "extracted")
+
+
+SEED_SPACING = 1024  # > MC_RUNS_MAX: the run seeds base..base+runs-1 of two chunks never overlap
+SEED_SLOTS = 2 ** 20  # bases below 2**30: within ngspice's setseed range
+
+
+def chunk_seed(seed: int, block: str, bench: str, corner: str) -> int:
+    """First ngspice seed of a Monte Carlo chunk (the bench adds the run index to it).
+
+    Derived from a hash of the block, bench and corner plus the user's seed, in steps of SEED_SPACING:
+    two user seeds of one chunk give disjoint sets of run seeds (seed+run would share all but one),
+    chunks of different corners or benches draw unrelated samples, and one seed always gives the same."""
+    assert MC_RUNS_MAX < SEED_SPACING
+    h = int.from_bytes(hashlib.sha256(f"{block}\0{bench}\0{corner}".encode()).digest()[:8], "big")
+    return ((h + int(seed)) % SEED_SLOTS) * SEED_SPACING + 1
 
 
 def canonical_corner(bench: Bench, corner: Corner) -> Corner:
@@ -90,7 +106,8 @@ def render(spec: Spec, bench: Bench, corner: Corner, view: str, mc_runs: int = 0
         "vdd_V": corner.vdd_V(spec.vdd_nominal_V),
         "vdd_nominal_V": spec.vdd_nominal_V,
         "mc_runs": int(mc_runs),
-        "mc_seed": int(mc_seed),
+        "mc_seed": chunk_seed(mc_seed, spec.block, bench.name, corner.name) if mc_runs else int(mc_seed),
+        "mc_seed_user": int(mc_seed),
         "raw": "out.raw",
         "design_dir": str(pdk.ROOT / "design"),
         **bench.params,

@@ -7,22 +7,10 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from .bench import canonical_corner
-from .corners import Corner, corner_set
+from .corners import TYPICAL, Corner
 from .runner import Job, RunSet
-from .spec import Row, Spec, fmt
+from .spec import Row, Spec, fmt, row_corners  # noqa: F401  (row_corners: kept importable from here)
 from .yield_ import YieldStats, cpk_text, yield_stats
-
-
-def row_corners(row: Row, chosen: tuple[Corner, ...], montecarlo: bool = False) -> list[Corner]:
-    """Corners a row is measured at: its own set intersected with the chosen set (order kept)."""
-    names = {c.name for c in chosen}
-    if montecarlo:
-        own: list[Corner] = []
-        for s in row.montecarlo.get("corners", ["typical"]):
-            own.extend(corner_set(s))
-    else:
-        own = list(corner_set(row.corners))
-    return [c for c in own if c.name in names]
 
 
 @dataclass
@@ -41,10 +29,22 @@ class RowResult:
         return not self.failures and not self.errors and bool(self.values or self.mc)
 
     def span(self) -> tuple[float, float, float]:
+        """(min, typ, max) in the row's unit. Corner rows: over the corners, typ at the typical corner.
+        Monte Carlo rows: over every run of every corner the row holds over, typ the mean of the runs
+        at the typical corner (NaN when the typical corner was not run)."""
+        if self.mc_values:
+            every = np.array([x for vs in self.mc_values.values() for x in vs if x is not None], dtype=float)
+            every = every[np.isfinite(every)]
+            at_typ = np.array([x for x in self.mc_values.get(TYPICAL.name, []) if x is not None], dtype=float)
+            at_typ = at_typ[np.isfinite(at_typ)]
+            typ = float(at_typ.mean()) if at_typ.size else math.nan
+            if not every.size:
+                return (math.nan, typ, math.nan)
+            return (float(every.min()), typ, float(every.max()))
         v = [x for x in self.values.values()]
         if not v:
             return (math.nan, math.nan, math.nan)
-        typ = self.values.get("tt_27C_nom", v[0])
+        typ = self.values.get(TYPICAL.name, v[0])
         arr = np.array(v)
         return (float(np.nanmin(arr)) if np.isfinite(arr).any() else math.nan, typ,
                 float(np.nanmax(arr)) if np.isfinite(arr).any() else math.nan)
@@ -82,6 +82,9 @@ def evaluate(spec: Spec, runs: RunSet, chosen: tuple[Corner, ...]) -> list[RowRe
                 rr.mc_values[c.name] = vals
                 st = yield_stats(vals, row.min, row.max)
                 rr.mc[c.name] = st
+                asked = res.job.mc_runs
+                if st.n < asked:  # a chunk that lost runs (crash, a clobbered log) is no yield figure
+                    rr.errors.append(f"{c.name}: Monte Carlo returned {st.n} of {asked} runs")
                 if not row.report_only and (st.passed < st.n or st.n == 0):
                     rr.failures.append(f"{c.name} (MC {st.passed}/{st.n} pass)")
         else:
@@ -110,9 +113,6 @@ def report(spec: Spec, results: list[RowResult], view: str) -> str:
     for rr in results:
         r = rr.row
         lo, typ, hi = rr.span()
-        if rr.mc:
-            c, st = max(rr.mc.items(), key=lambda kv: kv[1].worst if kv[1].worst == kv[1].worst else -1)
-            lo, typ, hi = min(s.worst for s in rr.mc.values()), st.mean, max(s.worst for s in rr.mc.values())
         verdict = "report" if r.report_only else ("PASS" if rr.passed else "FAIL")
         if r.bench is None:
             verdict = "no bench"

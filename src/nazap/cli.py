@@ -34,13 +34,44 @@ def main(argv: list[str] | None = None) -> int:
     _common(p_check)
     p_ds = sub.add_parser("datasheet", help="write datasheets/<block>.md and build/datasheets/<block>.html")
     _common(p_ds)
-    p_ds.add_argument("--out", default=None, help="folder for the Markdown datasheet (default: datasheets/)")
+    p_ds.add_argument("--out", default=None,
+                      help="folder for the Markdown datasheet (default: datasheets/ for --corners all, the "
+                           "committed coverage; build/datasheets/partial/ for fewer corners)")
+    p_un = sub.add_parser("unmet", help="print the list of unmet figures (docs/unmet.yaml)")
+    p_un.add_argument("--gate", action="store_true", help="exit 1 while the list holds any entry (release gate)")
     args = ap.parse_args(argv)
     try:
+        if args.cmd == "unmet":
+            return _unmet(args.gate)
+        _check_options(args)
         return _dispatch(args)
     except NazapError as e:
         print(f"nazap: error: {e}", file=sys.stderr)
         return 2
+
+
+def _unmet(gate: bool) -> int:
+    from .unmet import load_unmet, text
+    entries = load_unmet()
+    print(text(entries))
+    if gate and entries:
+        print(f"nazap: release refused: {len(entries)} unmet figure(s) listed in docs/unmet.yaml", file=sys.stderr)
+        return 1
+    return 0
+
+
+def _check_options(args) -> None:
+    """Bad option values are bad input (exit 2), named by their option."""
+    from .corners import corner_set
+    from .spec import MC_RUNS_MAX
+    if args.mc_runs is not None and not 1 <= args.mc_runs <= MC_RUNS_MAX:
+        raise NazapError(f"--mc-runs: {args.mc_runs} is out of range (1 to {MC_RUNS_MAX} runs per corner)")
+    if args.jobs is not None and args.jobs < 1:
+        raise NazapError(f"--jobs: {args.jobs} is out of range (at least 1 parallel ngspice process)")
+    try:
+        corner_set(args.corners)
+    except NazapError as e:
+        raise NazapError(f"--corners: {e}") from None
 
 
 def _dispatch(args) -> int:
@@ -48,10 +79,15 @@ def _dispatch(args) -> int:
     from .check import report
     from .session import characterize
 
-    if args.block == "scr_stack":
-        from .scr import run_scr_stack
-        return run_scr_stack(quiet=args.quiet)
     spec = load_block(args.block)
+    if spec.kind == "compared":  # a compared-only model: its runner does the whole comparison
+        import importlib
+        module, _, func = spec.runner.partition(":")
+        try:
+            run_model = getattr(importlib.import_module(module), func)
+        except (ImportError, AttributeError) as e:
+            raise NazapError(f"{spec.path}: runner: cannot load '{spec.runner}' ({e})") from None
+        return run_model(quiet=args.quiet)
     if args.cmd == "datasheet":
         from .datasheet.render import write_datasheet
         out = write_datasheet(spec, corners=args.corners, mc_runs=args.mc_runs, mc_seed=args.seed,

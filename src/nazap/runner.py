@@ -5,12 +5,15 @@ its deck path and log tail and marks only its own figures as failed.
 """
 from __future__ import annotations
 
+import fcntl
 import hashlib
 import json
 import os
 import re
 import sys
+import threading
 import time
+from contextlib import contextmanager
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -18,7 +21,8 @@ from pathlib import Path
 from . import ngspice, pdk
 from .bench import Deck, canonical_corner, render
 from .corners import Corner
-from .spec import Spec
+from .progress import Progress
+from .spec import Spec, row_corners
 
 
 @dataclass(frozen=True)
@@ -76,6 +80,36 @@ def run_dir(spec: Spec, view: str, job: Job, tag: str = "") -> Path:
     return pdk.BUILD / "runs" / (spec.block + tag) / view / job.label
 
 
+def _read_result(path: Path) -> dict | None:
+    """The saved result of a run, or None when it is missing, unreadable or truncated (a cache miss)."""
+    try:
+        saved = json.loads(path.read_text())
+    except (OSError, ValueError):
+        return None
+    if not isinstance(saved, dict) or not {"key", "ok", "scalars", "mc", "elapsed_s"} <= saved.keys():
+        return None
+    return saved
+
+
+def write_atomic(path: Path, text: str) -> None:
+    """Write a file so that a reader sees the old or the new content, never a partial one."""
+    tmp = path.with_name(f".{path.name}.{os.getpid()}.{threading.get_ident()}.tmp")
+    tmp.write_text(text)
+    os.replace(tmp, path)
+
+
+@contextmanager
+def _folder_lock(folder: Path):
+    """Hold an exclusive lock on a run folder: two nazap processes (or threads) never render, run or
+    read the same deck at once; the second waits and then finds the first one's result."""
+    with open(folder / ".lock", "a") as fh:
+        fcntl.flock(fh, fcntl.LOCK_EX)
+        try:
+            yield
+        finally:
+            fcntl.flock(fh, fcntl.LOCK_UN)
+
+
 def run_one(spec: Spec, view: str, job: Job, use_cache: bool = True, tag: str = "", dut: Path | None = None,
             overrides: dict | None = None) -> JobResult:
     """Render and run one job; results come from the cache when deck and models are unchanged."""
@@ -83,15 +117,20 @@ def run_one(spec: Spec, view: str, job: Job, use_cache: bool = True, tag: str = 
     deck = render(spec, bench, job.corner, view, job.mc_runs, job.mc_seed, overrides=overrides, dut=dut)
     folder = run_dir(spec, view, job, tag)
     folder.mkdir(parents=True, exist_ok=True)
+    with _folder_lock(folder):
+        return _run_locked(bench, deck, folder, job, use_cache)
+
+
+def _run_locked(bench, deck: Deck, folder: Path, job: Job, use_cache: bool) -> JobResult:
     deck_path = folder / "deck.spice"
     key = _key(deck)
     result_path = folder / "result.json"
-    if use_cache and result_path.is_file():
-        saved = json.loads(result_path.read_text())
-        if saved.get("key") == key and saved.get("ok"):
+    if use_cache:
+        saved = _read_result(result_path)
+        if saved and saved.get("key") == key and saved.get("ok"):
             return JobResult(job, True, saved["scalars"], saved["mc"], deck_path, saved["elapsed_s"], True,
                              raw=folder / "out.raw")
-    deck_path.write_text(deck.text)
+    write_atomic(deck_path, deck.text)
     (folder / "out.raw").unlink(missing_ok=True)
     done = ngspice.run_deck(deck_path, timeout_s=bench.timeout_s)
     log = done.log.read_text(errors="replace")
@@ -120,8 +159,8 @@ def run_one(spec: Spec, view: str, job: Job, use_cache: bool = True, tag: str = 
     if error:
         error += f"\n  deck: {deck_path}\n  log tail:\n    " + done.tail(12).replace("\n", "\n    ")
     ok = not error
-    result_path.write_text(json.dumps({"key": key, "ok": ok, "scalars": scalars, "mc": mc,
-                                       "elapsed_s": done.elapsed_s, "error": error}, indent=1))
+    write_atomic(result_path, json.dumps({"key": key, "ok": ok, "scalars": scalars, "mc": mc,
+                                          "elapsed_s": done.elapsed_s, "error": error}, indent=1))
     return JobResult(job, ok, scalars, mc, deck_path, done.elapsed_s, False, error,
                      raw=folder / "out.raw" if (folder / "out.raw").is_file() else None)
 
@@ -136,31 +175,26 @@ def run_jobs(spec: Spec, view: str, jobs: list[Job], n_jobs: int | None = None, 
     """Run all jobs over n_jobs worker processes; return every result, failed ones included."""
     unique = list({j.label: j for j in jobs}.values())
     out = RunSet(spec, view)
-    t0 = time.perf_counter()
     n_jobs = n_jobs or default_jobs()
+    progress = Progress(len(unique), f"{spec.block} {view}", enabled=not quiet)
     with ThreadPoolExecutor(max_workers=n_jobs) as pool:
         futures = {pool.submit(run_one, spec, view, j, use_cache, tag, dut, overrides): j for j in unique}
-        for k, fut in enumerate(as_completed(futures), 1):
+        for fut in as_completed(futures):
             job = futures[fut]
             try:
                 res = fut.result()
             except Exception as e:  # a rendering or OS error: keep the others
                 res = JobResult(job, False, {}, {}, Path("-"), 0.0, False, f"{type(e).__name__}: {e}")
             out.results[job.label] = res
-            if not quiet:
-                state = "cached" if res.cached else ("ok" if res.ok else "FAILED")
-                print(f"[{k}/{len(unique)}] {spec.block} {view} {job.label}: {state} "
-                      f"({res.elapsed_s:.2f} s; {time.perf_counter() - t0:.1f} s total)", file=sys.stderr)
-                if not res.ok:
-                    print("  " + res.error, file=sys.stderr)
+            state = "cached" if res.cached else ("ok" if res.ok else "FAILED")
+            progress.done(f"{job.label}: {state} ({res.elapsed_s:.2f} s)", res.error if not res.ok else "")
+    progress.close()
     return out
 
 
 def plan(spec: Spec, corners: tuple[Corner, ...], mc_runs: int | None = None, mc_seed: int | None = None,
          rows: list[str] | None = None) -> list[Job]:
     """The jobs needed to measure every row (or the named rows) of a spec over the given corners."""
-    from .check import row_corners
-
     jobs: list[Job] = []
     for row in spec.rows:
         if row.bench is None or (rows and row.id not in rows):

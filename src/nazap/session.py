@@ -3,13 +3,16 @@ from __future__ import annotations
 
 import json
 import math
+import re
 from pathlib import Path
 
 from . import pdk
+from .bench import dut_netlist
+from .errors import NazapError
 from .check import RowResult, evaluate
 from .corners import corner_set
 from .run import require_tool
-from .runner import RunSet, plan, run_jobs
+from .runner import RunSet, plan, run_jobs, write_atomic
 from .spec import Spec
 
 
@@ -21,13 +24,30 @@ def characterize(spec: Spec, corners: str = "extreme", view: str = "schematic", 
     chosen = corner_set(corners)
     jobs = plan(spec, chosen, mc_runs, mc_seed, rows)
     if jobs:
-        require_tool("ngspice")
+        preflight(spec, view, jobs, dut)
     runs = run_jobs(spec, view, jobs, n_jobs, use_cache, quiet, tag, dut)
     results = evaluate(spec, runs, chosen)
     if rows:
         results = [r for r in results if r.row.id in rows]
     save_summary(spec, view, corners, results, runs, tag)
     return runs, results
+
+
+def preflight(spec: Spec, view: str, jobs: list, dut: Path | None = None) -> None:
+    """Check once, before any simulation, what every run needs: ngspice, the PDK's model library and
+    each section's one-section copy, the netlist of the view (the extracted one exists only after
+    sign-off) and its definition of the block's subcircuit. Raises NazapError (exit 2) naming the
+    missing file or product, instead of the same failure repeated for every run."""
+    require_tool("ngspice")
+    pdk.combined_lib()
+    for section in sorted({j.corner.mismatch_section() if j.mc_runs else j.corner.section for j in jobs}):
+        pdk.corner_lib(section)
+    netlist = Path(dut) if dut else dut_netlist(spec, view)
+    if not netlist.is_file():
+        raise NazapError(f"netlist not found: {netlist}")
+    if not re.search(rf"^\s*\.subckt\s+{re.escape(spec.subckt)}(\s|$)", netlist.read_text(errors="replace"),
+                     re.IGNORECASE | re.MULTILINE):
+        raise NazapError(f"{netlist}: defines no subcircuit '{spec.subckt}' (the 'subckt' of {spec.path})")
 
 
 def summary_path(block: str, view: str, corners: str, tag: str = "") -> Path:
@@ -53,5 +73,5 @@ def save_summary(spec: Spec, view: str, corners: str, results: list[RowResult], 
             out["raws"][label] = str(res.raw)
     p = summary_path(spec.block, view, corners, tag)
     p.parent.mkdir(parents=True, exist_ok=True)
-    p.write_text(json.dumps(out, indent=1))
+    write_atomic(p, json.dumps(out, indent=1))
     return p

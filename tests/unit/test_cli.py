@@ -13,7 +13,7 @@ RC = str(CASES / "rc_lowpass" / "rc_lowpass.yaml")
 def test_check_passes_and_fails_with_named_row(tmp_path, capsys):
     assert main(["check", RC, "--corners", "typical", "-q"]) == 0
     tight = tmp_path / "tight.yaml"
-    tight.write_text(open(RC).read().replace("max: 1.01e-6", "max: 0.9e-6"))
+    tight.write_text(open(RC).read().replace("max: 1.01e-6", "max: 0.995e-6"))
     for f in ("rc_lowpass.spice", "rc_step.spice.j2"):
         (tmp_path / f).write_text((CASES / "rc_lowpass" / f).read_text())
     assert main(["check", str(tight), "--corners", "typical", "-q"]) == 1

@@ -18,7 +18,7 @@ def test_malformed_yaml_names_file_and_line(write_spec):
 
 
 def test_limit_without_unit(write_spec, spec_text):
-    with pytest.raises(NazapError, match=r"rows\[0\] \(tau\): limit has no unit"):
+    with pytest.raises(NazapError, match=r"rows\[0\] \(tau\) \(line \d+\): limit has no unit"):
         load_spec(write_spec(spec_text.replace("    unit: s\n", "")))
 
 
