@@ -17,7 +17,10 @@ VIEWS = ("schematic", "extracted")
 
 
 SEED_SPACING = 1024  # > MC_RUNS_MAX: the run seeds base..base+runs-1 of two chunks never overlap
-SEED_SLOTS = 2 ** 20  # bases below 2**30: within ngspice's setseed range
+# ngspice's `echo $&seed` (which the benches pass to setseed) prints 6 significant digits: a seed of
+# 1,000,000 or more comes out rounded (7.99386E+08) and every run of the chunk then draws the same sample
+SEED_MAX = 999_999
+SEED_SLOTS = (SEED_MAX - SEED_SPACING) // SEED_SPACING  # 975 chunk slots
 
 
 def chunk_seed(seed: int, block: str, bench: str, corner: str) -> int:
@@ -25,8 +28,9 @@ def chunk_seed(seed: int, block: str, bench: str, corner: str) -> int:
 
     Derived from a hash of the block, bench and corner plus the user's seed, in steps of SEED_SPACING:
     two user seeds of one chunk give disjoint sets of run seeds (seed+run would share all but one),
-    chunks of different corners or benches draw unrelated samples, and one seed always gives the same."""
-    assert MC_RUNS_MAX < SEED_SPACING
+    chunks of different corners or benches mostly draw unrelated samples (975 slots), and one seed
+    always gives the same. All run seeds stay below SEED_MAX."""
+    assert MC_RUNS_MAX < SEED_SPACING and SEED_SLOTS * SEED_SPACING + MC_RUNS_MAX <= SEED_MAX
     h = int.from_bytes(hashlib.sha256(f"{block}\0{bench}\0{corner}".encode()).digest()[:8], "big")
     return ((h + int(seed)) % SEED_SLOTS) * SEED_SPACING + 1
 
