@@ -127,15 +127,24 @@ def diode_units_um(text: str) -> str:
 
 
 def _device_key(line: str) -> tuple | None:
-    """(model, terminal nets) of an X device line; net names without Magic's .tN/.nN node suffixes."""
+    """(model, terminal nets) of an X device line; net names without Magic's .tN/.nN node suffixes.
+
+    Drain and source of a MOSFET, and the two ends of a resistor, are interchangeable: the layout draws
+    every other finger of a multi-finger device with them swapped, so they are keyed as an unordered pair
+    (diodes and capacitors keep their order: their terminals are not interchangeable)."""
     toks = line.split()
     if not toks or toks[0][:1].upper() != "X":
         return None
     model = next((i for i, tk in enumerate(toks) if tk.startswith("sky130_")), None)
     if model is None:
         return None
-    nets = tuple(re.sub(r"\.[tn]\d+$", "", n).upper() for n in toks[1:model])
-    return toks[model], nets
+    nets = [re.sub(r"\.[tn]\d+$", "", n).upper() for n in toks[1:model]]
+    kind = toks[model].lower()
+    if re.search(r"__[np]fet_", kind) and len(nets) >= 3:  # d g s [b]
+        nets[0], nets[2] = sorted((nets[0], nets[2]))
+    elif "__res_" in kind and len(nets) >= 2:  # r0 r1 [body]
+        nets[0], nets[1] = sorted((nets[0], nets[1]))
+    return toks[model], tuple(nets)
 
 
 def name_like_schematic(text: str, schematic: str) -> str:
