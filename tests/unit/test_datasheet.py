@@ -29,3 +29,61 @@ def test_worst_delta_takes_the_side_of_the_limit():
     reported = _row()
     assert _worst_delta(RowResult(reported, dict(sch)), RowResult(reported, dict(ext))) == "1.5 V"
     assert _worst_delta(RowResult(upper, dict(sch)), None) == "—"
+
+
+# --- issue 12, defect 7: a datasheet over fewer corners never replaces the committed one
+@needs_ngspice
+@needs_pdk
+def test_partial_datasheet_goes_under_build_and_says_what_it_lacks():
+    from nazap import pdk
+    spec = load_block(str(CASES / "mc_nfet" / "mc_nfet.yaml"))
+    committed = pdk.ROOT / "datasheets" / "mc_nfet.md"
+    existed = committed.exists()
+    try:
+        md = write_datasheet(spec, corners="typical", quiet=True, mc_runs=5)
+        assert not committed.exists() or existed
+    finally:
+        if committed.exists() and not existed:
+            committed.unlink()
+    assert md.resolve().is_relative_to(pdk.BUILD.resolve())
+    text = md.read_text()
+    assert "(1 corner)" in text and "1 corners" not in text
+    assert "## Not in this datasheet" in text
+    assert "Monte Carlo at ff_125C_high not run" in text
+    assert "see notes" not in text
+
+
+@needs_ngspice
+@needs_pdk
+def test_html_datasheet_renders_markdown_and_links_images_relatively(tmp_path):
+    import re
+    import shutil
+    from nazap.datasheet.render import write_html
+    spec = load_block(str(CASES / "mc_nfet" / "mc_nfet.yaml"))
+    md = write_datasheet(spec, corners="tt_27C_nom,ff_125C_high", quiet=True, mc_runs=5, out_dir=tmp_path / "md")
+    html = write_html(md.read_text(), md.parent, tmp_path / "html", spec.block).read_text()
+    assert "<table>" in html and "<strong>pass</strong>" in html and "**" not in html
+    assert "<code>nazap datasheet mc_nfet</code>" in html and "<em>" in html
+    srcs = re.findall(r'<img[^>]*src="([^"]+)"', html)
+    assert srcs and all(not s.startswith("/") for s in srcs)
+    moved = tmp_path / "moved"
+    shutil.move(str(tmp_path / "html"), str(moved))
+    assert all((moved / s).is_file() for s in srcs)
+
+
+def test_histogram_is_linear_around_the_data_with_the_far_limit_marked():
+    import numpy as np
+    from nazap.datasheet.plots import histogram_figure
+    rng = np.random.default_rng(3)
+    tt = list(rng.normal(660e-12, 5e-12, 40))
+    ff = list(rng.normal(120e-9, 3e-9, 40))
+    fig = histogram_figure({"tt_27C_nom": tt, "ff_125C_high": ff}, None, 1e-6, "A", "t", quantity="i_leak_A")
+    ax_tt, ax_ff = fig.axes
+    for ax, v, unit, k in ((ax_tt, tt, "pA", 1e12), (ax_ff, ff, "nA", 1e9)):
+        assert ax.get_xscale() == "linear"
+        lo, hi = ax.get_xlim()
+        assert lo <= min(v) * k and hi >= max(v) * k and hi - lo < 3 * (max(v) - min(v)) * k
+        assert ax.get_xlabel() == f"i_leak_A ({unit})" and ax.get_ylabel() == "runs"
+        assert any("max limit 1 µA →" in t.get_text() for t in ax.texts)
+    fig2 = histogram_figure({"tt_27C_nom": [0.70, 0.71, 0.72]}, None, 0.74, "V", "t")
+    assert any("max limit 740 mV" in t.get_label() for t in fig2.axes[0].lines)

@@ -73,20 +73,68 @@ def _save(fig, ax, title: str, out: Path) -> Path:
     return _write(fig, out)
 
 
-def histogram(values: dict[str, list[float]], limit_lo, limit_hi, unit: str, title: str, out: Path) -> Path:
-    """Histogram of Monte Carlo values per corner with the limits drawn as red lines."""
-    fig, ax = plt.subplots(figsize=(6.4, 2.6))
-    for corner, vals in values.items():
-        v = np.array([x for x in vals if x is not None and np.isfinite(x)])
+def si_scale(values, unit: str) -> tuple[float, str]:
+    """(factor, prefixed unit) putting the largest magnitude in [1, 1000), e.g. 3e-9 A -> (1e9, 'nA')."""
+    a = float(np.nanmax(np.abs(values))) if np.size(values) else 0.0
+    if unit in ("1", "LSB", "%", "count", "V/V", "µm²", "m²") or a == 0 or not np.isfinite(a):
+        return 1.0, unit
+    for s, p in reversed([(1e-18, "a"), (1e-15, "f"), (1e-12, "p"), (1e-9, "n"), (1e-6, "µ"), (1e-3, "m"),
+                          (1.0, ""), (1e3, "k"), (1e6, "M"), (1e9, "G")]):
+        if a >= s * 0.9995:
+            return 1 / s, p + unit
+    return 1e18, "a" + unit
+
+
+def histogram(values: dict[str, list[float]], limit_lo, limit_hi, unit: str, title: str, out: Path,
+              quantity: str = "value") -> Path:
+    """Write the Monte Carlo histogram of histogram_figure to out (PNG); return out."""
+    return _write(histogram_figure(values, limit_lo, limit_hi, unit, title, quantity), out)
+
+
+def histogram_figure(values: dict[str, list[float]], limit_lo, limit_hi, unit: str, title: str,
+                     quantity: str = "value"):
+    """Histogram of Monte Carlo values, one panel per corner, each on a linear axis around its own data
+    in SI-prefixed units (corners that differ 100-fold stay readable).
+
+    A limit inside (or near) a panel's axis is a red line; one far off the axis is an arrow at the axis
+    edge with its value, so the data keep the width of the plot."""
+    from ..spec import fmt
+    finite = {c: np.array([x for x in v if x is not None and np.isfinite(x)], dtype=float) for c, v in values.items()}
+    finite = {c: v for c, v in finite.items() if v.size} or {"no run": np.array([])}
+    fig, axes = plt.subplots(len(finite), 1, figsize=(6.4, 0.6 + 2.2 * len(finite)), squeeze=False)
+    for ax, (corner, v) in zip(axes[:, 0], finite.items()):
+        k, shown_unit = si_scale(v, unit)
         if v.size:
-            ax.hist(v, bins=15, alpha=0.6, label=f"{corner} (n={v.size})")
-    for lim in (limit_lo, limit_hi):
-        if lim is not None:
-            ax.axvline(lim, color="red", lw=1.5, label=f"limit {lim:g} {unit}")
-    if unit == "A":
-        ax.set_xscale("symlog", linthresh=1e-12)
-    ax.set_xlabel(unit)
-    return _save(fig, ax, title, out)
+            lo, hi = float(v.min()) * k, float(v.max()) * k
+            pad = (hi - lo) * 0.15 or abs(hi) * 0.05 or 1.0
+            view = [lo - pad, hi + pad]
+            ax.hist(v * k, bins=np.linspace(lo, hi if hi > lo else lo + pad, 21), alpha=0.7,
+                    label=f"{corner} (n={v.size})")
+        else:
+            view = [0.0, 1.0]
+        reach = view[1] - view[0]  # a limit within one data-width of the axis widens it
+        far = []
+        for lim, side in ((limit_lo, "min"), (limit_hi, "max")):
+            if lim is None:
+                continue
+            x = lim * k
+            if view[0] - reach <= x <= view[1] + reach:
+                view = [min(view[0], x - 0.05 * reach), max(view[1], x + 0.05 * reach)]
+                ax.axvline(x, color="red", lw=1.5, label=f"{side} limit {fmt(lim, unit)}")
+            else:
+                far.append((x > view[1], f"{side} limit {fmt(lim, unit)}"))
+        ax.set_xlim(*view)
+        for right, text in far:
+            ax.annotate(f"{text} →" if right else f"← {text}", xy=(0.99 if right else 0.01, 0.92),
+                        xycoords="axes fraction", ha="right" if right else "left", va="top", color="red",
+                        fontsize=8)
+        ax.set_xlabel(f"{quantity} ({shown_unit})", fontsize=8)
+        ax.set_ylabel("runs", fontsize=8)
+        ax.legend(fontsize=7, loc="upper center")
+        ax.grid(alpha=0.3)
+        ax.tick_params(labelsize=7)
+    axes[0, 0].set_title(title, fontsize=9)
+    return fig
 
 
 def adc_transfer_plot(raws: dict[str, Path], ctx: dict, title: str, out: Path) -> Path | None:

@@ -1,7 +1,6 @@
 """Write a block's datasheet: Markdown (committed, small) and HTML with plots (build/)."""
 from __future__ import annotations
 
-import html
 import shutil
 import subprocess
 from pathlib import Path
@@ -11,7 +10,8 @@ import jinja2
 from .. import pdk
 from ..check import RowResult
 from ..yield_ import cpk_text
-from ..corners import corner_set
+from ..corners import CORNER_SETS, corner_set
+from ..spec import row_corners
 from ..session import characterize
 from ..spec import Spec, fmt
 from .plots import adc_transfer_plot, histogram, waveform_plot
@@ -20,25 +20,23 @@ HERE = Path(__file__).parent
 PLOT_CORNERS = ("tt_27C_nom", "ss_m40C_low", "ff_125C_high")
 
 
-def _verdict(rr: RowResult | None) -> str:
+COMMITTED = "all"  # the corner set of the committed datasheets under datasheets/
+
+
+def _verdict(rr: RowResult | None, no_bench: str = "not measured") -> str:
     if rr is None:
         return "—"
     if rr.row.bench is None:
-        return "see notes"
+        return no_bench
     if rr.row.report_only:
         return "reported"
     return "pass" if rr.passed else "FAIL"
 
 
 def _span(rr: RowResult | None, unit: str) -> tuple[str, str, str]:
-    if rr is None:
+    if rr is None or not (rr.values or rr.mc_values):
         return ("—", "—", "—")
-    if rr.mc and not rr.values:
-        w = [s.worst for s in rr.mc.values()]
-        return (fmt(min(w), unit), fmt(next(iter(rr.mc.values())).mean, unit), fmt(max(w), unit))
-    if not rr.values:
-        return ("—", "—", "—")
-    return tuple(fmt(x, unit) for x in rr.span())
+    return tuple(fmt(x, unit) if x == x else "—" for x in rr.span())
 
 
 def _worst_delta(rr: RowResult | None, er: RowResult | None) -> str:
@@ -60,17 +58,53 @@ def _worst_delta(rr: RowResult | None, er: RowResult | None) -> str:
 
 def write_datasheet(spec: Spec, corners: str = "extreme", mc_runs=None, mc_seed=None, n_jobs=None,
                     quiet=False, out_dir=None, extra_rows: dict | None = None, extras_md: str = "") -> Path:
-    """Characterize (cached) the schematic and, when it exists, the extracted view; write the datasheet."""
-    out_dir = Path(out_dir) if out_dir else pdk.ROOT / "datasheets"
+    """Characterize (cached) the schematic and, when it exists, the extracted view; write the datasheet.
+
+    Without out_dir, a datasheet over every corner (the committed coverage) goes to datasheets/, one
+    over fewer corners to build/datasheets/partial/ so it never replaces the committed one. Sections
+    it cannot fill (extracted view, sign-off, corners or Monte Carlo outside the set) say why."""
+    chosen = corner_set(corners)
+    full = set(chosen) == set(CORNER_SETS[COMMITTED])
+    if out_dir:
+        out_dir = Path(out_dir)
+    else:
+        out_dir = pdk.ROOT / "datasheets" if full else pdk.BUILD / "datasheets" / "partial"
     img_dir = out_dir / spec.block
     runs, results = characterize(spec, corners, "schematic", mc_runs, mc_seed, n_jobs, True, quiet)
     ext_results = None
-    if (pdk.BUILD / "signoff" / spec.block / f"{spec.block}.pex.spice").is_file():
+    gaps: list[str] = []
+    laid_out = (pdk.ROOT / "src" / "nazap" / "layout" / "cells" / f"{spec.block}.py").is_file()
+    pex = pdk.BUILD / "signoff" / spec.block / f"{spec.block}.pex.spice"
+    if pex.is_file():
         _, ext_results = characterize(spec, "extreme", "extracted", mc_runs, mc_seed, n_jobs, True, quiet)
+    elif laid_out:
+        gaps.append(f"Extracted view: not characterized: `{_rel(pex)}` does not exist (run `make signoff`).")
+    if not full:
+        gaps.append(f"Corners: this datasheet covers the set `{corners}` ({len(chosen)} of "
+                    f"{len(CORNER_SETS[COMMITTED])}); the committed `datasheets/{spec.block}.md` covers all.")
+        for rr in results:
+            r = rr.row
+            if r.bench is None:
+                continue
+            if r.montecarlo:
+                own = row_corners(r, CORNER_SETS["all"], montecarlo=True)
+                left = [c.name for c in own if c not in chosen]
+                if left:
+                    gaps.append(f"`{r.id}`: Monte Carlo at {', '.join(left)} not run (outside `{corners}`).")
+            else:
+                own = row_corners(r, CORNER_SETS["all"])
+                left = [c for c in own if c not in chosen]
+                if left:
+                    gaps.append(f"`{r.id}`: {len(left)} of its {len(own)} corners not run (outside `{corners}`).")
     ext_by_id = {r.row.id: r for r in ext_results} if ext_results else {}
     extra_rows = dict(extra_rows or {})
     signoff_md = ""
     rep_path = pdk.BUILD / "signoff" / spec.block / "report.json"
+    no_bench = "not measured: no bench"
+    if laid_out and not rep_path.is_file():
+        gaps.append(f"Sign-off: no report: `{_rel(rep_path)}` does not exist (run `make signoff`); "
+                    "rows measured from the layout are not filled.")
+        no_bench = "not measured: no sign-off report"
     if rep_path.is_file():
         import json
         rep = json.loads(rep_path.read_text())
@@ -105,9 +139,9 @@ def write_datasheet(spec: Spec, corners: str = "extreme", mc_runs=None, mc_seed=
         yld = "; ".join(f"{s.yield_:.3f} ({s.lower95:.3f})" for s in rr.mc.values()) if rr.mc else "—"
         rows.append(dict(id=r.id, parameter=r.parameter.replace("|", "\\|"), limit=r.limit_text(), brief=r.brief, source=r.source,
                          min=lo, typ=typ, max=hi, margin=fmt(m, r.unit) if m == m else "—", yield_=yld,
-                         verdict="reported" if r.id in extra_rows else _verdict(rr), ext_min=elo, ext_typ=etyp, ext_max=ehi,
+                         verdict="reported" if r.id in extra_rows else _verdict(rr, no_bench), ext_min=elo, ext_typ=etyp, ext_max=ehi,
                          delta=_worst_delta(rr, er) if r.id not in extra_rows else "—",
-                         ext_verdict=("reported" if r.id in extra_rows else _verdict(er)) if er else "—"))
+                         ext_verdict=("reported" if r.id in extra_rows else _verdict(er, no_bench)) if er else "—"))
         if not rr.passed:
             failing.append(f"{r.id}: " + ", ".join(rr.failures + rr.errors))
         for c, s in rr.mc.items():
@@ -147,7 +181,8 @@ def write_datasheet(spec: Spec, corners: str = "extreme", mc_runs=None, mc_seed=
     for rr in results:
         if rr.mc_values:
             p = histogram(rr.mc_values, rr.row.min, rr.row.max, rr.row.unit,
-                          f"{spec.block}: {rr.row.id} (Monte Carlo)", img_dir / f"mc_{rr.row.id}.png")
+                          f"{spec.block}: {rr.row.id} (Monte Carlo)", img_dir / f"mc_{rr.row.id}.png",
+                          quantity=rr.row.measure or rr.row.id)
             plots.append(dict(title=f"Monte Carlo {rr.row.id}", path=str(p.relative_to(out_dir))))
     layout_png = out_dir / spec.block / "layout.png"
     if layout_png.is_file():
@@ -156,12 +191,19 @@ def write_datasheet(spec: Spec, corners: str = "extreme", mc_runs=None, mc_seed=
     md = env.get_template("datasheet.md.j2").render(
         spec=spec, spec_rel=str(spec.path.resolve().relative_to(pdk.ROOT)) if spec.path.resolve().is_relative_to(pdk.ROOT) else str(spec.path),
         corners=corners, n_corners=len(corner_set(corners)), rows=rows, failing=failing, mc=mc,
-        revisions=revisions, plots=plots, extracted=bool(ext_results), extras=signoff_md + extras_md)
+        revisions=revisions, plots=plots, extracted=bool(ext_results), extras=signoff_md + extras_md, gaps=gaps)
     out_dir.mkdir(parents=True, exist_ok=True)
     md_path = out_dir / f"{spec.block}.md"
     md_path.write_text(md)
-    _write_html(md, out_dir, spec.block)
+    html_dir = pdk.BUILD / "datasheets" if out_dir.resolve() == (pdk.ROOT / "datasheets").resolve() else out_dir
+    write_html(md, out_dir, html_dir, spec.block)
     return md_path
+
+
+def _rel(p: Path) -> str:
+    """A path relative to the project when it lies inside it (as printed in a datasheet)."""
+    p = Path(p).resolve()
+    return str(p.relative_to(pdk.ROOT)) if p.is_relative_to(pdk.ROOT) else str(p)
 
 
 def _canon_names(name: str, wanted: str) -> str:
@@ -171,36 +213,20 @@ def _canon_names(name: str, wanted: str) -> str:
     return wanted if sec == w_sec and temp in (w_temp, "27C") and sup in (w_sup, "nom") else ""
 
 
-def _write_html(md: str, out_dir: Path, block: str) -> Path:
-    """A plain HTML page of the datasheet (tables and images), under build/datasheets/."""
-    dest = pdk.BUILD / "datasheets"
-    dest.mkdir(parents=True, exist_ok=True)
-    body = []
-    in_table = False
-    for line in md.splitlines():
-        if line.startswith("|"):
-            cells = [c.strip() for c in line.strip("|").split("|")]
-            if set("".join(cells)) <= set("-"):
-                continue
-            if not in_table:
-                body.append("<table border=1 cellspacing=0 cellpadding=3>")
-                in_table = True
-            body.append("<tr>" + "".join(f"<td>{html.escape(c).replace('**', '')}</td>" for c in cells) + "</tr>")
-            continue
-        if in_table:
-            body.append("</table>")
-            in_table = False
-        if line.startswith("!["):
-            src = line[line.index("(") + 1:-1]
-            body.append(f'<p><img src="{(out_dir / src).resolve()}"></p>')
-        elif line.startswith("#"):
-            level = len(line) - len(line.lstrip("#"))
-            body.append(f"<h{level}>{html.escape(line.lstrip('# '))}</h{level}>")
-        elif line.strip():
-            body.append(f"<p>{html.escape(line)}</p>")
-    if in_table:
-        body.append("</table>")
-    p = dest / f"{block}.html"
-    p.write_text(f"<html><head><meta charset='utf-8'><title>{block}</title></head><body>\n" + "\n".join(body)
-                 + "\n</body></html>\n")
+def write_html(md: str, md_dir: Path, html_dir: Path, block: str) -> Path:
+    """Render the Markdown datasheet to <html_dir>/<block>.html with the `markdown` library (tables,
+    emphasis, code); its images are copied beside it (<html_dir>/<block>/) and linked by relative path,
+    so the page still works when its folder is moved."""
+    import markdown
+
+    html_dir.mkdir(parents=True, exist_ok=True)
+    src_img, dst_img = md_dir / block, html_dir / block
+    if src_img.is_dir() and src_img.resolve() != dst_img.resolve():
+        shutil.copytree(src_img, dst_img, dirs_exist_ok=True)
+    body = markdown.markdown(md, extensions=["tables", "fenced_code"], output_format="html")
+    p = html_dir / f"{block}.html"
+    p.write_text("<!DOCTYPE html>\n<html><head><meta charset='utf-8'><title>" + block + " datasheet</title>\n"
+                 "<style>body{font-family:sans-serif;max-width:80em;margin:auto}table{border-collapse:collapse}"
+                 "td,th{border:1px solid #999;padding:2px 6px;font-size:90%}img{max-width:100%}</style>\n"
+                 "</head><body>\n" + body + "\n</body></html>\n")
     return p

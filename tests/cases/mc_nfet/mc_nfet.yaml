@@ -16,4 +16,4 @@ rows:
     unit: A
     max: 1.0e-3
     source: test
-    montecarlo: {runs: 20, seed: 1, corners: [tt_27C_nom]}
+    montecarlo: {runs: 20, seed: 1, corners: [tt_27C_nom, ff_125C_high]}
