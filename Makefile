@@ -8,7 +8,7 @@ BLOCKS  := esd_clamp_1v8 esd_in_1v8 flash_adc3
 LAYOUT_BLOCKS := esd_clamp_1v8 esd_in_1v8
 JOBS    ?= $(shell nproc)
 
-.PHONY: all test venv check-short characterize signoff datasheets slow-tests bench clean
+.PHONY: all test venv check-short characterize signoff datasheets slow-tests bench clean unmet release release-gate
 
 all: venv signoff characterize datasheets slow-tests
 
@@ -25,27 +25,38 @@ venv: $(VENV)/.installed
 
 # every bench of every block over all corners and the spec's Monte Carlo
 characterize: venv
-	@for b in $(BLOCKS); do $(NAZAP) check $$b --corners all -j $(JOBS) -q || status=1; done; \
-	for b in $(LAYOUT_BLOCKS); do $(NAZAP) check $$b --view extracted --corners all -j $(JOBS) -q || status=1; done; \
+	@for b in $(BLOCKS); do $(NAZAP) check $$b --corners all -j $(JOBS) || status=1; done; \
+	for b in $(LAYOUT_BLOCKS); do $(NAZAP) check $$b --view extracted --corners all -j $(JOBS) || status=1; done; \
 	$(NAZAP) run scr_stack -q || status=1; \
 	exit $${status:-0}
 
 datasheets: venv
-	@for b in $(BLOCKS); do $(NAZAP) datasheet $$b --corners all -j $(JOBS) -q || exit 1; done
+	@for b in $(BLOCKS); do $(NAZAP) datasheet $$b --corners all -j $(JOBS) || exit 1; done
 
 signoff: venv
 	$(MAKE) -C signoff all PY=$(abspath $(PY)) LAYOUT_BLOCKS='$(LAYOUT_BLOCKS)'
 
 # short form: typical and the extreme corners, short Monte Carlo
 check-short: venv signoff
-	@for b in $(BLOCKS); do $(NAZAP) check $$b --corners extreme --mc-runs 20 -j $(JOBS) -q || status=1; done; \
-	for b in $(LAYOUT_BLOCKS); do $(NAZAP) check $$b --view extracted --corners extreme --mc-runs 20 -j $(JOBS) -q || status=1; done; \
+	@for b in $(BLOCKS); do $(NAZAP) check $$b --corners extreme --mc-runs 20 -j $(JOBS) || status=1; done; \
+	for b in $(LAYOUT_BLOCKS); do $(NAZAP) check $$b --view extracted --corners extreme --mc-runs 20 -j $(JOBS) || status=1; done; \
 	$(NAZAP) run scr_stack -q || status=1; \
 	exit $${status:-0}
 
+# the pytest suite, then the short-form checks; the list of unmet figures is printed at the end either way
 test: venv
-	$(PY) -m pytest -q -x -p no:cacheprovider -m "not slow" tests
-	$(MAKE) check-short
+	@$(PY) -m pytest -q -x -p no:cacheprovider -m "not slow" tests && $(MAKE) --no-print-directory check-short; \
+	status=$$?; echo; $(NAZAP) unmet; exit $$status
+
+unmet:
+	@$(NAZAP) unmet
+
+# refuses (nazap exits 1 and prints the list) while docs/unmet.yaml holds any entry
+release-gate:
+	@$(NAZAP) unmet --gate
+
+release: venv
+	@$(NAZAP) release
 
 bench: venv
 	$(PY) -m nazap.benchmark

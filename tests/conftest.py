@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "src"))
 sys.path.insert(0, str(ROOT))
 CASES = Path(__file__).parent / "cases"
+pytest_plugins = ["pytester"]
 
 
 def have(tool: str) -> bool:

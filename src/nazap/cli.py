@@ -39,10 +39,16 @@ def main(argv: list[str] | None = None) -> int:
                            "committed coverage; build/datasheets/partial/ for fewer corners)")
     p_un = sub.add_parser("unmet", help="print the list of unmet figures (docs/unmet.yaml)")
     p_un.add_argument("--gate", action="store_true", help="exit 1 while the list holds any entry (release gate)")
+    p_rel = sub.add_parser("release", help="refuse (exit 1, printing the list) while docs/unmet.yaml holds an "
+                                           "entry; else write release notes and tag the version")
+    p_rel.add_argument("--no-tag", action="store_true", help="write the notes only")
     args = ap.parse_args(argv)
     try:
         if args.cmd == "unmet":
             return _unmet(args.gate)
+        if args.cmd == "release":
+            from .release import make_release
+            return make_release(tag=not args.no_tag)
         _check_options(args)
         return _dispatch(args)
     except NazapError as e:

@@ -1,6 +1,7 @@
 """The one list of unmet figures (docs/unmet.yaml): loaded, validated and printed."""
 from __future__ import annotations
 
+import os
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -23,7 +24,8 @@ class Unmet:
 
 
 def unmet_path() -> Path:
-    return pdk.ROOT / "docs" / "unmet.yaml"
+    """docs/unmet.yaml of the project (NAZAP_UNMET names another file, for the kit's own tests)."""
+    return Path(os.environ.get("NAZAP_UNMET") or pdk.ROOT / "docs" / "unmet.yaml")
 
 
 def load_unmet(path: Path | None = None) -> list[Unmet]:
