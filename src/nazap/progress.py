@@ -6,7 +6,7 @@ import time
 
 from tqdm import tqdm
 
-LINE_FORMAT = "{n_fmt}/{total_fmt} [{elapsed} elapsed, {remaining} left]"
+LINE_FORMAT = "{n_fmt}/{total_fmt}, {elapsed} elapsed, {remaining} left"
 
 
 class Progress:
@@ -25,7 +25,7 @@ class Progress:
         self.bar = tqdm(total=total, desc=what, unit="run", file=self.stream, leave=False) if tty else None
 
     def line(self) -> str:
-        """The counter, elapsed time and estimated time left, e.g. '3/10 [00:04 elapsed, 00:09 left]'."""
+        """The counter, elapsed time and estimated time left, e.g. '3/10, 00:04 elapsed, 00:09 left'."""
         return tqdm.format_meter(self.k, self.total, time.perf_counter() - self.t0, unit="run",
                                  bar_format=LINE_FORMAT)
 
