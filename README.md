@@ -15,7 +15,7 @@ make test   # what CI runs: the pytest suite, then the short-form check of every
 
 Needs on PATH: `ngspice` (45), and for sign-off `magic`, `netgen` and (second opinion) `klayout`;
 `PDK_ROOT` pointing at a folder holding `sky130A` (default `/opt/pdk` in CI). Python packages come
-from PyPI into `build/venv` (numpy, scipy, jinja2, pyyaml, matplotlib, laygo2 0.6.9, pytest).
+from PyPI into `build/venv` (numpy, scipy, jinja2, pyyaml, matplotlib, laygo2 0.6.9, tqdm, markdown, pytest).
 
 `make test` runs, in order: the pytest suite (kit units, the RC example block, failing and
 timed-out runs, cache, CLI errors, the clamp's planted faults, Monte Carlo seeds, the layout
@@ -25,6 +25,28 @@ sign-off of the two laid-out blocks and the short form again on their extracted 
 comparison. `make all` adds every corner (63) on both views, the datasheets and the slow tests (the detector
 capacitor's fault threshold over all corners).
 `make bench` measures the kit against bare ngspice and writes [docs/benchmarks.md](docs/benchmarks.md).
+
+`JOBS=N` sets the number of parallel ngspice processes (default: all cores), e.g. `make test JOBS=2`.
+Both commands print one line per finished run with the time elapsed and an estimate of the time left
+(tqdm's), e.g. `[41/42, 00:26 elapsed, 00:00 left] esd_clamp_1v8 schematic clamp_leakage/tt_27C_nom_mc40s1: ok (1.22 s)`.
+`make test` ends by printing the [list of unmet figures](#unmet-figures-and-the-release-gate), pass or fail.
+
+Run times measured so far (wall clock, fresh clone):
+
+| command | 2 cores | 8 cores |
+|---|---|---|
+| `make test` | 45 min (29 min in an earlier run) — over its 30 min budget, on the unmet list | not yet measured |
+| `make all` | not yet measured | 39 min with `JOBS=6` (issue 13); 46 min in an earlier fresh-checkout run (cores not recorded) |
+
+The committed datasheets (`datasheets/<block>.md`) are all-corner: `make datasheets` writes them with
+`--corners all` (63 corners, both views where a layout exists). A datasheet over fewer corners
+(`nazap datasheet BLOCK --corners typical`) goes to `build/datasheets/partial/` unless `--out` says
+otherwise, and its section "Not in this datasheet" lists what it lacks (corners, Monte Carlo corners,
+extracted view, sign-off) and why. The HTML page (`build/datasheets/<block>.html`) is rendered from
+the Markdown by the `markdown` library; its plots are copied beside it (`build/datasheets/<block>/`)
+and linked by relative path, so the folder can be moved or archived whole. Monte Carlo histograms show
+one panel per corner on a linear axis around the runs, in SI-prefixed units, with each limit as a red
+line, or as an arrow with its value when it lies far off the axis.
 
 ## Blocks
 
@@ -43,18 +65,38 @@ Hand analyses are in `docs/`.
 build/venv/bin/nazap run esd_clamp_1v8                 # run the benches, print the table
 build/venv/bin/nazap check esd_clamp_1v8 --corners all # exit 1 and name failing rows/corners
 build/venv/bin/nazap datasheet esd_clamp_1v8 --corners all
+build/venv/bin/nazap check esd_clamp_1v8 --rows leakage,leakage_mc   # only these rows (and their runs)
+build/venv/bin/nazap unmet                              # the list of unmet figures
 ```
 
 Options (each command, `--help`): `--corners typical|extreme|all|name,name`,
 `--view schematic|extracted`, `--mc-runs N`, `--seed N`, `--jobs N`,
 `--no-cache`, `--design PATH` (test a copy of the netlist, e.g. with a planted
-fault), `-q`. Exit codes: 0 pass, 1 a row fails (`check`), 2 bad input (the
-message names the file and the key).
+fault), `--rows id,id` (run and check only these rows of the spec), `-q` (no progress lines).
+Exit codes: 0 pass, 1 a row fails (`check`), 2 bad input (the message names the file, the line and
+the key, or the option). Bad input includes a spec mistake (below), `--mc-runs` or `--jobs` below 1,
+an unknown corner, and a missing product checked once before any simulation: ngspice, the PDK
+(`PDK_ROOT` unset, wrong or empty), a netlist that does not define the block's subckt, or
+`--view extracted` before `make signoff`.
 
 Every run keeps its rendered deck and log under
-`build/runs/<block>/<view>/<bench>/<corner>/`; each deck runs alone with
-`cd` there and `ngspice -b deck.spice`. A run whose deck, netlist and model file
-are unchanged is taken from its `result.json`.
+`build/runs/<block>/<view>/<bench>/<corner>/` (a Monte Carlo chunk: `<corner>_mc<runs>s<seed>`;
+a `--design` copy: `build/runs/<block>@<hash>/...`); each deck runs alone with
+`cd` there and `ngspice -b deck.spice`. A bench that writes waveforms leaves them in `out.raw`
+(binary) in the same folder; to plot one:
+
+```python
+from nazap.ngspice import read_raw
+import matplotlib.pyplot as plt
+d = read_raw("build/runs/esd_clamp_1v8/schematic/clamp_turn_on/tt_27C_nom/out.raw")
+plt.plot(d["time"] * 1e9, d["v(vdd)"]); plt.xlabel("time (ns)"); plt.ylabel("V(VDD) (V)"); plt.show()
+```
+
+(`print(list(d))` lists the vectors; or open the file in ngspice: `load out.raw`, `plot v(vdd)`.)
+A run whose deck, netlist and model file are unchanged is taken from its `result.json`. Two nazap
+processes may run in one checkout at once: each run folder is locked while a run renders, simulates
+and reads it, `result.json` is written atomically (temporary file and rename), and an unreadable or
+truncated `result.json` is a cache miss (the run is simulated again).
 
 ## Corners
 
@@ -83,7 +125,22 @@ One YAML per block under `specs/`: the contract. Top-level keys: `block`,
 | `corners` | corner set the row holds over (default `all`) |
 | `montecarlo` | `{runs, seed, corners}`: the row holds for every run |
 | `revision` | `{old, new, analysis}`: one revision only, pointing at the written analysis |
+| `note` | free text |
+| `unmet` | id of the `docs/unmet.yaml` entry this row is known to miss (a row may be left out of a check only so) |
 
+Top-level `kind` says what the block is: `characterized` (the default: its rows are held against their
+limits) or `compared` (a model compared only, never a pass mark; `runner: module:function` names the
+code that runs the comparison, e.g. `scr_stack`'s `nazap.scr:run_scr_stack`). A new compared-only model
+needs a spec and its runner, no change to the command line.
+
+The loader is strict: a key given twice in one mapping (`max:` twice, `revision:` twice), a key it
+does not know (`maxx:`), `min` above `max`, a limit written as a quoted string (`"1e-6"`) and an unknown
+corner are refused with exit 2, naming the file, the line and the key. Numbers follow YAML 1.2
+(`1e-6` and `157.6e3` are numbers).
+
+Paths in a spec (`design`, bench `template`, a revision's `analysis`) resolve against the project
+root for a spec under `specs/`, and against the spec file's own folder for a spec given by path
+(`nazap check path/to/my_block.yaml`), so a block can live in a folder of its own.
 ## Benches
 
 `benches/<bench>.spice.j2`: ngspice decks with a `.control` section, rendered
@@ -91,6 +148,51 @@ by jinja2 with `model_lib`, `dut`, `subckt`, `temp_C`, `vdd_V`, `mc_runs`,
 `mc_seed`, and the bench's `params`. A bench prints each figure as
 `NAZAP name value` (Monte Carlo: `NAZAP_MC run name value`, one ngspice process
 per chunk with `setseed` + `mc_source`).
+
+Monte Carlo seeds: the chunk of a row at one corner starts at a seed derived from a hash of the
+block, bench and corner plus the user's seed (`--seed`, or the row's `montecarlo.seed`), in steps of
+1024 (more than the 1000 runs a chunk may hold) and below 1,000,000 (ngspice's `echo` of a larger seed
+is rounded, which would give every run the same sample); the bench adds the run index. Two seeds
+therefore share no sample, one seed repeats bit for bit, and a Monte Carlo row fails when a chunk
+returns fewer runs than asked (the message names the corner and the count). The min/typ/max of a
+Monte Carlo row are over every run of every corner it holds over, typ the mean at the typical corner.
+
+## Adding your own block
+
+`tests/cases/rc_lowpass/` is the worked example (an RC low-pass the kit's own tests run):
+
+- `rc_lowpass.spice`: the circuit, one `.subckt` (its name is the spec's `subckt`; the ports are the
+  spec's `pins`, in order).
+- `rc_step.spice.j2`: the bench. It starts with `{% include "_header.spice.j2" %}` (found in
+  `benches/`), which writes the title, `.include {{ model_lib }}` (the corner's one-section model
+  library), `.include {{ dut }}` (the netlist of the view under test) and `.temp {{ temp_C }}`. The
+  bench instantiates `X1 ... {{ subckt }}`, drives it from ideal sources (benches only) and prints each
+  figure in its `.control` section as `echo NAZAP <measure> $&<vector>`: `NAZAP tau_s 1.0e-06`.
+  Template variables: `block`, `subckt`, `bench`, `corner` (e.g. `tt_27C_nom`), `section` (model
+  section), `model_lib`, `dut`, `view`, `temp_C`, `vdd_V` (the corner's supply), `vdd_nominal_V`,
+  `mc_runs` (0 outside Monte Carlo), `mc_seed` (the chunk's first seed), `raw` (`out.raw`: `write
+  {{ raw }} ...` keeps waveforms), `design_dir`, `instances_of(name)` (a schematic device's
+  instances on this view: itself, or its fingers `<name>_F0…` on the extracted view), and every key
+  of the bench's `params`. An undefined variable is an error.
+- `rc_lowpass.yaml`: the spec (keys above): `design: rc_lowpass.spice` and `template: rc_step.spice.j2`
+  resolve against the YAML's folder because the spec is given by path. `depends_on: [section]` says the
+  bench does not depend on temperature or supply, so those corners are not re-run.
+- Run it: `build/venv/bin/nazap check tests/cases/rc_lowpass/rc_lowpass.yaml --corners all`. For a
+  product block, put the spec in `specs/<block>.yaml` (paths then from the project root), the
+  netlist in `design/<block>/` and the bench in `benches/`, and add the block to `BLOCKS` in the Makefile.
+- `tests/cases/mc_nfet/` is the Monte Carlo example (a `montecarlo` row and the `setseed` loop).
+
+## Unmet figures and the release gate
+
+`docs/unmet.yaml` is the one list of figures not yet met: a spec row that fails or cannot yet be
+measured truly, a benchmark target not reached, a figure known to be unverified. Each entry: `id`,
+`figure`, `target`, `measured` (value and where), `planned`, `issue`. `nazap unmet` (and `make unmet`)
+prints it; `make test` prints it at its end; `make release` (`nazap release`: release notes from the
+datasheets under `build/release/`, then a git tag) refuses, printing the list, while it holds any entry
+(`nazap release` exits 1). Nothing else is skipped: a test may skip only through
+`tests/conftest.py`'s `unmet_skip("<id>")` and a spec row may be left out only with `unmet: <id>`;
+`tests/unit/test_unmet.py` enforces both. A test that needs ngspice, Magic/netgen or the PDK fails with
+a message naming what is missing (it is never skipped).
 
 ## Layout and sign-off
 
