@@ -106,6 +106,20 @@ def evaluate(spec: Spec, runs: RunSet, chosen: tuple[Corner, ...]) -> list[RowRe
     return out
 
 
+def check_exit(spec: Spec, results: list[RowResult]) -> int:
+    """Exit code of `nazap check`: 1 when a row fails, unless the row names (with `unmet:`) an entry of
+    docs/unmet.yaml; a row naming an entry that is not there is bad input (NazapError)."""
+    from .errors import NazapError
+    from .unmet import load_unmet
+    named = {rr.row.unmet for rr in results if rr.row.unmet}
+    if named:
+        ids = {e.id for e in load_unmet()}
+        unknown = sorted(named - ids)
+        if unknown:
+            raise NazapError(f"{spec.path}: unmet: {', '.join(unknown)} not in docs/unmet.yaml")
+    return 0 if all(rr.passed or rr.row.unmet for rr in results) else 1
+
+
 def report(spec: Spec, results: list[RowResult], view: str) -> str:
     """A plain-text table of every row: limit, brief's figure, min/typ/max, yield, pass/fail."""
     lines = [f"{spec.block} ({view} view)",
@@ -114,6 +128,8 @@ def report(spec: Spec, results: list[RowResult], view: str) -> str:
         r = rr.row
         lo, typ, hi = rr.span()
         verdict = "report" if r.report_only else ("PASS" if rr.passed else "FAIL")
+        if r.unmet and not rr.passed:
+            verdict += f" (listed unmet: {r.unmet})"
         if r.bench is None:
             verdict = "no bench"
         cells = [fmt(x, r.unit) if r.bench is not None else "—" for x in (lo, typ, hi)]
@@ -128,6 +144,8 @@ def report(spec: Spec, results: list[RowResult], view: str) -> str:
                 f"{c}={fmt(rr.values[c], r.unit)}" if c in rr.values else c for c in rr.failures))
         for e in rr.errors:
             lines.append("    error: " + e)
-    n_fail = sum(1 for rr in results if not rr.passed and rr.row.bench is not None)
-    lines.append(f"{spec.block}: {n_fail} failing row(s) of {len(results)}")
+    n_fail = sum(1 for rr in results if not rr.passed and rr.row.bench is not None and not rr.row.unmet)
+    n_listed = sum(1 for rr in results if not rr.passed and rr.row.bench is not None and rr.row.unmet)
+    lines.append(f"{spec.block}: {n_fail} failing row(s) of {len(results)}"
+                 + (f"; {n_listed} more failing on the unmet list (docs/unmet.yaml)" if n_listed else ""))
     return "\n".join(lines)

@@ -115,7 +115,8 @@ def _dispatch(args) -> int:
                               not args.no_cache, args.quiet, rows=rows, tag=tag, dut=dut)
     print(report(spec, results, args.view))
     if args.cmd == "check":
-        return 0 if all(r.passed for r in results) else 1
+        from .check import check_exit
+        return check_exit(spec, results)
     return 0
 
 

@@ -130,3 +130,23 @@ def test_release_proceeds_with_an_empty_list(tmp_path, capsys, monkeypatch):
     assert main(["release", "--no-tag"]) == 0
     notes = Path(capsys.readouterr().out.split("wrote ", 1)[1].split()[0])
     assert "| esd_clamp_1v8 |" in notes.read_text()
+
+
+def test_a_listed_row_reports_fail_but_only_a_listed_one_spares_the_exit_code(tmp_path, capsys, monkeypatch):
+    """A failing row leaves the check's exit code alone only when it names an entry of the list."""
+    import shutil
+    from tests.conftest import CASES
+    for f in (CASES / "rc_lowpass").iterdir():
+        shutil.copy(f, tmp_path / f.name)
+    spec = tmp_path / "rc_lowpass.yaml"
+    tight = spec.read_text().replace("    max: 1.01e-6\n", "    max: 0.995e-6\n")
+    spec.write_text(tight)
+    assert main(["check", str(spec), "--corners", "typical", "-q"]) == 1
+    listed = tmp_path / "unmet.yaml"
+    listed.write_text(ENTRY)
+    monkeypatch.setenv("NAZAP_UNMET", str(listed))
+    spec.write_text(tight.replace("    source: hand analysis (R·C)\n", "    source: hand analysis (R·C)\n    unmet: x\n"))
+    assert main(["check", str(spec), "--corners", "typical", "-q"]) == 0
+    assert "FAIL (listed unmet: x)" in capsys.readouterr().out
+    spec.write_text(tight.replace("    source: hand analysis (R·C)\n", "    source: hand analysis (R·C)\n    unmet: y\n"))
+    assert main(["check", str(spec), "--corners", "typical", "-q"]) == 2

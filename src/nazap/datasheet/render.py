@@ -30,7 +30,9 @@ def _verdict(rr: RowResult | None, no_bench: str = "not measured") -> str:
         return no_bench
     if rr.row.report_only:
         return "reported"
-    return "pass" if rr.passed else "FAIL"
+    if rr.passed:
+        return "pass"
+    return f"FAIL (unmet: {rr.row.unmet})" if rr.row.unmet else "FAIL"
 
 
 def _span(rr: RowResult | None, unit: str) -> tuple[str, str, str]:
