@@ -31,7 +31,10 @@ RING_BAND = um(0.17)   # width of a ring's contact band (li) as the generator dr
 RAIL_W = um(12.0)      # met3 + met4 rails: the primary current runs their whole length to the pins
 # every diode is drawn as fingers, each in its own rings (the schematic holds one instance with the
 # fingers' summed area and perimeter): more tap ring per junction, less well resistance
-FINGERS = {"XDUP": 25, "XDDN": 25, "XD2UP": 4, "XD2DN": 4}
+# fingers: each pair is drawn as one row of up-fingers over one row of down-fingers, so a count is
+# per pair (the up- and the down-diode of a pair get the same number)
+PAIR_FINGERS = {"primary": 25, "secondary": 4}
+PAIR_OF = {"XDUP": "primary", "XDDN": "primary", "XD2UP": "secondary", "XD2DN": "secondary"}
 FINGER_GAP = um(0.5)   # between two fingers' guard rings (n-wells of two fingers stay 1.27 µm apart)
 STRAP_HALF = um(0.19)  # met3 strap edge from a ring band's centre line (via2 row 0.28 + 0.05 surround)
 FINGER_STACK_W = um(0.6)  # met2/met3 up a finger's junction: 0.56 µm from the straps on either side
@@ -47,7 +50,7 @@ def primitive_specs(netlist_devices: dict[str, dict]) -> list[PrimSpec]:
         if "diode" in d["model"]:
             # w·l = area and 2(w + l) = perim per finger; w (along x) is the long side of a single
             # diode, the short side of a finger (fingers stand upright side by side)
-            n = FINGERS.get(inst, 1)
+            n = PAIR_FINGERS[PAIR_OF[inst]] if inst in PAIR_OF else 1
             s, p = d["area"] / n, d["perim"] / 2 / n
             if p * p < 4 * s:
                 raise NazapError(f"{inst}: area {d['area']} µm² and perimeter {d['perim']} µm make no "
@@ -199,7 +202,7 @@ def generate(prims: dict[str, Prim]) -> tuple[Design, dict]:
     """Place and strap the block; return the laygo2 design and a summary (area, pins, fault sites)."""
     dsn = Design(name=BLOCK, libname=LIBNAME)
     x0, y_top = um(3.0), 0
-    prim_pair = _finger_rows(dsn, prims["dup"], prims["ddn"], FINGERS["XDUP"], x0, y_top)
+    prim_pair = _finger_rows(dsn, prims["dup"], prims["ddn"], PAIR_FINGERS["primary"], x0, y_top)
     # the resistor between the pairs, centred on the gap between the primary diodes
     r = prims["rs"]
     y_mid = (prim_pair["up_ring"][1] + prim_pair["dn_ring"][3]) // 2
@@ -209,7 +212,7 @@ def generate(prims: dict[str, Prim]) -> tuple[Design, dict]:
     dsn.place(inst=r.template.generate(name="I_rs"), grid=pg, mn=pg.mn([r_ox, r_oy]))
     ends = sorted([shift(e, r_ox, r_oy) for e in r.ends], key=lambda b: b[1])
     r_x2 = r_ox + int(r.bbox[1, 0])
-    sec = _finger_rows(dsn, prims["d2up"], prims["d2dn"], FINGERS["XD2UP"], r_x2 + um(3.0), y_top,
+    sec = _finger_rows(dsn, prims["d2up"], prims["d2dn"], PAIR_FINGERS["secondary"], r_x2 + um(3.0), y_top,
                        y_bot=prim_pair["dn_ring"][1], tag="s", via4=False)
     x_end = sec["x2"] + um(3.0)
     # rails (met3 and met4, via3 between) along the whole block
