@@ -16,6 +16,7 @@ from pathlib import Path
 
 from . import pdk
 from .errors import NazapError
+from .pex_caps import drop_coupling_copies
 from .layout.build import TCL, build_layout, magic
 from .run import require_tool, run
 
@@ -209,7 +210,9 @@ def signoff(block: str, design: Path, layout_dir: Path | None = None, build: boo
     lvs = run_lvs(folder, block, design)
     pex = extract(folder, block, pex=True)
     schematic = Path(design).read_text()
-    pex.write_text(ports_like_schematic(name_like_schematic(pex.read_text(), schematic), schematic))
+    pex_text, cap_fix = drop_coupling_copies(pex.read_text(), folder / "extfiles" / f"{block}.res.ext",
+                                             folder / "extfiles" / f"{block}.ext")
+    pex.write_text(ports_like_schematic(name_like_schematic(pex_text, schematic), schematic))
     kl = run_klayout_drc(folder, block) if klayout else None
     dest = pdk.BUILD / "signoff" / block
     dest.mkdir(parents=True, exist_ok=True)
@@ -217,7 +220,8 @@ def signoff(block: str, design: Path, layout_dir: Path | None = None, build: boo
         (dest / f"{block}.pex.spice").write_text(canonical_netlist(pex.read_text()))
     area = (drc.bbox_um[2] - drc.bbox_um[0]) * (drc.bbox_um[3] - drc.bbox_um[1]) if drc.bbox_um else None
     report = {"block": block, "drc": asdict(drc), "klayout_drc": asdict(kl) if kl else None, "lvs": asdict(lvs),
-              "area_um2": area, "pex": str(pex), "layout": summary}
+              "area_um2": area, "pex": str(pex), "layout": summary,
+              "pex_coupling_copies_removed": cap_fix}
     (folder / "report.json").write_text(json.dumps(report, indent=1))
     if layout_dir is None:
         (dest / "report.json").write_text(json.dumps(report, indent=1))
