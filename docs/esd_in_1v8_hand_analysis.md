@@ -101,11 +101,38 @@ The jump grows with perimeter, and Newton cannot cross it at small steps. `pw2nd
 1.0) shows no jump, breaks down at 12.2 V (pw2nd 11.3 V), has less capacitance (346 vs 416 fF at
 0.9 V reverse, 400 µm²) and similar leakage, at ≈ 0.2 V more forward drop at 1.33 A.
 
-**Capacitance.** Extracted PAD capacitance 1.85–2.07 pF (schematic 0.57–0.79 pF). About half of
-the 1.2 pF of wiring is metal over the junctions, which Magic counts to the well under the junction
-(≈ 5.5 fF for a lone finger's li/met1, measured); the junction's own diffusion lies between them
-and the diode model carries its capacitance already, so this part is probably counted twice. Left
-as extracted (pessimistic): bandwidth with protection 77–109 MHz extracted (≥ 67.5 MHz).
+**Capacitance, verified.** The first R+C extraction gave 1.88–2.02 pF at PAD (schematic
+0.57–0.79 pF). The suspicion that Magic counts metal over the junctions twice was checked and is
+false (a lone finger extracts 4.8–5.3 fF of li/met1 to its ring, no junction copy). The real double
+count was in `extresist`: it adds every coupling capacitor of a net it splits to that net's own
+capacitance and spreads it over the new nodes as capacitance to the substrate, while ext2spice still
+writes the coupling capacitor (PAD's rnode capacitance summed to 441.7 fF, exactly its coupling of
+441.7 fF to VDD and CORE). `src/nazap/pex_caps.py` removes that copy for every net where the two
+agree (and reports the removed capacitance in the sign-off report); the R+C netlist's PAD wiring is
+then 312.8 fF to VSS and 441.6 fF to VDD, the same as a C-only extraction (tested in
+`tests/unit/test_pex_caps.py`).
+
+Hand figure from the layout (`signoff/cap_terms.py`: the PAD net traced in the GDS, coefficients of
+the PDK's technology file, nearest-neighbour sidewall coupling, overlap with shielding, area to the
+substrate; fringe terms left out):
+
+| term | fF |
+|---|---|
+| lateral: the finger stacks (li, met1–met3, 0.34–0.49 µm) against the ring bands and met3 straps | 561 |
+| met5/met4 plate over the VDD/VSS straps | 56 |
+| to the substrate | 15 |
+| wiring, hand | **632** |
+| wiring, extraction (corrected) | 754 |
+| junctions at 0.9 V (model, schematic) | 681 |
+| CORE side through R_S (secondary junctions, CORE wiring) | 57 |
+| PAD total, hand | **1.37 pF** |
+| PAD total, extracted view, tt | **1.49 pF** (range 1.42–1.55 pF over the extreme corners) |
+
+The hand total is 8 % below the extraction (wiring 16 % below, the fringe terms left out), within
+the 15 % asked. The figure the datasheet now states is the corrected extraction. Where the
+capacitance sits says how to lower it: 0.56 pF is sidewall between each finger's PAD stack and its
+own ring straps, a cost of the finger layout that lowered the well resistance (§5); wider gaps
+between the stack and the straps, or fewer metal levels on the stack, are the lever for a rev B.
 
 **Run time.** The extracted supply networks hold ≈ 3600 resistors; the ADC code test on this view
 takes 280–400 s per corner (60–110 s on the schematic). Magic's `extresist threshold` shrinks the
