@@ -68,6 +68,8 @@ def lib_sections(lib: Path) -> list[str]:
 
 
 _LOCK = threading.Lock()
+# named in each corner library's first line: a library written before a correction is rewritten
+MODEL_FIXES = "fixes: diode-rs0"
 
 
 def corner_lib(section: str, out_dir: Path | None = None) -> Path:
@@ -84,7 +86,7 @@ def _corner_lib(section: str, out_dir: Path | None) -> Path:
     lib = combined_lib()
     out_dir = out_dir or BUILD / "models"
     out = out_dir / f"sky130_{section}.lib.spice"
-    if out.is_file() and out.stat().st_mtime >= lib.stat().st_mtime:
+    if out.is_file() and out.stat().st_mtime >= lib.stat().st_mtime and MODEL_FIXES in out.read_text()[:300]:
         return out
     lines = lib.read_text().splitlines()
     body: list[str] = []
@@ -100,10 +102,49 @@ def _corner_lib(section: str, out_dir: Path | None) -> Path:
             if m and not os.path.isabs(m.group(2)):
                 line = f"{m.group(1)}{(lib.parent / m.group(2)).resolve()}"
             body.append(line)
+    body = [diode_rs_line(line, out_dir) for line in body]
     if not inside:
         raise NazapError(f"unknown model section '{section}' in {lib} (have: {', '.join(lib_sections(lib))})")
     out_dir.mkdir(parents=True, exist_ok=True)
     tmp = out.with_suffix(f".{os.getpid()}.tmp")
-    tmp.write_text(f"* one-section copy of {lib} [{section}], made by nazap.pdk\n" + "\n".join(body) + "\n")
+    tmp.write_text(f"* one-section copy of {lib} [{section}], made by nazap.pdk ({MODEL_FIXES})\n"
+                   + "\n".join(body) + "\n")
     tmp.replace(out)
     return out
+
+
+# ---- model-layer correction: the diodes' series resistance (docs/esd_in_1v8_hand_analysis.md §4) ----
+DIODE_MODELS = "models_diodes.spice"
+_DIODE_RS = re.compile(r"^(\+\s*rs\s*=\s*)(\S.*)$", re.IGNORECASE)
+
+
+def diode_rs_corrected(models: Path, out_dir: Path) -> Path:
+    """Write (once) a copy of the PDK's diode model file with every diode's `rs` set to 0; return its path.
+
+    The PDK writes rs as e.g. {600*1e-12} (Ω) and ngspice divides it by the instance area in µm²:
+    a 400 µm² junction gets rs ≈ 1.5e-12 Ω, a 1e12 S conductance to an internal node. Behind a
+    resistor that node's rounding breaks Kirchhoff's current law at DC (µA to 100 µA of current that
+    no device carries at the source, where the junctions sum to nA). rs = 0 removes the internal
+    node; at 1.5e-12 Ω it carried no voltage anyway, so no figure moves. The physical series resistance
+    (well between junction and tap) is in the extracted view, not in the model."""
+    out = out_dir / f"{models.stem}_rs0.spice"
+    if out.is_file() and out.stat().st_mtime >= models.stat().st_mtime:
+        return out
+    lines = []
+    for ln in models.read_text().splitlines():
+        m = _DIODE_RS.match(ln)
+        lines += [f"* nazap: rs was {m.group(2).strip()}", m.group(1) + "0"] if m else [ln]
+    out_dir.mkdir(parents=True, exist_ok=True)
+    tmp = out.with_suffix(f".{os.getpid()}.tmp")
+    tmp.write_text(f"* copy of {models} with diode rs = 0, made by nazap.pdk.diode_rs_corrected\n"
+                   + "\n".join(lines) + "\n")
+    tmp.replace(out)
+    return out
+
+
+def diode_rs_line(line: str, out_dir: Path) -> str:
+    """An `.include` line of a corner library, pointed at the rs-corrected diode models when it names them."""
+    m = _INCLUDE.match(line)
+    if not m or Path(m.group(2)).name != DIODE_MODELS:
+        return line
+    return f"{m.group(1)}{diode_rs_corrected(Path(m.group(2)), out_dir)}"

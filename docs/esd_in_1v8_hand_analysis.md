@@ -48,12 +48,35 @@ R_S is `res_generic_po` (≈ 48 Ω/sq, 4 squares: 4 × 16 µm, wide so that each
 contacts of 152 Ω instead of 1–2; the model carries no contact resistance): the high-resistance poly (`res_high_po_0p35`) has
 ≈ 1.6 kΩ of contact resistance alone, which would cut the bandwidth to ≈ 22 MHz.
 
-## 4. A model artifact met on the way
+## 4. A model artifact met on the way, corrected in the model layer
 
-The PDK's diode models carry a series resistance of ≈ 1e-10 Ω (600e-12 Ω·m² over the area).
-Where a diode hangs on a resistor (the secondary pair behind R_S), the solver's rounding shows as
-a spurious DC current of up to ≈ 10–100 µA that no device carries (Kirchhoff's law fails at the
-node). The leakage bench therefore sums the diodes' own junction currents (`benches/pad_leakage.spice.j2`).
+The PDK's diode models write the series resistance as `rs = {600*1e-12}` (pd2nw, pw2nd_nvt;
+981e-12 for pw2nd): with the instance area in µm², ngspice's rs/area gives ≈ 1.5e-12 Ω for a
+400 µm² junction, a 1e12 S conductance to an internal node (the intended figure, 600 Ω·µm², would
+be 1.5 Ω; the scaling went the wrong way). Where a diode hangs on a resistor (the secondary pair
+behind R_S) the solver's rounding on that node shows as a DC current of µA to ≈ 190 µA at the
+source that no device carries (ff, 125 °C, VDD 1.62 V: I(Vpad) up to 194 µA, of random sign,
+where the junctions sum to 0.45 µA): Kirchhoff's law fails.
+
+The corner libraries now include a copy of the diode models with `rs = 0`
+(`nazap.pdk.diode_rs_corrected`, named in each library's first line). With rs = 0 the internal node
+goes; at 1.5e-12 Ω it carried no voltage (1.33 A × 1.5e-12 Ω = 2 pV), so no stress figure moves.
+The physical series resistance (well between junction and tap) comes from the extraction (§5),
+so the extracted view keeps it and the schematic view never had it.
+
+Pad leakage is now read at the source, I(Vpad) (`benches/pad_leakage.spice.j2`); the bench also
+sums the junction currents and reports the difference (row `leakage_kcl`, ≤ 1 nA; measured
+≈ 3 aA). `tests/unit/test_diode_rs.py` plants the fault (the PDK's own diode file in the same
+library): the KCL error is then > 1 µA, and < 1 pA with the correction.
+
+**Leakage Monte Carlo, dropped.** The PDK varies no diode parameter in Monte Carlo: the diodes have
+no mismatch (σ = 47 aA measured in the old row), and the global variation in the `mc` section only
+multiplies cj and bv by `sw_func_*_cj`, whose `GAUSS(0, 0.025, 1)` term has a zero nominal and
+never moves; js and jsw never vary. R_S carries no DC current of its own. A leakage Monte Carlo
+therefore returns the corner figure in every run and cannot fail; the corners (63, both views)
+carry the leakage row instead. The row that can fail is the corner row: swapping the up-diodes for
+`pd2nw_05v5` (not lvt) gives 2.4 µA at ff/125 °C/1.62 V (§2) against the 1 µA limit
+(`tests/blocks/test_esd_in_adc.py`, planted fault).
 
 ## 5. After layout
 
