@@ -40,3 +40,21 @@ def test_removed_protection_diode_fails_pad_stress(tmp_path, capsys, diode, row)
     assert code == 1
     assert _row(out, row).endswith("FAIL"), out
     assert "failing corners: tt_27C_nom" in out.split("\n" + row, 1)[1]
+
+
+# the leakage row can fail: the up-diode drawn 3x larger (area and perimeter) carries ≈ 1.3 µA forward
+# at ff/125 °C/1.62 V with PAD at 1.8 V (0.45 µA as designed), over the 1 µA limit
+def test_larger_up_diode_fails_leakage(tmp_path, capsys):
+    src = load_block("esd_in_1v8").design
+    text = src.read_text()
+    line = next(ln for ln in text.splitlines() if ln.startswith("XDUP "))
+    big = line.replace("area=400", "area=1200").replace("perim=1040", "perim=3120")
+    assert big != line
+    faulty = tmp_path / "big_dup.spice"
+    faulty.write_text(text.replace(line, big))
+    args = ["check", "esd_in_1v8", "--corners", "ff_125C_low", "-q", "--rows", "leakage,leakage_kcl"]
+    code = main([*args, "--design", str(faulty)])
+    out = capsys.readouterr().out
+    assert code == 1 and _row(out, "leakage").endswith("FAIL"), out
+    assert _row(out, "leakage_kcl").endswith("PASS"), out
+    assert main(args) == 0, capsys.readouterr().out
