@@ -62,3 +62,32 @@ def adc_code_test(data: dict, ctx: dict) -> dict:
             "inl_max_LSB": float(np.nanmax(np.abs(inl))) if np.isfinite(inl).any() else np.nan,
             "dnl_max_LSB": float(np.nanmax(np.abs(dnl))) if np.isfinite(dnl).any() else np.nan,
             "step_LSB": float((vin[1] - vin[0]) / lsb)}
+
+
+def sndr_dB(codes: np.ndarray, n_cycles: int) -> float:
+    """SNDR in dB of a coherently sampled sine from its output codes: the power in the signal bin
+    (n_cycles) over the power in every other bin but DC (rectangular window, no leakage)."""
+    y = np.asarray(codes, dtype=float)
+    p = np.abs(np.fft.rfft(y - y.mean())) ** 2
+    signal = p[n_cycles]
+    return float(10 * np.log10(signal / (p[1:].sum() - signal)))
+
+
+@register
+def adc_sine(data: dict, ctx: dict) -> dict:
+    """SNDR (dB) and ENOB (bits) of the sine test, and the ideal 3-bit quantiser's figures for the same
+    input samples (the reference: ≈ 19.6 dB, 2.97 bits). Each decision (falling edge) samples v(src); its
+    code is read at the end of the evaluation phase, as in adc_codes."""
+    T = 1.0 / float(ctx["fs_Hz"])
+    n, settle, m = int(ctx["n_samples"]), int(ctx["n_settle"]), int(ctx["n_cycles"])
+    t = data["time"]
+    t_dec = 0.5 * T + (settle + np.arange(n)) * T
+    vdd = float(ctx["vdd_V"])
+    bits = [np.interp(t_dec + 0.45 * T, t, np.real(data[f"v(b{k})"])) > vdd / 2 for k in (2, 1, 0)]
+    code = bits[0] * 4 + bits[1] * 2 + bits[2] * 1
+    lo, hi = float(ctx["vrefn_V"]), float(ctx["vrefp_V"])
+    vin = np.interp(t_dec, t, np.real(data["v(src)"]))
+    ideal = np.clip(np.floor((vin - lo) / ((hi - lo) / 8)), 0, 7)
+    s, s_ideal = sndr_dB(code, m), sndr_dB(ideal, m)
+    return {"sndr_dB": s, "enob_bits": (s - 1.76) / 6.02, "sndr_ideal_dB": s_ideal,
+            "enob_ideal_bits": (s_ideal - 1.76) / 6.02}
