@@ -91,3 +91,75 @@ def adc_sine(data: dict, ctx: dict) -> dict:
     s, s_ideal = sndr_dB(code, m), sndr_dB(ideal, m)
     return {"sndr_dB": s, "enob_bits": (s - 1.76) / 6.02, "sndr_ideal_dB": s_ideal,
             "enob_ideal_bits": (s_ideal - 1.76) / 6.02}
+
+
+def rc_filtered(t: np.ndarray, x: np.ndarray, tau: np.ndarray) -> np.ndarray:
+    """x (V) through a first-order low-pass of time constant tau(t) (s), exact for x linear between
+    the time points: the linear lag of a source resistance into the input capacitance."""
+    y = np.empty_like(x)
+    y[0] = x[0]
+    for i in range(1, len(t)):
+        dt = t[i] - t[i - 1]
+        if dt <= 0:
+            y[i] = y[i - 1]
+            continue
+        s = (x[i] - x[i - 1]) / dt
+        a = np.exp(-dt / tau[i])
+        y[i] = x[i] - s * tau[i] + (y[i - 1] - x[i - 1] + s * tau[i]) * a
+    return y
+
+
+def code_figures(vin: np.ndarray, code: np.ndarray, lo: float, hi: float, budget_LSB: float = 0.5) -> dict:
+    """Code errors, missing codes, largest |INL| and |DNL| (LSB) of a monotonic ramp (either direction).
+    A transition is the midpoint between the last input below it and the first at or above it
+    (error ≤ half the ramp step); code errors as in adc_code_test."""
+    order = np.argsort(vin, kind="stable")
+    vin, code = vin[order], code[order]
+    lsb = (hi - lo) / 8
+    ideal = np.clip(np.floor((vin - lo) / lsb), 0, 7).astype(int)
+    dist = np.abs((vin - lo) / lsb - np.clip(np.round((vin - lo) / lsb), 1, 7))
+    wrong = (np.abs(code - ideal) > 1) | ((code != ideal) & (dist > budget_LSB))
+    missing = len(set(int(c) for c in ideal) - set(int(c) for c in code))
+    trans = []
+    for k in range(1, 8):
+        idx = np.nonzero(code >= k)[0]
+        trans.append(0.5 * (vin[idx[0]] + vin[max(idx[0] - 1, 0)]) if idx.size and idx[0] > 0 else np.nan)
+    trans = np.array(trans)
+    inl = (trans - (lo + lsb * np.arange(1, 8))) / lsb
+    dnl = np.diff(trans) / lsb - 1.0
+    big = lambda a: float(np.nanmax(np.abs(a))) if np.isfinite(a).any() else np.inf  # noqa: E731
+    return {"code_errors": float(np.sum(wrong)), "missing_codes": float(missing),
+            "inl_max_LSB": big(inl) if np.isfinite(inl).all() else np.inf,
+            "dnl_max_LSB": big(dnl) if np.isfinite(dnl).all() else np.inf}
+
+
+@register
+def adc_source_sweep(data: dict, ctx: dict) -> dict:
+    """Largest source resistance (Ω) of r_list_ohm up to which every segment of the sweep has no code
+    error, no missing code and |INL|, |DNL| ≤ ½ LSB (0 when the first fails); and each segment's
+    figures. The reference input is v(src) through R·c_in_F (the plain lag of the ramp removed)."""
+    T = 1.0 / float(ctx["fs_Hz"])
+    n = int(ctx["n_samples"])
+    rs = [float(r) for r in ctx["r_list_ohm"]]
+    t = data["time"]
+    x = np.real(data["v(src)"])
+    seg = np.clip(((t - 1e-12) // (n * T)).astype(int), 0, len(rs) - 1)
+    c_in = ctx["c_in_F"]
+    c_in = float(c_in[ctx["view"]] if isinstance(c_in, dict) else c_in)  # per view: the extraction adds C
+    ref = rc_filtered(t, x, np.array(rs)[seg] * c_in)
+    lo, hi = float(ctx["vrefn_V"]), float(ctx["vrefp_V"])
+    vdd = float(ctx["vdd_V"])
+    out, r_max, ok_so_far = {}, 0.0, True
+    for j, r in enumerate(rs):
+        t_dec = j * n * T + (np.arange(n) + 0.5) * T
+        bits = [np.interp(t_dec + 0.45 * T, t, np.real(data[f"v(b{k})"])) > vdd / 2 for k in (2, 1, 0)]
+        f = code_figures(np.interp(t_dec, t, ref), bits[0] * 4 + bits[1] * 2 + bits[2] * 1, lo, hi)
+        for k, v in f.items():
+            out[f"{k}_r{int(r)}"] = v
+        good = f["code_errors"] == 0 and f["missing_codes"] == 0 and f["inl_max_LSB"] <= 0.5 \
+            and f["dnl_max_LSB"] <= 0.5
+        ok_so_far = ok_so_far and good
+        if ok_so_far:
+            r_max = r
+    out["r_src_max_ohm"] = r_max
+    return out

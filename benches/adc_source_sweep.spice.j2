@@ -1,0 +1,28 @@
+{% include "_header.spice.j2" %}
+{% if block != "flash_adc3" %}.include {{ design_dir }}/flash_adc3/flash_adc3.spice
+{% endif %}{% if with_protection and block != "esd_in_1v8" %}.include {{ design_dir }}/esd_in_1v8/esd_in_1v8.spice
+{% endif %}
+{% set T = 1.0 / fs_Hz %}{% set t_seg = n_samples * T %}
+* Source-resistance sweep of the 3-bit flash ADC {% if with_protection %}behind esd_in_1v8{% else %}without protection{% endif %}: one transient, one ramp
+* segment of {{ n_samples }} conversions ({{ v_start_V }} <-> {{ v_stop_V }} V, up and down in turn, so the input never jumps)
+* for each source resistance in {{ r_list_ohm }} ohm. The source resistance is a bench element whose value
+* steps at each segment's start (a behavioural current source, bench only). The ADC's error at each
+* resistance (kickback's mean current and the protection's leakage times R) is read by
+* nazap.post.adc_source_sweep against the source voltage filtered by the input's linear RC (R times
+* c_in_F), which removes the ramp's plain lag R*C*slope (a delay, not an error).
+.option reltol=1e-3 method=gear rshunt=1e12
+Vdd vdd 0 {{ vdd_V }}
+Vrefp vrefp 0 {{ vrefp_V }}
+Vrefn vrefn 0 {{ vrefn_V }}
+Vclk clk 0 pulse({{ vdd_V }} 0 {{ 0.5 * T }} 0.2n 0.2n {{ 0.5 * T - 0.2e-9 }} {{ T }})
+Vsrc src 0 pwl(0 {{ v_start_V }}{% for r in r_list_ohm %} {{ (loop.index0 + 1) * t_seg }} {{ v_stop_V if loop.index0 % 2 == 0 else v_start_V }}{% endfor %})
+Vrsel rsel 0 pwl(0 {{ r_list_ohm[0] }}{% for r in r_list_ohm[1:] %} {{ (loop.index0 + 1) * t_seg }} {{ r_list_ohm[loop.index0] }} {{ (loop.index0 + 1) * t_seg + 1e-9 }} {{ r }}{% endfor %})
+Brs src pad I = (v(src) - v(pad)) / v(rsel)
+{% if with_protection %}XP pad core vdd 0 esd_in_1v8
+{% else %}Vshort pad core 0
+{% endif %}XA core vrefp vrefn clk b2 b1 b0 vdd 0 flash_adc3
+.control
+tran {{ 0.02 * T }} {{ r_list_ohm | length * t_seg }} 0 {{ 0.02 * T }}
+write {{ raw }} v(src) v(pad) v(core) v(clk) v(b2) v(b1) v(b0)
+.endc
+.end
