@@ -7,6 +7,8 @@ NAZAP   := $(VENV)/bin/nazap
 BLOCKS  := esd_clamp_1v8 esd_in_1v8 flash_adc3
 LAYOUT_BLOCKS := esd_clamp_1v8 esd_in_1v8
 JOBS    ?= $(shell nproc)
+# blocks whose short form adds the leakage-worst corner ff/125 C/1.62 V (corner set extreme_leakage, issue 15)
+LEAKAGE_BLOCKS := esd_in_1v8 flash_adc3
 
 .PHONY: all test venv check-short characterize signoff datasheets slow-tests bench clean unmet release release-gate
 
@@ -38,8 +40,9 @@ signoff: venv
 
 # short form: typical and the extreme corners, short Monte Carlo
 check-short: venv signoff
-	@for b in $(BLOCKS); do $(NAZAP) check $$b --corners extreme --mc-runs 20 -j $(JOBS) || status=1; done; \
-	for b in $(LAYOUT_BLOCKS); do $(NAZAP) check $$b --view extracted --corners extreme --mc-runs 20 -j $(JOBS) || status=1; done; \
+	@short() { case " $(LEAKAGE_BLOCKS) " in *" $$1 "*) echo extreme_leakage;; *) echo extreme;; esac; }; \
+	for b in $(BLOCKS); do $(NAZAP) check $$b --corners $$(short $$b) --mc-runs 20 -j $(JOBS) || status=1; done; \
+	for b in $(LAYOUT_BLOCKS); do $(NAZAP) check $$b --view extracted --corners $$(short $$b) --mc-runs 20 -j $(JOBS) || status=1; done; \
 	$(NAZAP) run scr_stack -q || status=1; \
 	exit $${status:-0}
 

@@ -45,8 +45,11 @@ XND Y D VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 * and OUTN rises; the SR latch then gives Q = 1 (signal above reference).
 .subckt fa3_comparator INP INN CLK Q QB VDD VSS
 XPT tail CLK VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18
-XP1 x1 INP tail VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5
-XP2 x2 INN tail VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5
+* input pair 8 x 0.5 um (16 x 0.5 until issue 15): its gate capacitance carries the kickback, which
+* shifted every transition down by up to 0.21 LSB at tt; at 8 um the kick and that shift halve (0.13 LSB)
+* for sigma(offset) 8.3 instead of 7 mV (docs/flash_adc3_analysis.md §5)
+XP1 x1 INP tail VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5
+XP2 x2 INN tail VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5
 XP3 outn outp x1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18
 XP4 outp outn x2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18
 XN5 outn outp VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.18
@@ -80,7 +83,8 @@ XCR4 r4 VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 XCR5 r5 VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 XCR6 r6 VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 XCR7 r7 VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-* input: 4 pF MIM on VIN absorbs the seven comparators' kickback (a driver up to ~300 ohm)
+* input: 4 pF MIM on VIN absorbs the seven comparators' kickback; it cannot shrink with this comparator
+* (at 2 pF the kick's systematic INL plus the offset exceed 1/2 LSB: docs/flash_adc3_analysis.md §5)
 XCIN1 VIN VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 XCIN2 VIN VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 * comparators: T_k = Q_k = 1 when VIN > r_k

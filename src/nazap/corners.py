@@ -3,6 +3,8 @@
 A corner is a model section, a temperature in °C and a supply factor on the
 nominal VDD. Named sets: `typical` (one corner), `extreme` (the short form:
 typical, slow-cold-low, fast-hot-high, and the R/C extremes hh and ll),
+`leakage_worst` (ff, 125 °C, low and high supply), `source_sweep` (those and slow-cold-low),
+`extreme_leakage` (extreme plus ff/125 °C/low: the short form of esd_in_1v8 and flash_adc3),
 `all` (every process and R/C section at every temperature and supply).
 """
 from __future__ import annotations
@@ -47,10 +49,17 @@ SLOW_COLD_LOW = Corner("ss", -40.0, "low")
 FAST_HOT_HIGH = Corner("ff", 125.0, "high")
 RC_HIGH = Corner("hh", 27.0, "nom")
 RC_LOW = Corner("ll", 27.0, "nom")
+# leakage-worst: fast diodes at 125 °C, at both supply ends (at 1.62 V PAD can stand over VDD)
+FAST_HOT_LOW = Corner("ff", 125.0, "low")
 
 CORNER_SETS: dict[str, tuple[Corner, ...]] = {
     "typical": (TYPICAL,),
     "extreme": (TYPICAL, SLOW_COLD_LOW, FAST_HOT_HIGH, RC_HIGH, RC_LOW),
+    "leakage_worst": (FAST_HOT_LOW, FAST_HOT_HIGH),
+    # the source-resistance sweep (issue 15): the leakage-worst corners and slow-cold
+    "source_sweep": (SLOW_COLD_LOW, FAST_HOT_LOW, FAST_HOT_HIGH),
+    # the short form (make test) of the blocks whose rows hold at the leakage-worst corners
+    "extreme_leakage": (TYPICAL, SLOW_COLD_LOW, FAST_HOT_HIGH, RC_HIGH, RC_LOW, FAST_HOT_LOW),
     "all": tuple(
         Corner(s, t, v)
         for s, t, v in product(PROCESS_SECTIONS + RC_SECTIONS, TEMPERATURES_C, SUPPLY_FACTORS)

@@ -137,15 +137,15 @@ def code_figures(vin: np.ndarray, code: np.ndarray, lo: float, hi: float, budget
 def adc_source_sweep(data: dict, ctx: dict) -> dict:
     """Largest source resistance (Ω) of r_list_ohm up to which every segment of the sweep has no code
     error, no missing code and |INL|, |DNL| ≤ ½ LSB (0 when the first fails); and each segment's
-    figures. The reference input is v(src) through R·c_in_F (the plain lag of the ramp removed)."""
+    figures. The reference input is v(src) through R·C_in (the plain lag of the ramp removed), C_in the
+    input capacitance the bench measured (vector c_in_f)."""
     T = 1.0 / float(ctx["fs_Hz"])
     n = int(ctx["n_samples"])
     rs = [float(r) for r in ctx["r_list_ohm"]]
     t = data["time"]
     x = np.real(data["v(src)"])
     seg = np.clip(((t - 1e-12) // (n * T)).astype(int), 0, len(rs) - 1)
-    c_in = ctx["c_in_F"]
-    c_in = float(c_in[ctx["view"]] if isinstance(c_in, dict) else c_in)  # per view: the extraction adds C
+    c_in = float(np.real(data["c_in_f"])[0])  # measured by the bench at this corner and view (AC, 1 MHz)
     ref = rc_filtered(t, x, np.array(rs)[seg] * c_in)
     lo, hi = float(ctx["vrefn_V"]), float(ctx["vrefp_V"])
     vdd = float(ctx["vdd_V"])

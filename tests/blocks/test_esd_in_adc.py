@@ -10,7 +10,7 @@ pytestmark = [needs_ngspice, needs_pdk]
 
 
 def _check(capsys, block, *extra):
-    code = main(["check", block, "--corners", "extreme", "--mc-runs", "20", "-q", *extra])
+    code = main(["check", block, "--corners", "extreme_leakage", "--mc-runs", "20", "-q", *extra])
     return code, capsys.readouterr().out
 
 
