@@ -58,3 +58,33 @@ def test_larger_up_diode_fails_leakage(tmp_path, capsys):
     assert code == 1 and _row(out, "leakage").endswith("FAIL"), out
     assert _row(out, "leakage_kcl").endswith("PASS"), out
     assert main(args) == 0, capsys.readouterr().out
+
+
+# a ladder resistor 6x too long moves the transitions by up to 1.5 LSB: the INL Monte Carlo, the sine
+# test's ENOB (1.7 bits by hand, limit 2.1) and the source-resistance sweep (no resistance passes) fail;
+# one corner (slow-cold, in all three rows' sets) and one Monte Carlo run keep it to ~3 CPU-min
+def test_ladder_fault_fails_inl_enob_and_source_sweep(tmp_path, capsys):
+    src = load_block("flash_adc3").design
+    text = src.read_text()
+    line = next(ln for ln in text.splitlines() if ln.startswith("XL3 "))
+    faulty = tmp_path / "long_xl3.spice"
+    faulty.write_text(text.replace(line, line.replace("l=3.5", "l=21")))
+    code = main(["check", "flash_adc3", "--corners", "ss_m40C_low", "--mc-runs", "1", "-q", "-j", "2",
+                 "--design", str(faulty), "--rows", "inl_mc,enob,r_src_max"])
+    out = capsys.readouterr().out
+    assert code == 1, out
+    for row in ("inl_mc", "enob", "r_src_max"):
+        assert _row(out, row).endswith("FAIL"), out
+
+
+# a leak of 30 kΩ from PAD to VSS (6 µA at mid-range) divides the input by 3 % at a 3 kΩ source:
+# ≥ 0.5 LSB at the top of the range, so the protected sweep's largest clean source resistance drops
+# to 100 Ω, under the 3 kΩ limit
+def test_leaky_pad_fails_source_sweep(tmp_path, capsys):
+    src = load_block("esd_in_1v8").design
+    faulty = tmp_path / "leaky_pad.spice"
+    faulty.write_text(src.read_text().replace(".ends esd_in_1v8", "Rleak PAD VSS 30k\n.ends esd_in_1v8"))
+    code = main(["check", "esd_in_1v8", "--corners", "ff_125C_low", "-q", "--design", str(faulty),
+                 "--rows", "r_src_max_protected"])
+    out = capsys.readouterr().out
+    assert code == 1 and _row(out, "r_src_max_protected").endswith("FAIL"), out

@@ -29,12 +29,79 @@ f−3dB ≥ 2.7 · fin = 1.35 · fs = **67.5 MHz**.
 - Comparator offset, random: 3σ ≤ 0.4 LSB = 30 mV (every Monte Carlo run within ±30 mV).
   First sizing (input pair 4 × 0.5 µm, reset switches 0.5 × 0.15 µm) gave σ ≈ 12–14 mV; a
   larger input pair alone did not help: the reset switches' mismatch dominated. With reset switches
-  1 × 0.5 µm and a 16 × 0.5 µm input pair σ ≈ 6–7.5 mV.
+  1 × 0.5 µm and a 16 × 0.5 µm input pair σ ≈ 6–7.5 mV. Since issue 15 the pair is 8 × 0.5 µm
+  (§5: half the kickback), σ = 8.3 mV at tt (20 runs).
 - Kickback: a bigger input pair kicks harder; the taps carry 2 pF and VIN 4 pF of MIM, and the
   converter wants a driver of ≤ ≈ 300 Ω (100 Ω source in the benches; 300 Ω through the protection).
-- Code test: a slow ramp, 128 conversions over 0.2–1.0 V (≈ 0.08 LSB per conversion). A code
+- Code test: a slow ramp, 128 conversions over 0.2–1.0 V (≈ 0.08 LSB per conversion); the INL/DNL
+  Monte Carlo rows use the servo loop of §8 (1/64 LSB). A code
   error is a code more than one off (a sparkle), or one off further from the nearest ideal
   transition than the transition budget (½ LSB); a transition moved within the budget shows in
   the INL row instead.
 - The offset bench ramps up and down and averages the two flip points: near threshold the latch
   may not resolve within 10 ns and keeps the previous decision, a hysteresis of 6–18 mV (reported).
+
+## 5. Kickback, and why the 4 pF on VIN stays
+
+Each comparator's input pair couples its internal nodes to its gates: when CLK falls the tail node
+and x1/x2 jump and kick both inputs. VIN carries seven comparators on its 4 pF behind the 100 Ω
+source; each tap carries one on 2 pF behind the ladder. The kick on VIN (measured, tt, VIN = 0.6 V,
+16 µm pair): −23 mV at the decision, gone in ≈ 1 ns; the taps sit +5…+11 mV high from the previous
+reset edge (ladder τ ≈ 13 ns). The sum over the seven comparators depends on how many decide each
+way, so it is a code-dependent, systematic shift: every transition moved down, worst −0.21 LSB at
+k = 3 (servo, §8). The systematic part and the comparator offset share the ½ LSB INL budget
+(37.5 mV): at 16 µm, 15.8 mV + 3 × 7 mV ≈ 37 mV — the Monte Carlo at tt reached 0.496 LSB in 20 runs
+(Cpk 0.68).
+
+The kick charge scales with the input pair's gate area, the offset as 1/√area: a trade-off, not a
+free lever. Measured (tt, 100 Ω, servo, nominal; σ from 20-run offset Monte Carlo):
+
+| input pair | C on VIN | systematic max \|INL\| | σ(offset) | sys + 3σ |
+|---|---|---|---|---|
+| 16 × 0.5 µm | 4 pF | 0.21 LSB (15.8 mV) | 7 mV | 37 mV |
+| 16 × 0.5 µm | 2 pF | 0.30 LSB | 7 mV | 43.5 mV |
+| 16 × 0.5 µm | 0 | 0.89 LSB | 7 mV | — |
+| 16 × 0.5 µm, taps 0.5 pF | 2 pF | 0.42 LSB | 7 mV | — |
+| 8 × 1 µm | 4 pF | 0.29 LSB | ≈ 7 mV | 43 mV |
+| **8 × 0.5 µm** | **4 pF** | **0.13 LSB (10 mV)** | **8.3 mV** | **35 mV** |
+| 8 × 0.5 µm | 2 pF | 0.19 LSB (13.9 mV) | 8.3 mV | 39 mV |
+| 8 × 0.5 µm | 1 pF | 0.31 LSB | 8.3 mV | 48 mV |
+| 4 × 0.5 µm | 4 pF | 0.08 LSB (5.8 mV) | 11.3 mV | 40 mV |
+| 4 × 0.5 µm | 2 pF | 0.14 LSB (10.6 mV) | 11.3 mV | 45 mV |
+
+Smaller tap capacitors make it worse (the taps then move more), and a longer gate at the same area
+kicks as much (8 × 1 µm). The design now uses the 8 × 0.5 µm pair: the kick halves (−11 mV on VIN at
+the decision, +5 mV on the taps) and the INL Monte Carlo at tt improves (worst 0.44 LSB, Cpk 0.95, 20
+runs, against 0.50 LSB, Cpk 0.68). **The 4 pF on VIN cannot shrink with this comparator**: every
+variant at 2 pF needs more than the 37.5 mV budget, so the bandwidth gain is only what the smaller
+pair removes from the input (seven gates, ≈ 0.1–0.2 pF of 4.1 pF). Shrinking C_in needs a comparator
+whose regeneration does not reach its gates — a preamplifier or an input-isolating stage per
+comparator (rev B); the protection's own cost is then still R_S times whatever C_in remains
+(docs/esd_in_1v8_hand_analysis.md §6).
+
+## 6. Sine test, SNDR and ENOB
+
+A full-scale sine (0.3–0.9 V) at 22.66 MHz, 29 cycles in 64 conversions (coherent, 29 and 64
+coprime), after 2 settling conversions; SNDR from the FFT of the codes (numpy, rectangular window:
+no leakage with coherent sampling), ENOB = (SNDR − 1.76 dB)/6.02 (`nazap.post.adc_sine`). The ideal
+3-bit quantiser gives 19.6 dB, 2.97 bits on these samples (reported beside, `enob_ideal_bits`).
+Limit: transitions anywhere inside the ½ LSB INL budget give ≥ 2.18 bits on these samples (worst
+pattern: alternate ±½ LSB; uniform random ±½ LSB: 2.30 bits worst of 2000, 2.66 mean), so the row
+holds at ≥ 2.1 bits. A ladder resistor 6× too long (INL 1.5 LSB) gives 1.66 bits by hand and fails
+(`tests/blocks/test_esd_in_adc.py`).
+
+## 8. INL/DNL by the servo loop (Monte Carlo)
+
+A ramp with 1/64 LSB per conversion over the 8 LSB range needs ≈ 500 conversions (≈ 100 s per run,
+0.2 s per conversion on this machine); 40 runs at three corners would take 3.3 CPU-hours. The
+servo-loop method of IEEE Std 1241 finds each transition level directly: for k = 1..7 in turn the
+input starts at the ideal level (plus the previous transition's correction) and moves once per
+period, in the reset phase, by +step when the last code was below k and −step otherwise; the step
+decays 0.25 → 0.15 → 0.09 → 0.054 → 0.032 → 0.019 LSB and then stays at 1/64 LSB (the input
+resolution). The transition is the mean input at the last two decisions (the dither's centre).
+Reach: 0.63 LSB beyond the previous transition's correction, so a DNL beyond ½ LSB still shows;
+57 conversions per run (≈ 16 s). Checked against the 128-conversion ramp at tt: every servo
+transition lies between the two ramp samples that bracket it (0.083 LSB apart). The ramp's first
+sample at or above a transition overstates the INL by up to one step; the servo does not. Near a
+threshold the latch may keep its previous decision (the hysteresis of §4): the servo then dithers
+across that band and measures its centre, the ramp its upper edge.
