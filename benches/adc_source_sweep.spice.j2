@@ -25,10 +25,8 @@ Brs src pad I = (v(src) - v(pad)) / v(rsel)
 {% endif %}XA core vrefp vrefn clk b2 b1 b0 vdd 0 flash_adc3
 .control
 * the input capacitance from the source's side: V(src)/V(pad) = 1 + j w R C_in at the 100 ohm start
-alter vclk dc = {{ vdd_V }}
 ac lin 1 1meg 1meg
-let c_in = imag(v(src) / v(pad)) / (2 * pi * 1e6 * {{ r_list_ohm[0] }})
-meas ac c_in_F find c_in at=1e6
+let c_in_F = imag(v(src) / v(pad)) / (2 * pi * 1e6 * {{ r_list_ohm[0] }})
 set c_in_val = $&c_in_F
 echo NAZAP c_in_F $c_in_val
 tran {{ 0.02 * T }} {{ r_list_ohm | length * t_seg }} 0 {{ 0.02 * T }}

@@ -103,9 +103,14 @@ truncated `result.json` is a cache miss (the run is simulated again).
 One list, in `src/nazap/corners.py`: process tt/ss/ff/sf/fs and R/C hh/ll, at
 −40/27/125 °C and supply ×0.9/1.0/1.1. Named sets: `typical` (`tt_27C_nom`),
 `extreme` (typical, slow-cold-low `ss_m40C_low`, fast-hot-high `ff_125C_high`,
-and `hh_27C_nom`, `ll_27C_nom`), `all` (63 corners). A bench declares which
+and `hh_27C_nom`, `ll_27C_nom`), `leakage_worst` (`ff_125C_low`, `ff_125C_high`: fast diodes at
+125 °C, both supply ends), `source_sweep` (those and `ss_m40C_low`), `extreme_leakage` (extreme plus
+`ff_125C_low`: the short form `make test` runs for `esd_in_1v8` and `flash_adc3`, whose
+source-resistance rows hold at the leakage-worst corners), `all` (63 corners). A bench declares which
 axes it depends on; the others are held at typical so no run is repeated.
-One-section model libraries are built from the PDK under `build/models/`.
+One-section model libraries are built from the PDK under `build/models/`, with the model-layer
+corrections named in their first line: the diodes' series resistance is set to 0
+(`nazap.pdk.diode_rs_corrected`; the PDK's ≈ 1e-12 Ω broke KCL at DC, docs/esd_in_1v8_hand_analysis.md §4).
 
 ## Spec tables
 
