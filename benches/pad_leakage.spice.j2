@@ -22,7 +22,14 @@ let i_jn = 0 {{ terms | join(" ") }}
 let i_leak_A = vecmax(abs(i_pad))
 let i_junctions_A = vecmax(abs(i_jn))
 let i_kcl_err_A = vecmax(abs(i_pad - i_jn))
+* in the ADC's input range: the leakage a source resistance turns into an input error; the source
+* resistance at which that error reaches half an LSB ({{ 0.5 * lsb_V }} V)
+let i_abs = abs(i_pad)
+meas dc i_in_range_A max i_abs from={{ range_lo_V }} to={{ range_hi_V }}
+let r_src_leak_limit_ohm = {{ 0.5 * lsb_V }} / i_in_range_A
 echo NAZAP i_leak_A $&i_leak_A
+echo NAZAP i_in_range_A $&i_in_range_A
+echo NAZAP r_src_leak_limit_ohm $&r_src_leak_limit_ohm
 echo NAZAP i_junctions_A $&i_junctions_A
 echo NAZAP i_kcl_err_A $&i_kcl_err_A
 .endc

@@ -140,18 +140,19 @@ def adc_source_sweep(data: dict, ctx: dict) -> dict:
     figures. The reference input is v(src) through R·C_in (the plain lag of the ramp removed), C_in the
     input capacitance the bench measured (vector c_in_f)."""
     T = 1.0 / float(ctx["fs_Hz"])
-    n = int(ctx["n_samples"])
+    ns = [int(n) for n in ctx["n_samples"]]
     rs = [float(r) for r in ctx["r_list_ohm"]]
+    starts = np.concatenate([[0], np.cumsum(ns)]) * T  # segment j spans starts[j]..starts[j+1]
     t = data["time"]
     x = np.real(data["v(src)"])
-    seg = np.clip(((t - 1e-12) // (n * T)).astype(int), 0, len(rs) - 1)
+    seg = np.clip(np.searchsorted(starts, t - 1e-12, side="right") - 1, 0, len(rs) - 1)
     c_in = float(np.real(data["c_in_f"])[0])  # measured by the bench at this corner and view (AC, 1 MHz)
     ref = rc_filtered(t, x, np.array(rs)[seg] * c_in)
     lo, hi = float(ctx["vrefn_V"]), float(ctx["vrefp_V"])
     vdd = float(ctx["vdd_V"])
     out, r_max, ok_so_far = {}, 0.0, True
     for j, r in enumerate(rs):
-        t_dec = j * n * T + (np.arange(n) + 0.5) * T
+        t_dec = starts[j] + (np.arange(ns[j]) + 0.5) * T
         bits = [np.interp(t_dec + 0.45 * T, t, np.real(data[f"v(b{k})"])) > vdd / 2 for k in (2, 1, 0)]
         f = code_figures(np.interp(t_dec, t, ref), bits[0] * 4 + bits[1] * 2 + bits[2] * 1, lo, hi)
         for k, v in f.items():

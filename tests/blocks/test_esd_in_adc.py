@@ -79,12 +79,13 @@ def test_ladder_fault_fails_inl_enob_and_source_sweep(tmp_path, capsys):
 
 # a leak of 30 kΩ from PAD to VSS (6 µA at mid-range) divides the input by 3 % at a 3 kΩ source:
 # ≥ 0.5 LSB at the top of the range, so the protected sweep's largest clean source resistance drops
-# to 100 Ω, under the 3 kΩ limit
+# to 100 Ω, under the 3 kΩ limit; the leakage-limited source resistance (37.5 mV / 30 µA) falls to ≈ 1.3 kΩ
 def test_leaky_pad_fails_source_sweep(tmp_path, capsys):
     src = load_block("esd_in_1v8").design
     faulty = tmp_path / "leaky_pad.spice"
     faulty.write_text(src.read_text().replace(".ends esd_in_1v8", "Rleak PAD VSS 30k\n.ends esd_in_1v8"))
     code = main(["check", "esd_in_1v8", "--corners", "ff_125C_low", "-q", "--design", str(faulty),
-                 "--rows", "r_src_max_protected"])
+                 "--rows", "r_src_max_protected,r_src_leak_limit"])
     out = capsys.readouterr().out
     assert code == 1 and _row(out, "r_src_max_protected").endswith("FAIL"), out
+    assert _row(out, "r_src_leak_limit").endswith("FAIL"), out

@@ -43,6 +43,7 @@ the secondary diodes carry (V(PAD) − V(CORE)) / R_S ≈ 2 mA.
 The cost is bandwidth and kickback: the ADC's 4 pF input capacitance behind 100 Ω (source) +
 200 Ω (R_S) gives f−3dB ≈ 1/(2π · 300 Ω · 4.3 pF) ≈ 120 MHz ≥ 67.5 MHz (`docs/flash_adc3_analysis.md`
 §3). R_S = 100 Ω would move CORE to ≈ 3.56 V at the hot corner: too close. So: yes, 200 Ω.
+Where the bandwidth goes, measured: §6.
 
 R_S is `res_generic_po` (≈ 48 Ω/sq, 4 squares: 4 × 16 µm, wide so that each end holds ≈ 10 poly
 contacts of 152 Ω instead of 1–2; the model carries no contact resistance): the high-resistance poly (`res_high_po_0p35`) has
