@@ -161,3 +161,53 @@ between the stack and the straps, or fewer metal levels on the stack, are the le
 **Run time.** The extracted supply networks hold ≈ 3600 resistors; the ADC code test on this view
 takes 280–400 s per corner (60–110 s on the schematic). Magic's `extresist threshold` shrinks the
 network but changed V(PAD) by 1 V and disconnected CORE in a trial, so it is not used.
+
+## 6. Where the input bandwidth goes (with and without the protection)
+
+`benches/input_bandwidth.spice.j2` measures, besides the −3 dB frequency, each part of the input
+network at 1 MHz (where every branch is a capacitance): the ADC's input C_adc (current in a 0 V
+sense source), and on two more copies of the protection C_pad (PAD side, CORE held), C_core (CORE
+side, PAD held) and R_S (1/Re Y). The Elmore time constant
+
+τ = R_src·C_pad + (R_src + R_S)·C_core + R_src·C_adc + R_S·C_adc
+
+splits the bandwidth into shares; 1/(2πτ) agrees with the simulated −3 dB frequency within −3 %
+(schematic) and −5 % (extracted) (row `bw_split_check`, ±15 %: a capacitance left out of the split
+fails it).
+
+| | tt, schematic | extreme corners, schematic | tt, extracted |
+|---|---|---|---|
+| f−3dB without protection (R_src = 100 Ω) | 393 MHz (389 MHz with the 16 µm pair) | 351–444 MHz | — |
+| f−3dB with protection | 129.5 MHz | 105–158 MHz | 94.9 MHz (79–113 MHz) |
+| C_adc / C_pad / C_core / R_S | 4.05 pF / 0.65 pF / 27 fF / 195.5 Ω | | 4.05 pF / 1.41 pF / 84 fF / 295 Ω |
+| share R_src·C_pad (protection junctions + PAD wiring) | 5.2 % | 4.2–6.3 % | 7.9 % |
+| share (R_src + R_S)·C_core (secondary pair) | 0.6 % | 0.6–0.7 % | 1.9 % |
+| share R_S·C_adc (the series resistor charging the ADC) | 62.3 % | 58.7–66.0 % | 67.4 % |
+| share R_src·C_adc (the ADC's own, as without protection) | 31.9 % | 29.3–34.4 % | 22.8 % |
+
+**The protection costs about two thirds of the bandwidth, and almost all of that is R_S charging
+the ADC's own 4 pF**, not the protection's junctions (≈ 5 % on the schematic, 10 % extracted). On the extracted view R_S itself is 295 Ω, not
+195.5 Ω: the extraction adds ≈ 100 Ω of contacts and wiring at its ends, which costs more bandwidth
+(129.5 → 94.9 MHz at tt) than the extracted PAD capacitance (0.65 → 1.41 pF); worth a look in the
+next layout (more contacts, shorter straps). R_S is set by the
+CORE clamp voltage (§3), the 4 pF by the comparators' kickback (docs/flash_adc3_analysis.md §5:
+it cannot shrink with this comparator; the smaller input pair of issue 15 halved the kick and trimmed
+C_adc slightly). The lever for a rev B is therefore the ADC's input capacitance, which the protection
+multiplies by (R_src + R_S)/R_src = 3. Row `bandwidth_cost` (share of τ not in R_src·C_adc) holds at
+≤ 80 %: 1 − 67.5 MHz / 351 MHz (the bare bandwidth at the slow corner) = 80.8 % is the most the
+67.5 MHz limit allows. (A first draft of this row asked ≤ 75 % "for margin"; the extracted view
+measures 76–78 %, so the margin to the bound is 2–4 points, stated here rather than hidden.)
+Doubling R_S (R_S·C_adc alone ≈ 80 % of τ) fails it.
+
+## 7. Where the leakage starts to cost the ADC
+
+A source resistance R turns the protection's leakage I into an input error I·R. With PAD inside the
+ADC's range (0.3–0.9 V) both primary diodes are reverse-biased: the bench reads at most 3.3 nA over
+all 63 corners (ff, 125 °C; row `leakage_in_range`), so the error reaches ½ LSB (37.5 mV) only at
+R = 11 MΩ (row `r_src_leak_limit`, ≥ 300 kΩ so that leakage never sets the limit the sweep
+measures). The 0.45 µA of the leakage row flows only with PAD 0.18 V over a 1.62 V rail, outside
+the range. The source-resistance sweep (docs/flash_adc3_analysis.md §7) finds no code error up to
+300 kΩ at the leakage-worst corners (ff, 125 °C, 1.62 and 1.98 V) and slow-cold, on both views,
+with the protection as without: at those resistances leakage costs ≤ 1 mV, and the kickback's mean
+current (absorbed by the 4 pF) is the larger term. A 30 kΩ leak from PAD to VSS (a damaged junction,
+planted in `tests/blocks/test_esd_in_adc.py`) fails both rows.

@@ -90,6 +90,48 @@ pattern: alternate ±½ LSB; uniform random ±½ LSB: 2.30 bits worst of 2000, 2
 holds at ≥ 2.1 bits. A ladder resistor 6× too long (INL 1.5 LSB) gives 1.66 bits by hand and fails
 (`tests/blocks/test_esd_in_adc.py`).
 
+## 7. Source resistance
+
+The question a system designer asks: how large may the source resistance be before the converter
+makes code errors? Three mechanisms, with R the source resistance and C_in the input capacitance
+(4.05 pF bare, ≈ 4.7 pF with esd_in_1v8; measured by the sweep bench at each corner):
+
+1. **Plain lag**: a ramp of slope s lags by s·R·C_in — a delay, not an error; the sweep removes it
+   (the reference is the source through R·C_in, `nazap.post.rc_filtered`). A full-scale sine at
+   fs/2 needs R ≤ 1/(2π · 67.5 MHz · C_in) ≈ 580 Ω bare (§3); with the protection R_S is in series
+   (esd_in_1v8 hand analysis §6). That is the bandwidth row, not this one.
+2. **Kickback's mean current**: each conversion dumps a charge on VIN; its mean over a period, times
+   R, shifts the input. With 4 pF on VIN each kick is absorbed locally and the mean current is tiny:
+   |INL| stays 0.07–0.25 LSB from 100 Ω to 300 kΩ (below).
+3. **Leakage**: the protection's leakage in the input range, times R
+   (esd_in_1v8 hand analysis §7): 3.3 nA worst over 63 corners → ½ LSB at 11 MΩ.
+
+The sweep (`benches/adc_source_sweep.spice.j2`): one transient, a ramp segment per resistance
+(100 Ω, 10 k, 30 k, 100 k, 300 kΩ; 64, 64, 64, 160, 320 conversions over 0.15–1.05 V, up and down in
+turn so the input never jumps; the long segments because R·C_in reaches 1.4 µs), the source
+resistance a bench element stepped at each segment's start. Each segment gets the code test of §4
+(transitions at the midpoint of their bracketing samples). Row `r_src_max`: the largest resistance
+up to which every segment is clean; limit ≥ 3 kΩ, ten times the 300 Ω a driver may have at full
+bandwidth, so the converter can take a slow sensor directly.
+
+| corner | 100 Ω | 10 kΩ | 30 kΩ | 100 kΩ | 300 kΩ | largest clean R |
+|---|---|---|---|---|---|---|
+| bare, ss −40 °C 1.62 V | 0.13 | 0.07 | 0.08 | 0.09 | 0.09 | ≥ 300 kΩ |
+| bare, ff 125 °C 1.62 V | 0.25 | 0.13 | 0.18 | 0.09 | 0.14 | ≥ 300 kΩ |
+| bare, ff 125 °C 1.98 V | 0.25 | 0.19 | 0.21 | 0.16 | 0.23 | ≥ 300 kΩ |
+| protected (schematic), ss −40 °C 1.62 V | 0.13 | 0.08 | 0.09 | 0.07 | 0.08 | ≥ 300 kΩ |
+| protected (schematic), ff 125 °C 1.62 V | 0.19 | 0.13 | 0.15 | 0.10 | 0.13 | ≥ 300 kΩ |
+| protected (schematic), ff 125 °C 1.98 V | 0.25 | 0.13 | 0.24 | 0.10 | 0.19 | ≥ 300 kΩ |
+
+(largest |INL| in LSB per segment; no code error, no missing code, |DNL| ≤ 0.13 LSB in every
+segment; the 64-conversion segments resolve 0.19 LSB per step, the midpoint rule halves that.)
+**No code error appears up to 300 kΩ, with or without the protection**: the sweep's top is a lower
+bound. Beyond it the ramp would need segments of several R·C_in (≥ 7 µs at 1 MΩ) and the leakage
+(mechanism 3) sets the limit near 11 MΩ at the worst corner. The leakage-worst corner costs nothing
+measurable at these resistances: the protection's leakage in the range is ≤ 3.3 nA (1 mV at
+300 kΩ). The rows can fail: a ladder resistor 6× too long fails every segment (r_src_max = 0), a
+30 kΩ leak from PAD to VSS fails the protected sweep at 10 kΩ (`tests/blocks/test_esd_in_adc.py`).
+
 ## 8. INL/DNL by the servo loop (Monte Carlo)
 
 A ramp with 1/64 LSB per conversion over the 8 LSB range needs ≈ 500 conversions (≈ 100 s per run,
