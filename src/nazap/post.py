@@ -154,7 +154,12 @@ def adc_source_sweep(data: dict, ctx: dict) -> dict:
     for j, r in enumerate(rs):
         t_dec = starts[j] + (np.arange(ns[j]) + 0.5) * T
         bits = [np.interp(t_dec + 0.45 * T, t, np.real(data[f"v(b{k})"])) > vdd / 2 for k in (2, 1, 0)]
-        f = code_figures(np.interp(t_dec, t, ref), bits[0] * 4 + bits[1] * 2 + bits[2] * 1, lo, hi)
+        vin = np.interp(t_dec, t, ref)
+        lsb = (hi - lo) / 8
+        if vin.min() > lo + 0.5 * lsb or vin.max() < hi - 0.5 * lsb:  # a bench limit, not the ADC's
+            raise ValueError(f"segment {r:g} ohm: the input spans only {vin.min():.3f}..{vin.max():.3f} V, not every "
+                             f"transition +-1/2 LSB: widen v_start_V..v_stop_V or lengthen the segment")
+        f = code_figures(vin, bits[0] * 4 + bits[1] * 2 + bits[2] * 1, lo, hi)
         for k, v in f.items():
             out[f"{k}_r{int(r)}"] = v
         good = f["code_errors"] == 0 and f["missing_codes"] == 0 and f["inl_max_LSB"] <= 0.5 \
