@@ -147,3 +147,15 @@ transition lies between the two ramp samples that bracket it (0.083 LSB apart). 
 sample at or above a transition overstates the INL by up to one step; the servo does not. Near a
 threshold the latch may keep its previous decision (the hysteresis of §4): the servo then dithers
 across that band and measures its centre, the ramp its upper edge.
+
+Measured (8 × 0.5 µm pair, 20 runs per corner, seed 7; `make all` runs 40):
+
+| corner | INL mean / worst | INL Cpk | DNL mean / worst | DNL Cpk |
+|---|---|---|---|---|
+| tt, 27 °C, 1.8 V | 0.257 / 0.441 LSB | 0.95 | 0.223 / 0.408 LSB | 1.02 |
+| ss, −40 °C, 1.62 V | 0.182 / 0.277 LSB | 2.06 | 0.194 / 0.308 LSB | 1.66 |
+| ff, 125 °C, 1.98 V | 0.258 / 0.359 LSB | 1.24 | 0.184 / 0.328 LSB | 1.77 |
+
+(16 µm pair, same seeds: tt worst INL 0.496 LSB, Cpk 0.68.) The rows can fail: a ladder resistor 6×
+too long fails `inl_mc` (`tests/blocks/test_esd_in_adc.py`). Typical has the least margin (Cpk
+0.95 < 1.33): the systematic kickback shift (§5) is largest there; 40 runs may find a run over ½ LSB.
