@@ -87,14 +87,16 @@ no leakage with coherent sampling), ENOB = (SNDR − 1.76 dB)/6.02 (`nazap.post.
 3-bit quantiser gives 19.6 dB, 2.97 bits on these samples (reported beside, `enob_ideal_bits`).
 Limit: transitions anywhere inside the ½ LSB INL budget give ≥ 2.18 bits on these samples (worst
 pattern: alternate ±½ LSB; uniform random ±½ LSB: 2.30 bits worst of 2000, 2.66 mean), so the row
-holds at ≥ 2.1 bits. A ladder resistor 6× too long (INL 1.5 LSB) gives 1.66 bits by hand and fails
+holds at ≥ 2.1 bits. Measured at the extreme corners: ENOB 2.86–3.00 bits, SNDR 19.0–19.8 dB
+(tt: 3.00 bits, 19.8 dB). A ladder resistor 6× too long (INL 1.5 LSB) gives 1.66 bits by hand and fails
 (`tests/blocks/test_esd_in_adc.py`).
 
 ## 7. Source resistance
 
 The question a system designer asks: how large may the source resistance be before the converter
 makes code errors? Three mechanisms, with R the source resistance and C_in the input capacitance
-(4.05 pF bare, ≈ 4.7 pF with esd_in_1v8; measured by the sweep bench at each corner):
+(4.05 pF bare, 4.7–4.8 pF with esd_in_1v8 on the schematic, 5.5–5.6 pF extracted; measured by the
+sweep bench at each corner and view):
 
 1. **Plain lag**: a ramp of slope s lags by s·R·C_in — a delay, not an error; the sweep removes it
    (the reference is the source through R·C_in, `nazap.post.rc_filtered`). A full-scale sine at
@@ -102,29 +104,34 @@ makes code errors? Three mechanisms, with R the source resistance and C_in the i
    (esd_in_1v8 hand analysis §6). That is the bandwidth row, not this one.
 2. **Kickback's mean current**: each conversion dumps a charge on VIN; its mean over a period, times
    R, shifts the input. With 4 pF on VIN each kick is absorbed locally and the mean current is tiny:
-   |INL| stays 0.07–0.25 LSB from 100 Ω to 300 kΩ (below).
+   |INL| stays 0.04–0.30 LSB from 100 Ω to 300 kΩ (below).
 3. **Leakage**: the protection's leakage in the input range, times R
    (esd_in_1v8 hand analysis §7): 3.3 nA worst over 63 corners → ½ LSB at 11 MΩ.
 
 The sweep (`benches/adc_source_sweep.spice.j2`): one transient, a ramp segment per resistance
-(100 Ω, 10 k, 30 k, 100 k, 300 kΩ; 64, 64, 64, 160, 320 conversions over 0.15–1.05 V, up and down in
-turn so the input never jumps; the long segments because R·C_in reaches 1.4 µs), the source
+(100 Ω, 10 k, 30 k, 100 k, 300 kΩ; 64, 64, 64, 160, 320 conversions over 0.1–1.15 V, up and down in
+turn so the input never jumps; the long segments because R·C_in reaches 1.7 µs), the source
 resistance a bench element stepped at each segment's start. Each segment gets the code test of §4
 (transitions at the midpoint of their bracketing samples). Row `r_src_max`: the largest resistance
 up to which every segment is clean; limit ≥ 3 kΩ, ten times the 300 Ω a driver may have at full
 bandwidth, so the converter can take a slow sensor directly.
 
-| corner | 100 Ω | 10 kΩ | 30 kΩ | 100 kΩ | 300 kΩ | largest clean R |
-|---|---|---|---|---|---|---|
-| bare, ss −40 °C 1.62 V | 0.13 | 0.07 | 0.08 | 0.09 | 0.09 | ≥ 300 kΩ |
-| bare, ff 125 °C 1.62 V | 0.25 | 0.13 | 0.18 | 0.09 | 0.14 | ≥ 300 kΩ |
-| bare, ff 125 °C 1.98 V | 0.25 | 0.19 | 0.21 | 0.16 | 0.23 | ≥ 300 kΩ |
-| protected (schematic), ss −40 °C 1.62 V | 0.13 | 0.08 | 0.09 | 0.07 | 0.08 | ≥ 300 kΩ |
-| protected (schematic), ff 125 °C 1.62 V | 0.19 | 0.13 | 0.15 | 0.10 | 0.13 | ≥ 300 kΩ |
-| protected (schematic), ff 125 °C 1.98 V | 0.25 | 0.13 | 0.24 | 0.10 | 0.19 | ≥ 300 kΩ |
+| corner | 100 Ω | 10 kΩ | 30 kΩ | 100 kΩ | 300 kΩ | C_in | largest clean R |
+|---|---|---|---|---|---|---|---|
+| bare, ss −40 °C 1.62 V | 0.11 | 0.13 | 0.10 | 0.06 | 0.09 | 4.05 pF | ≥ 300 kΩ |
+| bare, ff 125 °C 1.62 V | 0.20 | 0.12 | 0.20 | 0.11 | 0.17 | 4.05 pF | ≥ 300 kΩ |
+| bare, ff 125 °C 1.98 V | 0.30 | 0.18 | 0.29 | 0.20 | 0.24 | 4.04 pF | ≥ 300 kΩ |
+| protected, schematic, ss −40 °C 1.62 V | 0.17 | 0.14 | 0.14 | 0.06 | 0.09 | 4.81 pF | ≥ 300 kΩ |
+| protected, schematic, ff 125 °C 1.62 V | 0.20 | 0.13 | 0.17 | 0.04 | 0.11 | 4.70 pF | ≥ 300 kΩ |
+| protected, schematic, ff 125 °C 1.98 V | 0.23 | 0.16 | 0.21 | 0.12 | 0.19 | 4.68 pF | ≥ 300 kΩ |
+| protected, extracted, ss −40 °C 1.62 V | 0.11 | 0.15 | 0.09 | 0.08 | 0.07 | 5.62 pF | ≥ 300 kΩ |
+| protected, extracted, ff 125 °C 1.62 V | 0.20 | 0.10 | 0.16 | 0.06 | 0.10 | 5.51 pF | ≥ 300 kΩ |
+| protected, extracted, ff 125 °C 1.98 V | 0.24 | 0.12 | 0.17 | 0.11 | 0.14 | 5.49 pF | ≥ 300 kΩ |
 
-(largest |INL| in LSB per segment; no code error, no missing code, |DNL| ≤ 0.13 LSB in every
-segment; the 64-conversion segments resolve 0.19 LSB per step, the midpoint rule halves that.)
+(largest |INL| in LSB per segment; no code error, no missing code, |DNL| ≤ 0.17 LSB in every
+segment; the 64-conversion segments step 0.22 LSB, the midpoint rule halves that. A segment whose
+filtered input does not span every transition ±½ LSB fails the run as a bench limit, never as the
+ADC's figure: the first grid, ramps 0.15–1.05 V, stopped the extracted view at 100 kΩ that way.)
 **No code error appears up to 300 kΩ, with or without the protection**: the sweep's top is a lower
 bound. Beyond it the ramp would need segments of several R·C_in (≥ 7 µs at 1 MΩ) and the leakage
 (mechanism 3) sets the limit near 11 MΩ at the worst corner. The leakage-worst corner costs nothing
