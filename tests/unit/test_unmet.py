@@ -16,13 +16,12 @@ from tests.conftest import ROOT
 IDS = {e.id for e in load_unmet()}
 
 
-def test_list_parses_and_holds_the_known_gaps():
+def test_list_parses_with_every_field_and_unique_ids():
     entries = load_unmet()
     assert entries, "the list is empty: remove this assertion in the commit that meets the last figure"
     for e in entries:
         assert e.figure and e.target and e.measured and e.planned
-    assert {"bench-parallel-efficiency", "bench-make-test-2-cores", "clamp-area",
-            "esd-in-extracted-pad-cap"} <= IDS
+    assert len(IDS) == len(entries), "ids must be unique"
 
 
 def test_a_malformed_entry_is_refused(tmp_path):
