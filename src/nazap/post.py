@@ -62,3 +62,39 @@ def adc_code_test(data: dict, ctx: dict) -> dict:
             "inl_max_LSB": float(np.nanmax(np.abs(inl))) if np.isfinite(inl).any() else np.nan,
             "dnl_max_LSB": float(np.nanmax(np.abs(dnl))) if np.isfinite(dnl).any() else np.nan,
             "step_LSB": float((vin[1] - vin[0]) / lsb)}
+
+
+def _slope_frames(ctx: dict) -> tuple[np.ndarray, float, float]:
+    """Ramp start of each frame of a slope_adc bench (RST's falling edge midpoint, s), clock period, LSB."""
+    frame, t_rst = float(ctx["frame_s"]), float(ctx["t_reset_s"])
+    n = int(ctx.get("n_levels", 1))
+    return np.arange(n) * frame + t_rst + 0.5e-9, 1.0 / float(ctx["f_count_Hz"]), float(ctx["v_fs_V"]) / 256
+
+
+@register
+def slope_code_test(data: dict, ctx: dict) -> dict:
+    """slope_adc code test: offset (LSB), gain error (%), INL/DNL (LSB), code errors and missing codes
+    (count), conversion time (s) of the held-input conversions (docs/slope_adc_analysis.md §5).
+
+    A code error: a conversion whose code differs by more than one from the code of the best-fit
+    (offset- and gain-corrected) line at its input, both saturating at 0 and 255; a conversion with no
+    CMP edge in its frame reads 255 and one with CMP high at the ramp start reads 0. Saturated
+    conversions are left out of the line, INL and DNL."""
+    from .slope import codes, frame_counts, linearity, ramp_dnl
+    t = data["time"]
+    starts, t_clk, lsb = _slope_frames(ctx)
+    v_lo = float(ctx["v_lo_V"])
+    vdd = float(ctx["vdd_V"])
+    counts = frame_counts(t, data["v(cmp)"], vdd, starts, float(ctx["frame_s"]), t_clk)
+    vin = np.interp(starts + 1e-9, t, np.real(data["v(vin)"]))
+    lin = linearity(vin, counts, v_lo, lsb)
+    a, b = lin.pop("fit")
+    line = a + b * (vin - v_lo) / lsb
+    out_codes = codes(counts)
+    errors = int(np.sum(np.abs(out_codes - codes(line)) > 1))
+    # each code's width is one clock period of ramp: the ramp's steps up to the top conversion's crossing
+    n_top = int(np.max(counts[np.isfinite(counts)])) if np.isfinite(counts).any() else 0
+    rdnl = ramp_dnl(t, data["v(xa.ramp)"], starts[-1], t_clk, max(2, min(n_top, 255)))
+    lin["dnl_max_LSB"] = max(lin["dnl_max_LSB"], rdnl)
+    return {**lin, "ramp_dnl_max_LSB": rdnl, "code_errors": float(errors),
+            "conversion_time_s": float(ctx["t_reset_s"]) + (a + b * 256) * t_clk}
