@@ -67,7 +67,7 @@ def adc_code_test(data: dict, ctx: dict) -> dict:
 def _slope_frames(ctx: dict) -> tuple[np.ndarray, float, float]:
     """Ramp start of each frame of a slope_adc bench (RST's falling edge midpoint, s), clock period, LSB."""
     frame, t_rst = float(ctx["frame_s"]), float(ctx["t_reset_s"])
-    n = int(ctx.get("n_levels", 1))
+    n = int(ctx["n_levels"]) + 2  # code 0, the linearity levels, code 255
     return np.arange(n) * frame + t_rst + 0.5e-9, 1.0 / float(ctx["f_count_Hz"]), float(ctx["v_fs_V"]) / 256
 
 
@@ -87,14 +87,65 @@ def slope_code_test(data: dict, ctx: dict) -> dict:
     vdd = float(ctx["vdd_V"])
     counts = frame_counts(t, data["v(cmp)"], vdd, starts, float(ctx["frame_s"]), t_clk)
     vin = np.interp(starts + 1e-9, t, np.real(data["v(vin)"]))
-    lin = linearity(vin, counts, v_lo, lsb)
+    # the first and last frames are the end codes 0 and 255 (half-bounded: code errors only)
+    lin = linearity(vin[1:-1], counts[1:-1], v_lo, lsb)
     a, b = lin.pop("fit")
     line = a + b * (vin - v_lo) / lsb
     out_codes = codes(counts)
     errors = int(np.sum(np.abs(out_codes - codes(line)) > 1))
     # each code's width is one clock period of ramp: the ramp's steps up to the top conversion's crossing
-    n_top = int(np.max(counts[np.isfinite(counts)])) if np.isfinite(counts).any() else 0
-    rdnl = ramp_dnl(t, data["v(xa.ramp)"], starts[-1], t_clk, max(2, min(n_top, 255)))
+    n_top = int(counts[-2]) if np.isfinite(counts[-2]) else 2
+    rdnl = ramp_dnl(t, data["v(xa.ramp)"], starts[-2], t_clk, max(2, min(n_top, 255)))
     lin["dnl_max_LSB"] = max(lin["dnl_max_LSB"], rdnl)
     return {**lin, "ramp_dnl_max_LSB": rdnl, "code_errors": float(errors),
             "conversion_time_s": float(ctx["t_reset_s"]) + (a + b * 256) * t_clk}
+
+
+def _r_label(r: float) -> str:
+    """A resistance as a figure-name suffix: 1000.0 -> '1k', 2.2e6 -> '2.2M'."""
+    for scale, p in ((1e6, "M"), (1e3, "k"), (1.0, "")):
+        if r >= scale:
+            return f"{r / scale:g}{p}"
+    return f"{r:g}"
+
+
+@register
+def slope_rsrc(data: dict, ctx: dict) -> dict:
+    """slope_adc behind a source resistance: each resistance's largest count error against the first
+    (reference) resistance at the same input, in LSB (`err_LSB_<R>`), the number of code errors (a move of
+    0.5 LSB or more) at every resistance, and the largest resistance up to which no resistance of the
+    sweep has a code error (`r_src_max_ohm`, Ω)."""
+    from .slope import frame_counts
+    t = data["time"]
+    t_rst, t_clk = float(ctx["t_reset_s"]), 1.0 / float(ctx["f_count_Hz"])
+    vdd = float(ctx["vdd_V"])
+    rs = [float(r) for r in ctx["r_src_ohm"]]
+    out, ok_up_to, broken = {}, rs[0], False
+    total = 0
+    for i, r in enumerate(rs):
+        err = []
+        for j in range(len(ctx["levels_V"])):
+            c = frame_counts(t, data[f"v(cmp{i}_{j})"], vdd, [t_rst + 0.5e-9], float(ctx["t_stop_s"]) + 1e-6, t_clk)[0]
+            c0 = frame_counts(t, data[f"v(cmp0_{j})"], vdd, [t_rst + 0.5e-9], float(ctx["t_stop_s"]) + 1e-6, t_clk)[0]
+            err.append(abs(c - c0) if np.isfinite(c) and np.isfinite(c0) else np.inf)
+        worst = float(max(err))
+        n_err = int(sum(e >= 0.5 for e in err))
+        total += n_err
+        out[f"err_LSB_{_r_label(r)}"] = worst if np.isfinite(worst) else 1e3
+        out[f"code_errors_{_r_label(r)}"] = float(n_err)
+        if n_err or broken:
+            broken = True
+        else:
+            ok_up_to = r
+    out["r_src_max_ohm"] = ok_up_to
+    # the resistance at which the worst error reaches 0.5 LSB, interpolated on log(R) (NaN: not reached)
+    errs = np.array([out[f"err_LSB_{_r_label(r)}"] for r in rs])
+    above = np.nonzero(errs >= 0.5)[0]
+    if above.size and above[0] > 0:
+        k = above[0]
+        f = (0.5 - errs[k - 1]) / (errs[k] - errs[k - 1])
+        out["r_src_half_LSB_ohm"] = float(np.exp(np.log(rs[k - 1]) + f * (np.log(rs[k]) - np.log(rs[k - 1]))))
+    else:
+        out["r_src_half_LSB_ohm"] = float(rs[-1]) if not above.size else float(rs[0])
+    out["code_errors_all"] = float(total)
+    return out
