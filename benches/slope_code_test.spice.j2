@@ -16,10 +16,10 @@ Vrst rst 0 pulse({{ vdd_V }} 0 {{ t_reset_s }} 1n 1n {{ frame_s - t_reset_s - 2e
 XA vin vrefn ibias rst cmp vdd 0 {{ subckt }}
 .control
 tran 10n {{ n_frames * frame_s }} 0 {{ t_step_s }}
-let p_vdd = -v(vdd) * i(vdd)
-meas tran power_W avg p_vdd from=0 to={{ n_frames * frame_s }}
-echo NAZAP power_W $&power_W
-echo NAZAP sample_rate_Hz {{ 1 / frame_s }}
+let i_sup = -i(vdd)
+meas tran i_vdd_A avg i_sup from=0 to={{ n_frames * frame_s }}
+echo NAZAP i_vdd_A $&i_vdd_A
+echo NAZAP sample_rate_Hz {{ (1 / frame_s) | round(3) }}
 write {{ raw }} v(vin) v(rst) v(cmp) v(xa.ramp) i(vdd)
 .endc
 .end
