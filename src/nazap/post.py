@@ -94,9 +94,9 @@ def slope_code_test(data: dict, ctx: dict) -> dict:
     out_codes = codes(counts)
     errors = int(np.sum(np.abs(out_codes - codes(line)) > 1))
     # each code's width is one clock period of ramp: the ramp's steps up to the top conversion's crossing
-    n_top = int(counts[-2]) if np.isfinite(counts[-2]) else 2
+    n_top = int(counts[-2]) if np.isfinite(counts[-2]) and counts[-2] > 2 else 2
     rdnl = ramp_dnl(t, data["v(xa.ramp)"], starts[-2], t_clk, max(2, min(n_top, 255)))
-    lin["dnl_max_LSB"] = max(lin["dnl_max_LSB"], rdnl)
+    lin["dnl_max_LSB"] = max(lin["dnl_max_LSB"], rdnl) if np.isfinite(lin["dnl_max_LSB"]) else lin["dnl_max_LSB"]
     return {**lin, "ramp_dnl_max_LSB": rdnl, "code_errors": float(errors),
             "conversion_time_s": float(ctx["t_reset_s"]) + (a + b * 256) * t_clk}
 

@@ -56,6 +56,10 @@ def linearity(vin: np.ndarray, counts: np.ndarray, v_lo: float, lsb: float) -> d
     of input against count at each integer count), minus one.
     """
     ok = np.isfinite(counts)
+    if ok.sum() < 3:  # no line to fit: the figures fail (NaN), the code-error row still counts
+        nan = float("nan")
+        return {"offset_LSB": nan, "gain_error_pct": nan, "inl_max_LSB": nan, "dnl_max_LSB": nan,
+                "missing_codes": nan, "fit": (0.0, 1.0)}
     x = (vin[ok] - v_lo) / lsb
     c = counts[ok]
     b, a = np.polyfit(x, c, 1)
