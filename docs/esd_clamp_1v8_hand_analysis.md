@@ -131,3 +131,59 @@ turn-on bench now checks the hold to the end of the flat top (rise + width), not
 
 CI plants the capacitor at ×0.3 and the width at ×0.4 (caught at the extreme corners); `make all`
 checks the capacitor's ×0.8/×0.7 bracket over every corner (`tests/blocks/test_clamp.py`).
+
+## 8. Layout rev B: series-resistance budget (issue 14 §3)
+
+Written before the rev B layout was drawn, from the R+C extraction of the rev A layout
+(`build/signoff/esd_clamp_1v8/esd_clamp_1v8.pex.spice`, Magic `extresist`). The figure per side is
+the resistance the stress current sees from the pin to the clamp fingers: the resistor network of
+the net solved (DC) with 1.33 A split equally over the 200 finger terminals,
+R_eff = mean finger-terminal voltage / 1.33 A (= Σ I_k² R_k / 1.33², which splits it element by
+element). Tool: `python -m nazap.layout.series_r` (prints the same table from any extraction).
+
+**Rev A (measured, extraction):**
+
+| element | VDD side (mΩ) | VSS side (mΩ) |
+|---|---|---|
+| bus from the pin (left edge) to the middle of the clamp: one lumped met5 resistor | 152 | 168 |
+| rest of the met4/met5 buses and met3 plates | 46 | 32 |
+| inside the FET cells (licon, li, met1 stripes, via1, met2 bars) | 106 | 114 |
+| total R_eff | 304 | 314 |
+
+Inside a cell, each source/drain stripe carries ≈ 8.2 Ω from its met2 bar to its centre and 1.8 Ω
+to each finger; the licon column of a 10 µm stripe (≈ 29 contacts of 185 Ω) is 6.4 Ω of it. The
+licon count per side is ≈ (W/2)/0.34 µm whatever the finger geometry, so **≈ 63 mΩ per side is fixed
+by W = 2000 µm**; diffusion spreading adds ≈ 9 mΩ.
+
+**Where the resistance costs clamped voltage (measured, schematic clamp with series resistors,
+clamp_tlp at ss/125 °C, the worst corner; schematic 2.568 V):**
+
+| series R | clamped voltage | sensitivity |
+|---|---|---|
+| 0.1 Ω in the source (VSS) | 2.701 V | 1.33 V/Ω: the full I·R (the gate–source voltage loses it) |
+| 0.1 Ω in the drain (VDD), gate driver supplied before it | 2.586 V | 0.18 V/Ω: the FET is saturated (V_DS ≈ V_GS) |
+
+In rev A the gate driver took its supply after the drain-side metal (its VDD track sat on the clamp
+drains' plates), so the gate lost the drain-side drop too: the extracted gate sat 0.28 V below the pin
+at 1.33 A, i.e. both sides cost the full I·R.
+
+**Rev B budget (drawn to it):** the source side counts in full, the drain side at ≈ 0.18 V/Ω once
+the driver takes VDD from the pin's plate where no stress current flows.
+
+| element | VDD side (mΩ) | VSS side (mΩ) |
+|---|---|---|
+| licon columns (fixed by W) | 63 | 63 |
+| diffusion spreading, li, mcon | 10 | 10 |
+| met1 stripes and via1 (half-stripe straps, as rev A) | 15 | 15 |
+| met2 bars, via2/via3/via4 arrays over every cell | 10 | 10 |
+| met3 + met4 bands across the array (≤ 26 µm lateral) | 15 | 15 |
+| met5 plate to the pin (label at the plate's centre) | 5 | 5 |
+| total R_eff | 118 | 118 |
+
+Expected clamped voltage at ss/125 °C: 2.568 + 1.33 × 0.118 + 0.18 × 0.118 ≈ **2.75 V** (limit 2.9 V).
+Floorplan: the clamp as 2 × 2 cells of 50 fingers (10 µm), the upper row mirrored so the two rows'
+drains meet in one middle VDD band and the sources lie in VSS bands below and above; met5 split
+left (VSS) / right (VDD) over the array, each with via4 onto its own bands; drivers above the array
+with their routing channel; the detector resistor vertical at the right, the MIM over its lower part.
+The pin of each rail is its met5 plate, labelled at the plate's centre: a pad ring's bus lands on the
+whole plate, so a point at the centre is the nearer model of it than a point at an edge.
