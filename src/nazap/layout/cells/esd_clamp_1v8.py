@@ -1,14 +1,20 @@
-"""Layout of esd_clamp_1v8 with laygo2: one device row, a routing channel above it, R and C on top.
+"""Layout of esd_clamp_1v8 with laygo2 (rev B): the clamp as a 2 × 2 array, drivers above it, the detector beside.
 
-Floorplan (bottom to top):
-  VSS rail (met3, block pin VSS) under the whole row;
-  the device row: N1 P1 PK (keeper) N2 P2 N3 P3, then the clamp FET as 4 cells of 50 fingers, each with its guard ring;
-    NMOS sources drop onto the VSS rail, the clamp's sources through a full-width met3 plate;
-  the channel: met2 tracks VDD (wide, block pin VDD), GATE, N2, N1, NDET, VSS, reached by met3 risers;
-    the clamp's drains rise to the VDD track through wide met3 plates with via2 arrays;
-  the detector: the xhigh_po resistor (vertical) and the MIM capacitor beside it.
-Current density: the stress current (1.33 A) enters the clamp through met3 plates as wide as the
-clamp (~100 µm), i.e. ~13 mA/µm of met3, and is spread over 200 fingers (~7 mA each) by via arrays.
+Floorplan (hand analysis §8 gives the series-resistance budget it was drawn to):
+  the clamp FET as 2 rows × 2 columns of cells (each cell its own substrate guard ring); the upper row is
+    mirrored, so both rows' drains meet in one middle VDD band and the sources lie in a VSS band below
+    and one above; every cell's met2 bars reach met3 plates through via2 arrays, the plates reach met4
+    bands across the array through via3 arrays;
+  met5 split over the array: VSS plate over the left column, VDD plate over the right, each with via4
+    arrays onto its own met4 bands; the plates are the block's pins (a pad ring's buses land on them);
+  the drivers (N1 P1 PK N2 P2 N3 P3) in a row above the array on a met3 VSS rail that joins the upper
+    VSS band, their routing channel (met2 tracks NDET N1 N2 GATE VDD, met3 risers) above them;
+  the drivers' VDD track reaches the VDD met5 plate through a via stack above the channel, where no
+    stress current flows: the gate is driven from the pin's potential, so the drain-side metal drop
+    costs only the FET's output conductance (hand analysis §8);
+  the detector at the right: the xhigh_po resistor upright, the MIM over its lower part, the MIM's
+    bottom plate joined to the VSS met3 rail under the array.
+Device sizes come from the schematic netlist (primitive_specs): a size change needs no edit here.
 """
 from __future__ import annotations
 
@@ -16,13 +22,22 @@ import numpy as np
 from laygo2.object.database import Design
 from laygo2.object.physical import Pin
 
+from ...errors import NazapError
 from ..magfile import um
 from ..primitives import LIBNAME, Prim, PrimSpec
 from ..tech.sky130 import MIM_MET3_SPACE, add_all, channel_grid, placement_grid, rect, snap, via_rects
 from .mosrow import VIA2, V2PAD, MosPorts, strap_mos
 
 BLOCK = "esd_clamp_1v8"
-CLAMP_CELLS = 4  # the 200-finger clamp is drawn as 4 cells of 50 fingers (netgen adds parallel devices)
+CLAMP_ROWS, CLAMP_COLS = 2, 2
+CLAMP_CELLS = CLAMP_ROWS * CLAMP_COLS  # netgen adds the parallel cells' widths
+DRIVERS = ("xn1", "xp1", "xpk", "xn2", "xp2", "xn3", "xp3")
+NETS_OF = {  # (source, drain, gate) nets per driver device
+    "xn1": ("VSS", "N1", "NDET"), "xp1": ("VDD", "N1", "NDET"), "xpk": ("VDD", "N1", "N2"),
+    "xn2": ("VSS", "N2", "N1"), "xp2": ("VDD", "N2", "N1"),
+    "xn3": ("VSS", "GATE", "N2"), "xp3": ("VDD", "GATE", "N2"),
+}
+M5_SPACE = um(1.7)  # met5 spacing 1.6 µm
 
 
 def primitive_specs(netlist_devices: dict[str, dict]) -> list[PrimSpec]:
@@ -30,9 +45,11 @@ def primitive_specs(netlist_devices: dict[str, dict]) -> list[PrimSpec]:
     specs = []
     for name in ("XN1", "XP1", "XPK", "XN2", "XP2", "XN3", "XP3"):
         d = netlist_devices[name]
-        specs.append(PrimSpec(name.lower(), d["model"].replace("sky130_fd_pr__", "sky130_fd_pr__"),
+        specs.append(PrimSpec(name.lower(), d["model"],
                               {"w": round(d["w"] / d["nf"], 3), "l": d["l"], "nf": int(d["nf"])}, "mos"))
     c = netlist_devices["XMclamp"]
+    if int(c["nf"]) % CLAMP_CELLS:
+        raise NazapError(f"XMclamp nf={int(c['nf'])} does not split into {CLAMP_CELLS} equal cells")
     nf = int(c["nf"]) // CLAMP_CELLS
     specs.append(PrimSpec("xmclamp", c["model"], {"w": round(c["w"] / c["nf"], 3), "l": c["l"], "nf": nf}, "mos"))
     r = netlist_devices["XRdet"]
@@ -42,170 +59,196 @@ def primitive_specs(netlist_devices: dict[str, dict]) -> list[PrimSpec]:
     return specs
 
 
+def _place_mos(dsn, pg, p: Prim, ring_x: int, ring_y: int, name: str, flip: bool = False) -> MosPorts:
+    """Place a MOS primitive with its guard ring's lower-left corner at (ring_x, ring_y) and strap it."""
+    ox, oy = snap(ring_x - int(p.ring[0])), snap(ring_y - int(p.ring[1]))
+    dsn.place(inst=p.template.generate(name=name), grid=pg, mn=pg.mn([ox, oy]))
+    return strap_mos(dsn, p, (ox, oy), p.spec.cell, flip=flip)
+
+
+def _clamp_array(dsn, pg, p: Prim) -> list[list[MosPorts]]:
+    """The clamp cells, rows[0] (sources low) and rows[1] (mirrored: drains low), each left to right."""
+    cw = int(p.ring[2] - p.ring[0])
+    rows: list[list[MosPorts]] = []
+    ring_y = 0
+    for r in range(CLAMP_ROWS):
+        row = [_place_mos(dsn, pg, p, um(1.0) + c * (cw + um(3.0)), ring_y, f"I_clamp_r{r}c{c}", flip=r == 1)
+               for c in range(CLAMP_COLS)]
+        rows.append(row)
+        ring_y = row[0].ring[3] + um(1.0)  # the lower row's upper gate stub (met2) runs in this gap
+    return rows
+
+
 def generate(prims: dict[str, Prim]) -> tuple[Design, dict]:
-    """Place and route the block; return the laygo2 design and a summary (area, pins)."""
+    """Place and route the block; return the laygo2 design and a summary (area, pins, fault sites)."""
     dsn = Design(name=BLOCK, libname=LIBNAME)
     pg = placement_grid()
-    gap = um(3.0)
-    # the clamp next to the pins (left edge): the stress current runs the shortest way
-    order = ["xmclamp"] * CLAMP_CELLS + ["xn1", "xp1", "xpk", "xn2", "xp2", "xn3", "xp3"]
-    ports: list[MosPorts] = []
-    x = um(4.0)
-    for k, cell in enumerate(order):
+    low, high = _clamp_array(dsn, pg, prims["xmclamp"])
+    y_bot = low[0].ring[1] - um(2.0)  # bottom of the VSS rail under the array
+    arr_x2 = max(p.ring[2] for p in high) + um(0.6)
+    y_above = {id(p): p.ring[3] + um(0.3) for p in low + high}  # each cell's upper gate stub (mosrow)
+    rail_y1 = high[0].ring[3] + um(1.0)  # the drivers' VSS rail (met3) above the array
+    rail_y2 = rail_y1 + um(2.0)
+    # --- per column: met3 plates over the bars (via2 arrays), the gate risers joined ---
+    for a, b in zip(low, high):
+        px1, px2 = a.ring[0] - um(0.6), a.ring[2] + um(0.6)
+        for bar in (a.s_bar, a.d_bar, b.d_bar, b.s_bar):
+            add_all(dsn, via_rects("metal2", "metal3", px1 + um(0.1), bar[1] + um(0.06), px2 - um(0.1),
+                                   bar[3] - um(0.06)))
+        dsn.append(rect("metal3", px1, y_bot, px2, a.s_bar[3] - um(0.01)))          # VSS, lower row
+        dsn.append(rect("metal3", px1, a.d_bar[1], px2, b.d_bar[3]))               # VDD, both rows
+        dsn.append(rect("metal3", px1, b.s_bar[1] + um(0.01), px2, rail_y2))        # VSS, upper row
+        dsn.append(rect("metal3", a.x_g - um(0.2), y_above[id(a)], a.x_g + um(0.2), b.y_g))
+    # the upper gate stubs of each row run on to the right column's riser (met2)
+    for row in (low, high):
+        ya = y_above[id(row[0])]
+        dsn.append(rect("metal2", row[0].x_g, ya - um(0.21), row[-1].x_g, ya + um(0.21)))
+    # --- met4 bands across the array: VSS (low), VDD (middle), VSS (high); via3 over each plate ---
+    a0, b0 = low[0], high[0]
+    bands = {"VSS_low": (y_bot, a0.s_bar[3]), "VDD": (a0.d_bar[1], b0.d_bar[3]),
+             "VSS_high": (b0.s_bar[1], b0.s_bar[3])}
+    for y1, y2 in bands.values():
+        dsn.append(rect("metal4", 0, y1, arr_x2, y2))
+        for a in low:
+            dsn.append(rect("via3", a.ring[0] - um(0.4), y1 + um(0.2), a.ring[2] + um(0.4), y2 - um(0.2)))
+    # --- met5: VSS over the left column, VDD over the right; via4 onto their own bands ---
+    xm = (low[0].ring[2] + low[1].ring[0]) // 2
+    m5 = {"VSS": (0, y_bot, xm - M5_SPACE // 2, b0.s_bar[3]), "VDD": (xm + M5_SPACE // 2, y_bot, arr_x2, b0.s_bar[3])}
+    for net, (x1, y1_, x2, y2_) in m5.items():
+        for band, (y1, y2) in bands.items():
+            if band.startswith(net):
+                dsn.append(rect("via4", x1 + um(0.4), y1 + um(0.4), x2 - um(0.4), y2 - um(0.4)))
+    # --- drivers in a row above the array, sources of the nfets on the VSS rail ---
+    drv: list[MosPorts] = []
+    x = um(1.0)
+    for k, cell in enumerate(DRIVERS):
         p = prims[cell]
-        ox = snap(x - int(p.bbox[0, 0]))
-        oy = snap(-int(p.ring[1]))  # guard rings' bottoms on y = 0 (to the placement grid)
-        inst = p.template.generate(name=f"I{k}_{cell}")
-        dsn.place(inst=inst, grid=pg, mn=pg.mn([ox, oy]))
-        ports.append(strap_mos(dsn, p, (ox, oy), cell))
-        x = ox + int(p.bbox[1, 0]) + gap
-    row_x2 = x - gap
-    nets_of = {  # (source, drain, gate) nets per device
-        "xn1": ("VSS", "N1", "NDET"), "xp1": ("VDD", "N1", "NDET"), "xpk": ("VDD", "N1", "N2"),
-        "xn2": ("VSS", "N2", "N1"), "xp2": ("VDD", "N2", "N1"),
-        "xn3": ("VSS", "GATE", "N2"), "xp3": ("VDD", "GATE", "N2"),
-    }
-    # --- VSS rail under the row (block pin VSS) ---
-    rail = (0, -um(5.0), row_x2 + um(2.0), -um(1.0))
-    dsn.append(rect("metal3", *rail))
-    rail_y = (rail[1] + rail[3]) // 2
-    # --- channel tracks ---
-    chan0 = max(p.ring[3] for p in ports) + um(2.0)
-    vdd_w = um(4.0)
-    tracks = {"VDD": chan0 + vdd_w // 2}
-    y = chan0 + vdd_w + um(0.6)
-    for net in ("GATE", "N2", "N1", "NDET", "VSS"):
+        drv.append(_place_mos(dsn, pg, p, x + int(p.ring[0] - p.bbox[0, 0]), rail_y2 + um(1.0), f"I{k}_{cell}"))
+        x = drv[-1].ring[2] + int(p.bbox[1, 0] - p.ring[2]) + um(3.0)
+    rail_x2 = max([arr_x2 - um(0.6)] + [q.x_s + um(0.6) for q in drv])
+    dsn.append(rect("metal3", 0, rail_y1, rail_x2, rail_y2))
+    rail_y = (rail_y1 + rail_y2) // 2
+    risers: list[tuple[str, int, int, bool]] = []  # (net, x, y_from, via at the lower end)
+    for q in drv:
+        s_net, d_net, g_net = NETS_OF[q.name]
+        s_y = (q.s_bar[1] + q.s_bar[3]) // 2
+        if s_net == "VSS":
+            dsn.append(rect("metal3", q.x_s - um(0.2), rail_y, q.x_s + um(0.2), s_y + VIA2 // 2 + V2PAD))
+            add_all(dsn, via_rects("metal2", "metal3", q.x_s - VIA2 // 2, s_y - VIA2 // 2,
+                                   q.x_s + VIA2 // 2, s_y + VIA2 // 2))
+        else:
+            risers.append((s_net, q.x_s, s_y, True))
+        risers.append((d_net, q.x_d, (q.d_bar[1] + q.d_bar[3]) // 2, True))
+        risers.append((g_net, q.x_g, q.y_g, False))
+    # the clamp gate: the upper row's gate line runs right, past the rail and the drivers, to its riser
+    x_gate = max(high[-1].x_g, max(r_[1] for r_ in risers) + um(1.2), rail_x2 + um(0.8))
+    ya = y_above[id(high[0])]
+    dsn.append(rect("metal2", high[-1].x_g, ya - um(0.21), x_gate, ya + um(0.21)))
+    risers.append(("GATE", x_gate, ya, True))
+    # --- channel tracks above the drivers (bottom to top); VDD last: the resistor reaches it from above ---
+    chan0 = max(q.ring[3] for q in drv) + um(2.0)
+    tracks, y = {}, chan0
+    for net in ("NDET", "N1", "N2", "GATE"):
         tracks[net] = y + um(0.3)
         y += um(1.2)
-    chan_top = y
-    risers: list[tuple[str, int, int, bool]] = []  # (net, x, y_from, via at the lower end)
-    for p in ports:
-        if p.name == "xmclamp":
-            continue
-        s_net, d_net, g_net = nets_of[p.name]
-        s_y = (p.s_bar[1] + p.s_bar[3]) // 2
-        d_y = (p.d_bar[1] + p.d_bar[3]) // 2
-        if s_net == "VSS":
-            dsn.append(rect("metal3", p.x_s - um(0.2), rail_y, p.x_s + um(0.2), s_y + VIA2 // 2 + V2PAD))
-            add_all(dsn, via_rects("metal2", "metal3", p.x_s - VIA2 // 2, s_y - VIA2 // 2,
-                                 p.x_s + VIA2 // 2, s_y + VIA2 // 2))
-        else:
-            risers.append((s_net, p.x_s, s_y, True))
-        risers.append((d_net, p.x_d, d_y, True))
-        risers.append((g_net, p.x_g, p.y_g, False))
-    # --- clamp cells: full-width met3 plates for VSS (down) and VDD (up), gate risers ---
-    for p in ports:
-        if p.name != "xmclamp":
-            continue
-        risers.append(("GATE", p.x_g, p.y_g, False))
-        x1, x2 = p.ring[0] - um(0.6), p.ring[2] + um(0.6)
-        # sources: via2 array over the source bar, met3 plate down to the rail
-        sb = p.s_bar
-        add_all(dsn, via_rects("metal2", "metal3", x1 + um(0.1), sb[1] + um(0.06), x2 - um(0.1), sb[3] - um(0.06)))
-        dsn.append(rect("metal3", x1, rail_y, x2, sb[3] - um(0.01)))
-        # drains: via2 array over the drain bar, met3 plate, two risers beside the gate riser to the VDD track
-        db = p.d_bar
-        add_all(dsn, via_rects("metal2", "metal3", x1 + um(0.1), db[1] + um(0.06), x2 - um(0.1), db[3] - um(0.06)))
-        for rx1, rx2 in ((x1, x2),):
-            dsn.append(rect("metal3", rx1, db[1], rx2, chan0 + vdd_w))
-            add_all(dsn, via_rects("metal2", "metal3", rx1 + um(0.1), chan0 + um(0.3), rx2 - um(0.1),
-                                 chan0 + vdd_w - um(0.3)))
-    # --- power buses over the clamp: met4 + met5 for VSS (low band) and VDD (high band), left to the pins ---
-    clamp_ports = [p for p in ports if p.name == "xmclamp"]
-    cx2 = max(p.ring[2] for p in clamp_ports) + um(0.6)
-    s_top = min(p.s_bar[3] for p in clamp_ports)
-    d_bot = max(p.d_bar[1] for p in clamp_ports)
-    buses = {"VSS": (0, rail[1], cx2, s_top), "VDD": (0, d_bot, cx2, chan0 + vdd_w)}
-    for net, (bx1, by1, bx2, by2) in buses.items():
-        dsn.append(rect("metal4", bx1, by1, bx2, by2))
-        # met5 needs 1.6 µm between the buses: pull both back from the edges where they face
-        m5y1, m5y2 = (by1, by2 - um(0.55)) if net == "VSS" else (by1 + um(0.55), by2)
-        dsn.append(rect("metal5", bx1, m5y1, bx2, m5y2))
-        dsn.append(rect("via4", bx1 + um(0.3), m5y1 + um(0.3), bx2 - um(0.3), m5y2 - um(0.3)))
-        for p in clamp_ports:
-            px1, px2 = p.ring[0] - um(0.6), p.ring[2] + um(0.6)
-            dsn.append(rect("via3", px1 + um(0.2), by1 + um(0.2), px2 - um(0.2), by2 - um(0.2)))
-    dsn.append(rect("via3", um(0.2), rail[1] + um(0.2), um(1.1), rail[3] - um(0.2)))
-    # --- detector: resistor and capacitor above the channel ---
+    vdd_w = um(1.0)
+    tracks["VDD"] = y + um(0.3) + vdd_w // 2
+    chan_top = tracks["VDD"] + vdd_w // 2
+    # --- detector: the MIM right of the gate riser (its keep-out), the resistor under its left part ---
     r, c = prims["xrdet"], prims["xcdet"]
-    # right of the drivers: the detector node's track stays short (its routing capacitance adds to
-    # the detector's C: ≈ 0.1 pF when the detector sat at the far end); no riser shares its x
-    last_small = max(p.x_g for p in ports if p.name != "xmclamp")
-    r_ox = snap(last_small + um(4.0) - int(r.bbox[0, 0]))
-    r_oy = snap(chan_top + um(3.0) - int(r.bbox[0, 1]))
-    dsn.place(inst=r.template.generate(name="I_rdet"), grid=pg, mn=pg.mn([r_ox, r_oy]))
-    ends = sorted([(e[0] + r_ox, e[1] + r_oy, e[2] + r_ox, e[3] + r_oy) for e in r.ends], key=lambda b: b[1])
-    for e, net, side in ((ends[0], "VDD", -1), (ends[1], "NDET", +1)):
-        xc = (e[0] + e[2]) // 2
-        ylo = e[1] + um(0.05) if side < 0 else e[3] - um(0.05) - um(0.5)
-        dsn.append(rect("metal1", xc - um(0.16), ylo, xc + um(0.16), ylo + um(0.5)))
-        dsn.append(rect("via1", xc - um(0.13), ylo + um(0.12), xc + um(0.13), ylo + um(0.38)))
-        rx = xc + side * um(1.5)  # bottom end's riser left of the resistor, top end's right of it
-        dsn.append(rect("metal2", min(xc, rx) - um(0.25), ylo + um(0.04), max(xc, rx) + um(0.25), ylo + um(0.46)))
-        vy = ylo + um(0.25)
-        risers.append((net, rx, vy, True))
-        if net == "VDD":
-            r_pad = (xc - um(0.16), ylo, xc + um(0.16), ylo + um(0.5))
-    c_ox = snap(r_ox + int(r.bbox[1, 0]) + um(8.0) - int(c.bbox[0, 0]))
-    c_oy = snap(chan_top + um(3.0) - int(c.bbox[0, 1]))
+    capm0 = c.plates["capm"]
+    c_ox = snap(x_gate + um(0.2) + MIM_MET3_SPACE + um(0.3) - int(capm0[0]))
+    c_oy = snap(y_bot - int(c.plates["bottom_m3"][1]))
     dsn.place(inst=c.template.generate(name="I_cdet"), grid=pg, mn=pg.mn([c_ox, c_oy]))
-    plate = c.plates["bottom_m3"]
-    plate = (plate[0] + c_ox, plate[1] + c_oy, plate[2] + c_ox, plate[3] + c_oy)
-    capm = c.plates["capm"]
-    capm = (capm[0] + c_ox, capm[1] + c_oy, capm[2] + c_ox, capm[3] + c_oy)
-    top = c.plates["top_m4"]
-    top = (top[0] + c_ox, top[1] + c_oy, top[2] + c_ox, top[3] + c_oy)
-    # bottom plate to VSS: a met3 riser from the plate's lower edge
-    risers.append(("VSS", plate[0] + um(3.0), plate[1] + um(0.5), False))
-    # top plate to NDET: met4 out to the left, via3, met3 riser at MIM_MET3_SPACE from the cap
-    tx = capm[0] - MIM_MET3_SPACE - um(0.5)
-    ty = (top[1] + top[3]) // 2
-    dsn.append(rect("metal4", tx - um(0.3), ty - um(0.5), top[0] + um(1.0), ty + um(0.5)))
-    add_all(dsn, via_rects("metal3", "metal4", tx - um(0.16), ty - um(0.16), tx + um(0.16), ty + um(0.16)))
-    risers.append(("NDET", tx, ty, False))
-    # the VSS track joins the rail at the left edge of the block
-    vss_x = um(1.5)
-    dsn.append(rect("metal3", vss_x - um(0.3), rail[1], vss_x + um(0.3), tracks["VSS"]))
-    add_all(dsn, via_rects("metal2", "metal3", vss_x - VIA2 // 2, tracks["VSS"] - VIA2 // 2,
-                         vss_x + VIA2 // 2, tracks["VSS"] + VIA2 // 2))
-    # --- route on the channel grid: risers to their tracks, then each track along its span ---
-    xs = [x for _, x, _, _ in risers] + [vss_x, um(0.5)]
-    ys = sorted(set([y for _, _, y, _ in risers] + list(tracks.values())))
-    widths = [vdd_w if y == tracks["VDD"] else um(0.6) for y in ys]
+    mv = lambda b, dx, dy: (b[0] + dx, b[1] + dy, b[2] + dx, b[3] + dy)  # noqa: E731
+    plate, capm, top = (mv(c.plates[k], c_ox, c_oy) for k in ("bottom_m3", "capm", "top_m4"))
+    if tracks["NDET"] - um(0.3) - capm[3] < MIM_MET3_SPACE + um(0.4):
+        raise NazapError("esd_clamp_1v8 layout: the channel sits too close above the MIM (met3 keep-out)")
+    # the VSS rail under the array runs on to the MIM's bottom plate (met3)
+    dsn.append(rect("metal3", 0, y_bot, plate[0] + um(1.0), low[0].ring[1] - um(0.3)))
+    r_ox = snap(capm[0] + um(1.0) - int(r.bbox[0, 0]))
+    r_oy = snap(low[0].ring[1] - int(r.bbox[0, 1]))
+    dsn.place(inst=r.template.generate(name="I_rdet"), grid=pg, mn=pg.mn([r_ox, r_oy]))
+    ends = sorted([mv(e, r_ox, r_oy) for e in r.ends], key=lambda b: b[1])
+    if ends[1][1] - um(1.0) < chan_top:
+        raise NazapError("esd_clamp_1v8 layout: the detector resistor's upper end falls in the channel")
+    # lower end -> NDET: met2 stub right, then a met2 run up under the MIM to the NDET track
+    e = ends[0]
+    xc, ylo = (e[0] + e[2]) // 2, e[1] + um(0.05)
+    dsn.append(rect("metal1", xc - um(0.16), ylo, xc + um(0.16), ylo + um(0.5)))
+    dsn.append(rect("via1", xc - um(0.13), ylo + um(0.12), xc + um(0.13), ylo + um(0.38)))
+    x_nd = xc + um(1.5)
+    dsn.append(rect("metal2", xc - um(0.25), ylo + um(0.04), x_nd + um(0.25), ylo + um(0.46)))
+    dsn.append(rect("metal2", x_nd - um(0.25), ylo + um(0.04), x_nd + um(0.25), tracks["NDET"] + um(0.3)))
+    # MIM top plate -> NDET: met4 up out of the MIM, via3, a met3 jog, via2 onto the NDET track
+    x_m4 = x_nd + um(2.5)
+    dsn.append(rect("metal4", x_m4 - um(0.4), top[3] - um(1.0), x_m4 + um(0.4), tracks["NDET"] + um(0.4)))
+    add_all(dsn, via_rects("metal3", "metal4", x_m4 - um(0.16), tracks["NDET"] - um(0.16), x_m4 + um(0.16),
+                           tracks["NDET"] + um(0.16)))
+    x_v2 = x_m4 - um(1.0)
+    dsn.append(rect("metal3", x_v2 - um(0.2), tracks["NDET"] - um(0.2), x_m4, tracks["NDET"] + um(0.2)))
+    add_all(dsn, via_rects("metal2", "metal3", x_v2 - VIA2 // 2, tracks["NDET"] - VIA2 // 2, x_v2 + VIA2 // 2,
+                           tracks["NDET"] + VIA2 // 2))
+    # upper end -> VDD: met2 stub left, met3 riser down to the VDD track
+    e = ends[1]
+    xc, ylo = (e[0] + e[2]) // 2, e[3] - um(0.55)
+    dsn.append(rect("metal1", xc - um(0.16), ylo, xc + um(0.16), ylo + um(0.5)))
+    dsn.append(rect("via1", xc - um(0.13), ylo + um(0.12), xc + um(0.13), ylo + um(0.38)))
+    r_pad = (xc - um(0.16), ylo, xc + um(0.16), ylo + um(0.5))
+    x_rv = xc - um(1.5)
+    dsn.append(rect("metal2", x_rv - um(0.25), ylo + um(0.04), xc + um(0.25), ylo + um(0.46)))
+    risers.append(("VDD", x_rv, ylo + um(0.25), True))
+    # --- route: risers to their tracks on the channel grid, then each signal track along its span ---
+    xs = [x_ for _, x_, _, _ in risers]
+    ys = sorted(set([y_ for _, _, y_, _ in risers] + list(tracks.values())))
+    widths = [vdd_w if y_ == tracks["VDD"] else um(0.6) for y_ in ys]
     grid = channel_grid(xs, ys, um(0.4), widths)
-    gx_index = {x: i for i, x in enumerate(sorted(set(int(v) for v in xs)))}
-    gy_index = {y: j for j, y in enumerate(ys)}
+    gx = {x_: i for i, x_ in enumerate(sorted(set(int(v) for v in xs)))}
+    gy = {y_: j for j, y_ in enumerate(ys)}
     spans: dict[str, list[int]] = {n: [] for n in tracks}
     for net, rx, ry, via_low in risers:
-        i, j0, j1 = gx_index[int(rx)], gy_index[ry], gy_index[tracks[net]]
+        i, j0, j1 = gx[int(rx)], gy[ry], gy[tracks[net]]
         dsn.route(grid=grid, mn=[[i, min(j0, j1)], [i, max(j0, j1)]],
                   via_tag=[via_low if j0 < j1 else True, True if j0 < j1 else via_low])
-        spans[net].append(i)
-    spans["VSS"].append(gx_index[vss_x])
-    spans["VDD"].append(gx_index[um(0.5)])
-    for net, idx in spans.items():
-        if net != "VDD" and len(idx) >= 1:
-            dsn.route(grid=grid, mn=[[min(idx), gy_index[tracks[net]]], [max(idx), gy_index[tracks[net]]]])
-    # the VDD track is a power strap over the whole row (the clamp's drain plates land on it)
-    vdd_x2 = max([row_x2] + [x for n_, x, _, _ in risers if n_ == "VDD"]) + um(0.6)
-    dsn.append(rect("metal2", 0, tracks["VDD"] - vdd_w // 2, vdd_x2, tracks["VDD"] + vdd_w // 2))
-    # --- pins on the left edge, on the met5 buses ---
-    for net, (bx1, by1, bx2, by2) in buses.items():
-        m5y1, m5y2 = (by1, by2 - um(0.55)) if net == "VSS" else (by1 + um(0.55), by2)
-        dsn.append(Pin(xy=np.array([[0, m5y1], [um(1.6), m5y2]]), layer=["metal5", "pin"], netname=net, name=net))
+        spans[net].append(int(rx))
+    spans["NDET"].append(x_v2)
+    for net in ("NDET", "N1", "N2", "GATE"):
+        x1, x2 = min(spans[net]), max(spans[net])
+        dsn.append(rect("metal2", x1 - um(0.2), tracks[net] - um(0.3), max(x2, x_nd) + um(0.25) if net == "NDET"
+                        else x2 + um(0.2), tracks[net] + um(0.3)))
+    # --- the drivers' VDD: track, then a via stack up to the VDD met5 plate (no stress current there) ---
+    drv_vdd_x = max(x_ for n_, x_, _, _ in risers if n_ == "VDD" and x_ < x_gate)
+    x_tap = drv_vdd_x + um(2.0)
+    vdd_x1 = min(x_ for n_, x_, _, _ in risers if n_ == "VDD") - um(0.3)
+    dsn.append(rect("metal2", vdd_x1, tracks["VDD"] - vdd_w // 2, max(x_rv, x_tap) + um(0.3),
+                    tracks["VDD"] + vdd_w // 2))
+    yt = chan_top + um(0.6)
+    dsn.append(rect("metal2", x_tap - um(0.21), tracks["VDD"], x_tap + um(0.21), yt + um(0.21)))
+    add_all(dsn, via_rects("metal2", "metal3", x_tap - VIA2 // 2, yt - VIA2 // 2, x_tap + VIA2 // 2, yt + VIA2 // 2))
+    dsn.append(rect("metal3", x_tap - um(0.21), yt - um(0.21), x_tap + um(1.0), yt + um(0.21)))
+    add_all(dsn, via_rects("metal3", "metal4", x_tap + um(0.64), yt - um(0.16), x_tap + um(0.96), yt + um(0.16)))
+    v4 = (x_tap + um(1.6), yt - um(0.65), x_tap + um(2.9), yt + um(0.65))
+    dsn.append(rect("metal4", x_tap + um(0.5), v4[1] - um(0.2), v4[2] + um(0.2), v4[3] + um(0.2)))
+    dsn.append(rect("via4", *v4))
+    # --- met5 plates (the pins: each labelled over the array, where the stress current enters) ---
+    vx1 = m5["VDD"][0]
+    dsn.append(rect("metal5", *m5["VSS"]))
+    dsn.append(rect("metal5", vx1, y_bot, max(arr_x2, v4[2] + um(0.35)), v4[3] + um(0.35)))
+    for net, (x1, y1_, x2, y2_) in m5.items():
+        dsn.append(Pin(xy=np.array([[x1, y1_], [x2, y2_]]), layer=["metal5", "pin"], netname=net, name=net))
     # net labels (not ports) so that the extracted netlist keeps the names the benches probe
-    x_of = sorted(gx_index, key=gx_index.get)
-    labels = [(net.lower(), "metal2", x_of[min(spans[net])], tracks[net]) for net in ("GATE", "N2", "N1", "NDET")]
+    labels = [(net.lower(), "metal2", min(spans[net]), tracks[net]) for net in ("GATE", "N2", "N1", "NDET")]
     bbox = dsn.bbox
     area_um2 = float((bbox[1][0] - bbox[0][0]) * (bbox[1][1] - bbox[0][1])) * (0.005 ** 2)
-    # places the planted layout faults use (faults/layout.py): internal units
-    first = clamp_ports[0]
-    small = [p for p in ports if p.name != "xmclamp"]
-    sites = {
-        "met1_pad": r_pad,  # an isolated met1 landing pad (resistor end)
+    first = low[0]
+    sites = {  # places the planted layout faults use (faults/layout.py): internal units
+        "met1_pad": r_pad,  # an isolated met1 landing pad (the resistor's VDD end)
         "gate_riser": (first.x_g - um(0.2), first.y_g, first.x_g + um(0.2), first.y_g + um(1.0)),
         "vss_plate_x2": first.ring[2] + um(0.6),
-        "vdd_track_cut": (cx2 + um(0.5), tracks["VDD"] - vdd_w // 2 - um(0.1),
-                          min(p.x_s for p in small) - um(0.6), tracks["VDD"] + vdd_w // 2 + um(0.1)),
+        # the VDD track between the drivers' last VDD riser and the via stack to the pin
+        "vdd_track_cut": (drv_vdd_x + um(0.5), tracks["VDD"] - vdd_w // 2 - um(0.1), x_tap - um(0.5),
+                          tracks["VDD"] + vdd_w // 2 + um(0.1)),
     }
-    return dsn, {"area_um2": area_um2, "bbox": np.asarray(bbox).tolist(), "labels": labels, "sites": sites}
+    fet_cells_um = [[v * 0.005 for v in p.ring] for p in low + high]
+    return dsn, {"area_um2": area_um2, "bbox": np.asarray(bbox).tolist(), "labels": labels, "sites": sites,
+                 "fet_cells_um": fet_cells_um}

@@ -48,8 +48,11 @@ def _gate_bar(dsn, pads, y1, y2):
     return v
 
 
-def strap_mos(dsn, prim: Prim, origin: tuple[int, int], name: str) -> MosPorts:
-    """Draw the straps of a placed MOS primitive and return its ports (absolute coordinates)."""
+def strap_mos(dsn, prim: Prim, origin: tuple[int, int], name: str, flip: bool = False) -> MosPorts:
+    """Draw the straps of a placed MOS primitive and return its ports (absolute coordinates).
+
+    flip: the source bar in the upper half and the drain bar in the lower half (a mirrored row whose
+    drains face the row below)."""
     dx, dy = origin
     stripes = [shift(s, dx, dy) for s in prim.stripes]
     ring = shift(prim.ring, dx, dy)
@@ -61,6 +64,8 @@ def strap_mos(dsn, prim: Prim, origin: tuple[int, int], name: str) -> MosPorts:
     yc = (y1 + y2) // 2
     s_reg = (y1 + end, yc - gap // 2)
     d_reg = (yc + gap // 2, y2 - end)
+    if flip:
+        s_reg, d_reg = d_reg, s_reg
     xs = {"S": [], "D": []}
     for i, s in enumerate(stripes):
         term = "S" if i % 2 == 0 else "D"
