@@ -30,6 +30,19 @@ class SideBudget:
     r_in_boxes_ohm: float
     r_outside_ohm: float
     top: list = field(default_factory=list)  # (mΩ, node a, node b, R Ω) largest contributions
+    classes: dict = field(default_factory=dict)  # Ω per class of resistor (see classify)
+
+
+CLASSES = ("finger terminals (diffusion, licon spread)", "finger stripes (licon, li, mcon, met1, via1)",
+           "bars, via arrays, plates, bands, pin plate (R <= 1 ohm)")
+
+
+def classify(a: str, b: str, r_ohm: float) -> str:
+    """Class of an extracted resistor: touching a device terminal (Magic's .tN nodes), a stripe's
+    series element (> 1 Ω: a licon column is ≈ 6 Ω), or wide metal and via arrays (≤ 1 Ω)."""
+    if ".t" in a or ".t" in b:
+        return CLASSES[0]
+    return CLASSES[1] if r_ohm > 1.0 else CLASSES[2]
 
 
 def node_coords(res_ext: Path) -> dict[str, tuple[float, float]]:
@@ -90,9 +103,12 @@ def solve_side(net: str, rs: list, terms: list[str], coords: dict, boxes: list, 
     contrib = [((v[idx[a]] - v[idx[b_]]) ** 2 / max(r, 1e-9) / current_A ** 2, a, b_, r) for a, b_, r in rr]
     inside = sum(c for c, a, b_, _ in contrib
                  if a in coords and b_ in coords and _inside(coords[a], boxes) and _inside(coords[b_], boxes))
+    classes = {k: 0.0 for k in CLASSES}
+    for c, a, b_, r in contrib:
+        classes[classify(a, b_, r)] += c
     contrib.sort(reverse=True)
     return SideBudget(net, len(terms), r_eff, inside, r_eff - inside,
-                      [(round(c * 1e3, 2), a, b_, r) for c, a, b_, r in contrib[:8]])
+                      [(round(c * 1e3, 2), a, b_, r) for c, a, b_, r in contrib[:8]], classes)
 
 
 def budget(pex: Path, res_ext: Path, boxes_um: list, gate_net: str = "gate", w_um: float = 10.0,
@@ -118,6 +134,8 @@ def main(argv=None) -> int:
     for side in budget(Path(a.pex), Path(a.res_ext), boxes, a.gate_net, a.w).values():
         print(f"{side.net}: {side.fingers} fingers, R_eff {side.r_eff_ohm * 1e3:.1f} mΩ "
               f"(inside the boxes {side.r_in_boxes_ohm * 1e3:.1f} mΩ, outside {side.r_outside_ohm * 1e3:.1f} mΩ)")
+        for k, v in side.classes.items():
+            print(f"   {v * 1e3:7.1f} mΩ  {k}")
         for c, x, y, r in side.top:
             print(f"   {c:7.2f} mΩ  {x} – {y}  ({r:.4g} Ω)")
     return 0
