@@ -1,4 +1,4 @@
-"""Sign-off of a block's layout: Magic full DRC, KLayout DRC (second opinion), netgen LVS, RC extraction.
+"""Sign-off of a block's layout: Magic full DRC, KLayout DRC and LVS (second opinions), netgen LVS, RC extraction.
 
 Each check ends in a count; the results go to build/signoff/<block>/report.json and the extracted
 netlist to build/signoff/<block>/<block>.pex.spice (the kit's `extracted` view).
@@ -16,6 +16,7 @@ from pathlib import Path
 
 from . import pdk
 from .errors import NazapError
+from .klayout_lvs import run_klayout_lvs
 from .layout.build import TCL, build_layout, magic
 from .run import require_tool, run
 
@@ -211,12 +212,14 @@ def signoff(block: str, design: Path, layout_dir: Path | None = None, build: boo
     schematic = Path(design).read_text()
     pex.write_text(ports_like_schematic(name_like_schematic(pex.read_text(), schematic), schematic))
     kl = run_klayout_drc(folder, block) if klayout else None
+    klvs = run_klayout_lvs(folder, block, design) if klayout else None
     dest = pdk.BUILD / "signoff" / block
     dest.mkdir(parents=True, exist_ok=True)
     if layout_dir is None:
         (dest / f"{block}.pex.spice").write_text(canonical_netlist(pex.read_text()))
     area = (drc.bbox_um[2] - drc.bbox_um[0]) * (drc.bbox_um[3] - drc.bbox_um[1]) if drc.bbox_um else None
     report = {"block": block, "drc": asdict(drc), "klayout_drc": asdict(kl) if kl else None, "lvs": asdict(lvs),
+              "klayout_lvs": asdict(klvs) if klvs else None,
               "area_um2": area, "pex": str(pex), "layout": summary}
     (folder / "report.json").write_text(json.dumps(report, indent=1))
     if layout_dir is None:
@@ -227,7 +230,7 @@ def signoff(block: str, design: Path, layout_dir: Path | None = None, build: boo
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="nazap.signoff", description=__doc__.splitlines()[0])
     ap.add_argument("block")
-    ap.add_argument("--no-klayout", action="store_true", help="skip the KLayout second opinion")
+    ap.add_argument("--no-klayout", action="store_true", help="skip the KLayout second opinions (DRC, LVS)")
     args = ap.parse_args(argv)
     try:
         from .blocks import load_block
@@ -236,10 +239,11 @@ def main(argv=None) -> int:
     except NazapError as e:
         print(f"nazap.signoff: error: {e}", file=sys.stderr)
         return 2
-    kl = rep["klayout_drc"]
+    kl, klvs = rep["klayout_drc"], rep["klayout_lvs"]
     print(f"{args.block}: Magic DRC {rep['drc']['count']} errors; KLayout DRC "
           f"{kl['count'] if kl else 'skipped'}; LVS {'match' if rep['lvs']['match'] else 'FAIL'}"
-          f"{' (property errors)' if rep['lvs']['property_errors'] else ''}; area {rep['area_um2']:.0f} µm²")
+          f"{' (property errors)' if rep['lvs']['property_errors'] else ''}; KLayout LVS "
+          f"{('match' if klvs['match'] else 'FAIL') if klvs else 'skipped'}; area {rep['area_um2']:.0f} µm²")
     for rule, n in rep["drc"]["rules"].items():
         print(f"  DRC {rule}: {n}")
     if kl:
@@ -247,7 +251,11 @@ def main(argv=None) -> int:
             print(f"  KLayout {rule}: {n}")
     if not rep["lvs"]["match"]:
         print(rep["lvs"]["summary"])
-    ok = rep["drc"]["count"] == 0 and rep["lvs"]["match"] and (kl is None or kl["count"] == 0)
+    if klvs and not klvs["match"]:
+        print(f"  KLayout LVS: {klvs['nets_unmatched']} nets, {klvs['devices_unmatched']} devices unmatched\n"
+              f"{klvs['summary']}")
+    ok = (rep["drc"]["count"] == 0 and rep["lvs"]["match"] and (kl is None or kl["count"] == 0)
+          and (klvs is None or klvs["match"]))
     return 0 if ok else 1
 
 

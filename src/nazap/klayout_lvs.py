@@ -1,0 +1,103 @@
+"""KLayout LVS (second opinion beside netgen): the PDK's sky130.lvs through its run_lvs.py.
+
+run_lvs.py runs under $PYTHON_EXE (a Python with the klayout module and docopt). It reads a
+schematic written as SPICE elements in SI units (M, R, C, D lines; L=0.18u, A=900p), not the
+X-instances of the PDK subcircuits the designs use, so `cdl_for_klayout` rewrites the design netlist:
+  MOSFET   M<name> d g s b <model> L=..u W=..u          (W total; KLayout adds parallel fingers)
+  poly R   R<name> a b [bulk] <model> L=..u W=..u        (xhigh_po/high_po: W from the model name)
+  MIM      C<name> top bottom sky130_fd_pr__model__cap_mim A=..p P=..u   (the name the deck extracts)
+  diode    D<name> <diffusion> <well> <model> A=..p P=..u
+The deck's diode terminal A is the diffusion and C the well or substrate (sky130.lvs: "tA" =>
+*diode_terminal_n), so an n+/p-well diode (pw2nd), written (anode p-well, cathode n+) in the
+designs, is written with its terminals swapped.
+Result: the top circuit's match flag from the .lvsdb cross-reference, with counts of the nets and
+devices that did not match.
+"""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import pdk
+from .errors import NazapError
+from .run import run
+
+THREADS = 2  # the machine is shared with other jobs
+
+
+@dataclass
+class KlvsResult:
+    match: bool
+    nets_unmatched: int
+    devices_unmatched: int
+    summary: str
+
+
+def _params(line: str) -> dict[str, float]:
+    return {k.lower(): float(v) for k, v in re.findall(r"(\w+)=([0-9.eE+-]+)", line)}
+
+
+def cdl_for_klayout(text: str) -> str:
+    """The design netlist with each PDK device instance written as a SPICE element (SI units)."""
+    out = []
+    for line in text.splitlines():
+        t = line.split()
+        if not t or t[0][0] not in "Xx":
+            out.append(line)
+            continue
+        mi = next((i for i, tk in enumerate(t) if tk.startswith("sky130_")), None)
+        if mi is None:
+            raise NazapError(f"KLayout LVS: no sky130 device model on line: {line}")
+        name, nets, model, p = t[0][1:], t[1:mi], t[mi], _params(line)
+        if "fet" in model:
+            out.append(f"M{name} {' '.join(nets)} {model} L={p['l']:g}u W={p['w']:g}u")
+        elif "_res_" in model:
+            m = re.search(r"_(\d+)p(\d+)$", model)
+            w = float(f"{m.group(1)}.{m.group(2)}") if m else p["w"]
+            out.append(f"R{name} {' '.join(nets)} {model} L={p['l']:g}u W={w:g}u")
+        elif "cap_mim_m3" in model:
+            w, ln = p["w"], p["l"]
+            out.append(f"C{name} {' '.join(nets)} sky130_fd_pr__model__cap_mim A={w * ln:g}p P={2 * (w + ln):g}u")
+        elif "diode" in model:
+            a, k = nets
+            diff, well = (k, a) if "pw2nd" in model else (a, k)
+            out.append(f"D{name} {diff} {well} {model} A={p['area']:g}p P={p['perim']:g}u")
+        else:
+            raise NazapError(f"KLayout LVS: no translation for device model {model}")
+    return "\n".join(out) + "\n"
+
+
+def parse_lvsdb(text: str, top: str) -> KlvsResult:
+    """Match of the top circuit and unmatched nets/devices from a KLayout .lvsdb cross-reference (Z)."""
+    xref = text[text.rfind("\nZ(") + 1:] if "\nZ(" in text else ""
+    m = re.search(rf"X\({re.escape(top)}\s+\S+\s+(\S+)", xref, re.I)
+    circuit_ok = bool(m) and m.group(1).rstrip(")") == "1"
+    nets = re.findall(r"^\s*N\((\S+) (\S+) (\d)\)", xref, re.M)
+    devs = re.findall(r"^\s*D\((\S+) (\S+) (\d)\)", xref, re.M)
+    bad_n = sum(1 for a, b, s in nets if s != "1")
+    bad_d = sum(1 for a, b, s in devs if s != "1")
+    msgs = re.findall(r"B\('([^']*)'\)", xref)
+    return KlvsResult(circuit_ok and bad_n == 0 and bad_d == 0, bad_n, bad_d, "\n".join(msgs[:12]))
+
+
+def run_klayout_lvs(folder: Path, top: str, schematic: Path) -> KlvsResult | None:
+    """KLayout LVS of <folder>/<top>.gds against the schematic; None when KLayout or $PYTHON_EXE is absent."""
+    py = os.environ.get("PYTHON_EXE")
+    script = pdk.pdk_dir() / "libs.tech" / "klayout" / "lvs" / "run_lvs.py"
+    if not py or shutil.which("klayout") is None or not script.is_file():
+        return None
+    cdl = folder / "klvs_schematic.cdl"
+    cdl.write_text(cdl_for_klayout(Path(schematic).read_text()))
+    report = folder / "klvs.lvsdb"
+    report.unlink(missing_ok=True)
+    # run_lvs.py looks for the deck at $PDK_ROOT/$PDK/sky130.lvs when PDK_ROOT is set (not where the PDK
+    # installs it); without them it takes the deck beside itself. The substrate is the VSS net.
+    argv = ["env", "-u", "PDK_ROOT", "-u", "PDK", py, str(script), f"--design={top}.gds", f"--net={cdl.name}",
+            "--report=klvs", f"--thr={THREADS}", "--lvs_sub=VSS"]
+    done = run(argv, folder, folder / "klayout_lvs.log", 900)
+    if not report.is_file():
+        raise NazapError(f"KLayout LVS wrote no report (log {folder / 'klayout_lvs.log'}):\n{done.tail(10)}")
+    return parse_lvsdb(report.read_text(errors="replace"), top)
