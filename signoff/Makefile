@@ -1,4 +1,4 @@
-# Sign-off of the laid-out blocks: layout generation (laygo2 + Magic), Magic full DRC, KLayout DRC,
+# Sign-off of the laid-out blocks: layout generation (laygo2 + Magic), Magic full DRC, KLayout DRC and LVS,
 # netgen LVS (pins and sizes), RC extraction. Products land in ../build/layout and ../build/signoff.
 # Each step's Tcl is in tcl/; nazap.signoff parses the counts and exits non-zero on any error.
 PY ?= ../build/venv/bin/python
