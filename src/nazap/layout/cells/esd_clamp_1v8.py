@@ -38,6 +38,7 @@ NETS_OF = {  # (source, drain, gate) nets per driver device
     "xn3": ("VSS", "GATE", "N2"), "xp3": ("VDD", "GATE", "N2"),
 }
 M5_SPACE = um(1.7)  # met5 spacing 1.6 µm
+MIM_MAX_UM = 30.0   # sky130 cap_mim_m3_1 generator: w, l ≤ 30 µm (a larger value is silently clipped)
 
 
 def primitive_specs(netlist_devices: dict[str, dict]) -> list[PrimSpec]:
@@ -55,6 +56,9 @@ def primitive_specs(netlist_devices: dict[str, dict]) -> list[PrimSpec]:
     r = netlist_devices["XRdet"]
     specs.append(PrimSpec("xrdet", r["model"], {"l": r["l"]}, "res"))
     cp = netlist_devices["XCdet"]
+    if max(cp["w"], cp["l"]) > MIM_MAX_UM:
+        raise NazapError(f"XCdet {cp['w']:g} x {cp['l']:g} um: Magic's MIM generator draws at most {MIM_MAX_UM} um a side "
+                         "(a larger capacitor needs an array, which this generator does not draw)")
     specs.append(PrimSpec("xcdet", cp["model"], {"w": cp["w"], "l": cp["l"]}, "cap"))
     return specs
 
@@ -145,15 +149,6 @@ def generate(prims: dict[str, Prim]) -> tuple[Design, dict]:
     ya = y_above[id(high[0])]
     dsn.append(rect("metal2", high[-1].x_g, ya - um(0.21), x_gate, ya + um(0.21)))
     risers.append(("GATE", x_gate, ya, True))
-    # --- channel tracks above the drivers (bottom to top); VDD last: the resistor reaches it from above ---
-    chan0 = max(q.ring[3] for q in drv) + um(2.0)
-    tracks, y = {}, chan0
-    for net in ("NDET", "N1", "N2", "GATE"):
-        tracks[net] = y + um(0.3)
-        y += um(1.2)
-    vdd_w = um(1.0)
-    tracks["VDD"] = y + um(0.3) + vdd_w // 2
-    chan_top = tracks["VDD"] + vdd_w // 2
     # --- detector: the MIM right of the gate riser (its keep-out), the resistor under its left part ---
     r, c = prims["xrdet"], prims["xcdet"]
     capm0 = c.plates["capm"]
@@ -162,16 +157,27 @@ def generate(prims: dict[str, Prim]) -> tuple[Design, dict]:
     dsn.place(inst=c.template.generate(name="I_cdet"), grid=pg, mn=pg.mn([c_ox, c_oy]))
     mv = lambda b, dx, dy: (b[0] + dx, b[1] + dy, b[2] + dx, b[3] + dy)  # noqa: E731
     plate, capm, top = (mv(c.plates[k], c_ox, c_oy) for k in ("bottom_m3", "capm", "top_m4"))
-    if tracks["NDET"] - um(0.3) - capm[3] < MIM_MET3_SPACE + um(0.4):
-        raise NazapError("esd_clamp_1v8 layout: the channel sits too close above the MIM (met3 keep-out)")
+    # --- channel tracks above the drivers and the MIM's met3 keep-out (bottom to top); VDD last: the
+    # resistor reaches it from above ---
+    chan0 = max(max(q.ring[3] for q in drv) + um(2.0), capm[3] + MIM_MET3_SPACE + um(0.5))
+    tracks, y = {}, chan0
+    for net in ("NDET", "N1", "N2", "GATE"):
+        tracks[net] = y + um(0.3)
+        y += um(1.2)
+    vdd_w = um(1.0)
+    tracks["VDD"] = y + um(0.3) + vdd_w // 2
+    chan_top = tracks["VDD"] + vdd_w // 2
     # the VSS rail under the array runs on to the MIM's bottom plate (met3)
     dsn.append(rect("metal3", 0, y_bot, plate[0] + um(1.0), low[0].ring[1] - um(0.3)))
     r_ox = snap(capm[0] + um(1.0) - int(r.bbox[0, 0]))
-    r_oy = snap(low[0].ring[1] - int(r.bbox[0, 1]))
+    # bottom on the array's; a shorter resistor moves up so that its upper end clears the channel
+    upper_end_y1 = max(int(e[1]) for e in r.ends)
+    r_oy = snap(max(low[0].ring[1] - int(r.bbox[0, 1]), chan_top + um(1.5) - upper_end_y1))
     dsn.place(inst=r.template.generate(name="I_rdet"), grid=pg, mn=pg.mn([r_ox, r_oy]))
     ends = sorted([mv(e, r_ox, r_oy) for e in r.ends], key=lambda b: b[1])
-    if ends[1][1] - um(1.0) < chan_top:
-        raise NazapError("esd_clamp_1v8 layout: the detector resistor's upper end falls in the channel")
+    if ends[0][3] + um(1.0) > chan0:
+        raise NazapError("esd_clamp_1v8 layout: the detector resistor is too short for its ends to reach "
+                         "the channel from below and above")
     # lower end -> NDET: met2 stub right, then a met2 run up under the MIM to the NDET track
     e = ends[0]
     xc, ylo = (e[0] + e[2]) // 2, e[1] + um(0.05)
