@@ -187,3 +187,28 @@ left (VSS) / right (VDD) over the array, each with via4 onto its own bands; driv
 with their routing channel; the detector resistor vertical at the right, the MIM over its lower part.
 The pin of each rail is its met5 plate, labelled at the plate's centre: a pad ring's bus lands on the
 whole plate, so a point at the centre is the nearer model of it than a point at an edge.
+
+**Re-check against the rev B extraction** (`python -m nazap.layout.series_r` on
+`build/layout/esd_clamp_1v8/esd_clamp_1v8.pex.spice`; block 89.4 × 57.6 µm = 5,146 µm², the kit
+clamp's 9,480 µm² being the limit):
+
+| element (class of extracted resistor) | budget VDD / VSS (mΩ) | extracted VDD (mΩ) | extracted VSS (mΩ) |
+|---|---|---|---|
+| finger terminals (diffusion, licon spread; resistors touching a device terminal) | — | 9.0 | 10.6 |
+| finger stripes (licon column, li, mcon, met1, via1; resistors > 1 Ω) | — | 82.0 | 78.7 |
+| stripes and terminals together | 88 / 88 | 91.0 | 89.3 |
+| bars, via2/via3/via4 arrays, met3 plates, met4 bands, met5 plate (resistors ≤ 1 Ω) | 30 / 30 | 52.8 | 41.8 |
+| total R_eff | 118 / 118 | **143.9** | **131.2** |
+
+The fingers land on budget; the wide metal is over it, most of it where `extresist` lumps a band into
+one resistor: the VDD met4 band carries the left column's drain current to the right column's via4
+under the VDD plate as a single 0.115 Ω element (29 mΩ of the 53), and likewise the VSS bands towards
+the left plate. Effect on the worst corner: 2.568 V + 1.33 × 0.131 + 0.18 × 0.144 ≈ 2.77 V expected;
+extracted (ss/125 °C) quasi-static 2.774 V, peak 2.819 V (the turn-on peak at the end of the 6 ns rise,
+45 mV over the plateau, 12 mV on the schematic: the gate, driven through the extracted gate network,
+lags VDD by 47 mV there). The extracted gate sits 3 mV below the VDD pin at 1.33 A (rev A: 0.28 V):
+the drivers' VDD tap on the pin plate works as drawn.
+The sign-off test holds the extraction to R_VSS ≤ 150 mΩ and R_VDD ≤ 200 mΩ
+(`tests/blocks/test_clamp_layout.py`): with the sensitivities above they keep the clamped voltage
+under 2.568 + 1.33 × 0.150 + 0.18 × 0.200 + 0.05 (turn-on peak) ≈ 2.85 V < 2.9 V at ss/125 °C.
+§6's layout paragraph (buses to a pin at the left edge, 2.9–3.2 V extracted) describes rev A.
