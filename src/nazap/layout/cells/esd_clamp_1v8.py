@@ -57,8 +57,8 @@ def primitive_specs(netlist_devices: dict[str, dict]) -> list[PrimSpec]:
     specs.append(PrimSpec("xrdet", r["model"], {"l": r["l"]}, "res"))
     cp = netlist_devices["XCdet"]
     if max(cp["w"], cp["l"]) > MIM_MAX_UM:
-        raise NazapError(f"XCdet {cp['w']:g} x {cp['l']:g} um: Magic's MIM generator draws at most {MIM_MAX_UM} um a side "
-                         "(a larger capacitor needs an array, which this generator does not draw)")
+        raise NazapError(f"XCdet {cp['w']:g} x {cp['l']:g} um: Magic's MIM generator draws at most "
+                         f"{MIM_MAX_UM:g} um a side (a larger capacitor needs an array, not drawn here)")
     specs.append(PrimSpec("xcdet", cp["model"], {"w": cp["w"], "l": cp["l"]}, "cap"))
     return specs
 
