@@ -212,3 +212,9 @@ The sign-off test holds the extraction to R_VSS ≤ 150 mΩ and R_VDD ≤ 200 m�
 (`tests/blocks/test_clamp_layout.py`): with the sensitivities above they keep the clamped voltage
 under 2.568 + 1.33 × 0.150 + 0.18 × 0.200 + 0.05 (turn-on peak) ≈ 2.85 V < 2.9 V at ss/125 °C.
 §6's layout paragraph (buses to a pin at the left edge, 2.9–3.2 V extracted) describes rev A.
+
+**Rev B, extracted view (measured):** clamped voltage at 1.33 A 2.368–2.819 V over the 21
+process × temperature corners of its bench (worst ss/125 °C 2.819 V, fs/125 °C 2.816 V; tt/27 °C
+2.506 V against rev A's 3.025 V and the kit clamp's 3.73 V); leakage ≤ 283.1 nA over all 63 corners
+(rev A 283.1 nA: the layout adds no leaking device); at the extreme corners τ 543–918 ns, turn-on
+≤ 4.5 ns, hold_gate ≥ 0.9997 (rev A 0.972), power-up and overshoot rows unchanged.
