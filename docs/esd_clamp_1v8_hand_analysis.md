@@ -131,3 +131,90 @@ turn-on bench now checks the hold to the end of the flat top (rise + width), not
 
 CI plants the capacitor at ×0.3 and the width at ×0.4 (caught at the extreme corners); `make all`
 checks the capacitor's ×0.8/×0.7 bracket over every corner (`tests/blocks/test_clamp.py`).
+
+## 8. Layout rev B: series-resistance budget (issue 14 §3)
+
+Written before the rev B layout was drawn, from the R+C extraction of the rev A layout
+(`build/signoff/esd_clamp_1v8/esd_clamp_1v8.pex.spice`, Magic `extresist`). The figure per side is
+the resistance the stress current sees from the pin to the clamp fingers: the resistor network of
+the net solved (DC) with 1.33 A split equally over the 200 finger terminals,
+R_eff = mean finger-terminal voltage / 1.33 A (= Σ I_k² R_k / 1.33², which splits it element by
+element). Tool: `python -m nazap.layout.series_r` (prints the same table from any extraction).
+
+**Rev A (measured, extraction):**
+
+| element | VDD side (mΩ) | VSS side (mΩ) |
+|---|---|---|
+| bus from the pin (left edge) to the middle of the clamp: one lumped met5 resistor | 152 | 168 |
+| rest of the met4/met5 buses and met3 plates | 46 | 32 |
+| inside the FET cells (licon, li, met1 stripes, via1, met2 bars) | 106 | 114 |
+| total R_eff | 304 | 314 |
+
+Inside a cell, each source/drain stripe carries ≈ 8.2 Ω from its met2 bar to its centre and 1.8 Ω
+to each finger; the licon column of a 10 µm stripe (≈ 29 contacts of 185 Ω) is 6.4 Ω of it. The
+licon count per side is ≈ (W/2)/0.34 µm whatever the finger geometry, so **≈ 63 mΩ per side is fixed
+by W = 2000 µm**; diffusion spreading adds ≈ 9 mΩ.
+
+**Where the resistance costs clamped voltage (measured, schematic clamp with series resistors,
+clamp_tlp at ss/125 °C, the worst corner; schematic 2.568 V):**
+
+| series R | clamped voltage | sensitivity |
+|---|---|---|
+| 0.1 Ω in the source (VSS) | 2.701 V | 1.33 V/Ω: the full I·R (the gate–source voltage loses it) |
+| 0.1 Ω in the drain (VDD), gate driver supplied before it | 2.586 V | 0.18 V/Ω: the FET is saturated (V_DS ≈ V_GS) |
+
+In rev A the gate driver took its supply after the drain-side metal (its VDD track sat on the clamp
+drains' plates), so the gate lost the drain-side drop too: the extracted gate sat 0.28 V below the pin
+at 1.33 A, i.e. both sides cost the full I·R.
+
+**Rev B budget (drawn to it):** the source side counts in full, the drain side at ≈ 0.18 V/Ω once
+the driver takes VDD from the pin's plate where no stress current flows.
+
+| element | VDD side (mΩ) | VSS side (mΩ) |
+|---|---|---|
+| licon columns (fixed by W) | 63 | 63 |
+| diffusion spreading, li, mcon | 10 | 10 |
+| met1 stripes and via1 (half-stripe straps, as rev A) | 15 | 15 |
+| met2 bars, via2/via3/via4 arrays over every cell | 10 | 10 |
+| met3 + met4 bands across the array (≤ 26 µm lateral) | 15 | 15 |
+| met5 plate to the pin (label at the plate's centre) | 5 | 5 |
+| total R_eff | 118 | 118 |
+
+Expected clamped voltage at ss/125 °C: 2.568 + 1.33 × 0.118 + 0.18 × 0.118 ≈ **2.75 V** (limit 2.9 V).
+Floorplan: the clamp as 2 × 2 cells of 50 fingers (10 µm), the upper row mirrored so the two rows'
+drains meet in one middle VDD band and the sources lie in VSS bands below and above; met5 split
+left (VSS) / right (VDD) over the array, each with via4 onto its own bands; drivers above the array
+with their routing channel; the detector resistor vertical at the right, the MIM over its lower part.
+The pin of each rail is its met5 plate, labelled at the plate's centre: a pad ring's bus lands on the
+whole plate, so a point at the centre is the nearer model of it than a point at an edge.
+
+**Re-check against the rev B extraction** (`python -m nazap.layout.series_r` on
+`build/layout/esd_clamp_1v8/esd_clamp_1v8.pex.spice`; block 89.4 × 57.6 µm = 5,146 µm², the kit
+clamp's 9,480 µm² being the limit):
+
+| element (class of extracted resistor) | budget VDD / VSS (mΩ) | extracted VDD (mΩ) | extracted VSS (mΩ) |
+|---|---|---|---|
+| finger terminals (diffusion, licon spread; resistors touching a device terminal) | — | 9.0 | 10.6 |
+| finger stripes (licon column, li, mcon, met1, via1; resistors > 1 Ω) | — | 82.0 | 78.7 |
+| stripes and terminals together | 88 / 88 | 91.0 | 89.3 |
+| bars, via2/via3/via4 arrays, met3 plates, met4 bands, met5 plate (resistors ≤ 1 Ω) | 30 / 30 | 52.8 | 41.8 |
+| total R_eff | 118 / 118 | **143.9** | **131.2** |
+
+The fingers land on budget; the wide metal is over it, most of it where `extresist` lumps a band into
+one resistor: the VDD met4 band carries the left column's drain current to the right column's via4
+under the VDD plate as a single 0.115 Ω element (29 mΩ of the 53), and likewise the VSS bands towards
+the left plate. Effect on the worst corner: 2.568 V + 1.33 × 0.131 + 0.18 × 0.144 ≈ 2.77 V expected;
+extracted (ss/125 °C) quasi-static 2.774 V, peak 2.819 V (the turn-on peak at the end of the 6 ns rise,
+45 mV over the plateau, 12 mV on the schematic: the gate, driven through the extracted gate network,
+lags VDD by 47 mV there). The extracted gate sits 3 mV below the VDD pin at 1.33 A (rev A: 0.28 V):
+the drivers' VDD tap on the pin plate works as drawn.
+The sign-off test holds the extraction to R_VSS ≤ 150 mΩ and R_VDD ≤ 200 mΩ
+(`tests/blocks/test_clamp_layout.py`): with the sensitivities above they keep the clamped voltage
+under 2.568 + 1.33 × 0.150 + 0.18 × 0.200 + 0.05 (turn-on peak) ≈ 2.85 V < 2.9 V at ss/125 °C.
+§6's layout paragraph (buses to a pin at the left edge, 2.9–3.2 V extracted) describes rev A.
+
+**Rev B, extracted view (measured):** clamped voltage at 1.33 A 2.368–2.819 V over the 21
+process × temperature corners of its bench (worst ss/125 °C 2.819 V, fs/125 °C 2.816 V; tt/27 °C
+2.506 V against rev A's 3.025 V and the kit clamp's 3.73 V); leakage ≤ 283.1 nA over all 63 corners
+(rev A 283.1 nA: the layout adds no leaking device); at the extreme corners τ 543–918 ns, turn-on
+≤ 4.5 ns, hold_gate ≥ 0.9997 (rev A 0.972), power-up and overshoot rows unchanged.
