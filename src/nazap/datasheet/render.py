@@ -113,14 +113,20 @@ def write_datasheet(spec: Spec, corners: str = "extreme", mc_runs=None, mc_seed=
         if rep.get("area_um2"):
             extra_rows.setdefault("area", f"{rep['area_um2']:.0f} µm²")
         kl = rep.get("klayout_drc")
+        klvs = rep.get("klayout_lvs")
+        removed = (rep.get("pex_coupling_copies_removed") or {}).get("removed_F", {})
+        cap_note = ("; the substrate copy of coupling capacitance that Magic's extresist adds was removed ("
+                    + ", ".join(f"{n} {v * 1e15:.0f} fF" for n, v in sorted(removed.items())) + ")") if removed else ""
         signoff_md = (
             "## Sign-off\n\n| check | result |\n|---|---|\n"
             f"| Magic DRC, drc(full), whole block | {rep['drc']['count']} errors |\n"
             f"| KLayout sky130A_mr.drc (feol, beol, offgrid) | {kl['count'] if kl else 'not run'} errors |\n"
             f"| netgen LVS (pins, device sizes) | {'match' if rep['lvs']['match'] else 'FAIL'}"
             f"{', property errors' if rep['lvs']['property_errors'] else ''} |\n"
+            f"| KLayout LVS, sky130.lvs (second opinion) | "
+            f"{('match' if klvs['match'] else 'FAIL') if klvs else 'not run'} |\n"
             f"| layout area (bounding box) | {rep['area_um2']:.0f} µm² |\n"
-            "| extraction | R and C (Magic extresist), the `extracted` view below |\n")
+            f"| extraction | R and C (Magic extresist), the `extracted` view below{cap_note} |\n")
         gds = pdk.BUILD / "layout" / spec.block / f"{spec.block}.gds"
         if gds.is_file() and shutil.which("klayout"):
             img_dir.mkdir(parents=True, exist_ok=True)

@@ -209,7 +209,8 @@ a message naming what is missing (it is never skipped).
   Tcl; Magic assembles, flattens and writes GDS (`signoff/tcl/assemble.tcl`). No klayout.db is used;
 - Magic `drc(full)` over the whole block (`signoff/tcl/drc.tcl`), KLayout's `sky130A_mr.drc`
   (feol, beol, offgrid) as a second opinion, netgen LVS with the PDK setup (report parsed: netgen
-  always exits 0), and R+C extraction (`signoff/tcl/extract_pex.tcl`, Magic `extresist`) that
+  always exits 0), KLayout LVS (the PDK's `sky130.lvs` through its `run_lvs.py` under `$PYTHON_EXE`) as a
+  second opinion (`--no-klayout` signs off without the KLayout steps; otherwise a missing KLayout is an error), and R+C extraction (`signoff/tcl/extract_pex.tcl`, Magic `extresist`) that
   becomes the `extracted` view (`--view extracted`). For the input protection the extracted well
   resistance between junctions and taps sized the diodes (`docs/esd_in_1v8_hand_analysis.md` §5).
 - the extracted netlist is brought to the schematic's conventions before use: ports in the
