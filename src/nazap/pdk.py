@@ -3,9 +3,20 @@
 It also builds one-section corner libraries under build/models/: ngspice's
 `.lib` cost grows with the number of sections in the file, so each corner gets
 a file of its own with absolute include paths (never committed).
+
+Model layer correction (temperature coefficient of behavioural resistor bodies):
+a PDK resistor whose `r={...}` expression depends on node voltages (the
+voltage coefficient of res_xhigh_po's body) becomes a behavioural source in
+ngspice, which drops its model card's tc1/tc2. The corner libraries therefore
+include a corrected copy of the resistor models in which each such body is
+multiplied by 1 + tc1·(T − tnom) + tc2·(T − tnom)² taken from its own model card
+(`temper`, °C), the voltage coefficient kept. Resistors whose expression has no
+node voltage (res_high_po, res_generic_po, the heads) keep their TC in ngspice
+and are left alone. See docs/esd_clamp_1v8_hand_analysis.md §3.
 """
 from __future__ import annotations
 
+import hashlib
 import os
 import re
 import threading
@@ -67,24 +78,105 @@ def lib_sections(lib: Path) -> list[str]:
     return names
 
 
+# bump when the correction below changes: corner libraries carry it in their first line and are remade
+MODEL_LAYER = "nazap-models-2 (tc of behavioural resistor bodies)"
+RESISTOR_FILE = "models_resistors.spice"
+
+_MODEL_R = re.compile(r"^\.model\s+(\S+)\s+r\b(.*)$", re.IGNORECASE)
+_R_EXPR = re.compile(r"^(R\S*\s+\S+\s+\S+\s+)(\S+)(\s+r\s*=\s*)\{(.*)\}\s*$", re.IGNORECASE | re.DOTALL)
+
+
+def _logical_lines(text: str) -> list[str]:
+    """SPICE lines with their `+` continuations joined (continuations keep a newline before them)."""
+    out: list[str] = []
+    for line in text.splitlines():
+        if line.startswith("+") and out:
+            out[-1] += "\n" + line
+        else:
+            out.append(line)
+    return out
+
+
+def _model_param(rest: str, key: str) -> str | None:
+    m = re.search(rf"\b{key}\s*=\s*(\{{[^}}]*\}}|[^\s]+)", rest, re.IGNORECASE)
+    return m.group(1).strip("{}") if m else None
+
+
+def tc_correct(text: str) -> tuple[str, list[str]]:
+    """Multiply every voltage-dependent resistor body by its model card's temperature factor.
+
+    Returns the corrected model text and the names (subckt/instance) of the bodies corrected.
+    A body is an `R... n1 n2 MODEL r = {expr}` line whose expr contains `v(`; MODEL must be an
+    `r` model card of the same file with tc1 (tc2 and tnom optional: 0 and 27 °C, ngspice's
+    defaults). The factor is 1 + tc1·(temper − tnom) + tc2·(temper − tnom)², dimensionless.
+    """
+    lines = _logical_lines(text)
+    models = {}
+    for ln in lines:
+        m = _MODEL_R.match(ln.replace("\n+", " "))
+        if m:
+            rest = m.group(2)
+            tc1 = _model_param(rest, "tc1")
+            if tc1 is not None:
+                models[m.group(1).lower()] = (tc1, _model_param(rest, "tc2") or "0",
+                                              _model_param(rest, "tnom") or "27")
+    out, done, subckt = [], [], ""
+    for ln in lines:
+        head = ln.split()[0].lower() if ln.split() else ""
+        if head == ".subckt":
+            subckt = ln.split()[1]
+        m = _R_EXPR.match(ln)
+        if m and "v(" in m.group(4).replace(" ", "").lower() and m.group(2).lower() in models:
+            tc1, tc2, tnom = models[m.group(2).lower()]
+            dt = f"(temper-({tnom}))"
+            factor = f"(1+({tc1})*{dt}+({tc2})*{dt}*{dt})"
+            ln = (f"* nazap: body below multiplied by its model's TC ({m.group(2)}), which ngspice drops for a "
+                  f"behavioural body\n{m.group(1)}{m.group(2)}{m.group(3)}{{({m.group(4)})*{factor}}}")
+            done.append(f"{subckt}/{ln.split(chr(10))[1].split()[0]}")
+        out.append(ln)
+    return "\n".join(out) + "\n", done
+
+
+def corrected_resistors(src: Path, out_dir: Path) -> Path:
+    """Write (when changed) the TC-corrected copy of a PDK resistor model file; return its path."""
+    text, _ = tc_correct(src.read_text())
+    text = f"* TC-corrected copy of {src}, made by nazap.pdk ({MODEL_LAYER})\n" + text
+    out = out_dir / f"{src.stem}_tc.spice"
+    if not (out.is_file() and out.read_text() == text):
+        out_dir.mkdir(parents=True, exist_ok=True)
+        tmp = out.with_suffix(f".{os.getpid()}.tmp")
+        tmp.write_text(text)
+        tmp.replace(out)
+    return out
+
+
 _LOCK = threading.Lock()
 
 
-def corner_lib(section: str, out_dir: Path | None = None) -> Path:
+def corner_lib(section: str, out_dir: Path | None = None, correct_tc: bool = True) -> Path:
     """Write (once) a one-section copy of the combined library for `section`; return its path.
 
     The copy holds only the lines of that section, with include paths made
     absolute, so ngspice loads it in a fraction of the time of the full file.
+    With correct_tc (the default, and the only setting benches use) it includes
+    the TC-corrected resistor models; correct_tc=False keeps the PDK's file (tests).
     """
     with _LOCK:  # runner threads render decks in parallel: write each file once
-        return _corner_lib(section, out_dir)
+        return _corner_lib(section, out_dir, correct_tc)
 
 
-def _corner_lib(section: str, out_dir: Path | None) -> Path:
+def _corner_lib(section: str, out_dir: Path | None, correct_tc: bool = True) -> Path:
     lib = combined_lib()
     out_dir = out_dir or BUILD / "models"
-    out = out_dir / f"sky130_{section}.lib.spice"
-    if out.is_file() and out.stat().st_mtime >= lib.stat().st_mtime:
+    out = out_dir / f"sky130_{section}{'' if correct_tc else '_pdk_tc'}.lib.spice"
+    res_src = lib.parent / "continuous" / RESISTOR_FILE
+    res_fixed = corrected_resistors(res_src, out_dir) if correct_tc and res_src.is_file() else None
+    stamp = f"* one-section copy of {lib} [{section}], made by nazap.pdk; " + (
+        MODEL_LAYER if correct_tc else "resistor TC as in the PDK (uncorrected)")
+    if res_fixed is not None:  # a changed correction changes this line, hence the runner's cache key
+        stamp += f"; resistors {hashlib.sha256(res_fixed.read_bytes()).hexdigest()[:16]}"
+    if (out.is_file() and out.stat().st_mtime >= lib.stat().st_mtime
+            and out.read_text().split("\n", 1)[0] == stamp):
         return out
     lines = lib.read_text().splitlines()
     body: list[str] = []
@@ -98,12 +190,15 @@ def _corner_lib(section: str, out_dir: Path | None) -> Path:
         if inside:
             m = _INCLUDE.match(line)
             if m and not os.path.isabs(m.group(2)):
-                line = f"{m.group(1)}{(lib.parent / m.group(2)).resolve()}"
+                target = (lib.parent / m.group(2)).resolve()
+                if res_fixed is not None and target == res_src.resolve():
+                    target = res_fixed
+                line = f"{m.group(1)}{target}"
             body.append(line)
     if not inside:
         raise NazapError(f"unknown model section '{section}' in {lib} (have: {', '.join(lib_sections(lib))})")
     out_dir.mkdir(parents=True, exist_ok=True)
     tmp = out.with_suffix(f".{os.getpid()}.tmp")
-    tmp.write_text(f"* one-section copy of {lib} [{section}], made by nazap.pdk\n" + "\n".join(body) + "\n")
+    tmp.write_text(stamp + "\n" + "\n".join(body) + "\n")
     tmp.replace(out)
     return out
