@@ -5,7 +5,8 @@ Vdd vdd 0 {{ vdd_V }}
 X1 vdd 0 {{ subckt }}
 .control
 {% if mc_runs %}
-* Monte Carlo: {{ mc_runs }} runs, per-instance mismatch ({{ section }}_mm), seeds {{ mc_seed }}...
+* Monte Carlo: {{ mc_runs }} runs, seeds {{ mc_seed }}..., model section {{ mc_section | default(section ~ '_mm') }}
+* (<corner>_mm: per-instance mismatch; mc: the PDK's global process variation)
 let run = 0
 let seed = {{ mc_seed }}
 while run < {{ mc_runs }}

@@ -1,19 +1,34 @@
 {% include "_header.spice.j2" %}
-* Overshoot on a powered rail: VDD held at {{ vdd_V }} V through {{ r_src_ohm }} ohm, an overshoot
-* to {{ v_overshoot_V }} V for {{ width_s }} s (2 ns edges) at 1 us; then the clamp must release.
-.option reltol=1e-4 gmin=1e-15 method=gear
-Vsup sup 0 pwl(0 {{ vdd_V }} 1u {{ vdd_V }} 1.002u {{ v_overshoot_V }} {{ 1.002e-6 + width_s }} {{ v_overshoot_V }} {{ 1.004e-6 + width_s }} {{ vdd_V }})
+* Overshoot on a powered rail from a stiff supply: VDD held at {{ vdd_V }} V through {{ r_src_ohm }} ohm with
+* {{ c_decap_F }} F of on-chip decoupling; at 1 us the supply steps to {{ v_overshoot_V }} V in {{ edge_s }} s,
+* stays {{ width_s }} s and steps back in {{ edge_s }} s. The step triggers the clamp (row *_trigger); the clamp
+* must then release: {{ t_release_s }} s after the overshoot its current is leakage and VDD is back.
+.option reltol=1e-4 gmin=1e-15 method=gear rshunt=1e12
+* rshunt 1 TOhm: without it the step to the overshoot stalled at hh and ll ("timestep too small" on the
+* chain node n2); it adds ~2 pA per node at 1.8 V, nothing next to the 1 uA release limit
+.param t1 = 1u
+.param t2 = {1u + {{ edge_s }}}
+.param t3 = {1u + {{ edge_s }} + {{ width_s }}}
+.param t4 = {1u + 2 * {{ edge_s }} + {{ width_s }}}
+Vsup sup 0 pwl(0 {{ vdd_V }} {t1} {{ vdd_V }} {t2} {{ v_overshoot_V }} {t3} {{ v_overshoot_V }} {t4} {{ vdd_V }})
 Rsrc sup vdd {{ r_src_ohm }}
-X1 vdd 0 {{ subckt }}
+Cdec vdd 0 {{ c_decap_F }}
+* ammeter: the current into the clamp alone (the decoupling's charging current excluded)
+Vamm vdd vcl 0
+X1 vcl 0 {{ subckt }}
 .control
-tran 1n {{ 1.004e-6 + width_s + t_release_s }} 0 5n
-meas tran i_peak_A max i(vsup)
-let i_clamp = -i(vsup)
-meas tran i_on_A find i_clamp at={{ 1.002e-6 + 0.5 * width_s }}
-meas tran v_after_V find v(vdd) at={{ 1.004e-6 + width_s + t_release_s - 1e-9 }}
-meas tran i_after_A find i_clamp at={{ 1.004e-6 + width_s + t_release_s - 1e-9 }}
+tran {{ edge_s / 20 }} {{ 1.0e-6 + 2 * edge_s + width_s + t_release_s }} 0 {{ [edge_s / 10, 5e-9] | min }}
+let i_clamp = i(vamm)
+* sunk while the overshoot lasts (edges included): the peak, and the value in the middle of the flat top
+meas tran i_on_A max i_clamp from=1u to={{ 1.0e-6 + 2 * edge_s + width_s }}
+meas tran i_mid_A find i_clamp at={{ 1.0e-6 + edge_s + 0.5 * width_s }}
+meas tran v_mid_V find v(vdd) at={{ 1.0e-6 + edge_s + 0.5 * width_s }}
+meas tran v_after_V find v(vdd) at={{ 1.0e-6 + 2 * edge_s + width_s + t_release_s - 1e-9 }}
+meas tran i_after_A find i_clamp at={{ 1.0e-6 + 2 * edge_s + width_s + t_release_s - 1e-9 }}
 let droop_V = {{ vdd_V }} - v_after_V
 echo NAZAP i_on_A $&i_on_A
+echo NAZAP i_mid_A $&i_mid_A
+echo NAZAP v_mid_V $&v_mid_V
 echo NAZAP droop_V $&droop_V
 echo NAZAP i_after_A $&i_after_A
 write {{ raw }} v(vdd) v(x1.gate) i_clamp

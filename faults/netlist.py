@@ -3,6 +3,7 @@
 Usage: python -m faults.netlist FAULT SRC DST [value]
   cap_scale    scale the detector MIM capacitor's W and L by sqrt(value) (value = area factor)
   width_scale  scale the clamp FET's total width and finger count by value
+  res_scale    scale the detector resistor's length by value
   remove       comment out the instance named by value (e.g. XDup)
 """
 from __future__ import annotations
@@ -58,12 +59,17 @@ def width_scale(src: Path, dst: Path, factor: float, inst: str = "XMclamp") -> P
     return _edit(src, dst, inst, edit)
 
 
+def res_scale(src: Path, dst: Path, factor: float, inst: str = "XRdet") -> Path:
+    """Lengthen (or shorten) a resistor by factor (its body resistance scales about as much)."""
+    return _edit(src, dst, inst, lambda ln: _sub_param(ln, "l", lambda v: f"{v * factor:.4g}"))
+
+
 def remove(src: Path, dst: Path, inst: str) -> Path:
     """Remove one instance (commented out, so the change is visible in the copy)."""
     return _edit(src, dst, inst, lambda ln: "* FAULT removed: " + ln)
 
 
-FAULTS = {"cap_scale": cap_scale, "width_scale": width_scale, "remove": remove}
+FAULTS = {"cap_scale": cap_scale, "width_scale": width_scale, "res_scale": res_scale, "remove": remove}
 
 if __name__ == "__main__":
     if len(sys.argv) < 4 or sys.argv[1] not in FAULTS:

@@ -74,7 +74,9 @@ class Deck:
 def render(spec: Spec, bench: Bench, corner: Corner, view: str, mc_runs: int = 0, mc_seed: int = 1,
            overrides: dict | None = None, dut: Path | None = None) -> Deck:
     """Render one bench deck for one corner (and, when mc_runs > 0, one Monte Carlo chunk)."""
-    section = corner.mismatch_section() if mc_runs else corner.section
+    # Monte Carlo draws per-instance mismatch (<section>_mm) unless the bench names its own model
+    # section (`mc_section: mc`, the PDK's global process variation)
+    section = (bench.params.get("mc_section") or corner.mismatch_section()) if mc_runs else corner.section
     dut_path = Path(dut or dut_netlist(spec, view))
     ctx = {
         "block": spec.block,
