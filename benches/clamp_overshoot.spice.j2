@@ -3,9 +3,9 @@
 * {{ c_decap_F }} F of on-chip decoupling; at 1 us the supply steps to {{ v_overshoot_V }} V in {{ edge_s }} s,
 * stays {{ width_s }} s and steps back in {{ edge_s }} s. The step triggers the clamp (row *_trigger); the clamp
 * must then release: {{ t_release_s }} s after the overshoot its current is leakage and VDD is back.
-.option reltol=1e-4 gmin=1e-15 method=gear rshunt=1e12
-* rshunt 1 TOhm: without it the step to the overshoot stalled at hh and ll ("timestep too small" on the
-* chain node n2); it adds ~2 pA per node at 1.8 V, nothing next to the 1 uA release limit
+.option reltol=1e-4 gmin=1e-15 method=gear rshunt=1e9
+* rshunt 1 GOhm: with none (or 1 TOhm) the step to the overshoot stalled at hh, ll and tt/-40 C (time step
+* collapsing on the chain node n2); it adds 1.8 nA per node at 1.8 V (~40 nA in i_after_A), against 1 uA
 .param t1 = 1u
 .param t2 = {1u + {{ edge_s }}}
 .param t3 = {1u + {{ edge_s }} + {{ width_s }}}

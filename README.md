@@ -65,6 +65,20 @@ and `hh_27C_nom`, `ll_27C_nom`), `all` (63 corners). A bench declares which
 axes it depends on; the others are held at typical so no run is repeated.
 One-section model libraries are built from the PDK under `build/models/`.
 
+The model layer corrects one simulator artefact there (`src/nazap/pdk.py`, `tc_correct`): ngspice turns a
+resistor whose `r={...}` depends on node voltages into a behavioural source and drops its model card's
+`tc1`/`tc2`. In SKY130 this is the body of `res_xhigh_po` (tc1 = −1.47e-3 − 5e-7·rs ≈ −2.47e-3/K,
+tc2 = 2.7e-6/K², tnom 25 °C): uncorrected, its resistance is flat over temperature. The corner libraries
+include a corrected copy of `models_resistors.spice` whose xhigh_po body is multiplied by
+1 + tc1·(T − tnom) + tc2·(T − tnom)² (voltage coefficient kept); `res_high_po` and `res_generic_po`
+(bodies without node voltages) keep their TC in ngspice and are left alone. The first line of every
+corner library names the correction (and a hash of the corrected file), so cached results made
+without it are re-made. `tests/unit/test_pdk_tc.py` checks an isolated resistor at −40/27/125 °C
+against the hand calculation (within 1 %) and that the PDK file as it stands misses it.
+Monte Carlo uses `<section>_mm` (per-instance mismatch) unless a bench names `mc_section: mc` (the
+PDK's global process variation: poly and active CD, junction capacitances; no global Vth of the
+1.8 V FETs, which the process corners cover).
+
 ## Spec tables
 
 One YAML per block under `specs/`: the contract. Top-level keys: `block`,
