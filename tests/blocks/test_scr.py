@@ -22,7 +22,10 @@ def test_fit_and_stack_count():
     for t, (v_ref, i_ref) in scr.REF_SINGLE.items():
         h = scr.simulate_hold(p, t)
         assert h.v_hold_V == pytest.approx(v_ref, rel=0.1)
-    n, v_n, v_n1 = scr.choose_n(p)
+    # the 3-cell turn-on resistance of the reference (slope 20-200 mA) is fitted too
+    assert f["ron3_ohm"] == pytest.approx(scr.REF_RON3_OHM, rel=0.15)
+    n, v_n, v_n1 = scr.choose_n(p)  # at the reference's hot point, 150 °C
+    assert scr.T_HOT_C == 150.0
     assert v_n > scr.VDD_MAX_V * (1 + scr.MARGIN)
-    assert v_n1 < scr.VDD_MAX_V  # one cell fewer would hold a powered rail: the count is the smallest
+    assert v_n1 < scr.VDD_MAX_V * (1 + scr.MARGIN)  # the count is the smallest that meets the margin
     assert n >= 2

@@ -45,11 +45,14 @@ def write_scr_datasheet(summary, stack_rows, clamp_rows, holds, trend):
               f"N = **{n}**: V_hold = {summary['v_hold_n_V']:.3f} V at {T_HOT_C:g} °C ≥ VDD max {VDD_MAX_V} V "
               f"+ {MARGIN:.0%} = {VDD_MAX_V * (1 + MARGIN):.3f} V (margin {summary['v_hold_n_V'] - VDD_MAX_V:.3f} V "
               f"over VDD max); N − 1 = {n - 1} holds at {summary['v_hold_n_minus_1_V']:.3f} V "
-              f"{'<' if summary['v_hold_n_minus_1_V'] < VDD_MAX_V else '≥'} VDD max.", "",
+              f"{'<' if summary['v_hold_n_minus_1_V'] < VDD_MAX_V * (1 + MARGIN) else '≥'} the margin. "
+              f"N is chosen at {T_HOT_C:g} °C, the reference's own hot measurement point (its holding voltage "
+              "falls with temperature); at 125 °C, the kit's hottest corner, the same rule gives "
+              f"N = {summary.get('n_at_125C', '—')}.", "",
               f"## The stack of {n} beside esd_clamp_1v8 (schematic, short-form corners)", "",
-              f"Each stage is {M_CELLS} fitted cells in parallel (the fit holds a small device at mA; the "
-              "holding voltage does not depend on the count, the on-resistance at 1.33 A does). Triggered by "
-              "an RC detector like the clamp's, through a pfet into each stage's p-well.", "",
+              f"Each stage is {M_CELLS} fitted cells in parallel: each cell is the reference's 30 µm NCLSCR "
+              f"(holding point and turn-on resistance fitted), so a stage has the clamp FET's 2000 µm of width. "
+              "Triggered by an RC detector like the clamp's, through a pfet into each stage's p-well.", "",
               "| figure | esd_clamp_1v8 min / typ / max | scr_stack min / typ / max |", "|---|---|---|"]
     clamp_by = {r.row.id: r for r in clamp_rows}
     for rr in stack_rows:
@@ -57,13 +60,12 @@ def write_scr_datasheet(summary, stack_rows, clamp_rows, holds, trend):
         cs = " / ".join(fmt(x, rr.row.unit) for x in _span(c)) if c else "—"
         ss = " / ".join(fmt(x, rr.row.unit) for x in _span(rr))
         lines.append(f"| {rr.row.parameter} | {cs} | {ss} |")
-    lines += ["", "**Finding (not a pass mark):** the fitted cell reaches the reference's holding point only with a "
-              f"large emitter resistance (R_s2 = {p['rs2']:.0f} Ω per unit cell), so {M_CELLS} cells in parallel "
-              f"hold ≈ {M_CELLS} × I_hold ≈ {M_CELLS * summary['holds']['25.0']['i_hold_A']:.2f} A — above the 1.33 A "
-              "stress: at 1.33 A the stack does not latch and each stage stands at its avalanche voltage. "
-              "Fewer cells latch but with tens of ohms on. Equation (1) and a first-order two-transistor model "
-              "do not describe both the holding point and the high-current resistance of the reference's "
-              "device; a fit of the on-resistance needs its TLP curve, which the reference text does not give."]
+    lines += ["", f"**On-resistance:** the reference reports the turn-on resistance of three cascoded 30 µm "
+              "NCLSCRs as the slope between 20 and 200 mA (`000_da145cfa8b1bb1fe.txt`, Fig. 20); the cell's "
+              "bypass resistance ron is fitted with the holding points, giving "
+              f"{summary.get('ron3_ohm', float('nan')):.2f} Ω for three fitted cells in series. With "
+              f"{M_CELLS} cells per stage the stack's clamped voltage at 1.33 A above is a like-for-like "
+              "comparison at equal device width (not a pass mark)."]
     # holding voltage against stack count and temperature, model over the reference's points
     fig, ax = plt.subplots(figsize=(6.4, 3.0))
     for t, c in ((25.0, "C0"), (150.0, "C3")):
