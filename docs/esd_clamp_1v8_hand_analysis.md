@@ -43,14 +43,52 @@ all 200 fingers in met2/met3, each finger fed by its own vias.
 - Power-up: a 1.8 V ramp in 10 µs makes the detector lag VDD by slope·τ ≈ 0.13 V;
   a 1 ms ramp by 1.3 mV. Neither may trigger (§4).
 
-Chosen: R = xhigh_po 0.35 × 50 µm ≈ 369 kΩ, C = MIM 30 × 30 µm ≈ 1.82 pF,
-τ ≈ 0.67 µs (hh 0.87 µs, ll 0.51 µs; simulated 0.51–0.87 µs on the schematic, 0.54–0.92 µs
-extracted). At ll the hold relies on the keeper of §4 (the plain chain releases at ≈ 0.92 τ_ll).
+Rev A chose R = xhigh_po 0.35 × 50 µm ≈ 369 kΩ, C = MIM 30 × 30 µm ≈ 1.82 pF, τ ≈ 0.67 µs, flat over
+temperature in simulation (0.6738 / 0.6736 / 0.6734 µs at −40 / 27 / 125 °C).
 
-Known gap: ngspice drops the xhigh_po temperature coefficient (tc1 ≈ −2.5e-3/K,
-FLOW-NOTES). With it, τ would be ≈ 17 % higher at −40 °C and ≈ 25 % lower at
-125 °C: hh at −40 °C would reach ≈ 1.09 µs and ll at 125 °C ≈ 0.41 µs. The
-simulated corners cannot show this; silicon characterization must.
+### 3a. The resistor's temperature coefficient (rev B)
+
+That flatness was a simulator artefact. In `models_resistors.spice` the body of
+`sky130_fd_pr__res_xhigh_po` is `rbody t1 t2 resbody r = {rbody·f(V(t1,t2), V(sub,r1))}`: a
+voltage-dependent expression, which ngspice turns into a behavioural source, dropping the `resbody`
+card's tc1 = −1.47e-3 − 5e-7·rs = −2.47e-3 /K (rs = 2000 Ω/□ at tt) and tc2 = 2.7e-6 /K² (tnom 25 °C).
+By hand, R(T)/R(25 °C) = 1 + tc1·ΔT + tc2·ΔT²: 1.172 at −40 °C, 0.995 at 27 °C, 0.780 at 125 °C, so
+τ(−40 °C)/τ(27 °C) = 1.18 and τ(125 °C)/τ(27 °C) = 0.78.
+
+Correction, in the model layer (`src/nazap/pdk.py`, `tc_correct`): the corner libraries include a copy
+of the resistor models in which every resistor body whose expression contains a node voltage is
+multiplied by 1 + tc1·(temper − tnom) + tc2·(temper − tnom)², both taken from its own model card; the
+voltage coefficient stays. Of SKY130's poly resistors only xhigh_po is written this way: res_high_po
+(an `rsh` model card) and res_generic_po (`r={…}` without node voltages) keep their TC in ngspice
+(measured: within 1 % of their cards at −40/27/125 °C). Test: `tests/unit/test_pdk_tc.py` (isolated
+xhigh_po 0.35 × 50 µm: 431.9 / 368.6 / 287.5 kΩ at −40 / 25 / 125 °C, the hand ratio within 0.01 %;
+the uncorrected file stays at 368.6 kΩ, 15–22 % off).
+
+With the TC, rev A's detector measured τ = 0.403 µs (ll/125 °C) to 1.027 µs (hh/−40 °C) on the schematic:
+**the 1 µs limit failed at hh/−40 °C** (≈ 1.09 µs extracted).
+
+### 3b. Re-centring τ (rev B)
+
+The spread over the corners is now hh/−40 °C ÷ ll/125 °C = 1.29·1.18 ÷ (0.75·0.78) ≈ 2.55 (measured
+1.027/0.403). The window:
+- upper: τ_max(schematic) · 1.06 (extracted detector-node parasitic, §6) ≤ 1 µs with margin;
+- lower: the hold at the fast-τ corners (ll and sf at 125 °C), which with the 3 µm keeper of rev A
+  failed once R was shortened below ×0.9 (bisected: caught ×0.891, passes ×0.913, `faults/bisect.py
+  res_scale`), i.e. no room for the ×0.89 the upper bound needs.
+
+The keeper is therefore widened (the release after an overshoot is now tested with overshoots that fire
+the clamp, §8). Bisected resistor cut that still holds at every corner, by keeper width (schematic,
+TC on): 3 µm ×0.91, 4 µm ×0.875, 5 µm ×0.825, 6 µm ×0.80, 8 µm ×0.75. Chosen: **keeper 8 µm / 0.5 µm,
+R = xhigh_po 0.35 × 43 µm** (C unchanged, 30 × 30 µm):
+
+| | value (schematic, 63 corners) |
+|---|---|
+| τ | 0.346 µs (ll/125 °C) … 0.576 µs (tt/27 °C) … 0.883 µs (hh/−40 °C) |
+| upper margin | 0.883 µs · 1.06 ≈ 0.94 µs extracted expected: 6 % below 1 µs |
+| hold margin | R may fall to ×0.75 of 50 µm = 37.5 µm before the hold fails; 43 µm is 15 % above it |
+| hold_gate | 1.00 at all 63 corners |
+
+The layout keeps the device names and pins; sizes: XRdet l = 43 µm (was 50), XPK w = 8 µm (was 3).
 
 ## 4. Inverter chain for a 20 ns turn-on
 
@@ -131,3 +169,65 @@ turn-on bench now checks the hold to the end of the flat top (rise + width), not
 
 CI plants the capacitor at ×0.3 and the width at ×0.4 (caught at the extreme corners); `make all`
 checks the capacitor's ×0.8/×0.7 bracket over every corner (`tests/blocks/test_clamp.py`).
+
+## 8. Overshoot on a stiff rail (rev B)
+
+Rev A's overshoot came through 10 Ω: the clamp never fired (0.16–0.28 mA mid-overshoot), so its release
+rows were met trivially. The bench now drives VDD from 0.1 Ω with 1 nF of on-chip decoupling, 2 ns edges,
+100 ns flat, and measures the clamp's own current (ammeter in series with the block).
+
+- Why it fires: on a powered rail the detector node sits at the old VDD; a step ΔV on VDD puts −ΔV on
+  the hvt pfet's gate–source while the lvt nfet is fully on (V_GS = old VDD). The pfet (12 µm) wins only
+  for |ΔV| ≳ 1.3 V, i.e. the clamp fires when the overshoot exceeds ≈ VDD + 1.3 V, for edges shorter than
+  a fraction of τ. Measured thresholds (extreme corners): 3.07–3.16 V for 2 ns edges; a 3.6 V overshoot
+  fires for edges up to 213–379 ns. The brief's 3.0 V overshoot fires the clamp at 0.9·VDD and at 125 °C
+  (1.6–2.2 A) and does not at nominal supply and 27 °C; the 3.6 V overshoot fires it at every corner.
+  The release rows therefore test a fired clamp (3.6 V everywhere; 3.0 V where it fires): 3.0 V release
+  ≤ 0.32 µA at all 63 corners.
+- What fails them: a keeper strong enough to hold n1 against the lvt nfet at full VDD (it then latches:
+  the release and droop rows fail); the `overshoot_3v6_current` row's lower limit (0.1 A) fails if the
+  overshoot stops firing the clamp, which would make the release rows trivial again.
+- A 1 Ω source is not stiff enough for this clamp: the fired clamp pulls VDD down by I·R, the detector
+  comparison (VDD − ndet) falls below the pfet's threshold, the clamp releases, VDD recovers through the
+  decoupling and it fires again: a relaxation oscillation of 2–10 ns period with 1.5–2 A swings
+  (seen at tt and ss/−40 °C with 1 Ω and 0.5 nF). It is physical (no hysteresis in the powered-rail
+  case, where the lvt nfet is on) and is reported here as a finding; the bench uses 0.1 Ω.
+- Current limit (`overshoot_3v0_current`, `overshoot_3v6_current`, `power_up_fire_current`: ≤ 4 A).
+  FET: a silicided, gate-driven nMOS fails (second breakdown, 100 ns-class pulses) at It2 ≈ 2–4 mA/µm
+  of width in the literature for 0.18 µm-class processes; at the low end, 2 mA/µm × 2000 µm = 4 A.
+  Metal: the clamp's VDD/VSS buses (≈ 10 µm of met4 + met5, ≈ 2.1 µm thick together, §6) carry 4 A at
+  ≈ 0.19 A/µm², below the ≈ 0.3 A/µm² (30 MA/cm², half of the ≈ 60 MA/cm² reported for 100 ns failure of
+  AlCu lines) taken here as the 100 ns limit; per finger 4 A / 200 = 20 mA through its via stack. The open
+  PDK gives no ESD-time limits: both figures are to be replaced by the foundry's. Measured: 2.1–3.2 A
+  (3.6 V, extreme corners), 1.6–2.2 A (3.0 V where it fires). The row fails for a wider clamp FET
+  (×1.3 at the fast corner) or a lower-impedance overshoot.
+- Numerical note: without `rshunt` the transient stalled (time step collapsing on node n2) right after
+  the edge at hh, ll and tt/−40 °C; `rshunt = 1 GΩ` cures it at those corners and adds ≈ 40 nA to the
+  1 µA release figure. It did **not** cure sf/−40 °C (the runs hit the 900 s timeout): the 3.6 V rows are
+  not yet measured over all 63 corners (see the unmet list in the report).
+
+## 9. Power-up (rev B)
+
+The supply domain promises a 0 → VDD ramp of **≥ 10 µs** (the board regulator's soft start; the rows
+`power_up_10us` and `power_up_1ms` take it and 1 ms). A ramp of duration t_r lags the detector by
+≈ (VDD/t_r)·τ; the clamp fires when that lag is a large fraction of VDD in the subthreshold regime
+(§4), i.e. for t_r ≲ 2–4 τ. The bench `clamp_power_up_sweep` bisects the longest ramp that fires
+(> 1 mA): **0.76–2.64 µs** over the 63 corners (τ 0.35–0.88 µs). Row: the boundary ≤ 5 µs, half the
+promised ramp, so a supply twice as fast as promised still powers up without loading. It fails if τ
+grows ×2 (e.g. a detector capacitor ×2 or a resistor of the wrong width), or if the first inverter's trip
+point in subthreshold rises (a weaker hvt pfet). While it fires (100 ns ramp) the clamp draws
+0.57–1.26 A (≤ 4 A as §8; FET at V_GS = VDD, not a stress for 2000 µm).
+
+## 10. Leakage Monte Carlo with global variation (rev B)
+
+Mismatch alone (`<corner>_mm`) gives σ ≈ 0.7 % of the mean on a 2000 µm FET (40 runs: tt/27 °C
+σ 4.5 pA on 660 pA; ff/125 °C/1.98 V 2.4 nA on 272 nA). The PDK's combined `mc` section varies the
+process globally: poly and active CD (σ 1.5 nm and 5 nm), junction capacitances; it has no global Vth for
+nfet_01v8 (the process corners keep that). Row `leakage_mc_global` (200 runs, tt at 27 °C and
+125 °C/1.98 V): mean 660 pA σ 49 pA (7.4 %), and 137 nA σ 10.4 nA (7.6 %), worst 162 nA, every run < 1 µA.
+The row fails for a clamp FET at minimum length (0.15 µm: the CD spread then moves the short-channel
+Vth roll-off strongly) or for an lvt clamp FET (≈ 10× leakage).
+
+## 11. Planted-fault thresholds with the TC correction (rev B, schematic, 63 corners)
+
+See the table below (bisected with `python -m faults.bisect`, 5 halvings).
