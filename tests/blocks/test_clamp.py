@@ -60,10 +60,10 @@ def test_monte_carlo_seed_reproducible():
     assert len(set(a)) > 1  # mismatch varies from run to run
 
 
-# the capacitor-cut threshold of the hand analysis (§4): ×0.8 still holds at all 63 corners, ×0.7
-# releases before 400 ns somewhere; run over every corner in `make all`
+# the capacitor-cut threshold of the hand analysis (§11, rev B, TC on): bisected ×0.891 holds at all 63
+# corners, ×0.869 releases before the end of the pulse at sf/125 °C; run over every corner in `make all`
 @pytest.mark.slow
-@pytest.mark.parametrize("area_factor,caught", [(0.8, False), (0.7, True)])
+@pytest.mark.parametrize("area_factor,caught", [(0.9, False), (0.85, True)])
 def test_capacitor_cut_threshold_over_all_corners(tmp_path, capsys, area_factor, caught):
     spec = load_block(BLOCK)
     faulty = cap_scale(spec.design, tmp_path / f"cap_{area_factor}.spice", area_factor)

@@ -160,7 +160,7 @@ turn-on bench now checks the hold to the end of the flat top (rise + width), not
   (≈ 0.13 A/µm) and ≈ 7 mA per finger through its own via1/via2 stack. The open PDK gives no
   ESD-time metal limits; these figures are to be checked against the foundry's.
 
-## 7. Planted-fault thresholds (measured over all 63 corners, schematic)
+## 7. Planted-fault thresholds, rev A (no TC; superseded by §11)
 
 | fault | still passes | caught | caught by, where |
 |---|---|---|---|
@@ -230,4 +230,14 @@ Vth roll-off strongly) or for an lvt clamp FET (≈ 10× leakage).
 
 ## 11. Planted-fault thresholds with the TC correction (rev B, schematic, 63 corners)
 
-See the table below (bisected with `python -m faults.bisect`, 5 halvings).
+Bisected with `PYTHONPATH=src:. python -m faults.bisect FAULT ROWS LO HI` (5 halvings, all 63 corners):
+
+| fault | still passes | caught | caught by, where |
+|---|---|---|---|
+| detector MIM area (`cap_scale`) | ×0.891 | ×0.869 | hold_gate 0.37 at sf/125 °C (×0.825: also ll) |
+| detector resistor length (`res_scale`, from 43 µm) | ≈ 37.5 µm (×0.87) | — | hold_gate, ll and sf at 125 °C (measured on the 50 µm base: ×0.75 passes, ×0.73 caught, keeper 8 µm) |
+| clamp FET width (`width_scale`) | not re-bisected in rev B | ×0.6 (rev A) | clamped_voltage; the TC correction does not touch the FET path, rev A's ×0.6 / ×0.5 figures stand until re-run |
+
+The capacitor threshold moved from rev A's ×0.7–0.8 to ×0.87–0.89 because τ was cut to fit under 1 µs
+with the TC: the hold margin at the fast corner is now 12 % of capacitance (15 % of resistance). The
+slow test (`test_capacitor_cut_threshold_over_all_corners`) holds ×0.9 / ×0.85.
