@@ -241,3 +241,15 @@ Bisected with `PYTHONPATH=src:. python -m faults.bisect FAULT ROWS LO HI` (5 hal
 The capacitor threshold moved from rev A's ×0.7–0.8 to ×0.87–0.89 because τ was cut to fit under 1 µs
 with the TC: the hold margin at the fast corner is now 12 % of capacitance (15 % of resistance). The
 slow test (`test_capacitor_cut_threshold_over_all_corners`) holds ×0.9 / ×0.85.
+
+## 12. Stacked-SCR comparison (rev B)
+
+The cell (`models/scr/nazap_scr.spice`) gains a bypass junction (is 1e-12 A, series ron) across the
+emitter resistance R_s2, standing for the conductivity modulation that makes the reference's on-resistance
+small while its holding point needs a large R_s2 (equation (1)). Fitted (`nazap.scr.fit`) to the single
+NCLSCR holding points and to the turn-on resistance of three cascoded 30 µm NCLSCRs (slope 20–200 mA),
+all from `000_da145cfa8b1bb1fe.txt`: residuals ≤ 3.3 %; three fitted cells 9.80 Ω; ron = 1.56 Ω,
+R_s2 = 314 Ω, R_sub = 183 Ω. A stage is 67 cells (2000 µm, the clamp FET's width). N is chosen at
+150 °C, the reference's hot point: **N = 3** (V_hold 3.14 V; N = 2 holds 2.09 V, above VDD max but
+below the 10 % margin). At 125 °C the same rule gives N = 2 (2.27 V). The stack's benches (`nazap run
+scr_stack`) were not re-run in this revision: the datasheet must be regenerated.
