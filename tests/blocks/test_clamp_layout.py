@@ -12,7 +12,7 @@ from tests.conftest import needs_magic, needs_pdk
 
 BLOCK = "esd_clamp_1v8"
 AREA_MAX_UM2 = 9_480  # issue 14 §3: the kit's own 1.8 V clamp, 47.9 × 198 µm
-# hand analysis §8: series resistance from each pin to the fingers (1.33 A split over the fingers);
+# hand analysis §13: series resistance from each pin to the fingers (1.33 A split over the fingers);
 # the source side costs the full I·R in clamped voltage, the drain side ≈ 0.18 V/Ω
 R_VSS_MAX_OHM = 0.150
 R_VDD_MAX_OHM = 0.200

@@ -1,6 +1,6 @@
 """Layout of esd_clamp_1v8 with laygo2 (rev B): the clamp as a 2 × 2 array, drivers above it, the detector beside.
 
-Floorplan (hand analysis §8 gives the series-resistance budget it was drawn to):
+Floorplan (hand analysis §13 gives the series-resistance budget it was drawn to):
   the clamp FET as 2 rows × 2 columns of cells (each cell its own substrate guard ring); the upper row is
     mirrored, so both rows' drains meet in one middle VDD band and the sources lie in a VSS band below
     and one above; every cell's met2 bars reach met3 plates through via2 arrays, the plates reach met4
@@ -11,7 +11,7 @@ Floorplan (hand analysis §8 gives the series-resistance budget it was drawn to)
     VSS band, their routing channel (met2 tracks NDET N1 N2 GATE VDD, met3 risers) above them;
   the drivers' VDD track reaches the VDD met5 plate through a via stack above the channel, where no
     stress current flows: the gate is driven from the pin's potential, so the drain-side metal drop
-    costs only the FET's output conductance (hand analysis §8);
+    costs only the FET's output conductance (hand analysis §13);
   the detector at the right: the xhigh_po resistor upright, the MIM over its lower part, the MIM's
     bottom plate joined to the VSS met3 rail under the array.
 Device sizes come from the schematic netlist (primitive_specs): a size change needs no edit here.
