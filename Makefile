@@ -4,7 +4,7 @@ PY_BOOT ?= python3
 VENV    := build/venv
 PY      := $(VENV)/bin/python
 NAZAP   := $(VENV)/bin/nazap
-BLOCKS  := esd_clamp_1v8 esd_in_1v8 flash_adc3
+BLOCKS  := esd_clamp_1v8 esd_in_1v8 flash_adc3 slope_adc
 LAYOUT_BLOCKS := esd_clamp_1v8 esd_in_1v8
 JOBS    ?= $(shell nproc)
 # blocks whose short form adds the leakage-worst corner ff/125 C/1.62 V (corner set extreme_leakage, issue 15)

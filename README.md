@@ -55,6 +55,7 @@ line, or as an arrow with its value when it lies far off the axis.
 | `esd_clamp_1v8` | RC-triggered VDD-to-VSS power clamp, 1.8 V; laid out and signed off | `specs/esd_clamp_1v8.yaml` | `datasheets/esd_clamp_1v8.md` |
 | `esd_in_1v8` | dual-diode input protection of the ADC's analog input; laid out and signed off | `specs/esd_in_1v8.yaml` | `datasheets/esd_in_1v8.md` |
 | `flash_adc3` | 3-bit flash ADC, 50 MS/s, 0.3–0.9 V: the neighbour under test | `specs/flash_adc3.yaml` | `datasheets/flash_adc3.md` |
+| `slope_adc` | 8-bit single-slope ADC, 100 kS/s, 0.25–0.75 V, behind esd_in_1v8: the protection's leakage through R_S | `specs/slope_adc.yaml` | `datasheets/slope_adc.md` |
 | `scr_stack` | behavioural stacked-SCR option, compared only (`models/scr/`) | `specs/scr_stack.yaml` | `datasheets/scr_stack.md` |
 
 Hand analyses are in `docs/`.
@@ -111,6 +112,20 @@ axes it depends on; the others are held at typical so no run is repeated.
 One-section model libraries are built from the PDK under `build/models/`, with the model-layer
 corrections named in their first line: the diodes' series resistance is set to 0
 (`nazap.pdk.diode_rs_corrected`; the PDK's ≈ 1e-12 Ω broke KCL at DC, docs/esd_in_1v8_hand_analysis.md §4).
+
+The model layer corrects one simulator artefact there (`src/nazap/pdk.py`, `tc_correct`): ngspice turns a
+resistor whose `r={...}` depends on node voltages into a behavioural source and drops its model card's
+`tc1`/`tc2`. In SKY130 this is the body of `res_xhigh_po` (tc1 = −1.47e-3 − 5e-7·rs ≈ −2.47e-3/K,
+tc2 = 2.7e-6/K², tnom 25 °C): uncorrected, its resistance is flat over temperature. The corner libraries
+include a corrected copy of `models_resistors.spice` whose xhigh_po body is multiplied by
+1 + tc1·(T − tnom) + tc2·(T − tnom)² (voltage coefficient kept); `res_high_po` and `res_generic_po`
+(bodies without node voltages) keep their TC in ngspice and are left alone. The first line of every
+corner library names the correction (and a hash of the corrected file), so cached results made
+without it are re-made. `tests/unit/test_pdk_tc.py` checks an isolated resistor at −40/27/125 °C
+against the hand calculation (within 1 %) and that the PDK file as it stands misses it.
+Monte Carlo uses `<section>_mm` (per-instance mismatch) unless a bench names `mc_section: mc` (the
+PDK's global process variation: poly and active CD, junction capacitances; no global Vth of the
+1.8 V FETs, which the process corners cover).
 
 ## Spec tables
 
@@ -213,7 +228,8 @@ a message naming what is missing (it is never skipped).
   Tcl; Magic assembles, flattens and writes GDS (`signoff/tcl/assemble.tcl`). No klayout.db is used;
 - Magic `drc(full)` over the whole block (`signoff/tcl/drc.tcl`), KLayout's `sky130A_mr.drc`
   (feol, beol, offgrid) as a second opinion, netgen LVS with the PDK setup (report parsed: netgen
-  always exits 0), and R+C extraction (`signoff/tcl/extract_pex.tcl`, Magic `extresist`) that
+  always exits 0), KLayout LVS (the PDK's `sky130.lvs` through its `run_lvs.py` under `$PYTHON_EXE`) as a
+  second opinion (`--no-klayout` signs off without the KLayout steps; otherwise a missing KLayout is an error), and R+C extraction (`signoff/tcl/extract_pex.tcl`, Magic `extresist`) that
   becomes the `extracted` view (`--view extracted`). For the input protection the extracted well
   resistance between junctions and taps sized the diodes (`docs/esd_in_1v8_hand_analysis.md` §5).
 - the extracted netlist is brought to the schematic's conventions before use: ports in the
