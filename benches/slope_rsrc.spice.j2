@@ -22,12 +22,8 @@ Vrst rst 0 pwl(0 {{ vdd_V }} {{ t_reset_s }} {{ vdd_V }} {{ t_reset_s + 1e-9 }} 
 XA{{ i }}_{{ j }} in{{ i }}_{{ j }} vrefn ib{{ i }}_{{ j }} rst cmp{{ i }}_{{ j }} vdd 0 {{ subckt }}
 {% endfor %}{% endfor %}
 .control
-{% if with_protection %}* model-layer correction (docs/slope_adc_analysis.md §6): the PDK diodes' rs = {600*1e-12} is scaled twice
-* under ngspice (≈ 1e-12 Ω), and the solver's rounding on that conductance gives a spurious DC current of
-* ~0.25 µA through a large R_S (KCL fails); rs = 600 (the intended 600 Ω·µm²) gives the rs = 0 result
-{% for v in levels_V %}{% set j = loop.index0 %}{% for r in r_src_ohm %}{% set i = loop.index0 %}{% for d, n in esd_diodes.items() %}{% if esd_view == "extracted" %}{% for f in range(n) %}altermod xp{{ i }}_{{ j }}.{{ d }}_f{{ f }}:diodeint rs={{ diode_rs }}
-{% endfor %}{% else %}altermod xp{{ i }}_{{ j }}.{{ d }}:diodeint rs={{ diode_rs }}
-{% endif %}{% endfor %}{% endfor %}{% endfor %}{% endif %}tran 10n {{ t_stop_s }} 0 {{ t_step_s }}
+* the diodes' series resistance is corrected in the model layer (nazap.pdk.diode_rs_corrected)
+tran 10n {{ t_stop_s }} 0 {{ t_step_s }}
 write {{ raw }} v(rst){% for v in levels_V %}{% set j = loop.index0 %}{% for r in r_src_ohm %} v(cmp{{ loop.index0 }}_{{ j }}) v(in{{ loop.index0 }}_{{ j }}){% endfor %}{% endfor %}
 .endc
 .end

@@ -140,12 +140,10 @@ Model artefact met on the way, corrected in the benches' model layer. The PDK di
 applied twice and the series resistance comes out ≈ 1e-12 Ω; the solver's rounding on that 1e12 S
 conductance gives a DC current of ≈ 0.25 µA that no junction carries (at 27 °C, where the true
 leakage is pA), so behind 1 MΩ the pad sat at 0.02 V instead of 0.27 V and the transient drifted to
-1.7 V. `altermod <instance>:diodeint rs=600` (the intended 600 Ω·µm², ≈ 1.5 Ω for 400 µm²) gives the
-same pad current as rs = 0 to 4 digits (3.19205 nA, tt/125 °C); with the PDK's value the operating
-point of 30 copies did not converge at all. `tests/blocks/test_slope_adc.py::test_diode_rs_correction_restores_kcl`
-checks the correction against rs = 0 (renamed diodes without the internal node) and that the
-uncorrected model is far off. This belongs in the one-section model libraries (`pdk.py`) for every
-bench with a diode behind a resistor; it is done here in the slope benches only (scope of issue 17).
+1.7 V. The one-section model libraries now set the diodes' rs to 0 for every bench
+(`nazap.pdk.diode_rs_corrected`, tested in `tests/unit/test_diode_rs.py`); an `altermod ... rs=600` in
+these benches, used before the model layer carried the fix, gave the same pad current to 4 digits
+(3.19205 nA, tt/125 °C) and is gone.
 
 ## 7. Power
 
