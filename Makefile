@@ -33,8 +33,9 @@ characterize: venv
 datasheets: venv
 	@for b in $(BLOCKS); do $(NAZAP) datasheet $$b --corners all -j $(JOBS) -q || exit 1; done
 
+# the laid-out blocks are signed off side by side (independent folders under build/layout/)
 signoff: venv
-	$(MAKE) -C signoff all PY=$(abspath $(PY)) LAYOUT_BLOCKS='$(LAYOUT_BLOCKS)'
+	$(MAKE) -j 2 -C signoff all PY=$(abspath $(PY)) LAYOUT_BLOCKS='$(LAYOUT_BLOCKS)'
 
 # short form: typical and the extreme corners, short Monte Carlo
 check-short: venv signoff

@@ -3,7 +3,8 @@
 * (clamp off), an AC source on VDD, tau = 1 / (2 pi f_-3dB) of the detector node.
 * (A large VDD step would trigger the clamp and its current would droop the detector's supply
 * through the extracted metal: a bench artifact, not the detector's RC.)
-Vdd vdd 0 dc {{ vdd_V }} ac 1
+{% if view == "extracted" %}.option klu
+{% endif %}Vdd vdd 0 dc {{ vdd_V }} ac 1
 X1 vdd 0 {{ subckt }}
 .control
 ac dec 200 1k 100meg

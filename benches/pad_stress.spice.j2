@@ -16,7 +16,10 @@ Ccore core 0 {{ c_core_F }}
 * the floating rail (no supply, no decoupling) discharges through the clamp as it releases, where
 * ngspice's step falls to femtoseconds (> 300 s per run) or stops ("Timestep too small" at 412–413 ns,
 * extracted ll and sf at −40 °C) for no figure.
-tran 0.1n {{ width_s + rise_s + 3e-9 }} 0 0.1n
+* step: the pulse's corners are breakpoints, tmax 1 ns elsewhere (0.1 ns over the whole pulse: 4,000
+* points on a flat top); figures moved < 0.03 % (docs/benchmarks.md). No KLU here: with the diodes'
+* internal nodes it took tiny steps on the extracted view (measured, ff 125 °C), Sparse 1.3 did not.
+tran 0.1n {{ width_s + rise_s + 3e-9 }} 0 1n
 {% if polarity == "positive" %}
 meas tran v_pad_V max v(pad) from=0 to={{ width_s + rise_s }}
 meas tran v_core_V max v(core) from=0 to={{ width_s + rise_s }}

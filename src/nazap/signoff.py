@@ -1,7 +1,8 @@
 """Sign-off of a block's layout: Magic full DRC, KLayout DRC (second opinion), netgen LVS, RC extraction.
 
 Each check ends in a count; the results go to build/signoff/<block>/report.json and the extracted
-netlist to build/signoff/<block>/<block>.pex.spice (the kit's `extracted` view).
+netlist to build/signoff/<block>/<block>.pex.spice (the kit's `extracted` view: the R+C network reduced by
+nazap.pex_reduce; the full one is kept beside it as <block>.pex_full.spice).
 Usage: python -m nazap.signoff BLOCK [--layout-dir DIR] [--skip-build] [--no-klayout]
 """
 from __future__ import annotations
@@ -11,13 +12,20 @@ import json
 import re
 import shutil
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 from . import pdk
+from .pex_reduce import reduce_netlist, stats_dict
 from .errors import NazapError
 from .layout.build import TCL, build_layout, magic
 from .run import require_tool, run
+
+
+# parasitic nodes faster than this are folded into their neighbours (nazap.pex_reduce; the benches'
+# fastest edge is 6 ns, their finest step 0.1 ns); 0 keeps every node with a capacitor
+TAU_MAX_S = 1e-12
 
 
 @dataclass
@@ -204,20 +212,31 @@ def signoff(block: str, design: Path, layout_dir: Path | None = None, build: boo
     if build:
         summary = build_layout(block, design)
     folder = layout_dir or pdk.BUILD / "layout" / block
+    # KLayout DRC (the longest step, 5-17 s) reads only the GDS: it runs beside Magic and netgen
+    pool = ThreadPoolExecutor(max_workers=1)
+    kl_job = pool.submit(run_klayout_drc, folder, block) if klayout else None
     drc = run_drc(folder, block)
     extract(folder, block, pex=False)
     lvs = run_lvs(folder, block, design)
     pex = extract(folder, block, pex=True)
     schematic = Path(design).read_text()
     pex.write_text(ports_like_schematic(name_like_schematic(pex.read_text(), schematic), schematic))
-    kl = run_klayout_drc(folder, block) if klayout else None
+    kl = kl_job.result() if kl_job else None
+    pool.shutdown()
     dest = pdk.BUILD / "signoff" / block
     dest.mkdir(parents=True, exist_ok=True)
+    full = canonical_netlist(pex.read_text())
+    reduced, stats = reduce_netlist(full, TAU_MAX_S)
+    pex_reduced = folder / f"{block}.pex_reduced.spice"
+    pex_reduced.write_text(reduced)
     if layout_dir is None:
-        (dest / f"{block}.pex.spice").write_text(canonical_netlist(pex.read_text()))
+        # the extracted view is the reduced network; the full one stays beside it for comparison
+        (dest / f"{block}.pex_full.spice").write_text(full)
+        (dest / f"{block}.pex.spice").write_text(reduced)
     area = (drc.bbox_um[2] - drc.bbox_um[0]) * (drc.bbox_um[3] - drc.bbox_um[1]) if drc.bbox_um else None
     report = {"block": block, "drc": asdict(drc), "klayout_drc": asdict(kl) if kl else None, "lvs": asdict(lvs),
-              "area_um2": area, "pex": str(pex), "layout": summary}
+              "area_um2": area, "pex": str(pex_reduced), "pex_full": str(pex), "pex_reduction": {"tau_max_s": TAU_MAX_S, **stats_dict(stats)},
+              "layout": summary}
     (folder / "report.json").write_text(json.dumps(report, indent=1))
     if layout_dir is None:
         (dest / "report.json").write_text(json.dumps(report, indent=1))
@@ -240,6 +259,9 @@ def main(argv=None) -> int:
     print(f"{args.block}: Magic DRC {rep['drc']['count']} errors; KLayout DRC "
           f"{kl['count'] if kl else 'skipped'}; LVS {'match' if rep['lvs']['match'] else 'FAIL'}"
           f"{' (property errors)' if rep['lvs']['property_errors'] else ''}; area {rep['area_um2']:.0f} µm²")
+    red = rep["pex_reduction"]
+    print(f"  parasitic network: {red['nodes_before']} -> {red['nodes_after']} nodes, {red['r_before']} -> "
+          f"{red['r_after']} R, {red['c_before']} -> {red['c_after']} C (nazap.pex_reduce, tau < {red['tau_max_s']:g} s)")
     for rule, n in rep["drc"]["rules"].items():
         print(f"  DRC {rule}: {n}")
     if kl:
