@@ -1,6 +1,7 @@
 {% include "_header.spice.j2" %}
+{% set fast = accelerate | default(true) %}
 * Leakage of the clamp at VDD = {{ vdd_V }} V (DC), gmin lowered so it does not add to nA figures.
-.option gmin=1e-15 reltol=1e-4{% if view == "extracted" %} klu{% endif %}
+.option gmin=1e-15 reltol=1e-4{% if fast and view == "extracted" %} klu{% endif %}
 Vdd vdd 0 {{ vdd_V }}
 X1 vdd 0 {{ subckt }}
 .control

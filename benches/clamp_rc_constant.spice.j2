@@ -1,9 +1,10 @@
 {% include "_header.spice.j2" %}
+{% set fast = accelerate | default(true) %}
 * RC constant of the detector, measured in situ and small-signal: VDD biased at {{ vdd_V }} V
 * (clamp off), an AC source on VDD, tau = 1 / (2 pi f_-3dB) of the detector node.
 * (A large VDD step would trigger the clamp and its current would droop the detector's supply
 * through the extracted metal: a bench artifact, not the detector's RC.)
-{% if view == "extracted" %}.option klu
+{% if fast and view == "extracted" %}.option klu
 {% endif %}Vdd vdd 0 dc {{ vdd_V }} ac 1
 X1 vdd 0 {{ subckt }}
 .control

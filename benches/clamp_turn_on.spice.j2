@@ -1,16 +1,17 @@
 {% include "_header.spice.j2" %}
+{% set fast = accelerate | default(true) %}
 * The reference's turn-on test: 0 -> {{ v_pulse_V }} V, {{ width_s }} s wide, {{ rise_s }} s rise,
 * from a {{ r_gen_ohm }} ohm generator onto VDD, VSS grounded, block unpowered.
 * Extracted view: the KLU sparse solver (the 200 clamp fingers and ~2,000 parasitic R make the matrix
 * large and sparse; the same figures, half the time: docs/benchmarks.md). Step: the pulse's corners are
 * breakpoints, where ngspice takes its finest steps; tmax 1 ns elsewhere (0.1 ns over the whole 600 ns
 * made 6,000 points for a flat top). Figures moved < 0.1 % against tmax 0.1 ns (docs/benchmarks.md).
-.option reltol=1e-4 method=gear{% if view == "extracted" %} klu{% endif %}
+.option reltol=1e-4 method=gear{% if fast and view == "extracted" %} klu{% endif %}
 Vgen gen 0 pulse(0 {{ v_pulse_V }} 0 {{ rise_s }} {{ rise_s }} {{ width_s }} 10u)
 Rgen gen vdd {{ r_gen_ohm }}
 X1 vdd 0 {{ subckt }}
 .control
-tran 0.1n {{ width_s + 200e-9 }} 0 1n
+tran 0.1n {{ width_s + 200e-9 }} 0 {{ "1n" if fast else "0.1n" }}
 meas tran v_peak_V max v(vdd) from=0 to={{ width_s }}
 * plateau: VDD in the middle of the pulse
 meas tran v_plateau_V avg v(vdd) from={{ 0.5 * width_s }} to={{ 0.75 * width_s }}

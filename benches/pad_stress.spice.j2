@@ -1,4 +1,5 @@
 {% include "_header.spice.j2" %}
+{% set fast = accelerate | default(true) %}
 .include {{ design_dir }}/esd_clamp_1v8/esd_clamp_1v8.spice
 * Pad stress: a {{ i_tlp_A }} A, {{ width_s }} s TLP-like current ({{ polarity }}) into PAD, VSS grounded,
 * VDD floating on the rail clamp esd_clamp_1v8; the ADC's input ({{ c_core_F }} F) on CORE.
@@ -19,7 +20,7 @@ Ccore core 0 {{ c_core_F }}
 * step: the pulse's corners are breakpoints, tmax 1 ns elsewhere (0.1 ns over the whole pulse: 4,000
 * points on a flat top); figures moved < 0.03 % (docs/benchmarks.md). No KLU here: with the diodes'
 * internal nodes it took tiny steps on the extracted view (measured, ff 125 °C), Sparse 1.3 did not.
-tran 0.1n {{ width_s + rise_s + 3e-9 }} 0 1n
+tran 0.1n {{ width_s + rise_s + 3e-9 }} 0 {{ "1n" if fast else "0.1n" }}
 {% if polarity == "positive" %}
 meas tran v_pad_V max v(pad) from=0 to={{ width_s + rise_s }}
 meas tran v_core_V max v(core) from=0 to={{ width_s + rise_s }}

@@ -1,6 +1,7 @@
 """The only subprocess wrapper of the kit: an argument list, a working folder, a timeout, a kept log."""
 from __future__ import annotations
 
+import os
 import shutil
 import subprocess
 import time
@@ -17,6 +18,7 @@ class Completed:
     elapsed_s: float
     log: Path
     timed_out: bool
+    cpu_s: float = 0.0  # user + system CPU seconds of the process (and its children)
 
     def tail(self, lines: int = 15) -> str:
         text = []
@@ -36,6 +38,22 @@ def require_tool(name: str) -> str:
     return path
 
 
+def _wait(proc: subprocess.Popen, timeout_s: float | None) -> tuple[int | None, float]:
+    """Wait for proc (at most timeout_s); return (exit code or None on timeout, CPU seconds it used).
+    os.wait4 gives the child's own resource usage, so parallel runs do not mix their CPU times."""
+    deadline = None if timeout_s is None else time.monotonic() + timeout_s
+    delay = 0.001
+    while True:
+        pid, status, usage = os.wait4(proc.pid, os.WNOHANG if deadline is not None else 0)
+        if pid:
+            proc.returncode = os.waitstatus_to_exitcode(status)
+            return proc.returncode, usage.ru_utime + usage.ru_stime
+        if time.monotonic() > deadline:
+            return None, 0.0
+        time.sleep(delay)
+        delay = min(delay * 2, 0.005)  # at most 5 ms late on a 0.2 s run
+
+
 def run(argv: list[str], cwd: Path, log: Path, timeout_s: float = 600.0, separate_stderr: bool = False) -> Completed:
     """Run argv in cwd, writing stdout and stderr to log; never raises on a non-zero exit.
 
@@ -50,13 +68,12 @@ def run(argv: list[str], cwd: Path, log: Path, timeout_s: float = 600.0, separat
     with open(log, "w") as fh:
         proc = subprocess.Popen(argv, cwd=cwd, stdout=fh, stderr=err or subprocess.STDOUT,
                                 stdin=subprocess.DEVNULL)
-        try:
-            rc = proc.wait(timeout=timeout_s)
-        except subprocess.TimeoutExpired:
+        rc, cpu_s = _wait(proc, timeout_s)
+        if rc is None:
             proc.kill()
-            proc.wait()
+            _, cpu_s = _wait(proc, None)
             rc, timed_out = -9, True
             fh.write(f"\n*** nazap: killed after timeout of {timeout_s} s\n")
     if err:
         err.close()
-    return Completed(argv, rc, time.perf_counter() - t0, log, timed_out)
+    return Completed(argv, rc, time.perf_counter() - t0, log, timed_out, cpu_s)
