@@ -1,4 +1,5 @@
 {% include "_header.spice.j2" %}
+{% set fast = accelerate | default(true) %}
 {% if block != "flash_adc3" %}.include {{ design_dir }}/flash_adc3/flash_adc3.spice
 {% endif %}{% if with_protection and block != "esd_in_1v8" %}.include {{ design_dir }}/esd_in_1v8/esd_in_1v8.spice
 {% endif %}
@@ -20,7 +21,9 @@ Rsrc src pad {{ r_src_ohm }}
 {% else %}Vshort pad core 0
 {% endif %}XA core vrefp vrefn clk b2 b1 b0 vdd 0 flash_adc3
 .control
-tran {{ 0.02 / fs_Hz }} {{ (n_samples + 1) / fs_Hz }} 0 {{ 0.02 / fs_Hz }}
+* step: the clock's 0.2 ns edges are breakpoints; tmax 1 ns between them (0.02/fs = 0.4 ns before: the
+* codes, INL and DNL stayed within one ramp step, 25 % less CPU on the extracted view; docs/benchmarks.md)
+tran {{ 0.02 / fs_Hz }} {{ (n_samples + 1) / fs_Hz }} 0 {{ "1n" if fast else 0.02 / fs_Hz }}
 let i_src = (v(src) - v(pad)) / {{ r_src_ohm }}
 echo NAZAP fs_Hz {{ fs_Hz }}
 echo NAZAP lsb_V {{ (vrefp_V - vrefn_V) / 8 }}

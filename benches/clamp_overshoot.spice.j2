@@ -2,14 +2,15 @@
 {% set fast = accelerate | default(true) %}
 * Overshoot on a powered rail: VDD held at {{ vdd_V }} V through {{ r_src_ohm }} ohm, an overshoot
 * to {{ v_overshoot_V }} V for {{ width_s }} s (2 ns edges) at 1 us; then the clamp must release.
-* Extracted view: KLU sparse solver; tmax 50 ns: the overshoot's corners are breakpoints and the truncation
-* error sets the step where the clamp acts (figures moved < 0.3 % against tmax 5 ns, docs/benchmarks.md)
+* Extracted view: KLU sparse solver; tmax 20 ns: the overshoot's corners are breakpoints and the truncation
+* error sets the step where the clamp acts (tmax 50 ns moved i_on_A, read by interpolation at mid-pulse,
+* by 1.7 % at ll; 20 ns by 0.2 %; docs/benchmarks.md)
 .option reltol=1e-4 gmin=1e-15 method=gear{% if fast and view == "extracted" %} klu{% endif %}
 Vsup sup 0 pwl(0 {{ vdd_V }} 1u {{ vdd_V }} 1.002u {{ v_overshoot_V }} {{ 1.002e-6 + width_s }} {{ v_overshoot_V }} {{ 1.004e-6 + width_s }} {{ vdd_V }})
 Rsrc sup vdd {{ r_src_ohm }}
 X1 vdd 0 {{ subckt }}
 .control
-tran 1n {{ 1.004e-6 + width_s + t_release_s }} 0 {{ "50n" if fast else "5n" }}
+tran 1n {{ 1.004e-6 + width_s + t_release_s }} 0 {{ "20n" if fast else "5n" }}
 meas tran i_peak_A max i(vsup)
 let i_clamp = -i(vsup)
 meas tran i_on_A find i_clamp at={{ 1.002e-6 + 0.5 * width_s }}

@@ -1,0 +1,154 @@
+"""Schematic against extracted view, per bench: CPU time and figure deltas (part of `make bench`).
+
+Three configurations of every bench of the laid-out blocks, over a corner set:
+- `sch`: the schematic view, the benches as committed;
+- `ext`: the extracted view as committed (reduced R+C network, KLU where the bench enables it, tmax per bench);
+- `ref`: the unaccelerated extracted run: the full R+C network (`<block>.pex_full.spice`) and the benches'
+  reference settings (`accelerate=false`: no KLU, the old 0.1 ns / 5 ns / ramp/2000 maximum steps).
+CPU seconds are the ngspice processes' own (os.wait4), so parallel runs and other load do not inflate them.
+"""
+from __future__ import annotations
+
+import math
+import shutil
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import ngspice, pdk
+from .bench import canonical_corner, render
+from .blocks import load_block
+from .corners import corner_set
+from .runner import plan
+
+OUT = pdk.BUILD / "bench" / "views"
+CONFIGS = ("sch", "ext", "ref")
+
+
+@dataclass
+class BenchTimes:
+    """CPU seconds per configuration summed over corners, and figures per configuration and corner."""
+    block: str
+    bench: str
+    cpu_s: dict[str, float] = field(default_factory=lambda: {c: 0.0 for c in CONFIGS})
+    runs: int = 0
+    failed: dict[str, list[str]] = field(default_factory=lambda: {c: [] for c in CONFIGS})
+    figures: dict[str, dict[str, dict[str, float]]] = field(default_factory=lambda: {c: {} for c in CONFIGS})
+    floors: dict[str, float] = field(default_factory=dict)  # figure -> smallest scale (1e-3 of its limit)
+
+    def ratio(self, a: str, b: str) -> float:
+        return self.cpu_s[a] / self.cpu_s[b] if self.cpu_s[b] > 0 else math.nan
+
+    def worst_delta(self) -> tuple[str, float, float, float]:
+        """(figure@corner, ext value, ref value, relative delta) with the largest |ext − ref| / |ref|."""
+        worst = ("—", math.nan, math.nan, 0.0)
+        for corner, ref in self.figures["ref"].items():
+            ext = self.figures["ext"].get(corner, {})
+            for name, r in ref.items():
+                e = ext.get(name, math.nan)
+                if not (math.isfinite(r) and math.isfinite(e)):
+                    continue
+                scale = max(abs(r), abs(e), self.floors.get(name.replace(" (MC max)", ""), 0.0))
+                d = abs(e - r) / scale if scale > 0 else 0.0
+                if name.endswith("_LSB") and abs(e - r) <= ref.get("step_LSB", 0.0) + 1e-12:
+                    d = 0.0  # within the ramp's resolution (one input step between two samples)
+                if d >= worst[3]:
+                    worst = (f"{name}@{corner}", e, r, d)
+        return worst
+
+
+def _run(spec, bench, corner, view, job, overrides, dut, folder: Path):
+    """Render and run one deck in folder; return (cpu_s, figures or None when the run failed)."""
+    deck = render(spec, bench, corner, view, job.mc_runs, job.mc_seed, overrides=overrides, dut=dut)
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    path = folder / "deck.spice"
+    path.write_text(deck.text)
+    done = ngspice.run_deck(path, timeout_s=max(bench.timeout_s, 1800))
+    scalars, mc = ngspice.parse_results(done.log.read_text(errors="replace"))
+    if bench.post and done.returncode == 0 and (folder / "out.raw").is_file():
+        from .post import POST
+        scalars.update(POST[bench.post](ngspice.read_raw(folder / "out.raw"), deck.context))
+    for name, values in mc.items():  # Monte Carlo: the worst (largest) value of the chunk
+        scalars[f"{name} (MC max)"] = max(values) if values else math.nan
+    ok = done.returncode == 0 and not done.timed_out and bool(scalars)
+    return done.cpu_s, (scalars if ok else None)
+
+
+def compare_views(blocks=("esd_clamp_1v8", "esd_in_1v8"), corners: str = "extreme", mc_runs: int = 20,
+                  jobs: int = 3) -> list[BenchTimes]:
+    """Run every bench of each block over the corner set in the three configurations; per-bench times."""
+    tasks, table = [], {}
+    for block in blocks:
+        spec = load_block(block)
+        full = pdk.BUILD / "signoff" / block / f"{block}.pex_full.spice"
+        for job in {j.label: j for j in plan(spec, corner_set(corners), mc_runs=mc_runs)}.values():
+            bench = spec.benches[job.bench]
+            bt = table.setdefault((block, job.bench), BenchTimes(block, job.bench, floors={
+                r.measure: 1e-3 * max(abs(r.max or 0.0), abs(r.min or 0.0)) for r in spec.rows if r.measure}))
+            bt.runs += 1
+            corner = canonical_corner(bench, job.corner)
+            for cfg in CONFIGS:
+                view = "schematic" if cfg == "sch" else "extracted"
+                over = {"accelerate": False} if cfg == "ref" else None
+                dut = full if cfg == "ref" else None
+                folder = OUT / block / cfg / job.label
+                tasks.append((bt, cfg, job.label, (spec, bench, corner, view, job, over, dut, folder)))
+    tasks.sort(key=lambda t: t[1] == "sch")  # the long extracted runs first
+
+    def go(task):
+        bt, cfg, label, args = task
+        return bt, cfg, label, _run(*args)
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        for bt, cfg, label, (cpu, figs) in pool.map(go, tasks):
+            bt.cpu_s[cfg] += cpu
+            if figs is None:
+                bt.failed[cfg].append(label)
+            else:
+                bt.figures[cfg][label.split("/", 1)[1]] = figs
+    return list(table.values())
+
+
+def markdown(rows: list[BenchTimes], corners: str) -> list[str]:
+    """Section of docs/benchmarks.md: per-bench CPU seconds, ratios and the largest figure change."""
+    out = [f"## 6. Schematic against extracted view, per bench ({corners} corners, CPU seconds of ngspice)", "",
+           "*sch*: schematic; *ext*: extracted view as run (reduced R+C network, KLU where the bench enables it, "
+           "tmax per bench); *ref*: the unaccelerated extracted run (full R+C network, no KLU, the old maximum "
+           "steps). Δ: the largest |ext − ref| / |ref| over the bench's figures and corners (a figure near zero "
+           "is scaled by 1e-3 of its row's limit; INL/DNL differences within one ramp step count as 0).", "",
+           "| block | bench | runs | sch (s) | ext (s) | ref (s) | ext/sch | ref/sch | ref/ext | largest Δ (figure@corner: ext vs ref) |",
+           "|---|---|---|---|---|---|---|---|---|---|"]
+    tot = {c: 0.0 for c in CONFIGS}
+    for r in sorted(rows, key=lambda r: -r.cpu_s["ref"]):
+        name, e, f, d = r.worst_delta()
+        fail = "; ".join(f"{c} failed: {', '.join(v)}" for c, v in r.failed.items() if v)
+        delta = f"{d * 100:.2f} % ({name}: {e:.6g} vs {f:.6g})" if name != "—" else "—"
+        out.append(f"| {r.block} | {r.bench} | {r.runs} | {r.cpu_s['sch']:.1f} | {r.cpu_s['ext']:.1f} | "
+                   f"{r.cpu_s['ref']:.1f} | {r.ratio('ext', 'sch'):.1f} | {r.ratio('ref', 'sch'):.1f} | "
+                   f"{r.ratio('ref', 'ext'):.1f} | {delta}{' — ' + fail if fail else ''} |")
+        for c in CONFIGS:
+            tot[c] += r.cpu_s[c]
+    out.append(f"| all | | | {tot['sch']:.0f} | {tot['ext']:.0f} | {tot['ref']:.0f} | "
+               f"{tot['ext'] / tot['sch']:.1f} | {tot['ref'] / tot['sch']:.1f} | {tot['ref'] / tot['ext']:.1f} | |")
+    return out
+
+
+def targets(rows: list[BenchTimes]) -> list[str]:
+    """Target lines: each extracted bench ≤ 10× its schematic CPU time, figures within 1 %."""
+    over = [f"{r.bench} {r.ratio('ext', 'sch'):.1f}×" for r in rows if r.ratio("ext", "sch") > 10]
+    worst = max(rows, key=lambda r: r.worst_delta()[3])
+    name, e, f, d = worst.worst_delta()
+    return [f"- extracted bench ≤ 10× its schematic CPU time: "
+            + ("met for every bench" if not over else "not met: " + ", ".join(over)),
+            f"- accelerated extracted figures within 1 % of the unaccelerated run: largest Δ {d * 100:.2f} % "
+            f"({worst.bench} {name}) — {'met' if d <= 0.01 else 'see the row: within the bench resolution?'}"]
+
+
+if __name__ == "__main__":
+    import os
+    import sys
+    rows = compare_views(corners=os.environ.get("NAZAP_BENCH_CORNERS", "extreme"),
+                         jobs=int(os.environ.get("JOBS", "3")))
+    print("\n".join(markdown(rows, os.environ.get("NAZAP_BENCH_CORNERS", "extreme")) + [""] + targets(rows)))
+    sys.exit(0)
