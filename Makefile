@@ -37,10 +37,11 @@ datasheets: venv
 signoff: venv
 	$(MAKE) -j 2 -C signoff all PY=$(abspath $(PY)) LAYOUT_BLOCKS='$(LAYOUT_BLOCKS)'
 
-# short form: typical and the extreme corners, short Monte Carlo
+# short form: typical and the extreme corners, short Monte Carlo; on the extracted view the costly rows
+# run at the corners worst for them (src/nazap/short_form.py gives the argument; every row runs)
 check-short: venv signoff
 	@for b in $(BLOCKS); do $(NAZAP) check $$b --corners extreme --mc-runs 20 -j $(JOBS) -q || status=1; done; \
-	for b in $(LAYOUT_BLOCKS); do $(NAZAP) check $$b --view extracted --corners extreme --mc-runs 20 -j $(JOBS) -q || status=1; done; \
+	for b in $(LAYOUT_BLOCKS); do $(PY) -m nazap.short_form $$b --view extracted --mc-runs 20 -j $(JOBS) -q || status=1; done; \
 	$(NAZAP) run scr_stack -q || status=1; \
 	exit $${status:-0}
 

@@ -3,15 +3,20 @@
 Measured (seconds, wall clock): (1) the same decks bare with the PDK's .lib line, bare with the
 kit's one-section library, and through the kit; (2) a corner set at 1, 2, 4 … nproc jobs;
 (3) Monte Carlo cost per sample, one process per chunk against one process per sample;
-(4) a no-change re-run and a re-run after a limit change (cache); (5) growth with the work.
+(4) a no-change re-run and a re-run after a limit change (cache); (5) growth with the work;
+(6) per bench of the laid-out blocks, schematic against extracted CPU time and the figure deltas against the
+unaccelerated extracted run (nazap.benchmark_views); (7) `make test` on a fresh clone pinned to two cores.
+Set NAZAP_BENCH_SKIP_CI=1 to leave (7) out (it takes about as long as CI).
 """
 from __future__ import annotations
 
 import datetime
+import json
 import math
 import os
 import re
 import shutil
+import subprocess
 import time
 from pathlib import Path
 
@@ -24,6 +29,36 @@ from .runner import Job, plan, run_jobs, run_one
 from .session import characterize
 
 BENCH = pdk.BUILD / "bench"
+CI_CORES = "0,1"
+
+
+def ci_two_cores() -> dict:
+    """`make test` (the CI command, .ci/run) on a fresh clone of HEAD pinned to two cores with JOBS=2:
+    wall seconds, CPU seconds of all its processes, exit code. The clone lives under build/bench/ci/ with
+    ../shared beside it, as CI has it; its venv is built first and not timed."""
+    base = BENCH / "ci"
+    shutil.rmtree(base, ignore_errors=True)
+    base.mkdir(parents=True)
+    clone = base / "nazap"
+    subprocess.run(["git", "clone", "-q", str(pdk.ROOT), str(clone)], check=True)
+    shared = pdk.ROOT.parent / "shared"
+    if shared.is_dir():
+        (base / "shared").symlink_to(shared)
+    env = {**os.environ, "JOBS": "2", "PDK_ROOT": os.environ.get("PDK_ROOT", "/opt/pdk")}
+    env.pop("NAZAP_BUILD", None)
+    pin = ["taskset", "-c", CI_CORES] if shutil.which("taskset") else []
+    subprocess.run(pin + ["make", "venv"], cwd=clone, env=env, check=True, stdout=subprocess.DEVNULL)
+    t0 = time.perf_counter()
+    before = os.times()
+    with open(base / "make_test.log", "w") as log:
+        rc = subprocess.run(pin + ["make", "test", "JOBS=2"], cwd=clone, env=env, stdout=log,
+                            stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL).returncode
+    after = os.times()
+    out = {"wall_s": time.perf_counter() - t0, "returncode": rc, "cores": CI_CORES,
+           "cpu_s": (after.children_user - before.children_user) + (after.children_system - before.children_system),
+           "load_avg_1min_at_end": os.getloadavg()[0], "date": str(datetime.datetime.now())[:16]}
+    (base / "result.json").write_text(json.dumps(out, indent=1))
+    return out
 
 
 def _time(fn) -> float:
@@ -106,6 +141,9 @@ def main() -> int:
     mc_chunk, mc_single = montecarlo(spec)
     same, limit = cache(spec)
     gr = growth(spec)
+    from .benchmark_views import compare_views, markdown as views_md, targets as views_targets
+    vw = compare_views(jobs=int(os.environ.get("JOBS", "3")))
+    ci = None if os.environ.get("NAZAP_BENCH_SKIP_CI") else ci_two_cores()
     n = os.cpu_count()
     t1 = sc[0][1]
     lines = [f"# Benchmarks ({datetime.date.today()}, {n} cores, `make bench`)", "",
@@ -126,6 +164,13 @@ def main() -> int:
               "## 5. Growth", "", "| size | runs | time (s) | s per run |", "|---|---|---|---|"]
     for name, runs, t in gr:
         lines.append(f"| {name} | {runs} | {t:.1f} | {t / runs:.2f} |")
+    lines += [""] + views_md(vw, "extreme")
+    lines += ["", "## 7. `make test` on two cores (fresh clone, `taskset -c 0,1`, JOBS=2)", ""]
+    if ci:
+        lines.append(f"- wall {ci['wall_s'] / 60:.1f} min, CPU {ci['cpu_s'] / 60:.1f} min, exit code {ci['returncode']}; "
+                     f"machine load (1 min) at the end {ci['load_avg_1min_at_end']:.1f} on {n} cores (shared)")
+    else:
+        lines.append("- not measured in this run (NAZAP_BENCH_SKIP_CI set)")
     worst = max(k / o for _, _, o, k in ov)
     eff = t1 / (sc[-1][0] * sc[-1][1])
     lines += ["", "## Targets", "",
@@ -135,6 +180,10 @@ def main() -> int:
               f"{sc[-1][2] / (math.ceil(sc[-1][2] / sc[-1][0]) * sc[-1][0]):.2f}; other load on the machine lowers it further)",
               f"- Monte Carlo ≤ 0.1 s per sample: {mc_chunk:.3f} s — {'met' if mc_chunk <= 0.1 else 'not met'}",
               f"- no-change re-run ≤ 5 s: {same:.2f} s — {'met' if same <= 5 else 'not met'}"]
+    lines += views_targets(vw)
+    if ci:
+        lines.append(f"- `make test` ≤ 20 min on 2 cores (hard budget 30): {ci['wall_s'] / 60:.1f} min — "
+                     f"{'met' if ci['wall_s'] <= 1200 else ('within the hard budget' if ci['wall_s'] <= 1800 else 'not met')}")
     text = "\n".join(lines) + "\n"
     (pdk.ROOT / "docs" / "benchmarks.md").write_text(text)
     print(text)
