@@ -141,9 +141,15 @@ def main() -> int:
     mc_chunk, mc_single = montecarlo(spec)
     same, limit = cache(spec)
     gr = growth(spec)
-    from .benchmark_views import compare_views, markdown as views_md, targets as views_targets
-    vw = compare_views(jobs=int(os.environ.get("JOBS", "3")))
-    ci = None if os.environ.get("NAZAP_BENCH_SKIP_CI") else ci_two_cores()
+    from .benchmark_views import compare_views, load_saved, per_corner, markdown as views_md, targets as views_targets
+    # NAZAP_BENCH_REUSE=1: take sections 6-8 from the last saved runs (build/bench/views, build/bench/ci)
+    reuse = bool(os.environ.get("NAZAP_BENCH_REUSE"))
+    vw = load_saved() if reuse else compare_views(jobs=int(os.environ.get("JOBS", "3")))
+    ci_saved = BENCH / "ci" / "result.json"
+    if reuse and ci_saved.is_file():
+        ci = json.loads(ci_saved.read_text())
+    else:
+        ci = None if os.environ.get("NAZAP_BENCH_SKIP_CI") else ci_two_cores()
     n = os.cpu_count()
     t1 = sc[0][1]
     lines = [f"# Benchmarks ({datetime.date.today()}, {n} cores, `make bench`)", "",
@@ -167,10 +173,13 @@ def main() -> int:
     lines += [""] + views_md(vw, "extreme")
     lines += ["", "## 7. `make test` on two cores (fresh clone, `taskset -c 0,1`, JOBS=2)", ""]
     if ci:
-        lines.append(f"- wall {ci['wall_s'] / 60:.1f} min, CPU {ci['cpu_s'] / 60:.1f} min, exit code {ci['returncode']}; "
-                     f"machine load (1 min) at the end {ci['load_avg_1min_at_end']:.1f} on {n} cores (shared)")
+        lines.append(f"- {ci['date']}: wall {ci['wall_s'] / 60:.1f} min, CPU {ci['cpu_s'] / 60:.1f} min, exit code "
+                     f"{ci['returncode']}; machine load (1 min) at the end {ci['load_avg_1min_at_end']:.1f} on {n} "
+                     "cores, shared with other work (wall time on two cores is at least CPU time / 2)")
     else:
         lines.append("- not measured in this run (NAZAP_BENCH_SKIP_CI set)")
+    lines += [""] + per_corner(vw, "adc_code_test_protected",
+                               ("code_errors", "missing_codes", "inl_max_LSB", "dnl_max_LSB"))
     worst = max(k / o for _, _, o, k in ov)
     eff = t1 / (sc[-1][0] * sc[-1][1])
     lines += ["", "## Targets", "",

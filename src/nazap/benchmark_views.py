@@ -9,8 +9,10 @@ CPU seconds are the ngspice processes' own (os.wait4), so parallel runs and othe
 """
 from __future__ import annotations
 
+import json
 import math
 import shutil
+from dataclasses import asdict
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -107,7 +109,14 @@ def compare_views(blocks=("esd_clamp_1v8", "esd_in_1v8"), corners: str = "extrem
                 bt.failed[cfg].append(label)
             else:
                 bt.figures[cfg][label.split("/", 1)[1]] = figs
-    return list(table.values())
+    rows = list(table.values())
+    (OUT / "results.json").write_text(json.dumps([asdict(r) for r in rows], indent=1))
+    return rows
+
+
+def load_saved() -> list[BenchTimes]:
+    """The results of the last compare_views run (build/bench/views/results.json)."""
+    return [BenchTimes(**d) for d in json.loads((OUT / "results.json").read_text())]
 
 
 def markdown(rows: list[BenchTimes], corners: str) -> list[str]:
@@ -131,6 +140,20 @@ def markdown(rows: list[BenchTimes], corners: str) -> list[str]:
             tot[c] += r.cpu_s[c]
     out.append(f"| all | | | {tot['sch']:.0f} | {tot['ext']:.0f} | {tot['ref']:.0f} | "
                f"{tot['ext'] / tot['sch']:.1f} | {tot['ref'] / tot['sch']:.1f} | {tot['ref'] / tot['ext']:.1f} | |")
+    return out
+
+
+def per_corner(rows: list[BenchTimes], bench: str, names: tuple[str, ...]) -> list[str]:
+    """Section 8: one bench's figures per corner on the three configurations (the short form's argument)."""
+    r = next((x for x in rows if x.bench == bench), None)
+    if r is None:
+        return []
+    out = [f"## 8. {bench} per corner (the CI short form's argument, src/nazap/short_form.py)", "",
+           "| corner | " + " | ".join(f"{n} {c}" for n in names for c in CONFIGS) + " |",
+           "|---|" + "---|" * (len(names) * len(CONFIGS))]
+    for corner in sorted(set().union(*(r.figures[c].keys() for c in CONFIGS))):
+        cells = [f"{r.figures[c].get(corner, {}).get(n, math.nan):.4g}" for n in names for c in CONFIGS]
+        out.append(f"| {corner} | " + " | ".join(cells) + " |")
     return out
 
 
