@@ -96,7 +96,8 @@ def compare_views(blocks=("esd_clamp_1v8", "esd_in_1v8"), corners: str = "extrem
                 dut = full if cfg == "ref" else None
                 folder = OUT / block / cfg / job.label
                 tasks.append((bt, cfg, job.label, (spec, bench, corner, view, job, over, dut, folder)))
-    tasks.sort(key=lambda t: t[1] == "sch")  # the long extracted runs first
+    # the long runs first: reference, then accelerated extracted, the ADC code test first within each
+    tasks.sort(key=lambda t: (CONFIGS.index(t[1]) * -1, "adc" not in t[0].bench))
 
     def go(task):
         bt, cfg, label, args = task
