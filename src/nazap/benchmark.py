@@ -32,6 +32,16 @@ BENCH = pdk.BUILD / "bench"
 CI_CORES = "0,1"
 
 
+def ci_lines(ci: dict | None, n_cores: int | None) -> list[str]:
+    """Section 7 of docs/benchmarks.md: the two-core `make test` measurement."""
+    out = ["## 7. `make test` on two cores (fresh clone, `taskset -c 0,1`, JOBS=2)", ""]
+    if not ci:
+        return out + ["- not measured in this run (NAZAP_BENCH_SKIP_CI set)"]
+    return out + [f"- {ci['date']}: wall {ci['wall_s'] / 60:.1f} min, CPU {ci['cpu_s'] / 60:.1f} min (all its "
+                  f"processes), exit code {ci['returncode']}; machine load (1 min) at the end "
+                  f"{ci['load_avg_1min_at_end']:.1f} on {n_cores} cores, shared with other work"]
+
+
 def ci_two_cores() -> dict:
     """`make test` (the CI command, .ci/run) on a fresh clone of HEAD pinned to two cores with JOBS=2:
     wall seconds, CPU seconds of all its processes, exit code. The clone lives under build/bench/ci/ with
@@ -141,7 +151,8 @@ def main() -> int:
     mc_chunk, mc_single = montecarlo(spec)
     same, limit = cache(spec)
     gr = growth(spec)
-    from .benchmark_views import compare_views, load_saved, per_corner, markdown as views_md, targets as views_targets
+    from .benchmark_views import (ci_target, compare_views, load_saved, per_corner, markdown as views_md,
+                                  targets as views_targets)
     # NAZAP_BENCH_REUSE=1: take sections 6-8 from the last saved runs (build/bench/views, build/bench/ci)
     reuse = bool(os.environ.get("NAZAP_BENCH_REUSE"))
     vw = load_saved() if reuse else compare_views(jobs=int(os.environ.get("JOBS", "3")))
@@ -171,13 +182,7 @@ def main() -> int:
     for name, runs, t in gr:
         lines.append(f"| {name} | {runs} | {t:.1f} | {t / runs:.2f} |")
     lines += [""] + views_md(vw, "extreme")
-    lines += ["", "## 7. `make test` on two cores (fresh clone, `taskset -c 0,1`, JOBS=2)", ""]
-    if ci:
-        lines.append(f"- {ci['date']}: wall {ci['wall_s'] / 60:.1f} min, CPU {ci['cpu_s'] / 60:.1f} min, exit code "
-                     f"{ci['returncode']}; machine load (1 min) at the end {ci['load_avg_1min_at_end']:.1f} on {n} "
-                     "cores, shared with other work (wall time on two cores is at least CPU time / 2)")
-    else:
-        lines.append("- not measured in this run (NAZAP_BENCH_SKIP_CI set)")
+    lines += [""] + ci_lines(ci, n)
     lines += [""] + per_corner(vw, "adc_code_test_protected",
                                ("code_errors", "missing_codes", "inl_max_LSB", "dnl_max_LSB"))
     worst = max(k / o for _, _, o, k in ov)
@@ -189,10 +194,7 @@ def main() -> int:
               f"{sc[-1][2] / (math.ceil(sc[-1][2] / sc[-1][0]) * sc[-1][0]):.2f}; other load on the machine lowers it further)",
               f"- Monte Carlo ≤ 0.1 s per sample: {mc_chunk:.3f} s — {'met' if mc_chunk <= 0.1 else 'not met'}",
               f"- no-change re-run ≤ 5 s: {same:.2f} s — {'met' if same <= 5 else 'not met'}"]
-    lines += views_targets(vw)
-    if ci:
-        lines.append(f"- `make test` ≤ 20 min on 2 cores (hard budget 30): {ci['wall_s'] / 60:.1f} min — "
-                     f"{'met' if ci['wall_s'] <= 1200 else ('within the hard budget' if ci['wall_s'] <= 1800 else 'not met')}")
+    lines += views_targets(vw) + ci_target(ci)
     text = "\n".join(lines) + "\n"
     (pdk.ROOT / "docs" / "benchmarks.md").write_text(text)
     print(text)

@@ -11,6 +11,7 @@ from __future__ import annotations
 
 import json
 import math
+import os
 import shutil
 from dataclasses import asdict
 from concurrent.futures import ThreadPoolExecutor
@@ -169,10 +170,37 @@ def targets(rows: list[BenchTimes]) -> list[str]:
             f"({worst.bench} {name}) — {'met' if d <= 0.01 else 'see the row: within the bench resolution?'}"]
 
 
+def update_doc(rows: list[BenchTimes], ci: dict | None, corners: str = "extreme") -> str:
+    """Put sections 6-8 and their target lines into docs/benchmarks.md, keeping sections 1-5 as they were
+    last measured (a full `make bench` rewrites the whole file)."""
+    from .benchmark import ci_lines  # one wording for section 7
+    doc = pdk.ROOT / "docs" / "benchmarks.md"
+    text = doc.read_text()
+    head, _, tail = text.partition("\n## Targets")
+    head = head.split("\n## 6. ")[0].rstrip("\n")
+    tail_lines = [ln for ln in tail.splitlines()[1:] if ln.strip() and not ln.startswith(
+        ("- extracted bench", "- accelerated extracted", "- `make test`"))]
+    new = ([head, ""] + markdown(rows, corners) + [""] + ci_lines(ci, os.cpu_count()) + [""]
+           + per_corner(rows, "adc_code_test_protected", ("code_errors", "missing_codes", "inl_max_LSB", "dnl_max_LSB"))
+           + ["", "## Targets", ""] + tail_lines + targets(rows) + ci_target(ci))
+    doc.write_text("\n".join(new) + "\n")
+    return doc.read_text()
+
+
+def ci_target(ci: dict | None) -> list[str]:
+    if not ci:
+        return []
+    m = ci["wall_s"] / 60
+    return [f"- `make test` ≤ 20 min on 2 cores (hard budget 30): {m:.1f} min — "
+            f"{'met' if m <= 20 else ('within the hard budget' if m <= 30 else 'not met')}"]
+
+
 if __name__ == "__main__":
-    import os
     import sys
-    rows = compare_views(corners=os.environ.get("NAZAP_BENCH_CORNERS", "extreme"),
-                         jobs=int(os.environ.get("JOBS", "3")))
-    print("\n".join(markdown(rows, os.environ.get("NAZAP_BENCH_CORNERS", "extreme")) + [""] + targets(rows)))
-    sys.exit(0)
+    corners = os.environ.get("NAZAP_BENCH_CORNERS", "extreme")
+    if "--write-doc" in sys.argv:  # from the saved runs (build/bench/views, build/bench/ci)
+        saved = pdk.BUILD / "bench" / "ci" / "result.json"
+        print(update_doc(load_saved(), json.loads(saved.read_text()) if saved.is_file() else None, corners))
+        sys.exit(0)
+    rows = compare_views(corners=corners, jobs=int(os.environ.get("JOBS", "3")))
+    print("\n".join(markdown(rows, corners) + [""] + targets(rows)))
