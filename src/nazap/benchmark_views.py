@@ -51,7 +51,9 @@ class BenchTimes:
                 e = ext.get(name, math.nan)
                 if not (math.isfinite(r) and math.isfinite(e)):
                     continue
-                scale = max(abs(r), abs(e), self.floors.get(name.replace(" (MC max)", ""), 0.0))
+                # a figure without a row (e.g. V(VDD) of the negative pad stress, ~1e-17 V) is numerical
+                # zero below 1e-9 of its unit (nV, nA)
+                scale = max(abs(r), abs(e), self.floors.get(name.replace(" (MC max)", ""), 1e-9))
                 d = abs(e - r) / scale if scale > 0 else 0.0
                 if name.endswith("_LSB") and abs(e - r) <= ref.get("step_LSB", 0.0) + 1e-12:
                     d = 0.0  # within the ramp's resolution (one input step between two samples)
@@ -127,7 +129,8 @@ def markdown(rows: list[BenchTimes], corners: str) -> list[str]:
            "*sch*: schematic; *ext*: extracted view as run (reduced R+C network, KLU where the bench enables it, "
            "tmax per bench); *ref*: the unaccelerated extracted run (full R+C network, no KLU, the old maximum "
            "steps). Δ: the largest |ext − ref| / |ref| over the bench's figures and corners (a figure near zero "
-           "is scaled by 1e-3 of its row's limit; INL/DNL differences within one ramp step count as 0).", "",
+           "is scaled by 1e-3 of its row's limit, or by 1e-9 of its unit without a row; INL/DNL differences within "
+           "one ramp step count as 0).", "",
            "| block | bench | runs | sch (s) | ext (s) | ref (s) | ext/sch | ref/sch | ref/ext | largest Δ (figure@corner: ext vs ref) |",
            "|---|---|---|---|---|---|---|---|---|---|"]
     tot = {c: 0.0 for c in CONFIGS}
@@ -142,6 +145,23 @@ def markdown(rows: list[BenchTimes], corners: str) -> list[str]:
             tot[c] += r.cpu_s[c]
     out.append(f"| all | | | {tot['sch']:.0f} | {tot['ext']:.0f} | {tot['ref']:.0f} | "
                f"{tot['ext'] / tot['sch']:.1f} | {tot['ref'] / tot['sch']:.1f} | {tot['ref'] / tot['ext']:.1f} | |")
+    out += ["", "Levers, each measured on one extracted run before being kept (CPU s):",
+            "- KLU (`.option klu`), clamp benches on the extracted view: turn-on 51.5 → 23.9 s, same figures to the "
+            "last digit. Not on esd_in_1v8: the ADC code test's operating point did not converge with KLU (gmin and "
+            "source stepping failed), and the negative pad stress took femtosecond steps; Sparse 1.3 runs both.",
+            "- time step: the sources' corners are breakpoints, where ngspice steps finely by itself; tmax 0.1 ns → "
+            "1 ns (turn-on, TLP, pad stress), 5 → 20 ns (overshoot), ADC 0.4 → 1 ns. Turn-on with KLU: 23.9 → 4.0 s. "
+            "The turn-on time is now interpolated between points (the last point outside the band read the step).",
+            "- reduced R+C network (nazap.pex_reduce, star-mesh + TICER below 1 ps): clamp 1,871 → 1,191 nodes, "
+            "esd_in_1v8 2,080 → 599; the ADC code test 46.9 → 28.9 s over 0.4 µs. The clamp's leakage at ss −40 °C "
+            "reads 2.6 pA with KLU or with the reduced network and 4.5 pA with Sparse on the full one: a numerical "
+            "floor of ~2 pA, 2e-6 of the 1 µA limit.",
+            "- sign-off of the two blocks in parallel (make -j 2), KLayout DRC beside Magic: 23 s for both.",
+            "- not met, ≤ 10× per bench on the clamp: every finger of the 2,000 µm clamp FET is a BSIM4 instance "
+            "after extraction (200 against 1 on the schematic), and its device load is most of each time point; the "
+            "overshoot and power-up benches' own time points (the clamp relaxation-oscillates during the 3.6 V "
+            "overshoot, on both views) are set by the circuit, not by tmax. Merging groups of fingers (an "
+            "approximation to be shown against the full network) is the lever left."]
     return out
 
 
