@@ -7,8 +7,6 @@ NAZAP   := $(VENV)/bin/nazap
 BLOCKS  := esd_clamp_1v8 esd_in_1v8 flash_adc3 slope_adc
 LAYOUT_BLOCKS := esd_clamp_1v8 esd_in_1v8
 JOBS    ?= $(shell nproc)
-# blocks whose short form adds the leakage-worst corner ff/125 C/1.62 V (corner set extreme_leakage, issue 15)
-LEAKAGE_BLOCKS := esd_in_1v8 flash_adc3
 
 .PHONY: all test venv check-short characterize signoff datasheets slow-tests bench clean unmet release release-gate
 
@@ -35,14 +33,15 @@ characterize: venv
 datasheets: venv
 	@for b in $(BLOCKS); do $(NAZAP) datasheet $$b --corners all -j $(JOBS) || exit 1; done
 
+# the laid-out blocks are signed off side by side (independent folders under build/layout/)
 signoff: venv
-	$(MAKE) -C signoff all PY=$(abspath $(PY)) LAYOUT_BLOCKS='$(LAYOUT_BLOCKS)'
+	$(MAKE) -j 2 -C signoff all PY=$(abspath $(PY)) LAYOUT_BLOCKS='$(LAYOUT_BLOCKS)'
 
-# short form: typical and the extreme corners, short Monte Carlo
+# short form of every block on both views: a small corner set, 20-run Monte Carlo, the costly rows
+# run at the corners worst for them (src/nazap/short_form.py gives the argument; every row runs)
 check-short: venv signoff
-	@short() { case " $(LEAKAGE_BLOCKS) " in *" $$1 "*) echo extreme_leakage;; *) echo extreme;; esac; }; \
-	for b in $(BLOCKS); do $(NAZAP) check $$b --corners $$(short $$b) --mc-runs 20 -j $(JOBS) || status=1; done; \
-	for b in $(LAYOUT_BLOCKS); do $(NAZAP) check $$b --view extracted --corners $$(short $$b) --mc-runs 20 -j $(JOBS) || status=1; done; \
+	@for b in $(BLOCKS); do $(PY) -m nazap.short_form $$b --view schematic --mc-runs 20 -j $(JOBS) || status=1; done; \
+	for b in $(LAYOUT_BLOCKS); do $(PY) -m nazap.short_form $$b --view extracted --mc-runs 20 -j $(JOBS) || status=1; done; \
 	$(NAZAP) run scr_stack -q || status=1; \
 	exit $${status:-0}
 

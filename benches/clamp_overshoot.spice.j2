@@ -1,9 +1,10 @@
 {% include "_header.spice.j2" %}
+{% set fast = accelerate | default(true) %}
 * Overshoot on a powered rail from a stiff supply: VDD held at {{ vdd_V }} V through {{ r_src_ohm }} ohm with
 * {{ c_decap_F }} F of on-chip decoupling; at 1 us the supply steps to {{ v_overshoot_V }} V in {{ edge_s }} s,
 * stays {{ width_s }} s and steps back in {{ edge_s }} s. The step triggers the clamp (row *_trigger); the clamp
 * must then release: {{ t_release_s }} s after the overshoot its current is leakage and VDD is back.
-.option reltol=1e-4 gmin=1e-15 method=gear rshunt=1e9
+.option reltol=1e-4 gmin=1e-15 method=gear rshunt=1e9{% if fast and view == "extracted" %} klu{% endif %}
 * rshunt 1 GOhm: with none (or 1 TOhm) the step to the overshoot stalled at hh, ll and tt/-40 C (time step
 * collapsing on the chain node n2); it adds 1.8 nA per node at 1.8 V (~40 nA in i_after_A), against 1 uA
 .param t1 = 1u
@@ -11,6 +12,7 @@
 .param t3 = {1u + {{ edge_s }} + {{ width_s }}}
 .param t4 = {1u + 2 * {{ edge_s }} + {{ width_s }}}
 Vsup sup 0 pwl(0 {{ vdd_V }} {t1} {{ vdd_V }} {t2} {{ v_overshoot_V }} {t3} {{ v_overshoot_V }} {t4} {{ vdd_V }})
+* Extracted view: KLU sparse solver (same figures, half the time: docs/benchmarks.md)
 Rsrc sup vdd {{ r_src_ohm }}
 Cdec vdd 0 {{ c_decap_F }}
 * ammeter: the current into the clamp alone (the decoupling's charging current excluded)

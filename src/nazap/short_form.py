@@ -1,0 +1,90 @@
+"""The CI short form of a block's check on one view: a small corner set, a short Monte Carlo, and the
+costly rows held at the corners that are worst for them (argued below, never dropped).
+
+Every row of the spec runs. A block's rows run at its BASE corner set (`extreme` unless listed); a row
+listed in COSTLY for the block and view runs at its listed corners instead. The complement is computed
+from the spec, so a row added later runs at the base set unless someone lists it here with an argument.
+`make all` runs every row at every corner of its own set and the full Monte Carlo.
+
+Why each entry (figures from the all-corner runs and docs/benchmarks.md §8):
+- esd_in_1v8 and flash_adc3 run at `extreme_leakage` (extreme plus ff/125 °C/low supply): the
+  leakage-worst corner is where the protection's leakage costs the ADC most (issue 15).
+- esd_in_1v8, extracted view, the four ADC code-test rows (adc_code_test_protected: ~150-300 CPU s per
+  corner). Over the five extreme corners, extracted and schematic: code errors and missing codes are 0
+  everywhere; INL is worst at ff_125C_high by more than one ramp step (0.23-0.24 LSB against
+  0.14-0.17 LSB: the protection's leakage, largest hot, flows in the source resistance); DNL stays within
+  0.075-0.158 LSB at every corner, a spread of one ramp step (0.083 LSB), highest at ll_27C_nom. So they
+  run at ff_125C_high and ll_27C_nom.
+- The source-resistance sweeps (esd_in_1v8 and flash_adc3: ~100 CPU s per corner on the schematic,
+  ~480 s extracted): the figure they measure is the protection's leakage through the source resistance
+  (the plain RC lag is removed in the bench), and the leakage is largest at 125 °C on fast diodes, three
+  to four decades above -40 °C. So CI runs them at the two leakage-worst corners (ff/125 °C at 1.62 V
+  and 1.98 V); `make all` adds slow-cold.
+- flash_adc3's INL/DNL Monte Carlo (servo transitions, ~16 CPU s per run): the 20-run worst values were
+  0.441 LSB (tt), 0.277 (ss/-40 °C) and 0.359 (ff/125 °C) for INL and 0.408 / 0.308 / 0.328 for DNL,
+  so the typical corner is the one nearest the ½ LSB limit; CI runs it there, `make all` at all three.
+"""
+from __future__ import annotations
+
+import argparse
+import sys
+
+from .blocks import load_block
+from .cli import main as nazap_main
+
+BASE: dict[str, str] = {"esd_in_1v8": "extreme_leakage", "flash_adc3": "extreme_leakage"}
+
+_CODE_TEST_EXT = {row: "ff_125C_high,ll_27C_nom"
+                  for row in ("code_errors_protected", "missing_codes_protected", "dnl_protected", "inl_protected")}
+_SWEEP_PROTECTED = {row: "leakage_worst"
+                    for row in ("r_src_max_protected", "inl_at_30k_protected", "inl_at_100k_protected")}
+_SWEEP_BARE = {row: "leakage_worst" for row in ("r_src_max", "inl_at_30k", "inl_at_100k")}
+_SERVO_MC = {row: "typical" for row in ("inl_mc", "dnl_mc")}
+
+COSTLY: dict[tuple[str, str], dict[str, str]] = {
+    ("esd_in_1v8", "extracted"): {**_CODE_TEST_EXT, **_SWEEP_PROTECTED},
+    ("esd_in_1v8", "schematic"): dict(_SWEEP_PROTECTED),
+    ("flash_adc3", "schematic"): {**_SWEEP_BARE, **_SERVO_MC},
+}
+
+
+def groups(block: str, view: str) -> list[tuple[str, list[str] | None]]:
+    """(corners, rows) invocations covering every row with a bench: the costly rows at their corners,
+    all the others at the block's base set (rows None: the whole spec)."""
+    base = BASE.get(block, "extreme")
+    costly = COSTLY.get((block, view), {})
+    if not costly:
+        return [(base, None)]
+    spec = load_block(block)
+    ids = [r.id for r in spec.rows if r.bench is not None]
+    unknown = sorted(set(costly) - set(ids))
+    if unknown:
+        raise SystemExit(f"nazap.short_form: {block} has no row(s) {', '.join(unknown)} (update COSTLY)")
+    out = [(base, [r for r in ids if r not in costly])]
+    by_corners: dict[str, list[str]] = {}
+    for row, corners in costly.items():
+        by_corners.setdefault(corners, []).append(row)
+    out += [(c, rows) for c, rows in by_corners.items()]
+    return out
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="nazap.short_form", description=__doc__.splitlines()[0])
+    ap.add_argument("block")
+    ap.add_argument("--view", default="schematic", choices=["schematic", "extracted"])
+    ap.add_argument("--mc-runs", default="20")
+    ap.add_argument("-j", "--jobs", default=None)
+    ap.add_argument("-q", "--quiet", action="store_true")
+    args = ap.parse_args(argv)
+    status = 0
+    for corners, rows in groups(args.block, args.view):
+        cmd = ["check", args.block, "--view", args.view, "--corners", corners, "--mc-runs", args.mc_runs]
+        cmd += ["--rows", ",".join(rows)] if rows else []
+        cmd += ["-j", args.jobs] if args.jobs else []
+        cmd += ["-q"] if args.quiet else []
+        status = max(status, nazap_main(cmd))
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())
