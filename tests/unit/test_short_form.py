@@ -6,7 +6,7 @@ from nazap.blocks import load_block
 
 
 @pytest.mark.parametrize("block,view", [("esd_in_1v8", "extracted"), ("esd_clamp_1v8", "extracted"),
-                                        ("esd_in_1v8", "schematic")])
+                                        ("esd_in_1v8", "schematic"), ("flash_adc3", "schematic")])
 def test_every_row_runs_exactly_once(block, view):
     ids = [r.id for r in load_block(block).rows if r.bench is not None]
     got = []
