@@ -3,9 +3,10 @@
 * {{ c_decap_F }} F of on-chip decoupling; at 1 us the supply steps to {{ v_overshoot_V }} V in {{ edge_s }} s,
 * stays {{ width_s }} s and steps back in {{ edge_s }} s. The step triggers the clamp (row *_trigger); the clamp
 * must then release: {{ t_release_s }} s after the overshoot its current is leakage and VDD is back.
-.option reltol=1e-4 gmin=1e-15 method=gear rshunt=1e9
-* rshunt 1 GOhm: with none (or 1 TOhm) the step to the overshoot stalled at hh, ll and tt/-40 C (time step
-* collapsing on the chain node n2); it adds 1.8 nA per node at 1.8 V (~40 nA in i_after_A), against 1 uA
+.option reltol=1e-4 gmin=1e-15 method=gear
+* no rshunt: the stalls it papered over (time step collapsing just after the edge) came from the clamp FET's
+* body-resistance network lifted by impact-ionisation current; the model layer now scales it per finger
+* (nazap.pdk.body_r_per_finger, hand analysis section 8)
 .param t1 = 1u
 .param t2 = {1u + {{ edge_s }}}
 .param t3 = {1u + {{ edge_s }} + {{ width_s }}}

@@ -7,7 +7,8 @@
 *   the slowest edge (log scale, {{ edge_min_s }}..{{ edge_max_s }} s) of a {{ v_overshoot_V }} V overshoot that triggers it
 {% endif %}
 * "triggers": the clamp current exceeds {{ i_trigger_A }} A while the overshoot lasts (off, it sinks < 2 mA).
-.option reltol=1e-4 gmin=1e-15 method=gear rshunt=1e9
+.option reltol=1e-4 gmin=1e-15 method=gear
+* no rshunt (see clamp_overshoot.spice.j2: the stalls came from the unscaled FET body network, fixed in the model layer)
 .param vos = {{ v_overshoot_V }}
 .param te = {{ edge_s }}
 Vsup sup 0 pwl(0 {{ vdd_V }} 1u {{ vdd_V }} {1u + te} {vos} {1u + te + {{ width_s }}} {vos} {1u + 2 * te + {{ width_s }}} {{ vdd_V }})

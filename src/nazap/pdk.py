@@ -13,6 +13,17 @@ multiplied by 1 + tc1·(T − tnom) + tc2·(T − tnom)² taken from its own mod
 (`temper`, °C), the voltage coefficient kept. Resistors whose expression has no
 node voltage (res_high_po, res_generic_po, the heads) keep their TC in ngspice
 and are left alone. See docs/esd_clamp_1v8_hand_analysis.md §3.
+
+Model layer correction (body resistance of multi-finger FETs): every SKY130 FET card
+sets rbodymod = 1 with fixed body resistances rbdb = rbsb = rbpb = rbps = rbpd = 50 Ω
+per *instance*; BSIM4 does not scale them with nf. A schematic FET of nf fingers
+(the clamp: 200) thus gets one finger's 50 Ω network for its whole width, while the
+extracted view (one instance per finger) gets 200 of them in parallel. Under impact
+ionisation (the clamp at 3–3.6 V, 2–3 A) the substrate current lifts that lone network
+to 0.4–0.8 V, forward-biasing the source junction: the current rises ≈ 7 % and the
+transient stalls on the internal body nodes. The corrected FET models give each
+subckt's M line rb* = {R/nf} (R from the cards, all 50 Ω), i.e. one network per finger,
+as extraction does. See docs/esd_clamp_1v8_hand_analysis.md §8.
 """
 from __future__ import annotations
 
@@ -79,8 +90,40 @@ def lib_sections(lib: Path) -> list[str]:
 
 
 # bump when the correction below changes: corner libraries carry it in their first line and are remade
-MODEL_LAYER = "nazap-models-2 (tc of behavioural resistor bodies)"
+MODEL_LAYER = "nazap-models-3 (tc of behavioural resistor bodies, FET body resistance per finger)"
 RESISTOR_FILE = "models_resistors.spice"
+FET_FILE = "models_fet.spice"
+_RB_KEYS = ("rbdb", "rbsb", "rbpb", "rbps", "rbpd")
+_M_NF = re.compile(r"^(M\S+\s[^\n]*?\bnf\s*=\s*\{nf\})", re.IGNORECASE | re.MULTILINE)
+
+
+def body_r_per_finger(text: str) -> tuple[str, int]:
+    """Give every FET subckt's M line body resistances divided by its finger count.
+
+    Returns the corrected text and the number of M lines changed. The resistance R (Ω) is read
+    from the model cards (every `rb..` value of the file); the file must hold one value for all
+    five (SKY130: 50 Ω), else NazapError (the correction would need a value per card).
+    """
+    values = {float(v) for k in _RB_KEYS
+              for v in re.findall(rf"\b{k}\s*=\s*([0-9.eE+-]+)", text, re.IGNORECASE)}
+    if len(values) != 1:
+        raise NazapError(f"FET models: body resistances {sorted(values)}: expected one value for all cards")
+    r = f"{values.pop():g}"
+    extra = " " + " ".join(f"{k} = {{{r}/nf}}" for k in _RB_KEYS)
+    return _M_NF.subn(lambda m: m.group(1) + extra, text)
+
+
+def corrected_fets(src: Path, out_dir: Path) -> Path:
+    """Write (when changed) the per-finger body-resistance copy of the PDK's FET models; return its path."""
+    text, _ = body_r_per_finger(src.read_text())
+    text = f"* body-resistance-corrected copy of {src}, made by nazap.pdk ({MODEL_LAYER})\n" + text
+    out = out_dir / f"{src.stem}_rb.spice"
+    if not (out.is_file() and out.read_text() == text):
+        out_dir.mkdir(parents=True, exist_ok=True)
+        tmp = out.with_suffix(f".{os.getpid()}.tmp")
+        tmp.write_text(text)
+        tmp.replace(out)
+    return out
 
 _MODEL_R = re.compile(r"^\.model\s+(\S+)\s+r\b(.*)$", re.IGNORECASE)
 _R_EXPR = re.compile(r"^(R\S*\s+\S+\s+\S+\s+)(\S+)(\s+r\s*=\s*)\{(.*)\}\s*$", re.IGNORECASE | re.DOTALL)
@@ -159,7 +202,8 @@ def corner_lib(section: str, out_dir: Path | None = None, correct_tc: bool = Tru
     The copy holds only the lines of that section, with include paths made
     absolute, so ngspice loads it in a fraction of the time of the full file.
     With correct_tc (the default, and the only setting benches use) it includes
-    the TC-corrected resistor models; correct_tc=False keeps the PDK's file (tests).
+    the TC-corrected resistor models and the per-finger FET body network; correct_tc=False keeps
+    the PDK's files (tests).
     """
     with _LOCK:  # runner threads render decks in parallel: write each file once
         return _corner_lib(section, out_dir, correct_tc)
@@ -171,10 +215,14 @@ def _corner_lib(section: str, out_dir: Path | None, correct_tc: bool = True) -> 
     out = out_dir / f"sky130_{section}{'' if correct_tc else '_pdk_tc'}.lib.spice"
     res_src = lib.parent / "continuous" / RESISTOR_FILE
     res_fixed = corrected_resistors(res_src, out_dir) if correct_tc and res_src.is_file() else None
+    fet_src = lib.parent / "continuous" / FET_FILE
+    fet_fixed = corrected_fets(fet_src, out_dir) if correct_tc and fet_src.is_file() else None
     stamp = f"* one-section copy of {lib} [{section}], made by nazap.pdk; " + (
-        MODEL_LAYER if correct_tc else "resistor TC as in the PDK (uncorrected)")
+        MODEL_LAYER if correct_tc else "resistor TC and FET body network as in the PDK (uncorrected)")
     if res_fixed is not None:  # a changed correction changes this line, hence the runner's cache key
         stamp += f"; resistors {hashlib.sha256(res_fixed.read_bytes()).hexdigest()[:16]}"
+    if fet_fixed is not None:
+        stamp += f"; fets {hashlib.sha256(fet_fixed.read_bytes()).hexdigest()[:16]}"
     if (out.is_file() and out.stat().st_mtime >= lib.stat().st_mtime
             and out.read_text().split("\n", 1)[0] == stamp):
         return out
@@ -193,6 +241,8 @@ def _corner_lib(section: str, out_dir: Path | None, correct_tc: bool = True) -> 
                 target = (lib.parent / m.group(2)).resolve()
                 if res_fixed is not None and target == res_src.resolve():
                     target = res_fixed
+                if fet_fixed is not None and target == fet_src.resolve():
+                    target = fet_fixed
                 line = f"{m.group(1)}{target}"
             body.append(line)
     if not inside:
