@@ -45,6 +45,37 @@ def test_cut_clamp_width_fails_clamped_voltage(tmp_path, capsys):
     assert _row_line(out, "clamped_voltage").endswith("FAIL")
 
 
+def _check_rows(capsys, design, corners: str, rows: str):
+    """check only `rows` at `corners` on a faulted copy; return the exit code and the printed table."""
+    code = main(["check", BLOCK, "--corners", corners, "-q", "-j", "2", "--no-cache", "--design", str(design),
+                 "--rows", rows])
+    return code, capsys.readouterr().out
+
+
+# Planted faults for the rev B rows (hand analysis §8, §9, §11). Each runs the unfaulted design on the same
+# rows and corner first, so the test shows the check passes without the fault and fails with it.
+@pytest.mark.parametrize("fault,corners,rows,failing", [
+    # a keeper 5x wider (40 um / 0.5 um) outruns the lvt nfet at full VDD: the fired clamp latches
+    ("keeper_x5", "tt_27C_nom", "overshoot_3v6_release,overshoot_3v6_droop",
+     ("overshoot_3v6_release", "overshoot_3v6_droop")),
+    # a detector capacitor 4x larger (tau x4): a supply ramp of 5 us still fires the clamp
+    ("cap_x4", "hh_m40C_nom", "power_up_fire_ramp", ("power_up_fire_ramp",)),
+    # a clamp FET 2x wider sinks more than the 4 A current-density limit during the 3.6 V overshoot
+    ("width_x2", "tt_m40C_nom", "overshoot_3v6_current", ("overshoot_3v6_current",)),
+])
+def test_rev_b_rows_catch_their_fault(tmp_path, capsys, fault, corners, rows, failing):
+    spec = load_block(BLOCK)
+    code, out = _check_rows(capsys, spec.design, corners, rows)
+    assert code == 0, out
+    make = {"keeper_x5": lambda d: width_scale(spec.design, d, 5.0, inst="XPK"),
+            "cap_x4": lambda d: cap_scale(spec.design, d, 4.0),
+            "width_x2": lambda d: width_scale(spec.design, d, 2.0)}[fault]
+    code, out = _check_rows(capsys, make(tmp_path / f"{fault}.spice"), corners, rows)
+    assert code == 1, out
+    for row in failing:
+        assert _row_line(out, row).endswith("FAIL"), out
+
+
 def test_monte_carlo_seed_reproducible():
     spec = load_block(BLOCK)
 
