@@ -118,6 +118,13 @@ include a corrected copy of `models_resistors.spice` whose xhigh_po body is mult
 corner library names the correction (and a hash of the corrected file), so cached results made
 without it are re-made. `tests/unit/test_pdk_tc.py` checks an isolated resistor at −40/27/125 °C
 against the hand calculation (within 1 %) and that the PDK file as it stands misses it.
+A second correction (`body_r_per_finger`): every SKY130 FET card fixes the BSIM4 body network
+(`rbodymod = 1`, rbdb = rbsb = rbpb = rbps = rbpd = 50 Ω) per instance, not per finger, so a schematic FET
+of nf fingers carries one finger's network for its whole width, while the extracted view (one instance per
+finger) carries nf of them. The corrected copy of `models_fet.spice` gives each FET subckt's M line
+rb* = {50/nf}. It matters where substrate current flows: the 2000 µm clamp at 3.3 V and 2–3 A drew ≈ 7 %
+too much current and stalled ngspice (hand analysis §8). `tests/unit/test_pdk_body_r.py` checks that a
+200-finger FET equals 200 one-finger FETs with the correction (and exceeds them by > 2 % without).
 Monte Carlo uses `<section>_mm` (per-instance mismatch) unless a bench names `mc_section: mc` (the
 PDK's global process variation: poly and active CD, junction capacitances; no global Vth of the
 1.8 V FETs, which the process corners cover).

@@ -187,11 +187,30 @@ rows were met trivially. The bench now drives VDD from 0.1 Ω with 1 nF of on-ch
 - What fails them: a keeper strong enough to hold n1 against the lvt nfet at full VDD (it then latches:
   the release and droop rows fail); the `overshoot_3v6_current` row's lower limit (0.1 A) fails if the
   overshoot stops firing the clamp, which would make the release rows trivial again.
-- A 1 Ω source is not stiff enough for this clamp: the fired clamp pulls VDD down by I·R, the detector
-  comparison (VDD − ndet) falls below the pfet's threshold, the clamp releases, VDD recovers through the
-  decoupling and it fires again: a relaxation oscillation of 2–10 ns period with 1.5–2 A swings
-  (seen at tt and ss/−40 °C with 1 Ω and 0.5 nF). It is physical (no hysteresis in the powered-rail
-  case, where the lvt nfet is on) and is reported here as a finding; the bench uses 0.1 Ω.
+- A 1 Ω source (rev B re-check, issue 14 §2 of the loose ends). The loop: the fired clamp pulls VDD down
+  by I·R; the detector node stays at the pre-overshoot supply (τ ≈ 0.5 µs against ns); the first inverter's
+  hvt pfet sees V_SG = VDD − V(ndet), so once VDD falls to within ≈ 0.2 V of the old supply only the keeper
+  (V_SG = VDD, n2 low) holds n1 against the lvt nfet (V_GS = old supply, fully on). If the keeper loses,
+  the chain releases, VDD recovers through R·C_dec (1 Ω · 0.5 nF = 0.5 ns), the pfet re-fires it: a
+  relaxation oscillation whose period is the chain delay plus a few R·C_dec. Measured (1 Ω, 0.5 nF, 3.6 V,
+  2 ns edges, corrected models):
+  - rev A keeper (3 µm / 0.5 µm): oscillates at tt and ss/−40 °C, 2.2–2.4 ns period, 0 ↔ 2.2–2.3 A,
+    VDD 2.2 ↔ 3.5 V; the same period with a 10× smaller maximum step (0.02 ns), so not numerical.
+  - rev B keeper (8 µm / 0.5 µm): 61 of 63 corners hold the clamp on for the whole overshoot (a steady
+    1.2–1.4 A, VDD 2.2–2.4 V, gate = VDD) and release after it (≤ 0.3 µA 10 µs later). At ff and sf,
+    −40 °C, 1.98 V it still oscillates (3.7 and 4.8 ns, 0 ↔ 2.4 A, VDD 2.14 ↔ 3.6 V): the old supply is
+    highest there (the lvt nfet's V_GS), and cold FETs make the lvt nfet win against the keeper at
+    VDD − V(ndet) ≈ 0.2 V.
+  - It is physical and a real weakness, though not a stress one: the current never exceeds the stiff-rail
+    peak (≤ 2.5 A, below the 4 A limit), but a supply overshoot makes the clamp switch 2.4 A at
+    ≈ 250 MHz, a noise source for the domain. Fixes, by cost: (a) the keeper wider still (rev B's ×8/3
+    already cured 61 corners; the planted keeper ×5 = 40 µm latches, so the window is ≈ 8–30 µm and must
+    be bisected against the release rows) — a layout change (XPK), not done here; (b) the on-time from
+    a timer rather than from VDD − V(ndet): a second, slower RC (or the gate fed back to the detector
+    through a small nfet that discharges ndet while the clamp is on, with the timer releasing it), the
+    standard cure for RC clamps that release and re-fire under load; (c) a higher overshoot trigger
+    (≈ VDD + 1.3 V today, §8 above), so that supply overshoots up to the brief's 3.6 V never fire it —
+    limited by the 20 ns turn-on at the ESD edge. Recorded on the unmet list (`clamp-1ohm-oscillation`).
 - Current limit (`overshoot_3v0_current`, `overshoot_3v6_current`, `power_up_fire_current`: ≤ 4 A).
   FET: a silicided, gate-driven nMOS fails (second breakdown, 100 ns-class pulses) at It2 ≈ 2–4 mA/µm
   of width in the literature for 0.18 µm-class processes; at the low end, 2 mA/µm × 2000 µm = 4 A.
@@ -201,10 +220,27 @@ rows were met trivially. The bench now drives VDD from 0.1 Ω with 1 nF of on-ch
   PDK gives no ESD-time limits: both figures are to be replaced by the foundry's. Measured: 2.1–3.2 A
   (3.6 V, extreme corners), 1.6–2.2 A (3.0 V where it fires). The row fails for a wider clamp FET
   (×1.3 at the fast corner) or a lower-impedance overshoot.
-- Numerical note: without `rshunt` the transient stalled (time step collapsing on node n2) right after
-  the edge at hh, ll and tt/−40 °C; `rshunt = 1 GΩ` cures it at those corners and adds ≈ 40 nA to the
-  1 µA release figure. It did **not** cure sf/−40 °C (the runs hit the 900 s timeout): the 3.6 V rows are
-  not yet measured over all 63 corners (see the unmet list in the report).
+- Numerical note (rev B loose ends): the stiff-rail 3.6 V transient used to stall right after the edge
+  (hh, ll, tt/−40 °C with no `rshunt`; sf/−40 °C and, in the end, tt/27 °C even with `rshunt = 1 GΩ`).
+  The log showed the time step collapsing to ≈ 1e-20 s at 1.0020–1.0023 µs, with tens of thousands of
+  points at one time value; the nodes that moved between them were the clamp FET's internal body nodes
+  (BSIM4 `rbodymod = 1`: dbody 0.39 V, body 0.80 V, sbody 0.41 V at tt/−40 °C), not the chain. The cause is
+  in the PDK's cards: the five body resistors (50 Ω each) are per instance, not per finger, so the
+  200-finger schematic FET had one finger's network for its whole width; impact-ionisation current at
+  V_DS ≈ 3.3 V, I_D ≈ 3 A lifted it until the source junction conducted, a stiff, nearly snapping body
+  that also inflated the current by ≈ 7 % (2.61 → 2.43 A at tt/27 °C). The extracted view, one instance per
+  finger, never had it. Fix in the model layer (`nazap.pdk.body_r_per_finger`: rb* = {50/nf} on every FET
+  subckt's M line; `tests/unit/test_pdk_body_r.py`): the W = 2000 µm, nf = 200 FET then equals 200
+  one-finger FETs (2.1000 A both at V_GS 3 V, V_DS 3.3 V; uncorrected 2.2479 A). `rshunt` is removed from
+  both overshoot benches (it added ≈ 40 nA to the release figure); gear and reltol 1e-4 stay. Every
+  overshoot run now finishes in 5–10 s at all 63 corners. Re-measured (schematic, 63 corners): 3.6 V
+  overshoot 1.98 A (ss/125 °C/0.9 VDD) … 2.86 A (ff/−40 °C/1.1 VDD), release ≤ 0.27 µA, droop 0; 3.0 V
+  overshoot fires at 20 of 63 corners (0.9 VDD, or 125 °C) up to 2.23 A, release ≤ 0.27 µA.
+- Planted faults (`tests/blocks/test_clamp.py::test_rev_b_rows_catch_their_fault`, one corner each, each
+  also run unfaulted): keeper ×5 (40 µm) latches at tt/27 °C (release 0.79 A, droop 79 mV; unfaulted
+  0.66 nA, 0); clamp FET ×2 sinks 4.93 A at tt/−40 °C (`overshoot_3v6_current`, unfaulted 2.73 A);
+  detector capacitor ×4 moves the power-up boundary to 6.49 µs at hh/−40 °C (`power_up_fire_ramp`,
+  unfaulted 1.53 µs).
 
 ## 9. Power-up (rev B)
 
@@ -236,7 +272,7 @@ Bisected with `PYTHONPATH=src:. python -m faults.bisect FAULT ROWS LO HI` (5 hal
 |---|---|---|---|
 | detector MIM area (`cap_scale`) | ×0.891 | ×0.869 | hold_gate 0.37 at sf/125 °C (×0.825: also ll) |
 | detector resistor length (`res_scale`, from 43 µm) | ≈ 37.5 µm (×0.87) | — | hold_gate, ll and sf at 125 °C (measured on the 50 µm base: ×0.75 passes, ×0.73 caught, keeper 8 µm) |
-| clamp FET width (`width_scale`) | not re-bisected in rev B | ×0.6 (rev A) | clamped_voltage; the TC correction does not touch the FET path, rev A's ×0.6 / ×0.5 figures stand until re-run |
+| clamp FET width (`width_scale`, rev B with the TC and the per-finger body network) | ×0.631 | ×0.6125 | clamped_voltage 3.654 V at ss/125 °C and 3.638 V at fs/125 °C (×0.575: 3.66–3.85 V at every 125 °C corner) |
 
 The capacitor threshold moved from rev A's ×0.7–0.8 to ×0.87–0.89 because τ was cut to fit under 1 µs
 with the TC: the hold margin at the fast corner is now 12 % of capacitance (15 % of resistance). The
