@@ -168,6 +168,7 @@ def adc_source_sweep(data: dict, ctx: dict) -> dict:
         if ok_so_far:
             r_max = r
     out["r_src_max_ohm"] = r_max
+    return out
 
 
 def _slope_frames(ctx: dict) -> tuple[np.ndarray, float, float]:
