@@ -7,6 +7,9 @@ NAZAP   := $(VENV)/bin/nazap
 BLOCKS  := esd_clamp_1v8 esd_in_1v8 flash_adc3 slope_adc
 LAYOUT_BLOCKS := esd_clamp_1v8 esd_in_1v8
 JOBS    ?= $(shell nproc)
+EXECUTOR ?=
+SCHEDULER ?=
+EXEC_OPTS := $(if $(EXECUTOR),--executor $(EXECUTOR),) $(if $(SCHEDULER),--scheduler $(SCHEDULER),)
 
 .PHONY: all test venv check-short characterize signoff datasheets slow-tests bench clean unmet release release-gate
 
@@ -23,10 +26,10 @@ $(VENV)/.installed: pyproject.toml
 
 venv: $(VENV)/.installed
 
-# every bench of every block over all corners and the spec's Monte Carlo
+# every bench of every block over all corners and the spec's Monte Carlo, both views, from one run queue
+# (longest runs first); EXECUTOR=dask SCHEDULER=tcp://host:8786 sends the runs to a dask cluster
 characterize: venv
-	@for b in $(BLOCKS); do $(NAZAP) check $$b --corners all -j $(JOBS) || status=1; done; \
-	for b in $(LAYOUT_BLOCKS); do $(NAZAP) check $$b --view extracted --corners all -j $(JOBS) || status=1; done; \
+	@$(NAZAP) check $(BLOCKS) $(LAYOUT_BLOCKS:%=%:extracted) --corners all -j $(JOBS) $(EXEC_OPTS) || status=1; \
 	$(NAZAP) run scr_stack -q || status=1; \
 	exit $${status:-0}
 
@@ -37,11 +40,10 @@ datasheets: venv
 signoff: venv
 	$(MAKE) -j 2 -C signoff all PY=$(abspath $(PY)) LAYOUT_BLOCKS='$(LAYOUT_BLOCKS)'
 
-# short form of every block on both views: a small corner set, 20-run Monte Carlo, the costly rows
-# run at the corners worst for them (src/nazap/short_form.py gives the argument; every row runs)
+# short form of every block on both views, from one run queue: a small corner set, 20-run Monte Carlo, the
+# costly rows run at the corners worst for them (src/nazap/short_form.py gives the argument; every row runs)
 check-short: venv signoff
-	@for b in $(BLOCKS); do $(PY) -m nazap.short_form $$b --view schematic --mc-runs 20 -j $(JOBS) || status=1; done; \
-	for b in $(LAYOUT_BLOCKS); do $(PY) -m nazap.short_form $$b --view extracted --mc-runs 20 -j $(JOBS) || status=1; done; \
+	@$(PY) -m nazap.short_form $(BLOCKS) $(LAYOUT_BLOCKS:%=%:extracted) --mc-runs 20 -j $(JOBS) || status=1; \
 	$(NAZAP) run scr_stack -q || status=1; \
 	exit $${status:-0}
 

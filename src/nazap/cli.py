@@ -9,8 +9,13 @@ from pathlib import Path
 from .errors import NazapError
 
 
-def _common(p: argparse.ArgumentParser) -> None:
-    p.add_argument("block", help="block name (specs/<block>.yaml) or the path of a spec YAML file")
+def _common(p: argparse.ArgumentParser, many: bool = False) -> None:
+    if many:
+        p.add_argument("block", nargs="+", metavar="BLOCK[:VIEW]",
+                       help="block name (specs/<block>.yaml) or the path of a spec YAML file; several blocks "
+                            "(each with an optional :schematic or :extracted) share one run queue")
+    else:
+        p.add_argument("block", help="block name (specs/<block>.yaml) or the path of a spec YAML file")
     p.add_argument("--corners", default="extreme",
                    help="corner set: typical, extreme (short form) or all; or comma-separated corner names")
     p.add_argument("--view", default="schematic", choices=["schematic", "extracted"],
@@ -23,15 +28,18 @@ def _common(p: argparse.ArgumentParser) -> None:
     p.add_argument("--rows", default=None, help="comma-separated row ids: run and check only these rows")
     p.add_argument("--design", default=None,
                    help="netlist to test in place of the block's own (e.g. a copy with a planted fault)")
+    p.add_argument("--executor", default=None, choices=["local", "dask"],
+                   help="where runs execute: local worker processes (default) or a dask.distributed cluster")
+    p.add_argument("--scheduler", default=None, help="address of the dask scheduler (--executor dask)")
 
 
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="nazap", description="Characterize pad-protection blocks on SKY130.")
     sub = ap.add_subparsers(dest="cmd", required=True)
     p_run = sub.add_parser("run", help="run every bench of a block and print the table (exit 0)")
-    _common(p_run)
+    _common(p_run, many=True)
     p_check = sub.add_parser("check", help="run and hold each figure against the spec (exit 1 on a failing row)")
-    _common(p_check)
+    _common(p_check, many=True)
     p_ds = sub.add_parser("datasheet", help="write datasheets/<block>.md and build/datasheets/<block>.html")
     _common(p_ds)
     p_ds.add_argument("--out", default=None,
@@ -50,6 +58,12 @@ def main(argv: list[str] | None = None) -> int:
             from .release import make_release
             return make_release(tag=not args.no_tag)
         _check_options(args)
+        from .executor import configure
+        configure(args.executor, args.scheduler)
+        if isinstance(args.block, list):
+            if len(args.block) > 1 or ":" in args.block[0]:
+                return _dispatch_many(args)
+            args.block = args.block[0]
         return _dispatch(args)
     except NazapError as e:
         print(f"nazap: error: {e}", file=sys.stderr)
@@ -118,6 +132,33 @@ def _dispatch(args) -> int:
         from .check import check_exit
         return check_exit(spec, results)
     return 0
+
+
+def _dispatch_many(args) -> int:
+    """run/check of several blocks and views from one run queue; compared-only models run after it."""
+    from .blocks import load_block
+    from .check import check_exit, report
+    from .session import Target, characterize_many, parse_target
+
+    if args.design or args.rows:
+        raise NazapError("--design and --rows apply to one block: name a single block with them")
+    targets, compared = [], []
+    for text in args.block:
+        name, view = parse_target(text, args.view)
+        spec = load_block(name)
+        (compared if spec.kind == "compared" else targets).append((spec, view, name))
+    status = 0
+    queue = [Target(spec, view, args.corners) for spec, view, _ in targets]
+    for t, _, results in characterize_many(queue, args.mc_runs, args.seed, args.jobs, not args.no_cache, args.quiet):
+        spec = t.spec
+        print(report(spec, results, t.view))
+        print()
+        if args.cmd == "check":
+            status = max(status, check_exit(spec, results))
+    for _, _, name in compared:
+        args.block = name
+        status = max(status, _dispatch(args))
+    return status
 
 
 if __name__ == "__main__":

@@ -54,6 +54,14 @@ def _wait(proc: subprocess.Popen, timeout_s: float | None) -> tuple[int | None, 
         delay = min(delay * 2, 0.005)  # at most 5 ms late on a 0.2 s run
 
 
+def _die_with_parent(argv: list[str]) -> list[str]:
+    """argv prefixed so that Linux kills the process when the thread that started it dies (setpriv
+    --pdeathsig, which then execs argv in place): a run never outlives a killed runner or dask worker, where
+    it would go on writing into a folder that another worker is re-running. Unchanged without setpriv."""
+    setpriv = shutil.which("setpriv")
+    return [setpriv, "--pdeathsig", "KILL", "--", *argv] if setpriv else argv
+
+
 def run(argv: list[str], cwd: Path, log: Path, timeout_s: float = 600.0, separate_stderr: bool = False) -> Completed:
     """Run argv in cwd, writing stdout and stderr to log; never raises on a non-zero exit.
 
@@ -66,7 +74,7 @@ def run(argv: list[str], cwd: Path, log: Path, timeout_s: float = 600.0, separat
     timed_out = False
     err = open(log.with_suffix(log.suffix + ".err"), "w") if separate_stderr else None
     with open(log, "w") as fh:
-        proc = subprocess.Popen(argv, cwd=cwd, stdout=fh, stderr=err or subprocess.STDOUT,
+        proc = subprocess.Popen(_die_with_parent(argv), cwd=cwd, stdout=fh, stderr=err or subprocess.STDOUT,
                                 stdin=subprocess.DEVNULL)
         rc, cpu_s = _wait(proc, timeout_s)
         if rc is None:

@@ -14,13 +14,13 @@ import sys
 import threading
 import time
 from contextlib import contextmanager
-from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import ngspice, pdk
 from .bench import Deck, canonical_corner, render
 from .corners import Corner
+from .executor import make_executor
 from .progress import Progress
 from .spec import Spec, row_corners
 
@@ -121,75 +121,172 @@ def run_one(spec: Spec, view: str, job: Job, use_cache: bool = True, tag: str = 
         return _run_locked(bench, deck, folder, job, use_cache)
 
 
-def _run_locked(bench, deck: Deck, folder: Path, job: Job, use_cache: bool) -> JobResult:
-    deck_path = folder / "deck.spice"
-    key = _key(deck)
-    result_path = folder / "result.json"
-    if use_cache:
-        saved = _read_result(result_path)
-        if saved and saved.get("key") == key and saved.get("ok"):
-            return JobResult(job, True, saved["scalars"], saved["mc"], deck_path, saved["elapsed_s"], True,
-                             raw=folder / "out.raw")
-    write_atomic(deck_path, deck.text)
-    (folder / "out.raw").unlink(missing_ok=True)
-    done = ngspice.run_deck(deck_path, timeout_s=bench.timeout_s)
-    log = done.log.read_text(errors="replace")
+def _post_version(bench) -> str:
+    """Identity of a bench's post-processing (a hash of post.py and its helpers), '' without one: a change
+    re-measures the kept waveforms, it does not re-simulate."""
+    if not bench.post:
+        return ""
+    here = Path(__file__).parent
+    h = hashlib.sha256()
+    for f in ("post.py", "slope.py"):
+        if (here / f).is_file():
+            h.update((here / f).read_bytes())
+    return h.hexdigest()[:16]
+
+
+def _measure(bench, deck: Deck, folder: Path, log: str) -> tuple[dict, dict, str]:
+    """Figures of a finished simulation: the NAZAP lines of its log, then the bench's post-processing of
+    out.raw. Returns (scalars, Monte Carlo figures, error of the post-processing or '')."""
     scalars, mc = ngspice.parse_results(log)
     error = ""
-    if bench.post and done.returncode == 0 and (folder / "out.raw").is_file():
+    if bench.post and (folder / "out.raw").is_file():
         from .post import POST
         try:
             scalars.update(POST[bench.post](ngspice.read_raw(folder / "out.raw"), deck.context))
         except Exception as e:  # a broken raw file or analysis: this run fails, the others stand
             error = f"post-processing {bench.post} failed: {type(e).__name__}: {e}"
+    return scalars, mc, error
+
+
+def _run_locked(bench, deck: Deck, folder: Path, job: Job, use_cache: bool) -> JobResult:
+    deck_path = folder / "deck.spice"
+    key = _key(deck)
+    post_version = _post_version(bench)
+    result_path = folder / "result.json"
+    log_path = folder / "ngspice.log"
+    saved = _read_result(result_path) if use_cache else None
+    if saved and saved.get("key") == key:
+        if saved.get("ok") and saved.get("post_version", "") == post_version:
+            return JobResult(job, True, saved["scalars"], saved["mc"], deck_path, saved["elapsed_s"], True,
+                             raw=folder / "out.raw")
+        # the simulation stands (same deck, models and netlists) and only its measurement changed or failed:
+        # measure the kept log and waveforms again
+        if saved.get("sim_ok") and bench.post and (folder / "out.raw").is_file() and log_path.is_file():
+            scalars, mc, error = _measure(bench, deck, folder, log_path.read_text(errors="replace"))
+            return _finish(folder, deck_path, job, key, post_version, scalars, mc, saved["elapsed_s"], True,
+                           error, "", cached=True)
+    write_atomic(deck_path, deck.text)
+    (folder / "out.raw").unlink(missing_ok=True)
+    done = ngspice.run_deck(deck_path, timeout_s=bench.timeout_s)
+    log = done.log.read_text(errors="replace")
+    sim_error = ""
     if done.timed_out:
-        error = f"timeout after {bench.timeout_s} s"
-    elif error:  # the post-processing failure stands
-        pass
+        sim_error = f"timeout after {bench.timeout_s} s"
     elif done.returncode != 0:
-        error = f"ngspice exit code {done.returncode}"
-    elif not scalars and not mc:
+        sim_error = f"ngspice exit code {done.returncode}"
+    for marker in ("doAnalyses: TRAN:  Timestep too small", "simulation(s) aborted", "Transient solution failed"):
+        if marker in log and not sim_error:
+            sim_error = f"non-convergence ({marker.strip()})"
+    scalars, mc, post_error = _measure(bench, deck, folder, log) if not done.timed_out else ({}, {}, "")
+    return _finish(folder, deck_path, job, key, post_version, scalars, mc, done.elapsed_s, not sim_error,
+                   post_error, sim_error, cached=False, tail=done.tail(12))
+
+
+def _finish(folder: Path, deck_path: Path, job: Job, key: str, post_version: str, scalars: dict, mc: dict,
+            elapsed_s: float, sim_ok: bool, post_error: str, sim_error: str, cached: bool,
+            tail: str = "") -> JobResult:
+    """Judge a run's figures, save its result.json atomically and return it."""
+    error = sim_error or post_error
+    if not error and not scalars and not mc:
         error = "no NAZAP figures in the log"
     failed_meas = [k for k, v in scalars.items() if v != v]
     if failed_meas and not error:
         error = f"measure failed: {', '.join(failed_meas)}"
-    for marker in ("doAnalyses: TRAN:  Timestep too small", "simulation(s) aborted", "Transient solution failed"):
-        if marker in log and not error:
-            error = f"non-convergence ({marker.strip()})"
     if error:
-        error += f"\n  deck: {deck_path}\n  log tail:\n    " + done.tail(12).replace("\n", "\n    ")
+        if not tail:
+            try:
+                tail = "\n".join((folder / "ngspice.log").read_text(errors="replace").splitlines()[-12:])
+            except OSError:
+                tail = ""
+        error += f"\n  deck: {deck_path}\n  log tail:\n    " + tail.replace("\n", "\n    ")
     ok = not error
-    write_atomic(result_path, json.dumps({"key": key, "ok": ok, "scalars": scalars, "mc": mc,
-                                          "elapsed_s": done.elapsed_s, "error": error}, indent=1))
-    return JobResult(job, ok, scalars, mc, deck_path, done.elapsed_s, False, error,
-                     raw=folder / "out.raw" if (folder / "out.raw").is_file() else None)
+    write_atomic(folder / "result.json", json.dumps({"key": key, "ok": ok, "sim_ok": sim_ok, "post_version": post_version,
+                                                     "scalars": scalars, "mc": mc, "elapsed_s": elapsed_s,
+                                                     "error": error}, indent=1))
+    raw = folder / "out.raw"
+    return JobResult(job, ok, scalars, mc, deck_path, elapsed_s, cached, error,
+                     raw=raw if raw.is_file() else None)
 
 
 def default_jobs() -> int:
-    return max(1, os.cpu_count() or 1)
+    """One worker per core this process may run on (its CPU affinity: `taskset` and container limits
+    count, not the machine's total)."""
+    try:
+        return max(1, len(os.sched_getaffinity(0)))
+    except AttributeError:  # no sched_getaffinity on this platform
+        return max(1, os.cpu_count() or 1)
+
+
+@dataclass
+class Task:
+    """One run of one block's view, as the shared run queue holds it."""
+    spec: Spec
+    view: str
+    job: Job
+    tag: str = ""
+    dut: Path | None = None
+    overrides: dict | None = None
+
+    @property
+    def target(self) -> tuple[str, str]:
+        """(block and tag, view): the run set this task's result belongs to."""
+        return (self.spec.block + self.tag, self.view)
+
+    @property
+    def label(self) -> str:
+        return f"{self.spec.block}{self.tag} {self.view} {self.job.label}"
+
+
+def expected_s(task: Task) -> float:
+    """Expected wall seconds of a run, to start the longest first: the time its folder's last run took,
+    else a guess from the bench (its timeout, more for the extracted view and for Monte Carlo chunks)."""
+    saved = _read_result(run_dir(task.spec, task.view, task.job, task.tag) / "result.json")
+    if saved and isinstance(saved.get("elapsed_s"), (int, float)):
+        return float(saved["elapsed_s"])
+    guess = task.spec.benches[task.job.bench].timeout_s / 100.0
+    return guess * (10.0 if task.view == "extracted" else 1.0) * (1.0 + task.job.mc_runs / 20.0)
+
+
+def _run_task(task: Task, use_cache: bool) -> JobResult:
+    return run_one(task.spec, task.view, task.job, use_cache, task.tag, task.dut, task.overrides)
+
+
+def run_tasks(tasks: list[Task], n_jobs: int | None = None, use_cache: bool = True, quiet: bool = False,
+              what: str = "") -> dict[tuple[str, str], RunSet]:
+    """Run tasks of any blocks and views in one queue, longest first, over the chosen executor (n_jobs
+    local workers, or a dask cluster); return a run set per (block and tag, view), failed runs included."""
+    unique = list({t.label: t for t in tasks}.values())
+    unique.sort(key=expected_s, reverse=True)
+    out: dict[tuple[str, str], RunSet] = {}
+    for t in unique:
+        out.setdefault(t.target, RunSet(t.spec, t.view))
+    progress = Progress(len(unique), what, enabled=not quiet)
+    executor = make_executor(n_jobs or default_jobs())
+    try:
+        futures = {executor.submit(_run_task, t, use_cache): t for t in unique}
+        for fut in executor.as_completed(futures):
+            task = futures[fut]
+            try:
+                res = fut.result()
+            except Exception as e:  # a rendering or OS error, or a run lost with its worker: keep the others
+                res = JobResult(task.job, False, {}, {}, Path("-"), 0.0, False, f"{type(e).__name__}: {e}")
+            out[task.target].results[task.job.label] = res
+            state = "cached" if res.cached else ("ok" if res.ok else "FAILED")
+            name = task.label if len(out) > 1 else task.job.label
+            progress.done(f"{name}: {state} ({res.elapsed_s:.2f} s)", res.error if not res.ok else "")
+    finally:
+        executor.close()
+        progress.close()
+    return out
 
 
 def run_jobs(spec: Spec, view: str, jobs: list[Job], n_jobs: int | None = None, use_cache: bool = True,
              quiet: bool = False, tag: str = "", dut: Path | None = None,
              overrides: dict | None = None) -> RunSet:
-    """Run all jobs over n_jobs worker processes; return every result, failed ones included."""
-    unique = list({j.label: j for j in jobs}.values())
-    out = RunSet(spec, view)
-    n_jobs = n_jobs or default_jobs()
-    progress = Progress(len(unique), f"{spec.block} {view}", enabled=not quiet)
-    with ThreadPoolExecutor(max_workers=n_jobs) as pool:
-        futures = {pool.submit(run_one, spec, view, j, use_cache, tag, dut, overrides): j for j in unique}
-        for fut in as_completed(futures):
-            job = futures[fut]
-            try:
-                res = fut.result()
-            except Exception as e:  # a rendering or OS error: keep the others
-                res = JobResult(job, False, {}, {}, Path("-"), 0.0, False, f"{type(e).__name__}: {e}")
-            out.results[job.label] = res
-            state = "cached" if res.cached else ("ok" if res.ok else "FAILED")
-            progress.done(f"{job.label}: {state} ({res.elapsed_s:.2f} s)", res.error if not res.ok else "")
-    progress.close()
-    return out
+    """Run all jobs of one block's view over n_jobs workers; return every result, failed ones included."""
+    tasks = [Task(spec, view, j, tag, dut, overrides) for j in jobs]
+    sets = run_tasks(tasks, n_jobs, use_cache, quiet, what=f"{spec.block} {view}")
+    return sets.get((spec.block + tag, view), RunSet(spec, view))
 
 
 def plan(spec: Spec, corners: tuple[Corner, ...], mc_runs: int | None = None, mc_seed: int | None = None,

@@ -4,15 +4,16 @@ from __future__ import annotations
 import json
 import math
 import re
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import pdk
-from .bench import dut_netlist
+from .bench import VIEWS, dut_netlist
 from .errors import NazapError
 from .check import RowResult, evaluate
 from .corners import corner_set
 from .run import require_tool
-from .runner import RunSet, plan, run_jobs, write_atomic
+from .runner import RunSet, Task, plan, run_jobs, run_tasks, write_atomic
 from .spec import Spec
 
 
@@ -31,6 +32,50 @@ def characterize(spec: Spec, corners: str = "extreme", view: str = "schematic", 
         results = [r for r in results if r.row.id in rows]
     save_summary(spec, view, corners, results, runs, tag)
     return runs, results
+
+
+@dataclass(frozen=True)
+class Target:
+    """One (block, view) to characterize over a corner set, all rows or the named ones."""
+    spec: Spec
+    view: str = "schematic"
+    corners: str = "extreme"
+    rows: tuple[str, ...] | None = None
+
+
+def characterize_many(targets: list[Target], mc_runs: int | None = None, mc_seed: int | None = None,
+                      n_jobs: int | None = None, use_cache: bool = True,
+                      quiet: bool = False) -> list[tuple[Target, RunSet, list[RowResult]]]:
+    """Characterize several targets from one run queue, the longest runs first, so that no worker waits
+    for one block's last run while another block's runs are queued. Each target is checked before any
+    simulation (preflight), then evaluated and summarised as `characterize` does."""
+    tasks: list[Task] = []
+    for t in targets:
+        rows = list(t.rows) if t.rows else None
+        jobs = plan(t.spec, corner_set(t.corners), mc_runs, mc_seed, rows)
+        if jobs:
+            preflight(t.spec, t.view, jobs)
+        tasks += [Task(t.spec, t.view, j) for j in jobs]
+    sets = run_tasks(tasks, n_jobs, use_cache, quiet, what="queue")
+    out = []
+    for t in targets:
+        runs = sets.get((t.spec.block, t.view), RunSet(t.spec, t.view))
+        results = evaluate(t.spec, runs, corner_set(t.corners))
+        if t.rows:
+            results = [r for r in results if r.row.id in t.rows]
+        save_summary(t.spec, t.view, t.corners, results, runs)
+        out.append((t, runs, results))
+    return out
+
+
+def parse_target(text: str, default_view: str) -> tuple[str, str]:
+    """'block' or 'block:view' -> (block, view)."""
+    block, sep, view = text.rpartition(":")
+    if not sep:
+        return text, default_view
+    if view not in VIEWS:
+        raise NazapError(f"{text}: unknown view '{view}' (one of {', '.join(VIEWS)})")
+    return block, view
 
 
 def preflight(spec: Spec, view: str, jobs: list, dut: Path | None = None) -> None:

@@ -30,7 +30,9 @@ import argparse
 import sys
 
 from .blocks import load_block
-from .cli import main as nazap_main
+from .check import check_exit, report
+from .errors import NazapError
+from .session import Target, characterize_many, parse_target
 
 BASE: dict[str, str] = {"esd_in_1v8": "extreme_leakage", "flash_adc3": "extreme_leakage"}
 
@@ -68,21 +70,36 @@ def groups(block: str, view: str) -> list[tuple[str, list[str] | None]]:
     return out
 
 
+def targets(names: list[str], default_view: str = "schematic") -> list[Target]:
+    """The short form of each `block[:view]` as characterization targets (one per corner group)."""
+    out = []
+    for text in names:
+        block, view = parse_target(text, default_view)
+        spec = load_block(block)
+        out += [Target(spec, view, corners, tuple(rows) if rows else None) for corners, rows in groups(block, view)]
+    return out
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="nazap.short_form", description=__doc__.splitlines()[0])
-    ap.add_argument("block")
+    ap.add_argument("block", nargs="+", metavar="BLOCK[:VIEW]",
+                    help="blocks (each with an optional :schematic or :extracted); all share one run queue")
     ap.add_argument("--view", default="schematic", choices=["schematic", "extracted"])
-    ap.add_argument("--mc-runs", default="20")
-    ap.add_argument("-j", "--jobs", default=None)
+    ap.add_argument("--mc-runs", type=int, default=20)
+    ap.add_argument("-j", "--jobs", type=int, default=None)
     ap.add_argument("-q", "--quiet", action="store_true")
     args = ap.parse_args(argv)
-    status = 0
-    for corners, rows in groups(args.block, args.view):
-        cmd = ["check", args.block, "--view", args.view, "--corners", corners, "--mc-runs", args.mc_runs]
-        cmd += ["--rows", ",".join(rows)] if rows else []
-        cmd += ["-j", args.jobs] if args.jobs else []
-        cmd += ["-q"] if args.quiet else []
-        status = max(status, nazap_main(cmd))
+    try:
+        queue = targets(args.block, args.view)
+        status = 0
+        for t, _, results in characterize_many(queue, args.mc_runs, None, args.jobs, True, args.quiet):
+            print(f"short form: {t.spec.block}, {t.view} view, corners {t.corners}" + (f", rows {','.join(t.rows)}" if t.rows else ""))
+            print(report(t.spec, results, t.view))
+            print()
+            status = max(status, check_exit(t.spec, results))
+    except NazapError as e:
+        print(f"nazap.short_form: error: {e}", file=sys.stderr)
+        return 2
     return status
 
 

@@ -38,3 +38,24 @@ def test_help_on_each_command(capsys):
             main([cmd, "--help"])
         assert e.value.code == 0
     assert "--mc-runs" in capsys.readouterr().out
+
+
+@needs_ngspice
+@needs_pdk
+def test_several_blocks_share_one_queue_and_each_is_checked(tmp_path, capsys):
+    """`nazap check A B`: one run queue, a report and a verdict per block; one failing block fails the call."""
+    mc = str(CASES / "mc_nfet" / "mc_nfet.yaml")
+    assert main(["check", RC, f"{mc}:schematic", "--corners", "typical", "--mc-runs", "5"]) == 0
+    captured = capsys.readouterr()
+    assert "rc_lowpass (schematic view)" in captured.out and "mc_nfet (schematic view)" in captured.out
+    assert "queue rc_lowpass schematic rc_step/tt_27C_nom" in captured.err  # progress names block and view
+    tight = tmp_path / "tight.yaml"
+    tight.write_text(open(RC).read().replace("max: 1.01e-6", "max: 0.995e-6"))
+    for f in ("rc_lowpass.spice", "rc_step.spice.j2"):
+        (tmp_path / f).write_text((CASES / "rc_lowpass" / f).read_text())
+    assert main(["check", mc, str(tight), "--corners", "typical", "--mc-runs", "5", "-q"]) == 1
+
+
+def test_unknown_view_of_a_target_is_bad_input(capsys):
+    assert main(["check", RC, f"{RC}:layout", "-q"]) == 2
+    assert "unknown view 'layout'" in capsys.readouterr().err

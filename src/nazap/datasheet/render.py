@@ -78,7 +78,7 @@ def write_datasheet(spec: Spec, corners: str = "extreme", mc_runs=None, mc_seed=
     laid_out = (pdk.ROOT / "src" / "nazap" / "layout" / "cells" / f"{spec.block}.py").is_file()
     pex = pdk.BUILD / "signoff" / spec.block / f"{spec.block}.pex.spice"
     if pex.is_file():
-        _, ext_results = characterize(spec, "extreme", "extracted", mc_runs, mc_seed, n_jobs, True, quiet)
+        _, ext_results = characterize(spec, corners, "extracted", mc_runs, mc_seed, n_jobs, True, quiet)
     elif laid_out:
         gaps.append(f"Extracted view: not characterized: `{_rel(pex)}` does not exist (run `make signoff`).")
     if not full:

@@ -67,13 +67,20 @@ build/venv/bin/nazap run esd_clamp_1v8                 # run the benches, print 
 build/venv/bin/nazap check esd_clamp_1v8 --corners all # exit 1 and name failing rows/corners
 build/venv/bin/nazap datasheet esd_clamp_1v8 --corners all
 build/venv/bin/nazap check esd_clamp_1v8 --rows leakage,leakage_mc   # only these rows (and their runs)
+build/venv/bin/nazap check esd_clamp_1v8 esd_in_1v8 esd_clamp_1v8:extracted --corners all
+                                                        # several blocks and views from one run queue
 build/venv/bin/nazap unmet                              # the list of unmet figures
 ```
+
+`run` and `check` take several blocks, each as `BLOCK` (the `--view` option's view) or `BLOCK:VIEW`; their runs
+share one queue, longest first (by the time each run folder's last run took), so no worker idles while another
+block still has runs queued. `make characterize` and `make check-short` call it this way.
 
 Options (each command, `--help`): `--corners typical|extreme|all|name,name`,
 `--view schematic|extracted`, `--mc-runs N`, `--seed N`, `--jobs N`,
 `--no-cache`, `--design PATH` (test a copy of the netlist, e.g. with a planted
-fault), `--rows id,id` (run and check only these rows of the spec), `-q` (no progress lines).
+fault), `--rows id,id` (run and check only these rows of the spec), `-q` (no progress lines),
+`--executor local|dask` and `--scheduler ADDRESS` (below).
 Exit codes: 0 pass, 1 a row fails (`check`), 2 bad input (the message names the file, the line and
 the key, or the option). Bad input includes a spec mistake (below), `--mc-runs` or `--jobs` below 1,
 an unknown corner, and a missing product checked once before any simulation: ngspice, the PDK
@@ -98,6 +105,28 @@ A run whose deck, netlist and model file are unchanged is taken from its `result
 processes may run in one checkout at once: each run folder is locked while a run renders, simulates
 and reads it, `result.json` is written atomically (temporary file and rename), and an unreadable or
 truncated `result.json` is a cache miss (the run is simulated again).
+
+## Running on a cluster (dask.distributed)
+
+Every run is independent, so a full characterization spreads over a cluster. nazap starts no server: point it
+at a running dask scheduler and its workers.
+
+```sh
+# on the cluster (each worker host sees this checkout at the same path, with the venv, ngspice and the PDK):
+dask scheduler --port 8786                      # one host
+dask worker tcp://HOST:8786 --nthreads 8        # each worker host: one ngspice per thread
+# here:
+build/venv/bin/nazap check esd_clamp_1v8 --corners all --executor dask --scheduler tcp://HOST:8786
+make characterize EXECUTOR=dask SCHEDULER=tcp://HOST:8786
+```
+
+The cache, the run folders and their logs are the same as with the local runner (`src/nazap/executor.py`), so
+the checkout's `build/` must be on a file system every worker writes to. A worker that dies loses only the run
+it held: the scheduler gives that run to another worker, and a run's ngspice dies with the worker that started
+it (`setpriv --pdeathsig`), so it never writes into a folder that another worker is re-running.
+`tests/unit/test_dask_executor.py` checks both on a two-worker `LocalCluster` on the loopback address: the
+same figures as the local runner, and a worker killed in the middle of a run. `distributed` comes with the
+test extra (`pip install -e '.[test]'`, or `'.[dask]'` alone).
 
 ## Corners
 
