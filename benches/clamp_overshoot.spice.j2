@@ -20,7 +20,10 @@ Cdec vdd 0 {{ c_decap_F }}
 Vamm vdd vcl 0
 X1 vcl 0 {{ subckt }}
 .control
-tran {{ edge_s / 20 }} {{ 1.0e-6 + 2 * edge_s + width_s + t_release_s }} 0 {{ [edge_s / 10, 5e-9] | min }}
+* time step: the source's corners are breakpoints, so the edges are resolved by the step control; tmax only
+* bounds the flat stretches (the 10 us release window). 20 ns moved every figure by < 1 % against the reference
+* tmax min(edge/10, 5 ns) on both views and cut the run 10-15 times (docs/benchmarks.md)
+tran {{ edge_s / 20 }} {{ 1.0e-6 + 2 * edge_s + width_s + t_release_s }} 0 {{ (tmax_s | default(20e-9)) if fast else ([edge_s / 10, 5e-9] | min) }}
 let i_clamp = i(vamm)
 * sunk while the overshoot lasts (edges included): the peak, and the value in the middle of the flat top
 meas tran i_on_A max i_clamp from=1u to={{ 1.0e-6 + 2 * edge_s + width_s }}

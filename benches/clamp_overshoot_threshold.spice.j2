@@ -1,4 +1,5 @@
 {% include "_header.spice.j2" %}
+{% set fast = accelerate | default(true) %}
 * Trigger threshold of the clamp on a powered rail (stiff supply: {{ r_src_ohm }} ohm, {{ c_decap_F }} F on-chip
 * decoupling, as benches/clamp_overshoot.spice.j2). Bisected inside ngspice, {{ n_steps }} halvings:
 {% if sweep == "amplitude" %}
@@ -7,7 +8,9 @@
 *   the slowest edge (log scale, {{ edge_min_s }}..{{ edge_max_s }} s) of a {{ v_overshoot_V }} V overshoot that triggers it
 {% endif %}
 * "triggers": the clamp current exceeds {{ i_trigger_A }} A while the overshoot lasts (off, it sinks < 2 mA).
-.option reltol=1e-4 gmin=1e-15 method=gear
+.option reltol=1e-4 gmin=1e-15 method=gear{% if fast and view == "extracted" %} klu{% endif %}
+* time step: the source's corners are breakpoints that the step control resolves; tmax bounds only the flat
+* stretches (5 ns, or a tenth of a slow edge), against the reference 0.5 ns (docs/benchmarks.md)
 * no rshunt (see clamp_overshoot.spice.j2: the stalls came from the unscaled FET body network, fixed in the model layer)
 .param vos = {{ v_overshoot_V }}
 .param te = {{ edge_s }}
@@ -37,10 +40,10 @@ while k < {{ n_steps }}
 {% endif %}
   reset
 {% if sweep == "amplitude" %}
-  tran 0.05n {{ 1.0e-6 + 2 * edge_s + width_s + 20e-9 }} 0 0.5n
+  tran 0.05n {{ 1.0e-6 + 2 * edge_s + width_s + 20e-9 }} 0 {{ "5n" if fast else "0.5n" }}
 {% else %}
   let tstop = 1u + 2 * x + {{ width_s }} + 20n
-  let tmax = x / 10 + 0.5n
+  let tmax = x / 10 + {{ "5n" if fast else "0.5n" }}
   tran 0.05n $&tstop 0 $&tmax
 {% endif %}
   let ipc = vecmax(i(vamm))

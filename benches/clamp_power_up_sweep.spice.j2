@@ -1,9 +1,12 @@
 {% include "_header.spice.j2" %}
+{% set fast = accelerate | default(true) %}
 * Power-up ramp sweep: VDD ramped 0 -> {{ vdd_V }} V in tr. First a fast ramp ({{ ramp_fast_s }} s, faster than the
 * domain promises: the clamp fires) gives the peak current the clamp draws while it fires; then the longest ramp
 * that still fires it (peak supply current > {{ i_fire_A }} A) is bisected on a log scale between
 * {{ ramp_min_s }} and {{ ramp_max_s }} s, {{ n_steps }} halvings.
-.option reltol=1e-4 method=gear
+.option reltol=1e-4 method=gear{% if fast and view == "extracted" %} klu{% endif %}
+* time step: the fast ramp, whose peak current is a figure, at tr/500; the bisection only asks whether a ramp
+* fires (amperes against < 1 mA), at tr/100 (the reference: tr/500 throughout; docs/benchmarks.md)
 .param tr = {{ ramp_fast_s }}
 Vsup vdd 0 pwl(0 0 {tr} {{ vdd_V }})
 X1 vdd 0 {{ subckt }}
@@ -17,7 +20,11 @@ while k < {{ n_steps }}
   alterparam tr = $&x
   reset
   let tstop = 1.5 * x
+{% if fast %}
+  let tmax = k = -2 ? x / 500 : x / 100
+{% else %}
   let tmax = x / 500
+{% endif %}
   tran $&tmax $&tstop 0 $&tmax
   let ipc = vecmax(-i(vsup))
   set ipv = "$&ipc"

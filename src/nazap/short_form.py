@@ -20,6 +20,13 @@ Why each entry (figures from the all-corner runs and docs/benchmarks.md §8):
   (the plain RC lag is removed in the bench), and the leakage is largest at 125 °C on fast diodes, three
   to four decades above -40 °C. So CI runs them at the two leakage-worst corners (ff/125 °C at 1.62 V
   and 1.98 V); `make all` adds slow-cold.
+- esd_clamp_1v8, extracted view: the power-up sweep (~40 CPU s per corner extracted, 12 transients) holds
+  two rows, the longest ramp that still fires the clamp (limit 5 µs) and the current it draws then (4 A):
+  over the extreme corners, extracted, both are largest at ff_125C_high (2.17 µs and 0.83 A against
+  1.01-1.78 µs and 0.63-0.75 A at the other four; schematic alike), so CI runs them there. The two
+  trigger-threshold rows (amplitude and edge at which the stiff-rail overshoot fires the clamp: 20-55 CPU s
+  per corner extracted) are reported, not held to a limit: CI runs them at typical, to keep their benches
+  working on the extracted view; `make all` reports them at all their corners.
 - flash_adc3's INL/DNL Monte Carlo (servo transitions, ~16 CPU s per run): the 20-run worst values were
   0.441 LSB (tt), 0.277 (ss/-40 °C) and 0.359 (ff/125 °C) for INL and 0.408 / 0.308 / 0.328 for DNL,
   so the typical corner is the one nearest the ½ LSB limit; CI runs it there, `make all` at all three.
@@ -43,7 +50,11 @@ _SWEEP_PROTECTED = {row: "leakage_worst"
 _SWEEP_BARE = {row: "leakage_worst" for row in ("r_src_max", "inl_at_30k", "inl_at_100k")}
 _SERVO_MC = {row: "typical" for row in ("inl_mc", "dnl_mc")}
 
+_CLAMP_EXT = {"power_up_fire_ramp": "ff_125C_high", "power_up_fire_current": "ff_125C_high",
+              "overshoot_trigger_V": "typical", "overshoot_trigger_edge": "typical"}
+
 COSTLY: dict[tuple[str, str], dict[str, str]] = {
+    ("esd_clamp_1v8", "extracted"): _CLAMP_EXT,
     ("esd_in_1v8", "extracted"): {**_CODE_TEST_EXT, **_SWEEP_PROTECTED},
     ("esd_in_1v8", "schematic"): dict(_SWEEP_PROTECTED),
     ("flash_adc3", "schematic"): {**_SWEEP_BARE, **_SERVO_MC},
