@@ -15,11 +15,20 @@ Why each entry (figures from the all-corner runs and docs/benchmarks.md §8):
   0.14-0.17 LSB: the protection's leakage, largest hot, flows in the source resistance); DNL stays within
   0.075-0.158 LSB at every corner, a spread of one ramp step (0.083 LSB), highest at ll_27C_nom. So they
   run at ff_125C_high and ll_27C_nom.
-- The source-resistance sweeps (esd_in_1v8 and flash_adc3: ~100 CPU s per corner on the schematic,
-  ~480 s extracted): the figure they measure is the protection's leakage through the source resistance
+- The source-resistance sweeps (esd_in_1v8 and flash_adc3: ~100-400 CPU s per corner on the schematic,
+  ~500-1100 s extracted): the figure they measure is the protection's leakage through the source resistance
   (the plain RC lag is removed in the bench), and the leakage is largest at 125 °C on fast diodes, three
-  to four decades above -40 °C. So CI runs them at the two leakage-worst corners (ff/125 °C at 1.62 V
-  and 1.98 V); `make all` adds slow-cold.
+  to four decades above -40 °C. Of the two leakage-worst corners, ff/125 °C at 1.98 V is the worse in every
+  sweep (INL at 30 kΩ / 100 kΩ: esd_in_1v8 extracted 0.168 / 0.114 LSB against 0.163 / 0.058 at 1.62 V,
+  schematic 0.209 / 0.122 against 0.170 / 0.042; flash_adc3 0.198 LSB at 100 kΩ against 0.112; the
+  largest clean source resistance 300 kΩ at both), so CI runs them at ff_125C_high; `make all` adds
+  ff/125 °C/1.62 V and slow-cold.
+- The schematic code tests (flash_adc3's code_errors, missing_codes, dnl, inl and esd_in_1v8's *_protected;
+  ~100-150 CPU s per corner) and flash_adc3's sine test (enob, sndr; ~100 s per corner): over the extreme
+  corners code errors and missing codes are 0 everywhere; INL is worst at ff_125C_high (0.165 LSB against
+  0.075-0.090), DNL at ss_m40C_low (0.090 LSB against 0.075 elsewhere, one ramp step), ENOB lowest at
+  ff_125C_high (2.86 bits against 2.94-3.00). So the code tests run at ff_125C_high and ss_m40C_low and the
+  sine test at ff_125C_high.
 - esd_clamp_1v8, extracted view: the power-up sweep (~40 CPU s per corner extracted, 12 transients) holds
   two rows, the longest ramp that still fires the clamp (limit 5 µs) and the current it draws then (4 A):
   over the extreme corners, extracted, both are largest at ff_125C_high (2.17 µs and 0.83 A against
@@ -45,9 +54,12 @@ BASE: dict[str, str] = {"esd_in_1v8": "extreme_leakage", "flash_adc3": "extreme_
 
 _CODE_TEST_EXT = {row: "ff_125C_high,ll_27C_nom"
                   for row in ("code_errors_protected", "missing_codes_protected", "dnl_protected", "inl_protected")}
-_SWEEP_PROTECTED = {row: "leakage_worst"
+_SWEEP_PROTECTED = {row: "ff_125C_high"
                     for row in ("r_src_max_protected", "inl_at_30k_protected", "inl_at_100k_protected")}
-_SWEEP_BARE = {row: "leakage_worst" for row in ("r_src_max", "inl_at_30k", "inl_at_100k")}
+_SWEEP_BARE = {row: "ff_125C_high" for row in ("r_src_max", "inl_at_30k", "inl_at_100k")}
+_CODE_TEST_SCH = {row: "ff_125C_high,ss_m40C_low" for row in ("code_errors", "missing_codes", "dnl", "inl")}
+_CODE_TEST_PROT_SCH = {f"{row}_protected": corners for row, corners in _CODE_TEST_SCH.items()}
+_SINE = {row: "ff_125C_high" for row in ("enob", "sndr")}
 _SERVO_MC = {row: "typical" for row in ("inl_mc", "dnl_mc")}
 
 _CLAMP_EXT = {"power_up_fire_ramp": "ff_125C_high", "power_up_fire_current": "ff_125C_high",
@@ -56,8 +68,8 @@ _CLAMP_EXT = {"power_up_fire_ramp": "ff_125C_high", "power_up_fire_current": "ff
 COSTLY: dict[tuple[str, str], dict[str, str]] = {
     ("esd_clamp_1v8", "extracted"): _CLAMP_EXT,
     ("esd_in_1v8", "extracted"): {**_CODE_TEST_EXT, **_SWEEP_PROTECTED},
-    ("esd_in_1v8", "schematic"): dict(_SWEEP_PROTECTED),
-    ("flash_adc3", "schematic"): {**_SWEEP_BARE, **_SERVO_MC},
+    ("esd_in_1v8", "schematic"): {**_SWEEP_PROTECTED, **_CODE_TEST_PROT_SCH},
+    ("flash_adc3", "schematic"): {**_SWEEP_BARE, **_SERVO_MC, **_CODE_TEST_SCH, **_SINE},
 }
 
 

@@ -2,6 +2,7 @@
 import pytest
 
 from faults.netlist import remove
+from nazap import short_form
 from nazap.blocks import load_block
 from nazap.cli import main
 from tests.conftest import needs_ngspice, needs_pdk
@@ -9,23 +10,25 @@ from tests.conftest import needs_ngspice, needs_pdk
 pytestmark = [needs_ngspice, needs_pdk]
 
 
-def _check(capsys, block, *extra):
-    code = main(["check", block, "--corners", "extreme_leakage", "--mc-runs", "20", "-q", *extra])
-    return code, capsys.readouterr().out
-
-
 def _row(out, row):
     return next(line for line in out.splitlines() if line.startswith(row + " "))
 
 
+def _short_form(capsys, block):
+    """The CI short form of the block's schematic (nazap.short_form: the runs `make check-short` then finds
+    in the cache)."""
+    code = short_form.main([block, "--mc-runs", "20", "-q"])
+    return code, capsys.readouterr().out
+
+
 def test_flash_adc3_short_form(capsys):
-    code, out = _check(capsys, "flash_adc3")
+    code, out = _short_form(capsys, "flash_adc3")
     assert code == 0, out
     assert _row(out, "code_errors").endswith("PASS") and _row(out, "offset_mc").endswith("PASS")
 
 
 def test_esd_in_short_form(capsys):
-    code, out = _check(capsys, "esd_in_1v8")
+    code, out = _short_form(capsys, "esd_in_1v8")
     assert code == 0, out
 
 

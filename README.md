@@ -24,7 +24,14 @@ check of every block (typical and extreme corners, 20-run Monte Carlo) on the sc
 sign-off of the two laid-out blocks and the short form again on their extracted views, then the SCR
 comparison. `make all` adds every corner (63) on both views, the datasheets and the slow tests (the detector
 capacitor's fault threshold over all corners).
-`make bench` measures the kit against bare ngspice and writes [docs/benchmarks.md](docs/benchmarks.md).
+`make bench` measures the kit against bare ngspice and writes [docs/benchmarks.md](docs/benchmarks.md): overhead,
+scaling, Monte Carlo, cache, the schematic against the extracted view per bench (with the figure deltas
+against the unaccelerated run), `make test` on two cores, nazap side by side with CACE on the clamp's leakage and
+TLP benches (CACE 2.13 installed from PyPI into `build/bench/cace-venv` only; its project is written under
+`build/bench/cace/`), the whole `make all` workload from one run queue (wall time, parallel efficiency, a
+no-change re-run) and the dask executor against the local runner. It takes about as long as `make all` plus
+`make test`; `NAZAP_BENCH_REUSE=1 make bench` takes the costly sections from their last saved measurement, and
+each can be measured alone: `python -m nazap.benchmark_cace`, `python -m nazap.benchmark_all workload|dask`.
 
 `JOBS=N` sets the number of parallel ngspice processes (default: all cores), e.g. `make test JOBS=2`.
 Both commands print one line per finished run with the time elapsed and an estimate of the time left
