@@ -6,7 +6,11 @@ kit's one-section library, and through the kit; (2) a corner set at 1, 2, 4 … 
 (4) a no-change re-run and a re-run after a limit change (cache); (5) growth with the work;
 (6) per bench of the laid-out blocks, schematic against extracted CPU time and the figure deltas against the
 unaccelerated extracted run (nazap.benchmark_views); (7) `make test` on a fresh clone pinned to two cores.
-Set NAZAP_BENCH_SKIP_CI=1 to leave (7) out (it takes about as long as CI).
+(9) nazap and CACE side by side on the clamp's leakage and TLP benches (nazap.benchmark_cace); (10) the whole
+`make all` workload from one run queue: wall time, parallel efficiency, no-change re-run; (11) the dask executor
+against the local runner (nazap.benchmark_all).
+Set NAZAP_BENCH_SKIP_CI=1 to leave (7) out (it takes about as long as CI); NAZAP_BENCH_REUSE=1 takes
+(6)-(11) from their last saved measurement under build/bench/ where there is one.
 """
 from __future__ import annotations
 
@@ -106,7 +110,7 @@ def overhead(spec) -> list[tuple[str, float, float, float]]:
 def scaling(spec) -> list[tuple[int, float, int]]:
     """The TLP bench over all process/temperature corners at 1, 2, 4 … nproc jobs: (jobs, s, runs)."""
     jobs = list({j.label: j for j in plan(spec, corner_set("all"), rows=["clamped_voltage"])}.values())
-    n = os.cpu_count() or 1
+    n = len(os.sched_getaffinity(0))
     counts = sorted({1, 2, 4, n} | ({8} if n >= 8 else set()))
     out = []
     for k in [c for c in counts if c <= n]:
@@ -161,7 +165,7 @@ def main() -> int:
         ci = json.loads(ci_saved.read_text())
     else:
         ci = None if os.environ.get("NAZAP_BENCH_SKIP_CI") else ci_two_cores()
-    n = os.cpu_count()
+    n = len(os.sched_getaffinity(0))
     t1 = sc[0][1]
     lines = [f"# Benchmarks ({datetime.date.today()}, {n} cores, `make bench`)", "",
              "## 1. Overhead per run (esd_clamp_1v8, typical corner)", "",
@@ -194,7 +198,15 @@ def main() -> int:
               f"{sc[-1][2] / (math.ceil(sc[-1][2] / sc[-1][0]) * sc[-1][0]):.2f}; other load on the machine lowers it further)",
               f"- Monte Carlo ≤ 0.1 s per sample: {mc_chunk:.3f} s — {'met' if mc_chunk <= 0.1 else 'not met'}",
               f"- no-change re-run ≤ 5 s: {same:.2f} s — {'met' if same <= 5 else 'not met'}"]
-    lines += views_targets(vw) + ci_target(ci)
+    from . import benchmark_all, benchmark_cace
+    # sections 9-11: measured now, or (NAZAP_BENCH_REUSE=1) taken from their last saved measurement
+    jobs = int(os.environ.get("JOBS", n))
+    cace = benchmark_all.load("cace") if reuse else None
+    cace = cace or benchmark_cace.compare(jobs)
+    workload = (benchmark_all.load("workload") if reuse else None) or benchmark_all.measure_workload(jobs)
+    dask = (benchmark_all.load("dask") if reuse else None) or benchmark_all.dask_vs_local()
+    lines += [""] + benchmark_cace.markdown(cace) + [""] + benchmark_all.markdown(workload, dask)
+    lines += views_targets(vw) + ci_target(ci) + benchmark_all.targets(workload)
     text = "\n".join(lines) + "\n"
     (pdk.ROOT / "docs" / "benchmarks.md").write_text(text)
     print(text)

@@ -169,14 +169,14 @@ def _run_locked(bench, deck: Deck, folder: Path, job: Job, use_cache: bool) -> J
     (folder / "out.raw").unlink(missing_ok=True)
     done = ngspice.run_deck(deck_path, timeout_s=bench.timeout_s)
     log = done.log.read_text(errors="replace")
-    sim_error = ""
-    if done.timed_out:
-        sim_error = f"timeout after {bench.timeout_s} s"
-    elif done.returncode != 0:
-        sim_error = f"ngspice exit code {done.returncode}"
+    sim_error = f"timeout after {bench.timeout_s} s" if done.timed_out else ""
+    err_log = done.log.with_suffix(done.log.suffix + ".err")
+    said = log + (err_log.read_text(errors="replace") if err_log.is_file() else "")
     for marker in ("doAnalyses: TRAN:  Timestep too small", "simulation(s) aborted", "Transient solution failed"):
-        if marker in log and not sim_error:
+        if marker in said and not sim_error:  # named before the exit code it causes
             sim_error = f"non-convergence ({marker.strip()})"
+    if done.returncode != 0 and not sim_error:
+        sim_error = f"ngspice exit code {done.returncode}"
     scalars, mc, post_error = _measure(bench, deck, folder, log) if not done.timed_out else ({}, {}, "")
     return _finish(folder, deck_path, job, key, post_version, scalars, mc, done.elapsed_s, not sim_error,
                    post_error, sim_error, cached=False, tail=done.tail(12))

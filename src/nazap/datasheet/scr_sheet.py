@@ -15,6 +15,11 @@ def _span(rr):
     return (min(v), rr.values.get("tt_27C_nom", v[0]), max(v)) if v else (float("nan"),) * 3
 
 
+def _no_result(rr) -> str:
+    """Why a stack row has no figure: the first run error (corner and reason)."""
+    return "no result (" + (rr.errors[0] if rr.errors else "not run") + ")"
+
+
 def write_scr_datasheet(summary, stack_rows, clamp_rows, holds, trend):
     """Write the comparison datasheet and its plots; return the Markdown path."""
     from ..scr import M_CELLS, REF_SINGLE, REF_STACK3, T_HOT_C, VDD_MAX_V, MARGIN, v_hold_eq1
@@ -58,14 +63,24 @@ def write_scr_datasheet(summary, stack_rows, clamp_rows, holds, trend):
     for rr in stack_rows:
         c = clamp_by.get(rr.row.id)
         cs = " / ".join(fmt(x, rr.row.unit) for x in _span(c)) if c else "—"
-        ss = " / ".join(fmt(x, rr.row.unit) for x in _span(rr))
+        span = _span(rr)
+        ss = " / ".join(fmt(x, rr.row.unit) for x in span) if any(x == x for x in span) else _no_result(rr)
         lines.append(f"| {rr.row.parameter} | {cs} | {ss} |")
     lines += ["", f"**On-resistance:** the reference reports the turn-on resistance of three cascoded 30 µm "
               "NCLSCRs as the slope between 20 and 200 mA (`000_da145cfa8b1bb1fe.txt`, Fig. 20); the cell's "
               "bypass resistance ron is fitted with the holding points, giving "
               f"{summary.get('ron3_ohm', float('nan')):.2f} Ω for three fitted cells in series. With "
               f"{M_CELLS} cells per stage the stack's clamped voltage at 1.33 A above is a like-for-like "
-              "comparison at equal device width (not a pass mark)."]
+              "comparison at equal device width (not a pass mark).",
+              "", "**Turn-on under a 1.33 A, 6 ns edge:** where the stack's TLP rows have no result, its runs stop "
+              "for a time step too small while V(VDD) climbs past the cells' avalanche (vt1 = 10 V each: about "
+              "36 V within 3 ns at tt, 1 pF on the rail): the detector's trigger current does not latch the "
+              "stack before the rail passes every 1.8 V device's limit, so at this stress the option does not "
+              "clamp, whatever its on-resistance once latched. The big-FET clamp turns on in the same bench "
+              "within the edge.",
+              "", "**Equation (1) and the fitted cell:** equation (1) takes the emitter resistance R_s2 alone; the "
+              "fitted cell's bypass junction (ron) already conducts at the holding current, so the effective "
+              "emitter resistance is smaller and the DC sweep holds below equation (1)."]
     # holding voltage against stack count and temperature, model over the reference's points
     fig, ax = plt.subplots(figsize=(6.4, 3.0))
     for t, c in ((25.0, "C0"), (150.0, "C3")):

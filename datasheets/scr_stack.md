@@ -6,36 +6,40 @@
 
 | temperature | reference V_hold | model V_hold | reference I_hold | model I_hold |
 |---|---|---|---|---|
-| 25 °C | 1.44 V | 1.481 V | 9.85 mA | 9.54 mA |
-| 150 °C | 1.07 V | 1.041 V | 5.10 mA | 5.30 mA |
+| 25 °C | 1.44 V | 1.488 V | 9.85 mA | 9.76 mA |
+| 150 °C | 1.07 V | 1.047 V | 5.10 mA | 5.16 mA |
 
-Fitted: rs1 = 1, rext = 1e+12, bfn = 50, bfp = 10, tcr = 0.002, vt1 = 10, rsub = 258.3, rs2 = 136.4, rwell = 227.3, isn = 4.328e-16, isp = 4.328e-16. Residuals (relative V, log I): +0.029, -0.032, -0.027, +0.038.
+Fitted: rs1 = 1, rext = 1e+12, bfn = 50, bfp = 10, tcr = 0.002, vt1 = 10, isb = 1e-12, rsub = 183.4, rs2 = 314.1, rwell = 813.3, isn = 3.046e-17, isp = 3.046e-17, ron = 1.555. Residuals (relative V, log I): +0.033, -0.009, -0.021, +0.012, -0.000.
 
 ## Equation (1) of `001_343e2a2c80351562.txt` against the model's DC sweep
 
 | temperature | V_cep | V_ben | eq. (1) | DC sweep | difference |
 |---|---|---|---|---|---|
-| 25 °C | 0.124 V | 0.776 V | 1.310 V | 1.481 V | -0.171 V |
-| 125 °C | 0.124 V | 0.621 V | 1.073 V | 1.121 V | -0.048 V |
-| 150 °C | 0.126 V | 0.580 V | 1.012 V | 1.041 V | -0.029 V |
+| 25 °C | 0.129 V | 0.829 V | 2.379 V | 1.488 V | +0.891 V |
+| 125 °C | 0.154 V | 0.689 V | 2.021 V | 1.135 V | +0.886 V |
+| 150 °C | 0.156 V | 0.652 V | 1.926 V | 1.047 V | +0.878 V |
 
 ## Stack count
 
-N = **2**: V_hold = 2.242 V at 125 °C ≥ VDD max 1.98 V + 10% = 2.178 V (margin 0.262 V over VDD max); N − 1 = 1 holds at 1.121 V < VDD max.
+N = **3**: V_hold = 3.142 V at 150 °C ≥ VDD max 1.98 V + 10% = 2.178 V (margin 1.162 V over VDD max); N − 1 = 2 holds at 2.095 V < the margin. N is chosen at 150 °C, the reference's own hot measurement point (its holding voltage falls with temperature); at 125 °C, the kit's hottest corner, the same rule gives N = 2.
 
-## The stack of 2 beside esd_clamp_1v8 (schematic, short-form corners)
+## The stack of 3 beside esd_clamp_1v8 (schematic, short-form corners)
 
-Each stage is 200 fitted cells in parallel (the fit holds a small device at mA; the holding voltage does not depend on the count, the on-resistance at 1.33 A does). Triggered by an RC detector like the clamp's, through a pfet into each stage's p-well.
+Each stage is 67 fitted cells in parallel: each cell is the reference's 30 µm NCLSCR (holding point and turn-on resistance fitted), so a stage has the clamp FET's 2000 µm of width. Triggered by an RC detector like the clamp's, through a pfet into each stage's p-well.
 
 | figure | esd_clamp_1v8 min / typ / max | scr_stack min / typ / max |
 |---|---|---|
-| turn-on time (0–8 V, 400 ns pulse from 50 Ω) | 1.542 ns / 4.097 ns / 4.539 ns | 5.451 ns / 5.516 ns / 5.516 ns |
-| clamped voltage at 1.33 A | 2.45 V / 2.489 V / 2.584 V | 24.04 V / 24.04 V / 24.15 V |
-| quasi-static TLP voltage at 1.33 A | 2.165 V / 2.258 V / 2.439 V | 24.04 V / 24.04 V / 24.15 V |
-| current 10 µs after a 3.6 V overshoot on a powered rail (latched?) | 5.722 pA / 660.4 pA / 272.2 nA | 2.266 pA / 15.25 pA / 57.25 nA |
-| VDD below its supply 10 µs after the overshoot | 0 V / 2.22e-16 V / 3 µV | 0 V / 2.22e-16 V / 1 µV |
+| turn-on time (0–8 V, 400 ns pulse from 50 Ω) | 1.521 ns / 4.144 ns / 4.584 ns | 5.516 ns / 5.517 ns / 5.533 ns |
+| clamped voltage at 1.33 A | 2.522 V / 2.643 V / 2.739 V | no result (tt_27C_nom: non-convergence (doAnalyses: TRAN:  Timestep too small)) |
+| quasi-static TLP voltage at 1.33 A | 2.171 V / 2.26 V / 2.439 V | no result (tt_27C_nom: non-convergence (doAnalyses: TRAN:  Timestep too small)) |
+| current 10 µs after a 3.6 V overshoot on a powered rail (latched?) | 2.136 pA / 660.4 pA / 272.3 nA | -357.4 fA / 13.7 pA / 30.79 nA |
+| VDD below its supply 10 µs after the overshoot | 0 V / 222 aV / 222 aV | 0 V / 222 aV / 222 aV |
 
-**Finding (not a pass mark):** the fitted cell reaches the reference's holding point only with a large emitter resistance (R_s2 = 136 Ω per unit cell), so 200 cells in parallel hold ≈ 200 × I_hold ≈ 1.91 A — above the 1.33 A stress: at 1.33 A the stack does not latch and each stage stands at its avalanche voltage. Fewer cells latch but with tens of ohms on. Equation (1) and a first-order two-transistor model do not describe both the holding point and the high-current resistance of the reference's device; a fit of the on-resistance needs its TLP curve, which the reference text does not give.
+**On-resistance:** the reference reports the turn-on resistance of three cascoded 30 µm NCLSCRs as the slope between 20 and 200 mA (`000_da145cfa8b1bb1fe.txt`, Fig. 20); the cell's bypass resistance ron is fitted with the holding points, giving 9.80 Ω for three fitted cells in series. With 67 cells per stage the stack's clamped voltage at 1.33 A above is a like-for-like comparison at equal device width (not a pass mark).
+
+**Turn-on under a 1.33 A, 6 ns edge:** where the stack's TLP rows have no result, its runs stop for a time step too small while V(VDD) climbs past the cells' avalanche (vt1 = 10 V each: about 36 V within 3 ns at tt, 1 pF on the rail): the detector's trigger current does not latch the stack before the rail passes every 1.8 V device's limit, so at this stress the option does not clamp, whatever its on-resistance once latched. The big-FET clamp turns on in the same bench within the edge.
+
+**Equation (1) and the fitted cell:** equation (1) takes the emitter resistance R_s2 alone; the fitted cell's bypass junction (ron) already conducts at the holding current, so the effective emitter resistance is smaller and the DC sweep holds below equation (1).
 
 ## Holding voltage against stack count and temperature
 
