@@ -92,8 +92,9 @@ class Deck:
 
 
 def render(spec: Spec, bench: Bench, corner: Corner, view: str, mc_runs: int = 0, mc_seed: int = 1,
-           overrides: dict | None = None, dut: Path | None = None) -> Deck:
-    """Render one bench deck for one corner (and, when mc_runs > 0, one Monte Carlo chunk)."""
+           overrides: dict | None = None, dut: Path | None = None, mc_first: int = 0) -> Deck:
+    """Render one bench deck for one corner (and, when mc_runs > 0, one Monte Carlo chunk: runs mc_first to
+    mc_first + mc_runs - 1 of the row's runs, whose seeds do not depend on how the runs are chunked)."""
     # Monte Carlo draws per-instance mismatch (<section>_mm) unless the bench names its own model
     # section (`mc_section: mc`, the PDK's global process variation)
     section = (bench.params.get("mc_section") or corner.mismatch_section()) if mc_runs else corner.section
@@ -112,7 +113,7 @@ def render(spec: Spec, bench: Bench, corner: Corner, view: str, mc_runs: int = 0
         "vdd_V": corner.vdd_V(spec.vdd_nominal_V),
         "vdd_nominal_V": spec.vdd_nominal_V,
         "mc_runs": int(mc_runs),
-        "mc_seed": chunk_seed(mc_seed, spec.block, bench.name, corner.name) if mc_runs else int(mc_seed),
+        "mc_seed": chunk_seed(mc_seed, spec.block, bench.name, corner.name) + int(mc_first) if mc_runs else int(mc_seed),
         "mc_seed_user": int(mc_seed),
         "raw": "out.raw",
         "design_dir": str(pdk.ROOT / "design"),

@@ -138,10 +138,32 @@ def load(name: str) -> dict | None:
     return json.loads(p.read_text()) if p.is_file() else None
 
 
+_TARGET_PREFIXES = ("- `make all` workload", "- parallel efficiency ≥ 0.85 on the whole", "- no-change re-run of `make all`")
+
+
+def update_doc() -> str:
+    """Put sections 9-11 and their target lines into docs/benchmarks.md from the saved measurements
+    (build/bench/{cace,workload,dask}.json), keeping sections 1-8 as they were last measured."""
+    from .benchmark_cace import markdown as cace_md
+    doc = pdk.ROOT / "docs" / "benchmarks.md"
+    head, _, tail = doc.read_text().partition("\n## Targets")
+    head = head.split("\n## 9. ")[0].rstrip("\n")
+    tail_lines = [ln for ln in tail.splitlines()[1:] if ln.strip() and not ln.startswith(_TARGET_PREFIXES)]
+    cace, workload, dask = load("cace"), load("workload"), load("dask")
+    new = [head, ""] + (cace_md(cace) if cace else ["## 9. nazap and CACE side by side", "", "- not measured"])
+    new += [""] + markdown(workload, dask) + ["", "## Targets", ""] + tail_lines + targets(workload)
+    doc.write_text("\n".join(new) + "\n")
+    return doc.read_text()
+
+
 def main() -> int:
-    """`python -m nazap.benchmark_all [workload|dask]`: measure and save one section."""
+    """`python -m nazap.benchmark_all workload|dask|doc`: measure and save one section, or write sections
+    9-11 of docs/benchmarks.md from the saved measurements."""
     import sys
     what = sys.argv[1] if len(sys.argv) > 1 else "workload"
+    if what == "doc":
+        print(update_doc())
+        return 0
     jobs = int(os.environ.get("JOBS", len(os.sched_getaffinity(0))))
     out = measure_workload(jobs) if what == "workload" else dask_vs_local()
     print(json.dumps(out, indent=1))

@@ -60,6 +60,15 @@ class RowResult:
         return min(m) if m else math.nan
 
 
+def mc_chunks(runs: RunSet, bench: str, corner: Corner) -> list:
+    """The Monte Carlo chunks of one bench at one corner (one seed: the first found), in run order."""
+    found = [r for r in runs.results.values() if r.job.bench == bench and r.job.corner == corner and r.job.mc_runs]
+    if not found:
+        return []
+    seed = found[0].job.mc_seed
+    return sorted((r for r in found if r.job.mc_seed == seed), key=lambda r: r.job.mc_first)
+
+
 def evaluate(spec: Spec, runs: RunSet, chosen: tuple[Corner, ...]) -> list[RowResult]:
     """Evaluate every row with a bench against the results in runs."""
     out = []
@@ -72,17 +81,17 @@ def evaluate(spec: Spec, runs: RunSet, chosen: tuple[Corner, ...]) -> list[RowRe
         if row.montecarlo:
             for c in row_corners(row, chosen, montecarlo=True):
                 cc = canonical_corner(bench, c)
-                res = next((r for r in runs.results.values() if r.job.bench == row.bench and
-                            r.job.corner == cc and r.job.mc_runs), None)
-                if res is None or not res.ok:
-                    rr.errors.append(f"{c.name}: " + (res.error.splitlines()[0] if res else "not run"))
-                    if res is None:
+                chunks = mc_chunks(runs, row.bench, cc)
+                bad = next((r for r in chunks if not r.ok), None)
+                if not chunks or bad:
+                    rr.errors.append(f"{c.name}: " + (bad.error.splitlines()[0] if bad else "not run"))
+                    if not chunks:
                         continue
-                vals = res.mc.get(row.measure, [])
+                vals = [v for r in chunks for v in r.mc.get(row.measure, [])]
                 rr.mc_values[c.name] = vals
                 st = yield_stats(vals, row.min, row.max)
                 rr.mc[c.name] = st
-                asked = res.job.mc_runs
+                asked = sum(r.job.mc_runs for r in chunks)
                 if st.n < asked:  # a chunk that lost runs (crash, a clobbered log) is no yield figure
                     rr.errors.append(f"{c.name}: Monte Carlo returned {st.n} of {asked} runs")
                 if not row.report_only and (st.passed < st.n or st.n == 0):

@@ -31,11 +31,12 @@ class Job:
     corner: Corner
     mc_runs: int = 0
     mc_seed: int = 1
+    mc_first: int = 0  # index of this chunk's first run among the row's runs at the corner
 
     @property
     def label(self) -> str:
         mc = f"_mc{self.mc_runs}s{self.mc_seed}" if self.mc_runs else ""
-        return f"{self.bench}/{self.corner.name}{mc}"
+        return f"{self.bench}/{self.corner.name}{mc}" + (f"o{self.mc_first}" if self.mc_first else "")
 
 
 @dataclass
@@ -114,7 +115,8 @@ def run_one(spec: Spec, view: str, job: Job, use_cache: bool = True, tag: str = 
             overrides: dict | None = None) -> JobResult:
     """Render and run one job; results come from the cache when deck and models are unchanged."""
     bench = spec.benches[job.bench]
-    deck = render(spec, bench, job.corner, view, job.mc_runs, job.mc_seed, overrides=overrides, dut=dut)
+    deck = render(spec, bench, job.corner, view, job.mc_runs, job.mc_seed, overrides=overrides, dut=dut,
+                  mc_first=job.mc_first)
     folder = run_dir(spec, view, job, tag)
     folder.mkdir(parents=True, exist_ok=True)
     with _folder_lock(folder):
@@ -240,9 +242,16 @@ class Task:
 def expected_s(task: Task) -> float:
     """Expected wall seconds of a run, to start the longest first: the time its folder's last run took,
     else a guess from the bench (its timeout, more for the extracted view and for Monte Carlo chunks)."""
-    saved = _read_result(run_dir(task.spec, task.view, task.job, task.tag) / "result.json")
+    folder = run_dir(task.spec, task.view, task.job, task.tag)
+    saved = _read_result(folder / "result.json")
     if saved and isinstance(saved.get("elapsed_s"), (int, float)):
         return float(saved["elapsed_s"])
+    if task.job.mc_runs:  # another chunking of the same bench and corner: its time per run
+        for other in folder.parent.glob(f"{task.job.corner.name}_mc*/result.json"):
+            m = re.search(r"_mc(\d+)s", other.parent.name)
+            saved = _read_result(other)
+            if m and saved and isinstance(saved.get("elapsed_s"), (int, float)):
+                return float(saved["elapsed_s"]) / int(m.group(1)) * task.job.mc_runs
     guess = task.spec.benches[task.job.bench].timeout_s / 100.0
     return guess * (10.0 if task.view == "extracted" else 1.0) * (1.0 + task.job.mc_runs / 20.0)
 
@@ -300,8 +309,10 @@ def plan(spec: Spec, corners: tuple[Corner, ...], mc_runs: int | None = None, mc
         if row.montecarlo:
             runs = mc_runs or int(row.montecarlo.get("runs", 40))
             seed = mc_seed if mc_seed is not None else int(row.montecarlo.get("seed", 1))
+            step = bench.mc_chunk or runs  # a bench may split a row's runs over several processes
             for c in row_corners(row, corners, montecarlo=True):
-                jobs.append(Job(row.bench, canonical_corner(bench, c), runs, seed))
+                for first in range(0, runs, step):
+                    jobs.append(Job(row.bench, canonical_corner(bench, c), min(step, runs - first), seed, first))
         else:
             for c in row_corners(row, corners):
                 jobs.append(Job(row.bench, canonical_corner(bench, c)))

@@ -20,7 +20,7 @@ from .errors import NazapError
 KINDS = ("characterized", "compared")  # a block held against its limits, or a model compared only
 TOP_KEYS = {"block", "subckt", "pins", "design", "vdd_nominal_V", "description", "benches", "rows", "references",
             "kind", "runner"}
-BENCH_KEYS = {"template", "depends_on", "params", "waveforms", "timeout_s", "post"}
+BENCH_KEYS = {"template", "depends_on", "params", "waveforms", "timeout_s", "post", "mc_chunk"}
 ROW_KEYS = {"id", "parameter", "bench", "measure", "unit", "min", "typ", "max", "brief", "source", "corners",
             "montecarlo", "report_only", "revision", "note", "unmet"}
 MC_KEYS = {"runs", "seed", "corners"}
@@ -86,6 +86,7 @@ class Bench:
     waveforms: list[str] = field(default_factory=list)
     timeout_s: float = 120.0
     post: str | None = None  # name of a function in nazap.post computing figures from the raw file
+    mc_chunk: int = 0  # Monte Carlo runs per ngspice process (0: a row's runs at a corner in one process)
 
 
 @dataclass
@@ -265,8 +266,11 @@ def load_spec(path: Path | str, root: Path | None = None) -> Spec:
             if post not in POST:
                 raise NazapError(f"{bw}.post{_at(b, 'post')}: unknown post-processing '{post}' (have: {', '.join(POST)})")
         timeout = _number(b.get("timeout_s", 120), f"{bw}.timeout_s{_at(b, 'timeout_s')}")
+        chunk = b.get("mc_chunk", 0)
+        if not isinstance(chunk, int) or isinstance(chunk, bool) or chunk < 0:
+            raise NazapError(f"{bw}.mc_chunk{_at(b, 'mc_chunk')}: a whole number of runs (0: no split), not {chunk!r}")
         benches[name] = Bench(name, tmpl, dep, dict(b.get("params", {})), list(b.get("waveforms", [])),
-                              timeout, post)
+                              timeout, post, chunk)
     rows: list[Row] = []
     seen = set()
     for i, r in enumerate(_need(data, "rows", where) or []):

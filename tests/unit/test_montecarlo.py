@@ -90,3 +90,35 @@ def test_monte_carlo_typ_is_blank_without_the_typical_corner():
     rr = RowResult(r, mc_values={"ff_125C_high": [1.0, 2.0, 3.0]})
     lo, typ, hi = rr.span()
     assert (lo, hi) == (1.0, 3.0) and typ != typ
+
+
+# a bench may split a row's runs over several processes (mc_chunk): the runs, their seeds and so the row's
+# figures do not depend on the split
+@needs_ngspice
+@needs_pdk
+def test_chunked_monte_carlo_draws_the_same_samples(tmp_path):
+    spec = load_block(str(MC))
+    _, whole = characterize(spec, "typical", mc_runs=10, quiet=True, use_cache=False, tag="@whole")
+    split = tmp_path / "mc_split.yaml"
+    split.write_text(MC.read_text().replace("    depends_on: [section]\n", "    depends_on: [section]\n    mc_chunk: 3\n"))
+    for f in ("mc_nfet.spice", "mc_nfet_id.spice.j2"):
+        (tmp_path / f).write_text((MC.parent / f).read_text())
+    spec3 = load_block(str(split))
+    runs3, split_rows = characterize(spec3, "typical", mc_runs=10, quiet=True, use_cache=False, tag="@split")
+    assert sorted(r.job.mc_runs for r in runs3.results.values() if r.job.corner.name == "tt_27C_nom") == [1, 3, 3, 3]
+    a = next(r for r in whole if r.row.id == "id_mc").mc_values["tt_27C_nom"]
+    b = next(r for r in split_rows if r.row.id == "id_mc").mc_values["tt_27C_nom"]
+    assert len(a) == 10 and a == b
+
+
+def test_a_failed_chunk_fails_the_row():
+    spec = load_block(str(MC))
+    row = spec.row("id_mc")
+    runs = RunSet(spec, "schematic")
+    c = canonical_corner(spec.benches[row.bench], corner_set("typical")[0])
+    for first, ok in ((0, True), (5, False)):
+        job = Job(row.bench, c, 5, 1, first)
+        runs.results[job.label] = JobResult(job, ok, {}, {row.measure: [1e-8] * (5 if ok else 0)}, None, 0.1,
+                                            False, "" if ok else "ngspice exit code 1")
+    rr = next(r for r in evaluate(spec, runs, corner_set("typical")) if r.row.id == row.id)
+    assert not rr.passed and any("ngspice exit code 1" in e for e in rr.errors)

@@ -175,7 +175,9 @@ PDK's global process variation: poly and active CD, junction capacitances; no gl
 One YAML per block under `specs/`: the contract. Top-level keys: `block`,
 `subckt`, `pins`, `design` (schematic netlist), `vdd_nominal_V`, `references`
 (figures compared, never pass marks), `benches` (name → `template`,
-`depends_on`, `params`, `waveforms`, `timeout_s`) and `rows`. Each row:
+`depends_on`, `params`, `waveforms`, `timeout_s`, `post`, `mc_chunk`) and `rows`. `mc_chunk: N` splits a
+Monte Carlo row's runs at a corner over processes of at most N runs each, so a costly Monte Carlo spreads over the
+workers; each run keeps its seed, so the figures do not depend on the split. Each row:
 
 | key | meaning |
 |---|---|
