@@ -4,7 +4,11 @@
 .option gmin=1e-15 reltol=1e-4{% if fast and view == "extracted" %} klu{% endif %}
 Vdd vdd 0 {{ vdd_V }}
 X1 vdd 0 {{ subckt }}
-.control
+* nodeset_off: the detector chain (ndet, n1, gate) is bistable at some corners (the latched state, keeper over the first inverter's nfet, is the
+* row power_up_release's business): the DC solution is guided to the state a slow power-up leaves, the clamp off.
+* A nodeset is a starting point, not a constraint: where no off state exists, the solution leaves it.
+{% if nodeset_off | default(false) %}.nodeset v(x1.ndet)={{ vdd_V }} v(x1.n1)=0 v(x1.gate)=0
+{% endif %}.control
 {% if mc_runs %}
 * Monte Carlo: {{ mc_runs }} runs, seeds {{ mc_seed }}..., model section {{ mc_section | default(section ~ '_mm') }}
 * (<corner>_mm: per-instance mismatch; mc: the PDK's global process variation)

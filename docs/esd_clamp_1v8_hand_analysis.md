@@ -254,6 +254,19 @@ grows ×2 (e.g. a detector capacitor ×2 or a resistor of the wrong width), or i
 point in subthreshold rises (a weaker hvt pfet). While it fires (100 ns ramp) the clamp draws
 0.57–1.26 A (≤ 4 A as §8; FET at V_GS = VDD, not a stress for 2000 µm).
 
+**Release after a power-up that fires it (row `power_up_release`, found in the all-corner run).** Once the
+detector has charged (ndet = VDD), the first inverter's nfet (1 µm lvt, V_GS = VDD) must pull n1 below the
+second inverter's trip point against the keeper (8 µm / 0.5 µm, on while n2 is low). At ss/125 °C/1.98 V it
+does not: n1 settles at 1.21 V, n2 stays low, the gate stays at VDD and the clamp draws 0.865 A for good
+(schematic, 20 µs after a 100 ns ramp; fs/125 °C likewise; the extracted view lands in the same state at DC).
+The keeper was sized (§3b) for the hold at ll/125 °C, where the detector is fastest; the latch condition is
+its other side: I_keeper(V_SG = VDD, V_SD ≈ 0.8 V) < I_N1(V_GS = VDD, V_DS at the trip point) at the
+slow-nfet hot corner. The lever that keeps the hold: a series pfet gated by ndet in the keeper's path, so the
+keeper's current vanishes as the detector reaches VDD while it still acts as ndet rises through the trip point
+during the 400 ns hold. The row is on the unmet list (`clamp-power-up-latch`) until that change is drawn and
+re-signed. The leakage rows read the state a slow power-up leaves (the clamp off; `nodeset_off` in the
+leakage bench), since a DC solution of a bistable chain may otherwise land in either state.
+
 ## 10. Leakage Monte Carlo with global variation (rev B)
 
 Mismatch alone (`<corner>_mm`) gives σ ≈ 0.7 % of the mean on a 2000 µm FET (40 runs: tt/27 °C
