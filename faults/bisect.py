@@ -1,6 +1,6 @@
 """Bisect a planted netlist fault's threshold: the largest cut still caught by the named rows.
 
-Usage: python -m faults.bisect FAULT ROWS LO HI [--corners all] [--steps 6] [-j 3] [--base NETLIST]
+Usage: python -m faults.bisect FAULT ROWS LO HI [--corners all] [--steps 6] [-j 3] [--base NETLIST] [--block B]
   FAULT  cap_scale | width_scale | res_scale (faults.netlist)
   ROWS   comma-separated row ids that must catch the fault
   LO     a factor that is caught (check fails), HI a factor that passes
@@ -39,16 +39,16 @@ def caught(fault: str, factor: float, rows: str, corners: str, jobs: int, block:
 
 
 def bisect(fault: str, rows: str, lo: float, hi: float, corners: str = "all", steps: int = 6,
-           jobs: int = 3, base: Path | None = None) -> tuple[float, float]:
+           jobs: int = 3, base: Path | None = None, block: str = BLOCK) -> tuple[float, float]:
     """Narrow [lo caught, hi passes] by halving `steps` times; return the final (lo, hi) factors."""
     for end, want in ((lo, True), (hi, False)):
-        got, rep = caught(fault, end, rows, corners, jobs, base=base)
+        got, rep = caught(fault, end, rows, corners, jobs, block, base)
         print(f"{fault} x{end:.4f}: {'caught' if got else 'passes'}")
         if got != want:
             raise SystemExit(f"bracket end x{end} is not {'caught' if want else 'passing'}:\n{rep}")
     for _ in range(steps):
         mid = 0.5 * (lo + hi)
-        got, rep = caught(fault, mid, rows, corners, jobs, base=base)
+        got, rep = caught(fault, mid, rows, corners, jobs, block, base)
         fails = [ln.strip() for ln in rep.splitlines() if "failing corners" in ln or "error:" in ln]
         print(f"{fault} x{mid:.4f}: {'caught' if got else 'passes'} {' | '.join(fails)[:300]}")
         lo, hi = (mid, hi) if got else (lo, mid)
@@ -66,6 +66,7 @@ if __name__ == "__main__":
     ap.add_argument("--steps", type=int, default=6)
     ap.add_argument("-j", "--jobs", type=int, default=3)
     ap.add_argument("--base", type=Path, default=None, help="netlist to plant into (default: the block's design)")
+    ap.add_argument("--block", default=BLOCK, help=f"block whose schematic is faulted (default {BLOCK})")
     a = ap.parse_args()
-    bisect(a.fault, a.rows, a.lo, a.hi, a.corners, a.steps, a.jobs, a.base)
+    bisect(a.fault, a.rows, a.lo, a.hi, a.corners, a.steps, a.jobs, a.base, a.block)
     sys.exit(0)
