@@ -74,10 +74,12 @@ def load_primitive(spec: PrimSpec, folder: Path) -> Prim:
     pins = {}
     if spec.kind == "mos":
         g = groups(tiles("metal1", "viali"))
-        taps = tiles("psubdiff", "psubdiffcont", "nsubdiff", "nsubdiffcont")
+        # thick-oxide (g5v0d10v5) devices: Magic's mv* types (they carry the hvi layer into GDS)
+        taps = tiles("psubdiff", "psubdiffcont", "nsubdiff", "nsubdiffcont",
+                     "mvpsubdiff", "mvpsubdiffcont", "mvnsubdiff", "mvnsubdiffcont")
         ring = (min(t_[0] for t_ in taps), min(t_[1] for t_ in taps), max(t_[2] for t_ in taps),
                 max(t_[3] for t_ in taps))
-        diff = tiles("ndiff", "pdiff", "ndiffc", "pdiffc")
+        diff = tiles("ndiff", "pdiff", "ndiffc", "pdiffc", "mvndiff", "mvpdiff", "mvndiffc", "mvpdiffc")
         dx1, dx2 = min(t_[0] for t_ in diff), max(t_[2] for t_ in diff)
         inner = [b for b in g if dx1 - 10 <= (b[0] + b[2]) // 2 <= dx2 + 10]
         height = max(b[3] - b[1] for b in inner)

@@ -18,6 +18,8 @@ Device sizes come from the schematic netlist (primitive_specs): a size change ne
 """
 from __future__ import annotations
 
+from dataclasses import dataclass
+
 import numpy as np
 from laygo2.object.database import Design
 from laygo2.object.physical import Pin
@@ -31,6 +33,22 @@ from .mosrow import VIA2, V2PAD, MosPorts, strap_mos
 BLOCK = "esd_clamp_1v8"
 CLAMP_ROWS, CLAMP_COLS = 2, 2
 CLAMP_CELLS = CLAMP_ROWS * CLAMP_COLS  # netgen adds the parallel cells' widths
+
+
+@dataclass(frozen=True)
+class ClampPlan:
+    """What differs between the RC clamps drawn by this generator: block name, the supply pin's net name and
+    the clamp FET's array (CLAMP_ROWS is 2: a lower row and a mirrored upper one sharing the VDD band)."""
+    block: str = BLOCK
+    vdd_pin: str = "VDD"
+    cols: int = CLAMP_COLS
+
+    @property
+    def cells(self) -> int:
+        return CLAMP_ROWS * self.cols
+
+
+PLAN = ClampPlan()
 DRIVERS = ("xn1", "xp1", "xpk", "xn2", "xp2", "xn3", "xp3")
 NETS_OF = {  # (source, drain, gate) nets per driver device
     "xn1": ("VSS", "N1", "NDET"), "xp1": ("VDD", "N1", "NDET"), "xpk": ("VDD", "N1", "N2"),
@@ -41,7 +59,7 @@ M5_SPACE = um(1.7)  # met5 spacing 1.6 µm
 MIM_MAX_UM = 30.0   # sky130 cap_mim_m3_1 generator: w, l ≤ 30 µm (a larger value is silently clipped)
 
 
-def primitive_specs(netlist_devices: dict[str, dict]) -> list[PrimSpec]:
+def primitive_specs(netlist_devices: dict[str, dict], plan: ClampPlan = PLAN) -> list[PrimSpec]:
     """Primitive cells from the schematic's device sizes (W total, nf) — one source of the sizes."""
     specs = []
     for name in ("XN1", "XP1", "XPK", "XN2", "XP2", "XN3", "XP3"):
@@ -49,9 +67,9 @@ def primitive_specs(netlist_devices: dict[str, dict]) -> list[PrimSpec]:
         specs.append(PrimSpec(name.lower(), d["model"],
                               {"w": round(d["w"] / d["nf"], 3), "l": d["l"], "nf": int(d["nf"])}, "mos"))
     c = netlist_devices["XMclamp"]
-    if int(c["nf"]) % CLAMP_CELLS:
-        raise NazapError(f"XMclamp nf={int(c['nf'])} does not split into {CLAMP_CELLS} equal cells")
-    nf = int(c["nf"]) // CLAMP_CELLS
+    if int(c["nf"]) % plan.cells:
+        raise NazapError(f"XMclamp nf={int(c['nf'])} does not split into {plan.cells} equal cells")
+    nf = int(c["nf"]) // plan.cells
     specs.append(PrimSpec("xmclamp", c["model"], {"w": round(c["w"] / c["nf"], 3), "l": c["l"], "nf": nf}, "mos"))
     r = netlist_devices["XRdet"]
     specs.append(PrimSpec("xrdet", r["model"], {"l": r["l"]}, "res"))
@@ -70,24 +88,24 @@ def _place_mos(dsn, pg, p: Prim, ring_x: int, ring_y: int, name: str, flip: bool
     return strap_mos(dsn, p, (ox, oy), p.spec.cell, flip=flip)
 
 
-def _clamp_array(dsn, pg, p: Prim) -> list[list[MosPorts]]:
+def _clamp_array(dsn, pg, p: Prim, cols: int = CLAMP_COLS) -> list[list[MosPorts]]:
     """The clamp cells, rows[0] (sources low) and rows[1] (mirrored: drains low), each left to right."""
     cw = int(p.ring[2] - p.ring[0])
     rows: list[list[MosPorts]] = []
     ring_y = 0
     for r in range(CLAMP_ROWS):
         row = [_place_mos(dsn, pg, p, um(1.0) + c * (cw + um(3.0)), ring_y, f"I_clamp_r{r}c{c}", flip=r == 1)
-               for c in range(CLAMP_COLS)]
+               for c in range(cols)]
         rows.append(row)
         ring_y = row[0].ring[3] + um(1.0)  # the lower row's upper gate stub (met2) runs in this gap
     return rows
 
 
-def generate(prims: dict[str, Prim]) -> tuple[Design, dict]:
+def generate(prims: dict[str, Prim], plan: ClampPlan = PLAN) -> tuple[Design, dict]:
     """Place and route the block; return the laygo2 design and a summary (area, pins, fault sites)."""
-    dsn = Design(name=BLOCK, libname=LIBNAME)
+    dsn = Design(name=plan.block, libname=LIBNAME)
     pg = placement_grid()
-    low, high = _clamp_array(dsn, pg, prims["xmclamp"])
+    low, high = _clamp_array(dsn, pg, prims["xmclamp"], plan.cols)
     y_bot = low[0].ring[1] - um(2.0)  # bottom of the VSS rail under the array
     arr_x2 = max(p.ring[2] for p in high) + um(0.6)
     y_above = {id(p): p.ring[3] + um(0.3) for p in low + high}  # each cell's upper gate stub (mosrow)
@@ -176,7 +194,7 @@ def generate(prims: dict[str, Prim]) -> tuple[Design, dict]:
     dsn.place(inst=r.template.generate(name="I_rdet"), grid=pg, mn=pg.mn([r_ox, r_oy]))
     ends = sorted([mv(e, r_ox, r_oy) for e in r.ends], key=lambda b: b[1])
     if ends[0][3] + um(1.0) > chan0:
-        raise NazapError("esd_clamp_1v8 layout: the detector resistor is too short for its ends to reach "
+        raise NazapError(f"{plan.block} layout: the detector resistor is too short for its ends to reach "
                          "the channel from below and above")
     # lower end -> NDET: met2 stub right, then a met2 run up under the MIM to the NDET track
     e = ends[0]
@@ -240,8 +258,13 @@ def generate(prims: dict[str, Prim]) -> tuple[Design, dict]:
     vx1 = m5["VDD"][0]
     dsn.append(rect("metal5", *m5["VSS"]))
     dsn.append(rect("metal5", vx1, y_bot, max(arr_x2, v4[2] + um(0.35)), v4[3] + um(0.35)))
+    if v4[0] - um(0.35) < vx1:
+        # drivers narrower than the left column (a wider clamp array): a met5 strip above the array, clear of
+        # the VSS plate, carries the plate over to the drivers' via stack
+        dsn.append(rect("metal5", v4[0] - um(0.35), v4[1] - um(0.35), vx1 + M5_SPACE, v4[3] + um(0.35)))
     for net, (x1, y1_, x2, y2_) in m5.items():
-        dsn.append(Pin(xy=np.array([[x1, y1_], [x2, y2_]]), layer=["metal5", "pin"], netname=net, name=net))
+        pin = plan.vdd_pin if net == "VDD" else net
+        dsn.append(Pin(xy=np.array([[x1, y1_], [x2, y2_]]), layer=["metal5", "pin"], netname=pin, name=pin))
     # net labels (not ports) so that the extracted netlist keeps the names the benches probe
     labels = [(net.lower(), "metal2", min(spans[net]), tracks[net]) for net in ("GATE", "N2", "N1", "NDET")]
     bbox = dsn.bbox
