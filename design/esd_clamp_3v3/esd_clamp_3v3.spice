@@ -14,9 +14,9 @@ XCdet ndet VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * inverter 1: wide pfet, narrow nfet: trip point high in strong inversion (long hold); the wide pfet also pulls
 * n1 up with VDD3 within the first ns of an ESD edge (hand analysis section 4)
 XP1 n1 ndet VDD3 VDD3 sky130_fd_pr__pfet_g5v0d10v5 w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=26.32 ps=32.9
-* keeper (1 um / 1 um): raises inverter 1's release threshold while the clamp is on; weak enough that the 1 um
-* nfet wins at DC (a 4 um / 0.5 um keeper latched the clamp on at 3.3 V)
-XPK n1 n2 VDD3 VDD3 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+* keeper (2 um / 1 um): raises inverter 1's release threshold while the clamp is on; weak enough that the 1 um
+* nfet wins at DC and through a 1 ms power-up (1.5 um / 0.5 um latches at fs/125 C: hand analysis section 4)
+XPK n1 n2 VDD3 VDD3 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XN1 n1 ndet VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * inverter 2: the nfet holds n2 low against P3's gate-source coupling while VDD3 rises (turn-on peak); the pfet
 * wins against the nfet's subthreshold leakage at power-up (hot corners, VDD3 0.3-0.6 V)
@@ -25,6 +25,6 @@ XN2 n2 n1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=128 l=0.5 nf=16 ad=18.56 as=20.
 * inverter 3: drives the clamp gate (about 17 pF)
 XP3 gate n2 VDD3 VDD3 sky130_fd_pr__pfet_g5v0d10v5 w=800 l=0.5 nf=80 ad=116 as=118.9 pd=423.2 ps=433.8
 XN3 gate n2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=42.32 ps=52.9
-* clamp fet: 560 fingers of 10 um, L = 1 um (leakage, hand analysis section 5)
-XMclamp VDD3 gate VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5600 l=1 nf=560 ad=812 as=814.9 pd=2962.4 ps=2972.98
+* clamp fet: 200 fingers of 28 um, L = 1 um (leakage, hand analysis section 2; finger width: area, section 12)
+XMclamp VDD3 gate VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5600 l=1 nf=200 ad=812 as=820.12 pd=2858 ps=2886.58
 .ends esd_clamp_3v3

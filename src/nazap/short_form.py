@@ -9,6 +9,10 @@ from the spec, so a row added later runs at the base set unless someone lists it
 Why each entry (figures from the all-corner runs and docs/benchmarks.md §8):
 - esd_in_1v8 and flash_adc3 run at `extreme_leakage` (extreme plus ff/125 °C/low supply): the
   leakage-worst corner is where the protection's leakage costs the ADC most (issue 15).
+- esd_clamp_3v3 runs at `extreme` plus fs/125 °C/nominal and sf/125 °C/high: over the 63 corners its
+  clamped voltage and turn-on time are worst at fs/125 °C (the weakest g5v0d10v5 nfet, hot) and its
+  leakage (hence the overshoot release figures) at sf/125 °C/3.63 V, neither of them in `extreme`
+  (docs/esd_clamp_3v3_hand_analysis.md §6).
 - esd_in_1v8, extracted view, the four ADC code-test rows (adc_code_test_protected: ~150-300 CPU s per
   corner). Over the five extreme corners, extracted and schematic: code errors and missing codes are 0
   everywhere; INL is worst at ff_125C_high by more than one ramp step (0.23-0.24 LSB against
@@ -32,7 +36,8 @@ import sys
 from .blocks import load_block
 from .cli import main as nazap_main
 
-BASE: dict[str, str] = {"esd_in_1v8": "extreme_leakage", "flash_adc3": "extreme_leakage"}
+BASE: dict[str, str] = {"esd_in_1v8": "extreme_leakage", "flash_adc3": "extreme_leakage",
+                        "esd_clamp_3v3": "tt_27C_nom,ss_m40C_low,ff_125C_high,hh_27C_nom,ll_27C_nom,fs_125C_nom,sf_125C_high"}
 
 _CODE_TEST_EXT = {row: "ff_125C_high,ll_27C_nom"
                   for row in ("code_errors_protected", "missing_codes_protected", "dnl_protected", "inl_protected")}

@@ -6,6 +6,7 @@ R_eff = mean finger-terminal voltage / I (in Ω), which equals Σ I_k² R_k / I�
 contribution per resistor. Resistors are grouped by where they lie (node coordinates from the
 extraction's .res.ext file): inside a box the generator names (e.g. the FET cells) or outside it.
 Usage: python -m nazap.layout.series_r PEX.spice RES.ext [--gate-net gate] [--w 10] [--box x1,y1,x2,y2 ...]
+       [--vdd-net VDD] [--model nfet_01v8]   (esd_clamp_3v3: --vdd-net VDD3 --model nfet_g5v0d10v5 --w 28)
 """
 from __future__ import annotations
 
@@ -55,11 +56,11 @@ def node_coords(res_ext: Path) -> dict[str, tuple[float, float]]:
     return out
 
 
-def read_pex(pex: Path, gate_net: str, w_um: float) -> tuple[list, list]:
+def read_pex(pex: Path, gate_net: str, w_um: float, vdd_net: str = "VDD", model: str = "nfet_01v8") -> tuple[list, list]:
     """Parasitic resistors (a, b, Ω) and the clamp fingers' (drain, source) terminal nodes.
 
-    A finger is an nfet_01v8 whose gate is on gate_net and whose w is w_um; its drain is the
-    terminal on the VDD net, whichever way round Magic wrote it."""
+    A finger is a `model` FET (default nfet_01v8) whose gate is on gate_net and whose w is w_um; its drain
+    is the terminal on the vdd_net net, whichever way round Magic wrote it."""
     rs, fingers = [], []
     for line in Path(pex).read_text().splitlines():
         t = line.split()
@@ -67,10 +68,10 @@ def read_pex(pex: Path, gate_net: str, w_um: float) -> tuple[list, list]:
             continue
         if t[0][0] in "Rr" and t[0][1:].isdigit() and len(t) >= 4:
             rs.append((t[1], t[2], float(t[3])))
-        elif t[0][0] in "Xx" and len(t) > 5 and "nfet_01v8" in line and t[2].split(".")[0] == gate_net:
+        elif t[0][0] in "Xx" and len(t) > 5 and model in line and t[2].split(".")[0] == gate_net:
             w = re.search(r"\bw=([0-9.eE+-]+)", line)
             if w and abs(float(w.group(1)) - w_um) < 1e-6:
-                d, s = (t[1], t[3]) if t[1].split(".")[0].upper() == "VDD" else (t[3], t[1])
+                d, s = (t[1], t[3]) if t[1].split(".")[0].upper() == vdd_net.upper() else (t[3], t[1])
                 fingers.append((d, s))
     return rs, fingers
 
@@ -112,14 +113,14 @@ def solve_side(net: str, rs: list, terms: list[str], coords: dict, boxes: list, 
 
 
 def budget(pex: Path, res_ext: Path, boxes_um: list, gate_net: str = "gate", w_um: float = 10.0,
-           current_A: float = 1.33) -> dict[str, SideBudget]:
-    """Series-resistance budget of both rails (Ω): {"VDD": SideBudget, "VSS": SideBudget}."""
-    rs, fingers = read_pex(pex, gate_net, w_um)
+           current_A: float = 1.33, vdd_net: str = "VDD", model: str = "nfet_01v8") -> dict[str, SideBudget]:
+    """Series-resistance budget of both rails (Ω): {vdd_net: SideBudget, "VSS": SideBudget}."""
+    rs, fingers = read_pex(pex, gate_net, w_um, vdd_net, model)
     if not fingers:
         raise ValueError(f"{pex}: no finger with gate on {gate_net} and w={w_um}")
     coords = node_coords(res_ext)
     return {net: solve_side(net, rs, [f[k] for f in fingers], coords, boxes_um, current_A)
-            for k, net in enumerate(("VDD", "VSS"))}
+            for k, net in enumerate((vdd_net, "VSS"))}
 
 
 def main(argv=None) -> int:
@@ -129,9 +130,11 @@ def main(argv=None) -> int:
     ap.add_argument("--gate-net", default="gate")
     ap.add_argument("--w", type=float, default=10.0, help="finger width, µm")
     ap.add_argument("--box", action="append", default=[], help="x1,y1,x2,y2 in µm (repeatable): the FET cells")
+    ap.add_argument("--vdd-net", default="VDD")
+    ap.add_argument("--model", default="nfet_01v8", help="the clamp FET's model (substring)")
     a = ap.parse_args(argv)
     boxes = [tuple(float(v) for v in b.split(",")) for b in a.box]
-    for side in budget(Path(a.pex), Path(a.res_ext), boxes, a.gate_net, a.w).values():
+    for side in budget(Path(a.pex), Path(a.res_ext), boxes, a.gate_net, a.w, 1.33, a.vdd_net, a.model).values():
         print(f"{side.net}: {side.fingers} fingers, R_eff {side.r_eff_ohm * 1e3:.1f} mΩ "
               f"(inside the boxes {side.r_in_boxes_ohm * 1e3:.1f} mΩ, outside {side.r_outside_ohm * 1e3:.1f} mΩ)")
         for k, v in side.classes.items():

@@ -1,0 +1,163 @@
+# esd_clamp_3v3 — hand analysis
+
+The 3.3 V domain's rail clamp (pins VDD3, VSS; 2.97 / 3.3 / 3.63 V), drawn as `esd_clamp_1v8`
+(docs/esd_clamp_1v8_hand_analysis.md) on the thick-oxide g5v0d10v5 devices. Written before sizing
+and corrected where simulation disagreed (each correction says so). Simulated figures: `nazap check
+esd_clamp_3v3 --corners all` (63 corners, schematic view). Reference: `000_da145cfa8b1bb1fe.txt`,
+whose clamp tests were made on a 3 V domain: a 0–8 V, 400 ns, ~6 ns-rise pulse (turn-on within
+~20 ns) and 3–4 V and 3–8 V overshoots on a powered 3 V rail.
+
+## 1. The ESD design window and the clamped-voltage limit
+
+| bound | value | why |
+|---|---|---|
+| VDD3 max (operation) | 3.63 V | 3.3 V + 10 % |
+| g5v0d10v5 gate rating | V_GS ≤ 5.5 V (DC, SkyWater's device documentation) | the 3.3 V domain's own gates |
+| gate oxide, 100 ns class | ≈ 11.6 V | tox = 11.6 nm (`toxe` of the PDK's nfet_g5v0d10v5 card) at ≈ 10 MV/cm for 100 ns-class pulses |
+| junction breakdown | 10.5–11.7 V typical, lower bounds 9–10.7 V | SkyWater's device documentation (diodes, drain junctions of the 10 V-drain devices) |
+| **clamped-voltage limit** | **6.6 V = 2 × VDD nominal** | 0.57 × the oxide's 100 ns breakdown and 0.73 × the lowest junction bound (9 V): a gate-grounded victim's drain junction and a victim gate both keep ≥ 2.4 V of margin; 1.2 × the DC gate rating for at most 400 ns |
+
+The limit plays the role 3.6 V plays for the 1.8 V clamp (there 0.88 × the thin oxide's 4.1 V). The
+issue's targets beyond it: **≤ 4.5 V after extraction at the worst corner** (the kit's hvclamp: 4.85 V
+schematic tt, 5.11 V extracted tt) and leakage **≤ 0.2 µA** at ff/125 °C/3.63 V (hvclamp 0.48 µA).
+
+## 2. Clamp FET: width against length (leakage)
+
+During the event the driver holds the clamp gate at VDD3, so the FET runs at V_GS = V_DS = V_clamp.
+Measured on isolated nfet_g5v0d10v5 (1000 µm, 100 fingers), drive at V_GS = V_DS = 4 V, slow/125 °C,
+and leakage at V_GS = 0, V_DS = 3.63 V, ff/125 °C:
+
+| L (µm) | I_D at 4 V, ss/125 °C (mA/µm) | leakage ff/125 °C/3.63 V (pA/µm) | leakage per ampere of drive (µA/A) |
+|---|---|---|---|
+| 0.5 | 0.370 | 339 | 0.92 |
+| 0.6 | 0.320 | 183 | 0.57 |
+| 0.7 | 0.288 | 97 | 0.34 |
+| 0.8 | 0.263 | 62 | 0.24 |
+| 1.0 | 0.222 | 36 | 0.16 |
+
+At the minimum length a clamp wide enough for 1.33 A at ≈ 4 V leaks ≈ 1.2 µA hot: over the brief's
+1 µA. The leakage at a given drive falls ≈ 6× from L = 0.5 to 1.0 µm (subthreshold, DIBL), so
+**L = 1.0 µm, W = 1.33 A / 0.222 mA/µm ≈ 6000 µm → W = 5600 µm (560 fingers of 10 µm)**, accepting
+≈ 4.1–4.2 V at the slow hot corner. Expected leakage of the FET alone: 5600 × 36 pA ≈ 0.20 µA (ff/125 °C).
+Gate capacitance: 5600 µm² × ≈ 3 fF/µm² (11.6 nm oxide) ≈ 17 pF.
+
+## 3. RC detector and its voltage ratings
+
+The 1.8 V clamp's detector is kept: xhigh_po 0.35 × 43 µm (≈ 317 kΩ at 27 °C) and a 30 × 30 µm MIM
+(≈ 1.85 pF), τ ≈ 0.58 µs, with the resistor's TC applied by the model layer (`nazap.pdk.tc_correct`,
+1.8 V hand analysis §3a): τ(−40 °C)/τ(27 °C) = 1.18, τ(125 °C)/τ(27 °C) = 0.78; hh/ll move R ±15 %, C ±12 %.
+Expected window 0.58 × (0.75·0.78 … 1.29·1.18) = 0.34–0.88 µs. **Measured: 0.353 µs (ll/125 °C) …
+0.587 µs (tt) … 0.898 µs (hh/−40 °C)** — the xhigh_po's voltage coefficient at 3.3 V moves τ < 2 %.
+The upper margin (10 % under 1 µs) leaves room for the extracted detector node's ≈ 6 % (1.8 V clamp §6).
+
+Ratings: the resistor body sees at most V(VDD3) − V(ndet) ≤ the clamped voltage for 400 ns and ≈ 0 in
+operation. The MIM sits from ndet to VSS: ndet ≤ VDD3 always (≤ 3.63 V in operation; during an event
+ndet lags VDD3 and stays below it). The installed PDK gives no rating for cap_mim_m3_1; from its
+density (≈ 2.0 fF/µm²) a nitride dielectric (εr ≈ 7) is ≈ 31 nm thick, so even at a conservative
+5 MV/cm it stands ≈ 15 V, 4× the 3.63 V it sees. To be confirmed against the foundry's rating (it is
+the same device the 1.8 V clamp uses at half the voltage).
+
+## 4. Inverter chain and the turn-on peak (corrected by simulation)
+
+Three inverters as in the 1.8 V clamp (ndet low during the event → n1 high → n2 low → gate high).
+First inverter: a wide pfet against a 1 µm nfet makes the trip point high in strong inversion (long
+hold); the g5v0d10v5 pfet's |Vt| (0.96 V) above the nfet's (0.82 V) plays the part the hvt/lvt pair
+plays at 1.8 V (no thick-oxide hvt/lvt flavours exist).
+
+First sizing (1.8 V ratios: P1 12 µm, N2 16 µm, P3 400 µm): the clamped voltage at 1.33 A peaked at
+**5.77 V at 0.45 ns** while the quasi-static voltage was 3.58 V. Cause, read from the node waveforms:
+P3's gate–source capacitance (400 µm of pfet tied to VDD3) coupled n2 up with VDD3 during the current
+ramp, so P3 stayed off until ≈ 0.5 ns while the 17 pF clamp gate was still at 0 and the pad charged
+at ≈ 1e10 V/s. Fixes, measured at tt: N2 128 µm (holds n2 down against the coupling: 5.07 → 5.0 V);
+P1 48 µm (n1 follows VDD3 within the first ns, turning N2 on: 4.29 V); P3 800 µm and N3 80 µm:
+**3.78 V** (tt). A longer N2 (L = 1 µm, against its leakage) brought the peak back to 4.85 V: it stays at 0.5 µm.
+
+Keeper: the 1.8 V clamp's 8 µm / 0.5 µm keeper against a 1 µm nfet latches here: at 3.3 V DC the
+g5v0d10v5 pfet keeper (even 4 µm / 0.5 µm) out-drives the 1 µm / 0.5 µm nfet and the DC operating point
+is the clamp on (1.14 A at tt). **Keeper 1 µm / 1 µm**: the nfet wins at every corner (leakage rows),
+the hold is 1.00 without needing more.
+
+Second inverter against power-up (corrected by simulation): with N2 128 µm and P2 8 µm, a 1 ms power-up
+drew 0.57 mA at sf/125 °C: at VDD3 ≈ 0.3–0.6 V every device is subthreshold and N2's leakage (128 µm,
+hot) beat P2, so n2 stayed low, P3 drove the gate to VDD3 and the clamp conducted 0.5 mA at 0.55 V
+(DC sweep). **P2 64 µm** restores n2 high there: 4.1 µA worst (sf/125 °C/0.9 VDD) for the 1 ms ramp.
+
+Final sizes (L 0.5 µm unless given): P1 48 (8 × 6), N1 1, keeper 1 / 1.0, P2 64 (8 × 8), N2 128 (16 × 8),
+P3 800 (80 × 10), N3 80 (8 × 10), clamp 5600 / 1.0 (560 × 10) µm.
+
+## 5. Leakage budget (1 µA brief, 0.2 µA target at ff/125 °C/3.63 V)
+
+| device (off at DC) | estimate | measured at sf/125 °C/3.63 V (worst corner) |
+|---|---|---|
+| clamp nfet 5600 / 1.0 µm | 0.20 µA (ff) | 338 nA |
+| N2 128 / 0.5 µm (n2 high) | 43 nA (ff) | 102 nA |
+| P1, P3, keeper (pfets off), N1-gate path | < 5 nA | < 1 nA |
+| total | ≈ 0.25 µA | **448 nA** (sf/125 °C/3.63 V); **262 nA at ff/125 °C/3.63 V** |
+
+In this PDK the sf corner, not ff, carries the fastest g5v0d10v5 nfet leakage (measured). The brief's
+1 µA holds with a 2.2× margin; the 0.2 µA target is missed by 31 % at ff/125 °C/3.63 V (N2 and the
+clamp); it is on the unmet list (`esd-clamp-3v3-leakage-target`). Paths to it: N2 at L = 0.6 µm (its
+leakage /2, at a cost in turn-on peak measured in §4) and the clamp at L = 1.1–1.2 µm with W + 10 %
+(area), to be weighed against the extracted clamped voltage once the layout exists.
+
+## 6. Measured (schematic, 63 corners)
+
+| row | min | worst (corner) | limit |
+|---|---|---|---|
+| τ | 0.353 µs (ll/125 °C) | 0.898 µs (hh/−40 °C) | 0.1–1 µs |
+| turn-on time (0–8 V, 50 Ω) | 2.32 ns | 4.89 ns (fs/125 °C) | ≤ 20 ns |
+| hold: gate / VDD3 | — | 0.9989 (ll/125 °C) | ≥ 0.8 |
+| clamped voltage at 1.33 A (peak) | 3.40 V | **4.21 V (fs/125 °C)** | ≤ 6.6 V (target 4.5 V extracted) |
+| quasi-static TLP voltage | 3.18 V | 4.18 V (fs/125 °C) | reported |
+| leakage | — | 448 nA (sf/125 °C/3.63 V); 262 nA (ff/125 °C/3.63 V) | < 1 µA |
+
+## 7. Overshoot on a stiff powered rail (rows overshoot_5v5_*, overshoot_6v6_*)
+
+Bench as the 1.8 V clamp's (0.1 Ω source, 1 nF decoupling, 2 ns edges, 100 ns), at 5.5 V (the g5v0d10v5
+gate rating: the highest overshoot the domain's devices may see) and 6.6 V (2 × VDD, the clamped-voltage
+limit; the reference's 3–8 V overshoot on a 3 V domain, scaled). Why it fires: as at 1.8 V the detector
+node sits at the old VDD3 while the rail steps; the wide P1 wins once the step exceeds ≈ |Vtp| + a
+fraction of a volt. Measured threshold (2 ns edges, extreme corners): **4.39–4.71 V**, i.e. VDD3 + 1.1–1.4 V;
+both overshoots fire the clamp at every corner (2.01–2.98 A at 5.5 V, 2.69–3.89 A at 6.6 V), so the release
+rows test a fired clamp. Release: ≤ 448 nA 10 µs after (the leakage itself), droop 0 at all 63 corners.
+A 6.6 V overshoot fires for edges up to 0.93–1.6 µs.
+
+Current limit (`overshoot_*_current`, `power_up_fire_current`: ≤ 6 A). FET: a gate-driven nMOS fails at
+It2 ≈ 2–4 mA/µm of width for 100 ns-class pulses (literature, 0.18–0.35 µm processes); at the low end
+2 mA/µm × 5600 µm = 11 A. Metal: the layout's VDD3 and VSS buses are to be drawn for 6 A at ≤ 0.3 A/µm²
+(the 1.8 V clamp §8's 100 ns figure), i.e. ≥ 20 µm² of cross-section (≈ 10 µm of met4 + met5). The
+limit is the metal's; the open PDK gives no ESD-time metal limits (to be replaced by the foundry's).
+Measured worst 3.89 A (sf/−40 °C/3.63 V, 6.6 V overshoot). What fails the rows: a keeper strong enough to
+latch (§4: 4 µm / 0.5 µm latches at DC), a clamp FET wider than ≈ 1.5× (current), an overshoot that no
+longer fires the clamp (the min limit).
+
+## 8. Power-up (rows power_up_*)
+
+The domain promises a 0 → VDD3 ramp of ≥ 10 µs. A ramp t_r lags the detector by ≈ (VDD3/t_r)·τ; the
+clamp fires when that lag is a large fraction of VDD3 in subthreshold, i.e. for t_r ≲ 2–5 τ. Measured
+boundary (longest ramp that fires, > 1 mA): **1.21 µs (ll/−40 °C) … 4.07 µs (fs/125 °C)**, under the 5 µs
+row (half the promised ramp). Peak current for the 10 µs ramp ≤ 24.7 µA (ll/−40 °C/3.63 V), for 1 ms
+≤ 4.1 µA. A 100 ns ramp fires the clamp: 0.68–1.69 A (≤ 6 A, §7). Fails if τ grows ×1.3 at the fs/125 °C
+corner (e.g. a capacitor ×1.3), or if inverter 2's pfet shrinks back (§4: 0.57 mA for the 1 ms ramp).
+
+## 9. Leakage Monte Carlo
+
+Mismatch (`_mm`, 40 runs): 830–834 pA at tt, worst 263.8 nA at ff/125 °C/3.63 V. Global process
+variation (the PDK's `mc` section, 200 runs at tt/27 °C and tt/125 °C/3.63 V): worst 160.7 nA. Every run
+< 1 µA.
+
+## 10. Rows argued rather than faulted
+
+- `turn_on_peak`, `hold_voltage`: the same bench as `hold_gate` and `turn_on_time`; the plateau of the
+  0–8 V pulse from 50 Ω sits at 1.36–1.58 V, 4× under the limit; a clamp that releases early shows as
+  the hold_gate fault (§11) before either of these can reach 6.6 V.
+- `rc_constant`: fails with the capacitor faults of §11 (×0.1 gives τ ≈ 0.06 µs < 0.1 µs).
+- `leakage`, `leakage_mc*`: fail for a clamp FET at L = 0.5 µm (§2: ≈ 1.2 µA) — the test plants the
+  keeper instead (a latched clamp draws amperes at DC, §4).
+- `area`: from the layout.
+
+## 11. Planted-fault thresholds (schematic)
+
+Bisected with `PYTHONPATH=src:. python -m faults.bisect FAULT ROWS LO HI --block esd_clamp_3v3`:
+
+(filled in below from the bisection runs)
