@@ -4,8 +4,8 @@ PY_BOOT ?= python3
 VENV    := build/venv
 PY      := $(VENV)/bin/python
 NAZAP   := $(VENV)/bin/nazap
-BLOCKS  := esd_clamp_1v8 esd_in_1v8 flash_adc3 slope_adc esd_clamp_3v3
-LAYOUT_BLOCKS := esd_clamp_1v8 esd_in_1v8 esd_clamp_3v3
+BLOCKS  := esd_clamp_1v8 esd_in_1v8 flash_adc3 slope_adc esd_clamp_3v3 esd_in_3v3
+LAYOUT_BLOCKS := esd_clamp_1v8 esd_in_1v8 esd_clamp_3v3 esd_in_3v3
 JOBS    ?= $(shell nproc)
 
 .PHONY: all test venv check-short characterize signoff datasheets slow-tests bench clean unmet release release-gate

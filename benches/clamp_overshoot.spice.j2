@@ -20,7 +20,7 @@ Cdec vdd 0 {{ c_decap_F }}
 Vamm vdd vcl 0
 X1 vcl 0 {{ subckt }}
 .control
-tran {{ edge_s / 20 }} {{ 1.0e-6 + 2 * edge_s + width_s + t_release_s }} 0 {{ [edge_s / 10, 5e-9] | min }}
+tran {{ edge_s / 20 }} {{ 1.0e-6 + 2 * edge_s + width_s + t_release_s }} 0 {{ tmax_s | default([edge_s / 10, 5e-9] | min) }}{# tmax_s: a spec may set the largest step (the edges are breakpoints, stepped finely by ngspice itself); esd_clamp_3v3 sets 2 ns, its hand analysis section 7 shows the figures against 0.2 ns #}
 let i_clamp = i(vamm)
 * sunk while the overshoot lasts (edges included): the peak, and the value in the middle of the flat top
 meas tran i_on_A max i_clamp from=1u to={{ 1.0e-6 + 2 * edge_s + width_s }}

@@ -1,5 +1,5 @@
-{% include "_header.spice.j2" %}
-* Pad leakage: PAD swept 0 -> {{ v_max_V }} V with VDD = {{ vdd_V }} V, VSS = 0; the largest |I(PAD)|,
+{% include "_header.spice.j2" %}{% set vmax = vdd_V if sweep_to_vdd | default(false) else v_max_V %}
+* Pad leakage: PAD swept 0 -> {{ vmax }} V with VDD = {{ vdd_V }} V, VSS = 0; the largest |I(PAD)|,
 * read at the source (Vpad's branch current). This holds only with the model layer's diode
 * correction (nazap.pdk.diode_rs_corrected: the PDK's rs ~1e-12 ohm broke KCL by up to ~100 uA
 * behind R_S, docs/esd_in_1v8_hand_analysis.md §4). The diodes' junction currents are summed too
@@ -15,7 +15,7 @@ X1 pad core vdd 0 {{ subckt }}
 save @d.x1.{{ inst }}.dsky130_fd_pr__diode_{{ d.type }}[id]
 {% endfor %}{% endfor %}
 save vpad#branch
-dc vpad 0 {{ v_max_V }} 0.05
+dc vpad 0 {{ vmax }} 0.05
 * current out of PAD into the protection = current out of Vpad's + terminal = -I(Vpad)
 let i_pad = -vpad#branch
 let i_jn = 0 {{ terms | join(" ") }}

@@ -1,8 +1,8 @@
 {% include "_header.spice.j2" %}
-{% set fast = accelerate | default(true) %}
-.include {{ design_dir }}/esd_clamp_1v8/esd_clamp_1v8.spice
+{% set fast = accelerate | default(true) %}{% set rail = rail_clamp | default("esd_clamp_1v8") %}
+.include {{ design_dir }}/{{ rail }}/{{ rail }}.spice
 * Pad stress: a {{ i_tlp_A }} A, {{ width_s }} s TLP-like current ({{ polarity }}) into PAD, VSS grounded,
-* VDD floating on the rail clamp esd_clamp_1v8; the ADC's input ({{ c_core_F }} F) on CORE.
+* VDD floating on the rail clamp {{ rail }}; the ADC's input ({{ c_core_F }} F) on CORE.
 * vntol 10 µV (default 1 µV): at 125 °C the junction diodes' internal nodes kept ngspice at ~60 Newton
 * iterations per 3 ps step (> 300 s per run); with 10 µV the figures move by < 0.1 mV (measured, tt 125 °C)
 .option reltol=1e-4 method=gear vntol=1e-5
@@ -10,7 +10,7 @@
 Itlp 0 pad pwl(0 0 {{ rise_s }} {{ sign * i_tlp_A }} {{ width_s + rise_s }} {{ sign * i_tlp_A }} {{ width_s + 2 * rise_s }} 0)
 Cpad pad 0 {{ c_pad_F }}
 X1 pad core vdd 0 {{ subckt }}
-XRAIL vdd 0 esd_clamp_1v8
+XRAIL vdd 0 {{ rail }}
 Ccore core 0 {{ c_core_F }}
 .control
 * stop 3 ns into the fall: every figure is measured during the pulse, and once the current has gone

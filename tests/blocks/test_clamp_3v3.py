@@ -30,18 +30,23 @@ def test_unfaulted_clamp_passes_short_form(capsys):
 
 
 # Each fault below is planted past its bisected threshold (hand analysis §11) and run on the rows that must
-# catch it at the extreme corners; the unfaulted design passes the same rows (test above and the short form).
-@pytest.mark.parametrize("fault,rows,failing", [
+# catch it; the unfaulted design passes the same rows at the same corners (run first).
+@pytest.mark.parametrize("fault,corners,rows,failing", [
     # detector capacitor cut: tau too short, the chain releases before the end of the 400 ns pulse
-    ("cap_cut", "hold_gate", "hold_gate"),
+    ("cap_cut", "extreme", "hold_gate", "hold_gate"),
     # clamp FET width cut: the clamped voltage at 1.33 A exceeds the 6.6 V limit
-    ("width_cut", "clamped_voltage", "clamped_voltage"),
+    ("width_cut", "extreme", "clamped_voltage", "clamped_voltage"),
+    # a keeper twice as wide (4 um / 1 um) wins in subthreshold at power-up and latches the clamp on
+    ("keeper_x2", "fs_125C_high", "power_up_1ms", "power_up_1ms"),
 ])
-def test_planted_fault_fails_its_row(tmp_path, capsys, fault, rows, failing):
+def test_planted_fault_fails_its_row(tmp_path, capsys, fault, corners, rows, failing):
     spec = load_block(BLOCK)
+    code, out = _check_rows(capsys, rows, corners)
+    assert code == 0, out
     make = {"cap_cut": lambda d: cap_scale(spec.design, d, CAP_CUT),
-            "width_cut": lambda d: width_scale(spec.design, d, WIDTH_CUT)}[fault]
-    code, out = _check_rows(capsys, rows, design=make(tmp_path / f"{fault}.spice"))
+            "width_cut": lambda d: width_scale(spec.design, d, WIDTH_CUT),
+            "keeper_x2": lambda d: width_scale(spec.design, d, 2.0, inst="XPK")}[fault]
+    code, out = _check_rows(capsys, rows, corners, design=make(tmp_path / f"{fault}.spice"))
     assert code == 1, out
     assert _row_line(out, failing).endswith("FAIL"), out
 

@@ -198,9 +198,11 @@ def _res_end_stack(dsn: Design, end) -> tuple:
     return (xc - um(0.4), yc - um(0.4), xc + um(0.4), yc + um(0.4))
 
 
-def generate(prims: dict[str, Prim]) -> tuple[Design, dict]:
-    """Place and strap the block; return the laygo2 design and a summary (area, pins, fault sites)."""
-    dsn = Design(name=BLOCK, libname=LIBNAME)
+def generate(prims: dict[str, Prim], block: str = BLOCK, vdd_pin: str = "VDD") -> tuple[Design, dict]:
+    """Place and strap the block; return the laygo2 design and a summary (area, pins, fault sites).
+
+    block and vdd_pin name the cell and its supply pin (esd_in_3v3 is drawn by this generator with VDD3)."""
+    dsn = Design(name=block, libname=LIBNAME)
     x0, y_top = um(3.0), 0
     prim_pair = _finger_rows(dsn, prims["dup"], prims["ddn"], PAIR_FINGERS["primary"], x0, y_top)
     # the resistor between the pairs, centred on the gap between the primary diodes
@@ -245,7 +247,8 @@ def generate(prims: dict[str, Prim]) -> tuple[Design, dict]:
             "PAD": ("metal5", (0, pad[1], um(1.6), pad[3])),
             "CORE": ("metal4", (x_end - um(1.6), core[1], x_end, core[3]))}
     for net, (layer, b) in pins.items():
-        dsn.append(Pin(xy=np.array([[b[0], b[1]], [b[2], b[3]]]), layer=[layer, "pin"], netname=net, name=net))
+        pin = vdd_pin if net == "VDD" else net
+        dsn.append(Pin(xy=np.array([[b[0], b[1]], [b[2], b[3]]]), layer=[layer, "pin"], netname=pin, name=pin))
     bbox = dsn.bbox
     area_um2 = float((bbox[1][0] - bbox[0][0]) * (bbox[1][1] - bbox[0][1])) * (0.005 ** 2)
     # places the planted layout faults use (faults/layout.py): internal units

@@ -54,7 +54,8 @@ line, or as an arrow with its value when it lies far off the axis.
 |---|---|---|---|
 | `esd_clamp_1v8` | RC-triggered VDD-to-VSS power clamp, 1.8 V; laid out and signed off | `specs/esd_clamp_1v8.yaml` | `datasheets/esd_clamp_1v8.md` |
 | `esd_in_1v8` | dual-diode input protection of the ADC's analog input; laid out and signed off | `specs/esd_in_1v8.yaml` | `datasheets/esd_in_1v8.md` |
-| `esd_clamp_3v3` | RC-triggered VDD3-to-VSS power clamp, 3.3 V, on g5v0d10v5 devices (schematic; layout on the unmet list) | `specs/esd_clamp_3v3.yaml` | `datasheets/esd_clamp_3v3.md` |
+| `esd_clamp_3v3` | RC-triggered VDD3-to-VSS power clamp, 3.3 V, on g5v0d10v5 devices; laid out and signed off | `specs/esd_clamp_3v3.yaml` | `datasheets/esd_clamp_3v3.md` |
+| `esd_in_3v3` | dual-diode protection of a 3.3 V analog input (05v5 diodes) on `esd_clamp_3v3`; laid out and signed off | `specs/esd_in_3v3.yaml` | `datasheets/esd_in_3v3.md` |
 | `flash_adc3` | 3-bit flash ADC, 50 MS/s, 0.3–0.9 V: the neighbour under test | `specs/flash_adc3.yaml` | `datasheets/flash_adc3.md` |
 | `slope_adc` | 8-bit single-slope ADC, 100 kS/s, 0.25–0.75 V, behind esd_in_1v8: the protection's leakage through R_S | `specs/slope_adc.yaml` | `datasheets/slope_adc.md` |
 | `scr_stack` | behavioural stacked-SCR option, compared only (`models/scr/`) | `specs/scr_stack.yaml` | `datasheets/scr_stack.md` |
@@ -224,8 +225,10 @@ a message naming what is missing (it is never skipped).
 
 ## Layout and sign-off
 
-`make signoff` (part of `make all` and `make test`) generates the layouts of `esd_clamp_1v8` and
-`esd_in_1v8` and signs them off:
+`make signoff` (part of `make all` and `make test`) generates the layouts of `esd_clamp_1v8`,
+`esd_in_1v8`, `esd_clamp_3v3` and `esd_in_3v3` and signs them off (the 3.3 V blocks are drawn by the 1.8 V
+blocks' generators with their own plan: block name, supply pin VDD3, array; Magic's generators draw the
+thick-oxide g5v0d10v5 primitives in its mv* layers, hvi in GDS, checked by both DRC decks):
 
 - primitives from Magic's parametric generators with nazap's parameters (`signoff/tcl/prims.tcl`),
   read back as laygo2 templates (`src/nazap/layout/primitives.py`: MOSFETs, resistors, MIM
@@ -263,6 +266,10 @@ detector capacitor ×0.3 → `hold_gate`; clamp width ×0.4 → `clamped_voltage
 `pad_pos` (down-diode → `pad_neg`); DUP's junctions (all 25 fingers) erased from the layout → LVS device count and
 `pad_pos` on the faulted layout's extracted netlist; mis-sized FET or resistor → LVS property error;
 gate shorted to VSS, VDD strap cut → LVS; met1 at 0.1 µm → DRC `met1.2`.
+The 3.3 V blocks carry the same faults (`tests/blocks/test_clamp_3v3*.py`, `tests/blocks/test_esd_in_3v3.py`):
+detector capacitor ×0.3 → `hold_gate`; clamp width ×0.3 → `clamped_voltage`; keeper ×2 → `power_up_1ms`
+(the clamp latches at power-up, fs/125 °C); layout mis-size, gate short, VDD3 strap cut, spacing cut; each
+primary diode removed (netlist), DUP erased from the layout.
 
 ## Packages
 

@@ -37,7 +37,7 @@ and leakage at V_GS = 0, V_DS = 3.63 V, ff/125 °C:
 
 At the minimum length a clamp wide enough for 1.33 A at ≈ 4 V leaks ≈ 1.2 µA hot: over the brief's
 1 µA. The leakage at a given drive falls ≈ 6× from L = 0.5 to 1.0 µm (subthreshold, DIBL), so
-**L = 1.0 µm, W = 1.33 A / 0.222 mA/µm ≈ 6000 µm → W = 5600 µm (560 fingers of 10 µm)**, accepting
+**L = 1.0 µm, W = 1.33 A / 0.222 mA/µm ≈ 6000 µm → W = 5600 µm (200 fingers of 28 µm)**, accepting
 ≈ 4.1–4.2 V at the slow hot corner. Expected leakage of the FET alone: 5600 × 36 pA ≈ 0.20 µA (ff/125 °C).
 Gate capacitance: 5600 µm² × ≈ 3 fF/µm² (11.6 nm oxide) ≈ 17 pF.
 
@@ -72,30 +72,47 @@ at ≈ 1e10 V/s. Fixes, measured at tt: N2 128 µm (holds n2 down against the co
 P1 48 µm (n1 follows VDD3 within the first ns, turning N2 on: 4.29 V); P3 800 µm and N3 80 µm:
 **3.78 V** (tt). A longer N2 (L = 1 µm, against its leakage) brought the peak back to 4.85 V: it stays at 0.5 µm.
 
-Keeper: the 1.8 V clamp's 8 µm / 0.5 µm keeper against a 1 µm nfet latches here: at 3.3 V DC the
-g5v0d10v5 pfet keeper (even 4 µm / 0.5 µm) out-drives the 1 µm / 0.5 µm nfet and the DC operating point
-is the clamp on (1.14 A at tt). **Keeper 1 µm / 1 µm**: the nfet wins at every corner (leakage rows),
-the hold is 1.00 without needing more.
+Keeper (corrected twice by simulation). The 1.8 V clamp's 8 µm / 0.5 µm keeper against a 1 µm nfet
+latches here: at 3.3 V DC the g5v0d10v5 pfet keeper (even 4 µm / 0.5 µm) out-drives the 1 µm / 0.5 µm nfet
+and the DC operating point is the clamp on (1.14 A at tt). A 1 µm / 1 µm keeper never latched but held
+too little: the detector capacitor cut to ×0.9 released the clamp before the end of the 400 ns pulse at
+sf/125 °C and ll/125 °C (hold_gate 0.52–0.55), a 10 % margin. Trials (hold with the capacitor ×0.9 and ×0.8
+at sf, ll and fs/125 °C; latching seen in the 1 ms power-up at every 125 °C corner and fs at −40/27 °C):
+
+| keeper | N1 | hold, C ×0.9 | hold, C ×0.8 | 1 ms power-up, worst |
+|---|---|---|---|---|
+| 1 / 1.0 µm | 1 µm | releases (0.52) | releases | 4 µA |
+| 1.5 / 0.5 µm | 1 µm | holds | holds | **65 mA at fs/125 °C: latched** |
+| 2 / 0.5 µm | 1 µm | holds | holds | **194 mA at fs/125 °C: latched** (DC leakage op still found the off state) |
+| 2 / 0.5 µm | 2 µm | holds | releases (0.45) | 4.0 µA |
+| **2 / 1.0 µm** | **1 µm** | **holds** | releases (0.49) | **3.4 µA** |
+
+The latch is a power-up one: at 125 °C, VDD3 ≈ 0.5 V, every device is subthreshold and a keeper
+that wins there holds n1 high while VDD3 rises; the DC leakage bench (an operating point) can miss it,
+the 1 ms ramp does not. **Keeper 2 µm / 1.0 µm** (the weaker of the two that hold ×0.9 without
+latching). The hold margin is then 10–20 % of detector capacitance at the fast-τ hot corners; the
+1.8 V clamp's was 11–13 % (its §11).
 
 Second inverter against power-up (corrected by simulation): with N2 128 µm and P2 8 µm, a 1 ms power-up
 drew 0.57 mA at sf/125 °C: at VDD3 ≈ 0.3–0.6 V every device is subthreshold and N2's leakage (128 µm,
 hot) beat P2, so n2 stayed low, P3 drove the gate to VDD3 and the clamp conducted 0.5 mA at 0.55 V
-(DC sweep). **P2 64 µm** restores n2 high there: 4.1 µA worst (sf/125 °C/0.9 VDD) for the 1 ms ramp.
+(DC sweep). **P2 64 µm** restores n2 high there.
 
-Final sizes (L 0.5 µm unless given): P1 48 (8 × 6), N1 1, keeper 1 / 1.0, P2 64 (8 × 8), N2 128 (16 × 8),
-P3 800 (80 × 10), N3 80 (8 × 10), clamp 5600 / 1.0 (560 × 10) µm.
+Final sizes (L 0.5 µm unless given): P1 48 (8 × 6), N1 1, keeper 2 / 1.0, P2 64 (8 × 8), N2 128 (16 × 8),
+P3 800 (80 × 10), N3 80 (8 × 10), clamp 5600 / 1.0 (200 × 28) µm. The clamp's finger width (28 µm, first
+drawn as 10 µm) is set by the layout's area (§12); the simulated figures moved < 0.5 % with it.
 
 ## 5. Leakage budget (1 µA brief, 0.2 µA target at ff/125 °C/3.63 V)
 
 | device (off at DC) | estimate | measured at sf/125 °C/3.63 V (worst corner) |
 |---|---|---|
-| clamp nfet 5600 / 1.0 µm | 0.20 µA (ff) | 338 nA |
-| N2 128 / 0.5 µm (n2 high) | 43 nA (ff) | 102 nA |
+| clamp nfet 5600 / 1.0 µm | 0.20 µA (ff) | ≈ 340 nA |
+| N2 128 / 0.5 µm (n2 high) | 43 nA (ff) | ≈ 100 nA |
 | P1, P3, keeper (pfets off), N1-gate path | < 5 nA | < 1 nA |
-| total | ≈ 0.25 µA | **448 nA** (sf/125 °C/3.63 V); **262 nA at ff/125 °C/3.63 V** |
+| total | ≈ 0.25 µA | **445 nA** (sf/125 °C/3.63 V); **260 nA at ff/125 °C/3.63 V** |
 
 In this PDK the sf corner, not ff, carries the fastest g5v0d10v5 nfet leakage (measured). The brief's
-1 µA holds with a 2.2× margin; the 0.2 µA target is missed by 31 % at ff/125 °C/3.63 V (N2 and the
+1 µA holds with a 2.2× margin; the 0.2 µA target is missed by 30 % at ff/125 °C/3.63 V (N2 and the
 clamp); it is on the unmet list (`esd-clamp-3v3-leakage-target`). Paths to it: N2 at L = 0.6 µm (its
 leakage /2, at a cost in turn-on peak measured in §4) and the clamp at L = 1.1–1.2 µm with W + 10 %
 (area), to be weighed against the extracted clamped voltage once the layout exists.
@@ -105,11 +122,15 @@ leakage /2, at a cost in turn-on peak measured in §4) and the clamp at L = 1.1�
 | row | min | worst (corner) | limit |
 |---|---|---|---|
 | τ | 0.353 µs (ll/125 °C) | 0.898 µs (hh/−40 °C) | 0.1–1 µs |
-| turn-on time (0–8 V, 50 Ω) | 2.32 ns | 4.89 ns (fs/125 °C) | ≤ 20 ns |
-| hold: gate / VDD3 | — | 0.9989 (ll/125 °C) | ≥ 0.8 |
-| clamped voltage at 1.33 A (peak) | 3.40 V | **4.21 V (fs/125 °C)** | ≤ 6.6 V (target 4.5 V extracted) |
-| quasi-static TLP voltage | 3.18 V | 4.18 V (fs/125 °C) | reported |
-| leakage | — | 448 nA (sf/125 °C/3.63 V); 262 nA (ff/125 °C/3.63 V) | < 1 µA |
+| turn-on time (0–8 V, 50 Ω) | 2.32 ns | 4.88 ns (fs/125 °C) | ≤ 20 ns |
+| hold: gate / VDD3 | — | 1.00 (every corner) | ≥ 0.8 |
+| clamped voltage at 1.33 A (peak) | 3.41 V | **4.21 V (fs/125 °C)** | ≤ 6.6 V (target 4.5 V extracted) |
+| quasi-static TLP voltage | 3.18 V | 4.17 V (fs/125 °C) | reported |
+| leakage | — | 445 nA (sf/125 °C/3.63 V); 260 nA (ff/125 °C/3.63 V) | < 1 µA |
+| overshoot 5.5 V / 6.6 V: peak current | 2.00 / 2.66 A | 2.94 / 3.85 A (sf/−40 °C/3.63 V) | 0.1–6 A |
+| release 10 µs after, droop | — | 445 nA, 0 V | ≤ 1 µA, ≤ 20 mV |
+| power-up boundary | 1.21 µs | 4.11 µs (fs/125 °C/3.63 V) | ≤ 5 µs |
+| power-up 10 µs / 1 ms, peak current | — | 24.2 µA (ll/−40 °C) / 4.2 µA (sf/125 °C) | ≤ 1 mA |
 
 ## 7. Overshoot on a stiff powered rail (rows overshoot_5v5_*, overshoot_6v6_*)
 
@@ -118,16 +139,22 @@ gate rating: the highest overshoot the domain's devices may see) and 6.6 V (2 ×
 limit; the reference's 3–8 V overshoot on a 3 V domain, scaled). Why it fires: as at 1.8 V the detector
 node sits at the old VDD3 while the rail steps; the wide P1 wins once the step exceeds ≈ |Vtp| + a
 fraction of a volt. Measured threshold (2 ns edges, extreme corners): **4.39–4.71 V**, i.e. VDD3 + 1.1–1.4 V;
-both overshoots fire the clamp at every corner (2.01–2.98 A at 5.5 V, 2.69–3.89 A at 6.6 V), so the release
-rows test a fired clamp. Release: ≤ 448 nA 10 µs after (the leakage itself), droop 0 at all 63 corners.
-A 6.6 V overshoot fires for edges up to 0.93–1.6 µs.
+both overshoots fire the clamp at every corner (2.00–2.94 A at 5.5 V, 2.66–3.85 A at 6.6 V), so the release
+rows test a fired clamp. Release: ≤ 445 nA 10 µs after (the leakage itself), droop 0 at all 63 corners.
+A 6.6 V overshoot fires for edges up to 0.93–1.66 µs.
+
+Time step: the bench's largest step is 2 ns for this block (`tmax_s`; the 1.8 V clamp keeps its
+edge/10 = 0.2 ns). The edges are breakpoints, where ngspice steps finely by itself, and the clamp does
+not oscillate here. Measured on the schematic at five corners (tt, ss/−40 °C, ff/125 °C, sf/−40 °C,
+fs/125 °C; both overshoots): every figure identical to five digits (release currents below 1 pA aside),
+run time ÷ 3; on the extracted view a 0.2 ns run took 680 s.
 
 Current limit (`overshoot_*_current`, `power_up_fire_current`: ≤ 6 A). FET: a gate-driven nMOS fails at
 It2 ≈ 2–4 mA/µm of width for 100 ns-class pulses (literature, 0.18–0.35 µm processes); at the low end
 2 mA/µm × 5600 µm = 11 A. Metal: the layout's VDD3 and VSS buses are to be drawn for 6 A at ≤ 0.3 A/µm²
 (the 1.8 V clamp §8's 100 ns figure), i.e. ≥ 20 µm² of cross-section (≈ 10 µm of met4 + met5). The
 limit is the metal's; the open PDK gives no ESD-time metal limits (to be replaced by the foundry's).
-Measured worst 3.89 A (sf/−40 °C/3.63 V, 6.6 V overshoot). What fails the rows: a keeper strong enough to
+Measured worst 3.85 A (sf/−40 °C/3.63 V, 6.6 V overshoot). What fails the rows: a keeper strong enough to
 latch (§4: 4 µm / 0.5 µm latches at DC), a clamp FET wider than ≈ 1.5× (current), an overshoot that no
 longer fires the clamp (the min limit).
 
@@ -135,15 +162,16 @@ longer fires the clamp (the min limit).
 
 The domain promises a 0 → VDD3 ramp of ≥ 10 µs. A ramp t_r lags the detector by ≈ (VDD3/t_r)·τ; the
 clamp fires when that lag is a large fraction of VDD3 in subthreshold, i.e. for t_r ≲ 2–5 τ. Measured
-boundary (longest ramp that fires, > 1 mA): **1.21 µs (ll/−40 °C) … 4.07 µs (fs/125 °C)**, under the 5 µs
-row (half the promised ramp). Peak current for the 10 µs ramp ≤ 24.7 µA (ll/−40 °C/3.63 V), for 1 ms
-≤ 4.1 µA. A 100 ns ramp fires the clamp: 0.68–1.69 A (≤ 6 A, §7). Fails if τ grows ×1.3 at the fs/125 °C
-corner (e.g. a capacitor ×1.3), or if inverter 2's pfet shrinks back (§4: 0.57 mA for the 1 ms ramp).
+boundary (longest ramp that fires, > 1 mA): **1.21 µs (ll/−40 °C) … 4.11 µs (fs/125 °C)**, under the 5 µs
+row (half the promised ramp). Peak current for the 10 µs ramp ≤ 24.2 µA (ll/−40 °C/3.63 V), for 1 ms
+≤ 4.2 µA. A 100 ns ramp fires the clamp: 0.69–1.68 A (≤ 6 A, §7). The 1 ms ramp is the test of the
+keeper's power-up latch (§4). Fails if τ grows ×1.3 at the fs/125 °C
+corner (e.g. a capacitor ×1.3), or if inverter 2's pfet shrinks back (§4: 0.57 mA for the 1 ms ramp), or if the keeper grows (§4: 1.5 µm / 0.5 µm latches).
 
 ## 9. Leakage Monte Carlo
 
-Mismatch (`_mm`, 40 runs): 830–834 pA at tt, worst 263.8 nA at ff/125 °C/3.63 V. Global process
-variation (the PDK's `mc` section, 200 runs at tt/27 °C and tt/125 °C/3.63 V): worst 160.7 nA. Every run
+Mismatch (`_mm`, 40 runs): 829–833 pA at tt, worst 261.1 nA at ff/125 °C/3.63 V. Global process
+variation (the PDK's `mc` section, 200 runs at tt/27 °C and tt/125 °C/3.63 V): worst 159.4 nA. Every run
 < 1 µA.
 
 ## 10. Rows argued rather than faulted

@@ -1,0 +1,72 @@
+# esd_in_3v3 — hand analysis
+
+Protection of a 3.3 V analog input (pins PAD CORE VDD3 VSS) on the 3.3 V rail clamp `esd_clamp_3v3`,
+drawn as `esd_in_1v8` (docs/esd_in_1v8_hand_analysis.md, whose §2–§5 give the diode choices, the model
+layer's diode correction and the finger layout this block keeps). Measured: `nazap check esd_in_3v3`.
+
+## 1. Limits
+
+| node | limit | why |
+|---|---|---|
+| PAD | −7 V ≤ V ≤ 7 V during a 1.33 A, 400 ns stress | PAD touches only the 05v5 junctions and a poly resistor: breakdown 10.5–11.7 V typical, lower bounds 9–10.7 V (SkyWater's device documentation); 7 V = 0.78 × the lowest bound |
+| CORE (the input stage's g5v0d10v5 gates) | −6.6 V ≤ V ≤ 6.6 V | the thick oxide's limit as the rail clamp's (docs/esd_clamp_3v3_hand_analysis.md §1: 2 × VDD, 0.57 × the oxide's 100 ns breakdown) |
+| leakage at PAD, 0 … VDD3 | < 1 µA | the brief's failure criterion; PAD swept to the corner's own supply (2.97 / 3.3 / 3.63 V: a 3.3 V input does not stand above its rail) |
+
+## 2. Diodes (rated for the 3.3 V swing)
+
+The 05v5 junction diodes are rated for 5.5 V reverse, so the 1.8 V block's choices stand: up-diode
+`pd2nw_05v5_lvt`, down-diode `pw2nd_05v5_nvt` (the plain `pw2nd_05v5`'s sidewall-charge jump stalls ngspice
+at long perimeters, esd_in_1v8 §5), 400 µm² each as 25 fingers of 0.8 × 20 µm (1040 µm of perimeter; well
+resistance, esd_in_1v8 §5), secondary pair 16 µm² each, R_S = 200 Ω of res_generic_po.
+
+Positive stress: PAD → up-diode → VDD3 → esd_clamp_3v3 → VSS:
+V(PAD) ≈ V_clamp(1.33 A) + V_diode(1.33 A) ≈ 3.4–4.2 V (clamp §6) + ≈ 0.9–1.1 V ≈ 4.3–5.3 V on the
+schematic; the extraction adds the well and rail resistance, ≈ 1.4 V at 1.33 A in the 1.8 V block's
+identical layout (esd_in_1v8 §5: 4.72–4.96 V extracted against 3.28–3.59 V) → ≈ 5.7–6.7 V expected
+extracted, inside 7 V with little margin at the slow hot corner.
+CORE: one small diode drop above VDD3 at (V(PAD) − V(CORE)) / R_S ≈ a few mA → V(CORE) ≈ V(VDD3) + 0.8 V.
+Negative stress: VSS → down-diode → PAD: V(PAD) ≈ −1.1 V (schematic), ≈ −3.6 V extracted (esd_in_1v8 §5).
+
+## 3. Series resistor and secondary pair
+
+Without R_S CORE = PAD: ≈ 4.3–5.3 V on the schematic, under 6.6 V, but ≈ 6–6.7 V extracted. With R_S and
+the secondary pair CORE stays ≈ 0.8 V above the rail, ≈ 1 V under PAD. They are kept (the cost is bandwidth, §6).
+
+## 4. Pad capacitance (hand figure from the layout)
+
+Junctions at 1.65 V (PAD at mid-supply: 1.65 V reverse on both primaries), scaled from the 1.8 V block's
+measured 0.9 V figures (pd2nw_lvt ≈ 320 fF, pw2nd_nvt ≈ 350 fF at 400 µm² / 1040 µm) by
+((1 + 0.9/φ)/(1 + 1.65/φ))^m ≈ 0.87 (φ ≈ 0.7 V, m ≈ 0.35): ≈ 280 + 305 fF; the secondary pair through
+R_S ≈ 20–30 fF → **≈ 0.61 pF on the schematic**. The layout is the 1.8 V block's (same generator, same
+diodes, same fingers): its PAD wiring, traced in the GDS by `signoff/cap_terms.py`, is 632 fF by hand and
+754 fF extracted (esd_in_1v8 §5) → **≈ 1.24–1.37 pF on the extracted view**. Row `pad_cap`: ≤ 1.6 pF
+(the larger hand figure + 15 %).
+
+## 5. Leakage
+
+PAD swept 0 … VDD3: the junctions stay reverse-biased (or at 0 V) over the whole sweep. At 125 °C:
+pd2nw_lvt ≈ 9 nA reverse at 1.8 V (esd_in_1v8 §2), pw2nd_nvt of the same order → ≈ 10–30 nA at 3.63 V,
+two decades under 1 µA. The KCL check (row `leakage_kcl`) needs the model layer's diode rs correction
+(`nazap.pdk.diode_rs_corrected`, esd_in_1v8 §4).
+
+## 6. Bandwidth into a 3.3 V input stage
+
+The stage (`design/esd_in_3v3/input_stage_3v3.spice`): the track phase of a 3.3 V sampler, a g5v0d10v5
+transmission gate (nfet 10 µm, pfet 20 µm, L 0.5 µm) onto 2 pF (MIM 31 × 31 µm), biased at mid-supply.
+Limit: a 10 MS/s, 8-bit sampler tracking for a quarter period (25 ns) must settle to ½ LSB:
+ln(512) · τ ≤ 25 ns → τ ≤ 4.0 ns → **f−3dB ≥ 40 MHz** from a 100 Ω source.
+Hand: τ ≈ (R_src + R_S + R_on) · C_hold + R_src · C_pad ≈ (100 + 200 + ≈ 250 Ω) · 2 pF + 100 Ω · 0.6 pF
+≈ 1.16 ns → ≈ 137 MHz; without protection (100 + 250 Ω) · 2 pF = 0.7 ns → ≈ 230 MHz.
+The switch's on-resistance is larger than estimated at mid-supply (both devices' V_GS − Vt ≈ 0.7–0.8 V with
+the thick-oxide thresholds): measured 140 MHz bare, 103 MHz protected (tt, schematic).
+
+## 7. Planted faults
+
+- Each primary diode removed (netlist, `faults.netlist.remove`): up-diode → `pad_pos` fails (PAD rises to
+  the down-diode's breakdown), down-diode → `pad_neg` fails (`tests/blocks/test_esd_in_3v3.py`).
+- DUP's junctions erased from the layout (`faults.layout.remove_diode`): LVS device count, and `pad_pos`
+  on the faulted layout's extracted netlist.
+- Rows argued: `core_*` fail with R_S removed only at the extracted view's margin (§3); `leakage` fails for
+  an up-diode 3× larger swept over its rail (the 1.8 V block's fault), not reachable when the sweep ends at
+  VDD3; `bandwidth_protected` fails for R_S ×4 (hand: (100 + 800 + 250) · 2 pF → 69 MHz → measured
+  figures in the datasheet); `pad_cap` fails for a diode ×2.
