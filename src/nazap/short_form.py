@@ -9,10 +9,17 @@ from the spec, so a row added later runs at the base set unless someone lists it
 Why each entry (figures from the all-corner runs and docs/benchmarks.md §8):
 - esd_in_1v8 and flash_adc3 run at `extreme_leakage` (extreme plus ff/125 °C/low supply): the
   leakage-worst corner is where the protection's leakage costs the ADC most (issue 15).
-- esd_clamp_3v3 runs at `extreme` plus fs/125 °C/nominal and sf/125 °C/high: over the 63 corners its
-  clamped voltage and turn-on time are worst at fs/125 °C (the weakest g5v0d10v5 nfet, hot) and its
-  leakage (hence the overshoot release figures) at sf/125 °C/3.63 V, neither of them in `extreme`
-  (docs/esd_clamp_3v3_hand_analysis.md §6).
+- esd_clamp_3v3 (both views) and esd_in_3v3: the rows whose worst corner lies outside their base set run
+  there as well: over the 63 corners the clamp's clamped voltage, quasi-static voltage and turn-on time are
+  worst at fs/125 °C (the weakest g5v0d10v5 nfet, hot) and its leakage at sf/125 °C/3.63 V
+  (docs/esd_clamp_3v3_hand_analysis.md §6); the protection's pad and CORE voltages follow the clamp's
+  (fs/125 °C). One extra corner for four cheap benches.
+- esd_clamp_3v3, extracted view, DEFERRED rows (below): the overshoot, trigger-threshold and power-up rows
+  run in `make all` (every corner) and on the schematic in CI, not on the extracted view in CI: there each
+  overshoot run takes ≈ 150–190 CPU s and each bisecting bench 9–12 transients of that order (the 200 clamp
+  fingers as BSIM4 instances and ≈ 3400 parasitic resistors), ≈ 30 CPU min per corner against the issue's
+  ≈ 5 min budget for the block. What the layout changes in them (the detector's τ and the gate network) is
+  measured on the extracted view in CI by rc_constant and the turn-on rows. Recorded on the unmet list.
 - esd_in_1v8, extracted view, the four ADC code-test rows (adc_code_test_protected: ~150-300 CPU s per
   corner). Over the five extreme corners, extracted and schematic: code errors and missing codes are 0
   everywhere; INL is worst at ff_125C_high by more than one ramp step (0.23-0.24 LSB against
@@ -37,7 +44,7 @@ from .blocks import load_block
 from .cli import main as nazap_main
 
 BASE: dict[str, str] = {"esd_in_1v8": "extreme_leakage", "flash_adc3": "extreme_leakage",
-                        "esd_clamp_3v3": "tt_27C_nom,ss_m40C_low,ff_125C_high,hh_27C_nom,ll_27C_nom,fs_125C_nom,sf_125C_high"}
+                        "esd_in_3v3": "extreme_leakage"}
 
 _CODE_TEST_EXT = {row: "ff_125C_high,ll_27C_nom"
                   for row in ("code_errors_protected", "missing_codes_protected", "dnl_protected", "inl_protected")}
@@ -46,26 +53,46 @@ _SWEEP_PROTECTED = {row: "leakage_worst"
 _SWEEP_BARE = {row: "leakage_worst" for row in ("r_src_max", "inl_at_30k", "inl_at_100k")}
 _SERVO_MC = {row: "typical" for row in ("inl_mc", "dnl_mc")}
 
+_EXTREME = "tt_27C_nom,ss_m40C_low,ff_125C_high,hh_27C_nom,ll_27C_nom"
+_EXTREME_LEAK = _EXTREME + ",ff_125C_low"
+_CLAMP_3V3 = {**{row: _EXTREME + ",fs_125C_nom" for row in ("clamped_voltage", "tlp_voltage", "turn_on_time")},
+              "leakage": _EXTREME + ",sf_125C_high"}
+_IN_3V3 = {row: _EXTREME_LEAK + ",fs_125C_nom" for row in ("pad_pos", "core_pos")}
+
 COSTLY: dict[tuple[str, str], dict[str, str]] = {
     ("esd_in_1v8", "extracted"): {**_CODE_TEST_EXT, **_SWEEP_PROTECTED},
     ("esd_in_1v8", "schematic"): dict(_SWEEP_PROTECTED),
     ("flash_adc3", "schematic"): {**_SWEEP_BARE, **_SERVO_MC},
+    ("esd_clamp_3v3", "schematic"): dict(_CLAMP_3V3),
+    ("esd_clamp_3v3", "extracted"): dict(_CLAMP_3V3),
+    ("esd_in_3v3", "schematic"): dict(_IN_3V3),
+    ("esd_in_3v3", "extracted"): dict(_IN_3V3),
+}
+
+# rows a view's CI short form leaves to `make all`, each with the docs/unmet.yaml entry recording it
+DEFERRED: dict[tuple[str, str], dict[str, str]] = {
+    ("esd_clamp_3v3", "extracted"): {row: "esd-clamp-3v3-ci-extracted" for row in (
+        "overshoot_5v5_current", "overshoot_5v5_droop", "overshoot_5v5_release", "overshoot_trigger_V",
+        "overshoot_trigger_edge", "overshoot_6v6_current", "overshoot_6v6_droop", "overshoot_6v6_release",
+        "power_up_fire_ramp", "power_up_fire_current", "power_up_1ms")},
 }
 
 
 def groups(block: str, view: str) -> list[tuple[str, list[str] | None]]:
-    """(corners, rows) invocations covering every row with a bench: the costly rows at their corners,
-    all the others at the block's base set (rows None: the whole spec)."""
+    """(corners, rows) invocations covering every row with a bench but the view's DEFERRED ones: the costly
+    rows at their corners, all the others at the block's base set (rows None: the whole spec)."""
     base = BASE.get(block, "extreme")
     costly = COSTLY.get((block, view), {})
-    if not costly:
+    deferred = DEFERRED.get((block, view), {})
+    if not costly and not deferred:
         return [(base, None)]
     spec = load_block(block)
     ids = [r.id for r in spec.rows if r.bench is not None]
-    unknown = sorted(set(costly) - set(ids))
+    unknown = sorted((set(costly) | set(deferred)) - set(ids))
     if unknown:
-        raise SystemExit(f"nazap.short_form: {block} has no row(s) {', '.join(unknown)} (update COSTLY)")
-    out = [(base, [r for r in ids if r not in costly])]
+        raise SystemExit(f"nazap.short_form: {block} has no row(s) {', '.join(unknown)} (update COSTLY/DEFERRED)")
+    costly = {r: c for r, c in costly.items() if r not in deferred}
+    out = [(base, [r for r in ids if r not in costly and r not in deferred])]
     by_corners: dict[str, list[str]] = {}
     for row, corners in costly.items():
         by_corners.setdefault(corners, []).append(row)

@@ -138,7 +138,7 @@ Bench as the 1.8 V clamp's (0.1 Ω source, 1 nF decoupling, 2 ns edges, 100 ns),
 gate rating: the highest overshoot the domain's devices may see) and 6.6 V (2 × VDD, the clamped-voltage
 limit; the reference's 3–8 V overshoot on a 3 V domain, scaled). Why it fires: as at 1.8 V the detector
 node sits at the old VDD3 while the rail steps; the wide P1 wins once the step exceeds ≈ |Vtp| + a
-fraction of a volt. Measured threshold (2 ns edges, extreme corners): **4.39–4.71 V**, i.e. VDD3 + 1.1–1.4 V;
+fraction of a volt. Measured threshold (2 ns edges, extreme corners, bisected up to 6.6 V): **4.37–4.70 V**, i.e. VDD3 + 1.1–1.4 V;
 both overshoots fire the clamp at every corner (2.00–2.94 A at 5.5 V, 2.66–3.85 A at 6.6 V), so the release
 rows test a fired clamp. Release: ≤ 445 nA 10 µs after (the leakage itself), droop 0 at all 63 corners.
 A 6.6 V overshoot fires for edges up to 0.93–1.66 µs.
@@ -180,12 +180,60 @@ variation (the PDK's `mc` section, 200 runs at tt/27 °C and tt/125 °C/3.63 V):
   0–8 V pulse from 50 Ω sits at 1.36–1.58 V, 4× under the limit; a clamp that releases early shows as
   the hold_gate fault (§11) before either of these can reach 6.6 V.
 - `rc_constant`: fails with the capacitor faults of §11 (×0.1 gives τ ≈ 0.06 µs < 0.1 µs).
-- `leakage`, `leakage_mc*`: fail for a clamp FET at L = 0.5 µm (§2: ≈ 1.2 µA) — the test plants the
-  keeper instead (a latched clamp draws amperes at DC, §4).
+- `leakage`, `leakage_mc*`: fail for a clamp FET at L = 0.5 µm (§2: ≈ 1.2 µA at ff/125 °C/3.63 V); the
+  latching keeper of §11 (planted) is caught by the power-up row, where the latch shows.
 - `area`: from the layout.
 
 ## 11. Planted-fault thresholds (schematic)
 
-Bisected with `PYTHONPATH=src:. python -m faults.bisect FAULT ROWS LO HI --block esd_clamp_3v3`:
+Bisected with `PYTHONPATH=src:. python -m faults.bisect FAULT ROWS LO HI --block esd_clamp_3v3 --corners all`:
 
-(filled in below from the bisection runs)
+| fault | still passes | caught | caught by, where |
+|---|---|---|---|
+| clamp FET width (`width_scale`) | ×0.475 | ×0.448 | clamped_voltage 6.66–6.75 V at the 125 °C corners (bisected on the 10 µm-finger draft; the finger width moves the figures < 0.5 %) |
+| detector MIM area (`cap_scale`) | see below | | hold_gate at sf and ll, 125 °C |
+| keeper width (`width_scale XPK`) | ×1 (2 / 1.0 µm) | ×2 (4 / 1.0 µm) | power_up_1ms: the clamp latches at power-up at fs/125 °C (§4: 1.5 / 0.5 µm latches too) |
+
+CI (`tests/blocks/test_clamp_3v3.py`) plants the capacitor at ×0.3 and the width at ×0.3 (caught at the extreme
+corners) and the keeper at ×2 (at fs/125 °C/3.63 V), each run unfaulted on the same rows and corners first.
+
+## 12. Layout (issue 16: laygo2 on nazap's own technology)
+
+Drawn by the 1.8 V clamp's generator (`nazap.layout.cells.esd_clamp_1v8`, floorplan in its docstring) with a
+plan of its own (`nazap.layout.cells.esd_clamp_3v3`: block name, supply pin VDD3, 2 × 2 clamp cells);
+Magic's generators draw the g5v0d10v5 primitives (mvndiff, mvpdiff, their taps; hvi in GDS), which
+`nazap.layout.primitives` now reads. Two changes to the shared generator, neither moving the 1.8 V layout
+(its .mag is identical before and after): a `ClampPlan`, and a met5 strip that carries the VDD plate to the
+drivers' via stack when the drivers stand over the VSS column (the array is wider than the driver row).
+
+Floorplan choice: with 10 µm fingers (560) the 2 × 2 array was 400 × 57 µm (22,685 µm²): long, and its
+VDD band ran 400 µm from the plate. Wider fingers shorten the array (area of the signed-off bbox): 20 µm
+16,733 µm², 25 µm 15,826 µm², **28 µm (200 fingers, 50 per cell) 15,510 µm² drawn, 15,781 µm² Magic bbox**.
+The issue's target, 15,000 µm² (the kit's hvclamp), is missed by 5 %: the 1.8 V floorplan puts the detector
+(MIM 30 × 30 µm, resistor upright) beside the array at its full height (docs/unmet.yaml `esd-clamp-3v3-area`).
+
+Sign-off (`make signoff`): Magic drc(full) 0, KLayout sky130A_mr.drc (feol, beol, offgrid) 0, netgen LVS
+match with sizes (no property errors), KLayout LVS match; R+C extraction 3023 R / 15 C (reduced 3380 R).
+
+Series resistance to the 200 fingers at 1.33 A (`python -m nazap.layout.series_r … --w 28 --vdd-net VDD3
+--model nfet_g5v0d10v5`): VSS 94.4 mΩ (fingers 58.8, wide metal 35.6), VDD3 106.5 mΩ (fingers 60.0, wide
+metal 46.6, of which 28.8 in one lumped met4 band element). Expected cost at the worst corner: 1.33 A ×
+0.094 Ω ≈ 0.13 V on the source side plus a fraction of the drain side's 0.14 V (saturated FET). The test
+holds R_VSS ≤ 120 mΩ, R_VDD3 ≤ 140 mΩ.
+
+Extracted view (measured; every row at the extreme corners, the clamped voltage also at fs/125 °C):
+
+| row | schematic | extracted |
+|---|---|---|
+| τ (extreme corners) | 0.442–0.755 µs | 0.475–0.799 µs (+6.5 %: the detector node's wiring; hh/−40 °C, the all-corner maximum, 0.898 → ≈ 0.96 µs expected) |
+| clamped voltage at 1.33 A, peak | 4.21 V (fs/125 °C), 3.74 V tt | **4.55 V (worst of fs/125 °C, ss/125 °C)**, 4.19 V tt |
+| quasi-static TLP voltage | 4.17 V (fs/125 °C) | 4.32 V |
+| turn-on time | ≤ 4.9 ns | ≤ 6.1 ns |
+| hold gate / VDD3 | 1.00 | ≥ 0.9998 |
+| leakage (sf/125 °C/3.63 V) | 445 nA | 459 nA |
+
+The quasi-static voltage gains ≈ 0.15 V (the series resistance above); the peak gains ≈ 0.35–0.45 V: the
+turn-on overshoot (§4) grows because the gate, driven through the extracted gate network to four cells,
+rises later. The issue's 4.5 V target is missed by 1 % at the worst corner (4.19 V at tt against the kit
+hvclamp's 5.11 V there); on the unmet list (`esd-clamp-3v3-extracted-vclamp`). Lever: the turn-on peak (a
+gate riser per cell fed from P3 directly, or P3 split beside the cells), not the metal.
