@@ -6,8 +6,8 @@
 {% else %}
 *   the slowest edge (log scale, {{ edge_min_s }}..{{ edge_max_s }} s) of a {{ v_overshoot_V }} V overshoot that triggers it
 {% endif %}
-* "triggers": the clamp current exceeds {{ i_trigger_A }} A while the overshoot lasts (off, it sinks < 2 mA).
-.option reltol=1e-4 gmin=1e-15 method=gear
+{# klu_extracted, tmax_s: opt-in for a spec (esd_clamp_3v3: on its extracted view the 0.5 ns step stalled at the overshoot's falling edge, 1.102 us; KLU and 2 ns finish in 51 s) #}* "triggers": the clamp current exceeds {{ i_trigger_A }} A while the overshoot lasts (off, it sinks < 2 mA).
+.option reltol=1e-4 gmin=1e-15 method=gear{% if klu_extracted | default(false) and view == "extracted" %} klu{% endif %}
 * no rshunt (see clamp_overshoot.spice.j2: the stalls came from the unscaled FET body network, fixed in the model layer)
 .param vos = {{ v_overshoot_V }}
 .param te = {{ edge_s }}
@@ -37,7 +37,7 @@ while k < {{ n_steps }}
 {% endif %}
   reset
 {% if sweep == "amplitude" %}
-  tran 0.05n {{ 1.0e-6 + 2 * edge_s + width_s + 20e-9 }} 0 0.5n
+  tran 0.05n {{ 1.0e-6 + 2 * edge_s + width_s + 20e-9 }} 0 {{ tmax_s if tmax_s is defined else "0.5n" }}
 {% else %}
   let tstop = 1u + 2 * x + {{ width_s }} + 20n
   let tmax = x / 10 + 0.5n

@@ -3,7 +3,7 @@
 * domain promises: the clamp fires) gives the peak current the clamp draws while it fires; then the longest ramp
 * that still fires it (peak supply current > {{ i_fire_A }} A) is bisected on a log scale between
 * {{ ramp_min_s }} and {{ ramp_max_s }} s, {{ n_steps }} halvings.
-.option reltol=1e-4 method=gear
+.option reltol=1e-4 method=gear{% if klu_extracted | default(false) and view == "extracted" %} klu{% endif %}
 .param tr = {{ ramp_fast_s }}
 Vsup vdd 0 pwl(0 0 {tr} {{ vdd_V }})
 X1 vdd 0 {{ subckt }}
