@@ -55,9 +55,10 @@ def test_layout_signs_off_and_its_extraction_passes_pad_stress(clean, capsys):
 
 
 @needs_magic
-def test_up_diode_erased_from_layout_fails_lvs_and_pad_stress(capsys):
-    folder = F.remove_diode(BLOCK, "dup")
+@pytest.mark.parametrize("which,row", [("dup", "pad_pos"), ("ddn", "pad_neg")])
+def test_diode_erased_from_layout_fails_lvs_and_pad_stress(capsys, which, row):
+    folder = F.remove_diode(BLOCK, which)
     rep = signoff(BLOCK, load_block(BLOCK).design, layout_dir=folder, build=False, klayout=False)
     assert not rep["lvs"]["match"] and rep["lvs"]["device_mismatch"], rep["lvs"]["summary"]
     code, out = _pad_rows(capsys, rep["pex"])
-    assert code == 1 and _row(out, "pad_pos").endswith("FAIL"), out
+    assert code == 1 and _row(out, row).endswith("FAIL"), out

@@ -37,10 +37,13 @@ the secondary pair CORE stays ≈ 0.8 V above the rail, ≈ 1 V under PAD. They 
 Junctions at 1.65 V (PAD at mid-supply: 1.65 V reverse on both primaries), scaled from the 1.8 V block's
 measured 0.9 V figures (pd2nw_lvt ≈ 320 fF, pw2nd_nvt ≈ 350 fF at 400 µm² / 1040 µm) by
 ((1 + 0.9/φ)/(1 + 1.65/φ))^m ≈ 0.87 (φ ≈ 0.7 V, m ≈ 0.35): ≈ 280 + 305 fF; the secondary pair through
-R_S ≈ 20–30 fF → **≈ 0.61 pF on the schematic**. The layout is the 1.8 V block's (same generator, same
-diodes, same fingers): its PAD wiring, traced in the GDS by `signoff/cap_terms.py`, is 632 fF by hand and
-754 fF extracted (esd_in_1v8 §5) → **≈ 1.24–1.37 pF on the extracted view**. Row `pad_cap`: ≤ 1.6 pF
-(the larger hand figure + 15 %).
+R_S ≈ 20–30 fF → **≈ 0.61 pF** (schematic, measured 0.614 pF at tt, 0.52–0.71 pF over 63 corners).
+PAD wiring, traced in this block's GDS by `signoff/cap_terms.py` (the 1.8 V block's tool; the same drawn
+geometry): lateral 561 fF, overlap 56 fF, substrate 15 fF = **632 fF** (fringe terms left out, a lower
+estimate). Hand total **1.25 pF** at tt; extracted view **1.425 pF** at tt (1.33–1.52 pF over 63 corners):
+the hand figure is 12 % below, as in esd_in_1v8 (8 %; there the extraction's wiring was 16 % above the
+hand trace). Row `pad_cap`: ≤ 1.6 pF (the hand figure + 30 %, the fringe terms' allowance). The lever is
+the one esd_in_1v8 §5 names: 0.56 pF of it is sidewall between each finger's PAD stack and its own ring straps.
 
 ## 5. Leakage
 
@@ -58,7 +61,9 @@ ln(512) · τ ≤ 25 ns → τ ≤ 4.0 ns → **f−3dB ≥ 40 MHz** from a 100 
 Hand: τ ≈ (R_src + R_S + R_on) · C_hold + R_src · C_pad ≈ (100 + 200 + ≈ 250 Ω) · 2 pF + 100 Ω · 0.6 pF
 ≈ 1.16 ns → ≈ 137 MHz; without protection (100 + 250 Ω) · 2 pF = 0.7 ns → ≈ 230 MHz.
 The switch's on-resistance is larger than estimated at mid-supply (both devices' V_GS − Vt ≈ 0.7–0.8 V with
-the thick-oxide thresholds): measured 140 MHz bare, 103 MHz protected (tt, schematic).
+the thick-oxide thresholds): measured 140 MHz bare, 103 MHz protected (tt, schematic); at the slow-cold-low
+corner 56 MHz bare, **49.6 MHz protected (schematic), 46.5 MHz extracted** (R_S and PAD wiring), 16 % over the
+40 MHz limit. The protection costs 11–26 % of the bandwidth (the stage's own switch dominates).
 
 ## 7. Planted faults
 
@@ -70,3 +75,20 @@ the thick-oxide thresholds): measured 140 MHz bare, 103 MHz protected (tt, schem
   an up-diode 3× larger swept over its rail (the 1.8 V block's fault), not reachable when the sweep ends at
   VDD3; `bandwidth_protected` fails for R_S ×4 (hand: (100 + 800 + 250) · 2 pF → 69 MHz → measured
   figures in the datasheet); `pad_cap` fails for a diode ×2.
+
+## 8. Measured (63 corners, both views)
+
+| row | schematic | extracted | limit |
+|---|---|---|---|
+| V(PAD) at +1.33 A | 4.40–5.09 V (fs/125 °C) | 5.87–6.60 V (fs/125 °C) | ≤ 7 V |
+| V(CORE) at +1.33 A | 4.22–4.86 V | 4.41–5.07 V | ≤ 6.6 V |
+| V(PAD) at −1.33 A | −1.18 … −1.00 V | −3.67 … −3.49 V | ≥ −7 V |
+| V(CORE) at −1.33 A | −1.05 … −0.77 V | −1.31 … −1.04 V | ≥ −6.6 V |
+| leakage, PAD 0 … VDD3 | ≤ 12.9 nA (tt/125 °C) | ≤ 12.9 nA | < 1 µA |
+| KCL check | ≤ 7 aA | ≤ 3.7 pA | ≤ 1 nA |
+| pad capacitance at 1.65 V | 0.52–0.71 pF | 1.33–1.52 pF | ≤ 1.6 pF |
+| bandwidth, protected (extreme corners) | 49.6–120 MHz | 46.5–104 MHz | ≥ 40 MHz |
+
+The pad-stress benches run the rail clamp's schematic on both views (as esd_in_1v8's). The extracted
+V(PAD) at the slow hot corner, 6.60 V, is the row nearest its limit (0.4 V, 6 %): the well and rail
+resistance of the finger layout (≈ 1.4 V at 1.33 A, esd_in_1v8 §5) on top of the 3.3 V clamp's 4.2 V.
