@@ -4,7 +4,7 @@
 * {{ c_decap_F }} F of on-chip decoupling; at 1 us the supply steps to {{ v_overshoot_V }} V in {{ edge_s }} s,
 * stays {{ width_s }} s and steps back in {{ edge_s }} s. The step triggers the clamp (row *_trigger); the clamp
 * must then release: {{ t_release_s }} s after the overshoot its current is leakage and VDD is back.
-.option reltol=1e-4 gmin=1e-15 method=gear{% if fast and view == "extracted" %} klu{% endif %}
+.option reltol={{ reltol_extracted if (reltol_extracted is defined and view == "extracted") else "1e-4" }} gmin=1e-15 method=gear{% if fast and view == "extracted" %} klu{% endif %}
 * no rshunt: the stalls it papered over (time step collapsing just after the edge) came from the clamp FET's
 * body-resistance network lifted by impact-ionisation current; the model layer now scales it per finger
 * (nazap.pdk.body_r_per_finger, hand analysis section 8)

@@ -7,7 +7,7 @@
 *   the slowest edge (log scale, {{ edge_min_s }}..{{ edge_max_s }} s) of a {{ v_overshoot_V }} V overshoot that triggers it
 {% endif %}
 {# klu_extracted, tmax_s: opt-in for a spec (esd_clamp_3v3: on its extracted view the 0.5 ns step stalled at the overshoot's falling edge, 1.102 us; KLU and 2 ns finish in 51 s) #}* "triggers": the clamp current exceeds {{ i_trigger_A }} A while the overshoot lasts (off, it sinks < 2 mA).
-.option reltol=1e-4 gmin=1e-15 method=gear{% if klu_extracted | default(false) and view == "extracted" %} klu{% endif %}
+.option reltol={{ reltol_extracted if (reltol_extracted is defined and view == "extracted") else "1e-4" }} gmin=1e-15 method=gear{% if klu_extracted | default(false) and view == "extracted" %} klu{% endif %}
 * no rshunt (see clamp_overshoot.spice.j2: the stalls came from the unscaled FET body network, fixed in the model layer)
 .param vos = {{ v_overshoot_V }}
 .param te = {{ edge_s }}
