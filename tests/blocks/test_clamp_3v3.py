@@ -36,8 +36,8 @@ def test_unfaulted_clamp_passes_short_form(capsys):
     ("cap_cut", "extreme", "hold_gate", "hold_gate"),
     # clamp FET width cut: the clamped voltage at 1.33 A exceeds the 6.6 V limit
     ("width_cut", "extreme", "clamped_voltage", "clamped_voltage"),
-    # a keeper twice as wide (4 um / 1 um) wins in subthreshold at power-up and latches the clamp on
-    ("keeper_x2", "fs_125C_high", "power_up_1ms", "power_up_1ms"),
+    # the keeper at half its length (2 um / 0.5 um) wins in subthreshold at power-up and latches the clamp on
+    ("keeper_short", "fs_125C_high", "power_up_1ms", "power_up_1ms"),
 ])
 def test_planted_fault_fails_its_row(tmp_path, capsys, fault, corners, rows, failing):
     spec = load_block(BLOCK)
@@ -45,7 +45,7 @@ def test_planted_fault_fails_its_row(tmp_path, capsys, fault, corners, rows, fai
     assert code == 0, out
     make = {"cap_cut": lambda d: cap_scale(spec.design, d, CAP_CUT),
             "width_cut": lambda d: width_scale(spec.design, d, WIDTH_CUT),
-            "keeper_x2": lambda d: width_scale(spec.design, d, 2.0, inst="XPK")}[fault]
+            "keeper_short": lambda d: _keeper_length(spec.design, d, 0.5)}[fault]
     code, out = _check_rows(capsys, rows, corners, design=make(tmp_path / f"{fault}.spice"))
     assert code == 1, out
     assert _row_line(out, failing).endswith("FAIL"), out
@@ -53,3 +53,12 @@ def test_planted_fault_fails_its_row(tmp_path, capsys, fault, corners, rows, fai
 
 CAP_CUT = 0.3
 WIDTH_CUT = 0.3
+
+
+def _keeper_length(src, dst, l_um: float):
+    """A copy of the netlist with the keeper XPK drawn at length l_um (same width)."""
+    text = src.read_text()
+    line = next(ln for ln in text.splitlines() if ln.startswith("XPK "))
+    dst.write_text(text.replace(line, line.replace(" l=1 ", f" l={l_um:g} ")))
+    assert dst.read_text() != text
+    return dst

@@ -267,8 +267,8 @@ detector capacitor ×0.3 → `hold_gate`; clamp width ×0.4 → `clamped_voltage
 `pad_pos` on the faulted layout's extracted netlist; mis-sized FET or resistor → LVS property error;
 gate shorted to VSS, VDD strap cut → LVS; met1 at 0.1 µm → DRC `met1.2`.
 The 3.3 V blocks carry the same faults (`tests/blocks/test_clamp_3v3*.py`, `tests/blocks/test_esd_in_3v3.py`):
-detector capacitor ×0.3 → `hold_gate`; clamp width ×0.3 → `clamped_voltage`; keeper ×2 → `power_up_1ms`
-(the clamp latches at power-up, fs/125 °C); layout mis-size, gate short, VDD3 strap cut, spacing cut; each
+detector capacitor ×0.3 → `hold_gate`; clamp width ×0.3 → `clamped_voltage`; keeper at half its length →
+`power_up_1ms` (the clamp latches at power-up, fs/125 °C); layout mis-size, gate short, VDD3 strap cut, spacing cut; each
 primary diode removed (netlist), DUP erased from the layout.
 
 ## Packages

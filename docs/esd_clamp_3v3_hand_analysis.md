@@ -149,6 +149,15 @@ not oscillate here. Measured on the schematic at five corners (tt, ss/−40 °C,
 fs/125 °C; both overshoots): every figure identical to five digits (release currents below 1 pA aside),
 run time ÷ 3; on the extracted view a 0.2 ns run took 680 s.
 
+Extracted view, numerics: with reltol 1e-4 the 6.6 V overshoot and the amplitude bisection stalled at the
+overshoot's falling edge (1.102 µs: the time step collapsing, "Timestep too small" after 900 s) at
+ss/−40 °C/2.97 V only, with or without KLU; reltol 1e-3 finishes in 8 s. These benches therefore take
+`reltol_extracted: 1e-3` (and KLU, tmax 2 ns) on the extracted view only. Checked against the 1e-4 runs at
+the four corners that finished with both: peak currents within 0.07 % (1.9724 / 1.9710 A, 2.3907 /
+2.3903 A), release currents and droop identical, trigger thresholds within one bisection step (12.9 mV).
+The edge bisection keeps the template's own settings (1e-4, no KLU): with 1e-3 and KLU it stalled at
+ss/−40 °C instead, with 1e-4 it finishes there in 270 s.
+
 Current limit (`overshoot_*_current`, `power_up_fire_current`: ≤ 6 A). FET: a gate-driven nMOS fails at
 It2 ≈ 2–4 mA/µm of width for 100 ns-class pulses (literature, 0.18–0.35 µm processes); at the low end
 2 mA/µm × 5600 µm = 11 A. Metal: the layout's VDD3 and VSS buses are to be drawn for 6 A at ≤ 0.3 A/µm²
@@ -190,12 +199,13 @@ Bisected with `PYTHONPATH=src:. python -m faults.bisect FAULT ROWS LO HI --block
 
 | fault | still passes | caught | caught by, where |
 |---|---|---|---|
-| clamp FET width (`width_scale`) | ×0.475 | ×0.448 | clamped_voltage 6.66–6.75 V at the 125 °C corners (bisected on the 10 µm-finger draft; the finger width moves the figures < 0.5 %) |
-| detector MIM area (`cap_scale`) | see below | | hold_gate at sf and ll, 125 °C |
-| keeper width (`width_scale XPK`) | ×1 (2 / 1.0 µm) | ×2 (4 / 1.0 µm) | power_up_1ms: the clamp latches at power-up at fs/125 °C (§4: 1.5 / 0.5 µm latches too) |
+| clamp FET width (`width_scale`) | ×0.4875 | ×0.469 | clamped_voltage 6.605 V at fs/125 °C (×0.45: 6.61–6.76 V at every 125 °C corner) |
+| detector MIM area (`cap_scale`) | ×0.852 | ×0.8375 | hold_gate 0.77 at sf/125 °C (×0.725: 0.46–0.47 at sf and ll, 125 °C) |
+| keeper length | 1.0 µm (2 / 1.0 µm; also 4 / 1.0 µm in two fingers passes) | 0.5 µm (2 / 0.5 µm) | power_up_1ms: the clamp latches at power-up at fs/125 °C, 194 mA (§4: 1.5 / 0.5 µm latches too) |
 
 CI (`tests/blocks/test_clamp_3v3.py`) plants the capacitor at ×0.3 and the width at ×0.3 (caught at the extreme
-corners) and the keeper at ×2 (at fs/125 °C/3.63 V), each run unfaulted on the same rows and corners first.
+corners) and the keeper at 0.5 µm length (at fs/125 °C/3.63 V), each run unfaulted on the same rows and corners
+first.
 
 ## 12. Layout (issue 16: laygo2 on nazap's own technology)
 
