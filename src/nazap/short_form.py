@@ -16,9 +16,9 @@ Why each entry (figures from the all-corner runs and docs/benchmarks.md §8):
   (fs/125 °C). One extra corner for four cheap benches.
 - esd_clamp_3v3, extracted view, DEFERRED rows (below): the overshoot, trigger-threshold and power-up rows
   run in `make all` (every corner) and on the schematic in CI, not on the extracted view in CI: there each
-  overshoot run takes ≈ 150–190 CPU s and each bisecting bench 9–12 transients of that order (the 200 clamp
-  fingers as BSIM4 instances and ≈ 3400 parasitic resistors), ≈ 30 CPU min per corner against the issue's
-  ≈ 5 min budget for the block. What the layout changes in them (the detector's τ and the gate network) is
+  overshoot run takes ≈ 40–60 CPU s (2 ns steps), each bisecting bench 9–12 transients (50–270 s) and the
+  10 µs power-up ≈ 30 s (the 200 clamp fingers as BSIM4 instances and ≈ 3400 parasitic resistors), ≈ 8 CPU
+  min per corner against the issue's ≈ 5 min budget for all its additions. What the layout changes in them (the detector's τ and the gate network) is
   measured on the extracted view in CI by rc_constant and the turn-on rows. Recorded on the unmet list.
 - esd_in_1v8, extracted view, the four ADC code-test rows (adc_code_test_protected: ~150-300 CPU s per
   corner). Over the five extreme corners, extracted and schematic: code errors and missing codes are 0
@@ -74,7 +74,7 @@ DEFERRED: dict[tuple[str, str], dict[str, str]] = {
     ("esd_clamp_3v3", "extracted"): {row: "esd-clamp-3v3-ci-extracted" for row in (
         "overshoot_5v5_current", "overshoot_5v5_droop", "overshoot_5v5_release", "overshoot_trigger_V",
         "overshoot_trigger_edge", "overshoot_6v6_current", "overshoot_6v6_droop", "overshoot_6v6_release",
-        "power_up_fire_ramp", "power_up_fire_current", "power_up_1ms")},
+        "power_up_10us", "power_up_fire_ramp", "power_up_fire_current", "power_up_1ms")},
 }
 
 

@@ -155,8 +155,11 @@ ss/−40 °C/2.97 V only, with or without KLU; reltol 1e-3 finishes in 8 s. Thes
 `reltol_extracted: 1e-3` (and KLU, tmax 2 ns) on the extracted view only. Checked against the 1e-4 runs at
 the four corners that finished with both: peak currents within 0.07 % (1.9724 / 1.9710 A, 2.3907 /
 2.3903 A), release currents and droop identical, trigger thresholds within one bisection step (12.9 mV).
-The edge bisection keeps the template's own settings (1e-4, no KLU): with 1e-3 and KLU it stalled at
-ss/−40 °C instead, with 1e-4 it finishes there in 270 s.
+The edge bisection (slow edges, 9 transients) takes KLU with the template's reltol 1e-4: that combination
+finished at ss/−40 °C in 270 s, while 1e-3 with KLU and 1e-4 without KLU both stalled there, at the same
+falling edge. The extracted view is numerically marginal at that one corner and edge (the 6.6 V overshoot
+ending while the cold clamp sinks 3.7 A); a sign that the extracted network wants the finger merging the
+unmet list names (`esd-clamp-3v3-ci-extracted`).
 
 Current limit (`overshoot_*_current`, `power_up_fire_current`: ≤ 6 A). FET: a gate-driven nMOS fails at
 It2 ≈ 2–4 mA/µm of width for 100 ns-class pulses (literature, 0.18–0.35 µm processes); at the low end
@@ -238,9 +241,21 @@ Extracted view (measured; every row at the extreme corners, the clamped voltage 
 | τ (extreme corners) | 0.442–0.755 µs | 0.475–0.799 µs (+6.5 %: the detector node's wiring; hh/−40 °C, the all-corner maximum, 0.898 → ≈ 0.96 µs expected) |
 | clamped voltage at 1.33 A, peak | 4.21 V (fs/125 °C), 3.74 V tt | **4.55 V (worst of fs/125 °C, ss/125 °C)**, 4.19 V tt |
 | quasi-static TLP voltage | 4.17 V (fs/125 °C) | 4.32 V |
-| turn-on time | ≤ 4.9 ns | ≤ 6.1 ns |
+| turn-on time | ≤ 4.9 ns | ≤ 6.1 ns (fs/125 °C) |
 | hold gate / VDD3 | 1.00 | ≥ 0.9998 |
 | leakage (sf/125 °C/3.63 V) | 445 nA | 459 nA |
+| overshoot 5.5 V / 6.6 V, peak current (extreme corners) | 2.09–2.83 / 2.75–3.73 A | 1.97–2.73 / 2.65–3.68 A |
+| release 10 µs after, droop | ≤ 260 nA, 0 | ≤ 267 nA, 0 |
+| overshoot trigger threshold (2 ns edges) | 4.37–4.70 V | 4.57–4.88 V |
+| slowest edge of a 6.6 V overshoot that fires | 0.93–1.66 µs | 0.84–1.43 µs |
+| power-up boundary / 100 ns ramp current | ≤ 3.22 µs / ≤ 1.68 A | ≤ 3.52 µs / ≤ 1.07 A |
+| power-up 10 µs / 1 ms, peak current | ≤ 24 µA / ≤ 4.2 µA | ≤ 36 µA / ≤ 1.4 µA |
+| leakage Monte Carlo (mismatch, 40 runs; global, 200 runs at tt) | ≤ 261 nA; 834 pA | ≤ 269 nA; 837 pA |
+
+Every row of the spec passes on the extracted view at the extreme corners (`nazap check esd_clamp_3v3
+--view extracted --corners extreme`: 0 failing of 23), and the clamped-voltage, leakage and turn-on rows
+also at their worst corners (fs/125 °C, ss/125 °C, sf/125 °C/3.63 V). Not run on the extracted view: the
+other 58 corners (docs/unmet.yaml `esd-clamp-3v3-extracted-all-corners`; ≈ 8 CPU min per corner).
 
 The quasi-static voltage gains ≈ 0.15 V (the series resistance above); the peak gains ≈ 0.35–0.45 V: the
 turn-on overshoot (§4) grows because the gate, driven through the extracted gate network to four cells,
