@@ -90,8 +90,8 @@ at sf, ll and fs/125 °C; latching seen in the 1 ms power-up at every 125 °C co
 The latch is a power-up one: at 125 °C, VDD3 ≈ 0.5 V, every device is subthreshold and a keeper
 that wins there holds n1 high while VDD3 rises; the DC leakage bench (an operating point) can miss it,
 the 1 ms ramp does not. **Keeper 2 µm / 1.0 µm** (the weaker of the two that hold ×0.9 without
-latching). The hold margin is then 10–20 % of detector capacitance at the fast-τ hot corners; the
-1.8 V clamp's was 11–13 % (its §11).
+latching). The hold margin is then 15 % of detector capacitance at the fast-τ hot corners (bisected over
+63 corners, §11: ×0.852 holds, ×0.8375 releases at sf/125 °C); the 1.8 V clamp's is 11–13 % (its §11).
 
 Second inverter against power-up (corrected by simulation): with N2 128 µm and P2 8 µm, a 1 ms power-up
 drew 0.57 mA at sf/125 °C: at VDD3 ≈ 0.3–0.6 V every device is subthreshold and N2's leakage (128 µm,
