@@ -18,7 +18,7 @@ def _row(out, row):
 
 
 def _pad_rows(capsys, netlist=None):
-    cmd = ["check", BLOCK, "--corners", "typical", "-q", "--rows", "pad_pos,pad_neg"]
+    cmd = ["check", BLOCK, "--corners", "typical", "-q", "-j", "2", "--rows", "pad_pos,pad_neg"]
     code = main(cmd + (["--design", str(netlist)] if netlist else []))
     return code, capsys.readouterr().out
 
