@@ -261,10 +261,13 @@ The quasi-static voltage gains ≈ 0.15 V (the series resistance above). The pea
 not the early spike but the end of the 6 ns current ramp (fs/125 °C: 4.552 V at 6.0 ns, gate 4.341 V): the
 gate lags VDD3 by 0.21 V there against 0.045 V on the schematic. The extracted gate network, solved as
 above (1 A from the drivers' terminals spread over the 200 finger gates), is **24 Ω**; with the 17 pF gate
-that is τ ≈ 0.4 ns, i.e. 0.2 V of lag on a 0.5 V/ns ramp. Three elements carry most of it: the drivers'
-GATE channel track (met2, 0.6 µm wide, lumped by extresist into one 17.5 Ω element) and the riser from the
-channel down to the array (8.4 and 8.0 Ω); the clamp cells' own gate bars and the met2 lines across the
-array count for little (a trial with 0.56 µm gate bars and 0.9 µm lines, DRC- and LVS-clean, moved 24.0 →
-22.2 Ω). The issue's 4.5 V target is missed by 1 % at the worst corner (4.19 V at tt against the kit
-hvclamp's 5.11 V there); on the unmet list (`esd-clamp-3v3-extracted-vclamp`). Lever: a wide GATE track
-and riser for this block (≤ 5 Ω would leave ≈ 0.05 V of lag, ≈ 4.39 V expected), not the clamp's metal.
+that is τ ≈ 0.4 ns, i.e. 0.2 V of lag on a 0.5 V/ns ramp. Three elements carry most of it: the path from
+the drivers along the GATE channel track (lumped by extresist into one 17.5 Ω element) and the riser from the
+channel down to the array (8.4 and 8.0 Ω). They are vias more than metal: the channel's routing grid ends
+every riser with a single via2 cut (3.41 Ω each in the Magic technology; via1 4.5 Ω), and a 22 µm met3
+riser 0.4 µm wide is only ≈ 2.6 Ω. The clamp cells' own gate bars and the met2 lines across the array count
+for little (a trial with 0.56 µm gate bars and 0.9 µm lines, DRC- and LVS-clean, moved 24.0 → 22.2 Ω; not
+kept). The issue's 4.5 V target is missed by 1 % at the worst corner (4.19 V at tt against the kit
+hvclamp's 5.11 V there); on the unmet list (`esd-clamp-3v3-extracted-vclamp`). Lever: via arrays (and a
+wider track) on the gate path from P3/N3 to the array for this block (≤ 5 Ω would leave ≈ 0.05 V of lag,
+≈ 4.39 V expected), not the clamp's metal.
