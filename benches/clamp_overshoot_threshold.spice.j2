@@ -44,7 +44,7 @@ while k < {{ n_steps }}
   tran 0.05n {{ 1.0e-6 + 2 * edge_s + width_s + 20e-9 }} 0 {{ tmax_s if tmax_s is defined else ("5n" if fast else "0.5n") }}
 {% else %}
   let tstop = 1u + 2 * x + {{ width_s }} + 20n
-  let tmax = x / 10 + {{ "5n" if fast else "0.5n" }}
+  let tmax = x / 10 + {{ tmax_s if tmax_s is defined else ("5n" if fast else "0.5n") }}
   tran 0.05n $&tstop 0 $&tmax
 {% endif %}
   let ipc = vecmax(i(vamm))

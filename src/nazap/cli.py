@@ -61,9 +61,10 @@ def main(argv: list[str] | None = None) -> int:
         from .executor import configure
         configure(args.executor, args.scheduler)
         if isinstance(args.block, list):
-            if len(args.block) > 1 or ":" in args.block[0]:
+            if len(args.block) > 1:
                 return _dispatch_many(args)
-            args.block = args.block[0]
+            from .session import parse_target
+            args.block, args.view = parse_target(args.block[0], args.view)
         return _dispatch(args)
     except NazapError as e:
         print(f"nazap: error: {e}", file=sys.stderr)
