@@ -9,35 +9,48 @@ Pins: VDD, VSS. Nominal supply 1.8 V.
 
 ## Specification and results
 
-Columns *sch* are the schematic view, *ext* the view extracted from layout (R and C), at the short-form corners for *ext*. *Δ ext − sch* is the extracted minus the schematic value nearest the limit (the change in margin for two-sided rows, the typical value for reported rows).
+Columns *sch* are the schematic view, *ext* the view extracted from layout (R and C), both over the corners named above. *Δ ext − sch* is the extracted minus the schematic value nearest the limit (the change in margin for two-sided rows, the typical value for reported rows).
 
 | row | parameter | limit | brief's figure | source | min | typ | max | margin | MC yield (95 % lower) | result | ext min | ext typ | ext max | ext result | Δ ext − sch |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| rc_constant | RC constant of the detector | ≥ 100 ns and ≤ 1 µs | 0.1–1 µs | brief (RC 0.1–1 µs, 000_da145cfa8b1bb1fe.txt) | 506.6 ns | 673.6 ns | 868.9 ns | 131.1 ns | — | **pass** | 544 ns | 717.4 ns | 919 ns | **pass** | -50.14 ns |
-| turn_on_time | turn-on: VDD within 5 % of its plateau after a 0–8 V, 400 ns, 6 ns-rise pulse from 50 Ω | ≤ 20 ns | ≤ 20 ns | brief; reference measured ~20 ns (000_da145cfa8b1bb1fe.txt) | 1.394 ns | 4.097 ns | 6.358 ns | 13.64 ns | — | **pass** | 1.627 ns | 4.481 ns | 4.721 ns | **pass** | -1.638 ns |
-| turn_on_peak | turn-on: peak VDD during the 0–8 V pulse (below the clamped-voltage limit) | ≤ 3.6 V | below the clamped-voltage limit | brief | 1.147 V | 1.314 V | 1.454 V | 2.146 V | — | **pass** | 1.312 V | 1.489 V | 1.625 V | **pass** | 171.1 mV |
-| hold_voltage | hold: highest VDD from 50 ns to the end of the 400 ns pulse | ≤ 3.6 V | ≤ clamped-voltage limit at 400 ns | brief | 965.3 mV | 1 V | 1.039 V | 2.561 V | — | **pass** | 1.059 V | 1.074 V | 1.094 V | **pass** | 54.61 mV |
-| hold_gate | hold: lowest clamp gate / VDD from 50 ns to the end of the 400 ns pulse | ≥ 0.8 V/V | gate ≥ 0.8·V(VDD) | brief | 1 V/V | 1 V/V | 1 V/V | 0.2 V/V | — | **pass** | 0.9724 V/V | 0.9729 V/V | 0.9734 V/V | **pass** | -0.02759 V/V |
-| clamped_voltage | clamped voltage at 1.33 A (2 kV HBM peak), 400 ns pulse, 6 ns rise, overshoot included | ≤ 3.6 V | ≤ 3.6 V | hand analysis (docs/esd_clamp_1v8_hand_analysis.md §2) | 2.386 V | 2.489 V | 2.584 V | 1.016 V | — | **pass** | 2.931 V | 3.025 V | 3.215 V | **pass** | 630.6 mV |
-| tlp_voltage | quasi-static TLP voltage at 1.33 A (mean over 50–90 % of the pulse) | reported | — | reported | 2.043 V | 2.258 V | 2.556 V | — | — | **reported** | 2.894 V | 2.984 V | 3.167 V | **reported** | 726.1 mV |
-| overshoot_3v0_droop | overshoot to 3.0 V, 100 ns, on a powered rail: VDD below its supply 10 µs after | ≤ 20 mV | VDD returns to ≥ 1.78 V | brief; reference's 3–4 V overshoot (000_da145cfa8b1bb1fe.txt) | 0 V | 222 aV | 3 µV | 20 mV | — | **pass** | 0 V | 222 aV | 3 µV | **pass** | 0 V |
-| overshoot_3v0_release | overshoot to 3.0 V: clamp current 10 µs after (released, not latched) | ≤ 1 µA | < 1 µA within 10 µs | brief | 1.251 pA | 660.2 pA | 272.2 nA | 727.8 nA | — | **pass** | 2.879 pA | 663.3 pA | 283.1 nA | **pass** | 10.9 nA |
-| overshoot_3v6_droop | overshoot to 3.6 V, 100 ns, on a powered rail: VDD below its supply 10 µs after | ≤ 20 mV | VDD returns to ≥ 1.78 V | brief; reference's 3–8 V overshoot (000_da145cfa8b1bb1fe.txt) | 0 V | 222 aV | 3 µV | 20 mV | — | **pass** | 0 V | 222 aV | 3 µV | **pass** | 0 V |
-| overshoot_3v6_release | overshoot to 3.6 V: clamp current 10 µs after (released, not latched) | ≤ 1 µA | < 1 µA within 10 µs | brief | 4.539 pA | 660.4 pA | 272.2 nA | 727.8 nA | — | **pass** | 4.532 pA | 663.1 pA | 283.1 nA | **pass** | 10.9 nA |
-| power_up_10us | power-up 0→VDD in 10 µs: peak supply current | ≤ 1 mA | ≤ 1 mA (no false trigger) | expected of a rail clamp | 747.5 nA | 1.335 µA | 3.329 µA | 996.7 µA | — | **pass** | 1.439 µA | 2.466 µA | 3.104 µA | **pass** | -225.1 nA |
-| power_up_1ms | power-up 0→VDD in 1 ms: peak supply current | ≤ 1 mA | ≤ 1 mA (no false trigger) | expected of a rail clamp | 6.476 nA | 7.565 nA | 818.6 nA | 999.2 µA | — | **pass** | 10.48 nA | 10.86 nA | 634.1 nA | **pass** | -184.5 nA |
-| leakage | leakage at VDD (1.62, 1.8, 1.98 V) | ≤ 1 µA | < 1 µA (failure criterion) | brief | 2.376 pA | 660.3 pA | 272.2 nA | 727.8 nA | — | **pass** | 4.54 pA | 662.7 pA | 283.1 nA | **pass** | 10.9 nA |
-| leakage_mc | leakage, Monte Carlo (per-instance mismatch), typical and fast-hot-high | ≤ 1 µA | every run < 1 µA | brief | 668.9 pA | 659.9 pA | 278.1 nA | — | 1.000 (0.912); 1.000 (0.912) | **pass** | 674.7 pA | 666.8 pA | 290.3 nA | **pass** | — |
-| area | area of the clamp (from layout) | reported | reported | layout | 18610 µm² | 18610 µm² | 18610 µm² | — | — | **reported** | 18610 µm² | 18610 µm² | 18610 µm² | **reported** | — |
+| rc_constant | RC constant of the detector | ≥ 100 ns and ≤ 1 µs | 0.1–1 µs | brief (RC 0.1–1 µs, 000_da145cfa8b1bb1fe.txt) | 346.4 ns | 576.4 ns | 882.8 ns | 117.2 ns | — | **pass** | 369.1 ns | 609.8 ns | 928.4 ns | **pass** | -45.65 ns |
+| turn_on_time | turn-on: VDD within 5 % of its plateau after a 0–8 V, 400 ns, 6 ns-rise pulse from 50 Ω | ≤ 20 ns | ≤ 20 ns | brief; reference measured ~20 ns (000_da145cfa8b1bb1fe.txt) | 1.376 ns | 4.144 ns | 6.401 ns | 13.6 ns | — | **pass** | 1.537 ns | 4.195 ns | 6.418 ns | **pass** | 17.5 ps |
+| turn_on_peak | turn-on: peak VDD during the 0–8 V pulse (below the clamped-voltage limit) | ≤ 3.6 V | below the clamped-voltage limit | brief | 1.155 V | 1.323 V | 1.464 V | 2.136 V | — | **pass** | 1.266 V | 1.438 V | 1.578 V | **pass** | 114 mV |
+| hold_voltage | hold: highest VDD from 50 ns to the end of the 400 ns pulse | ≤ 3.6 V | ≤ clamped-voltage limit at 400 ns | brief | 965.3 mV | 1 V | 1.039 V | 2.561 V | — | **pass** | 984.6 mV | 1.022 V | 1.062 V | **pass** | 22.82 mV |
+| hold_gate | hold: lowest clamp gate / VDD from 50 ns to the end of the 400 ns pulse | ≥ 0.8 V/V | gate ≥ 0.8·V(VDD) | brief | 1 V/V | 1 V/V | 1 V/V | 0.2 V/V | — | **pass** | 0.9996 V/V | 0.9997 V/V | 0.9997 V/V | **pass** | -0.000394 V/V |
+| clamped_voltage | clamped voltage at 1.33 A (2 kV HBM peak), 400 ns pulse, 6 ns rise, overshoot included | ≤ 3.6 V | ≤ 3.6 V | hand analysis (docs/esd_clamp_1v8_hand_analysis.md §2) | 2.512 V | 2.643 V | 2.745 V | 855 mV | — | **pass** | 2.286 V | 2.505 V | 2.817 V | **pass** | 72.46 mV |
+| tlp_voltage | quasi-static TLP voltage at 1.33 A (mean over 50–90 % of the pulse) | reported | — | reported | 2.043 V | 2.26 V | 2.564 V | — | — | **reported** | 2.252 V | 2.469 V | 2.775 V | **reported** | 208.3 mV |
+| overshoot_3v0_current | overshoot to 3.0 V, 2 ns edges, 100 ns, stiff rail (0.1 Ω, 1 nF decoupling): peak clamp current (fires at the low supply and at 125 °C) | ≤ 4 A | — | hand analysis §8 (FET and metal current density) | 462.4 µA | 736.7 µA | 2.227 A | 1.773 A | — | **pass** | 817.5 µA | 1.11 mA | 1.78 A | **pass** | -446.9 mA |
+| overshoot_3v0_droop | overshoot to 3.0 V (below the trigger threshold): VDD below its supply 10 µs after | ≤ 20 mV | VDD returns to ≥ 1.78 V | brief; reference's 3–4 V overshoot (000_da145cfa8b1bb1fe.txt) | 0 V | 222 aV | 222 aV | 20 mV | — | **pass** | 0 V | 222 aV | 222 aV | **pass** | 0 V |
+| overshoot_3v0_release | overshoot to 3.0 V: clamp current 10 µs after (released, not latched) | ≤ 1 µA | < 1 µA within 10 µs | brief (the 3.0 V overshoot fires the clamp at 0.9 VDD and at 125 °C, a release of a fired clamp there; hand analysis §8) | 698.4 fA | 660.4 pA | 272.3 nA | 727.7 nA | — | **pass** | -1.891 pA | 660.8 pA | 283.2 nA | **pass** | 10.9 nA |
+| overshoot_trigger_V | lowest overshoot (2 ns edges, 100 ns, stiff rail) that triggers the clamp (> 0.1 A) | reported | — | reported (issue 14) | 3.072 V | 3.15 V | 3.163 V | — | — | **reported** | 3.112 V | 3.2 V | 3.207 V | **reported** | 50 mV |
+| overshoot_trigger_edge | slowest edge of a 3.6 V overshoot (stiff rail) that triggers the clamp (> 0.1 A) | reported | — | reported (issue 14) | 212.9 ns | 283.9 ns | 378.6 ns | — | — | **reported** | 198.1 ns | 264.2 ns | 339.8 ns | **reported** | -19.71 ns |
+| overshoot_3v6_current | overshoot to 3.6 V, 2 ns edges, 100 ns, stiff rail: peak current the clamp sinks (it triggers) | ≥ 100 mA and ≤ 4 A | reported (2.0–3.1 A seen) | hand analysis §8 (min: the overshoot triggers, so the release rows test a fired clamp; max: FET and metal current density) | 1.978 A | 2.431 A | 2.858 A | 1.142 A | — | **pass** | 1.802 A | 2.167 A | 2.444 A | **pass** | 414.2 mA |
+| overshoot_3v6_droop | overshoot to 3.6 V (triggers the clamp): VDD below its supply 10 µs after | ≤ 20 mV | VDD returns to ≥ 1.78 V | brief; reference's 3–8 V overshoot (000_da145cfa8b1bb1fe.txt) | 0 V | 222 aV | 222 aV | 20 mV | — | **pass** | 0 V | 222 aV | 222 aV | **pass** | 0 V |
+| overshoot_3v6_release | overshoot to 3.6 V (triggers the clamp): clamp current 10 µs after (released, not latched) | ≤ 1 µA | < 1 µA within 10 µs | brief | -291.5 fA | 660.4 pA | 272.3 nA | 727.7 nA | — | **pass** | -3.331 pA | 660.8 pA | 283.2 nA | **pass** | 10.9 nA |
+| power_up_10us | power-up 0→VDD in 10 µs: peak supply current | ≤ 1 mA | ≤ 1 mA (no false trigger) | expected of a rail clamp | 746.6 nA | 1.257 µA | 3.412 µA | 996.6 µA | — | **pass** | 1.051 µA | 1.966 µA | 5.799 µA | **pass** | 2.387 µA |
+| power_up_fire_ramp | power-up: longest 0→VDD ramp that still fires the clamp (peak supply current > 1 mA) | ≤ 5 µs | — | hand analysis §9 (the domain promises ramps ≥ 10 µs; the boundary stays at or below half of that) | 763.5 ns | 1.241 µs | 2.618 µs | 2.382 µs | — | **pass** | 858.2 ns | 1.358 µs | 2.763 µs | **pass** | 145.2 ns |
+| power_up_fire_current | power-up in 100 ns (faster than promised, the clamp fires): peak current the clamp draws | ≤ 4 A | — | hand analysis §8–9 (FET and metal current density, as the overshoot rows) | 568.3 mA | 871.4 mA | 1.256 A | 2.744 A | — | **pass** | 503.5 mA | 754.5 mA | 1.062 A | **pass** | -193.9 mA |
+| power_up_1ms | power-up 0→VDD in 1 ms: peak supply current | ≤ 1 mA | ≤ 1 mA (no false trigger) | expected of a rail clamp | 6.507 nA | 7.601 nA | 818.3 nA | 999.2 µA | — | **pass** | 8.531 nA | 10.06 nA | 931.8 nA | **pass** | 113.6 nA |
+| power_up_release | power-up 0→VDD in 100 ns (fires the clamp): supply current 20 µs after (released, not latched) | ≤ 1 µA | never stays latched | brief (the clamp releases and never stays latched); hand analysis §9 | 10.49 pA | 669.4 pA | 865.3 mA | -865.3 mA | — | **FAIL (unmet: clamp-power-up-latch)** | 389.2 pA | 1.091 nA | 763.5 mA | **FAIL (unmet: clamp-power-up-latch)** | -101.7 mA |
+| leakage | leakage at VDD (1.62, 1.8, 1.98 V) | ≤ 1 µA | < 1 µA (failure criterion) | brief | 2.382 pA | 660.4 pA | 272.3 nA | 727.7 nA | — | **pass** | 2.672 pA | 661 pA | 283.2 nA | **pass** | 10.9 nA |
+| leakage_mc | leakage, Monte Carlo (per-instance mismatch), typical and fast-hot-high | ≤ 1 µA | every run < 1 µA | brief | 650.5 pA | 660 pA | 275.8 nA | 724.2 nA | 1.000 (0.912); 1.000 (0.912) | **pass** | 656.7 pA | 664 pA | 289 nA | **pass** | — |
+| leakage_mc_global | leakage, Monte Carlo with global process variation (the PDK's mc section), 27 °C and 125 °C at 1.98 V | ≤ 1 µA | every run < 1 µA | brief; hand analysis §5, §10 | 566.6 pA | 663.7 pA | 166.3 nA | 833.7 nA | 1.000 (0.982); 1.000 (0.982) | **pass** | 652.5 pA | 663 pA | 148.1 nA | **pass** | — |
+| area | area of the clamp (from layout) | reported | reported | layout | 4730 µm² | 4730 µm² | 4730 µm² | — | — | **reported** | 4730 µm² | 4730 µm² | 4730 µm² | **reported** | — |
 
+
+### Failing rows
+- power_up_release: ss_125C_high, fs_125C_nom, fs_125C_high
 
 
 
 ## Monte Carlo
 | row | corner | runs | yield | 95 % lower bound | mean | σ | worst | Cpk |
 |---|---|---|---|---|---|---|---|---|
-| leakage_mc | tt_27C_nom | 40 | 1.000 | 0.912 | 659.9 pA | 4.528 pA | 668.9 pA | > 100 |
-| leakage_mc | ff_125C_high | 40 | 1.000 | 0.912 | 272.5 nA | 2.429 nA | 278.1 nA | 99.82 |
+| leakage_mc | tt_27C_nom | 40 | 1.000 | 0.912 | 660 pA | 3.379 pA | 665.7 pA | > 100 |
+| leakage_mc | ff_125C_high | 40 | 1.000 | 0.912 | 271.6 nA | 1.906 nA | 275.8 nA | > 100 |
+| leakage_mc_global | tt_27C_nom | 200 | 1.000 | 0.982 | 663.7 pA | 48.96 pA | 776 pA | > 100 |
+| leakage_mc_global | tt_125C_high | 200 | 1.000 | 0.982 | 138.6 nA | 12.17 nA | 166.3 nA | 23.59 |
 
 
 ## Compared with the reference (figures compared, not pass marks)
@@ -48,6 +61,7 @@ Columns *sch* are the schematic view, *ext* the view extracted from layout (R an
 | holding voltage, 1 NCLSCR, 25 °C / 150 °C | 1.44 V / 1.07 V | `000_da145cfa8b1bb1fe.txt` |
 
 
+
 ## Sign-off
 
 | check | result |
@@ -55,8 +69,9 @@ Columns *sch* are the schematic view, *ext* the view extracted from layout (R an
 | Magic DRC, drc(full), whole block | 0 errors |
 | KLayout sky130A_mr.drc (feol, beol, offgrid) | 0 errors |
 | netgen LVS (pins, device sizes) | match |
-| layout area (bounding box) | 18610 µm² |
-| extraction | R and C (Magic extresist), the `extracted` view below |
+| KLayout LVS, sky130.lvs (second opinion) | match |
+| layout area (bounding box) | 4730 µm² |
+| extraction | R and C (Magic extresist), the `extracted` view below; the substrate copy of coupling capacitance that Magic's extresist adds was removed (VDD 125 fF, gate 106 fF, n1 17 fF, n2 31 fF, ndet 10 fF) |
 
 
 ## Plots
@@ -71,7 +86,11 @@ Columns *sch* are the schematic view, *ext* the view extracted from layout (R an
 
 ![clamp_power_up_10us](esd_clamp_1v8/clamp_power_up_10us.png)
 
+![clamp_power_up_release](esd_clamp_1v8/clamp_power_up_release.png)
+
 ![Monte Carlo leakage_mc](esd_clamp_1v8/mc_leakage_mc.png)
+
+![Monte Carlo leakage_mc_global](esd_clamp_1v8/mc_leakage_mc_global.png)
 
 ![layout](esd_clamp_1v8/layout.png)
 

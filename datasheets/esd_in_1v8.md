@@ -9,33 +9,39 @@ Pins: PAD, CORE, VDD, VSS. Nominal supply 1.8 V.
 
 ## Specification and results
 
-Columns *sch* are the schematic view, *ext* the view extracted from layout (R and C), at the short-form corners for *ext*. *Δ ext − sch* is the extracted minus the schematic value nearest the limit (the change in margin for two-sided rows, the typical value for reported rows).
+Columns *sch* are the schematic view, *ext* the view extracted from layout (R and C), both over the corners named above. *Δ ext − sch* is the extracted minus the schematic value nearest the limit (the change in margin for two-sided rows, the typical value for reported rows).
 
 | row | parameter | limit | brief's figure | source | min | typ | max | margin | MC yield (95 % lower) | result | ext min | ext typ | ext max | ext result | Δ ext − sch |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| pad_pos | +1.33 A, 400 ns into PAD (VDD on the rail clamp): highest V(PAD) | ≤ 6 V | against the hand analysis | docs/esd_in_1v8_hand_analysis.md §1 (diode junctions, ≈ 11 V breakdown, 2× margin) | 3.281 V | 3.382 V | 3.594 V | 2.406 V | — | **pass** | 4.839 V | 4.843 V | 4.844 V | **pass** | 1.25 V |
-| core_pos | +1.33 A into PAD: highest V(CORE) (the comparators' gates) | ≤ 3.6 V | against the hand analysis | docs/esd_in_1v8_hand_analysis.md §1 (1.8 V gate oxide, as the rail's 3.6 V) | 3.076 V | 3.171 V | 3.241 V | 359.1 mV | — | **pass** | 3.318 V | 3.356 V | 3.377 V | **pass** | 135.7 mV |
-| pad_neg | −1.33 A, 400 ns out of PAD: lowest V(PAD) | ≥ -6 V | against the hand analysis | docs/esd_in_1v8_hand_analysis.md §1 | -1.181 V | -1.153 V | -1 V | 4.819 V | — | **pass** | -3.667 V | -3.64 V | -3.489 V | **pass** | -2.487 V |
-| core_neg | −1.33 A out of PAD: lowest V(CORE) | ≥ -3.6 V | against the hand analysis | docs/esd_in_1v8_hand_analysis.md §1 | -1.048 V | -982.2 mV | -774.9 mV | 2.552 V | — | **pass** | -1.292 V | -1.241 V | -1.053 V | **pass** | -244 mV |
-| leakage | pad leakage, PAD swept 0…1.8 V, VDD at 1.62/1.8/1.98 V | ≤ 1 µA | < 1 µA (failure criterion) | brief | 3.689 fA | 726.5 fA | 450 nA | 550 nA | — | **pass** | 58 fA | 775.1 fA | 9.516 nA | **pass** | -440.4 nA |
-| leakage_mc | pad leakage, Monte Carlo, typical and fast-hot-high | ≤ 1 µA | < 1 µA, every run | brief | 726.7 fA | 726.6 fA | 3.56 nA | — | 1.000 (0.912); 1.000 (0.912) | **pass** | 775.1 fA | 775.1 fA | 3.56 nA | **pass** | — |
-| pad_cap | protection capacitance at PAD, 0.9 V bias | reported | reported at all corners | brief | 571.4 fF | 681.2 fF | 791.3 fF | — | — | **reported** | 1.881 pF | 1.956 pF | 2.018 pF | **reported** | 1.275 pF |
-| bandwidth_protected | ADC input −3 dB bandwidth from the 100 Ω source through the protection | ≥ 67.5 MHz | ≥ the limit derived from the sample rate | docs/flash_adc3_analysis.md §3 (1.35 · fs) | 105 MHz | 127.5 MHz | 156 MHz | 37.53 MHz | — | **pass** | 77.09 MHz | 91.81 MHz | 108.9 MHz | **pass** | -27.94 MHz |
-| bandwidth_unprotected | ADC input −3 dB bandwidth from the same source without the protection (for comparison) | reported | with and without protection | brief | 347.4 MHz | 388.8 MHz | 438.2 MHz | — | — | **reported** | 347.4 MHz | 388.8 MHz | 438.2 MHz | **reported** | 0 Hz |
+| pad_pos | +1.33 A, 400 ns into PAD (VDD on the rail clamp): highest V(PAD) | ≤ 6 V | against the hand analysis | docs/esd_in_1v8_hand_analysis.md §1 (diode junctions, ≈ 11 V breakdown, 2× margin) | 3.329 V | 3.51 V | 3.723 V | 2.277 V | — | **pass** | 4.717 V | 4.847 V | 4.967 V | **pass** | 1.245 V |
+| core_pos | +1.33 A into PAD: highest V(CORE) (the comparators' gates) | ≤ 3.6 V | against the hand analysis | docs/esd_in_1v8_hand_analysis.md §1 (1.8 V gate oxide, as the rail's 3.6 V) | 3.076 V | 3.173 V | 3.248 V | 352.1 mV | — | **pass** | 3.254 V | 3.359 V | 3.443 V | **pass** | 195.6 mV |
+| pad_neg | −1.33 A, 400 ns out of PAD: lowest V(PAD) | ≥ -6 V | against the hand analysis | docs/esd_in_1v8_hand_analysis.md §1 | -1.181 V | -1.153 V | -1 V | 4.819 V | — | **pass** | -3.668 V | -3.64 V | -3.486 V | **pass** | -2.487 V |
+| core_neg | −1.33 A out of PAD: lowest V(CORE) | ≥ -3.6 V | against the hand analysis | docs/esd_in_1v8_hand_analysis.md §1 | -1.048 V | -982.1 mV | -774.8 mV | 2.552 V | — | **pass** | -1.305 V | -1.241 V | -1.038 V | **pass** | -256.9 mV |
+| leakage | pad leakage at the source, PAD swept 0…1.8 V, VDD at 1.62/1.8/1.98 V | ≤ 1 µA | < 1 µA (failure criterion) | brief | 3.69 fA | 726.6 fA | 449.8 nA | 550.2 nA | — | **pass** | 113.7 fA | 2.16 pA | 449.8 nA | **pass** | -5 pA |
+| leakage_in_range | pad leakage at the source with PAD in the ADC's input range (0.3–0.9 V) | reported | where the protection's leakage starts to cost the ADC | docs/esd_in_1v8_hand_analysis.md §7 | 1.751 fA | 616.4 fA | 3.334 nA | — | — | **reported** | 28.42 fA | 653.7 fA | 3.335 nA | **reported** | 37.28 fA |
+| r_src_leak_limit | source resistance at which the leakage in the input range shifts the input by ½ LSB (37.5 mV / I) | ≥ 300 kΩ | where the protection's leakage starts to cost the ADC | docs/esd_in_1v8_hand_analysis.md §7 (above the source sweep's 300 kΩ, so leakage never sets the limit the sweep measures) | 11.25 MΩ | 60.84 GΩ | 2.142e+04 GΩ | 10.95 MΩ | — | **pass** | 11.25 MΩ | 57.37 GΩ | 1319 GΩ | **pass** | -1.3 kΩ |
+| leakage_kcl | KCL check of the leakage bench: largest \|I(source) − Σ I(junctions)\| over the sweep | ≤ 1 nA | leakage measured at the source (issue 15) | docs/esd_in_1v8_hand_analysis.md §4 (fails at ≈ 190 µA with the PDK's uncorrected diode rs) | 9.528e-19 A | 2.002 aA | 3.437 aA | 1 nA | — | **pass** | 70.68 fA | 1.468 pA | 1.965 pA | **pass** | 1.965 pA |
+| pad_cap | protection capacitance at PAD, 0.9 V bias | reported | reported at all corners | brief | 571.4 fF | 681.2 fF | 791.3 fF | — | — | **reported** | 1.383 pF | 1.493 pF | 1.603 pF | **reported** | 811.5 fF |
+| bandwidth_protected | ADC input −3 dB bandwidth from the 100 Ω source through the protection | ≥ 67.5 MHz | ≥ the limit derived from the sample rate | docs/flash_adc3_analysis.md §3 (1.35 · fs) | 105.5 MHz | 129.5 MHz | 158.2 MHz | 38.03 MHz | — | **pass** | 79.38 MHz | 94.89 MHz | 113.1 MHz | **pass** | -26.14 MHz |
+| bandwidth_unprotected | ADC input −3 dB bandwidth from the same source without the protection (for comparison) | reported | with and without protection | brief | 350.7 MHz | 392.9 MHz | 443.6 MHz | — | — | **reported** | 350.7 MHz | 392.9 MHz | 443.6 MHz | **reported** | 0 Hz |
+| bandwidth_cost | bandwidth lost to the protection: 1 − f(protected)/f(bare), from the Elmore split (share of τ not in R_src·C_adc) | ≤ 80 % | the protection's own cost must be visible | docs/esd_in_1v8_hand_analysis.md §6 (1 − 67.5 MHz / 351 MHz, the bare bandwidth at the slow corner; R_S doubled fails) | 65.64 % | 68.12 % | 70.75 % | 9.247 % | — | **pass** | 76.08 % | 77.17 % | 78.44 % | **pass** | 7.69 % |
+| bw_share_c_pad | share of the input time constant: R_src · C(PAD side of the protection) | reported | the share of each capacitance | docs/esd_in_1v8_hand_analysis.md §6 (Elmore split) | 4.22 % | 5.153 % | 6.269 % | — | — | **reported** | 6.693 % | 7.943 % | 9.391 % | **reported** | 2.79 % |
+| bw_share_c_core | share of the input time constant: (R_src + R_S) · C(CORE side of the protection) | reported | the share of each capacitance | docs/esd_in_1v8_hand_analysis.md §6 (Elmore split) | 0.5633 % | 0.6264 % | 0.6982 % | — | — | **reported** | 1.697 % | 1.872 % | 2.074 % | **reported** | 1.246 % |
+| bw_share_r_s | share of the input time constant: R_S · C_adc (the series resistor charging the ADC's input) | reported | the share of each capacitance | docs/esd_in_1v8_hand_analysis.md §6 (Elmore split) | 58.68 % | 62.34 % | 65.97 % | — | — | **reported** | 64.62 % | 67.35 % | 70.05 % | **reported** | 5.011 % |
+| bw_share_c_adc | share of the input time constant: R_src · C_adc (the ADC's own 4.1 pF, as without protection) | reported | the share of each capacitance | docs/esd_in_1v8_hand_analysis.md §6 (Elmore split) | 29.25 % | 31.88 % | 34.36 % | — | — | **reported** | 21.56 % | 22.83 % | 23.92 % | **reported** | -9.046 % |
+| bw_split_check | Elmore estimate 1/(2π·τ) against the simulated −3 dB frequency (the split accounts for the bandwidth) | ≥ -15 % and ≤ 15 % | — | docs/esd_in_1v8_hand_analysis.md §6 (a capacitance left out of the split fails it) | -3.7 % | -3.23 % | -2.798 % | 11.3 % | — | **pass** | -6.178 % | -5.439 % | -4.761 % | **pass** | -2.478 % |
 | code_errors_protected | ADC code errors on the ramp through the protection (its leakage in the source resistance) | ≤ 0 count | no code errors at the extreme corners | brief | 0 count | 0 count | 0 count | 0 count | — | **pass** | 0 count | 0 count | 0 count | **pass** | 0 count |
 | missing_codes_protected | ADC missing codes through the protection | ≤ 0 count | no missing codes | brief | 0 count | 0 count | 0 count | 0 count | — | **pass** | 0 count | 0 count | 0 count | **pass** | 0 count |
-| dnl_protected | ADC largest \|DNL\| through the protection | ≤ 0.5 LSB | DNL in LSB | docs/flash_adc3_analysis.md §4 | 0.09044 LSB | 0.09044 LSB | 0.1576 LSB | 0.3424 LSB | — | **pass** | 0.07494 LSB | 0.07494 LSB | 0.1576 LSB | **pass** | 0 LSB |
-| inl_protected | ADC largest \|INL\| through the protection | ≤ 0.5 LSB | INL in LSB | docs/flash_adc3_analysis.md §4 | 0.1654 LSB | 0.2481 LSB | 0.3385 LSB | 0.1615 LSB | — | **pass** | 0.1421 LSB | 0.1576 LSB | 0.2403 LSB | **pass** | -0.09819 LSB |
+| dnl_protected | ADC largest \|DNL\| through the protection | ≤ 0.5 LSB | DNL in LSB | docs/flash_adc3_analysis.md §4 | 0.07494 LSB | 0.07494 LSB | 0.09044 LSB | 0.4096 LSB | — | **pass** | 0.07494 LSB | 0.07494 LSB | 0.07494 LSB | **pass** | -0.0155 LSB |
+| inl_protected | ADC largest \|INL\| through the protection | ≤ 0.5 LSB | INL in LSB | docs/flash_adc3_analysis.md §4 | 0.07494 LSB | 0.09044 LSB | 0.1654 LSB | 0.3346 LSB | — | **pass** | 0.05943 LSB | 0.08269 LSB | 0.1654 LSB | **pass** | 0 LSB |
+| r_src_max_protected | largest source resistance with no code error, no missing code and \|INL\|, \|DNL\| ≤ ½ LSB, through the protection (grid 100 Ω, 10, 30, 100, 300 kΩ; slow ramps, plain RC lag removed) | ≥ 3 kΩ | the largest source resistance with no code error (leakage-worst and slow-cold corners) | docs/flash_adc3_analysis.md §7 (10× the 300 Ω a full-bandwidth driver may have) | 300 kΩ | 300 kΩ | 300 kΩ | 297 kΩ | — | **pass** | 300 kΩ | 300 kΩ | 300 kΩ | **pass** | 0 Ω |
+| inl_at_30k_protected | largest \|INL\| of the sweep's 30 kΩ segment, through the protection | reported | where the source resistance starts to cost | docs/flash_adc3_analysis.md §7 | 0.136 LSB | 0.136 LSB | 0.2085 LSB | — | — | **reported** | 0.1264 LSB | 0.1264 LSB | 0.1681 LSB | **reported** | -0.009581 LSB |
+| inl_at_100k_protected | largest \|INL\| of the sweep's 100 kΩ segment, through the protection | reported | where the source resistance starts to cost | docs/flash_adc3_analysis.md §7 | 0.04149 LSB | 0.05921 LSB | 0.1217 LSB | — | — | **reported** | 0.03205 LSB | 0.03205 LSB | 0.1135 LSB | **reported** | -0.02716 LSB |
 | area | area of the protection (from layout) | reported | reported | layout | 9105 µm² | 9105 µm² | 9105 µm² | — | — | **reported** | 9105 µm² | 9105 µm² | 9105 µm² | **reported** | — |
 
 
 
 
-## Monte Carlo
-| row | corner | runs | yield | 95 % lower bound | mean | σ | worst | Cpk |
-|---|---|---|---|---|---|---|---|---|
-| leakage_mc | tt_27C_nom | 40 | 1.000 | 0.912 | 726.6 fA | 47.52 aA | 726.7 fA | > 100 |
-| leakage_mc | ff_125C_high | 40 | 1.000 | 0.912 | 3.56 nA | 62.81 fA | 3.56 nA | > 100 |
 
 
 
@@ -46,8 +52,9 @@ Columns *sch* are the schematic view, *ext* the view extracted from layout (R an
 | Magic DRC, drc(full), whole block | 0 errors |
 | KLayout sky130A_mr.drc (feol, beol, offgrid) | 0 errors |
 | netgen LVS (pins, device sizes) | match |
+| KLayout LVS, sky130.lvs (second opinion) | match |
 | layout area (bounding box) | 9105 µm² |
-| extraction | R and C (Magic extresist), the `extracted` view below |
+| extraction | R and C (Magic extresist), the `extracted` view below; the substrate copy of coupling capacitance that Magic's extresist adds was removed (CORE 22 fF, PAD 442 fF, VDD 464 fF) |
 
 
 ## Plots
@@ -61,8 +68,6 @@ Columns *sch* are the schematic view, *ext* the view extracted from layout (R an
 ![input_bandwidth_bare](esd_in_1v8/input_bandwidth_bare.png)
 
 ![adc_code_test_protected transfer](esd_in_1v8/adc_code_test_protected_transfer.png)
-
-![Monte Carlo leakage_mc](esd_in_1v8/mc_leakage_mc.png)
 
 ![layout](esd_in_1v8/layout.png)
 

@@ -15,26 +15,43 @@ Pins: VIN, VREFP, VREFN, CLK, B2, B1, B0, VDD, VSS. Nominal supply 1.8 V.
 |---|---|---|---|---|---|---|---|---|---|---|
 | code_errors | code errors on a ramp (128 conversions over the range), 100 Ω source, no protection | ≤ 0 count | no code errors | brief; error definition in docs/flash_adc3_analysis.md §4 | 0 count | 0 count | 0 count | 0 count | — | **pass** |
 | missing_codes | missing codes on the ramp | ≤ 0 count | no missing codes | brief | 0 count | 0 count | 0 count | 0 count | — | **pass** |
-| dnl | largest \|DNL\| (transition spacing from the ramp) | ≤ 0.5 LSB | DNL in LSB | docs/flash_adc3_analysis.md §4 | 0.07494 LSB | 0.07494 LSB | 0.07494 LSB | 0.4251 LSB | — | **pass** |
-| inl | largest \|INL\| (transitions against the ideal converter) | ≤ 0.5 LSB | INL in LSB | docs/flash_adc3_analysis.md §4 | 0.07494 LSB | 0.1576 LSB | 0.2481 LSB | 0.2519 LSB | — | **pass** |
-| bandwidth | input −3 dB bandwidth from the 100 Ω source, no protection | ≥ 67.5 MHz | ≥ the limit derived from the sample rate | docs/flash_adc3_analysis.md §3 (1.35 · fs) | 347.4 MHz | 388.8 MHz | 438.2 MHz | 279.9 MHz | — | **pass** |
-| offset_mc | comparator input offset, Monte Carlo (per-instance mismatch), every run | ≥ -30 mV and ≤ 30 mV | σ and worst against the LSB budget | docs/flash_adc3_analysis.md §4 (0.4 LSB per comparator) | -20.5 mV | 113.4 µV | -13.49 mV | — | 1.000 (0.912); 1.000 (0.912); 1.000 (0.912) | **pass** |
-| hysteresis_mc | comparator decision hysteresis near threshold (up-ramp minus down-ramp flip), Monte Carlo | reported | — | reported (a decision-time effect at 50 MS/s, cancelled in the offset figure) | 6.084 mV | 5.59 mV | 9.066 mV | — | 1.000 (0.912); 1.000 (0.912); 1.000 (0.912) | **reported** |
-| sample_rate | sample rate (designed) | reported | yours to choose | docs/flash_adc3_analysis.md §1 (50 MS/s) | — | — | — | — | — | **see notes** |
-| input_range | input range (VREFN to VREFP) | reported | yours to choose | docs/flash_adc3_analysis.md §1 (0.3–0.9 V) | — | — | — | — | — | **see notes** |
+| dnl | largest \|DNL\| (transition spacing from the ramp) | ≤ 0.5 LSB | DNL in LSB | docs/flash_adc3_analysis.md §4 | 0.07494 LSB | 0.07494 LSB | 0.09044 LSB | 0.4096 LSB | — | **pass** |
+| inl | largest \|INL\| (transitions against the ideal converter) | ≤ 0.5 LSB | INL in LSB | docs/flash_adc3_analysis.md §4 | 0.07494 LSB | 0.09044 LSB | 0.1654 LSB | 0.3346 LSB | — | **pass** |
+| inl_mc | largest \|INL\| over the 7 transitions, Monte Carlo (mismatch), servo-loop transition levels to 1/64 LSB | ≤ 0.5 LSB | INL ≤ ½ LSB in every run, ramp step ≤ 1/64 LSB | docs/flash_adc3_analysis.md §4, §5 (servo-loop method) | 0.07442 LSB | 0.2281 LSB | 0.5491 LSB | -0.04909 LSB | 1.000 (0.912); 1.000 (0.912); 0.975 (0.868) | **FAIL (unmet: flash-adc3-inl-mc-hot)** |
+| dnl_mc | largest \|DNL\| (transition spacing), Monte Carlo (mismatch), servo-loop transition levels | ≤ 0.5 LSB | DNL ≤ ½ LSB in every run | docs/flash_adc3_analysis.md §4, §5 | 0.09257 LSB | 0.1979 LSB | 0.4082 LSB | 0.0918 LSB | 1.000 (0.912); 1.000 (0.912); 1.000 (0.912) | **pass** |
+| enob | ENOB from a full-scale sine at 22.7 MHz (29 cycles in 64 conversions, coherent), FFT of the codes | ≥ 2.1 bit | SNDR/ENOB reported at the extreme corners | docs/flash_adc3_analysis.md §6 (ideal 2.97 bits on these samples; transitions within the ½ LSB INL budget give ≥ 2.18 bits) | 2.864 bit | 2.999 bit | 2.999 bit | 0.7642 bit | — | **pass** |
+| sndr | SNDR of the same sine test | reported | SNDR reported | brief (the ideal 3-bit quantiser gives 19.6 dB on these samples) | 19 dB | 19.82 dB | 19.82 dB | — | — | **reported** |
+| bandwidth | input −3 dB bandwidth from the 100 Ω source, no protection | ≥ 67.5 MHz | ≥ the limit derived from the sample rate | docs/flash_adc3_analysis.md §3 (1.35 · fs) | 350.7 MHz | 392.9 MHz | 443.6 MHz | 283.2 MHz | — | **pass** |
+| r_src_max | largest source resistance with no code error, no missing code and \|INL\|, \|DNL\| ≤ ½ LSB, no protection (grid 100 Ω, 10, 30, 100, 300 kΩ; slow ramps, plain RC lag removed) | ≥ 3 kΩ | the largest source resistance with no code error (leakage-worst and slow-cold corners) | docs/flash_adc3_analysis.md §7 (10× the 300 Ω a full-bandwidth driver may have) | 300 kΩ | 300 kΩ | 300 kΩ | 297 kΩ | — | **pass** |
+| inl_at_30k | largest \|INL\| of the sweep's 30 kΩ segment, no protection | reported | where the source resistance starts to cost | docs/flash_adc3_analysis.md §7 | 0.1024 LSB | 0.1024 LSB | 0.2907 LSB | — | — | **reported** |
+| inl_at_100k | largest \|INL\| of the sweep's 100 kΩ segment, no protection | reported | where the source resistance starts to cost | docs/flash_adc3_analysis.md §7 | 0.06395 LSB | 0.06395 LSB | 0.1984 LSB | — | — | **reported** |
+| offset_mc | comparator input offset, Monte Carlo (per-instance mismatch), every run | ≥ -30 mV and ≤ 30 mV | σ and worst against the LSB budget | docs/flash_adc3_analysis.md §4 (0.4 LSB per comparator) | -17 mV | 1.139 mV | 23 mV | 6.999 mV | 1.000 (0.912); 1.000 (0.912); 1.000 (0.912) | **pass** |
+| hysteresis_mc | comparator decision hysteresis near threshold (up-ramp minus down-ramp flip), Monte Carlo | reported | — | reported (a decision-time effect at 50 MS/s, cancelled in the offset figure) | -953.3 µV | 9.679 mV | 13.05 mV | — | 1.000 (0.912); 1.000 (0.912); 1.000 (0.912) | **reported** |
+| sample_rate | sample rate (designed) | reported | yours to choose | docs/flash_adc3_analysis.md §1 (50 MS/s) | — | — | — | — | — | **not measured: no bench** |
+| input_range | input range (VREFN to VREFP) | reported | yours to choose | docs/flash_adc3_analysis.md §1 (0.3–0.9 V) | — | — | — | — | — | **not measured: no bench** |
 
+
+### Failing rows
+- inl_mc: ff_125C_high (MC 39/40 pass)
 
 
 
 ## Monte Carlo
 | row | corner | runs | yield | 95 % lower bound | mean | σ | worst | Cpk |
 |---|---|---|---|---|---|---|---|---|
-| offset_mc | tt_27C_nom | 40 | 1.000 | 0.912 | 113.4 µV | 7.483 mV | -19 mV | 1.33 |
-| offset_mc | ss_m40C_low | 40 | 1.000 | 0.912 | 75.45 µV | 5.994 mV | -13.49 mV | 1.66 |
-| offset_mc | ff_125C_high | 40 | 1.000 | 0.912 | -411.5 µV | 7.208 mV | -20.5 mV | 1.37 |
-| hysteresis_mc | tt_27C_nom | 40 | 1.000 | 0.912 | 5.59 mV | 2.661 mV | 9.066 mV | — |
-| hysteresis_mc | ss_m40C_low | 40 | 1.000 | 0.912 | 2.553 mV | 1.678 mV | 6.084 mV | — |
-| hysteresis_mc | ff_125C_high | 40 | 1.000 | 0.912 | 2.746 mV | 2.508 mV | 9.046 mV | — |
+| inl_mc | tt_27C_nom | 40 | 1.000 | 0.912 | 0.2281 LSB | 0.08011 LSB | 0.4411 LSB | 1.13 |
+| inl_mc | ss_m40C_low | 40 | 1.000 | 0.912 | 0.1793 LSB | 0.05681 LSB | 0.3312 LSB | 1.88 |
+| inl_mc | ff_125C_high | 40 | 0.975 | 0.868 | 0.2816 LSB | 0.08634 LSB | 0.5491 LSB | 0.84 |
+| dnl_mc | tt_27C_nom | 40 | 1.000 | 0.912 | 0.1979 LSB | 0.07501 LSB | 0.4082 LSB | 1.34 |
+| dnl_mc | ss_m40C_low | 40 | 1.000 | 0.912 | 0.177 LSB | 0.06347 LSB | 0.3769 LSB | 1.70 |
+| dnl_mc | ff_125C_high | 40 | 1.000 | 0.912 | 0.1875 LSB | 0.06575 LSB | 0.3277 LSB | 1.58 |
+| offset_mc | tt_27C_nom | 40 | 1.000 | 0.912 | 1.139 mV | 9.288 mV | 23 mV | 1.04 |
+| offset_mc | ss_m40C_low | 40 | 1.000 | 0.912 | 2.625 mV | 7.195 mV | 16.5 mV | 1.27 |
+| offset_mc | ff_125C_high | 40 | 1.000 | 0.912 | 701.2 µV | 7.979 mV | 15 mV | 1.22 |
+| hysteresis_mc | tt_27C_nom | 40 | 1.000 | 0.912 | 9.679 mV | 2.608 mV | 13.05 mV | — |
+| hysteresis_mc | ss_m40C_low | 40 | 1.000 | 0.912 | 6.387 mV | 2.02 mV | 10.08 mV | — |
+| hysteresis_mc | ff_125C_high | 40 | 1.000 | 0.912 | 2.798 mV | 2.155 mV | 7.043 mV | — |
+
 
 
 
@@ -43,6 +60,10 @@ Pins: VIN, VREFP, VREFN, CLK, B2, B1, B0, VDD, VSS. Nominal supply 1.8 V.
 ![input_bandwidth](flash_adc3/input_bandwidth.png)
 
 ![adc_code_test transfer](flash_adc3/adc_code_test_transfer.png)
+
+![Monte Carlo inl_mc](flash_adc3/mc_inl_mc.png)
+
+![Monte Carlo dnl_mc](flash_adc3/mc_dnl_mc.png)
 
 ![Monte Carlo offset_mc](flash_adc3/mc_offset_mc.png)
 

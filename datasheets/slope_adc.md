@@ -24,11 +24,11 @@ Pins: VIN, VREFN, IBIAS, RST, CMP, VDD, VSS. Nominal supply 1.8 V.
 | threshold_mc | comparator threshold (ramp at CMP's edge minus input, mid-scale), Monte Carlo | ≥ -30 mV and ≤ 40 mV | Monte Carlo of the comparator offset | docs/slope_adc_analysis.md §3 (σ ≈ 8 mV by Pelgrom, mean +4 mV, ±4 σ) | -15.79 mV | 3.747 mV | 23.8 mV | 14.21 mV | 1.000 (0.912); 1.000 (0.912); 1.000 (0.912) | **pass** |
 | ramp_gain_mc | ramp slope against the design slope (ramp-current mismatch), Monte Carlo | ≥ -15 % and ≤ 15 % | Monte Carlo of the ramp current mismatch | docs/slope_adc_analysis.md §2 (σ ≈ 1.3 % by Pelgrom, corners ±4 %) | -4.635 % | -0.9003 % | 5.819 % | 9.181 % | 1.000 (0.912); 1.000 (0.912); 1.000 (0.912) | **pass** |
 | r_src_max_protected | largest source resistance of the sweep with no code error, esd_in_1v8 (schematic) in front | ≥ 100 kΩ | largest source resistance with no code error at ff, 125 °C | docs/slope_adc_analysis.md §6 (≈ 3 nA net leakage, 0.5 LSB = 0.98 mV → ≈ 300 kΩ) | 200 kΩ | 200 kΩ | 200 kΩ | 100 kΩ | — | **pass** |
-| r_src_half_lsb_protected | source resistance at which the leakage error reaches 0.5 LSB (log-interpolated), schematic protection | reported | code error versus source resistance | docs/slope_adc_analysis.md §6 | 281.7 kΩ | 281.7 kΩ | 281.7 kΩ | — | — | **reported** |
-| err_100k_protected | largest count error at R_S = 100 kΩ against R_S = 1 Ω, schematic protection | ≤ 0.5 LSB | code error versus source resistance | docs/slope_adc_analysis.md §6 | 0.1567 LSB | 0.1567 LSB | 0.1567 LSB | 0.3433 LSB | — | **pass** |
-| err_1M_protected | largest count error at R_S = 1 MΩ against R_S = 1 Ω, schematic protection | reported | code error versus source resistance | docs/slope_adc_analysis.md §6 | 1.644 LSB | 1.644 LSB | 1.644 LSB | — | — | **reported** |
+| r_src_half_lsb_protected | source resistance at which the leakage error reaches 0.5 LSB (log-interpolated), schematic protection | reported | code error versus source resistance | docs/slope_adc_analysis.md §6 | 280.9 kΩ | 280.9 kΩ | 280.9 kΩ | — | — | **reported** |
+| err_100k_protected | largest count error at R_S = 100 kΩ against R_S = 1 Ω, schematic protection | ≤ 0.5 LSB | code error versus source resistance | docs/slope_adc_analysis.md §6 | 0.1582 LSB | 0.1582 LSB | 0.1582 LSB | 0.3418 LSB | — | **pass** |
+| err_1M_protected | largest count error at R_S = 1 MΩ against R_S = 1 Ω, schematic protection | reported | code error versus source resistance | docs/slope_adc_analysis.md §6 | 1.627 LSB | 1.627 LSB | 1.627 LSB | — | — | **reported** |
 | r_src_max_protected_ext | largest source resistance of the sweep with no code error, esd_in_1v8 (extracted R+C) in front | ≥ 100 kΩ | largest source resistance with no code error at ff, 125 °C | docs/slope_adc_analysis.md §6 | 200 kΩ | 200 kΩ | 200 kΩ | 100 kΩ | — | **pass** |
-| r_src_half_lsb_protected_ext | source resistance at which the leakage error reaches 0.5 LSB (log-interpolated), extracted protection | reported | code error versus source resistance | docs/slope_adc_analysis.md §6 | 275.3 kΩ | 275.3 kΩ | 275.3 kΩ | — | — | **reported** |
+| r_src_half_lsb_protected_ext | source resistance at which the leakage error reaches 0.5 LSB (log-interpolated), extracted protection | reported | code error versus source resistance | docs/slope_adc_analysis.md §6 | 276.4 kΩ | 276.4 kΩ | 276.4 kΩ | — | — | **reported** |
 | sample_rate | sample rate (designed frame 10 µs) | ≥ 100 kHz | ≥ 100 kS/s | brief | 100 kHz | 100 kHz | 100 kHz | 0 Hz | — | **pass** |
 | input_range | input range (VREFN to VREFN + 0.5 V) | reported | yours to choose | docs/slope_adc_analysis.md §1 (0.25–0.75 V) | — | — | — | — | — | **not measured: no bench** |
 
