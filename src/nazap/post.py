@@ -255,3 +255,11 @@ def slope_rsrc(data: dict, ctx: dict) -> dict:
         out["r_src_half_LSB_ohm"] = float(rs[-1]) if not above.size else float(rs[0])
     out["code_errors_all"] = float(total)
     return out
+
+
+@register
+def pipe_stage(data: dict, ctx: dict) -> dict:
+    """pipeline_adc stage bench: stage 1's transfer, the stage-composed converter's linearity and each
+    case's ENOB (nazap.pipeline.pipe_stage)."""
+    from .pipeline import pipe_stage as run
+    return run(data, ctx)

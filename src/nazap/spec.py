@@ -27,7 +27,7 @@ MC_KEYS = {"runs", "seed", "corners"}
 REVISION_KEYS = {"old", "new", "analysis"}
 MC_RUNS_MAX = 1000  # runs per Monte Carlo chunk; bench.chunk_seed spaces the seeds of chunks by more than this
 
-UNITS = {"V", "A", "s", "F", "Ω", "Hz", "LSB", "m²", "µm²", "1", "%", "V/V", "count", "bit", "dB"}
+UNITS = {"V", "A", "s", "F", "Ω", "Hz", "LSB", "m²", "µm²", "1", "%", "V/V", "count", "bit", "dB", "°"}
 
 
 @dataclass
@@ -132,7 +132,7 @@ def fmt(value: float | None, unit: str) -> str:
         return "—"
     if value != value:
         return "failed"
-    if unit in ("1", "LSB", "%", "count", "V/V", "µm²", "m²", "bit", "dB"):
+    if unit in ("1", "LSB", "%", "count", "V/V", "µm²", "m²", "bit", "dB", "°"):
         return f"{value:.4g} {'' if unit == '1' else unit}".strip()
     a = abs(value)
     scale, prefix = 1.0, ""

@@ -76,7 +76,7 @@ def _save(fig, ax, title: str, out: Path) -> Path:
 def si_scale(values, unit: str) -> tuple[float, str]:
     """(factor, prefixed unit) putting the largest magnitude in [1, 1000), e.g. 3e-9 A -> (1e9, 'nA')."""
     a = float(np.nanmax(np.abs(values))) if np.size(values) else 0.0
-    if unit in ("1", "LSB", "%", "count", "V/V", "µm²", "m²") or a == 0 or not np.isfinite(a):
+    if unit in ("1", "LSB", "%", "count", "V/V", "µm²", "m²", "bit", "dB", "°") or a == 0 or not np.isfinite(a):
         return 1.0, unit
     for s, p in reversed([(1e-18, "a"), (1e-15, "f"), (1e-12, "p"), (1e-9, "n"), (1e-6, "µ"), (1e-3, "m"),
                           (1.0, ""), (1e3, "k"), (1e6, "M"), (1e9, "G")]):
