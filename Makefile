@@ -4,7 +4,7 @@ PY_BOOT ?= python3
 VENV    := build/venv
 PY      := $(VENV)/bin/python
 NAZAP   := $(VENV)/bin/nazap
-BLOCKS  := esd_clamp_1v8 esd_in_1v8 flash_adc3 slope_adc
+BLOCKS  := esd_clamp_1v8 esd_in_1v8 flash_adc3 slope_adc pipeline_adc
 LAYOUT_BLOCKS := esd_clamp_1v8 esd_in_1v8
 JOBS    ?= $(shell nproc)
 

@@ -1,17 +1,22 @@
 * pipeline_adc -- 8-bit pipeline ADC of six 1.5-bit stages and a 2-bit flash back end, SKY130 1.8 V
 * Written analysis: docs/pipeline_adc_analysis.md. 20 MS/s, single-ended, input range VREFN..VREFP
 * (0.6..1.2 V around VCM = 0.9 V; Vr = 0.3 V; LSB 2.34 mV). SHA-less: stage 1 samples the input on its
-* MDAC capacitors (bottom plate, CMOS transmission gates of low-Vt devices), its sub-ADC comparators latch
-* at the same instant (P1E's fall). The digital redundancy correction and the time alignment of the stage
-* decisions are in the bench's post-processing (nazap.pipeline), not in this block.
-* Clocks come from the bench (two non-overlapping phases, each with an early copy and complements):
-*   odd stages (1, 3, 5) sample in P1 (top plate released at P1E's fall) and amplify in P2;
-*   even stages (2, 4, 6) sample in P2 (P2E) and amplify in P1; the flash samples stage 6 at P1E's fall.
+* MDAC capacitors (bottom-plate sampling: CMOS TGs; the top plate released first by a bootstrapped nfet);
+* its sub-ADC comparators latch 1 ns later (P1's fall), after the top plate is released: their kickback
+* never reaches a sampled value.
+* The digital redundancy correction and the time alignment of the stage decisions are in the bench's
+* post-processing (nazap.pipeline), not in this block.
+* Clocks come from the bench (two non-overlapping phases P1, P2; early copies P1E, P2E falling 1 ns
+* before; late copies P1D, P2D falling 0.4 ns after; complements *B):
+*   odd stages (1, 3, 5) sample in P1 (top plate released at P1E's fall) and amplify in P2D;
+*   even stages (2, 4, 6) sample in P2 (P2E) and amplify in P1D; a stage's amplify phase outlasts the
+*   next stage's sampling phase so that the next stage's comparators, latching at its fall, see a held
+*   residue; the flash latches on stage 6's residue at P1's fall.
 * Pins:
 *   VIN            analog input
 *   VREFP VREFN    references (1.2 V, 0.6 V from the bench); VCM 0.9 V (MDAC virtual ground and DAC mid level)
 *   IBIAS          bias current input: the bench sinks 10 uA out of this pin (pfet diode)
-*   P1 P1B P1E P1EB P2 P2B P2E P2EB   clock phases and their complements (bench)
+*   P1 P1B P1E P1EB P1D P1DB P2 P2B P2E P2EB P2D P2DB   clock phases and complements (bench)
 *   DP1..DP6       stage k decided +1 (input above VCM + Vr/4), high during stage k's amplify phase only
 *   DN1..DN6       stage k decided -1 (input below VCM - Vr/4), idem; neither high: 0
 *   T1 T2 T3       flash thermometer outputs (stage 6 residue above VCM - Vr/2, VCM, VCM + Vr/2), valid in P2
@@ -45,23 +50,30 @@ XN A G B VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
 XP A GB B VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
 .ends pa_tg
 
-* ---- bootstrapped gate drive: while S is high, G = VIN + (about) VDD, so an nfet switch driven by G has a
-* constant Vgs whatever VIN (the CMOS TG above reaches 1.5 kohm at mid-range and 6 kohm at VCM at ss, -40 C,
-* 1.62 V). S low: CB charged to VDD (MN1, MP2), G held at VSS (MN7 through the cascode MN7C). S high: CB's
-* bottom goes to VIN (MN8), its top to G (MP3, its gate X held low by MN5 through the cascode MN5C). No DC
-* path from VIN (an X-to-bottom-plate device would sink current from VIN through MN5). MP3 sees Vsg up to
-* VIN + VDD: an overstress of the 1.8 V device that a layout would remove with a second cascode (analysis §2).
-* The pfets' n-wells ride on the boosted node TB. ----
-.subckt pa_boot VIN G S SB VDD VSS
+* the bottom-plate sampling switch: a low-Vt CMOS TG 6x the size of pa_tg
+.subckt pa_tg_in A B G GB VDD VSS
+XN A G B VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15
+XP A GB B VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35
+.ends pa_tg_in
+
+* ---- bootstrapped gate drive of the top-plate switch (VIN = VCM): while S is high, G = VIN + (about) VDD,
+* so the low-Vt nfet driven by G conducts with Vgs ~ VDD (a low-Vt CMOS TG at VCM measured 6.2 kohm at ss,
+* -40 C, 1.62 V). S low: G pulled to VSS (MN7 through the cascode MN7C); CB's bottom is pulled to VSS by MN1
+* only while R is high (the amplify phase), after G has fallen: no path from VIN to VSS through MN8 and MN1
+* while G is still high. CB's top recharges to VDD through MP2 (gate G). S high: MN5 pulls X low, MP3
+* connects CB's top to G, MN8 puts CB's bottom on VIN. MP3 sees Vsg up to VIN + VDD (a reliability
+* overstress of the 1.8 V device the schematic does not limit; analysis section 2). The pfets' n-wells
+* ride on the boosted node TB. ----
+.subckt pa_boot VIN G S SB R VDD VSS
 XCB tb bb sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XMN1 bb SB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XMN1 bb R VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 XMP2 tb G VDD tb sky130_fd_pr__pfet_01v8 w=2 l=0.15
 XMP3 G X tb tb sky130_fd_pr__pfet_01v8 w=2 l=0.15
 XMP4 X G tb tb sky130_fd_pr__pfet_01v8 w=0.5 l=0.15
 XMN5 X S n5 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 XMN5C n5 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
-XMN7C G VDD n7 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-XMN7 n7 SB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XMN7C G VDD n7 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
+XMN7 n7 SB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
 XMN8 bb G VIN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
 .ends pa_boot
 
@@ -97,8 +109,8 @@ XB6 VBP2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5
 * CK high: decide and hold. OA falls when INP > INN, OB falls when INP < INN; both stay high in reset ----
 .subckt pa_cmp INP INN CK OA OB VDD VSS
 XT tail CK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-XI1 x1 INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
-XI2 x2 INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+XI1 x1 INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.2
+XI2 x2 INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.2
 XN3 OA OB x1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 XN4 OB OA x2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 XP5 OA OB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
@@ -130,14 +142,13 @@ XC6 L6 VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * ---- one 1.5-bit stage: flip-around MDAC (CS = CF = 0.2 pF MIM, bottom-plate sampling) and two comparators.
 * S/SB: sampling phase (bottom plates on VIN, output reset to VCM); SE/SEB: its early copy (top plate on VCM,
 * released first: the sampling instant); A/AB: amplify phase (CF across the opamp, CS bottom plate on the
-* DAC level chosen by the comparators, which latch at SE's fall, the sampling instant, and reset when SE rises).
+* DAC level chosen by the comparators, which latch at S's fall and reset while S is high).
 * OUT = VCM + 2 (VIN - VCM) - d Vr, d = +1 (DP: VIN > VTHH), -1 (DN: VIN < VTHL), else 0 ----
 .subckt pa_stage VIN OUT S SB SE SEB A AB DP DN VCM VREFP VREFN VTHH VTHL VBN VBP1 VBP2 VBN2 VDD VSS
-* bottom-plate sampling switches and the top-plate switch: low-Vt nfets on bootstrapped gates
-XBS VIN gs S SB VDD VSS pa_boot
-XSS VIN gs bs VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
-XSF VIN gs bf VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
-XBT VCM gt SE SEB VDD VSS pa_boot
+* bottom-plate sampling switches (CMOS TGs) and the top-plate switch (a low-Vt nfet on a bootstrapped gate)
+XSS VIN bs S SB VDD VSS pa_tg_in
+XSF VIN bf S SB VDD VSS pa_tg_in
+XBT VCM gt SE SEB A VDD VSS pa_boot
 XST t gt VCM VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
 XCS t bs sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 XCF t bf sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
@@ -147,8 +158,8 @@ XDP bs VREFP DP dpb VDD VSS pa_tg
 XDM bs VCM dm dmb VDD VSS pa_tg
 XDN bs VREFN DN dnb VDD VSS pa_tg
 XOP VCM t OUT VBN VBP1 VBP2 VBN2 VDD VSS pa_opamp
-XCH VIN VTHH SEB oah obh VDD VSS pa_cmp
-XCL VIN VTHL SEB oal obl VDD VSS pa_cmp
+XCH VIN VTHH SB oah obh VDD VSS pa_cmp
+XCL VIN VTHL SB oal obl VDD VSS pa_cmp
 * each comparator output drives one inverter (equal loads: no systematic offset); aH = VIN above VTHH,
 * bH = below it, aL = above VTHL, bL = below it (all low in reset); the DAC selects are gated by A
 XBAH oah ah VDD VSS pa_inv
@@ -164,20 +175,20 @@ XIM dmb dm VDD VSS pa_inv
 .ends pa_stage
 
 * ---- the converter ----
-.subckt pipeline_adc VIN VREFP VREFN VCM IBIAS P1 P1B P1E P1EB P2 P2B P2E P2EB
+.subckt pipeline_adc VIN VREFP VREFN VCM IBIAS P1 P1B P1E P1EB P1D P1DB P2 P2B P2E P2EB P2D P2DB
 + DP1 DN1 DP2 DN2 DP3 DN3 DP4 DN4 DP5 DN5 DP6 DN6 T1 T2 T3 VDD VSS
 XBIAS IBIAS vbn vbp2 vbn2 VDD VSS pa_bias
 XLAD VREFN VREFP l2 l3 l4 l5 l6 VSS pa_ladder
-X1 VIN r1 P1 P1B P1E P1EB P2 P2B DP1 DN1 VCM VREFP VREFN l5 l3 vbn IBIAS vbp2 vbn2 VDD VSS pa_stage
-X2 r1 r2 P2 P2B P2E P2EB P1 P1B DP2 DN2 VCM VREFP VREFN l5 l3 vbn IBIAS vbp2 vbn2 VDD VSS pa_stage
-X3 r2 r3 P1 P1B P1E P1EB P2 P2B DP3 DN3 VCM VREFP VREFN l5 l3 vbn IBIAS vbp2 vbn2 VDD VSS pa_stage
-X4 r3 r4 P2 P2B P2E P2EB P1 P1B DP4 DN4 VCM VREFP VREFN l5 l3 vbn IBIAS vbp2 vbn2 VDD VSS pa_stage
-X5 r4 r5 P1 P1B P1E P1EB P2 P2B DP5 DN5 VCM VREFP VREFN l5 l3 vbn IBIAS vbp2 vbn2 VDD VSS pa_stage
-X6 r5 r6 P2 P2B P2E P2EB P1 P1B DP6 DN6 VCM VREFP VREFN l5 l3 vbn IBIAS vbp2 vbn2 VDD VSS pa_stage
+X1 VIN r1 P1 P1B P1E P1EB P2D P2DB DP1 DN1 VCM VREFP VREFN l5 l3 vbn IBIAS vbp2 vbn2 VDD VSS pa_stage
+X2 r1 r2 P2 P2B P2E P2EB P1D P1DB DP2 DN2 VCM VREFP VREFN l5 l3 vbn IBIAS vbp2 vbn2 VDD VSS pa_stage
+X3 r2 r3 P1 P1B P1E P1EB P2D P2DB DP3 DN3 VCM VREFP VREFN l5 l3 vbn IBIAS vbp2 vbn2 VDD VSS pa_stage
+X4 r3 r4 P2 P2B P2E P2EB P1D P1DB DP4 DN4 VCM VREFP VREFN l5 l3 vbn IBIAS vbp2 vbn2 VDD VSS pa_stage
+X5 r4 r5 P1 P1B P1E P1EB P2D P2DB DP5 DN5 VCM VREFP VREFN l5 l3 vbn IBIAS vbp2 vbn2 VDD VSS pa_stage
+X6 r5 r6 P2 P2B P2E P2EB P1D P1DB DP6 DN6 VCM VREFP VREFN l5 l3 vbn IBIAS vbp2 vbn2 VDD VSS pa_stage
 * 2-bit flash back end on stage 6's residue: latches at P1E's fall (stage 6 amplifies in P1)
-XF1 r6 l2 P1EB f1a f1b VDD VSS pa_cmp
-XF2 r6 l4 P1EB f2a f2b VDD VSS pa_cmp
-XF3 r6 l6 P1EB f3a f3b VDD VSS pa_cmp
+XF1 r6 l2 P1B f1a f1b VDD VSS pa_cmp
+XF2 r6 l4 P1B f2a f2b VDD VSS pa_cmp
+XF3 r6 l6 P1B f3a f3b VDD VSS pa_cmp
 XT1 f1a T1 VDD VSS pa_inv
 XT2 f2a T2 VDD VSS pa_inv
 XT3 f3a T3 VDD VSS pa_inv

@@ -6,9 +6,9 @@ Conventions (pipeline_adc): input range VCM ± Vr; stage k gives d_k ∈ {−1, 
 r_k = VCM + 2 (r_(k−1) − VCM) − d_k Vr; the 2-bit flash gives f ∈ {0..3} (thresholds VCM − Vr/2, VCM,
 VCM + Vr/2) on r_6. The corrected 8-bit code is 128 + Σ d_k 2^(7−k) + f − 2, clipped to 0..255.
 Clocking: period T; P1 high over [g/2, T/2 − g/2], P2 over [T/2 + g/2, T − g/2] (g the non-overlap gap);
-the early phases fall e before theirs. Stage 1 samples input j at P1E's fall in period j; odd stage m
-amplifies in P2 of period j + (m−1)/2, even stage m in P1 of period j + m/2; the flash latches at P1's fall
-of period j + 3 and holds through its P2.
+the early phases fall e before theirs, the late ones (amplify) after. Stage 1 samples input j at P1E's fall
+in period j; odd stage m amplifies in P2(D) of period j + (m−1)/2, even stage m in P1(D) of period j + m/2;
+the flash latches at P1's fall of period j + 3 and holds through its P2.
 """
 from __future__ import annotations
 
@@ -193,7 +193,7 @@ def stage_fit_from_ramp(data: dict, ctx: dict, i: int = 0) -> tuple[StageFit, di
     referred to the input), and the largest |residue − VCM| over inputs within the range (V)."""
     vcm, vr = float(ctx["vcm_V"]), float(ctx["vr_V"])
     ck = clock_times(ctx)
-    k = np.arange(int(ctx["n_ramp"]))
+    k = int(ctx.get("n_warm", 0)) + np.arange(int(ctx["n_ramp"]))
     x = np.interp(k * ck["T"] + ck["t_sample"], data["time"], np.real(data[f"v(src{i})"]))
     d, r = _case_points(data, ctx, k, i)
     fit = fit_stage(x, d, r, vcm)
@@ -234,7 +234,7 @@ def sine_enob(data: dict, ctx: dict, fit: StageFit, i: int) -> tuple[float, floa
     vcm, vr = float(ctx["vcm_V"]), float(ctx["vr_V"])
     ck = clock_times(ctx)
     m = int(next(c for j, c in enumerate(ctx["cases"]) if j == i).get("m", ctx["n_cycles"]))
-    j = int(ctx["n_ramp"]) + int(ctx["n_settle"]) + np.arange(int(ctx["n_sine"]))
+    j = int(ctx.get("n_warm", 0)) + int(ctx["n_ramp"]) + int(ctx["n_settle"]) + np.arange(int(ctx["n_sine"]))
     d1, r1 = _case_points(data, ctx, j, i)
     code = model_codes(None, [fit] * (N_STAGES - 1), (vcm - vr / 2, vcm, vcm + vr / 2), first=(d1, r1))
     x = np.interp(j * ck["T"] + ck["t_sample"], data["time"], np.real(data[f"v(src{i})"]))
@@ -287,3 +287,38 @@ def _largest_ok(by: dict) -> float:
             break
         best = k
     return best
+
+
+# ---- the full-chain bench (benches/pipe_chain.spice.j2) ----
+
+def sine_fit(y: np.ndarray, n_cycles: int) -> np.ndarray:
+    """Least-squares sine of known frequency (n_cycles per record) plus offset fitted to y; returns the fit."""
+    k = np.arange(len(y))
+    w = 2 * np.pi * n_cycles / len(y)
+    A = np.stack([np.cos(w * k), np.sin(w * k), np.ones_like(k, dtype=float)], axis=1)
+    coef, *_ = np.linalg.lstsq(A, np.asarray(y, dtype=float), rcond=None)
+    return A @ coef
+
+
+def chain_codes(data: dict, ctx: dict) -> tuple[np.ndarray, np.ndarray]:
+    """(output codes, source samples in V) of the full-chain sine test."""
+    ck = clock_times(ctx)
+    j = int(ctx["n_settle"]) + np.arange(int(ctx["n_samples"]))
+    d, f = chain_decisions(data, ctx, j)
+    x = np.interp(j * ck["T"] + ck["t_sample"], data["time"], np.real(data["v(src)"]))
+    return corrected_code(d, f), x
+
+
+def pipe_chain(data: dict, ctx: dict) -> dict:
+    """Full-chain sine test: SNDR (dB) and ENOB (bits) of the corrected codes, the ideal quantiser's ENOB on the
+    same source samples, code errors (count of samples more than code_error_LSB off the best-fit sine of the
+    codes) and the largest deviation from that fit (LSB)."""
+    vcm, vr = float(ctx["vcm_V"]), float(ctx["vr_V"])
+    m = int(ctx["n_cycles"])
+    code, x = chain_codes(data, ctx)
+    s = sndr_dB(code, m)
+    dev = np.abs(code - sine_fit(code, m))
+    lim = float(ctx.get("code_error_LSB", 2.0))
+    return {"sndr_dB": s, "enob_bits": enob_bits(s), "enob_ideal_bits": enob_bits(sndr_dB(ideal_code(x, vcm, vr), m)),
+            "code_errors": float(np.sum(dev > lim)), "fit_dev_max_LSB": float(dev.max()),
+            "code_min": float(code.min()), "code_max": float(code.max())}

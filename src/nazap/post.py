@@ -263,3 +263,10 @@ def pipe_stage(data: dict, ctx: dict) -> dict:
     case's ENOB (nazap.pipeline.pipe_stage)."""
     from .pipeline import pipe_stage as run
     return run(data, ctx)
+
+
+@register
+def pipe_chain(data: dict, ctx: dict) -> dict:
+    """pipeline_adc full-chain sine test: SNDR, ENOB, code errors (nazap.pipeline.pipe_chain)."""
+    from .pipeline import pipe_chain as run
+    return run(data, ctx)

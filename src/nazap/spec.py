@@ -27,7 +27,7 @@ MC_KEYS = {"runs", "seed", "corners"}
 REVISION_KEYS = {"old", "new", "analysis"}
 MC_RUNS_MAX = 1000  # runs per Monte Carlo chunk; bench.chunk_seed spaces the seeds of chunks by more than this
 
-UNITS = {"V", "A", "s", "F", "Ω", "Hz", "LSB", "m²", "µm²", "1", "%", "V/V", "count", "bit", "dB", "°"}
+UNITS = {"V", "A", "s", "F", "Ω", "Hz", "LSB", "m²", "µm²", "1", "%", "V/V", "count", "bit", "dB", "°", "W"}
 
 
 @dataclass

@@ -186,6 +186,20 @@ def write_datasheet(spec: Spec, corners: str = "extreme", mc_runs=None, mc_seed=
                               img_dir / f"{name}_transfer.png")
         if p:
             plots.append(dict(title=f"{name} transfer", path=str(p.relative_to(out_dir))))
+    from .post_plots import POST_PLOTS
+    for name, bench in spec.benches.items():
+        fns = POST_PLOTS.get(bench.post or "", [])
+        done = [r for r in runs.results.values() if r.job.bench == name and not r.job.mc_runs and r.raw is not None]
+        if not fns or not done:
+            continue
+        from ..bench import render as render_deck
+        raws = {r.job.corner.name: r.raw for r in done if any(_canon_names(r.job.corner.name, c) for c in PLOT_CORNERS)}
+        if not raws:
+            continue
+        deck_ctx = render_deck(spec, bench, done[0].job.corner, "schematic").context
+        for fn in fns:
+            for title, p in fn(raws, deck_ctx, name, img_dir):
+                plots.append(dict(title=title, path=str(p.relative_to(out_dir))))
     for rr in results:
         if rr.mc_values:
             p = histogram(rr.mc_values, rr.row.min, rr.row.max, rr.row.unit,

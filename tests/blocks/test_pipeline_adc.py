@@ -1,0 +1,170 @@
+"""pipeline_adc: planted faults make their rows fail, and the design passes the same rows
+(docs/pipeline_adc_analysis.md §10). The read-out (alignment, redundancy correction, the stage-composed
+converter) is checked against ideal stages without a simulator."""
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from nazap import pipeline as P
+from nazap.blocks import load_block
+from nazap.cli import main
+from tests.conftest import needs_ngspice, needs_pdk
+
+DESIGN = load_block("pipeline_adc").design
+
+
+def edit_in(src: Path, dst: Path, subckt: str, edits: dict) -> Path:
+    """Copy of the netlist with instance lines of one subcircuit rewritten: edits maps an instance name to a
+    function of its line (the name '+' appends the returned text before the subcircuit's .ends)."""
+    out, inside, hit = [], False, set()
+    for line in Path(src).read_text().splitlines():
+        toks = line.split()
+        head = toks[0].lower() if toks else ""
+        if head == ".subckt":
+            inside = len(toks) > 1 and toks[1].lower() == subckt.lower()
+        elif head == ".ends" and inside:
+            if "+" in edits:
+                out.append(edits["+"](""))
+                hit.add("+")
+            inside = False
+        elif inside and toks and toks[0] in edits:
+            line = edits[toks[0]](line)
+            hit.add(toks[0])
+        out.append(line)
+    missing = set(edits) - hit
+    if missing:
+        raise ValueError(f"{src}: {subckt} has no {', '.join(sorted(missing))}")
+    dst = Path(dst)
+    dst.write_text("\n".join(out) + "\n")
+    return dst
+
+
+def param(key: str, fn):
+    """An edit setting key= on an instance line to fn(old value)."""
+    def edit(line: str) -> str:
+        new, n = re.subn(rf"\b{key}=([0-9.eE+-]+)", lambda m: f"{key}={fn(float(m.group(1)))}", line)
+        if n != 1:
+            raise ValueError(f"no {key}= in: {line}")
+        return new
+    return edit
+
+
+def both(*edits):
+    def edit(line):
+        for e in edits:
+            line = e(line)
+        return line
+    return edit
+
+
+# fault -> (netlist edit, rows that must fail, extra command-line options)
+FAULTS = {
+    # the output devices at minimum length: their r_o falls, so does the opamp's gain
+    "opamp_short_outputs": (lambda d: edit_in(DESIGN, d, "pa_opamp", {
+        n: param("l", lambda v: 0.15) for n in ("XM3", "XM4", "XM9", "XM10", "XM7", "XM8")}), ["opamp_dc_gain"], []),
+    # a quarter of the opamp's currents: g_m and slew rate fall
+    "opamp_quarter_current": (lambda d: edit_in(DESIGN, d, "pa_opamp", {
+        "XMT": both(param("w", lambda v: 3), param("nf", lambda v: 1)),
+        "XM3": both(param("w", lambda v: 6), param("nf", lambda v: 1)),
+        "XM4": both(param("w", lambda v: 6), param("nf", lambda v: 1))}), ["opamp_ugf", "settling"], []),
+    # 1 pF on the output branch's folding node: the non-dominant pole falls towards f_u
+    "opamp_fold_cap": (lambda d: edit_in(DESIGN, d, "pa_opamp", {
+        "+": lambda _: "XCFAULT f2 VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22"}), ["opamp_pm"], []),
+    # CS 15 % smaller than CF in every stage: residue gain 1.85, codes at the DAC transitions go missing
+    "cs_small": (lambda d: edit_in(DESIGN, d, "pa_stage", {
+        "XCS": both(param("w", lambda v: round(v * 0.85 ** 0.5, 3)), param("l", lambda v: round(v * 0.85 ** 0.5, 3)))}),
+        ["dnl_stage", "missing_codes_stage", "enob_stage"], []),
+    # one comparator input device 2 -> 0.42 um: a systematic threshold error beyond Vr/4
+    "comparator_mismatch": (lambda d: edit_in(DESIGN, d, "pa_cmp", {"XI1": param("w", lambda v: 0.42)}),
+                            ["margin_mc", "comparator_offset_mc"], ["--mc-runs", "2"]),
+    # opamp input pair 16 -> 10 um on one side: a systematic offset above 15 mV
+    "opamp_pair_mismatch": (lambda d: edit_in(DESIGN, d, "pa_opamp", {"XM1": param("w", lambda v: 10)}),
+                            ["opamp_offset_mc"], ["--mc-runs", "2"]),
+}
+
+
+def _check(capsys, rows, design=None, corners="typical", extra=()):
+    args = ["check", "pipeline_adc", "--corners", corners, "-q", "--rows", ",".join(rows), *extra]
+    if design:
+        args += ["--design", str(design)]
+    code = main(args)
+    return code, capsys.readouterr().out
+
+
+def _verdict(out, row):
+    line = next(ln for ln in out.splitlines() if ln.startswith(row + " "))
+    return line.split()[-1]
+
+
+@needs_ngspice
+@needs_pdk
+@pytest.mark.parametrize("fault", sorted(FAULTS))
+def test_planted_fault_fails_its_rows(tmp_path, capsys, fault):
+    make, rows, extra = FAULTS[fault]
+    faulty = make(tmp_path / f"{fault}.spice")
+    code, out = _check(capsys, rows, faulty, extra=extra)
+    assert code == 1, out
+    for row in rows:
+        assert _verdict(out, row) == "FAIL", out
+
+
+@needs_ngspice
+@needs_pdk
+def test_design_passes_the_faulted_rows(capsys):
+    rows = sorted({r for _, rs, _ in FAULTS.values() for r in rs})
+    code, out = _check(capsys, rows, extra=["--mc-runs", "2"])
+    assert code == 0, out
+
+
+@needs_ngspice
+@needs_pdk
+@pytest.mark.slow
+def test_chain_fails_on_capacitor_mismatch(tmp_path, capsys):
+    """The whole converter with CS 15 % below CF: ENOB and code errors fail (a slow test: ~5 CPU-min)."""
+    faulty = FAULTS["cs_small"][0](tmp_path / "cs_small.spice")
+    code, out = _check(capsys, ["enob_chain", "code_errors_chain"], faulty)
+    assert code == 1, out
+    assert _verdict(out, "enob_chain") == "FAIL", out
+
+
+# ---- the read-out without a simulator ----
+
+def test_ideal_stages_give_the_ideal_quantiser():
+    """Six ideal 1.5-bit stages and the ideal flash, through the redundancy correction, are the ideal
+    8-bit quantiser of VCM ± Vr (every input of a fine sweep, away from the exact transitions)."""
+    vcm, vr = 0.9, 0.3
+    x = np.linspace(vcm - vr + 1e-6, vcm + vr - 1e-6, 20001)
+    lsb = 2 * vr / 256
+    x = x[np.abs((x - (vcm - vr)) / lsb - np.round((x - (vcm - vr)) / lsb)) > 1e-6]
+    code = P.model_codes(x, [P.ideal_stage(vcm, vr)] * 6, (vcm - vr / 2, vcm, vcm + vr / 2))
+    assert np.array_equal(code, P.ideal_code(x, vcm, vr))
+
+
+def test_redundancy_absorbs_threshold_errors():
+    """Comparator thresholds moved by up to Vr/4 change no code; the composed linearity stays ideal."""
+    vcm, vr = 0.9, 0.3
+    st = P.ideal_stage(vcm, vr)
+    shifted = P.StageFit(vcm, st.t_lo + 0.07, st.t_hi - 0.06, st.a, st.b)
+    lin = P.composed_linearity(shifted, vcm, vr)
+    assert lin["missing_codes"] == 0 and lin["dnl_max_LSB"] < 0.02 and lin["inl_max_LSB"] < 0.02
+
+
+def test_residue_gain_off_two():
+    """Residue gain 1.85 (CS < CF) leaves missing codes; 2.15 (CS > CF) leaves DNL far above ½ LSB."""
+    vcm, vr = 0.9, 0.3
+    st = P.ideal_stage(vcm, vr)
+    for g, missing in ((1.85, True), (2.15, False)):
+        k = (g - 1)  # CS/CF: the DAC step is CS/CF · Vr
+        fit = P.StageFit(vcm, st.t_lo, st.t_hi, {-1: k * vr, 0: 0.0, 1: -k * vr}, {-1: g, 0: g, 1: g})
+        lin = P.composed_linearity(fit, vcm, vr)
+        assert (lin["missing_codes"] > 0) == missing and lin["dnl_max_LSB"] > 0.5, (g, lin["missing_codes"])
+
+
+def test_sndr_of_ideal_quantiser():
+    """A coherent −0.5 dBFS sine through the ideal 8-bit quantiser gives ≈ 7.9 bits on 1024 samples."""
+    n, m = 1024, 101
+    x = 0.9 + 0.2832 * np.sin(2 * np.pi * m * np.arange(n) / n + 0.3)
+    e = P.enob_bits(P.sndr_dB(P.ideal_code(x, 0.9, 0.3), m))
+    assert 7.8 < e < 8.1

@@ -56,6 +56,7 @@ line, or as an arrow with its value when it lies far off the axis.
 | `esd_in_1v8` | dual-diode input protection of the ADC's analog input; laid out and signed off | `specs/esd_in_1v8.yaml` | `datasheets/esd_in_1v8.md` |
 | `flash_adc3` | 3-bit flash ADC, 50 MS/s, 0.3–0.9 V: the neighbour under test | `specs/flash_adc3.yaml` | `datasheets/flash_adc3.md` |
 | `slope_adc` | 8-bit single-slope ADC, 100 kS/s, 0.25–0.75 V, behind esd_in_1v8: the protection's leakage through R_S | `specs/slope_adc.yaml` | `datasheets/slope_adc.md` |
+| `pipeline_adc` | 8-bit pipeline ADC (six 1.5-bit stages, 2-bit flash), 20 MS/s, 0.6–1.2 V, behind esd_in_1v8: ENOB against source resistance and input frequency | `specs/pipeline_adc.yaml` | `datasheets/pipeline_adc.md` |
 | `scr_stack` | behavioural stacked-SCR option, compared only (`models/scr/`) | `specs/scr_stack.yaml` | `datasheets/scr_stack.md` |
 
 Hand analyses are in `docs/`.

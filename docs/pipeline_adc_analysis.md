@@ -1,0 +1,246 @@
+# pipeline_adc — hand analysis (issue 17, pipeline part)
+
+8-bit pipeline ADC on SKY130 1.8 V devices, the third neighbour behind `esd_in_1v8`. Circuit:
+`design/pipeline_adc/pipeline_adc.spice`; spec: `specs/pipeline_adc.yaml`; benches: `benches/pipe_*.spice.j2`
+(clocks in `benches/_pipe_clocks.spice.j2`); read-out and correction: `src/nazap/pipeline.py`
+(registered in `src/nazap/post.py`). Figures in brackets were measured after the analysis (schematic view,
+`nazap check pipeline_adc`); the datasheet `datasheets/pipeline_adc.md` holds the per-corner figures.
+
+## 1. Architecture, rate, range, clocking
+
+| part | choice | where |
+|---|---|---|
+| stages 1–6 | 1.5-bit flip-around MDAC, CS = CF = 0.2 pF MIM (9.85 × 9.85 µm), bottom-plate sampling | block (`pa_stage`) |
+| opamp | single-ended folded cascode, low-Vt nfet pair 16/0.3, 60 µA tail, pfet sources 60 µA, wide-swing nfet cascode mirror | block (`pa_opamp`) |
+| sub-ADC | two StrongARM latches (low-Vt nfet pair 2/0.2) at VCM ± Vr/4 from an 8-resistor ladder | block (`pa_cmp`, `pa_ladder`) |
+| switches | bottom-plate and top-plate switches: low-Vt nfets on bootstrapped gates; output reset, feedback and DAC: low-Vt CMOS transmission gates | block (`pa_boot`, `pa_tg`) |
+| back end | 2-bit flash (three StrongARMs at VCM − Vr/2, VCM, VCM + Vr/2) | block |
+| bias | 10 µA sunk from IBIAS, one bias cell for all opamps | block (`pa_bias`); the current from the bench |
+| references | VREFP 1.2 V, VREFN 0.6 V, VCM 0.9 V | bench (ideal sources: reference buffers are not part of the block) |
+| clocks | P1, P2 with early (P1E, P2E) and late (P1D, P2D) copies and complements | bench |
+| alignment and correction | code = 128 + Σ d_k 2^(7−k) + f − 2, clipped to 0..255 | bench post-processing (`nazap.pipeline.corrected_code`) |
+
+No ideal element is inside the block: every switch is a transistor, the bootstrap is a capacitor and nine
+transistors, the comparators and logic are transistor level. The bench's sources, clocks and the
+digital correction of the output decisions are measurement (as the counter of `slope_adc`).
+
+**Rate: 20 MS/s.** The brief's range is 10–20 MS/s and its anchors (open 8–9 bit SARs) run at 8 and 10 MS/s.
+At 20 MS/s the amplify window (§3) is 23.6 ns, which a single-stage folded cascode of 120–170 MHz unity-gain
+frequency into 0.6 pF settles to 8-bit accuracy with margin at the slow corner [settling error ≤ 0.03 LSB,
+§3]; a two-stage opamp is not needed. Going slower would buy nothing the rows ask for; going faster than
+20 MS/s is outside the brief's range.
+
+**Range.** Single-ended, VCM = 0.9 V, Vr = 0.3 V: input 0.6–1.2 V, LSB = 2 Vr / 256 = 2.34 mV. The residue of a
+1.5-bit stage spans VCM ± Vr; the folded cascode's output swing at 1.62 V is about 0.35–1.3 V, so VCM ± Vr
+leaves ≥ 0.1 V each side for the redundancy's overrange (§5).
+
+**Single-ended.** A differential pipeline doubles the swing and rejects even-order distortion and
+common-mode kickback, but needs twice the capacitors and switches and a common-mode feedback per opamp. At
+8 bits the single-ended stage's errors (charge-injection offset ≈ 5 mV at the residue, even-order bow of the
+residue ≤ 0.1 mV, §7) are within budget; the price is a converter offset of a few LSB (reported) and no
+supply rejection (the bench's supplies are clean; a system would need it).
+
+**Clocking (period T = 50 ns, gap g = 1 ns, edges 0.2 ns, early/late e = 0.4 ns).** Odd stages sample in P1
+and amplify in P2D; even stages sample in P2 and amplify in P1D. In its sampling phase a stage's bottom
+plates track the input (the previous residue), its opamp output is reset to VCM and its top plate is held
+at VCM; the top plate is released at PxE's fall, 0.4 ns before the bottom plates: that edge is the sampling
+instant (bottom-plate sampling: the bottom-plate switches' charge then changes no sampled charge). The
+sub-ADC comparators latch at Px's fall, 0.4 ns after the sampling instant, while the previous stage is
+still in feedback (its amplify phase PyD ends 0.4 ns after Px): their kickback reaches the previous residue
+only after the MDAC has sampled it, and they decide on a held value. Latching the comparators at the
+sampling edge itself, as a first version did, put their kickback (−40 to −70 mV on the previous residue at
+2/0.2 µm input devices) into the sampled charge: residue errors of up to 72 mV and 5.1 bits in the whole
+chain. The amplify window of a stage runs from Py's rise to the next stage's PyE fall:
+t_amp = T/2 − g − e = 23.6 ns; the DAC switch closes when the comparators have decided (≈ 0.3–0.6 ns into
+the phase), so the opamp settles in ≈ 23 ns.
+
+Latency: input j is sampled in period j; stage m amplifies in period j + ⌊(m−1)/2⌋ (odd m, P2D) or
+j + m/2 (even m, P1D); the flash latches on stage 6's residue at P1's fall of period j + 3 and holds
+through P2. `nazap.pipeline.chain_decisions` reads each stage's DP/DN 1 ns before the end of its phase.
+
+## 2. Input sampler
+
+Stage 1 samples the input directly on CS and CF (no separate sample-and-hold, "SHA-less"); its two
+comparators sample the same input 0.4 ns later, an aperture skew the redundancy absorbs (dV/dt ≤ 2π·10 MHz
+·0.3 V = 19 mV/ns: 7.5 mV in 0.4 ns against the ±75 mV tolerance of §5).
+
+A CMOS transmission gate was the first sampler. At ss, −40 °C, 1.62 V the low-Vt gate (nfet 8/0.15 + pfet
+16/0.35) measured 220 Ω at 0.6 V and 1.54 kΩ at 0.85 V (both devices near threshold at mid-range), and the
+top-plate gate at VCM 6.2 kΩ: tracking time constant (1.5 k + 6.2 k) × 0.4 pF ≈ 3 ns and an input-dependent
+lag that cost 1.3 bits (ENOB 6.6 at ss against 8.0 at tt, 9 MHz sine). The switches are now low-Vt nfets on
+bootstrapped gates (`pa_boot`): in the off phase a 0.3 pF MIM (12 × 12 µm) is charged to VDD; in the on phase
+its bottom goes to the switched node and its top to the gate, so V_GS ≈ VDD·C_B/(C_B + C_gate) ≈ 1.7 V at
+every input. Sampling switches 2 × 4/0.15 (R_on ≈ 100–150 Ω), top-plate switch 1/0.15.
+Tracking: τ ≈ (R_on + R_top) × 0.43 pF ≈ 0.2 ns; 23.6 ns of tracking settle a full-scale step to e^−100.
+
+Reliability (not simulated): in the on phase the boosted gate reaches VIN + VDD ≈ 3 V; the switch's V_GS
+stays ≈ VDD, but the bootstrap's pfet MP3 sees V_SG up to VIN + VDD (its gate is pulled to VSS through a
+cascode). A layout would add the second cascode of the classic circuit; the device model does not limit it.
+An earlier version held MP3's gate at the bottom plate (the classic's X-to-VIN device) and sank current
+from VIN through the pull-down: the previous stage's opamp could not drive its load.
+
+## 3. Opamp and the per-stage gain error and settling budget
+
+Feedback factor in the amplify phase, β = CF / (CS + CF + C_p); C_p (opamp gate 16/0.3 µm ≈ 27 fF plus switch
+junctions) ≈ 30 fF → β ≈ 0.2 / 0.43 = 0.47. Effective load: next stage's CS + CF (0.4 pF) + its switches
+and comparators (≈ 30 fF) + CF in series with CS + C_p (0.2 × 0.23 / 0.43 ≈ 0.11 pF) + own output junctions
+(≈ 30 fF) ≈ 0.57 pF → the opamp bench loads it with 0.6 pF.
+
+**Static gain error.** The residue gain is 2 / (1 + 1/(A β)). Stage 1's error at its full residue Vr,
+referred to the input, is ε Vr / 2 with ε = 1/(A β); for ≤ ¼ LSB (0.59 mV) ε ≤ 2/256·… →
+ε ≤ 0.0039 → A β ≥ 256 → **A ≥ 550 (54.8 dB): limit 55 dB**. Design: folded cascode with the output
+resistance of two cascodes, A ≈ g_m (r_o,casc,n ∥ r_o,casc,p) ≈ 1000–1300 [60.6–62.7 dB at the extreme
+corners]. The residue-gain row of the stage bench sees the same error with the capacitor ratio
+[gain error −0.22 to −0.39 %: 1/(Aβ) ≈ 0.2 %].
+
+**Settling.** Linear settling to ≤ ¼ LSB at the input from a full residue step (Vr from the reset level):
+e^(−t/τ) · Vr / 2 ≤ 0.59 mV → t/τ ≥ 5.5; with t = 23 ns less ≈ 2 ns of slewing (below), τ ≤ 3.8 ns →
+ω_u ≥ 1/(β τ) → **f_u ≥ 90 MHz: limit 90 MHz** (measured at 0.6 pF). Design: g_m ≈ 0.6 mS (low-Vt pair at
+30 µA, weak inversion) → f_u = g_m / (2π · 0.6 pF) ≈ 160 MHz [122–166 MHz]. Slew rate 60 µA / 0.57 pF ≈
+105 V/µs; the input pair leaves its linear range (≈ 2 n U_T ≈ 70 mV differential) for output steps above
+≈ 70 mV / β = 150 mV, so a 0.3 V step slews for ≈ (0.3 − 0.15) V / 105 V/µs ≈ 1.4 ns. Phase margin: the
+non-dominant pole is at the folding node (g_m of the pfet cascode / C_fold ≈ 0.2 mS / 60 fF ≈ 500 MHz):
+PM ≈ 90° − atan(f_u / 500 MHz) ≈ 73°; **limit 60°** (overshoot < 10 %, no ringing in the settling
+window) [79–80°]. Settling row (`pipe_settle`, a stage with the amplify phase lengthened to 300 ns): the
+residue at t_amp against the residue at 300 ns, full-scale inputs, referred to the input:
+**limit ¼ LSB** [≤ 0.03 LSB over the extreme corners].
+
+Gain, f_u and PM are opamp rows; the budget they serve is the stage's, and the stage rows (settling,
+residue gain error, DNL/INL of §7) check it in the stage's own configuration.
+
+## 4. kT/C noise
+
+Sampled on CS + CF = 0.4 pF: √(kT/C) = √(4.1e−21 / 0.4e−12) = 102 µV at 27 °C (117 µV at 125 °C). The
+amplify phase adds the opamp's noise in the closed-loop bandwidth (≈ (n γ kT / (β C_L)) with n ≈ 2 for
+the folded cascode's four noisy devices): ≈ √(2 · 0.67 · 4.1e−21 / (0.47 · 0.57e−12)) ≈ 140 µV at the
+output, 70 µV at the input. Stages 2–6 enter divided by 2, 4, …: total input-referred ≈ √(102² + 70²) ×
+√(1 + ¼ + 1/16 …) ≈ 140 µV rms against the quantisation noise LSB/√12 = 676 µV: SNR loss
+10 log(1 + (0.14/0.676)²) = 0.18 dB (0.03 bit). The transient benches run without noise sources; the
+noise row is this argument (no bench), and CS = CF = 0.2 pF was chosen for it (0.1 pF would cost
+0.07 bit; matching of the MIM pair sets no tighter bound at 8 bits, §7).
+
+## 5. Comparator and opamp offset against the redundancy
+
+A 1.5-bit stage with thresholds at VCM ± Vr/4 gives residues within VCM ± Vr/2 for ideal comparators; a
+threshold error δ moves the residue's peak to Vr/2 + 2|δ|, which stays inside the next stage's range ±Vr
+while |δ| ≤ Vr/4 = 75 mV. The opamp's offset V_os appears at the residue as V_os (CS + CF + C_p) / CF ≈
+2.2 V_os (the top plate is reset to VCM, not to VCM + V_os), i.e. 1.1 V_os referred to the stage input,
+and shifts the residue the same way. So the stage keeps its redundancy while
+
+  margin = Vr/4 − max(|δ_H|, |δ_L|) − 1.1 |V_os| ≥ 0.
+
+Pelgrom: comparator pair 2 × 0.2 µm low-Vt, A_VT ≈ 4 mV·µm → σ(δ) ≈ 4 / √0.4 ≈ 6 mV, plus the
+latch's and reset devices' share and the ladder (8 × 3.2 kΩ high_po): σ ≈ 8–10 mV expected
+[σ ≈ 9 mV from 20 runs at tt]; opamp pair 16 × 0.3 µm: σ(V_os) ≈ 4/√4.8 ≈ 2 mV plus the mirrors ≈ 3 mV
+[σ ≈ 3–5 mV]. Limits: the margin row asks **≥ 25 mV** in every run, not ≥ 0: the Monte Carlo bench measures
+static thresholds, and the converter's comparators see a dynamic shift on top (kickback onto the ladder
+taps and the residue line: the thresholds of stages 2–6 in the whole-chain run sat 5–20 mV above their static
+values); comparator threshold **|δ| ≤ 50 mV** and opamp offset **|V_os| ≤ 15 mV** follow from the same
+sum (50 + 1.1 × 15 ≈ 67 mV < 75 mV). The margin row's planted fault (§10) is a comparator whose pair is
+mismatched beyond the redundancy.
+
+A systematic part: a first version drove the NOR/NAND logic from the two latch outputs with unequal
+loads (one output into a 2-input gate, the other into a 3-input gate); the faster-discharging side won
+more often and the thresholds moved inward by ≈ 10 mV. Every latch output now drives one minimum
+inverter (the flash's unused outputs a dummy inverter).
+
+## 6. What each bench proves (simulation cost)
+
+A whole 8-bit pipeline at transistor level (≈ 700 transistors, every switch a BSIM4 instance) runs at
+≈ 5–8 CPU-s per conversion: a code-density or ramp test with 4 samples per code (1024 conversions) would
+take 1.5–2 CPU-h per corner. The benches split the proof:
+
+| bench | circuit | proves | cost (CPU-s, tt) |
+|---|---|---|---|
+| `pipe_opamp` | opamp + bias, AC | gain, f_u, PM against §3 | ≈ 2 |
+| `pipe_settle` | stage 1 loaded by stage 2, two conversions with a 300 ns amplify phase | settling at t_amp | ≈ 25 |
+| `pipe_mc` | one stage's two comparators (loaded as in the stage), its ladder and opamp; Monte Carlo | offsets against the redundancy (§5) | ≈ 3 per run |
+| `pipe_stage` | stage 1 loaded by stage 2 at 20 MS/s: 24 held ramp levels, then a 64-sample coherent sine | stage 1's static transfer (thresholds, residue gains, DAC steps), the stage-composed converter's DNL/INL/missing codes, ENOB with stage 1's real sampling dynamics | ≈ 40 |
+| `pipe_chain` | the whole converter, 32-sample coherent sine | the converter at transistor level: alignment, correction, stage-to-stage loading, kickback, the flash; ENOB, code errors, power | ≈ 180–300 |
+| `pipe_rsrc`, `pipe_fin` | `pipe_stage` with one copy per (R_S, f_in) case behind esd_in_1v8 (extracted) and a bare copy | the protection's cost: ENOB against R_S and f_in | ≈ 40 per case |
+
+**The stage-composed converter** (`nazap.pipeline.composed_linearity`, `sine_enob`): stage 1's measured
+ramp gives its thresholds and, per decision, a line r = VCM + b_d (x − VCM) + a_d (fitted, residual of the
+fit ≤ 0.1 mV at tt, ≤ 0.5 mV at ss); stages 2–6 are modelled by the same fitted transfer (the six stages are
+one subcircuit at one corner; per-stage mismatch is the Monte Carlo's business) and the flash by its ideal
+thresholds (a flash error of δ moves the input by δ/64). DNL and INL then come from a fine sweep (32768
+inputs over VCM ± 1.03 Vr) through the composed converter: the linearity of an 8-bit pipeline is set by
+stage 1's (and 2's) gain and DAC-step errors, which the fit holds. ENOB of the sine uses stage 1's measured
+decision and residue for every sample (its sampler's tracking, the kickback of stage 2, its settling) and
+the fitted stages behind it. The whole-chain bench then checks that nothing the composition leaves out
+(the later stages' own sampling, the flash, kickback in the chain) costs more than the rows allow: its
+ENOB agrees with the composed one within the spread of a 32-sample record (§7).
+
+Accuracy settings: `reltol = 1e-3` in the clocked benches (1e-4 changed the fitted gain by 1e-4 and the
+offsets by < 0.03 mV, and doubled the run time); `reltol = 1e-4` in the settling bench, where the figure is a
+sub-millivolt difference.
+
+## 7. Linearity, ENOB (limits)
+
+DNL at the major transitions of the composed converter: a stage-1 gain error ε_g moves each half of the
+range by ε_g Vr / 2 → DNL ≈ ε_g · 128 LSB at code 128 (0.3 % → 0.38 LSB worst if uncompensated; the 1.5-bit
+redundancy splits the range at three points, so the worst step is at the DAC transitions, where the DAC
+step error Δ adds Δ / (2 LSB)). With ε_g ≤ 0.4 % and DAC-step errors ≤ 0.3 LSB [−0.13 to −0.26 LSB]:
+**DNL ≤ 0.5 LSB, INL ≤ 1 LSB (the brief's figures)** [DNL ≤ 0.21 LSB, INL ≤ 0.34 LSB over the extreme
+corners]. Missing codes: none (a residue gain below 2 gives wide codes, never missing ones; gain above 2, as
+a CS larger than CF gives, does — the planted fault of §10).
+
+ENOB: the brief aims at ≥ 7.5 bits at the extreme corners. The test tone is −0.5 dBFS (0.2832 V): a full
+0.3 V tone clipped at ff/125 °C, where the charge-injection offset of the six stages adds to ≈ −7 mV at the
+input. Quantisation alone gives 7.94–8.24 bits on 64-sample records and 7.8–8.2 on 32-sample records (the
+rows report the ideal quantiser's ENOB on the same source samples beside each figure). Limits: stage-composed
+ENOB **≥ 7.5 bits** (the brief's aim); whole-chain ENOB on 32 samples **≥ 7.3 bits** (the brief's 7.5 less
+the spread of a 32-sample estimate: the ideal quantiser's ENOB on 32-sample records varies by ±0.2 bit with the
+phase of the samples). Code errors (whole chain): a sample more than 2 LSB off the best-fit sine of its codes
+(quantisation 0.5 LSB plus the INL limit 1 LSB plus margin for the fit on 32 points): **0**.
+
+## 8. The protection in front: source resistance and input frequency
+
+With esd_in_1v8 in front, stage 1's sampling network sees R_S, the pad's diodes (C_pad ≈ 0.5 pF at mid
+range, falling with reverse bias: the junction capacitance is input-dependent), the protection's 200 Ω
+series resistor and its secondary diodes. Two errors:
+
+1. **Memory (incomplete tracking).** At the start of each sampling phase the bottom plates hold a DAC level
+   (VREFN, VCM or VREFP); connecting them to the input draws the charge C_S (V_in − V_dac) from the
+   input network. C_pad supplies it at once (a step of C_S/(C_S + C_pad) ≈ 45 % of the difference), then the
+   source recharges through R_S with τ ≈ (R_S + 200 Ω + R_on)(C_S + C_pad) ≈ R_S × 0.9 pF. For an error
+   ≤ ½ LSB after t_track ≈ 23.6 ns from a step of up to 0.6 V × 0.45: t/τ ≥ ln(0.27 V / 1.17 mV) = 5.4 →
+   τ ≤ 4.4 ns → **R_S ≲ 5 kΩ**. The error depends on the previous sample's decision (signal-dependent):
+   it costs ENOB, not only gain.
+2. **Input-dependent bandwidth.** R_S with the voltage-dependent C_pad low-passes the sine with an
+   input-dependent phase: distortion ∝ R_S · f_in · ΔC_pad/C; at 9 MHz and 1 kΩ the pole
+   1/(2π · 1 kΩ · 0.9 pF) ≈ 180 MHz leaves a phase of 3°, its variation with ±15 % C_pad ≈ 0.4°: an error of
+   0.3 V × 0.007 ≈ 2 mV peak at the top and bottom of the sine. This grows linearly with R_S and f_in.
+
+The row holds the largest R_S of the sweep (50 Ω to 10 kΩ, 9.06 MHz tone) whose ENOB stays within 0.5 bit
+of the bare input's at the same corner; limit **≥ 300 Ω** (a 50 Ω source, the protection's 200 Ω and
+margin); the largest f_in (1.6, 5.3, 9.7 MHz at R_S = 1 kΩ) likewise, limit **≥ 9.7 MHz** (Nyquist). Both at
+the extreme corners ss/−40 °C/1.62 V (slowest switches and largest C_pad? no: C_pad grows at higher
+temperature only through the leakage) and ff/125 °C/1.98 V (largest diode capacitance and leakage).
+The protection's leakage (≈ 3 nA at ff/125 °C) through R_S ≤ 10 kΩ moves the input by ≤ 30 µV: not a
+factor for this converter (it is for the held-input slope_adc).
+
+## 9. Power
+
+Per stage: opamp 120 µA (60 µA tail in 2 × 60 µA pfet sources), comparators and logic dynamic
+(≈ 15 fF × 1.8 V × 20 MHz per node ≈ 1 µA each), bootstrap capacitors (0.3 pF × 1.8 V × 20 MHz ≈ 11 µA ×
+2). Bias 40 µA, ladder 0.6 V / 25.6 kΩ = 23 µA (from the references). Total ≈ 6 × 145 + 40 ≈ 0.9 mA from
+1.8 V plus the references: ≈ 1.6 mW; at 1.98 V and ff ≈ +20 %. **Limit 2.0 mW.** Against the anchors
+(SAR: 183 µW at 8 MS/s, 597 µW at 10 MS/s) the pipeline spends 3–8 × the power at 2–2.5 × the rate: the
+class-A opamps of six stages. Scaling stages 3–6 down (their noise and gain requirements fall by 2 per stage)
+would roughly halve it; not done here.
+
+## 10. Planted faults and arguments (tests/blocks/test_pipeline_adc.py)
+
+| row(s) | fault | why it fails |
+|---|---|---|
+| opamp_dc_gain | opamp output devices at minimum length (M3, M4, M9, M10 l → 0.15) | r_o falls ≈ 5×: A below 55 dB |
+| opamp_ugf, settling | opamp tail and pfet sources at ¼ width | g_m and slew rate fall: f_u < 90 MHz, residue unsettled |
+| opamp_pm | 1 pF at the folding node of the output branch | non-dominant pole falls below f_u |
+| dnl_stage, missing_codes_stage | CS 15 % larger than CF in every stage (gain 2.15) | residue overshoots: codes missing, DNL ≈ −1 |
+| gain_error_stage | same fault | gain error +7 % |
+| enob_stage, enob_chain | same fault | missing codes cost ENOB (chain: a slow test) |
+| margin_mc, comparator_offset_mc | one comparator input device 2 → 0.42 µm wide | systematic δ ≈ 80 mV > Vr/4 |
+| opamp_offset_mc | opamp pair mismatched (16 → 12 µm) | systematic V_os above 15 mV |
+| power, code_errors_chain | argued: power is a sum of bias currents checked by i_opamp_A in the opamp bench (the tail fault raises it 2.5×); code errors come from the same decisions as ENOB | — |
+| r_src_max_protected, fin_max_protected | sampling switches at 0.42 µm (R_on × 10) | tracking no longer completes behind R_S |
