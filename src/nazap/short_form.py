@@ -23,6 +23,15 @@ Why each entry (figures from the all-corner runs and docs/benchmarks.md §8):
 - flash_adc3's INL/DNL Monte Carlo (servo transitions, ~16 CPU s per run): the 20-run worst values were
   0.441 LSB (tt), 0.277 (ss/-40 °C) and 0.359 (ff/125 °C) for INL and 0.408 / 0.308 / 0.328 for DNL,
   so the typical corner is the one nearest the ½ LSB limit; CI runs it there, `make all` at all three.
+- pipeline_adc (docs/pipeline_adc_analysis.md §6). Its cheap rows (opamp AC, settling) run at `extreme`. The
+  stage bench (~40-70 CPU s per corner) runs at ss/-40 °C/1.62 V and ff/125 °C/1.98 V: over the extreme
+  corners its ENOB is lowest at ss (the bottom-plate transmission gates' input-dependent lag), its DNL, INL and
+  gain error largest at ff (lowest opamp gain at 125 °C); tt, hh and ll lie between. The whole-chain sine test
+  (~200-300 CPU s per corner) runs at ss/-40 °C/1.62 V, its lowest-ENOB corner; `make all` adds the other
+  four. The offset Monte Carlo (~2 CPU s per run) runs at the typical corner, where the 20-run margin was
+  smallest (37.5 mV against 43.9 at ss and 40.0 at ff; σ of the threshold 13.6-14.4 mV at all three). The
+  protected sweeps (six stage copies each) run at one corner each, ss/-40 °C/1.62 V, where the sampling
+  network is slowest; `make all` adds ff/125 °C/1.98 V.
 """
 from __future__ import annotations
 
@@ -41,7 +50,15 @@ _SWEEP_PROTECTED = {row: "leakage_worst"
 _SWEEP_BARE = {row: "leakage_worst" for row in ("r_src_max", "inl_at_30k", "inl_at_100k")}
 _SERVO_MC = {row: "typical" for row in ("inl_mc", "dnl_mc")}
 
+_PIPE_STAGE = {row: "ss_m40C_low,ff_125C_high"
+               for row in ("enob_stage", "dnl_stage", "inl_stage", "missing_codes_stage", "gain_error_stage",
+                           "dac_step_error_stage", "residue_offset_stage")}
+_PIPE_CHAIN = {row: "ss_m40C_low" for row in ("enob_chain", "code_errors_chain", "power")}
+_PIPE_MC = {row: "typical" for row in ("margin_mc", "comparator_offset_mc", "opamp_offset_mc")}
+_PIPE_PROTECTED = {row: "ss_m40C_low" for row in ("r_src_max_protected", "enob_protected_rsrc", "fin_max_protected")}
+
 COSTLY: dict[tuple[str, str], dict[str, str]] = {
+    ("pipeline_adc", "schematic"): {**_PIPE_STAGE, **_PIPE_CHAIN, **_PIPE_MC, **_PIPE_PROTECTED},
     ("esd_in_1v8", "extracted"): {**_CODE_TEST_EXT, **_SWEEP_PROTECTED},
     ("esd_in_1v8", "schematic"): dict(_SWEEP_PROTECTED),
     ("flash_adc3", "schematic"): {**_SWEEP_BARE, **_SERVO_MC},

@@ -25,7 +25,7 @@ transistors, the comparators and logic are transistor level. The bench's sources
 digital correction of the output decisions are measurement (as the counter of `slope_adc`).
 
 **Rate: 20 MS/s.** The brief's range is 10–20 MS/s and its anchors (open 8–9 bit SARs) run at 8 and 10 MS/s.
-At 20 MS/s the amplify window (§3) is 23.6 ns, which a single-stage folded cascode of 120–170 MHz unity-gain
+At 20 MS/s the amplify window (§3) is 23 ns, which a single-stage folded cascode of 120–170 MHz unity-gain
 frequency into 0.6 pF settles to 8-bit accuracy with margin at the slow corner [settling error ≤ 0.03 LSB,
 §3]; a two-stage opamp is not needed. Going slower would buy nothing the rows ask for; going faster than
 20 MS/s is outside the brief's range.
@@ -40,19 +40,19 @@ common-mode kickback, but needs twice the capacitors and switches and a common-m
 residue ≤ 0.1 mV, §7) are within budget; the price is a converter offset of a few LSB (reported) and no
 supply rejection (the bench's supplies are clean; a system would need it).
 
-**Clocking (period T = 50 ns, gap g = 1 ns, edges 0.2 ns, early/late e = 0.4 ns).** Odd stages sample in P1
+**Clocking (period T = 50 ns, gap g = 1 ns, edges 0.2 ns, early e = 1 ns, late 0.4 ns).** Odd stages sample in P1
 and amplify in P2D; even stages sample in P2 and amplify in P1D. In its sampling phase a stage's bottom
 plates track the input (the previous residue), its opamp output is reset to VCM and its top plate is held
-at VCM; the top plate is released at PxE's fall, 0.4 ns before the bottom plates: that edge is the sampling
+at VCM; the top plate is released at PxE's fall, 1 ns before the bottom plates: that edge is the sampling
 instant (bottom-plate sampling: the bottom-plate switches' charge then changes no sampled charge). The
-sub-ADC comparators latch at Px's fall, 0.4 ns after the sampling instant, while the previous stage is
+sub-ADC comparators latch at Px's fall, 1 ns after the sampling instant, while the previous stage is
 still in feedback (its amplify phase PyD ends 0.4 ns after Px): their kickback reaches the previous residue
 only after the MDAC has sampled it, and they decide on a held value. Latching the comparators at the
 sampling edge itself, as a first version did, put their kickback (−40 to −70 mV on the previous residue at
 2/0.2 µm input devices) into the sampled charge: residue errors of up to 72 mV and 5.1 bits in the whole
 chain. The amplify window of a stage runs from Py's rise to the next stage's PyE fall:
-t_amp = T/2 − g − e = 23.6 ns; the DAC switch closes when the comparators have decided (≈ 0.3–0.6 ns into
-the phase), so the opamp settles in ≈ 23 ns.
+t_amp = T/2 − g − e = 23 ns; the DAC switches close as the phase starts (the comparators latched 1 ns
+earlier, at Px's fall), so the opamp settles for ≈ 23 ns.
 
 Latency: input j is sampled in period j; stage m amplifies in period j + ⌊(m−1)/2⌋ (odd m, P2D) or
 j + m/2 (even m, P1D); the flash latches on stage 6's residue at P1's fall of period j + 3 and holds
@@ -60,24 +60,36 @@ through P2. `nazap.pipeline.chain_decisions` reads each stage's DP/DN 1 ns befor
 
 ## 2. Input sampler
 
-Stage 1 samples the input directly on CS and CF (no separate sample-and-hold, "SHA-less"); its two
-comparators sample the same input 0.4 ns later, an aperture skew the redundancy absorbs (dV/dt ≤ 2π·10 MHz
-·0.3 V = 19 mV/ns: 7.5 mV in 0.4 ns against the ±75 mV tolerance of §5).
+Stage 1 samples the input directly on CS and CF (no separate sample-and-hold, "SHA-less"). Bottom-plate
+sampling: the top plate (the opamp's input node) is held at VCM during the sampling phase and released first,
+at PxE's fall (1 ns before Px's fall); that edge is the sampling instant, and the charge the bottom-plate
+switches inject when they open 1 ns later changes no sampled charge (the top plate floats). Stage 1's
+comparators decide at P1's fall, 1 ns after the sampling instant: an aperture skew the redundancy absorbs
+(dV/dt ≤ 2π · 10 MHz · 0.3 V = 19 mV/ns: 19 mV against the ±75 mV tolerance of §5).
 
-A CMOS transmission gate was the first sampler. At ss, −40 °C, 1.62 V the low-Vt gate (nfet 8/0.15 + pfet
-16/0.35) measured 220 Ω at 0.6 V and 1.54 kΩ at 0.85 V (both devices near threshold at mid-range), and the
-top-plate gate at VCM 6.2 kΩ: tracking time constant (1.5 k + 6.2 k) × 0.4 pF ≈ 3 ns and an input-dependent
-lag that cost 1.3 bits (ENOB 6.6 at ss against 8.0 at tt, 9 MHz sine). The switches are now low-Vt nfets on
-bootstrapped gates (`pa_boot`): in the off phase a 0.3 pF MIM (12 × 12 µm) is charged to VDD; in the on phase
-its bottom goes to the switched node and its top to the gate, so V_GS ≈ VDD·C_B/(C_B + C_gate) ≈ 1.7 V at
-every input. Sampling switches 2 × 4/0.15 (R_on ≈ 100–150 Ω), top-plate switch 1/0.15.
-Tracking: τ ≈ (R_on + R_top) × 0.43 pF ≈ 0.2 ns; 23.6 ns of tracking settle a full-scale step to e^−100.
+**Top-plate switch: a low-Vt nfet (1/0.15) on a bootstrapped gate** (`pa_boot`). A low-Vt CMOS transmission
+gate at VCM = 0.9 V measured 6.2 kΩ at ss, −40 °C, 1.62 V (both devices near threshold at mid-rail) and
+carried the whole sampling current: τ ≈ 3 ns and 1.3 bits of ENOB lost at ss (6.6 against 8.0 at tt on a
+9 MHz tone). The bootstrap holds the gate at VCM + ≈ 1.7 V while SE is high (a 0.3 pF MIM charged to VDD in
+the amplify phase, then lifted by VCM): R_on ≈ 1 kΩ at every corner, and since its source is the constant
+VCM the switch is linear by construction. The bootstrap's bottom-plate pull-down acts only in the amplify
+phase (pin R = A), after the gate has fallen: a first version pulled it down on SE's fall and shorted its
+input through the still-conducting input device for ≈ 1 ns at every sample; on the signal side (a first
+version bootstrapped the bottom-plate switches too) this pulled the previous residue to 0.2 V at the
+instant the next stage's comparators decided (all decisions of stage 2 read −1, ENOB 2.5 bits in the chain).
 
-Reliability (not simulated): in the on phase the boosted gate reaches VIN + VDD ≈ 3 V; the switch's V_GS
-stays ≈ VDD, but the bootstrap's pfet MP3 sees V_SG up to VIN + VDD (its gate is pulled to VSS through a
-cascode). A layout would add the second cascode of the classic circuit; the device model does not limit it.
-An earlier version held MP3's gate at the bottom plate (the classic's X-to-VIN device) and sank current
-from VIN through the pull-down: the previous stage's opamp could not drive its load.
+**Bottom-plate switches: low-Vt CMOS transmission gates** (nfet 12/0.15, pfet 24/0.35), 220–1540 Ω over the
+input range at ss, −40 °C, 1.62 V (a 2 × smaller gate measured) and 100–300 Ω at tt. Tracking:
+τ = (R_bottom + R_top) × 0.43 pF ≤ (0.3 k + 1 k) × 0.43 pF ≈ 0.6 ns at ss against 23 ns of tracking: complete.
+The input-dependent part of the lag, ΔR · C ≈ 0.3 k × 0.43 pF ≈ 0.13 ns at ss, gives ≈ 2.5 mV (1 LSB)
+peak error on a full-scale 9 MHz tone at the zero crossings: ENOB at ss is the lowest of the extreme corners
+[7.66 bits stage-composed against 7.8–7.9 elsewhere]. Bootstrapping the bottom-plate switches would remove it;
+the turn-off sequencing that needs (the gate must fall before the DAC levels and the feedback switch connect,
+within the 1 ns gap) is the planned next step (unmet list).
+
+Reliability (not simulated): in the on phase the boosted gate reaches VCM + VDD ≈ 2.6 V; the switch's V_GS stays
+≈ VDD, but the bootstrap's pfet MP3 sees V_SG up to VCM + VDD (its gate is pulled to VSS through a cascode).
+A layout would add the classic circuit's second cascode; the device model does not limit it.
 
 ## 3. Opamp and the per-stage gain error and settling budget
 
@@ -204,7 +216,7 @@ series resistor and its secondary diodes. Two errors:
    (VREFN, VCM or VREFP); connecting them to the input draws the charge C_S (V_in − V_dac) from the
    input network. C_pad supplies it at once (a step of C_S/(C_S + C_pad) ≈ 45 % of the difference), then the
    source recharges through R_S with τ ≈ (R_S + 200 Ω + R_on)(C_S + C_pad) ≈ R_S × 0.9 pF. For an error
-   ≤ ½ LSB after t_track ≈ 23.6 ns from a step of up to 0.6 V × 0.45: t/τ ≥ ln(0.27 V / 1.17 mV) = 5.4 →
+   ≤ ½ LSB after t_track ≈ 23 ns from a step of up to 0.6 V × 0.45: t/τ ≥ ln(0.27 V / 1.17 mV) = 5.4 →
    τ ≤ 4.4 ns → **R_S ≲ 5 kΩ**. The error depends on the previous sample's decision (signal-dependent):
    it costs ENOB, not only gain.
 2. **Input-dependent bandwidth.** R_S with the voltage-dependent C_pad low-passes the sine with an
