@@ -13,7 +13,7 @@ Vcm vcm 0 {{ vcm_V }}
 Ib ib 0 {{ ibias_A }}
 {% include "_pipe_clocks.spice.j2" %}
 Vsrc src 0 sin({{ vcm_V }} {{ amp_V }} {{ fs_Hz * n_cycles / n_samples }} 0 0 0)
-XA src vrefp vrefn vcm ib p1 p1b p1e p1eb p1d p1db p2 p2b p2e p2eb p2d p2db dp1 dn1 dp2 dn2 dp3 dn3 dp4 dn4 dp5 dn5 dp6 dn6 t1 t2 t3 vdd 0 {{ subckt }}
+XA src vrefp vrefn vcm ib p1 p1b p1e p1eb p2 p2b p2e p2eb dp1 dn1 dp2 dn2 dp3 dn3 dp4 dn4 dp5 dn5 dp6 dn6 t1 t2 t3 vdd 0 {{ subckt }}
 .control
 tran {{ 0.02 * T }} {{ (n_samples + n_settle + 4) * T }} 0 {{ t_max_s }}
 let p_sup = -i(vdd) * {{ vdd_V }} - i(vrefp) * {{ vcm_V + vr_V }} - i(vrefn) * {{ vcm_V - vr_V }} - i(vcm) * {{ vcm_V }}

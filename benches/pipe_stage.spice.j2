@@ -30,8 +30,8 @@ Vsin{{ i }} src{{ i }} ramp{{ i }} sin(0 {{ amp_V }} {{ fs_Hz * m / n_sine }} {{
 {% endif %}Ib{{ i }} ib{{ i }} 0 {{ ibias_A }}
 XB{{ i }} ib{{ i }} vbn{{ i }} vbp2{{ i }} vbn2{{ i }} vdd 0 pa_bias
 XL{{ i }} vrefn vrefp l2_{{ i }} l3_{{ i }} l4_{{ i }} l5_{{ i }} l6_{{ i }} 0 pa_ladder
-XS1_{{ i }} in{{ i }} r1_{{ i }} p1 p1b p1e p1eb p2d p2db dp1_{{ i }} dn1_{{ i }} vcm vrefp vrefn l5_{{ i }} l3_{{ i }} vbn{{ i }} ib{{ i }} vbp2{{ i }} vbn2{{ i }} vdd 0 pa_stage
-XS2_{{ i }} r1_{{ i }} r2_{{ i }} p2 p2b p2e p2eb p1d p1db dp2_{{ i }} dn2_{{ i }} vcm vrefp vrefn l5_{{ i }} l3_{{ i }} vbn{{ i }} ib{{ i }} vbp2{{ i }} vbn2{{ i }} vdd 0 pa_stage
+XS1_{{ i }} in{{ i }} r1_{{ i }} p1 p1b p1e p1eb p1b p1 dp1_{{ i }} dn1_{{ i }} vcm vrefp vrefn l5_{{ i }} l3_{{ i }} vbn{{ i }} ib{{ i }} vbp2{{ i }} vbn2{{ i }} vdd 0 pa_stage
+XS2_{{ i }} r1_{{ i }} r2_{{ i }} p2 p2b p2e p2eb p2b p2 dp2_{{ i }} dn2_{{ i }} vcm vrefp vrefn l5_{{ i }} l3_{{ i }} vbn{{ i }} ib{{ i }} vbp2{{ i }} vbn2{{ i }} vdd 0 pa_stage
 {% endfor %}
 .control
 tran {{ 0.02 * T }} {{ (n_warm + n_ramp + n_settle + n_sine + 0.5) * T }} 0 {{ t_max_s }}

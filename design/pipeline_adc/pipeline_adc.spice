@@ -1,22 +1,21 @@
 * pipeline_adc -- 8-bit pipeline ADC of six 1.5-bit stages and a 2-bit flash back end, SKY130 1.8 V
 * Written analysis: docs/pipeline_adc_analysis.md. 20 MS/s, single-ended, input range VREFN..VREFP
 * (0.6..1.2 V around VCM = 0.9 V; Vr = 0.3 V; LSB 2.34 mV). SHA-less: stage 1 samples the input on its
-* MDAC capacitors (bottom-plate sampling: CMOS TGs; the top plate released first by a bootstrapped nfet);
-* its sub-ADC comparators latch 1 ns later (P1's fall), after the top plate is released: their kickback
-* never reaches a sampled value.
+* MDAC capacitors (bottom-plate sampling: CMOS TGs; the top plate released first by a bootstrapped nfet, at
+* P1E's fall); its sub-ADC comparators latch 0.2-0.5 ns later (P1EB through two slow inverters): their
+* kickback never reaches a sampled value, and they have decided before the bottom-plate switches open.
 * The digital redundancy correction and the time alignment of the stage decisions are in the bench's
 * post-processing (nazap.pipeline), not in this block.
-* Clocks come from the bench (two non-overlapping phases P1, P2; early copies P1E, P2E falling 1 ns
-* before; late copies P1D, P2D falling 0.4 ns after; complements *B):
-*   odd stages (1, 3, 5) sample in P1 (top plate released at P1E's fall) and amplify in P2D;
-*   even stages (2, 4, 6) sample in P2 (P2E) and amplify in P1D; a stage's amplify phase outlasts the
-*   next stage's sampling phase so that the next stage's comparators, latching at its fall, see a held
-*   residue; the flash latches on stage 6's residue at P1's fall.
+* Clocks come from the bench: two non-overlapping phases P1, P2 (1 ns gaps), early copies P1E, P2E falling
+* 1 ns before them, complements *B. Odd stages (1, 3, 5) sample in P1 (top plate released at P1E's fall) and
+* amplify while P1 is low (A = P1B: the gaps included); even stages (2, 4, 6) sample in P2 (P2E) and amplify
+* while P2 is low. A stage's residue therefore stays in feedback until the stage samples again, well after
+* the next stage's comparators latched on it; the flash latches on stage 6's residue at P1's fall.
 * Pins:
 *   VIN            analog input
 *   VREFP VREFN    references (1.2 V, 0.6 V from the bench); VCM 0.9 V (MDAC virtual ground and DAC mid level)
 *   IBIAS          bias current input: the bench sinks 10 uA out of this pin (pfet diode)
-*   P1 P1B P1E P1EB P1D P1DB P2 P2B P2E P2EB P2D P2DB   clock phases and complements (bench)
+*   P1 P1B P1E P1EB P2 P2B P2E P2EB   clock phases and complements (bench)
 *   DP1..DP6       stage k decided +1 (input above VCM + Vr/4), high during stage k's amplify phase only
 *   DN1..DN6       stage k decided -1 (input below VCM - Vr/4), idem; neither high: 0
 *   T1 T2 T3       flash thermometer outputs (stage 6 residue above VCM - Vr/2, VCM, VCM + Vr/2), valid in P2
@@ -27,6 +26,12 @@
 XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 .ends pa_inv
+
+* a slow inverter (long channels): two of them delay the comparators' clock by about 0.2-0.5 ns
+.subckt pa_inv_slow A Y VDD VSS
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5
+.ends pa_inv_slow
 
 .subckt pa_nand2 A B Y VDD VSS
 XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
@@ -142,7 +147,7 @@ XC6 L6 VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * ---- one 1.5-bit stage: flip-around MDAC (CS = CF = 0.2 pF MIM, bottom-plate sampling) and two comparators.
 * S/SB: sampling phase (bottom plates on VIN, output reset to VCM); SE/SEB: its early copy (top plate on VCM,
 * released first: the sampling instant); A/AB: amplify phase (CF across the opamp, CS bottom plate on the
-* DAC level chosen by the comparators, which latch at S's fall and reset while S is high).
+* DAC level chosen by the comparators, which latch just after SE's fall and reset while SE is high).
 * OUT = VCM + 2 (VIN - VCM) - d Vr, d = +1 (DP: VIN > VTHH), -1 (DN: VIN < VTHL), else 0 ----
 .subckt pa_stage VIN OUT S SB SE SEB A AB DP DN VCM VREFP VREFN VTHH VTHL VBN VBP1 VBP2 VBN2 VDD VSS
 * bottom-plate sampling switches (CMOS TGs) and the top-plate switch (a low-Vt nfet on a bootstrapped gate)
@@ -158,8 +163,13 @@ XDP bs VREFP DP dpb VDD VSS pa_tg
 XDM bs VCM dm dmb VDD VSS pa_tg
 XDN bs VREFN DN dnb VDD VSS pa_tg
 XOP VCM t OUT VBN VBP1 VBP2 VBN2 VDD VSS pa_opamp
-XCH VIN VTHH SB oah obh VDD VSS pa_cmp
-XCL VIN VTHL SB oal obl VDD VSS pa_cmp
+* the comparators latch shortly after the top plate is released (SEB delayed by two slow inverters): their
+* kickback reaches VIN after the MDAC has sampled it, and they decide before the bottom-plate switches open
+* (S's fall, 1 ns after SE's) and kick VIN themselves
+XDL1 SEB ckn VDD VSS pa_inv_slow
+XDL2 ckn ck VDD VSS pa_inv_slow
+XCH VIN VTHH ck oah obh VDD VSS pa_cmp
+XCL VIN VTHL ck oal obl VDD VSS pa_cmp
 * each comparator output drives one inverter (equal loads: no systematic offset); aH = VIN above VTHH,
 * bH = below it, aL = above VTHL, bL = below it (all low in reset); the DAC selects are gated by A
 XBAH oah ah VDD VSS pa_inv
@@ -175,16 +185,16 @@ XIM dmb dm VDD VSS pa_inv
 .ends pa_stage
 
 * ---- the converter ----
-.subckt pipeline_adc VIN VREFP VREFN VCM IBIAS P1 P1B P1E P1EB P1D P1DB P2 P2B P2E P2EB P2D P2DB
+.subckt pipeline_adc VIN VREFP VREFN VCM IBIAS P1 P1B P1E P1EB P2 P2B P2E P2EB
 + DP1 DN1 DP2 DN2 DP3 DN3 DP4 DN4 DP5 DN5 DP6 DN6 T1 T2 T3 VDD VSS
 XBIAS IBIAS vbn vbp2 vbn2 VDD VSS pa_bias
 XLAD VREFN VREFP l2 l3 l4 l5 l6 VSS pa_ladder
-X1 VIN r1 P1 P1B P1E P1EB P2D P2DB DP1 DN1 VCM VREFP VREFN l5 l3 vbn IBIAS vbp2 vbn2 VDD VSS pa_stage
-X2 r1 r2 P2 P2B P2E P2EB P1D P1DB DP2 DN2 VCM VREFP VREFN l5 l3 vbn IBIAS vbp2 vbn2 VDD VSS pa_stage
-X3 r2 r3 P1 P1B P1E P1EB P2D P2DB DP3 DN3 VCM VREFP VREFN l5 l3 vbn IBIAS vbp2 vbn2 VDD VSS pa_stage
-X4 r3 r4 P2 P2B P2E P2EB P1D P1DB DP4 DN4 VCM VREFP VREFN l5 l3 vbn IBIAS vbp2 vbn2 VDD VSS pa_stage
-X5 r4 r5 P1 P1B P1E P1EB P2D P2DB DP5 DN5 VCM VREFP VREFN l5 l3 vbn IBIAS vbp2 vbn2 VDD VSS pa_stage
-X6 r5 r6 P2 P2B P2E P2EB P1D P1DB DP6 DN6 VCM VREFP VREFN l5 l3 vbn IBIAS vbp2 vbn2 VDD VSS pa_stage
+X1 VIN r1 P1 P1B P1E P1EB P1B P1 DP1 DN1 VCM VREFP VREFN l5 l3 vbn IBIAS vbp2 vbn2 VDD VSS pa_stage
+X2 r1 r2 P2 P2B P2E P2EB P2B P2 DP2 DN2 VCM VREFP VREFN l5 l3 vbn IBIAS vbp2 vbn2 VDD VSS pa_stage
+X3 r2 r3 P1 P1B P1E P1EB P1B P1 DP3 DN3 VCM VREFP VREFN l5 l3 vbn IBIAS vbp2 vbn2 VDD VSS pa_stage
+X4 r3 r4 P2 P2B P2E P2EB P2B P2 DP4 DN4 VCM VREFP VREFN l5 l3 vbn IBIAS vbp2 vbn2 VDD VSS pa_stage
+X5 r4 r5 P1 P1B P1E P1EB P1B P1 DP5 DN5 VCM VREFP VREFN l5 l3 vbn IBIAS vbp2 vbn2 VDD VSS pa_stage
+X6 r5 r6 P2 P2B P2E P2EB P2B P2 DP6 DN6 VCM VREFP VREFN l5 l3 vbn IBIAS vbp2 vbn2 VDD VSS pa_stage
 * 2-bit flash back end on stage 6's residue: latches at P1E's fall (stage 6 amplifies in P1)
 XF1 r6 l2 P1B f1a f1b VDD VSS pa_cmp
 XF2 r6 l4 P1B f2a f2b VDD VSS pa_cmp

@@ -6,9 +6,9 @@ Conventions (pipeline_adc): input range VCM ± Vr; stage k gives d_k ∈ {−1, 
 r_k = VCM + 2 (r_(k−1) − VCM) − d_k Vr; the 2-bit flash gives f ∈ {0..3} (thresholds VCM − Vr/2, VCM,
 VCM + Vr/2) on r_6. The corrected 8-bit code is 128 + Σ d_k 2^(7−k) + f − 2, clipped to 0..255.
 Clocking: period T; P1 high over [g/2, T/2 − g/2], P2 over [T/2 + g/2, T − g/2] (g the non-overlap gap);
-the early phases fall e before theirs, the late ones (amplify) after. Stage 1 samples input j at P1E's fall
-in period j; odd stage m amplifies in P2(D) of period j + (m−1)/2, even stage m in P1(D) of period j + m/2;
-the flash latches at P1's fall of period j + 3 and holds through its P2.
+the early phases fall e before theirs; a stage amplifies while its sampling phase is low. Stage 1 samples
+input j at P1E's fall in period j; odd stage m amplifies through P2 of period j + (m−1)/2, even stage m
+through P1 of period j + m/2; the flash latches at P1's fall of period j + 3 and holds through its P2.
 """
 from __future__ import annotations
 

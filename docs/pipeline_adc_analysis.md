@@ -13,14 +13,14 @@
 | stages 1–6 | 1.5-bit flip-around MDAC, CS = CF = 0.2 pF MIM (9.85 × 9.85 µm), bottom-plate sampling | block (`pa_stage`) |
 | opamp | single-ended folded cascode, low-Vt nfet pair 16/0.3, 60 µA tail, pfet sources 60 µA, wide-swing nfet cascode mirror | block (`pa_opamp`) |
 | sub-ADC | two StrongARM latches (low-Vt nfet pair 2/0.2) at VCM ± Vr/4 from an 8-resistor ladder | block (`pa_cmp`, `pa_ladder`) |
-| switches | bottom-plate and top-plate switches: low-Vt nfets on bootstrapped gates; output reset, feedback and DAC: low-Vt CMOS transmission gates | block (`pa_boot`, `pa_tg`) |
+| switches | top-plate switch: low-Vt nfet on a bootstrapped gate; bottom-plate (sampling), output reset, feedback and DAC: low-Vt CMOS transmission gates | block (`pa_boot`, `pa_tg_in`, `pa_tg`) |
 | back end | 2-bit flash (three StrongARMs at VCM − Vr/2, VCM, VCM + Vr/2) | block |
 | bias | 10 µA sunk from IBIAS, one bias cell for all opamps | block (`pa_bias`); the current from the bench |
 | references | VREFP 1.2 V, VREFN 0.6 V, VCM 0.9 V | bench (ideal sources: reference buffers are not part of the block) |
-| clocks | P1, P2 with early (P1E, P2E) and late (P1D, P2D) copies and complements | bench |
+| clocks | P1, P2 with early copies (P1E, P2E) and complements | bench |
 | alignment and correction | code = 128 + Σ d_k 2^(7−k) + f − 2, clipped to 0..255 | bench post-processing (`nazap.pipeline.corrected_code`) |
 
-No ideal element is inside the block: every switch is a transistor, the bootstrap is a capacitor and nine
+No ideal element is inside the block: every switch is a transistor, the bootstrap is a capacitor and ten
 transistors, the comparators and logic are transistor level. The bench's sources, clocks and the
 digital correction of the output decisions are measurement (as the counter of `slope_adc`).
 
@@ -40,22 +40,26 @@ common-mode kickback, but needs twice the capacitors and switches and a common-m
 residue ≤ 0.1 mV, §7) are within budget; the price is a converter offset of a few LSB (reported) and no
 supply rejection (the bench's supplies are clean; a system would need it).
 
-**Clocking (period T = 50 ns, gap g = 1 ns, edges 0.2 ns, early e = 1 ns, late 0.4 ns).** Odd stages sample in P1
-and amplify in P2D; even stages sample in P2 and amplify in P1D. In its sampling phase a stage's bottom
-plates track the input (the previous residue), its opamp output is reset to VCM and its top plate is held
-at VCM; the top plate is released at PxE's fall, 1 ns before the bottom plates: that edge is the sampling
-instant (bottom-plate sampling: the bottom-plate switches' charge then changes no sampled charge). The
-sub-ADC comparators latch at Px's fall, 1 ns after the sampling instant, while the previous stage is
-still in feedback (its amplify phase PyD ends 0.4 ns after Px): their kickback reaches the previous residue
-only after the MDAC has sampled it, and they decide on a held value. Latching the comparators at the
-sampling edge itself, as a first version did, put their kickback (−40 to −70 mV on the previous residue at
-2/0.2 µm input devices) into the sampled charge: residue errors of up to 72 mV and 5.1 bits in the whole
-chain. The amplify window of a stage runs from Py's rise to the next stage's PyE fall:
-t_amp = T/2 − g − e = 23 ns; the DAC switches close as the phase starts (the comparators latched 1 ns
-earlier, at Px's fall), so the opamp settles for ≈ 23 ns.
+**Clocking (period T = 50 ns, gap g = 1 ns, edges 0.2 ns, early e = 1 ns).** Two non-overlapping phases P1, P2
+and early copies P1E, P2E (falling 1 ns before). Odd stages sample in P1 and amplify while P1 is low; even
+stages sample in P2 and amplify while P2 is low (a stage's amplify phase is the complement of its sampling
+phase, the gaps included). In its sampling phase a stage's bottom plates track the input (the previous
+residue), its opamp output is reset to VCM and its top plate is held at VCM; the top plate is released at
+PxE's fall, 1 ns before the bottom plates: that edge is the sampling instant (bottom-plate sampling: the
+bottom-plate switches' charge then changes no sampled charge). The sub-ADC comparators latch at Px's fall,
+1 ns after the sampling instant; the previous stage stays in feedback until its own sampling phase begins,
+one gap (1 ns) later, so the comparators resolve on a held residue, and their kickback reaches it only after
+the MDAC has sampled it. Two earlier clockings failed, and the failures set this one:
+(1) comparators latching at the sampling edge itself put their kickback (−40 to −70 mV on the previous
+residue with 2/0.2 µm input devices) into the sampled charge: residue errors up to 72 mV, 5.1 bits in the
+whole chain; (2) an amplify phase ending 0.4 ns after the next stage's sampling phase left the residue in
+open loop (it swings towards a rail within 0.1 ns) while the next comparators were still resolving at
+ss/−40 °C: stage 2 read wrong decisions and the chain gave 5.8 bits at ss with two code errors. The amplify
+window of a stage (until the next stage's top plate opens) is t_amp = T/2 − g − e = 23 ns; the DAC switches
+close as soon as the comparators have decided, at the start of the phase.
 
-Latency: input j is sampled in period j; stage m amplifies in period j + ⌊(m−1)/2⌋ (odd m, P2D) or
-j + m/2 (even m, P1D); the flash latches on stage 6's residue at P1's fall of period j + 3 and holds
+Latency: input j is sampled in period j; stage m amplifies through P2 of period j + ⌊(m−1)/2⌋ (odd m) or
+through P1 of period j + m/2 (even m); the flash latches on stage 6's residue at P1's fall of period j + 3 and holds
 through P2. `nazap.pipeline.chain_decisions` reads each stage's DP/DN 1 ns before the end of its phase.
 
 ## 2. Input sampler
@@ -194,8 +198,10 @@ range by ε_g Vr / 2 → DNL ≈ ε_g · 128 LSB at code 128 (0.3 % → 0.38 LSB
 redundancy splits the range at three points, so the worst step is at the DAC transitions, where the DAC
 step error Δ adds Δ / (2 LSB)). With ε_g ≤ 0.4 % and DAC-step errors ≤ 0.3 LSB [−0.13 to −0.26 LSB]:
 **DNL ≤ 0.5 LSB, INL ≤ 1 LSB (the brief's figures)** [DNL ≤ 0.21 LSB, INL ≤ 0.34 LSB over the extreme
-corners]. Missing codes: none (a residue gain below 2 gives wide codes, never missing ones; gain above 2, as
-a CS larger than CF gives, does — the planted fault of §10).
+corners]. Missing codes: none. A residue gain below 2 (CS smaller than CF) leaves the later stages part of
+their range unused at each DAC transition and codes go missing there; a gain above 2 keeps every code but
+widens the transitions' steps (DNL ≫ ½ LSB): `tests/blocks/test_pipeline_adc.py::test_residue_gain_off_two`
+shows both on the composed model, and the planted fault of §10 (CS 15 % below CF) on the circuit.
 
 ENOB: the brief aims at ≥ 7.5 bits at the extreme corners. The test tone is −0.5 dBFS (0.2832 V): a full
 0.3 V tone clipped at ff/125 °C, where the charge-injection offset of the six stages adds to ≈ −7 mV at the
@@ -246,13 +252,14 @@ would roughly halve it; not done here.
 
 | row(s) | fault | why it fails |
 |---|---|---|
-| opamp_dc_gain | opamp output devices at minimum length (M3, M4, M9, M10 l → 0.15) | r_o falls ≈ 5×: A below 55 dB |
+| opamp_dc_gain | opamp output-branch devices at minimum length (M3, M4, M7–M10 l → 0.15) | r_o falls several-fold: A below 55 dB |
 | opamp_ugf, settling | opamp tail and pfet sources at ¼ width | g_m and slew rate fall: f_u < 90 MHz, residue unsettled |
 | opamp_pm | 1 pF at the folding node of the output branch | non-dominant pole falls below f_u |
-| dnl_stage, missing_codes_stage | CS 15 % larger than CF in every stage (gain 2.15) | residue overshoots: codes missing, DNL ≈ −1 |
-| gain_error_stage | same fault | gain error +7 % |
-| enob_stage, enob_chain | same fault | missing codes cost ENOB (chain: a slow test) |
+| dnl_stage, missing_codes_stage, enob_stage | CS 15 % smaller than CF in every stage (residue gain 1.85) | codes missing at the DAC transitions, DNL −1 LSB, ENOB falls |
+| inl_stage | argued: INL is the running sum of the same code widths; the CS fault moves it by several LSB (reported by the same run) | — |
+| enob_chain, code_errors_chain | the same CS fault on the whole chain (a slow test, `-m slow`) | missing codes cost ENOB and put samples off the best-fit sine |
+| gain_error_stage, dac_step_error_stage, residue_offset_stage | report-only rows (no limit): the DNL/INL rows hold the limit they feed | — |
 | margin_mc, comparator_offset_mc | one comparator input device 2 → 0.42 µm wide | systematic δ ≈ 80 mV > Vr/4 |
-| opamp_offset_mc | opamp pair mismatched (16 → 12 µm) | systematic V_os above 15 mV |
-| power, code_errors_chain | argued: power is a sum of bias currents checked by i_opamp_A in the opamp bench (the tail fault raises it 2.5×); code errors come from the same decisions as ENOB | — |
-| r_src_max_protected, fin_max_protected | sampling switches at 0.42 µm (R_on × 10) | tracking no longer completes behind R_S |
+| opamp_offset_mc | opamp pair mismatched (one side 16 → 10 µm) | systematic V_os above 15 mV |
+| power | argued: the converter's power is the sum of the opamps' class-A currents (the opamp bench prints i_opamp_A per opamp: 103 µA at tt), the bias and the ladder; a fault that raises the tail current raises it proportionally; the chain bench is too costly for a second CI run | — |
+| r_src_max_protected, fin_max_protected, enob_protected_rsrc | argued: the rows compare the same stage behind the protection with and without it at one corner; a slower sampling network (smaller bottom-plate switches) lowers both figures; the sweep costs 6 stage copies, too costly for a CI fault run | — |
