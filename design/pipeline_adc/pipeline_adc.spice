@@ -2,7 +2,7 @@
 * Written analysis: docs/pipeline_adc_analysis.md. 20 MS/s, single-ended, input range VREFN..VREFP
 * (0.6..1.2 V around VCM = 0.9 V; Vr = 0.3 V; LSB 2.34 mV). SHA-less: stage 1 samples the input on its
 * MDAC capacitors (bottom-plate sampling: CMOS TGs; the top plate released first by a bootstrapped nfet, at
-* P1E's fall); its sub-ADC comparators latch 0.2-0.5 ns later (P1EB through two slow inverters): their
+* P1E's fall); its sub-ADC comparators latch 0.3-0.6 ns later (P1EB through a chain of inverters): their
 * kickback never reaches a sampled value, and they have decided before the bottom-plate switches open.
 * The digital redundancy correction and the time alignment of the stage decisions are in the bench's
 * post-processing (nazap.pipeline), not in this block.
@@ -163,11 +163,14 @@ XDP bs VREFP DP dpb VDD VSS pa_tg
 XDM bs VCM dm dmb VDD VSS pa_tg
 XDN bs VREFN DN dnb VDD VSS pa_tg
 XOP VCM t OUT VBN VBP1 VBP2 VBN2 VDD VSS pa_opamp
-* the comparators latch shortly after the top plate is released (SEB delayed by two slow inverters): their
+* the comparators latch shortly after the top plate is released (SEB delayed by two slow inverters, then two
+* standard ones: a StrongARM clocked by the slow inverters' edge made wrong decisions at ss/-40 C): their
 * kickback reaches VIN after the MDAC has sampled it, and they decide before the bottom-plate switches open
 * (S's fall, 1 ns after SE's) and kick VIN themselves
-XDL1 SEB ckn VDD VSS pa_inv_slow
-XDL2 ckn ck VDD VSS pa_inv_slow
+XDL1 SEB ck1 VDD VSS pa_inv_slow
+XDL2 ck1 ck2 VDD VSS pa_inv_slow
+XDL3 ck2 ck3 VDD VSS pa_inv
+XDL4 ck3 ck VDD VSS pa_inv
 XCH VIN VTHH ck oah obh VDD VSS pa_cmp
 XCL VIN VTHL ck oal obl VDD VSS pa_cmp
 * each comparator output drives one inverter (equal loads: no systematic offset); aH = VIN above VTHH,

@@ -117,8 +117,8 @@ e^(−t/τ) · Vr / 2 ≤ 0.59 mV → t/τ ≥ 5.5; with t = 23 ns less ≈ 2 ns
 ≈ 70 mV / β = 150 mV, so a 0.3 V step slews for ≈ (0.3 − 0.15) V / 105 V/µs ≈ 1.4 ns. Phase margin: the
 non-dominant pole is at the folding node (g_m of the pfet cascode / C_fold ≈ 0.2 mS / 60 fF ≈ 500 MHz):
 PM ≈ 90° − atan(f_u / 500 MHz) ≈ 73°; **limit 60°** (overshoot < 10 %, no ringing in the settling
-window) [79–80°]. Settling row (`pipe_settle`, a stage with the amplify phase lengthened to 300 ns): the
-residue at t_amp against the residue at 300 ns, full-scale inputs, referred to the input:
+window) [79–80°]. Settling row (`pipe_settle`, a stage with the amplify phase lengthened to 120 ns, 36 closed-loop time constants): the
+residue at t_amp against the residue at 120 ns, full-scale inputs, referred to the input:
 **limit ¼ LSB** [≤ 0.03 LSB over the extreme corners].
 
 Gain, f_u and PM are opamp rows; the budget they serve is the stage's, and the stage rows (settling,
@@ -169,7 +169,7 @@ take 1.5–2 CPU-h per corner. The benches split the proof:
 | bench | circuit | proves | cost (CPU-s, tt) |
 |---|---|---|---|
 | `pipe_opamp` | opamp + bias, AC | gain, f_u, PM against §3 | ≈ 2 |
-| `pipe_settle` | stage 1 loaded by stage 2, two conversions with a 300 ns amplify phase | settling at t_amp | ≈ 25 |
+| `pipe_settle` | stage 1 loaded by stage 2, two conversions with a 120 ns amplify phase | settling at t_amp | ≈ 25 |
 | `pipe_mc` | one stage's two comparators (loaded as in the stage), its ladder and opamp; Monte Carlo | offsets against the redundancy (§5) | ≈ 3 per run |
 | `pipe_stage` | stage 1 loaded by stage 2 at 20 MS/s: 24 held ramp levels, then a 64-sample coherent sine | stage 1's static transfer (thresholds, residue gains, DAC steps), the stage-composed converter's DNL/INL/missing codes, ENOB with stage 1's real sampling dynamics | ≈ 40 |
 | `pipe_chain` | the whole converter, 32-sample coherent sine | the converter at transistor level: alignment, correction, stage-to-stage loading, kickback, the flash; ENOB, code errors, power | ≈ 180–300 |
