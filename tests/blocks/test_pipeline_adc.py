@@ -59,7 +59,9 @@ def both(*edits):
     return edit
 
 
-# fault -> (netlist edit, rows that must fail, extra command-line options)
+# fault -> (netlist edit, rows that must fail, extra command-line options); each at the typical corner, the
+# stage bench's at ss/-40 C/1.62 V (the corner the CI short form runs it at: the fault-free run is shared)
+STAGE_CORNER = "ss_m40C_low"
 FAULTS = {
     # the output devices at minimum length: their r_o falls, so does the opamp's gain
     "opamp_short_outputs": (lambda d: edit_in(DESIGN, d, "pa_opamp", {
@@ -69,13 +71,14 @@ FAULTS = {
         "XMT": both(param("w", lambda v: 3), param("nf", lambda v: 1)),
         "XM3": both(param("w", lambda v: 6), param("nf", lambda v: 1)),
         "XM4": both(param("w", lambda v: 6), param("nf", lambda v: 1))}), ["opamp_ugf", "settling"], []),
-    # 1 pF on the output branch's folding node: the non-dominant pole falls towards f_u
-    "opamp_fold_cap": (lambda d: edit_in(DESIGN, d, "pa_opamp", {
-        "+": lambda _: "XCFAULT f2 VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22"}), ["opamp_pm"], []),
+    # 100 kohm in series with the inverting input's gate (a resistive contact): a pole near f_u in the loop
+    "opamp_gate_resistor": (lambda d: edit_in(DESIGN, d, "pa_opamp", {
+        "XM2": lambda ln: ln.replace("XM2 f2 INM ", "XM2 f2 inmg "),
+        "+": lambda _: "XRFAULT INM inmg VSS sky130_fd_pr__res_xhigh_po_0p35 l=13.6"}), ["opamp_pm"], []),
     # CS 15 % smaller than CF in every stage: residue gain 1.85, codes at the DAC transitions go missing
     "cs_small": (lambda d: edit_in(DESIGN, d, "pa_stage", {
         "XCS": both(param("w", lambda v: round(v * 0.85 ** 0.5, 3)), param("l", lambda v: round(v * 0.85 ** 0.5, 3)))}),
-        ["dnl_stage", "missing_codes_stage", "enob_stage"], []),
+        ["dnl_stage", "missing_codes_stage", "enob_stage"], ["--corners", STAGE_CORNER]),
     # one comparator input device 2 -> 0.42 um: a systematic threshold error beyond Vr/4
     "comparator_mismatch": (lambda d: edit_in(DESIGN, d, "pa_cmp", {"XI1": param("w", lambda v: 0.42)}),
                             ["margin_mc", "comparator_offset_mc"], ["--mc-runs", "2"]),
@@ -86,6 +89,9 @@ FAULTS = {
 
 
 def _check(capsys, rows, design=None, corners="typical", extra=()):
+    if "--corners" in extra:
+        i = list(extra).index("--corners")
+        corners, extra = extra[i + 1], [*extra[:i], *extra[i + 2:]]
     args = ["check", "pipeline_adc", "--corners", corners, "-q", "--rows", ",".join(rows), *extra]
     if design:
         args += ["--design", str(design)]
@@ -113,9 +119,10 @@ def test_planted_fault_fails_its_rows(tmp_path, capsys, fault):
 @needs_ngspice
 @needs_pdk
 def test_design_passes_the_faulted_rows(capsys):
-    rows = sorted({r for _, rs, _ in FAULTS.values() for r in rs})
-    code, out = _check(capsys, rows, extra=["--mc-runs", "2"])
-    assert code == 0, out
+    for corners in ("typical", STAGE_CORNER):
+        rows = sorted({r for _, rs, ex in FAULTS.values() for r in rs if (STAGE_CORNER in ex) == (corners != "typical")})
+        code, out = _check(capsys, rows, corners=corners, extra=["--mc-runs", "2"])
+        assert code == 0, out
 
 
 @needs_ngspice

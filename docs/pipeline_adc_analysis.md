@@ -254,7 +254,7 @@ would roughly halve it; not done here.
 |---|---|---|
 | opamp_dc_gain | opamp output-branch devices at minimum length (M3, M4, M7–M10 l → 0.15) | r_o falls several-fold: A below 55 dB |
 | opamp_ugf, settling | opamp tail and pfet sources at ¼ width | g_m and slew rate fall: f_u < 90 MHz, residue unsettled |
-| opamp_pm | 1 pF at the folding node of the output branch | non-dominant pole falls below f_u |
+| opamp_pm | 100 kΩ in series with the inverting input's gate (a resistive contact) | a pole near f_u in the loop: PM 31° (capacitance at the folding node does not do it: up to 5 pF it lowers f_u more than the margin) |
 | dnl_stage, missing_codes_stage, enob_stage | CS 15 % smaller than CF in every stage (residue gain 1.85) | codes missing at the DAC transitions, DNL −1 LSB, ENOB falls |
 | inl_stage | argued: INL is the running sum of the same code widths; the CS fault moves it by several LSB (reported by the same run) | — |
 | enob_chain, code_errors_chain | the same CS fault on the whole chain (a slow test, `-m slow`) | missing codes cost ENOB and put samples off the best-fit sine |
