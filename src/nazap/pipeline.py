@@ -245,8 +245,9 @@ def pipe_stage(data: dict, ctx: dict) -> dict:
     """Figures of the stage bench: stage 1's static transfer (gain error %, threshold errors V, DAC step
     error LSB, residue peak V), the stage-composed converter's DNL/INL (LSB) and missing codes (count),
     each case's ENOB (bits) from the sine, and, with protected cases, the largest source resistance
-    (Ω) and input frequency (Hz) whose ENOB stays within enob_drop_bits of the bare case at the same
-    frequency (0 when the first protected case already falls short)."""
+    (Ω, over the cases at the bench's tone n_cycles) and input frequency (Hz, over the cases at
+    R_S = fin_r_ohm) whose ENOB stays within enob_drop_bits of the bare case at the same frequency (0 when
+    the first case of the sweep already falls short)."""
     vcm, vr = float(ctx["vcm_V"]), float(ctx["vr_V"])
     fit, out = stage_fit_from_ramp(data, ctx, 0)
     lin = composed_linearity(fit, vcm, vr)
@@ -265,16 +266,21 @@ def pipe_stage(data: dict, ctx: dict) -> dict:
     prot = [(i, c) for i, c in enumerate(cases) if c.get("esd")]
     if prot:
         bare = {int(c.get("m", ctx["n_cycles"])): enob[i] for i, c in enumerate(cases) if not c.get("esd")}
-        fs = float(ctx["fs_Hz"])
+        fs, m0 = float(ctx["fs_Hz"]), int(ctx["n_cycles"])
+        r_fin = float(ctx.get("fin_r_ohm", -1.0))
         by_r, by_f = {}, {}
         for i, c in prot:
-            m = int(c.get("m", ctx["n_cycles"]))
+            m = int(c.get("m", m0))
             ok = enob[i] >= bare[m] - drop
-            by_r.setdefault(float(c["r_ohm"]), []).append(ok)
-            by_f.setdefault(fs * m / int(ctx["n_sine"]), []).append(ok)
+            if m == m0:  # the source-resistance sweep: cases at the bench's tone
+                by_r.setdefault(float(c["r_ohm"]), []).append(ok)
+            if float(c["r_ohm"]) == r_fin:  # the frequency sweep: cases at fin_r_ohm
+                by_f.setdefault(fs * m / int(ctx["n_sine"]), []).append(ok)
             out[f"enob_loss_{case_label(c, ctx)}_bits"] = bare[m] - enob[i]
-        out["r_src_max_ohm"] = _largest_ok(by_r)
-        out["fin_max_Hz"] = _largest_ok(by_f)
+        if by_r:
+            out["r_src_max_ohm"] = _largest_ok(by_r)
+        if by_f:
+            out["fin_max_Hz"] = _largest_ok(by_f)
         out["enob_worst_protected_bits"] = min(enob[i] for i, _ in prot)
     return out
 

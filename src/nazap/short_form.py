@@ -29,9 +29,10 @@ Why each entry (figures from the all-corner runs and docs/benchmarks.md §8):
   gain error largest at ff (lowest opamp gain at 125 °C); tt, hh and ll lie between. The whole-chain sine test
   (~200-300 CPU s per corner) runs at ss/-40 °C/1.62 V, its lowest-ENOB corner; `make all` adds the other
   four. The offset Monte Carlo (~2 CPU s per run) runs at the typical corner, where the 20-run margin was
-  smallest (37.5 mV against 43.9 at ss and 40.0 at ff; σ of the threshold 13.6-14.4 mV at all three). The
-  protected sweeps (six stage copies each) run at one corner each, ss/-40 °C/1.62 V, where the sampling
-  network is slowest; `make all` adds ff/125 °C/1.98 V.
+  smallest (36.5 mV against 37.3 at ss and 39.0 at ff over 40 runs; σ of the threshold 13.2-13.9 mV at all
+  three). The protected sweep (seven stage copies, five behind the extracted esd_in_1v8) runs at
+  ss/-40 °C/1.62 V, where the sampling network is slowest and the source-resistance limit lowest; `make all`
+  adds ff/125 °C/1.98 V.
 """
 from __future__ import annotations
 
@@ -55,7 +56,8 @@ _PIPE_STAGE = {row: "ss_m40C_low,ff_125C_high"
                            "dac_step_error_stage", "residue_offset_stage")}
 _PIPE_CHAIN = {row: "ss_m40C_low" for row in ("enob_chain", "code_errors_chain", "power")}
 _PIPE_MC = {row: "typical" for row in ("margin_mc", "comparator_offset_mc", "opamp_offset_mc")}
-_PIPE_PROTECTED = {row: "ss_m40C_low" for row in ("r_src_max_protected", "enob_protected_rsrc", "fin_max_protected")}
+_PIPE_PROTECTED = {row: "ss_m40C_low" for row in ("r_src_max_protected", "enob_protected_rsrc", "fin_max_protected",
+                                                    "enob_loss_1k_protected", "enob_loss_3k_protected")}
 
 COSTLY: dict[tuple[str, str], dict[str, str]] = {
     ("pipeline_adc", "schematic"): {**_PIPE_STAGE, **_PIPE_CHAIN, **_PIPE_MC, **_PIPE_PROTECTED},
