@@ -12,7 +12,10 @@
 *   then a coherent sine (amplitude {{ amp_V }} V about VCM) sampled {{ n_sine }} times after {{ n_settle }} periods: the
 *   stage-composed converter (stage 1 measured, stages 2..6 its fitted transfer, ideal 2-bit flash) gives
 *   SNDR and ENOB in nazap.post.pipe_stage. Reference buffers are outside the block (ideal sources).
-.option reltol={{ reltol }} method=gear{% if esd and esd_view == "extracted" %} klu{% endif %}
+* With the protection: rshunt 1 TOhm from every node to ground (<= 3 pA at the boosted nodes), as in
+* adc_code_test. No KLU: with it the extracted view at ff, 125 C stopped at 28 ns ("Timestep too small" on an
+* opamp fet's body node), and ran slower than the default sparse solver.
+.option reltol={{ reltol }} method=gear{% if esd %} rshunt=1e12{% endif %}
 
 Vdd vdd 0 {{ vdd_V }}
 Vrefp vrefp 0 {{ vcm_V + vr_V }}

@@ -145,13 +145,17 @@ and shifts the residue the same way. So the stage keeps its redundancy while
 
   margin = Vr/4 − max(|δ_H|, |δ_L|) − 1.1 |V_os| ≥ 0.
 
-Pelgrom: comparator pair 2 × 0.2 µm low-Vt, A_VT ≈ 4 mV·µm → σ(δ) ≈ 4 / √0.4 ≈ 6 mV, plus the
-latch's and reset devices' share and the ladder (8 × 3.2 kΩ high_po): σ ≈ 8–10 mV expected
-[σ ≈ 9 mV from 20 runs at tt]; opamp pair 16 × 0.3 µm: σ(V_os) ≈ 4/√4.8 ≈ 2 mV plus the mirrors ≈ 3 mV
-[σ ≈ 3–5 mV]. Limits: the margin row asks **≥ 25 mV** in every run, not ≥ 0: the Monte Carlo bench measures
-static thresholds, and the converter's comparators see a dynamic shift on top (kickback onto the ladder
-taps and the residue line: the thresholds of stages 2–6 in the whole-chain run sat 5–20 mV above their static
-values); comparator threshold **|δ| ≤ 50 mV** and opamp offset **|V_os| ≤ 15 mV** follow from the same
+Pelgrom: comparator pair 2 × 0.2 µm low-Vt, A_VT ≈ 4 mV·µm → σ(δ) ≈ 4 / √0.4 ≈ 6 mV from the pair alone;
+the StrongARM's latch nfets (1/0.15) and reset pfets sit in the integration path and add as much again
+(a latch device's σ_VT ≈ 3.4 / √0.15 ≈ 9 mV, referred to the input through the pair's g_m ratio ≈ 1), and the
+ladder's high_po resistors add ≈ 1 mV [σ(δ) = 13.2–13.9 mV at tt, ss/−40 °C, ff/125 °C, 40 runs each; worst
+|δ| 34 mV]; opamp pair 16 × 0.3 µm: σ(V_os) ≈ 4/√4.8 ≈ 2 mV plus the cascode mirror and the pfet sources
+(24/0.5, A_VT 5.9 mV·µm, referred through g_m,p/g_m,in ≈ 0.6) ≈ 4 mV [σ = 4.3–5.2 mV, worst |V_os| 11 mV].
+Limits: the margin row asks **≥ 25 mV** in every run, not ≥ 0: the Monte Carlo bench measures static
+thresholds, and the converter's comparators see a dynamic shift on top (kickback onto the ladder taps and the
+residue line: in the whole-chain runs the thresholds of stages 2–6 sat 5–20 mV from their static values)
+[margin ≥ 36.5 mV over 120 runs, mean 56 mV, Cpk 1.27–1.48]; comparator threshold **|δ| ≤ 50 mV** and opamp
+offset **|V_os| ≤ 15 mV** follow from the same
 sum (50 + 1.1 × 15 ≈ 67 mV < 75 mV). The margin row's planted fault (§10) is a comparator whose pair is
 mismatched beyond the redundancy.
 
@@ -166,14 +170,14 @@ A whole 8-bit pipeline at transistor level (≈ 700 transistors, every switch a 
 ≈ 5–8 CPU-s per conversion: a code-density or ramp test with 4 samples per code (1024 conversions) would
 take 1.5–2 CPU-h per corner. The benches split the proof:
 
-| bench | circuit | proves | cost (CPU-s, tt) |
+| bench | circuit | proves | cost (CPU-s, measured on a shared 8-core machine under load) |
 |---|---|---|---|
-| `pipe_opamp` | opamp + bias, AC | gain, f_u, PM against §3 | ≈ 2 |
-| `pipe_settle` | stage 1 loaded by stage 2, two conversions with a 120 ns amplify phase | settling at t_amp | ≈ 25 |
-| `pipe_mc` | one stage's two comparators (loaded as in the stage), its ladder and opamp; Monte Carlo | offsets against the redundancy (§5) | ≈ 3 per run |
-| `pipe_stage` | stage 1 loaded by stage 2 at 20 MS/s: 24 held ramp levels, then a 64-sample coherent sine | stage 1's static transfer (thresholds, residue gains, DAC steps), the stage-composed converter's DNL/INL/missing codes, ENOB with stage 1's real sampling dynamics | ≈ 40 |
-| `pipe_chain` | the whole converter, 32-sample coherent sine | the converter at transistor level: alignment, correction, stage-to-stage loading, kickback, the flash; ENOB, code errors, power | ≈ 180–300 |
-| `pipe_rsrc`, `pipe_fin` | `pipe_stage` with one copy per (R_S, f_in) case behind esd_in_1v8 (extracted) and a bare copy | the protection's cost: ENOB against R_S and f_in | ≈ 40 per case |
+| `pipe_opamp` | opamp + bias, AC at the inverting input | gain, f_u, PM against §3 | ≈ 1 |
+| `pipe_settle` | stage 1 loaded by stage 2, two conversions with a 120 ns amplify phase | settling at t_amp | 12–25 |
+| `pipe_mc` | one stage's two comparators (each output into an inverter, as in the stage), the ladder, the opamp; Monte Carlo | offsets against the redundancy (§5) | ≈ 2.5 per run |
+| `pipe_stage` | stage 1 loaded by stage 2 at 20 MS/s: 2 warm-up periods, 24 held ramp levels, a 64-sample coherent sine | stage 1's static transfer (thresholds, residue gains, DAC steps), the stage-composed converter's DNL/INL/missing codes, ENOB with stage 1's real sampling dynamics | 70–140 |
+| `pipe_chain` | the whole converter, 32-sample coherent sine at 8.1 MHz | the converter at transistor level: alignment, correction, stage-to-stage loading, kickback, the flash; ENOB, code errors, power | 210–310 |
+| `pipe_protected` | `pipe_stage` (12 ramp levels, 32-sample sine) with one copy per case: bare, and behind esd_in_1v8 (extracted) with R_S = 0.3, 1, 3, 10 kΩ at 9.4 MHz and 1 kΩ at 3.1 MHz | the protection's cost: ENOB against R_S and f_in | ≈ 700–900 |
 
 **The stage-composed converter** (`nazap.pipeline.composed_linearity`, `sine_enob`): stage 1's measured
 ramp gives its thresholds and, per decision, a line r = VCM + b_d (x − VCM) + a_d (fitted, residual of the
@@ -240,13 +244,15 @@ factor for this converter (it is for the held-input slope_adc).
 
 ## 9. Power
 
-Per stage: opamp 120 µA (60 µA tail in 2 × 60 µA pfet sources), comparators and logic dynamic
-(≈ 15 fF × 1.8 V × 20 MHz per node ≈ 1 µA each), bootstrap capacitors (0.3 pF × 1.8 V × 20 MHz ≈ 11 µA ×
-2). Bias 40 µA, ladder 0.6 V / 25.6 kΩ = 23 µA (from the references). Total ≈ 6 × 145 + 40 ≈ 0.9 mA from
-1.8 V plus the references: ≈ 1.6 mW; at 1.98 V and ff ≈ +20 %. **Limit 2.0 mW.** Against the anchors
-(SAR: 183 µW at 8 MS/s, 597 µW at 10 MS/s) the pipeline spends 3–8 × the power at 2–2.5 × the rate: the
-class-A opamps of six stages. Scaling stages 3–6 down (their noise and gain requirements fall by 2 per stage)
-would roughly halve it; not done here.
+Per stage: opamp 103 µA (60 µA tail in 2 × 60 µA pfet sources less the mirror's share; measured by the opamp
+bench, `i_opamp_A`, at tt), comparators and logic dynamic (≈ 15 fF × 1.8 V × 20 MHz per node ≈ 0.5 µA each),
+the top-plate bootstrap (0.3 pF × 1.8 V × 20 MHz ≈ 11 µA). Bias 40 µA, ladder 0.6 V / 25.6 kΩ = 23 µA from
+the references, the MDACs' charge from the references (≈ 0.4 pF × 0.3 V × 20 MHz × 6 ≈ 15 µA). Total ≈
+6 × 115 + 40 ≈ 0.73 mA from 1.8 V plus ≈ 40 µA from the references: **≈ 1.35 mW; limit 2.0 mW** (+20 % at
+ff/125 °C/1.98 V and margin) [1.24 mW at tt, 1.08 mW at ss/−40 °C/1.62 V, 1.43 mW at ff/125 °C/1.98 V,
+whole chain, supply and references]. Against the anchors (SAR: 183 µW at 8 MS/s, 597 µW at 10 MS/s) the
+pipeline spends 2–7 × the power at 2–2.5 × the rate: the class-A opamps of six stages. Scaling stages 3–6
+down (their noise and gain requirements fall by 2 per stage) would roughly halve it; not done here.
 
 ## 10. Planted faults and arguments (tests/blocks/test_pipeline_adc.py)
 
