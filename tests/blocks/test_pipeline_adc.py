@@ -100,8 +100,10 @@ def _check(capsys, rows, design=None, corners="typical", extra=()):
 
 
 def _verdict(out, row):
+    """PASS or FAIL of a row in the check's table (a failing row on the unmet list reads
+    `FAIL (listed unmet: <id>)`: still FAIL)."""
     line = next(ln for ln in out.splitlines() if ln.startswith(row + " "))
-    return line.split()[-1]
+    return "FAIL" if re.search(r"\sFAIL(\s|$)", line) else line.split()[-1]
 
 
 @needs_ngspice

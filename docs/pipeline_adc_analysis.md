@@ -26,8 +26,8 @@ digital correction of the output decisions are measurement (as the counter of `s
 
 **Rate: 20 MS/s.** The brief's range is 10–20 MS/s and its anchors (open 8–9 bit SARs) run at 8 and 10 MS/s.
 At 20 MS/s the amplify window (§3) is 23 ns, which a single-stage folded cascode of 120–170 MHz unity-gain
-frequency into 0.6 pF settles to 8-bit accuracy with margin at the slow corner [settling error ≤ 0.03 LSB,
-§3]; a two-stage opamp is not needed. Going slower would buy nothing the rows ask for; going faster than
+frequency into 0.6 pF settles to the ¼ LSB budget at 57 of the 63 corners [0.089 LSB at tt; up to 0.46 LSB
+at the hot corners with the MIM at +12 %, on the unmet list, §3]; a two-stage opamp is not needed. Going slower would buy nothing the rows ask for; going faster than
 20 MS/s is outside the brief's range.
 
 **Range.** Single-ended, VCM = 0.9 V, Vr = 0.3 V: input 0.6–1.2 V, LSB = 2 Vr / 256 = 2.34 mV. The residue of a
@@ -87,7 +87,7 @@ input range at ss, −40 °C, 1.62 V (a 2 × smaller gate measured) and 100–30
 τ = (R_bottom + R_top) × 0.43 pF ≤ (0.3 k + 1 k) × 0.43 pF ≈ 0.6 ns at ss against 23 ns of tracking: complete.
 The input-dependent part of the lag, ΔR · C ≈ 0.3 k × 0.43 pF ≈ 0.13 ns at ss, gives ≈ 2.5 mV (1 LSB)
 peak error on a full-scale 9 MHz tone at the zero crossings: ENOB at ss is the lowest of the extreme corners
-[7.66 bits stage-composed against 7.8–7.9 elsewhere]. Bootstrapping the bottom-plate switches would remove it;
+[7.66 bits stage-composed against 7.79–7.87 at the other extreme corners]. Bootstrapping the bottom-plate switches would remove it;
 the turn-off sequencing that needs (the gate must fall before the DAC levels and the feedback switch connect,
 within the 1 ns gap) is the planned next step (unmet list).
 
@@ -105,21 +105,23 @@ and comparators (≈ 30 fF) + CF in series with CS + C_p (0.2 × 0.23 / 0.43 ≈
 **Static gain error.** The residue gain is 2 / (1 + 1/(A β)). Stage 1's error at its full residue Vr,
 referred to the input, is ε Vr / 2 with ε = 1/(A β); for ≤ ¼ LSB (0.59 mV) ε ≤ 2/256·… →
 ε ≤ 0.0039 → A β ≥ 256 → **A ≥ 550 (54.8 dB): limit 55 dB**. Design: folded cascode with the output
-resistance of two cascodes, A ≈ g_m (r_o,casc,n ∥ r_o,casc,p) ≈ 1000–1300 [60.6–62.7 dB at the extreme
+resistance of two cascodes, A ≈ g_m (r_o,casc,n ∥ r_o,casc,p) ≈ 1000–1300 [57.1–65.5 dB over the 63
 corners]. The residue-gain row of the stage bench sees the same error with the capacitor ratio
-[gain error −0.22 to −0.39 %: 1/(Aβ) ≈ 0.2 %].
+[gain error −0.23 to −0.35 % over the extreme corners: 1/(Aβ) ≈ 0.2 %].
 
 **Settling.** Linear settling to ≤ ¼ LSB at the input from a full residue step (Vr from the reset level):
 e^(−t/τ) · Vr / 2 ≤ 0.59 mV → t/τ ≥ 5.5; with t = 23 ns less ≈ 2 ns of slewing (below), τ ≤ 3.8 ns →
 ω_u ≥ 1/(β τ) → **f_u ≥ 90 MHz: limit 90 MHz** (measured at 0.6 pF). Design: g_m ≈ 0.6 mS (low-Vt pair at
-30 µA, weak inversion) → f_u = g_m / (2π · 0.6 pF) ≈ 160 MHz [122–166 MHz]. Slew rate 60 µA / 0.57 pF ≈
+30 µA, weak inversion) → f_u = g_m / (2π · 0.6 pF) ≈ 160 MHz [117–174 MHz over the 63 corners]. Slew rate 60 µA / 0.57 pF ≈
 105 V/µs; the input pair leaves its linear range (≈ 2 n U_T ≈ 70 mV differential) for output steps above
 ≈ 70 mV / β = 150 mV, so a 0.3 V step slews for ≈ (0.3 − 0.15) V / 105 V/µs ≈ 1.4 ns. Phase margin: the
 non-dominant pole is at the folding node (g_m of the pfet cascode / C_fold ≈ 0.2 mS / 60 fF ≈ 500 MHz):
 PM ≈ 90° − atan(f_u / 500 MHz) ≈ 73°; **limit 60°** (overshoot < 10 %, no ringing in the settling
-window) [79–80°]. Settling row (`pipe_settle`, a stage with the amplify phase lengthened to 120 ns, 36 closed-loop time constants): the
+window) [77.9–81.1° over the 63 corners; measured with the AC at the inverting input, the loop's]. Settling row (`pipe_settle`, a stage with the amplify phase lengthened to 120 ns, 36 closed-loop time constants): the
 residue at t_amp against the residue at 120 ns, full-scale inputs, referred to the input:
-**limit ¼ LSB** [≤ 0.03 LSB over the extreme corners].
+**limit ¼ LSB** [0.089 LSB at tt, ≤ 0.22 LSB over the extreme corners; 6 of 63 corners fail: hh (MIM +12 %) and
+125 °C, worst 0.455 LSB at hh/125 °C/1.98 V — on the unmet list `pipeline-adc-settling-hot`; 25 % more opamp
+current or 0.5 ns more amplify window would cover them].
 
 Gain, f_u and PM are opamp rows; the budget they serve is the stage's, and the stage rows (settling,
 residue gain error, DNL/INL of §7) check it in the stage's own configuration.
@@ -200,8 +202,8 @@ sub-millivolt difference.
 DNL at the major transitions of the composed converter: a stage-1 gain error ε_g moves each half of the
 range by ε_g Vr / 2 → DNL ≈ ε_g · 128 LSB at code 128 (0.3 % → 0.38 LSB worst if uncompensated; the 1.5-bit
 redundancy splits the range at three points, so the worst step is at the DAC transitions, where the DAC
-step error Δ adds Δ / (2 LSB)). With ε_g ≤ 0.4 % and DAC-step errors ≤ 0.3 LSB [−0.13 to −0.26 LSB]:
-**DNL ≤ 0.5 LSB, INL ≤ 1 LSB (the brief's figures)** [DNL ≤ 0.21 LSB, INL ≤ 0.34 LSB over the extreme
+step error Δ adds Δ / (2 LSB)). With ε_g ≤ 0.4 % and DAC-step errors ≤ 0.3 LSB [−0.14 to −0.19 LSB]:
+**DNL ≤ 0.5 LSB, INL ≤ 1 LSB (the brief's figures)** [DNL ≤ 0.22 LSB, INL ≤ 0.26 LSB over the extreme
 corners]. Missing codes: none. A residue gain below 2 (CS smaller than CF) leaves the later stages part of
 their range unused at each DAC transition and codes go missing there; a gain above 2 keeps every code but
 widens the transitions' steps (DNL ≫ ½ LSB): `tests/blocks/test_pipeline_adc.py::test_residue_gain_off_two`
@@ -215,6 +217,15 @@ ENOB **≥ 7.5 bits** (the brief's aim); whole-chain ENOB on 32 samples **≥ 7.
 the spread of a 32-sample estimate: the ideal quantiser's ENOB on 32-sample records varies by ±0.2 bit with the
 phase of the samples). Code errors (whole chain): a sample more than 2 LSB off the best-fit sine of its codes
 (quantisation 0.5 LSB plus the INL limit 1 LSB plus margin for the fit on 32 points): **0**.
+
+Measured (extreme corners): stage-composed ENOB 7.66 (ss/−40 °C/1.62 V) to 7.87 bits, ideal quantiser on the
+same 64 samples 7.96–8.24; whole chain at transistor level 7.45 (ss), 7.78 (ff/125 °C/1.98 V), 7.83 (tt),
+7.78–7.89 (hh, ll) bits on 32 samples, no code error at any corner. The whole chain agrees with the
+composed converter within the 32-sample spread at every corner but ss, where it is 0.2 bit lower: the later
+stages' own bottom-plate switches add their input-dependent lag (§2) on top of stage 1's, which the
+composition (stage 1 measured, stages 2–6 static) leaves out. The brief's aim, ENOB ≥ 7.5 at the extreme
+corners, is met by the composed figure at all five and by the whole chain at four; the whole chain's 7.45 bits
+at ss is within its 7.3-bit limit and on the unmet list (`pipeline-adc-bottom-plate-bootstrap`).
 
 ## 8. The protection in front: source resistance and input frequency
 
@@ -234,13 +245,33 @@ series resistor and its secondary diodes. Two errors:
    1/(2π · 1 kΩ · 0.9 pF) ≈ 180 MHz leaves a phase of 3°, its variation with ±15 % C_pad ≈ 0.4°: an error of
    0.3 V × 0.007 ≈ 2 mV peak at the top and bottom of the sine. This grows linearly with R_S and f_in.
 
-The row holds the largest R_S of the sweep (50 Ω to 10 kΩ, 9.06 MHz tone) whose ENOB stays within 0.5 bit
-of the bare input's at the same corner; limit **≥ 300 Ω** (a 50 Ω source, the protection's 200 Ω and
-margin); the largest f_in (1.6, 5.3, 9.7 MHz at R_S = 1 kΩ) likewise, limit **≥ 9.7 MHz** (Nyquist). Both at
-the extreme corners ss/−40 °C/1.62 V (slowest switches and largest C_pad? no: C_pad grows at higher
-temperature only through the leakage) and ff/125 °C/1.98 V (largest diode capacitance and leakage).
-The protection's leakage (≈ 3 nA at ff/125 °C) through R_S ≤ 10 kΩ moves the input by ≤ 30 µV: not a
-factor for this converter (it is for the held-input slope_adc).
+The bench (`pipe_protected`) puts one copy of stage 1 + stage 2 behind each case: the bare input, and the
+extracted esd_in_1v8 behind R_S = 0.3, 1, 3 and 10 kΩ at 9.375 MHz, and behind 1 kΩ at 3.125 MHz (32-sample
+coherent records; the bare copy at each frequency is the reference). The row `r_src_max_protected` holds the
+largest R_S of the sweep whose ENOB stays within 0.5 bit of the bare input's at the same corner, limit
+**≥ 300 Ω** (a 50 Ω source and the protection's own 200 Ω with margin); `fin_max_protected` the largest
+f_in at R_S = 1 kΩ, limit **≥ 9 MHz** (the sweep's top, 9.375 MHz, is 0.94 × Nyquist). Both at
+ss/−40 °C/1.62 V (slowest switches) and ff/125 °C/1.98 V (largest diode capacitance and leakage).
+
+Measured (ENOB loss against the bare input, 9.375 MHz):
+
+| R_S | ss/−40 °C/1.62 V | ff/125 °C/1.98 V |
+|---|---|---|
+| 300 Ω | 0.04 bit | −0.04 bit |
+| 1 kΩ | 0.24 bit | −0.02 bit |
+| 3 kΩ | 0.92 bit | 0.00 bit |
+| 10 kΩ | 2.27 bit | 2.27 bit |
+| 1 kΩ at 3.125 MHz | 0.37 bit | 0.08 bit |
+
+(bare: 7.35 bits at ss, 7.81 at ff on these records). **Largest source resistance within 0.5 bit: 1 kΩ at ss
+(the 0.5-bit crossing, log-interpolated between 1 and 3 kΩ, at ≈ 1.5 kΩ), 3 kΩ at ff; largest input frequency
+at 1 kΩ: 9.375 MHz (the whole sweep) at both corners.** The limit is the memory error of item 1, not the
+bandwidth of item 2: the loss at 1 kΩ is no larger at 9.4 MHz than at 3.1 MHz (0.24 against 0.37 bit, within
+the ±0.2 bit spread of 32-sample records), and it grows steeply with R_S. The hand estimate (≈ 5 kΩ) is
+optimistic by 3× at ss: the bottom-plate switches add up to 1.5 kΩ at ss and the kickback of stage 1's
+comparators and bootstrap into the protection's pad node is not in it; at ff (fast switches) the measured
+limit lies between 3 and 10 kΩ, as estimated. The protection's leakage (≈ 3 nA at ff/125 °C) through
+R_S ≤ 10 kΩ moves the input by ≤ 30 µV: not a factor for this converter (it is for the held-input slope_adc).
 
 ## 9. Power
 
@@ -268,4 +299,4 @@ down (their noise and gain requirements fall by 2 per stage) would roughly halve
 | margin_mc, comparator_offset_mc | one comparator input device 2 → 0.42 µm wide | systematic δ ≈ 80 mV > Vr/4 |
 | opamp_offset_mc | opamp pair mismatched (one side 16 → 10 µm) | systematic V_os above 15 mV |
 | power | argued: the converter's power is the sum of the opamps' class-A currents (the opamp bench prints i_opamp_A per opamp: 103 µA at tt), the bias and the ladder; a fault that raises the tail current raises it proportionally; the chain bench is too costly for a second CI run | — |
-| r_src_max_protected, fin_max_protected, enob_protected_rsrc | argued: the rows compare the same stage behind the protection with and without it at one corner; a slower sampling network (smaller bottom-plate switches) lowers both figures; the sweep costs 6 stage copies, too costly for a CI fault run | — |
+| r_src_max_protected, fin_max_protected, enob_protected_rsrc, enob_loss_*_protected | argued: the rows compare the same stage behind the protection with and without it at one corner, so a fault in the stage moves both copies; the sweep itself is the fault test of the source side (10 kΩ fails by 2.3 bits at both corners, 3 kΩ by 0.9 bit at ss); a run costs seven stage copies, 15–30 CPU-min, too costly for a CI fault run | — |
