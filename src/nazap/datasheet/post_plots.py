@@ -58,7 +58,8 @@ def stage_plots(raws: dict, ctx: dict, title: str, out_dir: Path) -> list:
         ax.set_xticks(range(len(cases)))
         ax.set_xticklabels(labels, rotation=30, fontsize=7)
         ax.set_ylabel("ENOB (bit)")
-        ax.set_title(f"{title}: ENOB per case (bare, esd_<R_S in Ω>, _m<cycles in 64 samples at fs>)", fontsize=8)
+        ax.set_title(f"{title}: ENOB per case (bare, esd_<R_S in Ω>; _m<cycles in {ctx['n_sine']} samples>, "
+                     f"otherwise {ctx['n_cycles']})", fontsize=8)
         ax.legend(fontsize=7)
         ax.grid(alpha=0.3)
         out.append((f"{title} ENOB per case", _write(fig, out_dir / f"{title}_enob.png")))
