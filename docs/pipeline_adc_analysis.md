@@ -46,15 +46,19 @@ stages sample in P2 and amplify while P2 is low (a stage's amplify phase is the 
 phase, the gaps included). In its sampling phase a stage's bottom plates track the input (the previous
 residue), its opamp output is reset to VCM and its top plate is held at VCM; the top plate is released at
 PxE's fall, 1 ns before the bottom plates: that edge is the sampling instant (bottom-plate sampling: the
-bottom-plate switches' charge then changes no sampled charge). The sub-ADC comparators latch at Px's fall,
-1 ns after the sampling instant; the previous stage stays in feedback until its own sampling phase begins,
-one gap (1 ns) later, so the comparators resolve on a held residue, and their kickback reaches it only after
-the MDAC has sampled it. Two earlier clockings failed, and the failures set this one:
-(1) comparators latching at the sampling edge itself put their kickback (−40 to −70 mV on the previous
-residue with 2/0.2 µm input devices) into the sampled charge: residue errors up to 72 mV, 5.1 bits in the
-whole chain; (2) an amplify phase ending 0.4 ns after the next stage's sampling phase left the residue in
-open loop (it swings towards a rail within 0.1 ns) while the next comparators were still resolving at
-ss/−40 °C: stage 2 read wrong decisions and the chain gave 5.8 bits at ss with two code errors. The amplify
+bottom-plate switches' charge then changes no sampled charge). The sub-ADC comparators are clocked by PxEB
+through two slow (l = 0.5 µm) and two standard inverters: they latch 0.2–0.5 ns after the sampling instant
+(longest at ss/−40 °C), when the top plate is already open, so their kickback reaches the previous residue only
+after the MDAC has sampled it; and they have decided before the bottom-plate switches open at Px's fall
+(whose charge injection kicks the previous residue by up to 100 mV), while the previous stage stays in
+feedback until its own sampling phase begins one gap later. Four earlier clockings failed, and the failures
+set this one: (1) comparators latching at the sampling edge itself put their kickback (−40 to −70 mV on the
+previous residue with 2/0.2 µm input devices) into the sampled charge: residue errors up to 72 mV, 5.1 bits in
+the whole chain; (2) an amplify phase ending 0.4 ns after the next stage's sampling phase left the residue in
+open loop (it swings towards a rail within 0.1 ns); (3) comparators latching at Px's fall decided during the
+bottom-plate switches' kick on the previous residue (−130 mV at ss/−40 °C): stage 2 read −1 for a residue at
+VCM and the chain gave 5.8 bits at ss with two code errors; (4) the comparators clocked straight from the slow
+inverters' soft edge decided wrongly at ss (a 100 mV input read as below the threshold). The amplify
 window of a stage (until the next stage's top plate opens) is t_amp = T/2 − g − e = 23 ns; the DAC switches
 close as soon as the comparators have decided, at the start of the phase.
 
@@ -68,8 +72,8 @@ Stage 1 samples the input directly on CS and CF (no separate sample-and-hold, "S
 sampling: the top plate (the opamp's input node) is held at VCM during the sampling phase and released first,
 at PxE's fall (1 ns before Px's fall); that edge is the sampling instant, and the charge the bottom-plate
 switches inject when they open 1 ns later changes no sampled charge (the top plate floats). Stage 1's
-comparators decide at P1's fall, 1 ns after the sampling instant: an aperture skew the redundancy absorbs
-(dV/dt ≤ 2π · 10 MHz · 0.3 V = 19 mV/ns: 19 mV against the ±75 mV tolerance of §5).
+comparators decide 0.2–0.5 ns after the sampling instant: an aperture skew the redundancy absorbs
+(dV/dt ≤ 2π · 10 MHz · 0.3 V = 19 mV/ns: ≤ 10 mV against the ±75 mV tolerance of §5).
 
 **Top-plate switch: a low-Vt nfet (1/0.15) on a bootstrapped gate** (`pa_boot`). A low-Vt CMOS transmission
 gate at VCM = 0.9 V measured 6.2 kΩ at ss, −40 °C, 1.62 V (both devices near threshold at mid-rail) and
