@@ -107,8 +107,8 @@ and comparators (≈ 30 fF) + CF in series with CS + C_p (0.2 × 0.23 / 0.43 ≈
 (≈ 30 fF) ≈ 0.57 pF → the opamp bench loads it with 0.6 pF.
 
 **Static gain error.** The residue gain is 2 / (1 + 1/(A β)). Stage 1's error at its full residue Vr,
-referred to the input, is ε Vr / 2 with ε = 1/(A β); for ≤ ¼ LSB (0.59 mV) ε ≤ 2/256·… →
-ε ≤ 0.0039 → A β ≥ 256 → **A ≥ 550 (54.8 dB): limit 55 dB**. Design: folded cascode with the output
+referred to the input, is ε Vr / 2 with ε = 1/(A β); ε Vr / 2 ≤ ¼ LSB = 2 Vr / 1024 (0.59 mV) gives
+ε ≤ 1/256 → A β ≥ 256 → **A ≥ 545 (54.7 dB) with β = 0.47: limit 55 dB**. Design: folded cascode with the output
 resistance of two cascodes, A ≈ g_m (r_o,casc,n ∥ r_o,casc,p) ≈ 1000–1300 [57.1–65.5 dB over the 63
 corners]. The residue-gain row of the stage bench sees the same error with the capacitor ratio
 [gain error −0.23 to −0.35 % over the extreme corners: 1/(Aβ) ≈ 0.2 %].
