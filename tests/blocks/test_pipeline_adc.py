@@ -78,7 +78,7 @@ FAULTS = {
     # CS 15 % smaller than CF in every stage: residue gain 1.85, codes at the DAC transitions go missing
     "cs_small": (lambda d: edit_in(DESIGN, d, "pa_stage", {
         "XCS": both(param("w", lambda v: round(v * 0.85 ** 0.5, 3)), param("l", lambda v: round(v * 0.85 ** 0.5, 3)))}),
-        ["dnl_stage", "missing_codes_stage", "enob_stage"], ["--corners", STAGE_CORNER]),
+        ["dnl_stage", "inl_stage", "missing_codes_stage", "enob_stage"], ["--corners", STAGE_CORNER]),
     # one comparator input device 2 -> 0.42 um: a systematic threshold error beyond Vr/4
     "comparator_mismatch": (lambda d: edit_in(DESIGN, d, "pa_cmp", {"XI1": param("w", lambda v: 0.42)}),
                             ["margin_mc", "comparator_offset_mc"], ["--mc-runs", "2"]),

@@ -265,7 +265,7 @@ detector capacitor ×0.3 → `hold_gate`; clamp width ×0.4 → `clamped_voltage
 gate shorted to VSS, VDD strap cut → LVS; met1 at 0.1 µm → DRC `met1.2`. `pipeline_adc`
 (`tests/blocks/test_pipeline_adc.py`, edits scoped to one subcircuit): opamp output devices at minimum length →
 `opamp_dc_gain`; a quarter of the opamp's current → `opamp_ugf`, `settling`; 100 kΩ in series with the inverting
-input's gate → `opamp_pm`; CS 15 % below CF → `dnl_stage`, `missing_codes_stage`, `enob_stage` (and, slow, `enob_chain`); a
+input's gate → `opamp_pm`; CS 15 % below CF → `dnl_stage`, `inl_stage`, `missing_codes_stage`, `enob_stage` (and, slow, `enob_chain`); a
 mismatched comparator pair → `margin_mc`, `comparator_offset_mc`; a mismatched opamp pair → `opamp_offset_mc`.
 
 ## Packages

@@ -296,8 +296,7 @@ down (their noise and gain requirements fall by 2 per stage) would roughly halve
 | opamp_dc_gain | opamp output-branch devices at minimum length (M3, M4, M7–M10 l → 0.15) | r_o falls several-fold: A below 55 dB |
 | opamp_ugf, settling | opamp tail and pfet sources at ¼ width | g_m and slew rate fall: f_u < 90 MHz, residue unsettled |
 | opamp_pm | 100 kΩ in series with the inverting input's gate (a resistive contact) | a pole near f_u in the loop: PM 31° (capacitance at the folding node does not do it: up to 5 pF it lowers f_u more than the margin) |
-| dnl_stage, missing_codes_stage, enob_stage | CS 15 % smaller than CF in every stage (residue gain 1.85) | 13 codes missing at the DAC transitions, DNL −1 LSB, INL 6.4 LSB, gain error −7.6 %, ENOB 5.0 bits (ss/−40 °C) |
-| inl_stage | argued: INL is the running sum of the same code widths; the CS fault moves it by several LSB (reported by the same run) | — |
+| dnl_stage, inl_stage, missing_codes_stage, enob_stage | CS 15 % smaller than CF in every stage (residue gain 1.85) | 13 codes missing at the DAC transitions, DNL −1 LSB, INL 6.4 LSB, gain error −7.6 %, ENOB 5.0 bits (ss/−40 °C) |
 | enob_chain, code_errors_chain | the same CS fault on the whole chain (a slow test, `-m slow`) | missing codes cost ENOB and put samples off the best-fit sine |
 | gain_error_stage, dac_step_error_stage, residue_offset_stage | report-only rows (no limit): the DNL/INL rows hold the limit they feed | — |
 | margin_mc, comparator_offset_mc | one comparator input device 2 → 0.42 µm wide | systematic δ beyond the bench's ±120 mV ramp (> Vr/4): the threshold is not found and both rows fail |
