@@ -32,7 +32,8 @@ Why each entry (figures from the all-corner runs and docs/benchmarks.md §8):
   smallest (36.5 mV against 37.3 at ss and 39.0 at ff over 40 runs; σ of the threshold 13.2-13.9 mV at all
   three). The protected sweep (seven stage copies, five behind the extracted esd_in_1v8) runs at
   ss/-40 °C/1.62 V, where the sampling network is slowest and the source-resistance limit lowest; `make all`
-  adds ff/125 °C/1.98 V.
+  adds ff/125 °C/1.98 V. Measured on two cores from a cold cache: the whole pipeline_adc short form 1349 s,
+  of which this sweep 1270 s (over the CI budget: docs/unmet.yaml `pipeline-adc-ci-budget`).
 """
 from __future__ import annotations
 
