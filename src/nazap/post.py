@@ -256,3 +256,18 @@ def slope_rsrc(data: dict, ctx: dict) -> dict:
         out["r_src_half_LSB_ohm"] = float(rs[-1]) if not above.size else float(rs[0])
     out["code_errors_all"] = float(total)
     return out
+
+
+@register
+def pipe_stage(data: dict, ctx: dict) -> dict:
+    """pipeline_adc stage bench: stage 1's transfer, the stage-composed converter's linearity and each
+    case's ENOB (nazap.pipeline.pipe_stage)."""
+    from .pipeline import pipe_stage as run
+    return run(data, ctx)
+
+
+@register
+def pipe_chain(data: dict, ctx: dict) -> dict:
+    """pipeline_adc full-chain sine test: SNDR, ENOB, code errors (nazap.pipeline.pipe_chain)."""
+    from .pipeline import pipe_chain as run
+    return run(data, ctx)

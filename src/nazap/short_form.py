@@ -50,6 +50,19 @@ Why each entry (figures from the all-corner runs and docs/benchmarks.md §8):
 - flash_adc3's INL/DNL Monte Carlo (servo transitions, ~16 CPU s per run): the 20-run worst values were
   0.441 LSB (tt), 0.277 (ss/-40 °C) and 0.359 (ff/125 °C) for INL and 0.408 / 0.308 / 0.328 for DNL,
   so the typical corner is the one nearest the ½ LSB limit; CI runs it there, `make all` at all three.
+- pipeline_adc (docs/pipeline_adc_analysis.md §6). Its cheap rows (opamp AC, settling) run at `extreme`. The
+  stage bench (~40-70 CPU s per corner) runs at ss/-40 °C/1.62 V and ff/125 °C/1.98 V: over the extreme
+  corners its ENOB is lowest at ss (the bottom-plate transmission gates' input-dependent lag), its DNL, INL and
+  gain error largest at ff (lowest opamp gain at 125 °C); tt, hh and ll lie between. The whole-chain sine test
+  (~200-300 CPU s per corner) runs at ss/-40 °C/1.62 V, its lowest-ENOB corner; `make all` adds the other
+  four. The offset Monte Carlo (~2 CPU s per run) runs at the typical corner, where the 20-run margin was
+  smallest (36.5 mV against 37.3 at ss and 39.0 at ff over 40 runs; σ of the threshold 13.2-13.9 mV at all
+  three). The protected sweep (seven stage copies, five behind the extracted esd_in_1v8) runs at
+  ss/-40 °C/1.62 V, where the sampling network is slowest and the source-resistance limit lowest; `make all`
+  adds ff/125 °C/1.98 V. Measured on two cores from a cold cache: the whole pipeline_adc short form 1349 s,
+  of which this sweep 1270 s, alone four times the block's CI share: so its five rows are DEFERRED (below) to
+  `make all` until the sweep is cheaper (docs/unmet.yaml `pipeline-adc-ci-budget`); the bare stage, chain and
+  Monte Carlo rows stay in CI.
 """
 from __future__ import annotations
 
@@ -82,8 +95,17 @@ _CLAMP_3V3 = {**{row: _EXTREME + ",fs_125C_nom" for row in ("clamped_voltage", "
               "leakage": _EXTREME + ",sf_125C_high"}
 _IN_3V3 = {row: _EXTREME_LEAK + ",fs_125C_nom" for row in ("pad_pos", "core_pos")}
 
+_PIPE_STAGE = {row: "ss_m40C_low,ff_125C_high"
+               for row in ("enob_stage", "dnl_stage", "inl_stage", "missing_codes_stage", "gain_error_stage",
+                           "dac_step_error_stage", "residue_offset_stage")}
+_PIPE_CHAIN = {row: "ss_m40C_low" for row in ("enob_chain", "code_errors_chain", "power")}
+_PIPE_MC = {row: "typical" for row in ("margin_mc", "comparator_offset_mc", "opamp_offset_mc")}
+_PIPE_PROTECTED = {row: "ss_m40C_low" for row in ("r_src_max_protected", "enob_protected_rsrc", "fin_max_protected",
+                                                    "enob_loss_1k_protected", "enob_loss_3k_protected")}
+
 COSTLY: dict[tuple[str, str], dict[str, str]] = {
     ("esd_clamp_1v8", "extracted"): _CLAMP_EXT,
+    ("pipeline_adc", "schematic"): {**_PIPE_STAGE, **_PIPE_CHAIN, **_PIPE_MC, **_PIPE_PROTECTED},
     ("esd_in_1v8", "extracted"): {**_CODE_TEST_EXT, **_SWEEP_PROTECTED},
     ("esd_in_1v8", "schematic"): {**_SWEEP_PROTECTED, **_CODE_TEST_PROT_SCH},
     ("flash_adc3", "schematic"): {**_SWEEP_BARE, **_SERVO_MC, **_CODE_TEST_SCH, **_SINE},
@@ -95,6 +117,7 @@ COSTLY: dict[tuple[str, str], dict[str, str]] = {
 
 # rows a view's CI short form leaves to `make all`, each with the docs/unmet.yaml entry recording it
 DEFERRED: dict[tuple[str, str], dict[str, str]] = {
+    ("pipeline_adc", "schematic"): {row: "pipeline-adc-ci-budget" for row in _PIPE_PROTECTED},
     ("esd_clamp_3v3", "extracted"): {row: "esd-clamp-3v3-ci-extracted" for row in (
         "overshoot_5v5_current", "overshoot_5v5_droop", "overshoot_5v5_release", "overshoot_trigger_V",
         "overshoot_trigger_edge", "overshoot_6v6_current", "overshoot_6v6_droop", "overshoot_6v6_release",

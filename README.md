@@ -65,6 +65,7 @@ line, or as an arrow with its value when it lies far off the axis.
 | `esd_in_3v3` | dual-diode protection of a 3.3 V analog input (05v5 diodes) on `esd_clamp_3v3`; laid out and signed off | `specs/esd_in_3v3.yaml` | `datasheets/esd_in_3v3.md` |
 | `flash_adc3` | 3-bit flash ADC, 50 MS/s, 0.3–0.9 V: the neighbour under test | `specs/flash_adc3.yaml` | `datasheets/flash_adc3.md` |
 | `slope_adc` | 8-bit single-slope ADC, 100 kS/s, 0.25–0.75 V, behind esd_in_1v8: the protection's leakage through R_S | `specs/slope_adc.yaml` | `datasheets/slope_adc.md` |
+| `pipeline_adc` | 8-bit pipeline ADC (six 1.5-bit stages, 2-bit flash), 20 MS/s, 0.6–1.2 V, behind esd_in_1v8: ENOB against source resistance and input frequency | `specs/pipeline_adc.yaml` | `datasheets/pipeline_adc.md` |
 | `scr_stack` | behavioural stacked-SCR option, compared only (`models/scr/`) | `specs/scr_stack.yaml` | `datasheets/scr_stack.md` |
 
 Hand analyses are in `docs/`.
@@ -308,6 +309,11 @@ The 3.3 V blocks carry the same faults (`tests/blocks/test_clamp_3v3*.py`, `test
 detector capacitor ×0.3 → `hold_gate`; clamp width ×0.3 → `clamped_voltage`; keeper at half its length →
 `power_up_1ms` (the clamp latches at power-up, fs/125 °C); layout mis-size, gate short, VDD3 strap cut, spacing cut; each
 primary diode removed (netlist), DUP erased from the layout.
+`pipeline_adc`
+(`tests/blocks/test_pipeline_adc.py`, edits scoped to one subcircuit): opamp output devices at minimum length →
+`opamp_dc_gain`; a quarter of the opamp's current → `opamp_ugf`, `settling`; 100 kΩ in series with the inverting
+input's gate → `opamp_pm`; CS 15 % below CF → `dnl_stage`, `inl_stage`, `missing_codes_stage`, `enob_stage` (and, slow, `enob_chain`); a
+mismatched comparator pair → `margin_mc`, `comparator_offset_mc`; a mismatched opamp pair → `opamp_offset_mc`.
 
 ## Packages
 
