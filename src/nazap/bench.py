@@ -1,6 +1,7 @@
 """Render bench decks from jinja2 templates: corner, temperature, supply, seed and the DUT view."""
 from __future__ import annotations
 
+import functools
 import hashlib
 import re
 from dataclasses import dataclass
@@ -91,6 +92,14 @@ class Deck:
     context: dict
 
 
+@functools.lru_cache(maxsize=None)
+def _environment(template_dir: str) -> jinja2.Environment:
+    """One jinja2 environment per template folder (it caches compiled templates, and re-reads a template
+    whose file changed)."""
+    return jinja2.Environment(loader=jinja2.FileSystemLoader([template_dir, str(pdk.ROOT / "benches")]),
+                              undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+
+
 def render(spec: Spec, bench: Bench, corner: Corner, view: str, mc_runs: int = 0, mc_seed: int = 1,
            overrides: dict | None = None, dut: Path | None = None, mc_first: int = 0) -> Deck:
     """Render one bench deck for one corner (and, when mc_runs > 0, one Monte Carlo chunk: runs mc_first to
@@ -120,8 +129,7 @@ def render(spec: Spec, bench: Bench, corner: Corner, view: str, mc_runs: int = 0
         **bench.params,
         **(overrides or {}),
     }
-    env = jinja2.Environment(loader=jinja2.FileSystemLoader([str(bench.template.parent), str(pdk.ROOT / "benches")]),
-                             undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    env = _environment(str(bench.template.parent))
     try:
         text = env.get_template(bench.template.name).render(**ctx)
     except jinja2.TemplateError as e:

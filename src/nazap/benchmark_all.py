@@ -104,7 +104,7 @@ def markdown(workload: dict | None, dask: dict | None) -> list[str]:
                   f"{w['runs']} runs on {w['jobs']} workers in {w['wall_s'] / 60:.1f} min wall; the runs' own wall "
                   f"times add up to {w['busy_s'] / 60:.1f} min, so the parallel efficiency is {w['efficiency']:.2f} "
                   f"(longest run {w['longest_run_s']:.0f} s); failing rows: {w['failing_rows']}",
-                  f"- no-change re-run of the same workload: {w['rerun_s']:.1f} s"]
+                  f"- no-change re-run of the same workload: {w['rerun_s']:.1f} s" + (f" ({w['rerun_note']})" if w.get("rerun_note") else "")]
     else:
         lines.append("- not measured in this run")
     lines += ["", "## 11. dask.distributed executor against the local runner", ""]

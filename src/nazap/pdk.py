@@ -208,7 +208,17 @@ def corner_lib(section: str, out_dir: Path | None = None, correct_tc: bool = Tru
     the PDK's files (tests).
     """
     with _LOCK:  # runner threads render decks in parallel: write each file once
-        return _corner_lib(section, out_dir, correct_tc)
+        key = (section, str(out_dir or BUILD / "models"), correct_tc)
+        known = _MADE.get(key)
+        # once made and checked in this process, a library is taken as it is (checking re-reads the PDK's
+        # model files: ~0.15 s, which every cached run of a re-run used to pay, one at a time under the lock)
+        if known is not None and known.is_file():
+            return known
+        _MADE[key] = _corner_lib(section, out_dir, correct_tc)
+        return _MADE[key]
+
+
+_MADE: dict[tuple[str, str, bool], Path] = {}
 
 
 def _corner_lib(section: str, out_dir: Path | None, correct_tc: bool = True) -> Path:

@@ -79,6 +79,28 @@ Levers, each measured on one extracted run before being kept (CPU s):
 | ss_m40C_low | 0 | 0 | 0 | 0 | 0 | 0 | 0.07494 | 0.07494 | 0.1421 | 0.07494 | 0.09044 | 0.07494 |
 | tt_27C_nom | 0 | 0 | 0 | 0 | 0 | 0 | 0.1499 | 0.1499 | 0.1576 | 0.07494 | 0.09044 | 0.07494 |
 
+## 9. nazap and CACE 2.13.0 side by side (esd_clamp_1v8: leakage over 63 corners, TLP over 21; 6 parallel ngspice processes each, one after the other)
+
+| | CACE, PDK .lib (as its users run it) | CACE, nazap's one-section libraries | nazap |
+|---|---|---|---|
+| install into a fresh venv (s) | 27 | — | 23 |
+| lines the designer writes (datasheet/spec and benches) | 107 | 110 | 77 |
+| characterization wall time (s) | 63.8 | 7.4 | 3.4 |
+| wall time / nazap's | 18.6 | 2.1 | 1 |
+| i_leak_A: min … max | 2.377e-12 … 2.723e-07 A (63 results) | 2.383e-12 … 2.723e-07 A (63 results) | 2.382e-12 … 2.723e-07 A (63 results) |
+| v_clamp_V: min … max | 2.403 … 2.599 V (21 results) | 2.512 … 2.745 V (21 results) | 2.512 … 2.745 V (63 results) |
+
+CACE's exit codes: 0 (PDK .lib), 0 (nazap libraries). The figures differ where nazap's model layer corrects the PDK (the FET body network per finger moves the clamped voltage; README, Corners); with nazap's libraries CACE and nazap run the same decks.
+
+## 10. The whole `make all` workload from one run queue (uncached, then cached)
+
+- 2026-12-16 19:24: esd_clamp_1v8:schematic, esd_clamp_1v8:extracted, esd_in_1v8:schematic, esd_in_1v8:extracted, flash_adc3:schematic, slope_adc:schematic over all corners with the specs' Monte Carlo: 1374 runs on 6 workers in 53.4 min wall; the runs' own wall times add up to 306.8 min, so the parallel efficiency is 0.96 (longest run 888 s); failing rows: 3
+- no-change re-run of the same workload: 3.1 s (measured again after the corner-library memo and one jinja2 environment per template folder (1,530 runs, none simulated; 237 s before))
+
+## 11. dask.distributed executor against the local runner
+
+- 2026-12-16 19:45: esd_clamp_1v8, schematic, all corners (524 runs), uncached, 2 workers each: local runner 244.2 s, dask LocalCluster (loopback) 375.8 s; every figure identical
+
 ## Targets
 
 - overhead (c)/(b) ≤ 1.10: worst 1.03 — met
@@ -88,3 +110,6 @@ Levers, each measured on one extracted run before being kept (CPU s):
 - extracted bench ≤ 10× its schematic CPU time: not met: clamp_rc_constant 10.2×, clamp_turn_on 15.3×, clamp_tlp 14.0×, clamp_overshoot_3v0 13.2×, clamp_overshoot_3v6 24.7×, clamp_power_up_10us 25.9×, clamp_power_up_1ms 17.6×
 - accelerated extracted figures within 1 % of the unaccelerated run: largest Δ 0.37 % (clamp_overshoot_3v0 i_on_A@ss_m40C_low) — met
 - `make test` ≤ 20 min on 2 cores (hard budget 30): 12.2 min — met
+- `make all` workload ≤ 10 min on 8 cores: 53.4 min on 6 workers — not met
+- parallel efficiency ≥ 0.85 on the whole workload: 0.96 — met
+- no-change re-run of `make all`'s workload ≤ 10 s: 3.1 s — met
