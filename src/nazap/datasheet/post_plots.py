@@ -145,3 +145,65 @@ def chain_plots(raws: dict, ctx: dict, title: str, out_dir: Path) -> list:
     return [(f"{title} code deviation", _write(fig, out_dir / f"{title}_deviation.png")),
             (f"{title} spectrum", spectrum_plot(codes, float(ctx["fs_Hz"]), f"{title}: spectrum of the whole "
                                                 "converter's codes", out_dir / f"{title}_fft.png"))]
+
+
+@register("slope_code_test")
+def slope_linearity_plots(raws: dict, ctx: dict, title: str, out_dir: Path) -> list:
+    """slope_adc's INL (LSB against the held input's ideal code) and DNL (LSB against code), one series per
+    corner, from the same counts and endpoint line as the rows (nazap.slope.linearity)."""
+    from scipy.interpolate import PchipInterpolator
+
+    from ..post import _slope_frames
+    from ..slope import frame_counts
+    data = _raws(raws)
+    if not data:
+        return []
+    fig, (ax_i, ax_d) = plt.subplots(2, 1, figsize=(6.4, 4.2), sharex=True)
+    for corner, d in data.items():
+        cx = _ctx_for(ctx, corner)
+        t = d["time"]
+        starts, t_clk, lsb = _slope_frames(cx)
+        counts = frame_counts(t, d["v(cmp)"], float(cx["vdd_V"]), starts, float(cx["frame_s"]), t_clk)[1:-1]
+        vin = np.interp(starts + 1e-9, t, np.real(d["v(vin)"]))[1:-1]
+        ok = np.isfinite(counts)
+        if ok.sum() < 3:
+            continue
+        x, c = (vin[ok] - float(cx["v_lo_V"])) / lsb, counts[ok]
+        slope = (c[-1] - c[0]) / (x[-1] - x[0])
+        ax_i.plot(x, (c - (c[0] + slope * (x - x[0]))) / slope, "o-", ms=3, label=corner)
+        order = np.argsort(c)
+        k = np.arange(int(np.ceil(c.min())), int(np.floor(c.max())) + 1)
+        if k.size >= 2:
+            widths = np.diff(PchipInterpolator(c[order], x[order])(k)) * slope
+            ax_d.bar(k[:-1], widths - 1.0, width=1.0, alpha=0.5, label=corner)
+    for ax, name, limit in ((ax_i, "INL (LSB)", 1.0), (ax_d, "DNL (LSB)", 0.5)):
+        for s in (-1, 1):
+            ax.axhline(s * limit, color="r", lw=0.8)
+        ax.set_ylabel(name)
+        ax.grid(alpha=0.3)
+    ax_i.legend(fontsize=6)
+    ax_d.set_xlabel("code")
+    return [(f"{title} INL and DNL", _write(fig, out_dir / f"{title}_inl_dnl.png"))]
+
+
+@register("slope_rsrc")
+def slope_rsrc_plots(raws: dict, ctx: dict, title: str, out_dir: Path) -> list:
+    """slope_adc behind the protection: the largest count error (LSB, against the first source resistance) at
+    each source resistance (Ω), one curve per corner, with the ½ LSB line."""
+    from ..post import POST
+    data = _raws(raws)
+    if not data:
+        return []
+    rs = [float(r) for r in ctx["r_src_ohm"]]
+    fig, ax = plt.subplots(figsize=(6.4, 3.0))
+    for corner, d in data.items():
+        figs = POST["slope_rsrc"](d, _ctx_for(ctx, corner))
+        errs = [v for k, v in figs.items() if k.startswith("err_LSB_")]
+        ax.plot(rs[: len(errs)], errs, "o-", label=corner)
+    ax.axhline(0.5, color="r", lw=0.8, label="½ LSB")
+    ax.set_xscale("log")
+    ax.set_xlabel("source resistance (Ω)")
+    ax.set_ylabel("count error (LSB)")
+    ax.grid(alpha=0.3, which="both")
+    ax.legend(fontsize=6)
+    return [(f"{title} count error against source resistance", _write(fig, out_dir / f"{title}_rsrc.png"))]

@@ -52,6 +52,12 @@ Pins: VIN, VREFN, IBIAS, RST, CMP, VDD, VSS. Nominal supply 1.8 V.
 
 ![slope_code_test](slope_adc/slope_code_test.png)
 
+![slope_code_test INL and DNL](slope_adc/slope_code_test_inl_dnl.png)
+
+![rsrc_protected count error against source resistance](slope_adc/rsrc_protected_rsrc.png)
+
+![rsrc_protected_ext count error against source resistance](slope_adc/rsrc_protected_ext_rsrc.png)
+
 ![Monte Carlo threshold_mc](slope_adc/mc_threshold_mc.png)
 
 ![Monte Carlo ramp_gain_mc](slope_adc/mc_ramp_gain_mc.png)
