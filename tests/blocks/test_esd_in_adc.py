@@ -1,4 +1,6 @@
 """esd_in_1v8 and flash_adc3: short forms pass; a removed protection diode fails the pad-stress row."""
+import re
+
 import pytest
 
 from faults.netlist import remove
@@ -76,8 +78,8 @@ def test_ladder_fault_fails_inl_enob_and_source_sweep(tmp_path, capsys):
                  "--design", str(faulty), "--rows", "inl_mc,enob,r_src_max"])
     out = capsys.readouterr().out
     assert code == 1, out
-    for row in ("inl_mc", "enob", "r_src_max"):
-        assert _row(out, row).endswith("FAIL"), out
+    for row in ("inl_mc", "enob", "r_src_max"):  # inl_mc fails whether or not the unmet list names it
+        assert re.search(r"  FAIL( \(listed unmet: [\w-]+\))?$", _row(out, row)), out
 
 
 # a leak of 30 kΩ from PAD to VSS (6 µA at mid-range) divides the input by 3 % at a 3 kΩ source:
