@@ -1,4 +1,7 @@
-"""Magic extresist's second copy of the coupling capacitance is removed, and only where it is one."""
+"""Magic extresist's second copy of the coupling capacitance is removed, and only where it is one.
+
+The case's Magic files are hand-written test inputs in Magic's .ext and .res.ext formats, kept with a .txt
+suffix so that no one takes them for extraction output."""
 from pathlib import Path
 
 import pytest
@@ -19,7 +22,7 @@ def _caps(text: str) -> dict[tuple[str, str], float]:
 
 def test_duplicate_coupling_removed_and_reported():
     text, report = drop_coupling_copies((CASE / "two_nets.pex.spice").read_text(),
-                                        CASE / "two_nets.res.ext", CASE / "two_nets.ext")
+                                        CASE / "two_nets.res.ext.txt", CASE / "two_nets.ext.txt")
     caps = _caps(text)
     assert ("A.n0", "VSS") not in caps                      # the distributed copy is gone
     assert caps[("A", "VSS")] == pytest.approx(0.30e-12)    # 0.35 pF lumped minus A's own 50 fF copy
@@ -31,7 +34,7 @@ def test_duplicate_coupling_removed_and_reported():
 
 def test_net_whose_rnodes_are_not_its_coupling_is_left_alone():
     text, report = drop_coupling_copies((CASE / "two_nets.pex.spice").read_text(),
-                                        CASE / "two_nets.res.ext", CASE / "two_nets.ext")
+                                        CASE / "two_nets.res.ext.txt", CASE / "two_nets.ext.txt")
     caps = _caps(text)
     # B's rnodes sum to 120 fF against a coupling of 200 fF: not a copy, kept and reported
     assert caps[("B.n0", "VSS")] == pytest.approx(0.12e-12)
