@@ -6,6 +6,7 @@ its deck path and log tail and marks only its own figures as failed.
 from __future__ import annotations
 
 import fcntl
+import functools
 import hashlib
 import json
 import os
@@ -124,13 +125,17 @@ def run_one(spec: Spec, view: str, job: Job, use_cache: bool = True, tag: str = 
 
 
 def _post_version(bench) -> str:
-    """Identity of a bench's post-processing (a hash of post.py and its helpers), '' without one: a change
+    """Identity of a bench's post-processing (a hash of the modules it runs), '' without one: a change
     re-measures the kept waveforms, it does not re-simulate."""
-    if not bench.post:
-        return ""
+    return _post_modules_hash() if bench.post else ""
+
+
+@functools.lru_cache(maxsize=1)
+def _post_modules_hash() -> str:
+    """Hash of post.py and the modules its functions call (read once per process)."""
     here = Path(__file__).parent
     h = hashlib.sha256()
-    for f in ("post.py", "slope.py"):
+    for f in ("post.py", "slope.py", "pipeline.py"):
         if (here / f).is_file():
             h.update((here / f).read_bytes())
     return h.hexdigest()[:16]
