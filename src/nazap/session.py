@@ -13,7 +13,7 @@ from .errors import NazapError
 from .check import RowResult, evaluate
 from .corners import corner_set
 from .run import require_tool
-from .runner import RunSet, Task, plan, run_jobs, run_tasks, write_atomic
+from .runner import RunSet, Task, plan, run_tasks, write_atomic
 from .spec import Spec
 
 
@@ -22,48 +22,45 @@ def characterize(spec: Spec, corners: str = "extreme", view: str = "schematic", 
                  quiet: bool = False, rows: list[str] | None = None, tag: str = "",
                  dut: Path | None = None) -> tuple[RunSet, list[RowResult]]:
     """Run every bench a spec needs over a corner set and evaluate each row; save the summary."""
-    chosen = corner_set(corners)
-    jobs = plan(spec, chosen, mc_runs, mc_seed, rows)
-    if jobs:
-        preflight(spec, view, jobs, dut)
-    runs = run_jobs(spec, view, jobs, n_jobs, use_cache, quiet, tag, dut)
-    results = evaluate(spec, runs, chosen)
-    if rows:
-        results = [r for r in results if r.row.id in rows]
-    save_summary(spec, view, corners, results, runs, tag)
+    target = Target(spec, view, corners, tuple(rows) if rows else None, tag, dut)
+    [(_, runs, results)] = characterize_many([target], mc_runs, mc_seed, n_jobs, use_cache, quiet,
+                                             what=f"{spec.block} {view}")
     return runs, results
 
 
 @dataclass(frozen=True)
 class Target:
-    """One (block, view) to characterize over a corner set, all rows or the named ones."""
+    """One (block, view) to characterize over a corner set, all rows or the named ones; tag and dut name a
+    copy of the block's netlist under test (e.g. with a planted fault) and its own run folders."""
     spec: Spec
     view: str = "schematic"
     corners: str = "extreme"
     rows: tuple[str, ...] | None = None
+    tag: str = ""
+    dut: Path | None = None
 
 
 def characterize_many(targets: list[Target], mc_runs: int | None = None, mc_seed: int | None = None,
-                      n_jobs: int | None = None, use_cache: bool = True,
-                      quiet: bool = False) -> list[tuple[Target, RunSet, list[RowResult]]]:
+                      n_jobs: int | None = None, use_cache: bool = True, quiet: bool = False,
+                      what: str = "queue") -> list[tuple[Target, RunSet, list[RowResult]]]:
     """Characterize several targets from one run queue, the longest runs first, so that no worker waits
     for one block's last run while another block's runs are queued. Each target is checked before any
-    simulation (preflight), then evaluated and summarised as `characterize` does."""
+    simulation (preflight), then evaluated and its summary saved."""
     tasks: list[Task] = []
     for t in targets:
         rows = list(t.rows) if t.rows else None
         jobs = plan(t.spec, corner_set(t.corners), mc_runs, mc_seed, rows)
         if jobs:
-            preflight(t.spec, t.view, jobs)
-        tasks += [Task(t.spec, t.view, j) for j in jobs]
-    sets = run_tasks(tasks, n_jobs, use_cache, quiet, what="queue")
+            preflight(t.spec, t.view, jobs, t.dut)
+        tasks += [Task(t.spec, t.view, j, t.tag, t.dut) for j in jobs]
+    sets = run_tasks(tasks, n_jobs, use_cache, quiet, what=what)
     out = []
     for t in targets:
-        runs = sets.get((t.spec.block, t.view), RunSet(t.spec, t.view))
+        runs = sets.get((t.spec.block + t.tag, t.view), RunSet(t.spec, t.view))
         results = evaluate(t.spec, runs, corner_set(t.corners))
         if t.rows:
             results = [r for r in results if r.row.id in t.rows]
-        save_summary(t.spec, t.view, t.corners, results, runs)
+        save_summary(t.spec, t.view, t.corners, results, runs, t.tag)
         out.append((t, runs, results))
     return out
 
