@@ -5,6 +5,7 @@ Usage: python -m faults.netlist FAULT SRC DST [value]
   width_scale  scale the clamp FET's total width and finger count by value
   res_scale    scale the detector resistor's length by value
   remove       comment out the instance named by value (e.g. XDup)
+  keeper_rev_b esd_clamp_1v8's rev B keeper put back: XPK 8 um / 0.5 um from VDD, not from the timer's nk
 """
 from __future__ import annotations
 
@@ -69,7 +70,17 @@ def remove(src: Path, dst: Path, inst: str) -> Path:
     return _edit(src, dst, inst, lambda ln: "* FAULT removed: " + ln)
 
 
-FAULTS = {"cap_scale": cap_scale, "width_scale": width_scale, "res_scale": res_scale, "remove": remove}
+REV_B_KEEPER = "XPK n1 n2 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58"
+
+
+def keeper_rev_b(src: Path, dst: Path, _value=None) -> Path:
+    """esd_clamp_1v8: put the rev B keeper back (8 um / 0.5 um, source on VDD, gated by n2 only), so no timer
+    cuts its current once the detector is back at VDD (the rev C timer's devices stay, driving nothing)."""
+    return _edit(src, dst, "XPK", lambda ln: "* FAULT rev B keeper: " + ln.strip() + "\n" + REV_B_KEEPER)
+
+
+FAULTS = {"cap_scale": cap_scale, "width_scale": width_scale, "res_scale": res_scale, "remove": remove,
+          "keeper_rev_b": keeper_rev_b}
 
 if __name__ == "__main__":
     if len(sys.argv) < 4 or sys.argv[1] not in FAULTS:
@@ -77,5 +88,5 @@ if __name__ == "__main__":
         sys.exit(2)
     fault, src, dst = sys.argv[1:4]
     arg = sys.argv[4] if len(sys.argv) > 4 else None
-    value = arg if fault == "remove" else float(arg)
+    value = arg if fault == "remove" else (None if fault == "keeper_rev_b" else float(arg))
     print(FAULTS[fault](Path(src), Path(dst), value))

@@ -40,8 +40,31 @@ def _params(line: str) -> dict[str, float]:
     return {k.lower(): float(v) for k, v in re.findall(r"(\w+)=([0-9.eE+-]+)", line)}
 
 
-def cdl_for_klayout(text: str) -> str:
-    """The design netlist with each PDK device instance written as a SPICE element (SI units)."""
+# KLayout's sky130 deck measures a poly resistor's length as its body area over its width, so each bend of a
+# serpentine counts one width more than Magic's extraction, whose count the design netlists carry (measured on
+# esd_clamp_1v8's 22-stripe 0p35 timer resistor: Magic 872.93 um, KLayout 880.28 um = 872.93 + 21 x 0.35)
+KLAYOUT_BEND_EXTRA_UM = 0.35  # for a 0.35 um wide resistor; scaled by the width
+
+
+def serpentine_bends(prims_txt: Path) -> dict[str, int]:
+    """{instance name (upper case): number of bends} of the serpentine resistors a layout build drew, from its
+    primitive list (build/layout/<block>/prims.txt: `nazap_<inst> <device> l SEG nx N snake 1 ...`: N - 1 bends)."""
+    out = {}
+    if not prims_txt.is_file():
+        return out
+    for line in prims_txt.read_text().splitlines():
+        t = line.split()
+        kv = dict(zip(t[2::2], t[3::2]))
+        if len(t) > 2 and kv.get("snake") == "1" and int(kv.get("nx", "1")) > 1:
+            out[t[0].split("_", 1)[1].upper()] = int(kv["nx"]) - 1
+    return out
+
+
+def cdl_for_klayout(text: str, bends: dict[str, int] | None = None) -> str:
+    """The design netlist with each PDK device instance written as a SPICE element (SI units). A resistor named in
+    bends (a serpentine: `serpentine_bends`) gets the length KLayout measures on it: its length (Magic's count)
+    plus one width per bend."""
+    bends = bends or {}
     out = []
     for line in text.splitlines():
         t = line.split()
@@ -57,7 +80,8 @@ def cdl_for_klayout(text: str) -> str:
         elif "_res_" in model:
             m = re.search(r"_(\d+)p(\d+)$", model)
             w = float(f"{m.group(1)}.{m.group(2)}") if m else p["w"]
-            out.append(f"R{name} {' '.join(nets)} {model} L={p['l']:g}u W={w:g}u")
+            length = p["l"] + bends.get(t[0].upper(), 0) * KLAYOUT_BEND_EXTRA_UM * w / 0.35
+            out.append(f"R{name} {' '.join(nets)} {model} L={length:g}u W={w:g}u")
         elif "cap_mim_m3" in model:
             w, ln = p["w"], p["l"]
             out.append(f"C{name} {' '.join(nets)} sky130_fd_pr__model__cap_mim A={w * ln:g}p P={2 * (w + ln):g}u")
@@ -96,7 +120,7 @@ def run_klayout_lvs(folder: Path, top: str, schematic: Path) -> KlvsResult:
     if not script.is_file():
         raise NazapError(f"KLayout LVS: the PDK's run_lvs.py is missing: {script}")
     cdl = folder / "klvs_schematic.cdl"
-    cdl.write_text(cdl_for_klayout(Path(schematic).read_text()))
+    cdl.write_text(cdl_for_klayout(Path(schematic).read_text(), serpentine_bends(folder / "prims.txt")))
     report = folder / "klvs.lvsdb"
     report.unlink(missing_ok=True)
     # run_lvs.py looks for the deck at $PDK_ROOT/$PDK/sky130.lvs when PDK_ROOT is set (not where the PDK

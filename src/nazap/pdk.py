@@ -220,6 +220,11 @@ def corner_lib(section: str, out_dir: Path | None = None, correct_tc: bool = Tru
 
 _MADE: dict[tuple[str, str, bool], Path] = {}
 
+# Sections nazap derives from a PDK section by setting its switches. `mc_mm`: the PDK's global process
+# variation (`mc`, MC_PR_SWITCH=1) with the per-instance mismatch turned on as well (MC_MM_SWITCH=1), for a
+# Monte Carlo that draws both (the PDK has no such section; its `<corner>_mm` sections draw mismatch alone).
+DERIVED_SECTIONS: dict[str, tuple[str, dict[str, str]]] = {"mc_mm": ("mc", {"MC_MM_SWITCH": "1"})}
+
 
 def _corner_lib(section: str, out_dir: Path | None, correct_tc: bool = True) -> Path:
     lib = combined_lib()
@@ -241,8 +246,9 @@ def _corner_lib(section: str, out_dir: Path | None, correct_tc: bool = True) -> 
     lines = lib.read_text().splitlines()
     body: list[str] = []
     inside = False
+    base, switches = DERIVED_SECTIONS.get(section, (section, {}))
     for line in lines:
-        if re.match(rf"^\.lib\s+{re.escape(section)}\s*$", line, re.IGNORECASE):
+        if re.match(rf"^\.lib\s+{re.escape(base)}\s*$", line, re.IGNORECASE):
             inside = True
             continue
         if inside and re.match(rf"^\.endl\b", line, re.IGNORECASE):
@@ -256,6 +262,9 @@ def _corner_lib(section: str, out_dir: Path | None, correct_tc: bool = True) -> 
                 if fet_fixed is not None and target == fet_src.resolve():
                     target = fet_fixed
                 line = f"{m.group(1)}{target}"
+            pm = re.match(r"^\.param\s+(\w+)\s*=", line, re.IGNORECASE)
+            if pm and pm.group(1) in switches:
+                line = f".param {pm.group(1)}={switches[pm.group(1)]}  $ nazap: {section} = {base} with this switch"
             body.append(line)
     body = [diode_rs_line(line, out_dir) for line in body]
     if not inside:

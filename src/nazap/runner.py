@@ -182,11 +182,26 @@ def _run_locked(bench, deck: Deck, folder: Path, job: Job, use_cache: bool) -> J
     for marker in ("doAnalyses: TRAN:  Timestep too small", "simulation(s) aborted", "Transient solution failed"):
         if marker in said and not sim_error:  # named before the exit code it causes
             sim_error = f"non-convergence ({marker.strip()})"
+    if not sim_error and dc_fallback(deck.text, said):
+        sim_error = ("non-convergence (the DC operating point came from ngspice's transient-op fallback after gmin "
+                     "and source stepping failed: an unsettled state, not a DC solution)")
     if done.returncode != 0 and not sim_error:
         sim_error = f"ngspice exit code {done.returncode}"
     scalars, mc, post_error = _measure(bench, deck, folder, log) if not done.timed_out else ({}, {}, "")
     return _finish(folder, deck_path, job, key, post_version, scalars, mc, done.elapsed_s, not sim_error,
                    post_error, sim_error, cached=False, tail=done.tail(12))
+
+
+_TRAN = re.compile(r"^\s*\.?tran\s", re.IGNORECASE | re.MULTILINE)
+
+
+def dc_fallback(deck_text: str, log_text: str) -> bool:
+    """True when a deck with no transient analysis took its operating point from ngspice's transient-op
+    fallback ("Transient op started", after gmin and source stepping failed): its capacitors may still carry
+    current and Kirchhoff's law need not hold, so a DC figure read from it is not one (seen: a 100 uA "leakage"
+    of a clamp whose true leakage is 20 pA). A transient bench starts from whatever operating point it is given
+    and settles on its own, so there the fallback is no error."""
+    return "Transient op started" in log_text and not _TRAN.search(deck_text)
 
 
 def _finish(folder: Path, deck_path: Path, job: Job, key: str, post_version: str, scalars: dict, mc: dict,

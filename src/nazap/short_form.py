@@ -47,6 +47,13 @@ Why each entry (figures from the all-corner runs and docs/benchmarks.md §8):
   trigger-threshold rows (amplitude and edge at which the stiff-rail overshoot fires the clamp: 20-55 CPU s
   per corner extracted) are reported, not held to a limit: CI runs them at typical, to keep their benches
   working on the extracted view; `make all` reports them at all their corners.
+- esd_clamp_1v8's release rows (rev C, issue 20; docs/esd_clamp_1v8_hand_analysis.md §14), both views: the
+  release figures (power-up ramps, glitches, HBM and the turn-on pulse on a powered rail) are the clamp's leakage
+  once it lets go, largest at ff/125 °C/1.98 V (in the extreme set); a hold that outlives its cause shows where
+  rev B latched, ss and fs at 125 °C and 1.98 V (the keeper against the slow hot nfet), so they run there too;
+  the fired clamp's current (rows *_current, ≤ 4 A) peaks cold at high supply (3.22 A at ff, 3.18 A at sf,
+  −40 °C, 1.98 V; ff is not in the extreme set's cold corner, sf_m40C_high is added). Their Monte Carlo rows run at
+  their own corners (ss and fs, 125 °C, 1.98 V; the global one at tt, 125 °C, 1.98 V) with CI's 20 runs.
 - flash_adc3's INL/DNL Monte Carlo (servo transitions, ~16 CPU s per run): the 20-run worst values were
   0.441 LSB (tt), 0.277 (ss/-40 °C) and 0.359 (ff/125 °C) for INL and 0.408 / 0.308 / 0.328 for DNL,
   so the typical corner is the one nearest the ½ LSB limit; CI runs it there, `make all` at all three.
@@ -89,6 +96,14 @@ _SERVO_MC = {row: "typical" for row in ("inl_mc", "dnl_mc")}
 
 _CLAMP_EXT = {"power_up_fire_ramp": "ff_125C_high", "power_up_fire_current": "ff_125C_high",
               "overshoot_trigger_V": "typical", "overshoot_trigger_edge": "typical"}
+# esd_clamp_1v8 rev C release rows (issue 20): the extreme set, the corners where rev B latched, and the cold
+# high-supply corner where the fired clamp's current peaks
+_CLAMP_RELEASE = {**{row: "tt_27C_nom,ss_m40C_low,ff_125C_high,hh_27C_nom,ll_27C_nom,ss_125C_high,fs_125C_high,"
+                          "sf_m40C_high"
+                     for row in ("power_up_release", "power_up_release_ramp", "glitch_fire_current",
+                                 "glitch_release", "glitch_release_worst_V", "powered_hbm_current",
+                                 "powered_hbm_release", "powered_pulse_current", "powered_pulse_release")},
+                  "release_mc": "ss_125C_high,fs_125C_high", "release_mc_global": "tt_125C_high"}
 _EXTREME = "tt_27C_nom,ss_m40C_low,ff_125C_high,hh_27C_nom,ll_27C_nom"
 _EXTREME_LEAK = _EXTREME + ",ff_125C_low"
 _CLAMP_3V3 = {**{row: _EXTREME + ",fs_125C_nom" for row in ("clamped_voltage", "tlp_voltage", "turn_on_time")},
@@ -104,7 +119,8 @@ _PIPE_PROTECTED = {row: "ss_m40C_low" for row in ("r_src_max_protected", "enob_p
                                                     "enob_loss_1k_protected", "enob_loss_3k_protected")}
 
 COSTLY: dict[tuple[str, str], dict[str, str]] = {
-    ("esd_clamp_1v8", "extracted"): _CLAMP_EXT,
+    ("esd_clamp_1v8", "schematic"): dict(_CLAMP_RELEASE),
+    ("esd_clamp_1v8", "extracted"): {**_CLAMP_EXT, **_CLAMP_RELEASE},
     ("pipeline_adc", "schematic"): {**_PIPE_STAGE, **_PIPE_CHAIN, **_PIPE_MC, **_PIPE_PROTECTED},
     ("esd_in_1v8", "extracted"): {**_CODE_TEST_EXT, **_SWEEP_PROTECTED},
     ("esd_in_1v8", "schematic"): {**_SWEEP_PROTECTED, **_CODE_TEST_PROT_SCH},

@@ -1,7 +1,7 @@
 """esd_clamp_1v8: the short form passes; planted faults are caught by the named rows; MC seeds."""
 import pytest
 
-from faults.netlist import cap_scale, width_scale
+from faults.netlist import cap_scale, keeper_rev_b, width_scale
 from nazap.blocks import load_block
 from nazap.cli import main
 from nazap.corners import TYPICAL
@@ -12,8 +12,13 @@ pytestmark = [needs_ngspice, needs_pdk]
 BLOCK = "esd_clamp_1v8"
 
 
+# the extreme set plus the Monte Carlo corners of the release rows (ss and fs, and tt for the global one, at 125 °C
+# and 1.98 V: rev B latched there), so that every row of the spec is measured
+CORNERS = "extreme,ss_125C_high,fs_125C_high,tt_125C_high"
+
+
 def _check(capsys, *extra):
-    code = main(["check", BLOCK, "--corners", "extreme", "--mc-runs", "20", "-q", *extra])
+    code = main(["check", BLOCK, "--corners", CORNERS, "--mc-runs", "20", "-q", *extra])
     return code, capsys.readouterr().out
 
 
@@ -31,7 +36,7 @@ def test_unfaulted_clamp_passes_short_form(capsys):
 def test_shrunk_detector_capacitor_fails_hold(tmp_path, capsys):
     spec = load_block(BLOCK)
     faulty = cap_scale(spec.design, tmp_path / "cap_shrunk.spice", 0.3)
-    code, out = _check(capsys, "--design", str(faulty))
+    code, out = _check(capsys, "--design", str(faulty), "--rows", "hold_gate,turn_on_time")
     assert code == 1
     assert _row_line(out, "hold_gate").endswith("FAIL")
     assert "failing corners: tt_27C_nom=" in out.split("hold_gate", 1)[1]
@@ -40,24 +45,28 @@ def test_shrunk_detector_capacitor_fails_hold(tmp_path, capsys):
 def test_cut_clamp_width_fails_clamped_voltage(tmp_path, capsys):
     spec = load_block(BLOCK)
     faulty = width_scale(spec.design, tmp_path / "width_cut.spice", 0.4)
-    code, out = _check(capsys, "--design", str(faulty))
+    code, out = _check(capsys, "--design", str(faulty), "--rows", "clamped_voltage,tlp_voltage")
     assert code == 1
     assert _row_line(out, "clamped_voltage").endswith("FAIL")
 
 
 def _check_rows(capsys, design, corners: str, rows: str):
-    """check only `rows` at `corners` on a faulted copy; return the exit code and the printed table."""
+    """check only `rows` at `corners` on a faulted copy (a Monte Carlo row with 5 runs); return the exit code and
+    the printed table."""
     code = main(["check", BLOCK, "--corners", corners, "-q", "-j", "2", "--no-cache", "--design", str(design),
-                 "--rows", rows])
+                 "--rows", rows, "--mc-runs", "5"])
     return code, capsys.readouterr().out
 
 
-# Planted faults for the rev B rows (hand analysis §8, §9, §11). Each runs the unfaulted design on the same
-# rows and corner first, so the test shows the check passes without the fault and fails with it.
+# Planted faults for the rev B and rev C rows (hand analysis §8, §9, §11, §14). Each runs the unfaulted design on
+# the same rows and corner first, so the test shows the check passes without the fault and fails with it.
 @pytest.mark.parametrize("fault,corners,rows,failing", [
-    # a keeper 5x wider (40 um / 0.5 um) outruns the lvt nfet at full VDD: the fired clamp latches
-    ("keeper_x5", "tt_27C_nom", "overshoot_3v6_release,overshoot_3v6_droop",
-     ("overshoot_3v6_release", "overshoot_3v6_droop")),
+    # rev C: the rev B keeper put back (8 um / 0.5 um from VDD, no timer): after a fast power-up it out-pulls the
+    # first inverter's lvt nfet at the slow hot corner and the clamp stays on (0.87 A)
+    ("keeper_rev_b", "ss_125C_high", "power_up_release,release_mc", ("power_up_release", "release_mc")),
+    # rev C: the timer's capacitor x 0.3 (its tau below 1.5 x the detector's): the keeper's supply fades before
+    # the 400 ns pulse ends and the clamp lets go at the fast-tau corner
+    ("timer_cap_x0.3", "ll_27C_nom", "hold_gate", ("hold_gate",)),
     # a detector capacitor 4x larger (tau x4): a supply ramp of 5 us still fires the clamp
     ("cap_x4", "hh_m40C_nom", "power_up_fire_ramp", ("power_up_fire_ramp",)),
     # a clamp FET 2x wider sinks more than the 4 A current-density limit during the 3.6 V overshoot
@@ -67,7 +76,8 @@ def test_rev_b_rows_catch_their_fault(tmp_path, capsys, fault, corners, rows, fa
     spec = load_block(BLOCK)
     code, out = _check_rows(capsys, spec.design, corners, rows)
     assert code == 0, out
-    make = {"keeper_x5": lambda d: width_scale(spec.design, d, 5.0, inst="XPK"),
+    make = {"keeper_rev_b": lambda d: keeper_rev_b(spec.design, d),
+            "timer_cap_x0.3": lambda d: cap_scale(spec.design, d, 0.3, inst="XCtim"),
             "cap_x4": lambda d: cap_scale(spec.design, d, 4.0),
             "width_x2": lambda d: width_scale(spec.design, d, 2.0)}[fault]
     code, out = _check_rows(capsys, make(tmp_path / f"{fault}.spice"), corners, rows)
@@ -91,10 +101,10 @@ def test_monte_carlo_seed_reproducible():
     assert len(set(a)) > 1  # mismatch varies from run to run
 
 
-# the capacitor-cut threshold of the hand analysis (§11, rev B, TC on): bisected ×0.891 holds at all 63
-# corners, ×0.869 releases before the end of the pulse at sf/125 °C; run over every corner in `make all`
+# the capacitor-cut threshold of the hand analysis (§14, rev C, TC on): bisected ×0.8375 holds at all 63
+# corners, ×0.8313 releases before the end of the pulse at sf/125 °C and ll; run over every corner in `make all`
 @pytest.mark.slow
-@pytest.mark.parametrize("area_factor,caught", [(0.9, False), (0.85, True)])
+@pytest.mark.parametrize("area_factor,caught", [(0.85, False), (0.8, True)])
 def test_capacitor_cut_threshold_over_all_corners(tmp_path, capsys, area_factor, caught):
     spec = load_block(BLOCK)
     faulty = cap_scale(spec.design, tmp_path / f"cap_{area_factor}.spice", area_factor)

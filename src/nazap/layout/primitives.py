@@ -6,6 +6,7 @@ device's own terminals (source/drain stripes, gate pads, guard ring, resistor en
 """
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -23,6 +24,22 @@ MOS_OPTIONS = "guard 1 full_metal 1 viasrc 100 viadrn 100 viagate 100 viagl 100 
 # at 100 % the generator's corner contacts break mcon.1/mcon.2 (seen in Magic's full DRC)
 DIODE_OPTIONS = "guard 1 full_metal 1 viagl 80 viagr 80 viagt 80 viagb 80"
 EXTRA_OPTIONS = {"mos": MOS_OPTIONS, "res": "guard 1", "diode": DIODE_OPTIONS, "cap": ""}
+# serpentine (snake) poly resistors: Magic counts this length per bend at the 0.35 µm xhigh_po pitch
+# (measured: nx 22 of 39.5 µm extracts as l = 872.93 = 22 * 39.5 + 21 * 0.187)
+SNAKE_BEND_UM = 0.187
+SNAKE_SEGMENT_MAX_UM = 40.0
+
+
+def serpentine_params(l_um: float, segment_max_um: float = SNAKE_SEGMENT_MAX_UM) -> dict:
+    """Gencell parameters of a poly resistor of total length l_um drawn as one Magic serpentine.
+
+    nx (an even number of stripes: both ends on the generator's lower edge) is the fewest stripes no longer
+    than segment_max_um; l is the stripe length such that the extracted length (nx stripes and nx - 1 bends)
+    is l_um."""
+    nx = max(2, math.ceil(l_um / segment_max_um))
+    nx += nx % 2
+    seg = (l_um - (nx - 1) * SNAKE_BEND_UM) / nx
+    return {"l": round(seg, 2), "nx": nx, "snake": 1}
 
 
 @dataclass
@@ -48,6 +65,9 @@ class Prim:
     gate_pads: list = field(default_factory=list)
     ring: tuple | None = None
     ends: list = field(default_factory=list)  # resistor end pads
+    # resistor ends that Magic's generator leaves at li (the serpentine's): the mcon and met1 the cell must
+    # draw over each end, [(layer, box), ...] in wrapper coordinates (empty when the generator drew them)
+    end_pads: list = field(default_factory=list)
     plates: dict = field(default_factory=dict)  # cap: {"bottom_m3", "bottom_m4", "top_m4", "capm"}
     # diode: the junction's met1 plate, then the met1 rings from the inside out (well tap, guard)
     diode_plate: tuple | None = None
@@ -81,11 +101,15 @@ def load_primitive(spec: PrimSpec, folder: Path) -> Prim:
                 max(t_[3] for t_ in taps))
         diff = tiles("ndiff", "pdiff", "ndiffc", "pdiffc", "mvndiff", "mvpdiff", "mvndiffc", "mvpdiffc")
         dx1, dx2 = min(t_[0] for t_ in diff), max(t_[2] for t_ in diff)
+        dy1, dy2 = min(t_[1] for t_ in diff), max(t_[3] for t_ in diff)
         inner = [b for b in g if dx1 - 10 <= (b[0] + b[2]) // 2 <= dx2 + 10]
         height = max(b[3] - b[1] for b in inner)
+        # S/D stripes: the tall contacts over the diffusion; gate pads: the rest (on the poly beyond it; at
+        # W = 0.42 µm a gate pad is as tall as a stripe, so the diffusion's extent decides)
+        is_sd = [b[3] - b[1] > 0.5 * height and dy1 <= (b[1] + b[3]) // 2 <= dy2 for b in inner]
         prim.ring = ring
-        prim.stripes = sorted([b for b in inner if b[3] - b[1] > 0.5 * height], key=lambda b: b[0])
-        prim.gate_pads = sorted([b for b in inner if b[3] - b[1] <= 0.5 * height], key=lambda b: b[0])
+        prim.stripes = sorted([b for b, sd in zip(inner, is_sd) if sd], key=lambda b: b[0])
+        prim.gate_pads = sorted([b for b, sd in zip(inner, is_sd) if not sd], key=lambda b: b[0])
         for i, s in enumerate(prim.stripes):
             pins[f"SD{i}"] = s
         for i, s in enumerate(prim.gate_pads):
@@ -93,6 +117,14 @@ def load_primitive(spec: PrimSpec, folder: Path) -> Prim:
         pins["B"] = ring
     elif spec.kind == "res":
         ends = sorted(groups(tiles("metal1", "viali")), key=lambda b: (b[0] + b[2], b[1] + b[3]))
+        if not ends:
+            # the serpentine generator stops its end contacts at li: mcon and met1 over each, inset as the
+            # straight generator draws them (mcon 0.08 µm, met1 0.05 µm across and 0.02 µm along)
+            ends = sorted(groups(tiles("xpolycontact")), key=lambda b: (b[0] + b[2], b[1] + b[3]))
+            for e in ends:
+                prim.end_pads.append(("viali", (e[0] + 16, e[1] + 16, e[2] - 16, e[3] - 16)))
+                prim.end_pads.append(("metal1", (e[0] + 10, e[1] + 4, e[2] - 10, e[3] - 4)))
+            ends = [(e[0] + 10, e[1] + 4, e[2] - 10, e[3] - 4) for e in ends]
         prim.ends = ends
         pins.update({"R0": ends[0], "R1": ends[-1]})
     elif spec.kind == "cap":

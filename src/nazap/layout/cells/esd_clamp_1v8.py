@@ -1,4 +1,5 @@
-"""Layout of esd_clamp_1v8 with laygo2 (rev B): the clamp as a 2 × 2 array, drivers above it, the detector beside.
+"""Layout of esd_clamp_1v8 with laygo2 (rev C): the clamp as a 2 × 2 array, drivers above it, the detector and the
+keeper's timer beside.
 
 Floorplan (hand analysis §13 gives the series-resistance budget it was drawn to):
   the clamp FET as 2 rows × 2 columns of cells (each cell its own substrate guard ring); the upper row is
@@ -14,6 +15,18 @@ Floorplan (hand analysis §13 gives the series-resistance budget it was drawn to
     costs only the FET's output conductance (hand analysis §13);
   the detector at the right: the xhigh_po resistor upright, the MIM over its lower part, the MIM's
     bottom plate joined to the VSS met3 rail under the array.
+The keeper's timer (rev C; drawn only when the netlist has XPKT, XNKT, XRtim and XCtim, so esd_clamp_3v3 is
+unchanged):
+  XPKT joins the driver row beside the keeper (N1 P1 PK PKT N2 P2 N3 P3, the gaps closed so that the row still
+    ends left of the array's gate riser); the keeper's source is nk, so its guard ring is not tied to its
+    source: its n-well joins XPKT's (source and well on VDD); XNKT sits above P3, its source riser down to the
+    VSS rail over P3;
+  the serpentine XRtim (one Magic snake, both ends low) under the detector MIM at its right edge; its ends
+    (mcon and met1 drawn here) reach the NTIM and VDD tracks by met2 runs;
+  the timer MIM above the detector MIM over the serpentine's upper part, its met3 bottom plate joined to the
+    detector's (VSS), its top plate (met4) down to the NTIM track through a via3/via2 jog;
+  two more tracks, NTIM (just above NDET: both run right past the detector resistor) and NK; N1 and GATE
+    share one track (their spans do not overlap).
 Device sizes come from the schematic netlist (primitive_specs): a size change needs no edit here.
 """
 from __future__ import annotations
@@ -26,9 +39,10 @@ from laygo2.object.physical import Pin
 
 from ...errors import NazapError
 from ..magfile import um
-from ..primitives import LIBNAME, Prim, PrimSpec
-from ..tech.sky130 import MIM_MET3_SPACE, add_all, channel_grid, placement_grid, rect, snap, via_rects
-from .mosrow import VIA2, V2PAD, MosPorts, strap_mos
+from ..primitives import LIBNAME, Prim, PrimSpec, serpentine_params
+from ..tech.sky130 import (MIM_MET3_SPACE, PLACE_PITCH, add_all, channel_grid, placement_grid, rect, snap,
+                           via_rects)
+from .mosrow import GATE_RISER_DX, VIA2, V2PAD, MosPorts, strap_mos
 
 BLOCK = "esd_clamp_1v8"
 CLAMP_ROWS, CLAMP_COLS = 2, 2
@@ -56,16 +70,38 @@ NETS_OF = {  # (source, drain, gate) nets per driver device
     "xn3": ("VSS", "GATE", "N2"), "xp3": ("VDD", "GATE", "N2"),
 }
 M5_SPACE = um(1.7)  # met5 spacing 1.6 µm
+DRIVER_GAP = um(3.0)       # between the drivers' cells
+DRIVER_GAP_MIN = um(2.6)   # the gate riser of one and the source riser of the next 0.4 um apart (met3 0.3)
+TRACK_PITCH = um(1.2)      # channel tracks: met2 0.6 um wide
+TRACK_CLEAR = um(1.0)      # least gap between two nets' spans sharing a track
+RES_PWELL = um(0.3)        # a poly resistor's p-well beyond its generated cell's box (0.27 um)
+MIM_MIM_SPACE = um(1.6)    # capm to capm: their bottom plates (capm + 0.14) 1.2 um apart (capm.2b)
 MIM_MAX_UM = 30.0   # sky130 cap_mim_m3_1 generator: w, l ≤ 30 µm (a larger value is silently clipped)
+# the keeper's timer (optional: drawn when the netlist has it): its inverter joins the drivers, the keeper's
+# source becomes the inverter's output nk
+TIMER = ("XPKT", "XNKT", "XRtim", "XCtim")
+DRIVERS_TIMER = ("xn1", "xp1", "xpk", "xpkt", "xn2", "xp2", "xn3", "xp3")  # xnkt sits above xp3
+NETS_OF_TIMER = {**NETS_OF, "xpk": ("NK", "N1", "N2"), "xpkt": ("VDD", "NK", "NTIM"), "xnkt": ("VSS", "NK", "NTIM")}
+
+
+def _mim_spec(cell: str, cp: dict) -> PrimSpec:
+    if max(cp["w"], cp["l"]) > MIM_MAX_UM:
+        raise NazapError(f"{cell.upper()} {cp['w']:g} x {cp['l']:g} um: Magic's MIM generator draws at most "
+                         f"{MIM_MAX_UM:g} um a side (a larger capacitor needs an array, not drawn here)")
+    return PrimSpec(cell, cp["model"], {"w": cp["w"], "l": cp["l"]}, "cap")
+
+
+def _mos_spec(cell: str, d: dict) -> PrimSpec:
+    return PrimSpec(cell, d["model"], {"w": round(d["w"] / d["nf"], 3), "l": d["l"], "nf": int(d["nf"])}, "mos")
 
 
 def primitive_specs(netlist_devices: dict[str, dict], plan: ClampPlan = PLAN) -> list[PrimSpec]:
-    """Primitive cells from the schematic's device sizes (W total, nf) — one source of the sizes."""
-    specs = []
-    for name in ("XN1", "XP1", "XPK", "XN2", "XP2", "XN3", "XP3"):
-        d = netlist_devices[name]
-        specs.append(PrimSpec(name.lower(), d["model"],
-                              {"w": round(d["w"] / d["nf"], 3), "l": d["l"], "nf": int(d["nf"])}, "mos"))
+    """Primitive cells from the schematic's device sizes (W total, nf) — one source of the sizes.
+
+    The keeper's timer (XPKT, XNKT, XRtim, XCtim: rev C of the 1.8 V clamp) is drawn when the netlist has it,
+    all four or none; its resistor as one serpentine (primitives.serpentine_params)."""
+    specs = [_mos_spec(name.lower(), netlist_devices[name])
+             for name in ("XN1", "XP1", "XPK", "XN2", "XP2", "XN3", "XP3")]
     c = netlist_devices["XMclamp"]
     if int(c["nf"]) % plan.cells:
         raise NazapError(f"XMclamp nf={int(c['nf'])} does not split into {plan.cells} equal cells")
@@ -73,19 +109,25 @@ def primitive_specs(netlist_devices: dict[str, dict], plan: ClampPlan = PLAN) ->
     specs.append(PrimSpec("xmclamp", c["model"], {"w": round(c["w"] / c["nf"], 3), "l": c["l"], "nf": nf}, "mos"))
     r = netlist_devices["XRdet"]
     specs.append(PrimSpec("xrdet", r["model"], {"l": r["l"]}, "res"))
-    cp = netlist_devices["XCdet"]
-    if max(cp["w"], cp["l"]) > MIM_MAX_UM:
-        raise NazapError(f"XCdet {cp['w']:g} x {cp['l']:g} um: Magic's MIM generator draws at most "
-                         f"{MIM_MAX_UM:g} um a side (a larger capacitor needs an array, not drawn here)")
-    specs.append(PrimSpec("xcdet", cp["model"], {"w": cp["w"], "l": cp["l"]}, "cap"))
+    specs.append(_mim_spec("xcdet", netlist_devices["XCdet"]))
+    have = [name for name in TIMER if name in netlist_devices]
+    if have and len(have) != len(TIMER):
+        raise NazapError(f"{plan.block}: the keeper's timer needs {', '.join(TIMER)}; the netlist has only "
+                         f"{', '.join(have)}")
+    if have:
+        specs += [_mos_spec("xpkt", netlist_devices["XPKT"]), _mos_spec("xnkt", netlist_devices["XNKT"])]
+        rt = netlist_devices["XRtim"]
+        specs.append(PrimSpec("xrtim", rt["model"], serpentine_params(rt["l"]), "res"))
+        specs.append(_mim_spec("xctim", netlist_devices["XCtim"]))
     return specs
 
 
-def _place_mos(dsn, pg, p: Prim, ring_x: int, ring_y: int, name: str, flip: bool = False) -> MosPorts:
+def _place_mos(dsn, pg, p: Prim, ring_x: int, ring_y: int, name: str, flip: bool = False,
+               tie_bulk: bool = True) -> MosPorts:
     """Place a MOS primitive with its guard ring's lower-left corner at (ring_x, ring_y) and strap it."""
     ox, oy = snap(ring_x - int(p.ring[0])), snap(ring_y - int(p.ring[1]))
     dsn.place(inst=p.template.generate(name=name), grid=pg, mn=pg.mn([ox, oy]))
-    return strap_mos(dsn, p, (ox, oy), p.spec.cell, flip=flip)
+    return strap_mos(dsn, p, (ox, oy), p.spec.cell, flip=flip, tie_bulk=tie_bulk)
 
 
 def _clamp_array(dsn, pg, p: Prim, cols: int = CLAMP_COLS) -> list[list[MosPorts]]:
@@ -99,6 +141,51 @@ def _clamp_array(dsn, pg, p: Prim, cols: int = CLAMP_COLS) -> list[list[MosPorts
         rows.append(row)
         ring_y = row[0].ring[3] + um(1.0)  # the lower row's upper gate stub (met2) runs in this gap
     return rows
+
+
+def _driver_gap(prims: dict[str, Prim], drivers: tuple[str, ...], x_g_max: int) -> int:
+    """Gap between the drivers' cells that keeps the row's last gate riser 1.2 um left of x_g_max (the clamp
+    array's gate riser), within DRIVER_GAP_MIN..DRIVER_GAP: a longer row then costs no block width."""
+    last = prims[drivers[-1]]
+    widths = sum(int(prims[c].bbox[1, 0] - prims[c].bbox[0, 0]) for c in drivers)
+    room = x_g_max - um(1.2) - GATE_RISER_DX - int(last.ring[2] - last.bbox[1, 0]) - um(1.0) - widths
+    gap = room // (len(drivers) - 1) // PLACE_PITCH * PLACE_PITCH
+    return max(DRIVER_GAP_MIN, min(DRIVER_GAP, gap))
+
+
+def _track_order(risers: list, extra: dict[str, list[int]], timer: bool) -> dict[str, int]:
+    """Channel track (0 = lowest) of each signal net. Without the timer: NDET, N1, N2, GATE. With it: NDET,
+    then NTIM (both run on right, past the detector resistor, to the MIMs and the serpentine), then N1, NK,
+    N2, GATE each on the lowest track free along its span (left-edge packing: N1 and GATE share one)."""
+    if not timer:
+        return {net: k for k, net in enumerate(("NDET", "N1", "N2", "GATE"))}
+    span: dict[str, list[int]] = {}
+    for net, x_, _, _ in risers:
+        span.setdefault(net, []).append(int(x_))
+    for net, xs_ in extra.items():
+        span.setdefault(net, []).extend(xs_)
+    order = {"NDET": 0, "NTIM": 1}
+    used: dict[int, list[tuple[int, int]]] = {}
+    for net in sorted(("N1", "NK", "N2", "GATE"), key=lambda n: min(span[n])):
+        lo, hi = min(span[net]) - TRACK_CLEAR, max(span[net]) + TRACK_CLEAR
+        k = 2
+        while any(lo < b and a < hi for a, b in used.get(k, [])):
+            k += 1
+        used.setdefault(k, []).append((lo, hi))
+        order[net] = k
+    return order
+
+
+def _m4_to_track(dsn, x_m4: int, x_v2: int, y_from: int | None, y_track: int) -> None:
+    """A met4 line down (from y_from, if given) to a via3 at (x_m4, y_track), a met3 jog left to x_v2 and a
+    via2 onto the met2 track there (via2 and via3 not stacked)."""
+    if y_from is not None:
+        dsn.append(rect("metal4", x_m4 - um(0.4), y_from, x_m4 + um(0.4), y_track + um(0.4)))
+    add_all(dsn, via_rects("metal3", "metal4", x_m4 - um(0.16), y_track - um(0.16), x_m4 + um(0.16),
+                           y_track + um(0.16)))
+    dsn.append(rect("metal3", x_v2 - um(0.2), y_track - um(0.2), x_m4, y_track + um(0.2)))
+    add_all(dsn, via_rects("metal2", "metal3", x_v2 - VIA2 // 2, y_track - VIA2 // 2, x_v2 + VIA2 // 2,
+                           y_track + VIA2 // 2))
 
 
 def generate(prims: dict[str, Prim], plan: ClampPlan = PLAN) -> tuple[Design, dict]:
@@ -141,18 +228,38 @@ def generate(prims: dict[str, Prim], plan: ClampPlan = PLAN) -> tuple[Design, di
             if band.startswith(net):
                 dsn.append(rect("via4", x1 + um(0.4), y1 + um(0.4), x2 - um(0.4), y2 - um(0.4)))
     # --- drivers in a row above the array, sources of the nfets on the VSS rail ---
+    timer = "xrtim" in prims
+    drivers, nets_of = (DRIVERS_TIMER, NETS_OF_TIMER) if timer else (DRIVERS, NETS_OF)
+    gap = _driver_gap(prims, drivers, high[-1].x_g) if timer else DRIVER_GAP
     drv: list[MosPorts] = []
     x = um(1.0)
-    for k, cell in enumerate(DRIVERS):
+    for k, cell in enumerate(drivers):
         p = prims[cell]
-        drv.append(_place_mos(dsn, pg, p, x + int(p.ring[0] - p.bbox[0, 0]), rail_y2 + um(1.0), f"I{k}_{cell}"))
-        x = drv[-1].ring[2] + int(p.bbox[1, 0] - p.ring[2]) + um(3.0)
+        drv.append(_place_mos(dsn, pg, p, x + int(p.ring[0] - p.bbox[0, 0]), rail_y2 + um(1.0), f"I{k}_{cell}",
+                              tie_bulk=nets_of[cell][0] in ("VDD", "VSS")))
+        x = drv[-1].ring[2] + int(p.bbox[1, 0] - p.ring[2]) + gap
+    for a, b in zip(drv, drv[1:]):
+        if nets_of[a.name][0] not in ("VDD", "VSS"):
+            # a pfet whose source is not VDD (the keeper on nk): its n-well joins the next pfet's (source and
+            # well on VDD), which is its bulk connection
+            if not (prims[a.name].spec.device.startswith("sky130_fd_pr__pfet") and nets_of[b.name][0] == "VDD"
+                    and prims[b.name].spec.device.startswith("sky130_fd_pr__pfet")):
+                raise NazapError(f"{plan.block} layout: {a.name} (source {nets_of[a.name][0]}) needs a pfet with "
+                                 "its source on VDD to its right for its n-well")
+            dsn.append(rect("nwell", a.ring[2] - um(0.1), max(a.ring[1], b.ring[1]), b.ring[0] + um(0.1),
+                            min(a.ring[3], b.ring[3])))
+    if timer:
+        # the timer's weak nfet above the widest driver (the last), where no riser runs; its source reaches the
+        # VSS rail through a met3 riser over that driver (met1/met2 only under it)
+        p, q3 = prims["xnkt"], drv[-1]
+        nk_x = snap((q3.ring[0] + q3.ring[2] - int(p.ring[2] - p.ring[0])) // 2)
+        drv.append(_place_mos(dsn, pg, p, nk_x, q3.ring[3] + um(0.8), f"I{len(drivers)}_xnkt"))
     rail_x2 = max([arr_x2 - um(0.6)] + [q.x_s + um(0.6) for q in drv])
     dsn.append(rect("metal3", 0, rail_y1, rail_x2, rail_y2))
     rail_y = (rail_y1 + rail_y2) // 2
     risers: list[tuple[str, int, int, bool]] = []  # (net, x, y_from, via at the lower end)
     for q in drv:
-        s_net, d_net, g_net = NETS_OF[q.name]
+        s_net, d_net, g_net = nets_of[q.name]
         s_y = (q.s_bar[1] + q.s_bar[3]) // 2
         if s_net == "VSS":
             dsn.append(rect("metal3", q.x_s - um(0.2), rail_y, q.x_s + um(0.2), s_y + VIA2 // 2 + V2PAD))
@@ -175,19 +282,34 @@ def generate(prims: dict[str, Prim], plan: ClampPlan = PLAN) -> tuple[Design, di
     dsn.place(inst=c.template.generate(name="I_cdet"), grid=pg, mn=pg.mn([c_ox, c_oy]))
     mv = lambda b, dx, dy: (b[0] + dx, b[1] + dy, b[2] + dx, b[3] + dy)  # noqa: E731
     plate, capm, top = (mv(c.plates[k], c_ox, c_oy) for k in ("bottom_m3", "capm", "top_m4"))
+    r_ox = snap(capm[0] + um(1.0) - int(r.bbox[0, 0]))
+    r_xc = r_ox + (int(r.ends[0][0]) + int(r.ends[0][2])) // 2  # both ends of the upright resistor
+    x_nd = r_xc + um(1.5)      # lower end -> NDET: met2 run up on the resistor's right
+    x_m4 = x_nd + um(2.5)      # MIM top plate -> NDET: met4 up out of the MIM
+    x_v2 = x_m4 - um(1.0)      # ... and a met3 jog to a via2 onto the NDET track
+    extra = {"NDET": [x_v2 + um(0.05)]}  # points the signal tracks must reach beyond the risers
+    if timer:
+        # --- timer: the serpentine under the detector MIM at its right edge, both ends low; its left end
+        # (ntim) and right end (VDD) reach their tracks by met2 runs; the timer MIM above the detector MIM,
+        # over the serpentine's upper part, right of the ntim run's via3 (its met3 keep-out) ---
+        rt, ct = prims["xrtim"], prims["xctim"]
+        rt_ox = snap(plate[2] - RES_PWELL - int(rt.bbox[1, 0]))  # its p-well reaches past its cell's box
+        rt_oy = snap(y_bot + RES_PWELL - int(rt.bbox[0, 1]))
+        t_ends = sorted([mv(e, rt_ox, rt_oy) for e in rt.ends], key=lambda b: b[0])
+        x_tl, x_tr = ((e[0] + e[2]) // 2 for e in t_ends)
+        x_tv3 = x_tl + um(1.0)  # the ntim track's via3 up to the timer MIM's top plate (met4)
+        extra["NTIM"] = [x_tl]
     # --- channel tracks above the drivers and the MIM's met3 keep-out (bottom to top); VDD last: the
     # resistor reaches it from above ---
     chan0 = max(max(q.ring[3] for q in drv) + um(2.0), capm[3] + MIM_MET3_SPACE + um(0.5))
-    tracks, y = {}, chan0
-    for net in ("NDET", "N1", "N2", "GATE"):
-        tracks[net] = y + um(0.3)
-        y += um(1.2)
+    order = _track_order(risers, extra, timer)
+    tracks = {net: chan0 + um(0.3) + k * TRACK_PITCH for net, k in order.items()}
+    y = chan0 + (max(order.values()) + 1) * TRACK_PITCH
     vdd_w = um(1.0)
     tracks["VDD"] = y + um(0.3) + vdd_w // 2
     chan_top = tracks["VDD"] + vdd_w // 2
     # the VSS rail under the array runs on to the MIM's bottom plate (met3)
     dsn.append(rect("metal3", 0, y_bot, plate[0] + um(1.0), low[0].ring[1] - um(0.3)))
-    r_ox = snap(capm[0] + um(1.0) - int(r.bbox[0, 0]))
     # bottom on the array's; a shorter resistor moves up so that its upper end clears the channel
     upper_end_y1 = max(int(e[1]) for e in r.ends)
     r_oy = snap(max(low[0].ring[1] - int(r.bbox[0, 1]), chan_top + um(1.5) - upper_end_y1))
@@ -201,18 +323,10 @@ def generate(prims: dict[str, Prim], plan: ClampPlan = PLAN) -> tuple[Design, di
     xc, ylo = (e[0] + e[2]) // 2, e[1] + um(0.05)
     dsn.append(rect("metal1", xc - um(0.16), ylo, xc + um(0.16), ylo + um(0.5)))
     dsn.append(rect("via1", xc - um(0.13), ylo + um(0.12), xc + um(0.13), ylo + um(0.38)))
-    x_nd = xc + um(1.5)
     dsn.append(rect("metal2", xc - um(0.25), ylo + um(0.04), x_nd + um(0.25), ylo + um(0.46)))
     dsn.append(rect("metal2", x_nd - um(0.25), ylo + um(0.04), x_nd + um(0.25), tracks["NDET"] + um(0.3)))
     # MIM top plate -> NDET: met4 up out of the MIM, via3, a met3 jog, via2 onto the NDET track
-    x_m4 = x_nd + um(2.5)
-    dsn.append(rect("metal4", x_m4 - um(0.4), top[3] - um(1.0), x_m4 + um(0.4), tracks["NDET"] + um(0.4)))
-    add_all(dsn, via_rects("metal3", "metal4", x_m4 - um(0.16), tracks["NDET"] - um(0.16), x_m4 + um(0.16),
-                           tracks["NDET"] + um(0.16)))
-    x_v2 = x_m4 - um(1.0)
-    dsn.append(rect("metal3", x_v2 - um(0.2), tracks["NDET"] - um(0.2), x_m4, tracks["NDET"] + um(0.2)))
-    add_all(dsn, via_rects("metal2", "metal3", x_v2 - VIA2 // 2, tracks["NDET"] - VIA2 // 2, x_v2 + VIA2 // 2,
-                           tracks["NDET"] + VIA2 // 2))
+    _m4_to_track(dsn, x_m4, x_v2, top[3] - um(1.0), tracks["NDET"])
     # upper end -> VDD: met2 stub left, met3 riser down to the VDD track
     e = ends[1]
     xc, ylo = (e[0] + e[2]) // 2, e[3] - um(0.55)
@@ -222,6 +336,37 @@ def generate(prims: dict[str, Prim], plan: ClampPlan = PLAN) -> tuple[Design, di
     x_rv = xc - um(1.5)
     dsn.append(rect("metal2", x_rv - um(0.25), ylo + um(0.04), xc + um(0.25), ylo + um(0.46)))
     risers.append(("VDD", x_rv, ylo + um(0.25), True))
+    vdd_x2 = x_rv
+    if timer:
+        dsn.place(inst=rt.template.generate(name="I_rtim"), grid=pg, mn=pg.mn([rt_ox, rt_oy]))
+        for layer, b in rt.end_pads:  # mcon and met1 on the serpentine's li ends
+            dsn.append(rect(layer, *mv(b, rt_ox, rt_oy)))
+        # each end: via1 at the pad's top, a met2 run up to its track (left: ntim, right: VDD)
+        for e, y_to in zip(t_ends, (tracks["NTIM"] + um(0.3), tracks["VDD"])):
+            xc = (e[0] + e[2]) // 2
+            dsn.append(rect("metal1", xc - um(0.16), e[3] - um(0.5), xc + um(0.16), e[3]))
+            dsn.append(rect("via1", xc - um(0.13), e[3] - um(0.38), xc + um(0.13), e[3] - um(0.12)))
+            dsn.append(rect("metal2", xc - um(0.25), e[3] - um(0.42), xc + um(0.25), y_to))
+        vdd_x2 = max(vdd_x2, x_tr)
+        # the timer MIM: capm 1.6 um above the detector's (capm.2b: the plates 1.2 um apart) and clear of the
+        # ntim via3's met3 (capm.11); its met3 bottom plate joined to the detector's (VSS) by a met3 strip
+        t_plate, t_capm = ct.plates["bottom_m3"], ct.plates["capm"]
+        ct_ox = snap(x_tv3 + um(0.2) + MIM_MET3_SPACE + um(0.1) - int(t_capm[0]))
+        ct_oy = snap(capm[3] + MIM_MIM_SPACE - int(t_capm[1]))
+        dsn.place(inst=ct.template.generate(name="I_ctim"), grid=pg, mn=pg.mn([ct_ox, ct_oy]))
+        t_plate, t_capm = mv(t_plate, ct_ox, ct_oy), mv(t_capm, ct_ox, ct_oy)
+        if t_plate[2] > plate[2] or t_plate[0] < plate[0]:
+            raise NazapError(f"{plan.block} layout: the timer MIM ({(t_plate[2] - t_plate[0]) * 0.005:.2f} um) "
+                             "does not fit over the detector MIM beside the timer resistor's ntim run")
+        dsn.append(rect("metal3", t_plate[0], plate[3] - um(0.1), t_plate[2], t_plate[1] + um(0.1)))
+        # timer MIM top plate -> NTIM: met4 from the plate left to a via3, a met3 jog, via2 onto the track
+        # (where the serpentine's ntim run lands); the met4 enters the plate at a height inside the capm
+        y_t = tracks["NTIM"]
+        y_in = min(max(y_t, t_capm[1] + um(0.6)), t_capm[3] - um(0.6))
+        dsn.append(rect("metal4", x_tv3 - um(0.4), min(y_t, y_in) - um(0.4), x_tv3 + um(0.4),
+                        max(y_t, y_in) + um(0.4)))
+        dsn.append(rect("metal4", x_tv3 - um(0.4), y_in - um(0.4), t_capm[0] + um(1.0), y_in + um(0.4)))
+        _m4_to_track(dsn, x_tv3, x_tl, None, y_t)
     # --- route: risers to their tracks on the channel grid, then each signal track along its span ---
     xs = [x_ for _, x_, _, _ in risers]
     ys = sorted(set([y_ for _, _, y_, _ in risers] + list(tracks.values())))
@@ -235,16 +380,16 @@ def generate(prims: dict[str, Prim], plan: ClampPlan = PLAN) -> tuple[Design, di
         dsn.route(grid=grid, mn=[[i, min(j0, j1)], [i, max(j0, j1)]],
                   via_tag=[via_low if j0 < j1 else True, True if j0 < j1 else via_low])
         spans[net].append(int(rx))
-    spans["NDET"].append(x_v2)
-    for net in ("NDET", "N1", "N2", "GATE"):
+    for net, xs_ in extra.items():
+        spans[net] += xs_
+    for net in order:
         x1, x2 = min(spans[net]), max(spans[net])
-        dsn.append(rect("metal2", x1 - um(0.2), tracks[net] - um(0.3), max(x2, x_nd) + um(0.25) if net == "NDET"
-                        else x2 + um(0.2), tracks[net] + um(0.3)))
+        dsn.append(rect("metal2", x1 - um(0.2), tracks[net] - um(0.3), x2 + um(0.2), tracks[net] + um(0.3)))
     # --- the drivers' VDD: track, then a via stack up to the VDD met5 plate (no stress current there) ---
     drv_vdd_x = max(x_ for n_, x_, _, _ in risers if n_ == "VDD" and x_ < x_gate)
     x_tap = drv_vdd_x + um(2.0)
     vdd_x1 = min(x_ for n_, x_, _, _ in risers if n_ == "VDD") - um(0.3)
-    dsn.append(rect("metal2", vdd_x1, tracks["VDD"] - vdd_w // 2, max(x_rv, x_tap) + um(0.3),
+    dsn.append(rect("metal2", vdd_x1, tracks["VDD"] - vdd_w // 2, max(vdd_x2, x_tap) + um(0.3),
                     tracks["VDD"] + vdd_w // 2))
     yt = chan_top + um(0.6)
     dsn.append(rect("metal2", x_tap - um(0.21), tracks["VDD"], x_tap + um(0.21), yt + um(0.21)))
@@ -266,7 +411,8 @@ def generate(prims: dict[str, Prim], plan: ClampPlan = PLAN) -> tuple[Design, di
         pin = plan.vdd_pin if net == "VDD" else net
         dsn.append(Pin(xy=np.array([[x1, y1_], [x2, y2_]]), layer=["metal5", "pin"], netname=pin, name=pin))
     # net labels (not ports) so that the extracted netlist keeps the names the benches probe
-    labels = [(net.lower(), "metal2", min(spans[net]), tracks[net]) for net in ("GATE", "N2", "N1", "NDET")]
+    labels = [(net.lower(), "metal2", min(spans[net]), tracks[net])
+              for net in ("GATE", "N2", "N1", "NDET") + (("NTIM", "NK") if timer else ())]
     bbox = dsn.bbox
     area_um2 = float((bbox[1][0] - bbox[0][0]) * (bbox[1][1] - bbox[0][1])) * (0.005 ** 2)
     first = low[0]

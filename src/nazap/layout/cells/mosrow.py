@@ -22,6 +22,7 @@ BAR_EXT = um(0.60)       # S/D bars reach past the guard ring to their met3 rise
 GATE_BAR = um(0.35)
 GATE_RISER_DX = um(1.3)  # gate riser centre right of the ring
 RING_TOP = um(0.25)      # upper bound of the ring's met1 width
+MIN_BAR = um(0.32)       # least height of a S/D landing pad (via1 with its surround)
 
 
 @dataclass
@@ -48,11 +49,13 @@ def _gate_bar(dsn, pads, y1, y2):
     return v
 
 
-def strap_mos(dsn, prim: Prim, origin: tuple[int, int], name: str, flip: bool = False) -> MosPorts:
+def strap_mos(dsn, prim: Prim, origin: tuple[int, int], name: str, flip: bool = False,
+              tie_bulk: bool = True) -> MosPorts:
     """Draw the straps of a placed MOS primitive and return its ports (absolute coordinates).
 
     flip: the source bar in the upper half and the drain bar in the lower half (a mirrored row whose
-    drains face the row below)."""
+    drains face the row below). tie_bulk=False leaves the guard ring off the source bar (a device whose
+    source is not its bulk: the caller connects the ring)."""
     dx, dy = origin
     stripes = [shift(s, dx, dy) for s in prim.stripes]
     ring = shift(prim.ring, dx, dy)
@@ -66,6 +69,10 @@ def strap_mos(dsn, prim: Prim, origin: tuple[int, int], name: str, flip: bool = 
     d_reg = (yc + gap // 2, y2 - end)
     if flip:
         s_reg, d_reg = d_reg, s_reg
+    if s_reg[1] - s_reg[0] < MIN_BAR and len(stripes) == 2:
+        # one finger too narrow to split (W = 0.42 µm): the source bar (left) and the drain bar (right) do not
+        # overlap, so each takes the stripe's full height
+        s_reg = d_reg = (y1 + end, y2 - end)
     xs = {"S": [], "D": []}
     for i, s in enumerate(stripes):
         term = "S" if i % 2 == 0 else "D"
@@ -83,8 +90,9 @@ def strap_mos(dsn, prim: Prim, origin: tuple[int, int], name: str, flip: bool = 
     dsn.append(rect("metal2", *d_bar))
     # bulk: widened pad on the ring's left side under the source bar, via1 up to it
     ry1, ry2 = s_reg[0], s_reg[1]
-    dsn.append(rect("metal1", ring[0] - um(0.06), ry1, ring[0] + um(0.26), ry2))
-    dsn.append(rect("via1", ring[0] - um(0.03), ry1 + um(0.03), ring[0] + um(0.23), ry2 - um(0.03)))
+    if tie_bulk:
+        dsn.append(rect("metal1", ring[0] - um(0.06), ry1, ring[0] + um(0.26), ry2))
+        dsn.append(rect("via1", ring[0] - um(0.03), ry1 + um(0.03), ring[0] + um(0.23), ry2 - um(0.03)))
     top_pads = [p for p in pads if p[1] > yc]
     bot_pads = [p for p in pads if p[1] < yc]
     y_above = ring[3] + um(0.3)  # centre line of the top gate's met2 run above the ring

@@ -263,8 +263,8 @@ The keeper was sized (§3b) for the hold at ll/125 °C, where the detector is fa
 its other side: I_keeper(V_SG = VDD, V_SD ≈ 0.8 V) < I_N1(V_GS = VDD, V_DS at the trip point) at the
 slow-nfet hot corner. The lever that keeps the hold: a series pfet gated by ndet in the keeper's path, so the
 keeper's current vanishes as the detector reaches VDD while it still acts as ndet rises through the trip point
-during the 400 ns hold. The row is on the unmet list (`clamp-power-up-latch`) until that change is drawn and
-re-signed. The leakage rows read the state a slow power-up leaves (the clamp off; `nodeset_off` in the
+during the 400 ns hold. Rev B left the row on the unmet list (`clamp-power-up-latch`); rev C (§14) removes the latch by
+construction and the row passes at every corner. The leakage rows read the state a slow power-up leaves (the clamp off; `nodeset_off` in the
 leakage bench), since a DC solution of a bistable chain may otherwise land in either state.
 
 ## 10. Leakage Monte Carlo with global variation (rev B)
@@ -389,3 +389,84 @@ process × temperature corners of its bench (worst ss/125 °C 2.819 V, fs/125 °
 2.506 V against rev A's 3.025 V and the kit clamp's 3.73 V); leakage ≤ 283.1 nA over all 63 corners
 (rev A 283.1 nA: the layout adds no leaking device); at the extreme corners τ 543–918 ns, turn-on
 ≤ 4.5 ns, hold_gate ≥ 0.9997 (rev A 0.972), power-up and overshoot rows unchanged.
+
+## 14. Rev C: a hold that cannot latch (issue 20)
+
+**What failed.** Rev B holds the clamp through the 400 ns pulse with a keeper (8 µm / 0.5 µm pfet from VDD to n1,
+gated by n2). Its release needs the first inverter's nfet (1 µm lvt, V_GS = VDD once the detector is back) to
+out-pull the keeper. At ss/125 °C/1.98 V and fs/125 °C that ratio is lost: n1 settles at 1.21 V and the clamp draws
+0.87 A for good after any power-up faster than ≈ 1 µs (§9). The same two devices decide the hold at the
+opposite corner (ll and sf at 125 °C, where the detector is fastest): a ratio fight with no margin left for
+mismatch. Rev C keeps the hold but takes the release away from any ratio.
+
+**Three mechanisms weighed** (numbers from the schematic with the resistor TC, §3a):
+
+| mechanism | what decides the release | why (not) |
+|---|---|---|
+| keeper cut by a series pfet gated by ndet | ndet > VDD − \|Vtp\| | In the turn-on test VDD sits at 0.97–1.04 V (hold_voltage), so the series pfet turns off once ndet passes ≈ 0.5 V, i.e. at τ·ln 2 ≈ 0.24 µs at ll/125 °C (τ = 0.346 µs), before the 400 ns pulse ends: hold_gate 0.37 at ll/125 °C (FLOW-NOTES trial, reproduced). A gate from a delayed copy of ndet is a second RC anyway (third row). |
+| no keeper, a first stage with a high trip point x | τ_min·ln(1/(1−x)) ≥ 406 ns | τ spreads ×2.55 over the corners (hh/−40 °C ÷ ll/125 °C with the TC) and τ_max ≤ 1 µs/1.06 (extracted, §6), so τ_min ≤ 0.37 µs and x ≥ 1 − e^(−406/370) = 0.67 of a 1.0 V rail. The hvt pfet of stage 1 is then at V_SG ≈ 0.33 V, in subthreshold; reaching x = 0.67 needs an lvt pfet against a long or hvt nfet, which raises the subthreshold trip point as well and loses the power-up immunity of §4 (rev A's raised x fired at 1.2 mA in a 10 µs ramp at ff/fs/hh, 125 °C). No margin is left for mismatch either. Rejected. |
+| a timer that supplies the keeper | a second RC node ntim reaching VDD | The keeper's source is the output nk of an inverter driven by ntim = VDD through R_tim, C_tim to VSS. While ntim lags VDD (an event on the rail, a fast supply ramp) nk = VDD and the keeper holds as in rev B; once ntim is back at VDD, nk = 0 and the keeper carries no current whatever n2 does. R_tim and C_tim are the detector's devices (xhigh_po, MIM), so τ_tim/τ_det is the same at every corner (4.76 measured, 63 corners) and the hold margin is set by one ratio, not by two devices at opposite process corners. **Chosen.** |
+
+**Sizing (schematic, all 63 corners, each trial a full check of the hold and release rows).**
+- The series device's length: the timer pfet at 16 µm / 0.5 µm (as the keeper) lost the hold at every 125 °C
+  corner and at ll (hold_gate 0.37–0.47): at the end of the pulse its V_SG is only VDD − ntim ≈ 0.7 V. At
+  16 µm / 0.18 µm (XPKT) the hold is 1.00 everywhere.
+- The keeper's strength has an upper bound of its own: during a slow supply ramp the timer lags too, so the keeper
+  helps any partial trigger along. A keeper at 8 µm / 0.18 µm moved the longest ramp that still fires
+  (`power_up_fire_ramp`, limit 5 µs) to 7.4 µs at fs/125 °C. 16 µm / 0.5 µm (XPK) keeps it at 2.64 µs worst.
+- The timer's τ: τ_tim = 3 τ_det held everywhere but failed at a detector capacitor ×0.85 (ll, sf); 4.5× and 6×
+  both hold at ×0.85. Chosen: 4.5×, the smaller capacitor: R_tim = xhigh_po 0.35 × 872.93 µm (≈ 6.4 MΩ, drawn as
+  a 22-stripe serpentine beside the detector resistor, under the detector MIM; 872.93 µm is the serpentine's
+  extracted length), C_tim = MIM 14 × 14 µm (≈ 0.40 pF). Measured τ_tim 1.64 µs (ll/125 °C) … 2.75 µs (tt/27 °C) …
+  4.23 µs (hh/−40 °C); row `timer_rc_constant`: ≥ 1 µs (ntim ≤ 0.33·VDD at 406 ns at the fastest corner, the
+  timer pfet still at V_SG ≥ 0.67 V) and ≤ 5 µs (the keeper's supply gone within 4 τ_tim ≤ 20 µs, the release
+  window).
+- The timer's nfet (XNKT, 0.42 µm / 1 µm) only defines nk when ntim is high; it is weak against XPKT, so nk stays at
+  VDD while the timer runs. Without it nk floats between two off pfets at DC, and at gmin 1e-15 ngspice's operating
+  point failed (gmin and source stepping) at sf/−40 °C and fell back to a transient op whose "leakage" read 103.6 µA
+  (−156.9 µA elsewhere: a negative figure passes a ≤ 1 µA limit). The kit now refuses such a DC figure
+  (`nazap.runner.dc_fallback`, `tests/unit/test_dc_fallback.py` on that draft: `tests/cases/netlists/clamp_floating_nk.spice`).
+
+**The powered-rail benches (new rows).**
+- `power_up_release`: ramps 0 → VDD in 10 ns, 100 ns, 1 µs, 10 µs, 100 µs, 1 ms; the supply current 20 µs after
+  each, the worst reported with its ramp (`power_up_release_ramp`). The 10 ns–1 µs ramps fire the clamp
+  (0.57–1.26 A); the timer releases it within ≈ 1.2 τ_tim.
+- `glitch_release`: VDD at its corner supply through 0.1 Ω with 1 nF on chip, steps of ±0.5, ±1, ±2 V, 10 and 200 ns
+  flat, 2 ns edges, the clamp's own current 10 µs after. A positive step fires the clamp above ≈ VDD + 1.3 V (§8);
+  a negative one sags the detector and fires it on the way back. `glitch_fire_current` (≥ 0.1 A) holds that the set
+  fires the clamp, so the release is that of a fired clamp; the worst release is after the −2 V glitch (reported).
+- `powered_hbm_*` and `powered_pulse_*`: a 2 kV HBM current (100 pF through 1.5 kΩ, 2 ns rise) and the turn-on pulse
+  (0–8 V, 400 ns, 6 ns rise, 50 Ω) into a powered VDD. The supply is 0.1 Ω and 1 µH with 30 Ω across the inductor
+  (a regulator that answers in microseconds; 30 Ω ≈ √(L/C) damps its LC with the 1 nF of decoupling). Why
+  not the glitch's stiff rail: there 0.1 Ω takes the whole event (VDD moves 0.13 V for 1.33 A) and nothing fires.
+  Why not an undamped 1 µH: the LC (Q ≈ 300) still rings 10 µs later and the clamp's capacitive current (±5 µA) is
+  read as release current. With 30 Ω both events fire the clamp at every corner (1.4–3.0 A, rows `*_current`,
+  ≥ 0.1 A) and it lets go.
+- Noticed and left: on a rail with an inductive supply and little decoupling (100 nH, 100 pF, undamped) the fired
+  clamp relaxation-oscillates after the turn-on pulse (VDD 1.06 ↔ 3.66 V, gate 0.04 ↔ 2.5 V, 10 µs later still),
+  rev B and rev C alike: each release lets the supply inductance kick VDD past the trigger again. No row asks for
+  it; it is a domain-integration limit (decoupling ≥ 1 nF, or a damped supply) to state in the datasheet.
+- Monte Carlo of the release (`release_mc`, 40 runs per-instance mismatch at ss and fs, 125 °C, 1.98 V, after a
+  100 ns and a 1 µs ramp; `release_mc_global`, 40 runs of the PDK's global variation with mismatch on, at 125 °C,
+  1.98 V: the PDK's `mc` section is centred on tt and replaces the corner, so global and the ss/fs corners cannot
+  be combined; nazap derives the section `mc_mm` = `mc` with MC_MM_SWITCH = 1). Every run releases: worst 94.8 nA
+  (ss), 207.1 nA (fs), 158.8 nA (global): the clamp's leakage at those corners.
+
+**Rev C, schematic, 63 corners:** every row passes. τ 0.346–0.883 µs; turn-on ≤ 6.4 ns; hold_gate 1.00; clamped
+voltage ≤ 2.77 V; leakage ≤ 291.9 nA (rev B 272.2 nA: the timer inverter's and the wider keeper's leakage);
+power-up fire boundary 0.78–2.64 µs; power_up_release ≤ 292.1 nA (rev B 0.87 A); glitch_release ≤ 292.9 nA;
+powered HBM and pulse release ≤ 292 nA.
+
+**Planted faults (tests/blocks/test_clamp.py, each also run unfaulted at the same corner):**
+
+| fault | caught by, where | figure |
+|---|---|---|
+| the rev B keeper put back (8 µm / 0.5 µm from VDD, `faults.netlist.keeper_rev_b`) | power_up_release, release_mc at ss/125 °C/1.98 V; glitch_release there too | 0.865 A; 0 of 5 runs release; 0.80 A |
+| the timer's capacitor × 0.3 (τ_tim ≈ 1.4 τ_det) | hold_gate at ll/27 °C | 0.38 |
+| the timer's resistor open (ntim stays low: the keeper always supplied) | powered_hbm_release at ss/−40 °C; leakage (no DC solution) | 0.32 A |
+| the detector capacitor × 0.3 (CI, as before) | hold_gate at every extreme corner | |
+
+Detector capacitor cut bisected over all 63 corners (`python -m faults.bisect cap_scale hold_gate 0.7 0.9`):
+×0.8375 holds everywhere, ×0.8313 releases before the pulse ends at sf/125 °C and ll (hold_gate 0.35–0.36); rev B
+held to ×0.891 and failed at ×0.869. The hold margin went from 11–13 % to 16 % of detector capacitance; the slow
+test holds ×0.85 (passes) and ×0.8 (caught).
