@@ -53,7 +53,11 @@ Why each entry (figures from the all-corner runs and docs/benchmarks.md §8):
   rev B latched, ss and fs at 125 °C and 1.98 V (the keeper against the slow hot nfet), so they run there too;
   the fired clamp's current (rows *_current, ≤ 4 A) peaks cold at high supply (3.22 A at ff, 3.18 A at sf,
   −40 °C, 1.98 V; ff is not in the extreme set's cold corner, sf_m40C_high is added). Their Monte Carlo rows run at
-  their own corners (ss and fs, 125 °C, 1.98 V; the global one at tt, 125 °C, 1.98 V) with CI's 20 runs.
+  their own corners (ss and fs, 125 °C, 1.98 V; the global one at tt, 125 °C, 1.98 V) with CI's 20 runs. On the
+  extracted view each corner of these rows costs ~160 CPU s, so they run at ss/125 °C/1.98 V and ff/125 °C/1.98 V
+  only, and the two release Monte Carlo rows (~15 CPU s a run there, 60 runs in CI) are DEFERRED to `make all`:
+  the mismatch they draw acts on the same devices in both views, and the release no longer depends on a ratio
+  of two devices that the layout's parasitics could shift (hand analysis §14). Listed on docs/unmet.yaml.
 - flash_adc3's INL/DNL Monte Carlo (servo transitions, ~16 CPU s per run): the 20-run worst values were
   0.441 LSB (tt), 0.277 (ss/-40 °C) and 0.359 (ff/125 °C) for INL and 0.408 / 0.308 / 0.328 for DNL,
   so the typical corner is the one nearest the ½ LSB limit; CI runs it there, `make all` at all three.
@@ -104,6 +108,11 @@ _CLAMP_RELEASE = {**{row: "tt_27C_nom,ss_m40C_low,ff_125C_high,hh_27C_nom,ll_27C
                                  "glitch_release", "glitch_release_worst_V", "powered_hbm_current",
                                  "powered_hbm_release", "powered_pulse_current", "powered_pulse_release")},
                   "release_mc": "ss_125C_high,fs_125C_high", "release_mc_global": "tt_125C_high"}
+# on the extracted view the same rows cost ~160 CPU s per corner (glitch set 50 s, ramp sweep 40 s, HBM 60 s, pulse
+# 10 s): they run at ss/125 °C/1.98 V (where a hold that outlives its cause shows) and ff/125 °C/1.98 V (the
+# leakage floor every release figure sits on, the worst release figure on both views)
+_CLAMP_RELEASE_EXT = {row: "ss_125C_high,ff_125C_high" for row in _CLAMP_RELEASE
+                      if row not in ("release_mc", "release_mc_global")}
 _EXTREME = "tt_27C_nom,ss_m40C_low,ff_125C_high,hh_27C_nom,ll_27C_nom"
 _EXTREME_LEAK = _EXTREME + ",ff_125C_low"
 _CLAMP_3V3 = {**{row: _EXTREME + ",fs_125C_nom" for row in ("clamped_voltage", "tlp_voltage", "turn_on_time")},
@@ -120,7 +129,7 @@ _PIPE_PROTECTED = {row: "ss_m40C_low" for row in ("r_src_max_protected", "enob_p
 
 COSTLY: dict[tuple[str, str], dict[str, str]] = {
     ("esd_clamp_1v8", "schematic"): dict(_CLAMP_RELEASE),
-    ("esd_clamp_1v8", "extracted"): {**_CLAMP_EXT, **_CLAMP_RELEASE},
+    ("esd_clamp_1v8", "extracted"): {**_CLAMP_EXT, **_CLAMP_RELEASE_EXT},
     ("pipeline_adc", "schematic"): {**_PIPE_STAGE, **_PIPE_CHAIN, **_PIPE_MC, **_PIPE_PROTECTED},
     ("esd_in_1v8", "extracted"): {**_CODE_TEST_EXT, **_SWEEP_PROTECTED},
     ("esd_in_1v8", "schematic"): {**_SWEEP_PROTECTED, **_CODE_TEST_PROT_SCH},
@@ -133,6 +142,8 @@ COSTLY: dict[tuple[str, str], dict[str, str]] = {
 
 # rows a view's CI short form leaves to `make all`, each with the docs/unmet.yaml entry recording it
 DEFERRED: dict[tuple[str, str], dict[str, str]] = {
+    ("esd_clamp_1v8", "extracted"): {row: "esd-clamp-1v8-ci-extracted-release-mc" for row in ("release_mc",
+                                                                                              "release_mc_global")},
     ("pipeline_adc", "schematic"): {row: "pipeline-adc-ci-budget" for row in _PIPE_PROTECTED},
     ("esd_clamp_3v3", "extracted"): {row: "esd-clamp-3v3-ci-extracted" for row in (
         "overshoot_5v5_current", "overshoot_5v5_droop", "overshoot_5v5_release", "overshoot_trigger_V",

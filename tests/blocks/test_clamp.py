@@ -12,9 +12,9 @@ pytestmark = [needs_ngspice, needs_pdk]
 BLOCK = "esd_clamp_1v8"
 
 
-# the extreme set plus the Monte Carlo corners of the release rows (ss and fs, and tt for the global one, at 125 °C
+# the extreme set (tt, ss cold low, ff hot high, hh, ll) plus the Monte Carlo corners of the release rows (ss and fs, and tt for the global one, at 125 °C
 # and 1.98 V: rev B latched there), so that every row of the spec is measured
-CORNERS = "extreme,ss_125C_high,fs_125C_high,tt_125C_high"
+CORNERS = "tt_27C_nom,ss_m40C_low,ff_125C_high,hh_27C_nom,ll_27C_nom,ss_125C_high,fs_125C_high,tt_125C_high"
 
 
 def _check(capsys, *extra):

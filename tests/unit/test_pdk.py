@@ -29,3 +29,14 @@ def test_one_section_library(tmp_path):
 def test_unknown_section(tmp_path):
     with pytest.raises(NazapError, match="unknown model section 'zz'"):
         pdk.corner_lib("zz", out_dir=tmp_path)
+
+
+@needs_pdk
+def test_derived_section_global_with_mismatch(tmp_path):
+    """mc_mm: the PDK's mc section (global variation) with the per-instance mismatch switched on as well."""
+    text = pdk.corner_lib("mc_mm", out_dir=tmp_path).read_text()
+    assert ".param MC_PR_SWITCH=1" in text
+    assert ".param MC_MM_SWITCH=1" in text and ".param MC_MM_SWITCH=0" not in text
+    assert "parameters/montecarlo.spice" in text
+    plain = pdk.corner_lib("mc", out_dir=tmp_path).read_text()
+    assert ".param MC_MM_SWITCH=0" in plain

@@ -171,7 +171,14 @@ too much current and stalled ngspice (hand analysis §8). `tests/unit/test_pdk_b
 200-finger FET equals 200 one-finger FETs with the correction (and exceeds them by > 2 % without).
 Monte Carlo uses `<section>_mm` (per-instance mismatch) unless a bench names `mc_section: mc` (the
 PDK's global process variation: poly and active CD, junction capacitances; no global Vth of the
-1.8 V FETs, which the process corners cover).
+1.8 V FETs, which the process corners cover) or `mc_section: mc_mm` (nazap's derived section: `mc` with the
+per-instance mismatch switched on too, `nazap.pdk.DERIVED_SECTIONS`; the PDK has no section drawing both, and its
+global variation is centred on tt, so it cannot be combined with a process corner).
+
+A DC operating point that ngspice reached only through its transient-op fallback ("Transient op started", after
+gmin and source stepping failed) is an error in a deck without a transient (`nazap.runner.dc_fallback`): such a
+state need not satisfy Kirchhoff's law (a clamp draft read 103.6 µA, or −156.9 µA, of "leakage" where the true value
+is 20 pA; `tests/unit/test_dc_fallback.py`).
 
 ## Spec tables
 
@@ -297,11 +304,14 @@ Products: `build/layout/<block>/` (`.mag`, `.gds`, logs) and `build/signoff/<blo
 
 ## Planted faults
 
-`faults/netlist.py` applies a fault to a copy of a netlist (`cap_scale`, `width_scale`, `remove`);
+`faults/netlist.py` applies a fault to a copy of a netlist (`cap_scale`, `width_scale`, `res_scale`, `remove`,
+`keeper_rev_b`);
 `faults/layout.py` to a copy of the generated layout (`mis_size` of the clamp FET or the detector
 resistor, `short_gate_vss`, `open_vdd`, `spacing_cut`, and `remove_diode` of esd_in_1v8; Magic edits in `faults/tcl/edit.tcl`). The
 tests in `tests/blocks/` prove that the named row or check fails on the fault and passes without it:
-detector capacitor ×0.3 → `hold_gate`; clamp width ×0.4 → `clamped_voltage`; up-diode removed →
+detector capacitor ×0.3 → `hold_gate`; clamp width ×0.4 → `clamped_voltage`; esd_clamp_1v8's rev B keeper
+put back (ungated, from VDD) → `power_up_release` and `release_mc` (it latches at ss/125 °C); its timer's capacitor
+×0.3 → `hold_gate` (ll); up-diode removed →
 `pad_pos` (down-diode → `pad_neg`); DUP's junctions (all 25 fingers) erased from the layout → LVS device count and
 `pad_pos` on the faulted layout's extracted netlist; mis-sized FET or resistor → LVS property error;
 gate shorted to VSS, VDD strap cut → LVS; met1 at 0.1 µm → DRC `met1.2`.

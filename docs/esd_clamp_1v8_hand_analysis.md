@@ -457,6 +457,18 @@ voltage ≤ 2.77 V; leakage ≤ 291.9 nA (rev B 272.2 nA: the timer inverter's a
 power-up fire boundary 0.78–2.64 µs; power_up_release ≤ 292.1 nA (rev B 0.87 A); glitch_release ≤ 292.9 nA;
 powered HBM and pulse release ≤ 292 nA.
 
+**Layout (rev C).** Drawn by the block's generator (`nazap.layout.cells.esd_clamp_1v8`, its docstring gives the
+floorplan): XPKT joins the driver row beside the keeper, XNKT sits above P3; the timer resistor is one Magic
+serpentine (22 stripes of 39.5 µm, both ends low) under the detector MIM at its right edge, the timer MIM above the
+detector MIM over the serpentine's upper part, its bottom plate joined to the detector's (VSS); two more channel
+tracks (NTIM, NK), N1 and GATE sharing one. Block 89.41 × 54.1 µm = 4,838 µm² (rev B 4,730 µm²: +2.3 %, within
+the 5 % the issue allows; one channel track's 1.2 µm of height). Sign-off: Magic DRC 0, KLayout DRC 0, netgen LVS
+match with sizes, KLayout LVS match. Magic extracts the serpentine as 872.93 µm, the length the schematic carries;
+KLayout's deck measures a resistor as body area over width, so each of the 21 bends counts one width (0.35 µm)
+more (880.28 µm): the KLayout schematic is written with that length (`nazap.klayout_lvs.serpentine_bends`,
+`tests/unit/test_klayout_cdl.py`). The alternative, stripes that KLayout measures as 872.93 µm, would make the real
+resistor 0.84 % shorter than the schematic (Magic 865.58 µm), inside netgen's 1 % but a wrong τ_tim everywhere.
+
 **Planted faults (tests/blocks/test_clamp.py, each also run unfaulted at the same corner):**
 
 | fault | caught by, where | figure |
