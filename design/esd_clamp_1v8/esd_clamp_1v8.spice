@@ -16,8 +16,9 @@
 XRdet VDD ndet VSS sky130_fd_pr__res_xhigh_po_0p35 l=43
 XCdet ndet VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * inverter 1: strong high-Vt pfet, weak low-Vt nfet: trip ~0.6 VDD in strong inversion (long hold)
-* but low in subthreshold (no trigger while VDD ramps through 0.3-0.6 V at power-up)
-XP1 n1 ndet VDD VDD sky130_fd_pr__pfet_01v8_hvt w=12 l=0.18 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
+* but low in subthreshold (no trigger while VDD ramps through 0.3-0.6 V at power-up); rev C: pfet 16 um (was 12) so
+* that a 3.6 V overshoot on a 1.98 V rail still fires the extracted clamp at -40 C (hand analysis section 14)
+XP1 n1 ndet VDD VDD sky130_fd_pr__pfet_01v8_hvt w=16 l=0.18 nf=2 ad=2.32 as=4.64 pd=8.58 ps=17.16
 * keeper (16 um / 0.5 um): raises inverter 1's release threshold while the clamp is on (hand analysis sections 3, 4,
 * 14); its source is the timer's output nk, not VDD
 XPK n1 n2 nk VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=8.58 ps=17.16

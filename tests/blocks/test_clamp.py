@@ -1,7 +1,7 @@
 """esd_clamp_1v8: the short form passes; planted faults are caught by the named rows; MC seeds."""
 import pytest
 
-from faults.netlist import cap_scale, keeper_rev_b, width_scale
+from faults.netlist import cap_scale, keeper_rev_b, remove, width_scale
 from nazap.blocks import load_block
 from nazap.cli import main
 from nazap.corners import TYPICAL
@@ -67,6 +67,9 @@ def _check_rows(capsys, design, corners: str, rows: str):
     # rev C: the timer's capacitor x 0.3 (its tau below 1.5 x the detector's): the keeper's supply fades before
     # the 400 ns pulse ends and the clamp lets go at the fast-tau corner
     ("timer_cap_x0.3", "ll_27C_nom", "hold_gate", ("hold_gate",)),
+    # rev C: the timer's resistor open (ntim never rises: the keeper is always supplied): after an HBM event on the
+    # powered rail the clamp holds itself on at the cold slow corner (0.25 A)
+    ("timer_open", "ss_m40C_low", "powered_hbm_release", ("powered_hbm_release",)),
     # a detector capacitor 4x larger (tau x4): a supply ramp of 5 us still fires the clamp
     ("cap_x4", "hh_m40C_nom", "power_up_fire_ramp", ("power_up_fire_ramp",)),
     # a clamp FET 2x wider sinks more than the 4 A current-density limit during the 3.6 V overshoot
@@ -78,6 +81,7 @@ def test_rev_b_rows_catch_their_fault(tmp_path, capsys, fault, corners, rows, fa
     assert code == 0, out
     make = {"keeper_rev_b": lambda d: keeper_rev_b(spec.design, d),
             "timer_cap_x0.3": lambda d: cap_scale(spec.design, d, 0.3, inst="XCtim"),
+            "timer_open": lambda d: remove(spec.design, d, "XRtim"),
             "cap_x4": lambda d: cap_scale(spec.design, d, 4.0),
             "width_x2": lambda d: width_scale(spec.design, d, 2.0)}[fault]
     code, out = _check_rows(capsys, make(tmp_path / f"{fault}.spice"), corners, rows)
@@ -101,8 +105,8 @@ def test_monte_carlo_seed_reproducible():
     assert len(set(a)) > 1  # mismatch varies from run to run
 
 
-# the capacitor-cut threshold of the hand analysis (§14, rev C, TC on): bisected ×0.8375 holds at all 63
-# corners, ×0.8313 releases before the end of the pulse at sf/125 °C and ll; run over every corner in `make all`
+# the capacitor-cut threshold of the hand analysis (§14, rev C, TC on): bisected ×0.8438 holds at all 63
+# corners, ×0.8344 releases before the end of the pulse at sf/125 °C and ll/125 °C; run over every corner in `make all`
 @pytest.mark.slow
 @pytest.mark.parametrize("area_factor,caught", [(0.85, False), (0.8, True)])
 def test_capacitor_cut_threshold_over_all_corners(tmp_path, capsys, area_factor, caught):

@@ -311,7 +311,7 @@ resistor, `short_gate_vss`, `open_vdd`, `spacing_cut`, and `remove_diode` of esd
 tests in `tests/blocks/` prove that the named row or check fails on the fault and passes without it:
 detector capacitor ×0.3 → `hold_gate`; clamp width ×0.4 → `clamped_voltage`; esd_clamp_1v8's rev B keeper
 put back (ungated, from VDD) → `power_up_release` and `release_mc` (it latches at ss/125 °C); its timer's capacitor
-×0.3 → `hold_gate` (ll); up-diode removed →
+×0.3 → `hold_gate` (ll); its timer's resistor removed → `powered_hbm_release` (ss/−40 °C); up-diode removed →
 `pad_pos` (down-diode → `pad_neg`); DUP's junctions (all 25 fingers) erased from the layout → LVS device count and
 `pad_pos` on the faulted layout's extracted netlist; mis-sized FET or resistor → LVS property error;
 gate shorted to VSS, VDD strap cut → LVS; met1 at 0.1 µm → DRC `met1.2`.

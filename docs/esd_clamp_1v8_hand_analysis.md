@@ -103,7 +103,7 @@ First inverter: its trip point decides hold (§3, needs x high) and power-up
 the detector lag is a large fraction of VDD). A plain pfet/nfet ratio cannot
 do both at every corner (ff/fs/hh at 125 °C triggered at ≈ 1.2 mA during a
 10 µs ramp when x was raised enough to hold at ll). Using a high-Vt pfet
-(12 µm) against a low-Vt nfet (1 µm) separates the two regimes: in strong
+(12 µm; 16 µm from rev C, §14) against a low-Vt nfet (1 µm) separates the two regimes: in strong
 inversion the width ratio raises x; in subthreshold the ≈ 0.2 V Vt difference
 dominates and lowers it.
 
@@ -427,6 +427,18 @@ mismatch. Rev C keeps the hold but takes the release away from any ratio.
   (−156.9 µA elsewhere: a negative figure passes a ≤ 1 µA limit). The kit now refuses such a DC figure
   (`nazap.runner.dc_fallback`, `tests/unit/test_dc_fallback.py` on that draft: `tests/cases/netlists/clamp_floating_nk.spice`).
 
+**The first inverter's pfet, 12 → 16 µm (found on the extracted view).** The all-corner run of the first rev C
+layout failed one row: the 3.6 V stiff-rail overshoot did not fire the extracted clamp at sf/−40 °C/1.98 V
+(`overshoot_3v6_current` 6.0 mA against ≥ 0.1 A), where rev B's extracted clamp fired (2.44 A). On a powered rail the
+trigger is P1 (V_SG = the overshoot's step, 1.62 V at 1.98 V) against N1 (V_GS = the old supply) while the detector
+recharges; the schematic threshold at the cold high-supply corners is 3.41–3.55 V, the same for rev B and rev C,
+i.e. only 51 mV below 3.6 V, and the extracted view adds 40–60 mV (§8's thresholds, both views). Rev C's layout
+(a second channel track beside N1, nk coupled to n1 and n2 by 4.1 and 3.3 fF) took the last millivolts. The lever
+that does not touch the hold or the release is P1's width: at 16 µm the schematic threshold there is 3.455 V and
+the extracted 3.525 V (fires at 2.21 A); the hold gains (P1 pulls n1 up while the detector rises), the power-up
+boundary moves from 2.64 to 2.84 µs worst (limit 5 µs), the 10 µs power-up peak stays at 7.6 µA, the schematic
+clamped voltage drops 55 mV (a faster first stage). The area does not change (P1's fingers grow from 6 to 8 µm).
+
 **The powered-rail benches (new rows).**
 - `power_up_release`: ramps 0 → VDD in 10 ns, 100 ns, 1 µs, 10 µs, 100 µs, 1 ms; the supply current 20 µs after
   each, the worst reported with its ramp (`power_up_release_ramp`). The 10 ns–1 µs ramps fire the clamp
@@ -469,16 +481,16 @@ more (880.28 µm): the KLayout schematic is written with that length (`nazap.kla
 `tests/unit/test_klayout_cdl.py`). The alternative, stripes that KLayout measures as 872.93 µm, would make the real
 resistor 0.84 % shorter than the schematic (Magic 865.58 µm), inside netgen's 1 % but a wrong τ_tim everywhere.
 
-**Planted faults (tests/blocks/test_clamp.py, each also run unfaulted at the same corner):**
+**Planted faults (tests/blocks/test_clamp.py, each also run unfaulted at the same corner; figures with P1 at 16 µm):**
 
 | fault | caught by, where | figure |
 |---|---|---|
 | the rev B keeper put back (8 µm / 0.5 µm from VDD, `faults.netlist.keeper_rev_b`) | power_up_release, release_mc at ss/125 °C/1.98 V; glitch_release there too | 0.865 A; 0 of 5 runs release; 0.80 A |
-| the timer's capacitor × 0.3 (τ_tim ≈ 1.4 τ_det) | hold_gate at ll/27 °C | 0.38 |
-| the timer's resistor open (ntim stays low: the keeper always supplied) | powered_hbm_release at ss/−40 °C; leakage (no DC solution) | 0.32 A |
+| the timer's capacitor × 0.3 (τ_tim ≈ 1.4 τ_det) | hold_gate at ll/27 °C | 0.40 |
+| the timer's resistor open (ntim stays low: the keeper always supplied) | powered_hbm_release at ss/−40 °C; leakage (no DC solution) | 0.25 A |
 | the detector capacitor × 0.3 (CI, as before) | hold_gate at every extreme corner | |
 
-Detector capacitor cut bisected over all 63 corners (`python -m faults.bisect cap_scale hold_gate 0.7 0.9`):
-×0.8375 holds everywhere, ×0.8313 releases before the pulse ends at sf/125 °C and ll (hold_gate 0.35–0.36); rev B
-held to ×0.891 and failed at ×0.869. The hold margin went from 11–13 % to 16 % of detector capacitance; the slow
-test holds ×0.85 (passes) and ×0.8 (caught).
+Detector capacitor cut bisected over all 63 corners (`python -m faults.bisect cap_scale hold_gate 0.6 0.9`, P1
+16 µm): ×0.8438 holds everywhere, ×0.8344 releases before the pulse ends at sf/125 °C and ll/125 °C (hold_gate
+0.36–0.37); with P1 at 12 µm it was ×0.8375 / ×0.8313; rev B held to ×0.891 and failed at ×0.869. The hold margin
+went from 11–13 % to 16 % of detector capacitance; the slow test holds ×0.85 (passes) and ×0.8 (caught).
