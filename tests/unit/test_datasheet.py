@@ -87,3 +87,15 @@ def test_histogram_is_linear_around_the_data_with_the_far_limit_marked():
         assert any("max limit 1 µA →" in t.get_text() for t in ax.texts)
     fig2 = histogram_figure({"tt_27C_nom": [0.70, 0.71, 0.72]}, None, 0.74, "V", "t")
     assert any("max limit 740 mV" in t.get_label() for t in fig2.axes[0].lines)
+
+
+def test_waveform_names_find_let_currents_in_the_raw_file():
+    """A bench's `let i_sup = ...; write out.raw i_sup` lands in the raw file as `i(i_sup)`: the plot must find it
+    (the clamp datasheet's current panels were empty)."""
+    import numpy as np
+
+    from nazap.datasheet.plots import _vector
+    data = {"time": np.arange(3.0), "v(vdd)": np.ones(3), "i(i_sup)": np.full(3, 2.0)}
+    assert _vector(data, "i_sup") is data["i(i_sup)"]
+    assert _vector(data, "v(vdd)") is data["v(vdd)"]
+    assert _vector(data, "i_clamp") is None

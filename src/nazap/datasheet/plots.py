@@ -13,8 +13,11 @@ from ..ngspice import read_raw  # noqa: E402
 
 
 def _vector(data: dict, name: str):
+    """The raw file's vector for a bench's waveform name: as written, without its v( ), or, for a vector made by
+    `let` whose name starts with i (ngspice writes it as a current, `i(i_sup)`), inside i( )."""
+    want = name.lower()
     for k in data:
-        if k.lower() == name.lower() or k.lower() == name.lower().replace("v(", "").rstrip(")"):
+        if k.lower() in (want, want.replace("v(", "").rstrip(")"), f"i({want})"):
             return data[k]
     return None
 

@@ -13,44 +13,55 @@ Columns *sch* are the schematic view, *ext* the view extracted from layout (R an
 
 | row | parameter | limit | brief's figure | source | min | typ | max | margin | MC yield (95 % lower) | result | ext min | ext typ | ext max | ext result | Δ ext − sch |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| rc_constant | RC constant of the detector | ≥ 100 ns and ≤ 1 µs | 0.1–1 µs | brief (RC 0.1–1 µs, 000_da145cfa8b1bb1fe.txt) | 346.4 ns | 576.4 ns | 882.8 ns | 117.2 ns | — | **pass** | 369.1 ns | 609.8 ns | 928.4 ns | **pass** | -45.65 ns |
-| turn_on_time | turn-on: VDD within 5 % of its plateau after a 0–8 V, 400 ns, 6 ns-rise pulse from 50 Ω | ≤ 20 ns | ≤ 20 ns | brief; reference measured ~20 ns (000_da145cfa8b1bb1fe.txt) | 1.376 ns | 4.144 ns | 6.401 ns | 13.6 ns | — | **pass** | 1.537 ns | 4.195 ns | 6.418 ns | **pass** | 17.5 ps |
-| turn_on_peak | turn-on: peak VDD during the 0–8 V pulse (below the clamped-voltage limit) | ≤ 3.6 V | below the clamped-voltage limit | brief | 1.155 V | 1.323 V | 1.464 V | 2.136 V | — | **pass** | 1.266 V | 1.438 V | 1.578 V | **pass** | 114 mV |
-| hold_voltage | hold: highest VDD from 50 ns to the end of the 400 ns pulse | ≤ 3.6 V | ≤ clamped-voltage limit at 400 ns | brief | 965.3 mV | 1 V | 1.039 V | 2.561 V | — | **pass** | 984.6 mV | 1.022 V | 1.062 V | **pass** | 22.82 mV |
-| hold_gate | hold: lowest clamp gate / VDD from 50 ns to the end of the 400 ns pulse | ≥ 0.8 V/V | gate ≥ 0.8·V(VDD) | brief | 1 V/V | 1 V/V | 1 V/V | 0.2 V/V | — | **pass** | 0.9996 V/V | 0.9997 V/V | 0.9997 V/V | **pass** | -0.000394 V/V |
-| clamped_voltage | clamped voltage at 1.33 A (2 kV HBM peak), 400 ns pulse, 6 ns rise, overshoot included | ≤ 3.6 V | ≤ 3.6 V | hand analysis (docs/esd_clamp_1v8_hand_analysis.md §2) | 2.512 V | 2.643 V | 2.745 V | 855 mV | — | **pass** | 2.286 V | 2.505 V | 2.817 V | **pass** | 72.46 mV |
-| tlp_voltage | quasi-static TLP voltage at 1.33 A (mean over 50–90 % of the pulse) | reported | — | reported | 2.043 V | 2.26 V | 2.564 V | — | — | **reported** | 2.252 V | 2.469 V | 2.775 V | **reported** | 208.3 mV |
-| overshoot_3v0_current | overshoot to 3.0 V, 2 ns edges, 100 ns, stiff rail (0.1 Ω, 1 nF decoupling): peak clamp current (fires at the low supply and at 125 °C) | ≤ 4 A | — | hand analysis §8 (FET and metal current density) | 462.4 µA | 736.7 µA | 2.227 A | 1.773 A | — | **pass** | 817.5 µA | 1.11 mA | 1.78 A | **pass** | -446.9 mA |
+| rc_constant | RC constant of the detector | ≥ 100 ns and ≤ 1 µs | 0.1–1 µs | brief (RC 0.1–1 µs, 000_da145cfa8b1bb1fe.txt) | 347 ns | 577.3 ns | 884.1 ns | 115.9 ns | — | **pass** | 369.5 ns | 610.4 ns | 929.3 ns | **pass** | -45.13 ns |
+| timer_rc_constant | RC constant of the keeper's timer (rev C: the keeper holds while it runs) | ≥ 1 µs and ≤ 5 µs | — | hand analysis §14 (min: the keeper still holds at the end of the 400 ns pulse at the fastest corner; max: the clamp lets go within the 20 µs the release rows allow) | 1.64 µs | 2.745 µs | 4.231 µs | 639.7 ns | — | **pass** | 1.814 µs | 3.002 µs | 4.582 µs | **pass** | -222.1 ns |
+| turn_on_time | turn-on: VDD within 5 % of its plateau after a 0–8 V, 400 ns, 6 ns-rise pulse from 50 Ω | ≤ 20 ns | ≤ 20 ns | brief; reference measured ~20 ns (000_da145cfa8b1bb1fe.txt) | 1.371 ns | 4.143 ns | 6.399 ns | 13.6 ns | — | **pass** | 1.532 ns | 4.19 ns | 6.416 ns | **pass** | 16.49 ps |
+| turn_on_peak | turn-on: peak VDD during the 0–8 V pulse (below the clamped-voltage limit) | ≤ 3.6 V | below the clamped-voltage limit | brief | 1.156 V | 1.319 V | 1.459 V | 2.141 V | — | **pass** | 1.268 V | 1.437 V | 1.576 V | **pass** | 117 mV |
+| hold_voltage | hold: highest VDD from 50 ns to the end of the 400 ns pulse | ≤ 3.6 V | ≤ clamped-voltage limit at 400 ns | brief | 965.3 mV | 1 V | 1.039 V | 2.561 V | — | **pass** | 984.7 mV | 1.022 V | 1.062 V | **pass** | 22.88 mV |
+| hold_gate | hold: lowest clamp gate / VDD from 50 ns to the end of the 400 ns pulse | ≥ 0.8 V/V | gate ≥ 0.8·V(VDD) | brief | 1 V/V | 1 V/V | 1 V/V | 0.2 V/V | — | **pass** | 0.9996 V/V | 0.9997 V/V | 0.9997 V/V | **pass** | -0.000396 V/V |
+| clamped_voltage | clamped voltage at 1.33 A (2 kV HBM peak), 400 ns pulse, 6 ns rise, overshoot included | ≤ 3.6 V | ≤ 3.6 V | hand analysis (docs/esd_clamp_1v8_hand_analysis.md §2) | 2.482 V | 2.618 V | 2.717 V | 883.4 mV | — | **pass** | 2.339 V | 2.506 V | 2.819 V | **pass** | 102.9 mV |
+| tlp_voltage | quasi-static TLP voltage at 1.33 A (mean over 50–90 % of the pulse) | reported | — | reported | 2.043 V | 2.26 V | 2.564 V | — | — | **reported** | 2.252 V | 2.469 V | 2.777 V | **reported** | 209.2 mV |
+| overshoot_3v0_current | overshoot to 3.0 V, 2 ns edges, 100 ns, stiff rail (0.1 Ω, 1 nF decoupling): peak clamp current (fires at the low supply and at 125 °C) | ≤ 4 A | — | hand analysis §8 (FET and metal current density) | 481.5 µA | 900.9 µA | 2.227 A | 1.773 A | — | **pass** | 860.1 µA | 1.303 mA | 1.753 A | **pass** | -474 mA |
 | overshoot_3v0_droop | overshoot to 3.0 V (below the trigger threshold): VDD below its supply 10 µs after | ≤ 20 mV | VDD returns to ≥ 1.78 V | brief; reference's 3–4 V overshoot (000_da145cfa8b1bb1fe.txt) | 0 V | 222 aV | 222 aV | 20 mV | — | **pass** | 0 V | 222 aV | 222 aV | **pass** | 0 V |
-| overshoot_3v0_release | overshoot to 3.0 V: clamp current 10 µs after (released, not latched) | ≤ 1 µA | < 1 µA within 10 µs | brief (the 3.0 V overshoot fires the clamp at 0.9 VDD and at 125 °C, a release of a fired clamp there; hand analysis §8) | 698.4 fA | 660.4 pA | 272.3 nA | 727.7 nA | — | **pass** | -1.891 pA | 660.8 pA | 283.2 nA | **pass** | 10.9 nA |
-| overshoot_trigger_V | lowest overshoot (2 ns edges, 100 ns, stiff rail) that triggers the clamp (> 0.1 A) | reported | — | reported (issue 14) | 3.072 V | 3.15 V | 3.163 V | — | — | **reported** | 3.112 V | 3.2 V | 3.207 V | **reported** | 50 mV |
-| overshoot_trigger_edge | slowest edge of a 3.6 V overshoot (stiff rail) that triggers the clamp (> 0.1 A) | reported | — | reported (issue 14) | 212.9 ns | 283.9 ns | 378.6 ns | — | — | **reported** | 198.1 ns | 264.2 ns | 339.8 ns | **reported** | -19.71 ns |
-| overshoot_3v6_current | overshoot to 3.6 V, 2 ns edges, 100 ns, stiff rail: peak current the clamp sinks (it triggers) | ≥ 100 mA and ≤ 4 A | reported (2.0–3.1 A seen) | hand analysis §8 (min: the overshoot triggers, so the release rows test a fired clamp; max: FET and metal current density) | 1.978 A | 2.431 A | 2.858 A | 1.142 A | — | **pass** | 1.802 A | 2.167 A | 2.444 A | **pass** | 414.2 mA |
+| overshoot_3v0_release | overshoot to 3.0 V: clamp current 10 µs after (released, not latched) | ≤ 1 µA | < 1 µA within 10 µs | brief (the 3.0 V overshoot fires the clamp at 0.9 VDD and at 125 °C, a release of a fired clamp there; hand analysis §8) | -325.4 pA | 499.9 pA | 291.8 nA | 708.2 nA | — | **pass** | -358.1 pA | 464.4 pA | 302.8 nA | **pass** | 11.1 nA |
+| overshoot_trigger_V | lowest overshoot (2 ns edges, 100 ns, stiff rail) that triggers the clamp (> 0.1 A) | reported | — | reported (issue 14) | 3.02 V | 3.087 V | 3.087 V | — | — | **reported** | 3.059 V | 3.125 V | 3.138 V | **reported** | 37.5 mV |
+| overshoot_trigger_edge | slowest edge of a 3.6 V overshoot (stiff rail) that triggers the clamp (> 0.1 A) | reported | — | reported (issue 14) | 273.8 ns | 365.2 ns | 469.8 ns | — | — | **reported** | 245.8 ns | 327.8 ns | 421.7 ns | **reported** | -37.36 ns |
+| overshoot_3v6_current | overshoot to 3.6 V, 2 ns edges, 100 ns, stiff rail: peak current the clamp sinks (it triggers) | ≥ 100 mA and ≤ 4 A | reported (2.0–3.1 A seen) | hand analysis §8 (min: the overshoot triggers, so the release rows test a fired clamp; max: FET and metal current density) | 1.978 A | 2.425 A | 2.86 A | 1.14 A | — | **pass** | 1.797 A | 2.156 A | 2.429 A | **pass** | 430.7 mA |
 | overshoot_3v6_droop | overshoot to 3.6 V (triggers the clamp): VDD below its supply 10 µs after | ≤ 20 mV | VDD returns to ≥ 1.78 V | brief; reference's 3–8 V overshoot (000_da145cfa8b1bb1fe.txt) | 0 V | 222 aV | 222 aV | 20 mV | — | **pass** | 0 V | 222 aV | 222 aV | **pass** | 0 V |
-| overshoot_3v6_release | overshoot to 3.6 V (triggers the clamp): clamp current 10 µs after (released, not latched) | ≤ 1 µA | < 1 µA within 10 µs | brief | -291.5 fA | 660.4 pA | 272.3 nA | 727.7 nA | — | **pass** | -3.331 pA | 660.8 pA | 283.2 nA | **pass** | 10.9 nA |
-| power_up_10us | power-up 0→VDD in 10 µs: peak supply current | ≤ 1 mA | ≤ 1 mA (no false trigger) | expected of a rail clamp | 746.6 nA | 1.257 µA | 3.412 µA | 996.6 µA | — | **pass** | 1.051 µA | 1.966 µA | 5.799 µA | **pass** | 2.387 µA |
-| power_up_fire_ramp | power-up: longest 0→VDD ramp that still fires the clamp (peak supply current > 1 mA) | ≤ 5 µs | — | hand analysis §9 (the domain promises ramps ≥ 10 µs; the boundary stays at or below half of that) | 763.5 ns | 1.241 µs | 2.618 µs | 2.382 µs | — | **pass** | 858.2 ns | 1.358 µs | 2.763 µs | **pass** | 145.2 ns |
-| power_up_fire_current | power-up in 100 ns (faster than promised, the clamp fires): peak current the clamp draws | ≤ 4 A | — | hand analysis §8–9 (FET and metal current density, as the overshoot rows) | 568.3 mA | 871.4 mA | 1.256 A | 2.744 A | — | **pass** | 503.5 mA | 754.5 mA | 1.062 A | **pass** | -193.9 mA |
-| power_up_1ms | power-up 0→VDD in 1 ms: peak supply current | ≤ 1 mA | ≤ 1 mA (no false trigger) | expected of a rail clamp | 6.507 nA | 7.601 nA | 818.3 nA | 999.2 µA | — | **pass** | 8.531 nA | 10.06 nA | 931.8 nA | **pass** | 113.6 nA |
-| power_up_release | power-up 0→VDD in 100 ns (fires the clamp): supply current 20 µs after (released, not latched) | ≤ 1 µA | never stays latched | brief (the clamp releases and never stays latched); hand analysis §9 | 10.49 pA | 669.4 pA | 865.3 mA | -865.3 mA | — | **FAIL (unmet: clamp-power-up-latch)** | 389.2 pA | 1.091 nA | 763.5 mA | **FAIL (unmet: clamp-power-up-latch)** | -101.7 mA |
-| leakage | leakage at VDD (1.62, 1.8, 1.98 V) | ≤ 1 µA | < 1 µA (failure criterion) | brief | 2.382 pA | 660.4 pA | 272.3 nA | 727.7 nA | — | **pass** | 2.672 pA | 661 pA | 283.2 nA | **pass** | 10.9 nA |
-| leakage_mc | leakage, Monte Carlo (per-instance mismatch), typical and fast-hot-high | ≤ 1 µA | every run < 1 µA | brief | 650.5 pA | 660 pA | 275.8 nA | 724.2 nA | 1.000 (0.912); 1.000 (0.912) | **pass** | 656.7 pA | 664 pA | 289 nA | **pass** | — |
-| leakage_mc_global | leakage, Monte Carlo with global process variation (the PDK's mc section), 27 °C and 125 °C at 1.98 V | ≤ 1 µA | every run < 1 µA | brief; hand analysis §5, §10 | 566.6 pA | 663.7 pA | 166.3 nA | 833.7 nA | 1.000 (0.982); 1.000 (0.982) | **pass** | 652.5 pA | 663 pA | 148.1 nA | **pass** | — |
-| area | area of the clamp (from layout) | reported | reported | layout | 4730 µm² | 4730 µm² | 4730 µm² | — | — | **reported** | 4730 µm² | 4730 µm² | 4730 µm² | **reported** | — |
+| overshoot_3v6_release | overshoot to 3.6 V (triggers the clamp): clamp current 10 µs after (released, not latched) | ≤ 1 µA | < 1 µA within 10 µs | brief | -411.8 pA | 450 pA | 291.7 nA | 708.3 nA | — | **pass** | -423.5 pA | 416.3 pA | 302.7 nA | **pass** | 11.08 nA |
+| power_up_10us | power-up 0→VDD in 10 µs: peak supply current | ≤ 1 mA | ≤ 1 mA (no false trigger) | expected of a rail clamp | 784 nA | 1.331 µA | 7.563 µA | 992.4 µA | — | **pass** | 1.057 µA | 2.05 µA | 10.7 µA | **pass** | 3.138 µA |
+| power_up_fire_ramp | power-up: longest 0→VDD ramp that still fires the clamp (peak supply current > 1 mA) | ≤ 5 µs | — | hand analysis §9 (the domain promises ramps ≥ 10 µs; the boundary stays at or below half of that) | 820.5 ns | 1.322 µs | 2.839 µs | 2.161 µs | — | **pass** | 1.027 µs | 1.568 µs | 3.051 µs | **pass** | 211.8 ns |
+| power_up_fire_current | power-up in 100 ns (faster than promised, the clamp fires): peak current the clamp draws | ≤ 4 A | — | hand analysis §8–9 (FET and metal current density, as the overshoot rows) | 568.3 mA | 871.4 mA | 1.256 A | 2.744 A | — | **pass** | 503.4 mA | 754.2 mA | 1.062 A | **pass** | -194.2 mA |
+| power_up_1ms | power-up 0→VDD in 1 ms: peak supply current | ≤ 1 mA | ≤ 1 mA (no false trigger) | expected of a rail clamp | 7.187 nA | 8.453 nA | 819.8 nA | 999.2 µA | — | **pass** | 9.552 nA | 11.11 nA | 933.3 nA | **pass** | 113.5 nA |
+| power_up_release | power-up 0→VDD in 10 ns, 100 ns, 1 µs, 10 µs, 100 µs and 1 ms (the fast ones fire the clamp): supply current 20 µs after the ramp, worst ramp | ≤ 1 µA | never stays latched | brief (the clamp releases and never stays latched); issue 20; hand analysis §9, §14 | 76.15 pA | 865.7 pA | 292.1 nA | 707.9 nA | — | **pass** | 532.4 pA | 1.456 nA | 303.9 nA | **pass** | 11.78 nA |
+| power_up_release_ramp | power-up release: the ramp whose supply current 20 µs after was largest | reported | — | reported (issue 20) | 10 ns | 10 ns | 100 ns | — | — | **reported** | 10 ns | 10 ns | 100 ns | **reported** | 0 s |
+| glitch_fire_current | glitches of ±0.5, ±1, ±2 V, 10 ns and 200 ns, 2 ns edges, on the powered rail (0.1 Ω, 1 nF on chip): peak clamp current over the set | ≥ 100 mA and ≤ 4 A | — | hand analysis §14 (min: the set fires the clamp, so the release row tests a fired clamp; max: §8's current-density limit) | 1.993 A | 2.609 A | 3.22 A | 780.1 mA | — | **pass** | 1.811 A | 2.348 A | 2.872 A | **pass** | 348.1 mA |
+| glitch_release | glitches of ±0.5, ±1, ±2 V, 10 ns and 200 ns, 2 ns edges, on the powered rail: clamp current 10 µs after, worst glitch | ≤ 1 µA | never stays latched | brief (the clamp releases and never stays latched); issue 20 | 371.3 pA | 1.211 nA | 292.9 nA | 707.1 nA | — | **pass** | 492.2 pA | 1.337 nA | 304.4 nA | **pass** | 11.52 nA |
+| glitch_release_worst_V | glitch release: the glitch step (V) whose current 10 µs after was largest | reported | — | reported (issue 20) | -2 V | -2 V | -2 V | — | — | **reported** | -2 V | -2 V | -2 V | **reported** | 0 V |
+| powered_hbm_current | 2 kV HBM into VDD while the rail is powered (supply through 0.1 Ω and 1 µH ∥ 30 Ω, 1 nF on chip): peak clamp current | ≥ 100 mA and ≤ 4 A | — | hand analysis §14 (min: the event fires the clamp; max: §8's current-density limit) | 1.642 A | 2.3 A | 2.933 A | 1.067 A | — | **pass** | 1.514 A | 2.064 A | 2.589 A | **pass** | 343.6 mA |
+| powered_hbm_release | 2 kV HBM into VDD while the rail is powered: clamp current 10 µs after | ≤ 1 µA | never stays latched | brief (the clamp releases and never stays latched); issue 20 | 27.02 pA | 695.2 pA | 292.1 nA | 707.9 nA | — | **pass** | 43.02 pA | 715.5 pA | 303.3 nA | **pass** | 11.23 nA |
+| powered_pulse_current | the turn-on pulse (0–8 V, 400 ns, 6 ns rise, 50 Ω) into VDD while the rail is powered: peak clamp current | ≥ 100 mA and ≤ 4 A | — | hand analysis §14 (min: the event fires the clamp; max: §8's current-density limit) | 1.332 A | 1.937 A | 2.52 A | 1.232 A | — | **pass** | 796.6 mA | 1.447 A | 1.727 A | **pass** | -535.2 mA |
+| powered_pulse_release | the turn-on pulse into VDD while the rail is powered: clamp current 10 µs after | ≤ 1 µA | never stays latched | brief (the clamp releases and never stays latched); issue 20 | 20.99 pA | 684.8 pA | 291.2 nA | 708.8 nA | — | **pass** | 26.41 pA | 692.3 pA | 302.4 nA | **pass** | 11.19 nA |
+| release_mc | release after a 100 ns and a 1 µs power-up, Monte Carlo (per-instance mismatch) at ss and fs, 125 °C, 1.98 V: supply current 20 µs after, worst ramp | ≤ 1 µA | every run releases | issue 20 (where rev B latched); hand analysis §14 | 92.82 nA | — | 207.2 nA | 792.8 nA | 1.000 (0.912); 1.000 (0.912) | **pass** | 96.8 nA | — | 224.2 nA | **pass** | — |
+| release_mc_global | release after a 100 ns and a 1 µs power-up, Monte Carlo (global process variation and mismatch, the PDK's mc section with mismatch on), 125 °C, 1.98 V | ≤ 1 µA | every run releases | issue 20; hand analysis §14 (the PDK's global variation is centred on tt) | 118.7 nA | — | 158.8 nA | 841.2 nA | 1.000 (0.912) | **pass** | 142.3 nA | — | 150.4 nA | **pass** | — |
+| leakage | leakage at VDD (1.62, 1.8, 1.98 V) | ≤ 1 µA | < 1 µA (failure criterion) | brief | 3.446 pA | 667.8 pA | 292 nA | 708 nA | — | **pass** | 3.653 pA | 668.3 pA | 303.2 nA | **pass** | 11.18 nA |
+| leakage_mc | leakage, Monte Carlo (per-instance mismatch), typical and fast-hot-high | ≤ 1 µA | every run < 1 µA | brief | 660.4 pA | 666.8 pA | 295.2 nA | 704.8 nA | 1.000 (0.912); 1.000 (0.912) | **pass** | 664.6 pA | 671.4 pA | 309.9 nA | **pass** | — |
+| leakage_mc_global | leakage, Monte Carlo with global process variation (the PDK's mc section), 27 °C and 125 °C at 1.98 V | ≤ 1 µA | every run < 1 µA | brief; hand analysis §5, §10 | 581.1 pA | 667.6 pA | 175.5 nA | 824.5 nA | 1.000 (0.982); 1.000 (0.982) | **pass** | 658.1 pA | 671.1 pA | 152 nA | **pass** | — |
+| area | area of the clamp (from layout) | reported | reported | layout | 4838 µm² | 4838 µm² | 4838 µm² | — | — | **reported** | 4838 µm² | 4838 µm² | 4838 µm² | **reported** | — |
 
-
-### Failing rows
-- power_up_release: ss_125C_high, fs_125C_nom, fs_125C_high
 
 
 
 ## Monte Carlo
 | row | corner | runs | yield | 95 % lower bound | mean | σ | worst | Cpk |
 |---|---|---|---|---|---|---|---|---|
-| leakage_mc | tt_27C_nom | 40 | 1.000 | 0.912 | 660 pA | 3.379 pA | 665.7 pA | > 100 |
-| leakage_mc | ff_125C_high | 40 | 1.000 | 0.912 | 271.6 nA | 1.906 nA | 275.8 nA | > 100 |
-| leakage_mc_global | tt_27C_nom | 200 | 1.000 | 0.982 | 663.7 pA | 48.96 pA | 776 pA | > 100 |
-| leakage_mc_global | tt_125C_high | 200 | 1.000 | 0.982 | 138.6 nA | 12.17 nA | 166.3 nA | 23.59 |
+| release_mc | ss_125C_high | 40 | 1.000 | 0.912 | 94.01 nA | 461.2 pA | 94.84 nA | > 100 |
+| release_mc | fs_125C_high | 40 | 1.000 | 0.912 | 198.6 nA | 3.117 nA | 207.2 nA | 85.70 |
+| release_mc_global | tt_125C_high | 40 | 1.000 | 0.912 | 140.8 nA | 10.61 nA | 158.8 nA | 27.00 |
+| leakage_mc | tt_27C_nom | 40 | 1.000 | 0.912 | 666.8 pA | 3.675 pA | 674.2 pA | > 100 |
+| leakage_mc | ff_125C_high | 40 | 1.000 | 0.912 | 291.3 nA | 2.524 nA | 295.2 nA | 93.59 |
+| leakage_mc_global | tt_27C_nom | 200 | 1.000 | 0.982 | 667.6 pA | 47.62 pA | 775.3 pA | > 100 |
+| leakage_mc_global | tt_125C_high | 200 | 1.000 | 0.982 | 142.2 nA | 10.68 nA | 175.5 nA | 26.77 |
 
 
 ## Compared with the reference (figures compared, not pass marks)
@@ -70,8 +81,8 @@ Columns *sch* are the schematic view, *ext* the view extracted from layout (R an
 | KLayout sky130A_mr.drc (feol, beol, offgrid) | 0 errors |
 | netgen LVS (pins, device sizes) | match |
 | KLayout LVS, sky130.lvs (second opinion) | match |
-| layout area (bounding box) | 4730 µm² |
-| extraction | R and C (Magic extresist), the `extracted` view below; the substrate copy of coupling capacitance that Magic's extresist adds was removed (VDD 125 fF, gate 106 fF, n1 17 fF, n2 31 fF, ndet 10 fF) |
+| layout area (bounding box) | 4838 µm² |
+| extraction | R and C (Magic extresist), the `extracted` view below; the substrate copy of coupling capacitance that Magic's extresist adds was removed (VDD 137 fF, gate 106 fF, n1 21 fF, n2 37 fF, ndet 13 fF, nk 20 fF, ntim 11 fF) |
 
 
 ## Plots
@@ -87,6 +98,16 @@ Columns *sch* are the schematic view, *ext* the view extracted from layout (R an
 ![clamp_power_up_10us](esd_clamp_1v8/clamp_power_up_10us.png)
 
 ![clamp_power_up_release](esd_clamp_1v8/clamp_power_up_release.png)
+
+![clamp_glitch](esd_clamp_1v8/clamp_glitch.png)
+
+![clamp_powered_hbm](esd_clamp_1v8/clamp_powered_hbm.png)
+
+![clamp_powered_pulse](esd_clamp_1v8/clamp_powered_pulse.png)
+
+![Monte Carlo release_mc](esd_clamp_1v8/mc_release_mc.png)
+
+![Monte Carlo release_mc_global](esd_clamp_1v8/mc_release_mc_global.png)
 
 ![Monte Carlo leakage_mc](esd_clamp_1v8/mc_leakage_mc.png)
 

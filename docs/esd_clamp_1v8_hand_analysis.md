@@ -464,10 +464,28 @@ clamped voltage drops 55 mV (a faster first stage). The area does not change (P1
   be combined; nazap derives the section `mc_mm` = `mc` with MC_MM_SWITCH = 1). Every run releases: worst 94.8 nA
   (ss), 207.1 nA (fs), 158.8 nA (global): the clamp's leakage at those corners.
 
-**Rev C, schematic, 63 corners:** every row passes. τ 0.346–0.883 µs; turn-on ≤ 6.4 ns; hold_gate 1.00; clamped
-voltage ≤ 2.77 V; leakage ≤ 291.9 nA (rev B 272.2 nA: the timer inverter's and the wider keeper's leakage);
-power-up fire boundary 0.78–2.64 µs; power_up_release ≤ 292.1 nA (rev B 0.87 A); glitch_release ≤ 292.9 nA;
-powered HBM and pulse release ≤ 292 nA.
+**Rev C, 63 corners, schematic | extracted (P1 16 µm; datasheets/esd_clamp_1v8.md):** every row passes on both
+views (`nazap check esd_clamp_1v8 esd_clamp_1v8:extracted --corners all` exits 0).
+
+| figure | schematic | extracted | rev B (sch / ext) |
+|---|---|---|---|
+| τ detector | 0.347–0.884 µs | 0.370–0.929 µs | 0.346–0.883 / 0.37–0.93 µs |
+| τ timer | 1.64–4.23 µs | 1.81–4.58 µs | — |
+| turn-on | ≤ 6.40 ns | ≤ 6.42 ns | |
+| hold_gate | 1.00 | ≥ 0.9996 | |
+| clamped voltage at 1.33 A | ≤ 2.717 V | ≤ 2.819 V (ss/125 °C) | 2.737 / 2.82 V |
+| leakage | ≤ 292.0 nA | ≤ 303.2 nA | 272.2 / 283.1 nA |
+| power-up fire boundary | 0.82–2.84 µs | 1.03–3.05 µs | ≤ 5 µs limit |
+| power_up_release (worst ramp) | ≤ 292.1 nA | ≤ 303.9 nA | 0.87 A / 0.76 A |
+| glitch: fire current / release | 1.99–3.22 A / ≤ 292.9 nA | 1.81–2.87 A / ≤ 304.4 nA | — |
+| HBM on the powered rail: current / release | 1.64–2.93 A / ≤ 292.1 nA | 1.51–2.59 A / ≤ 303.3 nA | — |
+| turn-on pulse on the powered rail: current / release | 1.33–2.52 A / ≤ 291.2 nA | 0.80–1.73 A / ≤ 302.4 nA | — |
+| release Monte Carlo, worst of 40 (ss, fs; global) | 94.8, 204.5 nA; 158.8 nA | 98.5, 224.2 nA; 150.4 nA | — |
+| 3.6 V overshoot current | 1.98–2.86 A | 1.80–2.43 A | |
+
+The release figures are the clamp's leakage once it has let go: every worst value sits at ff/125 °C/1.98 V, the
+leakage corner. Leakage rose by 20 nA (7 %) over rev B: the timer inverter's and the wider keeper's off current.
+Block area 4,838 µm² (rev B 4,730).
 
 **Layout (rev C).** Drawn by the block's generator (`nazap.layout.cells.esd_clamp_1v8`, its docstring gives the
 floorplan): XPKT joins the driver row beside the keeper, XNKT sits above P3; the timer resistor is one Magic
