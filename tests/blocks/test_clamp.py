@@ -2,6 +2,7 @@
 import pytest
 
 from faults.netlist import cap_scale, keeper_rev_b, remove, width_scale
+from nazap import short_form
 from nazap.blocks import load_block
 from nazap.cli import main
 from nazap.corners import TYPICAL
@@ -12,13 +13,8 @@ pytestmark = [needs_ngspice, needs_pdk]
 BLOCK = "esd_clamp_1v8"
 
 
-# the extreme set (tt, ss cold low, ff hot high, hh, ll) plus the Monte Carlo corners of the release rows (ss and fs, and tt for the global one, at 125 °C
-# and 1.98 V: rev B latched there), so that every row of the spec is measured
-CORNERS = "tt_27C_nom,ss_m40C_low,ff_125C_high,hh_27C_nom,ll_27C_nom,ss_125C_high,fs_125C_high,tt_125C_high"
-
-
 def _check(capsys, *extra):
-    code = main(["check", BLOCK, "--corners", CORNERS, "--mc-runs", "20", "-q", *extra])
+    code = main(["check", BLOCK, "--corners", "extreme", "--mc-runs", "20", "-q", *extra])
     return code, capsys.readouterr().out
 
 
@@ -27,10 +23,14 @@ def _row_line(out: str, row: str) -> str:
 
 
 def test_unfaulted_clamp_passes_short_form(capsys):
-    code, out = _check(capsys)
+    """The CI short form of the schematic (nazap.short_form: every row, the release rows and their Monte Carlo at
+    their argued corners; `make check-short` then finds these runs in the cache)."""
+    code = short_form.main([BLOCK, "--mc-runs", "20", "-q"])
+    out = capsys.readouterr().out
     assert code == 0, out
-    for row in ("hold_gate", "clamped_voltage", "turn_on_time", "leakage"):
-        assert _row_line(out, row).endswith("PASS")
+    for row in ("hold_gate", "clamped_voltage", "turn_on_time", "leakage", "power_up_release", "glitch_release",
+                "powered_hbm_release", "release_mc", "release_mc_global"):
+        assert _row_line(out, row).endswith("PASS"), row
 
 
 def test_shrunk_detector_capacitor_fails_hold(tmp_path, capsys):
