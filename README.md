@@ -42,7 +42,7 @@ Run times measured so far (wall clock, fresh clone):
 
 | command | 2 cores | 8 cores |
 |---|---|---|
-| `make test` | 35.2 min (2026-12-16, seven blocks; pytest 19.9 min, sign-off and short forms 15.3 min) — over its 30 min budget, on the unmet list | 18.4 min (2026-12-16, same tree; pytest 12.8 min) |
+| `make test` | 35.2 min (2026-12-16, seven blocks; pytest 19.9 min, sign-off and short forms 15.3 min) — over its 30 min budget, on the unmet list | 27.9 min (2026-12-17, with esd_clamp_1v8 rev C's release rows and faults; pytest 18.5 min) |
 | `make all` | not yet measured | the characterization alone: 53.4 min on 6 workers of a shared 8-core machine (1,374 runs, 18,406 s of run time; before the 3.3 V blocks and pipeline_adc), docs/benchmarks.md §10 |
 
 The committed datasheets (`datasheets/<block>.md`) are all-corner: `make datasheets` writes them with

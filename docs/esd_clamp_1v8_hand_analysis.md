@@ -458,6 +458,11 @@ clamped voltage drops 55 mV (a faster first stage). The area does not change (P1
   clamp relaxation-oscillates after the turn-on pulse (VDD 1.06 ↔ 3.66 V, gate 0.04 ↔ 2.5 V, 10 µs later still),
   rev B and rev C alike: each release lets the supply inductance kick VDD past the trigger again. No row asks for
   it; it is a domain-integration limit (decoupling ≥ 1 nF, or a damped supply) to state in the datasheet.
+- Seen in the HBM-on-a-powered-rail waveforms (datasheet): once the HBM current has passed, the still-held clamp
+  discharges the 1 nF of decoupling before the supply (1 µH) catches up. At tt/27 °C VDD dips to 0.15 V and stays
+  below 1 V for 123 ns (rev B, simulated the same way: 0.64 V, 86 ns; rev C holds harder, its keeper being
+  supplied until the timer ends). The circuits on the rail see a supply dropout after a powered ESD event; the
+  release rows hold that it ends. Noted for the datasheet reader, not a row.
 - Monte Carlo of the release (`release_mc`, 40 runs per-instance mismatch at ss and fs, 125 °C, 1.98 V, after a
   100 ns and a 1 µs ramp; `release_mc_global`, 40 runs of the PDK's global variation with mismatch on, at 125 °C,
   1.98 V: the PDK's `mc` section is centred on tt and replaces the corner, so global and the ss/fs corners cannot
