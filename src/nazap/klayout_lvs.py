@@ -43,7 +43,6 @@ def _params(line: str) -> dict[str, float]:
 # KLayout's sky130 deck measures a poly resistor's length as its body area over its width, so each bend of a
 # serpentine counts one width more than Magic's extraction, whose count the design netlists carry (measured on
 # esd_clamp_1v8's 22-stripe 0p35 timer resistor: Magic 872.93 um, KLayout 880.28 um = 872.93 + 21 x 0.35)
-KLAYOUT_BEND_EXTRA_UM = 0.35  # for a 0.35 um wide resistor; scaled by the width
 
 
 def serpentine_bends(prims_txt: Path) -> dict[str, int]:
@@ -80,7 +79,7 @@ def cdl_for_klayout(text: str, bends: dict[str, int] | None = None) -> str:
         elif "_res_" in model:
             m = re.search(r"_(\d+)p(\d+)$", model)
             w = float(f"{m.group(1)}.{m.group(2)}") if m else p["w"]
-            length = p["l"] + bends.get(t[0].upper(), 0) * KLAYOUT_BEND_EXTRA_UM * w / 0.35
+            length = p["l"] + bends.get(t[0].upper(), 0) * w
             out.append(f"R{name} {' '.join(nets)} {model} L={length:g}u W={w:g}u")
         elif "cap_mim_m3" in model:
             w, ln = p["w"], p["l"]
