@@ -55,7 +55,8 @@ test: venv
 unmet:
 	@$(NAZAP) unmet
 
-# refuses (nazap exits 1 and prints the list) while docs/unmet.yaml holds any entry
+# refuses (nazap exits 1 and prints the list) while an entry of docs/unmet.yaml lacks an analysis or three
+# recorded attempts
 release-gate:
 	@$(NAZAP) unmet --gate
 

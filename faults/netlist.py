@@ -6,6 +6,7 @@ Usage: python -m faults.netlist FAULT SRC DST [value]
   res_scale    scale the detector resistor's length by value
   remove       comment out the instance named by value (e.g. XDup)
   keeper_rev_b esd_clamp_1v8's rev B keeper put back: XPK 8 um / 0.5 um from VDD, not from the timer's nk
+  keeper_on_vdd esd_clamp_1v8's keeper XPK as drawn (16 um / 0.5 um) but its source on VDD, not on the timer's nk
 """
 from __future__ import annotations
 
@@ -79,8 +80,22 @@ def keeper_rev_b(src: Path, dst: Path, _value=None) -> Path:
     return _edit(src, dst, "XPK", lambda ln: "* FAULT rev B keeper: " + ln.strip() + "\n" + REV_B_KEEPER)
 
 
+def keeper_on_vdd(src: Path, dst: Path, _value=None) -> Path:
+    """esd_clamp_1v8: the rev C keeper (16 um / 0.5 um, twice rev B's width) with its source on VDD instead of the
+    timer inverter's output nk -- the timer forgotten in the wiring (the timer's devices stay, driving nothing).
+    Nothing then cuts the keeper's current once the detector is back at VDD: it out-pulls the first inverter's 1 um
+    lvt nfet and a fired clamp stays on (hand analysis section 15)."""
+    def edit(ln):
+        fields = ln.split()
+        if fields[3] != "nk":
+            raise ValueError(f"XPK's source is not nk: {ln.strip()}")
+        fields[3] = "VDD"
+        return "* FAULT keeper source on VDD: " + ln.strip() + "\n" + " ".join(fields)
+    return _edit(src, dst, "XPK", edit)
+
+
 FAULTS = {"cap_scale": cap_scale, "width_scale": width_scale, "res_scale": res_scale, "remove": remove,
-          "keeper_rev_b": keeper_rev_b}
+          "keeper_rev_b": keeper_rev_b, "keeper_on_vdd": keeper_on_vdd}
 
 if __name__ == "__main__":
     if len(sys.argv) < 4 or sys.argv[1] not in FAULTS:
@@ -88,5 +103,5 @@ if __name__ == "__main__":
         sys.exit(2)
     fault, src, dst = sys.argv[1:4]
     arg = sys.argv[4] if len(sys.argv) > 4 else None
-    value = arg if fault == "remove" else (None if fault == "keeper_rev_b" else float(arg))
+    value = arg if fault == "remove" else (None if fault in ("keeper_rev_b", "keeper_on_vdd") else float(arg))
     print(FAULTS[fault](Path(src), Path(dst), value))

@@ -57,6 +57,15 @@ def unmet_skip(entry_id: str):
     return pytest.mark.skip(reason=f"unmet: {entry_id}: {entries[entry_id].figure}")
 
 
+def unmet_slow(entry_id: str):
+    """The only way to leave a test out of CI (marked slow: `make all` runs it, `make test` does not): name the
+    docs/unmet.yaml entry that records the omission and its argument (the id must exist)."""
+    from nazap.unmet import load_unmet
+    if entry_id not in {e.id for e in load_unmet()}:
+        raise ValueError(f"unmet_slow: no entry '{entry_id}' in docs/unmet.yaml")
+    return pytest.mark.slow
+
+
 @pytest.fixture
 def spec_text():
     return (CASES / "specs" / "base.yaml").read_text()

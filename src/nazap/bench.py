@@ -44,15 +44,45 @@ def canonical_corner(bench: Bench, corner: Corner) -> Corner:
 
 
 def dut_netlist(spec: Spec, view: str) -> Path:
-    """Netlist file of the block for a view: the committed schematic, or the extracted one under build/."""
+    """Netlist file of the block for a view: the committed schematic, or the extracted one under build/.
+    Raises NazapError naming the block when the extracted netlist is missing, empty (zero bytes), has no
+    `.subckt <subckt>` line or holds no device in that subcircuit."""
     if view == "schematic":
         return spec.design
     if view == "extracted":
         p = pdk.BUILD / "signoff" / spec.block / f"{spec.block}.pex.spice"
         if not p.is_file():
             raise NazapError(f"no extracted view of {spec.block}: run `make signoff` first ({p} missing)")
+        st = p.stat()
+        problem = _netlist_problem(str(p), st.st_mtime_ns, st.st_size, spec.subckt)
+        if problem:
+            raise NazapError(f"the extracted view of {spec.block} is unusable: {p} {problem}; "
+                             "run `make signoff` again")
         return p
     raise NazapError(f"unknown view '{view}' (one of {', '.join(VIEWS)})")
+
+
+@functools.lru_cache(maxsize=64)
+def _netlist_problem(path: str, mtime_ns: int, size: int, subckt: str) -> str:
+    """What makes a netlist unusable as the block's subcircuit ('' when nothing): empty, no `.subckt <subckt>`
+    line, or no element line (a device, R or C) inside it. Cached per file version (path, mtime, size):
+    every rendered deck asks."""
+    if size == 0:
+        return "is empty (0 bytes)"
+    inside, found, devices = False, False, 0
+    for line in Path(path).read_text(errors="replace").splitlines():
+        toks = line.split()
+        head = toks[0].lower() if toks else ""
+        if head == ".subckt":
+            inside = len(toks) > 1 and toks[1].lower() == subckt.lower()
+            found = found or inside
+        elif head.startswith(".ends"):
+            inside = False
+        elif inside and head[:1].isalpha():
+            devices += 1
+    if not found:
+        return f"has no `.subckt {subckt}` line"
+    return "" if devices else f"has no device in subcircuit {subckt}"
 
 
 def subckt_instances(netlist: Path, subckt: str) -> list[str]:

@@ -24,8 +24,12 @@ class RowResult:
 
     @property
     def passed(self) -> bool:
-        if self.row.report_only:
+        """A limit row: measured, no corner failing and no run in error. A reported row (no limit): no run in
+        error and no figure missing, so a reported figure that could not be measured still fails the check."""
+        if self.row.bench is None:  # a layout figure (held by the sign-off) or a row not yet built (unmet list)
             return True
+        if self.row.report_only:
+            return not self.errors
         return not self.failures and not self.errors and bool(self.values or self.mc)
 
     def span(self) -> tuple[float, float, float]:
@@ -89,7 +93,7 @@ def evaluate(spec: Spec, runs: RunSet, chosen: tuple[Corner, ...]) -> list[RowRe
                         continue
                 vals = [v for r in chunks for v in r.mc.get(row.measure, [])]
                 rr.mc_values[c.name] = vals
-                st = yield_stats(vals, row.min, row.max)
+                st = yield_stats(vals, row.min, row.max, row.strict)
                 rr.mc[c.name] = st
                 asked = sum(r.job.mc_runs for r in chunks)
                 if st.n < asked:  # a chunk that lost runs (crash, a clobbered log) is no yield figure
@@ -107,17 +111,26 @@ def evaluate(spec: Spec, runs: RunSet, chosen: tuple[Corner, ...]) -> list[RowRe
                     # printed one before it stopped: an aborted transient measures a truncated waveform
                     rr.errors.append(f"{c.name}: {res.error.splitlines()[0] if res.error else 'failed'}")
                     continue
-                v = res.scalars.get(row.measure, math.nan)
+                if row.measure not in res.scalars:
+                    # the bench ran but printed no such figure: a misnamed measure or a measurement that
+                    # found nothing to measure; never a pass, a reported row included
+                    rr.errors.append(f"{c.name}: the run printed no figure '{row.measure}'")
+                    continue
+                v = res.scalars[row.measure]
                 rr.values[c.name] = v
-                if not row.report_only and not row.passes(v):
+                if row.report_only:
+                    if v != v:
+                        rr.errors.append(f"{c.name}: '{row.measure}' is NaN (the measurement failed)")
+                elif not row.passes(v):
                     rr.failures.append(c.name)
         out.append(rr)
     return out
 
 
-def check_exit(spec: Spec, results: list[RowResult]) -> int:
-    """Exit code of `nazap check`: 1 when a row fails, unless the row names (with `unmet:`) an entry of
-    docs/unmet.yaml; a row naming an entry that is not there is bad input (NazapError)."""
+def check_exit(spec: Spec, results: list[RowResult], view: str = "schematic") -> int:
+    """Exit code of `nazap check` on a view: 1 when a row fails, unless the row names (with `unmet:`) an entry of
+    docs/unmet.yaml that covers this view (`unmet_view`, default both); a row naming an entry that is not there
+    is bad input (NazapError)."""
     from .errors import NazapError
     from .unmet import load_unmet
     named = {rr.row.unmet for rr in results if rr.row.unmet}
@@ -126,7 +139,7 @@ def check_exit(spec: Spec, results: list[RowResult]) -> int:
         unknown = sorted(named - ids)
         if unknown:
             raise NazapError(f"{spec.path}: unmet: {', '.join(unknown)} not in docs/unmet.yaml")
-    return 0 if all(rr.passed or rr.row.unmet for rr in results) else 1
+    return 0 if all(rr.passed or rr.row.listed_unmet(view) for rr in results) else 1
 
 
 def report(spec: Spec, results: list[RowResult], view: str) -> str:
@@ -136,8 +149,8 @@ def report(spec: Spec, results: list[RowResult], view: str) -> str:
     for rr in results:
         r = rr.row
         lo, typ, hi = rr.span()
-        verdict = "report" if r.report_only else ("PASS" if rr.passed else "FAIL")
-        if r.unmet and not rr.passed:
+        verdict = ("report" if r.report_only else "PASS") if rr.passed else "FAIL"
+        if r.listed_unmet(view) and not rr.passed:
             verdict += f" (listed unmet: {r.unmet})"
         if r.bench is None:
             verdict = "no bench"
@@ -153,8 +166,8 @@ def report(spec: Spec, results: list[RowResult], view: str) -> str:
                 f"{c}={fmt(rr.values[c], r.unit)}" if c in rr.values else c for c in rr.failures))
         for e in rr.errors:
             lines.append("    error: " + e)
-    n_fail = sum(1 for rr in results if not rr.passed and rr.row.bench is not None and not rr.row.unmet)
-    n_listed = sum(1 for rr in results if not rr.passed and rr.row.bench is not None and rr.row.unmet)
+    n_fail = sum(1 for rr in results if not rr.passed and rr.row.bench is not None and not rr.row.listed_unmet(view))
+    n_listed = sum(1 for rr in results if not rr.passed and rr.row.bench is not None and rr.row.listed_unmet(view))
     lines.append(f"{spec.block}: {n_fail} failing row(s) of {len(results)}"
                  + (f"; {n_listed} more failing on the unmet list (docs/unmet.yaml)" if n_listed else ""))
     return "\n".join(lines)

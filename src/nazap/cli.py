@@ -46,9 +46,11 @@ def main(argv: list[str] | None = None) -> int:
                       help="folder for the Markdown datasheet (default: datasheets/ for --corners all, the "
                            "committed coverage; build/datasheets/partial/ for fewer corners)")
     p_un = sub.add_parser("unmet", help="print the list of unmet figures (docs/unmet.yaml)")
-    p_un.add_argument("--gate", action="store_true", help="exit 1 while the list holds any entry (release gate)")
+    p_un.add_argument("--gate", action="store_true", help="exit 1 while the list holds an entry without an analysis and three "
+                                                               "recorded attempts (the release gate)")
     p_rel = sub.add_parser("release", help="refuse (exit 1, printing the list) while docs/unmet.yaml holds an "
-                                           "entry; else write release notes and tag the version")
+                                           "entry without an analysis and three recorded attempts; else print "
+                                           "each entry with its best figure, write release notes, tag the version")
     p_rel.add_argument("--no-tag", action="store_true", help="write the notes only")
     args = ap.parse_args(argv)
     try:
@@ -72,11 +74,12 @@ def main(argv: list[str] | None = None) -> int:
 
 
 def _unmet(gate: bool) -> int:
-    from .unmet import load_unmet, text
+    from .unmet import gate_text, load_unmet, text
     entries = load_unmet()
     print(text(entries))
-    if gate and entries:
-        print(f"nazap: release refused: {len(entries)} unmet figure(s) listed in docs/unmet.yaml", file=sys.stderr)
+    allowed, message = gate_text(entries)
+    if gate and not allowed:
+        print(message, file=sys.stderr)
         return 1
     return 0
 
@@ -131,7 +134,7 @@ def _dispatch(args) -> int:
     print(report(spec, results, args.view))
     if args.cmd == "check":
         from .check import check_exit
-        return check_exit(spec, results)
+        return check_exit(spec, results, args.view)
     return 0
 
 
@@ -155,7 +158,7 @@ def _dispatch_many(args) -> int:
         print(report(spec, results, t.view))
         print()
         if args.cmd == "check":
-            status = max(status, check_exit(spec, results))
+            status = max(status, check_exit(spec, results, t.view))
     for _, _, name in compared:
         args.block = name
         status = max(status, _dispatch(args))

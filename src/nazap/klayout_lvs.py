@@ -10,8 +10,16 @@ X-instances of the PDK subcircuits the designs use, so `cdl_for_klayout` rewrite
 The deck's diode terminal A is the diffusion and C the well or substrate (sky130.lvs: "tA" =>
 *diode_terminal_n), so an n+/p-well diode (pw2nd), written (anode p-well, cathode n+) in the
 designs, is written with its terminals swapped.
-Result: the top circuit's match flag from the .lvsdb cross-reference, with counts of the nets and
-devices that did not match.
+Result: the top circuit's match flag from the .lvsdb cross-reference, with counts of the nets, devices
+and pins that did not match and of the devices whose parameters differ.
+
+The .lvsdb (KLayout's short format, one space of indent per level) holds the layout netlist (J), the
+reference netlist (H) and the cross-reference (the last Z). Each cross-reference entry is
+N|D|P(<layout id> <reference id> <status>), an id `()` when one side has no partner; P ids are the pins'
+positions (from 0) in their circuit's list of P(<net> I(<name>)) lines. Status (KLayout 0.30, checked
+with its Python API): 1 match, W match with warning (a device: its parameters differ), 0 mismatch,
+X no match (a circuit), S skipped. KLayout pairs the top circuit's pins by topology, not by name, and
+calls a reference pin with no layout partner a match: `parse_lvsdb` compares the names itself.
 """
 from __future__ import annotations
 
@@ -34,6 +42,8 @@ class KlvsResult:
     nets_unmatched: int
     devices_unmatched: int
     summary: str
+    pins_unmatched: int = 0  # schematic pins of the top circuit without a layout pin, or paired with another name
+    property_errors: int = 0  # devices paired but with parameters out of tolerance (xref status W)
 
 
 def _params(line: str) -> dict[str, float]:
@@ -94,16 +104,82 @@ def cdl_for_klayout(text: str, bends: dict[str, int] | None = None) -> str:
 
 
 def parse_lvsdb(text: str, top: str) -> KlvsResult:
-    """Match of the top circuit and unmatched nets/devices from a KLayout .lvsdb cross-reference (Z)."""
+    """Read a KLayout .lvsdb; returns the KlvsResult of the top circuit: unmatched nets and devices (status
+    not 1), devices whose parameters differ (W), unmatched pins (a schematic pin without a layout partner,
+    a status not 1, or names that differ, case aside), the log messages, and `match`, true only when
+    KLayout matched the circuit and none of these counts is above zero."""
     xref = text[text.rfind("\nZ(") + 1:] if "\nZ(" in text else ""
-    m = re.search(rf"X\({re.escape(top)}\s+\S+\s+(\S+)", xref, re.I)
-    circuit_ok = bool(m) and m.group(1).rstrip(")") == "1"
-    nets = re.findall(r"^\s*N\((\S+) (\S+) (\d)\)", xref, re.M)
-    devs = re.findall(r"^\s*D\((\S+) (\S+) (\d)\)", xref, re.M)
-    bad_n = sum(1 for a, b, s in nets if s != "1")
-    bad_d = sum(1 for a, b, s in devs if s != "1")
+    m = re.search(rf"X\(({re.escape(top)})\s+(\S+)\s+(\S+)", xref, re.I)
+    circuit_ok = bool(m) and m.group(3).rstrip(")") == "1"
+    pairs = {k: re.findall(rf"^\s*{k}\((\S+) (\S+) (\w+)\b", xref, re.M) for k in "NDP"}
+    bad_n = sum(1 for a, b, s in pairs["N"] if s not in ("1", "W"))  # W: nets paired among symmetric ones
+    bad_d = sum(1 for a, b, s in pairs["D"] if s not in ("1", "W"))
+    warned = [(a, b) for a, b, s in pairs["D"] if s == "W"]
     msgs = re.findall(r"B\('([^']*)'\)", xref)
-    return KlvsResult(circuit_ok and bad_n == 0 and bad_d == 0, bad_n, bad_d, "\n".join(msgs[:12]))
+    layout, ref = (_circuit_block(text, section, name) for section, name in
+                   (("J", m.group(1) if m else top), ("H", m.group(2) if m else top)))
+    pin_msgs = _pin_faults(pairs["P"], _pin_names(layout), _pin_names(ref))
+    dev_msgs = [_device_fault(a, b, layout, ref) for a, b in warned]
+    summary = "\n".join((msgs + pin_msgs + dev_msgs)[:12])
+    ok = circuit_ok and bad_n == 0 and bad_d == 0 and not warned and not pin_msgs
+    return KlvsResult(ok, bad_n, bad_d, summary, len(pin_msgs), len(warned))
+
+
+def _circuit_block(text: str, section: str, name: str) -> str:
+    """The lines of circuit `name` (case aside) in section J (layout) or H (reference) of a .lvsdb; '' when
+    the section or the circuit is absent."""
+    m = re.search(rf"^{section}\($(.*?)^\)$", text, re.M | re.S)
+    if not m:
+        return ""
+    c = re.search(rf"^ X\({re.escape(name)}\b.*?$(.*?)^ \)$", m.group(1), re.M | re.S | re.I)
+    return c.group(1) if c else ""
+
+
+def _name(s: str) -> str:
+    return s[1:-1] if s[:1] == "'" and s[-1:] == "'" else s
+
+
+def _pin_names(block: str) -> list[str | None]:
+    """Names of a circuit's pins in their order (a pin's id in the cross-reference is its position)."""
+    return [_name(n) if n else None for n in re.findall(r"^  P\(\d+(?: I\((.*?)\))?\)$", block, re.M)]
+
+
+def _pin_faults(pairs: list[tuple[str, str, str]], layout: list, ref: list) -> list[str]:
+    """One message per pin pair that does not match: a schematic pin without a layout partner, a status
+    not 1, or two names. A layout pin without a schematic partner is no fault: KLayout makes a pin of
+    every labelled net of the top cell (esd_clamp_1v8 labels six internal nets), and which labels are
+    ports netgen checks on Magic's extraction."""
+    def name(names: list, i: str) -> str:
+        return str(names[int(i)]) if i.isdigit() and int(i) < len(names) and names[int(i)] else f"#{i}"
+    out = []
+    for a, b, status in pairs:
+        if a == "()":
+            out.append(f"pin {name(ref, b)} of the schematic has no layout partner")
+        elif b == "()":
+            continue
+        elif status != "1":
+            out.append(f"pins {name(layout, a)} (layout) and {name(ref, b)} (reference): status {status}")
+        elif name(layout, a)[0] != "#" and name(ref, b)[0] != "#" and name(layout, a).upper() != name(ref, b).upper():
+            out.append(f"pin {name(layout, a)} (layout) is paired with pin {name(ref, b)} (reference)")
+    return out
+
+
+def _device_params(block: str, dev_id: str) -> tuple[str, dict[str, str]]:
+    """(name, {parameter: value}) of device dev_id in a circuit's lines; ('', {}) when absent."""
+    m = re.search(rf"^  D\({re.escape(dev_id)} \S+$(.*?)^  \)$", block, re.M | re.S)
+    if not m:
+        return "", {}
+    name = re.search(r"^   I\((.*?)\)$", m.group(1), re.M)
+    return (_name(name.group(1)) if name else "", dict(re.findall(r"^   E\((\w+) (\S+)\)$", m.group(1), re.M)))
+
+
+def _device_fault(a: str, b: str, layout: str, ref: str) -> str:
+    """A message naming a device whose parameters differ, with the differing values."""
+    (lname, lp), (rname, rp) = _device_params(layout, a), _device_params(ref, b)
+    # R is computed by the deck on the layout side only; a reference value 0 is a parameter the CDL leaves unset
+    diff = [f"{k} {lp[k]} (layout) vs {rp[k]} (reference)" for k in sorted(set(lp) & set(rp))
+            if k != "R" and rp[k] != "0" and lp[k] != rp[k]]
+    return f"device {rname or lname or a + '/' + b}: parameters differ" + (f": {', '.join(diff)}" if diff else "")
 
 
 def run_klayout_lvs(folder: Path, top: str, schematic: Path) -> KlvsResult:

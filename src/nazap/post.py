@@ -29,7 +29,8 @@ def adc_codes(data: dict, ctx: dict):
 
 @register
 def adc_code_test(data: dict, ctx: dict) -> dict:
-    """Codes of a ramp test: code errors against the ideal converter, missing codes, DNL/INL (LSB).
+    """Codes of a ramp test: code errors against the ideal converter, missing codes, DNL/INL (LSB), and the
+    input range (V) the measured end transitions span.
 
     The input is taken at each decision (falling clock edge, v(src) minus the ideal source
     resistance drop is ignored: the source is the reference); the code is read at the end of the
@@ -61,7 +62,9 @@ def adc_code_test(data: dict, ctx: dict) -> dict:
     return {"code_errors": float(errors), "missing_codes": float(missing),
             "inl_max_LSB": float(np.nanmax(np.abs(inl))) if np.isfinite(inl).any() else np.nan,
             "dnl_max_LSB": float(np.nanmax(np.abs(dnl))) if np.isfinite(dnl).any() else np.nan,
-            "step_LSB": float((vin[1] - vin[0]) / lsb)}
+            "step_LSB": float((vin[1] - vin[0]) / lsb),
+            # full-scale input range from the end transitions (V): their span holds 6 of the 8 codes
+            "input_range_V": float((trans[-1] - trans[0]) * 8 / 6)}
 
 
 def sndr_dB(codes: np.ndarray, n_cycles: int) -> float:
@@ -181,7 +184,7 @@ def _slope_frames(ctx: dict) -> tuple[np.ndarray, float, float]:
 @register
 def slope_code_test(data: dict, ctx: dict) -> dict:
     """slope_adc code test: offset (LSB), gain error (%), INL/DNL (LSB), code errors and missing codes
-    (count), conversion time (s) of the held-input conversions (docs/slope_adc_analysis.md §5).
+    (count), conversion time (s) and input range (V, from the fitted line) of the held-input conversions (docs/slope_adc_analysis.md §5).
 
     A code error: a conversion whose code differs by more than one from the code of the best-fit
     (offset- and gain-corrected) line at its input, both saturating at 0 and 255; a conversion with no
@@ -205,7 +208,9 @@ def slope_code_test(data: dict, ctx: dict) -> dict:
     rdnl = ramp_dnl(t, data["v(xa.ramp)"], starts[-2], t_clk, max(2, min(n_top, 255)))
     lin["dnl_max_LSB"] = max(lin["dnl_max_LSB"], rdnl) if np.isfinite(lin["dnl_max_LSB"]) else lin["dnl_max_LSB"]
     return {**lin, "ramp_dnl_max_LSB": rdnl, "code_errors": float(errors),
-            "conversion_time_s": float(ctx["t_reset_s"]) + (a + b * 256) * t_clk}
+            "conversion_time_s": float(ctx["t_reset_s"]) + (a + b * 256) * t_clk,
+            # input range (V): the inputs whose fitted counts are 0 and 256 (full scale)
+            "input_low_V": v_lo - a * lsb / b, "input_range_V": 256 * lsb / b}
 
 
 def _r_label(r: float) -> str:

@@ -83,6 +83,7 @@ import sys
 from .blocks import load_block
 from .check import check_exit, report
 from .errors import NazapError
+from .corners import corner_set
 from .session import Target, characterize_many, parse_target
 
 BASE: dict[str, str] = {"esd_in_1v8": "extreme_leakage", "flash_adc3": "extreme_leakage",
@@ -113,6 +114,9 @@ _CLAMP_RELEASE = {**{row: "tt_27C_nom,ss_m40C_low,ff_125C_high,hh_27C_nom,ll_27C
 # leakage floor every release figure sits on, the worst release figure on both views)
 _CLAMP_RELEASE_EXT = {row: "ss_125C_high,ff_125C_high" for row in _CLAMP_RELEASE
                       if row not in ("release_mc", "release_mc_global")}
+# the global-variation leakage Monte Carlo at both its corners (27 °C and 125 °C at the high supply): a DC
+# operating point per run, seconds for CI's 20 runs
+_LEAK_MC_GLOBAL = {"leakage_mc_global": "tt_27C_nom,tt_125C_high"}
 _EXTREME = "tt_27C_nom,ss_m40C_low,ff_125C_high,hh_27C_nom,ll_27C_nom"
 _EXTREME_LEAK = _EXTREME + ",ff_125C_low"
 _CLAMP_3V3 = {**{row: _EXTREME + ",fs_125C_nom" for row in ("clamped_voltage", "tlp_voltage", "turn_on_time")},
@@ -128,14 +132,14 @@ _PIPE_PROTECTED = {row: "ss_m40C_low" for row in ("r_src_max_protected", "enob_p
                                                     "enob_loss_1k_protected", "enob_loss_3k_protected")}
 
 COSTLY: dict[tuple[str, str], dict[str, str]] = {
-    ("esd_clamp_1v8", "schematic"): dict(_CLAMP_RELEASE),
-    ("esd_clamp_1v8", "extracted"): {**_CLAMP_EXT, **_CLAMP_RELEASE_EXT},
+    ("esd_clamp_1v8", "schematic"): {**_CLAMP_RELEASE, **_LEAK_MC_GLOBAL},
+    ("esd_clamp_1v8", "extracted"): {**_CLAMP_EXT, **_CLAMP_RELEASE_EXT, **_LEAK_MC_GLOBAL},
     ("pipeline_adc", "schematic"): {**_PIPE_STAGE, **_PIPE_CHAIN, **_PIPE_MC, **_PIPE_PROTECTED},
     ("esd_in_1v8", "extracted"): {**_CODE_TEST_EXT, **_SWEEP_PROTECTED},
     ("esd_in_1v8", "schematic"): {**_SWEEP_PROTECTED, **_CODE_TEST_PROT_SCH},
     ("flash_adc3", "schematic"): {**_SWEEP_BARE, **_SERVO_MC, **_CODE_TEST_SCH, **_SINE},
-    ("esd_clamp_3v3", "schematic"): dict(_CLAMP_3V3),
-    ("esd_clamp_3v3", "extracted"): dict(_CLAMP_3V3),
+    ("esd_clamp_3v3", "schematic"): {**_CLAMP_3V3, **_LEAK_MC_GLOBAL},
+    ("esd_clamp_3v3", "extracted"): {**_CLAMP_3V3, **_LEAK_MC_GLOBAL},
     ("esd_in_3v3", "schematic"): dict(_IN_3V3),
     ("esd_in_3v3", "extracted"): dict(_IN_3V3),
 }
@@ -150,6 +154,33 @@ DEFERRED: dict[tuple[str, str], dict[str, str]] = {
         "overshoot_trigger_edge", "overshoot_6v6_current", "overshoot_6v6_droop", "overshoot_6v6_release",
         "power_up_10us", "power_up_fire_ramp", "power_up_fire_current", "power_up_1ms")},
 }
+
+
+# Monte Carlo corners a view's CI short form leaves to `make all` (the row runs in CI at its other corners), each
+# row with the docs/unmet.yaml entry recording the omission and its argument
+MC_DEFERRED: dict[tuple[str, str], dict[str, str]] = {
+    ("flash_adc3", "schematic"): {row: "ci-monte-carlo-corners" for row in _SERVO_MC},
+    ("pipeline_adc", "schematic"): {row: "ci-monte-carlo-corners" for row in _PIPE_MC},
+}
+
+
+def left_out(block: str, view: str) -> list[tuple[str, str]]:
+    """(row, corner) pairs of the block's Monte Carlo rows that CI's short form of the view does not run: each
+    row's Monte Carlo corners less those its groups reach (a row DEFERRED as a whole is left out everywhere)."""
+    from .spec import row_corners
+    spec = load_block(block)
+    every = corner_set("all")
+    reached: dict[str, set[str]] = {}
+    for corners, rows in groups(block, view):
+        for r in spec.rows:
+            if r.montecarlo and r.bench is not None and (rows is None or r.id in rows):
+                reached.setdefault(r.id, set()).update(c.name for c in row_corners(r, corner_set(corners), True))
+    out = []
+    for r in spec.rows:
+        if r.montecarlo and r.bench is not None:
+            own = [c.name for c in row_corners(r, every, True)]
+            out += [(r.id, c) for c in own if c not in reached.get(r.id, set())]
+    return out
 
 
 def groups(block: str, view: str) -> list[tuple[str, list[str] | None]]:
@@ -200,7 +231,7 @@ def main(argv=None) -> int:
             print(f"short form: {t.spec.block}, {t.view} view, corners {t.corners}" + (f", rows {','.join(t.rows)}" if t.rows else ""))
             print(report(t.spec, results, t.view))
             print()
-            status = max(status, check_exit(t.spec, results))
+            status = max(status, check_exit(t.spec, results, t.view))
     except NazapError as e:
         print(f"nazap.short_form: error: {e}", file=sys.stderr)
         return 2

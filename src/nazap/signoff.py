@@ -49,13 +49,19 @@ class LvsResult:
 
 
 def run_drc(folder: Path, top: str) -> DrcResult:
-    """Magic drc(full) over the whole cell; count from `drc listall why`."""
+    """Magic drc(full) over the whole cell; returns its DrcResult (count from `drc listall why`)."""
     log = folder / "drc.log"
     magic(TCL / "drc.tcl", folder, log, {"NAZAP_TOP": top})
-    text = log.read_text(errors="replace")
+    return parse_drc_log(log.read_text(errors="replace"), log)
+
+
+def parse_drc_log(text: str, log: Path | None = None) -> DrcResult:
+    """Read the log of signoff/tcl/drc.tcl; returns the DrcResult: the total of `nazap-drc N`, errors per
+    rule, the first example boxes and the cell's bounding box in µm. Raises NazapError when the log
+    holds no count (Magic stopped before the end of the script)."""
     m = re.search(r"^nazap-drc (\d+)", text, re.M)
     if not m:
-        raise NazapError(f"Magic DRC printed no count (log {log})")
+        raise NazapError(f"Magic DRC printed no count (log {log or 'text'})")
     rules = {r: int(n) for r, n in re.findall(r"^nazap-drc-rule \{(.*)\} (\d+)", text, re.M)}
     boxes = re.findall(r"^nazap-drc-box (.*)$", text, re.M)
     bb = re.search(r"^nazap-bbox (-?\d+) (-?\d+) (-?\d+) (-?\d+)", text, re.M)
@@ -82,7 +88,8 @@ def run_klayout_drc(folder: Path, top: str) -> DrcResult | None:
 
 
 def run_lvs(folder: Path, top: str, schematic: Path, layout_spice: Path | None = None) -> LvsResult:
-    """netgen LVS of the extracted layout against the schematic; parsed (netgen always exits 0)."""
+    """netgen LVS of the extracted layout against the schematic; returns the parsed report (netgen always
+    exits 0)."""
     require_tool("netgen")
     layout_spice = layout_spice or folder / f"{top}.lvs.spice"
     out = folder / "lvs.out"
@@ -91,19 +98,67 @@ def run_lvs(folder: Path, top: str, schematic: Path, layout_spice: Path | None =
          str(out), "-json"], folder, folder / "netgen.log", 600)
     if not out.is_file():
         raise NazapError(f"netgen wrote no report (log {folder / 'netgen.log'})")
-    return parse_lvs(out.read_text(errors="replace"))
+    return parse_lvs(out.read_text(errors="replace"), top)
 
 
-def parse_lvs(text: str) -> LvsResult:
-    """Read a netgen report: match, property errors, device/net count mismatches, pin match."""
+def parse_lvs(text: str, top: str | None = None) -> LvsResult:
+    """Read a netgen report; returns the LvsResult: property errors, device and net count mismatches, whether
+    the top cell's pins match (see `pins_match`), and `match`, true only when the final result is a unique
+    match and none of those four faults is present. top names the top cell (default: the last cell
+    netgen compared)."""
     final = re.findall(r"Final result: (.*)", text)
-    match = bool(final) and final[-1].strip().startswith("Circuits match uniquely")
+    unique = bool(final) and final[-1].strip().startswith("Circuits match uniquely")
     prop = "Property errors were found" in text or bool(re.search(r"^\s*\S+\s+circuit\d: .*vs\. circuit\d", text, re.M))
     dev = bool(re.search(r"Number of devices:.*\*\*Mismatch\*\*", text))
     net = bool(re.search(r"Number of nets:.*\*\*Mismatch\*\*", text))
-    pins = "Cell pin lists are equivalent" in text and "Cell pin lists for" not in text.split("Final result")[0][-3000:]
-    lines = [ln for ln in text.splitlines() if re.search(r"Final result|Property|Mismatch|do not match|pins", ln)]
-    return LvsResult(match and not prop, prop, dev, net, pins, "\n".join(lines[-12:]))
+    pins = pins_match(text, top)
+    lines = [ln for ln in text.splitlines() if re.search(r"Final result|Property|Mismatch|do not match|pin", ln)]
+    return LvsResult(unique and not (prop or dev or net) and pins, prop, dev, net, pins, "\n".join(lines[-12:]))
+
+
+def _pin_tables(text: str) -> list[tuple[str, list[str], str]]:
+    """The "Subcircuit pins:" tables of a netgen report, in order: (cell name as printed in the table's
+    header, possibly truncated; the table's rows; the verdict line that follows, "Cell pin lists ...")."""
+    tables = []
+    for part in text.split("Subcircuit pins:")[1:]:
+        lines = part.splitlines()[1:]
+        head = next((ln for ln in lines if ln.startswith("Circuit 1:")), "")
+        cell = head.split("|")[0].replace("Circuit 1:", "").strip()
+        rows, verdict = [], ""
+        for ln in lines:
+            if "|" not in ln:
+                if ln.startswith("Cell pin lists"):
+                    verdict = ln
+                    break
+                if ln.strip("-") == "":
+                    continue
+                break
+            if not ln.startswith("Circuit 1:") and ln.strip("-|") != "":
+                rows.append(ln)
+        if not verdict:
+            verdict = next((ln for ln in lines if ln.startswith("Cell pin lists")), "")
+        tables.append((cell, rows, verdict))
+    return tables
+
+
+def pins_match(text: str, top: str | None = None) -> bool:
+    """Whether a netgen report shows the top cell's pins matching; returns False when its pin table flags a
+    row (**Mismatch**, "(no matching pin)"), when netgen had to alter the pin lists ("altered to match")
+    or when the final result is a pin-matching failure. The top cell's table is the last one whose header
+    names top (netgen truncates long names), or the last table. A report without any pin table passes
+    on "Cell pin lists are equivalent" alone."""
+    final = re.findall(r"Final result: (.*)", text)
+    if final and "pin matching" in final[-1]:
+        return False
+    tables = _pin_tables(text)
+    if top is not None:
+        tables = [t for t in tables if t[0] and top.lower().startswith(t[0].lower())
+                  and (len(t[0]) == len(top) or len(t[0]) >= 30)] or tables
+    if not tables:
+        return "Cell pin lists are equivalent" in text and "altered to match" not in text
+    _, rows, verdict = tables[-1]
+    bad = [r for r in rows if "**Mismatch**" in r or "(no matching pin)" in r]
+    return not bad and verdict.startswith("Cell pin lists are equivalent")
 
 
 def extract(folder: Path, top: str, pex: bool) -> Path:
@@ -259,7 +314,68 @@ def signoff(block: str, design: Path, layout_dir: Path | None = None, build: boo
     return report
 
 
+def signoff_failures(report: dict) -> list[str]:
+    """The reasons a sign-off report fails, one string each; returns [] when it passes. A check that was
+    skipped (None: no KLayout) is no reason; a DRC error, an LVS fault of either tool (a mismatch,
+    property errors, device or net count mismatch, unmatched pins) is."""
+    out = []
+    drc, kl, lvs, klvs = report["drc"], report.get("klayout_drc"), report["lvs"], report.get("klayout_lvs")
+    if drc["count"] != 0:
+        out.append(f"Magic DRC: {drc['count']} errors")
+    if kl is not None and kl["count"] != 0:
+        out.append(f"KLayout DRC: {kl['count']} errors")
+    out += [f"netgen LVS: {r}" for r in _lvs_faults(lvs)]
+    if klvs is not None:
+        out += [f"KLayout LVS: {r}" for r in _klvs_faults(klvs)]
+    return out
+
+
+def layout_row_failures(spec, report: dict) -> tuple[list[str], list[str]]:
+    """The spec's layout rows (a measure of nazap.spec.LAYOUT_MEASURES, no bench: the area in µm²) held against
+    the sign-off report: (failures, listed), a failing row that names an unmet entry going to `listed` (it spares
+    the exit code, as in `nazap check`) and one that names none to `failures`. A layout row without its figure in
+    the report fails."""
+    from .spec import fmt
+    failures, listed = [], []
+    for row in spec.rows:
+        if row.bench is not None or row.measure is None or row.report_only:
+            continue
+        value = report.get(row.measure)
+        if value is None:
+            failures.append(f"row {row.id}: the report holds no {row.measure}")
+            continue
+        if not row.passes(float(value)):
+            text = f"row {row.id}: {fmt(float(value), row.unit)}, limit {row.limit_text()}"
+            entry = row.listed_unmet("extracted")  # the layout's own view
+            (listed if entry else failures).append(text + (f" (listed unmet: {entry})" if entry else ""))
+    return failures, listed
+
+
+def _lvs_faults(lvs: dict) -> list[str]:
+    """The faults a netgen LvsResult (as a dict) shows; [] for a clean match."""
+    faults = [text for key, text in (("device_mismatch", "device counts differ"), ("net_mismatch", "net counts differ"),
+                                     ("property_errors", "property errors")) if lvs.get(key)]
+    if not lvs.get("pins_match", False):
+        faults.append("pins do not match")
+    if not lvs["match"] and not faults:
+        faults.append("netlists do not match")
+    return faults
+
+
+def _klvs_faults(klvs: dict) -> list[str]:
+    """The faults a KLayout KlvsResult (as a dict) shows; [] for a clean match."""
+    faults = [f"{klvs.get(key)} {text}" for key, text in (
+        ("nets_unmatched", "nets unmatched"), ("devices_unmatched", "devices unmatched"),
+        ("property_errors", "devices with parameter mismatches"), ("pins_unmatched", "pins unmatched"))
+        if klvs.get(key)]
+    if not klvs["match"] and not faults:
+        faults.append("netlists do not match")
+    return faults
+
+
 def main(argv=None) -> int:
+    """Sign off one block; returns the exit code: 0 when `signoff_failures` finds nothing, 1 when it
+    finds a reason, 2 on an error (a tool missing or failing)."""
     ap = argparse.ArgumentParser(prog="nazap.signoff", description=__doc__.splitlines()[0])
     ap.add_argument("block")
     ap.add_argument("--no-klayout", action="store_true", help="skip the KLayout second opinions (DRC, LVS)")
@@ -271,14 +387,29 @@ def main(argv=None) -> int:
     except NazapError as e:
         print(f"nazap.signoff: error: {e}", file=sys.stderr)
         return 2
+    _print_report(args.block, rep)
+    rows_failing, rows_listed = layout_row_failures(spec, rep)
+    failures = signoff_failures(rep) + rows_failing
+    for reason in failures:
+        print(f"  FAIL {reason}")
+    for reason in rows_listed:
+        print(f"  FAIL {reason}")
+    return 1 if failures else 0
+
+
+def _print_report(block: str, rep: dict) -> None:
+    """Print a sign-off report's summary lines (counts, rules, LVS summaries)."""
     kl, klvs = rep["klayout_drc"], rep["klayout_lvs"]
-    print(f"{args.block}: Magic DRC {rep['drc']['count']} errors; KLayout DRC "
+    area = f"{rep['area_um2']:.0f} µm²" if rep.get("area_um2") is not None else "unknown"
+    print(f"{block}: Magic DRC {rep['drc']['count']} errors; KLayout DRC "
           f"{kl['count'] if kl else 'skipped'}; LVS {'match' if rep['lvs']['match'] else 'FAIL'}"
           f"{' (property errors)' if rep['lvs']['property_errors'] else ''}; KLayout LVS "
-          f"{('match' if klvs['match'] else 'FAIL') if klvs else 'skipped'}; area {rep['area_um2']:.0f} µm²")
-    red = rep["pex_reduction"]
-    print(f"  parasitic network: {red['nodes_before']} -> {red['nodes_after']} nodes, {red['r_before']} -> "
-          f"{red['r_after']} R, {red['c_before']} -> {red['c_after']} C (nazap.pex_reduce, tau < {red['tau_max_s']:g} s)")
+          f"{('match' if klvs['match'] else 'FAIL') if klvs else 'skipped'}; area {area}")
+    red = rep.get("pex_reduction")
+    if red:
+        print(f"  parasitic network: {red['nodes_before']} -> {red['nodes_after']} nodes, {red['r_before']} -> "
+              f"{red['r_after']} R, {red['c_before']} -> {red['c_after']} C "
+              f"(nazap.pex_reduce, tau < {red['tau_max_s']:g} s)")
     for rule, n in rep["drc"]["rules"].items():
         print(f"  DRC {rule}: {n}")
     if kl:
@@ -289,9 +420,6 @@ def main(argv=None) -> int:
     if klvs and not klvs["match"]:
         print(f"  KLayout LVS: {klvs['nets_unmatched']} nets, {klvs['devices_unmatched']} devices unmatched\n"
               f"{klvs['summary']}")
-    ok = (rep["drc"]["count"] == 0 and rep["lvs"]["match"] and (kl is None or kl["count"] == 0)
-          and (klvs is None or klvs["match"]))
-    return 0 if ok else 1
 
 
 if __name__ == "__main__":

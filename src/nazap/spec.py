@@ -12,6 +12,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Any
 
+import numpy as np
 import yaml
 
 from .corners import Corner, corner_set
@@ -22,11 +23,13 @@ TOP_KEYS = {"block", "subckt", "pins", "design", "vdd_nominal_V", "description",
             "kind", "runner"}
 BENCH_KEYS = {"template", "depends_on", "params", "waveforms", "timeout_s", "post", "mc_chunk"}
 ROW_KEYS = {"id", "parameter", "bench", "measure", "unit", "min", "typ", "max", "brief", "source", "corners",
-            "montecarlo", "report_only", "revision", "note", "unmet"}
+            "montecarlo", "report_only", "revision", "note", "unmet", "unmet_view", "strict"}
 MC_KEYS = {"runs", "seed", "corners"}
 REVISION_KEYS = {"old", "new", "analysis"}
 MC_RUNS_MAX = 1000  # runs per Monte Carlo chunk; bench.chunk_seed spaces the seeds of chunks by more than this
 
+# figures of the layout, measured by the sign-off (nazap.signoff), not by a bench: a row without a bench names one
+LAYOUT_MEASURES = {"area_um2": "µm²"}
 UNITS = {"V", "A", "s", "F", "Ω", "Hz", "LSB", "m²", "µm²", "1", "%", "V/V", "count", "bit", "dB", "°", "W"}
 
 
@@ -55,26 +58,38 @@ class Row:
     revision: Revision | None = None
     note: str = ""
     unmet: str | None = None  # id of the docs/unmet.yaml entry this row is known to miss
+    strict: bool = False  # the limits exclude their value: the brief's "below 1 µA" fails at 1 µA exactly
+    unmet_view: str | None = None  # the one view the unmet entry covers (None: both views)
+
+    def listed_unmet(self, view: str) -> str | None:
+        """The unmet entry that spares this row's failure on `view` (None: the failure counts)."""
+        return self.unmet if self.unmet and self.unmet_view in (None, view) else None
 
     def passes(self, value: float) -> bool:
-        """True when value lies within [min, max] (NaN fails)."""
-        if value != value:  # NaN: the measurement failed
-            return False
-        if self.min is not None and value < self.min:
-            return False
-        if self.max is not None and value > self.max:
-            return False
-        return True
+        """True when value lies within the limits: [min, max], or (min, max) for a strict row (NaN fails)."""
+        return bool(within(value, self.min, self.max, self.strict))
 
     def limit_text(self) -> str:
         if self.report_only:
             return "reported"
         parts = []
         if self.min is not None:
-            parts.append(f"≥ {fmt(self.min, self.unit)}")
+            parts.append(f"{'>' if self.strict else '≥'} {fmt(self.min, self.unit)}")
         if self.max is not None:
-            parts.append(f"≤ {fmt(self.max, self.unit)}")
+            parts.append(f"{'<' if self.strict else '≤'} {fmt(self.max, self.unit)}")
         return " and ".join(parts)
+
+
+def within(values, lo: float | None, hi: float | None, strict: bool = False):
+    """True where values (a number or an array, in the limits' unit) lie within the limits: lo <= v <= hi, or
+    lo < v < hi when strict; NaN is never within. A None limit is no limit."""
+    v = np.asarray(values, dtype=float)
+    ok = np.isfinite(v)
+    if lo is not None:
+        ok &= (v > lo) if strict else (v >= lo)
+    if hi is not None:
+        ok &= (v < hi) if strict else (v <= hi)
+    return ok
 
 
 @dataclass
@@ -134,7 +149,8 @@ def fmt(value: float | None, unit: str) -> str:
     if value != value:
         return "failed"
     if unit in ("1", "LSB", "%", "count", "V/V", "µm²", "m²", "bit", "dB", "°"):
-        return f"{value:.4g} {'' if unit == '1' else unit}".strip()
+        text = f"{value:,.0f}" if 1e4 <= abs(value) < 1e9 else f"{value:.4g}"  # 15,781 µm², not 1.578e+04
+        return f"{text} {'' if unit == '1' else unit}".strip()
     a = abs(value)
     scale, prefix = 1.0, ""
     if a > 0:
@@ -288,6 +304,13 @@ def load_spec(path: Path | str, root: Path | None = None) -> Spec:
         if unit not in UNITS:
             raise NazapError(f"{rw}.unit{_at(r, 'unit')}: unknown unit '{unit}' (one of {', '.join(sorted(UNITS))})")
         report_only = bool(r.get("report_only", False))
+        unmet_view = r.get("unmet_view")
+        if unmet_view is not None and (unmet_view not in ("schematic", "extracted") or r.get("unmet") is None):
+            raise NazapError(f"{rw}.unmet_view{_at(r, 'unmet_view')}: schematic or extracted, beside an 'unmet' "
+                             f"entry (not {unmet_view!r})")
+        strict = r.get("strict", False)
+        if not isinstance(strict, bool):
+            raise NazapError(f"{rw}.strict{_at(r, 'strict')}: true or false, not {strict!r}")
         lo, typ, hi = (_number(r.get(k), f"{rw}.{k}{_at(r, k)}") for k in ("min", "typ", "max"))
         if not report_only and lo is None and hi is None:
             raise NazapError(f"{rw}{_at(r)}: no limit (give min and/or max, or report_only: true)")
@@ -335,9 +358,15 @@ def load_spec(path: Path | str, root: Path | None = None) -> Spec:
                         measure=r.get("measure"), source=str(_need(r, "source", rw)),
                         brief=str(r.get("brief", "—")), min=lo, typ=typ, max=hi, corners=corners,
                         montecarlo=mc, report_only=report_only, revision=revision, note=str(r.get("note", "")),
-                        unmet=str(r["unmet"]) if r.get("unmet") is not None else None))
+                        unmet=str(r["unmet"]) if r.get("unmet") is not None else None, strict=strict,
+                        unmet_view=unmet_view))
         if bench is not None and not r.get("measure"):
             raise NazapError(f"{rw}{_at(r)}: a row with a bench needs 'measure'")
+        if bench is None and r.get("measure") is not None and r["measure"] not in LAYOUT_MEASURES:
+            raise NazapError(f"{rw}.measure{_at(r, 'measure')}: a row without a bench measures a layout figure "
+                             f"({', '.join(LAYOUT_MEASURES)}), not '{r['measure']}'")
+        if bench is None and r.get("measure") is None and not report_only:
+            raise NazapError(f"{rw}{_at(r)}: a limit needs a bench or a layout measure ({', '.join(LAYOUT_MEASURES)})")
     design = root / _need(data, "design", where)
     if not design.is_file():
         raise NazapError(f"{where}{_at(data, 'design')}: design: file not found: {design}")

@@ -7,6 +7,8 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.stats import beta
 
+from .spec import within
+
 
 @dataclass
 class YieldStats:
@@ -51,14 +53,10 @@ def cpk_text(value: float) -> str:
     return f"{value:.2f}"
 
 
-def yield_stats(values, lo: float | None, hi: float | None) -> YieldStats:
-    """Yield of the values against [lo, hi]; a failed (NaN) run counts as failing."""
+def yield_stats(values, lo: float | None, hi: float | None, strict: bool = False) -> YieldStats:
+    """Yield of the values against [lo, hi] ((lo, hi) when strict); a failed (NaN) run counts as failing."""
     v = np.asarray(values, dtype=float)
-    ok = np.isfinite(v)
-    if lo is not None:
-        ok &= v >= lo
-    if hi is not None:
-        ok &= v <= hi
+    ok = within(v, lo, hi, strict)
     good = v[np.isfinite(v)]
     n, k = v.size, int(ok.sum())
     if good.size == 0:

@@ -1,13 +1,13 @@
 """esd_clamp_1v8: the short form passes; planted faults are caught by the named rows; MC seeds."""
 import pytest
 
-from faults.netlist import cap_scale, keeper_rev_b, remove, width_scale
+from faults.netlist import cap_scale, keeper_on_vdd, keeper_rev_b, remove, width_scale
 from nazap import short_form
 from nazap.blocks import load_block
 from nazap.cli import main
 from nazap.corners import TYPICAL
 from nazap.runner import Job, run_jobs
-from tests.conftest import needs_ngspice, needs_pdk
+from tests.conftest import needs_ngspice, needs_pdk, unmet_slow
 
 pytestmark = [needs_ngspice, needs_pdk]
 BLOCK = "esd_clamp_1v8"
@@ -74,6 +74,12 @@ def _check_rows(capsys, design, corners: str, rows: str):
     ("cap_x4", "hh_m40C_nom", "power_up_fire_ramp", ("power_up_fire_ramp",)),
     # a clamp FET 2x wider sinks more than the 4 A current-density limit during the 3.6 V overshoot
     ("width_x2", "tt_m40C_nom", "overshoot_3v6_current", ("overshoot_3v6_current",)),
+    # rev C: the keeper (16 um / 0.5 um) with its source on VDD instead of the timer's nk (the timer forgotten in
+    # the wiring): both stiff-rail overshoots fire the clamp from the off state and it stays on, 0.69 A 10 us later:
+    # droop 69 mV = 0.69 A x 0.1 ohm, the release rows' latch at 2e5 times their current (hand analysis section 15)
+    ("keeper_on_vdd", "tt_125C_nom",
+     "overshoot_3v0_droop,overshoot_3v6_droop,overshoot_3v0_release,overshoot_3v6_release",
+     ("overshoot_3v0_droop", "overshoot_3v6_droop", "overshoot_3v0_release", "overshoot_3v6_release")),
 ])
 def test_rev_b_rows_catch_their_fault(tmp_path, capsys, fault, corners, rows, failing):
     spec = load_block(BLOCK)
@@ -83,7 +89,8 @@ def test_rev_b_rows_catch_their_fault(tmp_path, capsys, fault, corners, rows, fa
             "timer_cap_x0.3": lambda d: cap_scale(spec.design, d, 0.3, inst="XCtim"),
             "timer_open": lambda d: remove(spec.design, d, "XRtim"),
             "cap_x4": lambda d: cap_scale(spec.design, d, 4.0),
-            "width_x2": lambda d: width_scale(spec.design, d, 2.0)}[fault]
+            "width_x2": lambda d: width_scale(spec.design, d, 2.0),
+            "keeper_on_vdd": lambda d: keeper_on_vdd(spec.design, d)}[fault]
     code, out = _check_rows(capsys, make(tmp_path / f"{fault}.spice"), corners, rows)
     assert code == 1, out
     for row in failing:
@@ -107,7 +114,7 @@ def test_monte_carlo_seed_reproducible():
 
 # the capacitor-cut threshold of the hand analysis (§14, rev C, TC on): bisected ×0.8438 holds at all 63
 # corners, ×0.8344 releases before the end of the pulse at sf/125 °C and ll/125 °C; run over every corner in `make all`
-@pytest.mark.slow
+@unmet_slow("ci-slow-tests")
 @pytest.mark.parametrize("area_factor,caught", [(0.85, False), (0.8, True)])
 def test_capacitor_cut_threshold_over_all_corners(tmp_path, capsys, area_factor, caught):
     spec = load_block(BLOCK)

@@ -7,14 +7,15 @@ import pytest
 from faults import layout as F
 from nazap.blocks import load_block
 from nazap.layout.series_r import budget
-from nazap.signoff import signoff
+from nazap.signoff import layout_row_failures, signoff
 from tests.conftest import needs_magic, needs_pdk
 
 pytestmark = [needs_magic, needs_pdk]
 BLOCK = "esd_clamp_3v3"
-# the target is the kit's hvclamp, 15,000 µm²; the layout is 3 % over it (docs/unmet.yaml
-# esd-clamp-3v3-area): the test holds the drawn figure so that it cannot grow unnoticed
-AREA_MAX_UM2 = 16_000
+# the spec's area row holds the target, the kit's hvclamp's 15,000 µm² (the sign-off's layout-row gate);
+# the layout is 5 % over it (docs/unmet.yaml esd-clamp-3v3-area, best figure 15,781 µm²): until it is met the test
+# also holds that best figure, so the layout cannot grow unnoticed
+AREA_BEST_UM2 = 15_781
 # hand analysis §12: series resistance from each pin to the 200 fingers at 1.33 A (source side costs the full I·R)
 R_VSS_MAX_OHM = 0.120
 R_VDD_MAX_OHM = 0.140
@@ -41,7 +42,12 @@ def test_unfaulted_layout_signs_off(clean):
     assert rep["lvs"]["pins_match"]
     assert rep["klayout_drc"] is not None and rep["klayout_drc"]["count"] == 0, rep["klayout_drc"]
     assert rep["klayout_lvs"]["match"], rep["klayout_lvs"]["summary"]
-    assert 5_000 < rep["area_um2"] <= AREA_MAX_UM2
+    spec = load_block(BLOCK)
+    failures, listed = layout_row_failures(spec, rep)
+    assert not failures, failures
+    if listed:  # over the row's limit: allowed only while the unmet entry lists it, and no larger than its best
+        assert spec.row("area").unmet == "esd-clamp-3v3-area" and rep["area_um2"] <= AREA_BEST_UM2 + 1, listed
+    assert 5_000 < rep["area_um2"]
 
 
 def test_series_resistance_within_budget(clean):

@@ -10,7 +10,7 @@ import pytest
 from nazap import pipeline as P
 from nazap.blocks import load_block
 from nazap.cli import main
-from tests.conftest import needs_ngspice, needs_pdk
+from tests.conftest import needs_ngspice, needs_pdk, unmet_slow
 
 DESIGN = load_block("pipeline_adc").design
 
@@ -129,7 +129,7 @@ def test_design_passes_the_faulted_rows(capsys):
 
 @needs_ngspice
 @needs_pdk
-@pytest.mark.slow
+@unmet_slow("ci-slow-tests")
 def test_chain_fails_on_capacitor_mismatch(tmp_path, capsys):
     """The whole converter with CS 15 % below CF: ENOB and code errors fail (a slow test: ~5 CPU-min)."""
     faulty = FAULTS["cs_small"][0](tmp_path / "cs_small.spice")

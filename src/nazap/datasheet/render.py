@@ -23,16 +23,16 @@ PLOT_CORNERS = ("tt_27C_nom", "ss_m40C_low", "ff_125C_high")
 COMMITTED = "all"  # the corner set of the committed datasheets under datasheets/
 
 
-def _verdict(rr: RowResult | None, no_bench: str = "not measured") -> str:
+def _verdict(rr: RowResult | None, no_bench: str = "not measured", view: str = "schematic") -> str:
     if rr is None:
         return "—"
     if rr.row.bench is None:
         return no_bench
-    if rr.row.report_only:
+    if rr.row.report_only and rr.passed:
         return "reported"
     if rr.passed:
         return "pass"
-    return f"FAIL (unmet: {rr.row.unmet})" if rr.row.unmet else "FAIL"
+    return f"FAIL (unmet: {rr.row.unmet})" if rr.row.listed_unmet(view) else "FAIL"
 
 
 def _span(rr: RowResult | None, unit: str) -> tuple[str, str, str]:
@@ -101,6 +101,7 @@ def write_datasheet(spec: Spec, corners: str = "extreme", mc_runs=None, mc_seed=
     ext_by_id = {r.row.id: r for r in ext_results} if ext_results else {}
     extra_rows = dict(extra_rows or {})
     signoff_md = ""
+    layout_verdicts: dict[str, str] = {}  # rows measured from the layout with a limit: their sign-off verdict
     rep_path = pdk.BUILD / "signoff" / spec.block / "report.json"
     no_bench = "not measured: no bench"
     if laid_out and not rep_path.is_file():
@@ -112,6 +113,12 @@ def write_datasheet(spec: Spec, corners: str = "extreme", mc_runs=None, mc_seed=
         rep = json.loads(rep_path.read_text())
         if rep.get("area_um2"):
             extra_rows.setdefault("area", f"{rep['area_um2']:.0f} µm²")
+            from ..signoff import layout_row_failures
+            failing, listed = layout_row_failures(spec, rep)
+            layout_verdicts = {r.id: ("FAIL" if any(t.startswith(f"row {r.id}:") for t in failing) else
+                                      f"FAIL (unmet: {r.unmet})" if any(t.startswith(f"row {r.id}:") for t in listed)
+                                      else "pass") for r in spec.rows if r.bench is None and r.measure
+                              and not r.report_only}
         kl = rep.get("klayout_drc")
         klvs = rep.get("klayout_lvs")
         removed = (rep.get("pex_coupling_copies_removed") or {}).get("removed_F", {})
@@ -147,9 +154,10 @@ def write_datasheet(spec: Spec, corners: str = "extreme", mc_runs=None, mc_seed=
         yld = "; ".join(f"{s.yield_:.3f} ({s.lower95:.3f})" for s in rr.mc.values()) if rr.mc else "—"
         rows.append(dict(id=r.id, parameter=r.parameter.replace("|", "\\|"), limit=r.limit_text(), brief=r.brief, source=r.source,
                          min=lo, typ=typ, max=hi, margin=fmt(m, r.unit) if m == m else "—", yield_=yld,
-                         verdict="reported" if r.id in extra_rows else _verdict(rr, no_bench), ext_min=elo, ext_typ=etyp, ext_max=ehi,
+                         verdict=layout_verdicts.get(r.id, "reported") if r.id in extra_rows else _verdict(rr, no_bench), ext_min=elo, ext_typ=etyp, ext_max=ehi,
                          delta=_worst_delta(rr, er) if r.id not in extra_rows else "—",
-                         ext_verdict=("reported" if r.id in extra_rows else _verdict(er, no_bench)) if er else "—"))
+                         ext_verdict=(layout_verdicts.get(r.id, "reported") if r.id in extra_rows
+                                      else _verdict(er, no_bench, "extracted")) if er else "—"))
         if not rr.passed:
             failing.append(f"{r.id}: " + ", ".join(rr.failures + rr.errors))
         for c, s in rr.mc.items():

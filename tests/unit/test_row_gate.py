@@ -1,0 +1,150 @@
+"""The row checker held just inside and just past each limit (synthetic figures, no simulation): plain max, plain
+min, both sides of a two-sided row, a value exactly at an inclusive and at a strict ("below") limit, a Monte Carlo
+row with a single run past its limit, a reported row whose run errored, NaN and a missing figure."""
+import math
+
+import pytest
+
+from nazap.check import check_exit, evaluate
+from nazap.corners import TYPICAL
+from nazap.runner import Job, JobResult, RunSet
+from nazap.spec import load_spec
+from nazap.yield_ import yield_stats
+
+EPS = 1e-9  # relative step just inside / just past a limit
+
+
+def _spec(write_spec, spec_text, limits: str, extra: str = ""):
+    text = spec_text.replace("    max: 1.0e-6\n", limits) + extra
+    return load_spec(write_spec(text))
+
+
+def _runs(spec, value=None, ok=True, mc=None, error=""):
+    """A RunSet holding one result of bench rc_step at the typical corner: a figure tau_s (absent when value is
+    None), or a Monte Carlo list of figures."""
+    rs = RunSet(spec, "schematic")
+    job = Job("rc_step", TYPICAL, mc_runs=len(mc) if mc else 0)
+    scalars = {} if value is None else {"tau_s": value}
+    rs.results[job.label] = JobResult(job, ok, scalars, {"tau_s": mc} if mc else {}, deck=None, elapsed_s=0.0,
+                                cached=False, error=error)
+    return rs
+
+
+def _verdict(spec, runs) -> int:
+    return check_exit(spec, evaluate(spec, runs, (TYPICAL,)))
+
+
+LIMITS = {
+    "max": ("    max: 1.0e-6\n", [(1e-6 * (1 - EPS), 0), (1e-6, 0), (1e-6 * (1 + EPS), 1)]),
+    "min": ("    min: 1.0e-6\n", [(1e-6 * (1 + EPS), 0), (1e-6, 0), (1e-6 * (1 - EPS), 1)]),
+    "two-sided low": ("    min: 1.0e-6\n    max: 2.0e-6\n", [(1e-6 * (1 + EPS), 0), (1e-6 * (1 - EPS), 1)]),
+    "two-sided high": ("    min: 1.0e-6\n    max: 2.0e-6\n", [(2e-6 * (1 - EPS), 0), (2e-6 * (1 + EPS), 1)]),
+    # the brief's "below 1 µA": exactly at the limit fails
+    "strict max": ("    max: 1.0e-6\n    strict: true\n", [(1e-6 * (1 - EPS), 0), (1e-6, 1), (1e-6 * (1 + EPS), 1)]),
+    "strict min": ("    min: 1.0e-6\n    strict: true\n", [(1e-6 * (1 + EPS), 0), (1e-6, 1)]),
+}
+
+
+@pytest.mark.parametrize("kind", LIMITS)
+def test_each_side_of_each_limit(write_spec, spec_text, kind):
+    limits, cases = LIMITS[kind]
+    spec = _spec(write_spec, spec_text, limits)
+    for value, code in cases:
+        assert _verdict(spec, _runs(spec, value)) == code, (kind, value)
+
+
+def test_strict_row_prints_below(write_spec, spec_text):
+    spec = _spec(write_spec, spec_text, "    max: 1.0e-6\n    strict: true\n")
+    assert spec.row("tau").limit_text() == "< 1 µs"
+    assert _spec(write_spec, spec_text, "    max: 1.0e-6\n").row("tau").limit_text() == "≤ 1 µs"
+
+
+def test_strict_must_be_a_boolean(write_spec, spec_text):
+    from nazap.errors import NazapError
+    with pytest.raises(NazapError, match="strict"):
+        _spec(write_spec, spec_text, "    max: 1.0e-6\n    strict: yes please\n")
+
+
+@pytest.mark.parametrize("strict", [False, True])
+def test_monte_carlo_row_with_one_run_past_the_limit_fails(write_spec, spec_text, strict):
+    extra = "    montecarlo: {runs: 20, seed: 1}\n"
+    spec = _spec(write_spec, spec_text, "    max: 1.0e-6\n" + ("    strict: true\n" if strict else ""), extra)
+    inside = [0.5e-6] * 19 + [1e-6 * (1 - EPS)]
+    assert _verdict(spec, _runs(spec, mc=inside)) == 0
+    assert _verdict(spec, _runs(spec, mc=[0.5e-6] * 19 + [1e-6 * (1 + EPS)])) == 1
+    at_limit = _verdict(spec, _runs(spec, mc=[0.5e-6] * 19 + [1e-6]))
+    assert at_limit == (1 if strict else 0)
+    assert yield_stats([1e-6], None, 1e-6, strict=True).passed == 0
+    assert yield_stats([1e-6], None, 1e-6).passed == 1
+
+
+def test_monte_carlo_row_that_lost_a_run_fails(write_spec, spec_text):
+    spec = _spec(write_spec, spec_text, "    max: 1.0e-6\n", "    montecarlo: {runs: 20, seed: 1}\n")
+    runs = _runs(spec, mc=[0.5e-6] * 20)
+    res = next(iter(runs.results.values()))
+    res.mc["tau_s"] = [0.5e-6] * 19  # the chunk asked for 20 runs and returned 19
+    assert _verdict(spec, runs) == 1
+
+
+def test_nan_and_a_missing_figure_fail(write_spec, spec_text):
+    spec = _spec(write_spec, spec_text, "    max: 1.0e-6\n")
+    assert _verdict(spec, _runs(spec, math.nan)) == 1
+    assert _verdict(spec, _runs(spec, None)) == 1  # the run printed no tau_s
+    assert _verdict(spec, RunSet(spec, "schematic")) == 1  # not run at all
+    assert _verdict(spec, _runs(spec, 0.5e-6)) == 0
+
+
+def test_a_reported_row_whose_run_errored_reaches_the_exit_code(write_spec, spec_text):
+    spec = _spec(write_spec, spec_text, "    report_only: true\n")
+    assert _verdict(spec, _runs(spec, 123.0)) == 0  # any figure is reported
+    assert _verdict(spec, _runs(spec, 0.5e-6, ok=False, error="ngspice: timestep too small")) == 1
+    assert _verdict(spec, _runs(spec, None)) == 1  # no figure printed
+    assert _verdict(spec, _runs(spec, math.nan)) == 1  # the measurement failed
+    results = evaluate(spec, _runs(spec, 0.5e-6, ok=False, error="ngspice: timestep too small"), (TYPICAL,))
+    assert "timestep too small" in results[0].errors[0]
+
+
+def test_a_failed_run_fails_a_limit_row_even_with_a_figure(write_spec, spec_text):
+    spec = _spec(write_spec, spec_text, "    max: 1.0e-6\n")
+    assert _verdict(spec, _runs(spec, 0.5e-6, ok=False, error="aborted")) == 1
+
+
+def test_an_unmet_entry_scoped_to_one_view_spares_that_view_only(write_spec, spec_text, monkeypatch, tmp_path):
+    import nazap.unmet
+    listed = tmp_path / "unmet.yaml"
+    listed.write_text("- {id: x, figure: f, target: t, measured: m, planned: p, analysis: none yet, attempts: []}\n")
+    monkeypatch.setattr(nazap.unmet, "unmet_path", lambda: listed)
+    spec = _spec(write_spec, spec_text, "    max: 1.0e-6\n    unmet: x\n    unmet_view: extracted\n")
+    past = _runs(spec, 1e-6 * (1 + EPS))
+    assert check_exit(spec, evaluate(spec, past, (TYPICAL,)), "extracted") == 0
+    assert check_exit(spec, evaluate(spec, past, (TYPICAL,)), "schematic") == 1
+    both = _spec(write_spec, spec_text, "    max: 1.0e-6\n    unmet: x\n")
+    assert check_exit(both, evaluate(both, _runs(both, 2e-6), (TYPICAL,)), "schematic") == 0
+
+
+AREA_ROW = ("  - id: area\n    parameter: area\n    measure: area_um2\n    unit: µm²\n    max: 15000\n"
+            "    source: test\n")
+
+
+@pytest.mark.parametrize("area,fails", [(14999.0, False), (15000.0, False), (15001.0, True), (None, True)])
+def test_the_sign_off_holds_a_layout_row(write_spec, spec_text, area, fails):
+    """The area row (a layout figure, no bench) is held by the sign-off: just past its limit fails."""
+    from nazap.signoff import layout_row_failures
+    spec = load_spec(write_spec(spec_text + AREA_ROW))
+    failures, listed = layout_row_failures(spec, {"area_um2": area})
+    assert bool(failures) == fails and not listed
+
+
+def test_a_layout_row_listed_unmet_is_printed_but_spares_the_sign_off(write_spec, spec_text):
+    from nazap.signoff import layout_row_failures
+    spec = load_spec(write_spec(spec_text + AREA_ROW + "    unmet: x\n"))
+    failures, listed = layout_row_failures(spec, {"area_um2": 15781.0})
+    assert not failures and listed and "listed unmet: x" in listed[0]
+
+
+def test_a_bench_less_row_measures_only_a_layout_figure(write_spec, spec_text):
+    from nazap.errors import NazapError
+    with pytest.raises(NazapError, match="layout figure"):
+        load_spec(write_spec(spec_text + AREA_ROW.replace("area_um2", "tau_s")))
+    with pytest.raises(NazapError, match="needs a bench or a layout measure"):
+        load_spec(write_spec(spec_text + AREA_ROW.replace("    measure: area_um2\n", "")))

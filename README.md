@@ -192,9 +192,10 @@ workers; each run keeps its seed, so the figures do not depend on the split. Eac
 | key | meaning |
 |---|---|
 | `id`, `parameter` | short name and what it is |
-| `bench`, `measure` | the bench and the `NAZAP <measure> <value>` figure it prints |
+| `bench`, `measure` | the bench and the `NAZAP <measure> <value>` figure it prints; a row without a bench measures a layout figure (`measure: area_um2`), held by the sign-off |
 | `unit` | SI unit (required; V, A, s, F, Ω, Hz, LSB, V/V, µm², 1 ...) |
-| `min`, `typ`, `max` | limits (at least one, unless `report_only: true`) |
+| `min`, `typ`, `max` | limits (at least one, unless `report_only: true`); a value at a limit passes |
+| `strict` | `true`: the limits exclude their value (the brief's "below 1 µA": 1 µA exactly fails; printed `<`) |
 | `brief` | the brief's figure, printed beside the limit |
 | `source` | brief, a reference file name, or the hand analysis |
 | `corners` | corner set the row holds over (default `all`) |
@@ -202,6 +203,13 @@ workers; each run keeps its seed, so the figures do not depend on the split. Eac
 | `revision` | `{old, new, analysis}`: one revision only, pointing at the written analysis |
 | `note` | free text |
 | `unmet` | id of the `docs/unmet.yaml` entry this row is known to miss (a row may be left out of a check only so) |
+| `unmet_view` | `schematic` or `extracted`: the one view the entry covers (default both) |
+
+A reported row (`report_only`) has no limit, but a run that errored or printed no figure (or NaN) fails the
+check as a limit row's does. `tests/cases/brief_limits.yaml` holds every row's limit, strictness, corners
+and Monte Carlo runs with its source (the brief, an issue, a hand-analysis section), and the corner
+definitions, sets and R/C pairs; `tests/unit/test_brief_limits.py` fails when a spec eases a limit, drops a
+row, a corner or a Monte Carlo corner, shortens a Monte Carlo, or adds a row without a line there.
 
 Top-level `kind` says what the block is: `characterized` (the default: its rows are held against their
 limits) or `compared` (a model compared only, never a pass mark; `runner: module:function` names the
@@ -259,14 +267,20 @@ Monte Carlo row are over every run of every corner it holds over, typ the mean a
 
 ## Unmet figures and the release gate
 
-`docs/unmet.yaml` is the one list of figures not yet met: a spec row that fails or cannot yet be
-measured truly, a benchmark target not reached, a figure known to be unverified. Each entry: `id`,
-`figure`, `target`, `measured` (value and where), `planned`, `issue`. `nazap unmet` (and `make unmet`)
-prints it; `make test` prints it at its end; `make release` (`nazap release`: release notes from the
-datasheets under `build/release/`, then a git tag) refuses, printing the list, while it holds any entry
-(`nazap release` exits 1). Nothing else is skipped: a test may skip only through
-`tests/conftest.py`'s `unmet_skip("<id>")` and a spec row may be left out only with `unmet: <id>`;
-`tests/unit/test_unmet.py` enforces both. A test that needs ngspice, Magic/netgen or the PDK fails with
+`docs/unmet.yaml` is the one list of figures not yet met and of what is not yet built: a spec row that
+fails or cannot yet be measured truly, a row without a bench, a test or Monte Carlo corner CI leaves out,
+a benchmark target not reached, a figure known to be unverified. Each entry: `id`, `figure`, `target`,
+`measured` (the best figure so far, and where), `planned`, `analysis` (`docs/<file>.md §N`, the section
+that says why, or `none yet`), `attempts` (each `{tried, figure}`), `issue`. `nazap unmet` (and
+`make unmet`) prints it; `make test` prints it at its end. `make release` (`nazap release`: release notes
+from the datasheets under `build/release/`, then a git tag) refuses, printing the list, while any entry
+lacks an analysis or three recorded attempts (`nazap release` exits 1); an entry that has both is out of
+reach for the release and is printed, and written into the notes, with its best figure. The list is always
+`docs/unmet.yaml` (no variable names another). Nothing else is skipped: a test may skip only through
+`tests/conftest.py`'s `unmet_skip("<id>")`, be left out of CI (marked slow) only through
+`unmet_slow("<id>")`, a spec row may be left out only with `unmet: <id>`, and a row or Monte Carlo corner
+CI's short form leaves out only through `DEFERRED` / `MC_DEFERRED` in `src/nazap/short_form.py` with an
+entry's id; `tests/unit/test_unmet.py` and `tests/unit/test_short_form.py` enforce these. A test that needs ngspice, Magic/netgen or the PDK fails with
 a message naming what is missing (it is never skipped).
 
 ## Layout and sign-off
@@ -297,6 +311,15 @@ thick-oxide g5v0d10v5 primitives in its mv* layers, hvi in GDS, checked by both 
 - the extracted view of `esd_in_1v8` runs its pad-stress benches with the rail clamp's schematic
   (the clamp's own extracted view is checked on its own).
 
+- the verdict (`nazap.signoff.signoff_failures`, exit 1 with one `FAIL` line per reason): any Magic or
+  KLayout DRC error; netgen LVS with a device-count or net-count mismatch, property errors or pins that do
+  not match (the top cell's pin table; pins are part of the match); KLayout LVS with unmatched nets or
+  devices, parameter mismatches (status W) or a schematic pin without its layout partner; and the spec's
+  layout rows (the area) past their limit unless the row names an unmet entry. An extracted view that is
+  missing, empty or holds no device makes `nazap check BLOCK:extracted` exit 2 naming the block.
+  `tests/unit/test_signoff_gates.py` holds each against real netgen and KLayout reports of mutated
+  schematics (`tests/cases/lvs/`, remade by its `make_cases.py`).
+
 Products: `build/layout/<block>/` (`.mag`, `.gds`, logs) and `build/signoff/<block>/`
 (`report.json`, `<block>.pex.spice`). To look at a layout:
 `klayout build/layout/esd_in_1v8/esd_in_1v8.gds`, or in that folder
@@ -305,12 +328,14 @@ Products: `build/layout/<block>/` (`.mag`, `.gds`, logs) and `build/signoff/<blo
 ## Planted faults
 
 `faults/netlist.py` applies a fault to a copy of a netlist (`cap_scale`, `width_scale`, `res_scale`, `remove`,
-`keeper_rev_b`);
+`keeper_rev_b`, `keeper_on_vdd`);
 `faults/layout.py` to a copy of the generated layout (`mis_size` of the clamp FET or the detector
 resistor, `short_gate_vss`, `open_vdd`, `spacing_cut`, and `remove_diode` of esd_in_1v8; Magic edits in `faults/tcl/edit.tcl`). The
 tests in `tests/blocks/` prove that the named row or check fails on the fault and passes without it:
 detector capacitor ×0.3 → `hold_gate`; clamp width ×0.4 → `clamped_voltage`; esd_clamp_1v8's rev B keeper
-put back (ungated, from VDD) → `power_up_release` and `release_mc` (it latches at ss/125 °C); its timer's capacitor
+put back (ungated, from VDD) → `power_up_release` and `release_mc` (it latches at ss/125 °C); its rev C keeper
+with its source on VDD instead of the timer → the overshoot droop and release rows (tt/125 °C; the 3.3 V clamp's
+keeper ×4 likewise at tt/−40 °C); its timer's capacitor
 ×0.3 → `hold_gate` (ll); its timer's resistor removed → `powered_hbm_release` (ss/−40 °C); up-diode removed →
 `pad_pos` (down-diode → `pad_neg`); DUP's junctions (all 25 fingers) erased from the layout → LVS device count and
 `pad_pos` on the faulted layout's extracted netlist; mis-sized FET or resistor → LVS property error;

@@ -517,3 +517,46 @@ Detector capacitor cut bisected over all 63 corners (`python -m faults.bisect ca
 16 µm): ×0.8438 holds everywhere, ×0.8344 releases before the pulse ends at sf/125 °C and ll/125 °C (hold_gate
 0.36–0.37); with P1 at 12 µm it was ×0.8375 / ×0.8313; rev B held to ×0.891 and failed at ×0.869. The hold margin
 went from 11–13 % to 16 % of detector capacitance; the slow test holds ×0.85 (passes) and ×0.8 (caught).
+
+## 15. The droop rows: what can fail them (argument and planted fault)
+
+Rows `overshoot_3v0_droop`, `overshoot_3v6_droop` (limit 0.02 V, "VDD returns to ≥ 1.78 V"). Bench
+(`benches/clamp_overshoot.spice.j2`, §8): an ideal source at the corner's VDD feeds VDD through
+R_src = 0.1 Ω, with C_dec = 1 nF on chip; it steps to 3.0 or 3.6 V (2 ns edges, 100 ns) and back;
+droop_V = VDD − V(VDD) at t_release = 10 µs after the overshoot, the same instant at which the release rows
+read the clamp current I_after.
+
+- Argument. 10 µs after the source is back flat, the decoupling carries no current (R_src·C_dec = 0.1 ns), so the
+  whole clamp current flows through R_src: droop = I_after · R_src (measured at tt/27 °C: v(sup) − v(vdd) =
+  45.0 pV for I_after = 450 pA). The row fails only for I_after > 0.02 V / 0.1 Ω = 0.2 A. The release rows fail
+  for I_after > 1 µA, at the same instant of the same run: a droop failure is always a release failure too, at
+  a current 2 × 10⁵ times larger, i.e. a clamp still on (a latch: a held clamp sinks 0.5–0.9 A from a
+  1.62–1.98 V rail). A partly-on clamp (1 µA–0.2 A) fails only the release rows; nothing in the supply can
+  fail the row (the source is ideal). What the droop rows add is the brief's figure of the consequence, not a
+  second detector.
+- Why the rows read 0 V (222 aV): only the leakage flows (450 pA at tt/27 °C: droop 45 pV), and ngspice's `meas`
+  hands on v_after_V with 7 significant digits (1.800000 V), so the row's resolution is ≈ 1 µV; 222 aV is one unit
+  in the last place of 1.8 V. Both are ≥ 2 × 10⁴ below the limit: the verdict does not depend on them.
+- Planted fault (`faults.netlist.keeper_on_vdd`): the keeper XPK as drawn (16 µm / 0.5 µm) with its source on VDD
+  instead of the timer's output nk: rev B's wiring with rev C's keeper, twice rev B's width — the timer forgotten
+  (or its net misnamed) in the schematic; the timer's devices stay, driving nothing. Nothing then cuts the keeper's
+  current once the detector is back at VDD, and it out-pulls the first inverter's 1 µm lvt nfet (§14).
+  At tt/125 °C/1.8 V (`tests/blocks/test_clamp.py::test_rev_b_rows_catch_their_fault[keeper_on_vdd-…]`):
+
+| figure (tt/125 °C/1.8 V) | 3.0 V overshoot, unfaulted / fault | 3.6 V overshoot, unfaulted / fault |
+|---|---|---|
+| clamp current before the overshoot | 123 nA / 123 nA | 123 nA / 123 nA |
+| peak current (it fires) | 1.602 A / 1.602 A | 2.032 A / 2.033 A |
+| release: current 10 µs after | 123.1 nA / 690.9 mA | 123.0 nA / 690.9 mA |
+| droop 10 µs after | 0 (222 aV) / 69.09 mV | 0 (222 aV) / 69.09 mV |
+
+  69.09 mV = 0.6909 A × 0.1 Ω. The leakage row (DC, started from the off state) passes with the fault (123.2 nA):
+  only the transient rows see this latch. The same figures with the step 0.2 ns–10 ns or reltol 1e-3. Why
+  125 °C: at tt/27 °C the faulted circuit is bistable and the bench's DC operating point already finds it on
+  (0.79 A before the overshoot, droop 79.34 mV on both rows); started off there (nodeset), the 3.6 V overshoot
+  fires it and it lets go. At 125 °C the bench itself shows off → fired → held. Elsewhere (schematic, each
+  bench's own start off): held after both overshoots at ss and fs/125 °C/1.62 V (0.54, 0.53 A); after the 3.6 V
+  one at tt and ff/125 °C/1.98 V (0.83, 0.87 A; the 3.0 V one does not fire there); after the 3.0 V one but not
+  the 3.6 V one at tt and ff/125 °C/1.62 V; let go after both at sf/125 °C/1.62 V and after the 3.6 V one at
+  ss/−40 °C/1.62 V. Whether the keeper wins after the falling edge is a ratio fight, corner by corner and
+  overshoot by overshoot: one corner shows the rows can fail; the release rows at every corner hold the design.

@@ -271,3 +271,48 @@ kept). The issue's 4.5 V target is missed by 1 % at the worst corner (4.19 V at 
 hvclamp's 5.11 V there); on the unmet list (`esd-clamp-3v3-extracted-vclamp`). Lever: via arrays (and a
 wider track) on the gate path from P3/N3 to the array for this block (≤ 5 Ω would leave ≈ 0.05 V of lag,
 ≈ 4.39 V expected), not the clamp's metal.
+
+## 13. The droop rows: what can fail them (argument and planted fault)
+
+Rows `overshoot_5v5_droop`, `overshoot_6v6_droop` (limit 0.02 V, "VDD3 returns to within 20 mV"). Bench (§7,
+`benches/clamp_overshoot.spice.j2`): an ideal source at the corner's VDD3 (2.97, 3.3, 3.63 V) feeds VDD3 through
+R_src = 0.1 Ω, with C_dec = 1 nF on chip; it steps to 5.5 or 6.6 V (2 ns edges, 100 ns) and back;
+droop_V = VDD3 − V(VDD3) at t_release = 10 µs after the overshoot, the instant at which the release rows read
+the clamp current I_after in the same run.
+
+- Argument. 10 µs after the source is back flat the decoupling carries no current (R_src·C_dec = 0.1 ns), so the
+  whole clamp current flows through R_src: droop = I_after · R_src (tt/−40 °C: v(sup) − v(vdd) = 0.17 pV for
+  I_after = 1.73 pA). The row fails only for I_after > 0.02 V / 0.1 Ω = 0.2 A; the release rows fail for
+  I_after > 1 µA at the same instant. A droop failure is therefore always a release failure too, at a current
+  2 × 10⁵ times larger: a clamp still on (a latch; held, this clamp sinks 0.86–1.27 A, below). A partly-on
+  clamp (1 µA–0.2 A, e.g. §4's 65 mA power-up latch) fails only the release rows; the ideal source cannot fail
+  the row. The droop rows give the brief's figure of the consequence, not a second detector.
+- Why the rows read 0 V: only the leakage flows (droop ≤ 45 pV at 445 nA, the worst corner), and ngspice's
+  `meas` hands on v_after_V with 7 significant digits (3.300000 V): the row's resolution is ≈ 1 µV,
+  2 × 10⁴ below the limit.
+- Planted fault (`faults.netlist.width_scale(…, 4.0, inst="XPK")`): the keeper 4× wide, 8 µm / 1 µm in four
+  2 µm fingers where one was meant (or the 1.8 V clamp's rev B keeper width, 8 µm, taken over at this block's
+  1 µm length). §4's latch: the keeper out-pulls N1 (1 µm / 0.5 µm, V_GS = VDD3) at full VDD3, so a fired clamp
+  stays on. At tt/−40 °C/3.3 V
+  (`tests/blocks/test_clamp_3v3.py::test_planted_fault_fails_its_row[keeper_x4-…]`):
+
+| figure (tt/−40 °C/3.3 V) | 5.5 V overshoot, unfaulted / fault | 6.6 V overshoot, unfaulted / fault |
+|---|---|---|
+| clamp current before the overshoot | 2.1 pA / 2.1 pA | 2.1 pA / 2.1 pA |
+| peak current (it fires) | 2.875 A / 2.875 A | 3.780 A / 3.780 A |
+| release: current 10 µs after | 1.73 pA / 1.265 A | 1.55 pA / 1.265 A |
+| droop 10 µs after | 0 V / 126.5 mV | 0 V / 126.5 mV |
+
+  126.5 mV = 1.265 A × 0.1 Ω. At tt/−40 °C the fault passes the leakage row (2.16 pA) and the 10 µs and 1 ms
+  power-up rows (22.2 µA, 63 nA): only the overshoot rows see it there. At tt/27 °C and tt/125 °C the faulted
+  circuit is bistable and the bench's DC operating point already finds it on (1.077 A, 0.857 A before the
+  overshoot; the leakage row, which has no off-state nodeset in this block, fails at tt/27 °C with 1.147 A);
+  started off there (nodeset), both overshoots fire it and it stays on at the same currents. −40 °C is where the
+  bench itself shows off → fired → held. A weaker fault does not latch after the overshoots at tt/−40 °C,
+  tt/27 °C or tt/125 °C: the keeper at 2 µm / 0.5 µm (§11's power-up fault), at 4 µm / 1 µm, or N1 at 1 µm
+  length; 6 µm / 1 µm holds after the 5.5 V overshoot only.
+- The 6.6 V rows name the unmet entry `esd-clamp-3v3-extracted-all-corners` (the extracted view at five −40 °C
+  corners), and `nazap check` leaves a failing row that names an entry out of its exit code on either view: with
+  this fault, `--rows overshoot_6v6_droop,overshoot_6v6_release` prints both FAIL (listed unmet) and counts
+  "0 failing row(s) of 2". Until that entry is closed (or the listing is limited to the extracted view), the 5.5 V
+  rows carry the verdict for a latch; the test above checks the 6.6 V rows' printed verdicts as well.

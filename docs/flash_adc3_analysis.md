@@ -87,7 +87,7 @@ no leakage with coherent sampling), ENOB = (SNDR − 1.76 dB)/6.02 (`nazap.post.
 3-bit quantiser gives 19.6 dB, 2.97 bits on these samples (reported beside, `enob_ideal_bits`).
 Limit: transitions anywhere inside the ½ LSB INL budget give ≥ 2.18 bits on these samples (worst
 pattern: alternate ±½ LSB; uniform random ±½ LSB: 2.30 bits worst of 2000, 2.66 mean), so the row
-holds at ≥ 2.1 bits. Measured at the extreme corners: ENOB 2.86–3.00 bits, SNDR 19.0–19.8 dB
+holds at ≥ 2.18 bits (it held 2.1 bits, below the figure it comes from, until issue 21). Measured at the extreme corners: ENOB 2.86–3.00 bits, SNDR 19.0–19.8 dB
 (tt: 3.00 bits, 19.8 dB). A ladder resistor 6× too long (INL 1.5 LSB) gives 1.66 bits by hand and fails
 (`tests/blocks/test_esd_in_adc.py`).
 

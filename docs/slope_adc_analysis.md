@@ -165,7 +165,8 @@ extreme corners: the pb mirror gives less than its ratio; 26–31 µW]. Energy p
 | dnl, missing_codes | argued: a code's width is one clock period of a continuous ramp; DNL ≤ −1 needs the ramp to stop or reverse within 20 ns (the reset fault gives code errors instead); computed from the same transitions as INL, which the ramp-leak fault moves |
 | threshold_mc | argued: ±4.5 σ of the measured spread; a pair 4× smaller in area doubles σ and puts the 20-run worst (≈ 2.3 σ) at the limit |
 | ramp_gain_mc | argued: the same figure as gain_error, the XCR1 fault moves it by −50 % |
-| sample_rate, input_range | designed (frame and VREFN in the bench); sample_rate fails if the frame is lengthened |
+| sample_rate | dropped in issue 21: it printed 1 / the bench's own frame and could not fail; conversion_time ≤ 10 µs (one conversion, reset included, within the frame) holds the brief's ≥ 100 kS/s, and the XCR1 fault moves it |
+| input_range | reported: 256 LSB over the fitted slope (the inputs at counts 0 and 256), from the code test |
 
 ## 9. Short form (CI)
 
