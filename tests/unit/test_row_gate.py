@@ -148,3 +148,13 @@ def test_a_bench_less_row_measures_only_a_layout_figure(write_spec, spec_text):
         load_spec(write_spec(spec_text + AREA_ROW.replace("area_um2", "tau_s")))
     with pytest.raises(NazapError, match="needs a bench or a layout measure"):
         load_spec(write_spec(spec_text + AREA_ROW.replace("    measure: area_um2\n", "")))
+
+
+@pytest.mark.parametrize("side", ["low", "high"])
+def test_two_sided_monte_carlo_row_with_one_run_past_either_limit_fails(write_spec, spec_text, side):
+    spec = _spec(write_spec, spec_text, "    min: -1.0e-6\n    max: 1.0e-6\n", "    montecarlo: {runs: 20, seed: 1}\n")
+    edge = -1e-6 if side == "low" else 1e-6
+    runs = [0.0] * 19
+    assert _verdict(spec, _runs(spec, mc=runs + [edge * (1 - EPS)])) == 0
+    assert _verdict(spec, _runs(spec, mc=runs + [edge * (1 + EPS)])) == 1
+    assert _verdict(spec, _runs(spec, mc=runs + [math.nan])) == 1  # a run that gave no figure

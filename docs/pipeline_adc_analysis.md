@@ -217,9 +217,10 @@ ENOB: the brief aims at ≥ 7.5 bits at the extreme corners. The test tone is �
 0.3 V tone clipped at ff/125 °C, where the charge-injection offset of the six stages adds to ≈ −7 mV at the
 input. Quantisation alone gives 7.94–8.24 bits on 64-sample records and 7.8–8.2 on 32-sample records (the
 rows report the ideal quantiser's ENOB on the same source samples beside each figure). Limits: stage-composed
-ENOB **≥ 7.5 bits** (the brief's aim); whole-chain ENOB on 32 samples **≥ 7.3 bits** (the brief's 7.5 less
-the spread of a 32-sample estimate: the ideal quantiser's ENOB on 32-sample records varies by ±0.2 bit with the
-phase of the samples). Code errors (whole chain): a sample more than 2 LSB off the best-fit sine of its codes
+ENOB **≥ 7.5 bits** (the brief's aim); whole-chain ENOB on 32 samples **≥ 7.5 bits** as well (issue 21: it
+was held at 7.3 bits, the brief's 7.5 less the spread of a 32-sample estimate — the ideal quantiser's ENOB on
+32-sample records varies by ±0.2 bit with the phase of the samples — which eased the brief's limit; the 7.45 bits
+at ss/−40 °C/1.62 V are on the unmet list, `pipeline-adc-bottom-plate-bootstrap`, with their cause in §2). Code errors (whole chain): a sample more than 2 LSB off the best-fit sine of its codes
 (quantisation 0.5 LSB plus the INL limit 1 LSB plus margin for the fit on 32 points): **0**.
 
 Measured (extreme corners): stage-composed ENOB 7.66 (ss/−40 °C/1.62 V) to 7.87 bits, ideal quantiser on the
