@@ -1,7 +1,6 @@
 {% include "_header.spice.j2" %}
 {% set esd = cases | selectattr("esd") | list | length > 0 %}
-{% if esd and esd_view == "extracted" %}.include {{ design_dir }}/../build/signoff/esd_in_1v8/esd_in_1v8.pex.spice
-{% elif esd %}.include {{ design_dir }}/esd_in_1v8/esd_in_1v8.spice
+{% if esd %}.include {{ neighbour_netlist("esd_in_1v8", esd_view) }}
 {% endif %}
 {% set T = 1.0 / fs_Hz %}
 * Stage test of pipeline_adc: stage 1 (pa_stage, transistor level) loaded by stage 2 (its true load), the

@@ -1,6 +1,5 @@
 {% include "_header.spice.j2" %}
-{% if with_protection and esd_view == "extracted" %}.include {{ design_dir }}/../build/signoff/esd_in_1v8/esd_in_1v8.pex.spice
-{% elif with_protection %}.include {{ design_dir }}/esd_in_1v8/esd_in_1v8.spice
+{% if with_protection %}.include {{ neighbour_netlist("esd_in_1v8", esd_view) }}
 {% endif %}
 * Source resistance against code error of the single-slope ADC{% if with_protection %} behind esd_in_1v8 ({{ esd_view }} view){% endif %}:
 * one copy of (DC source -> R_S -> {% if with_protection %}protection PAD, CORE -> {% endif %}ADC input) per source resistance and input level,

@@ -116,6 +116,18 @@ def finger_lookup(netlist: Path, subckt: str):
     return instances_of
 
 
+def neighbour_netlist(block: str, view: str, needed_by: str = "") -> str:
+    """Netlist of another block that a bench includes beside its DUT (e.g. esd_in_1v8 in front of an ADC), for a
+    view: the file and checks of that block's own DUT netlist (`dut_netlist`), so the extracted view comes from
+    pdk.BUILD (NAZAP_BUILD) and a missing or unusable one is a NazapError naming the file, not a deck that
+    includes nothing. Benches call it as `neighbour_netlist("esd_in_1v8", esd_view)`."""
+    from .blocks import load_block
+    try:
+        return str(dut_netlist(load_block(block), view))
+    except NazapError as e:
+        raise NazapError(f"{needed_by + ': ' if needed_by else ''}includes {block} ({view} view): {e}") from None
+
+
 @dataclass
 class Deck:
     text: str
@@ -156,6 +168,7 @@ def render(spec: Spec, bench: Bench, corner: Corner, view: str, mc_runs: int = 0
         "mc_seed_user": int(mc_seed),
         "raw": "out.raw",
         "design_dir": str(pdk.ROOT / "design"),
+        "neighbour_netlist": functools.partial(neighbour_netlist, needed_by=f"{spec.block} bench {bench.name}"),
         **bench.params,
         **(overrides or {}),
     }

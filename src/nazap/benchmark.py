@@ -33,17 +33,43 @@ from .runner import Job, plan, run_jobs, run_one
 from .session import characterize
 
 BENCH = pdk.BUILD / "bench"
-CI_CORES = "0,1"
+CI_CORES = "0,1"  # the cores `make test` is pinned to (taskset)
+CI_JOBS = 2
+CI_TARGET_MIN = 20  # `make test` on CI_CORES: the target and the hard budget (minutes)
+CI_BUDGET_MIN = 30
+MC_CHUNK = 60  # Monte Carlo samples in one ngspice (section 3)
+MC_SINGLE = 10  # samples run one ngspice each
+
+
+def n_cpus(cores: str) -> int:
+    """Number of CPUs in a taskset list ('0,1', '0-3,6')."""
+    n = 0
+    for part in cores.split(","):
+        lo, _, hi = part.partition("-")
+        n += int(hi) - int(lo) + 1 if hi else 1
+    return n
 
 
 def ci_lines(ci: dict | None, n_cores: int | None) -> list[str]:
-    """Section 7 of docs/benchmarks.md: the two-core `make test` measurement."""
-    out = ["## 7. `make test` on two cores (fresh clone, `taskset -c 0,1`, JOBS=2)", ""]
+    """Section 7 of docs/benchmarks.md: the pinned `make test` measurement. n_cores: the machine's, for a
+    measurement saved without its own count."""
+    cores, jobs = (ci or {}).get("cores", CI_CORES), (ci or {}).get("jobs", CI_JOBS)
+    out = [f"## 7. `make test` on {n_cpus(cores)} cores (fresh clone, `taskset -c {cores}`, JOBS={jobs})", ""]
     if not ci:
         return out + ["- not measured in this run (NAZAP_BENCH_SKIP_CI set)"]
     return out + [f"- {ci['date']}: wall {ci['wall_s'] / 60:.1f} min, CPU {ci['cpu_s'] / 60:.1f} min (all its "
                   f"processes), exit code {ci['returncode']}; machine load (1 min) at the end "
-                  f"{ci['load_avg_1min_at_end']:.1f} on {n_cores} cores, shared with other work"]
+                  f"{ci['load_avg_1min_at_end']:.1f} on {ci.get('machine_cores', n_cores)} cores, shared with other work"]
+
+
+def ci_target(ci: dict | None) -> list[str]:
+    """The Targets line of section 7, from its measurement (none when it was not measured)."""
+    if not ci:
+        return []
+    m = ci["wall_s"] / 60
+    return [f"- `make test` ≤ {CI_TARGET_MIN} min on {n_cpus(ci.get('cores', CI_CORES))} cores (hard budget "
+            f"{CI_BUDGET_MIN}): {m:.1f} min — "
+            f"{'met' if m <= CI_TARGET_MIN else ('within the hard budget' if m <= CI_BUDGET_MIN else 'not met')}"]
 
 
 def ci_two_cores() -> dict:
@@ -58,17 +84,18 @@ def ci_two_cores() -> dict:
     shared = pdk.ROOT.parent / "shared"
     if shared.is_dir():
         (base / "shared").symlink_to(shared)
-    env = {**os.environ, "JOBS": "2", "PDK_ROOT": os.environ.get("PDK_ROOT", "/opt/pdk")}
+    env = {**os.environ, "JOBS": str(CI_JOBS), "PDK_ROOT": os.environ.get("PDK_ROOT", "/opt/pdk")}
     env.pop("NAZAP_BUILD", None)
     pin = ["taskset", "-c", CI_CORES] if shutil.which("taskset") else []
     subprocess.run(pin + ["make", "venv"], cwd=clone, env=env, check=True, stdout=subprocess.DEVNULL)
     t0 = time.perf_counter()
     before = os.times()
     with open(base / "make_test.log", "w") as log:
-        rc = subprocess.run(pin + ["make", "test", "JOBS=2"], cwd=clone, env=env, stdout=log,
+        rc = subprocess.run(pin + ["make", "test", f"JOBS={CI_JOBS}"], cwd=clone, env=env, stdout=log,
                             stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL).returncode
     after = os.times()
-    out = {"wall_s": time.perf_counter() - t0, "returncode": rc, "cores": CI_CORES,
+    out = {"wall_s": time.perf_counter() - t0, "returncode": rc, "cores": CI_CORES, "jobs": CI_JOBS,
+           "machine_cores": os.cpu_count(),
            "cpu_s": (after.children_user - before.children_user) + (after.children_system - before.children_system),
            "load_avg_1min_at_end": os.getloadavg()[0], "date": str(datetime.datetime.now())[:16]}
     (base / "result.json").write_text(json.dumps(out, indent=1))
@@ -119,12 +146,13 @@ def scaling(spec) -> list[tuple[int, float, int]]:
     return out
 
 
-def montecarlo(spec, samples: int = 60) -> tuple[float, float]:
+def montecarlo(spec, samples: int = MC_CHUNK, singles: int = MC_SINGLE) -> tuple[float, float]:
     """Seconds per sample: one ngspice per chunk (mc_source loop) and one ngspice per sample."""
     chunk = _time(lambda: run_one(spec, "schematic", Job("clamp_leakage", TYPICAL, samples, 1), False, "@mc"))
-    single = _time(lambda: run_jobs(spec, "schematic", [Job("clamp_leakage", TYPICAL, 1, s) for s in range(1, 11)],
+    single = _time(lambda: run_jobs(spec, "schematic",
+                                    [Job("clamp_leakage", TYPICAL, 1, s) for s in range(1, singles + 1)],
                                     n_jobs=1, use_cache=False, quiet=True, tag="@mc1"))
-    return chunk / samples, single / 10
+    return chunk / samples, single / singles
 
 
 def cache(spec) -> tuple[float, float]:
@@ -155,7 +183,7 @@ def main() -> int:
     mc_chunk, mc_single = montecarlo(spec)
     same, limit = cache(spec)
     gr = growth(spec)
-    from .benchmark_views import (ci_target, compare_views, load_saved, per_corner, markdown as views_md,
+    from .benchmark_views import (compare_views, load_saved, per_corner, markdown as views_md,
                                   targets as views_targets)
     # NAZAP_BENCH_REUSE=1: take sections 6-8 from the last saved runs (build/bench/views, build/bench/ci)
     reuse = bool(os.environ.get("NAZAP_BENCH_REUSE"))
@@ -178,7 +206,7 @@ def main() -> int:
     for k, t, runs in sc:
         lines.append(f"| {k} | {t:.1f} | {runs / t:.2f} | {t1 / (k * t):.2f} |")
     lines += ["", "## 3. Monte Carlo (clamp leakage)", "",
-              f"- one ngspice per chunk of 60 (`setseed` + `mc_source`): {mc_chunk * 1e3:.0f} ms per sample",
+              f"- one ngspice per chunk of {MC_CHUNK} (`setseed` + `mc_source`): {mc_chunk * 1e3:.0f} ms per sample",
               f"- one ngspice per sample: {mc_single * 1e3:.0f} ms per sample", "",
               "## 4. Cache (short form of esd_clamp_1v8)", "",
               f"- re-run, nothing changed: {same:.2f} s", f"- re-run after a limit change: {limit:.2f} s", "",

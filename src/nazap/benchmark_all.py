@@ -4,7 +4,8 @@ against the local runner.
 Section 10 runs what `make characterize` runs (every block over all corners with the spec's Monte Carlo, the
 laid-out blocks on both views), uncached, from one queue, and reports its wall time, its runs, the sum of
 the runs' wall times and the parallel efficiency (that sum over wall time × workers: the share of the
-workers' time spent simulating), then a no-change re-run (every run from the cache).
+workers' time spent simulating), then a no-change re-run: its wall time, its runs and how many of them were
+simulated rather than taken from the cache (none, when the cache holds).
 Section 11 runs one block's all-corner characterization through a two-worker dask LocalCluster (loopback)
 and through the local runner with two workers, uncached: wall times and whether every figure agrees.
 Both save their measurements under build/bench/ (reused by NAZAP_BENCH_REUSE=1).
@@ -23,6 +24,8 @@ from .session import Target, characterize_many
 
 BASE = pdk.BUILD / "bench"
 BLOCKS = ("esd_clamp_1v8", "esd_in_1v8", "flash_adc3", "slope_adc")
+# issue 13's targets for the whole workload
+WALL_TARGET_MIN, WALL_TARGET_CORES, EFFICIENCY_TARGET, RERUN_TARGET_S = 10, 8, 0.85, 10
 
 
 def workload_targets(blocks=BLOCKS) -> list[Target]:
@@ -41,7 +44,7 @@ def workload_targets(blocks=BLOCKS) -> list[Target]:
 
 def measure_workload(jobs: int, blocks=BLOCKS) -> dict:
     """Wall time (s), runs, summed run time (s) and parallel efficiency of the whole workload, uncached, then
-    the wall time (s) of a no-change re-run."""
+    a no-change re-run: its wall time (s), its runs and how many of them were simulated (not cached)."""
     targets = workload_targets(blocks)
     t0 = time.perf_counter()
     done = characterize_many(targets, n_jobs=jobs, use_cache=False, quiet=False)
@@ -50,10 +53,12 @@ def measure_workload(jobs: int, blocks=BLOCKS) -> dict:
     busy = sum(r.elapsed_s for r in runs)
     failed = sum(1 for _, _, results in done for rr in results if not rr.passed and rr.row.bench)
     t1 = time.perf_counter()
-    characterize_many(targets, n_jobs=jobs, use_cache=True, quiet=True)
+    again = characterize_many(targets, n_jobs=jobs, use_cache=True, quiet=True)
     rerun = time.perf_counter() - t1
+    rerun_runs = [r for _, rs, _ in again for r in rs.results.values()]
     out = {"jobs": jobs, "wall_s": wall, "runs": len(runs), "busy_s": busy, "efficiency": busy / (wall * jobs),
-           "rerun_s": rerun, "failing_rows": failed, "longest_run_s": max(r.elapsed_s for r in runs),
+           "rerun_s": rerun, "rerun_runs": len(rerun_runs), "rerun_simulated": sum(not r.cached for r in rerun_runs),
+           "failing_rows": failed, "longest_run_s": max(r.elapsed_s for r in runs),
            "targets": [f"{t.spec.block}:{t.view}" for t in targets], "date": time.strftime("%Y-%m-%d %H:%M")}
     BASE.mkdir(parents=True, exist_ok=True)
     (BASE / "workload.json").write_text(json.dumps(out, indent=1))
@@ -104,7 +109,7 @@ def markdown(workload: dict | None, dask: dict | None) -> list[str]:
                   f"{w['runs']} runs on {w['jobs']} workers in {w['wall_s'] / 60:.1f} min wall; the runs' own wall "
                   f"times add up to {w['busy_s'] / 60:.1f} min, so the parallel efficiency is {w['efficiency']:.2f} "
                   f"(longest run {w['longest_run_s']:.0f} s); failing rows: {w['failing_rows']}",
-                  f"- no-change re-run of the same workload: {w['rerun_s']:.1f} s" + (f" ({w['rerun_note']})" if w.get("rerun_note") else "")]
+                  f"- no-change re-run of the same workload: {w['rerun_s']:.1f} s" + rerun_runs_text(w)]
     else:
         lines.append("- not measured in this run")
     lines += ["", "## 11. dask.distributed executor against the local runner", ""]
@@ -120,17 +125,28 @@ def markdown(workload: dict | None, dask: dict | None) -> list[str]:
     return lines
 
 
+def rerun_runs_text(w: dict) -> str:
+    """' (N runs, K simulated, the rest from the cache)' from the re-run's own count ('' for a measurement saved
+    without it)."""
+    if "rerun_runs" not in w:
+        return ""
+    sim = w["rerun_simulated"]
+    return (f" ({w['rerun_runs']} runs, " + ("none simulated: every one from the cache)" if sim == 0 else
+            f"{sim} simulated, the rest from the cache)"))
+
+
 def targets(workload: dict | None) -> list[str]:
     """The issue-13 targets measured on the whole workload."""
     if not workload:
         return []
     w = workload
-    return [f"- `make all` workload ≤ 10 min on 8 cores: {w['wall_s'] / 60:.1f} min on {w['jobs']} workers — "
-            f"{'met' if w['wall_s'] <= 600 and w['jobs'] <= 8 else 'not met'}",
-            f"- parallel efficiency ≥ 0.85 on the whole workload: {w['efficiency']:.2f} — "
-            f"{'met' if w['efficiency'] >= 0.85 else 'not met'}",
-            f"- no-change re-run of `make all`'s workload ≤ 10 s: {w['rerun_s']:.1f} s — "
-            f"{'met' if w['rerun_s'] <= 10 else 'not met'}"]
+    met_wall = w["wall_s"] <= WALL_TARGET_MIN * 60 and w["jobs"] <= WALL_TARGET_CORES
+    return [f"- `make all` workload ≤ {WALL_TARGET_MIN} min on {WALL_TARGET_CORES} cores: {w['wall_s'] / 60:.1f} min "
+            f"on {w['jobs']} workers — {'met' if met_wall else 'not met'}",
+            f"- parallel efficiency ≥ {EFFICIENCY_TARGET} on the whole workload: {w['efficiency']:.2f} — "
+            f"{'met' if w['efficiency'] >= EFFICIENCY_TARGET else 'not met'}",
+            f"- no-change re-run of `make all`'s workload ≤ {RERUN_TARGET_S} s: {w['rerun_s']:.1f} s — "
+            f"{'met' if w['rerun_s'] <= RERUN_TARGET_S else 'not met'}"]
 
 
 def load(name: str) -> dict | None:
@@ -138,7 +154,8 @@ def load(name: str) -> dict | None:
     return json.loads(p.read_text()) if p.is_file() else None
 
 
-_TARGET_PREFIXES = ("- `make all` workload", "- parallel efficiency ≥ 0.85 on the whole", "- no-change re-run of `make all`")
+_TARGET_PREFIXES = ("- `make all` workload", f"- parallel efficiency ≥ {EFFICIENCY_TARGET} on the whole",
+                    "- no-change re-run of `make all`")
 
 
 def update_doc() -> str:

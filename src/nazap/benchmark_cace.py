@@ -20,6 +20,7 @@ import re
 import shutil
 import subprocess
 import time
+from collections import Counter
 from pathlib import Path
 
 from . import pdk
@@ -30,6 +31,8 @@ from .session import Target, characterize_many
 CACE_VERSION = "2.13.0"
 BASE = pdk.BUILD / "bench"
 SECTIONS = ("tt", "ss", "ff", "sf", "fs", "hh", "ll")
+BLOCK = "esd_clamp_1v8"
+ROWS = {"leakage": "i_leak_A", "clamped_voltage": "v_clamp_V"}  # nazap's rows -> CACE's result variables
 
 _LEAKAGE = """\
 * CACE testbench: leakage of the clamp at VDD (the circuit of nazap's benches/clamp_leakage.spice.j2)
@@ -180,7 +183,7 @@ def write_project(variant: str) -> tuple[Path, int]:
     (root / "cace" / "templates").mkdir(parents=True)
     for d in ("spice", "netlist/schematic", "xschem"):
         (root / d).mkdir(parents=True)
-    spec = load_block("esd_clamp_1v8")
+    spec = load_block(BLOCK)
     # CACE 2.13 regenerates its netlist from an xschem schematic; a SPICE-only block is given through the
     # datasheet's `verilog` path (CACE then skips the regeneration) and the schematic netlist folder that its
     # testbenches include, with an xschem symbol for its pins
@@ -202,7 +205,7 @@ def cace_env() -> tuple[Path, float]:
     venv = BASE / "cace-venv"
     exe = venv / "bin" / "cace"
     if exe.is_file():
-        return exe, 0.0
+        return exe, 0.0  # not measured: compare() keeps the last measured install time
     t0 = time.perf_counter()
     subprocess.run(["python3", "-m", "venv", str(venv)], check=True)
     subprocess.run([str(venv / "bin" / "pip"), "install", "-q", f"cace=={CACE_VERSION}"], check=True)
@@ -235,17 +238,19 @@ def run_cace(exe: Path, root: Path, jobs: int) -> dict:
 
 
 def run_nazap(jobs: int) -> dict:
-    """The same two rows with nazap, uncached: wall seconds and figures."""
-    spec = load_block("esd_clamp_1v8")
+    """The same two rows with nazap, uncached: wall seconds, figures and the runs per bench."""
+    spec = load_block(BLOCK)
     t0 = time.perf_counter()
-    [(_, _, results)] = characterize_many([Target(spec, "schematic", "all", ("leakage", "clamped_voltage"))],
-                                          n_jobs=jobs, use_cache=False, quiet=True)
+    [(_, runs, results)] = characterize_many([Target(spec, "schematic", "all", tuple(ROWS))],
+                                             n_jobs=jobs, use_cache=False, quiet=True)
     wall = time.perf_counter() - t0
     figures = {}
     for rr in results:
         vals = [v for v in rr.values.values() if v == v]
-        figures["i_leak_A" if rr.row.id == "leakage" else "v_clamp_V"] = (min(vals), max(vals), len(vals))
-    return {"wall_s": wall, "figures": figures}
+        figures[ROWS[rr.row.id]] = (min(vals), max(vals), len(vals))
+    per_bench = Counter(r.job.bench for r in runs.results.values())
+    return {"wall_s": wall, "figures": figures,
+            "runs": {ROWS[r]: per_bench[spec.row(r).bench] for r in ROWS}}
 
 
 def nazap_setup_s() -> float:
@@ -270,7 +275,8 @@ def compare(jobs: int | None = None) -> dict:
     exe, install_s = cace_env()
     saved = BASE / "cace.json"
     old = json.loads(saved.read_text()) if saved.is_file() else {}
-    out = {"jobs": jobs, "cace_install_s": install_s or old.get("cace_install_s", 0.0),
+    # CACE's environment already there: its install time is the last one measured, or not known (None)
+    out = {"jobs": jobs, "cace_install_s": install_s or old.get("cace_install_s") or None,
            "nazap_install_s": nazap_setup_s(), "nazap_spec_lines": _spec_lines()}
     for variant in ("pdk_lib", "nazap_lib"):
         root, lines = write_project(variant)
@@ -281,23 +287,46 @@ def compare(jobs: int | None = None) -> dict:
 
 
 def _spec_lines() -> int:
-    """Lines a nazap user writes for these two rows: the two benches and the rows in the spec."""
-    text = (pdk.ROOT / "benches" / "clamp_leakage.spice.j2").read_text() + \
-        (pdk.ROOT / "benches" / "clamp_tlp.spice.j2").read_text()
-    spec = (pdk.ROOT / "specs" / "esd_clamp_1v8.yaml").read_text()
-    rows = sum(len(m.group(0).splitlines()) for m in
-               re.finditer(r"  - id: (leakage|clamped_voltage)\n(    .*\n)+", spec))
-    return text.count("\n") + rows + 8  # + the two bench entries of the spec
+    """Lines a nazap user writes for these two rows: their bench templates, and their rows and bench entries
+    in the spec."""
+    spec = load_block(BLOCK)
+    benches = sorted({spec.row(r).bench for r in ROWS})
+    templates = [Path(spec.benches[b].template).read_text() for b in benches]
+    return designer_lines(Path(spec.path).read_text(), templates, tuple(ROWS), benches)
+
+
+def designer_lines(spec_text: str, templates: list[str], rows, benches) -> int:
+    """Lines of the templates, plus the lines of each row (`  - id: <row>` and its indented keys) and of each
+    bench entry (`  <bench>:` and its indented keys) in the spec's text. A row or entry not found is an error,
+    never a count of 0."""
+    n = sum(t.count("\n") for t in templates)
+    for pattern in [rf"^  - id: {re.escape(r)}\n(?:    .*\n)+" for r in rows] + \
+                   [rf"^  {re.escape(b)}:.*\n(?:    .*\n)*" for b in benches]:
+        found = re.findall(pattern, spec_text, re.M)
+        if len(found) != 1:
+            raise ValueError(f"{len(found)} spec entries match {pattern!r}: cannot count the designer's lines")
+        n += found[0].count("\n")
+    return n
+
+
+def _points(out: dict) -> str:
+    """'leakage over N corners, TLP over M; ' from nazap's runs per bench, or (a measurement saved without them)
+    from the results CACE wrote; '' when neither has them."""
+    runs = out["nazap"].get("runs") or {v: f[2] for v, f in out["cace_pdk_lib"]["figures"].items()}
+    if not all(runs.get(v) for v in ROWS.values()):
+        return ""
+    return f"leakage over {runs['i_leak_A']} corners, TLP over {runs['v_clamp_V']}; "
 
 
 def markdown(out: dict) -> list[str]:
     """Section 9 of docs/benchmarks.md."""
     n, c1, c2 = out["nazap"], out["cace_pdk_lib"], out["cace_nazap_lib"]
-    lines = [f"## 9. nazap and CACE {CACE_VERSION} side by side (esd_clamp_1v8: leakage over 63 corners, TLP "
-             f"over 21; {out['jobs']} parallel ngspice processes each, one after the other)", "",
+    cace_install = "—" if out.get("cace_install_s") is None else f"{out['cace_install_s']:.0f}"
+    lines = [f"## 9. nazap and CACE {CACE_VERSION} side by side ({BLOCK}: {_points(out)}{out['jobs']} parallel "
+             "ngspice processes each, one after the other)", "",
              "| | CACE, PDK .lib (as its users run it) | CACE, nazap's one-section libraries | nazap |",
              "|---|---|---|---|",
-             f"| install into a fresh venv (s) | {out['cace_install_s']:.0f} | — | {out['nazap_install_s']:.0f} |",
+             f"| install into a fresh venv (s) | {cace_install} | — | {out['nazap_install_s']:.0f} |",
              f"| lines the designer writes (datasheet/spec and benches) | {c1['project_lines']} | "
              f"{c2['project_lines']} | {out['nazap_spec_lines']} |",
              f"| characterization wall time (s) | {c1['wall_s']:.1f} | {c2['wall_s']:.1f} | {n['wall_s']:.1f} |",

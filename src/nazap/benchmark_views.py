@@ -12,9 +12,11 @@ from __future__ import annotations
 import json
 import math
 import os
+import re
 import shutil
-from dataclasses import asdict
+from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import asdict
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -26,6 +28,11 @@ from .runner import plan
 
 OUT = pdk.BUILD / "bench" / "views"
 CONFIGS = ("sch", "ext", "ref")
+RATIO_TARGET = 10.0  # extracted bench CPU time against its schematic's
+DELTA_TARGET = 0.01  # accelerated extracted figures against the unaccelerated run
+FLOOR_OF_LIMIT = 1e-3  # a figure near zero is scaled by this share of its row's limit
+FLOOR_OF_UNIT = 1e-9  # ... or, without a row, by this much of its unit
+UNMET_ID = "bench-extracted-vs-schematic"  # docs/unmet.yaml: the levers tried, with their figures
 
 
 @dataclass
@@ -37,7 +44,8 @@ class BenchTimes:
     runs: int = 0
     failed: dict[str, list[str]] = field(default_factory=lambda: {c: [] for c in CONFIGS})
     figures: dict[str, dict[str, dict[str, float]]] = field(default_factory=lambda: {c: {} for c in CONFIGS})
-    floors: dict[str, float] = field(default_factory=dict)  # figure -> smallest scale (1e-3 of its limit)
+    floors: dict[str, float] = field(default_factory=dict)  # figure -> smallest scale (FLOOR_OF_LIMIT of its limit)
+    netlist: dict = field(default_factory=dict)  # the block's netlists as run (netlist_facts)
 
     def ratio(self, a: str, b: str) -> float:
         return self.cpu_s[a] / self.cpu_s[b] if self.cpu_s[b] > 0 else math.nan
@@ -53,7 +61,7 @@ class BenchTimes:
                     continue
                 # a figure without a row (e.g. V(VDD) of the negative pad stress, ~1e-17 V) is numerical
                 # zero below 1e-9 of its unit (nV, nA)
-                scale = max(abs(r), abs(e), self.floors.get(name.replace(" (MC max)", ""), 1e-9))
+                scale = max(abs(r), abs(e), self.floors.get(name.replace(" (MC max)", ""), FLOOR_OF_UNIT))
                 d = abs(e - r) / scale if scale > 0 else 0.0
                 if name.endswith("_LSB") and abs(e - r) <= ref.get("step_LSB", 0.0) + 1e-12:
                     d = 0.0  # within the ramp's resolution (one input step between two samples)
@@ -87,10 +95,12 @@ def compare_views(blocks=("esd_clamp_1v8", "esd_in_1v8"), corners: str = "extrem
     for block in blocks:
         spec = load_block(block)
         full = pdk.BUILD / "signoff" / block / f"{block}.pex_full.spice"
+        facts = netlist_facts(spec)
         for job in {j.label: j for j in plan(spec, corner_set(corners), mc_runs=mc_runs)}.values():
             bench = spec.benches[job.bench]
             bt = table.setdefault((block, job.bench), BenchTimes(block, job.bench, floors={
-                r.measure: 1e-3 * max(abs(r.max or 0.0), abs(r.min or 0.0)) for r in spec.rows if r.measure}))
+                r.measure: FLOOR_OF_LIMIT * max(abs(r.max or 0.0), abs(r.min or 0.0)) for r in spec.rows if r.measure},
+                netlist=facts))
             bt.runs += 1
             corner = canonical_corner(bench, job.corner)
             for cfg in CONFIGS:
@@ -123,14 +133,60 @@ def load_saved() -> list[BenchTimes]:
     return [BenchTimes(**d) for d in json.loads((OUT / "results.json").read_text())]
 
 
+_MOS = re.compile(r"^([XxMm]\S*)\s.*\bsky130_fd_pr__[np]fet", re.M)
+
+
+def _mos_names(text: str) -> list[str]:
+    """Instance names of the MOSFETs (sky130_fd_pr__nfet/pfet) in a netlist, continuation lines joined."""
+    return [m.group(1) for m in _MOS.finditer(re.sub(r"\n\+", " ", text))]
+
+
+def netlist_facts(spec) -> dict:
+    """The block's netlists as the runs use them: MOSFET instances on the schematic and after extraction, the
+    schematic instance that extraction splits into the most (its fingers, `<name>_F<i>`), and the R+C network's
+    nodes before and after sign-off's reduction (its report). Empty where sign-off has not run."""
+    folder = pdk.BUILD / "signoff" / spec.block
+    out: dict = {}
+    ext = folder / f"{spec.block}.pex.spice"
+    if ext.is_file():
+        got = _mos_names(ext.read_text())
+        groups = Counter(re.sub(r"_F\d+$", "", n) for n in got).most_common(1)
+        out.update(mos_sch=len(_mos_names(Path(spec.design).read_text())), mos_ext=len(got),
+                   largest=list(groups[0]) if groups else None)
+    rep = folder / "report.json"
+    red = json.loads(rep.read_text()).get("pex_reduction") if rep.is_file() else None
+    if red:
+        out.update(nodes_full=red["nodes_before"], nodes_reduced=red["nodes_after"], tau_max_s=red["tau_max_s"])
+    return out
+
+
+def _facts(rows: list[BenchTimes], block: str) -> dict:
+    return next((r.netlist for r in rows if r.block == block and r.netlist), {})
+
+
+def netlist_lines(rows: list[BenchTimes]) -> list[str]:
+    """The netlists of the runs (netlist_facts, saved with them); nothing for runs saved without them."""
+    out = []
+    for block in sorted({r.block for r in rows}):
+        f, parts = _facts(rows, block), []
+        if f.get("mos_ext"):
+            parts.append(f"{f['mos_sch']} MOSFET instances on the schematic, {f['mos_ext']} after extraction")
+        if "nodes_full" in f:
+            parts.append(f"R+C network of {f['nodes_full']} nodes, {f['nodes_reduced']} after reduction "
+                         f"(nazap.pex_reduce, τ below {f['tau_max_s']:g} s)")
+        if parts:
+            out.append(f"- {block}: " + "; ".join(parts))
+    return ["", "Netlists as run (sign-off's, read when the runs were made):"] + out if out else []
+
+
 def markdown(rows: list[BenchTimes], corners: str) -> list[str]:
     """Section of docs/benchmarks.md: per-bench CPU seconds, ratios and the largest figure change."""
     out = [f"## 6. Schematic against extracted view, per bench ({corners} corners, CPU seconds of ngspice)", "",
            "*sch*: schematic; *ext*: extracted view as run (reduced R+C network, KLU where the bench enables it, "
            "tmax per bench); *ref*: the unaccelerated extracted run (full R+C network, no KLU, the old maximum "
            "steps). Δ: the largest |ext − ref| / |ref| over the bench's figures and corners (a figure near zero "
-           "is scaled by 1e-3 of its row's limit, or by 1e-9 of its unit without a row; INL/DNL differences within "
-           "one ramp step count as 0).", "",
+           f"is scaled by {FLOOR_OF_LIMIT:g} of its row's limit, or by {FLOOR_OF_UNIT:g} of its unit without a row; "
+           "INL/DNL differences within one ramp step count as 0).", "",
            "| block | bench | runs | sch (s) | ext (s) | ref (s) | ext/sch | ref/sch | ref/ext | largest Δ (figure@corner: ext vs ref) |",
            "|---|---|---|---|---|---|---|---|---|---|"]
     tot = {c: 0.0 for c in CONFIGS}
@@ -145,23 +201,19 @@ def markdown(rows: list[BenchTimes], corners: str) -> list[str]:
             tot[c] += r.cpu_s[c]
     out.append(f"| all | | | {tot['sch']:.0f} | {tot['ext']:.0f} | {tot['ref']:.0f} | "
                f"{tot['ext'] / tot['sch']:.1f} | {tot['ref'] / tot['sch']:.1f} | {tot['ref'] / tot['ext']:.1f} | |")
-    out += ["", "Levers, each measured on one extracted run before being kept (CPU s):",
-            "- KLU (`.option klu`), clamp benches on the extracted view: turn-on 51.5 → 23.9 s, same figures to the "
-            "last digit. Not on esd_in_1v8: the ADC code test's operating point did not converge with KLU (gmin and "
-            "source stepping failed), and the negative pad stress took femtosecond steps; Sparse 1.3 runs both.",
-            "- time step: the sources' corners are breakpoints, where ngspice steps finely by itself; tmax 0.1 ns → "
-            "1 ns (turn-on, TLP, pad stress), 5 → 20 ns (overshoot), ADC 0.4 → 1 ns. Turn-on with KLU: 23.9 → 4.0 s. "
-            "The turn-on time is now interpolated between points (the last point outside the band read the step).",
-            "- reduced R+C network (nazap.pex_reduce, star-mesh + TICER below 1 ps): clamp 1,871 → 1,191 nodes, "
-            "esd_in_1v8 2,080 → 599; the ADC code test 46.9 → 28.9 s over 0.4 µs. The clamp's leakage at ss −40 °C "
-            "reads 2.6 pA with KLU or with the reduced network and 4.5 pA with Sparse on the full one: a numerical "
-            "floor of ~2 pA, 2e-6 of the 1 µA limit.",
-            "- sign-off of the two blocks in parallel (make -j 2), KLayout DRC beside Magic: 23 s for both.",
-            "- not met, ≤ 10× per bench on the clamp: every finger of the 2,000 µm clamp FET is a BSIM4 instance "
-            "after extraction (200 against 1 on the schematic), and its device load is most of each time point; the "
-            "overshoot and power-up benches' own time points (the clamp relaxation-oscillates during the 3.6 V "
-            "overshoot, on both views) are set by the circuit, not by tmax. Merging groups of fingers (an "
-            "approximation to be shown against the full network) is the lever left."]
+    out += netlist_lines(rows)
+    over = [r for r in rows if r.ratio("ext", "sch") > RATIO_TARGET]
+    if over:  # the analysis of docs/unmet.yaml's entry; its figures are this measurement's
+        blocks = sorted({r.block for r in over})
+        split = {b: _facts(rows, b).get("largest") for b in blocks}  # [instance, extracted instances]
+        fingers = [f"{b}: {lg[0]} is {lg[1]} BSIM4 instances after extraction against 1 on the schematic"
+                   for b, lg in split.items() if lg and lg[1] > 1]
+        out += ["", f"Not met, ≤ {RATIO_TARGET:g}× per bench ({', '.join(blocks)}): every finger of a multi-finger FET "
+                "is a BSIM4 instance of its own after extraction" + (f" ({'; '.join(fingers)})" if fingers else "")
+                + ", and their device load is most of each time point; the overshoot and power-up benches' own time "
+                "points are set by the circuit, not by the maximum step. Merging groups of fingers (an approximation "
+                "to be shown against the full network) is the lever left; the levers kept so far, each with its "
+                f"measured effect, are the attempts of docs/unmet.yaml `{UNMET_ID}`."]
     return out
 
 
@@ -181,19 +233,20 @@ def per_corner(rows: list[BenchTimes], bench: str, names: tuple[str, ...]) -> li
 
 def targets(rows: list[BenchTimes]) -> list[str]:
     """Target lines: each extracted bench ≤ 10× its schematic CPU time, figures within 1 %."""
-    over = [f"{r.bench} {r.ratio('ext', 'sch'):.1f}×" for r in rows if r.ratio("ext", "sch") > 10]
+    over = [f"{r.bench} {r.ratio('ext', 'sch'):.1f}×" for r in rows if r.ratio("ext", "sch") > RATIO_TARGET]
     worst = max(rows, key=lambda r: r.worst_delta()[3])
     name, e, f, d = worst.worst_delta()
-    return [f"- extracted bench ≤ 10× its schematic CPU time: "
+    return [f"- extracted bench ≤ {RATIO_TARGET:g}× its schematic CPU time: "
             + ("met for every bench" if not over else "not met: " + ", ".join(over)),
-            f"- accelerated extracted figures within 1 % of the unaccelerated run: largest Δ {d * 100:.2f} % "
-            f"({worst.bench} {name}) — {'met' if d <= 0.01 else 'see the row: within the bench resolution?'}"]
+            f"- accelerated extracted figures within {DELTA_TARGET * 100:g} % of the unaccelerated run: largest Δ "
+            f"{d * 100:.2f} % ({worst.bench} {name}) — "
+            f"{'met' if d <= DELTA_TARGET else 'see the row: within the bench resolution?'}"]
 
 
 def update_doc(rows: list[BenchTimes], ci: dict | None, corners: str = "extreme") -> str:
     """Put sections 6-8 and their target lines into docs/benchmarks.md, keeping sections 1-5 as they were
     last measured (a full `make bench` rewrites the whole file)."""
-    from .benchmark import ci_lines  # one wording for section 7
+    from .benchmark import ci_lines, ci_target  # one wording for section 7 and its target
     doc = pdk.ROOT / "docs" / "benchmarks.md"
     text = doc.read_text()
     head, _, tail = text.partition("\n## Targets")
@@ -205,14 +258,6 @@ def update_doc(rows: list[BenchTimes], ci: dict | None, corners: str = "extreme"
            + ["", "## Targets", ""] + tail_lines + targets(rows) + ci_target(ci))
     doc.write_text("\n".join(new) + "\n")
     return doc.read_text()
-
-
-def ci_target(ci: dict | None) -> list[str]:
-    if not ci:
-        return []
-    m = ci["wall_s"] / 60
-    return [f"- `make test` ≤ 20 min on 2 cores (hard budget 30): {m:.1f} min — "
-            f"{'met' if m <= 20 else ('within the hard budget' if m <= 30 else 'not met')}"]
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from .bench import canonical_corner
-from .corners import TYPICAL, Corner
+from .corners import CORNER_SETS, TYPICAL, Corner
 from .runner import Job, RunSet
 from .spec import Row, Spec, fmt, row_corners  # noqa: F401  (row_corners: kept importable from here)
 from .yield_ import YieldStats, cpk_text, yield_stats
@@ -21,6 +21,12 @@ class RowResult:
     errors: list[str] = field(default_factory=list)
     mc: dict[str, YieldStats] = field(default_factory=dict)
     mc_values: dict[str, list[float]] = field(default_factory=dict)
+    complete: bool = False  # run at every corner the row holds over (not a subset, as the short form's)
+
+    @property
+    def no_result(self) -> bool:
+        """A run errored, was not run, or gave no finite figure at some corner: not a measured miss."""
+        return bool(self.errors)
 
     @property
     def passed(self) -> bool:
@@ -93,6 +99,9 @@ def evaluate(spec: Spec, runs: RunSet, chosen: tuple[Corner, ...]) -> list[RowRe
                         continue
                 vals = [v for r in chunks for v in r.mc.get(row.measure, [])]
                 rr.mc_values[c.name] = vals
+                n_nan = sum(1 for v in vals if v != v)
+                if n_nan:
+                    rr.errors.append(f"{c.name}: {n_nan} of {len(vals)} Monte Carlo runs gave no figure (NaN)")
                 st = yield_stats(vals, row.min, row.max, row.strict)
                 rr.mc[c.name] = st
                 asked = sum(r.job.mc_runs for r in chunks)
@@ -118,19 +127,32 @@ def evaluate(spec: Spec, runs: RunSet, chosen: tuple[Corner, ...]) -> list[RowRe
                     continue
                 v = res.scalars[row.measure]
                 rr.values[c.name] = v
-                if row.report_only:
-                    if v != v:
-                        rr.errors.append(f"{c.name}: '{row.measure}' is NaN (the measurement failed)")
-                elif not row.passes(v):
+                if v != v:
+                    rr.errors.append(f"{c.name}: '{row.measure}' is NaN (the measurement failed)")
+                elif not row.report_only and not row.passes(v):
                     rr.failures.append(c.name)
+        own = row_corners(row, CORNER_SETS["all"], montecarlo=bool(row.montecarlo))
+        rr.complete = {c.name for c in own} <= {c.name for c in chosen}
         out.append(rr)
     return out
 
 
+def excused(rr: RowResult, view: str) -> bool:
+    """A failing row that the unmet list excuses on this view: a measured miss (figures past the limit) of a row
+    naming an entry that covers the view. A row with no result (a run error, no figure) is never excused."""
+    return bool(rr.row.listed_unmet(view)) and not rr.no_result and bool(rr.failures)
+
+
+def listed_but_passing(results: list[RowResult], view: str) -> list[RowResult]:
+    """Rows that name an unmet entry yet pass at every corner they hold over: their entries can go."""
+    return [rr for rr in results if rr.row.listed_unmet(view) and rr.row.bench is not None and rr.passed
+            and rr.complete]
+
+
 def check_exit(spec: Spec, results: list[RowResult], view: str = "schematic") -> int:
-    """Exit code of `nazap check` on a view: 1 when a row fails, unless the row names (with `unmet:`) an entry of
-    docs/unmet.yaml that covers this view (`unmet_view`, default both); a row naming an entry that is not there
-    is bad input (NazapError)."""
+    """Exit code of `nazap check` on a view: 1 when a row fails or has no result, unless the failure is a
+    measured miss of a row naming (with `unmet:`) an entry of docs/unmet.yaml that covers this view
+    (`unmet_view`, default both); a row naming an entry that is not there is bad input (NazapError)."""
     from .errors import NazapError
     from .unmet import load_unmet
     named = {rr.row.unmet for rr in results if rr.row.unmet}
@@ -139,7 +161,7 @@ def check_exit(spec: Spec, results: list[RowResult], view: str = "schematic") ->
         unknown = sorted(named - ids)
         if unknown:
             raise NazapError(f"{spec.path}: unmet: {', '.join(unknown)} not in docs/unmet.yaml")
-    return 0 if all(rr.passed or rr.row.listed_unmet(view) for rr in results) else 1
+    return 0 if all(rr.passed or excused(rr, view) for rr in results) else 1
 
 
 def report(spec: Spec, results: list[RowResult], view: str) -> str:
@@ -149,9 +171,12 @@ def report(spec: Spec, results: list[RowResult], view: str) -> str:
     for rr in results:
         r = rr.row
         lo, typ, hi = rr.span()
-        verdict = ("report" if r.report_only else "PASS") if rr.passed else "FAIL"
-        if r.listed_unmet(view) and not rr.passed:
+        verdict = ("report" if r.report_only else "PASS") if rr.passed else ("NO RESULT" if rr.no_result
+                                                                              else "FAIL")
+        if excused(rr, view):
             verdict += f" (listed unmet: {r.unmet})"
+        elif rr.passed and rr in listed_but_passing(results, view):
+            verdict += f" (listed unmet: {r.unmet}, now met: remove the entry)"
         if r.bench is None:
             verdict = "no bench"
         cells = [fmt(x, r.unit) if r.bench is not None else "—" for x in (lo, typ, hi)]
@@ -164,10 +189,18 @@ def report(spec: Spec, results: list[RowResult], view: str) -> str:
         if rr.failures:
             lines.append("    failing corners: " + ", ".join(
                 f"{c}={fmt(rr.values[c], r.unit)}" if c in rr.values else c for c in rr.failures))
+        if rr.errors:
+            lines.append("    no result at: " + ", ".join(sorted({e.split(":", 1)[0] for e in rr.errors})))
         for e in rr.errors:
             lines.append("    error: " + e)
-    n_fail = sum(1 for rr in results if not rr.passed and rr.row.bench is not None and not rr.row.listed_unmet(view))
-    n_listed = sum(1 for rr in results if not rr.passed and rr.row.bench is not None and rr.row.listed_unmet(view))
+    n_fail = sum(1 for rr in results if not rr.passed and rr.row.bench is not None and not excused(rr, view))
+    n_listed = sum(1 for rr in results if not rr.passed and rr.row.bench is not None and excused(rr, view))
+    n_none = sum(1 for rr in results if rr.no_result and rr.row.bench is not None)
+    met = listed_but_passing(results, view)
     lines.append(f"{spec.block}: {n_fail} failing row(s) of {len(results)}"
+                 + (f" ({n_none} with no result)" if n_none else "")
                  + (f"; {n_listed} more failing on the unmet list (docs/unmet.yaml)" if n_listed else ""))
+    if met:
+        lines.append(f"{spec.block}: now met at every corner, so their unmet entries can go: "
+                     + ", ".join(f"{rr.row.id} ({rr.row.unmet})" for rr in met))
     return "\n".join(lines)

@@ -12,15 +12,33 @@ from . import __version__, pdk
 from .unmet import gate_text, load_unmet, text
 
 
+def failing_rows(md_text: str) -> tuple[int, int]:
+    """(failing, failing but listed unmet): the rows of a datasheet's tables whose verdict is `**FAIL**` in any
+    view, and the rows whose only failing verdicts are `**FAIL (unmet: <entry>)**`. A row is counted once,
+    however many views (sch, ext) fail it."""
+    failing = listed = 0
+    for line in md_text.splitlines():
+        if not line.startswith("|"):
+            continue
+        cells = [c.strip() for c in line.strip().strip("|").split("|")]
+        if "**FAIL**" in cells:
+            failing += 1
+        elif any(c.startswith("**FAIL (unmet:") and c.endswith(")**") for c in cells):
+            listed += 1
+    return failing, listed
+
+
 def release_notes(datasheets: Path, version: str, out_of_reach: str = "") -> str:
-    """Release notes: per committed datasheet, its corner coverage and its failing rows (Markdown), then the
-    figures out of reach with their best figures."""
-    lines = [f"# nazap {version}", "", "| block | corners | failing rows |", "|---|---|---|"]
+    """Release notes: per committed datasheet, its corner coverage and its failing rows, those not listed and
+    those listed on the unmet list, counted apart (Markdown); then the figures out of reach with their best
+    figures."""
+    lines = [f"# nazap {version}", "", "| block | corners | failing rows | failing rows listed unmet |",
+             "|---|---|---|---|"]
     for md in sorted(datasheets.glob("*.md")):
         t = md.read_text()
         corners = re.search(r"^Corners: (.*?);", t, re.M)
-        failing = len(re.findall(r"\*\*FAIL\*\*", t))
-        lines.append(f"| {md.stem} | {corners.group(1) if corners else '—'} | {failing} |")
+        failing, listed = failing_rows(t)
+        lines.append(f"| {md.stem} | {corners.group(1) if corners else '—'} | {failing} | {listed} |")
     if out_of_reach:
         lines += ["", "## Figures out of reach", "", out_of_reach]
     return "\n".join(lines) + "\n"

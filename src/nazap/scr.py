@@ -14,6 +14,8 @@ from __future__ import annotations
 
 import json
 import math
+import sys
+import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -62,19 +64,22 @@ def _params(p: dict) -> str:
 
 
 def _sweep(params: dict, temp_C: float, n_stack: int, tag: str, i_max_A: float = 0.25) -> dict | None:
-    """Raw data of the forced-current DC sweep (from i_max_A down) of a stack of n cells, or None."""
+    """Raw data of the forced-current DC sweep (from i_max_A down) of a stack of n cells, or None. Each sweep runs
+    in a folder of its own (a fresh one under build/scr/<tag>/), so two processes fitting at once (a test beside
+    `nazap run scr_stack`) never read each other's decks or results."""
     env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(pdk.ROOT / "benches")))
-    folder = OUT / tag / f"n{n_stack}_{temp_C:g}C"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "deck.spice").write_text(env.get_template("scr_hold_sweep.spice.j2").render(
-        n_stack=n_stack, temp_C=temp_C, i_max_A=i_max_A, i_min_A=2e-5, i_step_A=2e-5, scr_cell=str(CELL),
-        params=_params(params), raw="out.raw"))
-    (folder / "out.raw").unlink(missing_ok=True)
-    done = run(["ngspice", "-b", "deck.spice"], folder, folder / "ngspice.log", 120, separate_stderr=True)
-    if done.returncode != 0 or not (folder / "out.raw").is_file():
-        return None
-    return read_raw(folder / "out.raw")
+    parent = OUT / tag
+    parent.mkdir(parents=True, exist_ok=True)
+    with tempfile.TemporaryDirectory(prefix=f"n{n_stack}_{temp_C:g}C_", dir=parent) as name:
+        folder = Path(name)
+        (folder / ".spiceinit").write_text(SPICEINIT)
+        (folder / "deck.spice").write_text(env.get_template("scr_hold_sweep.spice.j2").render(
+            n_stack=n_stack, temp_C=temp_C, i_max_A=i_max_A, i_min_A=2e-5, i_step_A=2e-5, scr_cell=str(CELL),
+            params=_params(params), raw="out.raw"))
+        done = run(["ngspice", "-b", "deck.spice"], folder, folder / "ngspice.log", 120, separate_stderr=True)
+        if done.returncode != 0 or not (folder / "out.raw").is_file():
+            return None
+        return read_raw(folder / "out.raw")
 
 
 def on_resistance(params: dict, n_stack: int = 3, temp_C: float = 25.0, tag: str = "ron") -> float:
@@ -180,7 +185,7 @@ def run_scr_stack(quiet: bool = False) -> int:
     trend = {(k, t): simulate_hold(p, t, k, tag="trend").v_hold_V for k in (1, 2, 3, 4) for t in (25.0, 150.0)}
     stack = render_stack(p, n)
     spec = load_block("scr_stack")
-    _, stack_rows = characterize(spec, "extreme", "schematic", quiet=quiet, dut=stack, tag=f"_n{n}")
+    stack_runs, stack_rows = characterize(spec, "extreme", "schematic", quiet=quiet, dut=stack, tag=f"_n{n}")
     clamp = load_block("esd_clamp_1v8")
     _, clamp_rows = characterize(clamp, "extreme", "schematic", quiet=True,
                                  rows=[r.id for r in spec.rows if r.bench])
@@ -189,7 +194,27 @@ def run_scr_stack(quiet: bool = False) -> int:
                "holds": {str(t): h.__dict__ for t, h in holds.items()},
                "trend": {f"{k}@{t:g}": v for (k, t), v in trend.items()}}
     (OUT / "summary.json").write_text(json.dumps(summary, indent=1))
-    md = write_scr_datasheet(summary, stack_rows, clamp_rows, holds, trend)
+    tlp_bench = spec.benches["clamp_tlp"]
+    tlp = ({r.job.corner.name: (r.scalars.get("v_clamp_V", math.nan), r.scalars.get("t_end_s", math.nan))
+            for r in stack_runs.results.values() if r.job.bench == "clamp_tlp" and r.ok},
+           float(tlp_bench.params["v_guard_V"]), float(tlp_bench.params["width_s"]))
+    md = write_scr_datasheet(summary, stack_rows, clamp_rows, holds, trend, tlp)
     print(f"scr_stack: N = {n} (V_hold at {T_HOT_C:g} °C {v_n:.3f} V; N-1: {v_n1:.3f} V; "
           f"VDD max {VDD_MAX_V} V + {MARGIN:.0%}); compared only, never a pass mark; wrote {md}")
-    return 0
+    missing = missing_figures(stack_rows, "scr_stack") + missing_figures(clamp_rows, "esd_clamp_1v8")
+    for m in missing:
+        print(f"scr_stack: no result: {m}", file=sys.stderr)
+    return 1 if missing else 0
+
+
+def missing_figures(rows, name: str) -> list[str]:
+    """The comparison's figures that are missing: each row with a run error, or without a finite figure, at the
+    corners it ran at (a compared model passes or fails nothing, but a comparison with a hole is no comparison)."""
+    out = []
+    for rr in rows:
+        if rr.row.bench is None:
+            continue
+        bad = [e.split(":", 1)[0] for e in rr.errors] + [c for c, v in rr.values.items() if not math.isfinite(v)]
+        if bad or not rr.values:
+            out.append(f"{name} {rr.row.id} at {', '.join(sorted(set(bad))) or 'every corner (not run)'}")
+    return out

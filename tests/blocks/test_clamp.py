@@ -1,25 +1,35 @@
-"""esd_clamp_1v8: the short form passes; planted faults are caught by the named rows; MC seeds."""
+"""esd_clamp_1v8: the short form passes; planted faults are caught by the named rows; MC seeds.
+
+Every fault test runs the unfaulted design and the faulted copy on the same rows, corners and options
+(tests/faultcheck.py): the unfaulted side passes each row with finite figures, the faulted side has a finite
+figure past the row's limit at a named corner and no run error (a crash is never a caught fault)."""
 import pytest
 
 from faults.netlist import cap_scale, keeper_on_vdd, keeper_rev_b, remove, width_scale
 from nazap import short_form
 from nazap.blocks import load_block
 from nazap.cli import main
-from nazap.corners import TYPICAL
+from nazap.corners import TYPICAL, corner_set
 from nazap.runner import Job, run_jobs
-from tests.conftest import needs_ngspice, needs_pdk, unmet_slow
+from tests.conftest import needs_ngspice, needs_pdk
+from tests.faultcheck import assert_caught, assert_measured, assert_passes, measure
 
 pytestmark = [needs_ngspice, needs_pdk]
 BLOCK = "esd_clamp_1v8"
-
-
-def _check(capsys, *extra):
-    code = main(["check", BLOCK, "--corners", "extreme", "--mc-runs", "20", "-q", *extra])
-    return code, capsys.readouterr().out
+EXTREME = [c.name for c in corner_set("extreme")]
 
 
 def _row_line(out: str, row: str) -> str:
     return next(line for line in out.splitlines() if line.startswith(row + " "))
+
+
+def _both_sides(faulted, rows: str, corners: str, mc_runs: int | None = None):
+    """The unfaulted design and the faulted copy on the same rows, corners and options; the unfaulted one passes
+    every row (finite figures, no run error). Returns the faulted copy's {row id: RowResult}."""
+    clean = measure(BLOCK, rows, corners, mc_runs=mc_runs, jobs=2)
+    faulty = measure(BLOCK, rows, corners, design=faulted, mc_runs=mc_runs, jobs=2)
+    assert_passes(clean, rows)
+    return faulty
 
 
 def test_unfaulted_clamp_passes_short_form(capsys):
@@ -33,68 +43,93 @@ def test_unfaulted_clamp_passes_short_form(capsys):
         assert _row_line(out, row).endswith("PASS"), row
 
 
-def test_shrunk_detector_capacitor_fails_hold(tmp_path, capsys):
+# The CI cuts of the detector capacitor and of the clamp FET (hand analysis §7, §11): far past their thresholds, so
+# caught at every extreme corner.
+def test_shrunk_detector_capacitor_fails_hold(tmp_path):
+    """Detector capacitor area x0.3 (tau x0.3): the chain releases long before the end of the 400 ns pulse.
+    Unfaulted: hold_gate 1.00 at every extreme corner; faulted: 0.27 (ll/27 °C) ... 0.30 (hh/27 °C)."""
     spec = load_block(BLOCK)
-    faulty = cap_scale(spec.design, tmp_path / "cap_shrunk.spice", 0.3)
-    code, out = _check(capsys, "--design", str(faulty), "--rows", "hold_gate,turn_on_time")
-    assert code == 1
-    assert _row_line(out, "hold_gate").endswith("FAIL")
-    assert "failing corners: tt_27C_nom=" in out.split("hold_gate", 1)[1]
+    rows = "hold_gate,turn_on_time"
+    faulty = _both_sides(cap_scale(spec.design, tmp_path / "cap_shrunk.spice", 0.3), rows, "extreme")
+    for corner in EXTREME:
+        assert_caught(faulty, "hold_gate", corner)
+    assert_measured(faulty["turn_on_time"])  # the same runs, none in error (a released clamp also reads 198 ns
+    # at ff/125 °C and ll/27 °C: past the 20 ns limit, a consequence of the hold lost, not asserted)
 
 
-def test_cut_clamp_width_fails_clamped_voltage(tmp_path, capsys):
+def test_cut_clamp_width_fails_clamped_voltage(tmp_path):
+    """Clamp FET width x0.4: the clamped voltage at 1.33 A passes 3.6 V. Unfaulted: 2.51–2.71 V; faulted:
+    3.86 V (ss/−40 °C/1.62 V) ... 5.05 V (ff/125 °C/1.98 V). tlp_voltage is reported (no limit): measured."""
     spec = load_block(BLOCK)
-    faulty = width_scale(spec.design, tmp_path / "width_cut.spice", 0.4)
-    code, out = _check(capsys, "--design", str(faulty), "--rows", "clamped_voltage,tlp_voltage")
-    assert code == 1
-    assert _row_line(out, "clamped_voltage").endswith("FAIL")
+    rows = "clamped_voltage,tlp_voltage"
+    faulty = _both_sides(width_scale(spec.design, tmp_path / "width_cut.spice", 0.4), rows, "extreme")
+    for corner in EXTREME:
+        assert_caught(faulty, "clamped_voltage", corner)
+    assert_measured(faulty["tlp_voltage"])
 
 
-def _check_rows(capsys, design, corners: str, rows: str):
-    """check only `rows` at `corners` on a faulted copy (a Monte Carlo row with 5 runs); return the exit code and
-    the printed table."""
-    code = main(["check", BLOCK, "--corners", corners, "-q", "-j", "2", "--no-cache", "--design", str(design),
-                 "--rows", rows, "--mc-runs", "5"])
-    return code, capsys.readouterr().out
-
-
-# Planted faults for the rev B and rev C rows (hand analysis §8, §9, §11, §14). Each runs the unfaulted design on
-# the same rows and corner first, so the test shows the check passes without the fault and fails with it.
-@pytest.mark.parametrize("fault,corners,rows,failing", [
+# Planted faults for the rev B and rev C rows (hand analysis §8, §9, §14, §15), each at the one corner the analysis
+# names; `caught` lists (row, corner) pairs whose faulted figure must be past the row's limit there. Figures
+# (unfaulted -> faulted) as measured on the schematic.
+@pytest.mark.parametrize("fault,corners,rows,mc_runs,caught", [
     # rev C: the rev B keeper put back (8 um / 0.5 um from VDD, no timer): after a fast power-up it out-pulls the
-    # first inverter's lvt nfet at the slow hot corner and the clamp stays on (0.87 A)
-    ("keeper_rev_b", "ss_125C_high", "power_up_release,release_mc", ("power_up_release", "release_mc")),
+    # first inverter's lvt nfet at the slow hot corner and the clamp stays on. power_up_release 93.9 nA -> 0.865 A;
+    # release_mc (5 runs of per-instance mismatch): worst 94.8 nA -> every run 0.865 A
+    ("keeper_rev_b", "ss_125C_high", "power_up_release,release_mc", 5,
+     (("power_up_release", "ss_125C_high"), ("release_mc", "ss_125C_high"))),
     # rev C: the timer's capacitor x 0.3 (its tau below 1.5 x the detector's): the keeper's supply fades before
-    # the 400 ns pulse ends and the clamp lets go at the fast-tau corner
-    ("timer_cap_x0.3", "ll_27C_nom", "hold_gate", ("hold_gate",)),
+    # the 400 ns pulse ends and the clamp lets go at the fast-tau corner. hold_gate 1.00 -> 0.397
+    ("timer_cap_x0.3", "ll_27C_nom", "hold_gate", None, (("hold_gate", "ll_27C_nom"),)),
     # rev C: the timer's resistor open (ntim never rises: the keeper is always supplied): after an HBM event on the
-    # powered rail the clamp holds itself on at the cold slow corner (0.25 A)
-    ("timer_open", "ss_m40C_low", "powered_hbm_release", ("powered_hbm_release",)),
-    # a detector capacitor 4x larger (tau x4): a supply ramp of 5 us still fires the clamp
-    ("cap_x4", "hh_m40C_nom", "power_up_fire_ramp", ("power_up_fire_ramp",)),
-    # a clamp FET 2x wider sinks more than the 4 A current-density limit during the 3.6 V overshoot
-    ("width_x2", "tt_m40C_nom", "overshoot_3v6_current", ("overshoot_3v6_current",)),
+    # powered rail the clamp holds itself on at the cold slow corner. powered_hbm_release 29.8 pA -> 0.254 A
+    ("timer_open", "ss_m40C_low", "powered_hbm_release", None, (("powered_hbm_release", "ss_m40C_low"),)),
+    # a detector capacitor 4x larger (tau x4): a supply ramp of 5 us still fires the clamp.
+    # power_up_fire_ramp 1.65 us -> 7.04 us (limit 5 us)
+    ("cap_x4", "hh_m40C_nom", "power_up_fire_ramp", None, (("power_up_fire_ramp", "hh_m40C_nom"),)),
+    # a clamp FET 2x wider sinks more than the 4 A current-density limit during the 3.6 V overshoot.
+    # overshoot_3v6_current 2.72 A -> 4.93 A
+    ("width_x2", "tt_m40C_nom", "overshoot_3v6_current", None, (("overshoot_3v6_current", "tt_m40C_nom"),)),
     # rev C: the keeper (16 um / 0.5 um) with its source on VDD instead of the timer's nk (the timer forgotten in
-    # the wiring): both stiff-rail overshoots fire the clamp from the off state and it stays on, 0.69 A 10 us later:
-    # droop 69 mV = 0.69 A x 0.1 ohm, the release rows' latch at 2e5 times their current (hand analysis section 15)
+    # the wiring): both stiff-rail overshoots fire the clamp from the off state and it stays on, 0.691 A 10 us
+    # later (release 123 nA -> 0.691 A); droop 0 (222 aV) -> 69.1 mV = 0.691 A x 0.1 ohm, the release rows' latch at
+    # 2e5 times their current (hand analysis section 15)
     ("keeper_on_vdd", "tt_125C_nom",
-     "overshoot_3v0_droop,overshoot_3v6_droop,overshoot_3v0_release,overshoot_3v6_release",
-     ("overshoot_3v0_droop", "overshoot_3v6_droop", "overshoot_3v0_release", "overshoot_3v6_release")),
+     "overshoot_3v0_droop,overshoot_3v6_droop,overshoot_3v0_release,overshoot_3v6_release", None,
+     (("overshoot_3v0_droop", "tt_125C_nom"), ("overshoot_3v6_droop", "tt_125C_nom"),
+      ("overshoot_3v0_release", "tt_125C_nom"), ("overshoot_3v6_release", "tt_125C_nom"))),
 ])
-def test_rev_b_rows_catch_their_fault(tmp_path, capsys, fault, corners, rows, failing):
+def test_rev_b_rows_catch_their_fault(tmp_path, fault, corners, rows, mc_runs, caught):
     spec = load_block(BLOCK)
-    code, out = _check_rows(capsys, spec.design, corners, rows)
-    assert code == 0, out
     make = {"keeper_rev_b": lambda d: keeper_rev_b(spec.design, d),
             "timer_cap_x0.3": lambda d: cap_scale(spec.design, d, 0.3, inst="XCtim"),
             "timer_open": lambda d: remove(spec.design, d, "XRtim"),
             "cap_x4": lambda d: cap_scale(spec.design, d, 4.0),
             "width_x2": lambda d: width_scale(spec.design, d, 2.0),
             "keeper_on_vdd": lambda d: keeper_on_vdd(spec.design, d)}[fault]
-    code, out = _check_rows(capsys, make(tmp_path / f"{fault}.spice"), corners, rows)
-    assert code == 1, out
-    for row in failing:
-        assert _row_line(out, row).endswith("FAIL"), out
+    faulty = _both_sides(make(tmp_path / f"{fault}.spice"), rows, corners, mc_runs)
+    for row, corner in caught:
+        assert_caught(faulty, row, corner)
+
+
+# The capacitor-cut threshold in CI, two-sided, at the corners where it bites (hand analysis §14: bisected x0.8438
+# holds at all 63 corners, x0.8344 releases before the end of the pulse at sf/125 °C and ll/125 °C). The turn-on
+# bench depends on section and temperature only, so the three supplies of a corner are one run each.
+# Measured: x0.85 holds 1.00 at both; x0.8 gives 0.368 (sf/125 °C) and 0.3595 (ll/125 °C), and also 0.3596 at
+# ll/27 °C (not a corner of the bisected threshold). The 63-corner bracket stays in the slow test below.
+THRESHOLD_CORNERS = [f"{s}_125C_{v}" for s in ("sf", "ll") for v in ("low", "nom", "high")]
+
+
+def test_capacitor_cut_threshold_where_it_bites(tmp_path):
+    spec = load_block(BLOCK)
+    corners = ",".join(THRESHOLD_CORNERS)
+    holds = measure(BLOCK, "hold_gate", corners, design=cap_scale(spec.design, tmp_path / "cap_0.85.spice", 0.85),
+                    jobs=2)
+    caught = measure(BLOCK, "hold_gate", corners, design=cap_scale(spec.design, tmp_path / "cap_0.8.spice", 0.8),
+                     jobs=2)
+    assert_passes(holds, "hold_gate")
+    assert set(holds["hold_gate"].values) == set(THRESHOLD_CORNERS)
+    for corner in THRESHOLD_CORNERS:
+        assert_caught(caught, "hold_gate", corner)
 
 
 def test_monte_carlo_seed_reproducible():
@@ -113,8 +148,8 @@ def test_monte_carlo_seed_reproducible():
 
 
 # the capacitor-cut threshold of the hand analysis (§14, rev C, TC on): bisected ×0.8438 holds at all 63
-# corners, ×0.8344 releases before the end of the pulse at sf/125 °C and ll/125 °C; run over every corner in `make all`
-@unmet_slow("ci-slow-tests")
+# corners, ×0.8344 releases before the end of the pulse at sf/125 °C and ll/125 °C; over every corner, in CI too (the
+# turn-on bench depends on section and temperature only: 21 distinct runs a factor, ~11 s on two cores)
 @pytest.mark.parametrize("area_factor,caught", [(0.85, False), (0.8, True)])
 def test_capacitor_cut_threshold_over_all_corners(tmp_path, capsys, area_factor, caught):
     spec = load_block(BLOCK)

@@ -1,4 +1,10 @@
-"""esd_clamp_1v8 layout: clean sign-off, and each planted layout fault caught by the named check."""
+"""esd_clamp_1v8 layout: clean sign-off, and each planted layout fault caught by the named check.
+
+Every layout fault test holds both sides on measured results: the unedited copy (faults.layout.unedited: a fresh
+build, the Magic edit step with no operation, sign-off with build=False and no KLayout, the path every faulted
+copy takes) signs off clean, and the faulted copy fails the fault's own check with the others as the unedited
+copy has them. Each copy is built and signed off once per module."""
+import re
 from pathlib import Path
 
 import pytest
@@ -7,7 +13,7 @@ from faults import layout as F
 from nazap.blocks import load_block
 from nazap.klayout_lvs import cdl_for_klayout, parse_lvsdb, run_klayout_lvs
 from nazap.layout.series_r import budget, solve_side
-from nazap.signoff import parse_lvs, signoff
+from nazap.signoff import parse_lvs, signoff, signoff_failures
 from tests.conftest import needs_magic, needs_pdk
 
 BLOCK = "esd_clamp_1v8"
@@ -16,6 +22,15 @@ AREA_MAX_UM2 = 9_480  # issue 14 §3: the kit's own 1.8 V clamp, 47.9 × 198 µm
 # the source side costs the full I·R in clamped voltage, the drain side ≈ 0.18 V/Ω
 R_VSS_MAX_OHM = 0.150
 R_VDD_MAX_OHM = 0.200
+MIS_SIZE = 0.9  # the mis-sized primitive's parameter, × the schematic's
+COPIES = {
+    "unedited": lambda: F.unedited(BLOCK),
+    "mis_size_xmclamp_w": lambda: F.mis_size(BLOCK, "xmclamp", "w", MIS_SIZE),
+    "mis_size_xrdet_l": lambda: F.mis_size(BLOCK, "xrdet", "l", MIS_SIZE),
+    "short_gate_vss": lambda: F.short_gate_vss(BLOCK),
+    "open_vdd": lambda: F.open_vdd(BLOCK),
+    "spacing_cut": lambda: F.spacing_cut(BLOCK),
+}
 
 
 @pytest.fixture(scope="module")
@@ -25,6 +40,39 @@ def design():
 
 def _check(folder, design):
     return signoff(BLOCK, design, layout_dir=folder, build=False, klayout=False)
+
+
+@pytest.fixture(scope="module")
+def copies(design):
+    """copies(name) -> (folder, sign-off report) of a copy in COPIES, made and signed off once per module."""
+    done = {}
+
+    def get(name):
+        if name not in done:
+            folder = COPIES[name]()
+            done[name] = (folder, _check(folder, design))
+        return done[name]
+    return get
+
+
+def assert_clean_copy(copy):
+    """The unedited copy, through the faulted copies' path, signs off clean: Magic DRC 0, netgen LVS a unique
+    match with the pins matching, no property error, the same device and net counts as the schematic."""
+    folder, rep = copy
+    assert rep["klayout_drc"] is None and rep["klayout_lvs"] is None  # the faulted copies' steps, no more
+    assert signoff_failures(rep) == [], signoff_failures(rep)
+    assert rep["drc"]["count"] == 0, rep["drc"]["rules"]
+    lvs = rep["lvs"]
+    assert lvs["match"] and lvs["pins_match"], lvs["summary"]
+    assert not (lvs["property_errors"] or lvs["device_mismatch"] or lvs["net_mismatch"]), lvs["summary"]
+    top = F.netgen_top(folder)
+    assert top["nets"][0] == top["nets"][1] and top["devices"][0] == top["devices"][1] and not top["properties"]
+    return top
+
+
+@pytest.fixture(scope="module")
+def unedited(copies):
+    return copies("unedited")
 
 
 @pytest.fixture(scope="module")
@@ -66,33 +114,60 @@ def test_series_resistance_solver_by_hand():
 
 @needs_magic
 @needs_pdk
+def test_unedited_copy_signs_off_clean(unedited):
+    assert_clean_copy(unedited)
+
+
+@needs_magic
+@needs_pdk
 @pytest.mark.parametrize("cell,key", [("xmclamp", "w"), ("xrdet", "l")])
-def test_mis_sized_device_is_an_lvs_property_error(design, cell, key):
-    rep = _check(F.mis_size(BLOCK, cell, key, 0.9), design)
-    assert not rep["lvs"]["match"] and rep["lvs"]["property_errors"]
-    assert rep["drc"]["count"] == 0  # the layout itself is legal
+def test_mis_sized_device_is_an_lvs_property_error(unedited, copies, cell, key):
+    ref = assert_clean_copy(unedited)
+    folder, rep = copies(f"mis_size_{cell}_{key}")
+    assert signoff_failures(rep) == ["netgen LVS: property errors"], rep["lvs"]["summary"]
+    assert rep["drc"]["count"] == 0 and rep["lvs"]["pins_match"]  # the layout itself is legal, pins as drawn
+    top = F.netgen_top(folder)
+    assert top["nets"] == ref["nets"] and top["devices"] == ref["devices"]
+    # one property error, on the mis-sized device and parameter: layout = MIS_SIZE × schematic
+    [(param, layout_value, schematic_value, device)] = top["properties"]
+    assert param == key and device.split(":")[-1].lower() == cell[1:], top["properties"]
+    assert layout_value / schematic_value == pytest.approx(MIS_SIZE, rel=2e-3)
 
 
 @needs_magic
 @needs_pdk
-def test_gate_shorted_to_vss_fails_lvs(design):
-    rep = _check(F.short_gate_vss(BLOCK), design)
-    assert not rep["lvs"]["match"] and rep["lvs"]["net_mismatch"]
+def test_gate_shorted_to_vss_fails_lvs(unedited, copies):
+    ref = assert_clean_copy(unedited)
+    folder, rep = copies("short_gate_vss")
+    assert rep["drc"]["count"] == 0
+    lvs = rep["lvs"]
+    assert not lvs["match"] and lvs["net_mismatch"], lvs["summary"]
+    assert not (lvs["device_mismatch"] or lvs["property_errors"]), lvs["summary"]
+    top = F.netgen_top(folder)  # (netgen's pin table may pair VSS with the gate net as a result: not asserted)
+    # the gate merged into VSS: one net fewer in the layout, every device still there
+    assert top["nets"] == (ref["nets"][0] - 1, ref["nets"][1]) and top["devices"] == ref["devices"]
 
 
 @needs_magic
 @needs_pdk
-def test_cut_vdd_strap_fails_lvs(design):
-    rep = _check(F.open_vdd(BLOCK), design)
-    assert not rep["lvs"]["match"]
+def test_cut_vdd_strap_fails_lvs(unedited, copies):
+    ref = assert_clean_copy(unedited)
+    folder, rep = copies("open_vdd")
+    assert signoff_failures(rep) == ["netgen LVS: net counts differ"], rep["lvs"]["summary"]
+    assert rep["drc"]["count"] == 0 and rep["lvs"]["pins_match"]
+    top = F.netgen_top(folder)
+    # VDD cut in two: one net more in the layout, every device still there
+    assert top["nets"] == (ref["nets"][0] + 1, ref["nets"][1]) and top["devices"] == ref["devices"]
 
 
 @needs_magic
 @needs_pdk
-def test_spacing_cut_fails_drc_naming_the_rule(design):
-    rep = _check(F.spacing_cut(BLOCK), design)
-    assert rep["drc"]["count"] > 0
-    assert any("met1.2" in rule for rule in rep["drc"]["rules"])
+def test_spacing_cut_fails_drc_naming_the_rule(unedited, copies):
+    assert_clean_copy(unedited)
+    _, rep = copies("spacing_cut")
+    assert signoff_failures(rep) == [f"Magic DRC: {rep['drc']['count']} errors"]  # LVS as clean as unedited
+    rules = rep["drc"]["rules"]
+    assert rep["drc"]["count"] > 0 and rules and all("(met1.2)" in rule for rule in rules), rules
 
 
 def test_lvs_parser_reads_failures():
@@ -106,12 +181,27 @@ def test_lvs_parser_reads_failures():
     assert not parse_lvs(prop).match and parse_lvs(prop).property_errors
 
 
+@pytest.fixture(scope="module")
+def klayout_unedited(design, unedited):
+    return run_klayout_lvs(unedited[0], BLOCK, design)
+
+
 @needs_magic
 @needs_pdk
-@pytest.mark.parametrize("fault", ["short_gate_vss", "mis_size_xmclamp"])
-def test_klayout_lvs_catches_layout_faults(design, fault):
-    folder = F.short_gate_vss(BLOCK) if fault == "short_gate_vss" else F.mis_size(BLOCK, "xmclamp", "w", 0.9)
-    assert not run_klayout_lvs(folder, BLOCK, design).match
+@pytest.mark.parametrize("fault", ["short_gate_vss", "mis_size_xmclamp_w"])
+def test_klayout_lvs_catches_layout_faults(design, copies, klayout_unedited, fault):
+    ref = klayout_unedited  # the unedited copy: KLayout LVS matches, nothing unmatched
+    assert ref.match, ref.summary
+    assert ref.nets_unmatched == ref.devices_unmatched == ref.pins_unmatched == ref.property_errors == 0
+    r = run_klayout_lvs(copies(fault)[0], BLOCK, design)
+    assert not r.match
+    if fault == "short_gate_vss":
+        assert r.nets_unmatched > 0 and r.property_errors == 0, r.summary
+    else:  # every device and pin paired, one device's W out of tolerance: layout = MIS_SIZE × reference
+        # (KLayout then leaves the nets on that device's terminals unpaired as well: not asserted)
+        assert r.property_errors == 1 and r.devices_unmatched == r.pins_unmatched == 0, r.summary
+        m = re.search(r"MCLAMP: parameters differ: W ([0-9.]+) \(layout\) vs ([0-9.]+) \(reference\)", r.summary)
+        assert m and float(m.group(1)) / float(m.group(2)) == pytest.approx(MIS_SIZE, rel=2e-3), r.summary
 
 
 def test_klayout_schematic_is_written_as_si_elements():

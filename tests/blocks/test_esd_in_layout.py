@@ -1,15 +1,30 @@
 """esd_in_1v8 layout: clean sign-off; a protection diode removed from the layout is caught by LVS
-(device count) and, on the faulted layout's extracted netlist, by the pad-stress row."""
+(device count) and, on the faulted layout's extracted netlist, by the pad-stress row.
+
+The fault test holds both sides on measured results: the unedited copy (faults.layout.unedited: a fresh build,
+the Magic edit step with no operation, sign-off with build=False and no KLayout, the path the faulted copy takes)
+signs off clean and its extracted netlist passes pad_pos at the typical corner with a finite figure; the faulted
+copy fails LVS on the device count alone and its extracted netlist gives a finite pad_pos past the limit there."""
+import math
+
 import pytest
 
 from faults import layout as F
 from nazap.blocks import load_block
-from nazap.cli import main
-from nazap.signoff import signoff
+from nazap.corners import TYPICAL
+from nazap.signoff import signoff, signoff_failures
 from tests.conftest import needs_magic, needs_ngspice, needs_pdk
+from tests.faultcheck import assert_caught, assert_passes, measure
 
 pytestmark = [needs_magic, needs_ngspice, needs_pdk]
 BLOCK = "esd_in_1v8"
+ROW = "pad_pos"  # +1.33 A into PAD: the highest V(PAD)
+CORNERS = "typical"
+CORNER = TYPICAL.name
+COPIES = {
+    "unedited": lambda: F.unedited(BLOCK),
+    "remove_dup": lambda: F.remove_diode(BLOCK, "dup"),
+}
 
 
 @pytest.fixture(scope="module")
@@ -22,10 +37,47 @@ def clean(design):
     return signoff(BLOCK, design)
 
 
-def _pad_rows(capsys, netlist):
-    code = main(["check", BLOCK, "--corners", "typical", "-q", "--design", str(netlist), "--rows", "pad_pos"])
-    out = capsys.readouterr().out
-    return code, next(line for line in out.splitlines() if line.startswith("pad_pos "))
+@pytest.fixture(scope="module")
+def copies(design):
+    """copies(name) -> (folder, sign-off report) of a copy in COPIES, made and signed off once per module."""
+    done = {}
+
+    def get(name):
+        if name not in done:
+            folder = COPIES[name]()
+            done[name] = (folder, signoff(BLOCK, design, layout_dir=folder, build=False, klayout=False))
+        return done[name]
+    return get
+
+
+def _pad(report):
+    """pad_pos at the typical corner on a sign-off's extracted netlist (the extracted view's options)."""
+    return measure(BLOCK, [ROW], CORNERS, design=report["pex"], view="extracted")
+
+
+def assert_clean_copy(copy):
+    """The unedited copy, through the faulted copy's path, signs off clean: Magic DRC 0, netgen LVS a unique
+    match with the pins matching, no property error, the same device and net counts as the schematic."""
+    folder, rep = copy
+    assert rep["klayout_drc"] is None and rep["klayout_lvs"] is None  # the faulted copy's steps, no more
+    assert signoff_failures(rep) == [], signoff_failures(rep)
+    assert rep["drc"]["count"] == 0, rep["drc"]["rules"]
+    lvs = rep["lvs"]
+    assert lvs["match"] and lvs["pins_match"], lvs["summary"]
+    assert not (lvs["property_errors"] or lvs["device_mismatch"] or lvs["net_mismatch"]), lvs["summary"]
+    top = F.netgen_top(folder)
+    assert top["nets"][0] == top["nets"][1] and top["devices"][0] == top["devices"][1] and not top["properties"]
+    return top
+
+
+@pytest.fixture(scope="module")
+def unedited(copies):
+    return copies("unedited")
+
+
+@pytest.fixture(scope="module")
+def unedited_pad(unedited):
+    return _pad(unedited[1])
 
 
 def test_unfaulted_layout_signs_off(clean):
@@ -36,14 +88,35 @@ def test_unfaulted_layout_signs_off(clean):
         assert clean["klayout_drc"]["count"] == 0, clean["klayout_drc"]["rules"]
 
 
-def test_extracted_layout_passes_pad_stress(clean, capsys):
-    code, row = _pad_rows(capsys, clean["pex"])
-    assert code == 0 and row.endswith("PASS"), row
+def test_extracted_layout_passes_pad_stress(clean):
+    results = _pad(clean)
+    assert_passes(results, [ROW])
+    assert math.isfinite(results[ROW].values[CORNER])
 
 
-def test_removed_up_diode_fails_lvs_and_pad_stress(design, capsys):
-    folder = F.remove_diode(BLOCK, "dup")
-    rep = signoff(BLOCK, design, layout_dir=folder, build=False, klayout=False)
-    assert not rep["lvs"]["match"] and rep["lvs"]["device_mismatch"], rep["lvs"]["summary"]
-    code, row = _pad_rows(capsys, rep["pex"])
-    assert code == 1 and row.endswith("FAIL"), row
+def test_unedited_copy_signs_off_clean_and_passes_pad_stress(unedited, unedited_pad):
+    assert_clean_copy(unedited)
+    assert_passes(unedited_pad, [ROW])
+    assert math.isfinite(unedited_pad[ROW].values[CORNER])
+
+
+def test_removed_up_diode_fails_lvs_and_pad_stress(unedited, unedited_pad, copies):
+    # the unedited copy: clean sign-off, pad_pos measured within its limit at the corner
+    ref = assert_clean_copy(unedited)
+    assert_passes(unedited_pad, [ROW])
+    clean_v = unedited_pad[ROW].values[CORNER]
+    assert math.isfinite(clean_v)
+    # the faulted copy: netgen LVS fails on the device count alone, one pd2nw diode (the up diode) fewer
+    folder, rep = copies("remove_dup")
+    lvs = rep["lvs"]
+    assert rep["drc"]["count"] == 0, rep["drc"]["rules"]
+    assert not lvs["match"] and lvs["device_mismatch"], lvs["summary"]
+    assert not (lvs["net_mismatch"] or lvs["property_errors"]), lvs["summary"]
+    top = F.netgen_top(folder)  # (netgen's pin table no longer pairs the pins as a result: not asserted)
+    layout, schematic = top["devices"]
+    assert schematic == ref["devices"][1] and top["nets"] == ref["nets"]
+    diode = "sky130_fd_pr__diode_pd2nw_05v5_lvt"
+    assert layout == {**schematic, diode: schematic[diode] - 1}, top["devices"]
+    # and on its extracted netlist, the same row at the same corner: a finite V(PAD) past the limit
+    faulty_v = assert_caught(_pad(rep), ROW, CORNER)
+    assert faulty_v > clean_v, (faulty_v, clean_v)

@@ -1,6 +1,11 @@
-"""pipeline_adc: planted faults make their rows fail, and the design passes the same rows
+"""pipeline_adc: planted faults make their rows fail on measured figures, and the design passes the same rows
 (docs/pipeline_adc_analysis.md §10). The read-out (alignment, redundancy correction, the stage-composed
-converter) is checked against ideal stages without a simulator."""
+converter) is checked against ideal stages without a simulator.
+
+Each fault test is two-sided (tests/faultcheck.py): the committed design and the faulted copy run the same rows,
+corners and Monte Carlo runs; the design passes each row with finite figures, the faulted copy gives a finite
+figure past the limit at a named corner with no run error. An unmet-listed row (settling) is held at a corner
+where the design passes it, so neither a run error nor the unmet list stands in for either side."""
 import re
 from pathlib import Path
 
@@ -9,10 +14,11 @@ import pytest
 
 from nazap import pipeline as P
 from nazap.blocks import load_block
-from nazap.cli import main
 from tests.conftest import needs_ngspice, needs_pdk, unmet_slow
+from tests.faultcheck import assert_caught, assert_passes, measure
 
-DESIGN = load_block("pipeline_adc").design
+BLOCK = "pipeline_adc"
+DESIGN = load_block(BLOCK).design
 
 
 def edit_in(src: Path, dst: Path, subckt: str, edits: dict) -> Path:
@@ -59,83 +65,80 @@ def both(*edits):
     return edit
 
 
-# fault -> (netlist edit, rows that must fail, extra command-line options); each at the typical corner, the
-# stage bench's at ss/-40 C/1.62 V (the corner the CI short form runs it at: the fault-free run is shared)
+# fault -> (netlist edit, rows that must fail, corners, Monte Carlo runs). Each runs on both sides: the committed
+# design on the same rows, corners and runs passes every row with finite figures. The opamp and settling rows at
+# the typical corner (settling is on the unmet list at six hot corners, hh and 125 °C; it passes at tt, 0.089 LSB),
+# the stage bench at ss/-40 C/1.62 V (the corner CI's short form runs it at: the clean run is shared), the offset
+# Monte Carlo with two runs at the typical corner. Measured figures, clean -> faulted:
+#   opamp_short_outputs    DC gain 62.3 -> 8.5 dB (limit 55 dB)
+#   opamp_quarter_current  f_u 147 -> 42 MHz (limit 90 MHz); settling 0.089 -> 34 LSB (limit 0.25 LSB)
+#   opamp_gate_resistor    phase margin 79.7 -> 31.2° (limit 60°)
+#   cs_small               ENOB 7.66 -> 5.04 bit (limit 7.5), DNL 0.14 -> 1.0 LSB (0.5), INL 0.19 -> 6.4 LSB (1),
+#                          missing codes 0 -> 13 (0)
+#   comparator_mismatch    threshold error +6/+14 -> +66/+76 mV (limit ±50 mV), margin 67/57 -> 7/-5 mV (min 25 mV)
+#   opamp_pair_mismatch    opamp offset -1.8/+4.0 -> -33/-26 mV (limit ±15 mV)
 STAGE_CORNER = "ss_m40C_low"
+TYPICAL = "tt_27C_nom"
 FAULTS = {
     # the output devices at minimum length: their r_o falls, so does the opamp's gain
     "opamp_short_outputs": (lambda d: edit_in(DESIGN, d, "pa_opamp", {
-        n: param("l", lambda v: 0.15) for n in ("XM3", "XM4", "XM9", "XM10", "XM7", "XM8")}), ["opamp_dc_gain"], []),
-    # a quarter of the opamp's currents: g_m and slew rate fall
+        n: param("l", lambda v: 0.15) for n in ("XM3", "XM4", "XM9", "XM10", "XM7", "XM8")}), ["opamp_dc_gain"],
+        TYPICAL, None),
+    # a quarter of the opamp's currents: g_m and slew rate fall, the residue is far from settled when the next
+    # stage samples it
     "opamp_quarter_current": (lambda d: edit_in(DESIGN, d, "pa_opamp", {
         "XMT": both(param("w", lambda v: 3), param("nf", lambda v: 1)),
         "XM3": both(param("w", lambda v: 6), param("nf", lambda v: 1)),
-        "XM4": both(param("w", lambda v: 6), param("nf", lambda v: 1))}), ["opamp_ugf", "settling"], []),
+        "XM4": both(param("w", lambda v: 6), param("nf", lambda v: 1))}), ["opamp_ugf", "settling"], TYPICAL, None),
     # 100 kohm in series with the inverting input's gate (a resistive contact): a pole near f_u in the loop
     "opamp_gate_resistor": (lambda d: edit_in(DESIGN, d, "pa_opamp", {
         "XM2": lambda ln: ln.replace("XM2 f2 INM ", "XM2 f2 inmg "),
-        "+": lambda _: "XRFAULT INM inmg VSS sky130_fd_pr__res_xhigh_po_0p35 l=13.6"}), ["opamp_pm"], []),
+        "+": lambda _: "XRFAULT INM inmg VSS sky130_fd_pr__res_xhigh_po_0p35 l=13.6"}), ["opamp_pm"], TYPICAL, None),
     # CS 15 % smaller than CF in every stage: residue gain 1.85, codes at the DAC transitions go missing
     "cs_small": (lambda d: edit_in(DESIGN, d, "pa_stage", {
         "XCS": both(param("w", lambda v: round(v * 0.85 ** 0.5, 3)), param("l", lambda v: round(v * 0.85 ** 0.5, 3)))}),
-        ["dnl_stage", "inl_stage", "missing_codes_stage", "enob_stage"], ["--corners", STAGE_CORNER]),
-    # one comparator input device 2 -> 0.42 um: a systematic threshold error beyond Vr/4
-    "comparator_mismatch": (lambda d: edit_in(DESIGN, d, "pa_cmp", {"XI1": param("w", lambda v: 0.42)}),
-                            ["margin_mc", "comparator_offset_mc"], ["--mc-runs", "2"]),
+        ["dnl_stage", "inl_stage", "missing_codes_stage", "enob_stage"], STAGE_CORNER, None),
+    # one comparator input device 2 -> 1.2 um: a systematic threshold error of ≈ 70 mV, beyond the Vr/4 - 25 mV the
+    # redundancy margin allows and inside the bench's ±120 mV ramp (at 0.42 um, as before, the threshold left
+    # the ramp: no crossing, no figure, a run error and no catch)
+    "comparator_mismatch": (lambda d: edit_in(DESIGN, d, "pa_cmp", {"XI1": param("w", lambda v: 1.2)}),
+                            ["margin_mc", "comparator_offset_mc"], TYPICAL, 2),
     # opamp input pair 16 -> 10 um on one side: a systematic offset above 15 mV
     "opamp_pair_mismatch": (lambda d: edit_in(DESIGN, d, "pa_opamp", {"XM1": param("w", lambda v: 10)}),
-                            ["opamp_offset_mc"], ["--mc-runs", "2"]),
+                            ["opamp_offset_mc"], TYPICAL, 2),
 }
 
 
-def _check(capsys, rows, design=None, corners="typical", extra=()):
-    if "--corners" in extra:
-        i = list(extra).index("--corners")
-        corners, extra = extra[i + 1], [*extra[:i], *extra[i + 2:]]
-    args = ["check", "pipeline_adc", "--corners", corners, "-q", "--rows", ",".join(rows), *extra]
-    if design:
-        args += ["--design", str(design)]
-    code = main(args)
-    return code, capsys.readouterr().out
-
-
-def _verdict(out, row):
-    """PASS or FAIL of a row in the check's table (a failing row on the unmet list reads
-    `FAIL (listed unmet: <id>)`: still FAIL)."""
-    line = next(ln for ln in out.splitlines() if ln.startswith(row + " "))
-    return "FAIL" if re.search(r"\sFAIL(\s|$)", line) else line.split()[-1]
+def two_sided(rows, corners, faulted, mc_runs=None):
+    """(clean, faulty) results of the committed design and the faulted copy on the same rows, corners and Monte
+    Carlo runs; the clean side passes every row with finite figures."""
+    clean = measure(BLOCK, rows, corners, mc_runs=mc_runs, jobs=2)
+    faulty = measure(BLOCK, rows, corners, design=faulted, mc_runs=mc_runs, jobs=2)
+    assert_passes(clean, rows)
+    return clean, faulty
 
 
 @needs_ngspice
 @needs_pdk
 @pytest.mark.parametrize("fault", sorted(FAULTS))
-def test_planted_fault_fails_its_rows(tmp_path, capsys, fault):
-    make, rows, extra = FAULTS[fault]
-    faulty = make(tmp_path / f"{fault}.spice")
-    code, out = _check(capsys, rows, faulty, extra=extra)
-    assert code == 1, out
+def test_planted_fault_fails_its_rows(tmp_path, fault):
+    make, rows, corner, mc_runs = FAULTS[fault]
+    _, faulty = two_sided(rows, corner, make(tmp_path / f"{fault}.spice"), mc_runs)
     for row in rows:
-        assert _verdict(out, row) == "FAIL", out
-
-
-@needs_ngspice
-@needs_pdk
-def test_design_passes_the_faulted_rows(capsys):
-    for corners in ("typical", STAGE_CORNER):
-        rows = sorted({r for _, rs, ex in FAULTS.values() for r in rs if (STAGE_CORNER in ex) == (corners != "typical")})
-        code, out = _check(capsys, rows, corners=corners, extra=["--mc-runs", "2"])
-        assert code == 0, out
+        assert_caught(faulty, row, corner)
 
 
 @needs_ngspice
 @needs_pdk
 @unmet_slow("ci-slow-tests")
-def test_chain_fails_on_capacitor_mismatch(tmp_path, capsys):
-    """The whole converter with CS 15 % below CF: ENOB and code errors fail (a slow test: ~5 CPU-min)."""
-    faulty = FAULTS["cs_small"][0](tmp_path / "cs_small.spice")
-    code, out = _check(capsys, ["enob_chain", "code_errors_chain"], faulty)
-    assert code == 1, out
-    assert _verdict(out, "enob_chain") == "FAIL", out
+def test_chain_fails_on_capacitor_mismatch(tmp_path):
+    """The whole converter with CS 15 % below CF, at the typical corner (enob_chain is on the unmet list at
+    ss/-40 C only; the design passes both rows here): ENOB and code errors fail (a slow test: ~5 CPU-min a
+    side)."""
+    rows = ["enob_chain", "code_errors_chain"]
+    clean, faulty = two_sided(rows, "typical", FAULTS["cs_small"][0](tmp_path / "cs_small.spice"))
+    assert assert_caught(faulty, "enob_chain", TYPICAL) < clean["enob_chain"].values[TYPICAL] - 1.0
+    assert_caught(faulty, "code_errors_chain", TYPICAL)
 
 
 # ---- the read-out without a simulator ----

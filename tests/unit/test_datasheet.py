@@ -1,8 +1,51 @@
+import math
+
+import pytest
+
 from nazap.blocks import load_block
 from nazap.check import RowResult
 from nazap.datasheet.render import _worst_delta, write_datasheet
 from nazap.spec import Row
 from tests.conftest import CASES, needs_ngspice, needs_pdk
+
+
+_SI = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "µ": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "M": 1e6, "G": 1e9}
+
+
+def _si_value(cell: str, unit: str) -> float:
+    """'159.2 kHz' with unit 'Hz' -> 159200.0: the number and SI prefix nazap.spec.fmt writes."""
+    number, _, rest = cell.strip().partition(" ")
+    assert rest.endswith(unit), (cell, unit)
+    return float(number) * _SI[rest[: len(rest) - len(unit)]]
+
+
+def _results_table(text: str) -> dict[str, dict[str, str]]:
+    """The datasheet's 'Specification and results' table, parsed: row id -> {column header: cell}."""
+    lines = [ln for ln in text.splitlines() if ln.startswith("|")]
+    head = next(k for k, ln in enumerate(lines) if ln.startswith("| row |"))
+    cols = [c.strip() for c in lines[head].strip("|").split("|")]
+    rows = {}
+    for ln in lines[head + 2:]:
+        cells = [c.strip() for c in ln.strip().strip("|").split(" | ")]
+        if len(cells) != len(cols):
+            break  # the next table
+        rows[cells[0]] = dict(zip(cols, cells))
+    return rows
+
+
+# The RC case (tests/cases/rc_lowpass: R = 10 kΩ, C = 100 pF): tau = R·C = 1 µs, f_-3dB = 1/(2π R C)
+RC_FIGURES = {"tau": (1e-6, "s"), "f3db": (1 / (2 * math.pi * 10e3 * 100e-12), "Hz")}  # 159.155 kHz
+
+
+def _assert_rc_figures(text: str) -> None:
+    """Each RC row's measured min, typ and max (one corner: all three) within 0.2 % of R·C's figure (the table
+    writes four significant digits), and its verdict pass."""
+    table = _results_table(text)
+    for row, (known, unit) in RC_FIGURES.items():
+        r = table[row]
+        for col in ("min", "typ", "max"):
+            assert _si_value(r[col], unit) == pytest.approx(known, rel=2e-3), (row, col, r[col])
+        assert r["result"] == "**pass**", (row, r["result"])
 
 
 @needs_ngspice
@@ -11,8 +54,30 @@ def test_datasheet_of_rc_case(tmp_path):
     spec = load_block(str(CASES / "rc_lowpass" / "rc_lowpass.yaml"))
     md = write_datasheet(spec, corners="typical", quiet=True, out_dir=tmp_path)
     text = md.read_text()
-    assert "| tau | time constant |" in text and "**pass**" in text
-    assert "159.2 kHz" in text
+    assert set(_results_table(text)) == {"tau", "f3db"}
+    _assert_rc_figures(text)
+    # the check can fail: the same table with the f3db figure 73 % low (the brief's "159.2 kHz" still in its
+    # brief column), with tau 0.5 % long, or with a verdict other than pass, is refused
+    f3db_hz = _si_value(_results_table(text)["f3db"]["typ"], "Hz")
+    low = _with_cell(text, "f3db", "typ", f"{f3db_hz * 0.27 / 1e3:.4g} kHz")
+    assert "| 159.2 kHz |" in low and _results_table(low)["f3db"]["typ"] != _results_table(text)["f3db"]["typ"]
+    with pytest.raises(AssertionError):
+        _assert_rc_figures(low)
+    tau_s = _si_value(_results_table(text)["tau"]["max"], "s")
+    with pytest.raises(AssertionError):
+        _assert_rc_figures(_with_cell(text, "tau", "max", f"{tau_s * 1.005e9:.4g} ns"))
+    with pytest.raises(AssertionError):
+        _assert_rc_figures(_with_cell(text, "tau", "result", "**FAIL**"))
+
+
+def _with_cell(text: str, row: str, col: str, cell: str) -> str:
+    """The datasheet with one cell of the results table replaced (a tampered copy)."""
+    table = _results_table(text)
+    cols = list(table[row])
+    old = "| " + " | ".join(table[row].values()) + " |"
+    new = "| " + " | ".join(cell if c == col else table[row][c] for c in cols) + " |"
+    assert text.count(old) == 1, old
+    return text.replace(old, new)
 
 
 def _row(**limits):

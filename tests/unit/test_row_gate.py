@@ -158,3 +158,36 @@ def test_two_sided_monte_carlo_row_with_one_run_past_either_limit_fails(write_sp
     assert _verdict(spec, _runs(spec, mc=runs + [edge * (1 - EPS)])) == 0
     assert _verdict(spec, _runs(spec, mc=runs + [edge * (1 + EPS)])) == 1
     assert _verdict(spec, _runs(spec, mc=runs + [math.nan])) == 1  # a run that gave no figure
+
+
+def _listed(monkeypatch, tmp_path):
+    import nazap.unmet
+    listed = tmp_path / "unmet.yaml"
+    listed.write_text("- {id: x, figure: f, target: t, measured: m, planned: p, analysis: none yet, attempts: []}\n")
+    monkeypatch.setattr(nazap.unmet, "unmet_path", lambda: listed)
+
+
+def test_the_unmet_list_excuses_only_a_measured_miss(write_spec, spec_text, monkeypatch, tmp_path):
+    """A listed row past its limit on a measured figure spares the exit code; the same row with a run error, NaN
+    or no figure is "no result" and does not."""
+    from nazap.check import report
+    _listed(monkeypatch, tmp_path)
+    spec = _spec(write_spec, spec_text, "    max: 1.0e-6\n    unmet: x\n")
+    assert _verdict(spec, _runs(spec, 2e-6)) == 0
+    for runs in (_runs(spec, 0.5e-6, ok=False, error="ngspice crashed"), _runs(spec, math.nan), _runs(spec, None)):
+        results = evaluate(spec, runs, (TYPICAL,))
+        assert check_exit(spec, results) == 1
+        text = report(spec, results, "schematic")
+        assert "NO RESULT" in text and "no result at: tt_27C_nom" in text and "listed unmet" not in text
+
+
+def test_a_listed_row_that_passes_everywhere_is_reported_as_met(write_spec, spec_text, monkeypatch, tmp_path):
+    from nazap.check import report
+    _listed(monkeypatch, tmp_path)
+    spec = _spec(write_spec, spec_text, "    max: 1.0e-6\n    unmet: x\n", "    corners: typical\n")
+    results = evaluate(spec, _runs(spec, 0.5e-6), (TYPICAL,))
+    assert check_exit(spec, results) == 0
+    assert "now met" in report(spec, results, "schematic") and "tau (x)" in report(spec, results, "schematic")
+    # run at a subset of its corners only (a short form): no claim that the entry can go
+    wide = _spec(write_spec, spec_text, "    max: 1.0e-6\n    unmet: x\n")
+    assert "now met" not in report(wide, evaluate(wide, _runs(wide, 0.5e-6), (TYPICAL,)), "schematic")

@@ -68,12 +68,17 @@ def test_cli_exit_2_for_a_bad_spec(tmp_path, capsys):
     assert "unknown key 'maxx'" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("opt,value", [("--mc-runs", "0"), ("--mc-runs", "-3"), ("--jobs", "0"), ("-j", "-1"),
-                                       ("--mc-runs", "100000")])
-def test_bad_option_values_are_bad_input(opt, value, capsys):
+@pytest.mark.parametrize("opt,value,name", [("--mc-runs", "0", "--mc-runs"), ("--mc-runs", "-3", "--mc-runs"),
+                                            ("--jobs", "0", "--jobs"), ("-j", "-1", "--jobs"),
+                                            ("--mc-runs", "100000", "--mc-runs")])
+def test_bad_option_values_are_bad_input(opt, value, name, capsys):
+    """the error names the option given (by its long name, `-j` as `--jobs`) and the refused value"""
     from tests.conftest import CASES
     assert main(["check", str(CASES / "rc_lowpass" / "rc_lowpass.yaml"), opt, value]) == 2
-    assert opt.lstrip("-") in capsys.readouterr().err or "jobs" in capsys.readouterr().err
+    err = capsys.readouterr().err
+    assert f"{name}: {value} is out of range" in err, err
+    other = {"--mc-runs": "--jobs", "--jobs": "--mc-runs"}[name]
+    assert other not in err, err
 
 
 def test_unknown_corner_option_names_the_option(capsys):

@@ -32,7 +32,10 @@ def _verdict(rr: RowResult | None, no_bench: str = "not measured", view: str = "
         return "reported"
     if rr.passed:
         return "pass"
-    return f"FAIL (unmet: {rr.row.unmet})" if rr.row.listed_unmet(view) else "FAIL"
+    from ..check import excused
+    if rr.no_result:
+        return "NO RESULT"
+    return f"FAIL (unmet: {rr.row.unmet})" if excused(rr, view) else "FAIL"
 
 
 def _span(rr: RowResult | None, unit: str) -> tuple[str, str, str]:

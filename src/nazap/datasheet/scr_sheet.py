@@ -20,7 +20,35 @@ def _no_result(rr) -> str:
     return "no result (" + (rr.errors[0] if rr.errors else "not run") + ")"
 
 
-def write_scr_datasheet(summary, stack_rows, clamp_rows, holds, trend):
+def turn_on_text(stack_runs, guard_V: float, width_s: float) -> str:
+    """The TLP paragraph, from the stack's TLP runs: at which corners the rail passed the bench's guard and when
+    (the stack did not clamp), or that it clamped at every corner. stack_runs: {corner: (v_clamp_V, t_end_s)}."""
+    stopped = {c: (v, t) for c, (v, t) in stack_runs.items() if t == t and t < 0.9 * width_s}
+    if not stack_runs:
+        return "**Turn-on under a 1.33 A, 6 ns edge:** the stack's TLP bench gave no figure."
+    if not stopped:
+        return (f"**Turn-on under a 1.33 A, 6 ns edge:** the stack held the rail below the bench's {guard_V:g} V "
+                f"guard at every corner run ({', '.join(sorted(stack_runs))}).")
+    at = "; ".join(f"{c}: {fmt(t, 's')}" for c, (v, t) in sorted(stopped.items()))
+    return (f"**Turn-on under a 1.33 A, 6 ns edge:** the rail passed the bench's {guard_V:g} V guard at "
+            f"{len(stopped)} of {len(stack_runs)} corners ({at} after the edge began): the detector's trigger "
+            "current did not latch the stack before the rail passed every 1.8 V device's limit, so at this stress "
+            "the option does not clamp; its clamped and TLP voltages above are the rail at the stop, lower bounds.")
+
+
+def eq1_text(rows: list[tuple[float, float, float]]) -> str:
+    """The equation (1) paragraph from (temperature °C, eq. (1) V, DC sweep V) triples: the sign and size of the
+    difference as computed, not as expected."""
+    below = [t for t, eq, dc in rows if dc < eq]
+    worst = max(rows, key=lambda r: abs(r[1] - r[2]))
+    side = ("below" if len(below) == len(rows) else "above" if not below
+            else f"below at {', '.join(f'{t:g} °C' for t in below)} and above elsewhere")
+    return ("**Equation (1) and the fitted cell:** equation (1) takes the emitter resistance R_s2 alone; the "
+            f"model's DC sweep holds {side} it, by up to {abs(worst[1] - worst[2]):.3f} V ({worst[0]:g} °C). "
+            "The fitted cell's bypass junction (ron) conducts at the holding current, which equation (1) leaves out.")
+
+
+def write_scr_datasheet(summary, stack_rows, clamp_rows, holds, trend, tlp=None):
     """Write the comparison datasheet and its plots; return the Markdown path."""
     from ..scr import M_CELLS, REF_SINGLE, REF_STACK3, T_HOT_C, VDD_MAX_V, MARGIN, v_hold_eq1
     out_dir = pdk.ROOT / "datasheets"
@@ -41,8 +69,10 @@ def write_scr_datasheet(summary, stack_rows, clamp_rows, holds, trend):
               f". Residuals (relative V, log I): {', '.join(f'{r:+.3f}' for r in summary['fit']['residuals'])}.", "",
               "## Equation (1) of `001_343e2a2c80351562.txt` against the model's DC sweep", "",
               "| temperature | V_cep | V_ben | eq. (1) | DC sweep | difference |", "|---|---|---|---|---|---|"]
+    eq_rows = []
     for t, h in holds.items():
         eq = v_hold_eq1(h.v_cep_V, h.v_ben_V, p["rs2"], p["rsub"], p["rext"])
+        eq_rows.append((t, eq, h.v_hold_V))
         lines.append(f"| {t:g} °C | {h.v_cep_V:.3f} V | {h.v_ben_V:.3f} V | {eq:.3f} V | {h.v_hold_V:.3f} V "
                      f"| {eq - h.v_hold_V:+.3f} V |")
     n = summary["n"]
@@ -72,15 +102,8 @@ def write_scr_datasheet(summary, stack_rows, clamp_rows, holds, trend):
               f"{summary.get('ron3_ohm', float('nan')):.2f} Ω for three fitted cells in series. With "
               f"{M_CELLS} cells per stage the stack's clamped voltage at 1.33 A above is a like-for-like "
               "comparison at equal device width (not a pass mark).",
-              "", "**Turn-on under a 1.33 A, 6 ns edge:** where the stack's TLP rows have no result, its runs stop "
-              "for a time step too small while V(VDD) climbs past the cells' avalanche (vt1 = 10 V each: about "
-              "36 V within 3 ns at tt, 1 pF on the rail): the detector's trigger current does not latch the "
-              "stack before the rail passes every 1.8 V device's limit, so at this stress the option does not "
-              "clamp, whatever its on-resistance once latched. The big-FET clamp turns on in the same bench "
-              "within the edge.",
-              "", "**Equation (1) and the fitted cell:** equation (1) takes the emitter resistance R_s2 alone; the "
-              "fitted cell's bypass junction (ron) already conducts at the holding current, so the effective "
-              "emitter resistance is smaller and the DC sweep holds below equation (1)."]
+              "", turn_on_text(*tlp) if tlp else "**Turn-on under a 1.33 A, 6 ns edge:** not run.",
+              "", eq1_text(eq_rows)]
     # holding voltage against stack count and temperature, model over the reference's points
     fig, ax = plt.subplots(figsize=(6.4, 3.0))
     for t, c in ((25.0, "C0"), (150.0, "C3")):
@@ -98,8 +121,9 @@ def write_scr_datasheet(summary, stack_rows, clamp_rows, holds, trend):
     plt.close(fig)
     lines += ["", "## Holding voltage against stack count and temperature", "",
               "![holding voltage trend](scr_stack/hold_trend.png)", "",
-              "Reference points: 1 NCLSCR 1.44 V (25 °C) / 1.07 V (150 °C); 3 cascoded NCLSCRs 4.74 V / 3.62 V "
-              "(`000_da145cfa8b1bb1fe.txt`)."]
+              "Reference points: 1 NCLSCR " + " / ".join(f"{v} V ({t:g} °C)" for t, (v, _) in REF_SINGLE.items())
+              + "; 3 cascoded NCLSCRs " + " / ".join(f"{v} V ({t:g} °C)" for t, v in REF_STACK3.items())
+              + " (`000_da145cfa8b1bb1fe.txt`)."]
     md = out_dir / "scr_stack.md"
     md.write_text("\n".join(lines) + "\n")
     return md

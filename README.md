@@ -205,8 +205,11 @@ workers; each run keeps its seed, so the figures do not depend on the split. Eac
 | `unmet` | id of the `docs/unmet.yaml` entry this row is known to miss (a row may be left out of a check only so) |
 | `unmet_view` | `schematic` or `extracted`: the one view the entry covers (default both) |
 
-A reported row (`report_only`) has no limit, but a run that errored or printed no figure (or NaN) fails the
-check as a limit row's does. `tests/cases/brief_limits.yaml` holds every row's limit, strictness, corners
+Each row's verdict: PASS; FAIL (a measured figure past a limit); NO RESULT (a run that errored, was not run,
+or printed no figure or NaN at some corner, listed with its corners). `nazap check` exits 1 on FAIL and on NO
+RESULT. The unmet list excuses only a measured miss: a listed row with no result still exits 1, and a listed row
+that passes at every corner it holds over is reported as met, so that its entry goes. A reported row
+(`report_only`) has no limit, but it has a result or it fails. `tests/cases/brief_limits.yaml` holds every row's limit, strictness, corners
 and Monte Carlo runs with its source (the brief, an issue, a hand-analysis section), and the corner
 definitions, sets and R/C pairs; `tests/unit/test_brief_limits.py` fails when a spec eases a limit, drops a
 row, a corner or a Monte Carlo corner, shortens a Monte Carlo, or adds a row without a line there.
@@ -330,8 +333,12 @@ Products: `build/layout/<block>/` (`.mag`, `.gds`, logs) and `build/signoff/<blo
 `faults/netlist.py` applies a fault to a copy of a netlist (`cap_scale`, `width_scale`, `res_scale`, `remove`,
 `keeper_rev_b`, `keeper_on_vdd`);
 `faults/layout.py` to a copy of the generated layout (`mis_size` of the clamp FET or the detector
-resistor, `short_gate_vss`, `open_vdd`, `spacing_cut`, and `remove_diode` of esd_in_1v8; Magic edits in `faults/tcl/edit.tcl`). The
-tests in `tests/blocks/` prove that the named row or check fails on the fault and passes without it:
+resistor, `short_gate_vss`, `open_vdd`, `spacing_cut`, and `remove_diode` of esd_in_1v8; Magic edits in `faults/tcl/edit.tcl`,
+which reports how many it applied); `unedited` takes a copy through the same steps with no edit, and each layout
+fault test signs it off beside the faulted copies and holds it clean. The
+tests in `tests/blocks/` prove, on measured figures (`tests/faultcheck.py`: `measure`, `assert_passes`,
+`assert_caught`), that the named row or check fails on the fault and passes without it, on the same rows,
+corners and options; a run error never counts as caught (`tests/unit/test_faultcheck.py` plants one):
 detector capacitor ×0.3 → `hold_gate`; clamp width ×0.4 → `clamped_voltage`; esd_clamp_1v8's rev B keeper
 put back (ungated, from VDD) → `power_up_release` and `release_mc` (it latches at ss/125 °C); its rev C keeper
 with its source on VDD instead of the timer → the overshoot droop and release rows (tt/125 °C; the 3.3 V clamp's

@@ -29,20 +29,20 @@ Each stage is 67 fitted cells in parallel: each cell is the reference's 30 µm N
 
 | figure | esd_clamp_1v8 min / typ / max | scr_stack min / typ / max |
 |---|---|---|
-| turn-on time (0–8 V, 400 ns pulse from 50 Ω) | 1.521 ns / 4.144 ns / 4.584 ns | 5.516 ns / 5.517 ns / 5.533 ns |
-| clamped voltage at 1.33 A | 2.522 V / 2.643 V / 2.739 V | no result (tt_27C_nom: non-convergence (doAnalyses: TRAN:  Timestep too small)) |
-| quasi-static TLP voltage at 1.33 A | 2.171 V / 2.26 V / 2.439 V | no result (tt_27C_nom: non-convergence (doAnalyses: TRAN:  Timestep too small)) |
-| current 10 µs after a 3.6 V overshoot on a powered rail (latched?) | 2.136 pA / 660.4 pA / 272.3 nA | -357.4 fA / 13.7 pA / 30.79 nA |
+| turn-on time (0–8 V, 400 ns pulse from 50 Ω) | 1.502 ns / 4.143 ns / 4.589 ns | 5.516 ns / 5.517 ns / 5.533 ns |
+| clamped voltage at 1.33 A | 2.508 V / 2.618 V / 2.707 V | 20.03 V / 20.23 V / 20.23 V |
+| quasi-static TLP voltage at 1.33 A | 2.171 V / 2.26 V / 2.439 V | 20.03 V / 20.23 V / 20.23 V |
+| current 10 µs after a 3.6 V overshoot on a powered rail (latched?) | -298.1 pA / 450 pA / 291.7 nA | -357.4 fA / 13.7 pA / 30.79 nA |
 | VDD below its supply 10 µs after the overshoot | 0 V / 222 aV / 222 aV | 0 V / 222 aV / 222 aV |
 
 **On-resistance:** the reference reports the turn-on resistance of three cascoded 30 µm NCLSCRs as the slope between 20 and 200 mA (`000_da145cfa8b1bb1fe.txt`, Fig. 20); the cell's bypass resistance ron is fitted with the holding points, giving 9.80 Ω for three fitted cells in series. With 67 cells per stage the stack's clamped voltage at 1.33 A above is a like-for-like comparison at equal device width (not a pass mark).
 
-**Turn-on under a 1.33 A, 6 ns edge:** where the stack's TLP rows have no result, its runs stop for a time step too small while V(VDD) climbs past the cells' avalanche (vt1 = 10 V each: about 36 V within 3 ns at tt, 1 pF on the rail): the detector's trigger current does not latch the stack before the rail passes every 1.8 V device's limit, so at this stress the option does not clamp, whatever its on-resistance once latched. The big-FET clamp turns on in the same bench within the edge.
+**Turn-on under a 1.33 A, 6 ns edge:** the rail passed the bench's 20 V guard at 5 of 5 corners (ff_125C_nom: 601.5 ps; hh_27C_nom: 610.8 ps; ll_27C_nom: 611.9 ps; ss_m40C_nom: 618.3 ps; tt_27C_nom: 612.6 ps after the edge began): the detector's trigger current did not latch the stack before the rail passed every 1.8 V device's limit, so at this stress the option does not clamp; its clamped and TLP voltages above are the rail at the stop, lower bounds.
 
-**Equation (1) and the fitted cell:** equation (1) takes the emitter resistance R_s2 alone; the fitted cell's bypass junction (ron) already conducts at the holding current, so the effective emitter resistance is smaller and the DC sweep holds below equation (1).
+**Equation (1) and the fitted cell:** equation (1) takes the emitter resistance R_s2 alone; the model's DC sweep holds below it, by up to 0.891 V (25 °C). The fitted cell's bypass junction (ron) conducts at the holding current, which equation (1) leaves out.
 
 ## Holding voltage against stack count and temperature
 
 ![holding voltage trend](scr_stack/hold_trend.png)
 
-Reference points: 1 NCLSCR 1.44 V (25 °C) / 1.07 V (150 °C); 3 cascoded NCLSCRs 4.74 V / 3.62 V (`000_da145cfa8b1bb1fe.txt`).
+Reference points: 1 NCLSCR 1.44 V (25 °C) / 1.07 V (150 °C); 3 cascoded NCLSCRs 4.74 V (25 °C) / 3.62 V (150 °C) (`000_da145cfa8b1bb1fe.txt`).

@@ -58,12 +58,7 @@
 | esd_in_1v8 | pad_cap | 5 | 0.8 | 1.7 | 2.9 | 2.3 | 3.9 | 1.7 | 0.01 % (c_pad_F@hh_27C_nom: 1.95617e-12 vs 1.95635e-12) |
 | all | | | 269 | 948 | 2578 | 3.5 | 9.6 | 2.7 | |
 
-Levers, each measured on one extracted run before being kept (CPU s):
-- KLU (`.option klu`), clamp benches on the extracted view: turn-on 51.5 → 23.9 s, same figures to the last digit. Not on esd_in_1v8: the ADC code test's operating point did not converge with KLU (gmin and source stepping failed), and the negative pad stress took femtosecond steps; Sparse 1.3 runs both.
-- time step: the sources' corners are breakpoints, where ngspice steps finely by itself; tmax 0.1 ns → 1 ns (turn-on, TLP, pad stress), 5 → 20 ns (overshoot), ADC 0.4 → 1 ns. Turn-on with KLU: 23.9 → 4.0 s. The turn-on time is now interpolated between points (the last point outside the band read the step).
-- reduced R+C network (nazap.pex_reduce, star-mesh + TICER below 1 ps): clamp 1,871 → 1,191 nodes, esd_in_1v8 2,080 → 599; the ADC code test 46.9 → 28.9 s over 0.4 µs. The clamp's leakage at ss −40 °C reads 2.6 pA with KLU or with the reduced network and 4.5 pA with Sparse on the full one: a numerical floor of ~2 pA, 2e-6 of the 1 µA limit.
-- sign-off of the two blocks in parallel (make -j 2), KLayout DRC beside Magic: 23 s for both.
-- not met, ≤ 10× per bench on the clamp: every finger of the 2,000 µm clamp FET is a BSIM4 instance after extraction (200 against 1 on the schematic), and its device load is most of each time point; the overshoot and power-up benches' own time points (the clamp relaxation-oscillates during the 3.6 V overshoot, on both views) are set by the circuit, not by tmax. Merging groups of fingers (an approximation to be shown against the full network) is the lever left.
+Not met, ≤ 10× per bench (esd_clamp_1v8): every finger of a multi-finger FET is a BSIM4 instance of its own after extraction, and their device load is most of each time point; the overshoot and power-up benches' own time points are set by the circuit, not by the maximum step. Merging groups of fingers (an approximation to be shown against the full network) is the lever left; the levers kept so far, each with its measured effect, are the attempts of docs/unmet.yaml `bench-extracted-vs-schematic`.
 
 ## 7. `make test` on two cores (fresh clone, `taskset -c 0,1`, JOBS=2)
 
@@ -84,7 +79,7 @@ Levers, each measured on one extracted run before being kept (CPU s):
 | | CACE, PDK .lib (as its users run it) | CACE, nazap's one-section libraries | nazap |
 |---|---|---|---|
 | install into a fresh venv (s) | 27 | — | 23 |
-| lines the designer writes (datasheet/spec and benches) | 107 | 110 | 77 |
+| lines the designer writes (datasheet/spec and benches) | 107 | 110 | 96 |
 | characterization wall time (s) | 63.8 | 7.4 | 3.4 |
 | wall time / nazap's | 18.6 | 2.1 | 1 |
 | i_leak_A: min … max | 2.377e-12 … 2.723e-07 A (63 results) | 2.383e-12 … 2.723e-07 A (63 results) | 2.382e-12 … 2.723e-07 A (63 results) |
@@ -95,7 +90,7 @@ CACE's exit codes: 0 (PDK .lib), 0 (nazap libraries). The figures differ where n
 ## 10. The whole `make all` workload from one run queue (uncached, then cached)
 
 - 2026-12-16 19:24: esd_clamp_1v8:schematic, esd_clamp_1v8:extracted, esd_in_1v8:schematic, esd_in_1v8:extracted, flash_adc3:schematic, slope_adc:schematic over all corners with the specs' Monte Carlo: 1374 runs on 6 workers in 53.4 min wall; the runs' own wall times add up to 306.8 min, so the parallel efficiency is 0.96 (longest run 888 s); failing rows: 3
-- no-change re-run of the same workload: 3.1 s (measured again after the corner-library memo and one jinja2 environment per template folder (1,530 runs, none simulated; 237 s before))
+- no-change re-run of the same workload: 3.1 s
 
 ## 11. dask.distributed executor against the local runner
 

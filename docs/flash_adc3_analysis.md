@@ -137,7 +137,8 @@ bound. Beyond it the ramp would need segments of several R·C_in (≥ 7 µs at 1
 (mechanism 3) sets the limit near 11 MΩ at the worst corner. The leakage-worst corner costs nothing
 measurable at these resistances: the protection's leakage in the range is ≤ 3.3 nA (1 mV at
 300 kΩ). The rows can fail: a ladder resistor 6× too long fails every segment (r_src_max = 0), a
-30 kΩ leak from PAD to VSS fails the protected sweep at 10 kΩ (`tests/blocks/test_esd_in_adc.py`).
+30 kΩ leak from PAD to VSS fails the protected sweep (largest clean source 100 Ω at ff/125 °C/1.98 V, against
+300 kΩ without it; `tests/blocks/test_esd_in_adc.py`).
 
 ## 8. INL/DNL by the servo loop (Monte Carlo)
 

@@ -300,7 +300,7 @@ down (their noise and gain requirements fall by 2 per stage) would roughly halve
 | dnl_stage, inl_stage, missing_codes_stage, enob_stage | CS 15 % smaller than CF in every stage (residue gain 1.85) | 13 codes missing at the DAC transitions, DNL −1 LSB, INL 6.4 LSB, gain error −7.6 %, ENOB 5.0 bits (ss/−40 °C) |
 | enob_chain, code_errors_chain | the same CS fault on the whole chain (a slow test, `-m slow`) | missing codes cost ENOB and put samples off the best-fit sine |
 | gain_error_stage, dac_step_error_stage, residue_offset_stage | report-only rows (no limit): the DNL/INL rows hold the limit they feed | — |
-| margin_mc, comparator_offset_mc | one comparator input device 2 → 0.42 µm wide | systematic δ beyond the bench's ±120 mV ramp (> Vr/4): the threshold is not found and both rows fail |
+| margin_mc, comparator_offset_mc | one comparator input device 2 → 1.2 µm wide | systematic δ ≈ +60 mV (> Vr/4 − 25 mV): threshold +66/+76 mV against ±50 mV, margin 7/−5 mV against ≥ 25 mV (tt, 2 runs). At 0.8 µm and below the threshold leaves the bench's ±120 mV ramp: no figure, which a fault test may not count as caught (issue 33) |
 | opamp_offset_mc | opamp pair mismatched (one side 16 → 10 µm) | systematic V_os −26 to −33 mV (limit ±15 mV) |
 | power | argued: the converter's power is the sum of the opamps' class-A currents (the opamp bench prints i_opamp_A per opamp: 103 µA at tt), the bias and the ladder; a fault that raises the tail current raises it proportionally; the chain bench is too costly for a second CI run | — |
 | r_src_max_protected, fin_max_protected, enob_protected_rsrc, enob_loss_*_protected | argued: the rows compare the same stage behind the protection with and without it at one corner, so a fault in the stage moves both copies; the sweep itself is the fault test of the source side (10 kΩ fails by 2.3 bits at both corners, 3 kΩ by 0.9 bit at ss); a run costs seven stage copies, 15–30 CPU-min, too costly for a CI fault run | — |

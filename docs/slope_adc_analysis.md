@@ -156,7 +156,7 @@ extreme corners: the pb mirror gives less than its ratio; 26–31 µW]. Energy p
 | row | planted fault (tests/blocks/test_slope_adc.py) or argument |
 |---|---|
 | gain_error, conversion_time | ramp capacitor XCR1 ×3 area → slope −50 % |
-| code_errors | reset switch removed → the ramp is never reset |
+| code_errors | ≈ 1 MΩ across the reset switch (xhigh_po 0.35 × 140 µm, ramp to VREFN): 10 code errors, INL 34 LSB at tt (issue 33: the switch removed left no line to fit, a run with no figure, which a fault test may not count as caught) |
 | offset | input-pair device XM1 w 4 → 1 µm (systematic offset) |
 | supply_current | tail width ×3 |
 | inl | ~10 MΩ from the ramp to ground (a leaking capacitor or reset switch) |
