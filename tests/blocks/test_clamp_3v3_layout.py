@@ -12,7 +12,9 @@ import pytest
 from faults import layout as F
 from nazap.blocks import load_block
 from nazap.layout.series_r import budget
-from nazap.signoff import layout_row_failures, signoff, signoff_failures
+from nazap.signoff import layout_row_failures, signoff
+from tests.layoutcheck import (assert_clean_copy, assert_drc_rule_only, assert_net_count_moved,
+                               assert_property_error, layout_fixtures)
 from tests.conftest import needs_magic, needs_pdk
 
 pytestmark = [needs_magic, needs_pdk]
@@ -32,53 +34,12 @@ COPIES = {
     "open_vdd": lambda: F.open_vdd(BLOCK),
     "spacing_cut": lambda: F.spacing_cut(BLOCK),
 }
-
-
-@pytest.fixture(scope="module")
-def design():
-    return load_block(BLOCK).design
+design, copies, unedited = layout_fixtures(BLOCK, COPIES)
 
 
 @pytest.fixture(scope="module")
 def clean(design):
     return signoff(BLOCK, design)
-
-
-def _check(folder, design):
-    return signoff(BLOCK, design, layout_dir=folder, build=False, klayout=False)
-
-
-@pytest.fixture(scope="module")
-def copies(design):
-    """copies(name) -> (folder, sign-off report) of a copy in COPIES, made and signed off once per module."""
-    done = {}
-
-    def get(name):
-        if name not in done:
-            folder = COPIES[name]()
-            done[name] = (folder, _check(folder, design))
-        return done[name]
-    return get
-
-
-def assert_clean_copy(copy):
-    """The unedited copy, through the faulted copies' path, signs off clean: Magic DRC 0, netgen LVS a unique
-    match with the pins matching, no property error, the same device and net counts as the schematic."""
-    folder, rep = copy
-    assert rep["klayout_drc"] is None and rep["klayout_lvs"] is None  # the faulted copies' steps, no more
-    assert signoff_failures(rep) == [], signoff_failures(rep)
-    assert rep["drc"]["count"] == 0, rep["drc"]["rules"]
-    lvs = rep["lvs"]
-    assert lvs["match"] and lvs["pins_match"], lvs["summary"]
-    assert not (lvs["property_errors"] or lvs["device_mismatch"] or lvs["net_mismatch"]), lvs["summary"]
-    top = F.netgen_top(folder)
-    assert top["nets"][0] == top["nets"][1] and top["devices"][0] == top["devices"][1] and not top["properties"]
-    return top
-
-
-@pytest.fixture(scope="module")
-def unedited(copies):
-    return copies("unedited")
 
 
 def test_unfaulted_layout_signs_off(clean):
@@ -110,43 +71,17 @@ def test_unedited_copy_signs_off_clean(unedited):
 
 
 def test_mis_sized_clamp_is_an_lvs_property_error(unedited, copies):
-    ref = assert_clean_copy(unedited)
-    folder, rep = copies("mis_size_xmclamp_w")
-    assert signoff_failures(rep) == ["netgen LVS: property errors"], rep["lvs"]["summary"]
-    assert rep["drc"]["count"] == 0 and rep["lvs"]["pins_match"]  # the layout itself is legal, pins as drawn
-    top = F.netgen_top(folder)
-    assert top["nets"] == ref["nets"] and top["devices"] == ref["devices"]
-    # one property error, on the clamp's width: layout = MIS_SIZE × schematic
-    [(param, layout_value, schematic_value, device)] = top["properties"]
-    assert param == "w" and device.split(":")[-1].lower() == "mclamp", top["properties"]
-    assert layout_value / schematic_value == pytest.approx(MIS_SIZE, rel=2e-3)
+    assert_property_error(copies("mis_size_xmclamp_w"), assert_clean_copy(unedited), "mclamp", "w", MIS_SIZE)
 
 
 def test_gate_shorted_to_vss_fails_lvs(unedited, copies):
-    ref = assert_clean_copy(unedited)
-    folder, rep = copies("short_gate_vss")
-    assert rep["drc"]["count"] == 0
-    lvs = rep["lvs"]
-    assert not lvs["match"] and lvs["net_mismatch"], lvs["summary"]
-    assert not (lvs["device_mismatch"] or lvs["property_errors"]), lvs["summary"]
-    top = F.netgen_top(folder)  # (netgen's pin table may pair VSS with the gate net as a result: not asserted)
-    # the gate merged into VSS: one net fewer in the layout, every device still there
-    assert top["nets"] == (ref["nets"][0] - 1, ref["nets"][1]) and top["devices"] == ref["devices"]
+    assert_net_count_moved(copies("short_gate_vss"), assert_clean_copy(unedited), -1)  # the gate merged into VSS
 
 
 def test_cut_vdd_strap_fails_lvs(unedited, copies):
-    ref = assert_clean_copy(unedited)
-    folder, rep = copies("open_vdd")
-    assert signoff_failures(rep) == ["netgen LVS: net counts differ"], rep["lvs"]["summary"]
-    assert rep["drc"]["count"] == 0 and rep["lvs"]["pins_match"]
-    top = F.netgen_top(folder)
-    # VDD3 cut in two: one net more in the layout, every device still there
-    assert top["nets"] == (ref["nets"][0] + 1, ref["nets"][1]) and top["devices"] == ref["devices"]
+    assert_net_count_moved(copies("open_vdd"), assert_clean_copy(unedited), +1)  # VDD3 cut in two
 
 
 def test_spacing_cut_fails_drc_naming_the_rule(unedited, copies):
     assert_clean_copy(unedited)
-    _, rep = copies("spacing_cut")
-    assert signoff_failures(rep) == [f"Magic DRC: {rep['drc']['count']} errors"]  # LVS as clean as unedited
-    rules = rep["drc"]["rules"]
-    assert rep["drc"]["count"] > 0 and rules and all("(met1.2)" in rule for rule in rules), rules
+    assert_drc_rule_only(copies("spacing_cut"), "met1.2")

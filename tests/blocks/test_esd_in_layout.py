@@ -10,9 +10,9 @@ import math
 import pytest
 
 from faults import layout as F
-from nazap.blocks import load_block
 from nazap.corners import TYPICAL
 from nazap.signoff import signoff, signoff_failures
+from tests.layoutcheck import assert_clean_copy, layout_fixtures
 from tests.conftest import needs_magic, needs_ngspice, needs_pdk
 from tests.faultcheck import assert_caught, assert_passes, measure
 
@@ -25,11 +25,7 @@ COPIES = {
     "unedited": lambda: F.unedited(BLOCK),
     "remove_dup": lambda: F.remove_diode(BLOCK, "dup"),
 }
-
-
-@pytest.fixture(scope="module")
-def design():
-    return load_block(BLOCK).design
+design, copies, unedited = layout_fixtures(BLOCK, COPIES)
 
 
 @pytest.fixture(scope="module")
@@ -37,42 +33,9 @@ def clean(design):
     return signoff(BLOCK, design)
 
 
-@pytest.fixture(scope="module")
-def copies(design):
-    """copies(name) -> (folder, sign-off report) of a copy in COPIES, made and signed off once per module."""
-    done = {}
-
-    def get(name):
-        if name not in done:
-            folder = COPIES[name]()
-            done[name] = (folder, signoff(BLOCK, design, layout_dir=folder, build=False, klayout=False))
-        return done[name]
-    return get
-
-
 def _pad(report):
     """pad_pos at the typical corner on a sign-off's extracted netlist (the extracted view's options)."""
     return measure(BLOCK, [ROW], CORNERS, design=report["pex"], view="extracted")
-
-
-def assert_clean_copy(copy):
-    """The unedited copy, through the faulted copy's path, signs off clean: Magic DRC 0, netgen LVS a unique
-    match with the pins matching, no property error, the same device and net counts as the schematic."""
-    folder, rep = copy
-    assert rep["klayout_drc"] is None and rep["klayout_lvs"] is None  # the faulted copy's steps, no more
-    assert signoff_failures(rep) == [], signoff_failures(rep)
-    assert rep["drc"]["count"] == 0, rep["drc"]["rules"]
-    lvs = rep["lvs"]
-    assert lvs["match"] and lvs["pins_match"], lvs["summary"]
-    assert not (lvs["property_errors"] or lvs["device_mismatch"] or lvs["net_mismatch"]), lvs["summary"]
-    top = F.netgen_top(folder)
-    assert top["nets"][0] == top["nets"][1] and top["devices"][0] == top["devices"][1] and not top["properties"]
-    return top
-
-
-@pytest.fixture(scope="module")
-def unedited(copies):
-    return copies("unedited")
 
 
 @pytest.fixture(scope="module")
