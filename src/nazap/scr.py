@@ -156,6 +156,8 @@ def choose_n(params: dict, vdd_max_V: float = VDD_MAX_V, margin: float = MARGIN,
     raise RuntimeError(f"no stack of up to {n_max} cells holds above {vdd_max_V * (1 + margin):.2f} V")
 
 
+# the corner set both columns of the comparison are quoted over (printed beside every figure)
+COMPARE_CORNERS = "extreme"
 # fitted cells (each the reference's 30 um NCLSCR) in parallel per stage: the clamp FET's 2000 um of width
 M_CELLS = round(2000.0 / REF_CELL_W_UM)
 
@@ -185,9 +187,9 @@ def run_scr_stack(quiet: bool = False) -> int:
     trend = {(k, t): simulate_hold(p, t, k, tag="trend").v_hold_V for k in (1, 2, 3, 4) for t in (25.0, 150.0)}
     stack = render_stack(p, n)
     spec = load_block("scr_stack")
-    stack_runs, stack_rows = characterize(spec, "extreme", "schematic", quiet=quiet, dut=stack, tag=f"_n{n}")
+    stack_runs, stack_rows = characterize(spec, COMPARE_CORNERS, "schematic", quiet=quiet, dut=stack, tag=f"_n{n}")
     clamp = load_block("esd_clamp_1v8")
-    _, clamp_rows = characterize(clamp, "extreme", "schematic", quiet=True,
+    _, clamp_rows = characterize(clamp, COMPARE_CORNERS, "schematic", quiet=True,
                                  rows=[r.id for r in spec.rows if r.bench])
     summary = {"fit": f, "n": n, "v_hold_n_V": v_n, "v_hold_n_minus_1_V": v_n1, "n_at_125C": n_125,
                "v_hold_n_at_125C_V": v_n_125, "ron3_ohm": f["ron3_ohm"],
@@ -198,7 +200,7 @@ def run_scr_stack(quiet: bool = False) -> int:
     tlp = ({r.job.corner.name: (r.scalars.get("v_clamp_V", math.nan), r.scalars.get("t_end_s", math.nan))
             for r in stack_runs.results.values() if r.job.bench == "clamp_tlp" and r.ok},
            float(tlp_bench.params["v_guard_V"]), float(tlp_bench.params["width_s"]))
-    md = write_scr_datasheet(summary, stack_rows, clamp_rows, holds, trend, tlp)
+    md = write_scr_datasheet(summary, stack_rows, clamp_rows, holds, trend, tlp, COMPARE_CORNERS)
     print(f"scr_stack: N = {n} (V_hold at {T_HOT_C:g} °C {v_n:.3f} V; N-1: {v_n1:.3f} V; "
           f"VDD max {VDD_MAX_V} V + {MARGIN:.0%}); compared only, never a pass mark; wrote {md}")
     missing = missing_figures(stack_rows, "scr_stack") + missing_figures(clamp_rows, "esd_clamp_1v8")

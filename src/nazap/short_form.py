@@ -107,7 +107,8 @@ _CLAMP_RELEASE = {**{row: "tt_27C_nom,ss_m40C_low,ff_125C_high,hh_27C_nom,ll_27C
                           "sf_m40C_high"
                      for row in ("power_up_release", "power_up_release_ramp", "glitch_fire_current",
                                  "glitch_release", "glitch_release_worst_V", "powered_hbm_current",
-                                 "powered_hbm_release", "powered_pulse_current", "powered_pulse_release")},
+                                 "powered_hbm_release", "powered_hbm_peak", "powered_pulse_current",
+                                 "powered_pulse_release")},
                   "release_mc": "ss_125C_high,fs_125C_high", "release_mc_global": "tt_125C_high"}
 # on the extracted view the same rows cost ~160 CPU s per corner (glitch set 50 s, ramp sweep 40 s, HBM 60 s, pulse
 # 10 s): they run at ss/125 °C/1.98 V (where a hold that outlives its cause shows) and ff/125 °C/1.98 V (the
@@ -121,7 +122,9 @@ _EXTREME = "tt_27C_nom,ss_m40C_low,ff_125C_high,hh_27C_nom,ll_27C_nom"
 _EXTREME_LEAK = _EXTREME + ",ff_125C_low"
 _CLAMP_3V3 = {**{row: _EXTREME + ",fs_125C_nom" for row in ("clamped_voltage", "tlp_voltage", "turn_on_time")},
               "leakage": _EXTREME + ",sf_125C_high"}
-_IN_3V3 = {row: _EXTREME_LEAK + ",fs_125C_nom" for row in ("pad_pos", "core_pos")}
+# the positive pad-stress bench's rows (peak, plateau and their time-step checks, issue 22 §2.2): one bench run per corner
+_IN_3V3 = {row: _EXTREME_LEAK + ",fs_125C_nom" for row in ("pad_pos", "core_pos", "pad_pos_plateau", "pad_pos_step",
+                                                             "pad_pos_plateau_step", "core_pos_step")}
 
 _PIPE_STAGE = {row: "ss_m40C_low,ff_125C_high"
                for row in ("enob_stage", "dnl_stage", "inl_stage", "missing_codes_stage", "gain_error_stage",

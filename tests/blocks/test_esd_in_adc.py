@@ -74,16 +74,19 @@ def test_removed_protection_diode_fails_pad_stress(tmp_path, diode, row, other):
     assert_passes(faulty, [other])  # the other polarity still runs through its own diode
 
 
-# the leakage row can fail: the up-diode drawn 3x larger (area and perimeter) carries ≈ 1.29 µA forward
-# at ff/125 °C/1.62 V with PAD at 1.8 V (0.45 µA as designed), over the 1 µA limit; the bench's KCL self-check
-# passes on both sides (the figure is the current the source sees)
-def test_larger_up_diode_fails_leakage(tmp_path):
-    faulted = _line_edit(load_block(ESD).design, tmp_path / "big_dup.spice", "XDUP",
-                         lambda ln: ln.replace("area=400", "area=1200").replace("perim=1040", "perim=3120"))
+# the leakage row can fail: the up-diode drawn with its terminals swapped (VDD to PAD, a schematic error) is
+# forward-biased by VDD − PAD over the whole sweep PAD ∈ [0, VDD] (issue 22's leakage definition): far over 1 µA
+# at PAD = 0 (the model layer's diodes carry no series resistance: rs = 0, docs/esd_in_1v8_hand_analysis.md §4),
+# against nA as designed; the KCL self-check is held on the design only (a forward junction at 1.62 V is no
+# leakage bench's operating range).
+# (The 3x up-diode this test planted until issue 22 failed the row only through forward conduction with PAD above
+# VDD, which is now the report-only row forward_current.)
+def test_reversed_up_diode_fails_leakage(tmp_path):
+    faulted = _line_edit(load_block(ESD).design, tmp_path / "reversed_dup.spice", "XDUP",
+                         lambda ln: ln.replace("XDUP PAD VDD ", "XDUP VDD PAD "))
     rows = ["leakage", "leakage_kcl"]
     clean, faulty = _two_sided(ESD, rows, "ff_125C_low", faulted)
-    assert assert_caught(faulty, "leakage", "ff_125C_low") == pytest.approx(1.29e-6, rel=0.1)
-    assert_passes(faulty, ["leakage_kcl"])
+    assert assert_caught(faulty, "leakage", "ff_125C_low") > 1e-4
 
 
 # a ladder resistor 6x too long moves the transitions by up to 1.5 LSB: the sine test's ENOB (1.74 bits against

@@ -40,7 +40,7 @@ limits:
     overshoot_3v0_current: {unit: A, max: 4, corners: all, source: "hand analysis §8 (FET and metal current density)"}
     overshoot_3v0_droop: {unit: V, max: 0.02, corners: all, source: "brief; reference's 3–4 V overshoot (000_da145cfa8b1bb1fe.txt)"}
     overshoot_3v0_release: {unit: A, max: 1.0e-6, strict: true, corners: all, source: "brief (the 3.0 V overshoot fires the clamp at 0.9 VDD and at 125 °C, a release of a fired clamp there; hand analysis §8)"}
-    overshoot_trigger_V: {unit: V, report_only: true, corners: extreme, source: "reported (issue 14)"}
+    overshoot_trigger_V: {unit: V, report_only: true, corners: extreme_leakage, source: "reported (issue 14; issue 22: at the corners where the 3.0 V overshoot fires too)"}
     overshoot_trigger_edge: {unit: s, report_only: true, corners: extreme, source: "reported (issue 14)"}
     overshoot_3v6_current: {unit: A, min: 0.1, max: 4, corners: all, source: "hand analysis §8 (min: the overshoot triggers, so the release rows test a fired clamp; max: FET and metal current density)"}
     overshoot_3v6_droop: {unit: V, max: 0.02, corners: all, source: "brief; reference's 3–8 V overshoot (000_da145cfa8b1bb1fe.txt)"}
@@ -55,6 +55,7 @@ limits:
     glitch_release: {unit: A, max: 1.0e-6, strict: true, corners: all, source: "brief (the clamp releases and never stays latched); issue 20"}
     glitch_release_worst_V: {unit: V, report_only: true, corners: all, source: "reported (issue 20)"}
     powered_hbm_current: {unit: A, min: 0.1, max: 4, corners: all, source: "hand analysis §14 (min: the event fires the clamp; max: §8's current-density limit)"}
+    powered_hbm_peak: {unit: V, max: 3.6, corners: all, source: "issue 22; hand analysis §2 (the 3.6 V clamped-voltage limit)"}
     powered_hbm_release: {unit: A, max: 1.0e-6, strict: true, corners: all, source: "brief (the clamp releases and never stays latched); issue 20"}
     powered_pulse_current: {unit: A, min: 0.1, max: 4, corners: all, source: "hand analysis §14 (min: the event fires the clamp; max: §8's current-density limit)"}
     powered_pulse_release: {unit: A, max: 1.0e-6, strict: true, corners: all, source: "brief (the clamp releases and never stays latched); issue 20"}
@@ -95,7 +96,14 @@ limits:
     core_pos: {unit: V, max: 3.6, corners: all, source: "docs/esd_in_1v8_hand_analysis.md §1 (1.8 V gate oxide, as the rail's 3.6 V)"}
     pad_neg: {unit: V, min: -6, corners: all, source: "docs/esd_in_1v8_hand_analysis.md §1"}
     core_neg: {unit: V, min: -3.6, corners: all, source: "docs/esd_in_1v8_hand_analysis.md §1"}
+    pad_pos_plateau: {unit: V, max: 6, corners: all, source: "docs/esd_in_1v8_hand_analysis.md §1, §9 (the clamped plateau under the peak's limit; issue 22 §2.2)"}
+    pad_pos_step: {unit: "%", max: 1, strict: true, corners: all, source: "issue 22 §2.2 (time-step convergence; docs/esd_in_1v8_hand_analysis.md §9)"}
+    pad_pos_plateau_step: {unit: "%", max: 1, strict: true, corners: all, source: "issue 22 §2.2 (time-step convergence; docs/esd_in_1v8_hand_analysis.md §9)"}
+    core_pos_step: {unit: "%", max: 1, strict: true, corners: all, source: "issue 22 §2.2 (time-step convergence; docs/esd_in_1v8_hand_analysis.md §9)"}
+    pad_neg_step: {unit: "%", max: 1, strict: true, corners: all, source: "issue 22 §2.2 (time-step convergence; docs/esd_in_1v8_hand_analysis.md §9)"}
+    core_neg_step: {unit: "%", max: 1, strict: true, corners: all, source: "issue 22 §2.2 (time-step convergence; docs/esd_in_1v8_hand_analysis.md §9)"}
     leakage: {unit: A, max: 1.0e-6, strict: true, corners: all, source: "brief"}
+    forward_current: {unit: A, report_only: true, corners: all, source: "reported: forward conduction, PAD 0.18 V over VDD (issue 22 §2.1; docs/esd_in_1v8_hand_analysis.md §8)"}
     leakage_in_range: {unit: A, report_only: true, corners: all, source: "docs/esd_in_1v8_hand_analysis.md §7"}
     r_src_leak_limit: {unit: Ω, min: 300000, corners: all, source: "docs/esd_in_1v8_hand_analysis.md §7 (above the source sweep's 300 kΩ, so leakage never sets the limit the sweep measures)"}
     leakage_kcl: {unit: A, max: 1.0e-9, corners: all, source: "docs/esd_in_1v8_hand_analysis.md §4 (fails at ≈ 190 µA with the PDK's uncorrected diode rs)"}
@@ -121,7 +129,14 @@ limits:
     core_pos: {unit: V, max: 6.6, corners: all, source: "docs/esd_in_3v3_hand_analysis.md §1; docs/esd_clamp_3v3_hand_analysis.md §1"}
     pad_neg: {unit: V, min: -7, corners: all, source: "docs/esd_in_3v3_hand_analysis.md §1"}
     core_neg: {unit: V, min: -6.6, corners: all, source: "docs/esd_in_3v3_hand_analysis.md §1"}
+    pad_pos_plateau: {unit: V, max: 7, corners: all, source: "docs/esd_in_3v3_hand_analysis.md §1, §9 (the clamped plateau under the peak's limit; issue 22 §2.2)"}
+    pad_pos_step: {unit: "%", max: 1, strict: true, corners: all, source: "issue 22 §2.2 (time-step convergence; docs/esd_in_3v3_hand_analysis.md §9)"}
+    pad_pos_plateau_step: {unit: "%", max: 1, strict: true, corners: all, source: "issue 22 §2.2 (time-step convergence; docs/esd_in_3v3_hand_analysis.md §9)"}
+    core_pos_step: {unit: "%", max: 1, strict: true, corners: all, source: "issue 22 §2.2 (time-step convergence; docs/esd_in_3v3_hand_analysis.md §9)"}
+    pad_neg_step: {unit: "%", max: 1, strict: true, corners: all, source: "issue 22 §2.2 (time-step convergence; docs/esd_in_3v3_hand_analysis.md §9)"}
+    core_neg_step: {unit: "%", max: 1, strict: true, corners: all, source: "issue 22 §2.2 (time-step convergence; docs/esd_in_3v3_hand_analysis.md §9)"}
     leakage: {unit: A, max: 1.0e-6, strict: true, corners: all, source: "brief"}
+    forward_current: {unit: A, report_only: true, corners: all, source: "reported: forward conduction, PAD 0.18 V over VDD3 (issue 22 §2.1; docs/esd_in_3v3_hand_analysis.md §9)"}
     leakage_in_range: {unit: A, report_only: true, corners: all, source: "reported"}
     leakage_kcl: {unit: A, max: 1.0e-9, corners: all, source: "docs/esd_in_1v8_hand_analysis.md §4 (the model layer's diode rs correction)"}
     pad_cap: {unit: F, max: 1.6e-12, corners: all, source: "docs/esd_in_3v3_hand_analysis.md §4 (1.25 pF × 1.3 = 1.63 pF, held at 1.6 pF; extracted 1.33–1.52 pF over 63 corners)"}

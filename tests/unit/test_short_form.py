@@ -35,7 +35,8 @@ HAND = {
         "typical": {"overshoot_trigger_V", "overshoot_trigger_edge"},
         "ss_125C_high,ff_125C_high": {"power_up_release", "power_up_release_ramp", "glitch_fire_current",
                                       "glitch_release", "glitch_release_worst_V", "powered_hbm_current",
-                                      "powered_hbm_release", "powered_pulse_current", "powered_pulse_release"},
+                                      "powered_hbm_release", "powered_hbm_peak", "powered_pulse_current",
+                                      "powered_pulse_release"},
         "tt_27C_nom,tt_125C_high": {"leakage_mc_global"},
     },
     ("pipeline_adc", "schematic"): {

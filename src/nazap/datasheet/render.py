@@ -102,6 +102,16 @@ def write_datasheet(spec: Spec, corners: str = "extreme", mc_runs=None, mc_seed=
                 if left:
                     gaps.append(f"`{r.id}`: {len(left)} of its {len(own)} corners not run (outside `{corners}`).")
     ext_by_id = {r.row.id: r for r in ext_results} if ext_results else {}
+    # an extracted column over fewer corners than the schematic one (a partial or stale extracted run) must say
+    # so: its min/max, verdict and Δ would otherwise read as the full set's (issue 22 §2.3)
+    for rr in results:
+        er = ext_by_id.get(rr.row.id)
+        if er is None or rr.row.bench is None:
+            continue
+        missing = sorted(set(rr.mc_values or rr.values) - set(er.mc_values or er.values))
+        if missing:
+            gaps.append(f"`{rr.row.id}`, extracted view: no figure at {', '.join(missing)} "
+                        f"({len(missing)} of the schematic's {len(rr.mc_values or rr.values)} corners).")
     extra_rows = dict(extra_rows or {})
     signoff_md = ""
     layout_verdicts: dict[str, str] = {}  # rows measured from the layout with a limit: their sign-off verdict

@@ -7,6 +7,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from .. import pdk  # noqa: E402
+from ..corners import corner_set  # noqa: E402
 from ..spec import fmt  # noqa: E402
 
 
@@ -48,7 +49,7 @@ def eq1_text(rows: list[tuple[float, float, float]]) -> str:
             "The fitted cell's bypass junction (ron) conducts at the holding current, which equation (1) leaves out.")
 
 
-def write_scr_datasheet(summary, stack_rows, clamp_rows, holds, trend, tlp=None):
+def write_scr_datasheet(summary, stack_rows, clamp_rows, holds, trend, tlp=None, corners: str = "extreme"):
     """Write the comparison datasheet and its plots; return the Markdown path."""
     from ..scr import M_CELLS, REF_SINGLE, REF_STACK3, T_HOT_C, VDD_MAX_V, MARGIN, v_hold_eq1
     out_dir = pdk.ROOT / "datasheets"
@@ -88,7 +89,12 @@ def write_scr_datasheet(summary, stack_rows, clamp_rows, holds, trend, tlp=None)
               f"Each stage is {M_CELLS} fitted cells in parallel: each cell is the reference's 30 µm NCLSCR "
               f"(holding point and turn-on resistance fitted), so a stage has the clamp FET's 2000 µm of width. "
               "Triggered by an RC detector like the clamp's, through a pfet into each stage's p-well.", "",
-              "| figure | esd_clamp_1v8 min / typ / max | scr_stack min / typ / max |", "|---|---|---|"]
+              f"Both columns over the corner set `{corners}` ({', '.join(c.name for c in corner_set(corners))}; "
+              "typ: tt_27C_nom), from the runs of each block's benches at those corners: the clamp's own datasheet "
+              f"quotes its figures over all {len(corner_set('all'))} corners, so its min and max may lie outside "
+              "these.", "",
+              f"| figure | esd_clamp_1v8 min / typ / max (`{corners}`) | scr_stack min / typ / max (`{corners}`) |",
+              "|---|---|---|"]
     clamp_by = {r.row.id: r for r in clamp_rows}
     for rr in stack_rows:
         c = clamp_by.get(rr.row.id)

@@ -243,6 +243,16 @@ therefore share no sample, one seed repeats bit for bit, and a Monte Carlo row f
 returns fewer runs than asked (the message names the corner and the count). The min/typ/max of a
 Monte Carlo row are over every run of every corner it holds over, typ the mean at the typical corner.
 
+### Independent checks
+
+`tests/independent/` holds a second measurement of every reported row of the protection blocks: plain ngspice
+decks (`tests/independent/decks/`, no jinja, nothing shared with `benches/`, their own stimulus and method:
+a TLP current pulse against the 50 Ω source, an operating point against the end of a slow transient, AC
+against a triangle), run by `tests/independent/harness.py` at the typical corner and an argued extreme corner
+on both views, and compared with the kit's figure at the same corner within a tolerance that catches a factor
+of 2, a swapped sign or edge and min reported for max. `tests/independent/test_mutations.py` plants those
+faults in a kit figure, a bench copy and a datasheet column and shows the check fails on each.
+
 ## Adding your own block
 
 `tests/cases/rc_lowpass/` is the worked example (an RC low-pass the kit's own tests run):

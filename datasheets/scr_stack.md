@@ -27,7 +27,9 @@ N = **3**: V_hold = 3.142 V at 150 °C ≥ VDD max 1.98 V + 10% = 2.178 V (margi
 
 Each stage is 67 fitted cells in parallel: each cell is the reference's 30 µm NCLSCR (holding point and turn-on resistance fitted), so a stage has the clamp FET's 2000 µm of width. Triggered by an RC detector like the clamp's, through a pfet into each stage's p-well.
 
-| figure | esd_clamp_1v8 min / typ / max | scr_stack min / typ / max |
+Both columns over the corner set `extreme` (tt_27C_nom, ss_m40C_low, ff_125C_high, hh_27C_nom, ll_27C_nom; typ: tt_27C_nom), from the runs of each block's benches at those corners: the clamp's own datasheet quotes its figures over all 63 corners, so its min and max may lie outside these.
+
+| figure | esd_clamp_1v8 min / typ / max (`extreme`) | scr_stack min / typ / max (`extreme`) |
 |---|---|---|
 | turn-on time (0–8 V, 400 ns pulse from 50 Ω) | 1.502 ns / 4.143 ns / 4.589 ns | 5.516 ns / 5.517 ns / 5.533 ns |
 | clamped voltage at 1.33 A | 2.508 V / 2.618 V / 2.707 V | 20.03 V / 20.23 V / 20.23 V |

@@ -211,3 +211,87 @@ the range. The source-resistance sweep (docs/flash_adc3_analysis.md §7) finds n
 with the protection as without: at those resistances leakage costs ≤ 1 mV, and the kickback's mean
 current (absorbed by the 4 pF) is the larger term. A 30 kΩ leak from PAD to VSS (a damaged junction,
 planted in `tests/blocks/test_esd_in_adc.py`) fails both rows.
+
+## 8. Leakage between the rails, and forward conduction as a figure of its own (issue 22 §2.1)
+
+The leakage row used to sweep PAD to a fixed 1.8 V whatever the supply. At VDD = 1.62 V that put PAD 0.18 V over
+the rail: its 449.8 nA maximum (ff, 125 °C) was the up-diode conducting forward, not leakage (§2, §7 above); at
+VDD = 1.98 V the sweep stopped 0.18 V short of the rail, so PAD = VDD was never tested there.
+
+**Definition now** (`benches/pad_leakage.spice.j2`): PAD swept 0 … VDD at each supply corner (the sweep ends on the
+corner's own VDD, in equal steps of ≤ 50 mV, so PAD = VDD is a point of the sweep); the row `leakage` is the largest
+|I(PAD)| over it, read at the source. Between the rails both primaries are reverse-biased or at 0 V, and the current
+is largest at an end: at PAD = 0 the up-diode carries its reverse current (9.5 nA at ff, 125 °C), at PAD = VDD the
+down-diode (12.85 nA). Worst over the 6 corners of the short form, both views: **12.85 nA** (ff, 125 °C, at 1.62 and at
+1.98 V alike: the reverse current is saturated), 0.73 pA at tt (2.2 pA on the extracted view, where the figure sits
+on a floating-point floor of a few pA: the junctions carry 0.78 pA).
+
+**Forward conduction** is the row `forward_current` (reported, no limit): I(PAD) with PAD 0.18 V over VDD (a signal
+that overshoots its rail by that much), 449.8 nA at ff, 125 °C (every supply), 18 pA at tt. The input-range rows
+read a sweep of their own over 0.3 … 0.9 V with both ends included (3.34 nA at ff, 125 °C; `r_src_leak_limit`
+11.2 MΩ, unchanged); `leakage_kcl` now holds over the three analyses (sweep, range, forward point): ≤ 3.3 aA on
+the schematic, ≤ 1.5 pA extracted.
+
+The planted fault of §4 (the up-diode drawn 3× larger) was caught by the old definition only through forward
+conduction: it now gives `leakage` 27.7 nA (passes) and `forward_current` 1.29 µA (reported). A fault the new row
+catches: a 1.5 MΩ leak from PAD to VSS gives 1.09 µA at ff, 125 °C, 1.62 V (and fails `leakage_kcl`, since the
+resistor's current is no junction's). The planted fault in CI is now the up-diode drawn with its terminals swapped
+(`tests/blocks/test_esd_in_adc.py::test_reversed_up_diode_fails_leakage`): forward-biased by VDD − PAD over the
+sweep, far over 1 µA at ff, 125 °C, 1.62 V, against nA as designed.
+
+## 9. Pad stress: the turn-on overshoot, the clamped plateau and their time-step convergence (issue 22 §2.2)
+
+On the schematic V(PAD) peaks ≈ 0.3 ns into the +1.33 A pulse, while ≈ 70 mA flows: the 1 pF pad load and the
+floating rail charge before the rail clamp's FET conducts (tt: 3.50 V peak against a 3.325 V plateau; ss/−40 °C
+3.71 V; ff/125 °C no overshoot, the peak is the end of the 6 ns rise). On the extracted view the well resistance
+dominates and the peak is the end of the rise, 0.2 % over the plateau.
+
+**Two rows.** `pad_pos` is the peak over the pulse (limit 6 V, unchanged); `pad_pos_plateau` the highest V(PAD) over
+46–406 ns, the flat top once the turn-on has passed (the same 6 V: the plateau is the quasi-static clamped voltage
+a TLP would read). Short-form corners, schematic / extracted: peak 3.33–3.71 V / 4.84–4.85 V, plateau 3.32–3.33 V /
+4.83–4.84 V.
+
+**What sets the peak's accuracy.** At 0.3 ns ngspice's steps are a few ps, set by its truncation-error control
+(reltol), not by the maximum step: halving the maximum step alone (1 → 0.5 ns, print step 0.1 → 0.05 ns) moved the
+tt peak by 0.005 % (3.4878 → 3.4876 V), a change that says nothing. reltol does move it: 3.383 V at 1e-3, 3.488 V at
+1e-4 (the bench's setting), 3.502 V at 1e-5, 3.5049 V at 1e-6 (unchanged at 2.5 ps maximum step and trapezoidal
+integration: converged). The 3.36 V the issue quotes for a 0.5 ns step was not reproduced here (3.4876 V at 0.5 ns);
+it matches the reltol 1e-3 figure. So the bench's convergence check halves every step: its second transient halves
+the print and maximum steps (the flat top, where the maximum step rules) and divides reltol by 8 (gear-2's local
+error grows as h³, so that halves the error-limited steps of the turn-on), and reports the finer run's figures with
+the change between the two runs (`*_step` rows, < 1 %, unit %).
+
+| change when the step halves (max over the short form's corners) | schematic | extracted |
+|---|---|---|
+| `pad_pos_step` (the peak) | 0.41 % (ll), 0.40 % (tt), 0.38 % (ss/−40 °C) | 0.03 % |
+| `pad_pos_plateau_step` | 0 (below meas's 7 digits, < 1e-4 %) | 0 |
+| `core_pos_step`, `pad_neg_step`, `core_neg_step` | ≤ 0.01 % | ≤ 0.02 % |
+
+The peak converges within 1 % at the affordable step (the finer run's 3.5017 V at tt is 0.09 % under the converged
+3.5049 V), so both rows are held to the limit. Cost: the two transients take 0.6 s (schematic) and 3–4 s
+(extracted) per run.
+
+## 10. Independent checks (issue 22 §1)
+
+`tests/independent/test_esd_in_1v8.py` re-measures every row with a bench by plain ngspice decks of its own
+(`tests/independent/decks/esd_in_1v8_*.spice`) on both views and compares with the kit's figure for the same row,
+corner and view. Methods: the pad stress by a 50 Ω TLP (two shots, V interpolated at 1.33 A, window 70–90 %) for
+the plateau and by the row's current through a trapezoidal 20 ps turn-on for the peak; the step rows by the kit's
+figure against the converged one (its error must not exceed the change it reports); the leakage rows by operating
+points of seven copies held at chosen voltages, the end of a slow transient and KCL at the pins; the capacitance
+by AC at 100 kHz and a ±1 V/µs triangle (C = ΔI / 2 dV/dt, identical to 6 digits); the bandwidth rows by AC read in
+Python, a step's rise time and first moment, and triangles for C_pad, C_core and R_S (the bare step's moment for
+C_adc); the ADC code rows by a windowed staircase (levels settled before each decision, transitions bracketed to
+±0.0375 LSB) with the kit's 128-sample read-out predicted from the brackets; the source-resistance rows by the
+settled decision offset behind R (the comparators' kicks do not recover within a period when R C_in ≫ T: ≈ −24 mV
+at 0.375 V, −16 mV at 0.825 V for 30–300 kΩ, extrapolated from 5 periods), added to the 100 Ω transitions.
+
+Agreement (typical and the argued extreme corner, both views): pad stress within 0.06 %; leakage, forward current
+and the range rows within 0.01 % on the schematic and where the current is nA (extracted at typical: the kit's
+2.2 pA and this file's 0.7 pA are the extracted view's floor); pad capacitance identical; bandwidths within 0.1 %,
+shares within 0.8 % of their value, the Elmore check within 0.8 points (this file's C_adc, from the step's moment,
+is 1 % above the kit's 1 MHz figure); codes equal, INL 0.165 and DNL 0.075 LSB inside the predicted ranges
+0.140–0.235 and 0.065–0.168 LSB (the kit's ramp reads transitions on a 0.083 LSB grid); `inl_at_30k` 0.208 against
+0.131 (tolerance 0.18: the kit's 30 kΩ segment has 0.22 LSB steps), `inl_at_100k` 0.122 against 0.140 (tolerance
+0.11), `r_src_max` 300 kΩ on both sides. Cost, one core, the kit's figures cached by CI's short form: 37 CPU s
+schematic, 95 CPU s extracted (the ADC deck 27 / 43 s of it), 132 CPU s for the file (up to ≈ 160 s on a loaded machine).

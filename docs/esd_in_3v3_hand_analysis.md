@@ -92,3 +92,29 @@ corner 56 MHz bare, **49.6 MHz protected (schematic), 46.5 MHz extracted** (R_S 
 The pad-stress benches run the rail clamp's schematic on both views (as esd_in_1v8's). The extracted
 V(PAD) at the slow hot corner, 6.60 V, is the row nearest its limit (0.4 V, 6 %): the well and rail
 resistance of the finger layout (≈ 1.4 V at 1.33 A, esd_in_1v8 §5) on top of the 3.3 V clamp's 4.2 V.
+
+## 9. Leakage, forward conduction and the pad stress's peak and plateau (issue 22 §2)
+
+**Leakage.** The sweep already ran to the corner's own VDD3, but in 0.05 V steps from 0: at 2.97 V and 3.63 V it
+stopped at 2.95 V and 3.60 V and missed PAD = VDD3, where the down-diode carries its full reverse current (9.54 nA
+read at ff, 125 °C, 2.97 V; 12.85 nA at PAD = VDD3). `benches/pad_leakage.spice.j2` now sweeps 0 … VDD3 in equal
+steps ending on VDD3: `leakage` ≤ **12.85 nA** (ff, 125 °C, both views). The input-range row reads a sweep of its own
+over 0.3 … min(3.0 V, VDD3), ends included (12.85 nA at 2.97 V, where the range's top is the rail). Forward
+conduction is the reported row `forward_current`: I(PAD) with PAD 0.18 V over VDD3, 449.8 nA at ff, 125 °C (the
+same up-diode as esd_in_1v8's, docs/esd_in_1v8_hand_analysis.md §8).
+
+**Pad stress.** As esd_in_1v8 §9: `pad_pos` is the peak over the pulse, `pad_pos_plateau` the highest V(PAD) over
+46–406 ns (both ≤ 7 V), and each figure carries a time-step check (`*_step`, < 1 %: the transient again with the
+print and maximum steps halved and reltol / 8). Short form (extreme_leakage and fs/125 °C): peak 4.67–5.09 V
+schematic, 6.00–6.60 V extracted; plateau 4.46–5.05 V and 5.98–6.56 V; the largest change 0.12 % (the peak at
+ss/−40 °C on the schematic, the one corner where this block shows the turn-on overshoot: 4.69 V against a 4.46 V
+plateau), the others ≤ 0.01 %.
+
+## 10. Independent checks (issue 22 §1)
+
+`tests/independent/test_esd_in_3v3.py` (decks `tests/independent/decks/esd_in_3v3_*.spice`, the methods of
+docs/esd_in_1v8_hand_analysis.md §10; the bandwidth by AC read in Python and a step's rise time into the input
+stage) checks every row with a bench at typical and one extreme corner on both views: pad stress at fs/125 °C
+(within 0.005 %), leakage at ff/125 °C/2.97 V (within 0.01 %, the extracted view's few-pA floor at typical), pad
+capacitance at ss/−40 °C/2.97 V (identical), bandwidth at ss/−40 °C/2.97 V (within 0.07 %). Cost, one core: 4 CPU s
+schematic, 32 CPU s extracted.
