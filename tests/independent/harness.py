@@ -13,13 +13,14 @@ import math
 import re
 import shutil
 import subprocess
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
 from nazap import pdk
 from nazap.bench import dut_netlist
 from nazap.blocks import load_block
-from nazap.corners import by_name
+from nazap.corners import by_name, corner_set
 
 DECKS = Path(__file__).parent / "decks"
 RESULT = re.compile(r"^RESULT[ \t]+(\S+)[ \t]+(\S+)", re.M)
@@ -27,32 +28,40 @@ RESULT = re.compile(r"^RESULT[ \t]+(\S+)[ \t]+(\S+)", re.M)
 
 @dataclass(frozen=True)
 class Run:
-    """One run of an independent deck: its figures by name (SI units) and its folder."""
+    """One run of an independent deck: its figures by name (SI units), its folder, what ngspice printed, and its
+    wall time in s (recorded, never a limit)."""
     figures: dict[str, float]
     folder: Path
+    stdout: str = ""
+    seconds: float = 0.0
 
 
-def run_deck(deck: str, block: str, corner: str, view: str = "schematic", extra: str = "") -> Run:
-    """Run tests/independent/decks/<deck> for `block` at `corner` (a corner name) on `view`; `extra` is appended to
-    corner.spice (e.g. a second netlist the deck needs). Raises AssertionError when ngspice fails or prints no
-    RESULT line. Each run has a folder of its own under build/independent/."""
+def run_deck(deck: str, block: str, corner: str, view: str = "schematic", extra: str = "", section: str = "",
+             tag: str = "") -> Run:
+    """Run tests/independent/decks/<deck> for `block` at `corner` (a corner name: temperature and supply; its model
+    section unless `section` names another, e.g. a Monte Carlo one) on `view`; `extra` is appended to corner.spice
+    (e.g. a second netlist the deck needs, or .csparam lines). Raises AssertionError when ngspice fails or prints
+    no RESULT line. Each run has a folder of its own under build/independent/ (`tag` tells two runs apart)."""
     spec = load_block(block)
     c = by_name(corner)
-    folder = pdk.BUILD / "independent" / f"{block}_{view}" / f"{Path(deck).stem}_{corner}"
+    folder = pdk.BUILD / "independent" / f"{block}_{view}" / f"{Path(deck).stem}{'_' + tag if tag else ''}_{corner}"
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     (folder / "corner.spice").write_text(
-        f"* corner {corner}, {view} view of {block}, written by tests/independent/harness.py\n"
-        f".include {pdk.corner_lib(c.section)}\n.include {dut_netlist(spec, view)}\n.temp {c.temp_C}\n"
+        f"* corner {corner}{' (' + section + ')' if section else ''}, {view} view of {block}, written by "
+        f"tests/independent/harness.py\n"
+        f".include {pdk.corner_lib(section or c.section)}\n.include {dut_netlist(spec, view)}\n.temp {c.temp_C}\n"
         f".param vdd={c.vdd_V(spec.vdd_nominal_V)}\n{extra}\n")
     shutil.copy(DECKS / deck, folder / "deck.spice")
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    t0 = time.perf_counter()
     done = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True)
+    elapsed = time.perf_counter() - t0
     (folder / "ngspice.log").write_text(done.stdout + done.stderr)
     figures = {k: float(v) for k, v in RESULT.findall(done.stdout)}
     assert done.returncode == 0 and figures, f"{deck} at {corner} ({view}): ngspice failed or printed no RESULT " \
                                              f"(log {folder / 'ngspice.log'})"
-    return Run(figures, folder)
+    return Run(figures, folder, done.stdout, elapsed)
 
 
 def agree(independent: float, kit: float, rel: float, abs_: float = 0.0) -> bool:
@@ -82,3 +91,101 @@ def span_consistent(per_corner: dict[str, float], span: tuple[float, float, floa
     if typical in per_corner:
         ok = ok and math.isclose(typ, per_corner[typical], rel_tol=rel)
     return ok and lo <= typ <= hi
+
+
+class Ledger:
+    """One block's independent checks: the kit's figures (measured once per rows, corner, view and run count),
+    every comparison and every deck's time, written to build/independent/<block>_checks.json by `fixture()`."""
+
+    def __init__(self, block: str, tolerances: dict | None = None):
+        self.block = block
+        self.tolerances = tolerances or {}  # row or (row, view) -> (rel, abs_)
+        self.checks: list[dict] = []
+        self.times: list[tuple[str, str, str, float]] = []
+        self._kit: dict[tuple, dict] = {}
+
+    def kit_rows(self, rows: tuple[str, ...], corner: str, view: str, mc_runs: int | None = None) -> dict:
+        """{row: RowResult} of the kit for these rows at a corner and view (tests.faultcheck.measure), cached."""
+        from tests.faultcheck import measure
+        key = (tuple(rows), corner, view, mc_runs)
+        if key not in self._kit:
+            self._kit[key] = measure(self.block, list(rows), corner, view=view, mc_runs=mc_runs)
+        return self._kit[key]
+
+    def kit(self, row: str, corner: str, view: str, group: tuple[str, ...] = ()) -> float:
+        """The kit's figure of a (non Monte Carlo) row at a corner and view; `group`: rows measured in one call."""
+        rr = self.kit_rows(tuple(sorted(set(group) | {row})), corner, view)[row]
+        assert not rr.errors, f"kit {row} at {corner} ({view}): {rr.errors}"
+        return rr.values[corner]
+
+    def check(self, row: str, view: str, corner: str, independent: float, kit_value: float, note: str = "") -> None:
+        """Record and assert the agreement of an independent figure with the kit's, at the row's tolerance."""
+        rel, abs_ = self.tolerances.get((row, view), self.tolerances[row])
+        self.checks.append({"row": row, "view": view, "corner": corner, "independent": independent,
+                            "kit": kit_value, "rel": rel, "abs": abs_,
+                            "ok": bool(agree(independent, kit_value, rel, abs_)), "note": note})
+        assert_agree(f"{self.block} {row} at {corner} ({view})", independent, kit_value, rel, abs_)
+
+    def record(self, row: str, view: str, corner: str, independent: float, kit_value: float, ok: bool,
+               note: str) -> None:
+        """Record and assert a comparison judged by the caller (`ok`), e.g. a figure inside a predicted range."""
+        self.checks.append({"row": row, "view": view, "corner": corner, "independent": independent,
+                            "kit": kit_value, "ok": bool(ok), "note": note})
+        assert ok, f"{self.block} {row} at {corner} ({view}): independent {independent:.6g}, kit {kit_value:.6g}: " \
+                   f"{note}"
+
+    def deck(self, name: str, corner: str, view: str, extra: str = "") -> Run:
+        """run_deck for this block; its CPU time (the children's user + system, in s) goes into the ledger."""
+        import resource
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        run = run_deck(name, self.block, corner, view, extra)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.times.append((name, corner, view, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)))
+        return run
+
+    def fixture(self):
+        """A module-scoped autouse pytest fixture that writes the ledger after the module's tests."""
+        import json
+
+        import pytest
+
+        @pytest.fixture(scope="module", autouse=True)
+        def _write_ledger():
+            yield
+            out = pdk.BUILD / "independent" / f"{self.block}_checks.json"
+            out.parent.mkdir(parents=True, exist_ok=True)
+            out.write_text(json.dumps({"checks": self.checks, "deck_seconds": self.times}, indent=1))
+        return _write_ledger
+
+
+def cases(table, check: str) -> list:
+    """pytest params (view, corner, rows) of a check from a table of (check, view, corner, rows)."""
+    import pytest
+    return [pytest.param(v, c, rows, id=f"{v}-{c}") for k, v, c, rows in table if k == check]
+
+
+def coverage_problems(block: str, covered: dict[str, str], table, namespace: dict, has_rule) -> list[str]:
+    """What the coverage test of a block's file finds missing: a spec row with a bench without a check (or a check
+    of no row), a named test that does not exist, a row not checked on both views or checked at a corner it is not
+    measured at, a row without a tolerance (has_rule(row) False)."""
+    spec = load_block(block)
+    rows = {r.id: r for r in spec.rows if r.bench is not None}
+    out = []
+    if set(covered) != set(rows):
+        out.append(f"rows without a check: {sorted(set(rows) - set(covered))}; "
+                   f"checks of no row: {sorted(set(covered) - set(rows))}")
+    for row, test in covered.items():
+        if row not in rows:
+            continue
+        if not callable(namespace.get(test)):
+            out.append(f"{row}: no test {test}")
+        own = {c.name for c in corner_set(rows[row].corners)}
+        for view in ("schematic", "extracted"):
+            where = [c for _, v, c, rs in table if v == view and row in rs]
+            if not where:
+                out.append(f"{row}: no check on the {view} view")
+            elif not set(where) <= own:
+                out.append(f"{row} ({view}): {sorted(set(where) - own)} not among the row's corners")
+        if not has_rule(row):
+            out.append(f"{row}: no tolerance")
+    return out

@@ -24,12 +24,8 @@ that row (e.g. a ratio that is flat over its window, or a worst case chosen amon
 """
 from __future__ import annotations
 
-import functools
-import json
 import math
 import re
-import shutil
-import subprocess
 import time
 from pathlib import Path
 
@@ -41,8 +37,7 @@ from nazap.bench import canonical_corner, chunk_seed, dut_netlist
 from nazap.blocks import load_block
 from nazap.corners import by_name, corner_set
 from tests.conftest import needs_ngspice, needs_pdk, unmet_slow
-from tests.faultcheck import measure
-from tests.independent.harness import DECKS, RESULT, agree, assert_agree, run_deck
+from tests.independent.harness import Ledger, agree, assert_agree, cases, run_deck
 
 pytestmark = [needs_ngspice, needs_pdk]
 
@@ -117,7 +112,7 @@ CASES: list[tuple[str, str, str, tuple[str, ...]]] = [
 
 
 def _cases(check: str) -> list:
-    return [pytest.param(v, c, rows, id=f"{v}-{c}") for k, v, c, rows in CASES if k == check]
+    return cases(CASES, check)
 
 
 # ---------------------------------------------------------------------------------------------------------------
@@ -194,28 +189,15 @@ TIE = {"power_up_release_ramp": 0.01, "glitch_release_worst_V": 0.001}
 # ---------------------------------------------------------------------------------------------------------------
 # helpers
 # ---------------------------------------------------------------------------------------------------------------
-RECORD: list[dict] = []  # every comparison: written to build/independent/esd_clamp_1v8_checks.json at the end
-TIMES: list[tuple[str, str, str, float]] = []
+LEDGER = Ledger(BLOCK)  # the kit's figures, every comparison and deck time: build/independent/
+RECORD, TIMES = LEDGER.checks, LEDGER.times
+_write_record = LEDGER.fixture()
 
 
-@pytest.fixture(scope="module", autouse=True)
-def _write_record():
-    yield
-    out = pdk.BUILD / "independent" / f"{BLOCK}_checks.json"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps({"checks": RECORD, "deck_seconds": TIMES}, indent=1))
+_kit_rows = LEDGER.kit_rows
 
 
-@functools.lru_cache(maxsize=None)
-def _kit_rows(rows: tuple[str, ...], corner: str, view: str, mc_runs: int | None = None):
-    return measure(BLOCK, list(rows), corner, view=view, mc_runs=mc_runs)
-
-
-def kit(row: str, corner: str, view: str, group: tuple[str, ...] = ()) -> float:
-    """The kit's figure of a (non Monte Carlo) row at a corner and view; `group`: rows measured in the same call."""
-    rr = _kit_rows(tuple(sorted(set(group) | {row})), corner, view)[row]
-    assert not rr.errors, f"kit {row} at {corner} ({view}): {rr.errors}"
-    return rr.values[corner]
+kit = LEDGER.kit
 
 
 def tol(row: str, view: str) -> tuple[float, float]:
@@ -658,21 +640,10 @@ def run_mc_deck(name: str, row: str, corner: str, view: str, runs: int) -> tuple
     section = bench.params.get("mc_section") or c.mismatch_section()
     cc = canonical_corner(bench, c)
     seed0 = chunk_seed(int(r.montecarlo.get("seed", 1)), spec.block, bench.name, cc.name)
-    folder = pdk.BUILD / "independent" / f"{BLOCK}_{view}" / f"{Path(name).stem}_{row}_{corner}"
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    (folder / "corner.spice").write_text(
-        f"* corner {corner} ({section}, seeds from {seed0}), {view} view, written by {Path(__file__).name}\n"
-        f".include {pdk.corner_lib(section)}\n.include {dut_netlist(spec, view)}\n.temp {cc.temp_C}\n"
-        f".param vdd={cc.vdd_V(spec.vdd_nominal_V)}\n.csparam seed0 = {seed0}\n.csparam nruns = {runs}\n")
-    shutil.copy(DECKS / name, folder / "deck.spice")
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    t0 = time.perf_counter()
-    done = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True)
-    TIMES.append((name, f"{corner}:{row}", view, time.perf_counter() - t0))
-    (folder / "ngspice.log").write_text(done.stdout + done.stderr)
-    assert done.returncode == 0 and RESULT.search(done.stdout), f"{name} failed (log {folder / 'ngspice.log'})"
-    return folder, done.stdout
+    run = run_deck(name, BLOCK, cc.name, view, extra=f".csparam seed0 = {seed0}\n.csparam nruns = {runs}",
+                   section=section, tag=row)
+    TIMES.append((name, f"{corner}:{row}", view, run.seconds))
+    return run.folder, run.stdout
 
 
 def kit_mc(row: str, corner: str, view: str, runs: int) -> list[float]:

@@ -21,21 +21,16 @@ fs/125 °C are one cheap kit run (~3 CPU s) outside CI's set (the pad-stress dec
 """
 from __future__ import annotations
 
-import functools
-import json
 import math
-import resource
 
-import numpy as np
 import pytest
 
 from nazap import pdk
 from nazap.blocks import load_block
-from nazap.corners import by_name, corner_set
+from nazap.corners import by_name
 from tests.conftest import needs_ngspice, needs_pdk
-from tests.faultcheck import measure
-from tests.independent.harness import agree, assert_agree, run_deck
-from tests.independent.test_esd_in_1v8 import (REF_ACCURACY_PCT, STEP_OF, f_3db, leakage_figures, step_response,
+from tests.independent.harness import Ledger, agree, cases, coverage_problems
+from tests.independent.test_esd_in_1v8 import (REF_ACCURACY_PCT, STEP_OF, f_3db, leakage_figures, step_response, 
                                                stress_figures, wrdata)
 
 pytestmark = [needs_ngspice, needs_pdk]
@@ -79,52 +74,28 @@ TOL: dict = {
     "bandwidth_protected": (0.01, 0.0), "bandwidth_unprotected": (0.01, 0.0),
 }
 
-RECORD: list[dict] = []
-TIMES: list[tuple[str, str, str, float]] = []
-
-
-@pytest.fixture(scope="module", autouse=True)
-def _write_record():
-    yield
-    out = pdk.BUILD / "independent" / f"{BLOCK}_checks.json"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps({"checks": RECORD, "deck_cpu_seconds": TIMES}, indent=1))
+LEDGER = Ledger(BLOCK, TOL)  # the kit's figures, every comparison and deck time: build/independent/
+RECORD, TIMES = LEDGER.checks, LEDGER.times
+_write_record = LEDGER.fixture()
 
 
 def _cases(check: str) -> list:
-    return [pytest.param(v, c, rows, id=f"{v}-{c}") for k, v, c, rows in CASES if k == check]
+    return cases(CASES, check)
 
 
-@functools.lru_cache(maxsize=None)
-def _kit_rows(rows: tuple[str, ...], corner: str, view: str):
-    return measure(BLOCK, list(rows), corner, view=view)
+_kit_rows = LEDGER.kit_rows
 
 
-def kit(row: str, corner: str, view: str, group: tuple[str, ...] = ()) -> float:
-    rr = _kit_rows(tuple(sorted(set(group) | {row})), corner, view)[row]
-    assert not rr.errors, f"kit {row} at {corner} ({view}): {rr.errors}"
-    return rr.values[corner]
+kit = LEDGER.kit
 
 
-def check(row: str, view: str, corner: str, independent: float, kit_value: float, note: str = "") -> None:
-    rel, abs_ = TOL.get((row, view), TOL[row])
-    RECORD.append({"row": row, "view": view, "corner": corner, "independent": independent, "kit": kit_value,
-                   "rel": rel, "abs": abs_, "ok": bool(agree(independent, kit_value, rel, abs_)), "note": note})
-    assert_agree(f"{BLOCK} {row} at {corner} ({view})", independent, kit_value, rel, abs_)
+check = LEDGER.check
 
 
-def record(row: str, view: str, corner: str, independent: float, kit_value: float, ok: bool, note: str) -> None:
-    RECORD.append({"row": row, "view": view, "corner": corner, "independent": independent, "kit": kit_value,
-                   "ok": bool(ok), "note": note})
-    assert ok, f"{BLOCK} {row} at {corner} ({view}): independent {independent:.6g}, kit {kit_value:.6g}: {note}"
+record = LEDGER.record
 
 
-def deck(name: str, corner: str, view: str, extra: str = ""):
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    run = run_deck(name, BLOCK, corner, view, extra)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    TIMES.append((name, corner, view, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)))
-    return run
+deck = LEDGER.deck
 
 
 def include(path: str) -> str:
@@ -189,15 +160,5 @@ COVERED = {**{r: "test_pad_stress" for r in _STRESS + _STEP}, **{r: "test_leakag
 def test_every_row_with_a_bench_is_covered():
     """Every row of the spec with a bench has a check here on both views, at corners the row is measured at, with a
     tolerance or a rule of its own."""
-    spec = load_block(BLOCK)
-    rows = {r.id: r for r in spec.rows if r.bench is not None}
-    assert set(COVERED) == set(rows), (f"rows without a check: {sorted(set(rows) - set(COVERED))}; "
-                                       f"checks of no row: {sorted(set(COVERED) - set(rows))}")
-    for row, test in COVERED.items():
-        assert callable(globals().get(test)), f"{row}: no test {test}"
-        own = {c.name for c in corner_set(rows[row].corners)}
-        for view in (SCH, EXT):
-            where = [c for _, v, c, rs in CASES if v == view and row in rs]
-            assert where, f"{row}: no check on the {view} view"
-            assert set(where) <= own, f"{row} ({view}): {sorted(set(where) - own)} not among the row's corners"
-        assert row in TOL or row in STEP_OF, f"{row}: no tolerance"
+    problems = coverage_problems(BLOCK, COVERED, CASES, globals(), lambda row: row in TOL or row in STEP_OF)
+    assert not problems, problems
