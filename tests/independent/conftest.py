@@ -15,3 +15,14 @@ def extracted_views():
     for block in LAID_OUT:
         if not (pdk.BUILD / "signoff" / block / f"{block}.pex.spice").is_file():
             signoff(block, load_block(block).design)
+
+
+def pytest_collection_modifyitems(config, items):
+    """The independent checks run in `make all` (`-m slow`), not in CI's `make test`: run serially before the short
+    form has filled the run cache, they doubled CI's pytest time (docs/unmet.yaml ci-independent-checks)."""
+    from tests.conftest import unmet_slow
+    mark = unmet_slow("ci-independent-checks")
+    here = str(__file__).rsplit("/", 1)[0]
+    for item in items:
+        if str(item.fspath).startswith(here):
+            item.add_marker(mark)

@@ -251,7 +251,8 @@ a TLP current pulse against the 50 Ω source, an operating point against the end
 against a triangle), run by `tests/independent/harness.py` at the typical corner and an argued extreme corner
 on both views, and compared with the kit's figure at the same corner within a tolerance that catches a factor
 of 2, a swapped sign or edge and min reported for max. `tests/independent/test_mutations.py` plants those
-faults in a kit figure, a bench copy and a datasheet column and shows the check fails on each.
+faults in a kit figure, a bench copy and a datasheet column and shows the check fails on each. They run in `make all` (`-m slow`); `make test` leaves them out until they share the short form's
+run cache (`docs/unmet.yaml` ci-independent-checks).
 
 ## Adding your own block
 
