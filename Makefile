@@ -33,8 +33,10 @@ characterize: venv
 	$(NAZAP) run scr_stack -q || status=1; \
 	exit $${status:-0}
 
+# then each is held against its spec as it stands (the check make test runs on the committed ones)
 datasheets: venv
 	@for b in $(BLOCKS); do $(NAZAP) datasheet $$b --corners all -j $(JOBS) || exit 1; done
+	@$(PY) -m nazap.datasheet.verify $(BLOCKS)
 
 # the laid-out blocks are signed off side by side (independent folders under build/layout/)
 signoff: venv

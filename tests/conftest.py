@@ -9,6 +9,17 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "src"))
 sys.path.insert(0, str(ROOT))
 CASES = Path(__file__).parent / "cases"
+# the issues' cases, laid beside the checkout as ../shared/cases/c-*/ (CI has them there; a test that reads one fails,
+# naming the folder, when it is missing)
+SHARED_CASES = ROOT.parent / "shared" / "cases"
+
+
+def shared_case(name: str) -> Path:
+    """The folder of an issue's case under ../shared/cases/; the test fails (never skips) when it is missing."""
+    folder = SHARED_CASES / name
+    if not folder.is_dir():
+        pytest.fail(f"the case {folder} is missing: the checkout needs ../shared beside it", pytrace=False)
+    return folder
 pytest_plugins = ["pytester"]
 
 

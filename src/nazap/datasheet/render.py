@@ -15,12 +15,14 @@ from ..spec import row_corners
 from ..session import characterize
 from ..spec import Spec, fmt
 from .plots import adc_transfer_plot, histogram, waveform_plot
+from .provenance import provenance_line
+from .verify import laid_out as _laid_out
 
 HERE = Path(__file__).parent
 PLOT_CORNERS = ("tt_27C_nom", "ss_m40C_low", "ff_125C_high")
 
 
-COMMITTED = "all"  # the corner set of the committed datasheets under datasheets/
+from .verify import COMMITTED, EXTRACTED_NOTE  # noqa: E402  (the committed corner set; the columns' note)
 
 
 def _verdict(rr: RowResult | None, no_bench: str = "not measured", view: str = "schematic") -> str:
@@ -78,7 +80,7 @@ def write_datasheet(spec: Spec, corners: str = "extreme", mc_runs=None, mc_seed=
     runs, results = characterize(spec, corners, "schematic", mc_runs, mc_seed, n_jobs, True, quiet)
     ext_results = None
     gaps: list[str] = []
-    laid_out = (pdk.ROOT / "src" / "nazap" / "layout" / "cells" / f"{spec.block}.py").is_file()
+    laid_out = _laid_out(spec.block)
     pex = pdk.BUILD / "signoff" / spec.block / f"{spec.block}.pex.spice"
     if pex.is_file():
         _, ext_results = characterize(spec, corners, "extracted", mc_runs, mc_seed, n_jobs, True, quiet)
@@ -233,6 +235,7 @@ def write_datasheet(spec: Spec, corners: str = "extreme", mc_runs=None, mc_seed=
     env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(HERE)), keep_trailing_newline=True)
     md = env.get_template("datasheet.md.j2").render(
         spec=spec, spec_rel=str(spec.path.resolve().relative_to(pdk.ROOT)) if spec.path.resolve().is_relative_to(pdk.ROOT) else str(spec.path),
+        provenance=provenance_line(spec), extracted_note=EXTRACTED_NOTE,
         corners=corners, n_corners=len(corner_set(corners)), rows=rows, failing=failing, mc=mc,
         revisions=revisions, plots=plots, extracted=bool(ext_results), extras=signoff_md + extras_md, gaps=gaps)
     out_dir.mkdir(parents=True, exist_ok=True)

@@ -1,0 +1,155 @@
+"""Every committed datasheet is what `nazap datasheet <block> --corners all` writes from the spec as it stands (issue
+37): every row of the spec with its current limit, its sources' hash, and verdicts that agree with the figures beside
+them. No simulation: the committed text is held against the tree. Each kind of staleness is planted in a copy of a
+committed datasheet's text and must be refused."""
+import re
+import shutil
+
+import pytest
+
+from nazap.blocks import load_block
+from nazap.datasheet import provenance, verify
+from nazap.spec import fmt
+
+
+def test_every_committed_datasheet_is_its_spec_and_the_check():
+    found = verify.check_committed()
+    assert set(found) >= {"esd_clamp_1v8", "esd_in_1v8", "esd_clamp_3v3", "esd_in_3v3", "flash_adc3", "slope_adc",
+                          "pipeline_adc", "scr_stack"}
+    bad = {b: p for b, p in found.items() if p}
+    assert not bad, "committed datasheets that are not their spec as it stands (`make datasheets`):\n" + "\n".join(
+        f"  {b}: {x}" for b, ps in bad.items() for x in ps)
+
+
+def _committed(block: str):
+    spec = load_block(block)
+    return spec, (verify.pdk.ROOT / "datasheets" / f"{block}.md").read_text()
+
+
+def _row_line(text: str, row_id: str) -> str:
+    return next(ln for ln in text.splitlines() if ln.startswith(f"| {row_id} | "))
+
+
+def _set_cell(text: str, row_id: str, col: str, value: str) -> str:
+    """The text with one cell of the results table replaced."""
+    cols, _ = verify.results_table(text)
+    line = _row_line(text, row_id)
+    cells = line.strip()[1:-1].split(" | ")
+    cells[cols.index(col)] = f" {value}" if cols.index(col) == 0 else value
+    cells = [c.strip() for c in cells]
+    return text.replace(line, "| " + " | ".join(cells) + " |")
+
+
+def _cell(text: str, row_id: str, col: str) -> str:
+    cols, rows = verify.results_table(text)
+    return next(r for r in rows if r["row"] == row_id)[col]
+
+
+def _strict_row(spec):
+    return next(r for r in spec.rows if r.strict and r.max is not None and r.bench is not None
+                and not r.montecarlo)
+
+
+def test_the_clean_text_has_no_problem():
+    """The mutations below start from a datasheet the check accepts (so each refusal is the mutation's)."""
+    spec, text = _committed("esd_clamp_1v8")
+    assert verify.problems(spec, text) == []
+
+
+@pytest.mark.parametrize("mutation", ["row_dropped", "row_added", "rows_swapped", "strict_printed_le",
+                                      "limit_eased", "parameter_old", "pass_past_limit", "fail_inside_limit",
+                                      "fail_not_listed", "other_unmet", "reported_limit_row",
+                                      "old_sources", "no_sources", "fewer_corners", "no_extracted_columns",
+                                      "extracted_note_edited"])
+def test_a_stale_or_inconsistent_datasheet_is_refused(mutation):
+    spec, text = _committed("esd_clamp_1v8")
+    ids = [r.id for r in spec.rows]
+    strict = _strict_row(spec)
+    if mutation == "row_dropped":
+        bad = text.replace(_row_line(text, "powered_hbm_peak") + "\n", "")
+    elif mutation == "row_added":
+        line = _row_line(text, "leakage")
+        bad = text.replace(line, line + "\n" + line.replace("| leakage |", "| leakage_old |", 1))
+    elif mutation == "rows_swapped":
+        a, b = _row_line(text, ids[0]), _row_line(text, ids[1])
+        bad = text.replace(a, "\0").replace(b, a).replace("\0", b)
+    elif mutation == "strict_printed_le":
+        bad = _set_cell(text, strict.id, "limit", strict.limit_text().replace("<", "≤"))
+    elif mutation == "limit_eased":
+        bad = _set_cell(text, "clamped_voltage", "limit", f"≤ {fmt(spec.row('clamped_voltage').max * 1.1, 'V')}")
+    elif mutation == "parameter_old":
+        bad = _set_cell(text, "leakage", "parameter", "leakage at VDD")
+    elif mutation == "pass_past_limit":  # a figure past its limit beside a pass
+        r = spec.row("clamped_voltage")
+        bad = _set_cell(text, r.id, "max", fmt(r.max * 1.01, r.unit))
+    elif mutation == "fail_inside_limit":  # the listed failing row shown failing with every figure inside
+        r = spec.row("powered_hbm_peak")
+        bad = _set_cell(_set_cell(text, r.id, "max", fmt(r.max * 0.9, r.unit)), r.id, "min", fmt(r.max * 0.8, r.unit))
+    elif mutation == "fail_not_listed":  # a row turned to FAIL without its line under 'Failing rows'
+        r = spec.row("clamped_voltage")
+        bad = _set_cell(_set_cell(text, r.id, "max", fmt(r.max * 1.01, r.unit)), r.id, "result", "**FAIL**")
+    elif mutation == "other_unmet":
+        r = spec.row("powered_hbm_peak")
+        bad = _set_cell(text, r.id, "result", "**FAIL (unmet: some-other-entry)**")
+    elif mutation == "reported_limit_row":  # a row that holds a limit shown as merely reported
+        bad = _set_cell(text, "powered_hbm_peak", "result", "**reported**")
+    elif mutation == "old_sources":
+        old = provenance.recorded_fingerprint(text)
+        bad = text.replace(old, ("0" if old[0] != "0" else "1") + old[1:])
+    elif mutation == "no_sources":
+        bad = "\n".join(ln for ln in text.splitlines() if "sha256 of them" not in ln)
+    elif mutation == "fewer_corners":
+        bad = re.sub(r"Corners: all \(\d+ corners\)", "Corners: extreme (5 corners)", text)
+    elif mutation == "no_extracted_columns":
+        cols, _ = verify.results_table(text)
+        keep = [k for k, c in enumerate(cols) if not c.startswith("ext") and not c.startswith("Δ")]
+        out = []
+        for ln in text.splitlines():
+            if ln.startswith("| row |") or ln.startswith("|---") or any(ln.startswith(f"| {i} |") for i in ids):
+                cells = ln.strip()[1:-1].split("|")
+                ln = "|" + "|".join(cells[k] for k in keep) + "|"
+            out.append(ln)
+        bad = "\n".join(out)
+    elif mutation == "extracted_note_edited":
+        bad = text.replace(verify.EXTRACTED_NOTE, verify.EXTRACTED_NOTE.replace(
+            "both over the corners named above", "at the short-form corners for *ext*"))
+    assert bad != text, mutation
+    assert verify.problems(spec, bad), f"{mutation}: not refused"
+
+
+def test_a_changed_spec_netlist_or_bench_makes_the_datasheet_stale(tmp_path):
+    """The sources' hash moves with the bytes of the spec (a note, a limit), the netlist and a bench template:
+    a copy of the block (spec given by path, so its paths resolve in the copy's folder) edited one file at a time."""
+    root = verify.pdk.ROOT
+    spec = load_block("esd_clamp_1v8")
+    rels = [provenance._rel(f) for f in provenance.source_files(spec)]
+    assert {"specs/esd_clamp_1v8.yaml", "design/esd_clamp_1v8/esd_clamp_1v8.spice", "benches/clamp_leakage.spice.j2",
+            "benches/_header.spice.j2"} <= set(rels)
+    shutil.copytree(root / "benches", tmp_path / "benches")
+    shutil.copytree(root / "design", tmp_path / "design")
+    shutil.copy(root / "specs" / "esd_clamp_1v8.yaml", tmp_path / "esd_clamp_1v8.yaml")
+    copy = lambda: load_block(str(tmp_path / "esd_clamp_1v8.yaml"))  # noqa: E731
+    before = provenance.fingerprint(copy())
+    assert provenance.fingerprint(copy()) == before  # the same bytes, the same hash
+    for rel in ("esd_clamp_1v8.yaml", "design/esd_clamp_1v8/esd_clamp_1v8.spice", "benches/clamp_leakage.spice.j2",
+                "benches/_header.spice.j2"):
+        f = tmp_path / rel
+        original = f.read_text()
+        f.write_text(original + "\n* one more line\n")
+        assert provenance.fingerprint(copy()) != before, rel
+        f.write_text(original)
+    assert provenance.fingerprint(copy()) == before
+
+
+def test_esd_in_sources_include_the_neighbours_its_benches_include():
+    """esd_in_1v8's ADC benches include flash_adc3's netlist from design/: it is one of the sources."""
+    rels = [provenance._rel(f) for f in provenance.source_files(load_block("esd_in_1v8"))]
+    assert "design/flash_adc3/flash_adc3.spice" in rels
+
+
+def test_figures_read_back_as_fmt_writes_them():
+    for value, unit in ((2.92e-7, "A"), (-3.254e-10, "A"), (15781.0, "µm²"), (0.9996, "V/V"), (7.449, "bit"),
+                        (2.22e-16, "V"), (1.33, "1"), (4.838e3, "µm²")):
+        assert verify.parse_figure(fmt(value, unit), unit) == pytest.approx(value, rel=5e-4)
+    assert verify.parse_figure("—", "V") is None and verify.parse_figure("failed", "V") is None
+    assert verify.parse_figure("3 V", "A") is None

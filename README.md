@@ -46,7 +46,16 @@ Run times measured so far (wall clock, fresh clone):
 | `make all` | not yet measured | the characterization alone: 53.4 min on 6 workers of a shared 8-core machine (1,374 runs, 18,406 s of run time; before the 3.3 V blocks and pipeline_adc), docs/benchmarks.md §10 |
 
 The committed datasheets (`datasheets/<block>.md`) are all-corner: `make datasheets` writes them with
-`--corners all` (63 corners, both views where a layout exists). A datasheet over fewer corners
+`--corners all` (63 corners, both views where a layout exists). Each records the SHA-256 of the files it was made
+from (the spec, the block's netlist, its benches' templates with what they include, and the neighbours' netlists
+those templates include from `design/`; `nazap.datasheet.provenance`). `make test` holds every committed datasheet
+against the tree (`tests/unit/test_committed_datasheets.py`, by hand `build/venv/bin/python -m nazap.datasheet.verify`):
+it fails when the recorded hash differs from the files as they stand, when a row of the spec is missing or is not
+the spec's (parameter, limit with `<` for strict rows, brief's figure, source), when a laid-out block lacks its
+extracted columns or the header another corner set than all, and when a verdict is not one the check gives for that
+row (a row naming an unmet entry fails as `FAIL (unmet: <id>)`) or disagrees with the figures printed beside it.
+So a spec, netlist or bench changed without `make datasheets` breaks CI. It reads text only: the figures themselves
+come from the all-corner runs of `make datasheets`, which CI does not repeat. A datasheet over fewer corners
 (`nazap datasheet BLOCK --corners typical`) goes to `build/datasheets/partial/` unless `--out` says
 otherwise, and its section "Not in this datasheet" lists what it lacks (corners, Monte Carlo corners,
 extracted view, sign-off) and why. The HTML page (`build/datasheets/<block>.html`) is rendered from
