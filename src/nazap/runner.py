@@ -130,14 +130,17 @@ def _post_version(bench) -> str:
     return _post_modules_hash() if bench.post else ""
 
 
+# the post-processing: post.py and the modules its functions call
+POST_MODULES = tuple(Path(__file__).parent / f for f in ("post.py", "slope.py", "pipeline.py"))
+
+
 @functools.lru_cache(maxsize=1)
 def _post_modules_hash() -> str:
     """Hash of post.py and the modules its functions call (read once per process)."""
-    here = Path(__file__).parent
     h = hashlib.sha256()
-    for f in ("post.py", "slope.py", "pipeline.py"):
-        if (here / f).is_file():
-            h.update((here / f).read_bytes())
+    for f in POST_MODULES:
+        if f.is_file():
+            h.update(f.read_bytes())
     return h.hexdigest()[:16]
 
 

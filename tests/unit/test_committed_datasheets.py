@@ -135,16 +135,26 @@ def test_a_changed_spec_netlist_or_bench_makes_the_datasheet_stale(tmp_path):
                 "benches/_header.spice.j2"):
         f = tmp_path / rel
         original = f.read_text()
-        f.write_text(original + "\n* one more line\n")
+        f.write_text(original + ("\n# one more note\n" if rel.endswith(".yaml") else "\n* one more line\n"))
         assert provenance.fingerprint(copy()) != before, rel
         f.write_text(original)
     assert provenance.fingerprint(copy()) == before
 
 
-def test_esd_in_sources_include_the_neighbours_its_benches_include():
-    """esd_in_1v8's ADC benches include flash_adc3's netlist from design/: it is one of the sources."""
-    rels = [provenance._rel(f) for f in provenance.source_files(load_block("esd_in_1v8"))]
-    assert "design/flash_adc3/flash_adc3.spice" in rels
+@pytest.mark.parametrize("block,neighbours", [
+    ("esd_in_1v8", {"design/flash_adc3/flash_adc3.spice", "design/esd_clamp_1v8/esd_clamp_1v8.spice"}),
+    ("esd_in_3v3", {"design/esd_clamp_3v3/esd_clamp_3v3.spice", "design/esd_in_3v3/input_stage_3v3.spice"}),
+    ("pipeline_adc", {"design/esd_in_1v8/esd_in_1v8.spice", "src/nazap/post.py", "src/nazap/pipeline.py"}),
+])
+def test_sources_include_the_neighbours_and_post_processing_the_benches_use(block, neighbours):
+    """A neighbour's netlist named in a template (`{{ design_dir }}/flash_adc3/...`), through a bench parameter or
+    the template's default for it (`rail_clamp`, default esd_clamp_1v8) or through `neighbour_netlist(...)`, and the
+    post-processing of a bench that has one, are sources of the datasheet; a block whose own bench lacks them is not
+    stale when they change."""
+    rels = {provenance._rel(f) for f in provenance.source_files(load_block(block))}
+    assert neighbours <= rels, neighbours - rels
+    clamp = {provenance._rel(f) for f in provenance.source_files(load_block("esd_clamp_3v3"))}
+    assert not any(r.startswith("design/esd_in") or r.startswith("src/") for r in clamp), clamp
 
 
 def test_figures_read_back_as_fmt_writes_them():
