@@ -3,8 +3,8 @@ with the limit the spec holds now and the verdict the kit's own check gave in `m
 
 A committed datasheet covers every corner, a superset of the short form's: a row the short form failed fails there
 too, at a worst figure no better than the short form's; a reported row is reported; a row the short form passed
-must show a pass (a committed datasheet that fails it at a corner the short form leaves out would have to say so,
-and this case's rows do not). The whole check, every row of every spec, is tests/unit/test_committed_datasheets.py."""
+shows a pass, except one the case says passed "at the short-form corners", which the other corners may fail (it is
+judged all the same: pass or FAIL, never reported or without a result). The whole check, every row of every spec, is tests/unit/test_committed_datasheets.py."""
 import csv
 import re
 
@@ -64,6 +64,11 @@ def case_problems(rows: list[dict], datasheets: dict[str, str]) -> list[str]:
                     if better:
                         out.append(f"{where} ({view}): worst {cells.get(hi_col if row.max is not None else lo_col)}"
                                    f" over all corners is better than the short form's {quoted:g}")
+            elif word == "PASS" and "short-form corners" in kit:
+                # passed at the short form's corners only: the other corners may pass or fail it, but it holds a
+                # limit, so it is judged (never merely reported) and measured (a NO RESULT is no verdict)
+                if not (verdict == "pass" or verdict.startswith("FAIL")):
+                    out.append(f"{where} ({view}): '{verdict}', a limit row the short form passed ({kit})")
             elif word == "PASS":
                 if verdict != "pass":
                     out.append(f"{where} ({view}): '{verdict}', the short form passed it ({kit})")
@@ -95,8 +100,15 @@ def test_the_case_fails_on_a_datasheet_older_than_its_spec():
         text = texts[e["block"]]
         line = next(ln for ln in text.splitlines() if ln.startswith(f"| {e['row']} | "))
         word = e["kit_check_in_make_test"].split()[0]
-        flipped = line.replace("**pass**", "**FAIL**") if word == "PASS" else (
-            re.sub(r"\*\*FAIL[^*]*\*\*", "**pass**", line) if word == "FAIL" else line.replace("**reported**", "**pass**"))
+        kit = e["kit_check_in_make_test"]
+        if word == "PASS" and "short-form corners" in kit:
+            flipped = re.sub(r"\*\*(pass|FAIL[^*]*)\*\*", "**reported**", line)
+        elif word == "PASS":
+            flipped = line.replace("**pass**", "**FAIL**")
+        elif word == "FAIL":
+            flipped = re.sub(r"\*\*FAIL[^*]*\*\*", "**pass**", line)
+        else:
+            flipped = line.replace("**reported**", "**pass**")
         for bad_line in ("", line.replace(f"| {e['limit_now']} |", "| ≤ 1 |", 1), flipped):
             assert bad_line != line
             texts[e["block"]] = text.replace(line, bad_line)
