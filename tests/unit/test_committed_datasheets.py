@@ -56,11 +56,20 @@ def test_the_clean_text_has_no_problem():
     assert verify.problems(spec, text) == []
 
 
-@pytest.mark.parametrize("mutation", ["row_dropped", "row_added", "rows_swapped", "strict_printed_le",
-                                      "limit_eased", "parameter_old", "pass_past_limit", "fail_inside_limit",
-                                      "fail_not_listed", "other_unmet", "reported_limit_row",
-                                      "old_sources", "no_sources", "fewer_corners", "no_extracted_columns",
-                                      "extracted_note_edited"])
+# each planted staleness and the reason the check must give for it (not merely some refusal)
+MUTATIONS = {
+    "row_dropped": "rows of the spec missing: powered_hbm_peak", "row_added": "rows not in the spec: leakage_old",
+    "rows_swapped": "rows not in the spec's order", "strict_printed_le": "limit '≤ 1 µA', the spec says '< 1 µA'",
+    "limit_eased": "row clamped_voltage: limit", "parameter_old": "row leakage: parameter",
+    "pass_past_limit": "pass, but its figures", "fail_inside_limit": "lie inside the limit",
+    "fail_not_listed": "not listed under 'Failing rows'", "other_unmet": "verdict 'FAIL (unmet: some-other-entry)'",
+    "reported_limit_row": "verdict 'reported'", "old_sources": "made from other sources",
+    "no_sources": "records no sha256", "fewer_corners": "header: not 'Corners: all",
+    "no_extracted_columns": "no extracted columns", "extracted_note_edited": "extracted columns' note",
+}
+
+
+@pytest.mark.parametrize("mutation", sorted(MUTATIONS))
 def test_a_stale_or_inconsistent_datasheet_is_refused(mutation):
     spec, text = _committed("esd_clamp_1v8")
     ids = [r.id for r in spec.rows]
@@ -103,18 +112,19 @@ def test_a_stale_or_inconsistent_datasheet_is_refused(mutation):
     elif mutation == "no_extracted_columns":
         cols, _ = verify.results_table(text)
         keep = [k for k, c in enumerate(cols) if not c.startswith("ext") and not c.startswith("Δ")]
-        out = []
-        for ln in text.splitlines():
-            if ln.startswith("| row |") or ln.startswith("|---") or any(ln.startswith(f"| {i} |") for i in ids):
-                cells = ln.strip()[1:-1].split("|")
-                ln = "|" + "|".join(cells[k] for k in keep) + "|"
-            out.append(ln)
-        bad = "\n".join(out)
+        lines = text.splitlines()
+        start = next(k for k, ln in enumerate(lines) if ln.startswith("| row | parameter |"))
+        end = next(k for k in range(start, len(lines)) if not lines[k].startswith("|"))
+        for k in range(start, end):  # the results table alone, its cells split as the generator joins them
+            cells = lines[k].strip()[1:-1].split(" | " if k != start + 1 else "|")
+            lines[k] = "| " + " | ".join(cells[j].strip() for j in keep) + " |"
+        bad = "\n".join(lines)
     elif mutation == "extracted_note_edited":
         bad = text.replace(verify.EXTRACTED_NOTE, verify.EXTRACTED_NOTE.replace(
             "both over the corners named above", "at the short-form corners for *ext*"))
     assert bad != text, mutation
-    assert verify.problems(spec, bad), f"{mutation}: not refused"
+    found = verify.problems(spec, bad)
+    assert any(MUTATIONS[mutation] in p for p in found), (mutation, found)
 
 
 def test_a_changed_spec_netlist_or_bench_makes_the_datasheet_stale(tmp_path):
