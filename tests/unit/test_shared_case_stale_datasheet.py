@@ -4,7 +4,8 @@ with the limit the spec holds now and the verdict the kit's own check gave in `m
 A committed datasheet covers every corner, a superset of the short form's: a row the short form failed fails there
 too, at a worst figure no better than the short form's; a reported row is reported; a row the short form passed
 shows a pass, except one the case says passed "at the short-form corners", which the other corners may fail (it is
-judged all the same: pass or FAIL, never reported or without a result). The whole check, every row of every spec, is tests/unit/test_committed_datasheets.py."""
+judged all the same: pass or FAIL, never reported or without a result). The whole check, every row of every spec,
+is tests/unit/test_committed_datasheets.py."""
 import csv
 import re
 

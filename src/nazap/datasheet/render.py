@@ -16,13 +16,11 @@ from ..session import characterize
 from ..spec import Spec, fmt
 from .plots import adc_transfer_plot, histogram, waveform_plot
 from .provenance import provenance_line
+from .verify import COMMITTED, EXTRACTED_NOTE  # the committed corner set; the extracted columns' note
 from .verify import laid_out as _laid_out
 
 HERE = Path(__file__).parent
 PLOT_CORNERS = ("tt_27C_nom", "ss_m40C_low", "ff_125C_high")
-
-
-from .verify import COMMITTED, EXTRACTED_NOTE  # noqa: E402  (the committed corner set; the columns' note)
 
 
 def _verdict(rr: RowResult | None, no_bench: str = "not measured", view: str = "schematic") -> str:

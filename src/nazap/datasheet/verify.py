@@ -17,12 +17,11 @@ Checked without simulation (in seconds, by `make test`):
 from __future__ import annotations
 
 import sys
-from pathlib import Path
 
 from .. import pdk
 from ..corners import CORNER_SETS
 from ..spec import Row, Spec
-from .provenance import fingerprint, recorded_fingerprint
+from .provenance import _rel, fingerprint, recorded_fingerprint
 
 COMMITTED = "all"  # the corner set of the committed datasheets under datasheets/
 EXTRACTED_NOTE = ("Columns *sch* are the schematic view, *ext* the view extracted from layout (R and C), both over "
@@ -161,11 +160,6 @@ def _header_problems(spec: Spec, text: str) -> list[str]:
         out.append(f"made from other sources: sha256 {recorded} recorded, {now} now (the spec, the netlist or a "
                    f"bench changed since: `make datasheets`)")
     return out
-
-
-def _rel(p) -> str:
-    p = Path(p).resolve()
-    return str(p.relative_to(pdk.ROOT)) if p.is_relative_to(pdk.ROOT) else str(p)
 
 
 def _esc(s: str) -> str:
