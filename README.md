@@ -47,8 +47,9 @@ Run times measured so far (wall clock, fresh clone):
 
 The committed datasheets (`datasheets/<block>.md`) are all-corner: `make datasheets` writes them with
 `--corners all` (63 corners, both views where a layout exists). Each records the SHA-256 of the files it was made
-from (the spec, the block's netlist, its benches' templates with what they include, and the neighbours' netlists
-those templates include from `design/`; `nazap.datasheet.provenance`). `make test` holds every committed datasheet
+from (the spec, the block's netlist, its benches' templates with what they include, the neighbours' netlists
+those templates include from `design/`, and the kit's post-processing modules where a bench has one;
+`nazap.datasheet.provenance`; not the model layer, the layout generators or the sign-off). `make test` holds every committed datasheet
 against the tree (`tests/unit/test_committed_datasheets.py`, by hand `build/venv/bin/python -m nazap.datasheet.verify`):
 it fails when the recorded hash differs from the files as they stand, when a row of the spec is missing or is not
 the spec's (parameter, limit with `<` for strict rows, brief's figure, source), when a laid-out block lacks its
