@@ -20,6 +20,8 @@ def shared_case(name: str) -> Path:
     if not folder.is_dir():
         pytest.fail(f"the case {folder} is missing: the checkout needs ../shared beside it", pytrace=False)
     return folder
+
+
 pytest_plugins = ["pytester"]
 
 

@@ -10,6 +10,7 @@ import pytest
 from nazap.blocks import load_block
 from nazap.datasheet import provenance, verify
 from nazap.spec import fmt
+from tests.unit.test_datasheet import _with_cell
 
 
 def test_every_committed_datasheet_is_its_spec_and_the_check():
@@ -28,21 +29,6 @@ def _committed(block: str):
 
 def _row_line(text: str, row_id: str) -> str:
     return next(ln for ln in text.splitlines() if ln.startswith(f"| {row_id} | "))
-
-
-def _set_cell(text: str, row_id: str, col: str, value: str) -> str:
-    """The text with one cell of the results table replaced."""
-    cols, _ = verify.results_table(text)
-    line = _row_line(text, row_id)
-    cells = line.strip()[1:-1].split(" | ")
-    cells[cols.index(col)] = f" {value}" if cols.index(col) == 0 else value
-    cells = [c.strip() for c in cells]
-    return text.replace(line, "| " + " | ".join(cells) + " |")
-
-
-def _cell(text: str, row_id: str, col: str) -> str:
-    cols, rows = verify.results_table(text)
-    return next(r for r in rows if r["row"] == row_id)[col]
 
 
 def _strict_row(spec):
@@ -83,25 +69,25 @@ def test_a_stale_or_inconsistent_datasheet_is_refused(mutation):
         a, b = _row_line(text, ids[0]), _row_line(text, ids[1])
         bad = text.replace(a, "\0").replace(b, a).replace("\0", b)
     elif mutation == "strict_printed_le":
-        bad = _set_cell(text, strict.id, "limit", strict.limit_text().replace("<", "≤"))
+        bad = _with_cell(text, strict.id, "limit", strict.limit_text().replace("<", "≤"))
     elif mutation == "limit_eased":
-        bad = _set_cell(text, "clamped_voltage", "limit", f"≤ {fmt(spec.row('clamped_voltage').max * 1.1, 'V')}")
+        bad = _with_cell(text, "clamped_voltage", "limit", f"≤ {fmt(spec.row('clamped_voltage').max * 1.1, 'V')}")
     elif mutation == "parameter_old":
-        bad = _set_cell(text, "leakage", "parameter", "leakage at VDD")
+        bad = _with_cell(text, "leakage", "parameter", "leakage at VDD")
     elif mutation == "pass_past_limit":  # a figure past its limit beside a pass
         r = spec.row("clamped_voltage")
-        bad = _set_cell(text, r.id, "max", fmt(r.max * 1.01, r.unit))
+        bad = _with_cell(text, r.id, "max", fmt(r.max * 1.01, r.unit))
     elif mutation == "fail_inside_limit":  # the listed failing row shown failing with every figure inside
         r = spec.row("powered_hbm_peak")
-        bad = _set_cell(_set_cell(text, r.id, "max", fmt(r.max * 0.9, r.unit)), r.id, "min", fmt(r.max * 0.8, r.unit))
+        bad = _with_cell(_with_cell(text, r.id, "max", fmt(r.max * 0.9, r.unit)), r.id, "min", fmt(r.max * 0.8, r.unit))
     elif mutation == "fail_not_listed":  # a row turned to FAIL without its line under 'Failing rows'
         r = spec.row("clamped_voltage")
-        bad = _set_cell(_set_cell(text, r.id, "max", fmt(r.max * 1.01, r.unit)), r.id, "result", "**FAIL**")
+        bad = _with_cell(_with_cell(text, r.id, "max", fmt(r.max * 1.01, r.unit)), r.id, "result", "**FAIL**")
     elif mutation == "other_unmet":
         r = spec.row("powered_hbm_peak")
-        bad = _set_cell(text, r.id, "result", "**FAIL (unmet: some-other-entry)**")
+        bad = _with_cell(text, r.id, "result", "**FAIL (unmet: some-other-entry)**")
     elif mutation == "reported_limit_row":  # a row that holds a limit shown as merely reported
-        bad = _set_cell(text, "powered_hbm_peak", "result", "**reported**")
+        bad = _with_cell(text, "powered_hbm_peak", "result", "**reported**")
     elif mutation == "old_sources":
         old = provenance.recorded_fingerprint(text)
         bad = text.replace(old, ("0" if old[0] != "0" else "1") + old[1:])
@@ -132,7 +118,7 @@ def test_a_changed_spec_netlist_or_bench_makes_the_datasheet_stale(tmp_path):
     a copy of the block (spec given by path, so its paths resolve in the copy's folder) edited one file at a time."""
     root = verify.pdk.ROOT
     spec = load_block("esd_clamp_1v8")
-    rels = [provenance._rel(f) for f in provenance.source_files(spec)]
+    rels = [provenance.rel_path(f) for f in provenance.source_files(spec)]
     assert {"specs/esd_clamp_1v8.yaml", "design/esd_clamp_1v8/esd_clamp_1v8.spice", "benches/clamp_leakage.spice.j2",
             "benches/_header.spice.j2"} <= set(rels)
     shutil.copytree(root / "benches", tmp_path / "benches")
@@ -161,9 +147,9 @@ def test_sources_include_the_neighbours_and_post_processing_the_benches_use(bloc
     the template's default for it (`rail_clamp`, default esd_clamp_1v8) or through `neighbour_netlist(...)`, and the
     post-processing of a bench that has one, are sources of the datasheet; a block whose own bench lacks them is not
     stale when they change."""
-    rels = {provenance._rel(f) for f in provenance.source_files(load_block(block))}
+    rels = {provenance.rel_path(f) for f in provenance.source_files(load_block(block))}
     assert neighbours <= rels, neighbours - rels
-    clamp = {provenance._rel(f) for f in provenance.source_files(load_block("esd_clamp_3v3"))}
+    clamp = {provenance.rel_path(f) for f in provenance.source_files(load_block("esd_clamp_3v3"))}
     assert not any(r.startswith("design/esd_in") or r.startswith("src/") for r in clamp), clamp
 
 

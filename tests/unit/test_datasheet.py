@@ -4,33 +4,23 @@ import pytest
 
 from nazap.blocks import load_block
 from nazap.check import RowResult
+from nazap.datasheet import verify
 from nazap.datasheet.render import _worst_delta, write_datasheet
 from nazap.spec import Row
 from tests.conftest import CASES, needs_ngspice, needs_pdk
 
 
-_SI = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "µ": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "M": 1e6, "G": 1e9}
-
-
 def _si_value(cell: str, unit: str) -> float:
-    """'159.2 kHz' with unit 'Hz' -> 159200.0: the number and SI prefix nazap.spec.fmt writes."""
-    number, _, rest = cell.strip().partition(" ")
-    assert rest.endswith(unit), (cell, unit)
-    return float(number) * _SI[rest[: len(rest) - len(unit)]]
+    """'159.2 kHz' with unit 'Hz' -> 159200.0: the number and SI prefix nazap.spec.fmt writes, read back by the
+    committed-datasheet check (nazap.datasheet.verify); a cell in another unit fails the test."""
+    value = verify.parse_figure(cell, unit)
+    assert value is not None, (cell, unit)
+    return value
 
 
 def _results_table(text: str) -> dict[str, dict[str, str]]:
     """The datasheet's 'Specification and results' table, parsed: row id -> {column header: cell}."""
-    lines = [ln for ln in text.splitlines() if ln.startswith("|")]
-    head = next(k for k, ln in enumerate(lines) if ln.startswith("| row |"))
-    cols = [c.strip() for c in lines[head].strip("|").split("|")]
-    rows = {}
-    for ln in lines[head + 2:]:
-        cells = [c.strip() for c in ln.strip().strip("|").split(" | ")]
-        if len(cells) != len(cols):
-            break  # the next table
-        rows[cells[0]] = dict(zip(cols, cells))
-    return rows
+    return {r["row"]: r for r in verify.results_table(text)[1]}
 
 
 # The RC case (tests/cases/rc_lowpass: R = 10 kΩ, C = 100 pF): tau = R·C = 1 µs, f_-3dB = 1/(2π R C)

@@ -56,8 +56,8 @@ def case_problems(rows: list[dict], datasheets: dict[str, str]) -> list[str]:
                 if not verdict.startswith("FAIL"):
                     out.append(f"{where} ({view}): '{verdict}', the short form failed it ({kit})")
                     continue
-                quoted = _first_figure(kit, spec.row(row_id).unit)
                 row = spec.row(row_id)
+                quoted = _first_figure(kit, row.unit)
                 worst = verify.parse_figure(cells.get(hi_col if row.max is not None else lo_col, ""), row.unit)
                 if quoted is not None and view == "schematic" and worst is not None:
                     better = worst < quoted * (1 - verify.ROUNDING) if row.max is not None else \

@@ -54,7 +54,7 @@ def source_files(spec: Spec) -> list[Path]:
     files |= templates
     if any(b.post for b in spec.benches.values()):  # figures measured from the waveforms by the kit's post-processing
         files |= {f.resolve() for f in POST_MODULES if f.is_file()}
-    return sorted(files, key=_rel)
+    return sorted(files, key=rel_path)
 
 
 def _design_includes(templates: set[Path], params: dict) -> set[Path]:
@@ -76,27 +76,28 @@ def _design_includes(templates: set[Path], params: dict) -> set[Path]:
     return out
 
 
-def _rel(p: Path) -> str:
+def rel_path(p: Path) -> str:
     """A path relative to the project when it lies inside it (as a datasheet prints it)."""
     p = Path(p).resolve()
     return str(p.relative_to(pdk.ROOT)) if p.is_relative_to(pdk.ROOT) else str(p)
 
 
-def fingerprint(spec: Spec) -> str:
-    """SHA-256 (first 16 hex digits) over the path, relative to the project, and the bytes of each source file."""
+def fingerprint(spec: Spec, files: list[Path] | None = None) -> str:
+    """SHA-256 (first 16 hex digits) over the path, relative to the project, and the bytes of each source file
+    (`files`: the spec's source_files, when the caller has them already)."""
     h = hashlib.sha256()
-    for p in source_files(spec):
-        h.update(_rel(p).encode() + b"\0" + p.read_bytes() + b"\0")
+    for p in source_files(spec) if files is None else files:
+        h.update(rel_path(p).encode() + b"\0" + p.read_bytes() + b"\0")
     return h.hexdigest()[:16]
 
 
 def provenance_line(spec: Spec) -> str:
     """The datasheet's sources line: the spec, the netlist, how many other files, and their hash."""
     files = source_files(spec)
-    named = [_rel(spec.path)] + ([_rel(spec.design)] if spec.design and Path(spec.design).is_file() else [])
+    named = [rel_path(spec.path)] + ([rel_path(spec.design)] if spec.design and Path(spec.design).is_file() else [])
     others = len(files) - len(named)
     return (f"Sources: {', '.join(f'`{n}`' for n in named)} and {others} bench template, neighbour netlist and "
-            f"post-processing file{'' if others == 1 else 's'}; sha256 of them `{fingerprint(spec)}` "
+            f"post-processing file{'' if others == 1 else 's'}; sha256 of them `{fingerprint(spec, files)}` "
             "(`make test` fails when they change and this datasheet does not).")
 
 

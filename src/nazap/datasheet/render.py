@@ -15,7 +15,7 @@ from ..spec import row_corners
 from ..session import characterize
 from ..spec import Spec, fmt
 from .plots import adc_transfer_plot, histogram, waveform_plot
-from .provenance import provenance_line
+from .provenance import provenance_line, rel_path as _rel
 from .verify import COMMITTED, EXTRACTED_NOTE  # the committed corner set; the extracted columns' note
 from .verify import laid_out as _laid_out
 
@@ -242,12 +242,6 @@ def write_datasheet(spec: Spec, corners: str = "extreme", mc_runs=None, mc_seed=
     html_dir = pdk.BUILD / "datasheets" if out_dir.resolve() == (pdk.ROOT / "datasheets").resolve() else out_dir
     write_html(md, out_dir, html_dir, spec.block)
     return md_path
-
-
-def _rel(p: Path) -> str:
-    """A path relative to the project when it lies inside it (as printed in a datasheet)."""
-    p = Path(p).resolve()
-    return str(p.relative_to(pdk.ROOT)) if p.is_relative_to(pdk.ROOT) else str(p)
 
 
 def _canon_names(name: str, wanted: str) -> str:
