@@ -275,8 +275,11 @@ def expected_s(task: Task) -> float:
             saved = _read_result(other)
             if m and saved and isinstance(saved.get("elapsed_s"), (int, float)):
                 return float(saved["elapsed_s"]) / int(m.group(1)) * task.job.mc_runs
+    # a cold cache (CI's clean clone): the bench's timeout, which its author sets from the longest run it has seen
+    # on either view, ranks the runs; the extracted view breaks ties (no more than that: a factor of 10 put the
+    # extracted clamp's 10-100 s runs ahead of half-hour schematic sweeps, which then started last)
     guess = task.spec.benches[task.job.bench].timeout_s / 100.0
-    return guess * (10.0 if task.view == "extracted" else 1.0) * (1.0 + task.job.mc_runs / 20.0)
+    return guess * (2.0 if task.view == "extracted" else 1.0) * (1.0 + task.job.mc_runs / 20.0)
 
 
 def _run_task(task: Task, use_cache: bool) -> JobResult:

@@ -31,13 +31,15 @@ def characterize(spec: Spec, corners: str = "extreme", view: str = "schematic", 
 @dataclass(frozen=True)
 class Target:
     """One (block, view) to characterize over a corner set, all rows or the named ones; tag and dut name a
-    copy of the block's netlist under test (e.g. with a planted fault) and its own run folders."""
+    copy of the block's netlist under test (e.g. with a planted fault) and its own run folders; bench_params
+    replace some of a bench's parameters (CI's shorter form of a costly bench, under its own tag)."""
     spec: Spec
     view: str = "schematic"
     corners: str = "extreme"
     rows: tuple[str, ...] | None = None
     tag: str = ""
     dut: Path | None = None
+    bench_params: dict | None = None  # {bench: {param: value}} over the spec's params (a bench's short form)
 
 
 def characterize_many(targets: list[Target], mc_runs: int | None = None, mc_seed: int | None = None,
@@ -52,7 +54,7 @@ def characterize_many(targets: list[Target], mc_runs: int | None = None, mc_seed
         jobs = plan(t.spec, corner_set(t.corners), mc_runs, mc_seed, rows)
         if jobs:
             preflight(t.spec, t.view, jobs, t.dut)
-        tasks += [Task(t.spec, t.view, j, t.tag, t.dut) for j in jobs]
+        tasks += [Task(t.spec, t.view, j, t.tag, t.dut, (t.bench_params or {}).get(j.bench)) for j in jobs]
     sets = run_tasks(tasks, n_jobs, use_cache, quiet, what=what)
     out = []
     for t in targets:

@@ -1,12 +1,21 @@
-"""The CI short form of a block's check on one view: a small corner set, a short Monte Carlo, and the
-costly rows held at the corners that are worst for them (argued below, never dropped).
+"""The CI short form of a block's check on one view: each row at the typical corner and at least two extreme
+corners, a short fixed-seed Monte Carlo, the costly rows at the corners worst for them among those.
 
-Every row of the spec runs. A block's rows run at its BASE corner set (`extreme` unless listed); a row
-listed in COSTLY for the block and view runs at its listed corners instead. The complement is computed
-from the spec, so a row added later runs at the base set unless someone lists it here with an argument.
-`make all` runs every row at every corner of its own set and the full Monte Carlo.
+The rule (issue 38, the brief's CI check "at typical and at least two extreme corners"): every row with a bench
+runs on every view the block has, at the typical corner when the row's own corner set has it and at
+EXTREMES_NEEDED of its other corners (all of them when its set has fewer: the source-resistance rows' own set is
+the leakage-worst corners and slow-cold, pipeline_adc's protected rows' is ss/-40 °C and ff/125 °C, slope_adc's
+protected sweep's ff/125 °C alone); each Monte Carlo row runs its short Monte Carlo at one of its corners at
+least, a corner it leaves out named in MC_DEFERRED with its unmet entry. `short_of_rule` holds every group
+against it and `main` exits 1, before any simulation, when a row falls short: a cheaper CI is a shorter bench,
+never fewer corners or none.
 
-Why each entry (figures from the all-corner runs and docs/benchmarks.md §8):
+A block's rows run at its BASE corner set (`extreme` unless listed); a row listed in COSTLY for the block and
+view runs at its listed corners instead. The complement is computed from the spec, so a row added later runs at
+the base set unless someone lists it here with an argument. `make all` runs every row at every corner of its
+own set and the full Monte Carlo.
+
+Why each entry (figures from the all-corner runs, docs/benchmarks.md §8, and CI-run times on 8 cores):
 - esd_in_1v8 and flash_adc3 run at `extreme_leakage` (extreme plus ff/125 °C/low supply): the
   leakage-worst corner is where the protection's leakage costs the ADC most (issue 15).
 - esd_clamp_3v3 (both views) and esd_in_3v3: the rows whose worst corner lies outside their base set run
@@ -14,39 +23,36 @@ Why each entry (figures from the all-corner runs and docs/benchmarks.md §8):
   worst at fs/125 °C (the weakest g5v0d10v5 nfet, hot) and its leakage at sf/125 °C/3.63 V
   (docs/esd_clamp_3v3_hand_analysis.md §6); the protection's pad and CORE voltages follow the clamp's
   (fs/125 °C). One extra corner for four cheap benches.
-- esd_clamp_3v3, extracted view, DEFERRED rows (below): the overshoot, trigger-threshold and power-up rows
-  run in `make all` (every corner) and on the schematic in CI, not on the extracted view in CI: there each
-  overshoot run takes ≈ 40–60 CPU s (2 ns steps), each bisecting bench 9–12 transients (50–270 s) and the
-  10 µs power-up ≈ 30 s (the 200 clamp fingers as BSIM4 instances and ≈ 3400 parasitic resistors), ≈ 8 CPU
-  min per corner against the issue's ≈ 5 min budget for all its additions. What the layout changes in them (the detector's τ and the gate network) is
-  measured on the extracted view in CI by rc_constant and the turn-on rows. Recorded on the unmet list.
-- esd_in_1v8, extracted view, the four ADC code-test rows (adc_code_test_protected: ~150-300 CPU s per
+- esd_clamp_3v3, extracted view: the overshoot, trigger-threshold and power-up rows (≈ 50-70 CPU s per
+  overshoot or bisecting run there, 200 clamp fingers as BSIM4 instances and ≈ 3400 parasitic resistors) run at
+  typical, ss/-40 °C/2.97 V and ff/125 °C/3.63 V: the slow-cold corner is where the 6.6 V overshoot's current
+  peaks and the trigger voltage is lowest, the hot one where the release current (the leakage) is largest.
+  The 6.6 V overshoot stalls at five other -40 °C corners on this view (docs/unmet.yaml
+  esd-clamp-3v3-extracted-all-corners); ss/-40 °C/2.97 V is not among them.
+- esd_in_1v8, extracted view, the four ADC code-test rows (adc_code_test_protected: ~170 CPU s per
   corner). Over the five extreme corners, extracted and schematic: code errors and missing codes are 0
   everywhere; INL is worst at ff_125C_high by more than one ramp step (0.23-0.24 LSB against
   0.14-0.17 LSB: the protection's leakage, largest hot, flows in the source resistance); DNL stays within
   0.075-0.158 LSB at every corner, a spread of one ramp step (0.083 LSB), highest at ll_27C_nom. So they
-  run at ff_125C_high and ll_27C_nom.
-- The source-resistance sweeps (esd_in_1v8 and flash_adc3: ~100-400 CPU s per corner on the schematic,
-  ~500-1100 s extracted): the figure they measure is the protection's leakage through the source resistance
+  run at typical, ff_125C_high and ll_27C_nom.
+- The source-resistance sweeps (esd_in_1v8 and flash_adc3: ~120-260 CPU s per corner on the schematic,
+  ~560 s extracted): the figure they measure is the protection's leakage through the source resistance
   (the plain RC lag is removed in the bench), and the leakage is largest at 125 °C on fast diodes, three
-  to four decades above -40 °C. Of the two leakage-worst corners, ff/125 °C at 1.98 V is the worse in every
-  sweep (INL at 30 kΩ / 100 kΩ: esd_in_1v8 extracted 0.168 / 0.114 LSB against 0.163 / 0.058 at 1.62 V,
-  schematic 0.209 / 0.122 against 0.170 / 0.042; flash_adc3 0.198 LSB at 100 kΩ against 0.112; the
-  largest clean source resistance 300 kΩ at both), so CI runs them at ff_125C_high; `make all` adds
-  ff/125 °C/1.62 V and slow-cold.
+  to four decades above -40 °C. Their own set has no typical corner; of its three, CI runs the two
+  leakage-worst (ff/125 °C at 1.98 V, the worse in every sweep, and at 1.62 V: INL at 30 kΩ / 100 kΩ,
+  esd_in_1v8 extracted 0.168 / 0.114 LSB against 0.163 / 0.058, schematic 0.209 / 0.122 against
+  0.170 / 0.042; flash_adc3 0.198 LSB at 100 kΩ against 0.112); `make all` adds slow-cold.
 - The schematic code tests (flash_adc3's code_errors, missing_codes, dnl, inl and esd_in_1v8's *_protected;
-  ~100-150 CPU s per corner) and flash_adc3's sine test (enob, sndr; ~100 s per corner): over the extreme
+  ~50 CPU s per corner) and flash_adc3's sine test (enob, sndr; ~35 s per corner): over the extreme
   corners code errors and missing codes are 0 everywhere; INL is worst at ff_125C_high (0.165 LSB against
   0.075-0.090), DNL at ss_m40C_low (0.090 LSB against 0.075 elsewhere, one ramp step), ENOB lowest at
-  ff_125C_high (2.86 bits against 2.94-3.00). So the code tests run at ff_125C_high and ss_m40C_low and the
-  sine test at ff_125C_high.
-- esd_clamp_1v8, extracted view: the power-up sweep (~40 CPU s per corner extracted, 12 transients) holds
-  two rows, the longest ramp that still fires the clamp (limit 5 µs) and the current it draws then (4 A):
-  over the extreme corners, extracted, both are largest at ff_125C_high (2.17 µs and 0.83 A against
-  1.01-1.78 µs and 0.63-0.75 A at the other four; schematic alike), so CI runs them there. The two
-  trigger-threshold rows (amplitude and edge at which the stiff-rail overshoot fires the clamp: 20-55 CPU s
-  per corner extracted) are reported, not held to a limit: CI runs them at typical, to keep their benches
-  working on the extracted view; `make all` reports them at all their corners.
+  ff_125C_high (2.86 bits against 2.94-3.00). So they run at typical, ff_125C_high and ss_m40C_low.
+- esd_clamp_1v8, extracted view: the power-up sweep (~30 CPU s per corner extracted) holds two rows, the
+  longest ramp that still fires the clamp (limit 5 µs) and the current it draws then (4 A): over the extreme
+  corners, extracted, both are largest at ff_125C_high (2.17 µs and 0.83 A against 1.01-1.78 µs and
+  0.63-0.75 A at the other four; schematic alike). The two trigger-threshold rows (amplitude and edge at which
+  the stiff-rail overshoot fires the clamp: 50-90 CPU s per corner extracted) are reported, not held to a
+  limit. All four run at typical, ss/-40 °C/1.62 V and ff/125 °C/1.98 V.
 - esd_clamp_1v8's release rows (rev C, issue 20; docs/esd_clamp_1v8_hand_analysis.md §14), both views: the
   release figures (power-up ramps, glitches, HBM and the turn-on pulse on a powered rail) are the clamp's leakage
   once it lets go, largest at ff/125 °C/1.98 V (in the extreme set); a hold that outlives its cause shows where
@@ -54,26 +60,20 @@ Why each entry (figures from the all-corner runs and docs/benchmarks.md §8):
   the fired clamp's current (rows *_current, ≤ 4 A) peaks cold at high supply (3.22 A at ff, 3.18 A at sf,
   −40 °C, 1.98 V; ff is not in the extreme set's cold corner, sf_m40C_high is added). Their Monte Carlo rows run at
   their own corners (ss and fs, 125 °C, 1.98 V; the global one at tt, 125 °C, 1.98 V) with CI's 20 runs. On the
-  extracted view each corner of these rows costs ~160 CPU s, so they run at ss/125 °C/1.98 V and ff/125 °C/1.98 V
-  only, and the two release Monte Carlo rows (~15 CPU s a run there, 60 runs in CI) are DEFERRED to `make all`:
-  the mismatch they draw acts on the same devices in both views, and the release no longer depends on a ratio
-  of two devices that the layout's parasitics could shift (hand analysis §14). Listed on docs/unmet.yaml.
-- flash_adc3's INL/DNL Monte Carlo (servo transitions, ~16 CPU s per run): the 20-run worst values were
+  extracted view each corner of these rows costs ~170 CPU s, so they run at typical, ss/125 °C/1.98 V and
+  ff/125 °C/1.98 V, and the release Monte Carlo (~19 CPU s a run there) at its own corners as on the schematic.
+- flash_adc3's INL/DNL Monte Carlo (servo transitions, ~13 CPU s per run): the 20-run worst values were
   0.441 LSB (tt), 0.277 (ss/-40 °C) and 0.359 (ff/125 °C) for INL and 0.408 / 0.308 / 0.328 for DNL,
   so the typical corner is the one nearest the ½ LSB limit; CI runs it there, `make all` at all three.
 - pipeline_adc (docs/pipeline_adc_analysis.md §6). Its cheap rows (opamp AC, settling) run at `extreme`. The
-  stage bench (~40-70 CPU s per corner) runs at ss/-40 °C/1.62 V and ff/125 °C/1.98 V: over the extreme
-  corners its ENOB is lowest at ss (the bottom-plate transmission gates' input-dependent lag), its DNL, INL and
-  gain error largest at ff (lowest opamp gain at 125 °C); tt, hh and ll lie between. The whole-chain sine test
-  (~200-300 CPU s per corner) runs at ss/-40 °C/1.62 V, its lowest-ENOB corner; `make all` adds the other
-  four. The offset Monte Carlo (~2 CPU s per run) runs at the typical corner, where the 20-run margin was
-  smallest (36.5 mV against 37.3 at ss and 39.0 at ff over 40 runs; σ of the threshold 13.2-13.9 mV at all
-  three). The protected sweep (seven stage copies, five behind the extracted esd_in_1v8) runs at
-  ss/-40 °C/1.62 V, where the sampling network is slowest and the source-resistance limit lowest; `make all`
-  adds ff/125 °C/1.98 V. Measured on two cores from a cold cache: the whole pipeline_adc short form 1349 s,
-  of which this sweep 1270 s, alone four times the block's CI share: so its five rows are DEFERRED (below) to
-  `make all` until the sweep is cheaper (docs/unmet.yaml `pipeline-adc-ci-budget`); the bare stage, chain and
-  Monte Carlo rows stay in CI.
+  stage bench (~40-130 CPU s per corner) and the whole-chain sine test (~200-300 CPU s per corner) run at
+  typical, ss/-40 °C/1.62 V and ff/125 °C/1.98 V: over the extreme corners the ENOB is lowest at ss (the
+  bottom-plate transmission gates' input-dependent lag), the DNL, INL and gain error largest at ff (lowest
+  opamp gain at 125 °C); hh and ll lie between. The offset Monte Carlo (~2-4 CPU s per run) runs at the
+  typical corner, where the 20-run margin was smallest (36.5 mV against 37.3 at ss and 39.0 at ff over 40
+  runs; σ of the threshold 13.2-13.9 mV at all three). The protected sweep (seven stage copies, five behind
+  the extracted esd_in_1v8, in one run of ~20 CPU min) runs at both corners of its own set, ss/-40 °C/1.62 V
+  and ff/125 °C/1.98 V; on a cold cache its runs start first (runner.expected_s ranks by the bench's timeout).
 """
 from __future__ import annotations
 
@@ -85,36 +85,44 @@ from .check import check_exit, report
 from .errors import NazapError
 from .corners import corner_set
 from .session import Target, characterize_many, parse_target
+from .spec import row_corners
 
 BASE: dict[str, str] = {"esd_in_1v8": "extreme_leakage", "flash_adc3": "extreme_leakage",
                         "esd_in_3v3": "extreme_leakage"}
 
-_CODE_TEST_EXT = {row: "ff_125C_high,ll_27C_nom"
+# the rule every row's corners in CI are held to (issue 38; the brief's CI check): the typical corner, when the
+# row's own corner set has it, and at least this many of its other (extreme) corners, all of them when it has fewer
+EXTREMES_NEEDED = 2
+
+_TYP_SLOW_FAST = "tt_27C_nom,ss_m40C_low,ff_125C_high"
+_CODE_TEST_EXT = {row: "tt_27C_nom,ff_125C_high,ll_27C_nom"
                   for row in ("code_errors_protected", "missing_codes_protected", "dnl_protected", "inl_protected")}
-_SWEEP_PROTECTED = {row: "ff_125C_high"
+# the source-resistance sweeps' own set (`source_sweep`) has no typical corner: its two leakage-worst corners
+_SWEEP_CORNERS = "ff_125C_low,ff_125C_high"
+_SWEEP_PROTECTED = {row: _SWEEP_CORNERS
                     for row in ("r_src_max_protected", "inl_at_30k_protected", "inl_at_100k_protected")}
-_SWEEP_BARE = {row: "ff_125C_high" for row in ("r_src_max", "inl_at_30k", "inl_at_100k")}
-_CODE_TEST_SCH = {row: "ff_125C_high,ss_m40C_low" for row in ("code_errors", "missing_codes", "dnl", "inl")}
+_SWEEP_BARE = {row: _SWEEP_CORNERS for row in ("r_src_max", "inl_at_30k", "inl_at_100k")}
+_CODE_TEST_SCH = {row: _TYP_SLOW_FAST for row in ("code_errors", "missing_codes", "dnl", "inl")}
 _CODE_TEST_PROT_SCH = {f"{row}_protected": corners for row, corners in _CODE_TEST_SCH.items()}
-_SINE = {row: "ff_125C_high" for row in ("enob", "sndr")}
+_SINE = {row: _TYP_SLOW_FAST for row in ("enob", "sndr")}
 _SERVO_MC = {row: "typical" for row in ("inl_mc", "dnl_mc")}
 
-_CLAMP_EXT = {"power_up_fire_ramp": "ff_125C_high", "power_up_fire_current": "ff_125C_high",
-              "overshoot_trigger_V": "typical", "overshoot_trigger_edge": "typical"}
+_CLAMP_EXT = {row: _TYP_SLOW_FAST for row in ("power_up_fire_ramp", "power_up_fire_current", "overshoot_trigger_V",
+                                              "overshoot_trigger_edge")}
 # esd_clamp_1v8 rev C release rows (issue 20): the extreme set, the corners where rev B latched, and the cold
 # high-supply corner where the fired clamp's current peaks
+_RELEASE_ROWS = ("power_up_release", "power_up_release_ramp", "glitch_fire_current", "glitch_release",
+                 "glitch_release_worst_V", "powered_hbm_current", "powered_hbm_release", "powered_hbm_peak",
+                 "powered_pulse_current", "powered_pulse_release")
 _CLAMP_RELEASE = {**{row: "tt_27C_nom,ss_m40C_low,ff_125C_high,hh_27C_nom,ll_27C_nom,ss_125C_high,fs_125C_high,"
-                          "sf_m40C_high"
-                     for row in ("power_up_release", "power_up_release_ramp", "glitch_fire_current",
-                                 "glitch_release", "glitch_release_worst_V", "powered_hbm_current",
-                                 "powered_hbm_release", "powered_hbm_peak", "powered_pulse_current",
-                                 "powered_pulse_release")},
+                          "sf_m40C_high" for row in _RELEASE_ROWS},
                   "release_mc": "ss_125C_high,fs_125C_high", "release_mc_global": "tt_125C_high"}
 # on the extracted view the same rows cost ~160 CPU s per corner (glitch set 50 s, ramp sweep 40 s, HBM 60 s, pulse
-# 10 s): they run at ss/125 °C/1.98 V (where a hold that outlives its cause shows) and ff/125 °C/1.98 V (the
-# leakage floor every release figure sits on, the worst release figure on both views)
-_CLAMP_RELEASE_EXT = {row: "ss_125C_high,ff_125C_high" for row in _CLAMP_RELEASE
-                      if row not in ("release_mc", "release_mc_global")}
+# 10 s): they run at typical, ss/125 °C/1.98 V (where a hold that outlives its cause shows) and ff/125 °C/1.98 V
+# (the leakage floor every release figure sits on, the worst release figure on both views); the release Monte
+# Carlo at its own corners
+_CLAMP_RELEASE_EXT = {**{row: "tt_27C_nom,ss_125C_high,ff_125C_high" for row in _RELEASE_ROWS},
+                      "release_mc": "ss_125C_high,fs_125C_high", "release_mc_global": "tt_125C_high"}
 # the global-variation leakage Monte Carlo at both its corners (27 °C and 125 °C at the high supply): a DC
 # operating point per run, seconds for CI's 20 runs
 _LEAK_MC_GLOBAL = {"leakage_mc_global": "tt_27C_nom,tt_125C_high"}
@@ -122,17 +130,25 @@ _EXTREME = "tt_27C_nom,ss_m40C_low,ff_125C_high,hh_27C_nom,ll_27C_nom"
 _EXTREME_LEAK = _EXTREME + ",ff_125C_low"
 _CLAMP_3V3 = {**{row: _EXTREME + ",fs_125C_nom" for row in ("clamped_voltage", "tlp_voltage", "turn_on_time")},
               "leakage": _EXTREME + ",sf_125C_high"}
+# esd_clamp_3v3's extracted overshoot, trigger-threshold and power-up rows (≈ 8 CPU min per corner there): typical,
+# slow-cold-low and fast-hot-high
+_CLAMP_3V3_EXT = {row: _TYP_SLOW_FAST for row in (
+    "overshoot_5v5_current", "overshoot_5v5_droop", "overshoot_5v5_release", "overshoot_trigger_V",
+    "overshoot_trigger_edge", "overshoot_6v6_current", "overshoot_6v6_droop", "overshoot_6v6_release",
+    "power_up_10us", "power_up_fire_ramp", "power_up_fire_current", "power_up_1ms")}
 # the positive pad-stress bench's rows (peak, plateau and their time-step checks, issue 22 §2.2): one bench run per corner
 _IN_3V3 = {row: _EXTREME_LEAK + ",fs_125C_nom" for row in ("pad_pos", "core_pos", "pad_pos_plateau", "pad_pos_step",
                                                              "pad_pos_plateau_step", "core_pos_step")}
 
-_PIPE_STAGE = {row: "ss_m40C_low,ff_125C_high"
+_PIPE_STAGE = {row: _TYP_SLOW_FAST
                for row in ("enob_stage", "dnl_stage", "inl_stage", "missing_codes_stage", "gain_error_stage",
                            "dac_step_error_stage", "residue_offset_stage")}
-_PIPE_CHAIN = {row: "ss_m40C_low" for row in ("enob_chain", "code_errors_chain", "power")}
+_PIPE_CHAIN = {row: _TYP_SLOW_FAST for row in ("enob_chain", "code_errors_chain", "power")}
 _PIPE_MC = {row: "typical" for row in ("margin_mc", "comparator_offset_mc", "opamp_offset_mc")}
-_PIPE_PROTECTED = {row: "ss_m40C_low" for row in ("r_src_max_protected", "enob_protected_rsrc", "fin_max_protected",
-                                                    "enob_loss_1k_protected", "enob_loss_3k_protected")}
+# the protected sweep's own set is ss/-40 °C/1.62 V and ff/125 °C/1.98 V (no typical): both
+_PIPE_PROTECTED = {row: "ss_m40C_low,ff_125C_high" for row in (
+    "r_src_max_protected", "enob_protected_rsrc", "fin_max_protected", "enob_loss_1k_protected",
+    "enob_loss_3k_protected")}
 
 COSTLY: dict[tuple[str, str], dict[str, str]] = {
     ("esd_clamp_1v8", "schematic"): {**_CLAMP_RELEASE, **_LEAK_MC_GLOBAL},
@@ -142,22 +158,24 @@ COSTLY: dict[tuple[str, str], dict[str, str]] = {
     ("esd_in_1v8", "schematic"): {**_SWEEP_PROTECTED, **_CODE_TEST_PROT_SCH},
     ("flash_adc3", "schematic"): {**_SWEEP_BARE, **_SERVO_MC, **_CODE_TEST_SCH, **_SINE},
     ("esd_clamp_3v3", "schematic"): {**_CLAMP_3V3, **_LEAK_MC_GLOBAL},
-    ("esd_clamp_3v3", "extracted"): {**_CLAMP_3V3, **_LEAK_MC_GLOBAL},
+    ("esd_clamp_3v3", "extracted"): {**_CLAMP_3V3, **_LEAK_MC_GLOBAL, **_CLAMP_3V3_EXT},
     ("esd_in_3v3", "schematic"): dict(_IN_3V3),
     ("esd_in_3v3", "extracted"): dict(_IN_3V3),
 }
 
-# rows a view's CI short form leaves to `make all`, each with the docs/unmet.yaml entry recording it
-DEFERRED: dict[tuple[str, str], dict[str, str]] = {
-    ("esd_clamp_1v8", "extracted"): {row: "esd-clamp-1v8-ci-extracted-release-mc" for row in ("release_mc",
-                                                                                              "release_mc_global")},
-    ("pipeline_adc", "schematic"): {row: "pipeline-adc-ci-budget" for row in _PIPE_PROTECTED},
-    ("esd_clamp_3v3", "extracted"): {row: "esd-clamp-3v3-ci-extracted" for row in (
-        "overshoot_5v5_current", "overshoot_5v5_droop", "overshoot_5v5_release", "overshoot_trigger_V",
-        "overshoot_trigger_edge", "overshoot_6v6_current", "overshoot_6v6_droop", "overshoot_6v6_release",
-        "power_up_10us", "power_up_fire_ramp", "power_up_fire_current", "power_up_1ms")},
+# shorter forms of costly benches (fewer points or cases, never fewer corners), each over the spec's parameters:
+# {(block, view): {bench: {param: value}}}; their runs go to their own folders (tag SHORT_TAG), apart from
+# `make all`'s. pipe_protected (about 40 min a run on a loaded 8-core machine with its seven copies, five behind
+# the extracted esd_in_1v8): CI drops the 300 Ω and 10 kΩ copies (half the run time). The sweep then reads
+# r_src_max from 1 kΩ and 3 kΩ (0 when 1 kΩ already loses more than 0.5 bit: stricter than the 300 Ω limit,
+# never looser, the loss growing with R_S), fin_max and the two loss rows from the same copies as `make all`, and
+# the reported lowest protected ENOB over its own copies.
+SHORT_TAG = "@ci"
+SHORT_BENCH: dict[tuple[str, str], dict[str, dict]] = {
+    ("pipeline_adc", "schematic"): {"pipe_protected": {"cases": [
+        {"r_ohm": 0, "esd": False}, {"r_ohm": 1000, "esd": True}, {"r_ohm": 3000, "esd": True},
+        {"r_ohm": 0, "esd": False, "m": 5}, {"r_ohm": 1000, "esd": True, "m": 5}]}},
 }
-
 
 # Monte Carlo corners a view's CI short form leaves to `make all` (the row runs in CI at its other corners), each
 # row with the docs/unmet.yaml entry recording the omission and its argument
@@ -169,15 +187,10 @@ MC_DEFERRED: dict[tuple[str, str], dict[str, str]] = {
 
 def left_out(block: str, view: str) -> list[tuple[str, str]]:
     """(row, corner) pairs of the block's Monte Carlo rows that CI's short form of the view does not run: each
-    row's Monte Carlo corners less those its groups reach (a row DEFERRED as a whole is left out everywhere)."""
-    from .spec import row_corners
+    row's Monte Carlo corners less those its groups reach."""
     spec = load_block(block)
     every = corner_set("all")
-    reached: dict[str, set[str]] = {}
-    for corners, rows in groups(block, view):
-        for r in spec.rows:
-            if r.montecarlo and r.bench is not None and (rows is None or r.id in rows):
-                reached.setdefault(r.id, set()).update(c.name for c in row_corners(r, corner_set(corners), True))
+    reached = held(block, view, montecarlo=True)
     out = []
     for r in spec.rows:
         if r.montecarlo and r.bench is not None:
@@ -186,21 +199,57 @@ def left_out(block: str, view: str) -> list[tuple[str, str]]:
     return out
 
 
+def held(block: str, view: str, montecarlo: bool = False) -> dict[str, set[str]]:
+    """{row id: names of the corners CI's short form of the view measures it at} for the rows with a bench (the
+    Monte Carlo rows and their Monte Carlo corners when montecarlo, else the other rows); a row no group runs maps
+    to an empty set."""
+    spec = load_block(block)
+    out: dict[str, set[str]] = {r.id: set() for r in spec.rows
+                                if r.bench is not None and bool(r.montecarlo) == montecarlo}
+    for corners, rows in groups(block, view):
+        for r in spec.rows:
+            if r.id in out and (rows is None or r.id in rows):
+                out[r.id].update(c.name for c in row_corners(r, corner_set(corners), montecarlo))
+    return out
+
+
+def short_of_rule(block: str, view: str) -> list[str]:
+    """The rows CI's short form of the view holds at fewer corners than the rule asks (the typical corner when the
+    row's own set has it, and EXTREMES_NEEDED of its other corners, all of them when it has fewer; a Monte Carlo
+    row at one of its Monte Carlo corners at least), each as a line naming the row, its corners and the shortfall."""
+    spec = load_block(block)
+    typical = corner_set("typical")[0].name
+    every = corner_set("all")
+    out = []
+    for row_id, got in held(block, view).items():
+        own = [c.name for c in row_corners(spec.row(row_id), every)]
+        need_typical = typical in own
+        need_extremes = min(EXTREMES_NEEDED, len([c for c in own if c != typical]))
+        extremes = sorted(got - {typical})
+        if (need_typical and typical not in got) or len(extremes) < need_extremes:
+            want = ("the typical corner and " if need_typical else "") + f"{need_extremes} extreme corner(s)"
+            out.append(f"{block}, {view} view: {row_id} held at {','.join(sorted(got)) or 'no corner'}; "
+                       f"the rule asks {want} of its own set")
+    for row_id, got in held(block, view, montecarlo=True).items():
+        if not got:
+            out.append(f"{block}, {view} view: Monte Carlo row {row_id} held at no corner; the rule asks its short "
+                       f"Monte Carlo at one of its corners at least")
+    return out
+
+
 def groups(block: str, view: str) -> list[tuple[str, list[str] | None]]:
-    """(corners, rows) invocations covering every row with a bench but the view's DEFERRED ones: the costly
-    rows at their corners, all the others at the block's base set (rows None: the whole spec)."""
+    """(corners, rows) invocations covering every row with a bench: the costly rows at their corners, all the
+    others at the block's base set (rows None: the whole spec)."""
     base = BASE.get(block, "extreme")
     costly = COSTLY.get((block, view), {})
-    deferred = DEFERRED.get((block, view), {})
-    if not costly and not deferred:
+    if not costly:
         return [(base, None)]
     spec = load_block(block)
     ids = [r.id for r in spec.rows if r.bench is not None]
-    unknown = sorted((set(costly) | set(deferred)) - set(ids))
+    unknown = sorted(set(costly) - set(ids))
     if unknown:
-        raise SystemExit(f"nazap.short_form: {block} has no row(s) {', '.join(unknown)} (update COSTLY/DEFERRED)")
-    costly = {r: c for r, c in costly.items() if r not in deferred}
-    out = [(base, [r for r in ids if r not in costly and r not in deferred])]
+        raise SystemExit(f"nazap.short_form: {block} has no row(s) {', '.join(unknown)} (update COSTLY)")
+    out = [(base, [r for r in ids if r not in costly])]
     by_corners: dict[str, list[str]] = {}
     for row, corners in costly.items():
         by_corners.setdefault(corners, []).append(row)
@@ -209,12 +258,27 @@ def groups(block: str, view: str) -> list[tuple[str, list[str] | None]]:
 
 
 def targets(names: list[str], default_view: str = "schematic") -> list[Target]:
-    """The short form of each `block[:view]` as characterization targets (one per corner group)."""
+    """The short form of each `block[:view]` as characterization targets (one per corner group; the rows of a
+    bench with a shorter form in SHORT_BENCH a target of their own, under SHORT_TAG)."""
     out = []
     for text in names:
         block, view = parse_target(text, default_view)
         spec = load_block(block)
-        out += [Target(spec, view, corners, tuple(rows) if rows else None) for corners, rows in groups(block, view)]
+        short = SHORT_BENCH.get((block, view), {})
+        for bench, params in short.items():
+            if bench not in spec.benches or set(params) - set(spec.benches[bench].params):
+                raise SystemExit(f"nazap.short_form: {block} has no bench {bench} with parameters "
+                                 f"{', '.join(sorted(params))} (update SHORT_BENCH)")
+        for corners, rows in groups(block, view):
+            ids = rows if rows is not None else [r.id for r in spec.rows if r.bench is not None]
+            cut = [r for r in ids if spec.row(r).bench in short]
+            if not cut:
+                out.append(Target(spec, view, corners, tuple(rows) if rows else None))
+                continue
+            rest = [r for r in ids if r not in cut]
+            if rest:
+                out.append(Target(spec, view, corners, tuple(rest)))
+            out.append(Target(spec, view, corners, tuple(cut), SHORT_TAG, None, short))
     return out
 
 
@@ -229,9 +293,17 @@ def main(argv=None) -> int:
     args = ap.parse_args(argv)
     try:
         queue = targets(args.block, args.view)
+        short = [line for block, view in dict.fromkeys((t.spec.block, t.view) for t in queue)
+                 for line in short_of_rule(block, view)]
+        if short:  # a short form that holds a row at fewer corners than the rule is a failure, not a quicker pass
+            print("nazap.short_form: corners short of the rule (typical and two extreme corners per row):\n  "
+                  + "\n  ".join(short), file=sys.stderr)
+            return 1
         status = 0
         for t, _, results in characterize_many(queue, args.mc_runs, None, args.jobs, True, args.quiet):
-            print(f"short form: {t.spec.block}, {t.view} view, corners {t.corners}" + (f", rows {','.join(t.rows)}" if t.rows else ""))
+            print(f"short form: {t.spec.block}, {t.view} view, corners {t.corners}"
+                  + (f", rows {','.join(t.rows)}" if t.rows else "")
+                  + "".join(f"; bench {b} shortened: {p}" for b, p in (t.bench_params or {}).items()))
             print(report(t.spec, results, t.view))
             print()
             status = max(status, check_exit(t.spec, results, t.view))

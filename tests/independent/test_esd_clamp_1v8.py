@@ -697,9 +697,7 @@ def test_release_monte_carlo(view, corner, rows):
     _release_mc(view, corner, rows, 2)
 
 
-# The extracted view's release Monte Carlo rows are left out of CI's short form (short_form.DEFERRED: ~15 CPU s a
-# run there): their check runs where the kit's does, in `make all`, on the kit's first two runs.
-@unmet_slow("esd-clamp-1v8-ci-extracted-release-mc")
+# The extracted view's release Monte Carlo rows, on the kit's first two runs (CI's short form runs the kit's 20).
 @pytest.mark.parametrize("view,corner,rows", [c for c in _cases("release_mc") if c.values[0] == EXT])
 def test_release_monte_carlo_extracted(view, corner, rows):
     _release_mc(view, corner, rows, 2)

@@ -10,13 +10,12 @@ minimum reported for a maximum apart, or its comment says why the figure cannot 
 
 Corners: each extreme corner is one that CI's short form already runs for the row on that view
 (src/nazap/short_form.py: `extreme`, plus COSTLY's fs_125C_nom, sf_125C_high and the Monte Carlo corners), so
-the kit's figure comes from CI's cache, with the exception named at the overshoot check. The rows CI's short
-form DEFERS on the extracted view (overshoot, trigger-threshold and power-up) are checked on the extracted
-view at one corner where that is cheap (the 5.5 V overshoot at ff/125 °C), the others on the schematic only.
+the kit's figure comes from CI's cache. The extracted view's overshoot, trigger-threshold and power-up rows
+(CI: typical, ss/-40 °C/2.97 V and ff/125 °C/3.63 V) are checked on the extracted view at one corner where that
+is cheap (the 5.5 V overshoot at ff/125 °C), the others on the schematic only.
 
 Cost, measured on one core with the kit's figures cached: 86-95 s for the file (decks: ~27 s schematic, ~58 s
-extracted); CI does not cache the kit's extracted 5.5 V overshoot at ff/125 °C (deferred there), which adds its
-27 s: about 115-120 CPU s against the file's budget of 180.
+extracted): about 90-95 CPU s against the file's budget of 180.
 """
 from __future__ import annotations
 
@@ -217,8 +216,8 @@ def test_tlp(view, corner):
 # overshoot rows. Schematic: 5.5 V at typical and ff_125C_high (the release current there is the block's leakage,
 # 260 nA, the CI set's nearest to the 1 uA limit; the trigger current the CI set's lowest, nearest the 0.1 A
 # minimum); 6.6 V at typical and ss_m40C_low (the highest current of the CI set, 3.7 A, nearest the 6 A maximum).
-# Extracted: CI defers these rows (~30 s per kit run); the 5.5 V rows are checked at ff_125C_high, one corner, the
-# kit's figure then run here (27 s measured); the 6.6 V rows on the schematic only (their extracted runs stall at
+# Extracted: the 5.5 V rows are checked at ff_125C_high, one corner (one of CI's three for the row there, ~30 s
+# per kit run); the 6.6 V rows on the schematic only (their extracted runs stall at
 # -40 °C: docs/unmet.yaml esd-clamp-3v3-extracted-all-corners).
 
 OVERSHOOT_CASES = [("5v5", "schematic", TYP), ("5v5", "schematic", "ff_125C_high"),
@@ -246,7 +245,8 @@ def test_overshoot(level, view, corner):
 
 
 # ---------------------------------------------------------------------------------------------------------------
-# trigger thresholds: schematic only (CI defers them on the extracted view: 50-270 s per bisecting kit run).
+# trigger thresholds: schematic only (on the extracted view 50-270 s per bisecting kit run: the kit's own run at
+# CI's three corners is all the extracted view gets in CI).
 
 @pytest.mark.parametrize("corner", [TYP, "ss_m40C_low"])
 def test_trigger_amplitude(corner):
@@ -272,8 +272,7 @@ def test_trigger_edge(corner):
 
 
 # ---------------------------------------------------------------------------------------------------------------
-# power-up rows: schematic only (CI defers them on the extracted view: ~30 s per 10 us kit run, 9-12 transients
-# per sweep). Extreme corners: 10 us ramp at ss_m40C_low (its highest peak in the CI set, 22 uA); 1 ms ramp at
+# power-up rows: schematic only (on the extracted view ~30 s per 10 us kit run, 9-12 transients per sweep). Extreme corners: 10 us ramp at ss_m40C_low (its highest peak in the CI set, 22 uA); 1 ms ramp at
 # ff_125C_high (its highest in the CI set, 1.2 uA: the hot leakage); the fire sweep at ff_125C_high (the longest
 # firing ramp of the CI set, 3.2 us, nearest the 5 us limit).
 

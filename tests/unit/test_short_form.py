@@ -1,4 +1,5 @@
-"""The CI short form runs every row: costly rows at their argued corners, all others at `extreme`."""
+"""The CI short form runs every row on every view: costly rows at their argued corners, all others at `extreme`,
+each at the typical corner and two extreme corners of its own set at least (the rule, issue 38)."""
 import pytest
 
 from nazap import short_form
@@ -10,10 +11,10 @@ from nazap.unmet import load_unmet
 @pytest.mark.parametrize("block,view", [("esd_in_1v8", "extracted"), ("esd_clamp_1v8", "extracted"),
                                         ("esd_in_1v8", "schematic"), ("flash_adc3", "schematic"),
                                         ("esd_clamp_3v3", "schematic"), ("esd_clamp_3v3", "extracted"),
-                                        ("esd_in_3v3", "schematic"), ("esd_in_3v3", "extracted")])
+                                        ("esd_in_3v3", "schematic"), ("esd_in_3v3", "extracted"),
+                                        ("pipeline_adc", "schematic")])
 def test_every_row_runs_exactly_once(block, view):
-    deferred = short_form.DEFERRED.get((block, view), {})
-    ids = [r.id for r in load_block(block).rows if r.bench is not None and r.id not in deferred]
+    ids = [r.id for r in load_block(block).rows if r.bench is not None]
     got = []
     groups = short_form.groups(block, view)
     for corners, rows in groups:
@@ -23,7 +24,7 @@ def test_every_row_runs_exactly_once(block, view):
     assert sorted(got) == sorted(ids)
 
 
-# The groups written out by hand from short_form's COSTLY/DEFERRED/BASE and the specs' rows (issue 33 §4): the
+# The groups written out by hand from short_form's COSTLY/BASE and the specs' rows (issue 33 §4, issue 38): the
 # corners of each invocation and the rows it runs, as literals.
 HAND = {
     ("esd_clamp_1v8", "extracted"): {
@@ -31,28 +32,31 @@ HAND = {
                     "clamped_voltage", "tlp_voltage", "overshoot_3v0_current", "overshoot_3v0_droop",
                     "overshoot_3v0_release", "overshoot_3v6_current", "overshoot_3v6_droop", "overshoot_3v6_release",
                     "power_up_10us", "power_up_1ms", "leakage", "leakage_mc"},
-        "ff_125C_high": {"power_up_fire_ramp", "power_up_fire_current"},
-        "typical": {"overshoot_trigger_V", "overshoot_trigger_edge"},
-        "ss_125C_high,ff_125C_high": {"power_up_release", "power_up_release_ramp", "glitch_fire_current",
-                                      "glitch_release", "glitch_release_worst_V", "powered_hbm_current",
-                                      "powered_hbm_release", "powered_hbm_peak", "powered_pulse_current",
-                                      "powered_pulse_release"},
+        "tt_27C_nom,ss_m40C_low,ff_125C_high": {"power_up_fire_ramp", "power_up_fire_current", "overshoot_trigger_V",
+                                                "overshoot_trigger_edge"},
+        "tt_27C_nom,ss_125C_high,ff_125C_high": {"power_up_release", "power_up_release_ramp", "glitch_fire_current",
+                                                 "glitch_release", "glitch_release_worst_V", "powered_hbm_current",
+                                                 "powered_hbm_release", "powered_hbm_peak", "powered_pulse_current",
+                                                 "powered_pulse_release"},
+        "ss_125C_high,fs_125C_high": {"release_mc"},
+        "tt_125C_high": {"release_mc_global"},
         "tt_27C_nom,tt_125C_high": {"leakage_mc_global"},
     },
     ("pipeline_adc", "schematic"): {
         "extreme": {"opamp_dc_gain", "opamp_ugf", "opamp_pm", "settling"},
-        "ss_m40C_low,ff_125C_high": {"enob_stage", "dnl_stage", "inl_stage", "missing_codes_stage",
-                                     "gain_error_stage", "dac_step_error_stage", "residue_offset_stage"},
-        "ss_m40C_low": {"enob_chain", "code_errors_chain", "power"},
+        "tt_27C_nom,ss_m40C_low,ff_125C_high": {"enob_stage", "dnl_stage", "inl_stage", "missing_codes_stage",
+                                                "gain_error_stage", "dac_step_error_stage", "residue_offset_stage",
+                                                "enob_chain", "code_errors_chain", "power"},
         "typical": {"margin_mc", "comparator_offset_mc", "opamp_offset_mc"},
+        "ss_m40C_low,ff_125C_high": {"r_src_max_protected", "fin_max_protected", "enob_protected_rsrc",
+                                     "enob_loss_1k_protected", "enob_loss_3k_protected"},
     },
     ("slope_adc", "schematic"): {"extreme": None},  # nothing costly: one invocation, the whole spec
 }
-# rows of those specs that no group runs: DEFERRED to `make all`, or measured without a bench (area)
+# rows of those specs that no group runs: measured without a bench (area, by the sign-off)
 HAND_NOT_RUN = {
-    ("esd_clamp_1v8", "extracted"): {"release_mc", "release_mc_global", "area"},
-    ("pipeline_adc", "schematic"): {"r_src_max_protected", "fin_max_protected", "enob_protected_rsrc",
-                                    "enob_loss_1k_protected", "enob_loss_3k_protected"},
+    ("esd_clamp_1v8", "extracted"): {"area"},
+    ("pipeline_adc", "schematic"): set(),
     ("slope_adc", "schematic"): set(),
 }
 
@@ -75,16 +79,6 @@ def test_unknown_costly_row_is_an_error(monkeypatch):
         short_form.groups("esd_in_1v8", "extracted")
 
 
-def test_deferred_rows_name_an_unmet_entry():
-    """a row left out of a view's CI short form names the docs/unmet.yaml entry that records it"""
-    ids = {e.id for e in load_unmet()}
-    for (block, view), rows in short_form.DEFERRED.items():
-        known = {r.id for r in load_block(block).rows}
-        for row, unmet_id in rows.items():
-            assert row in known, (block, row)
-            assert unmet_id in ids, (block, view, row, unmet_id)
-
-
 def _ci_targets() -> list[tuple[str, str]]:
     """The (block, view) pairs CI's check-short runs, read from the Makefile."""
     import re
@@ -96,7 +90,7 @@ def _ci_targets() -> list[tuple[str, str]]:
 
 
 def _unlisted(block: str, view: str) -> list[tuple[str, str]]:
-    listed = {**short_form.DEFERRED.get((block, view), {}), **short_form.MC_DEFERRED.get((block, view), {})}
+    listed = short_form.MC_DEFERRED.get((block, view), {})
     return [(row, c) for row, c in short_form.left_out(block, view) if row not in listed]
 
 
@@ -116,3 +110,118 @@ def test_a_monte_carlo_corner_dropped_from_ci_is_seen(monkeypatch):
     costly.pop("leakage_mc_global")
     monkeypatch.setitem(short_form.COSTLY, ("esd_clamp_1v8", "schematic"), costly)
     assert ("leakage_mc_global", "tt_125C_high") in _unlisted("esd_clamp_1v8", "schematic")
+
+
+# ---- the rule (issue 38): each row at the typical corner (when its own set has it) and two extreme corners ----
+
+def test_every_ci_target_holds_the_rule():
+    """Every (block, view) CI's check-short runs holds each row at the typical corner and two extreme corners of
+    its own set at least, each Monte Carlo row at one of its corners at least."""
+    for block, view in _ci_targets():
+        assert short_form.short_of_rule(block, view) == [], (block, view)
+
+
+def _hold(monkeypatch, block, view, row, corners):
+    costly = dict(short_form.COSTLY.get((block, view), {}))
+    costly[row] = corners
+    monkeypatch.setitem(short_form.COSTLY, (block, view), costly)
+    return [line for line in short_form.short_of_rule(block, view) if f": {row} held at" in line
+            or f"row {row} held at" in line]
+
+
+# esd_clamp_1v8 `leakage` (own set: extreme, typical among them): just inside and just past the rule on each term
+@pytest.mark.parametrize("corners,short", [
+    ("tt_27C_nom,ss_m40C_low,ff_125C_high", False),   # typical and two extremes: inside
+    ("tt_27C_nom,ff_125C_high", True),                # one extreme short
+    ("ss_m40C_low,ff_125C_high,hh_27C_nom", True),    # no typical, three extremes
+    ("tt_27C_nom", True),                             # typical alone
+    ("ff_125C_high", True),                           # an argued worst corner alone
+])
+def test_a_row_held_short_of_the_rule_is_named(monkeypatch, corners, short):
+    lines = _hold(monkeypatch, "esd_clamp_1v8", "schematic", "leakage", corners)
+    assert bool(lines) == short, lines
+    if short:
+        assert "esd_clamp_1v8, schematic view: leakage held at" in lines[0]
+        assert "the typical corner and 2 extreme corner(s)" in lines[0]
+
+
+# flash_adc3 `r_src_max` (own set: source_sweep, three corners, no typical): two of them needed, typical not asked
+@pytest.mark.parametrize("corners,short", [
+    ("ff_125C_low,ff_125C_high", False),
+    ("ss_m40C_low,ff_125C_high", False),
+    ("ff_125C_high", True),
+    ("tt_27C_nom,ff_125C_high", True),  # typical is not of its own set: the row runs at ff/125 °C/1.98 V alone
+])
+def test_a_row_without_typical_needs_two_of_its_own_corners(monkeypatch, corners, short):
+    lines = _hold(monkeypatch, "flash_adc3", "schematic", "r_src_max", corners)
+    assert bool(lines) == short, lines
+
+
+def test_a_row_whose_own_set_is_one_corner_is_held_there():
+    """slope_adc's protected sweep rows hold at ff/125 °C/1.98 V alone (their own set): held there, not short."""
+    got = short_form.held("slope_adc", "schematic")
+    assert got["r_src_max_protected"] == {"ff_125C_high"}
+    assert not [line for line in short_form.short_of_rule("slope_adc", "schematic") if "r_src_max_protected" in line]
+
+
+def test_a_monte_carlo_row_held_nowhere_is_named(monkeypatch):
+    """release_mc put at a corner outside its Monte Carlo corners: CI would run it nowhere; the rule names it."""
+    lines = _hold(monkeypatch, "esd_clamp_1v8", "extracted", "release_mc", "tt_27C_nom")
+    assert lines and "Monte Carlo row release_mc held at no corner" in lines[0]
+
+
+def test_a_short_form_short_of_the_rule_fails_before_any_simulation(monkeypatch, capsys):
+    """`python -m nazap.short_form` (make check-short) exits 1 naming the row, and runs nothing."""
+    _hold(monkeypatch, "esd_clamp_1v8", "schematic", "leakage", "tt_27C_nom,ff_125C_high")
+
+    def no_run(*a, **k):
+        raise AssertionError("simulated although the corners fall short")
+    monkeypatch.setattr(short_form, "characterize_many", no_run)
+    assert short_form.main(["esd_clamp_1v8", "-q"]) == 1
+    err = capsys.readouterr().err
+    assert "corners short of the rule" in err and "leakage held at ff_125C_high,tt_27C_nom" in err
+
+
+def test_shared_case_rows_short_of_the_rule_are_held():
+    """../shared/cases/c-short-form-corners: every (block, view, row) the case found held short (or not at all)
+    is now held at the rule's corners, and is a row of the block that runs on that view."""
+    import csv
+    from tests.conftest import shared_case
+    path = shared_case("c-short-form-corners") / "rows_short_of_the_rule.tsv"
+    with open(path, newline="") as fh:
+        rows = list(csv.DictReader(fh, delimiter="\t"))
+    assert len(rows) > 40, path  # the case as filed: 47 short and 19 not held
+    targets = set(_ci_targets())
+    seen: dict[tuple[str, str], tuple[dict, list[str]]] = {}
+    for r in rows:
+        key = (r["block"], r["view"])
+        assert key in targets, r
+        if key not in seen:
+            seen[key] = ({**short_form.held(*key), **short_form.held(*key, montecarlo=True)},
+                         short_form.short_of_rule(*key))
+        held, short = seen[key]
+        assert held.get(r["row"]), r
+        assert not [line for line in short if f" {r['row']} held at" in line], (r, short)
+        assert set(held[r["row"]]) - set(r["corners_held_in_make_test"].split(",")), r  # more than the case saw
+
+
+def test_a_costly_bench_runs_its_short_form_under_its_own_tag():
+    """pipeline_adc's protected rows run pipe_protected's CI form (SHORT_BENCH: fewer copies, the same corners) in
+    their own run folders; every other row of the block runs the spec's bench in the shared ones."""
+    ts = short_form.targets(["pipeline_adc"])
+    cut = [t for t in ts if t.bench_params]
+    assert len(cut) == 1
+    (t,) = cut
+    assert t.tag == short_form.SHORT_TAG and t.corners == "ss_m40C_low,ff_125C_high"
+    assert set(t.rows) == set(HAND[("pipeline_adc", "schematic")]["ss_m40C_low,ff_125C_high"])
+    cases = t.bench_params["pipe_protected"]["cases"]
+    full = load_block("pipeline_adc").benches["pipe_protected"].params["cases"]
+    assert 0 < len(cases) < len(full) and all(c in full for c in cases)  # a subset of the spec's copies
+    assert {c["r_ohm"] for c in cases if c["esd"]} >= {1000, 3000}  # the loss rows' copies
+    assert all(not x.bench_params and x.tag == "" for x in ts if x is not t)
+
+
+def test_a_short_bench_naming_no_parameter_of_the_bench_is_an_error(monkeypatch):
+    monkeypatch.setitem(short_form.SHORT_BENCH, ("pipeline_adc", "schematic"), {"pipe_protected": {"no_such": 1}})
+    with pytest.raises(SystemExit, match="update SHORT_BENCH"):
+        short_form.targets(["pipeline_adc"])

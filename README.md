@@ -9,8 +9,9 @@ generated datasheet.
 ```sh
 make all    # installs a venv under build/, runs every bench of every block over all corners
             # and Monte Carlo, and writes the datasheets (datasheets/<block>.md, build/datasheets/*.html)
-make test   # what CI runs: the pytest suite, then the short-form check of every block
-            # (typical and the extreme corners, 20-run Monte Carlo); non-zero exit on any failing row
+make test   # what CI runs: the pytest suite, then the short-form check of every block on every view
+            # (each row at typical and two extreme corners at least, 20-run Monte Carlo); non-zero exit
+            # on any failing row
 ```
 
 Needs on PATH: `ngspice` (45), and for sign-off `magic`, `netgen` and (second opinion) `klayout`;
@@ -20,9 +21,13 @@ from PyPI into `build/venv` (numpy, scipy, jinja2, pyyaml, matplotlib, laygo2 0.
 `make test` runs, in order: the pytest suite (kit units, the RC example block, failing and
 timed-out runs, cache, CLI errors, the clamp's planted faults, Monte Carlo seeds, the layout
 sign-off of both blocks and their planted layout faults, the diode-removal faults, the SCR fit), then the short-form
-check of every block (typical and extreme corners, 20-run Monte Carlo) on the schematic view, the
-sign-off of the two laid-out blocks and the short form again on their extracted views, then the SCR
-comparison. `make all` adds every corner (63) on both views, the datasheets and the slow tests (the detector
+check of every block on the schematic view, the sign-off of the laid-out blocks and the short form again on
+their extracted views, then the SCR comparison. The short form (`src/nazap/short_form.py`) runs every row with a
+bench on every view, at the typical corner and at least two extreme corners of the row's own corner set (all of
+them where the set has fewer, as the source-resistance rows held at the leakage-worst corners only), each Monte
+Carlo row with 20 fixed-seed runs at one of its corners at least; the costly rows at their argued worst corners
+among them. A short form whose corners fall short of that rule exits 1 before it simulates anything
+(`short_form.short_of_rule`, held by `tests/unit/test_short_form.py`). `make all` adds every corner (63) on both views, the datasheets and the slow tests (the detector
 capacitor's fault threshold over all corners).
 `make bench` measures the kit against bare ngspice and writes [docs/benchmarks.md](docs/benchmarks.md): overhead,
 scaling, Monte Carlo, cache, the schematic against the extracted view per bench (with the figure deltas
@@ -302,9 +307,9 @@ lacks an analysis or three recorded attempts (`nazap release` exits 1); an entry
 reach for the release and is printed, and written into the notes, with its best figure. The list is always
 `docs/unmet.yaml` (no variable names another). Nothing else is skipped: a test may skip only through
 `tests/conftest.py`'s `unmet_skip("<id>")`, be left out of CI (marked slow) only through
-`unmet_slow("<id>")`, a spec row may be left out only with `unmet: <id>`, and a row or Monte Carlo corner
-CI's short form leaves out only through `DEFERRED` / `MC_DEFERRED` in `src/nazap/short_form.py` with an
-entry's id; `tests/unit/test_unmet.py` and `tests/unit/test_short_form.py` enforce these. A test that needs ngspice, Magic/netgen or the PDK fails with
+`unmet_slow("<id>")`, a spec row may be left out only with `unmet: <id>`, and a Monte Carlo corner
+CI's short form leaves out only through `MC_DEFERRED` in `src/nazap/short_form.py` with an
+entry's id (a row is never left out of it); `tests/unit/test_unmet.py` and `tests/unit/test_short_form.py` enforce these. A test that needs ngspice, Magic/netgen or the PDK fails with
 a message naming what is missing (it is never skipped).
 
 ## Layout and sign-off

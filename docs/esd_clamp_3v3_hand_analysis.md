@@ -158,8 +158,8 @@ the four corners that finished with both: peak currents within 0.07 % (1.9724 / 
 The edge bisection (slow edges, 9 transients) takes KLU with the template's reltol 1e-4: that combination
 finished at ss/−40 °C in 270 s, while 1e-3 with KLU and 1e-4 without KLU both stalled there, at the same
 falling edge. The extracted view is numerically marginal at that one corner and edge (the 6.6 V overshoot
-ending while the cold clamp sinks 3.7 A); a sign that the extracted network wants the finger merging the
-unmet list names (`esd-clamp-3v3-ci-extracted`).
+ending while the cold clamp sinks 3.7 A); a sign that the extracted network wants merged fingers. CI's short
+form runs these rows on the extracted view at typical, ss/−40 °C/2.97 V and ff/125 °C/3.63 V (issue 38).
 
 Current limit (`overshoot_*_current`, `power_up_fire_current`: ≤ 6 A). FET: a gate-driven nMOS fails at
 It2 ≈ 2–4 mA/µm of width for 100 ns-class pulses (literature, 0.18–0.35 µm processes); at the low end
