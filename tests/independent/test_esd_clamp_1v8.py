@@ -36,7 +36,7 @@ from nazap import pdk
 from nazap.bench import canonical_corner, chunk_seed, dut_netlist
 from nazap.blocks import load_block
 from nazap.corners import by_name, corner_set
-from tests.conftest import needs_ngspice, needs_pdk, unmet_slow
+from tests.conftest import needs_ngspice, needs_pdk
 from tests.independent.harness import Ledger, agree, assert_agree, cases, run_deck
 
 pytestmark = [needs_ngspice, needs_pdk]
