@@ -61,7 +61,10 @@ Why each entry (figures from the all-corner runs, docs/benchmarks.md §8, and CI
   −40 °C, 1.98 V; ff is not in the extreme set's cold corner, sf_m40C_high is added). Their Monte Carlo rows run at
   their own corners (ss and fs, 125 °C, 1.98 V; the global one at tt, 125 °C, 1.98 V) with CI's 20 runs. On the
   extracted view each corner of these rows costs ~170 CPU s, so they run at typical, ss/125 °C/1.98 V and
-  ff/125 °C/1.98 V, and the release Monte Carlo (~19 CPU s a run there) at its own corners as on the schematic.
+  ff/125 °C/1.98 V; the release Monte Carlo (~19 CPU s a run there, 370 CPU s a corner) at fs/125 °C/1.98 V, of
+  the mismatch row's two corners the one whose released clamp leaks most (20 runs: 211-222 nA there against
+  97-98 nA at ss/125 °C extracted, 192-207 against 93-95 nA on the schematic), and the global row at its own,
+  tt/125 °C/1.98 V; ss/125 °C on the extracted view is left to `make all` (MC_DEFERRED).
 - flash_adc3's INL/DNL Monte Carlo (servo transitions, ~13 CPU s per run): the 20-run worst values were
   0.441 LSB (tt), 0.277 (ss/-40 °C) and 0.359 (ff/125 °C) for INL and 0.408 / 0.308 / 0.328 for DNL,
   so the typical corner is the one nearest the ½ LSB limit; CI runs it there, `make all` at all three.
@@ -122,7 +125,7 @@ _CLAMP_RELEASE = {**{row: "tt_27C_nom,ss_m40C_low,ff_125C_high,hh_27C_nom,ll_27C
 # (the leakage floor every release figure sits on, the worst release figure on both views); the release Monte
 # Carlo at its own corners
 _CLAMP_RELEASE_EXT = {**{row: "tt_27C_nom,ss_125C_high,ff_125C_high" for row in _RELEASE_ROWS},
-                      "release_mc": "ss_125C_high,fs_125C_high", "release_mc_global": "tt_125C_high"}
+                      "release_mc": "fs_125C_high", "release_mc_global": "tt_125C_high"}
 # the global-variation leakage Monte Carlo at both its corners (27 °C and 125 °C at the high supply): a DC
 # operating point per run, seconds for CI's 20 runs
 _LEAK_MC_GLOBAL = {"leakage_mc_global": "tt_27C_nom,tt_125C_high"}
@@ -170,11 +173,19 @@ COSTLY: dict[tuple[str, str], dict[str, str]] = {
 # r_src_max from 1 kΩ and 3 kΩ (0 when 1 kΩ already loses more than 0.5 bit: stricter than the 300 Ω limit,
 # never looser, the loss growing with R_S), fin_max and the two loss rows from the same copies as `make all`, and
 # the reported lowest protected ENOB over its own copies.
+# The source-resistance sweeps (flash_adc3 bare, esd_in_1v8 protected on both views): CI drops the last segment,
+# 300 kΩ with 320 of the sweep's 672 conversions (about half the run). r_src_max is then read up to 100 kΩ (the
+# limit is 3 kΩ: the verdict needs the 100 Ω and 10 kΩ segments, kept), INL at 30 kΩ and 100 kΩ from the same
+# segments as `make all`.
 SHORT_TAG = "@ci"
+_SWEEP_SHORT = {"n_samples": [64, 64, 64, 160], "r_list_ohm": [100.0, 10000.0, 30000.0, 100000.0]}
 SHORT_BENCH: dict[tuple[str, str], dict[str, dict]] = {
     ("pipeline_adc", "schematic"): {"pipe_protected": {"cases": [
         {"r_ohm": 0, "esd": False}, {"r_ohm": 1000, "esd": True}, {"r_ohm": 3000, "esd": True},
         {"r_ohm": 0, "esd": False, "m": 5}, {"r_ohm": 1000, "esd": True, "m": 5}]}},
+    ("flash_adc3", "schematic"): {"adc_source_sweep": dict(_SWEEP_SHORT)},
+    ("esd_in_1v8", "schematic"): {"adc_source_sweep_protected": dict(_SWEEP_SHORT)},
+    ("esd_in_1v8", "extracted"): {"adc_source_sweep_protected": dict(_SWEEP_SHORT)},
 }
 
 # Monte Carlo corners a view's CI short form leaves to `make all` (the row runs in CI at its other corners), each
@@ -182,6 +193,7 @@ SHORT_BENCH: dict[tuple[str, str], dict[str, dict]] = {
 MC_DEFERRED: dict[tuple[str, str], dict[str, str]] = {
     ("flash_adc3", "schematic"): {row: "ci-monte-carlo-corners" for row in _SERVO_MC},
     ("pipeline_adc", "schematic"): {row: "ci-monte-carlo-corners" for row in _PIPE_MC},
+    ("esd_clamp_1v8", "extracted"): {"release_mc": "ci-monte-carlo-corners"},
 }
 
 

@@ -38,7 +38,7 @@ HAND = {
                                                  "glitch_release", "glitch_release_worst_V", "powered_hbm_current",
                                                  "powered_hbm_release", "powered_hbm_peak", "powered_pulse_current",
                                                  "powered_pulse_release"},
-        "ss_125C_high,fs_125C_high": {"release_mc"},
+        "fs_125C_high": {"release_mc"},
         "tt_125C_high": {"release_mc_global"},
         "tt_27C_nom,tt_125C_high": {"leakage_mc_global"},
     },
@@ -225,3 +225,19 @@ def test_a_short_bench_naming_no_parameter_of_the_bench_is_an_error(monkeypatch)
     monkeypatch.setitem(short_form.SHORT_BENCH, ("pipeline_adc", "schematic"), {"pipe_protected": {"no_such": 1}})
     with pytest.raises(SystemExit, match="update SHORT_BENCH"):
         short_form.targets(["pipeline_adc"])
+
+
+@pytest.mark.parametrize("key", list(short_form.SHORT_BENCH))
+def test_every_short_bench_is_a_part_of_the_spec_bench(key):
+    """A bench's CI form keeps the spec's other parameters and takes a part of each list it shortens (copies,
+    segments with their conversion counts: the kept ones as the spec has them), never new points."""
+    spec = load_block(key[0])
+    for bench, params in short_form.SHORT_BENCH[key].items():
+        full = spec.benches[bench].params
+        for name, value in params.items():
+            assert isinstance(value, list) and isinstance(full[name], list), (bench, name)
+            assert 0 < len(value) < len(full[name]), (bench, name)
+            if name in ("n_samples", "r_list_ohm"):  # segments: a leading part, in order
+                assert value == full[name][:len(value)], (bench, name)
+            else:
+                assert all(v in full[name] for v in value), (bench, name)
