@@ -36,7 +36,7 @@ Why each entry (figures from the all-corner runs, docs/benchmarks.md §8, and CI
   0.075-0.158 LSB at every corner, a spread of one ramp step (0.083 LSB), highest at ll_27C_nom. So they
   run at typical, ff_125C_high and ll_27C_nom.
 - The source-resistance sweeps (esd_in_1v8 and flash_adc3: ~120-260 CPU s per corner on the schematic,
-  ~560 s extracted): the figure they measure is the protection's leakage through the source resistance
+  ~560 s extracted; CI's form of the bench, SHORT_BENCH below, ~100 and ~200 s): the figure they measure is the protection's leakage through the source resistance
   (the plain RC lag is removed in the bench), and the leakage is largest at 125 °C on fast diodes, three
   to four decades above -40 °C. Their own set has no typical corner; of its three, CI runs the two
   leakage-worst (ff/125 °C at 1.98 V, the worse in every sweep, and at 1.62 V: INL at 30 kΩ / 100 kΩ,
@@ -75,8 +75,9 @@ Why each entry (figures from the all-corner runs, docs/benchmarks.md §8, and CI
   opamp gain at 125 °C); hh and ll lie between. The offset Monte Carlo (~2-4 CPU s per run) runs at the
   typical corner, where the 20-run margin was smallest (36.5 mV against 37.3 at ss and 39.0 at ff over 40
   runs; σ of the threshold 13.2-13.9 mV at all three). The protected sweep (seven stage copies, five behind
-  the extracted esd_in_1v8, in one run of ~20 CPU min) runs at both corners of its own set, ss/-40 °C/1.62 V
-  and ff/125 °C/1.98 V; on a cold cache its runs start first (runner.expected_s ranks by the bench's timeout).
+  the extracted esd_in_1v8, in one run of ~42 CPU min; CI's form with five copies, SHORT_BENCH below, ~21 min)
+  runs at both corners of its own set, ss/-40 °C/1.62 V and ff/125 °C/1.98 V; on a cold cache its runs start
+  in the first wave (runner.expected_s ranks by the bench's timeout).
 """
 from __future__ import annotations
 
@@ -122,8 +123,8 @@ _CLAMP_RELEASE = {**{row: "tt_27C_nom,ss_m40C_low,ff_125C_high,hh_27C_nom,ll_27C
                   "release_mc": "ss_125C_high,fs_125C_high", "release_mc_global": "tt_125C_high"}
 # on the extracted view the same rows cost ~160 CPU s per corner (glitch set 50 s, ramp sweep 40 s, HBM 60 s, pulse
 # 10 s): they run at typical, ss/125 °C/1.98 V (where a hold that outlives its cause shows) and ff/125 °C/1.98 V
-# (the leakage floor every release figure sits on, the worst release figure on both views); the release Monte
-# Carlo at its own corners
+# (the leakage floor every release figure sits on, the worst release figure on both views); the mismatch release
+# Monte Carlo at fs/125 °C/1.98 V (module docstring), the global one at its own corner
 _CLAMP_RELEASE_EXT = {**{row: "tt_27C_nom,ss_125C_high,ff_125C_high" for row in _RELEASE_ROWS},
                       "release_mc": "fs_125C_high", "release_mc_global": "tt_125C_high"}
 # the global-variation leakage Monte Carlo at both its corners (27 °C and 125 °C at the high supply): a DC
