@@ -89,6 +89,18 @@ def _ci_targets() -> list[tuple[str, str]]:
     return [(b, "schematic") for b in blocks] + [(b, "extracted") for b in laid]
 
 
+def test_ci_runs_every_block_on_every_view_it_has():
+    """check-short's targets (the Makefile's BLOCKS and LAYOUT_BLOCKS) are every characterized block on its
+    schematic and every block with a layout generator on its extracted view too: no view leaves CI unseen."""
+    from tests.conftest import ROOT
+    blocks = [p.stem for p in sorted((ROOT / "specs").glob("*.yaml")) if load_block(p.stem).kind == "characterized"]
+    laid = [b for b in blocks if (ROOT / "src" / "nazap" / "layout" / "cells" / f"{b}.py").is_file()]
+    assert len(laid) >= 4, laid
+    targets = set(_ci_targets())
+    assert {(b, "schematic") for b in blocks} <= targets, sorted({(b, "schematic") for b in blocks} - targets)
+    assert {(b, "extracted") for b in laid} <= targets, sorted({(b, "extracted") for b in laid} - targets)
+
+
 def _unlisted(block: str, view: str) -> list[tuple[str, str]]:
     listed = short_form.MC_DEFERRED.get((block, view), {})
     return [(row, c) for row, c in short_form.left_out(block, view) if row not in listed]
