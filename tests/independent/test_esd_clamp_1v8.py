@@ -80,12 +80,12 @@ CASES: list[tuple[str, str, str, tuple[str, ...]]] = [
     # (the clamp's internal capacitances still give charge back 10 us after): a sign test
     *[("overshoot", v, c, _OVERSHOOT) for v in (SCH, EXT) for c in (TT, "ss_m40C_low")],
     # trigger thresholds: schematic at ss/-40 °C/1.62 V (the lowest amplitude threshold, 3.02 V); on the extracted
-    # view CI runs them at typical only (short_form _CLAMP_EXT: reported rows, 20-55 CPU s a corner there)
+    # view at typical (one of CI's three corners there, short_form _CLAMP_EXT: reported rows, 50-90 CPU s a corner)
     ("trigger", SCH, TT, _TRIGGER), ("trigger", SCH, "ss_m40C_low", _TRIGGER), ("trigger", EXT, TT, _TRIGGER),
     # power-up: ff/125 °C/1.98 V, where the 10 us and 1 ms peaks (leakage and fast devices), the fire current and
     # the release current (the leakage floor) are all largest in the extreme set; on the extracted view the fire
-    # rows run in CI at ff/125 °C only and the release rows at ss and ff 125 °C only (short_form _CLAMP_EXT,
-    # _CLAMP_RELEASE_EXT)
+    # rows are checked at ff/125 °C and the release rows at ss and ff 125 °C (among CI's corners there: short_form
+    # _CLAMP_EXT, _CLAMP_RELEASE_EXT)
     ("power_up", SCH, TT, _PU_SLOW + ("power_up_fire_current",) + _PU_RELEASE),
     ("power_up", SCH, "ff_125C_high", _PU_SLOW + ("power_up_fire_current",) + _PU_RELEASE),
     ("power_up", EXT, TT, _PU_SLOW),
