@@ -49,10 +49,12 @@ check-short: venv signoff
 	$(NAZAP) run scr_stack -q || status=1; \
 	exit $${status:-0}
 
-# the pytest suite, then the short-form checks; the list of unmet figures is printed at the end either way
+# the short-form checks (every core), then the pytest suite, whose unfaulted runs find the short form's in the run
+# cache; both always run, either failing fails; the list of unmet figures is printed at the end either way
 test: venv
-	@$(PY) -m pytest -q -x -p no:cacheprovider -m "not slow" tests && $(MAKE) --no-print-directory check-short; \
-	status=$$?; echo; $(NAZAP) unmet; exit $$status
+	@$(MAKE) --no-print-directory check-short || status=1; \
+	$(PY) -m pytest -q -x -p no:cacheprovider -m "not slow" tests || status=1; \
+	echo; $(NAZAP) unmet; exit $${status:-0}
 
 unmet:
 	@$(NAZAP) unmet

@@ -34,7 +34,7 @@ def _both_sides(faulted, rows: str, corners: str, mc_runs: int | None = None):
 
 def test_unfaulted_clamp_passes_short_form(capsys):
     """The CI short form of the schematic (nazap.short_form: every row, the release rows and their Monte Carlo at
-    their argued corners; `make check-short` then finds these runs in the cache)."""
+    their argued corners; in `make test` check-short made these runs before pytest, found in the cache)."""
     code = short_form.main([BLOCK, "--mc-runs", "20", "-q"])
     out = capsys.readouterr().out
     assert code == 0, out

@@ -23,8 +23,8 @@ def _row(out, row):
 
 
 def _short_form(capsys, block):
-    """The CI short form of the block's schematic (nazap.short_form: the runs `make check-short` then finds
-    in the cache)."""
+    """The CI short form of the block's schematic (nazap.short_form: in `make test` the runs check-short made
+    before pytest, found in the cache)."""
     code = short_form.main([block, "--mc-runs", "20", "-q"])
     return code, capsys.readouterr().out
 

@@ -1,6 +1,6 @@
-"""The independent checks compare both views: the extracted one exists only after the sign-off. In `make test`
-pytest runs before `make signoff`, and only the layout tests' own fixtures sign the blocks off on the way; so the
-blocks whose extracted view is missing are signed off here, once, before any check runs."""
+"""The independent checks compare both views: the extracted one exists only after the sign-off. `make test` signs
+off before pytest, but pytest run alone may not have; so the blocks whose extracted view is missing are signed off
+here, once, before any check runs."""
 import pytest
 
 from nazap import pdk

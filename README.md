@@ -9,20 +9,21 @@ generated datasheet.
 ```sh
 make all    # installs a venv under build/, runs every bench of every block over all corners
             # and Monte Carlo, and writes the datasheets (datasheets/<block>.md, build/datasheets/*.html)
-make test   # what CI runs: the pytest suite, then the short-form check of every block on every view
-            # (each row at typical and two extreme corners at least, 20-run Monte Carlo); non-zero exit
-            # on any failing row
+make test   # what CI runs: the short-form check of every block on every view (each row at
+            # typical and two extreme corners at least, 20-run Monte Carlo), then the pytest suite;
+            # non-zero exit on any failing row or test
 ```
 
 Needs on PATH: `ngspice` (45), and for sign-off `magic`, `netgen` and (second opinion) `klayout`;
 `PDK_ROOT` pointing at a folder holding `sky130A` (default `/opt/pdk` in CI). Python packages come
 from PyPI into `build/venv` (numpy, scipy, jinja2, pyyaml, matplotlib, laygo2 0.6.9, tqdm, markdown, pytest).
 
-`make test` runs, in order: the pytest suite (kit units, the RC example block, failing and
-timed-out runs, cache, CLI errors, the clamp's planted faults, Monte Carlo seeds, the layout
-sign-off of both blocks and their planted layout faults, the diode-removal faults, the SCR fit), then the short-form
-check of every block on the schematic view, the sign-off of the laid-out blocks and the short form again on
-their extracted views, then the SCR comparison. The short form (`src/nazap/short_form.py`) runs every row with a
+`make test` runs, in order: the short-form check of every block on the schematic view and, after the sign-off
+of the laid-out blocks, on their extracted views, from one run queue on every core; the SCR comparison; then the
+pytest suite (kit units, the RC example block, failing and timed-out runs, cache, CLI errors, the clamp's planted
+faults, Monte Carlo seeds, the layout sign-off of the blocks and their planted layout faults, the diode-removal
+faults, the SCR fit), whose unfaulted runs find the short form's in the run cache. Both always run; either
+failing fails `make test`. The short form (`src/nazap/short_form.py`) runs every row with a
 bench on every view, at the typical corner and at least two extreme corners of the row's own corner set (all of
 them where the set has fewer, as the source-resistance rows held at the leakage-worst corners only), each Monte
 Carlo row with 20 fixed-seed runs at one of its corners at least; the costly rows at their argued worst corners
