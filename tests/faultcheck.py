@@ -13,24 +13,32 @@ import hashlib
 import math
 from pathlib import Path
 
+from nazap import short_form
 from nazap.blocks import load_block
 from nazap.check import RowResult
-from nazap.session import characterize
+from nazap.session import characterize, characterize_many
 
 
 def measure(block: str, rows: list[str] | str, corners: str, design: Path | None = None, view: str = "schematic",
-            mc_runs: int | None = None, jobs: int = 2, use_cache: bool = True) -> dict[str, RowResult]:
+            mc_runs: int | None = None, jobs: int = 2, use_cache: bool = True,
+            ci_form: bool = False) -> dict[str, RowResult]:
     """Run `rows` of `block` at `corners` on the committed design, or on `design` (a faulted copy, run in folders
-    of its own keyed by its content); return {row id: RowResult} with each corner's figure in the row's unit."""
+    of its own keyed by its content); return {row id: RowResult} with each corner's figure in the row's unit.
+    ci_form: the benches CI runs in a shorter form (short_form.SHORT_BENCH) run in that form, so that the
+    committed design's runs are the short form's own (cached by check-short)."""
     spec = load_block(block)
     rows = rows.split(",") if isinstance(rows, str) else list(rows)
     dut, tag = None, ""
     if design is not None:
         dut = Path(design).resolve()
         tag = "@" + hashlib.sha256(dut.read_bytes()).hexdigest()[:10]
-    _, results = characterize(spec, corners, view, mc_runs, None, jobs, use_cache, True, rows=rows, tag=tag,
-                              dut=dut)
-    return {rr.row.id: rr for rr in results if rr.row.id in rows}
+    if not ci_form:
+        _, results = characterize(spec, corners, view, mc_runs, None, jobs, use_cache, True, rows=rows, tag=tag,
+                                  dut=dut)
+        return {rr.row.id: rr for rr in results if rr.row.id in rows}
+    done = characterize_many(short_form.ci_targets(spec, view, corners, rows, tag, dut), mc_runs, None, jobs,
+                             use_cache, True, what=f"{block} {view}")
+    return {rr.row.id: rr for _, _, results in done for rr in results if rr.row.id in rows}
 
 
 def _figures(rr: RowResult, corner: str | None = None) -> list[float]:

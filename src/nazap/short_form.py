@@ -270,6 +270,30 @@ def groups(block: str, view: str) -> list[tuple[str, list[str] | None]]:
     return out
 
 
+def short_benches(spec, view: str) -> dict[str, dict]:
+    """{bench: CI's parameters for it} of the block's view (SHORT_BENCH), each checked against the spec's bench."""
+    short = SHORT_BENCH.get((spec.block, view), {})
+    for bench, params in short.items():
+        if bench not in spec.benches or set(params) - set(spec.benches[bench].params):
+            raise SystemExit(f"nazap.short_form: {spec.block} has no bench {bench} with parameters "
+                             f"{', '.join(sorted(params))} (update SHORT_BENCH)")
+    return short
+
+
+def ci_targets(spec, view: str, corners: str, rows: list[str] | None = None, tag: str = "",
+               dut=None) -> list[Target]:
+    """The rows (all with a bench when None) at a corner set as CI runs them: one target for the rows whose bench
+    runs as the spec has it, and one, under tag + SHORT_TAG, for those whose bench CI runs in its shorter form."""
+    short = short_benches(spec, view)
+    ids = list(rows) if rows is not None else [r.id for r in spec.rows if r.bench is not None]
+    cut = [r for r in ids if spec.row(r).bench in short]
+    if not cut:
+        return [Target(spec, view, corners, tuple(rows) if rows else None, tag, dut)]
+    rest = [r for r in ids if r not in cut]
+    return ([Target(spec, view, corners, tuple(rest), tag, dut)] if rest else []) + \
+        [Target(spec, view, corners, tuple(cut), tag + SHORT_TAG, dut, short)]
+
+
 def targets(names: list[str], default_view: str = "schematic") -> list[Target]:
     """The short form of each `block[:view]` as characterization targets (one per corner group; the rows of a
     bench with a shorter form in SHORT_BENCH a target of their own, under SHORT_TAG)."""
@@ -277,21 +301,8 @@ def targets(names: list[str], default_view: str = "schematic") -> list[Target]:
     for text in names:
         block, view = parse_target(text, default_view)
         spec = load_block(block)
-        short = SHORT_BENCH.get((block, view), {})
-        for bench, params in short.items():
-            if bench not in spec.benches or set(params) - set(spec.benches[bench].params):
-                raise SystemExit(f"nazap.short_form: {block} has no bench {bench} with parameters "
-                                 f"{', '.join(sorted(params))} (update SHORT_BENCH)")
         for corners, rows in groups(block, view):
-            ids = rows if rows is not None else [r.id for r in spec.rows if r.bench is not None]
-            cut = [r for r in ids if spec.row(r).bench in short]
-            if not cut:
-                out.append(Target(spec, view, corners, tuple(rows) if rows else None))
-                continue
-            rest = [r for r in ids if r not in cut]
-            if rest:
-                out.append(Target(spec, view, corners, tuple(rest)))
-            out.append(Target(spec, view, corners, tuple(cut), SHORT_TAG, None, short))
+            out += ci_targets(spec, view, corners, rows)
     return out
 
 

@@ -30,10 +30,11 @@ def _short_form(capsys, block):
 
 
 def _two_sided(block, rows, corners, faulted, mc_runs=None):
-    """(clean, faulty): the committed design and the faulted copy on the same rows, corners and options; the
-    clean side passes every row with finite figures."""
-    clean = measure(block, rows, corners, mc_runs=mc_runs, jobs=2)
-    faulty = measure(block, rows, corners, design=faulted, mc_runs=mc_runs, jobs=2)
+    """(clean, faulty): the committed design and the faulted copy on the same rows, corners and options, each
+    bench in the form CI's short form runs it (the source-resistance sweeps without their 300 kΩ segment:
+    short_form.SHORT_BENCH); the clean side passes every row with finite figures."""
+    clean = measure(block, rows, corners, mc_runs=mc_runs, jobs=2, ci_form=True)
+    faulty = measure(block, rows, corners, design=faulted, mc_runs=mc_runs, jobs=2, ci_form=True)
     assert_passes(clean, rows)
     return clean, faulty
 
@@ -90,7 +91,8 @@ def test_reversed_up_diode_fails_leakage(tmp_path):
 
 
 # a ladder resistor 6x too long moves the transitions by up to 1.5 LSB: the sine test's ENOB (1.74 bits against
-# 2.86 clean, limit 2.18) and the source-resistance sweep (no resistance passes: 0 Ω against 300 kΩ, limit 3 kΩ)
+# 2.86 clean, limit 2.18) and the source-resistance sweep (no resistance passes: 0 Ω against 100 kΩ, the largest
+# of CI's sweep, limit 3 kΩ)
 # fail at ff/125 °C/1.98 V, the corner where the short form runs both rows; the INL Monte Carlo (one run, on the
 # unmet list only at ff/125 °C, so held here at slow-cold where the design passes) 0.70 LSB against 0.15 (limit
 # 0.5). ~115 s on two cores (the faulted runs; the clean sine and sweep are the short form's runs)
@@ -106,7 +108,7 @@ def test_ladder_fault_fails_inl_enob_and_source_sweep(tmp_path):
 
 # a leak of 30 kΩ from PAD to VSS (6 µA at mid-range) divides the input by 3 % at a 3 kΩ source:
 # ≥ 0.5 LSB at the top of the range, so the protected sweep's largest clean source resistance drops
-# to 100 Ω (300 kΩ clean), under the 3 kΩ limit; the leakage-limited source resistance (37.5 mV / 30 µA) falls to
+# to 100 Ω (100 kΩ clean, the largest of CI's sweep), under the 3 kΩ limit; the leakage-limited source resistance (37.5 mV / 30 µA) falls to
 # ≈ 1.3 kΩ (11 MΩ clean), under 300 kΩ. At ff/125 °C/1.98 V, where the short form runs the sweep (the same
 # figures at 1.62 V)
 def test_leaky_pad_fails_source_sweep(tmp_path):
