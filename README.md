@@ -49,7 +49,7 @@ Run times measured so far (wall clock, fresh clone):
 
 | command | 2 cores | 8 cores |
 |---|---|---|
-| `make test` | 35.2 min (2026-12-16, seven blocks; pytest 19.9 min, sign-off and short forms 15.3 min) — over its 30 min budget, on the unmet list | 27.9 min (2026-12-17, with esd_clamp_1v8 rev C's release rows and faults; pytest 18.5 min) |
+| `make test` | 35.2 min (2026-12-16, seven blocks; pytest 19.9 min, sign-off and short forms 15.3 min) — over its 30 min budget, on the unmet list; not re-measured since every row runs at three corners (issue 38: about 177 CPU-min of short-form runs, over an hour on 2 cores) | 53.1 min (2026-12-17, `.ci/run` on a clean clone, every row on every view at typical and two extreme corners: short form 25.1 min, pytest 20.9 min) |
 | `make all` | not yet measured | the characterization alone: 53.4 min on 6 workers of a shared 8-core machine (1,374 runs, 18,406 s of run time; before the 3.3 V blocks and pipeline_adc), docs/benchmarks.md §10 |
 
 The committed datasheets (`datasheets/<block>.md`) are all-corner: `make datasheets` writes them with
