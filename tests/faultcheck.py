@@ -16,7 +16,7 @@ from pathlib import Path
 from nazap import short_form
 from nazap.blocks import load_block
 from nazap.check import RowResult
-from nazap.session import characterize, characterize_many
+from nazap.session import Target, characterize_many
 
 
 def measure(block: str, rows: list[str] | str, corners: str, design: Path | None = None, view: str = "schematic",
@@ -32,12 +32,9 @@ def measure(block: str, rows: list[str] | str, corners: str, design: Path | None
     if design is not None:
         dut = Path(design).resolve()
         tag = "@" + hashlib.sha256(dut.read_bytes()).hexdigest()[:10]
-    if not ci_form:
-        _, results = characterize(spec, corners, view, mc_runs, None, jobs, use_cache, True, rows=rows, tag=tag,
-                                  dut=dut)
-        return {rr.row.id: rr for rr in results if rr.row.id in rows}
-    done = characterize_many(short_form.ci_targets(spec, view, corners, rows, tag, dut), mc_runs, None, jobs,
-                             use_cache, True, what=f"{block} {view}")
+    targets = (short_form.ci_targets(spec, view, corners, rows, tag, dut) if ci_form
+               else [Target(spec, view, corners, tuple(rows), tag, dut)])
+    done = characterize_many(targets, mc_runs, None, jobs, use_cache, True, what=f"{block} {view}")
     return {rr.row.id: rr for _, _, results in done for rr in results if rr.row.id in rows}
 
 

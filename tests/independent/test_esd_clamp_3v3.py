@@ -272,7 +272,8 @@ def test_trigger_edge(corner):
 
 
 # ---------------------------------------------------------------------------------------------------------------
-# power-up rows: schematic only (on the extracted view ~30 s per 10 us kit run, 9-12 transients per sweep). Extreme corners: 10 us ramp at ss_m40C_low (its highest peak in the CI set, 22 uA); 1 ms ramp at
+# power-up rows: schematic only (on the extracted view ~30 s per 10 us kit run, 9-12 transients per sweep).
+# Extreme corners: 10 us ramp at ss_m40C_low (its highest peak in the CI set, 22 uA); 1 ms ramp at
 # ff_125C_high (its highest in the CI set, 1.2 uA: the hot leakage); the fire sweep at ff_125C_high (the longest
 # firing ramp of the CI set, 3.2 us, nearest the 5 us limit).
 
