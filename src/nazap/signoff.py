@@ -19,6 +19,7 @@ from pathlib import Path
 from . import pdk
 from .pex_reduce import reduce_netlist, stats_dict
 from .errors import NazapError
+from .klayout_drc import run_klayout_drc
 from .klayout_lvs import run_klayout_lvs
 from .pex_caps import drop_coupling_copies
 from .layout.build import TCL, build_layout, magic
@@ -67,24 +68,6 @@ def parse_drc_log(text: str, log: Path | None = None) -> DrcResult:
     bb = re.search(r"^nazap-bbox (-?\d+) (-?\d+) (-?\d+) (-?\d+)", text, re.M)
     bbox = [int(v) * 0.005 for v in bb.groups()] if bb else []
     return DrcResult(int(m.group(1)), rules, boxes[:10], bbox)
-
-
-def run_klayout_drc(folder: Path, top: str) -> DrcResult | None:
-    """KLayout's sky130A_mr.drc (feol, beol, offgrid) on the GDS; None when klayout is absent."""
-    if shutil.which("klayout") is None:
-        return None
-    report = folder / f"{top}.lyrdb"
-    done = run(["klayout", "-b", "-rd", f"input={folder / (top + '.gds')}", "-rd", f"top_cell={top}",
-                "-rd", f"report={report}", "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1",
-                "-r", str(pdk.klayout_drc_deck())], folder, folder / "klayout_drc.log", 900)
-    if done.returncode != 0 or not report.is_file():
-        raise NazapError(f"KLayout DRC failed (log {folder / 'klayout_drc.log'}):\n{done.tail(10)}")
-    text = report.read_text(errors="replace")
-    items = re.findall(r"<item>.*?<category>'?([^<']*)'?</category>", text, re.S)
-    rules: dict[str, int] = {}
-    for cat in items:
-        rules[cat] = rules.get(cat, 0) + 1
-    return DrcResult(len(items), rules)
 
 
 def run_lvs(folder: Path, top: str, schematic: Path, layout_spice: Path | None = None) -> LvsResult:

@@ -348,6 +348,13 @@ thick-oxide g5v0d10v5 primitives in its mv* layers, hvi in GDS, checked by both 
   devices, parameter mismatches (status W) or a schematic pin without its layout partner; and the spec's
   layout rows (the area) past their limit unless the row names an unmet entry. An extracted view that is
   missing, empty or holds no device makes `nazap check BLOCK:extracted` exit 2 naming the block.
+- a DRC report that cannot be read is never zero errors: sign-off exits 2 naming it. Magic's log must print
+  its count; KLayout's `.lyrdb` (`src/nazap/klayout_drc.py`) must be whole XML, name the top cell asked for,
+  hold every rule category that the deck's FEOL, BEOL and OFFGRID sections define (236 here, read from the
+  deck itself) and name only those in its items. An empty or cut-short report fails, and so does a run that
+  skipped a section. `tests/unit/test_klayout_drc_report.py` holds this on issue 39's case
+  (`../shared/cases/c-drc-report-garbled/`), on a real report cut or stripped, and on met1 just past its
+  width and spacing rules.
   `tests/unit/test_signoff_gates.py` holds each against real netgen and KLayout reports of mutated
   schematics (`tests/cases/lvs/`, remade by its `make_cases.py`).
 
