@@ -49,8 +49,8 @@ def deck_categories(deck_text: str, switches: dict[str, str]) -> tuple[set[str],
     its `.output(...)` calls in the branches the switches enable), and the deck's constants as set (FEOL, ...).
 
     Reads the deck's own `if`/`else`/`end` structure and its `NAME = true|false` lines. Raises NazapError when a
-    category lies under a condition it cannot evaluate, or when the blocks do not close: then the set would be a
-    guess."""
+    category lies under a condition it cannot evaluate or is not named by a string, or when the blocks do not
+    close: then the set would be a guess."""
     consts: dict[str, bool] = {"true": True, "false": False}
     stack: list[list] = []  # [truth of the branch now open (None: unknown), truth of the condition, deck line]
     names: set[str] = set()
@@ -58,11 +58,12 @@ def deck_categories(deck_text: str, switches: dict[str, str]) -> tuple[set[str],
         line = raw.strip()
         if not line or line.startswith("#"):
             continue
-        active = all(f[0] for f in stack) if all(f[0] is not None for f in stack) else None
+        truths = [f[0] for f in stack]
+        active = False if False in truths else None if None in truths else True
         head = re.match(r"(if|unless|elsif|else|end)\b\s*(.*?)\s*(#[^{].*)?$", line)
         word = head.group(1) if head else ""
         if word in ("if", "unless"):
-            truth = _condition(head.group(2), switches, consts) if active is not False else False
+            truth = _condition(head.group(2), switches, consts)
             if word == "unless" and truth is not None:
                 truth = not truth
             stack.append([truth, truth, number])
@@ -83,6 +84,8 @@ def deck_categories(deck_text: str, switches: dict[str, str]) -> tuple[set[str],
             setting = re.fullmatch(r"([A-Z_]+)\s*=\s*(true|false)\b.*", line)
             if setting and active:
                 consts[setting.group(1)] = setting.group(2) == "true"
+            if line.count(".output(") != len(_OUTPUT.findall(line)) and active is not False:
+                raise NazapError(f"KLayout DRC deck line {number}: a category whose name is not written out")
             for _, name in _OUTPUT.findall(line):
                 if active is None:
                     raise NazapError(f"KLayout DRC deck line {number}: category {name} lies under a condition "

@@ -220,5 +220,7 @@ def test_deck_reader_refuses_what_it_cannot_read():
         deck_categories('if x.size > 2\n  y.output("c.1", "d")\nend\n', {})
     with pytest.raises(NazapError, match="opened at line 2 never ends"):
         deck_categories('A = true\nif A\n  y.output("c.1", "d")\n', {})
+    with pytest.raises(NazapError, match="line 1: a category whose name is not written out"):
+        deck_categories('y.output(rule, "d")\n', {})
     with pytest.raises(NazapError, match="end without a block"):
         deck_categories('end\n', {})
