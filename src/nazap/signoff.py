@@ -10,7 +10,6 @@ from __future__ import annotations
 import argparse
 import json
 import re
-import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass, field
@@ -299,7 +298,7 @@ def signoff(block: str, design: Path, layout_dir: Path | None = None, build: boo
 
 def signoff_failures(report: dict) -> list[str]:
     """The reasons a sign-off report fails, one string each; returns [] when it passes. A check that was
-    skipped (None: no KLayout) is no reason; a DRC error, an LVS fault of either tool (a mismatch,
+    skipped (None: signed off with --no-klayout) is no reason; a DRC error, an LVS fault of either tool (a mismatch,
     property errors, device or net count mismatch, unmatched pins) is."""
     out = []
     drc, kl, lvs, klvs = report["drc"], report.get("klayout_drc"), report["lvs"], report.get("klayout_lvs")
