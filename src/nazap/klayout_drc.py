@@ -84,9 +84,10 @@ def deck_categories(deck_text: str, switches: dict[str, str]) -> tuple[set[str],
             setting = re.fullmatch(r"([A-Z_]+)\s*=\s*(true|false)\b.*", line)
             if setting and active:
                 consts[setting.group(1)] = setting.group(2) == "true"
-            if line.count(".output(") != len(_OUTPUT.findall(line)) and active is not False:
+            outputs = [name for _, name in _OUTPUT.findall(line)]
+            if line.count(".output(") != len(outputs) and active is not False:
                 raise NazapError(f"KLayout DRC deck line {number}: a category whose name is not written out")
-            for _, name in _OUTPUT.findall(line):
+            for name in outputs:
                 if active is None:
                     raise NazapError(f"KLayout DRC deck line {number}: category {name} lies under a condition "
                                      f"nazap cannot evaluate")

@@ -37,8 +37,8 @@ Why each entry (figures from the all-corner runs, docs/benchmarks.md §8, and CI
   run at typical, ff_125C_high and ll_27C_nom.
 - The source-resistance sweeps (esd_in_1v8 and flash_adc3: ~120-260 CPU s per corner on the schematic,
   ~560 s extracted; CI's form of the bench, SHORT_BENCH below, ~100 and ~200 s): the figure they measure is
-  the protection's leakage through the source resistance (the plain RC lag is removed in the bench), and the leakage is largest at 125 °C on fast diodes, three
-  to four decades above -40 °C. Their own set has no typical corner; of its three, CI runs the two
+  the protection's leakage through the source resistance (the plain RC lag is removed in the bench), and the
+  leakage is largest at 125 °C on fast diodes, three to four decades above -40 °C. Their own set has no typical corner; of its three, CI runs the two
   leakage-worst (ff/125 °C at 1.98 V, the worse in every sweep, and at 1.62 V: INL at 30 kΩ / 100 kΩ,
   esd_in_1v8 extracted 0.168 / 0.114 LSB against 0.163 / 0.058, schematic 0.209 / 0.122 against
   0.170 / 0.042; flash_adc3 0.198 LSB at 100 kΩ against 0.112); `make all` adds slow-cold.

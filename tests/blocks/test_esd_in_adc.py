@@ -109,8 +109,8 @@ def test_ladder_fault_fails_inl_enob_and_source_sweep(tmp_path):
 # a leak of 30 kΩ from PAD to VSS (6 µA at mid-range) divides the input by 3 % at a 3 kΩ source:
 # ≥ 0.5 LSB at the top of the range, so the protected sweep's largest clean source resistance drops
 # to 100 Ω (100 kΩ clean, the largest of CI's sweep), under the 3 kΩ limit; the leakage-limited source
-# resistance (37.5 mV / 30 µA) falls to ≈ 1.3 kΩ (11 MΩ clean), under 300 kΩ. At ff/125 °C/1.98 V, where the short form runs the sweep (the same
-# figures at 1.62 V)
+# resistance (37.5 mV / 30 µA) falls to ≈ 1.3 kΩ (11 MΩ clean), under 300 kΩ. At ff/125 °C/1.98 V, where the
+# short form runs the sweep (the same figures at 1.62 V)
 def test_leaky_pad_fails_source_sweep(tmp_path):
     faulted = tmp_path / "leaky_pad.spice"
     faulted.write_text(load_block(ESD).design.read_text().replace(".ends esd_in_1v8",

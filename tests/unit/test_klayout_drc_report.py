@@ -48,13 +48,18 @@ def tiny_gds(folder: Path, width_um: float, space_um: float) -> Path:
     return folder
 
 
+def report_of(argv: list[str]) -> Path:
+    """The report a KLayout DRC command line asks for (its -rd report=...)."""
+    return Path(next(a[len("report="):] for a in argv if a.startswith("report=")))
+
+
 def klayout_then(monkeypatch, replace):
     """KLayout's own run (it exits 0), after which replace(report) may overwrite the report it wrote."""
     real = kd.run
 
     def run(argv, cwd, log, timeout_s=600.0, **kw):
         done = real(argv, cwd, log, timeout_s, **kw)
-        replace(Path(next(a[len("report="):] for a in argv if a.startswith("report="))))
+        replace(report_of(argv))
         return done
     monkeypatch.setattr(kd, "run", run)
 
@@ -62,7 +67,7 @@ def klayout_then(monkeypatch, replace):
 def fake_klayout(monkeypatch, content: bytes):
     """KLayout replaced by a run that exits 0 and leaves `content` as its report (nothing runs)."""
     def run(argv, cwd, log, timeout_s=600.0, **kw):
-        Path(next(a[len("report="):] for a in argv if a.startswith("report="))).write_bytes(content)
+        report_of(argv).write_bytes(content)
         log.write_text("")
         return Completed(list(argv), 0, 0.0, log, False)
     monkeypatch.setattr(kd, "run", run)
