@@ -11,7 +11,8 @@ EXECUTOR ?=
 SCHEDULER ?=
 EXEC_OPTS := $(if $(EXECUTOR),--executor $(EXECUTOR),) $(if $(SCHEDULER),--scheduler $(SCHEDULER),)
 
-.PHONY: all test venv check-short characterize signoff datasheets slow-tests bench clean unmet release release-gate
+.PHONY: all test independent-checks $(INDEPENDENT) venv check-short characterize signoff datasheets slow-tests \
+        bench clean unmet release release-gate
 
 all: venv signoff characterize datasheets slow-tests
 
@@ -49,12 +50,23 @@ check-short: venv signoff
 	$(NAZAP) run scr_stack -q || status=1; \
 	exit $${status:-0}
 
-# the short-form checks (every core), then the pytest suite, whose unfaulted runs find the short form's in the run
-# cache; both always run, either failing fails; the list of unmet figures is printed at the end either way
+# the short-form checks (every core); then the independent checks, one pytest per file of tests/independent/, JOBS
+# at a time (each file's output in one piece), comparing the short form's figures (found in its run cache) with
+# decks of their own; then the rest of the pytest suite, whose unfaulted runs also find the short form's. All
+# always run, any failing fails; the list of unmet figures is printed at the end either way
+PYTEST := $(PY) -m pytest -q -p no:cacheprovider -m "not slow"
+INDEPENDENT := $(patsubst tests/independent/%.py,independent/%,$(sort $(wildcard tests/independent/test_*.py)))
+
 test: venv
 	@$(MAKE) --no-print-directory check-short || status=1; \
-	$(PY) -m pytest -q -x -p no:cacheprovider -m "not slow" tests || status=1; \
+	$(MAKE) --no-print-directory -k -O -j $(JOBS) independent-checks || status=1; \
+	$(PYTEST) -x --ignore=tests/independent tests || status=1; \
 	echo; $(NAZAP) unmet; exit $${status:-0}
+
+independent-checks: $(INDEPENDENT)
+
+$(INDEPENDENT): independent/%: venv
+	@echo "tests/independent/$*.py:"; $(PYTEST) tests/independent/$*.py
 
 unmet:
 	@$(NAZAP) unmet

@@ -3,6 +3,10 @@
 Every fault test runs the unfaulted design and the faulted copy on the same rows, corners and options
 (tests/faultcheck.py): the unfaulted side passes each row with finite figures, the faulted side has a finite
 figure past the row's limit at a named corner and no run error (a crash is never a caught fault)."""
+import hashlib
+import math
+import re
+
 import pytest
 
 from faults.netlist import cap_scale, keeper_on_vdd, keeper_rev_b, remove, width_scale
@@ -11,6 +15,7 @@ from nazap.blocks import load_block
 from nazap.cli import main
 from nazap.corners import TYPICAL, corner_set
 from nazap.runner import Job, run_jobs
+from nazap.session import Target, characterize_many
 from tests.conftest import needs_ngspice, needs_pdk
 from tests.faultcheck import assert_caught, assert_measured, assert_passes, measure
 
@@ -157,3 +162,63 @@ def test_capacitor_cut_threshold_over_all_corners(tmp_path, capsys, area_factor,
     code = main(["check", BLOCK, "--corners", "all", "-q", "--design", str(faulty), "--rows", "hold_gate"])
     line = _row_line(capsys.readouterr().out, "hold_gate")
     assert (code == 1) == caught and line.endswith("FAIL" if caught else "PASS"), line
+
+
+# The worst member of a set (issue 40). Two benches run a set of stimuli and report the largest current after them
+# and which member it came from: clamp_glitch (12 glitches; the clamp current 10 us after each) and
+# clamp_power_up_release (6 ramps; the supply current 20 us after each). Unfaulted, every member releases to the
+# leakage, within 1 % of one another: keeping the smallest, the first or the last member for the largest then
+# changes no verdict, and no comparison can tell. With the keeper's source on VDD (keeper_on_vdd) at ss/125 °C/1.98 V
+# part of each set latches and the rest releases (measured: every positive glitch 0.801 A, every negative one 94 nA;
+# the 10 ns, 100 ns and 1 us ramps 0.865 A, the slower three 94 nA). The row must then FAIL with the largest member's
+# figure, and its choice row name a member of that figure; with the set as the spec has it (the latching members
+# first) and reversed (last), so that keeping the first, the last or the smallest member each fails in one order.
+WORST_OF_SET_CORNER = "ss_125C_high"
+WORST_OF_SET = {  # bench: (row, its choice row, the set's parameter)
+    "clamp_glitch": ("glitch_release", "glitch_release_worst_V", "glitches_V"),
+    "clamp_power_up_release": ("power_up_release", "power_up_release_ramp", "ramps_s"),
+}
+
+
+def _members(bench: str, scalars: dict[str, float], params: dict) -> dict[float, float]:
+    """{member's choice value (the glitch step in V, the ramp in s): its largest figure in A} from the bench's
+    per-member lines (i_after_p500mV_10ns_A ...; i_after_r<k>_A, k indexing the set as rendered)."""
+    out: dict[float, float] = {}
+    for name, value in scalars.items():
+        if bench == "clamp_glitch":
+            m = re.fullmatch(r"i_after_([pm])(\d+(?:\.\d+)?)mV_[\d.]+ns_A", name)
+            key = m and (1 if m.group(1) == "p" else -1) * float(m.group(2)) * 1e-3
+        else:
+            m = re.fullmatch(r"i_after_r(\d+)_A", name)
+            key = m and params["ramps_s"][int(m.group(1))]
+        if m:
+            out[key] = max(out.get(key, -math.inf), value)
+    return out
+
+
+@pytest.mark.parametrize("order", ["as specified", "reversed"])
+@pytest.mark.parametrize("bench", sorted(WORST_OF_SET))
+def test_the_worst_member_of_a_set_is_reported(tmp_path, bench, order):
+    spec = load_block(BLOCK)
+    row, choice, param = WORST_OF_SET[bench]
+    params = dict(spec.benches[bench].params)
+    if order == "reversed":
+        params[param] = list(reversed(params[param]))
+    faulted = keeper_on_vdd(spec.design, tmp_path / "keeper_on_vdd.spice")
+    tag = "@" + hashlib.sha256(faulted.read_bytes()).hexdigest()[:10] + ("@reversed" if order == "reversed" else "")
+    target = Target(spec, "schematic", WORST_OF_SET_CORNER, (row, choice), tag, faulted,
+                    {bench: {param: params[param]}} if order == "reversed" else None)
+    [(_, runs, results)] = characterize_many([target], n_jobs=1, quiet=True)
+    [res] = runs.results.values()
+    assert res.ok, res.error
+    members = _members(bench, res.scalars, params)
+    assert len(members) == len(params[param]), f"per-member figures missing: {res.scalars}"
+    rr = {r.row.id: r for r in results}
+    worst = max(members.values())
+    assert [m for m, v in members.items() if spec.row(row).passes(v)], \
+        f"no member of the set releases: the planted fault no longer tells the worst member from the others {members}"
+    figure = assert_caught(rr, row, WORST_OF_SET_CORNER)
+    assert figure == worst, f"{row} reports {figure:g} A, the set's largest is {worst:g} A ({members})"
+    chosen = rr[choice].values[WORST_OF_SET_CORNER]
+    assert any(math.isclose(chosen, m, rel_tol=1e-9) and v == worst for m, v in members.items()), \
+        f"{choice} names {chosen:g}, not a member of figure {worst:g} A ({members})"

@@ -105,11 +105,12 @@ class Ledger:
         self._kit: dict[tuple, dict] = {}
 
     def kit_rows(self, rows: tuple[str, ...], corner: str, view: str, mc_runs: int | None = None) -> dict:
-        """{row: RowResult} of the kit for these rows at a corner and view (tests.faultcheck.measure), cached."""
+        """{row: RowResult} of the kit for these rows at a corner and view (tests.faultcheck.measure in CI's form:
+        the figures CI's short form reports, found in its run cache under `make test`), cached."""
         from tests.faultcheck import measure
         key = (tuple(rows), corner, view, mc_runs)
         if key not in self._kit:
-            self._kit[key] = measure(self.block, list(rows), corner, view=view, mc_runs=mc_runs)
+            self._kit[key] = measure(self.block, list(rows), corner, view=view, mc_runs=mc_runs, ci_form=True)
         return self._kit[key]
 
     def kit(self, row: str, corner: str, view: str, group: tuple[str, ...] = ()) -> float:

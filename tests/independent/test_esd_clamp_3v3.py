@@ -77,7 +77,7 @@ def deck(name: str, corner: str, view: str, extra: str = "") -> dict[str, float]
 
 def kit(rows: list[str], corner: str, view: str) -> dict[str, float]:
     """The kit's figure of each row at the corner and view (a run error is no figure: it fails here)."""
-    res = measure(BLOCK, rows, corner, view=view)
+    res = measure(BLOCK, rows, corner, view=view, ci_form=True)
     out = {}
     for row in rows:
         rr = res[row]
@@ -339,7 +339,7 @@ def test_leakage_monte_carlo(row, corner, view):
     f = deck("clamp_3v3_leakage_mc.spice", corner, view, MC_SWITCH[row])
     mine = [v for k, v in sorted(f.items()) if k.startswith("i_leak_run")]
     assert len(mine) == 8, f"{row}: {len(mine)} of 8 runs printed a figure"
-    rr = measure(BLOCK, [row], corner, view=view, mc_runs=CI_MC_RUNS)[row]
+    rr = measure(BLOCK, [row], corner, view=view, mc_runs=CI_MC_RUNS, ci_form=True)[row]
     assert not rr.errors, f"{row} at {corner} ({view}): {rr.errors}"
     theirs = rr.mc_values[corner]
     assert len(theirs) == CI_MC_RUNS and all(math.isfinite(v) for v in theirs)

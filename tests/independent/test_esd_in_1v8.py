@@ -44,7 +44,7 @@ import re
 import numpy as np
 import pytest
 
-from nazap import pdk
+from nazap import pdk, short_form
 from nazap.blocks import load_block
 from nazap.corners import by_name
 from tests.conftest import needs_ngspice, needs_pdk
@@ -430,6 +430,16 @@ def kit_code_test_range(brackets: list[tuple[float, float]], eps: float = 0.01) 
 
 
 R_SWEEP = (30e3, 100e3, 300e3)
+
+
+def kit_sweep_grid(view: str) -> list[float]:
+    """The source resistances (ohm) of the kit's sweep as the kit's figures compared here ran it: CI's form
+    (src/nazap/short_form.py SHORT_BENCH, the harness's kit figures) where it has one, else the spec's."""
+    bench = "adc_source_sweep_protected"
+    short = short_form.SHORT_BENCH.get((BLOCK, view), {}).get(bench, {})
+    return list(short.get("r_list_ohm", load_block(BLOCK).benches[bench].params["r_list_ohm"]))
+
+
 # the kit's sweep: its segments' sample counts over 1.05 V (specs/esd_in_1v8.yaml), the read-out's midpoint error
 KIT_SWEEP_STEP_LSB = {30e3: 1.05 / 64 / LSB, 100e3: 1.05 / 160 / LSB, 300e3: 1.05 / 320 / LSB}
 MODEL_LSB = 0.03  # the extrapolated offset's own error, LSB (seen: 30 against 100 kohm figures within 1 mV)
@@ -490,7 +500,7 @@ def check_adc(view: str, corner: str, rows: tuple[str, ...]) -> None:
     if "r_src_max_protected" in rows:
         # every resistance of the kit's grid (100 ohm .. 300 kohm) keeps |INL| and |DNL| under 1/2 LSB with margin
         # by this file's figures (10 kohm lies between 100 ohm and 30 kohm: its node half recovers each period),
-        # so the kit's largest clean resistance must be the grid's top
+        # so the kit's largest clean resistance must be the top of the grid it ran (CI's form stops at 100 kohm)
         worst = max([float(np.max(np.abs(inl0)))] + [float(np.max(np.abs(inl_behind(brackets, offsets[r]))))
                                                      for r in R_SWEEP])
         dnl_worst = max(float(np.max(np.abs(np.diff(inl_behind(brackets, offsets[r]))))) for r in R_SWEEP)
@@ -498,7 +508,8 @@ def check_adc(view: str, corner: str, rows: tuple[str, ...]) -> None:
         assert worst + margin < 0.5 and dnl_worst + 2 * margin < 0.5 and errors == 0, \
             f"this file's figures do not decide r_src_max: |INL| {worst:.3f}, |DNL| {dnl_worst:.3f} LSB"
         k = kit("r_src_max_protected", corner, view, rows)
-        record("r_src_max_protected", view, corner, 300e3, k, k == 300e3,
+        top = max(kit_sweep_grid(view))
+        record("r_src_max_protected", view, corner, top, k, k == top,
                f"largest |INL| over 100 ohm .. 300 kohm {worst:.3f} LSB, |DNL| {dnl_worst:.3f} LSB")
 
 

@@ -1,0 +1,166 @@
+"""Issue 40's case, read where it lies (../shared/cases/c-bench-breaks/), and this project's own patches of the same
+form (tests/cases/bench_breaks/): each a deliberate bug in a bench (a stimulus at half the supply, the smallest, the
+first or the last member of a set kept for the largest, a slower edge). Each is applied to a copy of the project and
+the checks that hold the benches it touches run there: the independent comparison of every row such a bench
+measures (tests/independent/, the file of the row's block), and for a bench that reports the worst member of a set,
+the planted fault that latches part of the set, in both orders (tests/blocks/test_clamp.py). They must fail on the
+patched copy, a failure an assertion naming a row of a touched bench, and pass on an unpatched copy.
+
+The copy holds the files git tracks or would track (so it is the checkout as it stands), runs with its own build
+folder (NAZAP_BUILD: every run made afresh from the copy's benches), and reads the sign-off's extracted netlists from
+this checkout's build (read only; the checks run on the schematic view: a bench's stimulus and reading are one
+template for both views)."""
+import importlib
+import os
+import re
+import shutil
+import subprocess
+import sys
+import xml.etree.ElementTree as ET
+from pathlib import Path
+
+import pytest
+
+from nazap import pdk
+from tests.conftest import ROOT, SHARED_CASES, needs_ngspice, needs_pdk, shared_case
+
+pytestmark = [needs_ngspice, needs_pdk]
+CASE = "c-bench-breaks"
+WORST_OF_SET_TEST = "tests/blocks/test_clamp.py::test_the_worst_member_of_a_set_is_reported"
+
+
+def touched_templates(patch: str) -> set[str]:
+    """The bench templates (paths under the project, e.g. benches/clamp_leakage.spice.j2) a patch changes."""
+    return {p for p in re.findall(r"^(?:\+\+\+ b|--- a)/(\S+)", patch, re.M) if p.startswith("benches/")}
+
+
+def rows_of(templates: set[str]) -> dict[str, dict[str, set[str]]]:
+    """{block: {bench: its rows}} over every characterized spec under specs/ (a compared-only model, such as the
+    stacked SCR, is no pass mark), for the benches rendered from these templates."""
+    from nazap.blocks import load_block
+    out: dict[str, dict[str, set[str]]] = {}
+    for path in sorted((ROOT / "specs").glob("*.yaml")):
+        spec = load_block(path.stem)
+        if spec.kind != "characterized":
+            continue
+        for row in spec.rows:
+            bench = spec.benches.get(row.bench) if row.bench else None
+            if bench is not None and bench.template.resolve().relative_to(ROOT).as_posix() in templates:
+                out.setdefault(spec.block, {}).setdefault(bench.name, set()).add(row.id)
+    return out
+
+
+def _coverage(block: str) -> dict[str, list[str]]:
+    """{row: the names of the tests of tests/independent/test_<block>.py that check it} ({} without such a file)."""
+    if not (ROOT / "tests" / "independent" / f"test_{block}.py").is_file():
+        return {}
+    module = importlib.import_module(f"tests.independent.test_{block}")
+    table = getattr(module, "COVERED", None) or getattr(module, "COVERAGE")
+    return {row: [t.strip() for t in (names.split(",") if isinstance(names, str) else names)]
+            for row, names in table.items()}
+
+
+def checks_of(templates: set[str]) -> tuple[list[str], set[str]]:
+    """The pytest node ids that hold the benches of these templates, and the rows they hold. Fails when a touched
+    bench's row has no check (a bench nothing compares is not held)."""
+    from tests.blocks.test_clamp import BLOCK as CLAMP, WORST_OF_SET
+    nodes, rows, unheld = [], set(), []
+    for block, benches in rows_of(templates).items():
+        cover = _coverage(block)
+        for bench, ids in sorted(benches.items()):
+            for row in sorted(ids):
+                if row not in cover:
+                    unheld.append(f"{block} {row} ({bench})")
+                    continue
+                rows.add(row)
+                nodes += [f"tests/independent/test_{block}.py::{t}" for t in cover[row]]
+            if block == CLAMP and bench in WORST_OF_SET:
+                nodes.append(WORST_OF_SET_TEST)
+    assert not unheld, f"rows of the touched benches that no independent check holds: {unheld}"
+    return sorted(set(nodes)), rows
+
+
+def project_copy(dst: Path) -> Path:
+    """A copy of this checkout (the files git tracks or would track, as they stand), with a build folder of its own
+    whose signoff/ is this checkout's (read only)."""
+    listed = subprocess.run(["git", "ls-files", "-co", "--exclude-standard", "-z"], cwd=ROOT, check=True,
+                            capture_output=True).stdout.decode().split("\0")
+    for name in filter(None, listed):
+        src = ROOT / name
+        if src.is_file():
+            (dst / name).parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy2(src, dst / name)
+    (dst / "build").mkdir()
+    if (pdk.BUILD / "signoff").is_dir():
+        (dst / "build" / "signoff").symlink_to((pdk.BUILD / "signoff").resolve(), target_is_directory=True)
+    return dst
+
+
+def run_checks(copy: Path, nodes: list[str]) -> tuple[int, dict[str, str], int, str]:
+    """Run the nodes (schematic view) in the copy with the copy's code and benches; returns the exit code, the
+    failed tests' messages by name, the number of tests run, and pytest's output."""
+    report = copy / "build" / "report.xml"
+    env = {**os.environ, "NAZAP_BUILD": str(copy / "build"), "PYTHONPATH": str(copy / "src")}
+    done = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "-m", "not slow",
+                           "-k", "not extracted", f"--junitxml={report}", *nodes],
+                          cwd=copy, env=env, capture_output=True, text=True)
+    out = done.stdout + done.stderr
+    assert report.is_file(), f"pytest in the copy wrote no report:\n{out[-3000:]}"
+    cases = ET.parse(report).getroot().iter("testcase")
+    failed, ran, errors = {}, 0, []
+    for case in cases:
+        ran += case.find("skipped") is None
+        for kind in ("failure", "error"):
+            for el in case.iter(kind):
+                (errors if kind == "error" else failed.setdefault(case.get("name"), [])).append(
+                    (el.get("message") or "") + (el.text or ""))
+    assert not errors, f"errors (not failed checks) in the copy: {errors}\n{out[-3000:]}"
+    return done.returncode, {k: "\n".join(v) for k, v in failed.items()}, ran, out
+
+
+OWN = Path(__file__).resolve().parents[1] / "cases" / "bench_breaks"  # this project's own patches of the same form
+
+
+def _patches() -> list[Path]:
+    """The case's patches and this project's own (tests/cases/bench_breaks/)."""
+    found = sorted(shared_case(CASE).glob("*.patch"))
+    assert found, f"{shared_case(CASE)} holds no patch"
+    return found + sorted(OWN.glob("*.patch"))
+
+
+# the patches by name, read at collection (a missing case folder fails in the test, through shared_case)
+PATCH_NAMES = (sorted(f"{CASE}/{p.name}" for p in (SHARED_CASES / CASE).glob("*.patch"))
+               or [f"{CASE}/(no patch)"]) + sorted(f"own/{p.name}" for p in OWN.glob("*.patch"))
+
+
+def _patch(name: str) -> Path:
+    where, _, file = name.partition("/")
+    path = (shared_case(CASE) if where == CASE else OWN) / file
+    assert path.is_file(), f"{name}: no such patch"
+    return path
+
+
+def test_every_patch_touches_a_bench():
+    for patch in _patches():
+        assert touched_templates(patch.read_text()), f"{patch.name} changes no bench"
+
+
+def test_the_checks_pass_on_an_unpatched_copy(tmp_path):
+    """The checks of every patch's benches, on an unpatched copy: the side without the fault."""
+    nodes = sorted({n for p in _patches() for n in checks_of(touched_templates(p.read_text()))[0]})
+    code, failed, ran, out = run_checks(project_copy(tmp_path / "copy"), nodes)
+    assert code == 0 and not failed and ran > 0, f"exit {code}, {ran} tests, failed {sorted(failed)}\n{out[-3000:]}"
+
+
+@pytest.mark.parametrize("patch", PATCH_NAMES)
+def test_a_patched_copy_fails_its_benches_checks(tmp_path, patch):
+    path = _patch(patch)
+    nodes, rows = checks_of(touched_templates(path.read_text()))
+    copy = project_copy(tmp_path / "copy")
+    applied = subprocess.run(["git", "apply", "--verbose", str(path)], cwd=copy, capture_output=True, text=True)
+    assert applied.returncode == 0, f"{patch} does not apply to the checkout: {applied.stderr}"
+    code, failed, ran, out = run_checks(copy, nodes)
+    assert ran > 0 and code == 1 and failed, f"{patch}: the checks of its benches passed on the patched copy " \
+                                             f"(exit {code}, {ran} tests):\n{out[-3000:]}"
+    naming = {name: msg for name, msg in failed.items() if any(re.search(rf"\b{r}\b", msg) for r in rows)}
+    assert naming, f"{patch}: no failure names a row of the touched benches {sorted(rows)}: {failed}"

@@ -10,7 +10,8 @@ generated datasheet.
 make all    # installs a venv under build/, runs every bench of every block over all corners
             # and Monte Carlo, and writes the datasheets (datasheets/<block>.md, build/datasheets/*.html)
 make test   # what CI runs: the short-form check of every block on every view (each row at
-            # typical and two extreme corners at least, 20-run Monte Carlo), then the pytest suite;
+            # typical and two extreme corners at least, 20-run Monte Carlo), the independent
+            # checks of the protection blocks' figures, then the pytest suite;
             # non-zero exit on any failing row or test
 ```
 
@@ -20,9 +21,10 @@ from PyPI into `build/venv` (numpy, scipy, jinja2, pyyaml, matplotlib, laygo2 0.
 
 `make test` runs, in order: the short-form check of every block on the schematic view and, after the sign-off
 of the laid-out blocks, on their extracted views, from one run queue on every core; the SCR comparison; then the
+independent checks of the protection blocks' figures (below, one pytest per file side by side); then the rest of the
 pytest suite (kit units, the RC example block, failing and timed-out runs, cache, CLI errors, the clamp's planted
 faults, Monte Carlo seeds, the layout sign-off of the blocks and their planted layout faults, the diode-removal
-faults, the SCR fit), whose unfaulted runs find the short form's in the run cache. Both always run; either
+faults, the SCR fit), whose unfaulted runs find the short form's in the run cache. All three always run; any
 failing fails `make test`. The short form (`src/nazap/short_form.py`) runs every row with a
 bench on every view, at the typical corner and at least two extreme corners of the row's own corner set (all of
 them where the set has fewer, as the source-resistance rows held at the leakage-worst corners only), each Monte
@@ -268,8 +270,17 @@ a TLP current pulse against the 50 Ω source, an operating point against the end
 against a triangle), run by `tests/independent/harness.py` at the typical corner and an argued extreme corner
 on both views, and compared with the kit's figure at the same corner within a tolerance that catches a factor
 of 2, a swapped sign or edge and min reported for max. `tests/independent/test_mutations.py` plants those
-faults in a kit figure, a bench copy and a datasheet column and shows the check fails on each. They run in `make all` (`-m slow`); `make test` leaves them out until they share the short form's
-run cache (`docs/unmet.yaml` ci-independent-checks).
+faults in a kit figure, a bench copy and a datasheet column and shows the check fails on each. `make test`
+runs them after the short form, one pytest per file side by side (`make independent-checks`, JOBS at a
+time): the kit's figures they compare are the short form's (CI's form of each bench, found in its run cache),
+so a bench that applies the wrong stimulus or reads the wrong figure fails CI. A bench that reports the worst
+member of a set (the glitch set, the power-up ramps) is also held by a planted fault under which part of the
+set latches and part releases, with the set in both orders (`tests/blocks/test_clamp.py`
+`test_the_worst_member_of_a_set_is_reported`): the smallest, the first or the last member kept for the
+largest fails. `tests/unit/test_shared_case_bench_breaks.py` applies each patch of
+`../shared/cases/c-bench-breaks/` to a copy of the project and shows the checks of the benches it touches fail
+there and pass on an unpatched copy. The ADC blocks (`flash_adc3`, `slope_adc`, `pipeline_adc`) have no
+independent decks: their benches are held by their planted faults only.
 
 ## Adding your own block
 
