@@ -14,7 +14,7 @@ EXEC_OPTS := $(if $(EXECUTOR),--executor $(EXECUTOR),) $(if $(SCHEDULER),--sched
 .PHONY: all test independent-checks $(INDEPENDENT) venv check-short characterize signoff datasheets slow-tests \
         bench clean unmet release release-gate
 
-all: venv signoff characterize datasheets slow-tests
+all: venv signoff characterize datasheets independent-checks slow-tests
 
 slow-tests: venv
 	$(PY) -m pytest -q -p no:cacheprovider -m slow tests

@@ -31,7 +31,7 @@ them where the set has fewer, as the source-resistance rows held at the leakage-
 Carlo row with 20 fixed-seed runs at one of its corners at least; the costly rows at their argued worst corners
 among them. A bench too costly for that runs a shorter form in CI (`SHORT_BENCH`: fewer copies or sweep segments,
 a part of the spec's; the datasheets and `make all` run the spec's bench), never fewer corners. A short form whose corners fall short of that rule exits 1 before it simulates anything
-(`short_form.short_of_rule`, held by `tests/unit/test_short_form.py`). `make all` adds every corner (63) on both views, the datasheets and the slow tests (the detector
+(`short_form.short_of_rule`, held by `tests/unit/test_short_form.py`). `make all` adds every corner (63) on both views, the datasheets, the independent checks and the slow tests (the detector
 capacitor's fault threshold over all corners).
 `make bench` measures the kit against bare ngspice and writes [docs/benchmarks.md](docs/benchmarks.md): overhead,
 scaling, Monte Carlo, cache, the schematic against the extracted view per bench (with the figure deltas
