@@ -15,7 +15,7 @@ LAID_OUT = ("esd_clamp_1v8", "esd_clamp_3v3", "esd_in_1v8", "esd_in_3v3")
 
 @pytest.fixture(scope="session", autouse=True)
 def extracted_views():
-    lock = pdk.BUILD / "signoff" / ".independent.lock"
+    lock = pdk.BUILD / ".independent-signoff.lock"
     lock.parent.mkdir(parents=True, exist_ok=True)
     with open(lock, "w") as fh:
         fcntl.flock(fh, fcntl.LOCK_EX)
