@@ -278,8 +278,9 @@ member of a set (the glitch set, the power-up ramps) is also held by a planted f
 set latches and part releases, with the set in both orders (`tests/blocks/test_clamp.py`
 `test_the_worst_member_of_a_set_is_reported`): the smallest, the first or the last member kept for the
 largest fails. `tests/unit/test_shared_case_bench_breaks.py` applies each patch of
-`../shared/cases/c-bench-breaks/` to a copy of the project and shows the checks of the benches it touches fail
-there and pass on an unpatched copy. The ADC blocks (`flash_adc3`, `slope_adc`, `pipeline_adc`) have no
+`../shared/cases/c-bench-breaks/` and of `tests/cases/bench_breaks/` (deliberate bench bugs: half the supply, the
+smallest, first or last member of a set, a slower edge) to a copy of the project and shows the checks of the
+benches it touches fail there and pass on an unpatched copy. The ADC blocks (`flash_adc3`, `slope_adc`, `pipeline_adc`) have no
 independent decks: their benches are held by their planted faults only.
 
 ## Adding your own block
