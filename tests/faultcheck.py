@@ -9,14 +9,13 @@ with finite figures. A run error, a missing figure or an unmet-listed row never 
 """
 from __future__ import annotations
 
-import hashlib
 import math
 from pathlib import Path
 
 from nazap import short_form
 from nazap.blocks import load_block
 from nazap.check import RowResult
-from nazap.session import Target, characterize_many
+from nazap.session import Target, characterize_many, design_tag
 
 
 def measure(block: str, rows: list[str] | str, corners: str, design: Path | None = None, view: str = "schematic",
@@ -31,7 +30,7 @@ def measure(block: str, rows: list[str] | str, corners: str, design: Path | None
     dut, tag = None, ""
     if design is not None:
         dut = Path(design).resolve()
-        tag = "@" + hashlib.sha256(dut.read_bytes()).hexdigest()[:10]
+        tag = design_tag(dut)
     targets = (short_form.ci_targets(spec, view, corners, rows, tag, dut) if ci_form
                else [Target(spec, view, corners, tuple(rows), tag, dut)])
     done = characterize_many(targets, mc_runs, None, jobs, use_cache, True, what=f"{block} {view}")

@@ -2,7 +2,6 @@
 from __future__ import annotations
 
 import argparse
-import hashlib
 import sys
 from pathlib import Path
 
@@ -101,7 +100,7 @@ def _check_options(args) -> None:
 def _dispatch(args) -> int:
     from .blocks import load_block
     from .check import report
-    from .session import characterize
+    from .session import characterize, design_tag
 
     spec = load_block(args.block)
     if spec.kind == "compared":  # a compared-only model: its runner does the whole comparison
@@ -123,7 +122,7 @@ def _dispatch(args) -> int:
         dut = Path(args.design).resolve()
         if not dut.is_file():
             raise NazapError(f"--design: file not found: {dut}")
-        tag = "@" + hashlib.sha256(dut.read_bytes()).hexdigest()[:10]
+        tag = design_tag(dut)
     rows = args.rows.split(",") if args.rows else None
     if rows:
         unknown = [r for r in rows if r not in {x.id for x in spec.rows}]

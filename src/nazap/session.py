@@ -1,6 +1,7 @@
 """One characterization pass of a block: plan the jobs, run them, evaluate, save a summary."""
 from __future__ import annotations
 
+import hashlib
 import json
 import math
 import re
@@ -26,6 +27,12 @@ def characterize(spec: Spec, corners: str = "extreme", view: str = "schematic", 
     [(_, runs, results)] = characterize_many([target], mc_runs, mc_seed, n_jobs, use_cache, quiet,
                                              what=f"{spec.block} {view}")
     return runs, results
+
+
+def design_tag(netlist: Path) -> str:
+    """The run-folder tag of a netlist under test other than the committed one (e.g. a copy with a planted fault):
+    '@' and the first 10 hex digits of its content's SHA-256, so that a changed copy never reads another's runs."""
+    return "@" + hashlib.sha256(Path(netlist).read_bytes()).hexdigest()[:10]
 
 
 @dataclass(frozen=True)

@@ -3,7 +3,6 @@
 Every fault test runs the unfaulted design and the faulted copy on the same rows, corners and options
 (tests/faultcheck.py): the unfaulted side passes each row with finite figures, the faulted side has a finite
 figure past the row's limit at a named corner and no run error (a crash is never a caught fault)."""
-import hashlib
 import math
 import re
 
@@ -15,7 +14,7 @@ from nazap.blocks import load_block
 from nazap.cli import main
 from nazap.corners import TYPICAL, corner_set
 from nazap.runner import Job, run_jobs
-from nazap.session import Target, characterize_many
+from nazap.session import Target, characterize_many, design_tag
 from tests.conftest import needs_ngspice, needs_pdk
 from tests.faultcheck import assert_caught, assert_measured, assert_passes, measure
 
@@ -205,7 +204,7 @@ def test_the_worst_member_of_a_set_is_reported(tmp_path, bench, order):
     if order == "reversed":
         params[param] = list(reversed(params[param]))
     faulted = keeper_on_vdd(spec.design, tmp_path / "keeper_on_vdd.spice")
-    tag = "@" + hashlib.sha256(faulted.read_bytes()).hexdigest()[:10] + ("@reversed" if order == "reversed" else "")
+    tag = design_tag(faulted) + ("@reversed" if order == "reversed" else "")
     target = Target(spec, "schematic", WORST_OF_SET_CORNER, (row, choice), tag, faulted,
                     {bench: {param: params[param]}} if order == "reversed" else None)
     [(_, runs, results)] = characterize_many([target], n_jobs=1, quiet=True)

@@ -106,26 +106,18 @@ def run_checks(copy: Path, nodes: list[str]) -> tuple[int, dict[str, str], int, 
                           cwd=copy, env=env, capture_output=True, text=True)
     out = done.stdout + done.stderr
     assert report.is_file(), f"pytest in the copy wrote no report:\n{out[-3000:]}"
-    cases = ET.parse(report).getroot().iter("testcase")
     failed, ran, errors = {}, 0, []
-    for case in cases:
+    for case in ET.parse(report).getroot().iter("testcase"):
         ran += case.find("skipped") is None
-        for kind in ("failure", "error"):
-            for el in case.iter(kind):
-                (errors if kind == "error" else failed.setdefault(case.get("name"), [])).append(
-                    (el.get("message") or "") + (el.text or ""))
+        failures = [(el.get("message") or "") + (el.text or "") for el in case.iter("failure")]
+        if failures:
+            failed[case.get("name")] = "\n".join(failures)
+        errors += [(el.get("message") or "") + (el.text or "") for el in case.iter("error")]
     assert not errors, f"errors (not failed checks) in the copy: {errors}\n{out[-3000:]}"
-    return done.returncode, {k: "\n".join(v) for k, v in failed.items()}, ran, out
+    return done.returncode, failed, ran, out
 
 
 OWN = Path(__file__).resolve().parents[1] / "cases" / "bench_breaks"  # this project's own patches of the same form
-
-
-def _patches() -> list[Path]:
-    """The case's patches and this project's own (tests/cases/bench_breaks/)."""
-    found = sorted(shared_case(CASE).glob("*.patch"))
-    assert found, f"{shared_case(CASE)} holds no patch"
-    return found + sorted(OWN.glob("*.patch"))
 
 
 # the patches by name, read at collection (a missing case folder fails in the test, through shared_case)
@@ -134,10 +126,16 @@ PATCH_NAMES = (sorted(f"{CASE}/{p.name}" for p in (SHARED_CASES / CASE).glob("*.
 
 
 def _patch(name: str) -> Path:
+    """The patch of a PATCH_NAMES entry; fails when the case folder or the patch is missing."""
     where, _, file = name.partition("/")
     path = (shared_case(CASE) if where == CASE else OWN) / file
     assert path.is_file(), f"{name}: no such patch"
     return path
+
+
+def _patches() -> list[Path]:
+    """The case's patches and this project's own (tests/cases/bench_breaks/)."""
+    return [_patch(name) for name in PATCH_NAMES]
 
 
 def test_every_patch_touches_a_bench():
