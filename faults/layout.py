@@ -4,7 +4,7 @@
   mis_size(block, cell, key, factor)  a primitive drawn at the wrong size (layout only) -> LVS property error
   short_gate_vss(block)               a met3 bridge from the clamp gate riser to the VSS plate -> LVS fails
   open_vdd(block)                     a cut through the VDD strap between clamp and drivers -> LVS fails
-  spacing_cut(block)                  a met1 shape 0.1 µm from another -> DRC fails (met1.2)
+  spacing_cut(block, gap_um)          a met1 shape gap_um from another -> DRC fails (met1.2) below 0.14 µm
   remove_diode(block, which)          a protection diode's junction erased (esd_in_1v8) -> LVS device count
 Each returns the folder of the copy; nazap.signoff checks it with signoff(..., layout_dir=folder, build=False).
 Every copy, the unedited one included, takes the same path: a fresh build of the block into its own folder (with
@@ -63,7 +63,7 @@ def mis_size(block: str, cell: str, key: str, factor: float) -> Path:
             raise NazapError(f"mis_size: {block} draws no primitive {cell} with a parameter {key}")
         for s in hit:
             s.params[key] = round(s.params[key] * factor, 3)
-    folder, _ = _fresh(block, f"mis_size_{cell}_{key}", edit)
+    folder, _ = _fresh(block, f"mis_size_{cell}_{key}_x{factor:g}", edit)
     return _edit(folder, block, [])  # the geometry is changed by the build; the edit step as for every copy
 
 
@@ -81,9 +81,10 @@ def open_vdd(block: str) -> Path:
     return _edit(folder, block, [("erase", "metal2", summary["sites"]["vdd_track_cut"])])
 
 
-def spacing_cut(block: str, gap_um: float = 0.10) -> Path:
-    """Paint a met1 shape gap_um from an isolated met1 pad (rule met1.2 asks 0.14 µm)."""
-    folder, summary = _fresh(block, "spacing_cut")
+def spacing_cut(block: str, gap_um: float = 0.135) -> Path:
+    """Paint a met1 shape gap_um from an isolated met1 pad (rule met1.2 asks 0.14 µm; the default is one 5 nm grid
+    step under it)."""
+    folder, summary = _fresh(block, f"spacing_cut_{gap_um:g}um")
     p = summary["sites"]["met1_pad"]
     x1 = p[2] + um(gap_um)
     return _edit(folder, block, [("paint", "metal1", (x1, p[1], x1 + um(0.4), p[3]))])

@@ -9,6 +9,19 @@ from typing import Callable
 from faults import layout as F
 from nazap.signoff import signoff, signoff_failures
 
+# the gates' limits the layout faults are held just past (and just inside): device sizes against the PDK netgen
+# setup's relative tolerance on W and L (`netgen_tolerance`: 1 % for the MOSFETs and the xhigh_po resistors), at
+# PAST and INSIDE times it; met1 spacing against rule met1.2, 0.14 µm, one grid step under it and at it
+PAST, INSIDE = 1.2, 0.8
+SIZE_TOLERANCE = 0.01
+MET1_SPACE_UM = 0.14
+GRID_UM = 0.005  # the manufacturing grid (Magic's DRC prints distances in these units: "Metal1 spacing < 28")
+
+
+def size_factor(side: int, times: float) -> float:
+    """A drawn size over the schematic's: 1 + side × times × SIZE_TOLERANCE (side +1 larger, −1 smaller)."""
+    return round(1 + side * times * SIZE_TOLERANCE, 6)
+
 
 def signed_off_copies(block: str, design: Path, makers: dict[str, Callable[[], Path]]):
     """get(name) -> (folder, sign-off report) of the copy makers[name]() makes, made and signed off once."""
@@ -69,7 +82,7 @@ def assert_property_error(copy: tuple[Path, dict], ref: dict, device: str, param
     assert top["nets"] == ref["nets"] and top["devices"] == ref["devices"]
     [(got_param, layout_value, schematic_value, got_device)] = top["properties"]
     assert got_param == param and got_device.split(":")[-1].lower() == device.lower(), top["properties"]
-    assert layout_value / schematic_value == pytest.approx(ratio, rel=2e-3)
+    assert layout_value / schematic_value == pytest.approx(ratio, rel=5e-4)
 
 
 def assert_net_count_moved(copy: tuple[Path, dict], ref: dict, change: int) -> None:
@@ -87,9 +100,30 @@ def assert_net_count_moved(copy: tuple[Path, dict], ref: dict, change: int) -> N
     assert top["nets"] == (ref["nets"][0] + change, ref["nets"][1]) and top["devices"] == ref["devices"]
 
 
-def assert_drc_rule_only(copy: tuple[Path, dict], rule: str) -> None:
-    """A spacing cut: the sign-off's one failure is Magic DRC, every error under `rule` (LVS as clean as unedited)."""
+def assert_drc_rule_only(copy: tuple[Path, dict], rule: str, limit_um: float | None = None) -> None:
+    """A spacing cut: the sign-off's one failure is Magic DRC, every error under `rule` (LVS as clean as unedited),
+    and, given limit_um, the rule as Magic states it ("< 28 (met1.2)", grid units) is that limit."""
     _, rep = copy
     assert signoff_failures(rep) == [f"Magic DRC: {rep['drc']['count']} errors"]
     rules = rep["drc"]["rules"]
     assert rep["drc"]["count"] > 0 and rules and all(f"({rule})" in r for r in rules), rules
+    if limit_um is not None:
+        import re
+        import pytest
+        stated = [int(re.search(r"< (\d+) ", r).group(1)) * GRID_UM for r in rules]
+        assert stated == [pytest.approx(limit_um)] * len(rules), rules
+
+
+def netgen_tolerance(model: str) -> dict[str, float]:
+    """The relative tolerance of each property the PDK's netgen setup file gives a device model ({"w": 0.01, "l":
+    0.01} for the 1.8 V MOSFETs and the poly resistors): from the `tolerance {w 0.01} {l 0.01}` lines of the
+    `foreach dev $devices` block whose `lappend devices` list names the model. Raises when the setup names it in
+    no such block."""
+    import re
+    from nazap import pdk
+    text = pdk.netgen_setup().read_text()
+    for block in re.split(r"^set devices \{\}", text, flags=re.M)[1:]:
+        if model in re.findall(r"^lappend devices (.*)$", block, re.M) and "tolerance" in block:
+            line = re.search(r"tolerance((?:\s*\{\w+ [0-9.]+\})+)", block).group(1)
+            return {k: float(v) for k, v in re.findall(r"\{(\w+) ([0-9.]+)\}", line)}
+    raise AssertionError(f"the PDK's netgen setup gives {model} no tolerance")

@@ -46,6 +46,10 @@ class LvsResult:
     net_mismatch: bool
     pins_match: bool
     summary: str
+    # the top cell's ports in order, in the layout's netlist and in the schematic's (None: not compared). netgen
+    # pairs pins by name; the order, which a parent's instance line connects by, is compared by the kit
+    layout_ports: list[str] | None = None
+    schematic_ports: list[str] | None = None
 
 
 def run_drc(folder: Path, top: str) -> DrcResult:
@@ -80,14 +84,17 @@ def run_lvs(folder: Path, top: str, schematic: Path, layout_spice: Path | None =
          str(out), "-json"], folder, folder / "netgen.log", 600)
     if not out.is_file():
         raise NazapError(f"netgen wrote no report (log {folder / 'netgen.log'})")
-    return parse_lvs(out.read_text(errors="replace"), top)
+    ports = (subckt_ports(Path(layout_spice).read_text(errors="replace"), top),
+             subckt_ports(Path(schematic).read_text(errors="replace"), top))
+    return parse_lvs(out.read_text(errors="replace"), top, ports)
 
 
-def parse_lvs(text: str, top: str | None = None) -> LvsResult:
+def parse_lvs(text: str, top: str | None = None, ports: tuple[list[str], list[str]] | None = None) -> LvsResult:
     """Read a netgen report; returns the LvsResult: property errors, device and net count mismatches, whether
     the top cell's pins match (see `pins_match`), and `match`, true only when the final result is a unique
-    match and none of those four faults is present. top names the top cell (default: the last cell
-    netgen compared)."""
+    match, none of those four faults is present and, when ports gives the top cell's ports in the layout's and
+    the schematic's netlist, they are the same names in the same order (`port_order_fault`). top names the top
+    cell (default: the last cell netgen compared)."""
     final = re.findall(r"Final result: (.*)", text)
     unique = bool(final) and final[-1].strip().startswith("Circuits match uniquely")
     prop = "Property errors were found" in text or bool(re.search(r"^\s*\S+\s+circuit\d: .*vs\. circuit\d", text, re.M))
@@ -95,7 +102,31 @@ def parse_lvs(text: str, top: str | None = None) -> LvsResult:
     net = bool(re.search(r"Number of nets:.*\*\*Mismatch\*\*", text))
     pins = pins_match(text, top)
     lines = [ln for ln in text.splitlines() if re.search(r"Final result|Property|Mismatch|do not match|pin", ln)]
-    return LvsResult(unique and not (prop or dev or net) and pins, prop, dev, net, pins, "\n".join(lines[-12:]))
+    layout_ports, schematic_ports = ports if ports is not None else (None, None)
+    order = port_order_fault(layout_ports, schematic_ports) if ports is not None else None
+    if order:
+        lines.append(order)
+    return LvsResult(unique and not (prop or dev or net) and pins and not order, prop, dev, net, pins,
+                     "\n".join(lines[-12:]), layout_ports, schematic_ports)
+
+
+def subckt_ports(text: str, name: str) -> list[str]:
+    """The ports of subcircuit `name` in a SPICE netlist, in the order of its .subckt line (continuation lines
+    joined; parameters name=value left out); raises NazapError when the netlist defines no such subcircuit."""
+    joined = re.sub(r"\n\+", " ", text)
+    m = re.search(rf"^\.subckt\s+{re.escape(name)}\b(.*)$", joined, re.M | re.I)
+    if not m:
+        raise NazapError(f"the netlist defines no subcircuit {name}")
+    return [t for t in m.group(1).split() if "=" not in t]
+
+
+def port_order_fault(layout: list[str], schematic: list[str]) -> str:
+    """'' when the top cell's ports are the same names in the same order in the layout's netlist and the
+    schematic's (SPICE names: case aside); else the fault, naming both lists. A parent instantiates the cell by
+    position, so a swap connects one net where the other was meant, though netgen, pairing pins by name, matches."""
+    if [p.upper() for p in layout] == [p.upper() for p in schematic]:
+        return ""
+    return f"port order differs: layout ({' '.join(layout)}), schematic ({' '.join(schematic)})"
 
 
 def _pin_tables(text: str) -> list[tuple[str, list[str], str]]:
@@ -220,23 +251,6 @@ def name_like_schematic(text: str, schematic: str) -> str:
     return "\n".join(lines) + "\n"
 
 
-def ports_like_schematic(text: str, schematic: str) -> str:
-    """Order the extracted subcircuit's ports as the schematic's (Magic sorts them by name), so that a
-    bench's instance line connects the same nets on either view."""
-    sch = re.search(r"^\.subckt\s+(\S+)\s+(.*)$", schematic, re.M | re.I)
-    if not sch:
-        raise NazapError("schematic netlist has no .subckt line")
-    name, ports = sch.group(1), sch.group(2).split()
-
-    def reorder(m):
-        got = m.group(2).split()
-        if m.group(1) != name or sorted(p.upper() for p in got) != sorted(p.upper() for p in ports):
-            raise NazapError(f"extracted ports of {m.group(1)} ({' '.join(got)}) differ from the schematic's "
-                             f"{name} ({' '.join(ports)})")
-        return f".subckt {name} {' '.join(ports)}"
-    return re.sub(r"^\.subckt\s+(\S+)\s+(.*)$", reorder, text, count=1, flags=re.M | re.I)
-
-
 def canonical_netlist(text: str) -> str:
     """Sort and renumber parasitic R and C lines: Magic writes them in an order that changes from run
     to run, which would defeat the simulation cache although the circuit is the same."""
@@ -270,7 +284,7 @@ def signoff(block: str, design: Path, layout_dir: Path | None = None, build: boo
     schematic = Path(design).read_text()
     pex_text, cap_fix = drop_coupling_copies(pex.read_text(), folder / "extfiles" / f"{block}.res.ext",
                                              folder / "extfiles" / f"{block}.ext")
-    pex.write_text(ports_like_schematic(name_like_schematic(pex_text, schematic), schematic))
+    pex.write_text(name_like_schematic(pex_text, schematic))  # the ports in the layout's order
     klvs = run_klayout_lvs(folder, block, design) if klayout else None
     kl = kl_job.result() if kl_job else None
     pool.shutdown()
@@ -299,7 +313,8 @@ def signoff(block: str, design: Path, layout_dir: Path | None = None, build: boo
 def signoff_failures(report: dict) -> list[str]:
     """The reasons a sign-off report fails, one string each; returns [] when it passes. A check that was
     skipped (None: signed off with --no-klayout) is no reason; a DRC error, an LVS fault of either tool (a mismatch,
-    property errors, device or net count mismatch, unmatched pins) is."""
+    property errors, device or net count mismatch, unmatched pins) is, and so are ports in another order in the
+    layout than in the schematic, or not compared."""
     out = []
     drc, kl, lvs, klvs = report["drc"], report.get("klayout_drc"), report["lvs"], report.get("klayout_lvs")
     if drc["count"] != 0:
@@ -339,6 +354,10 @@ def _lvs_faults(lvs: dict) -> list[str]:
                                      ("property_errors", "property errors")) if lvs.get(key)]
     if not lvs.get("pins_match", False):
         faults.append("pins do not match")
+    if lvs.get("layout_ports") is None or lvs.get("schematic_ports") is None:
+        faults.append("port order not compared")
+    elif order := port_order_fault(lvs["layout_ports"], lvs["schematic_ports"]):
+        faults.append(order)
     if not lvs["match"] and not faults:
         faults.append("netlists do not match")
     return faults

@@ -13,8 +13,8 @@ from faults import layout as F
 from nazap.blocks import load_block
 from nazap.layout.series_r import budget
 from nazap.signoff import layout_row_failures, signoff
-from tests.layoutcheck import (assert_clean_copy, assert_drc_rule_only, assert_net_count_moved,
-                               assert_property_error, layout_fixtures)
+from tests.layoutcheck import (GRID_UM, MET1_SPACE_UM, PAST, assert_clean_copy, assert_drc_rule_only,
+                               assert_net_count_moved, assert_property_error, layout_fixtures, size_factor)
 from tests.conftest import needs_magic, needs_pdk
 
 pytestmark = [needs_magic, needs_pdk]
@@ -26,13 +26,14 @@ AREA_BEST_UM2 = 15_781
 # hand analysis §12: series resistance from each pin to the 200 fingers at 1.33 A (source side costs the full I·R)
 R_VSS_MAX_OHM = 0.120
 R_VDD_MAX_OHM = 0.140
-MIS_SIZE = 0.9  # the mis-sized clamp's width, × the schematic's
+MIS_SIZE = size_factor(-1, PAST)  # the clamp's width × the schematic's, just past netgen's 1 % (narrower: the 28 µm
+# finger drawn 1.2 % wider breaks the latch-up rule LU.2, N-diff within 15 µm of a P-tap, besides LVS)
 COPIES = {
     "unedited": lambda: F.unedited(BLOCK),
     "mis_size_xmclamp_w": lambda: F.mis_size(BLOCK, "xmclamp", "w", MIS_SIZE),
     "short_gate_vss": lambda: F.short_gate_vss(BLOCK),
     "open_vdd": lambda: F.open_vdd(BLOCK),
-    "spacing_cut": lambda: F.spacing_cut(BLOCK),
+    "spacing_cut": lambda: F.spacing_cut(BLOCK, MET1_SPACE_UM - GRID_UM),  # one grid step under the rule
 }
 design, copies, unedited = layout_fixtures(BLOCK, COPIES)
 
@@ -84,4 +85,4 @@ def test_cut_vdd_strap_fails_lvs(unedited, copies):
 
 def test_spacing_cut_fails_drc_naming_the_rule(unedited, copies):
     assert_clean_copy(unedited)
-    assert_drc_rule_only(copies("spacing_cut"), "met1.2")
+    assert_drc_rule_only(copies("spacing_cut"), "met1.2", MET1_SPACE_UM)

@@ -13,8 +13,9 @@ from faults import layout as F
 from nazap.klayout_lvs import cdl_for_klayout, parse_lvsdb, run_klayout_lvs
 from nazap.layout.series_r import budget, solve_side
 from nazap.signoff import parse_lvs, signoff
-from tests.layoutcheck import (assert_clean_copy, assert_drc_rule_only, assert_net_count_moved,
-                               assert_property_error, layout_fixtures)
+from tests.layoutcheck import (GRID_UM, INSIDE, MET1_SPACE_UM, PAST, SIZE_TOLERANCE, assert_clean_copy,
+                               assert_drc_rule_only, assert_net_count_moved, assert_property_error, layout_fixtures,
+                               netgen_tolerance, size_factor)
 from tests.conftest import needs_magic, needs_pdk
 
 BLOCK = "esd_clamp_1v8"
@@ -23,14 +24,26 @@ AREA_MAX_UM2 = 9_480  # issue 14 §3: the kit's own 1.8 V clamp, 47.9 × 198 µm
 # the source side costs the full I·R in clamped voltage, the drain side ≈ 0.18 V/Ω
 R_VSS_MAX_OHM = 0.150
 R_VDD_MAX_OHM = 0.200
-MIS_SIZE = 0.9  # the mis-sized primitive's parameter, × the schematic's
+# the mis-sized primitives (cell, parameter, its model): each drawn just past the netgen setup's tolerance on either
+# side (size_factor(±1, PAST)), and just inside it on one side (size_factor(side, INSIDE))
+SIZED = {("xmclamp", "w"): "sky130_fd_pr__nfet_01v8", ("xrdet", "l"): "sky130_fd_pr__res_xhigh_po_0p35"}
+INSIDE_SIDE = {("xmclamp", "w"): -1, ("xrdet", "l"): +1}
+
+
+def _mis_sized(cell: str, key: str, factor: float):
+    return lambda: F.mis_size(BLOCK, cell, key, factor)
+
+
 COPIES = {
     "unedited": lambda: F.unedited(BLOCK),
-    "mis_size_xmclamp_w": lambda: F.mis_size(BLOCK, "xmclamp", "w", MIS_SIZE),
-    "mis_size_xrdet_l": lambda: F.mis_size(BLOCK, "xrdet", "l", MIS_SIZE),
+    **{f"past_{cell}_{key}_{side:+d}": _mis_sized(cell, key, size_factor(side, PAST))
+       for cell, key in SIZED for side in (+1, -1)},
+    **{f"inside_{cell}_{key}": _mis_sized(cell, key, size_factor(INSIDE_SIDE[cell, key], INSIDE))
+       for cell, key in SIZED},
     "short_gate_vss": lambda: F.short_gate_vss(BLOCK),
     "open_vdd": lambda: F.open_vdd(BLOCK),
-    "spacing_cut": lambda: F.spacing_cut(BLOCK),
+    "spacing_cut": lambda: F.spacing_cut(BLOCK, MET1_SPACE_UM - GRID_UM),  # one grid step under the rule
+    "spacing_at_rule": lambda: F.spacing_cut(BLOCK, MET1_SPACE_UM),
 }
 design, copies, unedited = layout_fixtures(BLOCK, COPIES)
 
@@ -78,11 +91,28 @@ def test_unedited_copy_signs_off_clean(unedited):
     assert_clean_copy(unedited)
 
 
+@needs_pdk
+def test_the_size_tolerance_is_the_pdk_netgen_setups():
+    for (_, key), model in SIZED.items():
+        assert netgen_tolerance(model)[key] == SIZE_TOLERANCE, model
+
+
 @needs_magic
 @needs_pdk
-@pytest.mark.parametrize("cell,key", [("xmclamp", "w"), ("xrdet", "l")])
-def test_mis_sized_device_is_an_lvs_property_error(unedited, copies, cell, key):
-    assert_property_error(copies(f"mis_size_{cell}_{key}"), assert_clean_copy(unedited), cell[1:], key, MIS_SIZE)
+@pytest.mark.parametrize("side", [+1, -1])
+@pytest.mark.parametrize("cell,key", sorted(SIZED))
+def test_device_drawn_just_past_the_tolerance_is_an_lvs_property_error(unedited, copies, cell, key, side):
+    assert_property_error(copies(f"past_{cell}_{key}_{side:+d}"), assert_clean_copy(unedited), cell[1:], key,
+                          size_factor(side, PAST))
+
+
+@needs_magic
+@needs_pdk
+@pytest.mark.parametrize("cell,key", sorted(SIZED))
+def test_device_drawn_just_inside_the_tolerance_passes_netgen(copies, cell, key):
+    """The other side of the edge: netgen matches (KLayout, which compares sizes exactly, is held to fail such a
+    size in tests/blocks/test_lvs_gate_edges.py)."""
+    assert_clean_copy(copies(f"inside_{cell}_{key}"))
 
 
 @needs_magic
@@ -99,9 +129,10 @@ def test_cut_vdd_strap_fails_lvs(unedited, copies):
 
 @needs_magic
 @needs_pdk
-def test_spacing_cut_fails_drc_naming_the_rule(unedited, copies):
+def test_spacing_just_under_the_rule_fails_drc_naming_the_rule(unedited, copies):
     assert_clean_copy(unedited)
-    assert_drc_rule_only(copies("spacing_cut"), "met1.2")
+    assert_drc_rule_only(copies("spacing_cut"), "met1.2", MET1_SPACE_UM)
+    assert_clean_copy(copies("spacing_at_rule"))  # the same shape at the rule's distance is legal
 
 
 def test_lvs_parser_reads_failures():
@@ -122,7 +153,7 @@ def klayout_unedited(design, unedited):
 
 @needs_magic
 @needs_pdk
-@pytest.mark.parametrize("fault", ["short_gate_vss", "mis_size_xmclamp_w"])
+@pytest.mark.parametrize("fault", ["short_gate_vss", "past_xmclamp_w_-1"])
 def test_klayout_lvs_catches_layout_faults(design, copies, klayout_unedited, fault):
     ref = klayout_unedited  # the unedited copy: KLayout LVS matches, nothing unmatched
     assert ref.match, ref.summary
@@ -131,11 +162,12 @@ def test_klayout_lvs_catches_layout_faults(design, copies, klayout_unedited, fau
     assert not r.match
     if fault == "short_gate_vss":
         assert r.nets_unmatched > 0 and r.property_errors == 0, r.summary
-    else:  # every device and pin paired, one device's W out of tolerance: layout = MIS_SIZE × reference
+    else:  # every device and pin paired, one device's W just out of tolerance: layout = factor × reference
         # (KLayout then leaves the nets on that device's terminals unpaired as well: not asserted)
         assert r.property_errors == 1 and r.devices_unmatched == r.pins_unmatched == 0, r.summary
         m = re.search(r"MCLAMP: parameters differ: W ([0-9.]+) \(layout\) vs ([0-9.]+) \(reference\)", r.summary)
-        assert m and float(m.group(1)) / float(m.group(2)) == pytest.approx(MIS_SIZE, rel=2e-3), r.summary
+        assert m and float(m.group(1)) / float(m.group(2)) == pytest.approx(size_factor(-1, PAST), rel=5e-4), \
+            r.summary
 
 
 def test_klayout_schematic_is_written_as_si_elements():

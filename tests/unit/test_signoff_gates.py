@@ -2,7 +2,9 @@
 
 DRC: one Magic or one KLayout error makes `python -m nazap.signoff` exit 1. LVS: real netgen and KLayout
 reports of esd_in_1v8 against mutated schematics (tests/cases/lvs, made by its make_cases.py): a removed
-device, merged nets, a changed size, an added or renamed pin each fail `match`. Extraction: `nazap check
+device, merged nets, a changed size, an added or renamed pin each fail `match`; so do two ports swapped in the
+schematic's .subckt line, which netgen (pairing pins by name) matches and the kit's port-order comparison does
+not. Extraction: `nazap check
 BLOCK:extracted` with no, an empty or a device-less extracted netlist exits 2 naming the block.
 """
 from dataclasses import asdict
@@ -16,12 +18,14 @@ from nazap import pdk
 from nazap.bench import dut_netlist
 from nazap.errors import NazapError
 from nazap.klayout_lvs import parse_lvsdb
-from nazap.signoff import parse_drc_log, parse_lvs, run_drc, signoff_failures
+from nazap.signoff import parse_drc_log, parse_lvs, run_drc, signoff_failures, subckt_ports
 from tests.conftest import CASES, needs_ngspice, needs_pdk
 
 LVS = CASES / "lvs"
 BLOCK = "esd_in_1v8"
 FAULTS = ("device", "nets", "property", "pin_added", "pin_renamed")
+LAYOUT_PORTS = ["PAD", "CORE", "VDD", "VSS"]  # esd_in_1v8's layout, in its cell's order (its generator's)
+SWAPPED = ["CORE", "PAD", "VDD", "VSS"]  # the schematic's first two ports swapped
 
 # Magic 8.3 running signoff/tcl/drc.tcl on a cell holding one met1 stripe 0.10 um wide (met1.1 asks 0.14 um)
 MAGIC_LOG_ONE = """\
@@ -57,11 +61,18 @@ def klayout(case: str) -> str:
     return (LVS / f"klayout_{case}.lvsdb").read_text()
 
 
+def lvs(case: str, schematic_ports: list[str] | None = None) -> dict:
+    """The LVS result of a case as run_lvs gives it: netgen's report with the top cell's ports of the layout and
+    of the case's schematic (or schematic_ports)."""
+    sch = schematic_ports or subckt_ports((LVS / f"{case}.spice").read_text(), BLOCK)
+    return asdict(parse_lvs(netgen(case), BLOCK, (LAYOUT_PORTS, sch)))
+
+
 def clean_report() -> dict:
     """A sign-off report as `signoff` returns it, every check clean (the match fixtures of both tools)."""
     return {"block": BLOCK, "drc": asdict(parse_drc_log(MAGIC_LOG_CLEAN)),
             "klayout_drc": {"count": 0, "rules": {}, "examples": [], "bbox_um": []},
-            "lvs": asdict(parse_lvs(netgen("match"), BLOCK)),
+            "lvs": lvs("match"),
             "klayout_lvs": asdict(parse_lvsdb(klayout("match"), BLOCK)),
             "area_um2": 9105.4, "pex_reduction": {"tau_max_s": 1e-12, "nodes_before": 10, "nodes_after": 5,
                                                   "r_before": 9, "r_after": 4, "c_before": 2, "c_after": 2}}
@@ -74,8 +85,10 @@ def faulty_report(fault: str) -> dict:
         rep["drc"] = asdict(parse_drc_log(MAGIC_LOG_ONE))
     elif fault == "klayout_drc":
         rep["klayout_drc"] = {"count": 1, "rules": {"m1.1": 1}, "examples": [], "bbox_um": []}
+    elif fault == "netgen_port_order":
+        rep["lvs"] = lvs("match", SWAPPED)
     elif fault.startswith("netgen_"):
-        rep["lvs"] = asdict(parse_lvs(netgen(fault[7:]), BLOCK))
+        rep["lvs"] = lvs(fault[7:])
     else:
         rep["klayout_lvs"] = asdict(parse_lvsdb(klayout(fault[8:]), BLOCK))
     return rep
@@ -118,7 +131,7 @@ def test_clean_report_passes_and_exits_0(monkeypatch, capsys):
     assert "FAIL" not in capsys.readouterr().out
 
 
-@pytest.mark.parametrize("fault", ["magic_drc", "klayout_drc"] + [f"netgen_{c}" for c in FAULTS]
+@pytest.mark.parametrize("fault", ["magic_drc", "klayout_drc", "netgen_port_order"] + [f"netgen_{c}" for c in FAULTS]
                          + [f"klayout_{c}" for c in FAULTS])
 def test_one_fault_makes_signoff_exit_1(monkeypatch, capsys, fault):
     rep = faulty_report(fault)
@@ -173,6 +186,31 @@ def test_pins_are_part_of_match():
     assert parse_lvs(good, BLOCK).match
     r = parse_lvs(bad, BLOCK)
     assert not r.pins_match and not r.match
+
+
+def test_ports_in_another_order_fail_match_although_netgen_matches():
+    """Issue 41: the schematic's .subckt line with two ports swapped, every device line unchanged. netgen pairs
+    pins by name ("Circuits match uniquely", pin lists equivalent); the kit compares the order, by which a parent's
+    instance line connects, and fails the match naming both lists. The same order passes; a report whose ports were
+    not compared fails the sign-off."""
+    same = parse_lvs(netgen("match"), BLOCK, (LAYOUT_PORTS, list(LAYOUT_PORTS)))
+    assert same.match and same.pins_match
+    r = parse_lvs(netgen("match"), BLOCK, (LAYOUT_PORTS, SWAPPED))
+    assert r.pins_match and not (r.property_errors or r.device_mismatch or r.net_mismatch)
+    assert not r.match and "port order differs: layout (PAD CORE VDD VSS), schematic (CORE PAD VDD VSS)" in r.summary
+    rep = clean_report()
+    rep["lvs"] = asdict(parse_lvs(netgen("match"), BLOCK))  # no port lists
+    assert signoff_failures(rep) == ["netgen LVS: port order not compared"]
+    last = list(LAYOUT_PORTS[:2]) + ["VSS", "VDD"]  # the last two swapped, in a 4-port cell
+    assert signoff_failures({**clean_report(), "lvs": lvs("match", last)}) == [
+        "netgen LVS: port order differs: layout (PAD CORE VDD VSS), schematic (PAD CORE VSS VDD)"]
+
+
+def test_subckt_ports_read_in_order_with_continuations():
+    text = "* x\n.SUBCKT blk A B\n+ C D w=1\nXa A B n\n.ends\n"
+    assert subckt_ports(text, "blk") == ["A", "B", "C", "D"]
+    with pytest.raises(NazapError, match="no subcircuit other"):
+        subckt_ports(text, "other")
 
 
 def test_flagged_pin_rows_fail_despite_equivalent_lists():

@@ -6,7 +6,7 @@ import pytest
 
 from nazap.bench import finger_lookup
 from nazap.errors import NazapError
-from nazap.signoff import name_like_schematic, ports_like_schematic
+from nazap.signoff import name_like_schematic, port_order_fault, subckt_ports
 
 CASES = Path(__file__).parent.parent / "cases" / "netlists"
 EXTRACTED = CASES / "fingered_extracted.spice"
@@ -16,7 +16,7 @@ SCHEMATIC = CASES / "fingered_schematic.spice"
 def _named(tmp_path):
     sch = SCHEMATIC.read_text()
     out = tmp_path / "named.spice"
-    out.write_text(ports_like_schematic(name_like_schematic(EXTRACTED.read_text(), sch), sch))
+    out.write_text(name_like_schematic(EXTRACTED.read_text(), sch))
     return out
 
 
@@ -24,7 +24,10 @@ def test_fingers_named_after_the_schematic_device(tmp_path):
     text = _named(tmp_path).read_text()
     heads = [ln.split()[0] for ln in text.splitlines() if ln.startswith("X")]
     assert sorted(heads) == ["XDUP_F0", "XDUP_F1", "XDUP_F2", "XRS"]
-    assert ".subckt prot PAD CORE VDD" in text
+    # the ports stay in the layout's order (the extracted view connects as the layout does): LVS names the difference
+    assert ".subckt prot PAD VDD CORE" in text
+    assert port_order_fault(subckt_ports(text, "prot"), subckt_ports(SCHEMATIC.read_text(), "prot")) == \
+        "port order differs: layout (PAD VDD CORE), schematic (PAD CORE VDD)"
 
 
 def test_lookup_finds_fingers_on_the_extracted_view_and_the_device_on_the_schematic(tmp_path):
@@ -47,12 +50,12 @@ def test_every_finger_is_named_in_either_orientation(tmp_path):
     bench probing the clamp FET on the extracted view saw half of it (100 of 200 fingers)."""
     sch = CLAMP_SCH.read_text()
     out = tmp_path / "clamp.spice"
-    out.write_text(ports_like_schematic(name_like_schematic(CLAMP_EXT.read_text(), sch), sch))
+    out.write_text(name_like_schematic(CLAMP_EXT.read_text(), sch))
     heads = sorted(ln.split()[0] for ln in out.read_text().splitlines() if ln.startswith("X"))
     assert heads == ["XMclamp_F0", "XMclamp_F1", "XMclamp_F2", "XMclamp_F3",
                      "XN3_F0", "XN3_F1", "XN3_F2", "XN3_F3", "XRdet"]
     assert finger_lookup(out, "clampcase")("XMclamp") == [f"xmclamp_f{k}" for k in range(4)]
-    assert ".subckt clampcase VDD VSS" in out.read_text()
+    assert ".subckt clampcase VSS VDD" in out.read_text()  # the layout's order, kept
 
 
 def test_diodes_keep_their_polarity():

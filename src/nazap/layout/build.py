@@ -47,6 +47,15 @@ def magic(script: Path, cwd: Path, log: Path, env: dict, timeout_s: float = 600)
         raise NazapError(f"Magic failed on {script.name} (log {log}):\n{done.tail(20)}")
 
 
+def _check_port_order(log: Path, ports: list[str]) -> None:
+    """Raise unless Magic numbered the flat cell's ports 1..n in the generator's order and the cell has no other
+    port (assemble.tcl prints `nazap-ports <the name of port 1, 2, ... up to the last index>`)."""
+    got = re.search(r"^nazap-ports(.*)$", log.read_text(errors="replace"), re.M)
+    if not got or got.group(1).split() != list(ports):
+        raise NazapError(f"the layout's ports are not numbered in the generator's order ({' '.join(ports)}): "
+                         f"Magic has ({got.group(1).strip() if got else 'no port list'}) (log {log})")
+
+
 def build_layout(block: str, design: Path, out: Path | None = None, edit_specs=None) -> dict:
     """Generate the block's layout; return paths (flat .mag, GDS) and the generator's summary.
 
@@ -71,8 +80,13 @@ def build_layout(block: str, design: Path, out: Path | None = None, edit_specs=N
     laygo2.interface.magic.export(lib, filename=str(export), cellname=block, libpath=str(out), scale=1,
                                   tech_library="sky130A")
     (out / "labels.txt").write_text("".join(f"{n} {ly} {x} {y}\n" for n, ly, x, y in summary.get("labels", [])))
-    magic(TCL / "assemble.tcl", out, out / "assemble.log",
+    if not summary.get("ports"):
+        raise NazapError(f"the {block} generator gives no port order (summary['ports'])")
+    (out / "ports.txt").write_text("".join(f"{name}\n" for name in summary["ports"]))
+    log = out / "assemble.log"
+    magic(TCL / "assemble.tcl", out, log,
           {"NAZAP_EXPORT": str(export), "NAZAP_CELL": f"{LIBNAME}_{block}", "NAZAP_TOP": block,
-           "NAZAP_LABELS": str(out / "labels.txt")})
+           "NAZAP_LABELS": str(out / "labels.txt"), "NAZAP_PORTS": str(out / "ports.txt")})
+    _check_port_order(log, summary["ports"])
     summary.update({"mag": str(out / f"{block}.mag"), "gds": str(out / f"{block}.gds"), "folder": str(out)})
     return summary

@@ -189,7 +189,8 @@ def _m4_to_track(dsn, x_m4: int, x_v2: int, y_from: int | None, y_track: int) ->
 
 
 def generate(prims: dict[str, Prim], plan: ClampPlan = PLAN) -> tuple[Design, dict]:
-    """Place and route the block; return the laygo2 design and a summary (area, pins, fault sites)."""
+    """Place and route the block; return the laygo2 design and a summary (area, pins, fault sites, and the ports in
+    the cell's order: the supply, then VSS, as a parent instantiates it)."""
     dsn = Design(name=plan.block, libname=LIBNAME)
     pg = placement_grid()
     low, high = _clamp_array(dsn, pg, prims["xmclamp"], plan.cols)
@@ -426,4 +427,4 @@ def generate(prims: dict[str, Prim], plan: ClampPlan = PLAN) -> tuple[Design, di
     }
     fet_cells_um = [[v * 0.005 for v in p.ring] for p in low + high]
     return dsn, {"area_um2": area_um2, "bbox": np.asarray(bbox).tolist(), "labels": labels, "sites": sites,
-                 "fet_cells_um": fet_cells_um}
+                 "fet_cells_um": fet_cells_um, "ports": [plan.vdd_pin, "VSS"]}

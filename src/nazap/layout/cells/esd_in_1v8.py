@@ -199,7 +199,8 @@ def _res_end_stack(dsn: Design, end) -> tuple:
 
 
 def generate(prims: dict[str, Prim], block: str = BLOCK, vdd_pin: str = "VDD") -> tuple[Design, dict]:
-    """Place and strap the block; return the laygo2 design and a summary (area, pins, fault sites).
+    """Place and strap the block; return the laygo2 design and a summary (area, pins, fault sites, and the ports in
+    the cell's order: PAD, CORE, the supply, VSS, as a parent instantiates it).
 
     block and vdd_pin name the cell and its supply pin (esd_in_3v3 is drawn by this generator with VDD3)."""
     dsn = Design(name=block, libname=LIBNAME)
@@ -256,4 +257,5 @@ def generate(prims: dict[str, Prim], block: str = BLOCK, vdd_pin: str = "VDD") -
     sites = {f"{name}_junction": (min(j[0] for j in js) - grow, min(j[1] for j in js) - grow,
                                   max(j[2] for j in js) + grow, max(j[3] for j in js) + grow)
              for name, js in prim_pair["junctions"].items()}
-    return dsn, {"area_um2": area_um2, "bbox": np.asarray(bbox).tolist(), "labels": [], "sites": sites}
+    return dsn, {"area_um2": area_um2, "bbox": np.asarray(bbox).tolist(), "labels": [], "sites": sites,
+                 "ports": ["PAD", "CORE", vdd_pin, "VSS"]}

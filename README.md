@@ -340,14 +340,18 @@ thick-oxide g5v0d10v5 primitives in its mv* layers, hvi in GDS, checked by both 
   placement grid, a routing grid for each cell's channel); one generator per block
   (`src/nazap/layout/cells/<block>.py`) places, straps and routes, and laygo2 exports Magic
   Tcl; Magic assembles, flattens and writes GDS (`signoff/tcl/assemble.tcl`). No klayout.db is used;
+  each generator also gives the cell's port order (its summary's `ports`: the supply then VSS for the clamps,
+  PAD CORE supply VSS for the input protection); assemble.tcl numbers Magic's ports in that order (laygo2 numbers
+  them alphabetically) and the build fails unless the flat cell reads back exactly that list;
 - Magic `drc(full)` over the whole block (`signoff/tcl/drc.tcl`), KLayout's `sky130A_mr.drc`
   (feol, beol, offgrid) as a second opinion, netgen LVS with the PDK setup (report parsed: netgen
   always exits 0), KLayout LVS (the PDK's `sky130.lvs` through its `run_lvs.py` under `$PYTHON_EXE`) as a
   second opinion (`--no-klayout` signs off without the KLayout steps; otherwise a missing KLayout is an error), and R+C extraction (`signoff/tcl/extract_pex.tcl`, Magic `extresist`) that
   becomes the `extracted` view (`--view extracted`). For the input protection the extracted well
   resistance between junctions and taps sized the diodes (`docs/esd_in_1v8_hand_analysis.md` §5).
-- the extracted netlist is brought to the schematic's conventions before use: ports in the
-  schematic's order (Magic sorts them by name), a device named as in the schematic where exactly
+- the extracted netlist keeps the layout's port order (a layout in another order than the schematic fails LVS,
+  below, and its extracted view connects as drawn); it is brought to the schematic's conventions before
+  use: a device named as in the schematic where exactly
   one schematic device has its model and nets, its fingers as `<name>_F0`, `<name>_F1`, … where
   the layout draws it as several (benches probe devices by name and sum the fingers), and diode
   `area`/`perim` in µm² and µm (Magic writes them ×1e12 and ×1e6, which ngspice would take literally).
@@ -356,7 +360,11 @@ thick-oxide g5v0d10v5 primitives in its mv* layers, hvi in GDS, checked by both 
 
 - the verdict (`nazap.signoff.signoff_failures`, exit 1 with one `FAIL` line per reason): any Magic or
   KLayout DRC error; netgen LVS with a device-count or net-count mismatch, property errors or pins that do
-  not match (the top cell's pin table; pins are part of the match); KLayout LVS with unmatched nets or
+  not match (the top cell's pin table; pins are part of the match); the top cell's ports in another order in
+  the layout's extracted netlist than on the schematic's `.subckt` line, or not compared (netgen pairs pins by
+  name and matches a swap; a parent instantiates the cell by position, so the kit compares the two lists
+  itself and reports it with netgen's step: "port order differs: layout (VDD VSS), schematic (VSS VDD)");
+  KLayout LVS with unmatched nets or
   devices, parameter mismatches (status W) or a schematic pin without its layout partner; and the spec's
   layout rows (the area) past their limit unless the row names an unmet entry. An extracted view that is
   missing, empty or holds no device makes `nazap check BLOCK:extracted` exit 2 naming the block.
@@ -369,6 +377,16 @@ thick-oxide g5v0d10v5 primitives in its mv* layers, hvi in GDS, checked by both 
   width and spacing rules.
   `tests/unit/test_signoff_gates.py` holds each against real netgen and KLayout reports of mutated
   schematics (`tests/cases/lvs/`, remade by its `make_cases.py`).
+- device sizes: netgen holds W and L to the PDK setup's tolerance, 1 % (`tolerance {w 0.01} {l 0.01}` for the
+  MOSFETs and the poly resistors); KLayout's `sky130.lvs` sets none and compares them exactly, so with the
+  second opinion on, the sign-off fails any size difference KLayout sees (with `--no-klayout`, netgen's 1 %).
+- each LVS and DRC gate is held just past its limit on real layouts: `tests/blocks/test_lvs_gate_edges.py`
+  signs esd_clamp_1v8, laid out from its unchanged schematic, off against damaged schematics: issue 41's
+  case (`../shared/cases/c-lvs-damage/`: ports swapped, the clamp's W and the detector's L +2 %; each fails on
+  LVS, the unchanged schematic passes the same way); W and L of the clamp FET and L of the detector at
+  ±1.2 % (netgen fails) and ±0.8 % (netgen passes, KLayout fails); every two ports of esd_clamp_1v8 and of
+  esd_in_1v8 swapped; a layout generated in another port order. The layout faults (below) draw sizes and met1
+  spacing just past their limits, each side, and just inside.
 
 Products: `build/layout/<block>/` (`.mag`, `.gds`, logs) and `build/signoff/<block>/`
 (`report.json`, `<block>.pex.spice`). To look at a layout:
@@ -392,11 +410,14 @@ with its source on VDD instead of the timer → the overshoot droop and release 
 keeper ×4 likewise at tt/−40 °C); its timer's capacitor
 ×0.3 → `hold_gate` (ll); its timer's resistor removed → `powered_hbm_release` (ss/−40 °C); up-diode removed →
 `pad_pos` (down-diode → `pad_neg`); DUP's junctions (all 25 fingers) erased from the layout → LVS device count and
-`pad_pos` on the faulted layout's extracted netlist; mis-sized FET or resistor → LVS property error;
-gate shorted to VSS, VDD strap cut → LVS; met1 at 0.1 µm → DRC `met1.2`.
+`pad_pos` on the faulted layout's extracted netlist; the clamp FET's W or the detector's L drawn 1.2 % larger
+or smaller (just past netgen's 1 %) → LVS property error, 0.8 % off → netgen passes;
+gate shorted to VSS, VDD strap cut → LVS; met1 at 0.135 µm from another shape (one 5 nm grid step under the
+rule's 0.14 µm) → DRC `met1.2`, at 0.14 µm → clean.
 The 3.3 V blocks carry the same faults (`tests/blocks/test_clamp_3v3*.py`, `tests/blocks/test_esd_in_3v3.py`):
 detector capacitor ×0.3 → `hold_gate`; clamp width ×0.3 → `clamped_voltage`; keeper at half its length →
-`power_up_1ms` (the clamp latches at power-up, fs/125 °C); layout mis-size, gate short, VDD3 strap cut, spacing cut; each
+`power_up_1ms` (the clamp latches at power-up, fs/125 °C); layout mis-size (W −1.2 %: drawn 1.2 % wider, the 28 µm
+fingers also break the latch-up rule LU.2), gate short, VDD3 strap cut, spacing cut (0.135 µm); each
 primary diode removed (netlist), DUP erased from the layout.
 `pipeline_adc`
 (`tests/blocks/test_pipeline_adc.py`, edits scoped to one subcircuit): opamp output devices at minimum length →
