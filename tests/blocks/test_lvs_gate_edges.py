@@ -3,8 +3,8 @@ schematic, signed off against damaged copies of the schematic.
 
 - Issue 41's case, read where it lies (../shared/cases/c-lvs-damage/): esd_clamp_1v8 against each damaged copy there
   (ports swapped, XMclamp W +2 %, XRdet L +2 %), by the kit's own sign-off (`signoff` on the built layout, then
-  KLayout's LVS): each must fail on LVS alone, netgen's step among the failures; the unchanged schematic, the same
-  way, signs off clean.
+  KLayout's LVS): each must fail on LVS alone (a damaged copy of another laid-out block is signed off against that
+  block's layout); the unchanged schematic, the same way, signs off clean.
 - Device sizes, each side of the PDK netgen setup's tolerance (1 % on W and L, read from the setup file): W and L of
   the clamp FET and L of the detector resistor scaled to 1.2 × the tolerance (just past: a netgen property error on
   that device alone) and to 0.8 × (just inside: netgen matches). KLayout's second opinion compares sizes exactly: it
@@ -35,7 +35,6 @@ pytestmark = [needs_magic, needs_pdk]
 CASE = "c-lvs-damage"
 CLAMP = "esd_clamp_1v8"
 PAD = "esd_in_1v8"
-
 SIZES = [("XMclamp", "w"), ("XMclamp", "l"), ("XRdet", "l")]
 
 
