@@ -3,6 +3,7 @@ through the same path (faults.layout: a fresh build, the Magic edit step) and si
 no KLayout), once per test module; the unedited copy must sign off clean."""
 from __future__ import annotations
 
+import re
 from pathlib import Path
 from typing import Callable
 
@@ -108,7 +109,6 @@ def assert_drc_rule_only(copy: tuple[Path, dict], rule: str, limit_um: float | N
     rules = rep["drc"]["rules"]
     assert rep["drc"]["count"] > 0 and rules and all(f"({rule})" in r for r in rules), rules
     if limit_um is not None:
-        import re
         import pytest
         stated = [int(re.search(r"< (\d+) ", r).group(1)) * GRID_UM for r in rules]
         assert stated == [pytest.approx(limit_um)] * len(rules), rules
@@ -119,7 +119,6 @@ def netgen_tolerance(model: str) -> dict[str, float]:
     0.01} for the 1.8 V MOSFETs and the poly resistors): from the `tolerance {w 0.01} {l 0.01}` lines of the
     `foreach dev $devices` block whose `lappend devices` list names the model. Raises when the setup names it in
     no such block."""
-    import re
     from nazap import pdk
     text = pdk.netgen_setup().read_text()
     for block in re.split(r"^set devices \{\}", text, flags=re.M)[1:]:
