@@ -66,6 +66,12 @@ def res_scale(src: Path, dst: Path, factor: float, inst: str = "XRdet") -> Path:
     return _edit(src, dst, inst, lambda ln: _sub_param(ln, "l", lambda v: f"{v * factor:.4g}"))
 
 
+def param_scale(src: Path, dst: Path, factor: float, inst: str, key: str) -> Path:
+    """Scale one parameter (w, l, ...) of one instance by factor, written to 6 significant digits; the rest of the
+    line as it was (no finger count or diffusion kept in step: a size that disagrees with the layout, for LVS)."""
+    return _edit(src, dst, inst, lambda ln: _sub_param(ln, key, lambda v: f"{v * factor:.6g}"))
+
+
 def remove(src: Path, dst: Path, inst: str) -> Path:
     """Remove one instance (commented out, so the change is visible in the copy)."""
     return _edit(src, dst, inst, lambda ln: "* FAULT removed: " + ln)

@@ -103,7 +103,7 @@ def parse_lvs(text: str, top: str | None = None, ports: tuple[list[str], list[st
     pins = pins_match(text, top)
     lines = [ln for ln in text.splitlines() if re.search(r"Final result|Property|Mismatch|do not match|pin", ln)]
     layout_ports, schematic_ports = ports if ports is not None else (None, None)
-    order = port_order_fault(layout_ports, schematic_ports) if ports is not None else None
+    order = port_order_fault(*ports) if ports is not None else ""
     if order:
         lines.append(order)
     return LvsResult(unique and not (prop or dev or net) and pins and not order, prop, dev, net, pins,

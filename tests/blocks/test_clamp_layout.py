@@ -11,6 +11,7 @@ import pytest
 
 from faults import layout as F
 from nazap.klayout_lvs import cdl_for_klayout, parse_lvsdb, run_klayout_lvs
+from nazap.layout.build import netlist_devices
 from nazap.layout.series_r import budget, solve_side
 from nazap.signoff import parse_lvs, signoff
 from tests.layoutcheck import (GRID_UM, INSIDE, MET1_SPACE_UM, PAST, SIZE_TOLERANCE, assert_clean_copy,
@@ -24,10 +25,9 @@ AREA_MAX_UM2 = 9_480  # issue 14 §3: the kit's own 1.8 V clamp, 47.9 × 198 µm
 # the source side costs the full I·R in clamped voltage, the drain side ≈ 0.18 V/Ω
 R_VSS_MAX_OHM = 0.150
 R_VDD_MAX_OHM = 0.200
-# the mis-sized primitives (cell, parameter, its model): each drawn just past the netgen setup's tolerance on either
-# side (size_factor(±1, PAST)), and just inside it on one side (size_factor(side, INSIDE))
-SIZED = {("xmclamp", "w"): "sky130_fd_pr__nfet_01v8", ("xrdet", "l"): "sky130_fd_pr__res_xhigh_po_0p35"}
-INSIDE_SIDE = {("xmclamp", "w"): -1, ("xrdet", "l"): +1}
+# the mis-sized primitives (cell, parameter) and the side each is drawn just inside the netgen setup's tolerance on
+# (size_factor(side, INSIDE)); each is also drawn just past it on either side (size_factor(±1, PAST))
+SIZED = {("xmclamp", "w"): -1, ("xrdet", "l"): +1}
 
 
 def _mis_sized(cell: str, key: str, factor: float):
@@ -38,8 +38,8 @@ COPIES = {
     "unedited": lambda: F.unedited(BLOCK),
     **{f"past_{cell}_{key}_{side:+d}": _mis_sized(cell, key, size_factor(side, PAST))
        for cell, key in SIZED for side in (+1, -1)},
-    **{f"inside_{cell}_{key}": _mis_sized(cell, key, size_factor(INSIDE_SIDE[cell, key], INSIDE))
-       for cell, key in SIZED},
+    **{f"inside_{cell}_{key}": _mis_sized(cell, key, size_factor(side, INSIDE))
+       for (cell, key), side in SIZED.items()},
     "short_gate_vss": lambda: F.short_gate_vss(BLOCK),
     "open_vdd": lambda: F.open_vdd(BLOCK),
     "spacing_cut": lambda: F.spacing_cut(BLOCK, MET1_SPACE_UM - GRID_UM),  # one grid step under the rule
@@ -92,9 +92,10 @@ def test_unedited_copy_signs_off_clean(unedited):
 
 
 @needs_pdk
-def test_the_size_tolerance_is_the_pdk_netgen_setups():
-    for (_, key), model in SIZED.items():
-        assert netgen_tolerance(model)[key] == SIZE_TOLERANCE, model
+def test_the_size_tolerance_is_the_pdk_netgen_setups(design):
+    devices = {name.lower(): dev for name, dev in netlist_devices(design).items()}
+    for cell, key in SIZED:
+        assert netgen_tolerance(devices[cell]["model"])[key] == SIZE_TOLERANCE, devices[cell]["model"]
 
 
 @needs_magic

@@ -14,7 +14,6 @@ schematic, signed off against damaged copies of the schematic.
   From the other side, a layout whose generator gives another order fails against the unchanged schematic, and a
   generator order naming a port the layout lacks stops the build.
 """
-import json
 import re
 import shutil
 from dataclasses import asdict
@@ -22,12 +21,14 @@ from pathlib import Path
 
 import pytest
 
+from faults.layout import netgen_top
+from faults.netlist import param_scale
 from nazap import pdk
 from nazap.blocks import load_block
 from nazap.errors import NazapError
 from nazap.klayout_lvs import run_klayout_lvs
-from nazap.layout.build import build_layout
-from nazap.signoff import run_lvs, signoff, signoff_failures
+from nazap.layout.build import build_layout, netlist_devices
+from nazap.signoff import run_lvs, signoff, signoff_failures, subckt_ports
 from tests.conftest import SHARED_CASES, needs_magic, needs_pdk, shared_case
 from tests.layoutcheck import INSIDE, PAST, SIZE_TOLERANCE, netgen_tolerance
 
@@ -38,20 +39,19 @@ PAD = "esd_in_1v8"
 SIZES = [("XMclamp", "w"), ("XMclamp", "l"), ("XRdet", "l")]
 
 
-def _built(block: str, name: str = "unchanged") -> Path:
+def _built(block: str, name: str = "unchanged") -> tuple[Path, dict]:
     """The block's layout generated from its unchanged schematic into its own folder, signed off once without
-    KLayout (Magic DRC, extraction, netgen LVS): the folder."""
+    KLayout (Magic DRC, extraction, netgen LVS): (the folder, its sign-off report)."""
     folder = pdk.BUILD / "lvs_edges" / block / name
     design = load_block(block).design
     build_layout(block, design, out=folder)
-    signoff(block, design, layout_dir=folder, build=False, klayout=False)
-    return folder
+    return folder, signoff(block, design, layout_dir=folder, build=False, klayout=False)
 
 
-_LAYOUTS: dict[str, Path] = {}
+_LAYOUTS: dict[str, tuple[Path, dict]] = {}
 
 
-def _layout(block: str) -> Path:
+def _layout(block: str) -> tuple[Path, dict]:
     """`_built(block)`, once per test session."""
     if block not in _LAYOUTS:
         _LAYOUTS[block] = _built(block)
@@ -59,61 +59,31 @@ def _layout(block: str) -> Path:
 
 
 @pytest.fixture(scope="module")
-def clamp_layout() -> Path:
+def clamp_layout() -> tuple[Path, dict]:
     return _layout(CLAMP)
 
 
-def _schematic_text(block: str) -> str:
-    return load_block(block).design.read_text()
-
-
-def _write(tmp_path: Path, name: str, text: str) -> Path:
-    path = tmp_path / f"{name}.spice"
-    path.write_text(text)
-    return path
-
-
-def _scaled(text: str, device: str, key: str, factor: float) -> tuple[str, float]:
-    """The netlist with one device's parameter scaled by factor; returns (text, the schematic's value before)."""
-    lines, before = [], None
-    for line in text.splitlines():
-        if line.split()[:1] == [device]:
-            m = re.search(rf"\b{key}=([0-9.eE+-]+)", line)
-            before = float(m.group(1))
-            line = line[:m.start(1)] + f"{before * factor:.6g}" + line[m.end(1):]
-        lines.append(line)
-    assert before is not None, f"no {device} with {key}= in the schematic"
-    return "\n".join(lines) + "\n", before
-
-
-def _ports_swapped(text: str, block: str, i: int, j: int) -> str:
-    """The netlist with ports i and j of the block's .subckt line swapped (device lines unchanged)."""
-    def swap(m):
-        ports = m.group(2).split()
-        ports[i], ports[j] = ports[j], ports[i]
-        return m.group(1) + " ".join(ports)
-    out, n = re.subn(rf"^(\.subckt\s+{block}\s+)(.*)$", swap, text, count=1, flags=re.M | re.I)
+def _with_ports(block: str, ports: list[str], dst: Path) -> Path:
+    """The block's schematic with its .subckt line's ports replaced by `ports` (device lines unchanged), at dst."""
+    out, n = re.subn(rf"^(\.subckt\s+{block}\s+)(.*)$", lambda m: m.group(1) + " ".join(ports),
+                     load_block(block).design.read_text(), count=1, flags=re.M | re.I)
     assert n == 1
-    return out
+    dst.write_text(out)
+    return dst
 
 
-def _model(text: str, device: str) -> str:
-    line = next(ln for ln in text.splitlines() if ln.split()[:1] == [device])
-    return next(t for t in line.split() if t.startswith("sky130_"))
+def _model(block: str, device: str) -> str:
+    return netlist_devices(load_block(block).design)[device]["model"]
 
 
-def _lvs_verdict(layout: Path, block: str, schematic: Path, out: Path) -> tuple[dict, list[str]]:
-    """The sign-off verdict of a signed-off layout folder against another schematic, changing only its LVS step:
-    netgen run in `out` on the layout's extracted netlist; returns (the LVS result, signoff_failures of the
-    layout's own report with that LVS result)."""
+def _lvs_verdict(layout: tuple[Path, dict], block: str, schematic: Path, out: Path) -> tuple[dict, list[str]]:
+    """The sign-off verdict of a signed-off layout (its folder and report) against another schematic, changing only
+    its LVS step: netgen run in `out` on the layout's extracted netlist; returns (the LVS result, signoff_failures of
+    the layout's own report with that LVS result)."""
+    folder, report = layout
     out.mkdir(parents=True, exist_ok=True)
-    lvs = asdict(run_lvs(out, block, schematic, layout / f"{block}.lvs.spice"))
-    report = {**_report(layout), "lvs": lvs}
-    return lvs, signoff_failures(report)
-
-
-def _report(layout: Path) -> dict:
-    return json.loads((layout / "report.json").read_text())
+    lvs = asdict(run_lvs(out, block, schematic, folder / f"{block}.lvs.spice"))
+    return lvs, signoff_failures({**report, "lvs": lvs})
 
 
 # --- the issue's case --------------------------------------------------------------------------------------------
@@ -130,7 +100,7 @@ def _full_verdict(block: str, schematic: Path, tmp_path: Path) -> list[str]:
     copy of the folder): `signoff` with build=False (Magic DRC, extraction, netgen LVS with the port order), then
     KLayout's LVS; its failures."""
     folder = tmp_path / "layout"
-    shutil.copytree(_layout(block), folder)
+    shutil.copytree(_layout(block)[0], folder)
     report = signoff(block, schematic, layout_dir=folder, build=False, klayout=False)
     report["klayout_lvs"] = asdict(run_klayout_lvs(folder, block, schematic))
     return signoff_failures(report)
@@ -167,36 +137,30 @@ def test_each_damaged_copy_of_the_case_fails_on_lvs_alone(tmp_path, name):
 @pytest.mark.parametrize("device, key", SIZES)
 @pytest.mark.parametrize("sign", [+1, -1])
 def test_a_size_just_past_the_tolerance_fails_and_just_inside_passes(clamp_layout, tmp_path, device, key, sign):
-    text = _schematic_text(CLAMP)
-    tol = netgen_tolerance(_model(text, device))[key]
+    design = load_block(CLAMP).design
+    tol = netgen_tolerance(_model(CLAMP, device))[key]
     assert tol == SIZE_TOLERANCE  # the setup's value the brief's sign-off is held to
-    past, before = _scaled(text, device, key, 1 + sign * PAST * tol)
-    lvs, failures = _lvs_verdict(clamp_layout, CLAMP, _write(tmp_path, "past", past), tmp_path / "past")
+    past = param_scale(design, tmp_path / "past.spice", 1 + sign * PAST * tol, device, key)
+    lvs, failures = _lvs_verdict(clamp_layout, CLAMP, past, tmp_path / "past")
     assert failures == ["netgen LVS: property errors"], (failures, lvs["summary"])
-    props = _property_errors(tmp_path / "past")
+    props = netgen_top(tmp_path / "past")["properties"]
     assert [(p, d.split(":")[-1].lower()) for p, _, _, d in props] == [(key, device[1:].lower())], props
     [(_, layout_value, schematic_value, _)] = props
     assert schematic_value / layout_value == pytest.approx(1 + sign * PAST * tol, rel=1e-4)
-    inside, _ = _scaled(text, device, key, 1 + sign * INSIDE * tol)
-    lvs, failures = _lvs_verdict(clamp_layout, CLAMP, _write(tmp_path, "inside", inside), tmp_path / "inside")
+    inside = param_scale(design, tmp_path / "inside.spice", 1 + sign * INSIDE * tol, device, key)
+    lvs, failures = _lvs_verdict(clamp_layout, CLAMP, inside, tmp_path / "inside")
     assert failures == [] and lvs["match"], (failures, lvs["summary"])
-
-
-def _property_errors(folder: Path) -> list[tuple[str, float, float, str]]:
-    """netgen's property errors of the top cell in <folder>/lvs.json: (parameter, layout, schematic, device)."""
-    from faults.layout import netgen_top
-    return netgen_top(folder)["properties"]
 
 
 def test_klayout_compares_sizes_exactly(clamp_layout, tmp_path):
     """The second opinion has no tolerance: the clamp FET's W just inside netgen's 1 % fails KLayout's LVS, on that
     device's parameters alone, and the same folder with the schematic as it stands matches."""
-    text = _schematic_text(CLAMP)
+    design = load_block(CLAMP).design
     folder = tmp_path / "layout"
-    shutil.copytree(clamp_layout, folder)
-    assert run_klayout_lvs(folder, CLAMP, load_block(CLAMP).design).match
-    inside, _ = _scaled(text, "XMclamp", "w", 1 + INSIDE * netgen_tolerance(_model(text, "XMclamp"))["w"])
-    r = run_klayout_lvs(folder, CLAMP, _write(tmp_path, "inside", inside))
+    shutil.copytree(clamp_layout[0], folder)
+    assert run_klayout_lvs(folder, CLAMP, design).match
+    factor = 1 + INSIDE * netgen_tolerance(_model(CLAMP, "XMclamp"))["w"]
+    r = run_klayout_lvs(folder, CLAMP, param_scale(design, tmp_path / "inside.spice", factor, "XMclamp", "w"))
     assert not r.match and r.property_errors == 1 and r.devices_unmatched == r.pins_unmatched == 0, r.summary
     assert "MCLAMP: parameters differ: W" in r.summary, r.summary
 
@@ -207,11 +171,10 @@ def test_klayout_compares_sizes_exactly(clamp_layout, tmp_path):
 @pytest.mark.parametrize("block, i, j", [(CLAMP, 0, 1)] + [(PAD, i, j) for i in range(4) for j in range(i + 1, 4)])
 def test_two_ports_swapped_fail_on_the_order(tmp_path, block, i, j):
     layout = _layout(block)
-    text = _schematic_text(block)
-    ports = re.search(rf"^\.subckt\s+{block}\s+(.*)$", text, re.M | re.I).group(1).split()
+    ports = subckt_ports(load_block(block).design.read_text(), block)
     swapped = list(ports)
     swapped[i], swapped[j] = swapped[j], swapped[i]
-    lvs, failures = _lvs_verdict(layout, block, _write(tmp_path, "swapped", _ports_swapped(text, block, i, j)),
+    lvs, failures = _lvs_verdict(layout, block, _with_ports(block, swapped, tmp_path / "swapped.spice"),
                                  tmp_path / "swapped")
     assert lvs["pins_match"] and not (lvs["property_errors"] or lvs["device_mismatch"] or lvs["net_mismatch"])
     assert failures == [f"netgen LVS: port order differs: layout ({' '.join(ports)}), schematic "
@@ -220,25 +183,26 @@ def test_two_ports_swapped_fail_on_the_order(tmp_path, block, i, j):
     assert failures == [] and lvs["layout_ports"] == ports, (failures, lvs["summary"])
 
 
+def _generator_ports(monkeypatch, ports_of) -> None:
+    """Make the clamp's generator give ports_of(its own port order) as the cell's order."""
+    gen = __import__(f"nazap.layout.cells.{CLAMP}", fromlist=["generate"])
+    real = gen.generate
+
+    def generate(prims, *a, **kw):
+        dsn, summary = real(prims, *a, **kw)
+        return dsn, {**summary, "ports": ports_of(summary["ports"])}
+    monkeypatch.setattr(gen, "generate", generate)
+
+
 def test_a_layout_drawn_in_another_port_order_fails(monkeypatch):
     """The generator's order is the layout's: given reversed, the extracted cell has VSS first and the sign-off
     against the unchanged schematic fails on the order alone."""
-    gen = __import__(f"nazap.layout.cells.{CLAMP}", fromlist=["generate"])
-    real = gen.generate
-
-    def reversed_ports(prims, *a, **kw):
-        dsn, summary = real(prims, *a, **kw)
-        return dsn, {**summary, "ports": summary["ports"][::-1]}
-    monkeypatch.setattr(gen, "generate", reversed_ports)
-    folder = _built(CLAMP, "reversed")
-    assert signoff_failures(_report(folder)) == [
-        "netgen LVS: port order differs: layout (VSS VDD), schematic (VDD VSS)"]
+    _generator_ports(monkeypatch, lambda ports: ports[::-1])
+    _, report = _built(CLAMP, "reversed")
+    assert signoff_failures(report) == ["netgen LVS: port order differs: layout (VSS VDD), schematic (VDD VSS)"]
 
 
 def test_a_port_order_naming_no_port_stops_the_build(monkeypatch):
-    gen = __import__(f"nazap.layout.cells.{CLAMP}", fromlist=["generate"])
-    real = gen.generate
-    monkeypatch.setattr(gen, "generate", lambda prims, *a, **kw: (lambda d, s: (d, {**s, "ports": ["VDD", "VCC"]}))(
-        *real(prims, *a, **kw)))
+    _generator_ports(monkeypatch, lambda ports: ["VDD", "VCC"])
     with pytest.raises(NazapError, match=r"not numbered in the generator's order \(VDD VCC\)"):
         build_layout(CLAMP, load_block(CLAMP).design, out=pdk.BUILD / "lvs_edges" / CLAMP / "no_such_port")
