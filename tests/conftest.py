@@ -22,6 +22,21 @@ def shared_case(name: str) -> Path:
     return folder
 
 
+def named_corners(report_text: str, heading: str) -> list[str]:
+    """The corner names a `nazap check` report lists after `heading` ("failing corners:" or "no result at:"),
+    in its order, for every row."""
+    from nazap.corners import CORNER_SETS
+    known = {c.name for c in CORNER_SETS["all"]}
+    out = []
+    for line in report_text.splitlines():
+        if line.strip().startswith(heading):
+            for part in line.split(heading, 1)[1].split(","):
+                name = part.strip().split("=")[0].split(" ")[0]
+                assert name in known, f"not a corner name: {part!r} in {line!r}"
+                out.append(name)
+    return out
+
+
 pytest_plugins = ["pytester"]
 
 

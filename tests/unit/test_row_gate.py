@@ -1,15 +1,21 @@
 """The row checker held just inside and just past each limit (synthetic figures, no simulation): plain max, plain
 min, both sides of a two-sided row, a value exactly at an inclusive and at a strict ("below") limit, a Monte Carlo
-row with a single run past its limit, a reported row whose run errored, NaN and a missing figure."""
+row with a single run past its limit, a reported row whose run errored, NaN and a missing figure; then a row over the
+five corners of `extreme` with each corner in turn alone just past (or just inside) each side of each limit kind,
+or alone without a figure (run error, no figure, NaN, not run), the verdict and the corners the report names.
+The same verdict on real runs: tests/unit/test_corner_verdict_runs.py and issue 42's case
+(tests/unit/test_shared_case_corner_one_fails.py)."""
 import math
 
 import pytest
 
-from nazap.check import check_exit, evaluate
-from nazap.corners import TYPICAL
+from nazap.bench import canonical_corner
+from nazap.check import check_exit, evaluate, report
+from nazap.corners import CORNER_SETS, FAST_HOT_HIGH, SLOW_COLD_LOW, TYPICAL
 from nazap.runner import Job, JobResult, RunSet
 from nazap.spec import load_spec
 from nazap.yield_ import yield_stats
+from tests.conftest import named_corners
 
 EPS = 1e-9  # relative step just inside / just past a limit
 
@@ -170,7 +176,6 @@ def _listed(monkeypatch, tmp_path):
 def test_the_unmet_list_excuses_only_a_measured_miss(write_spec, spec_text, monkeypatch, tmp_path):
     """A listed row past its limit on a measured figure spares the exit code; the same row with a run error, NaN
     or no figure is "no result" and does not."""
-    from nazap.check import report
     _listed(monkeypatch, tmp_path)
     spec = _spec(write_spec, spec_text, "    max: 1.0e-6\n    unmet: x\n")
     assert _verdict(spec, _runs(spec, 2e-6)) == 0
@@ -182,7 +187,6 @@ def test_the_unmet_list_excuses_only_a_measured_miss(write_spec, spec_text, monk
 
 
 def test_a_listed_row_that_passes_everywhere_is_reported_as_met(write_spec, spec_text, monkeypatch, tmp_path):
-    from nazap.check import report
     _listed(monkeypatch, tmp_path)
     spec = _spec(write_spec, spec_text, "    max: 1.0e-6\n    unmet: x\n", "    corners: typical\n")
     results = evaluate(spec, _runs(spec, 0.5e-6), (TYPICAL,))
@@ -191,3 +195,123 @@ def test_a_listed_row_that_passes_everywhere_is_reported_as_met(write_spec, spec
     # run at a subset of its corners only (a short form): no claim that the entry can go
     wide = _spec(write_spec, spec_text, "    max: 1.0e-6\n    unmet: x\n")
     assert "now met" not in report(wide, evaluate(wide, _runs(wide, 0.5e-6), (TYPICAL,)), "schematic")
+
+
+# ---- a row held over several corners: one corner just past a limit, or without a figure, while the others pass
+EXTREME = CORNER_SETS["extreme"]
+NOT_RUN = object()  # the corner's run is missing from the run set
+
+
+def _runs_over(spec, figures: dict, mc: dict | None = None):
+    """A RunSet holding one result of bench rc_step per corner of the `extreme` set. figures maps a corner name to
+    its figure tau_s (s), None (the run printed no tau_s), a JobResult keyword dict (e.g. a run error) or NOT_RUN;
+    mc maps a corner name to its Monte Carlo figures (s) instead."""
+    rs = RunSet(spec, "schematic")
+    bench = spec.benches["rc_step"]
+    for c in EXTREME:
+        got = (mc or figures)[c.name]
+        if got is NOT_RUN:
+            continue
+        kw = got if isinstance(got, dict) else {"value": got}
+        value, ok, error = kw.get("value"), kw.get("ok", True), kw.get("error", "")
+        runs = len(got) if mc else 0
+        job = Job("rc_step", canonical_corner(bench, c), mc_runs=runs)
+        scalars = {} if mc or value is None else {"tau_s": value}
+        rs.results[job.label] = JobResult(job, ok, scalars, {"tau_s": got} if mc else {}, deck=None, elapsed_s=0.0,
+                                          cached=False, error=error)
+    return rs
+
+
+# kind -> (limits, figure at the other corners, the lone corner just inside, just past) in s
+ONE_CORNER = {
+    "max": ("    max: 1.0e-6\n", 0.5e-6, 1e-6 * (1 - EPS), 1e-6 * (1 + EPS)),
+    "min": ("    min: 1.0e-6\n", 2e-6, 1e-6 * (1 + EPS), 1e-6 * (1 - EPS)),
+    "two-sided low": ("    min: 1.0e-6\n    max: 2.0e-6\n", 1.5e-6, 1e-6 * (1 + EPS), 1e-6 * (1 - EPS)),
+    "two-sided high": ("    min: 1.0e-6\n    max: 2.0e-6\n", 1.5e-6, 2e-6 * (1 - EPS), 2e-6 * (1 + EPS)),
+    "strict max": ("    max: 1.0e-6\n    strict: true\n", 0.5e-6, 1e-6 * (1 - EPS), 1e-6),
+    "strict min": ("    min: 1.0e-6\n    strict: true\n", 2e-6, 1e-6 * (1 + EPS), 1e-6),
+}
+
+
+@pytest.mark.parametrize("lone", [c.name for c in EXTREME])
+@pytest.mark.parametrize("kind", ONE_CORNER)
+def test_one_corner_just_past_a_limit_fails_the_row_naming_that_corner_alone(write_spec, spec_text, kind, lone):
+    """Over the five corners of `extreme`, each corner in turn just past each side of each limit kind while the
+    other four pass: FAIL, exit 1, that corner alone named; the same corner just inside: PASS, exit 0."""
+    limits, elsewhere, inside, past = ONE_CORNER[kind]
+    spec = _spec(write_spec, spec_text, limits)
+    for value, code in ((inside, 0), (past, 1)):
+        figures = {c.name: elsewhere for c in EXTREME} | {lone: value}
+        results = evaluate(spec, _runs_over(spec, figures), EXTREME)
+        assert check_exit(spec, results) == code, (kind, lone, value)
+        rr, = results
+        assert set(rr.values) == set(figures) and not rr.errors
+        assert rr.failures == ([lone] if code else [])
+        text = report(spec, results, "schematic")
+        assert text.splitlines()[2].endswith("FAIL" if code else "PASS")
+        assert named_corners(text, "failing corners:") == ([lone] if code else [])
+        assert named_corners(text, "no result at:") == []
+
+
+NO_FIGURE = {
+    "run error": {"value": 0.5e-6, "ok": False, "error": "ngspice exit code 3"},
+    "no figure": None,
+    "NaN": math.nan,
+    "failed measure": {"value": math.nan, "ok": False, "error": "measure failed: tau_s"},
+    "not run": NOT_RUN,
+}
+
+
+@pytest.mark.parametrize("lone", [c.name for c in EXTREME])
+@pytest.mark.parametrize("kind", NO_FIGURE)
+def test_one_corner_without_a_figure_is_no_result_naming_that_corner_alone(write_spec, spec_text, kind, lone):
+    """One corner errored, printed no figure, NaN or was not run while the other four pass: NO RESULT, exit 1,
+    that corner alone listed; a reported row and a row listed unmet fail the same way."""
+    for limits in ("    min: 1.0e-6\n    max: 2.0e-6\n", "    report_only: true\n"):
+        spec = _spec(write_spec, spec_text, limits)
+        figures = {c.name: 1.5e-6 for c in EXTREME} | {lone: NO_FIGURE[kind]}
+        results = evaluate(spec, _runs_over(spec, figures), EXTREME)
+        assert check_exit(spec, results) == 1, (kind, lone, limits)
+        rr, = results
+        assert rr.no_result and not rr.failures and set(rr.values) <= set(figures)
+        assert {e.split(":", 1)[0] for e in rr.errors} == {lone}
+        text = report(spec, results, "schematic")
+        assert text.splitlines()[2].endswith("NO RESULT")
+        assert named_corners(text, "no result at:") == [lone] and named_corners(text, "failing corners:") == []
+
+
+def test_a_listed_row_is_excused_past_a_limit_at_one_corner_but_not_without_a_figure_there(
+        write_spec, spec_text, monkeypatch, tmp_path):
+    _listed(monkeypatch, tmp_path)
+    spec = _spec(write_spec, spec_text, "    max: 1.0e-6\n    unmet: x\n")
+    hot = FAST_HOT_HIGH.name
+    past = {c.name: 0.5e-6 for c in EXTREME} | {hot: 1e-6 * (1 + EPS)}
+    assert check_exit(spec, evaluate(spec, _runs_over(spec, past), EXTREME)) == 0
+    for kind, figure in NO_FIGURE.items():
+        results = evaluate(spec, _runs_over(spec, past | {SLOW_COLD_LOW.name: figure}), EXTREME)
+        assert check_exit(spec, results) == 1, kind
+        assert named_corners(report(spec, results, "schematic"), "no result at:") == [SLOW_COLD_LOW.name]
+
+
+@pytest.mark.parametrize("lone", [c.name for c in EXTREME])
+@pytest.mark.parametrize("side", ["low", "high"])
+def test_a_monte_carlo_row_with_one_run_past_at_one_corner_fails_naming_that_corner_alone(write_spec, spec_text,
+                                                                                         side, lone):
+    """A two-sided Monte Carlo row over the five corners: one run at one corner just past either limit fails
+    naming that corner alone; just inside passes; a corner whose runs came back one short is no result there."""
+    spec = _spec(write_spec, spec_text, "    min: -1.0e-6\n    max: 1.0e-6\n",
+                 "    montecarlo: {runs: 20, seed: 1, corners: [extreme]}\n")
+    edge = -1e-6 if side == "low" else 1e-6
+    for value, code in ((edge * (1 - EPS), 0), (edge * (1 + EPS), 1)):
+        mc = {c.name: [0.0] * 20 for c in EXTREME} | {lone: [0.0] * 19 + [value]}
+        results = evaluate(spec, _runs_over(spec, {}, mc), EXTREME)
+        assert check_exit(spec, results) == code, (side, lone, value)
+        rr, = results
+        assert set(rr.mc) == set(mc) and not rr.errors
+        assert rr.failures == ([f"{lone} (MC 19/20 pass)"] if code else [])
+    runs = _runs_over(spec, {}, {c.name: [0.0] * 20 for c in EXTREME})
+    short = next(r for r in runs.results.values() if r.job.corner.name == lone)
+    short.mc["tau_s"] = [0.0] * 19
+    rr, = evaluate(spec, runs, EXTREME)
+    assert check_exit(spec, [rr]) == 1 and not rr.failures
+    assert {e.split(":", 1)[0] for e in rr.errors} == {lone}

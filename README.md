@@ -226,9 +226,32 @@ workers; each run keeps its seed, so the figures do not depend on the split. Eac
 
 Each row's verdict: PASS; FAIL (a measured figure past a limit); NO RESULT (a run that errored, was not run,
 or printed no figure or NaN at some corner, listed with its corners). `nazap check` exits 1 on FAIL and on NO
-RESULT. The unmet list excuses only a measured miss: a listed row with no result still exits 1, and a listed row
+RESULT. A row is held at each corner it holds over on its own: one corner just past a limit fails the row while the
+others pass, and one corner without a figure makes it NO RESULT, and the report names that corner alone. The unmet
+list excuses only a measured miss: a listed row with no result still exits 1, and a listed row
 that passes at every corner it holds over is reported as met, so that its entry goes. A reported row
-(`report_only`) has no limit, but it has a result or it fails. `tests/cases/brief_limits.yaml` holds every row's limit, strictness, corners
+(`report_only`) has no limit, but it has a result or it fails.
+
+The verdict is tested just inside and just past each limit (`tests/unit/test_row_gate.py`), first on
+synthetic figures:
+- at the typical corner, for each limit kind;
+- over the five corners of `extreme`, with each corner in turn alone just past either side of each limit kind
+  (max, min, two-sided, strict), or alone without a figure (a run error, no figure, NaN, not run), on limit, reported,
+  listed-unmet and Monte Carlo rows.
+
+Then on real ngspice runs:
+- `tests/unit/test_corner_verdict_runs.py` runs an RC whose τ rises with temperature
+  (`tests/cases/rc_corners/`):
+  - a limit one part in 10⁹ past its hot or cold corner's figure fails that corner alone, and one part in 10⁹
+    inside passes;
+  - a strict limit at the figure fails, and an inclusive one passes;
+  - each corner in turn gives no figure in five ways (a silent run, a run that exits with an error after printing
+    its figure, another figure only, a measurement that finds nothing, a figure that is not finite), and each is
+    NO RESULT there alone;
+  - a Monte Carlo row with its slow-cold or fast-hot extreme run just past a limit fails that corner alone.
+- `tests/unit/test_shared_case_corner_one_fails.py` runs `nazap check <spec>.yaml --corners extreme` on each spec of
+  `../shared/cases/c-corner-one-fails/`. The exit code and the corners named are held against the case README's
+  table, and each corner's figure against the planted τ(T). `tests/cases/brief_limits.yaml` holds every row's limit, strictness, corners
 and Monte Carlo runs with its source (the brief, an issue, a hand-analysis section), and the corner
 definitions, sets and R/C pairs; `tests/unit/test_brief_limits.py` fails when a spec eases a limit, drops a
 row, a corner or a Monte Carlo corner, shortens a Monte Carlo, or adds a row without a line there.
