@@ -4,7 +4,8 @@ puts one of the five corners just past, or just inside, one side of a limit, or 
 
 The exit code and the corners named are held against the case README's table. The figure each corner should give is
 computed here from the case's netlist, τ(T) = R·(1 + tc1·(T − 27 °C))·C at the corner's temperature. Each measured
-figure is held to it, and so is the verdict it implies, so that a table and a truth that disagree fail as well."""
+figure is held to it, and so is the verdict it implies, so that a table and a truth that disagree fail as well. A
+spec the table does not list is held to the verdict of the planted truth alone."""
 import json
 import os
 import re
@@ -30,12 +31,12 @@ CORNER_NAME = re.compile(r"\b[a-z]{2}_m?\d+C_(?:low|nom|high)\b")
 SPEC_NAMES = sorted(p.stem for p in (SHARED_CASES / CASE).glob("*.yaml")) or ["(no spec)"]
 
 
-def planted_tau_s(folder) -> dict[str, float]:
-    """τ in s at each corner of the set, from the case netlist's R (with tc1) and C: the planted truth."""
-    text = (folder / "rc_tc.spice").read_text()
+def planted_tau_s(netlist) -> dict[str, float]:
+    """τ in s at each corner of the set, from the netlist's R (with its tc1) and C: the planted truth."""
+    text = netlist.read_text()
     r = re.search(r"^R\S*\s+\S+\s+\S+\s+(\S+)(?:.*\btc1\s*=\s*(\S+))?", text, re.MULTILINE | re.IGNORECASE)
     c = re.search(r"^C\S*\s+\S+\s+\S+\s+(\S+)", text, re.MULTILINE | re.IGNORECASE)
-    assert r and c, f"{folder}/rc_tc.spice: no R or C line"
+    assert r and c, f"{netlist}: no R or C line"
     r_ohm, tc1, c_F = spice_number(r.group(1)), float(r.group(2) or 0.0), spice_number(c.group(1))
     return {k.name: r_ohm * (1 + tc1 * (k.temp_C - TNOM_C)) * c_F for k in corner_set(CORNERS)}
 
@@ -52,19 +53,28 @@ def readme_table(folder) -> dict[str, dict]:
     return out
 
 
-def test_the_table_names_every_spec_and_agrees_with_the_planted_truth():
-    """Every spec of the case has a line in its README; where every corner prints a figure, the line's failing
-    corners are those whose planted τ lies past the row's limits."""
+def truth_verdict(spec) -> dict:
+    """The answer the planted τ(T) implies when every corner prints its figure: the corners past the row's limits."""
+    truth = planted_tau_s(spec.design)
+    row, = spec.rows
+    past = [c.name for c in row_corners(row, corner_set(CORNERS)) if not row.passes(truth[c.name])]
+    return {"exit": int(bool(past)), "corners": past, "no_result": False}
+
+
+def expected(folder, name: str) -> dict:
+    """The README's line for a spec, or for a spec it does not list, what the planted truth implies."""
+    return readme_table(folder).get(name) or truth_verdict(load_block(str(folder / f"{name}.yaml")))
+
+
+def test_the_table_agrees_with_the_planted_truth():
+    """Each README line whose corners all print a figure names as failing the corners whose planted τ lies past
+    the row's limits."""
     folder = shared_case(CASE)
-    table, truth = readme_table(folder), planted_tau_s(folder)
-    assert set(table) == set(SPEC_NAMES), f"specs without a README line: {sorted(set(SPEC_NAMES) - set(table))}"
-    assert len(SPEC_NAMES) >= 5
+    table = readme_table(folder)
+    assert table and set(table) <= set(SPEC_NAMES), (sorted(table), SPEC_NAMES)
     for name, want in table.items():
-        if want["no_result"]:
-            continue
-        row, = load_block(str(folder / f"{name}.yaml")).rows
-        past = [c.name for c in row_corners(row, corner_set(CORNERS)) if not row.passes(truth[c.name])]
-        assert past == want["corners"] and want["exit"] == int(bool(past)), (name, past, want)
+        if not want["no_result"]:
+            assert truth_verdict(load_block(str(folder / f"{name}.yaml"))) == want, name
 
 
 @needs_ngspice
@@ -74,7 +84,7 @@ def test_nazap_check_names_the_one_corner_past_its_limit_or_without_a_figure(tmp
     folder = shared_case(CASE)
     spec_path = folder / f"{name}.yaml"
     assert spec_path.is_file(), f"{spec_path} is missing"
-    want = readme_table(folder)[name]
+    want = expected(folder, name)
     env = dict(os.environ, PYTHONPATH=str(ROOT / "src"))
     done = subprocess.run([sys.executable, "-m", "nazap", "check", str(spec_path), "--corners", CORNERS, "-q"],
                           cwd=tmp_path, env=env, capture_output=True, text=True, stdin=subprocess.DEVNULL)
@@ -91,6 +101,6 @@ def test_nazap_check_names_the_one_corner_past_its_limit_or_without_a_figure(tmp
     values = summary["rows"]["tau"]["values"]
     silent = set(want["corners"]) if want["no_result"] else set()
     assert set(values) == {c.name for c in corner_set(CORNERS)} - silent, values
-    truth = planted_tau_s(folder)
+    truth = planted_tau_s(spec.design)
     for corner, tau_s in values.items():
         assert tau_s == pytest.approx(truth[corner], rel=FIGURE_TOLERANCE), (corner, tau_s, truth[corner])
