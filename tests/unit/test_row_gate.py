@@ -266,7 +266,7 @@ NO_FIGURE = {
 @pytest.mark.parametrize("kind", NO_FIGURE)
 def test_one_corner_without_a_figure_is_no_result_naming_that_corner_alone(write_spec, spec_text, kind, lone):
     """One corner errored, printed no figure, NaN or was not run while the other four pass: NO RESULT, exit 1,
-    that corner alone listed; a reported row and a row listed unmet fail the same way."""
+    that corner alone listed; a reported row fails the same way (a row listed unmet: the next test)."""
     for limits in ("    min: 1.0e-6\n    max: 2.0e-6\n", "    report_only: true\n"):
         spec = _spec(write_spec, spec_text, limits)
         figures = {c.name: 1.5e-6 for c in EXTREME} | {lone: NO_FIGURE[kind]}
