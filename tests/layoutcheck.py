@@ -7,7 +7,11 @@ import re
 from pathlib import Path
 from typing import Callable
 
+import pytest
+
 from faults import layout as F
+from nazap import pdk
+from nazap.blocks import load_block
 from nazap.signoff import signoff, signoff_failures
 
 # the gates' limits the layout faults are held just past (and just inside): device sizes against the PDK netgen
@@ -55,9 +59,6 @@ def assert_clean_copy(copy: tuple[Path, dict]) -> dict:
 def layout_fixtures(block: str, makers: dict[str, Callable[[], Path]]):
     """The module-scoped fixtures a layout fault test module uses, as (design, copies, unedited): the block's
     schematic, get(name) of `signed_off_copies`, and the unedited copy (makers["unedited"]) signed off."""
-    import pytest
-    from nazap.blocks import load_block
-
     @pytest.fixture(scope="module")
     def design():
         return load_block(block).design
@@ -75,7 +76,6 @@ def layout_fixtures(block: str, makers: dict[str, Callable[[], Path]]):
 def assert_property_error(copy: tuple[Path, dict], ref: dict, device: str, param: str, ratio: float) -> None:
     """A mis-sized primitive: netgen's one failure is a property error, on `param` of `device`, layout/schematic =
     ratio; DRC clean, pins as drawn, the same nets and devices as the unedited copy (ref, assert_clean_copy's)."""
-    import pytest
     folder, rep = copy
     assert signoff_failures(rep) == ["netgen LVS: property errors"], rep["lvs"]["summary"]
     assert rep["drc"]["count"] == 0 and rep["lvs"]["pins_match"]  # the layout itself is legal, pins as drawn
@@ -109,7 +109,6 @@ def assert_drc_rule_only(copy: tuple[Path, dict], rule: str, limit_um: float | N
     rules = rep["drc"]["rules"]
     assert rep["drc"]["count"] > 0 and rules and all(f"({rule})" in r for r in rules), rules
     if limit_um is not None:
-        import pytest
         stated = [int(re.search(r"< (\d+) ", r).group(1)) * GRID_UM for r in rules]
         assert stated == [pytest.approx(limit_um)] * len(rules), rules
 
@@ -119,7 +118,6 @@ def netgen_tolerance(model: str) -> dict[str, float]:
     0.01} for the 1.8 V MOSFETs and the poly resistors): from the `tolerance {w 0.01} {l 0.01}` lines of the
     `foreach dev $devices` block whose `lappend devices` list names the model. Raises when the setup names it in
     no such block."""
-    from nazap import pdk
     text = pdk.netgen_setup().read_text()
     for block in re.split(r"^set devices \{\}", text, flags=re.M)[1:]:
         if model in re.findall(r"^lappend devices (.*)$", block, re.M) and "tolerance" in block:

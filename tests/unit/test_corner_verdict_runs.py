@@ -33,10 +33,16 @@ def planted_tau_s(temp_C: float) -> float:
     return 20e3 * (1 + 0.004 * (temp_C - TNOM_C)) * 50e-12
 
 
-def _with_limits(spec, text: str, name: str):
-    """A copy of the spec, beside it as <name>.yaml, with the row's limits replaced by `text` (YAML lines)."""
+RC_LIMITS = "    min: 0.5e-6\n    max: 2.0e-6\n"  # the RC row's limits as rc_corners.yaml writes them
+MC_LIMITS = "    max: 1.0e-3\n"  # the nfet row's, as mc_nfet.yaml writes them
+
+
+def _with_limits(spec, old: str, new: str, name: str):
+    """A copy of the spec, beside it as <name>.yaml, with the row's limits `old` replaced by `new` (YAML lines)."""
+    text = spec.path.read_text()
+    assert old in text, f"{spec.path} writes no {old!r}"
     path = spec.path.parent / f"{name}.yaml"
-    path.write_text(spec.path.read_text().replace("    min: 0.5e-6\n    max: 2.0e-6\n", text))
+    path.write_text(text.replace(old, new))
     return load_block(str(path))
 
 
@@ -84,7 +90,7 @@ def test_one_corner_just_past_a_limit_fails_naming_it_alone(rc_runs, side):
     other = "min: 0.5e-6" if side == "max" else "max: 2.0e-6"
     cases += [(limits + f"    {other}\n", want) for limits, want in cases]  # the same on a two-sided row
     for i, (limits, want) in enumerate(cases):
-        variant = _with_limits(spec, limits, f"_{side}_{i}")
+        variant = _with_limits(spec, RC_LIMITS, limits, f"_{side}_{i}")
         results = evaluate(variant, runs[""], EXTREME)
         assert check_exit(variant, results) == int(bool(want)), limits
         rr, = results
@@ -147,12 +153,9 @@ def test_a_monte_carlo_row_with_one_run_past_at_one_corner_fails_naming_it_alone
     others = [v for c, vs in rr.mc_values.items() if c != lone for v in vs]
     assert pick(others + [edge]) == edge and edge not in others, (side, rr.mc_values)  # slow-cold < fast-hot
     sign = 1 if side == "max" else -1
-    base = spec.path.read_text()
     for value, want in ((edge * (1 - sign * EPS), [f"{lone} (MC {MC_RUNS - 1}/{MC_RUNS} pass)"]),
                         (edge * (1 + sign * EPS), [])):
-        path = spec.path.parent / f"_{side}_{bool(want)}.yaml"
-        path.write_text(base.replace("    max: 1.0e-3\n", f"    {side}: {value!r}\n"))
-        variant = load_block(str(path))
+        variant = _with_limits(spec, MC_LIMITS, f"    {side}: {value!r}\n", f"_{side}_{bool(want)}")
         results = evaluate(variant, runs, MC_CORNERS)
         assert check_exit(variant, results) == int(bool(want)), (side, value)
         assert results[0].failures == want and not results[0].errors, results[0].failures

@@ -25,15 +25,19 @@ def _spec(write_spec, spec_text, limits: str, extra: str = ""):
     return load_spec(write_spec(text))
 
 
-def _runs(spec, value=None, ok=True, mc=None, error=""):
-    """A RunSet holding one result of bench rc_step at the typical corner: a figure tau_s (absent when value is
-    None), or a Monte Carlo list of figures."""
-    rs = RunSet(spec, "schematic")
-    job = Job("rc_step", TYPICAL, mc_runs=len(mc) if mc else 0)
+def _add(rs, corner, value=None, ok=True, mc=None, error=""):
+    """Add to rs one result of bench rc_step at corner: a figure tau_s (absent when value is None), or a Monte Carlo
+    list of figures; returns rs."""
+    job = Job("rc_step", canonical_corner(rs.spec.benches["rc_step"], corner), mc_runs=len(mc) if mc else 0)
     scalars = {} if value is None else {"tau_s": value}
     rs.results[job.label] = JobResult(job, ok, scalars, {"tau_s": mc} if mc else {}, deck=None, elapsed_s=0.0,
-                                cached=False, error=error)
+                                      cached=False, error=error)
     return rs
+
+
+def _runs(spec, value=None, ok=True, mc=None, error=""):
+    """A RunSet holding one result of bench rc_step at the typical corner (see _add)."""
+    return _add(RunSet(spec, "schematic"), TYPICAL, value, ok, mc, error)
 
 
 def _verdict(spec, runs) -> int:
@@ -204,21 +208,17 @@ NOT_RUN = object()  # the corner's run is missing from the run set
 
 def _runs_over(spec, figures: dict, mc: dict | None = None):
     """A RunSet holding one result of bench rc_step per corner of the `extreme` set. figures maps a corner name to
-    its figure tau_s (s), None (the run printed no tau_s), a JobResult keyword dict (e.g. a run error) or NOT_RUN;
+    its figure tau_s (s), None (the run printed no tau_s), keywords of _add (e.g. a run error) or NOT_RUN;
     mc maps a corner name to its Monte Carlo figures (s) instead."""
     rs = RunSet(spec, "schematic")
-    bench = spec.benches["rc_step"]
     for c in EXTREME:
         got = (mc or figures)[c.name]
         if got is NOT_RUN:
             continue
-        kw = got if isinstance(got, dict) else {"value": got}
-        value, ok, error = kw.get("value"), kw.get("ok", True), kw.get("error", "")
-        runs = len(got) if mc else 0
-        job = Job("rc_step", canonical_corner(bench, c), mc_runs=runs)
-        scalars = {} if mc or value is None else {"tau_s": value}
-        rs.results[job.label] = JobResult(job, ok, scalars, {"tau_s": got} if mc else {}, deck=None, elapsed_s=0.0,
-                                          cached=False, error=error)
+        if mc:
+            _add(rs, c, mc=got)
+        else:
+            _add(rs, c, **(got if isinstance(got, dict) else {"value": got}))
     return rs
 
 
