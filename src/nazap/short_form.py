@@ -10,6 +10,12 @@ least, a corner it leaves out named in MC_DEFERRED with its unmet entry. `short_
 against it and `main` exits 1, before any simulation, when a row falls short: a cheaper CI is a shorter bench,
 never fewer corners or none.
 
+`main` also holds every figure it measures against the committed datasheet of the block and view
+(nazap.datasheet.against_runs, issue 50): within its min and max, its typ at the typical corner, each within the
+printed digits; a row whose bench runs here in a shorter form (SHORT_BENCH) is left out. A datasheet left behind by
+a change its sources' hash does not cover (the model layer, the layout, the extraction) then fails CI, naming the
+row, wherever that change moves a figure at a corner CI runs.
+
 A block's rows run at its BASE corner set (`extreme` unless listed); a row listed in COSTLY for the block and
 view runs at its listed corners instead. The complement is computed from the spec, so a row added later runs at
 the base set unless someone lists it here with an argument. `make all` runs every row at every corner of its
@@ -83,11 +89,14 @@ from __future__ import annotations
 
 import argparse
 import sys
+from pathlib import Path
 
+from . import pdk
 from .blocks import load_block
 from .check import check_exit, report
 from .errors import NazapError
 from .corners import corner_set
+from .datasheet.against_runs import committed_disagreements
 from .session import Target, characterize_many, parse_target
 from .spec import row_corners
 
@@ -314,7 +323,11 @@ def main(argv=None) -> int:
     ap.add_argument("--mc-runs", type=int, default=20)
     ap.add_argument("-j", "--jobs", type=int, default=None)
     ap.add_argument("-q", "--quiet", action="store_true")
+    ap.add_argument("--datasheets", type=Path, default=None, metavar="DIR",
+                    help="the folder of the datasheets every figure is held against (default: the committed "
+                         "datasheets/)")
     args = ap.parse_args(argv)
+    sheets = args.datasheets or pdk.ROOT / "datasheets"
     try:
         queue = targets(args.block, args.view)
         short = [line for block, view in dict.fromkeys((t.spec.block, t.view) for t in queue)
@@ -329,8 +342,14 @@ def main(argv=None) -> int:
                   + (f", rows {','.join(t.rows)}" if t.rows else "")
                   + "".join(f"; bench {b} shortened: {p}" for b, p in (t.bench_params or {}).items()))
             print(report(t.spec, results, t.view))
+            # every figure measured here at the corners CI runs must lie within the committed datasheet's columns
+            # (its typ at the typical corner): a datasheet whose figures no longer hold fails CI, naming the row
+            apart = committed_disagreements(t.spec, t.view, results, sheets, (t.bench_params or {}).keys())
+            if apart:
+                print("  the committed datasheet disagrees with these runs (`make datasheets`):\n    "
+                      + "\n    ".join(apart))
             print()
-            status = max(status, check_exit(t.spec, results, t.view))
+            status = max(status, check_exit(t.spec, results, t.view), 1 if apart else 0)
     except NazapError as e:
         print(f"nazap.short_form: error: {e}", file=sys.stderr)
         return 2

@@ -113,6 +113,113 @@ def test_a_stale_or_inconsistent_datasheet_is_refused(mutation):
     assert any(MUTATIONS[mutation] in p for p in found), (mutation, found)
 
 
+def _with_mc_cell(text: str, row: str, corner: str, col: str, cell: str) -> str:
+    """The datasheet with one cell of one line of the Monte Carlo table replaced."""
+    from nazap.datasheet.table import MC_COLUMNS
+    line = next(ln for ln in text.splitlines() if ln.startswith(f"| {row} | {corner} | "))
+    cells = [c.strip() for c in line.strip()[1:-1].split(" | ")]
+    cells[MC_COLUMNS.index(col)] = cell
+    return text.replace(line, "| " + " | ".join(cells) + " |")
+
+
+# each figure printed against the others as the generator derives them (issue 50): the mutation and the reason the
+# check must give for it. Each is a copy of the committed esd_clamp_1v8 datasheet with one figure (or a figure and
+# the ones derived from it) changed; none moves a verdict or a limit.
+FIGURE_MUTATIONS = {
+    "typ_above_max": (lambda t: _with_cell(t, "turn_on_time", "typ", "8.286 ns"),
+                      "row turn_on_time (schematic view): typ 8.286 ns lies above its own max 6.399 ns"),
+    "ext_typ_below_min": (lambda t: _with_cell(t, "turn_on_time", "ext typ", "1.5 ns"),
+                          "row turn_on_time (extracted view): typ 1.5 ns lies below its own min"),
+    "min_above_max": (lambda t: _with_cell(_with_cell(t, "tlp_voltage", "min", "2.564 V"), "tlp_voltage", "max",
+                                           "2.043 V"), "row tlp_voltage (schematic view): min 2.564 V above max"),
+    "margin_halved": (lambda t: _with_cell(t, "leakage", "margin", "354 nA"),
+                      "row leakage: margin 354 nA, but its min and max give 708 nA"),
+    "margin_one_digit": (lambda t: _with_cell(t, "leakage", "margin", "709 nA"),
+                         "row leakage: margin 709 nA, but its min and max give 708 nA"),
+    "margin_dropped": (lambda t: _with_cell(t, "leakage", "margin", "—"), "row leakage: no margin printed"),
+    "margin_on_reported_row": (lambda t: _with_cell(t, "tlp_voltage", "margin", "1 V"),
+                               "row tlp_voltage: margin 1 V printed, but the row has no limit"),
+    "delta_doubled": (lambda t: _with_cell(t, "leakage", "Δ ext − sch", "22.36 nA"),
+                      "row leakage: Δ ext − sch 22.36 nA, but its figures differ by 11.2 nA"),
+    "delta_two_sided": (lambda t: _with_cell(t, "rc_constant", "Δ ext − sch", "-90.26 ns"),
+                        "row rc_constant: Δ ext − sch -90.26 ns, but the two views' margins differ by -45.2 ns"),
+    "delta_reported_sign": (lambda t: _with_cell(t, "tlp_voltage", "Δ ext − sch", "-209.2 mV"),
+                            "row tlp_voltage: Δ ext − sch -209.2 mV, but its figures differ by 209 mV"),
+    "typ_garbled": (lambda t: _with_cell(t, "leakage", "typ", "6x7.8 pA"),
+                    "row leakage: cell 'typ' reads '6x7.8 pA', not a figure in A"),
+    "margin_garbled": (lambda t: _with_cell(t, "leakage", "margin", "7x8 nA"),
+                       "row leakage: cell 'margin' reads '7x8 nA'"),
+    "reported_max_garbled": (lambda t: _with_cell(t, "tlp_voltage", "max", "banana"),
+                             "row tlp_voltage: cell 'max' reads 'banana'"),
+    "ext_typ_wrong_unit": (lambda t: _with_cell(t, "leakage", "ext typ", "668.3 pV"),
+                           "row leakage: cell 'ext typ' reads '668.3 pV', not a figure in A"),
+    "delta_garbled": (lambda t: _with_cell(t, "leakage", "Δ ext − sch", "11.18 nA?"),
+                      "row leakage: cell 'Δ ext − sch' reads '11.18 nA?'"),
+    "yield_garbled": (lambda t: _with_cell(t, "leakage_mc", "MC yield (95 % lower)", "1.000 (0.912); banana"),
+                      "row leakage_mc: cell 'MC yield (95 % lower)' reads '1.000 (0.912); banana'"),
+    "yield_on_corner_row": (lambda t: _with_cell(t, "leakage", "MC yield (95 % lower)", "1.000 (0.912)"),
+                            "but the row has no Monte Carlo"),
+    "yield_not_the_table": (lambda t: _with_cell(t, "leakage_mc", "MC yield (95 % lower)",
+                                                 "1.000 (0.912); 0.975 (0.868)"),
+                            "row leakage_mc: yields 1.000 (0.912); 0.975 (0.868), the Monte Carlo table gives"),
+    "pass_with_a_failing_run": (lambda t: _with_mc_cell(_with_mc_cell(_with_cell(
+        t, "leakage_mc", "MC yield (95 % lower)", "1.000 (0.912); 0.975 (0.868)"), "leakage_mc", "ff_125C_high",
+        "yield", "0.975"), "leakage_mc", "ff_125C_high", "95 % lower bound", "0.868"),
+        "row leakage_mc: pass with a yield below 1"),
+    "mc_bound_wrong": (lambda t: _with_mc_cell(_with_cell(t, "leakage_mc", "MC yield (95 % lower)",
+                                                          "1.000 (0.950); 1.000 (0.912)"),
+                                               "leakage_mc", "tt_27C_nom", "95 % lower bound", "0.950"),
+                       "leakage_mc at tt_27C_nom: 95 % lower bound 0.950, 40 of 40 passing runs give 0.912"),
+    "mc_fewer_runs": (lambda t: _with_mc_cell(t, "leakage_mc", "tt_27C_nom", "runs", "20"),
+                      "leakage_mc at tt_27C_nom: 20 runs, the spec's Monte Carlo has 40"),
+    "mc_yield_no_count": (lambda t: _with_mc_cell(_with_cell(t, "leakage_mc", "MC yield (95 % lower)",
+                                                             "0.990 (0.912); 1.000 (0.912)"),
+                                                  "leakage_mc", "tt_27C_nom", "yield", "0.990"),
+                          "leakage_mc at tt_27C_nom: yield 0.990 is no count of passing runs out of 40"),
+    "mc_worst_halved": (lambda t: _with_mc_cell(t, "leakage_mc", "ff_125C_high", "worst", "147.6 nA"),
+                        "row leakage_mc: max 295.2 nA, but the worst Monte Carlo run is 147.6 nA"),
+    "mc_worst_past_max": (lambda t: _with_mc_cell(t, "release_mc", "fs_125C_high", "worst", "414.4 nA"),
+                          "Monte Carlo table, row release_mc at fs_125C_high: worst 414.4 nA lies outside"),
+    "mc_mean_not_typ": (lambda t: _with_mc_cell(t, "leakage_mc", "tt_27C_nom", "mean", "333.4 pA"),
+                        "row leakage_mc: typ 666.8 pA, the Monte Carlo mean at tt_27C_nom is 333.4 pA"),
+    "mc_cpk_halved": (lambda t: _with_mc_cell(t, "release_mc", "fs_125C_high", "Cpk", "42.85"),
+                      "release_mc at fs_125C_high: Cpk 42.85, its mean and σ give"),
+    "mc_cpk_shown_over_100": (lambda t: _with_mc_cell(t, "release_mc_global", "tt_125C_high", "Cpk", "> 100"),
+                              "release_mc_global at tt_125C_high: Cpk '> 100', its mean and σ give 27.0"),
+    "mc_sigma_garbled": (lambda t: _with_mc_cell(t, "leakage_mc", "tt_27C_nom", "σ", "3.675 pA pA"),
+                         "leakage_mc at tt_27C_nom: cell 'σ' reads '3.675 pA pA'"),
+    "mc_line_of_a_corner_row": (lambda t: t.replace(
+        next(ln for ln in t.splitlines() if ln.startswith("| leakage_mc | tt_27C_nom |")),
+        next(ln for ln in t.splitlines() if ln.startswith("| leakage_mc | tt_27C_nom |")) + "\n"
+        + "| leakage | tt_27C_nom | 40 | 1.000 | 0.912 | 666.8 pA | 3.675 pA | 674.2 pA | > 100 |"),
+        "Monte Carlo table: 'leakage' is not a Monte Carlo row of the spec"),
+}
+
+
+@pytest.mark.parametrize("mutation", sorted(FIGURE_MUTATIONS))
+def test_a_figure_that_disagrees_with_the_others_is_refused(mutation):
+    """Each figure of a committed datasheet is read and held to the others (nazap.datasheet.figures): a changed or
+    unreadable figure is refused, naming the row and the cell (issue 50)."""
+    spec, text = _committed("esd_clamp_1v8")
+    change, reason = FIGURE_MUTATIONS[mutation]
+    bad = change(text)
+    assert bad != text, mutation
+    found = verify.problems(spec, bad)
+    assert any(reason in p for p in found), (mutation, found)
+
+
+@pytest.mark.parametrize("row,col,within,past", [
+    ("leakage", "margin", "708.2 nA", "708.7 nA"),  # max 292 nA: its rounding and the margin's, 0.5 nA in all
+    ("leakage", "Δ ext − sch", "11.2 nA", "11.6 nA"),  # 303.2 − 292 nA, each printed to four digits
+    ("turn_on_time", "typ", "6.402 ns", "6.41 ns"),  # against max 6.399 ns
+])
+def test_the_figures_are_held_to_the_printed_digits(row, col, within, past):
+    """A figure within the four printed digits of the one its neighbours give passes; one just past, not."""
+    spec, text = _committed("esd_clamp_1v8")
+    assert verify.problems(spec, _with_cell(text, row, col, within)) == []
+    assert any(f"row {row}" in p for p in verify.problems(spec, _with_cell(text, row, col, past)))
+
+
 def test_a_changed_spec_netlist_or_bench_makes_the_datasheet_stale(tmp_path):
     """The sources' hash moves with the bytes of the spec (a note, a limit), the netlist and a bench template:
     a copy of the block (spec given by path, so its paths resolve in the copy's folder) edited one file at a time."""

@@ -10,7 +10,13 @@ Checked without simulation (in seconds, by `make test`):
 - each verdict is one the check can give for that row and view (pass, FAIL, FAIL naming the row's own unmet
   entry, NO RESULT; `reported` for a row without a limit), and agrees with the figures printed beside it: a pass
   with a printed min or max past a limit, or a FAIL with every figure inside the limits by more than the table's
-  rounding, is refused; a schematic FAIL is listed under "Failing rows".
+  rounding, is refused; a schematic FAIL is listed under "Failing rows";
+- every figure it prints reads as a figure in its row's unit (an unreadable cell is refused, naming the row and the
+  column) and agrees with the others as the generator derives them: min ≤ typ ≤ max on each view, the margin, the
+  Δ ext − sch, the yield column and the Monte Carlo table (`nazap.datasheet.figures`).
+
+The figures themselves are held against runs by `nazap.datasheet.against_runs`: CI's short form compares every
+figure it measures with the committed datasheet (`nazap.short_form`).
 
 `python -m nazap.datasheet.verify [BLOCK ...]` prints each problem and exits 1 when there is one (0 when none).
 """
@@ -21,16 +27,14 @@ import sys
 from .. import pdk
 from ..corners import CORNER_SETS
 from ..spec import Row, Spec
+from .figures import monte_carlo_problems, row_problems
 from .provenance import fingerprint, recorded_fingerprint, rel_path
+from .table import ROUNDING, parse_figure, results_table  # noqa: F401 -- read back here, and by the tests
 
 COMMITTED = "all"  # the corner set of the committed datasheets under datasheets/
 EXTRACTED_NOTE = ("Columns *sch* are the schematic view, *ext* the view extracted from layout (R and C), both over "
                   "the corners named above. *Δ ext − sch* is the extracted minus the schematic value nearest the "
                   "limit (the change in margin for two-sided rows, the typical value for reported rows).")
-# fmt writes four significant digits: a printed figure lies within 5e-4 (relative) of the measured one
-ROUNDING = 5e-4
-_SI = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "µ": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "M": 1e6,
-       "G": 1e9}
 # the column holding (min, max, verdict) of each view
 VIEW_COLUMNS = {"schematic": ("min", "max", "result"), "extracted": ("ext min", "ext max", "ext result")}
 
@@ -38,42 +42,6 @@ VIEW_COLUMNS = {"schematic": ("min", "max", "result"), "extracted": ("ext min", 
 def laid_out(block: str) -> bool:
     """True when the block has a layout generator (its datasheet then has extracted columns and a sign-off)."""
     return (pdk.ROOT / "src" / "nazap" / "layout" / "cells" / f"{block}.py").is_file()
-
-
-def parse_figure(cell: str, unit: str) -> float | None:
-    """A figure as nazap.spec.fmt prints it ('292 nA', '-325.4 pA', '15,781 µm²', '0.9996 V/V') in the row's
-    unit; None for an empty cell ('—', 'failed') or text that is not such a figure."""
-    text = cell.strip().replace(",", "")
-    if text in ("", "—", "failed"):
-        return None
-    number, _, rest = text.partition(" ")
-    try:
-        value = float(number)
-    except ValueError:
-        return None
-    if unit == "1":
-        return value if rest == "" else None
-    if not rest.endswith(unit):
-        return None
-    prefix = rest[: len(rest) - len(unit)]
-    return value * _SI[prefix] if prefix in _SI else None
-
-
-def results_table(text: str) -> tuple[list[str], list[dict[str, str]]]:
-    """The 'Specification and results' table: its column headers and its rows (column -> cell), in order."""
-    lines = text.splitlines()
-    try:
-        start = next(k for k, ln in enumerate(lines) if ln.startswith("| row | parameter |"))
-    except StopIteration:
-        return [], []
-    cols = [c.strip() for c in lines[start].strip().strip("|").split(" | ")]
-    rows = []
-    for ln in lines[start + 2:]:
-        if not ln.startswith("|"):
-            break
-        cells = [c.strip() for c in ln.strip()[1:-1].split(" | ")]
-        rows.append(dict(zip(cols, cells)) if len(cells) == len(cols) else {"row": cells[0], "_bad": ln})
-    return cols, rows
 
 
 def _allowed_verdicts(row: Row, view: str) -> set[str]:
@@ -215,7 +183,8 @@ def problems(spec: Spec, text: str) -> list[str]:
         for view in VIEW_COLUMNS:
             if VIEW_COLUMNS[view][2] in cols:
                 out += _verdict_problems(row, cells, view, failing)
-    return out
+        out += row_problems(row, cells, cols)
+    return out + monte_carlo_problems(spec, text, by_id)
 
 
 def check_committed(blocks: list[str] | None = None) -> dict[str, list[str]]:

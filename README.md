@@ -64,8 +64,26 @@ it fails when the recorded hash differs from the files as they stand, when a row
 the spec's (parameter, limit with `<` for strict rows, brief's figure, source), when a laid-out block lacks its
 extracted columns or the header another corner set than all, and when a verdict is not one the check gives for that
 row (a row naming an unmet entry fails as `FAIL (unmet: <id>)`) or disagrees with the figures printed beside it.
-So a spec, netlist or bench changed without `make datasheets` breaks CI. It reads text only: the figures themselves
-come from the all-corner runs of `make datasheets`, which CI does not repeat. A datasheet over fewer corners
+It also reads every figure it prints, and refuses one that is not a figure in its row's unit (naming the row and the
+column) or that disagrees with the others as the generator derives them (`nazap.datasheet.figures`): min ≤ typ ≤ max
+on each view, the margin from the min or max to the limit, Δ ext − sch, the yield column against the Monte Carlo
+table, and in that table each 95 % bound from its runs and yield, each mean and worst within the row's min and max
+(the worst the row's max or min where it has one limit), the typical corner's mean as the row's typ, and each Cpk
+from its mean and σ. So a spec, netlist or bench changed without `make datasheets` breaks CI.
+
+The figures themselves come from the all-corner runs of `make datasheets`, which CI does not repeat; CI's short
+form holds them against its own runs instead (`nazap.datasheet.against_runs`, called by `nazap.short_form`): every
+figure it measures on a view must lie within the datasheet's min and max of that view, and at the typical corner be
+its typ, within the four printed digits; each of its 20 Monte Carlo runs (the first 20 of the datasheet's, the seeds
+not depending on the count) within min and max. `check-short` exits 1 on a disagreement, naming the datasheet, the
+row, the view, the corner and both figures (`tests/unit/test_datasheet_against_runs.py`; issue 50's case,
+`tests/unit/test_shared_case_datasheet_figures.py`). So a datasheet left behind by a change its hash leaves out
+(the model layer, the layout generators, the sign-off and extraction) fails CI wherever that change moves a figure at
+a corner CI runs. What is not held: a change that moves figures only at corners CI does not run (58 of 63 for
+most rows); a min or max printed wider than the runs (it encloses them: the all-corner extreme may come from a
+corner CI does not run); the Monte Carlo mean, σ and Cpk beyond their agreement with each other; and the rows whose
+bench CI runs in a shorter form (`SHORT_BENCH`: the source-resistance sweeps and pipeline_adc's protected sweep),
+held by the text check alone. A datasheet over fewer corners
 (`nazap datasheet BLOCK --corners typical`) goes to `build/datasheets/partial/` unless `--out` says
 otherwise, and its section "Not in this datasheet" lists what it lacks (corners, Monte Carlo corners,
 extracted view, sign-off) and why. The HTML page (`build/datasheets/<block>.html`) is rendered from
