@@ -346,7 +346,7 @@ def main(argv=None) -> int:
             # (its typ at the typical corner): a datasheet whose figures no longer hold fails CI, naming the row
             apart = committed_disagreements(t.spec, t.view, results, sheets, (t.bench_params or {}).keys())
             if apart:
-                print("  the committed datasheet disagrees with these runs (`make datasheets`):\n    "
+                print("  the datasheet disagrees with these runs (`make datasheets`):\n    "
                       + "\n    ".join(apart))
             print()
             status = max(status, check_exit(t.spec, results, t.view), 1 if apart else 0)
