@@ -122,43 +122,46 @@ def _with_mc_cell(text: str, row: str, corner: str, col: str, cell: str) -> str:
     return text.replace(line, "| " + " | ".join(cells) + " |")
 
 
-# each figure printed against the others as the generator derives them (issue 50): the mutation and the reason the
-# check must give for it. Each is a copy of the committed esd_clamp_1v8 datasheet with one figure (or a figure and
-# the ones derived from it) changed; none moves a verdict or a limit.
-FIGURE_MUTATIONS = {
-    "typ_above_max": (lambda t: _with_cell(t, "turn_on_time", "typ", "8.286 ns"),
+# each figure printed against the others as the generator derives them (issue 50), in a copy of the committed
+# esd_clamp_1v8 datasheet; none of these changes moves a verdict or a limit.
+# one cell changed: (row, column, the cell's new text), and the reason the check must give
+CELL_MUTATIONS = {
+    "typ_above_max": (("turn_on_time", "typ", "8.286 ns"),
                       "row turn_on_time (schematic view): typ 8.286 ns lies above its own max 6.399 ns"),
-    "ext_typ_below_min": (lambda t: _with_cell(t, "turn_on_time", "ext typ", "1.5 ns"),
+    "ext_typ_below_min": (("turn_on_time", "ext typ", "1.5 ns"),
                           "row turn_on_time (extracted view): typ 1.5 ns lies below its own min"),
+    "margin_halved": (("leakage", "margin", "354 nA"),
+                      "row leakage: margin 354 nA, but its min and max give 708 nA"),
+    "margin_one_digit": (("leakage", "margin", "709 nA"),
+                         "row leakage: margin 709 nA, but its min and max give 708 nA"),
+    "margin_on_reported_row": (("tlp_voltage", "margin", "1 V"),
+                               "row tlp_voltage: margin 1 V printed, but the row has no limit"),
+    "delta_doubled": (("leakage", "Δ ext − sch", "22.36 nA"),
+                      "row leakage: Δ ext − sch 22.36 nA, but its figures differ by 11.2 nA"),
+    "delta_two_sided": (("rc_constant", "Δ ext − sch", "-90.26 ns"),
+                        "row rc_constant: Δ ext − sch -90.26 ns, but the two views' margins differ by -45.2 ns"),
+    "delta_reported_sign": (("tlp_voltage", "Δ ext − sch", "-209.2 mV"),
+                            "row tlp_voltage: Δ ext − sch -209.2 mV, but its figures differ by 209 mV"),
+    "typ_garbled": (("leakage", "typ", "6x7.8 pA"),
+                    "row leakage: cell 'typ' reads '6x7.8 pA', not a figure in A"),
+    "margin_garbled": (("leakage", "margin", "7x8 nA"),
+                       "row leakage: cell 'margin' reads '7x8 nA'"),
+    "reported_max_garbled": (("tlp_voltage", "max", "banana"),
+                             "row tlp_voltage: cell 'max' reads 'banana'"),
+    "ext_typ_wrong_unit": (("leakage", "ext typ", "668.3 pV"),
+                           "row leakage: cell 'ext typ' reads '668.3 pV', not a figure in A"),
+    "delta_garbled": (("leakage", "Δ ext − sch", "11.18 nA?"),
+                      "row leakage: cell 'Δ ext − sch' reads '11.18 nA?'"),
+    "yield_garbled": (("leakage_mc", "MC yield (95 % lower)", "1.000 (0.912); banana"),
+                      "row leakage_mc: cell 'MC yield (95 % lower)' reads '1.000 (0.912); banana'"),
+    "yield_on_corner_row": (("leakage", "MC yield (95 % lower)", "1.000 (0.912)"),
+                            "but the row has no Monte Carlo"),
+}
+# several cells changed together (a figure and the ones derived from it): the change, and the reason
+FIGURE_MUTATIONS = {
     "min_above_max": (lambda t: _with_cell(_with_cell(t, "tlp_voltage", "min", "2.564 V"), "tlp_voltage", "max",
                                            "2.043 V"), "row tlp_voltage (schematic view): min 2.564 V above max"),
-    "margin_halved": (lambda t: _with_cell(t, "leakage", "margin", "354 nA"),
-                      "row leakage: margin 354 nA, but its min and max give 708 nA"),
-    "margin_one_digit": (lambda t: _with_cell(t, "leakage", "margin", "709 nA"),
-                         "row leakage: margin 709 nA, but its min and max give 708 nA"),
     "margin_dropped": (lambda t: _with_cell(t, "leakage", "margin", "—"), "row leakage: no margin printed"),
-    "margin_on_reported_row": (lambda t: _with_cell(t, "tlp_voltage", "margin", "1 V"),
-                               "row tlp_voltage: margin 1 V printed, but the row has no limit"),
-    "delta_doubled": (lambda t: _with_cell(t, "leakage", "Δ ext − sch", "22.36 nA"),
-                      "row leakage: Δ ext − sch 22.36 nA, but its figures differ by 11.2 nA"),
-    "delta_two_sided": (lambda t: _with_cell(t, "rc_constant", "Δ ext − sch", "-90.26 ns"),
-                        "row rc_constant: Δ ext − sch -90.26 ns, but the two views' margins differ by -45.2 ns"),
-    "delta_reported_sign": (lambda t: _with_cell(t, "tlp_voltage", "Δ ext − sch", "-209.2 mV"),
-                            "row tlp_voltage: Δ ext − sch -209.2 mV, but its figures differ by 209 mV"),
-    "typ_garbled": (lambda t: _with_cell(t, "leakage", "typ", "6x7.8 pA"),
-                    "row leakage: cell 'typ' reads '6x7.8 pA', not a figure in A"),
-    "margin_garbled": (lambda t: _with_cell(t, "leakage", "margin", "7x8 nA"),
-                       "row leakage: cell 'margin' reads '7x8 nA'"),
-    "reported_max_garbled": (lambda t: _with_cell(t, "tlp_voltage", "max", "banana"),
-                             "row tlp_voltage: cell 'max' reads 'banana'"),
-    "ext_typ_wrong_unit": (lambda t: _with_cell(t, "leakage", "ext typ", "668.3 pV"),
-                           "row leakage: cell 'ext typ' reads '668.3 pV', not a figure in A"),
-    "delta_garbled": (lambda t: _with_cell(t, "leakage", "Δ ext − sch", "11.18 nA?"),
-                      "row leakage: cell 'Δ ext − sch' reads '11.18 nA?'"),
-    "yield_garbled": (lambda t: _with_cell(t, "leakage_mc", "MC yield (95 % lower)", "1.000 (0.912); banana"),
-                      "row leakage_mc: cell 'MC yield (95 % lower)' reads '1.000 (0.912); banana'"),
-    "yield_on_corner_row": (lambda t: _with_cell(t, "leakage", "MC yield (95 % lower)", "1.000 (0.912)"),
-                            "but the row has no Monte Carlo"),
     "yield_not_the_table": (lambda t: _with_cell(t, "leakage_mc", "MC yield (95 % lower)",
                                                  "1.000 (0.912); 0.975 (0.868)"),
                             "row leakage_mc: yields 1.000 (0.912); 0.975 (0.868), the Monte Carlo table gives"),
@@ -196,13 +199,17 @@ FIGURE_MUTATIONS = {
 }
 
 
-@pytest.mark.parametrize("mutation", sorted(FIGURE_MUTATIONS))
+@pytest.mark.parametrize("mutation", sorted(CELL_MUTATIONS) + sorted(FIGURE_MUTATIONS))
 def test_a_figure_that_disagrees_with_the_others_is_refused(mutation):
     """Each figure of a committed datasheet is read and held to the others (nazap.datasheet.figures): a changed or
     unreadable figure is refused, naming the row and the cell (issue 50)."""
     spec, text = _committed("esd_clamp_1v8")
-    change, reason = FIGURE_MUTATIONS[mutation]
-    bad = change(text)
+    if mutation in CELL_MUTATIONS:
+        (row, col, cell), reason = CELL_MUTATIONS[mutation]
+        bad = _with_cell(text, row, col, cell)
+    else:
+        change, reason = FIGURE_MUTATIONS[mutation]
+        bad = change(text)
     assert bad != text, mutation
     found = verify.problems(spec, bad)
     assert any(reason in p for p in found), (mutation, found)

@@ -54,8 +54,8 @@ def _span_problems(row: Row, v: dict[str, float | None], view: str) -> list[str]
     for side, bound, bad in (("min", lo, typ is not None and lo is not None and typ < lo - _tol(typ, lo)),
                              ("max", hi, typ is not None and hi is not None and typ > hi + _tol(typ, hi))):
         if bad:
-            out.append(f"row {row.id} ({view} view): typ {fmt(typ, row.unit)} lies {'below' if side == 'min' else 'above'} "
-                       f"its own {side} {fmt(bound, row.unit)}")
+            out.append(f"row {row.id} ({view} view): typ {fmt(typ, row.unit)} lies "
+                       f"{'below' if side == 'min' else 'above'} its own {side} {fmt(bound, row.unit)}")
     return out
 
 
@@ -83,8 +83,8 @@ def _margin_problems(row: Row, v: dict[str, float | None]) -> list[str]:
     if printed is None:
         return [f"row {row.id}: no margin printed; its min and max give {fmt(want[0], row.unit)}"]
     if abs(printed - want[0]) > want[1] + _tol(printed):
-        return [f"row {row.id}: margin {fmt(printed, row.unit)}, but its min and max give {fmt(want[0], row.unit)} against "
-                f"the limit {row.limit_text()}"]
+        return [f"row {row.id}: margin {fmt(printed, row.unit)}, but its min and max give "
+                f"{fmt(want[0], row.unit)} against the limit {row.limit_text()}"]
     return []
 
 
@@ -104,7 +104,8 @@ def _delta_problems(row: Row, v: dict[str, float | None]) -> list[str]:
         if None not in pair:
             want, tol = pair[0] - pair[1], me[1] + ms[1] + _tol(d)
             return [] if abs(d - want) <= tol else [
-                f"row {row.id}: Δ ext − sch {fmt(d, row.unit)}, but the two views' margins differ by {fmt(want, row.unit)}"]
+                f"row {row.id}: Δ ext − sch {fmt(d, row.unit)}, but the two views' margins differ by "
+                f"{fmt(want, row.unit)}"]
     else:
         pair = (e[1], s[1])
     if None in pair:
