@@ -156,15 +156,32 @@ CELL_MUTATIONS = {
                       "row leakage_mc: cell 'MC yield (95 % lower)' reads '1.000 (0.912); banana'"),
     "yield_on_corner_row": (("leakage", "MC yield (95 % lower)", "1.000 (0.912)"),
                             "but the row has no Monte Carlo"),
+    "margin_dropped": (("leakage", "margin", "—"),
+                       "row leakage: no margin printed"),
+    "yield_not_the_table": (("leakage_mc", "MC yield (95 % lower)", "1.000 (0.912); 0.975 (0.868)"),
+                            "row leakage_mc: yields 1.000 (0.912); 0.975 (0.868), the Monte Carlo table gives"),
+}
+# one cell of the Monte Carlo table changed: (row, corner, column, the cell's new text), and the reason
+MC_CELL_MUTATIONS = {
+    "mc_fewer_runs": (("leakage_mc", "tt_27C_nom", "runs", "20"),
+                      "leakage_mc at tt_27C_nom: 20 runs, the spec's Monte Carlo has 40"),
+    "mc_worst_halved": (("leakage_mc", "ff_125C_high", "worst", "147.6 nA"),
+                        "row leakage_mc: max 295.2 nA, but the worst Monte Carlo run is 147.6 nA"),
+    "mc_worst_past_max": (("release_mc", "fs_125C_high", "worst", "414.4 nA"),
+                          "Monte Carlo table, row release_mc at fs_125C_high: worst 414.4 nA lies outside"),
+    "mc_mean_not_typ": (("leakage_mc", "tt_27C_nom", "mean", "333.4 pA"),
+                        "row leakage_mc: typ 666.8 pA, the Monte Carlo mean at tt_27C_nom is 333.4 pA"),
+    "mc_cpk_halved": (("release_mc", "fs_125C_high", "Cpk", "42.85"),
+                      "release_mc at fs_125C_high: Cpk 42.85, its mean and σ give"),
+    "mc_cpk_shown_over_100": (("release_mc_global", "tt_125C_high", "Cpk", "> 100"),
+                              "release_mc_global at tt_125C_high: Cpk '> 100', its mean and σ give 27.0"),
+    "mc_sigma_garbled": (("leakage_mc", "tt_27C_nom", "σ", "3.675 pA pA"),
+                         "leakage_mc at tt_27C_nom: cell 'σ' reads '3.675 pA pA'"),
 }
 # several cells changed together (a figure and the ones derived from it): the change, and the reason
 FIGURE_MUTATIONS = {
     "min_above_max": (lambda t: _with_cell(_with_cell(t, "tlp_voltage", "min", "2.564 V"), "tlp_voltage", "max",
                                            "2.043 V"), "row tlp_voltage (schematic view): min 2.564 V above max"),
-    "margin_dropped": (lambda t: _with_cell(t, "leakage", "margin", "—"), "row leakage: no margin printed"),
-    "yield_not_the_table": (lambda t: _with_cell(t, "leakage_mc", "MC yield (95 % lower)",
-                                                 "1.000 (0.912); 0.975 (0.868)"),
-                            "row leakage_mc: yields 1.000 (0.912); 0.975 (0.868), the Monte Carlo table gives"),
     "pass_with_a_failing_run": (lambda t: _with_mc_cell(_with_mc_cell(_with_cell(
         t, "leakage_mc", "MC yield (95 % lower)", "1.000 (0.912); 0.975 (0.868)"), "leakage_mc", "ff_125C_high",
         "yield", "0.975"), "leakage_mc", "ff_125C_high", "95 % lower bound", "0.868"),
@@ -173,24 +190,10 @@ FIGURE_MUTATIONS = {
                                                           "1.000 (0.950); 1.000 (0.912)"),
                                                "leakage_mc", "tt_27C_nom", "95 % lower bound", "0.950"),
                        "leakage_mc at tt_27C_nom: 95 % lower bound 0.950, 40 of 40 passing runs give 0.912"),
-    "mc_fewer_runs": (lambda t: _with_mc_cell(t, "leakage_mc", "tt_27C_nom", "runs", "20"),
-                      "leakage_mc at tt_27C_nom: 20 runs, the spec's Monte Carlo has 40"),
     "mc_yield_no_count": (lambda t: _with_mc_cell(_with_cell(t, "leakage_mc", "MC yield (95 % lower)",
                                                              "0.990 (0.912); 1.000 (0.912)"),
                                                   "leakage_mc", "tt_27C_nom", "yield", "0.990"),
                           "leakage_mc at tt_27C_nom: yield 0.990 is no count of passing runs out of 40"),
-    "mc_worst_halved": (lambda t: _with_mc_cell(t, "leakage_mc", "ff_125C_high", "worst", "147.6 nA"),
-                        "row leakage_mc: max 295.2 nA, but the worst Monte Carlo run is 147.6 nA"),
-    "mc_worst_past_max": (lambda t: _with_mc_cell(t, "release_mc", "fs_125C_high", "worst", "414.4 nA"),
-                          "Monte Carlo table, row release_mc at fs_125C_high: worst 414.4 nA lies outside"),
-    "mc_mean_not_typ": (lambda t: _with_mc_cell(t, "leakage_mc", "tt_27C_nom", "mean", "333.4 pA"),
-                        "row leakage_mc: typ 666.8 pA, the Monte Carlo mean at tt_27C_nom is 333.4 pA"),
-    "mc_cpk_halved": (lambda t: _with_mc_cell(t, "release_mc", "fs_125C_high", "Cpk", "42.85"),
-                      "release_mc at fs_125C_high: Cpk 42.85, its mean and σ give"),
-    "mc_cpk_shown_over_100": (lambda t: _with_mc_cell(t, "release_mc_global", "tt_125C_high", "Cpk", "> 100"),
-                              "release_mc_global at tt_125C_high: Cpk '> 100', its mean and σ give 27.0"),
-    "mc_sigma_garbled": (lambda t: _with_mc_cell(t, "leakage_mc", "tt_27C_nom", "σ", "3.675 pA pA"),
-                         "leakage_mc at tt_27C_nom: cell 'σ' reads '3.675 pA pA'"),
     "mc_line_of_a_corner_row": (lambda t: t.replace(
         next(ln for ln in t.splitlines() if ln.startswith("| leakage_mc | tt_27C_nom |")),
         next(ln for ln in t.splitlines() if ln.startswith("| leakage_mc | tt_27C_nom |")) + "\n"
@@ -199,7 +202,7 @@ FIGURE_MUTATIONS = {
 }
 
 
-@pytest.mark.parametrize("mutation", sorted(CELL_MUTATIONS) + sorted(FIGURE_MUTATIONS))
+@pytest.mark.parametrize("mutation", sorted(CELL_MUTATIONS) + sorted(MC_CELL_MUTATIONS) + sorted(FIGURE_MUTATIONS))
 def test_a_figure_that_disagrees_with_the_others_is_refused(mutation):
     """Each figure of a committed datasheet is read and held to the others (nazap.datasheet.figures): a changed or
     unreadable figure is refused, naming the row and the cell (issue 50)."""
@@ -207,6 +210,9 @@ def test_a_figure_that_disagrees_with_the_others_is_refused(mutation):
     if mutation in CELL_MUTATIONS:
         (row, col, cell), reason = CELL_MUTATIONS[mutation]
         bad = _with_cell(text, row, col, cell)
+    elif mutation in MC_CELL_MUTATIONS:
+        (row, corner, col, cell), reason = MC_CELL_MUTATIONS[mutation]
+        bad = _with_mc_cell(text, row, corner, col, cell)
     else:
         change, reason = FIGURE_MUTATIONS[mutation]
         bad = change(text)
