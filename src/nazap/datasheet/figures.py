@@ -3,8 +3,9 @@ figure cell reads as a figure in its row's unit; on each view min ≤ typ ≤ ma
 printed min or max to the nearest limit; Δ ext − sch is the difference render._worst_delta takes; the results
 table's yield column is the Monte Carlo table's yield and bound, in its order; each Monte Carlo line's 95 % bound is
 the Clopper–Pearson bound of its runs and yield, its mean and worst lie within the row's min and max (the row's max
-is the largest worst of a row with a max alone, its min the smallest of a row with a min alone), its typ is the mean
-at the typical corner, its Cpk is the one its mean and σ give, and a limit row printed pass has every run passing.
+is the largest worst of a row with a max alone, its min the smallest of a row with a min alone), its Cpk is the one
+its mean and σ give; a Monte Carlo row's typ is its mean at the typical corner, and a limit row printed pass has
+every run passing.
 
 Every check allows for the four significant digits fmt prints (table.ROUNDING). No simulation: the figures are held
 against the runs by nazap.datasheet.against_runs."""
