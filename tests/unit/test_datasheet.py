@@ -4,7 +4,7 @@ import pytest
 
 from nazap.blocks import load_block
 from nazap.check import RowResult
-from nazap.datasheet import verify
+from nazap.datasheet import figures, verify
 from nazap.datasheet.render import _worst_delta, write_datasheet
 from nazap.spec import Row
 from tests.conftest import CASES, needs_ngspice, needs_pdk
@@ -46,6 +46,11 @@ def test_datasheet_of_rc_case(tmp_path):
     text = md.read_text()
     assert set(_results_table(text)) == {"tau", "f3db"}
     _assert_rc_figures(text)
+    # what the generator writes is what the committed datasheets' figure check reads back (issue 50)
+    cols, table = verify.results_table(text)
+    by_id = {r["row"]: r for r in table}
+    assert [p for r in spec.rows for p in figures.row_problems(r, by_id[r.id], cols)] == []
+    assert figures.monte_carlo_problems(spec, text, by_id) == []
     # the check can fail: the same table with the f3db figure 73 % low (the brief's "159.2 kHz" still in its
     # brief column), with tau 0.5 % long, or with a verdict other than pass, is refused
     f3db_hz = _si_value(_results_table(text)["f3db"]["typ"], "Hz")
