@@ -20,7 +20,7 @@ from ..check import RowResult
 from ..corners import TYPICAL
 from ..spec import Spec, fmt
 from .figures import SPAN_COLUMNS
-from .table import EMPTY, close, parse_figure, results_table
+from .table import close, read_figure, results_table
 
 _SIDES = ("min", "typ", "max")
 
@@ -28,10 +28,9 @@ _SIDES = ("min", "typ", "max")
 def _printed(cells: dict[str, str], view: str, unit: str) -> tuple[dict[str, float | None], list[str]]:
     out, bad = {}, []
     for side, col in zip(_SIDES, SPAN_COLUMNS[view]):
-        cell = cells.get(col, "")
-        out[side] = parse_figure(cell, unit)
-        if out[side] is None and cell not in EMPTY:
-            bad.append(f"{col} '{cell}' unreadable")
+        out[side], readable = read_figure(cells.get(col, ""), unit)
+        if not readable:
+            bad.append(f"{col} '{cells.get(col, '')}' unreadable")
     return out, bad
 
 

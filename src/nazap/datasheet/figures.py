@@ -17,7 +17,7 @@ import re
 from ..corners import TYPICAL
 from ..spec import Row, Spec, fmt
 from ..yield_ import CPK_SHOWN_MAX, clopper_pearson_lower
-from .table import EMPTY, ROUNDING, monte_carlo_table, parse_figure
+from .table import ROUNDING, monte_carlo_table, parse_figure, read_figure
 
 # the columns of each view's (min, typ, max)
 SPAN_COLUMNS = {"schematic": ("min", "typ", "max"), "extracted": ("ext min", "ext typ", "ext max")}
@@ -38,11 +38,11 @@ def read_cells(row: Row, cells: dict[str, str], cols: list[str]) -> tuple[dict[s
         if col not in cols:
             continue
         cell = cells.get(col, "")
-        value = parse_figure(cell, row.unit)
-        if value is None and cell not in EMPTY:
-            out.append(f"row {row.id}: cell '{col}' reads '{cell}', not a figure in {row.unit} (nor '—')")
-        else:  # an unreadable cell is left out of the checks below: it is refused once, above
+        value, readable = read_figure(cell, row.unit)
+        if readable:  # an unreadable cell is left out of the checks below: it is refused once, here
             values[col] = value
+        else:
+            out.append(f"row {row.id}: cell '{col}' reads '{cell}', not a figure in {row.unit} (nor '—')")
     return values, out
 
 
@@ -89,31 +89,27 @@ def _margin_problems(row: Row, v: dict[str, float | None]) -> list[str]:
     return []
 
 
+def _delta_want(row: Row, s: list[float | None], e: list[float | None]) -> tuple[float, float, str] | None:
+    """(Δ ext − sch as render._worst_delta takes it from the printed spans s and e, its tolerance, what it is the
+    difference of); None when a figure it needs is not printed."""
+    if row.min is not None and row.max is not None:
+        ms, me = _margin(row, s[0], s[2]), _margin(row, e[0], e[2])
+        return (me[0] - ms[0], me[1] + ms[1], "the two views' margins") if ms and me else None
+    k = 2 if row.max is not None else 0 if row.min is not None else 1  # the side of the limit, or typ
+    return (e[k] - s[k], _tol(e[k], s[k]), "its figures") if None not in (e[k], s[k]) else None
+
+
 def _delta_problems(row: Row, v: dict[str, float | None]) -> list[str]:
     d = v.get("Δ ext − sch")
     if d is None:
         return []
-    s = [v.get(c) for c in SPAN_COLUMNS["schematic"]]
-    e = [v.get(c) for c in SPAN_COLUMNS["extracted"]]
-    if row.max is not None and row.min is None:
-        pair = (e[2], s[2])
-    elif row.min is not None and row.max is None:
-        pair = (e[0], s[0])
-    elif row.min is not None and row.max is not None:
-        ms, me = _margin(row, s[0], s[2]), _margin(row, e[0], e[2])
-        pair = (me[0] if me else None, ms[0] if ms else None)
-        if None not in pair:
-            want, tol = pair[0] - pair[1], me[1] + ms[1] + _tol(d)
-            return [] if abs(d - want) <= tol else [
-                f"row {row.id}: Δ ext − sch {fmt(d, row.unit)}, but the two views' margins differ by "
-                f"{fmt(want, row.unit)}"]
-    else:
-        pair = (e[1], s[1])
-    if None in pair:
+    want = _delta_want(row, [v.get(c) for c in SPAN_COLUMNS["schematic"]],
+                       [v.get(c) for c in SPAN_COLUMNS["extracted"]])
+    if want is None:
         return [f"row {row.id}: Δ ext − sch {fmt(d, row.unit)} printed without the figures it is taken from"]
-    want = pair[0] - pair[1]
-    if abs(d - want) > _tol(d, *pair):
-        return [f"row {row.id}: Δ ext − sch {fmt(d, row.unit)}, but its figures differ by {fmt(want, row.unit)}"]
+    diff, tol, of = want
+    if abs(d - diff) > tol + _tol(d):
+        return [f"row {row.id}: Δ ext − sch {fmt(d, row.unit)}, but {of} differ by {fmt(diff, row.unit)}"]
     return []
 
 
@@ -141,28 +137,31 @@ def _yield_cells(row: Row, cell: str) -> tuple[list[tuple[str, str]] | None, lis
     return [(m.group(1), m.group(2)) for m in found], []
 
 
-def _mc_line_problems(row: Row, m: dict[str, str], span: tuple[float | None, float | None]) -> list[str]:
+def _mc_line_problems(row: Row, m: dict[str, str], span: tuple[float | None, float | None]
+                      ) -> tuple[list[str], dict[str, float | None]]:
+    """The problems of one Monte Carlo table line, and its mean, σ and worst as read (None where not readable)."""
     where = f"Monte Carlo table, row {row.id} at {m['corner']}"
     out = []
+    figs = {col: read_figure(m[col], row.unit) for col in ("mean", "σ", "worst")}
+    for col, (_, readable) in figs.items():
+        if not readable:
+            out.append(f"{where}: cell '{col}' reads '{m[col]}', not a figure in {row.unit}")
+    figs = {col: value for col, (value, _) in figs.items()}
     try:
         n = int(m["runs"])
         y, lower = float(m["yield"]), float(m["95 % lower bound"])
     except ValueError:
-        return [f"{where}: runs '{m['runs']}', yield '{m['yield']}', bound '{m['95 % lower bound']}' are not numbers"]
+        return out + [f"{where}: runs '{m['runs']}', yield '{m['yield']}', bound '{m['95 % lower bound']}' are not "
+                      f"numbers"], figs
     want_runs = int(row.montecarlo.get("runs", 0) or 0)
     if want_runs and n != want_runs:
         out.append(f"{where}: {n} runs, the spec's Monte Carlo has {want_runs}")
     k = round(y * n)
     if n <= 0 or not 0 <= y <= 1 or abs(y * n - k) > 5e-4 * n + 1e-9:
-        return out + [f"{where}: yield {m['yield']} is no count of passing runs out of {n}"]
+        return out + [f"{where}: yield {m['yield']} is no count of passing runs out of {n}"], figs
     if abs(lower - clopper_pearson_lower(k, n)) > 5e-4 + 1e-9:
         out.append(f"{where}: 95 % lower bound {m['95 % lower bound']}, {k} of {n} passing runs give "
                    f"{clopper_pearson_lower(k, n):.3f}")
-    figs = {}
-    for col in ("mean", "σ", "worst"):
-        figs[col] = parse_figure(m[col], row.unit)
-        if figs[col] is None and m[col] not in EMPTY:
-            out.append(f"{where}: cell '{col}' reads '{m[col]}', not a figure in {row.unit}")
     if figs["σ"] is not None and figs["σ"] < 0:
         out.append(f"{where}: σ {m['σ']} below zero")
     lo, hi = span
@@ -173,7 +172,7 @@ def _mc_line_problems(row: Row, m: dict[str, str], span: tuple[float | None, flo
         if (lo is not None and f < lo - _tol(f, lo)) or (hi is not None and f > hi + _tol(f, hi)):
             out.append(f"{where}: {col} {m[col]} lies outside the row's min and max")
     out += _cpk_problems(row, m["Cpk"], figs["mean"], figs["σ"], where)
-    return out
+    return out, figs
 
 
 def _cpk_problems(row: Row, cell: str, mean: float | None, sigma: float | None, where: str) -> list[str]:
@@ -232,21 +231,24 @@ def monte_carlo_problems(spec: Spec, text: str, by_id: dict[str, dict[str, str]]
             out.append(f"row {row.id}: yields {cells['MC yield (95 % lower)']}, the Monte Carlo table gives "
                        + ("; ".join(f"{m['yield']} ({m['95 % lower bound']})" for m in mine) or "none"))
         lo, typ, hi = (parse_figure(cells.get(c, ""), row.unit) for c in SPAN_COLUMNS["schematic"])
+        read = []
         for m in mine:
-            out += _mc_line_problems(row, m, (lo, hi))
-        worst = [parse_figure(m["worst"], row.unit) for m in mine]
-        worst = [w for w in worst if w is not None]
-        one_sided = ((hi, max, "max") if row.max is not None and row.min is None else
-                     (lo, min, "min") if row.min is not None and row.max is None else None)
-        if worst and one_sided and one_sided[0] is not None and abs(one_sided[0] - one_sided[1](worst)) > _tol(
-                one_sided[0], one_sided[1](worst)):
-            out.append(f"row {row.id}: {one_sided[2]} {cells[one_sided[2]]}, but the worst Monte Carlo run is "
-                       f"{fmt(one_sided[1](worst), row.unit)}")
-        at_typ = next((m for m in mine if m["corner"] == TYPICAL.name), None)
-        mean = parse_figure(at_typ["mean"], row.unit) if at_typ else None
-        if mean is not None and (typ is None or abs(typ - mean) > _tol(typ, mean)):
+            problems, figs = _mc_line_problems(row, m, (lo, hi))
+            out += problems
+            read.append((m, figs))
+        worst = [figs["worst"] for _, figs in read if figs["worst"] is not None]
+        # a row with one limit: its printed max (min) is the worst run of every corner
+        side = ("max" if row.max is not None and row.min is None else
+                "min" if row.min is not None and row.max is None else None)
+        if worst and side is not None:
+            edge, runs = (hi, max(worst)) if side == "max" else (lo, min(worst))
+            if edge is not None and abs(edge - runs) > _tol(edge, runs):
+                out.append(f"row {row.id}: {side} {cells[side]}, but the worst Monte Carlo run is "
+                           f"{fmt(runs, row.unit)}")
+        at_typ = next(((m["mean"], figs["mean"]) for m, figs in read if m["corner"] == TYPICAL.name), None)
+        if at_typ and at_typ[1] is not None and (typ is None or abs(typ - at_typ[1]) > _tol(typ, at_typ[1])):
             out.append(f"row {row.id}: typ {cells.get('typ')}, the Monte Carlo mean at {TYPICAL.name} is "
-                       f"{at_typ['mean']}")
+                       f"{at_typ[0]}")
         verdict = cells.get("result", "").strip("*")
         if verdict == "pass" and not row.report_only and any(y != "1.000" for y, _ in printed):
             out.append(f"row {row.id}: pass with a yield below 1 ({cells['MC yield (95 % lower)']}): a failing run "

@@ -31,6 +31,12 @@ def parse_figure(cell: str, unit: str) -> float | None:
     return value * _SI[prefix] if prefix in _SI else None
 
 
+def read_figure(cell: str, unit: str) -> tuple[float | None, bool]:
+    """(the figure in the row's unit or None, whether the cell is readable: a figure in that unit or empty)."""
+    value = parse_figure(cell, unit)
+    return value, value is not None or cell in EMPTY
+
+
 def close(printed: float, value: float) -> bool:
     """True when a printed figure is `value` as four significant digits print it (in the row's unit)."""
     return abs(printed - value) <= ROUNDING * max(abs(printed), abs(value)) * (1 + 1e-9) + 1e-300
