@@ -199,6 +199,28 @@ FIGURE_MUTATIONS = {
         next(ln for ln in t.splitlines() if ln.startswith("| leakage_mc | tt_27C_nom |")) + "\n"
         + "| leakage | tt_27C_nom | 40 | 1.000 | 0.912 | 666.8 pA | 3.675 pA | 674.2 pA | > 100 |"),
         "Monte Carlo table: 'leakage' is not a Monte Carlo row of the spec"),
+    # the 'Worst corners' table (issue 51): each line agrees with the results table beside it
+    "worst_figure_halved": (lambda t: t.replace("| leakage | schematic | — | ff_125C_high: 292 nA | — | — |",
+                                                "| leakage | schematic | — | ff_125C_high: 146 nA | — | — |"),
+                            "row leakage (schematic view), '## Worst corners': highest 146 nA at ff_125C_high, the "
+                            "row's max is 292 nA"),
+    "worst_side_swapped": (lambda t: t.replace("| leakage | schematic | — | ff_125C_high: 292 nA | — | — |",
+                                               "| leakage | schematic | ff_125C_high: 292 nA | — | — | — |"),
+                           "no highest corner, though the row has a limit there"),
+    "worst_fails_beside_pass": (lambda t: t.replace("| leakage | schematic | — | ff_125C_high: 292 nA | — | — |",
+                                                    "| leakage | schematic | — | ff_125C_high: 292 nA | ff_125C_high "
+                                                    "| — |"),
+                                "row leakage (schematic view), '## Worst corners': fails at ff_125C_high, the "
+                                "verdict is pass"),
+    "worst_fail_unnamed": (lambda t: t.replace(
+        next(ln for ln in t.splitlines() if ln.startswith("| powered_hbm_peak | schematic |")),
+        "| powered_hbm_peak | schematic | — | ll_m40C_high: 3.798 V | — | — |"),
+        "row powered_hbm_peak (schematic view), '## Worst corners': the verdict is FAIL (unmet: "),
+    "worst_line_dropped": (lambda t: t.replace("| hold_gate | schematic | tt_27C_nom: 1 V/V | — | — | — |\n", ""),
+                           "row hold_gate (schematic view): no line in '## Worst corners'"),
+    "worst_unknown_corner": (lambda t: t.replace("| hold_gate | schematic | tt_27C_nom: 1 V/V | — | — | — |",
+                                                 "| hold_gate | schematic | nokit_27C_nom: 1 V/V | — | — | — |"),
+                             "row hold_gate (schematic view): '## Worst corners' line unreadable"),
 }
 
 

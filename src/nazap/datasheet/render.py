@@ -18,6 +18,7 @@ from .plots import adc_transfer_plot, histogram, waveform_plot
 from .provenance import provenance_line, rel_path as _rel
 from .verify import COMMITTED, EXTRACTED_NOTE  # the committed corner set; the extracted columns' note
 from .verify import laid_out as _laid_out
+from .worst_corners import NOTE as WORST_NOTE, table_lines as worst_table
 
 HERE = Path(__file__).parent
 PLOT_CORNERS = ("tt_27C_nom", "ss_m40C_low", "ff_125C_high")
@@ -235,7 +236,9 @@ def write_datasheet(spec: Spec, corners: str = "extreme", mc_runs=None, mc_seed=
         spec=spec, spec_rel=str(spec.path.resolve().relative_to(pdk.ROOT)) if spec.path.resolve().is_relative_to(pdk.ROOT) else str(spec.path),
         provenance=provenance_line(spec), extracted_note=EXTRACTED_NOTE,
         corners=corners, n_corners=len(corner_set(corners)), rows=rows, failing=failing, mc=mc,
-        revisions=revisions, plots=plots, extracted=bool(ext_results), extras=signoff_md + extras_md, gaps=gaps)
+        revisions=revisions, plots=plots, worst_note=WORST_NOTE,
+        worst=worst_table({"schematic": results, **({"extracted": ext_results} if ext_results else {})}),
+        extracted=bool(ext_results), extras=signoff_md + extras_md, gaps=gaps)
     out_dir.mkdir(parents=True, exist_ok=True)
     md_path = out_dir / f"{spec.block}.md"
     md_path.write_text(md)

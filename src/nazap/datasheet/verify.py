@@ -13,7 +13,10 @@ Checked without simulation (in seconds, by `make test`):
   rounding, is refused; a schematic FAIL is listed under "Failing rows";
 - every figure it prints reads as a figure in its row's unit (an unreadable cell is refused, naming the row and the
   column) and agrees with the others as the generator derives them: min ≤ typ ≤ max on each view, the margin, the
-  Δ ext − sch, the yield column and the Monte Carlo table (`nazap.datasheet.figures`).
+  Δ ext − sch, the yield column and the Monte Carlo table (`nazap.datasheet.figures`);
+- the 'Worst corners' table has a line per row with a bench and view, naming corners of the 'all' set: its lowest
+  and highest figures are the row's printed min and max on its limit sides, and its failing and no-result corners
+  agree with the verdict (`nazap.datasheet.worst_corners`).
 
 The figures themselves are held against runs by `nazap.datasheet.against_runs`: CI's short form compares every
 figure it measures with the committed datasheet (`nazap.short_form`).
@@ -30,6 +33,7 @@ from ..spec import Row, Spec
 from .figures import monte_carlo_problems, row_problems
 from .provenance import fingerprint, recorded_fingerprint, rel_path
 from .table import ROUNDING, parse_figure, results_table  # noqa: F401 -- read back here, and by the tests
+from .worst_corners import problems as worst_corner_problems
 
 COMMITTED = "all"  # the corner set of the committed datasheets under datasheets/
 EXTRACTED_NOTE = ("Columns *sch* are the schematic view, *ext* the view extracted from layout (R and C), both over "
@@ -184,7 +188,8 @@ def problems(spec: Spec, text: str) -> list[str]:
             if VIEW_COLUMNS[view][2] in cols:
                 out += _verdict_problems(row, cells, view, failing)
         out += row_problems(row, cells, cols)
-    return out + monte_carlo_problems(spec, text, by_id)
+    views = [view for view, (_, _, verdict_col) in VIEW_COLUMNS.items() if verdict_col in cols]
+    return out + monte_carlo_problems(spec, text, by_id) + worst_corner_problems(spec, text, by_id, views)
 
 
 def check_committed(blocks: list[str] | None = None) -> dict[str, list[str]]:

@@ -56,6 +56,84 @@ Columns *sch* are the schematic view, *ext* the view extracted from layout (R an
 - powered_hbm_peak: tt_m40C_high, tt_27C_high, ss_m40C_high, ss_27C_high, ss_125C_high, ff_m40C_high, sf_m40C_high, sf_27C_high, sf_125C_high, fs_m40C_high, hh_m40C_high, hh_27C_high, ll_m40C_high, ll_27C_high, ll_125C_high
 
 
+## Worst corners
+
+Per row and view, the corner of the figure nearest each limit over the corners above (the lowest figure for a minimum, the highest for a maximum, over every run for a Monte Carlo row), and the corners where the row fails or has no result. Of corners whose figures print alike, the typical corner or an extreme one is named. CI's short form runs each row at these corners too (`src/nazap/short_form.py`).
+
+| row | view | lowest at | highest at | fails at | no result at |
+|---|---|---|---|---|---|
+| rc_constant | schematic | ll_125C_low: 347 ns | hh_m40C_low: 884.1 ns | — | — |
+| timer_rc_constant | schematic | ll_125C_low: 1.64 µs | hh_m40C_low: 4.231 µs | — | — |
+| turn_on_time | schematic | — | sf_m40C_low: 6.399 ns | — | — |
+| turn_on_peak | schematic | — | sf_m40C_low: 1.459 V | — | — |
+| hold_voltage | schematic | — | fs_125C_low: 1.039 V | — | — |
+| hold_gate | schematic | tt_27C_nom: 1 V/V | — | — | — |
+| clamped_voltage | schematic | — | ss_27C_low: 2.717 V | — | — |
+| tlp_voltage | schematic | — | — | — | — |
+| overshoot_3v0_current | schematic | — | ff_m40C_low: 2.227 A | — | — |
+| overshoot_3v0_droop | schematic | — | tt_27C_nom: 222 aV | — | — |
+| overshoot_3v0_release | schematic | — | ff_125C_high: 291.8 nA | — | — |
+| overshoot_trigger_V | schematic | — | — | — | — |
+| overshoot_trigger_edge | schematic | — | — | — | — |
+| overshoot_3v6_current | schematic | ss_125C_low: 1.978 A | ff_m40C_high: 2.86 A | — | — |
+| overshoot_3v6_droop | schematic | — | tt_27C_nom: 222 aV | — | — |
+| overshoot_3v6_release | schematic | — | ff_125C_high: 291.7 nA | — | — |
+| power_up_10us | schematic | — | hh_125C_high: 7.563 µA | — | — |
+| power_up_fire_ramp | schematic | — | fs_125C_high: 2.839 µs | — | — |
+| power_up_fire_current | schematic | — | ff_m40C_high: 1.256 A | — | — |
+| power_up_1ms | schematic | — | fs_125C_high: 819.8 nA | — | — |
+| power_up_release | schematic | — | ff_125C_high: 292.1 nA | — | — |
+| power_up_release_ramp | schematic | — | — | — | — |
+| glitch_fire_current | schematic | ss_125C_low: 1.993 A | ff_m40C_high: 3.22 A | — | — |
+| glitch_release | schematic | — | ff_125C_high: 292.9 nA | — | — |
+| glitch_release_worst_V | schematic | — | — | — | — |
+| powered_hbm_current | schematic | fs_125C_low: 1.642 A | sf_m40C_high: 2.933 A | — | — |
+| powered_hbm_peak | schematic | — | ll_m40C_high: 3.798 V | tt_m40C_high, tt_27C_high, ss_m40C_high, ss_27C_high, ss_125C_high, ff_m40C_high, sf_m40C_high, sf_27C_high, sf_125C_high, fs_m40C_high, hh_m40C_high, hh_27C_high, ll_m40C_high, ll_27C_high, ll_125C_high | — |
+| powered_hbm_release | schematic | — | ff_125C_high: 292.1 nA | — | — |
+| powered_pulse_current | schematic | fs_125C_low: 1.332 A | sf_m40C_high: 2.52 A | — | — |
+| powered_pulse_release | schematic | — | ff_125C_high: 291.2 nA | — | — |
+| release_mc | schematic | — | fs_125C_high: 207.2 nA | — | — |
+| release_mc_global | schematic | — | tt_125C_high: 158.8 nA | — | — |
+| leakage | schematic | — | ff_125C_high: 292 nA | — | — |
+| leakage_mc | schematic | — | ff_125C_high: 295.2 nA | — | — |
+| leakage_mc_global | schematic | — | tt_125C_high: 175.5 nA | — | — |
+| rc_constant | extracted | ll_125C_low: 369.5 ns | hh_m40C_low: 929.3 ns | — | — |
+| timer_rc_constant | extracted | ll_125C_low: 1.814 µs | hh_m40C_low: 4.582 µs | — | — |
+| turn_on_time | extracted | — | sf_m40C_low: 6.416 ns | — | — |
+| turn_on_peak | extracted | — | ss_m40C_low: 1.576 V | — | — |
+| hold_voltage | extracted | — | fs_125C_low: 1.062 V | — | — |
+| hold_gate | extracted | tt_27C_nom: 0.9996 V/V | — | — | — |
+| clamped_voltage | extracted | — | ss_125C_low: 2.819 V | — | — |
+| tlp_voltage | extracted | — | — | — | — |
+| overshoot_3v0_current | extracted | — | fs_m40C_low: 1.753 A | — | — |
+| overshoot_3v0_droop | extracted | — | tt_27C_nom: 222 aV | — | — |
+| overshoot_3v0_release | extracted | — | ff_125C_high: 302.8 nA | — | — |
+| overshoot_trigger_V | extracted | — | — | — | — |
+| overshoot_trigger_edge | extracted | — | — | — | — |
+| overshoot_3v6_current | extracted | fs_125C_low: 1.797 A | sf_m40C_nom: 2.429 A | — | — |
+| overshoot_3v6_droop | extracted | — | tt_27C_nom: 222 aV | — | — |
+| overshoot_3v6_release | extracted | — | ff_125C_high: 302.7 nA | — | — |
+| power_up_10us | extracted | — | hh_125C_high: 10.7 µA | — | — |
+| power_up_fire_ramp | extracted | — | fs_125C_high: 3.051 µs | — | — |
+| power_up_fire_current | extracted | — | ff_m40C_high: 1.062 A | — | — |
+| power_up_1ms | extracted | — | fs_125C_high: 933.3 nA | — | — |
+| power_up_release | extracted | — | ff_125C_high: 303.9 nA | — | — |
+| power_up_release_ramp | extracted | — | — | — | — |
+| glitch_fire_current | extracted | fs_125C_low: 1.811 A | sf_m40C_high: 2.872 A | — | — |
+| glitch_release | extracted | — | ff_125C_high: 304.4 nA | — | — |
+| glitch_release_worst_V | extracted | — | — | — | — |
+| powered_hbm_current | extracted | fs_125C_low: 1.514 A | sf_m40C_high: 2.589 A | — | — |
+| powered_hbm_peak | extracted | — | sf_m40C_high: 3.925 V | tt_m40C_nom, tt_m40C_high, tt_27C_high, tt_125C_high, ss_m40C_nom, ss_m40C_high, ss_27C_nom, ss_27C_high, ss_125C_high, ff_m40C_high, ff_27C_high, ff_125C_high, sf_m40C_nom, sf_m40C_high, sf_27C_nom, sf_27C_high, sf_125C_high, fs_m40C_high, fs_27C_high, fs_125C_high, hh_m40C_nom, hh_m40C_high, hh_27C_high, hh_125C_high, ll_m40C_nom, ll_m40C_high, ll_27C_nom, ll_27C_high, ll_125C_high | — |
+| powered_hbm_release | extracted | — | ff_125C_high: 303.3 nA | — | — |
+| powered_pulse_current | extracted | ff_m40C_high: 796.6 mA | ss_m40C_high: 1.727 A | — | — |
+| powered_pulse_release | extracted | — | ff_125C_high: 302.4 nA | — | — |
+| release_mc | extracted | — | fs_125C_high: 224.2 nA | — | — |
+| release_mc_global | extracted | — | tt_125C_high: 150.4 nA | — | — |
+| leakage | extracted | — | ff_125C_high: 303.2 nA | — | — |
+| leakage_mc | extracted | — | ff_125C_high: 309.9 nA | — | — |
+| leakage_mc_global | extracted | — | tt_125C_high: 152 nA | — | — |
+
+
 
 ## Monte Carlo
 | row | corner | runs | yield | 95 % lower bound | mean | σ | worst | Cpk |

@@ -45,6 +45,62 @@ Columns *sch* are the schematic view, *ext* the view extracted from layout (R an
 - leakage_target: ff_125C_high
 
 
+## Worst corners
+
+Per row and view, the corner of the figure nearest each limit over the corners above (the lowest figure for a minimum, the highest for a maximum, over every run for a Monte Carlo row), and the corners where the row fails or has no result. Of corners whose figures print alike, the typical corner or an extreme one is named. CI's short form runs each row at these corners too (`src/nazap/short_form.py`).
+
+| row | view | lowest at | highest at | fails at | no result at |
+|---|---|---|---|---|---|
+| rc_constant | schematic | ll_125C_low: 352.9 ns | hh_m40C_low: 898 ns | — | — |
+| turn_on_time | schematic | — | fs_125C_low: 4.88 ns | — | — |
+| turn_on_peak | schematic | — | ss_m40C_low: 1.887 V | — | — |
+| hold_voltage | schematic | — | fs_125C_low: 1.568 V | — | — |
+| hold_gate | schematic | tt_27C_nom: 1 V/V | — | — | — |
+| clamped_voltage | schematic | — | fs_125C_low: 4.208 V | — | — |
+| clamped_voltage_target | schematic | — | fs_125C_low: 4.208 V | — | — |
+| tlp_voltage | schematic | — | — | — | — |
+| overshoot_5v5_current | schematic | fs_125C_low: 1.997 A | sf_m40C_high: 2.945 A | — | — |
+| overshoot_5v5_droop | schematic | — | tt_27C_nom: 0 V | — | — |
+| overshoot_5v5_release | schematic | — | sf_125C_high: 445 nA | — | — |
+| overshoot_trigger_V | schematic | — | — | — | — |
+| overshoot_trigger_edge | schematic | — | — | — | — |
+| overshoot_6v6_current | schematic | fs_125C_low: 2.656 A | sf_m40C_low: 3.851 A | — | — |
+| overshoot_6v6_droop | schematic | — | tt_27C_nom: 0 V | — | — |
+| overshoot_6v6_release | schematic | — | sf_125C_high: 445 nA | — | — |
+| power_up_10us | schematic | — | ll_m40C_high: 24.15 µA | — | — |
+| power_up_fire_ramp | schematic | — | fs_125C_high: 4.105 µs | — | — |
+| power_up_fire_current | schematic | — | sf_m40C_high: 1.677 A | — | — |
+| power_up_1ms | schematic | — | sf_125C_low: 4.2 µA | — | — |
+| leakage | schematic | — | sf_125C_high: 445 nA | — | — |
+| leakage_target | schematic | — | ff_125C_high: 259.5 nA | ff_125C_high | — |
+| leakage_mc | schematic | — | ff_125C_high: 261.1 nA | — | — |
+| leakage_mc_global | schematic | — | tt_125C_high: 159.4 nA | — | — |
+| rc_constant | extracted | ll_125C_low: 378.9 ns | hh_m40C_low: 950 ns | — | — |
+| turn_on_time | extracted | — | sf_125C_low: 6.057 ns | — | — |
+| turn_on_peak | extracted | — | ss_m40C_low: 2.118 V | — | — |
+| hold_voltage | extracted | — | fs_125C_low: 1.583 V | — | — |
+| hold_gate | extracted | tt_27C_nom: 0.9998 V/V | — | — | — |
+| clamped_voltage | extracted | — | fs_125C_low: 4.552 V | — | — |
+| clamped_voltage_target | extracted | — | fs_125C_low: 4.552 V | ss_125C_low, ss_125C_nom, ss_125C_high, fs_125C_low, fs_125C_nom, fs_125C_high | — |
+| tlp_voltage | extracted | — | — | — | — |
+| overshoot_5v5_current | extracted | sf_m40C_high: 784.9 mA | sf_m40C_low: 2.825 A | — | — |
+| overshoot_5v5_droop | extracted | — | tt_27C_nom: 0 V | — | — |
+| overshoot_5v5_release | extracted | — | sf_125C_high: 458.5 nA | — | — |
+| overshoot_trigger_V | extracted | — | — | — | — |
+| overshoot_trigger_edge | extracted | — | — | — | — |
+| overshoot_6v6_current | extracted | fs_125C_low: 2.562 A | ff_m40C_low: 3.771 A | — | ff_m40C_high, sf_m40C_low, sf_m40C_nom, sf_m40C_high, ll_m40C_high |
+| overshoot_6v6_droop | extracted | — | tt_27C_nom: 0 V | — | ff_m40C_high, sf_m40C_low, sf_m40C_nom, sf_m40C_high, ll_m40C_high |
+| overshoot_6v6_release | extracted | — | sf_125C_high: 458.5 nA | — | ff_m40C_high, sf_m40C_low, sf_m40C_nom, sf_m40C_high, ll_m40C_high |
+| power_up_10us | extracted | — | ss_m40C_high: 40.41 µA | — | — |
+| power_up_fire_ramp | extracted | — | fs_125C_high: 4.411 µs | — | — |
+| power_up_fire_current | extracted | — | sf_m40C_high: 1.543 A | — | — |
+| power_up_1ms | extracted | — | sf_125C_low: 4.595 µA | — | — |
+| leakage | extracted | — | sf_125C_high: 458.5 nA | — | — |
+| leakage_target | extracted | — | ff_125C_high: 267.1 nA | ff_125C_high | — |
+| leakage_mc | extracted | — | ff_125C_high: 268.9 nA | — | — |
+| leakage_mc_global | extracted | — | tt_125C_high: 162.7 nA | — | — |
+
+
 
 ## Monte Carlo
 | row | corner | runs | yield | 95 % lower bound | mean | σ | worst | Cpk |

@@ -49,6 +49,76 @@ Columns *sch* are the schematic view, *ext* the view extracted from layout (R an
 
 
 
+## Worst corners
+
+Per row and view, the corner of the figure nearest each limit over the corners above (the lowest figure for a minimum, the highest for a maximum, over every run for a Monte Carlo row), and the corners where the row fails or has no result. Of corners whose figures print alike, the typical corner or an extreme one is named. CI's short form runs each row at these corners too (`src/nazap/short_form.py`).
+
+| row | view | lowest at | highest at | fails at | no result at |
+|---|---|---|---|---|---|
+| pad_pos | schematic | — | ss_m40C_low: 3.706 V | — | — |
+| core_pos | schematic | — | ss_125C_low: 3.248 V | — | — |
+| pad_neg | schematic | ss_m40C_low: -1.181 V | — | — | — |
+| core_neg | schematic | ll_m40C_low: -1.048 V | — | — | — |
+| pad_pos_plateau | schematic | — | ss_125C_low: 3.443 V | — | — |
+| pad_pos_step | schematic | — | ff_27C_low: 0.4862 % | — | — |
+| pad_pos_plateau_step | schematic | — | tt_27C_nom: 0 % | — | — |
+| core_pos_step | schematic | — | fs_125C_low: 0.00734 % | — | — |
+| pad_neg_step | schematic | — | ll_27C_nom: 0.009972 % | — | — |
+| core_neg_step | schematic | — | ff_125C_high: 0.0008576 % | — | — |
+| leakage | schematic | — | ff_125C_high: 12.85 nA | — | — |
+| forward_current | schematic | — | — | — | — |
+| leakage_in_range | schematic | — | — | — | — |
+| r_src_leak_limit | schematic | tt_125C_low: 11.24 MΩ | — | — | — |
+| leakage_kcl | schematic | — | tt_m40C_high: 3.79 aA | — | — |
+| pad_cap | schematic | — | — | — | — |
+| bandwidth_protected | schematic | hh_27C_nom: 105.5 MHz | — | — | — |
+| bandwidth_unprotected | schematic | — | — | — | — |
+| bandwidth_cost | schematic | — | hh_27C_nom: 70.75 % | — | — |
+| bw_share_c_pad | schematic | — | — | — | — |
+| bw_share_c_core | schematic | — | — | — | — |
+| bw_share_r_s | schematic | — | — | — | — |
+| bw_share_c_adc | schematic | — | — | — | — |
+| bw_split_check | schematic | ll_27C_nom: -3.7 % | hh_27C_nom: -2.798 % | — | — |
+| code_errors_protected | schematic | — | tt_27C_nom: 0 count | — | — |
+| missing_codes_protected | schematic | — | tt_27C_nom: 0 count | — | — |
+| dnl_protected | schematic | — | ss_m40C_low: 0.09044 LSB | — | — |
+| inl_protected | schematic | — | ff_125C_high: 0.1654 LSB | — | — |
+| r_src_max_protected | schematic | ss_m40C_low: 300 kΩ | — | — | — |
+| inl_at_30k_protected | schematic | — | — | — | — |
+| inl_at_100k_protected | schematic | — | — | — | — |
+| pad_pos | extracted | — | ss_125C_low: 4.969 V | — | — |
+| core_pos | extracted | — | ss_125C_low: 3.444 V | — | — |
+| pad_neg | extracted | ss_m40C_low: -3.668 V | — | — | — |
+| core_neg | extracted | ll_m40C_low: -1.305 V | — | — | — |
+| pad_pos_plateau | extracted | — | ss_125C_low: 4.957 V | — | — |
+| pad_pos_step | extracted | — | ss_125C_low: 0.03725 % | — | — |
+| pad_pos_plateau_step | extracted | — | tt_27C_nom: 0 % | — | — |
+| core_pos_step | extracted | — | ss_m40C_low: 0.01614 % | — | — |
+| pad_neg_step | extracted | — | ss_m40C_low: 0.0008727 % | — | — |
+| core_neg_step | extracted | — | ll_125C_low: 0.0105 % | — | — |
+| leakage | extracted | — | ff_125C_high: 12.85 nA | — | — |
+| forward_current | extracted | — | — | — | — |
+| leakage_in_range | extracted | — | — | — | — |
+| r_src_leak_limit | extracted | tt_125C_low: 11.24 MΩ | — | — | — |
+| leakage_kcl | extracted | — | hh_125C_nom: 1.672 pA | — | — |
+| pad_cap | extracted | — | — | — | — |
+| bandwidth_protected | extracted | hh_27C_nom: 79.38 MHz | — | — | — |
+| bandwidth_unprotected | extracted | — | — | — | — |
+| bandwidth_cost | extracted | — | hh_27C_nom: 78.44 % | — | — |
+| bw_share_c_pad | extracted | — | — | — | — |
+| bw_share_c_core | extracted | — | — | — | — |
+| bw_share_r_s | extracted | — | — | — | — |
+| bw_share_c_adc | extracted | — | — | — | — |
+| bw_split_check | extracted | ll_27C_nom: -6.178 % | hh_27C_nom: -4.761 % | — | — |
+| code_errors_protected | extracted | — | tt_27C_nom: 0 count | — | — |
+| missing_codes_protected | extracted | — | tt_27C_nom: 0 count | — | — |
+| dnl_protected | extracted | — | tt_27C_nom: 0.07494 LSB | — | — |
+| inl_protected | extracted | — | ff_125C_high: 0.1654 LSB | — | — |
+| r_src_max_protected | extracted | ss_m40C_low: 300 kΩ | — | — | — |
+| inl_at_30k_protected | extracted | — | — | — | — |
+| inl_at_100k_protected | extracted | — | — | — | — |
+
+
 
 
 

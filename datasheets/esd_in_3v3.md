@@ -34,6 +34,48 @@ Columns *sch* are the schematic view, *ext* the view extracted from layout (R an
 
 
 
+## Worst corners
+
+Per row and view, the corner of the figure nearest each limit over the corners above (the lowest figure for a minimum, the highest for a maximum, over every run for a Monte Carlo row), and the corners where the row fails or has no result. Of corners whose figures print alike, the typical corner or an extreme one is named. CI's short form runs each row at these corners too (`src/nazap/short_form.py`).
+
+| row | view | lowest at | highest at | fails at | no result at |
+|---|---|---|---|---|---|
+| pad_pos | schematic | — | fs_125C_low: 5.086 V | — | — |
+| core_pos | schematic | — | fs_125C_low: 4.861 V | — | — |
+| pad_neg | schematic | ss_m40C_low: -1.181 V | — | — | — |
+| core_neg | schematic | ll_m40C_low: -1.048 V | — | — | — |
+| pad_pos_plateau | schematic | — | fs_125C_low: 5.05 V | — | — |
+| pad_pos_step | schematic | — | sf_27C_low: 0.136 % | — | — |
+| pad_pos_plateau_step | schematic | — | tt_27C_nom: 0 % | — | — |
+| core_pos_step | schematic | — | hh_125C_low: 0.005501 % | — | — |
+| pad_neg_step | schematic | — | sf_125C_low: 0.007596 % | — | — |
+| core_neg_step | schematic | — | hh_125C_low: 0.0008647 % | — | — |
+| leakage | schematic | — | ff_125C_high: 12.85 nA | — | — |
+| forward_current | schematic | — | — | — | — |
+| leakage_in_range | schematic | — | — | — | — |
+| leakage_kcl | schematic | — | ll_27C_low: 7.614 aA | — | — |
+| pad_cap | schematic | — | ss_125C_low: 708.3 fF | — | — |
+| bandwidth_protected | schematic | ss_m40C_low: 49.61 MHz | — | — | — |
+| bandwidth_unprotected | schematic | — | — | — | — |
+| pad_pos | extracted | — | fs_125C_low: 6.599 V | — | — |
+| core_pos | extracted | — | fs_125C_low: 5.073 V | — | — |
+| pad_neg | extracted | ss_m40C_low: -3.668 V | — | — | — |
+| core_neg | extracted | ll_m40C_low: -1.305 V | — | — | — |
+| pad_pos_plateau | extracted | — | fs_125C_low: 6.564 V | — | — |
+| pad_pos_step | extracted | — | ss_m40C_low: 0.007518 % | — | — |
+| pad_pos_plateau_step | extracted | — | tt_27C_nom: 0 % | — | — |
+| core_pos_step | extracted | — | ss_m40C_low: 0.003397 % | — | — |
+| pad_neg_step | extracted | — | tt_125C_low: 0.001978 % | — | — |
+| core_neg_step | extracted | — | ff_27C_low: 0.008218 % | — | — |
+| leakage | extracted | — | ff_125C_high: 12.85 nA | — | — |
+| forward_current | extracted | — | — | — | — |
+| leakage_in_range | extracted | — | — | — | — |
+| leakage_kcl | extracted | — | tt_125C_nom: 3.67 pA | — | — |
+| pad_cap | extracted | — | ss_125C_low: 1.52 pF | — | — |
+| bandwidth_protected | extracted | ss_m40C_low: 46.49 MHz | — | — | — |
+| bandwidth_unprotected | extracted | — | — | — | — |
+
+
 
 
 

@@ -36,6 +36,29 @@ Pins: VIN, VREFP, VREFN, CLK, B2, B1, B0, VDD, VSS. Nominal supply 1.8 V.
 - inl_mc: ff_125C_high (MC 39/40 pass)
 
 
+## Worst corners
+
+Per row and view, the corner of the figure nearest each limit over the corners above (the lowest figure for a minimum, the highest for a maximum, over every run for a Monte Carlo row), and the corners where the row fails or has no result. Of corners whose figures print alike, the typical corner or an extreme one is named. CI's short form runs each row at these corners too (`src/nazap/short_form.py`).
+
+| row | view | lowest at | highest at | fails at | no result at |
+|---|---|---|---|---|---|
+| code_errors | schematic | — | tt_27C_nom: 0 count | — | — |
+| missing_codes | schematic | — | tt_27C_nom: 0 count | — | — |
+| dnl | schematic | — | ss_m40C_low: 0.09044 LSB | — | — |
+| inl | schematic | — | ff_125C_high: 0.1654 LSB | — | — |
+| inl_mc | schematic | — | ff_125C_high: 0.5491 LSB | ff_125C_high | — |
+| dnl_mc | schematic | — | tt_27C_nom: 0.4082 LSB | — | — |
+| enob | schematic | ff_125C_high: 2.864 bit | — | — | — |
+| sndr | schematic | — | — | — | — |
+| bandwidth | schematic | hh_27C_nom: 350.7 MHz | — | — | — |
+| r_src_max | schematic | ss_m40C_low: 300 kΩ | — | — | — |
+| inl_at_30k | schematic | — | — | — | — |
+| inl_at_100k | schematic | — | — | — | — |
+| offset_mc | schematic | tt_27C_nom: -17 mV | tt_27C_nom: 23 mV | — | — |
+| hysteresis_mc | schematic | — | — | — | — |
+| input_range | schematic | — | — | — | — |
+
+
 
 ## Monte Carlo
 | row | corner | runs | yield | 95 % lower bound | mean | σ | worst | Cpk |

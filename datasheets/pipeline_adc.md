@@ -43,6 +43,36 @@ Pins: VIN, VREFP, VREFN, VCM, IBIAS, P1, P1B, P1E, P1EB, P2, P2B, P2E, P2EB, DP1
 - enob_chain: ss_m40C_low
 
 
+## Worst corners
+
+Per row and view, the corner of the figure nearest each limit over the corners above (the lowest figure for a minimum, the highest for a maximum, over every run for a Monte Carlo row), and the corners where the row fails or has no result. Of corners whose figures print alike, the typical corner or an extreme one is named. CI's short form runs each row at these corners too (`src/nazap/short_form.py`).
+
+| row | view | lowest at | highest at | fails at | no result at |
+|---|---|---|---|---|---|
+| enob_stage | schematic | ss_m40C_low: 7.659 bit | — | — | — |
+| dnl_stage | schematic | — | hh_27C_nom: 0.2211 LSB | — | — |
+| inl_stage | schematic | — | ff_125C_high: 0.2589 LSB | — | — |
+| missing_codes_stage | schematic | — | tt_27C_nom: 0 count | — | — |
+| gain_error_stage | schematic | — | — | — | — |
+| dac_step_error_stage | schematic | — | — | — | — |
+| residue_offset_stage | schematic | — | — | — | — |
+| opamp_dc_gain | schematic | sf_125C_low: 57.09 dB | — | — | — |
+| opamp_ugf | schematic | sf_125C_low: 117.4 MHz | — | — | — |
+| opamp_pm | schematic | fs_m40C_high: 77.86 ° | — | — | — |
+| settling | schematic | — | hh_125C_high: 0.455 LSB | ss_125C_high, sf_125C_high, hh_27C_high, hh_125C_low, hh_125C_nom, hh_125C_high | — |
+| margin_mc | schematic | tt_27C_nom: 36.54 mV | — | — | — |
+| comparator_offset_mc | schematic | ff_125C_high: -32.01 mV | tt_27C_nom: 34 mV | — | — |
+| opamp_offset_mc | schematic | ss_m40C_low: -10.48 mV | ff_125C_high: 10.98 mV | — | — |
+| r_src_max_protected | schematic | ss_m40C_low: 1 kΩ | — | — | — |
+| enob_chain | schematic | ss_m40C_low: 7.449 bit | — | ss_m40C_low | — |
+| code_errors_chain | schematic | — | tt_27C_nom: 0 count | — | — |
+| power | schematic | — | ff_125C_high: 1.425 mW | — | — |
+| fin_max_protected | schematic | ss_m40C_low: 9.375 MHz | — | — | — |
+| enob_protected_rsrc | schematic | — | — | — | — |
+| enob_loss_1k_protected | schematic | — | — | — | — |
+| enob_loss_3k_protected | schematic | — | — | — | — |
+
+
 
 ## Monte Carlo
 | row | corner | runs | yield | 95 % lower bound | mean | σ | worst | Cpk |

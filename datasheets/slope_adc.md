@@ -34,6 +34,31 @@ Pins: VIN, VREFN, IBIAS, RST, CMP, VDD, VSS. Nominal supply 1.8 V.
 
 
 
+## Worst corners
+
+Per row and view, the corner of the figure nearest each limit over the corners above (the lowest figure for a minimum, the highest for a maximum, over every run for a Monte Carlo row), and the corners where the row fails or has no result. Of corners whose figures print alike, the typical corner or an extreme one is named. CI's short form runs each row at these corners too (`src/nazap/short_form.py`).
+
+| row | view | lowest at | highest at | fails at | no result at |
+|---|---|---|---|---|---|
+| inl | schematic | — | fs_125C_high: 0.7385 LSB | — | — |
+| dnl | schematic | — | ss_27C_low: 0.06215 LSB | — | — |
+| code_errors | schematic | — | tt_27C_nom: 0 count | — | — |
+| missing_codes | schematic | — | tt_27C_nom: 0 count | — | — |
+| offset | schematic | fs_125C_low: -0.02277 LSB | sf_27C_high: 1.427 LSB | — | — |
+| gain_error | schematic | ll_125C_high: -12.24 % | hh_m40C_low: 12.37 % | — | — |
+| conversion_time | schematic | — | hh_m40C_low: 6.773 µs | — | — |
+| supply_current | schematic | — | ss_125C_high: 17.13 µA | — | — |
+| threshold_mc | schematic | ss_m40C_low: -15.79 mV | ss_m40C_low: 23.8 mV | — | — |
+| ramp_gain_mc | schematic | ff_125C_high: -4.635 % | ss_m40C_low: 5.819 % | — | — |
+| r_src_max_protected | schematic | ff_125C_high: 200 kΩ | — | — | — |
+| r_src_half_lsb_protected | schematic | — | — | — | — |
+| err_100k_protected | schematic | — | ff_125C_high: 0.1582 LSB | — | — |
+| err_1M_protected | schematic | — | — | — | — |
+| r_src_max_protected_ext | schematic | ff_125C_high: 200 kΩ | — | — | — |
+| r_src_half_lsb_protected_ext | schematic | — | — | — | — |
+| input_range | schematic | — | — | — | — |
+
+
 
 ## Monte Carlo
 | row | corner | runs | yield | 95 % lower bound | mean | σ | worst | Cpk |
