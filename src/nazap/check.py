@@ -164,8 +164,11 @@ def check_exit(spec: Spec, results: list[RowResult], view: str = "schematic") ->
     return 0 if all(rr.passed or excused(rr, view) for rr in results) else 1
 
 
-def report(spec: Spec, results: list[RowResult], view: str) -> str:
-    """A plain-text table of every row: limit, brief's figure, min/typ/max, yield, pass/fail."""
+def report(spec: Spec, results: list[RowResult], view: str,
+           not_held: dict[str, tuple[tuple[str, ...], str]] | None = None) -> str:
+    """A plain-text table of every row: limit, brief's figure, min/typ/max, yield, pass/fail. `not_held`: {row id:
+    (corners, unmet entry)} where a short form leaves out corners at which the row is known worst, failing or without
+    result: its line names them instead of a bare PASS."""
     lines = [f"{spec.block} ({view} view)",
              f"{'row':<22} {'limit':<24} {'brief':<22} {'min':>11} {'typ':>11} {'max':>11}  result"]
     for rr in results:
@@ -179,6 +182,10 @@ def report(spec: Spec, results: list[RowResult], view: str) -> str:
             verdict += f" (listed unmet: {r.unmet}, now met: remove the entry)"
         if r.bench is None:
             verdict = "no bench"
+        elif r.id in (not_held or {}):
+            corners, entry = not_held[r.id]
+            where = f"not held at {','.join(corners)} (listed unmet: {entry})"
+            verdict = where if verdict == "PASS" else f"{verdict}; {where}"
         cells = [fmt(x, r.unit) if r.bench is not None else "—" for x in (lo, typ, hi)]
         lines.append(f"{r.id:<22} {r.limit_text():<24} {r.brief[:22]:<22} {cells[0]:>11} "
                      f"{cells[1]:>11} {cells[2]:>11}  {verdict}")

@@ -47,6 +47,7 @@ class Target:
     tag: str = ""
     dut: Path | None = None
     bench_params: dict | None = None  # {bench: {param: value}} over the spec's params (a bench's short form)
+    full_monte_carlo: bool = False  # its Monte Carlo rows run the spec's count of runs, whatever the queue's
 
 
 def characterize_many(targets: list[Target], mc_runs: int | None = None, mc_seed: int | None = None,
@@ -58,7 +59,7 @@ def characterize_many(targets: list[Target], mc_runs: int | None = None, mc_seed
     tasks: list[Task] = []
     for t in targets:
         rows = list(t.rows) if t.rows else None
-        jobs = plan(t.spec, corner_set(t.corners), mc_runs, mc_seed, rows)
+        jobs = plan(t.spec, corner_set(t.corners), None if t.full_monte_carlo else mc_runs, mc_seed, rows)
         if jobs:
             preflight(t.spec, t.view, jobs, t.dut)
         tasks += [Task(t.spec, t.view, j, t.tag, t.dut, (t.bench_params or {}).get(j.bench)) for j in jobs]
@@ -101,8 +102,18 @@ def preflight(spec: Spec, view: str, jobs: list, dut: Path | None = None) -> Non
         raise NazapError(f"{netlist}: defines no subcircuit '{spec.subckt}' (the 'subckt' of {spec.path})")
 
 
+# a file name holds 255 bytes: a corner list longer than this is named by its count and a hash of the list
+_LONGEST_CORNERS_NAME = 120
+
+
 def summary_path(block: str, view: str, corners: str, tag: str = "") -> Path:
-    return pdk.BUILD / "results" / (block + tag) / f"{view}_{corners}.json"
+    """The JSON summary of a block's view over a corner set: named by the set, or, for a list too long for a file
+    name (the short form's rows held at their recorded corners), by its length and a hash of it."""
+    name = corners
+    if len(name) > _LONGEST_CORNERS_NAME:
+        import hashlib
+        name = f"{len(corners.split(','))}corners_{hashlib.sha256(corners.encode()).hexdigest()[:12]}"
+    return pdk.BUILD / "results" / (block + tag) / f"{view}_{name}.json"
 
 
 def _clean(x):

@@ -1,5 +1,6 @@
-"""The CI short form of a block's check on one view: each row at the typical corner and at least two extreme
-corners, a short fixed-seed Monte Carlo, the costly rows at the corners worst for them among those.
+"""The CI short form of a block's check on one view: each row at the typical corner, at least two extreme corners
+and the corners where its committed datasheet records it worst, failing or without result, a short fixed-seed Monte
+Carlo, the costly rows at the corners worst for them among those.
 
 The rule (issue 38, the brief's CI check "at typical and at least two extreme corners"): every row with a bench
 runs on every view the block has, at the typical corner when the row's own corner set has it and at
@@ -20,6 +21,16 @@ A block's rows run at its BASE corner set (`extreme` unless listed); a row liste
 view runs at its listed corners instead. The complement is computed from the spec, so a row added later runs at
 the base set unless someone lists it here with an argument. `make all` runs every row at every corner of its
 own set and the full Monte Carlo.
+
+To those corners CI adds, per row and view (`ci_corners`, issue 51), every corner the committed datasheet records as
+the row's worst, failing or without result over the 63 corners (its 'Worst corners' table,
+nazap.datasheet.worst_corners: the corner of the figure nearest each limit), and the corners of every row measuring
+the same figure of the same bench (one run serves them). So a row that fails at a corner outside the lists below
+prints its FAIL in CI (naming its unmet entry), and a row once met there fails CI when missed there again; and
+`against_runs` holds the figure CI measures at each recorded corner to the one recorded, so a record that no longer
+holds fails CI too. A recorded corner CI does not run is named in NOT_HELD with the unmet entry that argues it, and
+the row's CI line names it instead of PASS; `short_of_rule` refuses a short form that leaves out any other, and a
+datasheet that records no worst corners for a row.
 
 Why each entry (figures from the all-corner runs, docs/benchmarks.md §8, and CI-run times on 8 cores):
 - esd_in_1v8 and flash_adc3 run at `extreme_leakage` (extreme plus ff/125 °C/low supply): the
@@ -88,15 +99,17 @@ Why each entry (figures from the all-corner runs, docs/benchmarks.md §8, and CI
 from __future__ import annotations
 
 import argparse
+import functools
 import sys
 from pathlib import Path
 
 from . import pdk
-from .blocks import load_block
+from .blocks import load_block, spec_path
 from .check import check_exit, report
 from .errors import NazapError
 from .corners import corner_set
 from .datasheet.against_runs import committed_disagreements
+from .datasheet.worst_corners import WorstCorners, recorded as recorded_worst_corners
 from .session import Target, characterize_many, parse_target
 from .spec import row_corners
 
@@ -207,12 +220,111 @@ MC_DEFERRED: dict[tuple[str, str], dict[str, str]] = {
 }
 
 
-def left_out(block: str, view: str) -> list[tuple[str, str]]:
+# corners the committed datasheet records as a row's worst, failing or without result on a view ('Worst corners') that
+# CI's short form does not run there: {(block, view): {row: (corners, the docs/unmet.yaml entry recording the omission
+# and its argument)}}. CI's line for such a row names them and the entry instead of printing PASS.
+# esd_clamp_3v3, extracted: the 6.6 V overshoot stalls at five -40 °C corners (ngspice runs into the bench's 900 s
+# limit at the overshoot's falling edge; no figure, 75 CPU-min of CI for five NO RESULTs), recorded as its three rows'
+# no-result corners; the row runs at ss/-40 °C/2.97 V, the slow-cold corner that finishes, and at its other corners.
+_STALLS_6V6 = ("ff_m40C_high", "sf_m40C_low", "sf_m40C_nom", "sf_m40C_high", "ll_m40C_high")
+NOT_HELD: dict[tuple[str, str], dict[str, tuple[tuple[str, ...], str]]] = {
+    ("esd_clamp_3v3", "extracted"): {row: (_STALLS_6V6, "esd-clamp-3v3-extracted-all-corners") for row in (
+        "overshoot_6v6_current", "overshoot_6v6_droop", "overshoot_6v6_release")},
+}
+
+
+def _spec(block: str):
+    """The block's spec, parsed once while its file stands unchanged (the checks below ask for it some thirty times
+    a view)."""
+    p = spec_path(block)
+    return _parsed(block, str(p.resolve()), p.stat().st_mtime_ns)
+
+
+@functools.lru_cache(maxsize=64)
+def _parsed(block: str, path: str, mtime_ns: int):
+    return load_block(block)
+
+
+def recorded(block: str, view: str, sheets: Path | None = None) -> tuple[dict[str, WorstCorners], list[str]]:
+    """The worst, failing and no-result corners of each row on the view, as the datasheet `sheets`/<block>.md (the
+    committed one by default) records them, and a line for each row it records none for."""
+    md = (sheets or pdk.ROOT / "datasheets") / f"{block}.md"
+    if not md.is_file():
+        return {}, [f"{md}: no datasheet recording the rows' worst corners"]
+    got, bad = recorded_worst_corners(_spec(block), view, md.read_text())
+    return got, [f"{md.name}: {line}" for line in bad]
+
+
+def not_held(block: str, view: str) -> dict[str, tuple[tuple[str, ...], str]]:
+    """{row id: (corners, unmet entry)} of the recorded corners CI's short form of the view leaves out (NOT_HELD)."""
+    return NOT_HELD.get((block, view), {})
+
+
+def ci_corners(block: str, view: str, sheets: Path | None = None) -> dict[str, list[str]]:
+    """{row id: the corner names CI's short form of the view runs it at}, for every row with a bench: its block's
+    BASE set or its COSTLY corners; the corners the datasheet records as its worst, failing or without result on the
+    view, less NOT_HELD's; and the corners of every row measuring the same figure of the same bench (their runs are
+    one). Corners added to a set follow it in the 'all' set's order."""
+    spec = _spec(block)
+    base = BASE.get(block, "extreme")
+    costly = COSTLY.get((block, view), {})
+    ids = [r.id for r in spec.rows if r.bench is not None]
+    unknown = sorted(set(costly) - set(ids))
+    if unknown:
+        raise SystemExit(f"nazap.short_form: {block} has no row(s) {', '.join(unknown)} (update COSTLY)")
+    worst, _ = recorded(block, view, sheets)
+    skipped = not_held(block, view)
+    wanted = {i: [c.name for c in corner_set(costly.get(i, base))] for i in ids}
+    for i in ids:
+        if i in worst:
+            wanted[i] += sorted(worst[i].corners() - set(skipped.get(i, ((), ""))[0]))
+    same_figure: dict[tuple, set[str]] = {}
+    for r in spec.rows:
+        if r.bench is not None:
+            same_figure.setdefault((r.bench, r.measure, bool(r.montecarlo)), set()).update(wanted[r.id])
+    order = {c.name: k for k, c in enumerate(corner_set("all"))}
+    full = full_monte_carlo(block, view, sheets)
+    out = {}
+    for r in spec.rows:
+        if r.bench is None:
+            continue
+        declared = [c.name for c in corner_set(costly.get(r.id, base))]
+        added = same_figure[(r.bench, r.measure, bool(r.montecarlo))] - set(declared)
+        out[r.id] = [c for c in declared + sorted(added, key=order.get) if c not in full.get(r.id, ())]
+    return out
+
+
+def full_monte_carlo(block: str, view: str, sheets: Path | None = None) -> dict[str, list[str]]:
+    """{Monte Carlo row id: the corners where the datasheet records it failing on the view, less NOT_HELD's}: CI runs
+    the spec's count of runs there (the datasheet's own runs, the seeds not depending on the count), since the run
+    that fails it may lie past the short Monte Carlo's 20 (flash_adc3's inl_mc fails in its 36th run of 40)."""
+    spec = _spec(block)
+    worst, _ = recorded(block, view, sheets)
+    skipped = not_held(block, view)
+    out = {}
+    for r in spec.rows:
+        if r.bench is not None and r.montecarlo and r.id in worst:
+            fails = [c for c in worst[r.id].fails if c not in skipped.get(r.id, ((), ""))[0]]
+            if fails:
+                out[r.id] = fails
+    return out
+
+
+def full_monte_carlo_groups(block: str, view: str, sheets: Path | None = None) -> list[tuple[str, list[str]]]:
+    """(corners, rows) invocations of the Monte Carlo rows at their recorded failing corners (`full_monte_carlo`),
+    run with the spec's count of runs."""
+    by_corners: dict[str, list[str]] = {}
+    for row, corners in full_monte_carlo(block, view, sheets).items():
+        by_corners.setdefault(",".join(corners), []).append(row)
+    return list(by_corners.items())
+
+
+def left_out(block: str, view: str, sheets: Path | None = None) -> list[tuple[str, str]]:
     """(row, corner) pairs of the block's Monte Carlo rows that CI's short form of the view does not run: each
     row's Monte Carlo corners less those its groups reach."""
-    spec = load_block(block)
+    spec = _spec(block)
     every = corner_set("all")
-    reached = held(block, view, montecarlo=True)
+    reached = held(block, view, montecarlo=True, sheets=sheets)
     out = []
     for r in spec.rows:
         if r.montecarlo and r.bench is not None:
@@ -221,29 +333,32 @@ def left_out(block: str, view: str) -> list[tuple[str, str]]:
     return out
 
 
-def held(block: str, view: str, montecarlo: bool = False) -> dict[str, set[str]]:
+def held(block: str, view: str, montecarlo: bool = False, sheets: Path | None = None) -> dict[str, set[str]]:
     """{row id: names of the corners CI's short form of the view measures it at} for the rows with a bench (the
     Monte Carlo rows and their Monte Carlo corners when montecarlo, else the other rows); a row no group runs maps
     to an empty set."""
-    spec = load_block(block)
+    spec = _spec(block)
     out: dict[str, set[str]] = {r.id: set() for r in spec.rows
                                 if r.bench is not None and bool(r.montecarlo) == montecarlo}
-    for corners, rows in groups(block, view):
+    for corners, rows in groups(block, view, sheets) + full_monte_carlo_groups(block, view, sheets):
         for r in spec.rows:
             if r.id in out and (rows is None or r.id in rows):
                 out[r.id].update(c.name for c in row_corners(r, corner_set(corners), montecarlo))
     return out
 
 
-def short_of_rule(block: str, view: str) -> list[str]:
+def short_of_rule(block: str, view: str, sheets: Path | None = None) -> list[str]:
     """The rows CI's short form of the view holds at fewer corners than the rule asks (the typical corner when the
     row's own set has it, and EXTREMES_NEEDED of its other corners, all of them when it has fewer; a Monte Carlo
-    row at one of its Monte Carlo corners at least), each as a line naming the row, its corners and the shortfall."""
-    spec = load_block(block)
+    row at one of its Monte Carlo corners at least; every corner the datasheet records as its worst, failing or
+    without result on the view, unless NOT_HELD names it with an entry of docs/unmet.yaml), each as a line naming
+    the row, its corners and the shortfall. A datasheet that records no worst corners for a row, and a NOT_HELD
+    corner the datasheet no longer records, are named too."""
+    spec = _spec(block)
     typical = corner_set("typical")[0].name
     every = corner_set("all")
-    out = []
-    for row_id, got in held(block, view).items():
+    out = _recorded_short(block, view, sheets)
+    for row_id, got in held(block, view, sheets=sheets).items():
         own = [c.name for c in row_corners(spec.row(row_id), every)]
         need_typical = typical in own
         need_extremes = min(EXTREMES_NEEDED, len([c for c in own if c != typical]))
@@ -252,31 +367,54 @@ def short_of_rule(block: str, view: str) -> list[str]:
             want = ("the typical corner and " if need_typical else "") + f"{need_extremes} extreme corner(s)"
             out.append(f"{block}, {view} view: {row_id} held at {','.join(sorted(got)) or 'no corner'}; "
                        f"the rule asks {want} of its own set")
-    for row_id, got in held(block, view, montecarlo=True).items():
+    for row_id, got in held(block, view, montecarlo=True, sheets=sheets).items():
         if not got:
             out.append(f"{block}, {view} view: Monte Carlo row {row_id} held at no corner; the rule asks its short "
                        f"Monte Carlo at one of its corners at least")
     return out
 
 
-def groups(block: str, view: str) -> list[tuple[str, list[str] | None]]:
-    """(corners, rows) invocations covering every row with a bench: the costly rows at their corners, all the
-    others at the block's base set (rows None: the whole spec)."""
+def _recorded_short(block: str, view: str, sheets: Path | None) -> list[str]:
+    """Lines for the recorded worst corners CI's short form does not hold: a row the datasheet records none for, a
+    recorded corner neither run nor in NOT_HELD, a NOT_HELD corner no longer recorded or naming no unmet entry."""
+    from .unmet import load_unmet
+    worst, out = recorded(block, view, sheets)
+    got = {**held(block, view, sheets=sheets), **held(block, view, montecarlo=True, sheets=sheets)}
+    skipped = not_held(block, view)
+    entries = {e.id for e in load_unmet()}
+    for row_id, w in worst.items():
+        corners, entry = skipped.get(row_id, ((), ""))
+        missed = sorted(w.corners() - got.get(row_id, set()) - set(corners))
+        if missed:
+            out.append(f"{block}, {view} view: {row_id} held at {','.join(sorted(got.get(row_id, ()))) or 'no corner'}"
+                       f", not at {','.join(missed)}, where the datasheet records it worst, failing or without result")
+        stale = sorted(set(corners) - w.corners())
+        if stale:
+            out.append(f"{block}, {view} view: {row_id}: NOT_HELD names {','.join(stale)}, which the datasheet no "
+                       f"longer records as worst, failing or without result (remove it)")
+    for row_id, (corners, entry) in skipped.items():
+        if entry not in entries:
+            out.append(f"{block}, {view} view: {row_id}: NOT_HELD's entry {entry} is not in docs/unmet.yaml")
+    return out
+
+
+def groups(block: str, view: str, sheets: Path | None = None) -> list[tuple[str, list[str] | None]]:
+    """(corners, rows) invocations covering every row with a bench, one per corner list (`ci_corners`): a row at
+    its block's base set or its COSTLY corners, named as such, with the corners added to it listed after them
+    (rows None: the whole spec at the base set)."""
     base = BASE.get(block, "extreme")
     costly = COSTLY.get((block, view), {})
-    if not costly:
-        return [(base, None)]
-    spec = load_block(block)
-    ids = [r.id for r in spec.rows if r.bench is not None]
-    unknown = sorted(set(costly) - set(ids))
-    if unknown:
-        raise SystemExit(f"nazap.short_form: {block} has no row(s) {', '.join(unknown)} (update COSTLY)")
-    out = [(base, [r for r in ids if r not in costly])]
+    lists = ci_corners(block, view, sheets)
     by_corners: dict[str, list[str]] = {}
-    for row, corners in costly.items():
-        by_corners.setdefault(corners, []).append(row)
-    out += [(c, rows) for c, rows in by_corners.items()]
-    return out
+    for row, corners in lists.items():
+        if not corners:  # a Monte Carlo row whose every corner runs in full (full_monte_carlo_groups)
+            continue
+        declared = costly.get(row, base)
+        key = declared if corners == [c.name for c in corner_set(declared)] else ",".join(corners)
+        by_corners.setdefault(key, []).append(row)
+    if list(by_corners) == [base]:
+        return [(base, None)]
+    return list(by_corners.items())
 
 
 def short_benches(spec, view: str) -> dict[str, dict]:
@@ -303,15 +441,19 @@ def ci_targets(spec, view: str, corners: str, rows: list[str] | None = None, tag
         [Target(spec, view, corners, tuple(cut), tag + SHORT_TAG, dut, short)]
 
 
-def targets(names: list[str], default_view: str = "schematic") -> list[Target]:
+def targets(names: list[str], default_view: str = "schematic", sheets: Path | None = None) -> list[Target]:
     """The short form of each `block[:view]` as characterization targets (one per corner group; the rows of a
-    bench with a shorter form in SHORT_BENCH a target of their own, under SHORT_TAG)."""
+    bench with a shorter form in SHORT_BENCH a target of their own, under SHORT_TAG; the Monte Carlo rows at their
+    recorded failing corners one with the spec's count of runs); `sheets`: the folder of the datasheets recording
+    the rows' worst corners (the committed one by default)."""
     out = []
     for text in names:
         block, view = parse_target(text, default_view)
-        spec = load_block(block)
-        for corners, rows in groups(block, view):
+        spec = _spec(block)
+        for corners, rows in groups(block, view, sheets):
             out += ci_targets(spec, view, corners, rows)
+        out += [Target(spec, view, corners, tuple(rows), full_monte_carlo=True)
+                for corners, rows in full_monte_carlo_groups(block, view, sheets)]
     return out
 
 
@@ -329,19 +471,22 @@ def main(argv=None) -> int:
     args = ap.parse_args(argv)
     sheets = args.datasheets or pdk.ROOT / "datasheets"
     try:
-        queue = targets(args.block, args.view)
+        queue = targets(args.block, args.view, sheets)
         short = [line for block, view in dict.fromkeys((t.spec.block, t.view) for t in queue)
-                 for line in short_of_rule(block, view)]
+                 for line in short_of_rule(block, view, sheets)]
         if short:  # a short form that holds a row at fewer corners than the rule is a failure, not a quicker pass
-            print("nazap.short_form: corners short of the rule (typical and two extreme corners per row):\n  "
+            print("nazap.short_form: corners short of the rule (typical and two extreme corners per row, and "
+                  "where the datasheet records it worst, failing or without result):\n  "
                   + "\n  ".join(short), file=sys.stderr)
             return 1
         status = 0
         for t, _, results in characterize_many(queue, args.mc_runs, None, args.jobs, True, args.quiet):
             print(f"short form: {t.spec.block}, {t.view} view, corners {t.corners}"
                   + (f", rows {','.join(t.rows)}" if t.rows else "")
-                  + "".join(f"; bench {b} shortened: {p}" for b, p in (t.bench_params or {}).items()))
-            print(report(t.spec, results, t.view))
+                  + "".join(f"; bench {b} shortened: {p}" for b, p in (t.bench_params or {}).items())
+                  + ("; the spec's Monte Carlo runs (the datasheet records a failing run here)"
+                     if t.full_monte_carlo else ""))
+            print(report(t.spec, results, t.view, not_held(t.spec.block, t.view)))
             # every figure measured here at the corners CI runs must lie within the committed datasheet's columns
             # (its typ at the typical corner): a datasheet whose figures no longer hold fails CI, naming the row
             apart = committed_disagreements(t.spec, t.view, results, sheets, (t.bench_params or {}).keys())

@@ -8,7 +8,7 @@ import pytest
 from nazap import short_form
 from nazap.blocks import load_block
 from nazap.check import RowResult
-from nazap.datasheet import against_runs, verify
+from nazap.datasheet import against_runs, verify, worst_corners
 from nazap.datasheet.figures import SPAN_COLUMNS
 from nazap.spec import fmt
 from tests.unit.test_datasheet import _with_cell
@@ -16,9 +16,21 @@ from tests.unit.test_datasheet import _with_cell
 TYP = "tt_27C_nom"
 
 
-def _sheet(block: str):
+def _sheet(block: str, worst: bool = False):
+    """The block's spec and its committed datasheet's text; without its 'Worst corners' table unless `worst` (the
+    synthetic runs here put a row's min and max at two extreme corners, wherever the table records them)."""
     spec = load_block(block)
-    return spec, (verify.pdk.ROOT / "datasheets" / f"{block}.md").read_text()
+    text = (verify.pdk.ROOT / "datasheets" / f"{block}.md").read_text()
+    return spec, text if worst else _without_worst_corners(text)
+
+
+def _without_worst_corners(text: str) -> str:
+    lines = text.splitlines()
+    if worst_corners.SECTION not in lines:
+        return text
+    k = lines.index(worst_corners.SECTION)
+    end = next((j for j in range(k + 1, len(lines)) if lines[j].startswith("## ")), len(lines))
+    return "\n".join(lines[:k] + lines[end:]) + "\n"
 
 
 def _cells(text: str, row: str) -> dict:
@@ -151,8 +163,8 @@ def test_the_short_form_fails_naming_the_row_when_the_datasheet_disagrees(monkey
             return [(queue[0], None, results)]
         return characterize_many
 
-    monkeypatch.setattr(short_form, "groups", lambda block, view: [("extreme", None)])
-    monkeypatch.setattr(short_form, "short_of_rule", lambda block, view: [])
+    monkeypatch.setattr(short_form, "groups", lambda block, view, sheets=None: [("extreme", None)])
+    monkeypatch.setattr(short_form, "short_of_rule", lambda block, view, sheets=None: [])
     (tmp_path / "esd_clamp_1v8.md").write_text(text)
     for results, code in (([good], 0), ([bad], 1)):
         monkeypatch.setattr(short_form, "characterize_many", fake(results))
@@ -162,3 +174,74 @@ def test_the_short_form_fails_naming_the_row_when_the_datasheet_disagrees(monkey
     monkeypatch.setattr(short_form, "characterize_many", fake([good]))
     assert short_form.main(["esd_clamp_1v8", "-q", "--datasheets", str(tmp_path / "none")]) == 1
     assert "no datasheet to hold the runs against" in capsys.readouterr().out
+
+
+# ---- the 'Worst corners' table held against the runs at the corners it names (issue 51) ----
+
+def _recorded(block: str, view: str, row_id: str):
+    spec, text = _sheet(block, worst=True)
+    got, bad = worst_corners.recorded(spec, view, text)
+    assert bad == [], bad
+    return spec, text, got[row_id]
+
+
+def _at(spec, row_id: str, values: dict) -> RowResult:
+    """A corner row's result with these figures, failing where its limit says."""
+    row = spec.row(row_id)
+    return RowResult(row, values=values, failures=[c for c, v in values.items() if not row.passes(v)])
+
+
+@pytest.mark.parametrize("factor,agrees", [(1.0, True), (1.0004, True), (0.999, False), (0.5, False)])
+def test_the_recorded_worst_figure_is_the_runs_figure_there(factor, agrees):
+    """esd_clamp_3v3's extracted clamped voltage, recorded highest at its corner: CI's figure there within the printed
+    digits agrees; lower by 1 part in 10³ (still inside min and max), or halved, is named with the corner."""
+    spec, text, w = _recorded("esd_clamp_3v3", "extracted", "clamped_voltage")
+    corner, highest = w.highest
+    _, typ, _ = _printed(text, spec.row("clamped_voltage"), "extracted")
+    rr = _at(spec, "clamped_voltage", {TYP: typ, corner: highest * factor})
+    found = against_runs.disagreements(spec, "extracted", [rr], text)
+    assert (found == []) == agrees, found
+    if not agrees:
+        assert any(f"records its highest figure {fmt(highest, 'V')} at {corner}" in d for d in found), found
+
+
+def test_a_corner_recorded_failing_that_passes_in_the_runs_is_named():
+    """esd_clamp_3v3's extracted clamped_voltage_target is recorded failing (> 4.5 V) at a corner: CI's figure
+    there passing is named (a datasheet the design has left behind), failing agrees."""
+    spec, text, w = _recorded("esd_clamp_3v3", "extracted", "clamped_voltage_target")
+    assert w.fails, w
+    corner = w.fails[0]
+    _, typ, _ = _printed(text, spec.row("clamped_voltage_target"), "extracted")
+    recorded_there = w.highest[1] if w.highest[0] == corner else 4.52
+    assert against_runs.disagreements(spec, "extracted", [_at(spec, "clamped_voltage_target",
+                                                              {TYP: typ, corner: recorded_there})], text) == []
+    found = against_runs.disagreements(spec, "extracted", [_at(spec, "clamped_voltage_target",
+                                                               {TYP: typ, corner: 4.45})], text)
+    assert any(f"records it failing at {corner}" in d for d in found), found
+
+
+def test_a_corner_recorded_without_result_that_gives_one_is_named():
+    """A corner the table records without a result (a stalled run) that now gives a figure: named."""
+    spec, text = _sheet("esd_clamp_3v3", worst=True)
+    got, _ = worst_corners.recorded(spec, "extracted", text)
+    row_id, w = next((r, w) for r, w in got.items() if w.no_result and not spec.row(r).montecarlo)
+    lo, typ, hi = _printed(text, spec.row(row_id), "extracted")
+    rr = _at(spec, row_id, {TYP: typ, w.no_result[0]: typ})
+    found = against_runs.disagreements(spec, "extracted", [rr], text)
+    assert any(f"records no result at {w.no_result[0]}" in d for d in found), found
+
+
+def test_a_monte_carlo_corner_recorded_failing_needs_a_failing_run():
+    """flash_adc3's inl_mc is recorded failing at a corner: CI's runs there (the spec's count) with none failing are
+    named; with the failing one, they agree."""
+    spec, text, w = _recorded("flash_adc3", "schematic", "inl_mc")
+    assert w.fails, w
+    corner = w.fails[0]
+    row = spec.row("inl_mc")
+    lo, typ, hi = _printed(text, row, "schematic")
+    passing = [typ] * 39 + [row.max * 0.9]
+    rr = RowResult(row, mc_values={corner: passing})
+    found = against_runs.disagreements(spec, "schematic", [rr], text)
+    assert any(f"records a failing Monte Carlo run at {corner}" in d for d in found), found
+    failing = RowResult(row, mc_values={corner: [typ] * 39 + [hi]}, failures=[f"{corner} (MC 39/40 pass)"])
+    assert against_runs.disagreements(spec, "schematic", [failing], text) == []

@@ -9,7 +9,13 @@ left out), on the view the runs are of:
 - a Monte Carlo row: every run lies within the datasheet's min and max (the runs' seeds do not depend on their count:
   CI's runs are the first of the datasheet's).
 A datasheet that prints no min, max or typ (or an unreadable one) where the runs give a figure disagrees as well.
-A row whose runs gave no figure is not compared: the check already fails it."""
+A row whose runs gave no figure is not compared: the check already fails it.
+
+The datasheet's 'Worst corners' table is held the same way, at each corner it names that the runs reached: for a
+corner row the figure it records as the lowest or highest is the runs' figure there, a corner it records failing
+fails in the runs and one it records without a result gives none; for a Monte Carlo row, one of the runs at a corner
+it records failing fails (CI runs the spec's count there). So CI, which runs each row at those corners
+(`nazap.short_form`), measures the row's worst figure as the datasheet prints it, or says where it no longer does."""
 from __future__ import annotations
 
 import math
@@ -21,6 +27,7 @@ from ..corners import TYPICAL
 from ..spec import Spec, fmt
 from .figures import SPAN_COLUMNS
 from .table import close, read_figure, results_table
+from .worst_corners import WorstCorners, recorded
 
 _SIDES = ("min", "typ", "max")
 
@@ -72,6 +79,34 @@ def _row_disagreements(rr: RowResult, cells: dict[str, str], view: str) -> list[
     return out
 
 
+def _worst_disagreements(rr: RowResult, w: WorstCorners, view: str) -> list[str]:
+    row = rr.row
+    where = f"row {row.id} ({view} view)"
+    if rr.mc_values:  # CI's runs at a recorded failing corner are the datasheet's (the spec's count): one fails
+        passing = [c for c in w.fails if rr.mc_values.get(c) and not any(f.split(" ", 1)[0] == c
+                                                                         for f in rr.failures)]
+        return [f"{where}: the datasheet records a failing Monte Carlo run at {c}; CI's {len(rr.mc_values[c])} "
+                f"runs there all pass" for c in passing]
+    out = []
+    for name, side in (("lowest", w.lowest), ("highest", w.highest)):
+        if side is None or side[0] not in rr.values:
+            continue
+        corner, printed = side
+        ran = rr.values[corner]
+        if ran is not None and math.isfinite(ran) and not close(printed, ran):
+            out.append(f"{where}: the datasheet records its {name} figure {fmt(printed, row.unit)} at {corner}; "
+                       f"CI measured {fmt(ran, row.unit)} there")
+    for corner in w.fails:
+        if corner in rr.values and corner not in rr.failures and math.isfinite(rr.values[corner]):
+            out.append(f"{where}: the datasheet records it failing at {corner}; CI measured "
+                       f"{fmt(rr.values[corner], row.unit)} there, within {row.limit_text()}")
+    for corner in w.no_result:
+        v = rr.values.get(corner)
+        if v is not None and math.isfinite(v):
+            out.append(f"{where}: the datasheet records no result at {corner}; CI measured {fmt(v, row.unit)} there")
+    return out
+
+
 def disagreements(spec: Spec, view: str, results: Iterable[RowResult], text: str,
                   shortened: Iterable[str] = ()) -> list[str]:
     """Each figure of `results` (one view of the block, runs at any corners) that the datasheet's text does not
@@ -84,6 +119,7 @@ def disagreements(spec: Spec, view: str, results: Iterable[RowResult], text: str
         return [f"no {view} columns to hold the runs against"]
     by_id = {r.get("row"): r for r in rows}
     skip = set(shortened)
+    worst, _ = recorded(spec, view, text)  # a row it records none for: the short form refuses to run (short_of_rule)
     out = []
     for rr in results:
         row = rr.row
@@ -94,6 +130,8 @@ def disagreements(spec: Spec, view: str, results: Iterable[RowResult], text: str
             out.append(f"row {row.id} ({view} view): no readable line in the datasheet to hold the runs against")
             continue
         out += _row_disagreements(rr, cells, view)
+        if row.id in worst:
+            out += _worst_disagreements(rr, worst[row.id], view)
     return out
 
 

@@ -29,9 +29,21 @@ failing fails `make test`. The short form (`src/nazap/short_form.py`) runs every
 bench on every view, at the typical corner and at least two extreme corners of the row's own corner set (all of
 them where the set has fewer, as the source-resistance rows held at the leakage-worst corners only), each Monte
 Carlo row with 20 fixed-seed runs at one of its corners at least; the costly rows at their argued worst corners
-among them. A bench too costly for that runs a shorter form in CI (`SHORT_BENCH`: fewer copies or sweep segments,
-a part of the spec's; the datasheets and `make all` run the spec's bench), never fewer corners. A short form whose corners fall short of that rule exits 1 before it simulates anything
-(`short_form.short_of_rule`, held by `tests/unit/test_short_form.py`). `make all` adds every corner (63) on both views, the datasheets, the independent checks and the slow tests (the detector
+among them. To those it adds, per row and view, every corner where the committed datasheet records the row worst,
+failing or without a result over the 63 corners: each datasheet's "Worst corners" table names, for each row with a
+bench and each view, the corner of its figure nearest each limit (the highest for a maximum, the lowest for a
+minimum, over every run for a Monte Carlo row) and the corners where it fails or has no result. A row measuring the
+same figure of the same bench as another runs at the other's corners too (one run serves both: `clamped_voltage_target`
+at fs/125 °C with `clamped_voltage`). A Monte Carlo row runs the spec's count of runs (the datasheet's own, the seeds
+not depending on the count) where the datasheet records it failing, since the failing run may lie past CI's 20. So a
+row that fails at a corner outside the argued lists prints its `FAIL (listed unmet: …)` in CI, and a row once met
+there fails CI when missed there again. A recorded corner CI does not run is named in `short_form.NOT_HELD` with the
+unmet entry that argues it, and the row's CI line reads `not held at <corners> (listed unmet: <entry>)` instead of
+PASS; today one entry: esd_clamp_3v3's extracted 6.6 V overshoot rows at the five −40 °C corners where the run stalls into its 900 s limit (no figure; `esd-clamp-3v3-extracted-all-corners`). The added corners cost about 31 CPU-min over the 63-corner runs (the failing corners of esd_clamp_1v8's `powered_hbm_peak`, 28 on the extracted view, the most). A bench too costly for that runs a shorter form in CI (`SHORT_BENCH`: fewer copies or
+sweep segments, a part of the spec's; the datasheets and `make all` run the spec's bench), never fewer corners. A
+short form whose corners fall short of that rule, that leaves out a recorded corner NOT_HELD does not name, or whose
+datasheet records no worst corners for a row, exits 1 before it simulates anything (`short_form.short_of_rule`, held
+by `tests/unit/test_short_form.py`; issue 51's case, `tests/unit/test_shared_case_ci_failing_corner.py`). `make all` adds every corner (63) on both views, the datasheets, the independent checks and the slow tests (the detector
 capacitor's fault threshold over all corners).
 `make bench` measures the kit against bare ngspice and writes [docs/benchmarks.md](docs/benchmarks.md): overhead,
 scaling, Monte Carlo, cache, the schematic against the extracted view per bench (with the figure deltas
@@ -77,13 +89,16 @@ figure it measures on a view must lie within the datasheet's min and max of that
 its typ, within the four printed digits; each of its 20 Monte Carlo runs (the first 20 of the datasheet's, the seeds
 not depending on the count) within min and max. `check-short` exits 1 on a disagreement, naming the datasheet, the
 row, the view, the corner and both figures (`tests/unit/test_datasheet_against_runs.py`; issue 50's case,
-`tests/unit/test_shared_case_datasheet_figures.py`). So a datasheet left behind by a change its hash leaves out
-(the model layer, the layout generators, the sign-off and extraction) fails CI wherever that change moves a figure at
-a corner CI runs. What is not held: a change that moves figures only at corners CI does not run (58 of 63 for
-most rows); a min or max printed wider than the runs (it encloses them: the all-corner extreme may come from a
-corner CI does not run); the Monte Carlo mean, σ and Cpk beyond their agreement with each other; and the rows whose
-bench CI runs in a shorter form (`SHORT_BENCH`: the source-resistance sweeps and pipeline_adc's protected sweep),
-held by the text check alone. A datasheet over fewer corners
+`tests/unit/test_shared_case_datasheet_figures.py`). At each corner the "Worst corners" table names and CI runs,
+the figure CI measures must be the one recorded as the row's lowest or highest, a corner recorded failing must fail
+and one recorded without a result must give none (a Monte Carlo row: one of its runs at a corner recorded failing
+fails). So a datasheet left behind by a change its hash leaves out (the model layer, the layout generators, the
+sign-off and extraction) fails CI wherever that change moves a figure at a corner CI runs, the row's worst corner
+among them. What is not held: a change that moves figures only at corners CI does not run (those neither worst nor
+failing) and makes no other corner worse than the recorded worst; the Monte Carlo mean, σ and Cpk beyond their
+agreement with each other, and a Monte Carlo row's worst run past CI's 20 at a corner where it passes; the corners
+`NOT_HELD` names; and the rows whose bench CI runs in a shorter form (`SHORT_BENCH`: the source-resistance sweeps
+and pipeline_adc's protected sweep), which CI runs at their recorded corners but holds by the text check alone. A datasheet over fewer corners
 (`nazap datasheet BLOCK --corners typical`) goes to `build/datasheets/partial/` unless `--out` says
 otherwise, and its section "Not in this datasheet" lists what it lacks (corners, Monte Carlo corners,
 extracted view, sign-off) and why. The HTML page (`build/datasheets/<block>.html`) is rendered from
