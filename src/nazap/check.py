@@ -38,6 +38,11 @@ class RowResult:
             return not self.errors
         return not self.failures and not self.errors and bool(self.values or self.mc)
 
+    def failing_corners(self) -> list[str]:
+        """The names of the corners where the row fails, once each (a Monte Carlo failure reads
+        '<corner> (MC passed/runs pass)')."""
+        return list(dict.fromkeys(f.split(" ", 1)[0] for f in self.failures))
+
     def span(self) -> tuple[float, float, float]:
         """(min, typ, max) in the row's unit. Corner rows: over the corners, typ at the typical corner.
         Monte Carlo rows: over every run of every corner the row holds over, typ the mean of the runs

@@ -111,7 +111,6 @@ def summary_path(block: str, view: str, corners: str, tag: str = "") -> Path:
     name (the short form's rows held at their recorded corners), by its length and a hash of it."""
     name = corners
     if len(name) > _LONGEST_CORNERS_NAME:
-        import hashlib
         name = f"{len(corners.split(','))}corners_{hashlib.sha256(corners.encode()).hexdigest()[:12]}"
     return pdk.BUILD / "results" / (block + tag) / f"{view}_{name}.json"
 

@@ -260,6 +260,10 @@ def not_held(block: str, view: str) -> dict[str, tuple[tuple[str, ...], str]]:
     return NOT_HELD.get((block, view), {})
 
 
+def _not_held_corners(block: str, view: str, row_id: str) -> set[str]:
+    return set(not_held(block, view).get(row_id, ((), ""))[0])
+
+
 def ci_corners(block: str, view: str, sheets: Path | None = None) -> dict[str, list[str]]:
     """{row id: the corner names CI's short form of the view runs it at}, for every row with a bench: its block's
     BASE set or its COSTLY corners; the corners the datasheet records as its worst, failing or without result on the
@@ -273,11 +277,10 @@ def ci_corners(block: str, view: str, sheets: Path | None = None) -> dict[str, l
     if unknown:
         raise SystemExit(f"nazap.short_form: {block} has no row(s) {', '.join(unknown)} (update COSTLY)")
     worst, _ = recorded(block, view, sheets)
-    skipped = not_held(block, view)
     wanted = {i: [c.name for c in corner_set(costly.get(i, base))] for i in ids}
     for i in ids:
         if i in worst:
-            wanted[i] += sorted(worst[i].corners() - set(skipped.get(i, ((), ""))[0]))
+            wanted[i] += sorted(worst[i].corners() - _not_held_corners(block, view, i))
     same_figure: dict[tuple, set[str]] = {}
     for r in spec.rows:
         if r.bench is not None:
@@ -300,11 +303,10 @@ def full_monte_carlo(block: str, view: str, sheets: Path | None = None) -> dict[
     that fails it may lie past the short Monte Carlo's 20 (flash_adc3's inl_mc fails in its 36th run of 40)."""
     spec = _spec(block)
     worst, _ = recorded(block, view, sheets)
-    skipped = not_held(block, view)
     out = {}
     for r in spec.rows:
         if r.bench is not None and r.montecarlo and r.id in worst:
-            fails = [c for c in worst[r.id].fails if c not in skipped.get(r.id, ((), ""))[0]]
+            fails = [c for c in worst[r.id].fails if c not in _not_held_corners(block, view, r.id)]
             if fails:
                 out[r.id] = fails
     return out
@@ -383,12 +385,12 @@ def _recorded_short(block: str, view: str, sheets: Path | None) -> list[str]:
     skipped = not_held(block, view)
     entries = {e.id for e in load_unmet()}
     for row_id, w in worst.items():
-        corners, entry = skipped.get(row_id, ((), ""))
-        missed = sorted(w.corners() - got.get(row_id, set()) - set(corners))
+        corners = _not_held_corners(block, view, row_id)
+        missed = sorted(w.corners() - got.get(row_id, set()) - corners)
         if missed:
             out.append(f"{block}, {view} view: {row_id} held at {','.join(sorted(got.get(row_id, ()))) or 'no corner'}"
                        f", not at {','.join(missed)}, where the datasheet records it worst, failing or without result")
-        stale = sorted(set(corners) - w.corners())
+        stale = sorted(corners - w.corners())
         if stale:
             out.append(f"{block}, {view} view: {row_id}: NOT_HELD names {','.join(stale)}, which the datasheet no "
                        f"longer records as worst, failing or without result (remove it)")

@@ -83,8 +83,7 @@ def _worst_disagreements(rr: RowResult, w: WorstCorners, view: str) -> list[str]
     row = rr.row
     where = f"row {row.id} ({view} view)"
     if rr.mc_values:  # CI's runs at a recorded failing corner are the datasheet's (the spec's count): one fails
-        passing = [c for c in w.fails if rr.mc_values.get(c) and not any(f.split(" ", 1)[0] == c
-                                                                         for f in rr.failures)]
+        passing = [c for c in w.fails if rr.mc_values.get(c) and c not in rr.failing_corners()]
         return [f"{where}: the datasheet records a failing Monte Carlo run at {c}; CI's {len(rr.mc_values[c])} "
                 f"runs there all pass" for c in passing]
     out = []
@@ -97,7 +96,7 @@ def _worst_disagreements(rr: RowResult, w: WorstCorners, view: str) -> list[str]
             out.append(f"{where}: the datasheet records its {name} figure {fmt(printed, row.unit)} at {corner}; "
                        f"CI measured {fmt(ran, row.unit)} there")
     for corner in w.fails:
-        if corner in rr.values and corner not in rr.failures and math.isfinite(rr.values[corner]):
+        if corner in rr.values and corner not in rr.failing_corners() and math.isfinite(rr.values[corner]):
             out.append(f"{where}: the datasheet records it failing at {corner}; CI measured "
                        f"{fmt(rr.values[corner], row.unit)} there, within {row.limit_text()}")
     for corner in w.no_result:

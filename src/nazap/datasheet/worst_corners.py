@@ -16,6 +16,7 @@ from dataclasses import dataclass, field
 from ..check import RowResult
 from ..corners import CORNER_SETS
 from ..spec import Spec, fmt
+from .figures import SPAN_COLUMNS
 from .table import close, parse_figure
 
 SECTION = "## Worst corners"
@@ -66,7 +67,7 @@ def worst_corners(rr: RowResult) -> WorstCorners:
     return WorstCorners(
         lowest=_extreme(figures, False) if row.min is not None and not row.report_only else None,
         highest=_extreme(figures, True) if row.max is not None and not row.report_only else None,
-        fails=list(dict.fromkeys(f.split(" ", 1)[0] for f in rr.failures)),
+        fails=rr.failing_corners(),
         no_result=list(dict.fromkeys(e.split(":", 1)[0] for e in rr.errors)))
 
 
@@ -152,7 +153,6 @@ def problems(spec: Spec, text: str, by_id: dict[str, dict[str, str]], views: lis
     """What the 'Worst corners' table contradicts in the results table: a missing or unreadable line, a limit side
     named for a row without that limit (or not named for one with it and a figure), a figure that is not the row's
     printed min (lowest) or max (highest) on that view, or a failing corner beside a passing verdict."""
-    from .figures import SPAN_COLUMNS
     out = []
     for view in views:
         got, bad = recorded(spec, view, text)
