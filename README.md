@@ -39,7 +39,7 @@ not depending on the count) where the datasheet records it failing, since the fa
 row that fails at a corner outside the argued lists prints its `FAIL (listed unmet: …)` in CI, and a row once met
 there fails CI when missed there again. A recorded corner CI does not run is named in `short_form.NOT_HELD` with the
 unmet entry that argues it, and the row's CI line reads `not held at <corners> (listed unmet: <entry>)` instead of
-PASS; today one entry: esd_clamp_3v3's extracted 6.6 V overshoot rows at the five −40 °C corners where the run stalls into its 900 s limit (no figure; `esd-clamp-3v3-extracted-all-corners`). The added corners cost about 31 CPU-min over the 63-corner runs (the failing corners of esd_clamp_1v8's `powered_hbm_peak`, 28 on the extracted view, the most). A bench too costly for that runs a shorter form in CI (`SHORT_BENCH`: fewer copies or
+PASS; today one entry: esd_clamp_3v3's extracted 6.6 V overshoot rows at the five −40 °C corners where the run stalls into its 900 s limit (no figure; `esd-clamp-3v3-extracted-all-corners`). The added corners cost about 31 CPU-min at the 63-corner runs' own times (the failing corners of esd_clamp_1v8's `powered_hbm_peak`, 28 on the extracted view, the most); on a clean clone `.ci/run` went from 27.6 min (88 CPU-min) to 34.1 min (145 CPU-min) on 8 cores. A bench too costly for that runs a shorter form in CI (`SHORT_BENCH`: fewer copies or
 sweep segments, a part of the spec's; the datasheets and `make all` run the spec's bench), never fewer corners. A
 short form whose corners fall short of that rule, that leaves out a recorded corner NOT_HELD does not name, or whose
 datasheet records no worst corners for a row, exits 1 before it simulates anything (`short_form.short_of_rule`, held
@@ -63,7 +63,7 @@ Run times measured so far (wall clock, fresh clone):
 
 | command | 2 cores | 8 cores |
 |---|---|---|
-| `make test` | 35.2 min (2026-12-16, seven blocks; pytest 19.9 min, sign-off and short forms 15.3 min) — over its 30 min budget, on the unmet list; not re-measured since every row runs at three corners (issue 38: about 177 CPU-min of short-form runs, over an hour on 2 cores) | 27.5 min (2026-12-18, `.ci/run` on a clean clone of issue 41's change, 91 CPU-min on a quiet machine: the short-form run queue 9.3 min, the rest of pytest 12.4 min, 431 tests); 45.0 min earlier that day (181 CPU-min: sign-off and short form 18.5 min, the independent checks 5.1 min (five files side by side; the longest, esd_clamp_1v8, 5.1 min), the rest of pytest 17.7 min); 53.1 min the day before on a busier machine |
+| `make test` | 35.2 min (2026-12-16, seven blocks; pytest 19.9 min, sign-off and short forms 15.3 min) — over its 30 min budget, on the unmet list; not re-measured since every row runs at three corners (issue 38: about 177 CPU-min of short-form runs, over an hour on 2 cores) | 34.1 min (2026-12-18, `.ci/run` on a clean clone of issue 51's change, 145 CPU-min: every row also at its recorded worst and failing corners, 607 tests); 27.5 min (2026-12-18, `.ci/run` on a clean clone of issue 41's change, 91 CPU-min on a quiet machine: the short-form run queue 9.3 min, the rest of pytest 12.4 min, 431 tests); 45.0 min earlier that day (181 CPU-min: sign-off and short form 18.5 min, the independent checks 5.1 min (five files side by side; the longest, esd_clamp_1v8, 5.1 min), the rest of pytest 17.7 min); 53.1 min the day before on a busier machine |
 | `make all` | not yet measured | the characterization alone: 53.4 min on 6 workers of a shared 8-core machine (1,374 runs, 18,406 s of run time; before the 3.3 V blocks and pipeline_adc), docs/benchmarks.md §10 |
 
 The committed datasheets (`datasheets/<block>.md`) are all-corner: `make datasheets` writes them with
