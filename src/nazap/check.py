@@ -43,6 +43,16 @@ class RowResult:
         '<corner> (MC passed/runs pass)')."""
         return list(dict.fromkeys(f.split(" ", 1)[0] for f in self.failures))
 
+    def no_result_corners(self) -> list[str]:
+        """The names of the corners where the row has no result, once each, in the order of its errors."""
+        return list(dict.fromkeys(e.split(":", 1)[0] for e in self.errors))
+
+    def figures(self) -> list[tuple[str, float]]:
+        """(corner, figure in the row's unit) of every finite figure: one per corner, or every Monte Carlo run."""
+        if self.mc_values:
+            return [(c, v) for c, vs in self.mc_values.items() for v in vs if v is not None and math.isfinite(v)]
+        return [(c, v) for c, v in self.values.items() if v is not None and math.isfinite(v)]
+
     def span(self) -> tuple[float, float, float]:
         """(min, typ, max) in the row's unit. Corner rows: over the corners, typ at the typical corner.
         Monte Carlo rows: over every run of every corner the row holds over, typ the mean of the runs
@@ -202,7 +212,7 @@ def report(spec: Spec, results: list[RowResult], view: str,
             lines.append("    failing corners: " + ", ".join(
                 f"{c}={fmt(rr.values[c], r.unit)}" if c in rr.values else c for c in rr.failures))
         if rr.errors:
-            lines.append("    no result at: " + ", ".join(sorted({e.split(":", 1)[0] for e in rr.errors})))
+            lines.append("    no result at: " + ", ".join(sorted(rr.no_result_corners())))
         for e in rr.errors:
             lines.append("    error: " + e)
     n_fail = sum(1 for rr in results if not rr.passed and rr.row.bench is not None and not excused(rr, view))

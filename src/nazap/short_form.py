@@ -277,23 +277,21 @@ def ci_corners(block: str, view: str, sheets: Path | None = None) -> dict[str, l
     if unknown:
         raise SystemExit(f"nazap.short_form: {block} has no row(s) {', '.join(unknown)} (update COSTLY)")
     worst, _ = recorded(block, view, sheets)
-    wanted = {i: [c.name for c in corner_set(costly.get(i, base))] for i in ids}
-    for i in ids:
-        if i in worst:
-            wanted[i] += sorted(worst[i].corners() - _not_held_corners(block, view, i))
+    declared = {i: [c.name for c in corner_set(costly.get(i, base))] for i in ids}
     same_figure: dict[tuple, set[str]] = {}
     for r in spec.rows:
         if r.bench is not None:
-            same_figure.setdefault((r.bench, r.measure, bool(r.montecarlo)), set()).update(wanted[r.id])
+            recorded_here = worst[r.id].corners() - _not_held_corners(block, view, r.id) if r.id in worst else set()
+            same_figure.setdefault((r.bench, r.measure, bool(r.montecarlo)), set()).update(declared[r.id],
+                                                                                              recorded_here)
     order = {c.name: k for k, c in enumerate(corner_set("all"))}
-    full = full_monte_carlo(block, view, sheets)
+    full = _full_monte_carlo(block, view, worst)
     out = {}
     for r in spec.rows:
         if r.bench is None:
             continue
-        declared = [c.name for c in corner_set(costly.get(r.id, base))]
-        added = same_figure[(r.bench, r.measure, bool(r.montecarlo))] - set(declared)
-        out[r.id] = [c for c in declared + sorted(added, key=order.get) if c not in full.get(r.id, ())]
+        added = same_figure[(r.bench, r.measure, bool(r.montecarlo))] - set(declared[r.id])
+        out[r.id] = [c for c in declared[r.id] + sorted(added, key=order.get) if c not in full.get(r.id, ())]
     return out
 
 
@@ -301,10 +299,12 @@ def full_monte_carlo(block: str, view: str, sheets: Path | None = None) -> dict[
     """{Monte Carlo row id: the corners where the datasheet records it failing on the view, less NOT_HELD's}: CI runs
     the spec's count of runs there (the datasheet's own runs, the seeds not depending on the count), since the run
     that fails it may lie past the short Monte Carlo's 20 (flash_adc3's inl_mc fails in its 36th run of 40)."""
-    spec = _spec(block)
-    worst, _ = recorded(block, view, sheets)
+    return _full_monte_carlo(block, view, recorded(block, view, sheets)[0])
+
+
+def _full_monte_carlo(block: str, view: str, worst: dict[str, WorstCorners]) -> dict[str, list[str]]:
     out = {}
-    for r in spec.rows:
+    for r in _spec(block).rows:
         if r.bench is not None and r.montecarlo and r.id in worst:
             fails = [c for c in worst[r.id].fails if c not in _not_held_corners(block, view, r.id)]
             if fails:
@@ -359,8 +359,10 @@ def short_of_rule(block: str, view: str, sheets: Path | None = None) -> list[str
     spec = _spec(block)
     typical = corner_set("typical")[0].name
     every = corner_set("all")
-    out = _recorded_short(block, view, sheets)
-    for row_id, got in held(block, view, sheets=sheets).items():
+    corner_rows = held(block, view, sheets=sheets)
+    mc_rows = held(block, view, montecarlo=True, sheets=sheets)
+    out = _recorded_short(block, view, sheets, {**corner_rows, **mc_rows})
+    for row_id, got in corner_rows.items():
         own = [c.name for c in row_corners(spec.row(row_id), every)]
         need_typical = typical in own
         need_extremes = min(EXTREMES_NEEDED, len([c for c in own if c != typical]))
@@ -369,19 +371,19 @@ def short_of_rule(block: str, view: str, sheets: Path | None = None) -> list[str
             want = ("the typical corner and " if need_typical else "") + f"{need_extremes} extreme corner(s)"
             out.append(f"{block}, {view} view: {row_id} held at {','.join(sorted(got)) or 'no corner'}; "
                        f"the rule asks {want} of its own set")
-    for row_id, got in held(block, view, montecarlo=True, sheets=sheets).items():
+    for row_id, got in mc_rows.items():
         if not got:
             out.append(f"{block}, {view} view: Monte Carlo row {row_id} held at no corner; the rule asks its short "
                        f"Monte Carlo at one of its corners at least")
     return out
 
 
-def _recorded_short(block: str, view: str, sheets: Path | None) -> list[str]:
-    """Lines for the recorded worst corners CI's short form does not hold: a row the datasheet records none for, a
-    recorded corner neither run nor in NOT_HELD, a NOT_HELD corner no longer recorded or naming no unmet entry."""
+def _recorded_short(block: str, view: str, sheets: Path | None, got: dict[str, set[str]]) -> list[str]:
+    """Lines for the recorded worst corners CI's short form does not hold (`got`: {row id: the corners it holds the
+    row at}): a row the datasheet records none for, a recorded corner neither run nor in NOT_HELD, a NOT_HELD corner
+    no longer recorded or naming no unmet entry."""
     from .unmet import load_unmet
     worst, out = recorded(block, view, sheets)
-    got = {**held(block, view, sheets=sheets), **held(block, view, montecarlo=True, sheets=sheets)}
     skipped = not_held(block, view)
     entries = {e.id for e in load_unmet()}
     for row_id, w in worst.items():

@@ -44,12 +44,8 @@ def _printed(cells: dict[str, str], view: str, unit: str) -> tuple[dict[str, flo
 def _row_disagreements(rr: RowResult, cells: dict[str, str], view: str) -> list[str]:
     row = rr.row
     where = f"row {row.id} ({view} view)"
-    if rr.mc_values:
-        figures = [(c, v) for c, vs in rr.mc_values.items() for v in vs if v is not None and math.isfinite(v)]
-        what = "a Monte Carlo run"
-    else:
-        figures = [(c, v) for c, v in rr.values.items() if v is not None and math.isfinite(v)]
-        what = "CI"
+    figures = rr.figures()
+    what = "a Monte Carlo run" if rr.mc_values else "CI"
     if not figures:
         return []
     p, bad = _printed(cells, view, row.unit)

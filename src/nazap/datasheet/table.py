@@ -52,6 +52,20 @@ def _table(lines: list[str], start: int) -> tuple[list[str], list[list[str]]]:
     return cols, rows
 
 
+def table_under(text: str, heading: str) -> tuple[list[str], list[list[str]]] | None:
+    """The first table after the line `heading` (its column headers and the cells of each line, in order); None when
+    the text has no such heading, ([], []) when no table follows it before the next heading."""
+    lines = text.splitlines()
+    if heading not in lines:
+        return None
+    for k in range(lines.index(heading) + 1, len(lines)):
+        if lines[k].startswith("|"):
+            return _table(lines, k)
+        if lines[k].startswith("#"):
+            break
+    return [], []
+
+
 def results_table(text: str) -> tuple[list[str], list[dict[str, str]]]:
     """The 'Specification and results' table: its column headers and its rows (column -> cell), in order."""
     lines = text.splitlines()

@@ -188,8 +188,8 @@ def problems(spec: Spec, text: str) -> list[str]:
             if VIEW_COLUMNS[view][2] in cols:
                 out += _verdict_problems(row, cells, view, failing)
         out += row_problems(row, cells, cols)
-    views = [view for view, (_, _, verdict_col) in VIEW_COLUMNS.items() if verdict_col in cols]
-    return out + monte_carlo_problems(spec, text, by_id) + worst_corner_problems(spec, text, by_id, views)
+    verdict_cols = {view: verdict_col for view, (_, _, verdict_col) in VIEW_COLUMNS.items() if verdict_col in cols}
+    return out + monte_carlo_problems(spec, text, by_id) + worst_corner_problems(spec, text, by_id, verdict_cols)
 
 
 def check_committed(blocks: list[str] | None = None) -> dict[str, list[str]]:

@@ -10,14 +10,13 @@ CI measures there is the datasheet's as printed either way.
 """
 from __future__ import annotations
 
-import math
 from dataclasses import dataclass, field
 
 from ..check import RowResult
 from ..corners import CORNER_SETS
 from ..spec import Spec, fmt
 from .figures import SPAN_COLUMNS
-from .table import close, parse_figure
+from .table import close, parse_figure, table_under
 
 SECTION = "## Worst corners"
 COLUMNS = ["row", "view", "lowest at", "highest at", "fails at", "no result at"]
@@ -43,12 +42,6 @@ class WorstCorners:
         return named | set(self.fails) | set(self.no_result)
 
 
-def _figures(rr: RowResult) -> list[tuple[str, float]]:
-    if rr.mc_values:
-        return [(c, v) for c, vs in rr.mc_values.items() for v in vs if v is not None and math.isfinite(v)]
-    return [(c, v) for c, v in rr.values.items() if v is not None and math.isfinite(v)]
-
-
 def _extreme(figures: list[tuple[str, float]], highest: bool) -> tuple[str, float] | None:
     if not figures:
         return None
@@ -62,13 +55,13 @@ def _extreme(figures: list[tuple[str, float]], highest: bool) -> tuple[str, floa
 def worst_corners(rr: RowResult) -> WorstCorners:
     """Where the row's figures (corner or Monte Carlo runs) lie nearest each of its limits, and where it fails or has
     no result; a reported row names only the latter."""
-    figures = _figures(rr)
+    figures = rr.figures()
     row = rr.row
     return WorstCorners(
         lowest=_extreme(figures, False) if row.min is not None and not row.report_only else None,
         highest=_extreme(figures, True) if row.max is not None and not row.report_only else None,
         fails=rr.failing_corners(),
-        no_result=list(dict.fromkeys(e.split(":", 1)[0] for e in rr.errors)))
+        no_result=rr.no_result_corners())
 
 
 def _side_cell(side: tuple[str, float] | None, unit: str) -> str:
@@ -104,22 +97,13 @@ def _corner_list(cell: str) -> list[str]:
 
 def read_table(text: str) -> dict[tuple[str, str], dict[str, str]] | None:
     """{(row, view): cells} of the datasheet's 'Worst corners' table; None when it has no such section."""
-    lines = text.splitlines()
-    if SECTION not in lines:
+    found = table_under(text, SECTION)
+    if found is None:
         return None
-    k = lines.index(SECTION) + 1
-    while k < len(lines) and not lines[k].startswith("|"):
-        k += 1
-    if k >= len(lines) or [c.strip() for c in lines[k].strip().strip("|").split(" | ")] != COLUMNS:
+    cols, rows = found
+    if cols != COLUMNS:
         return {}
-    out = {}
-    for ln in lines[k + 2:]:
-        if not ln.startswith("|"):
-            break
-        cells = [c.strip() for c in ln.strip()[1:-1].split(" | ")]
-        if len(cells) == len(COLUMNS):
-            out[(cells[0], cells[1])] = dict(zip(COLUMNS, cells))
-    return out
+    return {(cells[0], cells[1]): dict(zip(COLUMNS, cells)) for cells in rows if len(cells) == len(COLUMNS)}
 
 
 def recorded(spec: Spec, view: str, text: str) -> tuple[dict[str, WorstCorners], list[str]]:
@@ -149,16 +133,16 @@ def recorded(spec: Spec, view: str, text: str) -> tuple[dict[str, WorstCorners],
     return out, problems
 
 
-def problems(spec: Spec, text: str, by_id: dict[str, dict[str, str]], views: list[str]) -> list[str]:
-    """What the 'Worst corners' table contradicts in the results table: a missing or unreadable line, a limit side
-    named for a row without that limit (or not named for one with it and a figure), a figure that is not the row's
-    printed min (lowest) or max (highest) on that view, or a failing corner beside a passing verdict."""
+def problems(spec: Spec, text: str, by_id: dict[str, dict[str, str]], verdict_cols: dict[str, str]) -> list[str]:
+    """What the 'Worst corners' table contradicts in the results table ({view: its verdict column} for each view the
+    table has): a missing or unreadable line, a limit side named for a row without that limit (or not named for one
+    with it and a figure), a figure that is not the row's printed min (lowest) or max (highest) on that view, or a
+    failing corner beside a passing verdict."""
     out = []
-    for view in views:
+    for view, verdict_col in verdict_cols.items():
         got, bad = recorded(spec, view, text)
         out += bad
         lo_col, _, hi_col = SPAN_COLUMNS[view]
-        verdict_col = "result" if view == "schematic" else "ext result"
         for row_id, w in got.items():
             row, cells = spec.row(row_id), by_id.get(row_id, {})
             where = f"row {row_id} ({view} view), '{SECTION}'"
