@@ -64,6 +64,23 @@ def run_deck(deck: str, block: str, corner: str, view: str = "schematic", extra:
     return Run(figures, folder, done.stdout, elapsed)
 
 
+def run_mc_deck(deck: str, block: str, row: str, corner: str, view: str, runs: int, extra: str = "") -> Run:
+    """run_deck on the kit's own Monte Carlo draws of a row: the row's Monte Carlo model section (its bench's
+    mc_section, or the corner's mismatch section) and `.csparam seed0` (the kit's first seed for the row's bench at
+    the corner, nazap.bench.chunk_seed; the kit's run k draws with seed0 + k: `setseed`, then `mc_source`) and
+    `.csparam nruns` (how many of the kit's runs the deck repeats). The run's folder is tagged with the row."""
+    from nazap.bench import canonical_corner, chunk_seed
+    spec = load_block(block)
+    r = next(r for r in spec.rows if r.id == row)
+    bench = spec.benches[r.bench]
+    c = by_name(corner)
+    section = bench.params.get("mc_section") or c.mismatch_section()
+    cc = canonical_corner(bench, c)
+    seed0 = chunk_seed(int(r.montecarlo.get("seed", 1)), spec.block, bench.name, cc.name)
+    return run_deck(deck, block, cc.name, view, extra=f".csparam seed0 = {seed0}\n.csparam nruns = {runs}\n{extra}",
+                    section=section, tag=row)
+
+
 def agree(independent: float, kit: float, rel: float, abs_: float = 0.0) -> bool:
     """True when the kit's figure lies within rel (a fraction) or abs_ (the figure's unit) of the independent one;
     both finite. rel ≤ 0.25 catches a factor of 2; a sign flip fails whenever |figure| > abs_."""
@@ -165,10 +182,12 @@ def cases(table, check: str) -> list:
     return [pytest.param(v, c, rows, id=f"{v}-{c}") for k, v, c, rows in table if k == check]
 
 
-def coverage_problems(block: str, covered: dict[str, str], table, namespace: dict, has_rule) -> list[str]:
+def coverage_problems(block: str, covered: dict[str, str], table, namespace: dict, has_rule,
+                      views: tuple[str, ...] = ("schematic", "extracted")) -> list[str]:
     """What the coverage test of a block's file finds missing: a spec row with a bench without a check (or a check
-    of no row), a named test that does not exist, a row not checked on both views or checked at a corner it is not
-    measured at, a row without a tolerance (has_rule(row) False)."""
+    of no row), a named test that does not exist, a row not checked on each of `views` (the block's: both for a
+    laid-out block, the schematic alone for one without a layout) or checked at a corner it is not measured at (a
+    Monte Carlo row: at one of its Monte Carlo corners), a row without a tolerance (has_rule(row) False)."""
     spec = load_block(block)
     rows = {r.id: r for r in spec.rows if r.bench is not None}
     out = []
@@ -178,10 +197,13 @@ def coverage_problems(block: str, covered: dict[str, str], table, namespace: dic
     for row, test in covered.items():
         if row not in rows:
             continue
-        if not callable(namespace.get(test)):
-            out.append(f"{row}: no test {test}")
-        own = {c.name for c in corner_set(rows[row].corners)}
-        for view in ("schematic", "extracted"):
+        for name in (t.strip() for t in test.split(",")):
+            if not callable(namespace.get(name)):
+                out.append(f"{row}: no test {name}")
+        r = rows[row]
+        own = {c.name for c in (corner_set(r.corners) if not r.montecarlo else
+                                [x for s in r.montecarlo["corners"] for x in corner_set(s)])}
+        for view in views:
             where = [c for _, v, c, rs in table if v == view and row in rs]
             if not where:
                 out.append(f"{row}: no check on the {view} view")
@@ -189,4 +211,21 @@ def coverage_problems(block: str, covered: dict[str, str], table, namespace: dic
                 out.append(f"{row} ({view}): {sorted(set(where) - own)} not among the row's corners")
         if not has_rule(row):
             out.append(f"{row}: no tolerance")
+    return out
+
+
+def block_checks(block: str) -> dict[str, list[str]]:
+    """{row: the pytest node ids (tests/independent/<file>::<test>) that check it} over the block's files of
+    independent checks, tests/independent/test_<block>.py and test_<block>_*.py (each names its rows in COVERED,
+    row -> test names separated by commas); {} when the block has none."""
+    import importlib
+    out: dict[str, list[str]] = {}
+    here = Path(__file__).parent
+    for path in sorted([*here.glob(f"test_{block}.py"), *here.glob(f"test_{block}_*.py")]):
+        module = importlib.import_module(f"tests.independent.{path.stem}")
+        if getattr(module, "BLOCK", block) != block:
+            continue
+        for row, names in module.COVERED.items():
+            names = names.split(",") if isinstance(names, str) else names
+            out.setdefault(row, []).extend(f"tests/independent/{path.name}::{t.strip()}" for t in names)
     return out

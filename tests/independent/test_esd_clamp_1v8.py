@@ -33,11 +33,12 @@ import numpy as np
 import pytest
 
 from nazap import pdk
-from nazap.bench import canonical_corner, chunk_seed, dut_netlist
+from nazap.bench import dut_netlist
 from nazap.blocks import load_block
 from nazap.corners import by_name, corner_set
 from tests.conftest import needs_ngspice, needs_pdk
 from tests.independent.harness import Ledger, agree, assert_agree, cases, run_deck
+from tests.independent.harness import run_mc_deck as harness_mc_deck
 
 pytestmark = [needs_ngspice, needs_pdk]
 
@@ -630,18 +631,8 @@ def test_leakage(view, corner, rows):
 
 # Monte Carlo ---------------------------------------------------------------------------------------------------
 def run_mc_deck(name: str, row: str, corner: str, view: str, runs: int) -> tuple[Path, str]:
-    """run_deck with the row's Monte Carlo model section (the kit's: <section>_mm, or the bench's mc_section) and
-    the kit's first seed for the row's bench at the corner (nazap.bench.chunk_seed, the runs' seeds follow). The
-    harness writes corner.spice with the corner's plain section, so this helper writes its own."""
-    spec = load_block(BLOCK)
-    r = next(r for r in spec.rows if r.id == row)
-    bench = spec.benches[r.bench]
-    c = by_name(corner)
-    section = bench.params.get("mc_section") or c.mismatch_section()
-    cc = canonical_corner(bench, c)
-    seed0 = chunk_seed(int(r.montecarlo.get("seed", 1)), spec.block, bench.name, cc.name)
-    run = run_deck(name, BLOCK, cc.name, view, extra=f".csparam seed0 = {seed0}\n.csparam nruns = {runs}",
-                   section=section, tag=row)
+    """harness.run_mc_deck (the kit's Monte Carlo section and seeds for the row at the corner), its time recorded."""
+    run = harness_mc_deck(name, BLOCK, row, corner, view, runs)
     TIMES.append((name, f"{corner}:{row}", view, run.seconds))
     return run.folder, run.stdout
 

@@ -41,7 +41,7 @@ BOTH = ("schematic", "extracted")
 CI_MC_RUNS = 20  # CI's short form (src/nazap/short_form.py --mc-runs): the kit's Monte Carlo chunks it caches
 
 # every row with a bench -> the test that checks it; the coverage test below holds this to the spec
-COVERAGE = {
+COVERED = {
     "rc_constant": ("test_rc_constant_step_response", "test_rc_constant_by_hand"),
     "turn_on_time": ("test_turn_on",),
     "turn_on_peak": ("test_turn_on",),
@@ -353,12 +353,12 @@ def test_leakage_monte_carlo(row, corner, view):
 # ---------------------------------------------------------------------------------------------------------------
 
 def test_every_row_with_a_bench_is_covered():
-    """Every row of the spec that has a bench is named in COVERAGE, with tests that exist in this file; and no row
+    """Every row of the spec that has a bench is named in COVERED, with tests that exist in this file; and no row
     is named that the spec does not have."""
     spec = load_block(BLOCK)
     with_bench = {r.id for r in spec.rows if r.bench is not None}
-    assert set(COVERAGE) == with_bench, f"not covered: {sorted(with_bench - set(COVERAGE))}; " \
-                                        f"not in the spec: {sorted(set(COVERAGE) - with_bench)}"
-    for row, tests in COVERAGE.items():
+    assert set(COVERED) == with_bench, f"not covered: {sorted(with_bench - set(COVERED))}; " \
+                                        f"not in the spec: {sorted(set(COVERED) - with_bench)}"
+    for row, tests in COVERED.items():
         for t in tests:
             assert callable(globals().get(t)), f"{row}: no test {t} in this file"
