@@ -177,8 +177,15 @@ def adc_source_sweep(data: dict, ctx: dict) -> dict:
 def _slope_frames(ctx: dict) -> tuple[np.ndarray, float, float]:
     """Ramp start of each frame of a slope_adc bench (RST's falling edge midpoint, s), clock period, LSB."""
     frame, t_rst = float(ctx["frame_s"]), float(ctx["t_reset_s"])
-    n = int(ctx["n_levels"]) + 2  # code 0, the linearity levels, code 255
+    n = int(ctx["n_levels"]) + 2 + int(ctx.get("n_bottom", 0))  # code 0, the linearity levels, code 255, bottom set
     return np.arange(n) * frame + t_rst + 0.5e-9, 1.0 / float(ctx["f_count_Hz"]), float(ctx["v_fs_V"]) / 256
+
+
+def _slope_sets(ctx: dict) -> tuple[slice, slice]:
+    """The frames of slope_code_test's linearity set (codes 1 to 254) and of its bottom set (dense levels over the
+    first codes), as slices of the frames (_slope_frames): the end codes 0 and 255 lie between them."""
+    n = int(ctx["n_levels"])
+    return slice(1, n + 1), slice(n + 2, n + 2 + int(ctx.get("n_bottom", 0)))
 
 
 @register
@@ -189,25 +196,35 @@ def slope_code_test(data: dict, ctx: dict) -> dict:
     A code error: a conversion whose code differs by more than one from the code of the best-fit
     (offset- and gain-corrected) line at its input, both saturating at 0 and 255; a conversion with no
     CMP edge in its frame reads 255 and one with CMP high at the ramp start reads 0. Saturated
-    conversions are left out of the line, INL and DNL."""
-    from .slope import codes, frame_counts, linearity, ramp_dnl
+    conversions are left out of the line, INL and DNL. The line and the endpoint line come from the linearity
+    set; INL, DNL and missing codes hold the bottom set's conversions too (its code widths from its own
+    transitions, codes 1 and up: where the comparator starts near its trip point, §4)."""
+    from .slope import bottom_linearity, codes, frame_counts, linearity, ramp_dnl
     t = data["time"]
     starts, t_clk, lsb = _slope_frames(ctx)
+    lin_set, bottom_set = _slope_sets(ctx)
     v_lo = float(ctx["v_lo_V"])
     vdd = float(ctx["vdd_V"])
     counts = frame_counts(t, data["v(cmp)"], vdd, starts, float(ctx["frame_s"]), t_clk)
     vin = np.interp(starts + 1e-9, t, np.real(data["v(vin)"]))
-    # the first and last frames are the end codes 0 and 255 (half-bounded: code errors only)
-    lin = linearity(vin[1:-1], counts[1:-1], v_lo, lsb)
+    # the end codes 0 and 255 (frames 0 and n_levels + 1) are half-bounded: code errors only
+    lin = linearity(vin[lin_set], counts[lin_set], v_lo, lsb)
     a, b = lin.pop("fit")
+    end = lin.pop("endpoint")
     line = a + b * (vin - v_lo) / lsb
     out_codes = codes(counts)
     errors = int(np.sum(np.abs(out_codes - codes(line)) > 1))
     # each code's width is one clock period of ramp: the ramp's steps up to the top conversion's crossing
-    n_top = int(counts[-2]) if np.isfinite(counts[-2]) and counts[-2] > 2 else 2
-    rdnl = ramp_dnl(t, data["v(xa.ramp)"], starts[-2], t_clk, max(2, min(n_top, 255)))
-    lin["dnl_max_LSB"] = max(lin["dnl_max_LSB"], rdnl) if np.isfinite(lin["dnl_max_LSB"]) else lin["dnl_max_LSB"]
-    return {**lin, "ramp_dnl_max_LSB": rdnl, "code_errors": float(errors),
+    top = counts[lin_set][-1]
+    n_top = int(top) if np.isfinite(top) and top > 2 else 2
+    rdnl = ramp_dnl(t, data["v(xa.ramp)"], starts[lin_set][-1], t_clk, max(2, min(n_top, 255)))
+    bottom = bottom_linearity(vin[bottom_set], counts[bottom_set], v_lo, lsb, end)
+    lin["dnl_max_LSB"] = (max(lin["dnl_max_LSB"], rdnl, bottom["dnl_max_LSB"])
+                          if np.isfinite(lin["dnl_max_LSB"]) else lin["dnl_max_LSB"])
+    lin["inl_max_LSB"] = max(lin["inl_max_LSB"], bottom["inl_max_LSB"])
+    lin["missing_codes"] = lin["missing_codes"] + bottom["missing_codes"]
+    return {**lin, "ramp_dnl_max_LSB": rdnl, "bottom_dnl_max_LSB": bottom["dnl_max_LSB"],
+            "code_errors": float(errors),
             "conversion_time_s": float(ctx["t_reset_s"]) + (a + b * 256) * t_clk,
             # input range (V): the inputs whose fitted counts are 0 and 256 (full scale)
             "input_low_V": v_lo - a * lsb / b, "input_range_V": 256 * lsb / b}

@@ -59,7 +59,7 @@ def linearity(vin: np.ndarray, counts: np.ndarray, v_lo: float, lsb: float) -> d
     if ok.sum() < 3:  # no line to fit: the figures fail (NaN), the code-error row still counts
         nan = float("nan")
         return {"offset_LSB": nan, "gain_error_pct": nan, "inl_max_LSB": nan, "dnl_max_LSB": nan,
-                "missing_codes": nan, "fit": (0.0, 1.0)}
+                "missing_codes": nan, "fit": (0.0, 1.0), "endpoint": (nan, nan, nan)}
     x = (vin[ok] - v_lo) / lsb
     c = counts[ok]
     b, a = np.polyfit(x, c, 1)
@@ -73,7 +73,43 @@ def linearity(vin: np.ndarray, counts: np.ndarray, v_lo: float, lsb: float) -> d
     dnl = width - 1.0
     return {"offset_LSB": float(a), "gain_error_pct": float((b - 1.0) * 100.0),
             "inl_max_LSB": float(np.max(np.abs(inl))), "dnl_max_LSB": float(np.max(np.abs(dnl))),
-            "missing_codes": float(np.sum(width <= 0.0)), "fit": (a, b)}
+            "missing_codes": float(np.sum(width <= 0.0)), "fit": (a, b), "endpoint": (x[0], c[0], end_slope)}
+
+
+def bottom_linearity(vin: np.ndarray, counts: np.ndarray, v_lo: float, lsb: float,
+                     endpoint: tuple[float, float, float]) -> dict:
+    """INL and DNL (LSB) and missing codes (count) of a dense set of conversions over the first codes, against the
+    linearity set's endpoint line (x0, count at x0, slope in counts per LSB: `linearity`'s "endpoint").
+
+    INL: the deviation from the endpoint line of each unsaturated conversion whose input lies at a code's centre
+    (x = k + ½ LSB, k ≥ 1), as the linearity set's. Transitions: code k's lower transition lies between the two neighbouring inputs of the set
+    whose codes straddle k, interpolated linearly in count where both conversions have one, halfway where the
+    lower one saturated (CMP high at the ramp start: code 0, no count), so code 1's lower edge is the input where
+    the comparator stops starting high. DNL: the widths of the codes 1 and up whose two transitions both lie
+    inside the set (a code whose lower edge lies below the set's first input has none), minus one; missing codes:
+    widths ≤ 0. NaN DNL (0 missing codes) without such a code."""
+    nan = float("nan")
+    x0, c0, end_slope = endpoint
+    order = np.argsort(vin)
+    x, c = (vin[order] - v_lo) / lsb, counts[order]
+    finite = np.isfinite(c)
+    coded = finite & (x >= 1.0) & (np.abs(x - np.floor(x) - 0.5) < 1e-3)  # code centres, as the linearity set
+    inl = float(np.max(np.abs((c[coded] - (c0 + end_slope * (x[coded] - x0))) / end_slope))) if coded.any() else nan
+    code = np.where(finite, np.floor(np.where(finite, c, 0.0)), np.where(np.isneginf(c), 0.0, np.inf))
+    trans = {}  # code k -> its lower transition (LSB), for the codes whose lower edge lies inside the set
+    for k in range(1, int(np.max(code[np.isfinite(code)], initial=0)) + 1):
+        i = int(np.argmax(code >= k))
+        if i == 0:
+            continue
+        if finite[i] and finite[i - 1] and c[i] != c[i - 1]:
+            trans[k] = x[i - 1] + (k - c[i - 1]) * (x[i] - x[i - 1]) / (c[i] - c[i - 1])
+        else:
+            trans[k] = 0.5 * (x[i - 1] + x[i])
+    width = np.array([trans[k + 1] - trans[k] for k in trans if k + 1 in trans]) * end_slope
+    if not width.size:
+        return {"inl_max_LSB": inl, "dnl_max_LSB": nan, "missing_codes": 0.0}
+    return {"inl_max_LSB": inl, "dnl_max_LSB": float(np.max(np.abs(width - 1.0))),
+            "missing_codes": float(np.sum(width <= 0.0))}
 
 
 def ramp_dnl(t, ramp, t0: float, t_clk: float, n: int) -> float:

@@ -38,10 +38,10 @@ def _two_sided(rows, corners, faulted):
 
 # fault -> rows that must fail at the typical corner (a few seconds each); measured figures, clean -> faulted:
 #   ramp_cap_x3          gain error -0.44 -> +97.9 % (limit ±15 %), conversion time 6.1 -> 11.1 µs (limit 10 µs)
-#   reset_switch_leak    code errors 0 -> 10 (limit 0); INL 0.14 -> 34 LSB (limit 1)
+#   reset_switch_leak    code errors 0 -> 10 (limit 0); INL 0.15 -> 34 LSB (limit 1)
 #   input_pair_mismatch  offset 1.04 -> 103 LSB (limit -1 .. 2.5)
 #   tail_x3              supply current 16.0 -> 33.5 µA (limit 25 µA)
-#   ramp_leak            INL 0.14 -> 2.8 LSB (limit 1)
+#   ramp_leak            INL 0.15 -> 2.8 LSB (limit 1)
 FAULTS = {
     "ramp_cap_x3": (lambda d: cap_scale(DESIGN, d, 3.0, inst="XCR1"), ["gain_error", "conversion_time"]),
     # ~1 MΩ across the reset switch (a switch that does not turn off): the ramp settles towards VREFN + 0.5 V

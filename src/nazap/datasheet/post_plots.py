@@ -153,7 +153,7 @@ def slope_linearity_plots(raws: dict, ctx: dict, title: str, out_dir: Path) -> l
     corner, from the same counts and endpoint line as the rows (nazap.slope.linearity)."""
     from scipy.interpolate import PchipInterpolator
 
-    from ..post import _slope_frames
+    from ..post import _slope_frames, _slope_sets
     from ..slope import frame_counts
     data = _raws(raws)
     if not data:
@@ -163,8 +163,9 @@ def slope_linearity_plots(raws: dict, ctx: dict, title: str, out_dir: Path) -> l
         cx = _ctx_for(ctx, corner)
         t = d["time"]
         starts, t_clk, lsb = _slope_frames(cx)
-        counts = frame_counts(t, d["v(cmp)"], float(cx["vdd_V"]), starts, float(cx["frame_s"]), t_clk)[1:-1]
-        vin = np.interp(starts + 1e-9, t, np.real(d["v(vin)"]))[1:-1]
+        lin_set, _ = _slope_sets(cx)
+        counts = frame_counts(t, d["v(cmp)"], float(cx["vdd_V"]), starts, float(cx["frame_s"]), t_clk)[lin_set]
+        vin = np.interp(starts + 1e-9, t, np.real(d["v(vin)"]))[lin_set]
         ok = np.isfinite(counts)
         if ok.sum() < 3:
             continue

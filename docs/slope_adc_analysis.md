@@ -95,19 +95,40 @@ INL budget (endpoint line, codes 1–254): static trip variation over the range 
 the hot corners, dynamic (t_d variation) ≈ 0.1 LSB, ramp ≤ 0.05 LSB → ≤ 0.8 LSB; limit 1 LSB (the
 brief's INL figure for the pipeline neighbour) [max 0.74 LSB at fs/125 °C/1.98 V, 0.14 LSB at tt].
 DNL: a code's width is the ramp's rise in one clock period plus the change of θ over one LSB of input;
-both are smooth (§2) → DNL ≈ 0.03 LSB; limit 0.5 LSB [max 0.06 LSB].
+both are smooth (§2) → DNL ≈ 0.03 LSB over the range; limit 0.5 LSB.
+
+First codes (found by the independent check, issue 52). θ is not the same for every input: an input within
+about 2 LSB of the ramp's reset level (VREFN) leaves the comparator near its trip point when the ramp starts,
+not saturated, so it decides sooner, and the delay term S·t_d (≈ 1 count) builds up over the first ≈ 2 LSB of
+input. Inputs just above the point where CMP stops starting high already count 1.3–1.4; the count then rises
+by less than one per LSB until the delay has grown to its full value. Code 1 is 0.32–0.35 LSB wide at tt/27 °C
+and ss/27 °C/1.62 V, code 2 ≈ 0.75: |DNL| 0.66–0.70 LSB, past the 0.5 LSB limit [at 49 of the 63 corners, up to 0.72 LSB at sf/125 °C/1.98 V;
+0.18–0.40 LSB at ff/125 °C/1.98 V and fs/125 °C].
+The same step moves INL at the first codes' centres by up to 0.75 LSB (ss/27 °C/1.62 V), within the 1 LSB
+limit; and at the sf corners inputs 0.7 LSB above VREFN read 0 where the offset- and gain-corrected line says 2:
+two code errors. The 17-level linearity set (levels 16 codes
+apart) did not sample it, so the code test reported DNL ≈ 0.01–0.06 LSB: the bench now converts a second, dense
+set of inputs every 0.1 LSB from 1.5 LSB below VREFN to 4 LSB above it (§5). Rows `dnl` and `code_errors` fail
+there, listed as `slope-adc-first-codes` in docs/unmet.yaml. The remedy is in the design: start every conversion with the
+comparator saturated (the ramp reset a few LSB below VREFN, the count started where the ramp passes VREFN, or
+the comparator's first stage reset to a fixed side before the ramp), so the delay term is the same for every
+code.
 
 ## 5. Measurement (benches and post-processing)
 
 `slope_code_test`: 19 conversions in one transient: code 0's centre, 17 levels evenly from code 1 to
-code 254 (the linearity set), code 255's centre; each held for its 10 µs frame (the input moves
-during the reset). Per conversion: count = (CMP edge − RST fall) / 20 ns; code = floor(count), 0
+code 254 (the linearity set), code 255's centre, then the first codes' set (56 inputs every 0.1 LSB from 1.5 LSB
+below VREFN: code 1's lower edge lies 1 − offset LSB above VREFN, and the offset's limits are −1 … +2.5 LSB);
+each held for its 10 µs frame (the input moves during the reset). Per conversion: count = (CMP edge − RST fall) / 20 ns; code = floor(count), 0
 when CMP is already high at the ramp start, 255 without an edge. Offset = best-fit count at VREFN;
 gain error = best-fit slope − 1; INL against the endpoint line; DNL from the transitions (monotone
 cubic interpolation of input against count at every integer count) and from the ramp's clock-period
-steps, the larger; missing codes = code widths ≤ 0. A code error is a conversion whose code differs
+steps, the larger; and from the first codes' set: each code's lower transition between the two neighbouring
+inputs whose codes straddle it (linear in count, halfway where the lower one starts with CMP high), the
+widths of the codes whose two edges lie in the set, INL of its inputs at the centres of code 1 and up against the
+linearity set's endpoint line; missing codes = code widths ≤ 0. A code error is a conversion whose code differs
 by more than one from the code of the offset- and gain-corrected line (both saturating at 0 and 255),
-end codes included. Cost ≈ 2 CPU-s per corner.
+end codes included. Cost ≈ 4 CPU-s per corner (75 frames).
 
 `slope_mc`: one conversion at 0.5 V per Monte Carlo sample (`setseed` + `mc_source`, per-instance
 mismatch sections): threshold θ and the ramp's slope between 0.3 and 0.45 V. ≈ 0.1 CPU-s per sample.
@@ -162,7 +183,7 @@ extreme corners: the pb mirror gives less than its ratio; 26–31 µW]. Energy p
 | inl | ~10 MΩ from the ramp to ground (a leaking capacitor or reset switch) |
 | r_src_max_protected, err_100k_protected | ~10 MΩ from VIN to ground (≈ 50 nA) at ff/125 °C |
 | r_src_max_protected_ext | same measure and post-processing as the schematic row; argued by it |
-| dnl, missing_codes | argued: a code's width is one clock period of a continuous ramp; DNL ≤ −1 needs the ramp to stop or reverse within 20 ns (the reset fault gives code errors instead); computed from the same transitions as INL, which the ramp-leak fault moves |
+| dnl, missing_codes | fails as designed at the first codes (§4; unmet `slope-adc-first-codes`); held to the independent check (tests/independent/test_slope_adc.py, its own conversions every 0.1 LSB); above the first codes a code's width is one clock period of a continuous ramp: DNL ≤ −1 needs the ramp to stop or reverse within 20 ns (the reset fault gives code errors instead) |
 | threshold_mc | argued: ±4.5 σ of the measured spread; a pair 4× smaller in area doubles σ and puts the 20-run worst (≈ 2.3 σ) at the limit |
 | ramp_gain_mc | argued: the same figure as gain_error, the XCR1 fault moves it by −50 % |
 | sample_rate | dropped in issue 21: it printed 1 / the bench's own frame and could not fail; conversion_time ≤ 10 µs (one conversion, reset included, within the frame) holds the brief's ≥ 100 kS/s, and the XCR1 fault moves it |
