@@ -111,11 +111,13 @@ def span_consistent(per_corner: dict[str, float], span: tuple[float, float, floa
 
 
 class Ledger:
-    """One block's independent checks: the kit's figures (measured once per rows, corner, view and run count),
-    every comparison and every deck's time, written to build/independent/<block>_checks.json by `fixture()`."""
+    """One file's independent checks of a block: the kit's figures (measured once per rows, corner, view and run
+    count), every comparison and every deck's time, written to build/independent/<name>_checks.json by `fixture()`
+    (`name`: the block's, or the file's own where a block's checks lie in two files)."""
 
-    def __init__(self, block: str, tolerances: dict | None = None):
+    def __init__(self, block: str, tolerances: dict | None = None, name: str = ""):
         self.block = block
+        self.name = name or block
         self.tolerances = tolerances or {}  # row or (row, view) -> (rel, abs_)
         self.checks: list[dict] = []
         self.times: list[tuple[str, str, str, float]] = []
@@ -170,7 +172,7 @@ class Ledger:
         @pytest.fixture(scope="module", autouse=True)
         def _write_ledger():
             yield
-            out = pdk.BUILD / "independent" / f"{self.block}_checks.json"
+            out = pdk.BUILD / "independent" / f"{self.name}_checks.json"
             out.parent.mkdir(parents=True, exist_ok=True)
             out.write_text(json.dumps({"checks": self.checks, "deck_seconds": self.times}, indent=1))
         return _write_ledger
