@@ -2,14 +2,17 @@
 {% if block != "flash_adc3" %}.include {{ design_dir }}/flash_adc3/flash_adc3.spice
 {% endif %}
 {% set T = 1.0 / fs_Hz %}{% set lsb = (vrefp_V - vrefn_V) / 8 %}
-{% set steps = [] %}{% for m in range(periods_per_transition) %}{% set _ = steps.append([step0_LSB * step_ratio ** m, step_final_LSB] | max) %}{% endfor %}
+{% set steps = [0.0] %}{% for m in range(periods_per_transition - 1) %}{% set _ = steps.append([step0_LSB * step_ratio ** m, step_final_LSB] | max) %}{% endfor %}
 * Transition levels of the 3-bit flash ADC by the servo-loop method (IEEE Std 1241, transition
 * levels): for k = 1..7 in turn the input starts at the ideal level VREFN + k*LSB (carried on from the
 * previous transition's correction) and moves once per clock period, during the reset phase, by
-* +step when the last code was below k and -step otherwise. The step decays from {{ step0_LSB }} LSB by
+* +step when the last code was below k and -step otherwise. The first period of each transition holds the input
+* (its step 0): its decision, at the new starting level, sets the first step's sense (a first step decided on the
+* previous transition's last code, always below k, went up and left the servo 0.126 LSB of reach below its start,
+* which the independent check found as a clamped DNL, issue 52). The step then decays from {{ step0_LSB }} LSB by
 * x{{ step_ratio }} per period to {{ step_final_LSB }} LSB (the input resolution, <= 1/64 LSB) and stays there;
 * the transition is the mean input at the last {{ n_average }} decisions of its {{ periods_per_transition }} periods.
-* Reach: the sum of the steps, {{ '%.3f' | format(steps | sum) }} LSB per transition beyond the previous one's correction.
+* Reach: the sum of the steps, {{ '%.3f' | format(steps | sum) }} LSB per transition either way from the previous one's correction.
 * Step per period: {% for s in steps %}{{ '%.4f' | format(s) }} {% endfor %}LSB.
 * {{ fs_Hz }} Hz, source {{ r_src_ohm }} ohm; ideal servo elements in the bench only.
 .option reltol=1e-3 method=gear rshunt=1e12

@@ -4,7 +4,10 @@
 * offset = mean of the signal at the first "above" decision going up and the first "below" going
 * down, minus the reference (the mean cancels the decision-time hysteresis near threshold, which
 * is reported apart). Resolution {{ (2 * span_V / n_cycles * 1000) | round(2) }} mV per cycle.
-.option reltol=1e-3 method=gear
+* Numerics: reltol 1e-4 and steps of at most 0.1 ns (fs/200). At reltol 1e-3 and 0.4 ns the decisions near threshold
+* were not converged: 2-13 mV of "hysteresis" and single offsets up to 3.7 mV off, which the independent check
+* (tests/independent/test_flash_adc3.py, the threshold bisected decision by decision) found (issue 52).
+.option reltol=1e-4 method=gear
 {% set t_half = n_cycles / fs_Hz %}
 Vdd vdd 0 {{ vdd_V }}
 Vref ref 0 {{ v_ref_V }}
@@ -13,7 +16,7 @@ Vin sig 0 pwl(0 {{ v_ref_V - span_V }} {{ t_half }} {{ v_ref_V + span_V }} {{ 2 
 X1 ref sig clk q qb vdd 0 fa3_comparator
 .control
 {% macro measure() %}
-  tran {{ 0.02 / fs_Hz }} {{ 2 * t_half }} 0 {{ 0.02 / fs_Hz }}
+  tran {{ 0.005 / fs_Hz }} {{ 2 * t_half }} 0 {{ 0.005 / fs_Hz }}
   meas tran tup when v(q)={{ 0.5 * vdd_V }} rise=last from={{ 2 / fs_Hz }} to={{ t_half }}
   meas tran tdn when v(q)={{ 0.5 * vdd_V }} fall=last from={{ t_half }} to={{ 2 * t_half }}
   meas tran vup find v(sig) at=tup

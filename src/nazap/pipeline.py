@@ -128,10 +128,18 @@ def linearity(x: np.ndarray, code: np.ndarray) -> dict:
 
 
 def sndr_dB(codes: np.ndarray, n_cycles: int) -> float:
-    """SNDR (dB) of a coherently sampled sine from its codes: the signal bin over every other bin but DC."""
+    """SNDR (dB) of a coherently sampled sine from its codes (rectangular window, no leakage): the power in the
+    signal bin over the power in every other bin but DC. A one-sided spectrum's bins below Nyquist each stand for
+    two frequencies, the Nyquist bin of an even record for one: it is weighted half the others (Parseval), not
+    counted as a whole bin."""
     y = np.asarray(codes, dtype=float)
     p = np.abs(np.fft.rfft(y - y.mean())) ** 2
-    return float(10 * np.log10(p[n_cycles] / (p[1:].sum() - p[n_cycles])))
+    w = np.full(p.size, 2.0)
+    w[0] = 0.0
+    if y.size % 2 == 0:
+        w[-1] = 1.0
+    power = w * p
+    return float(10 * np.log10(power[n_cycles] / (power.sum() - power[n_cycles])))
 
 
 def enob_bits(sndr: float) -> float:

@@ -67,15 +67,6 @@ def adc_code_test(data: dict, ctx: dict) -> dict:
             "input_range_V": float((trans[-1] - trans[0]) * 8 / 6)}
 
 
-def sndr_dB(codes: np.ndarray, n_cycles: int) -> float:
-    """SNDR in dB of a coherently sampled sine from its output codes: the power in the signal bin
-    (n_cycles) over the power in every other bin but DC (rectangular window, no leakage)."""
-    y = np.asarray(codes, dtype=float)
-    p = np.abs(np.fft.rfft(y - y.mean())) ** 2
-    signal = p[n_cycles]
-    return float(10 * np.log10(signal / (p[1:].sum() - signal)))
-
-
 @register
 def adc_sine(data: dict, ctx: dict) -> dict:
     """SNDR (dB) and ENOB (bits) of the sine test, and the ideal 3-bit quantiser's figures for the same
@@ -91,6 +82,7 @@ def adc_sine(data: dict, ctx: dict) -> dict:
     lo, hi = float(ctx["vrefn_V"]), float(ctx["vrefp_V"])
     vin = np.interp(t_dec, t, np.real(data["v(src)"]))
     ideal = np.clip(np.floor((vin - lo) / ((hi - lo) / 8)), 0, 7)
+    from .pipeline import sndr_dB
     s, s_ideal = sndr_dB(code, m), sndr_dB(ideal, m)
     return {"sndr_dB": s, "enob_bits": (s - 1.76) / 6.02, "sndr_ideal_dB": s_ideal,
             "enob_ideal_bits": (s_ideal - 1.76) / 6.02}

@@ -58,8 +58,8 @@ What the kit's figures carry, found here (the tolerances in TOL and RANGE_EPS ar
   a KNOWN disagreement, held to its band (a kit figure 1.15-1.40 times this file's: a factor of 2, a half and a sign
   fall outside), which the test records with its reason. The tilt carries into its DAC step
   error (+17 %), its composed INL (+0.03 LSB) and its ENOB (-0.08 bit at ff/125 °C).
-- pipe_stage's SNDR (nazap.pipeline.sndr_dB) counts the Nyquist bin's noise twice (a one-sided spectrum's last bin
-  stands for half the power of the others): 0.03 bit of ENOB at ff/125 °C/1.98 V. Its integration costs 0.033 bit
+- pipe_stage's SNDR (nazap.pipeline.sndr_dB) counted the Nyquist bin's noise twice (a one-sided spectrum's last bin
+  stands for half the power of the others): 0.03 bit of ENOB at ff/125 °C/1.98 V, mended in issue 52. Its integration costs 0.033 bit
   at typical (its rerun at reltol 1e-4 and 0.1 ns steps gives this file's 7.819 bits).
 
 Cost (CPU s, one ngspice at a time, measured): opamp 0.3 s a corner x 3; settle 20 s x 2; offsets Monte Carlo 22 s
@@ -159,8 +159,8 @@ TOL_SIGMA = {"opamp_offset_mc": (0.01, 0.0), "comparator_offset_mc": (0.15, 0.0)
 # gain error up to 0.074 points larger) move its composed DNL and INL by up to ~0.05 LSB (~0.6 LSB per point of
 # gain error, the composition's own sensitivity): seen +0.010 / +0.011 LSB over this file's range for DNL, within /
 # +0.027 LSB for INL (typical / ff/125 °C); 0.04 LSB. ENOB: the tilt costs the kit's stages 2-6 0.083 bit at
-# ff/125 °C (its own samples through this file's lines give 7.916 bits against its 7.839), its SNDR counts the
-# Nyquist bin's noise twice (0.03 bit there), and its integration 0.033 bit at typical (its rerun at reltol 1e-4
+# ff/125 °C (its own samples through this file's lines give 7.916 bits against its 7.839), its SNDR counted the
+# Nyquist bin's noise twice until issue 52 mended it (0.03 bit there), and its integration 0.033 bit at typical (its rerun at reltol 1e-4
 # gives this file's 7.819 bits): seen 0.023 / 0.123 bit below this file's; 0.15 bit (2 %).
 RANGE_EPS = {"dnl_stage": 0.04, "inl_stage": 0.04, "enob_stage": 0.15}
 EQUAL = ("missing_codes_stage",)  # counts, compared for equality

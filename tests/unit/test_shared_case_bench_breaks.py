@@ -1,8 +1,9 @@
-"""Issue 40's case, read where it lies (../shared/cases/c-bench-breaks/), and this project's own patches of the same
-form (tests/cases/bench_breaks/): each a deliberate bug in a bench (a stimulus at half the supply, the smallest, the
-first or the last member of a set kept for the largest, a slower edge). Each is applied to a copy of the project and
-the checks that hold the benches it touches run there: the independent comparison of every row such a bench
-measures (tests/independent/, the file of the row's block), and for a bench that reports the worst member of a set,
+"""Issue 40's and issue 52's cases, read where they lie (../shared/cases/c-bench-breaks/, c-adc-bench-breaks/), and this
+project's own patches of the same form (tests/cases/bench_breaks/): each a deliberate bug in a bench (a stimulus at
+half the supply, the smallest, the first or the last member of a set kept for the largest, a slower edge, a figure
+reported at half its value, a swapped sense). Each is applied to a copy of the project and the checks that hold the
+benches it touches run there: the independent comparison of every row such a bench measures (tests/independent/, the
+files of the row's block: test_<block>.py and test_<block>_*.py), and for a bench that reports the worst member of a set,
 the planted fault that latches part of the set, in both orders (tests/blocks/test_clamp.py). They must fail on the
 patched copy, a failure an assertion naming a row of a touched bench, and pass on an unpatched copy.
 
@@ -10,7 +11,6 @@ The copy holds the files git tracks or would track (so it is the checkout as it 
 folder (NAZAP_BUILD: every run made afresh from the copy's benches), and reads the sign-off's extracted netlists from
 this checkout's build (read only; the checks run on the schematic view: a bench's stimulus and reading are one
 template for both views)."""
-import importlib
 import os
 import re
 import shutil
@@ -23,9 +23,10 @@ import pytest
 
 from nazap import pdk
 from tests.conftest import ROOT, SHARED_CASES, needs_ngspice, needs_pdk, shared_case
+from tests.independent.harness import block_checks
 
 pytestmark = [needs_ngspice, needs_pdk]
-CASE = "c-bench-breaks"
+CASES = ("c-bench-breaks", "c-adc-bench-breaks")
 WORST_OF_SET_TEST = "tests/blocks/test_clamp.py::test_the_worst_member_of_a_set_is_reported"
 
 
@@ -50,30 +51,20 @@ def rows_of(templates: set[str]) -> dict[str, dict[str, set[str]]]:
     return out
 
 
-def _coverage(block: str) -> dict[str, list[str]]:
-    """{row: the names of the tests of tests/independent/test_<block>.py that check it} ({} without such a file)."""
-    if not (ROOT / "tests" / "independent" / f"test_{block}.py").is_file():
-        return {}
-    module = importlib.import_module(f"tests.independent.test_{block}")
-    table = getattr(module, "COVERED", None) or getattr(module, "COVERAGE")
-    return {row: [t.strip() for t in (names.split(",") if isinstance(names, str) else names)]
-            for row, names in table.items()}
-
-
 def checks_of(templates: set[str]) -> tuple[list[str], set[str]]:
     """The pytest node ids that hold the benches of these templates, and the rows they hold. Fails when a touched
     bench's row has no check (a bench nothing compares is not held)."""
     from tests.blocks.test_clamp import BLOCK as CLAMP, WORST_OF_SET
     nodes, rows, unheld = [], set(), []
     for block, benches in rows_of(templates).items():
-        cover = _coverage(block)
+        cover = block_checks(block)
         for bench, ids in sorted(benches.items()):
             for row in sorted(ids):
                 if row not in cover:
                     unheld.append(f"{block} {row} ({bench})")
                     continue
                 rows.add(row)
-                nodes += [f"tests/independent/test_{block}.py::{t}" for t in cover[row]]
+                nodes += cover[row]
             if block == CLAMP and bench in WORST_OF_SET:
                 nodes.append(WORST_OF_SET_TEST)
     assert not unheld, f"rows of the touched benches that no independent check holds: {unheld}"
@@ -97,38 +88,50 @@ def project_copy(dst: Path) -> Path:
 
 
 def run_checks(copy: Path, nodes: list[str]) -> tuple[int, dict[str, str], int, str]:
-    """Run the nodes (schematic view) in the copy with the copy's code and benches; returns the exit code, the
-    failed tests' messages by name, the number of tests run, and pytest's output."""
-    report = copy / "build" / "report.xml"
+    """Run the nodes (schematic view) in the copy with the copy's code and benches, one pytest per node side by side
+    (at most as many as there are cores: each runs one ngspice at a time); returns the exit code (1 when any failed),
+    the failed tests' messages by name, the number of tests run, and pytest's output."""
+    import concurrent.futures
     env = {**os.environ, "NAZAP_BUILD": str(copy / "build"), "PYTHONPATH": str(copy / "src")}
-    done = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "-m", "not slow",
-                           "-k", "not extracted", f"--junitxml={report}", *nodes],
-                          cwd=copy, env=env, capture_output=True, text=True)
-    out = done.stdout + done.stderr
-    assert report.is_file(), f"pytest in the copy wrote no report:\n{out[-3000:]}"
-    failed, ran, errors = {}, 0, []
-    for case in ET.parse(report).getroot().iter("testcase"):
-        ran += case.find("skipped") is None
-        failures = [(el.get("message") or "") + (el.text or "") for el in case.iter("failure")]
-        if failures:
-            failed[case.get("name")] = "\n".join(failures)
-        errors += [(el.get("message") or "") + (el.text or "") for el in case.iter("error")]
+
+    def one(i_node):
+        i, node = i_node
+        report = copy / "build" / f"report-{i}.xml"
+        done = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "-m", "not slow",
+                               "-k", "not extracted", f"--junitxml={report}", node],
+                              cwd=copy, env=env, capture_output=True, text=True)
+        return done.returncode, report, done.stdout + done.stderr
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(len(nodes), os.cpu_count() or 1))) as pool:
+        runs = list(pool.map(one, enumerate(nodes)))
+    failed, ran, errors, out, code = {}, 0, [], "", 0
+    for rc, report, text in runs:
+        out += text
+        code = max(code, rc)
+        assert report.is_file(), f"pytest in the copy wrote no report:\n{text[-3000:]}"
+        for case in ET.parse(report).getroot().iter("testcase"):
+            ran += case.find("skipped") is None
+            failures = [(el.get("message") or "") + (el.text or "") for el in case.iter("failure")]
+            if failures:
+                failed[case.get("name")] = "\n".join(failures)
+            errors += [(el.get("message") or "") + (el.text or "") for el in case.iter("error")]
     assert not errors, f"errors (not failed checks) in the copy: {errors}\n{out[-3000:]}"
-    return done.returncode, failed, ran, out
+    return code, failed, ran, out
 
 
 OWN = Path(__file__).resolve().parents[1] / "cases" / "bench_breaks"  # this project's own patches of the same form
 
 
 # the patches by name, read at collection (a missing case folder fails in the test, through shared_case)
-PATCH_NAMES = (sorted(f"{CASE}/{p.name}" for p in (SHARED_CASES / CASE).glob("*.patch"))
-               or [f"{CASE}/(no patch)"]) + sorted(f"own/{p.name}" for p in OWN.glob("*.patch"))
+PATCH_NAMES = [name for case in CASES
+               for name in (sorted(f"{case}/{p.name}" for p in (SHARED_CASES / case).glob("*.patch"))
+                            or [f"{case}/(no patch)"])] + sorted(f"own/{p.name}" for p in OWN.glob("*.patch"))
 
 
 def _patch(name: str) -> Path:
     """The patch of a PATCH_NAMES entry; fails when the case folder or the patch is missing."""
     where, _, file = name.partition("/")
-    path = (shared_case(CASE) if where == CASE else OWN) / file
+    path = (shared_case(where) if where in CASES else OWN) / file
     assert path.is_file(), f"{name}: no such patch"
     return path
 

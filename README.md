@@ -11,7 +11,7 @@ make all    # installs a venv under build/, runs every bench of every block over
             # and Monte Carlo, and writes the datasheets (datasheets/<block>.md, build/datasheets/*.html)
 make test   # what CI runs: the short-form check of every block on every view (each row at
             # typical and two extreme corners at least, 20-run Monte Carlo), the independent
-            # checks of the protection blocks' figures, then the pytest suite;
+            # checks of every block's figures, then the pytest suite;
             # non-zero exit on any failing row or test
 ```
 
@@ -21,7 +21,7 @@ from PyPI into `build/venv` (numpy, scipy, jinja2, pyyaml, matplotlib, laygo2 0.
 
 `make test` runs, in order: the short-form check of every block on the schematic view and, after the sign-off
 of the laid-out blocks, on their extracted views, from one run queue on every core; the SCR comparison; then the
-independent checks of the protection blocks' figures (below, one pytest per file side by side); then the rest of the
+independent checks of every block's figures (below, one pytest per file side by side); then the rest of the
 pytest suite (kit units, the RC example block, failing and timed-out runs, cache, CLI errors, the clamp's planted
 faults, Monte Carlo seeds, the layout sign-off of the blocks and their planted layout faults, the diode-removal
 faults, the SCR fit), whose unfaulted runs find the short form's in the run cache. All three always run; any
@@ -320,24 +320,44 @@ Monte Carlo row are over every run of every corner it holds over, typ the mean a
 
 ### Independent checks
 
-`tests/independent/` holds a second measurement of every reported row of the protection blocks: plain ngspice
-decks (`tests/independent/decks/`, no jinja, nothing shared with `benches/`, their own stimulus and method:
-a TLP current pulse against the 50 Ω source, an operating point against the end of a slow transient, AC
-against a triangle), run by `tests/independent/harness.py` at the typical corner and an argued extreme corner
-on both views, and compared with the kit's figure at the same corner within a tolerance that catches a factor
-of 2, a swapped sign or edge and min reported for max. `tests/independent/test_mutations.py` plants those
-faults in a kit figure, a bench copy and a datasheet column and shows the check fails on each. `make test`
-runs them after the short form, one pytest per file side by side (`make independent-checks`, JOBS at a
-time): the kit's figures they compare are the short form's (CI's form of each bench, found in its run cache),
-so a bench that applies the wrong stimulus or reads the wrong figure fails CI. A bench that reports the worst
-member of a set (the glitch set, the power-up ramps) is also held by a planted fault under which part of the
-set latches and part releases, with the set in both orders (`tests/blocks/test_clamp.py`
-`test_the_worst_member_of_a_set_is_reported`): the smallest, the first or the last member kept for the
-largest fails. `tests/unit/test_shared_case_bench_breaks.py` applies each patch of
-`../shared/cases/c-bench-breaks/` and of `tests/cases/bench_breaks/` (deliberate bench bugs: half the supply, the
-smallest, first or last member of a set, a slower edge) to a copy of the project and shows the checks of the
-benches it touches fail there and pass on an unpatched copy. The ADC blocks (`flash_adc3`, `slope_adc`, `pipeline_adc`) have no
-independent decks: their benches are held by their planted faults only.
+`tests/independent/` holds a second measurement of every reported row of every characterized block, the
+protection blocks and the ADC blocks alike (`tests/unit/test_independent_coverage.py` fails when a row with a bench
+has none): plain ngspice decks (`tests/independent/decks/`, no jinja, nothing shared with `benches/`, their own
+stimulus and method: a TLP current pulse against the 50 Ω source, an operating point against the end of a slow
+transient, AC against a triangle; for the ADCs a comparator threshold bisected decision by decision, transitions
+from held inputs, a sine fitted by least squares against the kit's FFT, the protection's leakage from operating
+points against the kit's conversions behind each source resistance), run by `tests/independent/harness.py` at the
+typical corner and an argued extreme corner (one corner where a deck is costly, argued in the file), and compared
+with the kit's figure at the same corner within a tolerance that catches a factor of 2, a swapped sign or edge and
+min reported for max. A Monte Carlo row is compared run by run on the kit's own draws (the same seeds,
+`harness.run_mc_deck`), and its worst and σ with them. `tests/independent/test_mutations.py` and each file plant
+those faults in a kit figure, a bench copy and a datasheet column and show the check fails on each. `make test`
+runs them after the short form, one pytest per file side by side (`make independent-checks`, JOBS at a time): the
+kit's figures they compare are the short form's (CI's form of each bench, found in its run cache), so a bench that
+applies the wrong stimulus or reads the wrong figure fails CI. A bench that reports the worst member of a set (the
+glitch set, the power-up ramps) is also held by a planted fault under which part of the set latches and part
+releases, with the set in both orders (`tests/blocks/test_clamp.py` `test_the_worst_member_of_a_set_is_reported`):
+the smallest, the first or the last member kept for the largest fails.
+`tests/unit/test_shared_case_bench_breaks.py` applies each patch of `../shared/cases/c-bench-breaks/`,
+`../shared/cases/c-adc-bench-breaks/` and `tests/cases/bench_breaks/` (deliberate bench bugs: half the supply, the
+smallest, first or last member of a set, a slower edge, a comparator offset reported at half its value, an opamp's
+UGF read at a gain of 2, a settling error's smaller step kept, a threshold's or hysteresis's sense swapped) to a copy
+of the project and shows the checks of the benches it touches fail there, naming the row, and pass on an unpatched
+copy. Where a figure cannot show a factor of 2 the file says so and holds what it can: a figure near 0 (slope_adc's
+offset at fs/125 °C/1.62 V, pipeline_adc's ENOB losses at ff/125 °C, flash_adc3's hysteresis, below one 1 mV ramp
+step) is held to an absolute bound and its factor of 2 at the typical corner; pipeline_adc's `enob_loss_1k_protected`
+at ss/−40 °C is one 32-sample record's loss, which spreads with σ 0.24 bit over the record's quantiser offsets, and is
+held within 2σ of the input network's mean loss (a sign is caught, a factor of 2 is not); pipeline_adc's
+`gain_error_stage` at ff/125 °C reads 27 % high (the stage ramp's first level past each decision meets stage 2's
+unsettled residue) and is held to that band; flash_adc3's `dnl_mc` below 0.07 LSB and `inl_at_100k` halved lie within
+their bounds. The independent checks found wrong results: slope_adc's code test sampled inputs 16 codes apart and
+reported DNL ≈ 0.01–0.06 LSB where the first codes are 0.3–0.75 LSB wide (DNL up to 0.72 LSB); the bench now
+converts the first codes every 0.1 LSB, and DNL and code errors (two at the sf corners) fail there as designed
+(`slope-adc-first-codes`, docs/slope_adc_analysis.md §4). flash_adc3's comparator-offset bench ran at reltol 1e-3 and
+0.4 ns steps: its 2–13 mV of hysteresis were numerics (0.1–1.1 mV converged) and single offsets moved by up to
+3.7 mV; its servo's first step was decided on the previous transition's code and reached only 0.126 LSB below its
+start, clamping `dnl_mc` and `inl_mc` (docs/flash_adc3_analysis.md §4, §8). The sine tests' SNDR counted the Nyquist
+bin's noise twice (0.3 dB at flash_adc3's ff/125 °C). All three benches are mended and the datasheets regenerated.
 
 ## Adding your own block
 

@@ -38,8 +38,11 @@ f−3dB ≥ 2.7 · fin = 1.35 · fs = **67.5 MHz**.
   error is a code more than one off (a sparkle), or one off further from the nearest ideal
   transition than the transition budget (½ LSB); a transition moved within the budget shows in
   the INL row instead.
-- The offset bench ramps up and down and averages the two flip points: near threshold the latch
-  may not resolve within 10 ns and keeps the previous decision, a hysteresis of 6–18 mV (reported).
+- The offset bench ramps up and down and averages the two flip points; their difference is reported as
+  hysteresis. Converged (reltol 1e-4, steps ≤ 0.1 ns) it is below one ramp step, 0.1–1.1 mV: the 6–18 mV
+  reported before issue 52 were the bench's numerics (reltol 1e-3, 0.4 ns steps), which also put single offsets
+  up to 3.7 mV off. The independent check (tests/independent/test_flash_adc3.py: each threshold bisected after a
+  low and after a high first decision, on the kit's draws) found it.
 
 ## 5. Kickback, and why the 4 pF on VIN stays
 
@@ -145,12 +148,17 @@ measurable at these resistances: the protection's leakage in the range is ≤ 3.
 A ramp with 1/64 LSB per conversion over the 8 LSB range needs ≈ 500 conversions (≈ 100 s per run,
 0.2 s per conversion on this machine); 40 runs at three corners would take 3.3 CPU-hours. The
 servo-loop method of IEEE Std 1241 finds each transition level directly: for k = 1..7 in turn the
-input starts at the ideal level (plus the previous transition's correction) and moves once per
-period, in the reset phase, by +step when the last code was below k and −step otherwise; the step
-decays 0.25 → 0.15 → 0.09 → 0.054 → 0.032 → 0.019 LSB and then stays at 1/64 LSB (the input
-resolution). The transition is the mean input at the last two decisions (the dither's centre).
-Reach: 0.63 LSB beyond the previous transition's correction, so a DNL beyond ½ LSB still shows;
-57 conversions per run (≈ 16 s). Checked against the 128-conversion ramp at tt: every servo
+input starts at the ideal level (plus the previous transition's correction), is held for one period
+(that decision sets the first step's sense), then moves once per period, in the reset phase, by +step
+when the last code was below k and −step otherwise; the step decays 0.25 → 0.15 → 0.09 → 0.054 →
+0.032 → 0.019 LSB and then stays at 1/64 LSB (the input resolution). The transition is the mean input
+at the last two decisions (the dither's centre). Reach: 0.63 LSB either way from the previous
+transition's correction, so a DNL beyond ½ LSB still shows; 64 conversions per run (≈ 18 s). Before
+issue 52 the first step was decided on the previous transition's last code, always below k: it always
+went up, and the servo reached only 0.126 LSB below its start, so a DNL below −0.126 LSB read −0.127
+(the independent check found runs at tt reading INL 0.130 / DNL 0.127 LSB where the transitions,
+bisected, give 0.193 / 0.211). The table below was measured before that fix; the datasheet holds the
+current figures. Checked against the 128-conversion ramp at tt: every servo
 transition lies between the two ramp samples that bracket it (0.083 LSB apart). The ramp's first
 sample at or above a transition overstates the INL by up to one step; the servo does not. Near a
 threshold the latch may keep its previous decision (the hysteresis of §4): the servo then dithers

@@ -12,4 +12,9 @@ worst-member fault of a set bench in both orders) must fail on the copy and pass
 - `pad_leakage_half_supply.patch`: the pad leakage bench of both input protections holds VDD at half the supply.
 - `turn_on_rise_x10.patch`: the turn-on pulse rises in 60 ns instead of 6 ns.
 
+The ADC blocks' benches (issue 52, beside `../shared/cases/c-adc-bench-breaks/`'s offset at half its value):
+- `pipe_opamp_ugf_at_gain_2.patch`: pipeline_adc's opamp UGF read where the gain is 2 (a factor of 2).
+- `pipe_settle_keeps_smaller.patch`: the stage's settling error keeps the smaller of its two steps (min for max).
+- `slope_threshold_sense.patch`: slope_adc's comparator threshold as input minus ramp (a swapped sense).
+
 Written against the checkout of 2026-12-18 (`git diff` of the one bench line each changes).
