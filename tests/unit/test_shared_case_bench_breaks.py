@@ -107,7 +107,7 @@ def run_checks(copy: Path, nodes: list[str]) -> tuple[int, dict[str, str], int, 
     failed, ran, errors, out, code = {}, 0, [], "", 0
     for rc, report, text in runs:
         out += text
-        code = max(code, rc)
+        code = max(code, 0 if rc == 5 else rc)  # 5: every test of the node deselected (an extracted-view one)
         assert report.is_file(), f"pytest in the copy wrote no report:\n{text[-3000:]}"
         for case in ET.parse(report).getroot().iter("testcase"):
             ran += case.find("skipped") is None
