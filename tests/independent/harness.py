@@ -216,6 +216,17 @@ def coverage_problems(block: str, covered: dict[str, str], table, namespace: dic
     return out
 
 
+def outside_ci_corners(block: str, view: str, table) -> list[tuple[str, str]]:
+    """(row, corner) of each check in a table of (check, view, corner, rows) on `view` run at a corner where CI's
+    short form does not measure the row (nazap.short_form.ci_corners; a Monte Carlo row: the corners its short
+    Monte Carlo runs at), so that the kit's figure there would not be CI's."""
+    from nazap import short_form
+    ci = short_form.ci_corners(block, view)
+    mc = short_form.held(block, view, montecarlo=True)
+    return [(row, c) for _, v, c, rows in table if v == view for row in rows
+            if c not in (mc[row] if row in mc else ci[row])]
+
+
 def block_checks(block: str) -> dict[str, list[str]]:
     """{row: the pytest node ids (tests/independent/<file>::<test>) that check it} over the block's files of
     independent checks, tests/independent/test_<block>.py and test_<block>_*.py (each names its rows in COVERED,

@@ -60,7 +60,7 @@ import pytest
 from nazap import short_form
 from nazap.blocks import load_block
 from tests.conftest import needs_ngspice, needs_pdk
-from tests.independent.harness import Ledger, agree, cases, coverage_problems, run_mc_deck
+from tests.independent.harness import Ledger, agree, cases, coverage_problems, outside_ci_corners, run_mc_deck
 
 pytestmark = [needs_ngspice, needs_pdk]
 
@@ -759,3 +759,9 @@ def test_every_row_with_a_bench_is_covered():
     problems = coverage_problems(BLOCK, COVERED, CASES, globals(), lambda row: row in TOL or row in PREDICTED,
                                  views=(SCH,))
     assert not problems, problems
+
+
+def test_cases_are_ci_corners():
+    """Each check runs where CI's short form measures the row (its figure is CI's, from the cache)."""
+    out = outside_ci_corners(BLOCK, SCH, CASES)
+    assert not out, f"checked where CI does not run the row: {out}"

@@ -79,11 +79,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from nazap import short_form
 from nazap.blocks import load_block
 from nazap.corners import by_name
 from tests.conftest import needs_ngspice, needs_pdk
-from tests.independent.harness import DECKS, Ledger, agree, cases, coverage_problems, run_mc_deck
+from tests.independent.harness import DECKS, Ledger, agree, cases, coverage_problems, outside_ci_corners, run_mc_deck
 
 pytestmark = [needs_ngspice, needs_pdk]
 
@@ -744,7 +743,5 @@ def test_every_row_with_a_bench_is_covered():
 
 def test_cases_are_ci_corners():
     """Each check runs where CI's short form measures the row (its figure is CI's, from the cache)."""
-    ci = short_form.ci_corners(BLOCK, SCH)
-    mc = short_form.held(BLOCK, SCH, montecarlo=True)
-    out = [(row, c) for _, _, c, rows in CASES for row in rows if c not in (mc[row] if row in mc else ci[row])]
+    out = outside_ci_corners(BLOCK, SCH, CASES)
     assert not out, f"checked where CI does not run the row: {out}"

@@ -86,7 +86,7 @@ from nazap.bench import dut_netlist
 from nazap.blocks import load_block
 from nazap.corners import by_name
 from tests.conftest import needs_ngspice, needs_pdk
-from tests.independent.harness import DECKS, Ledger, agree, cases, coverage_problems
+from tests.independent.harness import DECKS, Ledger, agree, cases, coverage_problems, outside_ci_corners
 
 pytestmark = [needs_ngspice, needs_pdk]
 
@@ -506,7 +506,5 @@ def test_every_chain_and_protected_row_is_covered():
     problems = coverage_problems(BLOCK, COVERED, CASES, globals(), lambda row: row in TOL, views=(SCH,))
     problems = [p for p in problems if p != f"rows without a check: {others}; checks of no row: []"]
     assert not problems, problems
-    ci = short_form.ci_corners(BLOCK, SCH)
-    for _, _, corner, rows in CASES:
-        for row in rows:
-            assert corner in ci[row], f"{row} at {corner}: not a corner CI's short form runs (its: {ci[row]})"
+    out = outside_ci_corners(BLOCK, SCH, CASES)
+    assert not out, f"checked where CI does not run the row: {out}"
