@@ -1,9 +1,9 @@
 {% include "_header.spice.j2" %}
-* Code test of the single-slope ADC: {{ n_levels + 2 }} conversions, one per {{ frame_s }} s frame, each with its
+* Code test of the single-slope ADC: {{ n_levels + 2 + n_bottom }} conversions, one per {{ frame_s }} s frame, each with its
 * input held by an ideal source (the held-input option) at the centre of a code of the ideal converter:
 * code 0, then {{ n_levels }} levels evenly from code 1 to code 254 (the linearity set), then code 255 (VREFN = {{ v_lo_V }} V, full scale {{ v_fs_V }} V),
-* then the bottom set: {{ n_bottom }} levels from {{ bottom_from_LSB }} LSB above VREFN in steps of {{ bottom_step_LSB }} LSB, where
-* the comparator starts near its trip point and the first codes' widths change (docs/slope_adc_analysis.md §4).
+* then the first codes' set: {{ n_bottom }} levels from VREFN {{ '%+g' | format(bottom_from_LSB) }} LSB in steps of {{ bottom_step_LSB }} LSB, where the
+* comparator starts near its trip point and the first codes' widths change (docs/slope_adc_analysis.md §4).
 * RST is high for the first {{ t_reset_s }} s
 * of each frame; the input moves during the reset. The counter ({{ f_count_Hz }} Hz, from RST's fall to
 * CMP's rise) is in the post-processing (nazap.post.slope_code_test).

@@ -82,8 +82,8 @@ def bottom_linearity(vin: np.ndarray, counts: np.ndarray, v_lo: float, lsb: floa
     linearity set's endpoint line (x0, count at x0, slope in counts per LSB: `linearity`'s "endpoint").
 
     INL: the deviation from the endpoint line of each unsaturated conversion whose input lies at a code's centre
-    (x = k + ½ LSB, k ≥ 1), as the linearity set's. Transitions: code k's lower transition lies between the two neighbouring inputs of the set
-    whose codes straddle k, interpolated linearly in count where both conversions have one, halfway where the
+    (x = k + ½ LSB, k ≥ 1), as the linearity set's. Transitions: code k's lower transition lies between the two
+    neighbouring inputs of the set whose codes straddle k, interpolated linearly in count where both conversions have one, halfway where the
     lower one saturated (CMP high at the ramp start: code 0, no count), so code 1's lower edge is the input where
     the comparator stops starting high. DNL: the widths of the codes 1 and up whose two transitions both lie
     inside the set (a code whose lower edge lies below the set's first input has none), minus one; missing codes:
