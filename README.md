@@ -341,10 +341,10 @@ the smallest, the first or the last member kept for the largest fails.
 `tests/unit/test_shared_case_bench_breaks.py` applies each patch of `../shared/cases/c-bench-breaks/`,
 `../shared/cases/c-adc-bench-breaks/` and `tests/cases/bench_breaks/` (deliberate bench bugs: half the supply, the
 smallest, first or last member of a set, a slower edge, a comparator offset reported at half its value, an opamp's
-UGF read at a gain of 2, a settling error's smaller step kept, a threshold's or hysteresis's sense swapped) to a copy
+UGF read at a gain of 2, a settling error's smaller step kept, a threshold's sense swapped) to a copy
 of the project and shows the checks of the benches it touches fail there, naming the row, and pass on an unpatched
 copy. Where a figure cannot show a factor of 2 the file says so and holds what it can: a figure near 0 (slope_adc's
-offset at fs/125 °C/1.62 V, pipeline_adc's ENOB losses at ff/125 °C, flash_adc3's hysteresis, below one 1 mV ramp
+offset at fs/125 °C/1.62 V, pipeline_adc's ENOB losses at ff/125 °C, flash_adc3's hysteresis, about one 1 mV ramp
 step) is held to an absolute bound and its factor of 2 at the typical corner; pipeline_adc's `enob_loss_1k_protected`
 at ss/−40 °C is one 32-sample record's loss, which spreads with σ 0.24 bit over the record's quantiser offsets, and is
 held within 2σ of the input network's mean loss (a sign is caught, a factor of 2 is not); pipeline_adc's
@@ -354,7 +354,7 @@ their bounds. The independent checks found wrong results: slope_adc's code test 
 reported DNL ≈ 0.01–0.06 LSB where the first codes are 0.3–0.75 LSB wide (DNL up to 0.72 LSB); the bench now
 converts the first codes every 0.1 LSB, and DNL and code errors (two at the sf corners) fail there as designed
 (`slope-adc-first-codes`, docs/slope_adc_analysis.md §4). flash_adc3's comparator-offset bench ran at reltol 1e-3 and
-0.4 ns steps: its 2–13 mV of hysteresis were numerics (0.1–1.1 mV converged) and single offsets moved by up to
+0.4 ns steps: its 2–13 mV of hysteresis were numerics (0.05–2 mV converged) and single offsets moved by up to
 3.7 mV; its servo's first step was decided on the previous transition's code and reached only 0.126 LSB below its
 start, clamping `dnl_mc` and `inl_mc` (docs/flash_adc3_analysis.md §4, §8). The sine tests' SNDR counted the Nyquist
 bin's noise twice (0.3 dB at flash_adc3's ff/125 °C). All three benches are mended and the datasheets regenerated.

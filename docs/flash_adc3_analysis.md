@@ -39,7 +39,7 @@ f−3dB ≥ 2.7 · fin = 1.35 · fs = **67.5 MHz**.
   transition than the transition budget (½ LSB); a transition moved within the budget shows in
   the INL row instead.
 - The offset bench ramps up and down and averages the two flip points; their difference is reported as
-  hysteresis. Converged (reltol 1e-4, steps ≤ 0.1 ns) it is below one ramp step, 0.1–1.1 mV: the 6–18 mV
+  hysteresis. Converged (reltol 1e-4, steps ≤ 0.1 ns) it is about one ramp step, 0.05–2 mV: the 6–18 mV
   reported before issue 52 were the bench's numerics (reltol 1e-3, 0.4 ns steps), which also put single offsets
   up to 3.7 mV off. The independent check (tests/independent/test_flash_adc3.py: each threshold bisected after a
   low and after a high first decision, on the kit's draws) found it.
