@@ -9,7 +9,10 @@ units) from its .control section.
 """
 from __future__ import annotations
 
+import fcntl
+import itertools
 import math
+import os
 import re
 import shutil
 import subprocess
@@ -36,15 +39,41 @@ class Run:
     seconds: float = 0.0
 
 
+_HELD: dict[Path, int] = {}  # run folders this process holds: {folder: the open lock file's descriptor}
+
+
+def own_folder(base: Path) -> Path:
+    """A run folder for this process alone (one run folder per worker): `base`, or `base-2`, `base-3` ... when
+    another process holds it. A folder is held through an exclusive lock on `<folder>.lock` beside it, kept until
+    the process ends, so that no other process empties it while this one runs in it or reads what it wrote (two
+    pytest processes running the same deck at the same corner side by side, as the bench-break copies do)."""
+    base.parent.mkdir(parents=True, exist_ok=True)
+    for k in itertools.count(1):
+        folder = base if k == 1 else base.with_name(f"{base.name}-{k}")
+        if folder in _HELD:
+            return folder
+        fd = os.open(folder.with_name(f"{folder.name}.lock"), os.O_CREAT | os.O_RDWR, 0o644)
+        try:
+            fcntl.flock(fd, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            os.close(fd)
+            continue
+        _HELD[folder] = fd
+        return folder
+    raise AssertionError("unreachable")
+
+
 def run_deck(deck: str, block: str, corner: str, view: str = "schematic", extra: str = "", section: str = "",
              tag: str = "") -> Run:
     """Run tests/independent/decks/<deck> for `block` at `corner` (a corner name: temperature and supply; its model
     section unless `section` names another, e.g. a Monte Carlo one) on `view`; `extra` is appended to corner.spice
     (e.g. a second netlist the deck needs, or .csparam lines). Raises AssertionError when ngspice fails or prints
-    no RESULT line. Each run has a folder of its own under build/independent/ (`tag` tells two runs apart)."""
+    no RESULT line. Each run has a folder of its own under build/independent/ (`tag` tells two runs apart), which
+    no other process uses while this one lives (own_folder)."""
     spec = load_block(block)
     c = by_name(corner)
-    folder = pdk.BUILD / "independent" / f"{block}_{view}" / f"{Path(deck).stem}{'_' + tag if tag else ''}_{corner}"
+    folder = own_folder(pdk.BUILD / "independent" / f"{block}_{view}" / f"{Path(deck).stem}{'_' + tag if tag else ''}"
+                                                                         f"_{corner}")
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     (folder / "corner.spice").write_text(
@@ -174,7 +203,9 @@ class Ledger:
             yield
             out = pdk.BUILD / "independent" / f"{self.name}_checks.json"
             out.parent.mkdir(parents=True, exist_ok=True)
-            out.write_text(json.dumps({"checks": self.checks, "deck_seconds": self.times}, indent=1))
+            tmp = out.with_name(f".{out.name}.{os.getpid()}.tmp")  # whole, whichever process writes last
+            tmp.write_text(json.dumps({"checks": self.checks, "deck_seconds": self.times}, indent=1))
+            os.replace(tmp, out)
         return _write_ledger
 
 

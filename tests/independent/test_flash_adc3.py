@@ -106,11 +106,9 @@ TOL: dict = {  # row -> (rel, abs) for Ledger.check / assert_agree
     # 1 mV (one ramp step) absolute, 25 % relative. The kit's own numerics break it in single runs (the module
     # docstring): the per-run rule of test_comparator_offset_mc says how those runs are held.
     "offset_mc": (0.25, RAMP_STEP_V),
-    # the ramp reads the up flip at the first step at or above it and the down flip at the first at or below it:
-    # the kit's hysteresis lies 0..2 steps above this file's; held against this file's + 1 step, 1.25 steps
-    # absolute (the half-range, this file's 0.2 mV and the flips' read-out delay of 0.05 mV). The hysteresis is
-    # below one ramp step here: a factor of 2 on it cannot show; one of 2-13 mV does.
-    "hysteresis_mc": (0.25, 1.25 * RAMP_STEP_V),
+    # per run the rule of test_comparator_hysteresis_mc (a range, HYST_*), over the runs the mean; this entry is
+    # the mean's: the kit's mean lies one ramp step above this file's (the rule above the test), within 0.5 mV
+    "hysteresis_mc": (0.25, 0.5e-3),
     # AC against AC (different sweep points, interpolation in Python): seen within 0.01 %
     "bandwidth": (0.01, 0.0),
     # the same 64 codes here and in the kit's run (seen identical at both corners); this file's four-parameter fit
@@ -254,14 +252,37 @@ def test_comparator_offset_mc(view, corner, rows):
            f"sigma here / kit; run by run: {'; '.join(problems) or 'slope, rms, each run, extremes within the rule'}")
 
 
+# The kit's ramp rises (falls) 1 mV a clock cycle and reads each flip at the first decision past the threshold that
+# the decision before it set: the up flip at the first sample at or above the threshold after a low decision, the
+# down flip at the first at or below the one after a high decision, so that its hysteresis is this file's h plus
+# 0..2 ramp steps (the two thresholds' phases against the clock's samples), plus the ramp's motion over the
+# decision's delay (its read-out: 0.05 mV at typical, up to 0.3 mV at ss/-40 °C/1.62 V), give or take the kit's
+# numerics against this file's on the difference of the two thresholds (reltol 1e-4 and 0.1 ns against 1e-5 and
+# 0.02 ns; they move both thresholds together by up to 4 mV, offset_mc, their difference by far less: the kit's runs
+# less this file's spread by the phases' +-0.66 mV alone, seen at both corners). Per run the kit's figure lies in
+# [h - HYST_BELOW_V, h + 2 steps + HYST_ABOVE_V]; over the runs the phases spread evenly, so that the kit's mean lies
+# one ramp step above this file's (seen within 0.03 mV at both corners; the runs' spread puts sigma at 0.12 mV on
+# the mean), held within 0.5 mV (TOL): a hysteresis read at twice its value (+0.7..0.9 mV on the mean) or in the
+# other sense (-1.4..-1.7 mV) fails, which the per-run range alone (a figure of about one ramp step) would not show;
+# one read at half its value (-0.35..-0.43 mV) does not.
+HYST_BELOW_V = 0.5e-3  # the numerics on the difference of the two thresholds
+HYST_ABOVE_V = 0.35e-3 + 0.5e-3  # the read-out at its largest, and the numerics
+
+
 @pytest.mark.parametrize("view,corner,rows", cases(CASES, "offset"))
 def test_comparator_hysteresis_mc(view, corner, rows):
-    """hysteresis_mc, run by run (V): the kit's against this file's plus one ramp step (the ramp's read-out)."""
+    """hysteresis_mc (V): each of the kit's runs within the range this file's run predicts for the kit's ramp, and
+    the kit's mean over the runs one ramp step above this file's (the rule above)."""
     _, hyst = offset_figures(offset_run(corner))
-    theirs = kit_mc("hysteresis_mc", corner)
+    theirs = np.array(kit_mc("hysteresis_mc", corner))
+    assert len(theirs) == len(hyst) == MC_RUNS_CI, (hyst, theirs)
     for k in range(MC_RUNS_CI):
-        check("hysteresis_mc", view, corner, float(hyst[k] + RAMP_STEP_V), theirs[k],
-              f"run {k}: this file's {hyst[k] * 1e3:.2f} mV + the ramp's step")
+        lo, hi = hyst[k] - HYST_BELOW_V, hyst[k] + 2 * RAMP_STEP_V + HYST_ABOVE_V
+        record("hysteresis_mc", view, corner, float(hyst[k]), float(theirs[k]), bool(lo <= theirs[k] <= hi),
+               f"run {k}: the kit's ramp reads within [{lo * 1e3:.2f}, {hi * 1e3:.2f}] mV (this file's "
+               f"{hyst[k] * 1e3:.2f} mV, then 0..2 ramp steps and the read-out)")
+    check("hysteresis_mc", view, corner, float(np.mean(hyst) + RAMP_STEP_V), float(np.mean(theirs)),
+          f"mean over the {MC_RUNS_CI} runs: this file's + one ramp step")
 
 
 # ---------------------------------------------------------------------------------------------------------------

@@ -22,6 +22,7 @@ from pathlib import Path
 import pytest
 
 from nazap import pdk
+from nazap.runner import default_jobs
 from tests.conftest import ROOT, SHARED_CASES, needs_ngspice, needs_pdk, shared_case
 from tests.independent.harness import block_checks
 
@@ -102,7 +103,7 @@ def run_checks(copy: Path, nodes: list[str]) -> tuple[int, dict[str, str], int, 
                               cwd=copy, env=env, capture_output=True, text=True)
         return done.returncode, report, done.stdout + done.stderr
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(len(nodes), os.cpu_count() or 1))) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(len(nodes), default_jobs()))) as pool:
         runs = list(pool.map(one, enumerate(nodes)))
     failed, ran, errors, out, code = {}, 0, [], "", 0
     for rc, report, text in runs:
@@ -150,7 +151,8 @@ def test_the_checks_pass_on_an_unpatched_copy(tmp_path):
     """The checks of every patch's benches, on an unpatched copy: the side without the fault."""
     nodes = sorted({n for p in _patches() for n in checks_of(touched_templates(p.read_text()))[0]})
     code, failed, ran, out = run_checks(project_copy(tmp_path / "copy"), nodes)
-    assert code == 0 and not failed and ran > 0, f"exit {code}, {ran} tests, failed {sorted(failed)}\n{out[-3000:]}"
+    assert code == 0 and not failed and ran > 0, f"exit {code}, {ran} tests, failed:\n" + \
+        "\n".join(f"{name}: {message[-1500:]}" for name, message in sorted(failed.items())) + f"\n{out[-2000:]}"
 
 
 @pytest.mark.parametrize("patch", PATCH_NAMES)

@@ -332,7 +332,8 @@ with the kit's figure at the same corner within a tolerance that catches a facto
 min reported for max. A Monte Carlo row is compared run by run on the kit's own draws (the same seeds,
 `harness.run_mc_deck`), and its worst and σ with them. `tests/independent/test_mutations.py` and each file plant
 those faults in a kit figure, a bench copy and a datasheet column and show the check fails on each. `make test`
-runs them after the short form, one pytest per file side by side (`make independent-checks`, JOBS at a time): the
+runs them after the short form, one pytest per file side by side (`make independent-checks`, JOBS at a time; a deck
+runs in a folder no other process uses while it lives, `harness.own_folder`): the
 kit's figures they compare are the short form's (CI's form of each bench, found in its run cache), so a bench that
 applies the wrong stimulus or reads the wrong figure fails CI. A bench that reports the worst member of a set (the
 glitch set, the power-up ramps) is also held by a planted fault under which part of the set latches and part
@@ -344,8 +345,10 @@ smallest, first or last member of a set, a slower edge, a comparator offset repo
 UGF read at a gain of 2, a settling error's smaller step kept, a threshold's sense swapped) to a copy
 of the project and shows the checks of the benches it touches fail there, naming the row, and pass on an unpatched
 copy. Where a figure cannot show a factor of 2 the file says so and holds what it can: a figure near 0 (slope_adc's
-offset at fs/125 °C/1.62 V, pipeline_adc's ENOB losses at ff/125 °C, flash_adc3's hysteresis, about one 1 mV ramp
-step) is held to an absolute bound and its factor of 2 at the typical corner; pipeline_adc's `enob_loss_1k_protected`
+offset at fs/125 °C/1.62 V, pipeline_adc's ENOB losses at ff/125 °C) is held to an absolute bound and its factor of
+2 at the typical corner; flash_adc3's hysteresis, about one 1 mV ramp step, is held run by run to the range the
+kit's ramp can read from the independent thresholds and on the mean over the runs, where a doubling or the other
+sense shows and a halving does not; pipeline_adc's `enob_loss_1k_protected`
 at ss/−40 °C is one 32-sample record's loss, which spreads with σ 0.24 bit over the record's quantiser offsets, and is
 held within 2σ of the input network's mean loss (a sign is caught, a factor of 2 is not); pipeline_adc's
 `gain_error_stage` at ff/125 °C reads 27 % high (the stage ramp's first level past each decision meets stage 2's
