@@ -60,7 +60,6 @@ def own_folder(base: Path) -> Path:
             continue
         _HELD[folder] = fd
         return folder
-    raise AssertionError("unreachable")
 
 
 def run_deck(deck: str, block: str, corner: str, view: str = "schematic", extra: str = "", section: str = "",
