@@ -37,7 +37,7 @@ from nazap.bench import dut_netlist
 from nazap.blocks import load_block
 from nazap.corners import by_name, corner_set
 from tests.conftest import needs_ngspice, needs_pdk
-from tests.independent.harness import Ledger, agree, assert_agree, cases, run_deck
+from tests.independent.harness import Ledger, agree, assert_agree, cases, coverage_problems, run_deck
 from tests.independent.harness import run_mc_deck as harness_mc_deck
 
 pytestmark = [needs_ngspice, needs_pdk]
@@ -711,19 +711,6 @@ COVERED = {
 
 def test_every_row_with_a_bench_is_covered():
     """Every row of the spec with a bench (limit and report-only rows alike) has a check here, on both views, at
-    corners the row is measured at; and every check named exists."""
-    spec = load_block(BLOCK)
-    rows = {r.id: r for r in spec.rows if r.bench is not None}
-    assert set(COVERED) == set(rows), (f"rows without a check: {sorted(set(rows) - set(COVERED))}; "
-                                       f"checks of no row: {sorted(set(COVERED) - set(rows))}")
-    for row, tests in COVERED.items():
-        for name in tests.split(", "):
-            assert callable(globals().get(name)), f"{row}: no test {name}"
-        for view in (SCH, EXT):
-            where = [c for _, v, c, rs in CASES if v == view and row in rs]
-            assert where, f"{row}: no check on the {view} view"
-            r = rows[row]
-            own = {c.name for c in (corner_set(r.corners) if not r.montecarlo else
-                                    [x for s in r.montecarlo["corners"] for x in corner_set(s)])}
-            assert set(where) <= own, f"{row} ({view}): {sorted(set(where) - own)} not among the row's corners"
-        assert row in TOL or row in TIE, f"{row}: no tolerance"
+    corners the row is measured at; and every check named exists (harness.coverage_problems)."""
+    problems = coverage_problems(BLOCK, COVERED, CASES, globals(), lambda row: row in TOL or row in TIE)
+    assert not problems, problems
