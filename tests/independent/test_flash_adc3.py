@@ -269,6 +269,24 @@ HYST_BELOW_V = 0.5e-3  # the numerics on the difference of the two thresholds
 HYST_ABOVE_V = 0.35e-3 + 0.5e-3  # the read-out at its largest, and the numerics
 
 
+def hysteresis_range(mine: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
+    """(lowest, highest) hysteresis (V) the kit's ramp can read in each run, from this file's (the rule above)."""
+    return mine - HYST_BELOW_V, mine + 2 * RAMP_STEP_V + HYST_ABOVE_V
+
+
+def hysteresis_problems(mine: np.ndarray, theirs: np.ndarray) -> list[str]:
+    """What fails in the kit's hysteresis runs (V) against this file's: a run outside the range its ramp can read,
+    and the mean over the runs away from this file's plus one ramp step (TOL)."""
+    lo, hi = hysteresis_range(mine)
+    out = [f"run {k}: {theirs[k] * 1e3:.2f} mV outside [{lo[k] * 1e3:.2f}, {hi[k] * 1e3:.2f}] mV"
+           for k in np.nonzero((theirs < lo) | (theirs > hi))[0]]
+    rel, abs_ = TOL["hysteresis_mc"]
+    if not agree(float(np.mean(mine) + RAMP_STEP_V), float(np.mean(theirs)), rel, abs_):
+        out.append(f"mean {np.mean(theirs) * 1e3:.2f} mV against this file's {np.mean(mine) * 1e3:.2f} mV + one "
+                   f"ramp step")
+    return out
+
+
 @pytest.mark.parametrize("view,corner,rows", cases(CASES, "offset"))
 def test_comparator_hysteresis_mc(view, corner, rows):
     """hysteresis_mc (V): each of the kit's runs within the range this file's run predicts for the kit's ramp, and
@@ -276,13 +294,14 @@ def test_comparator_hysteresis_mc(view, corner, rows):
     _, hyst = offset_figures(offset_run(corner))
     theirs = np.array(kit_mc("hysteresis_mc", corner))
     assert len(theirs) == len(hyst) == MC_RUNS_CI, (hyst, theirs)
-    for k in range(MC_RUNS_CI):
-        lo, hi = hyst[k] - HYST_BELOW_V, hyst[k] + 2 * RAMP_STEP_V + HYST_ABOVE_V
-        record("hysteresis_mc", view, corner, float(hyst[k]), float(theirs[k]), bool(lo <= theirs[k] <= hi),
-               f"run {k}: the kit's ramp reads within [{lo * 1e3:.2f}, {hi * 1e3:.2f}] mV (this file's "
-               f"{hyst[k] * 1e3:.2f} mV, then 0..2 ramp steps and the read-out)")
-    check("hysteresis_mc", view, corner, float(np.mean(hyst) + RAMP_STEP_V), float(np.mean(theirs)),
-          f"mean over the {MC_RUNS_CI} runs: this file's + one ramp step")
+    lo, hi = hysteresis_range(hyst)
+    for k in range(MC_RUNS_CI):  # each run recorded; the rule below holds them and the mean
+        RECORD.append({"row": "hysteresis_mc", "view": view, "corner": corner, "independent": float(hyst[k]),
+                       "kit": float(theirs[k]), "ok": bool(lo[k] <= theirs[k] <= hi[k]),
+                       "note": f"run {k}: the kit's ramp reads within [{lo[k] * 1e3:.2f}, {hi[k] * 1e3:.2f}] mV"})
+    problems = hysteresis_problems(hyst, theirs)
+    record("hysteresis_mc", view, corner, float(np.mean(hyst) + RAMP_STEP_V), float(np.mean(theirs)), not problems,
+           f"mean here + one ramp step / kit; run by run: {'; '.join(problems) or 'every run within its range'}")
 
 
 # ---------------------------------------------------------------------------------------------------------------
@@ -684,6 +703,18 @@ def test_offset_check_bites(fault):
                "min for max": np.where(theirs == theirs.max(), theirs.min(), theirs),
                "seed shifted": np.r_[theirs[1:], theirs[:1]]}[fault]
     assert offset_problems(mine, planted), f"offset_mc: the planted fault '{fault}' passes"
+
+
+@pytest.mark.parametrize("fault", ["x2", "sign flip"])
+def test_hysteresis_check_bites(fault):
+    """hysteresis_mc's rule fails on the kit's runs doubled and negated at both corners it runs at; it passes on them
+    as they are. Halved they pass (the rule above the test says why)."""
+    for corner in (TT, "ss_m40C_low"):
+        _, mine = offset_figures(offset_run(corner))
+        theirs = np.array(kit_mc("hysteresis_mc", corner))
+        assert not hysteresis_problems(mine, theirs)
+        planted = {"x2": 2 * theirs, "sign flip": -theirs}[fault]
+        assert hysteresis_problems(mine, planted), f"hysteresis_mc at {corner}: the planted fault '{fault}' passes"
 
 
 def _figure_pairs() -> dict[str, tuple[float, np.ndarray | float, dict[str, float]]]:
