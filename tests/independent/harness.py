@@ -24,6 +24,7 @@ from nazap import pdk
 from nazap.bench import dut_netlist
 from nazap.blocks import load_block
 from nazap.corners import by_name, corner_set
+from nazap.runner import write_atomic
 
 DECKS = Path(__file__).parent / "decks"
 RESULT = re.compile(r"^RESULT[ \t]+(\S+)[ \t]+(\S+)", re.M)
@@ -202,9 +203,8 @@ class Ledger:
             yield
             out = pdk.BUILD / "independent" / f"{self.name}_checks.json"
             out.parent.mkdir(parents=True, exist_ok=True)
-            tmp = out.with_name(f".{out.name}.{os.getpid()}.tmp")  # whole, whichever process writes last
-            tmp.write_text(json.dumps({"checks": self.checks, "deck_seconds": self.times}, indent=1))
-            os.replace(tmp, out)
+            # whole, whichever process writes last
+            write_atomic(out, json.dumps({"checks": self.checks, "deck_seconds": self.times}, indent=1))
         return _write_ledger
 
 
