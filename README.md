@@ -63,7 +63,7 @@ Run times measured so far (wall clock, fresh clone):
 
 | command | 2 cores | 8 cores |
 |---|---|---|
-| `make test` | 35.2 min (2026-12-16, seven blocks; pytest 19.9 min, sign-off and short forms 15.3 min) — over its 30 min budget, on the unmet list; not re-measured since every row runs at three corners (issue 38: about 177 CPU-min of short-form runs, over an hour on 2 cores) | 41.2 min (2026-12-19, `.ci/run` on a clean clone of issue 52's change with the run folders of its own, 160 CPU-min on 8 cores, a quiet machine: the short-form run queue 14.3 min (650 runs), the independent checks 4.5 min, the rest of pytest 19.8 min (626 tests)); 56.1 min (2026-12-18, `.ci/run` on a clean clone of issue 52's change, 212 CPU-min on 8 cores, its first 20 min beside another CI run: the short-form run queue 20.9 min (650 runs), the independent checks 5.6 min (nine files side by side; the ADC ones 1.2-5.6 min), the rest of pytest 26.7 min (624 tests; the ADC bench-break copies among them)); 34.1 min (2026-12-18, `.ci/run` on a clean clone of issue 51's change, 145 CPU-min: every row also at its recorded worst and failing corners, 607 tests); 27.5 min (2026-12-18, `.ci/run` on a clean clone of issue 41's change, 91 CPU-min on a quiet machine: the short-form run queue 9.3 min, the rest of pytest 12.4 min, 431 tests); 45.0 min earlier that day (181 CPU-min: sign-off and short form 18.5 min, the independent checks 5.1 min (five files side by side; the longest, esd_clamp_1v8, 5.1 min), the rest of pytest 17.7 min); 53.1 min the day before on a busier machine |
+| `make test` | 35.2 min (2026-12-16, seven blocks; pytest 19.9 min, sign-off and short forms 15.3 min) — over its 30 min budget, on the unmet list; not re-measured since every row runs at three corners (issue 38: about 177 CPU-min of short-form runs, over an hour on 2 cores) | 34.0 min (2026-12-19, `.ci/run` on a clean clone of issue 52's change as submitted, 145 CPU-min on 8 cores, a quiet machine: the short-form run queue 12.6 min (650 runs), the independent checks 4.2 min (nine files side by side), the rest of pytest 14.7 min (626 tests)); 41.2 min earlier that day (`.ci/run` on a clean clone of issue 52's change with the run folders of its own, 160 CPU-min on 8 cores, a quiet machine: the short-form run queue 14.3 min (650 runs), the independent checks 4.5 min, the rest of pytest 19.8 min (626 tests)); 56.1 min (2026-12-18, `.ci/run` on a clean clone of issue 52's change, 212 CPU-min on 8 cores, its first 20 min beside another CI run: the short-form run queue 20.9 min (650 runs), the independent checks 5.6 min (nine files side by side; the ADC ones 1.2-5.6 min), the rest of pytest 26.7 min (624 tests; the ADC bench-break copies among them)); 34.1 min (2026-12-18, `.ci/run` on a clean clone of issue 51's change, 145 CPU-min: every row also at its recorded worst and failing corners, 607 tests); 27.5 min (2026-12-18, `.ci/run` on a clean clone of issue 41's change, 91 CPU-min on a quiet machine: the short-form run queue 9.3 min, the rest of pytest 12.4 min, 431 tests); 45.0 min earlier that day (181 CPU-min: sign-off and short form 18.5 min, the independent checks 5.1 min (five files side by side; the longest, esd_clamp_1v8, 5.1 min), the rest of pytest 17.7 min); 53.1 min the day before on a busier machine |
 | `make all` | not yet measured | the characterization alone: 53.4 min on 6 workers of a shared 8-core machine (1,374 runs, 18,406 s of run time; before the 3.3 V blocks and pipeline_adc), docs/benchmarks.md §10 |
 
 The committed datasheets (`datasheets/<block>.md`) are all-corner: `make datasheets` writes them with
