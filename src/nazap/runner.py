@@ -67,14 +67,41 @@ class RunSet:
 RESULTS_FORMAT = "nazap-results-4"
 
 
+def portable(text: str) -> str:
+    """Text with the build folder's and the project's paths written as `<build>` and `<root>`: what a deck simulates
+    does not depend on where the project lies (a copy of it finds the checkout's runs; the files a deck includes are
+    hashed by their text, hash_included)."""
+    return text.replace(str(pdk.BUILD), "<build>").replace(str(pdk.ROOT), "<root>")
+
+
+_INCLUDE = re.compile(r"^\s*\.(?:include|inc|lib)\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+
+
+def hash_included(h, text: str, also: tuple[str, ...] = ()) -> None:
+    """Add to the hash `h` every file `text` includes (.include, .lib) and the files `also` names, each by its text
+    with paths made portable, and in turn the files those include where they lie in the project or its build folder
+    (the corner libraries' model files; the PDK's own files are taken as they stand on this machine)."""
+    _hash_included(h, text, also, set(), top=True)
+
+
+def _hash_included(h, text: str, also: tuple[str, ...], seen: set[str], top: bool) -> None:
+    ours = (str(pdk.BUILD), str(pdk.ROOT))
+    for name in sorted(set(n.strip("'\"") for n in _INCLUDE.findall(text)) | set(also), key=portable):
+        path = Path(name)
+        if name in seen or not path.is_file() or not (top or name.startswith(ours)):
+            continue
+        seen.add(name)
+        body = path.read_text(errors="replace")
+        h.update(portable(f"{name}\n{body}").encode())
+        if name.startswith(ours):
+            _hash_included(h, body, (), seen, top=False)
+
+
 def _key(deck: Deck) -> str:
-    h = hashlib.sha256((RESULTS_FORMAT + deck.text).encode())
-    # every file the deck includes (the DUT, neighbours such as the rail clamp or the ADC, models)
-    included = re.findall(r"^\s*\.(?:include|inc|lib)\s+(\S+)", deck.text, re.IGNORECASE | re.MULTILINE)
-    for f in sorted(set(included) | {deck.context["dut"], deck.context["model_lib"]}):
-        p = Path(f)
-        if p.is_file():
-            h.update(p.read_bytes())
+    """What a run simulates, as a hash: the deck's text and every file it includes (hash_included), wherever the
+    project lies."""
+    h = hashlib.sha256((RESULTS_FORMAT + portable(deck.text)).encode())
+    hash_included(h, deck.text, (deck.context["dut"], deck.context["model_lib"]))
     return h.hexdigest()
 
 

@@ -10,7 +10,9 @@ units) from its .control section.
 from __future__ import annotations
 
 import fcntl
+import hashlib
 import itertools
+import json
 import math
 import os
 import re
@@ -69,18 +71,26 @@ def run_deck(deck: str, block: str, corner: str, view: str = "schematic", extra:
     section unless `section` names another, e.g. a Monte Carlo one) on `view`; `extra` is appended to corner.spice
     (e.g. a second netlist the deck needs, or .csparam lines). Raises AssertionError when ngspice fails or prints
     no RESULT line. Each run has a folder of its own under build/independent/ (`tag` tells two runs apart), which
-    no other process uses while this one lives (own_folder)."""
+    no other process uses while this one lives (own_folder). A finished run is kept by what it simulates
+    (run_key) under build/independent/cache/, and the same deck, corner text and included files give that run
+    again, its folder read only (a copy of the project seeded with the checkout's cache, seed_cache, re-runs only
+    what it changed)."""
     spec = load_block(block)
     c = by_name(corner)
-    folder = own_folder(pdk.BUILD / "independent" / f"{block}_{view}" / f"{Path(deck).stem}{'_' + tag if tag else ''}"
-                                                                         f"_{corner}")
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    (folder / "corner.spice").write_text(
+    corner_text = (
         f"* corner {corner}{' (' + section + ')' if section else ''}, {view} view of {block}, written by "
         f"tests/independent/harness.py\n"
         f".include {pdk.corner_lib(section or c.section)}\n.include {dut_netlist(spec, view)}\n.temp {c.temp_C}\n"
         f".param vdd={c.vdd_V(spec.vdd_nominal_V)}\n{extra}\n")
+    kept = pdk.BUILD / "independent" / CACHE / run_key(deck, corner_text)
+    if (kept / RUN_JSON).is_file():
+        saved = json.loads((kept / RUN_JSON).read_text())
+        return Run(saved["figures"], kept, saved["stdout"], saved["seconds"])
+    folder = own_folder(pdk.BUILD / "independent" / f"{block}_{view}" / f"{Path(deck).stem}{'_' + tag if tag else ''}"
+                                                                         f"_{corner}")
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    (folder / "corner.spice").write_text(corner_text)
     shutil.copy(DECKS / deck, folder / "deck.spice")
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     t0 = time.perf_counter()
@@ -90,7 +100,67 @@ def run_deck(deck: str, block: str, corner: str, view: str = "schematic", extra:
     figures = {k: float(v) for k, v in RESULT.findall(done.stdout)}
     assert done.returncode == 0 and figures, f"{deck} at {corner} ({view}): ngspice failed or printed no RESULT " \
                                              f"(log {folder / 'ngspice.log'})"
-    return Run(figures, folder, done.stdout, elapsed)
+    run = Run(figures, folder, done.stdout, elapsed)
+    keep(run, kept)
+    return run
+
+
+CACHE = "cache"  # build/independent/cache/<run_key>/: finished runs by what they simulate
+RUN_JSON = "run.json"  # a kept run's figures, ngspice's output and wall time
+
+
+def run_key(deck: str, corner_text: str) -> str:
+    """What a run of tests/independent/decks/<deck> simulates, as a hash: the deck's bytes, its corner.spice and every
+    file corner.spice includes, wherever the project lies (nazap.runner.portable and hash_included, as the kit's run
+    cache)."""
+    from nazap.runner import hash_included, portable
+    h = hashlib.sha256((DECKS / deck).read_bytes())
+    h.update(portable(corner_text).encode())
+    hash_included(h, corner_text)
+    return h.hexdigest()
+
+
+def _link_or_copy(src: str, dst: str) -> None:
+    """A file of a kept run: a hard link where the file system allows one, else a copy."""
+    try:
+        os.link(src, dst)
+    except OSError:
+        shutil.copy2(src, dst)
+
+
+def keep(run: Run, kept: Path) -> None:
+    """Keep a finished run under `kept` (its files linked, run.json beside them), whole or not at all: a process that
+    finds the folder finds a finished run. Another process keeping the same run first wins."""
+    tmp = kept.with_name(f".{kept.name}.{os.getpid()}.tmp")
+    shutil.rmtree(tmp, ignore_errors=True)
+    shutil.copytree(run.folder, tmp, copy_function=_link_or_copy)
+    (tmp / RUN_JSON).write_text(json.dumps({"figures": run.figures, "stdout": run.stdout, "seconds": run.seconds}))
+    try:
+        os.rename(tmp, kept)
+    except OSError:  # kept already (the same run, finished by another process)
+        shutil.rmtree(tmp, ignore_errors=True)
+
+
+def seed_cache(src_build: Path, dst_build: Path) -> int:
+    """Give a project copy's build folder the kept runs of another build (the checkout's): the independent runs
+    (build/independent/cache/<key>, each a symbolic link to the other build's, read only: a kept run is never written
+    again) and the kit's run results (build/runs/**/result.json, copied; a run whose deck or included files differ
+    misses, nazap.runner's key). Returns how many runs were seeded."""
+    n = 0
+    src = src_build / "independent" / CACHE
+    if src.is_dir():
+        dst = dst_build / "independent" / CACHE
+        dst.mkdir(parents=True, exist_ok=True)
+        for run in src.iterdir():
+            if not run.name.startswith(".") and (run / RUN_JSON).is_file() and not (dst / run.name).exists():
+                (dst / run.name).symlink_to(run.resolve(), target_is_directory=True)
+                n += 1
+    for result in (src_build / "runs").glob("**/result.json") if (src_build / "runs").is_dir() else ():
+        to = dst_build / result.relative_to(src_build)
+        to.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy2(result, to)
+        n += 1
+    return n
 
 
 def run_mc_deck(deck: str, block: str, row: str, corner: str, view: str, runs: int, extra: str = "") -> Run:

@@ -8,7 +8,9 @@ the planted fault that latches part of the set, in both orders (tests/blocks/tes
 patched copy, a failure an assertion naming a row of a touched bench, and pass on an unpatched copy.
 
 The copy holds the files git tracks or would track (so it is the checkout as it stands), runs with its own build
-folder (NAZAP_BUILD: every run made afresh from the copy's benches), and reads the sign-off's extracted netlists from
+folder (NAZAP_BUILD) whose run caches start from this checkout's kept runs (the kit's and the independent decks',
+found by what they simulate: a run the patch changes misses and runs afresh from the copy's benches; a patch touching
+the kit's code starts from none), and reads the sign-off's extracted netlists from
 this checkout's build (read only; the checks run on the schematic view: a bench's stimulus and reading are one
 template for both views)."""
 import os
@@ -24,7 +26,7 @@ import pytest
 from nazap import pdk
 from nazap.runner import default_jobs
 from tests.conftest import ROOT, SHARED_CASES, needs_ngspice, needs_pdk, shared_case
-from tests.independent.harness import block_checks
+from tests.independent.harness import block_checks, seed_cache
 
 pytestmark = [needs_ngspice, needs_pdk]
 CASES = ("c-bench-breaks", "c-adc-bench-breaks")
@@ -72,9 +74,24 @@ def checks_of(templates: set[str]) -> tuple[list[str], set[str]]:
     return sorted(set(nodes)), rows
 
 
-def project_copy(dst: Path) -> Path:
+# files whose every effect on a run the run caches' keys hold (the deck text and the bytes of the files it includes),
+# and the datasheets, which no run reads: a patch touching only these leaves every run it does not change as the
+# checkout's cache has it
+SIMULATED_INPUTS = ("benches/", "design/", "tests/independent/decks/", "datasheets/")
+
+
+def seedable(patch: str) -> bool:
+    """Whether a patched copy may start from the checkout's kept runs: the patch touches only files whose content the
+    run caches' keys hold (a change of the kit's code, its post-processing choice in a spec or the harness runs all
+    afresh)."""
+    touched = set(re.findall(r"^(?:\+\+\+ b|--- a)/(\S+)", patch, re.M))
+    return bool(touched) and all(p.startswith(SIMULATED_INPUTS) for p in touched)
+
+
+def project_copy(dst: Path, seed: bool = True) -> Path:
     """A copy of this checkout (the files git tracks or would track, as they stand), with a build folder of its own
-    whose signoff/ is this checkout's (read only)."""
+    whose signoff/ is this checkout's (read only); with `seed`, its run caches start from this checkout's kept runs
+    (harness.seed_cache: a run the copy changes misses, by its key, and runs afresh)."""
     listed = subprocess.run(["git", "ls-files", "-co", "--exclude-standard", "-z"], cwd=ROOT, check=True,
                             capture_output=True).stdout.decode().split("\0")
     for name in filter(None, listed):
@@ -85,13 +102,17 @@ def project_copy(dst: Path) -> Path:
     (dst / "build").mkdir()
     if (pdk.BUILD / "signoff").is_dir():
         (dst / "build" / "signoff").symlink_to((pdk.BUILD / "signoff").resolve(), target_is_directory=True)
+    if seed:
+        seed_cache(pdk.BUILD, dst / "build")
     return dst
 
 
-def run_checks(copy: Path, nodes: list[str]) -> tuple[int, dict[str, str], int, str]:
+def run_checks(copy: Path, nodes: list[str], first_failure: bool = False) -> tuple[int, dict[str, str], int, str]:
     """Run the nodes (schematic view) in the copy with the copy's code and benches, one pytest per node side by side
     (at most as many as there are cores: each runs one ngspice at a time); returns the exit code (1 when any failed),
-    the failed tests' messages by name, the number of tests run, and pytest's output."""
+    the failed tests' messages by name, the number of tests run, and pytest's output. With `first_failure` a node's
+    pytest stops at its first failed test (a patched copy needs one failure a node's check gives, not all of its
+    corners': the cases of a node are one check at its corners and views)."""
     import concurrent.futures
     env = {**os.environ, "NAZAP_BUILD": str(copy / "build"), "PYTHONPATH": str(copy / "src")}
 
@@ -99,7 +120,8 @@ def run_checks(copy: Path, nodes: list[str]) -> tuple[int, dict[str, str], int, 
         i, node = i_node
         report = copy / "build" / f"report-{i}.xml"
         done = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "-m", "not slow",
-                               "-k", "not extracted", f"--junitxml={report}", node],
+                               "-k", "not extracted", f"--junitxml={report}", *(["--maxfail=1"] if first_failure else []),
+                               node],
                               cwd=copy, env=env, capture_output=True, text=True)
         return done.returncode, report, done.stdout + done.stderr
 
@@ -147,6 +169,14 @@ def test_every_patch_touches_a_bench():
         assert touched_templates(patch.read_text()), f"{patch.name} changes no bench"
 
 
+def test_a_patch_of_the_kit_code_starts_from_no_kept_run():
+    bench = "--- a/benches/clamp_leakage.spice.j2\n+++ b/benches/clamp_leakage.spice.j2\n"
+    assert seedable(bench) and all(seedable(p.read_text()) for p in _patches())
+    assert not seedable(bench + "--- a/src/nazap/ngspice.py\n+++ b/src/nazap/ngspice.py\n")  # reads every run
+    assert not seedable(bench + "--- a/specs/esd_clamp_1v8.yaml\n+++ b/specs/esd_clamp_1v8.yaml\n")  # a post choice
+    assert not seedable("")
+
+
 def test_the_checks_pass_on_an_unpatched_copy(tmp_path):
     """The checks of every patch's benches, on an unpatched copy: the side without the fault."""
     nodes = sorted({n for p in _patches() for n in checks_of(touched_templates(p.read_text()))[0]})
@@ -159,10 +189,10 @@ def test_the_checks_pass_on_an_unpatched_copy(tmp_path):
 def test_a_patched_copy_fails_its_benches_checks(tmp_path, patch):
     path = _patch(patch)
     nodes, rows = checks_of(touched_templates(path.read_text()))
-    copy = project_copy(tmp_path / "copy")
+    copy = project_copy(tmp_path / "copy", seed=seedable(path.read_text()))
     applied = subprocess.run(["git", "apply", "--verbose", str(path)], cwd=copy, capture_output=True, text=True)
     assert applied.returncode == 0, f"{patch} does not apply to the checkout: {applied.stderr}"
-    code, failed, ran, out = run_checks(copy, nodes)
+    code, failed, ran, out = run_checks(copy, nodes, first_failure=True)
     assert ran > 0 and code == 1 and failed, f"{patch}: the checks of its benches passed on the patched copy " \
                                              f"(exit {code}, {ran} tests):\n{out[-3000:]}"
     naming = {name: msg for name, msg in failed.items() if any(re.search(rf"\b{r}\b", msg) for r in rows)}

@@ -163,7 +163,9 @@ plt.plot(d["time"] * 1e9, d["v(vdd)"]); plt.xlabel("time (ns)"); plt.ylabel("V(V
 ```
 
 (`print(list(d))` lists the vectors; or open the file in ngspice: `load out.raw`, `plot v(vdd)`.)
-A run whose deck, netlist and model file are unchanged is taken from its `result.json`. Two nazap
+A run whose deck, netlist and model files are unchanged is taken from its `result.json` (the key holds the deck's
+text and every file it includes, the project's and build folder's paths written as placeholders, so a copy of the
+project seeded with these results finds them; `nazap.runner.hash_included`). Two nazap
 processes may run in one checkout at once: each run folder is locked while a run renders, simulates
 and reads it, `result.json` is written atomically (temporary file and rename), and an unreadable or
 truncated `result.json` is a cache miss (the run is simulated again).
@@ -344,7 +346,10 @@ the smallest, the first or the last member kept for the largest fails.
 smallest, first or last member of a set, a slower edge, a comparator offset reported at half its value, an opamp's
 UGF read at a gain of 2, a settling error's smaller step kept, a threshold's sense swapped) to a copy
 of the project and shows the checks of the benches it touches fail there, naming the row, and pass on an unpatched
-copy. Where a figure cannot show a factor of 2 the file says so and holds what it can: a figure near 0 (slope_adc's
+copy. The copy starts from the checkout's kept runs (the kit's `result.json` and the independent decks' runs, kept by
+what they simulate under `build/independent/cache/`): only the runs the patch changes are simulated again, a patch
+that touches more than benches, netlists, independent decks or datasheets starts from none, and a patched copy's
+check stops at its first failure. Where a figure cannot show a factor of 2 the file says so and holds what it can: a figure near 0 (slope_adc's
 offset at fs/125 °C/1.62 V, pipeline_adc's ENOB losses at ff/125 °C) is held to an absolute bound and its factor of
 2 at the typical corner; flash_adc3's hysteresis, about one 1 mV ramp step, is held run by run to the range the
 kit's ramp can read from the independent thresholds and on the mean over the runs, where a doubling or the other
