@@ -33,9 +33,14 @@ CASES = ("c-bench-breaks", "c-adc-bench-breaks")
 WORST_OF_SET_TEST = "tests/blocks/test_clamp.py::test_the_worst_member_of_a_set_is_reported"
 
 
+def touched_files(patch: str) -> set[str]:
+    """The files (paths under the project) a patch changes."""
+    return set(re.findall(r"^(?:\+\+\+ b|--- a)/(\S+)", patch, re.M))
+
+
 def touched_templates(patch: str) -> set[str]:
     """The bench templates (paths under the project, e.g. benches/clamp_leakage.spice.j2) a patch changes."""
-    return {p for p in re.findall(r"^(?:\+\+\+ b|--- a)/(\S+)", patch, re.M) if p.startswith("benches/")}
+    return {p for p in touched_files(patch) if p.startswith("benches/")}
 
 
 def rows_of(templates: set[str]) -> dict[str, dict[str, set[str]]]:
@@ -74,7 +79,7 @@ def checks_of(templates: set[str]) -> tuple[list[str], set[str]]:
     return sorted(set(nodes)), rows
 
 
-# files whose every effect on a run the run caches' keys hold (the deck text and the bytes of the files it includes),
+# files whose every effect on a run the run caches' keys hold (the deck text and the text of the files it includes),
 # and the datasheets, which no run reads: a patch touching only these leaves every run it does not change as the
 # checkout's cache has it
 SIMULATED_INPUTS = ("benches/", "design/", "tests/independent/decks/", "datasheets/")
@@ -84,7 +89,7 @@ def seedable(patch: str) -> bool:
     """Whether a patched copy may start from the checkout's kept runs: the patch touches only files whose content the
     run caches' keys hold (a change of the kit's code, its post-processing choice in a spec or the harness runs all
     afresh)."""
-    touched = set(re.findall(r"^(?:\+\+\+ b|--- a)/(\S+)", patch, re.M))
+    touched = touched_files(patch)
     return bool(touched) and all(p.startswith(SIMULATED_INPUTS) for p in touched)
 
 
